@@ -1,0 +1,100 @@
+Blocks and their ports
+======================
+
+Every block is one subcircuit in ``circuits/``, named as the file. Ports are listed
+inputs first, then outputs, with the supplies last (``vdd vss``). Every internal
+net carries ``0.15f*cap_scale*wire_scale`` to ``vss``, and the longer nets of the
+slice carry their stated loads in the tops (``circuits/tops/``).
+
+Timing is given against the quarter-rate phase ``ck4_0``. One UI is 62.5 ps, so a
+4 GHz period is 4 UI and a 2 GHz period is 8 UI. Serial bit order is word bit 0
+first.
+
+Transmit half
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Behaviour
+   * - clkdiv_tx
+     - ``ck4 ck4b rst ck2i ck2ib ck2q ck2qb ck1 ck1b vdd vss``
+     - ``ck4`` is ``ck4_0`` and ``ck4b`` is ``ck4_180``. While ``rst`` is high,
+       ``ck2i``, ``ck2q`` and ``ck1`` are low. After ``rst`` falls, ``ck2i``
+       toggles on every rising edge of ``ck4`` and ``ck2q`` on every falling
+       edge, so Q lags I by 2 UI. ``ck1`` toggles on every rising edge of
+       ``ck2i``.
+   * - ser8to4
+     - ``d0 d1 d2 d3 d4 d5 d6 d7 ck2i ck2ib ck2q ck2qb s0 s1 s2 s3 vdd vss``
+     - ``d[7:0]`` comes from the logic, launched on the rising edge of
+       ``ck2i`` and settled no later than 150 ps after it. Stream ``sk`` carries
+       ``d[k]`` and then ``d[k+4]`` of the same byte, 4 UI each. Streams 0 and 1
+       change on Q edges and streams 2 and 3 on I edges.
+   * - mux4to1
+     - ``s0 s1 s2 s3 ck0 ck90 ck180 ck270 out vdd vss``
+     - ``out`` carries ``sk`` while ``ck{90k}`` is high and the next phase is
+       low, after a retiming latch on the opposite phase. The serial stream is
+       ``d0 d1 ... d7`` of one byte, then the next byte.
+   * - predriver
+     - ``in up dn vdd vss``
+     - ``up`` follows ``in`` and ``dn`` is its complement, tapered to the
+       driver gates.
+   * - driver_nn
+     - ``up dn pad vdd vss``
+     - NMOS source follower from ``vdd`` (gate ``up``), NMOS pull-down (gate
+       ``dn``), and series resistor Rs to ``pad``. The pad swings from ground to
+       about VDD less a threshold.
+
+Forwarded clock
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Behaviour
+   * - clock_rx
+     - ``in out vdd vss``
+     - AC-coupled, self-biased receiver of the low-swing forwarded clock,
+       rail-to-rail ``out``; settles within 5 ns of start-up.
+   * - delay_trim
+     - ``in t0 t1 ... t79 out vdd vss``
+     - 80 thermometer controls; each asserted ``tk`` adds one step of delay for
+       both edges. ``out`` has the polarity of ``in``.
+   * - clock_buf
+     - ``in ckp ckn vdd vss``
+     - ``ckp`` follows ``in`` and ``ckn`` is its complement, both sized for two
+       slicers and the divider.
+
+Receive half
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Behaviour
+   * - clkdiv_rx
+     - ``ckp ckn rst c4m c4mb c4s c4sb c2 c2b c1 c1b vdd vss``
+     - First stage divides the trimmed 8 GHz clock by two. ``c4m`` (master)
+       toggles on falling edges of ``ckp`` and ``c4s`` (slave) on rising edges.
+       ``c2`` toggles on rising edges of ``c4s`` and ``c1`` on rising edges of
+       ``c2``. All outputs are low while ``rst`` is high.
+   * - slicer
+     - ``ck inp ref q qb vdd vss``
+     - StrongARM with PMOS input pair and SR latch. Samples ``inp`` against
+       ``ref`` on the rising edge of ``ck`` and holds the decision on ``q``
+       until the next one.
+   * - ref_ladder
+     - ``iref a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 ref_a ref_b vdd vss``
+     - ``iref`` (20 uA into the mirror) sets a 64-tap ladder of about 0.4 V
+       span at tt. Two 6-bit transmission-gate trees select ``ref_a`` and
+       ``ref_b``, each with its decoupling capacitor. Code 0 is the lowest tap.
+   * - deser1to4
+     - ``d c4 c4b c2 c2b q0 q1 q2 q3 vdd vss``
+     - One slicer's 8 Gb/s stream into four 2 Gb/s outputs, all changing
+       together after the rising edge of ``c2``. ``q0`` is the earliest bit.
