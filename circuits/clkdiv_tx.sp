@@ -1,0 +1,106 @@
+.subckt clkdiv_tx ck4 ck4b rst ck2i ck2ib ck2q ck2qb ck1 ck1b vdd vss
+
+* RESET
+* Reset pulls every storage node high and forces the slave input high through the feed NAND, so the
+* pass gates and keepers agree with it in both clock phases and ck2i, ck2q and ck1 stay low. Without
+* it a symmetric toggle loop can sit at its midpoint in a noiseless transient. Release rst while ck4
+* is low, and the next rising edge of ck4 raises ck2i.
+Nrst_bar_p rst_bar rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control, one fin
+Nrst_bar_n rst_bar rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control, one fin
+
+* SLAVE, OPEN WHILE CK4 HIGH
+Nfeed_p1 feed master_node vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ settles within the half period before the pass gate opens
+Nfeed_p2 feed rst_bar vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ settles within the half period before the pass gate opens
+Nfeed_n1 feed master_node feed_mid vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ settles within the half period before the pass gate opens
+Nfeed_n2 feed_mid rst_bar vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ settles within the half period before the pass gate opens
+Nslave_pass_n feed ck4 slave_node vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, the slave node carries eighteen fins of buffer gate
+Nslave_pass_p feed ck4b slave_node vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, the slave node carries eighteen fins of buffer gate
+Nslave_hold_up slave_hold_p ck2i vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nslave_hold_pck slave_node ck4 slave_hold_p vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nslave_hold_nck slave_node ck4b slave_hold_n vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nslave_hold_down slave_hold_n ck2i vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nslave_set slave_node rst_bar vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ outweighs the one-fin keeper at power-up
+Nslave_out_p ck2i slave_node vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+Nslave_out_n ck2i slave_node vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+Nslave_split_p i_split slave_node vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ half of the final inverter
+Nslave_split_n i_split slave_node vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ half of the final inverter
+Nslave_bar_p ck2ib i_split vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+Nslave_bar_n ck2ib i_split vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+
+* MASTER, OPEN WHILE CK4 LOW
+Nmaster_in_up master_in_p ck2i vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, so ck2q follows the falling ck4 edge within 40 ps at ss
+Nmaster_in_pck master_node ck4 master_in_p vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, so ck2q follows the falling ck4 edge within 40 ps at ss
+Nmaster_in_nck master_node ck4b master_in_n vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, so ck2q follows the falling ck4 edge within 40 ps at ss
+Nmaster_in_down master_in_n ck2i vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, so ck2q follows the falling ck4 edge within 40 ps at ss
+Nmaster_hold_up master_hold_p ck2q vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nmaster_hold_pck master_node ck4b master_hold_p vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nmaster_hold_nck master_node ck4 master_hold_n vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nmaster_hold_down master_hold_n ck2q vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nmaster_set master_node rst_bar vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ outweighs the one-fin keeper at power-up
+Nmaster_out_p ck2q master_node vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+Nmaster_out_n ck2q master_node vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+Nmaster_split_p q_split master_node vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ half of the final inverter
+Nmaster_split_n q_split master_node vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ half of the final inverter
+Nmaster_bar_p ck2qb q_split vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+Nmaster_bar_n ck2qb q_split vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+
+* WORD SLAVE, OPEN WHILE CK2I HIGH
+Nword_feed_p1 word_feed word_master_node vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_feed_p2 word_feed rst_bar vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_feed_n1 word_feed word_master_node word_feed_mid vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_feed_n2 word_feed_mid rst_bar vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_slave_pass_n word_feed ck2i word_slave_node vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_slave_pass_p word_feed ck2ib word_slave_node vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_slave_hold_up word_slave_hold_p ck1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nword_slave_hold_pck word_slave_node ck2i word_slave_hold_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nword_slave_hold_nck word_slave_node ck2ib word_slave_hold_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nword_slave_hold_down word_slave_hold_n ck1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nword_slave_set word_slave_node rst_bar vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ outweighs the one-fin keeper at power-up
+Nword_slave_out_p ck1 word_slave_node vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic clock input and its bridge wire
+Nword_slave_out_n ck1 word_slave_node vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic clock input and its bridge wire
+Nword_slave_split_p word_i_split word_slave_node vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ drives one inverter
+Nword_slave_split_n word_i_split word_slave_node vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ drives one inverter
+Nword_slave_bar_p ck1b word_i_split vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic clock input and its bridge wire
+Nword_slave_bar_n ck1b word_i_split vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic clock input and its bridge wire
+
+* WORD MASTER, OPEN WHILE CK2I LOW
+Nword_master_in_up word_master_in_p ck1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_master_in_pck word_master_node ck2i word_master_in_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_master_in_nck word_master_node ck2ib word_master_in_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_master_in_down word_master_in_n ck1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
+Nword_master_hold_up word_master_hold_p word_quadrature vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nword_master_hold_pck word_master_node ck2ib word_master_hold_p vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nword_master_hold_nck word_master_node ck2i word_master_hold_n vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nword_master_hold_down word_master_hold_n word_quadrature vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
+Nword_master_set word_master_node rst_bar vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ outweighs the one-fin keeper at power-up
+Nword_master_out_p word_quadrature word_master_node vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ drives the keeper only
+Nword_master_out_n word_quadrature word_master_node vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ drives the keeper only
+
+* WIRE LOADS
+Cw_rst_bar rst_bar vss {0.15f*cap_scale*wire_scale}
+Cw_feed feed vss {0.15f*cap_scale*wire_scale}
+Cw_master_node master_node vss {0.15f*cap_scale*wire_scale}
+Cw_feed_mid feed_mid vss {0.15f*cap_scale*wire_scale}
+Cw_slave_node slave_node vss {0.15f*cap_scale*wire_scale}
+Cw_slave_hold_p slave_hold_p vss {0.15f*cap_scale*wire_scale}
+Cw_slave_hold_n slave_hold_n vss {0.15f*cap_scale*wire_scale}
+Cw_i_split i_split vss {0.15f*cap_scale*wire_scale}
+Cw_master_in_p master_in_p vss {0.15f*cap_scale*wire_scale}
+Cw_master_in_n master_in_n vss {0.15f*cap_scale*wire_scale}
+Cw_master_hold_p master_hold_p vss {0.15f*cap_scale*wire_scale}
+Cw_master_hold_n master_hold_n vss {0.15f*cap_scale*wire_scale}
+Cw_q_split q_split vss {0.15f*cap_scale*wire_scale}
+Cw_word_feed word_feed vss {0.15f*cap_scale*wire_scale}
+Cw_word_master_node word_master_node vss {0.15f*cap_scale*wire_scale}
+Cw_word_feed_mid word_feed_mid vss {0.15f*cap_scale*wire_scale}
+Cw_word_slave_node word_slave_node vss {0.15f*cap_scale*wire_scale}
+Cw_word_slave_hold_p word_slave_hold_p vss {0.15f*cap_scale*wire_scale}
+Cw_word_slave_hold_n word_slave_hold_n vss {0.15f*cap_scale*wire_scale}
+Cw_word_i_split word_i_split vss {0.15f*cap_scale*wire_scale}
+Cw_word_master_in_p word_master_in_p vss {0.15f*cap_scale*wire_scale}
+Cw_word_master_in_n word_master_in_n vss {0.15f*cap_scale*wire_scale}
+Cw_word_master_hold_p word_master_hold_p vss {0.15f*cap_scale*wire_scale}
+Cw_word_quadrature word_quadrature vss {0.15f*cap_scale*wire_scale}
+Cw_word_master_hold_n word_master_hold_n vss {0.15f*cap_scale*wire_scale}
+
+.ends clkdiv_tx

@@ -1,0 +1,49 @@
+.subckt stolvo_tx ck4_0 ck4_90 ck4_180 ck4_270 ck8 div_rst
++ tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7
++ tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk vss
+
+* DIVIDER
+xdiv ck4_0 ck4_180 div_rst ck2i ck2ib ck2q ck2qb tx_ck1 ck1b vdd_tx vss clkdiv_tx
+
+* SERIALISER
+xser tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 ck2i ck2ib ck2q ck2qb
++ s0 s1 s2 s3 vdd_tx vss ser8to4
+xmux s0 s1 s2 s3 ck4_0 ck4_90 ck4_180 ck4_270 serial vdd_tx vss mux4to1
+
+* DATA DRIVER
+xpre serial up dn vdd_tx vss predriver
+xdrv up dn tx_pad vdd_tx vss driver_nn
+
+* FORWARDED CLOCK DRIVER
+xpreclk ck8 clk_up clk_dn vdd_clk vss predriver
+xdrvclk clk_up clk_dn txclk_pad vdd_clk vss driver_nn
+
+* LOGIC CLOCK
+xbufck2 vss vdd_tx ck2i tx_ck2 BUFx4_ASAP7_75t_R
+
+* WIRE LOADS
+cw_ck4_0 ck4_0 vss {2f*cap_scale*wire_scale}
+cw_ck4_90 ck4_90 vss {2f*cap_scale*wire_scale}
+cw_ck4_180 ck4_180 vss {2f*cap_scale*wire_scale}
+cw_ck4_270 ck4_270 vss {2f*cap_scale*wire_scale}
+cw_ck2i ck2i vss {2f*cap_scale*wire_scale}
+cw_ck2ib ck2ib vss {2f*cap_scale*wire_scale}
+cw_ck2q ck2q vss {2f*cap_scale*wire_scale}
+cw_ck2qb ck2qb vss {2f*cap_scale*wire_scale}
+cw_s0 s0 vss {0.15f*cap_scale*wire_scale}
+cw_s1 s1 vss {0.15f*cap_scale*wire_scale}
+cw_s2 s2 vss {0.15f*cap_scale*wire_scale}
+cw_s3 s3 vss {0.15f*cap_scale*wire_scale}
+cw_serial serial vss {0.15f*cap_scale*wire_scale}
+cw_up up vss {0.15f*cap_scale*wire_scale}
+cw_dn dn vss {0.15f*cap_scale*wire_scale}
+cw_clk_up clk_up vss {0.15f*cap_scale*wire_scale}
+cw_clk_dn clk_dn vss {0.15f*cap_scale*wire_scale}
+cw_ck1b ck1b vss {0.15f*cap_scale*wire_scale}
+cw_tx_pad tx_pad vss {5f*cap_scale*wire_scale}
+cw_txclk_pad txclk_pad vss {5f*cap_scale*wire_scale}
+
+* PADS AND ESD
+cpad_tx tx_pad vss {120f*cap_scale}
+cpad_txclk txclk_pad vss {120f*cap_scale}
+.ends stolvo_tx

@@ -1,0 +1,302 @@
+Driver and forwarded-clock receiver
+===================================
+
+The transmit end of each line is an inverter predriver and an N-over-N output
+stage. The receive end of the forwarded clock is an AC-coupled, self-biased
+inverter followed by restoring inverters. The data line and the clock line use
+the same predriver and driver, so both launch with matched edges.
+
+Predriver
+---------
+
+``predriver`` splits the mux output into two tapered inverter chains. The up
+chain has four stages (2, 5, 12 and 28 fins) and drives the follower gate, so
+``up`` follows ``in``. The down chain has three stages (3, 10 and 36 fins) and
+drives the pull-down gate, so ``dn`` is the complement. Every device is lvt
+with equal NMOS and PMOS fin counts. The first stages put 5 fins of each type
+on the mux output, whose output stage has 3 fins.
+
+At ss the 20 to 80 % edges at the driver gates are 8 ps (``up`` rising), 6 ps
+(``up`` falling), 9 ps (``dn`` falling) and 13 ps (``dn`` rising). ``dn``
+falls about 4 ps before ``up`` rises, but on the falling data edge ``dn``
+starts to rise about 5 ps before ``up`` falls, so both output devices conduct
+briefly. That current is included in the driver energy below.
+
+N-over-N driver
+---------------
+
+``driver_nn`` follows the output stage of "N over N cascode push pull
+modulator driver in 130nm CMOS enabling 20Gb/s optical interconnection with
+Mach-Zehnder modulator" (Liu, Thomson, Li, Wilson and Reed), section "Circuit
+description", in which an NMOS source follower replaces the PMOS pull-up. At
+0.7 V the cascode pair of that design is not needed, so each branch is a
+single device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Reason
+   * - pull-up follower
+     - nmos_lvt, 320 fins
+     - gives 336 mV at the far end one UI after a lone rise at ss_cold
+   * - pull-down
+     - nmos_lvt, 320 fins
+     - about 20 ohm when on at ss_cold
+   * - Rs
+     - 25 ohm times res_scale
+     - with the pull-down, about the 50 ohm line impedance
+   * - bleed
+     - 10 kohm times res_scale, pad to vss
+     - holds a long run of ones near 0.5 V at the pad
+
+The pad swings from ground to about VDD less a threshold. The follower is lvt
+rather than slvt. In a sweep with an RC stand-in for the line and no bleed, a
+160-fin slvt follower reached about the same level one UI after a rise (352
+against 334 mV at ss_cold) but settled about 40 mV higher after 2 ns, which
+costs energy and adds ISI. The level one UI after a rise is set by the
+follower width, and the level after a long run of ones by the bleed.
+
+The receiver is unterminated, so without the bleed the follower keeps charging
+the line by subthreshold current for as long as the data stays high. The bleed
+draws about 40 uA at the settled level and holds it (see the long run below).
+
+Forwarded-clock receiver
+------------------------
+
+``clock_rx`` couples the line through a 20 fF capacitor onto the input of a
+2-fin inverter whose 20 kohm feedback resistor biases it at its own switching
+point. The time constant is 0.4 ns, so the bias settles well within the 5 ns
+start-up allowed. Three inverters (2, 4 and 8 fins) restore the signal to rail
+to rail, and ``out`` has the polarity of ``in``. The PMOS of the last stage has
+10 fins against 8 for the NMOS, which centres the duty cycle. The clock that
+arrives over the line rises more slowly than it falls, and without this skew
+the output duty cycle was 48.0 to 49.3 % over the corners.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Load assumed in the testbench
+   * - predriver
+     - ``in up dn vdd vss``
+     - driven by a 3-fin inverter, loaded by driver_nn
+   * - driver_nn
+     - ``up dn pad vdd vss``
+     - 120 fF of pad and ESD, 5 fF of wire, the 2 mm line, and at the far end
+       120 fF, 3 fF of wire and two 6-fin slicer input devices
+   * - clock_rx
+     - ``in out vdd vss``
+     - a 4-fin inverter and 3 fF, standing in for the delay_trim input
+
+Testbench
+---------
+
+``benches/driver.sp`` drives the data lane (predriver, driver_nn, pads,
+``line2mm`` of ``benches/channel_lines.sp`` and the far-end pad) and the clock
+lane (an 8 GHz clock through its own predriver and driver copy, a second
+``line2mm`` and clock_rx). Data and clock come from PWL and pulse sources
+through a pair of bench inverters (2 and 3 fins), so the predriver sees real
+edges and a real source impedance. Each driver and predriver has its own
+supply, so the energy is measured by domain.
+
+The data pattern is 1 ns of zeros, a rising step held for ``ones_run`` (2 ns),
+2 ns of zeros, and then the first 128 bits of PRBS9 (x^9 + x^5 + 1, seed all
+ones), which begin with its run of nine ones. The deck does not include the
+models or the corner. It is included after the corner's header, which
+includes the model file and sets ``.temp``, ``vdd``, ``res_scale``,
+``cap_scale``, ``wire_scale`` and ``vt_sigma_fin``, for example at ss_cold:
+
+.. code-block:: text
+
+   * driver bench at ss_cold
+   .include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+   .temp 0
+   .param vdd=0.665 res_scale=1.2 cap_scale=1.2 wire_scale=1 vt_sigma_fin=0.025
+   .include benches/driver.sp
+
+ngspice reads the bench's own includes relative to ``benches/``. The run needs
+the usual ``.spiceinit`` (one thread and the BSIM-CMG OSDI model). It uses one
+transient with a maximum step of 1 ps and takes about 20 CPU seconds.
+
+Both lines are ``line2mm``, in which the coupling to the neighbours is tied to
+ground, so no aggressor switches in this bench.
+
+Every time found by a ``meas`` is checked to lie after the edge it belongs to.
+If any check fails, the deck prints ``measurement_failures`` and exits with
+status 1 instead of printing figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``high_settled_mv``
+     - far-end level at the end of the 2 ns run of ones
+   * - ``high_1ui_mv``
+     - far-end level one UI after the far end crosses half of the settled
+       level on the lone rising edge
+   * - ``low_mv``
+     - far-end level at the end of the 2 ns of zeros
+   * - ``rise_ps``, ``fall_ps``
+     - far-end 20 to 80 % times between the low and settled high levels
+   * - ``driver_pj_per_bit``, ``predriver_pj_per_bit``
+     - energy drawn from the driver and predriver supplies over the 128 PRBS9
+       bits, divided by 128
+   * - ``nine_cross_ps``, ``run_cross_ps``
+     - time from the start of the 0 at the source to the far end falling
+       through 0.2 V, after the nine ones of PRBS9 and after ``ones_run``
+   * - ``clock_duty_pct``
+     - high time of clock_rx ``out`` at VDD/2 over eight periods ending 0.2 ns
+       before the end of the run, and ``clock_duty_5ns_pct`` over the eight
+       periods from 5 ns
+   * - ``clock_delay_ps``, ``clock_delay_fall_ps``
+     - from the clock far-end pad crossing the middle of its swing to ``out``
+       crossing VDD/2, rising and falling
+   * - ``clock_lane_pj_per_ui``, ``clock_rx_pj_per_ui``
+     - energy of the clock lane's predriver and driver, and of clock_rx, per
+       62.5 ps
+
+Results
+-------
+
+These figures come from the schematic, in runs of ``benches/driver.sp`` at
+each corner with the line of ``benches/channel_lines.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - settled high, mV
+     - 499
+     - 495
+     - 445
+     - 526
+   * - one UI after a lone rise, mV
+     - 410
+     - 357
+     - 336
+     - 478
+   * - low, mV
+     - 0
+     - 0
+     - 0
+     - 0
+   * - far-end rise 20 to 80 %, ps
+     - 66
+     - 136
+     - 106
+     - 21
+   * - far-end fall 20 to 80 %, ps
+     - 19
+     - 32
+     - 29
+     - 12
+   * - driver energy, pJ/bit
+     - 0.035
+     - 0.031
+     - 0.029
+     - 0.037
+   * - predriver energy, pJ/bit
+     - 0.005
+     - 0.004
+     - 0.004
+     - 0.006
+   * - clock_rx duty cycle, %
+     - 49.9
+     - 49.7
+     - 49.9
+     - 50.0
+   * - clock_rx duty cycle from 5 ns, %
+     - 49.9
+     - 49.7
+     - 49.9
+     - 50.0
+   * - clock_rx delay, rising, ps
+     - 24.6
+     - 38.7
+     - 37.3
+     - 16.8
+   * - clock_rx delay, falling, ps
+     - 28.6
+     - 43.6
+     - 42.1
+     - 18.9
+   * - clock far-end swing, mV
+     - 376
+     - 270
+     - 268
+     - 510
+   * - clock lane predriver and driver, pJ per UI
+     - 0.074
+     - 0.055
+     - 0.054
+     - 0.090
+   * - clock_rx, pJ per UI
+     - 0.0022
+     - 0.0020
+     - 0.0019
+     - 0.0025
+
+The level one UI after a lone rise is 357 mV at ss and 336 mV at ss_cold,
+against the 320 and 280 mV of the voltage budget in "Stolvo slice
+architecture" (section Budgets). The driver takes 0.035 pJ/bit at tt against
+0.04 in the energy budget, and the predriver 0.005 against 0.03. One
+sixteenth of the forwarded-clock path (clock lane and clock_rx) comes to
+0.0047 pJ/bit at tt.
+
+The 20 to 80 % rise is long because the settled level is reached only by the
+slow subthreshold tail of the follower. The fast part of the rise is what sets
+the level one UI later. The far-end clock swing is below the data swing at
+ss and ss_cold because the follower does not finish its rise in one 8 GHz half
+period. The duty cycle at 5 ns equals the final value within 0.01 %, so the
+receiver has settled by then.
+
+Long run of ones
+----------------
+
+The receiver has no termination, so a long run of ones lets the follower
+charge the line far above the level it reaches in a few UI. We ran the
+testbench at ss (105 C) with ``ones_run`` set to 200 ns, so the lone rising
+edge is followed by 200 ns of ones and then the zeros, and compared the far
+end's 0.2 V crossing after that run with the one after the nine ones at the
+start of PRBS9. Both are timed from the start of the 0 at the source. The
+crossing comes 85 to 95 ps after that, before the next bit reaches the far end
+(about 125 ps), so a single 0 gives the same crossing as the longer run of
+zeros in the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - far end after 200 ns of ones, mV
+     - 0.2 V crossing after nine ones, ps
+     - after 200 ns of ones, ps
+     - later by, ps
+   * - without bleed
+     - 635
+     - 86.3
+     - 94.9
+     - 8.6
+   * - with the 10 kohm bleed
+     - 496
+     - 85.4
+     - 86.9
+     - 1.5
+
+These figures come from the schematic, in runs of ``benches/driver.sp`` at ss
+with ``ones_run`` at 200 ns, with and without ``Rbleed``. Each run took 5.5 to
+6 CPU minutes.
+
+The bleed costs 0.00045 pJ/bit at tt (0.03442 without it and 0.03487 with it,
+on the 128 PRBS9 bits of the 2 ns runs) and 0.0003 pJ/bit at ss. It lowers
+the level one UI after a lone rise by 5.6 mV at tt and 8.5 mV at ss.

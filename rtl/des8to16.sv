@@ -1,0 +1,33 @@
+// Deserializer from bytes at 2 GHz to 16-bit words, with a bit slip.
+`timescale 1ps/1ps
+
+module des8to16 (
+  input  logic        ck2,
+  input  logic        rst,
+  input  logic [3:0]  slip,
+  input  logic [7:0]  byte_in,
+  output logic [15:0] word,
+  output logic        word_valid
+);
+
+  // HISTORY
+  // Bit 0 is the oldest received bit. The newest byte enters at the top
+  // with its bit 0, the earliest in time, below its bit 7.
+  logic [31:0] history;
+  logic        phase;
+
+  always_ff @(posedge ck2)
+    if (rst) begin
+      history    <= '0;
+      phase      <= 1'b0;
+      word       <= '0;
+      word_valid <= 1'b0;
+    end else begin
+      history    <= {byte_in, history[31:8]};
+      phase      <= ~phase;
+      word_valid <= phase;
+      if (phase)
+        word <= history[5'(slip) +: 16];
+    end
+
+endmodule

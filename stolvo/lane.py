@@ -1,0 +1,427 @@
+"""Transistor lane bench: PRBS9 words through the slice, the channel and back."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from stolvo import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+UI_S = 62.5e-12
+BIT_RATE_HZ = 16e9
+BLOCKS = ("clkdiv_tx", "ser8to4", "mux4to1", "predriver", "driver_nn", "clock_rx",
+          "delay_trim", "clock_buf", "clkdiv_rx", "slicer", "ref_ladder", "deser1to4")
+KIT_CELLS = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "BUFx4_ASAP7_75t_R",
+             "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R")
+
+
+@dataclass(frozen=True)
+class Codes:
+    trim: int
+    ref_a: int
+    ref_b: int
+    source: str
+
+
+# Until the training logic closes its loops on the model, the codes are the ones
+# chosen by hand at tt and are used unchanged at every corner.
+HAND_CODES = Codes(trim=40, ref_a=32, ref_b=32, source="chosen by hand at tt")
+
+
+@dataclass(frozen=True)
+class Timeline:
+    stop_s: float = 26e-9
+    div_release_s: float = 1.1875e-9
+    logic_release_s: float = 4.0e-9
+    settled_s: float = 6.0e-9
+    energy_start_s: float = 8.0e-9
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd_v: float
+    temp_c: float
+    res_scale: float
+    cap_scale: float
+    wire_scale: float
+    run_dir: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                                   "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                   "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE",
+                                   "SIGNOFF_WIRE_SCALE")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SystemExit(f"lane: missing environment {', '.join(missing)}")
+        environment = os.environ
+        return cls(name=environment["SIGNOFF_CORNER"],
+                   vdd_v=float(environment["SIGNOFF_VDD"]),
+                   temp_c=float(environment["SIGNOFF_TEMP"]),
+                   res_scale=float(environment["SIGNOFF_RES_SCALE"]),
+                   cap_scale=float(environment["SIGNOFF_CAP_SCALE"]),
+                   wire_scale=float(environment["SIGNOFF_WIRE_SCALE"]),
+                   run_dir=Path(environment["SIGNOFF_DIR"]),
+                   header=Path(environment["SIGNOFF_HEADER"]),
+                   netlist=Path(environment["SIGNOFF_NETLIST"]))
+
+
+# NETLIST
+
+def remove_subcircuits(netlist_text, names):
+    """Drop the named subcircuits so that their stand-ins take their place."""
+    kept = []
+    skipping = None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if skipping is None and len(words) > 1 and words[0].lower() == ".subckt" \
+                and words[1] in names:
+            skipping = words[1]
+            continue
+        if skipping is not None:
+            if words and words[0].lower() == ".ends":
+                skipping = None
+            continue
+        kept.append(line)
+    if skipping is not None:
+        raise RuntimeError(f"lane: subcircuit {skipping} has no .ends")
+    return "\n".join(kept) + "\n"
+
+
+def check_cells(netlist_text, standins):
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, flags=re.I | re.M))
+    wanted = [name for name in BLOCKS if name not in standins] + list(KIT_CELLS)
+    absent = [name for name in wanted if name not in defined]
+    if absent:
+        raise SystemExit(f"lane: the netlist lacks {', '.join(absent)}")
+
+
+# STIMULUS
+
+def prbs7_bits(seed, count):
+    state = seed & 0x7F
+    if state == 0:
+        raise ValueError("PRBS7 seed must be nonzero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(state & 1)
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def pwl_bits(bits, ui_s, vdd_v, edge_s, start_s):
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for index, bit in enumerate(bits):
+        time = start_s + index * ui_s
+        target = vdd_v if bit else 0.0
+        if target != level:
+            if time > points[-1][0]:
+                points.append((time, level))
+            points.append((time + edge_s, target))
+            level = target
+    return " ".join(f"{time:.4e} {value:.4f}" for time, value in points)
+
+
+def code_ties(prefix, code, width, supply):
+    lines = []
+    for bit in range(width):
+        cell = "TIEHIx1_ASAP7_75t_R" if (code >> bit) & 1 else "TIELOx1_ASAP7_75t_R"
+        lines.append(f"xtie_{prefix}{bit} vss {supply} {prefix}{bit} {cell}")
+    return lines
+
+
+def trim_ties(code, supply):
+    lines = []
+    for step in range(80):
+        cell = "TIEHIx1_ASAP7_75t_R" if step < code else "TIELOx1_ASAP7_75t_R"
+        lines.append(f"xtie_trim{step} vss {supply} trim{step} {cell}")
+    return lines
+
+
+def clock_source(name, node, period_s, delay_s, vdd_v, edge_s=15e-12):
+    high_s = period_s / 2 - edge_s
+    return [
+        f"v{name} {name}_src 0 pulse(0 {vdd_v} {delay_s:.4e} {edge_s:.1e} {edge_s:.1e} "
+        f"{high_s:.4e} {period_s:.4e})",
+        f"xsrc1_{name} vss vdd_bench {name}_src {name}_b INVx2_ASAP7_75t_R",
+        f"xsrc2_{name} vss vdd_bench {name}_b {node} INVx4_ASAP7_75t_R",
+    ]
+
+
+def bench_lines(corner, codes, timeline, logic_dir):
+    vdd = corner.vdd_v
+    lines = ["* SUPPLIES"]
+    for supply in ("vdd_tx", "vdd_rx", "vdd_clk", "vdd_bench", "vdd_aggressor"):
+        lines.append(f"v{supply} {supply} 0 {vdd}")
+    lines.append("vvss vss 0 0")
+
+    lines.append("* QUARTER-RATE PHASES AND FORWARDED CLOCK")
+    quarter_s = 250e-12
+    first_edge_s = 0.5e-9
+    for phase in (0, 90, 180, 270):
+        delay_s = first_edge_s + phase / 360 * quarter_s
+        lines += clock_source(f"ck4_{phase}", f"ck4_{phase}", quarter_s, delay_s, vdd)
+    lines += clock_source("ck8", "ck8", quarter_s / 2, first_edge_s, vdd)
+
+    lines.append("* DIVIDER AND LOGIC RESETS")
+    release = timeline.div_release_s
+    lines.append(f"vdiv_rst div_rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} "
+                 f"{release + 15e-12:.4e} 0)")
+    lines.append("xdiv_rst vss vdd_bench div_rst_src div_rst BUFx4_ASAP7_75t_R")
+    logic = timeline.logic_release_s
+    lines.append(f"vlogic_rst logic_rst 0 pwl(0 {vdd} {logic:.4e} {vdd} "
+                 f"{logic + 15e-12:.4e} 0)")
+
+    lines.append("* REFERENCE CURRENT")
+    lines.append("iiref vdd_bench iref 20u")
+
+    lines.append("* CODES")
+    lines += trim_ties(codes.trim, "vdd_bench")
+    lines += code_ties("ref_a", codes.ref_a, 6, "vdd_bench")
+    lines += code_ties("ref_b", codes.ref_b, 6, "vdd_bench")
+
+    lines.append("* SLICE")
+    trim_nodes = " ".join(f"trim{step}" for step in range(80))
+    lines.append("xtx ck4_0 ck4_90 ck4_180 ck4_270 ck8 div_rst "
+                 + " ".join(f"tx_d{bit}" for bit in range(8))
+                 + " tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk vss stolvo_tx")
+    lines.append("xrx rx_pad rxclk_pad iref "
+                 + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
+                 + " ".join(f"ref_b{bit}" for bit in range(6)) + " "
+                 + trim_nodes + " div_rst "
+                 + " ".join(f"rx_d{bit}" for bit in range(8))
+                 + " rx_ck2 rx_ck1 vdd_rx vdd_clk vss stolvo_rx")
+
+    lines.append("* CHANNEL")
+    lines.append("xbundle agg_a_pad tx_pad agg_b_pad agg_a_far rx_pad agg_b_far bundle2mm")
+    lines.append("xclkline txclk_pad rxclk_pad line2mm")
+
+    lines.append("* AGGRESSORS")
+    pattern_bits = int(timeline.stop_s / UI_S) + 8
+    for name, seed in (("agg_a", 0x5A), ("agg_b", 0x23)):
+        bits = prbs7_bits(seed, pattern_bits)
+        lines.append(f"v{name} {name}_src 0 pwl({pwl_bits(bits, UI_S, vdd, 12e-12, 0.3e-9)})")
+        lines.append(f"xbuf_{name} vss vdd_aggressor {name}_src {name}_in BUFx4_ASAP7_75t_R")
+        lines.append(f"xpre_{name} {name}_in {name}_up {name}_dn vdd_aggressor vss predriver")
+        lines.append(f"xdrv_{name} {name}_up {name}_dn {name}_pad vdd_aggressor vss driver_nn")
+        lines.append(f"cpad_{name} {name}_pad vss {{120f*cap_scale}}")
+        lines.append(f"cw_{name} {name}_pad vss {{5f*cap_scale*wire_scale}}")
+        lines.append(f"cpad_{name}_far {name}_far vss {{120f*cap_scale}}")
+        lines.append(f"cw_{name}_far {name}_far vss {{3f*cap_scale*wire_scale}}")
+
+    lines.append("* LOGIC")
+    lines.append(f".model bridge_in adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} "
+                 "rise_delay=1p fall_delay=1p)")
+    lines.append(f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)")
+    lines.append("xbuf_tx_ck2 vss vdd_bench tx_ck2 tx_ck2_logic BUFx4_ASAP7_75t_R")
+    lines.append("xbuf_tx_ck1 vss vdd_bench tx_ck1 tx_ck1_logic BUFx4_ASAP7_75t_R")
+    rx_bits = " ".join(f"rx_logic{bit}" for bit in reversed(range(8)))
+    rx_digital = " ".join(f"d_rx{bit}" for bit in reversed(range(8)))
+    lines.append(f"alogic_in [logic_rst tx_ck1_logic tx_ck2_logic logic_rst rx_ck2_logic {rx_bits}] "
+                 f"[d_tx_rst d_tx_ck1 d_tx_ck2 d_rx_rst d_rx_ck2 {rx_digital}] bridge_in")
+    tx_digital = " ".join(f"d_tx{bit}" for bit in reversed(range(8)))
+    word_digital = " ".join(f"d_word{bit}" for bit in reversed(range(16)))
+    lines.append(f"alogic [d_tx_rst d_tx_ck1 d_tx_ck2 d_rx_rst d_rx_ck2 {rx_digital}] "
+                 f"[{tx_digital} {word_digital}] null lane_logic")
+    lines.append(f".model lane_logic d_cosim simulation=\"ivlng\" "
+                 f"sim_args=[\"{logic_dir}/lane_logic.vvp\"] delay=1p")
+    lines.append(f"alogic_out [{tx_digital}] ["
+                 + " ".join(f"tx_logic{bit}" for bit in reversed(range(8))) + "] bridge_out")
+    for bit in range(8):
+        lines.append(f"xbuf_tx_d{bit} vss vdd_bench tx_logic{bit} tx_d{bit} BUFx4_ASAP7_75t_R")
+        lines.append(f"cw_tx_d{bit} tx_d{bit} vss {{2f*cap_scale*wire_scale}}")
+    for bit in range(8):
+        lines.append(f"xbuf_rx_d{bit} vss vdd_bench rx_d{bit} rx_logic{bit} BUFx4_ASAP7_75t_R")
+        lines.append(f"cw_rx_d{bit} rx_d{bit} vss {{2f*cap_scale*wire_scale}}")
+    lines.append("xbuf_rx_ck2 vss vdd_bench rx_ck2 rx_ck2_logic BUFx4_ASAP7_75t_R")
+    for node in ("tx_ck2", "tx_ck1", "rx_ck2", "rx_ck1"):
+        lines.append(f"cw_{node} {node} vss {{2f*cap_scale*wire_scale}}")
+    return lines
+
+
+PROBES = {
+    "rx_pad": "v(rx_pad)",
+    "ckp": "v(xrx.ckp)",
+    "ckn": "v(xrx.ckn)",
+    "ref_a": "v(xrx.ref_a)",
+    "ref_b": "v(xrx.ref_b)",
+    "i_tx": "i(vvdd_tx)",
+    "i_rx": "i(vvdd_rx)",
+    "i_clk": "i(vvdd_clk)",
+}
+
+
+def write_deck(corner, codes, timeline, standins, logic_dir):
+    netlist = corner.netlist.read_text()
+    if standins:
+        netlist = remove_subcircuits(netlist, standins)
+    check_cells(netlist, standins)
+    cells = corner.run_dir / "lane_cells.sp"
+    cells.write_text(netlist)
+
+    parts = ["* Stolvo lane",
+             f".include {corner.header}",
+             f".include {cells}"]
+    if standins:
+        parts.append(f".include {ROOT}/benches/standin/blocks.sp")
+    parts += [f".include {ROOT}/circuits/tops/stolvo_tx.sp",
+              f".include {ROOT}/circuits/tops/stolvo_rx.sp",
+              f".include {ROOT}/benches/channel_lines.sp"]
+    parts += bench_lines(corner, codes, timeline, logic_dir)
+    # Sparse 1.3 stalls at the first logic clock edge with the co-simulation in
+    # the deck, so the lane uses KLU.
+    parts += [".options klu",
+              f".tran 0.5p {timeline.stop_s:.4e} 0 1p uic",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "wrdata lane_waves.txt " + " ".join(PROBES.values()),
+              ".endc",
+              ".end"]
+    deck = corner.run_dir / "lane.sp"
+    deck.write_text("\n".join(parts) + "\n")
+    return deck
+
+
+# LOGIC
+
+def build_logic(run_dir):
+    logic_dir = run_dir / "logic"
+    logic_dir.mkdir(exist_ok=True)
+    sources = ["rtl/prbs9_gen.sv", "rtl/ser16to8.sv", "rtl/des8to16.sv",
+               "benches/logic/lane_tx.sv", "benches/logic/lane_rx.sv",
+               "benches/logic/lane_logic.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "lane_logic", "-o", str(logic_dir / "lane_logic.vvp")]
+                   + [str(ROOT / name) for name in sources], check=True)
+    return logic_dir
+
+
+# RUN
+
+FATAL_LOG = re.compile(r"(?im)^(error|.*fatal|.*simulation\(s\) aborted|.*timestep too small"
+                       r"|.*singular matrix|.*no such vector)")
+
+
+def run_ngspice(deck):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    fatal = FATAL_LOG.search(text)
+    if result.returncode != 0 or fatal:
+        reason = fatal.group(0) if fatal else f"exit code {result.returncode}"
+        raise SystemExit(f"lane: ngspice failed ({reason}); see {log}")
+    return cpu_s
+
+
+def read_words(path, after_s):
+    if not path.exists():
+        raise SystemExit(f"lane: {path.name} was not written")
+    times_s, words = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise SystemExit(f"lane: {path.name} line {number} is garbled: {line!r}")
+        try:
+            time_s, word = int(fields[0]) * 1e-12, int(fields[1], 16)
+        except ValueError:
+            raise SystemExit(f"lane: {path.name} line {number} is garbled: {line!r}")
+        if time_s >= after_s:
+            times_s.append(time_s)
+            words.append(word)
+    return np.array(times_s), np.array(words, dtype=np.int64)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="stolvo.lane")
+    parser.add_argument("--standin", default="",
+                        help="comma-separated blocks replaced by behavioural stand-ins, or 'all'")
+    args = parser.parse_args(argv)
+    standins = BLOCKS if args.standin == "all" else tuple(
+        name for name in args.standin.split(",") if name)
+    unknown = [name for name in standins if name not in BLOCKS]
+    if unknown:
+        parser.error(f"unknown blocks {unknown}")
+
+    corner = Corner.from_environment()
+    timeline = Timeline()
+    codes = HAND_CODES
+    logic_dir = build_logic(corner.run_dir)
+    deck = write_deck(corner, codes, timeline, standins, logic_dir)
+    cpu_s = run_ngspice(deck)
+
+    waves = measure.read_wrdata(corner.run_dir / "lane_waves.txt", list(PROBES.values()))
+    time_s = waves["time"] if "time" in waves else next(iter(waves.values()))
+
+    # BITS
+    _, sent_words = read_words(corner.run_dir / "sent_words.txt", 0.0)
+    _, received_words = read_words(corner.run_dir / "received_words.txt", timeline.settled_s)
+    sent_bits = measure.words_to_bits(sent_words)
+    received_bits = measure.words_to_bits(received_words)
+    comparison = measure.compare_bits(sent_bits, received_bits, align_bits=32)
+
+    # EYE AT THE SLICER INPUT
+    rx_v = waves[PROBES["rx_pad"]]
+    instants, references = [], []
+    for clock, reference in (("ckp", "ref_a"), ("ckn", "ref_b")):
+        edges = measure.crossing_times(time_s, waves[PROBES[clock]], corner.vdd_v / 2, "rise")
+        edges = edges[(edges > timeline.settled_s) & (edges < timeline.stop_s - UI_S)]
+        instants.append(edges)
+        references.append(measure.sample_at(time_s, waves[PROBES[reference]], edges))
+    order = np.argsort(np.concatenate(instants))
+    instants_s = np.concatenate(instants)[order]
+    reference_v = np.concatenate(references)[order]
+    samples_v = measure.sample_at(time_s, rx_v, instants_s)
+    decisions = (samples_v > reference_v).astype(int)
+    offset = measure.align_samples_to_bits(decisions, sent_bits, search=len(sent_bits) - len(decisions))
+    expected = sent_bits[offset:offset + len(decisions)]
+    eye = measure.eye_at_instants(time_s, rx_v, instants_s, expected, UI_S)
+
+    # ENERGY
+    energy_j = measure.energy_per_bit_j(
+        time_s,
+        {"tx": -waves[PROBES["i_tx"]], "rx": -waves[PROBES["i_rx"]], "clk": -waves[PROBES["i_clk"]]},
+        {"tx": corner.vdd_v, "rx": corner.vdd_v, "clk": corner.vdd_v},
+        {"tx": 1.0, "rx": 1.0, "clk": 1.0 / 16},
+        timeline.energy_start_s, timeline.stop_s, BIT_RATE_HZ)
+
+    simulated_bits = round(timeline.stop_s * BIT_RATE_HZ)
+    print(f"note: codes {codes.source}: trim {codes.trim}, ref_a {codes.ref_a}, ref_b {codes.ref_b}")
+    print(f"note: stand-ins {', '.join(standins) if standins else 'none'}")
+    print(f"note: comparison aligned at sent bit {comparison.offset}, "
+          f"slicer samples aligned at sent bit {offset}")
+    print(f"bits_compared = {comparison.bits_compared}")
+    print(f"bit_errors = {comparison.bit_errors}")
+    print(f"alignment_bit = {comparison.offset}")
+    print(f"eye_height_mv = {eye.height_v * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.width_ui:.3f}")
+    print(f"energy_pj_per_bit = {energy_j * 1e12:.4f}")
+    print(f"trim_code = {codes.trim}")
+    print(f"ref_a_code = {codes.ref_a}")
+    print(f"ref_b_code = {codes.ref_b}")
+    print(f"simulated_bits = {simulated_bits:.0f}")
+    print(f"cpu_s_per_bit = {measure.cpu_seconds_per_bit(cpu_s, simulated_bits):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

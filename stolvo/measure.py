@@ -1,0 +1,535 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+
+MINIMUM_BITS_PER_LEVEL = 16
+MINIMUM_DECISIONS = 16
+ALIGNMENT_MARGIN = 0.25
+
+
+# ERRORS
+
+class MeasurementError(Exception):
+    """A figure cannot be measured from the data given."""
+
+
+class WaveformFileError(MeasurementError):
+    """A wrdata file is missing, garbled or lacks a requested column."""
+
+
+class InvalidInputError(MeasurementError):
+    """An argument has the wrong shape, a non-finite value or a bad option."""
+
+
+class OutsideWaveformError(MeasurementError):
+    """An instant or a window lies outside the simulated time."""
+
+
+class NoCrossingError(MeasurementError):
+    """A waveform never crosses the level with the requested edge."""
+
+
+class TooFewBitsError(MeasurementError):
+    """Too few bits, or too few of one value, for the figure to mean anything."""
+
+
+class EyeScanError(MeasurementError):
+    """The eye stays open across the whole scan, so its edges are not seen."""
+
+
+class NegativeEnergyError(MeasurementError):
+    """A supply domain returns more energy than it draws over the window."""
+
+
+class AlignmentError(MeasurementError):
+    """No offset of the sent stream fits the received bits."""
+
+
+class AmbiguousAlignment(AlignmentError):
+    """More than one offset fits equally well, so the comparison means nothing."""
+
+
+class ConstantStream(AlignmentError):
+    """The received bits are all 0 or all 1, as from a divider held in reset."""
+
+
+# RESULTS
+
+@dataclass(frozen=True)
+class EyeResult:
+    height_v: float
+    width_ui: float
+    centre_offset_s: float | None
+    left_offset_s: float | None
+    right_offset_s: float | None
+    lowest_one_v: float
+    highest_zero_v: float
+    lowest_one_index: int
+    highest_zero_index: int
+    ones: int
+    zeros: int
+
+
+@dataclass(frozen=True)
+class Comparison:
+    offset: int
+    bits_compared: int
+    bit_errors: int
+    first_error_index: int | None
+    aligned_run: int
+
+
+# INPUT CHECKS
+
+def _finite_vector(values, name, minimum_length=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise InvalidInputError(f"{name} is not numeric: {error}") from error
+    if array.ndim != 1:
+        raise InvalidInputError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum_length:
+        raise TooFewBitsError(f"{name} has {array.size} values, at least {minimum_length} are needed")
+    if not np.all(np.isfinite(array)):
+        index = int(np.flatnonzero(~np.isfinite(array))[0])
+        raise InvalidInputError(f"{name} holds a non-finite value at index {index}")
+    return array
+
+
+def _finite_scalar(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise InvalidInputError(f"{name} is not a number: {value!r}") from error
+    if not np.isfinite(number):
+        raise InvalidInputError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _positive_scalar(value, name):
+    number = _finite_scalar(value, name)
+    if number <= 0:
+        raise InvalidInputError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _positive_integer(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise InvalidInputError(f"{name} must be an integer, got {value!r}")
+    if value <= 0:
+        raise InvalidInputError(f"{name} must be positive, got {value}")
+    return int(value)
+
+
+def _increasing_time(time_s, name="time_s"):
+    time = _finite_vector(time_s, name, minimum_length=2)
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise InvalidInputError(f"{name} does not increase at index {index} ({time[index]:.6e} s)")
+    return time
+
+
+def _waveform(time_s, values, name):
+    time = _increasing_time(time_s)
+    signal = _finite_vector(values, name, minimum_length=2)
+    if signal.size != time.size:
+        raise InvalidInputError(f"{name} has {signal.size} samples but time_s has {time.size}")
+    return time, signal
+
+
+def _bit_vector(bits, name, minimum_length=1):
+    array = np.asarray(bits)
+    if array.ndim != 1:
+        raise InvalidInputError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum_length:
+        raise TooFewBitsError(f"{name} has {array.size} bits, at least {minimum_length} are needed")
+    if array.dtype == bool:
+        return array.astype(np.int8)
+    try:
+        numbers = array.astype(float)
+    except (TypeError, ValueError) as error:
+        raise InvalidInputError(f"{name} is not numeric: {error}") from error
+    binary = (numbers == 0) | (numbers == 1)
+    if not np.all(binary):
+        index = int(np.flatnonzero(~binary)[0])
+        raise InvalidInputError(f"{name} holds {array[index]!r} at index {index}, bits must be 0 or 1")
+    return numbers.astype(np.int8)
+
+
+def _is_constant(bits):
+    return bool(np.all(bits == bits[0]))
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path, names):
+    """Read columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first line holds the vector names and the first of them must be
+    ``time``. Names are matched without case because ngspice keeps vectors in
+    lower case. The result holds ``time`` and every requested name as float
+    arrays. Raises WaveformFileError on a missing file, a missing or repeated
+    name, a short or non-numeric row, a non-finite value or a time column that
+    does not increase.
+    """
+    if isinstance(names, str):
+        raise InvalidInputError(f"names must be a list of vector names, got the string {names!r}")
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise WaveformFileError(f"cannot read {path}: {error}") from error
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)]
+    lines = [(number, tokens) for number, tokens in lines if tokens]
+    if not lines:
+        raise WaveformFileError(f"{path} is empty")
+
+    header_line, header = lines[0]
+    columns = [token.lower() for token in header]
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise WaveformFileError(f"{path} has no column names, write it with wr_vecnames set")
+    if columns[0] != "time":
+        raise WaveformFileError(f"{path} starts with column {header[0]!r}, expected time")
+    repeated = sorted({column for column in columns if columns.count(column) > 1})
+    if repeated:
+        raise WaveformFileError(
+            f"{path} repeats columns {repeated}, write it with wr_singlescale set")
+
+    wanted = list(names)
+    indices = {}
+    for name in ["time"] + wanted:
+        key = str(name).lower()
+        if key not in columns:
+            raise WaveformFileError(f"{path} has no column {name!r}, it holds {header}")
+        indices[name] = columns.index(key)
+
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise WaveformFileError(f"{path} has {len(rows)} data rows, at least 2 are needed")
+    for number, tokens in rows:
+        if len(tokens) != len(columns):
+            raise WaveformFileError(
+                f"{path} line {number} has {len(tokens)} values, expected {len(columns)}")
+    try:
+        data = np.array([tokens for _, tokens in rows], dtype=float)
+    except ValueError as error:
+        for number, tokens in rows:
+            for token in tokens:
+                try:
+                    float(token)
+                except ValueError:
+                    raise WaveformFileError(
+                        f"{path} line {number} holds non-numeric {token!r}") from None
+        raise WaveformFileError(f"{path} holds a value that is not a number: {error}") from error
+    if not np.all(np.isfinite(data)):
+        row, column = np.argwhere(~np.isfinite(data))[0]
+        raise WaveformFileError(
+            f"{path} line {rows[row][0]} holds {rows[row][1][column]!r} in column {header[column]}")
+
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        row = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise WaveformFileError(f"{path} line {rows[row][0]} does not advance in time")
+
+    return {name: data[:, index].copy() for name, index in indices.items()}
+
+
+# WAVEFORM MEASUREMENTS
+
+def crossing_times(time_s, voltage_v, level_v, edge):
+    """Return the times at which voltage_v crosses level_v on the given edge.
+
+    Each crossing is interpolated linearly between the two samples around it.
+    A sample exactly at the level counts as above it, so rises and falls
+    alternate. Raises NoCrossingError when there is no crossing of that edge.
+    """
+    time, voltage = _waveform(time_s, voltage_v, "voltage_v")
+    level = _finite_scalar(level_v, "level_v")
+    above = voltage >= level
+    if edge == "rise":
+        before = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "fall":
+        before = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise InvalidInputError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    if before.size == 0:
+        raise NoCrossingError(f"no {edge} through {level} V in {time[0]:.6e} to {time[-1]:.6e} s")
+
+    fraction = (level - voltage[before]) / (voltage[before + 1] - voltage[before])
+    return time[before] + fraction * (time[before + 1] - time[before])
+
+
+def _interpolate(time, values, instants):
+    outside = (instants < time[0]) | (instants > time[-1])
+    if np.any(outside):
+        instant = instants[np.flatnonzero(outside)[0]]
+        raise OutsideWaveformError(
+            f"instant {instant:.6e} s lies outside {time[0]:.6e} to {time[-1]:.6e} s")
+    return np.interp(instants, time, values)
+
+
+def sample_at(time_s, voltage_v, instants_s):
+    """Return voltage_v interpolated linearly at every instant.
+
+    Raises OutsideWaveformError when an instant lies before the first or after
+    the last sample.
+    """
+    time, voltage = _waveform(time_s, voltage_v, "voltage_v")
+    instants = _finite_vector(instants_s, "instants_s")
+    return _interpolate(time, voltage, instants)
+
+
+def _eye_edge(offsets, opening, start, step):
+    index = start
+    while 0 <= index + step < offsets.size:
+        if opening[index + step] <= 0:
+            fraction = opening[index] / (opening[index] - opening[index + step])
+            return offsets[index] + fraction * (offsets[index + step] - offsets[index])
+        index += step
+    raise EyeScanError(
+        f"the eye is still open at an offset of {offsets[index]:.6e} s, the scan cannot find its edge")
+
+
+def eye_at_instants(time_s, voltage_v, instants_s, bits, ui_s, scan_step_s=0.25e-12):
+    """Measure the eye of voltage_v at the sampling instants, given the bit at each.
+
+    Height is the lowest voltage among the ones less the highest among the
+    zeros, at the instants themselves. It is negative when the eye is closed.
+    Width is the length in UI of the offsets around zero, scanned from -1 UI to
+    +1 UI, over which the lowest one stays above the highest zero. Each edge is
+    interpolated between scan points. A closed eye has width 0 and no centre.
+    The waveform must extend one UI beyond the first and last instants.
+    """
+    time, voltage = _waveform(time_s, voltage_v, "voltage_v")
+    instants = _finite_vector(instants_s, "instants_s")
+    levels = _bit_vector(bits, "bits")
+    if levels.size != instants.size:
+        raise InvalidInputError(f"bits has {levels.size} values but instants_s has {instants.size}")
+    ui = _positive_scalar(ui_s, "ui_s")
+    step = _positive_scalar(scan_step_s, "scan_step_s")
+    if step >= ui:
+        raise InvalidInputError(f"scan_step_s {step} must be shorter than ui_s {ui}")
+
+    ones = np.flatnonzero(levels == 1)
+    zeros = np.flatnonzero(levels == 0)
+    if ones.size < MINIMUM_BITS_PER_LEVEL or zeros.size < MINIMUM_BITS_PER_LEVEL:
+        raise TooFewBitsError(
+            f"{ones.size} ones and {zeros.size} zeros, at least {MINIMUM_BITS_PER_LEVEL} of each are needed")
+
+    count = int(np.floor(ui / step + 1e-9))
+    offsets = np.arange(-count, count + 1) * step
+    centre = count
+    samples = _interpolate(time, voltage, (instants[None, :] + offsets[:, None]).ravel())
+    samples = samples.reshape(offsets.size, instants.size)
+    lowest_one = samples[:, ones].min(axis=1)
+    highest_zero = samples[:, zeros].max(axis=1)
+    opening = lowest_one - highest_zero
+
+    lowest_one_index = int(ones[np.argmin(samples[centre, ones])])
+    highest_zero_index = int(zeros[np.argmax(samples[centre, zeros])])
+    height = float(opening[centre])
+
+    if height <= 0:
+        left = right = middle = None
+        width = 0.0
+    else:
+        left = float(_eye_edge(offsets, opening, centre, -1))
+        right = float(_eye_edge(offsets, opening, centre, 1))
+        middle = 0.5 * (left + right)
+        width = (right - left) / ui
+
+    return EyeResult(
+        height_v=height,
+        width_ui=float(width),
+        centre_offset_s=middle,
+        left_offset_s=left,
+        right_offset_s=right,
+        lowest_one_v=float(lowest_one[centre]),
+        highest_zero_v=float(highest_zero[centre]),
+        lowest_one_index=lowest_one_index,
+        highest_zero_index=highest_zero_index,
+        ones=int(ones.size),
+        zeros=int(zeros.size),
+    )
+
+
+# ENERGY
+
+def _window_integral(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, values), points))
+
+
+def domain_energy_j(time_s, supply_current_a, supply_v, weight, t_start_s, t_stop_s):
+    """Return the weighted energy drawn by each supply domain over the window.
+
+    Current is positive when drawn from the supply into the circuit. ngspice
+    reports the current of a voltage source as negative when the source
+    delivers power, so pass the negated source current. supply_v may be a
+    constant or a waveform on time_s. Raises NegativeEnergyError for a domain
+    that returns energy over the window, which points to a sign error.
+    """
+    time = _increasing_time(time_s)
+    start = _finite_scalar(t_start_s, "t_start_s")
+    stop = _finite_scalar(t_stop_s, "t_stop_s")
+    if stop <= start:
+        raise InvalidInputError(f"t_stop_s {stop} must be later than t_start_s {start}")
+    if start < time[0] or stop > time[-1]:
+        raise OutsideWaveformError(
+            f"window {start:.6e} to {stop:.6e} s lies outside {time[0]:.6e} to {time[-1]:.6e} s")
+
+    domains = set(supply_current_a)
+    if not domains:
+        raise InvalidInputError("no supply domains given")
+    if set(supply_v) != domains or set(weight) != domains:
+        raise InvalidInputError(
+            f"domains differ: currents {sorted(supply_current_a)}, "
+            f"voltages {sorted(supply_v)}, weights {sorted(weight)}")
+
+    energies = {}
+    for domain in sorted(domains):
+        current = _finite_vector(supply_current_a[domain], f"current of {domain}", minimum_length=2)
+        if current.size != time.size:
+            raise InvalidInputError(f"current of {domain} has {current.size} samples, time_s has {time.size}")
+        if np.ndim(supply_v[domain]) == 0:
+            voltage = np.full(time.size, _positive_scalar(supply_v[domain], f"voltage of {domain}"))
+        else:
+            voltage = _finite_vector(supply_v[domain], f"voltage of {domain}", minimum_length=2)
+            if voltage.size != time.size:
+                raise InvalidInputError(
+                    f"voltage of {domain} has {voltage.size} samples, time_s has {time.size}")
+        scale = _positive_scalar(weight[domain], f"weight of {domain}")
+
+        energy = scale * _window_integral(time, voltage * current, start, stop)
+        if energy < 0:
+            raise NegativeEnergyError(
+                f"domain {domain} returns {-energy:.6e} J over the window, check the current sign")
+        energies[domain] = energy
+    return energies
+
+
+def energy_per_bit_j(time_s, supply_current_a, supply_v, weight, t_start_s, t_stop_s, bit_rate_hz):
+    """Return the weighted supply energy over the window divided by the bits in it.
+
+    The bits in the window are bit_rate_hz times its duration. Sign and weight
+    rules are those of domain_energy_j.
+    """
+    energies = domain_energy_j(time_s, supply_current_a, supply_v, weight, t_start_s, t_stop_s)
+    rate = _positive_scalar(bit_rate_hz, "bit_rate_hz")
+    bits = rate * (float(t_stop_s) - float(t_start_s))
+    if bits < 1:
+        raise TooFewBitsError(f"the window holds {bits:.3f} bits, at least 1 is needed")
+    total = sum(energies.values())
+    if total <= 0:
+        raise NegativeEnergyError(f"total energy over the window is {total:.6e} J")
+    return total / bits
+
+
+# BIT STREAMS
+
+def words_to_bits(words, width=16):
+    """Unpack words into a serial bit stream, bit 0 of each word first in time."""
+    size = _positive_integer(width, "width")
+    array = np.asarray(words)
+    if array.ndim != 1 or array.size == 0:
+        raise InvalidInputError(f"words must be a non-empty one-dimensional sequence, got shape {array.shape}")
+    if not np.issubdtype(array.dtype, np.integer):
+        raise InvalidInputError(f"words must be integers, got {array.dtype}")
+    values = array.astype(object)
+    bad = [index for index, value in enumerate(values) if value < 0 or value >= 1 << size]
+    if bad:
+        raise InvalidInputError(f"word {values[bad[0]]!r} at index {bad[0]} does not fit in {size} bits")
+    return np.array([(int(value) >> bit) & 1 for value in values for bit in range(size)], dtype=np.int8)
+
+
+def align_samples_to_bits(decisions, sent_bits, search):
+    """Return the offset m over range(search) at which decisions[n] best matches sent_bits[n + m].
+
+    The best offset must beat the second best by ALIGNMENT_MARGIN of the
+    decisions, or AmbiguousAlignment is raised. Constant decisions raise
+    ConstantStream.
+    """
+    received = _bit_vector(decisions, "decisions", minimum_length=MINIMUM_DECISIONS)
+    sent = _bit_vector(sent_bits, "sent_bits")
+    offsets = _positive_integer(search, "search")
+    if offsets < 2:
+        raise InvalidInputError("search must cover at least two offsets to judge the alignment")
+    if _is_constant(received):
+        raise ConstantStream(f"all {received.size} decisions are {received[0]}")
+    if sent.size < received.size + offsets - 1:
+        raise TooFewBitsError(
+            f"sent_bits has {sent.size} bits, {received.size + offsets - 1} are needed to search {offsets} offsets")
+
+    windows = sliding_window_view(sent, received.size)[:offsets]
+    matches = np.count_nonzero(windows == received, axis=1)
+    order = np.argsort(matches, kind="stable")[::-1]
+    best, second = int(order[0]), int(order[1])
+    needed = max(1, int(np.ceil(ALIGNMENT_MARGIN * received.size)))
+    if matches[best] - matches[second] < needed:
+        raise AmbiguousAlignment(
+            f"offset {best} matches {matches[best]} of {received.size} decisions and offset {second} "
+            f"matches {matches[second]}, a lead of {needed} is needed")
+    return best
+
+
+def compare_bits(sent_bits, received_bits, align_bits=32):
+    """Align the received stream on its first align_bits and count errors in the rest.
+
+    Exactly one offset o must give received[0:align_bits] == sent[o:o + align_bits].
+    The bits after the alignment window are then compared with the sent
+    stream at that offset. first_error_index counts from the first received
+    bit. aligned_run is the number of received bits, alignment window
+    included, that match before the first error.
+    """
+    sent = _bit_vector(sent_bits, "sent_bits")
+    received = _bit_vector(received_bits, "received_bits")
+    window = _positive_integer(align_bits, "align_bits")
+    if received.size <= window:
+        raise TooFewBitsError(
+            f"received_bits has {received.size} bits, more than the {window} alignment bits are needed")
+    head = received[:window]
+    if _is_constant(head):
+        raise ConstantStream(f"the first {window} received bits are all {head[0]}")
+    if sent.size < window:
+        raise TooFewBitsError(f"sent_bits has {sent.size} bits, fewer than the {window} alignment bits")
+
+    fits = np.flatnonzero(np.all(sliding_window_view(sent, window) == head, axis=1))
+    if fits.size == 0:
+        raise AlignmentError(f"no offset of the sent stream matches the first {window} received bits")
+    if fits.size > 1:
+        raise AmbiguousAlignment(
+            f"offsets {fits[:8].tolist()} all match the first {window} received bits")
+    offset = int(fits[0])
+    if offset + received.size > sent.size:
+        raise TooFewBitsError(
+            f"sent_bits has {sent.size} bits, {offset + received.size} are needed at offset {offset}")
+
+    expected = sent[offset:offset + received.size]
+    errors = np.flatnonzero(received != expected)
+    first_error = int(errors[0]) if errors.size else None
+    return Comparison(
+        offset=offset,
+        bits_compared=int(received.size - window),
+        bit_errors=int(errors.size),
+        first_error_index=first_error,
+        aligned_run=first_error if first_error is not None else int(received.size),
+    )
+
+
+# SIMULATION COST
+
+def cpu_seconds_per_bit(cpu_s, simulated_bits):
+    """Return the CPU time of a run divided by the bits it simulated."""
+    seconds = _positive_scalar(cpu_s, "cpu_s")
+    bits = _positive_integer(simulated_bits, "simulated_bits")
+    return seconds / bits

@@ -1,0 +1,443 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stolvo.measure import (
+    AlignmentError,
+    AmbiguousAlignment,
+    ConstantStream,
+    EyeScanError,
+    InvalidInputError,
+    MeasurementError,
+    NegativeEnergyError,
+    NoCrossingError,
+    OutsideWaveformError,
+    TooFewBitsError,
+    WaveformFileError,
+    align_samples_to_bits,
+    compare_bits,
+    cpu_seconds_per_bit,
+    crossing_times,
+    energy_per_bit_j,
+    eye_at_instants,
+    read_wrdata,
+    sample_at,
+    words_to_bits,
+)
+
+CASES = Path(__file__).parent / "cases"
+UI_S = 62.5e-12
+
+
+def prbs9(count, seed=0x1FF):
+    state = seed
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 8) ^ (state >> 4)) & 1
+        state = ((state << 1) | bit) & 0x1FF
+        bits.append(bit)
+    return np.array(bits, dtype=np.int8)
+
+
+# WRDATA FILES
+
+def test_read_wrdata_returns_named_columns():
+    data = read_wrdata(CASES / "wrdata_rc_step.txt", ["v(out)", "I(VDD)"])
+
+    assert set(data) == {"time", "v(out)", "I(VDD)"}
+    assert data["time"].size == 61
+    assert data["time"][0] == 0.0
+    assert data["time"][-1] == pytest.approx(60e-12, abs=1e-18)
+    assert data["v(out)"][6] == pytest.approx(0.7 * (1 - math.exp(-0.1)), rel=1e-6, abs=0)
+    assert np.all(data["I(VDD)"] == -5e-4)
+
+
+@pytest.mark.parametrize("case", [
+    "wrdata_truncated_row.txt",
+    "wrdata_non_numeric.txt",
+    "wrdata_nan.txt",
+    "wrdata_time_backwards.txt",
+    "wrdata_no_names.txt",
+    "wrdata_time_per_column.txt",
+    "wrdata_header_only.txt",
+])
+def test_read_wrdata_rejects_garbled_file(case):
+    with pytest.raises(WaveformFileError):
+        read_wrdata(CASES / case, ["v(out)"])
+
+
+def test_read_wrdata_rejects_missing_column():
+    with pytest.raises(WaveformFileError, match="v\\(rx_pad\\)"):
+        read_wrdata(CASES / "wrdata_rc_step.txt", ["v(out)", "v(rx_pad)"])
+
+
+def test_read_wrdata_rejects_missing_file(tmp_path):
+    with pytest.raises(WaveformFileError):
+        read_wrdata(tmp_path / "lane.txt", ["v(out)"])
+
+
+# CROSSINGS AND SAMPLES
+
+def test_crossing_of_rc_step():
+    data = read_wrdata(CASES / "wrdata_rc_step.txt", ["v(out)"])
+
+    crossings = crossing_times(data["time"], data["v(out)"], 0.35, "rise")
+
+    assert crossings.size == 1
+    assert crossings[0] == pytest.approx(5e-12 + 10e-12 * math.log(2), abs=0.05e-12)
+    with pytest.raises(NoCrossingError):
+        crossing_times(data["time"], data["v(out)"], 0.35, "fall")
+
+
+def test_crossing_edges_are_not_swapped():
+    time = np.array([0, 9, 11, 29, 31, 40]) * 1e-12
+    voltage = np.array([0, 0, 1, 1, 0, 0]) * 0.7
+
+    rises = crossing_times(time, voltage, 0.35, "rise")
+    falls = crossing_times(time, voltage, 0.35, "fall")
+
+    assert rises == pytest.approx([10e-12], abs=1e-18)
+    assert falls == pytest.approx([30e-12], abs=1e-18)
+
+
+def test_crossings_of_sine():
+    time = np.linspace(0, 0.99e-9, 3961)
+    voltage = 0.2 + 0.1 * np.sin(2 * np.pi * 4e9 * time)
+
+    rises = crossing_times(time, voltage, 0.2, "rise")
+    falls = crossing_times(time, voltage, 0.2, "fall")
+
+    assert rises == pytest.approx(np.arange(1, 4) * 250e-12, abs=0.01e-12)
+    assert falls == pytest.approx(125e-12 + np.arange(4) * 250e-12, abs=0.01e-12)
+
+
+def test_crossing_rejects_bad_edge_and_lengths():
+    time = np.array([0.0, 1e-12, 2e-12])
+    with pytest.raises(InvalidInputError):
+        crossing_times(time, [0.0, 1.0, 0.0], 0.5, "rising")
+    with pytest.raises(InvalidInputError):
+        crossing_times(time, [0.0, 1.0], 0.5, "rise")
+
+
+def test_sample_at_interpolates_triangle():
+    time = np.array([0, 10, 20]) * 1e-12
+    voltage = np.array([0.1, 0.5, 0.2])
+
+    samples = sample_at(time, voltage, np.array([2.5, 10, 15]) * 1e-12)
+
+    assert samples == pytest.approx([0.2, 0.5, 0.35], abs=1e-12)
+
+
+@pytest.mark.parametrize("instant_s", [-1e-15, 20.001e-12])
+def test_sample_at_rejects_instant_outside(instant_s):
+    time = np.array([0, 10, 20]) * 1e-12
+    with pytest.raises(OutsideWaveformError):
+        sample_at(time, [0.1, 0.5, 0.2], [5e-12, instant_s])
+
+
+# ALIGNMENT OF DECISIONS
+
+@pytest.mark.parametrize("offset", [3, 27])
+def test_align_finds_offset_despite_errors(offset):
+    sent = prbs9(200)
+    decisions = sent[offset:offset + 64].copy()
+    decisions[[5, 20, 40]] ^= 1
+
+    assert align_samples_to_bits(decisions, sent, 32) == offset
+
+
+def test_align_rejects_periodic_stream():
+    sent = np.tile([0, 1], 100)
+    with pytest.raises(AmbiguousAlignment):
+        align_samples_to_bits(sent[:64], sent, 16)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_align_rejects_constant_decisions(value):
+    with pytest.raises(ConstantStream):
+        align_samples_to_bits(np.full(64, value), prbs9(200), 32)
+
+
+def test_align_rejects_short_sent_stream():
+    sent = prbs9(80)
+    with pytest.raises(TooFewBitsError):
+        align_samples_to_bits(sent[:64], sent, 32)
+
+
+# EYE
+
+def piecewise_eye(bits, levels, shifts, rise_s=20e-12):
+    points = [(0.0, levels[0])]
+    for k in range(1, len(bits)):
+        if levels[k] != levels[k - 1]:
+            boundary = k * UI_S + shifts.get(k, 0.0)
+            points.append((boundary - rise_s / 2, levels[k - 1]))
+            points.append((boundary + rise_s / 2, levels[k]))
+    points.append((len(bits) * UI_S, levels[-1]))
+    time, voltage = zip(*points)
+    return np.array(time), np.array(voltage)
+
+
+def run_middle(bits, value, indices):
+    for k in indices:
+        if np.all(bits[k - 1:k + 2] == value):
+            return k
+    raise AssertionError("pattern has no such run")
+
+
+def edge_indices(bits, rising):
+    wanted = (0, 1) if rising else (1, 0)
+    return [k for k in range(1, len(bits)) if (bits[k - 1], bits[k]) == wanted]
+
+
+def known_eye(swap_order):
+    bits = prbs9(120)
+    levels = np.where(bits == 1, 0.4, 0.1)
+    inside = range(3, len(bits) - 3)
+    if swap_order:
+        inside = inside[::-1]
+    weak_one = run_middle(bits, 1, inside)
+    strong_zero = run_middle(bits, 0, inside)
+    levels[weak_one] = 0.35
+    levels[strong_zero] = 0.15
+
+    rises = edge_indices(bits, True)
+    falls = edge_indices(bits, False)
+    early, late = (-5e-12, 7e-12) if not swap_order else (7e-12, -5e-12)
+    shifts = {rises[3]: early, falls[3]: early, rises[-4]: late, falls[-4]: late}
+
+    time, voltage = piecewise_eye(bits, levels, shifts)
+    used = np.arange(2, len(bits) - 2)
+    instants = (used + 0.5) * UI_S
+    return time, voltage, instants, bits[used], weak_one - 2, strong_zero - 2
+
+
+@pytest.mark.parametrize("swap_order", [False, True])
+def test_eye_of_piecewise_pattern(swap_order):
+    time, voltage, instants, bits, weak_one, strong_zero = known_eye(swap_order)
+
+    eye = eye_at_instants(time, voltage, instants, bits, UI_S)
+
+    assert eye.height_v == pytest.approx(0.2, abs=1e-9)
+    assert eye.lowest_one_v == pytest.approx(0.35, abs=1e-9)
+    assert eye.highest_zero_v == pytest.approx(0.15, abs=1e-9)
+    assert eye.lowest_one_index == weak_one
+    assert eye.highest_zero_index == strong_zero
+    assert eye.width_ui == pytest.approx((62.5 - 12) / 62.5, abs=1e-6)
+    assert eye.left_offset_s == pytest.approx(-31.25e-12 + 7e-12, abs=1e-16)
+    assert eye.right_offset_s == pytest.approx(31.25e-12 - 5e-12, abs=1e-16)
+    assert eye.centre_offset_s == pytest.approx(1e-12, abs=1e-16)
+
+
+def test_eye_scales_with_swing():
+    time, voltage, instants, bits, _, _ = known_eye(False)
+
+    eye = eye_at_instants(time, 0.5 * voltage, instants, bits, UI_S)
+
+    assert eye.height_v == pytest.approx(0.1, abs=1e-9)
+    assert eye.width_ui == pytest.approx((62.5 - 12) / 62.5, abs=1e-6)
+
+
+def test_eye_sampled_late_is_off_centre():
+    time, voltage, instants, bits, _, _ = known_eye(False)
+
+    eye = eye_at_instants(time, voltage, instants + 10e-12, bits, UI_S)
+
+    assert eye.centre_offset_s == pytest.approx(-9e-12, abs=1e-16)
+    assert eye.width_ui == pytest.approx((62.5 - 12) / 62.5, abs=1e-6)
+
+
+def test_closed_eye_reports_negative_height():
+    time, voltage, instants, bits, _, _ = known_eye(False)
+
+    eye = eye_at_instants(time, voltage, instants, 1 - bits, UI_S)
+
+    assert eye.height_v == pytest.approx(-0.3, abs=1e-9)
+    assert eye.width_ui == 0.0
+    assert eye.centre_offset_s is None
+
+
+def test_eye_rejects_too_few_ones():
+    time, voltage, instants, bits, _, _ = known_eye(False)
+    keep = np.concatenate((np.flatnonzero(bits == 1)[:15], np.flatnonzero(bits == 0)))
+    keep.sort()
+    with pytest.raises(TooFewBitsError):
+        eye_at_instants(time, voltage, instants[keep], bits[keep], UI_S)
+
+
+def test_eye_rejects_scan_beyond_waveform():
+    time, voltage, instants, bits, _, _ = known_eye(False)
+    with pytest.raises(OutsideWaveformError):
+        eye_at_instants(time, voltage, instants - 2 * UI_S, bits, UI_S)
+
+
+def test_eye_rejects_eye_wider_than_scan():
+    bits = prbs9(120)
+    time, voltage = piecewise_eye(np.repeat(bits, 4), np.repeat(np.where(bits == 1, 0.4, 0.1), 4), {})
+    instants = (4 * np.arange(2, len(bits) - 2) + 2) * UI_S
+    with pytest.raises(EyeScanError):
+        eye_at_instants(time, voltage, instants, bits[2:-2], UI_S)
+
+
+# ENERGY
+
+def constant_supplies(tx_a=1e-3, rx_a=0.5e-3, clk_a=2e-3):
+    time = np.linspace(0, 20e-9, 11)
+    currents = {name: np.full(time.size, value) for name, value in
+                (("tx", tx_a), ("rx", rx_a), ("clk", clk_a))}
+    voltages = {"tx": 0.7, "rx": 0.7, "clk": 0.7}
+    weights = {"tx": 1.0, "rx": 1.0, "clk": 1 / 16}
+    return time, currents, voltages, weights
+
+
+def test_energy_of_constant_currents():
+    time, currents, voltages, weights = constant_supplies()
+
+    energy = energy_per_bit_j(time, currents, voltages, weights, 2e-9, 12e-9, 16e9)
+
+    expected = 0.7 * (1e-3 + 0.5e-3 + 2e-3 / 16) * 10e-9 / 160
+    assert energy == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_energy_sees_halved_current():
+    time, currents, voltages, weights = constant_supplies(tx_a=0.5e-3)
+
+    energy = energy_per_bit_j(time, currents, voltages, weights, 2e-9, 12e-9, 16e9)
+
+    expected = 0.7 * (0.5e-3 + 0.5e-3 + 2e-3 / 16) * 10e-9 / 160
+    assert energy == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("domains", [("tx", "rx", "clk"), ("clk",)])
+def test_energy_rejects_source_sign(domains):
+    time, currents, voltages, weights = constant_supplies()
+    for domain in domains:
+        currents[domain] = -currents[domain]
+    with pytest.raises(NegativeEnergyError):
+        energy_per_bit_j(time, currents, voltages, weights, 2e-9, 12e-9, 16e9)
+
+
+def test_energy_interpolates_window_edges():
+    time = np.array([0, 3, 7, 11, 14, 20]) * 1e-9
+    current = 2e-3 * time / 20e-9
+    voltage = np.full(time.size, 0.7)
+
+    energy = energy_per_bit_j(time, {"tx": current}, {"tx": voltage}, {"tx": 1.0}, 5e-9, 15e-9, 16e9)
+
+    assert energy == pytest.approx(0.7 * 1e-3 * 10e-9 / 160, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("window_s", [(-1e-9, 10e-9), (10e-9, 21e-9)])
+def test_energy_rejects_window_outside(window_s):
+    time, currents, voltages, weights = constant_supplies()
+    with pytest.raises(OutsideWaveformError):
+        energy_per_bit_j(time, currents, voltages, weights, *window_s, 16e9)
+
+
+def test_energy_rejects_mismatched_domains():
+    time, currents, voltages, weights = constant_supplies()
+    del weights["clk"]
+    with pytest.raises(InvalidInputError):
+        energy_per_bit_j(time, currents, voltages, weights, 2e-9, 12e-9, 16e9)
+
+
+def test_energy_from_file_needs_sign_and_bits():
+    data = read_wrdata(CASES / "wrdata_rc_step.txt", ["i(vdd)"])
+    with pytest.raises(NegativeEnergyError):
+        energy_per_bit_j(data["time"], {"tx": data["i(vdd)"]}, {"tx": 0.7}, {"tx": 1.0}, 0, 60e-12, 16e9)
+    with pytest.raises(TooFewBitsError):
+        energy_per_bit_j(data["time"], {"tx": -data["i(vdd)"]}, {"tx": 0.7}, {"tx": 1.0}, 0, 60e-12, 16e9)
+
+
+# BIT COMPARISON
+
+def test_words_to_bits_puts_bit_zero_first():
+    bits = words_to_bits([0x0001, 0x8000])
+
+    assert bits.size == 32
+    assert bits[0] == 1 and bits[31] == 1
+    assert not np.any(bits[1:31])
+    assert words_to_bits([0xA4], width=8).tolist() == [0, 0, 1, 0, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("words", [[0x10000], [-1], [1.0], []])
+def test_words_to_bits_rejects_bad_words(words):
+    with pytest.raises(InvalidInputError):
+        words_to_bits(words)
+
+
+@pytest.mark.parametrize("offset", [0, 37, 100])
+def test_compare_counts_one_flipped_bit(offset):
+    sent = prbs9(420)
+    received = sent[offset:offset + 300].copy()
+    received[100] ^= 1
+
+    result = compare_bits(sent, received)
+
+    assert result.offset == offset
+    assert result.bits_compared == 268
+    assert result.bit_errors == 1
+    assert result.first_error_index == 100
+    assert result.aligned_run == 100
+
+
+def test_compare_clean_stream():
+    sent = prbs9(420)
+
+    result = compare_bits(sent, sent[5:305])
+
+    assert (result.offset, result.bits_compared, result.bit_errors) == (5, 268, 0)
+    assert result.first_error_index is None
+    assert result.aligned_run == 300
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_compare_rejects_divider_in_reset(value):
+    with pytest.raises(ConstantStream):
+        compare_bits(prbs9(420), np.full(300, value))
+
+
+def test_compare_rejects_periodic_stream():
+    sent = np.tile([0, 1], 200)
+    with pytest.raises(AmbiguousAlignment):
+        compare_bits(sent, sent[:300])
+
+
+def test_compare_rejects_error_in_alignment_bits():
+    sent = prbs9(420)
+    received = sent[37:337].copy()
+    received[10] ^= 1
+    with pytest.raises(AlignmentError) as caught:
+        compare_bits(sent, received)
+    assert type(caught.value) is AlignmentError
+
+
+@pytest.mark.parametrize("received_end", [421, 32])
+def test_compare_rejects_short_streams(received_end):
+    sent = prbs9(420)
+    received = np.concatenate((sent, prbs9(10, seed=0x0A5)))[:received_end]
+    with pytest.raises(TooFewBitsError):
+        compare_bits(sent, received)
+
+
+def test_compare_rejects_non_binary_bits():
+    sent = prbs9(420)
+    received = sent[:300].copy()
+    received[200] = 2
+    with pytest.raises(InvalidInputError):
+        compare_bits(sent, received)
+
+
+# SIMULATION COST
+
+def test_cpu_seconds_per_bit():
+    assert cpu_seconds_per_bit(480.0, 480) == pytest.approx(1.0)
+    assert cpu_seconds_per_bit(240.0, 480) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("cpu_s, bits", [(480.0, 0), (-1.0, 480), (480.0, 480.0), (float("nan"), 480)])
+def test_cpu_seconds_per_bit_rejects_bad_input(cpu_s, bits):
+    with pytest.raises(MeasurementError):
+        cpu_seconds_per_bit(cpu_s, bits)

@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+
+from stolvo import prbs
+
+OFF_PEAK = -1.0 / prbs.PRBS9_PERIOD
+
+# T**4 for x^9 + x^5 + 1, equation (3) of "A Comprehensive Design Approach
+# for a MZM Based PAM-4 Silicon Photonic Transmitter", Section III
+PAPER_T4 = np.array([
+    [0, 1, 0, 0, 0, 1, 0, 0, 0],
+    [0, 0, 1, 0, 0, 0, 1, 0, 0],
+    [0, 0, 0, 1, 0, 0, 0, 1, 0],
+    [0, 0, 0, 0, 1, 0, 0, 0, 1],
+    [1, 0, 0, 0, 0, 0, 0, 0, 0],
+    [0, 1, 0, 0, 0, 0, 0, 0, 0],
+    [0, 0, 1, 0, 0, 0, 0, 0, 0],
+    [0, 0, 0, 1, 0, 0, 0, 0, 0],
+    [0, 0, 0, 0, 1, 0, 0, 0, 0],
+])
+
+
+def has_ideal_autocorrelation(bits):
+    correlation = prbs.periodic_autocorrelation(prbs.bipolar(bits))
+    return bool(np.isclose(correlation[0], 1.0)
+                and np.allclose(correlation[1:], OFF_PEAK, rtol=0, atol=1e-12))
+
+
+# SERIAL SEQUENCE
+
+def test_period_and_ones():
+    bits = prbs.prbs9(3 * prbs.PRBS9_PERIOD)
+    assert prbs.sequence_period(bits) == 511
+    assert int(bits[:511].sum()) == 256
+
+
+def test_first_bits_from_seed():
+    # Stage 9 starts at 1, so the output is 1 followed by eight zeros.
+    assert list(prbs.prbs9(10)) == [1, 0, 0, 0, 0, 0, 0, 0, 0, 1]
+
+
+def test_autocorrelation_is_ideal():
+    correlation = prbs.periodic_autocorrelation(prbs.bipolar(prbs.prbs9(511)))
+    assert correlation[0] == pytest.approx(1.0, abs=1e-12)
+    assert np.allclose(correlation[1:], OFF_PEAK, rtol=0, atol=1e-12)
+    assert correlation.size == 511
+
+
+def test_flipped_bit_fails_autocorrelation():
+    bits = prbs.prbs9(511)
+    bits[100] ^= 1
+    assert not has_ideal_autocorrelation(bits)
+
+
+def test_non_primitive_polynomial_fails_autocorrelation():
+    # x^9 + x + 1 has period 73, while x^9 + x^4 + 1 is primitive.
+    assert prbs.sequence_period(prbs.lfsr_bits(1022, 9, (9, 4))) == 511
+    bits = prbs.lfsr_bits(511, 9, (9, 1))
+    assert prbs.sequence_period(prbs.lfsr_bits(1022, 9, (9, 1))) == 73
+    assert not has_ideal_autocorrelation(bits)
+
+
+# TRANSITION MATRIX
+
+def test_transition_matrix_powers_match_reference():
+    transition = prbs.transition_matrix()
+    assert transition[0, 4] == 1 and transition[0, 8] == 1
+    assert np.array_equal(prbs.matrix_power(transition, 4), PAPER_T4)
+    assert not np.array_equal(prbs.matrix_power(transition, 5), PAPER_T4)
+    assert np.array_equal(prbs.matrix_power(transition, 511), np.eye(9, dtype=np.uint8))
+
+
+def test_sixteenth_power_equals_sixteen_steps():
+    transition = prbs.transition_matrix()
+    power16 = prbs.matrix_power(transition, 16)
+    state = np.array(prbs.PRBS9_SEED, dtype=np.uint8)
+    for _ in range(40):
+        stepped = state.copy()
+        for _ in range(16):
+            stepped = prbs.apply_matrix(transition, stepped)
+        advanced = prbs.apply_matrix(power16, state)
+        assert np.array_equal(advanced, stepped)
+        assert not np.array_equal(prbs.apply_matrix(prbs.matrix_power(transition, 15), state),
+                                  stepped)
+        state = advanced
+
+
+def test_parallel_words_equal_serial_words():
+    serial_words = prbs.bits_to_words(prbs.prbs9(16 * 64))
+    assert prbs.parallel_words(64) == serial_words
+    assert prbs.parallel_words(1) == [0x4201]
+
+
+# WORDS AND BITS
+
+def test_word_bit_order():
+    assert list(prbs.words_to_bits([0x0001, 0x8000])) == [1] + [0] * 30 + [1]
+    assert prbs.bits_to_words([1] + [0] * 15) == [1]
+    words = [0x1234, 0xBEEF, 0x0F0F]
+    assert prbs.bits_to_words(prbs.words_to_bits(words)) == words
+
+
+def test_word_offset_finds_shift():
+    reference = prbs.prbs9(600)
+    received = prbs.bits_to_words(reference[37:37 + 160])
+    assert prbs.word_offset(received, reference) == 37
+
+
+def test_word_offset_rejects_reversed_bits():
+    reference = prbs.prbs9(1200)
+    received = prbs.bits_to_words(reference[37:37 + 160])
+    reversed_words = [int(f"{w:016b}"[::-1], 2) for w in received]
+    with pytest.raises(prbs.AlignmentError):
+        prbs.word_offset(reversed_words, reference)
+
+
+def test_first_word_mismatch():
+    words = prbs.parallel_words(8)
+    assert prbs.first_word_mismatch(words, words) is None
+    changed = list(words)
+    changed[5] ^= 0x0010
+    assert prbs.first_word_mismatch(changed, words) == 5
+    assert prbs.first_word_mismatch(words, changed) == 5
+
+
+# GARBLED INPUT
+
+@pytest.mark.parametrize("bits", [[], [0, 1, 2], [0.5, 1.0], [[0, 1], [1, 0]], ["a", "b"]])
+def test_bad_bits_raise(bits):
+    with pytest.raises(prbs.PrbsError):
+        prbs.bits_to_words(bits)
+
+
+def test_bad_inputs_raise():
+    with pytest.raises(prbs.PrbsError):
+        prbs.bits_to_words([0, 1] * 5)
+    with pytest.raises(prbs.PrbsError):
+        prbs.words_to_bits([0x10000])
+    with pytest.raises(prbs.PrbsError):
+        prbs.words_to_bits([-1])
+    with pytest.raises(prbs.PrbsError):
+        prbs.prbs9(10, seed=(1, 0, 0))
+    with pytest.raises(prbs.PrbsError):
+        prbs.prbs9(10, seed=(0, 0, 0, 0, 0, 0, 0, 0, 3))
+    with pytest.raises(prbs.PrbsError):
+        prbs.apply_matrix(prbs.transition_matrix(), [1, 0, 1])
+    with pytest.raises(prbs.PrbsError):
+        prbs.matrix_power(np.ones((2, 3)), 2)
+    with pytest.raises(prbs.PrbsError):
+        prbs.periodic_autocorrelation([1.0, -1.0, 0.5])
+    with pytest.raises(prbs.PrbsError):
+        prbs.lfsr_bits(10, 9, (5, 4))
+    with pytest.raises(prbs.PrbsError):
+        prbs.first_word_mismatch([1, 2, 3], [1, 2])
+    with pytest.raises(prbs.PrbsError):
+        prbs.word_offset([1, 2, 3], prbs.prbs9(20))
+    with pytest.raises(prbs.PrbsError):
+        prbs.sequence_period([1, 0, 1])
