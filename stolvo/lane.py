@@ -19,7 +19,7 @@ UI_S = 62.5e-12
 BIT_RATE_HZ = 16e9
 BLOCKS = ("clkdiv_tx", "ser8to4", "mux4to1", "predriver", "driver_nn", "clock_rx",
           "delay_trim", "clock_buf", "clkdiv_rx", "slicer", "ref_ladder", "deser1to4")
-KIT_CELLS = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "BUFx4_ASAP7_75t_R",
+KIT_CELLS = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R",
              "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R")
 
 
@@ -41,7 +41,9 @@ class Timeline:
     stop_s: float = 26e-9
     div_release_s: float = 1.1875e-9
     logic_release_s: float = 4.0e-9
-    settled_s: float = 6.0e-9
+    first_ck2_s: float = 1.25e-9
+    launch_s: float = 100e-12
+    settled_s: float = 6.5e-9
     energy_start_s: float = 8.0e-9
 
 
@@ -162,7 +164,14 @@ def clock_source(name, node, period_s, delay_s, vdd_v, edge_s=15e-12):
     ]
 
 
-def bench_lines(corner, codes, timeline, logic_dir):
+def kit_buffer(name, source, node, supply):
+    # The kit's BUFx4 netlist slows every time step of the lane about five times,
+    # so bench buffers are pairs of kit inverters.
+    return [f"xbuf1_{name} vss {supply} {source} {name}_b INVx2_ASAP7_75t_R",
+            f"xbuf2_{name} vss {supply} {name}_b {node} INVx4_ASAP7_75t_R"]
+
+
+def bench_lines(corner, codes, timeline, tx_pwl):
     vdd = corner.vdd_v
     lines = ["* SUPPLIES"]
     for supply in ("vdd_tx", "vdd_rx", "vdd_clk", "vdd_bench", "vdd_aggressor"):
@@ -181,7 +190,7 @@ def bench_lines(corner, codes, timeline, logic_dir):
     release = timeline.div_release_s
     lines.append(f"vdiv_rst div_rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} "
                  f"{release + 15e-12:.4e} 0)")
-    lines.append("xdiv_rst vss vdd_bench div_rst_src div_rst BUFx4_ASAP7_75t_R")
+    lines += kit_buffer("div_rst", "div_rst_src", "div_rst", "vdd_bench")
     logic = timeline.logic_release_s
     lines.append(f"vlogic_rst logic_rst 0 pwl(0 {vdd} {logic:.4e} {vdd} "
                  f"{logic + 15e-12:.4e} 0)")
@@ -215,7 +224,7 @@ def bench_lines(corner, codes, timeline, logic_dir):
     for name, seed in (("agg_a", 0x5A), ("agg_b", 0x23)):
         bits = prbs7_bits(seed, pattern_bits)
         lines.append(f"v{name} {name}_src 0 pwl({pwl_bits(bits, UI_S, vdd, 12e-12, 0.3e-9)})")
-        lines.append(f"xbuf_{name} vss vdd_aggressor {name}_src {name}_in BUFx4_ASAP7_75t_R")
+        lines += kit_buffer(name, f"{name}_src", f"{name}_in", "vdd_aggressor")
         lines.append(f"xpre_{name} {name}_in {name}_up {name}_dn vdd_aggressor vss predriver")
         lines.append(f"xdrv_{name} {name}_up {name}_dn {name}_pad vdd_aggressor vss driver_nn")
         lines.append(f"cpad_{name} {name}_pad vss {{120f*cap_scale}}")
@@ -224,31 +233,15 @@ def bench_lines(corner, codes, timeline, logic_dir):
         lines.append(f"cw_{name}_far {name}_far vss {{3f*cap_scale*wire_scale}}")
 
     lines.append("* LOGIC")
-    lines.append(f".model bridge_in adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} "
-                 "rise_delay=1p fall_delay=1p)")
-    lines.append(f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)")
-    lines.append("xbuf_tx_ck2 vss vdd_bench tx_ck2 tx_ck2_logic BUFx4_ASAP7_75t_R")
-    lines.append("xbuf_tx_ck1 vss vdd_bench tx_ck1 tx_ck1_logic BUFx4_ASAP7_75t_R")
-    rx_bits = " ".join(f"rx_logic{bit}" for bit in reversed(range(8)))
-    rx_digital = " ".join(f"d_rx{bit}" for bit in reversed(range(8)))
-    lines.append(f"alogic_in [logic_rst tx_ck1_logic tx_ck2_logic logic_rst rx_ck2_logic {rx_bits}] "
-                 f"[d_tx_rst d_tx_ck1 d_tx_ck2 d_rx_rst d_rx_ck2 {rx_digital}] bridge_in")
-    tx_digital = " ".join(f"d_tx{bit}" for bit in reversed(range(8)))
-    word_digital = " ".join(f"d_word{bit}" for bit in reversed(range(16)))
-    lines.append(f"alogic [d_tx_rst d_tx_ck1 d_tx_ck2 d_rx_rst d_rx_ck2 {rx_digital}] "
-                 f"[{tx_digital} {word_digital}] null lane_logic")
-    lines.append(f".model lane_logic d_cosim simulation=\"ivlng\" "
-                 f"sim_args=[\"{logic_dir}/lane_logic.vvp\"] delay=1p")
-    lines.append(f"alogic_out [{tx_digital}] ["
-                 + " ".join(f"tx_logic{bit}" for bit in reversed(range(8))) + "] bridge_out")
     for bit in range(8):
-        lines.append(f"xbuf_tx_d{bit} vss vdd_bench tx_logic{bit} tx_d{bit} BUFx4_ASAP7_75t_R")
+        lines.append(f"vtx_logic{bit} tx_logic{bit} 0 pwl({tx_pwl[bit]})")
+        lines += kit_buffer(f"tx_d{bit}", f"tx_logic{bit}", f"tx_d{bit}", "vdd_bench")
         lines.append(f"cw_tx_d{bit} tx_d{bit} vss {{2f*cap_scale*wire_scale}}")
     for bit in range(8):
-        lines.append(f"xbuf_rx_d{bit} vss vdd_bench rx_d{bit} rx_logic{bit} BUFx4_ASAP7_75t_R")
+        lines.append(f"xload_rx_d{bit} vss vdd_bench rx_d{bit} rx_logic{bit} INVx2_ASAP7_75t_R")
         lines.append(f"cw_rx_d{bit} rx_d{bit} vss {{2f*cap_scale*wire_scale}}")
-    lines.append("xbuf_rx_ck2 vss vdd_bench rx_ck2 rx_ck2_logic BUFx4_ASAP7_75t_R")
     for node in ("tx_ck2", "tx_ck1", "rx_ck2", "rx_ck1"):
+        lines.append(f"xload_{node} vss vdd_bench {node} {node}_logic INVx2_ASAP7_75t_R")
         lines.append(f"cw_{node} {node} vss {{2f*cap_scale*wire_scale}}")
     return lines
 
@@ -262,10 +255,12 @@ PROBES = {
     "i_tx": "i(vvdd_tx)",
     "i_rx": "i(vvdd_rx)",
     "i_clk": "i(vvdd_clk)",
+    "rx_ck2": "v(rx_ck2)",
+    **{f"rx_d{bit}": f"v(rx_d{bit})" for bit in range(8)},
 }
 
 
-def write_deck(corner, codes, timeline, standins, logic_dir):
+def write_deck(corner, codes, timeline, standins, tx_pwl):
     netlist = corner.netlist.read_text()
     if standins:
         netlist = remove_subcircuits(netlist, standins)
@@ -281,11 +276,11 @@ def write_deck(corner, codes, timeline, standins, logic_dir):
     parts += [f".include {ROOT}/circuits/tops/stolvo_tx.sp",
               f".include {ROOT}/circuits/tops/stolvo_rx.sp",
               f".include {ROOT}/benches/channel_lines.sp"]
-    parts += bench_lines(corner, codes, timeline, logic_dir)
+    parts += bench_lines(corner, codes, timeline, tx_pwl)
     # Sparse 1.3 stalls at the first logic clock edge with the co-simulation in
     # the deck, so the lane uses KLU.
     parts += [".options klu",
-              f".tran 0.5p {timeline.stop_s:.4e} 0 1p uic",
+              f".tran 0.5p {timeline.stop_s:.4e} 0 2.5p uic",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -300,15 +295,65 @@ def write_deck(corner, codes, timeline, standins, logic_dir):
 
 # LOGIC
 
-def build_logic(run_dir):
-    logic_dir = run_dir / "logic"
-    logic_dir.mkdir(exist_ok=True)
-    sources = ["rtl/prbs9_gen.sv", "rtl/ser16to8.sv", "rtl/des8to16.sv",
-               "benches/logic/lane_tx.sv", "benches/logic/lane_rx.sv",
-               "benches/logic/lane_logic.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", "lane_logic", "-o", str(logic_dir / "lane_logic.vvp")]
-                   + [str(ROOT / name) for name in sources], check=True)
-    return logic_dir
+LOGIC_SOURCES = {
+    "tx_replay": ["rtl/prbs9_gen.sv", "rtl/ser16to8.sv", "benches/logic/lane_tx.sv",
+                  "benches/logic/tx_replay.sv"],
+    "rx_replay": ["rtl/des8to16.sv", "benches/logic/lane_rx.sv", "benches/logic/rx_replay.sv"],
+}
+
+
+def run_logic(run_dir, top, plusargs):
+    program = run_dir / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(program)]
+                   + [str(ROOT / name) for name in LOGIC_SOURCES[top]], check=True)
+    result = subprocess.run(["vvp", "-n", str(program)] + plusargs, cwd=run_dir,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout.upper():
+        raise SystemExit(f"lane: {top} failed: {result.stdout}{result.stderr}")
+
+
+def transmit_bytes(run_dir, timeline):
+    """Bytes of the TX logic at each rising edge of the 2 GHz clock."""
+    run_logic(run_dir, "tx_replay", [f"+first_edge_ps={round(timeline.first_ck2_s * 1e12)}",
+                                     f"+release_ps={round(timeline.logic_release_s * 1e12)}",
+                                     f"+stop_ps={round(timeline.stop_s * 1e12)}"])
+    edges_s, values = [], []
+    for number, line in enumerate((run_dir / "tx_bytes.txt").read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise SystemExit(f"lane: tx_bytes.txt line {number} is garbled: {line!r}")
+        edges_s.append(int(fields[0]) * 1e-12)
+        values.append(int(fields[1], 16))
+    if not values:
+        raise SystemExit("lane: the TX logic gave no bytes")
+    return np.array(edges_s), np.array(values, dtype=np.int64)
+
+
+def byte_pwl(edges_s, values, launch_s, vdd_v, edge_s=15e-12):
+    """One PWL per tx_d bit, each byte launched a fixed delay after its clock edge."""
+    sources = []
+    for bit in range(8):
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for time_s, value in zip(edges_s + launch_s, values):
+            target = vdd_v if (value >> bit) & 1 else 0.0
+            if target != level:
+                points.append((time_s, level))
+                points.append((time_s + edge_s, target))
+                level = target
+        sources.append(" ".join(f"{time:.5e} {volts:.4f}" for time, volts in points))
+    return sources
+
+
+def receive_words(run_dir, timeline, time_s, waves, vdd_v):
+    """Bytes held on rx_d at each rising edge of rx_ck2, through the RX logic."""
+    edges_s, values = measure.sample_bytes(
+        time_s, [waves[PROBES[f"rx_d{bit}"]] for bit in range(8)],
+        waves[PROBES["rx_ck2"]], vdd_v, before_s=10e-12)
+    with open(run_dir / "rx_bytes.txt", "w") as handle:
+        for edge_s, value in zip(edges_s, values):
+            handle.write(f"{round(edge_s * 1e12)} {value:02x}\n")
+    run_logic(run_dir, "rx_replay", [f"+release_ps={round(timeline.logic_release_s * 1e12)}"])
 
 
 # RUN
@@ -353,7 +398,7 @@ def read_words(path, after_s):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="stolvo.lane")
-    parser.add_argument("--standin", default="",
+    parser.add_argument("--standin", default=os.environ.get("STOLVO_STANDIN", ""),
                         help="comma-separated blocks replaced by behavioural stand-ins, or 'all'")
     args = parser.parse_args(argv)
     standins = BLOCKS if args.standin == "all" else tuple(
@@ -365,12 +410,14 @@ def main(argv=None):
     corner = Corner.from_environment()
     timeline = Timeline()
     codes = HAND_CODES
-    logic_dir = build_logic(corner.run_dir)
-    deck = write_deck(corner, codes, timeline, standins, logic_dir)
+    edges_s, tx_values = transmit_bytes(corner.run_dir, timeline)
+    tx_pwl = byte_pwl(edges_s, tx_values, timeline.launch_s, corner.vdd_v)
+    deck = write_deck(corner, codes, timeline, standins, tx_pwl)
     cpu_s = run_ngspice(deck)
 
     waves = measure.read_wrdata(corner.run_dir / "lane_waves.txt", list(PROBES.values()))
-    time_s = waves["time"] if "time" in waves else next(iter(waves.values()))
+    time_s = waves["time"]
+    receive_words(corner.run_dir, timeline, time_s, waves, corner.vdd_v)
 
     # BITS
     _, sent_words = read_words(corner.run_dir / "sent_words.txt", 0.0)

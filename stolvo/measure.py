@@ -288,6 +288,37 @@ def sample_at(time_s, voltage_v, instants_s):
     return _interpolate(time, voltage, instants)
 
 
+def sample_bytes(time_s, bit_voltages_v, clock_v, vdd_v, before_s):
+    """Return the rising edges of the clock and the byte held on the bits before each.
+
+    Bit k of bit_voltages_v is bit k of the byte. Each bit is read before_s ahead
+    of a rising crossing of the clock through vdd_v / 2 and is 1 above vdd_v / 2.
+    Raises InvalidInputError unless exactly eight bits are given, and
+    MeasurementError when a bit sits within a tenth of vdd_v of the threshold at
+    its sampling instant, because such a bit is no logic level.
+    """
+    vdd = _positive_scalar(vdd_v, "vdd_v")
+    before = _finite_scalar(before_s, "before_s")
+    if len(bit_voltages_v) != 8:
+        raise InvalidInputError(f"expected 8 bit waveforms, got {len(bit_voltages_v)}")
+    edges = crossing_times(time_s, clock_v, vdd / 2, "rise")
+    time = np.asarray(time_s, dtype=float)
+    edges = edges[edges - before > time[0]]
+    if edges.size == 0:
+        raise NoCrossingError("no clock edge late enough to sample the bits")
+    values = np.zeros(edges.size, dtype=np.int64)
+    for bit, voltage_v in enumerate(bit_voltages_v):
+        sampled = sample_at(time_s, voltage_v, edges - before)
+        undecided = np.abs(sampled - vdd / 2) < 0.1 * vdd
+        if np.any(undecided):
+            index = np.flatnonzero(undecided)[0]
+            raise MeasurementError(
+                f"bit {bit} is {sampled[index]:.3f} V at {edges[index] - before:.6e} s, "
+                "too near the threshold to read")
+        values |= (sampled > vdd / 2).astype(np.int64) << bit
+    return edges, values
+
+
 def _eye_edge(offsets, opening, start, step):
     index = start
     while 0 <= index + step < offsets.size:

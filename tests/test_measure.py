@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from stolvo import measure
 from stolvo.measure import (
     AlignmentError,
     AmbiguousAlignment,
@@ -441,3 +442,52 @@ def test_cpu_seconds_per_bit():
 def test_cpu_seconds_per_bit_rejects_bad_input(cpu_s, bits):
     with pytest.raises(MeasurementError):
         cpu_seconds_per_bit(cpu_s, bits)
+
+
+# BYTES AT CLOCK EDGES
+
+def byte_waves(values, vdd=0.7, period=500e-12, change=60e-12, edge=10e-12, step=1e-12):
+    """rx_d bits that change a fixed delay after each rising edge of a 2 GHz clock."""
+    time = np.arange(0.0, period * (len(values) + 1), step)
+    ramp = np.clip((time % period) / edge, 0, 1)
+    clock = np.where((time % period) < period / 2, vdd * ramp, 0.0)
+    bits = []
+    for bit in range(8):
+        levels = np.zeros_like(time)
+        for index, value in enumerate(values):
+            start = index * period + change
+            levels[time >= start] = vdd * ((value >> bit) & 1)
+        bits.append(levels)
+    return time, bits, clock
+
+
+def test_sample_bytes_reads_the_byte_held_before_each_edge():
+    values = [0x01, 0x80, 0x5A, 0xC3]
+    time, bits, clock = byte_waves(values)
+    edges, read = measure.sample_bytes(time, bits, clock, 0.7, before_s=10e-12)
+    assert edges[0] == pytest.approx(500e-12 + 5e-12, abs=1e-12)
+    # the byte launched after edge n is read at edge n + 1
+    assert list(read[:4]) == values
+
+
+def test_sample_bytes_sees_a_swapped_bit_order():
+    values = [0x01, 0x80, 0x5A, 0xC3]
+    time, bits, clock = byte_waves(values)
+    _, read = measure.sample_bytes(time, bits[::-1], clock, 0.7, before_s=10e-12)
+    assert list(read[:4]) != values
+    assert read[0] == 0x80
+
+
+def test_sample_bytes_refuses_a_bit_at_the_threshold():
+    time, bits, clock = byte_waves([0x0F, 0xF0])
+    bits[3] = np.full_like(time, 0.35)
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_bytes(time, bits, clock, 0.7, before_s=10e-12)
+
+
+def test_sample_bytes_needs_eight_bits_and_a_clock():
+    time, bits, clock = byte_waves([0x0F, 0xF0])
+    with pytest.raises(measure.InvalidInputError):
+        measure.sample_bytes(time, bits[:7], clock, 0.7, before_s=10e-12)
+    with pytest.raises(measure.NoCrossingError):
+        measure.sample_bytes(time, bits, np.zeros_like(time), 0.7, before_s=10e-12)

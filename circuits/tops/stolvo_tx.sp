@@ -19,7 +19,8 @@ xpreclk ck8 clk_up clk_dn vdd_clk vss predriver
 xdrvclk clk_up clk_dn txclk_pad vdd_clk vss driver_nn
 
 * LOGIC CLOCK
-xbufck2 vss vdd_tx ck2i tx_ck2 BUFx4_ASAP7_75t_R
+xbufck2a vss vdd_tx ck2i ck2i_logic_b INVx2_ASAP7_75t_R
+xbufck2b vss vdd_tx ck2i_logic_b tx_ck2 INVx4_ASAP7_75t_R
 
 * WIRE LOADS
 cw_ck4_0 ck4_0 vss {2f*cap_scale*wire_scale}
@@ -39,6 +40,7 @@ cw_up up vss {0.15f*cap_scale*wire_scale}
 cw_dn dn vss {0.15f*cap_scale*wire_scale}
 cw_clk_up clk_up vss {0.15f*cap_scale*wire_scale}
 cw_clk_dn clk_dn vss {0.15f*cap_scale*wire_scale}
+cw_ck2i_logic_b ck2i_logic_b vss {0.15f*cap_scale*wire_scale}
 cw_ck1b ck1b vss {0.15f*cap_scale*wire_scale}
 cw_tx_pad tx_pad vss {5f*cap_scale*wire_scale}
 cw_txclk_pad txclk_pad vss {5f*cap_scale*wire_scale}
