@@ -38,12 +38,12 @@ HAND_CODES = Codes(trim=40, ref_a=32, ref_b=32, source="chosen by hand at tt")
 
 @dataclass(frozen=True)
 class Timeline:
-    stop_s: float = 26e-9
+    stop_s: float = 27.5e-9
     div_release_s: float = 1.1875e-9
     logic_release_s: float = 4.0e-9
     first_ck2_s: float = 1.25e-9
     launch_s: float = 100e-12
-    settled_s: float = 6.5e-9
+    settled_s: float = 8.0e-9
     energy_start_s: float = 8.0e-9
 
 
@@ -419,29 +419,47 @@ def main(argv=None):
     time_s = waves["time"]
     receive_words(corner.run_dir, timeline, time_s, waves, corner.vdd_v)
 
+    failures = []
+    print(f"note: codes {codes.source}: trim {codes.trim}, ref_a {codes.ref_a}, ref_b {codes.ref_b}")
+    print(f"note: stand-ins {', '.join(standins) if standins else 'none'}")
+
     # BITS
     _, sent_words = read_words(corner.run_dir / "sent_words.txt", 0.0)
     _, received_words = read_words(corner.run_dir / "received_words.txt", timeline.settled_s)
     sent_bits = measure.words_to_bits(sent_words)
-    received_bits = measure.words_to_bits(received_words)
-    comparison = measure.compare_bits(sent_bits, received_bits, align_bits=32)
+    try:
+        comparison = measure.compare_bits(sent_bits, measure.words_to_bits(received_words),
+                                          align_bits=32)
+        print(f"note: comparison aligned at sent bit {comparison.offset}")
+        print(f"bits_compared = {comparison.bits_compared}")
+        print(f"bit_errors = {comparison.bit_errors}")
+        print(f"alignment_bit = {comparison.offset}")
+    except measure.MeasurementError as error:
+        failures.append(f"bit comparison: {error}")
 
     # EYE AT THE SLICER INPUT
     rx_v = waves[PROBES["rx_pad"]]
-    instants, references = [], []
-    for clock, reference in (("ckp", "ref_a"), ("ckn", "ref_b")):
-        edges = measure.crossing_times(time_s, waves[PROBES[clock]], corner.vdd_v / 2, "rise")
-        edges = edges[(edges > timeline.settled_s) & (edges < timeline.stop_s - UI_S)]
-        instants.append(edges)
-        references.append(measure.sample_at(time_s, waves[PROBES[reference]], edges))
-    order = np.argsort(np.concatenate(instants))
-    instants_s = np.concatenate(instants)[order]
-    reference_v = np.concatenate(references)[order]
-    samples_v = measure.sample_at(time_s, rx_v, instants_s)
-    decisions = (samples_v > reference_v).astype(int)
-    offset = measure.align_samples_to_bits(decisions, sent_bits, search=len(sent_bits) - len(decisions))
-    expected = sent_bits[offset:offset + len(decisions)]
-    eye = measure.eye_at_instants(time_s, rx_v, instants_s, expected, UI_S)
+    try:
+        instants, references = [], []
+        for clock, reference in (("ckp", "ref_a"), ("ckn", "ref_b")):
+            edges = measure.crossing_times(time_s, waves[PROBES[clock]], corner.vdd_v / 2, "rise")
+            edges = edges[(edges > timeline.settled_s) & (edges < timeline.stop_s - 2 * UI_S)]
+            instants.append(edges)
+            references.append(measure.sample_at(time_s, waves[PROBES[reference]], edges))
+        order = np.argsort(np.concatenate(instants))
+        instants_s = np.concatenate(instants)[order]
+        reference_v = np.concatenate(references)[order]
+        samples_v = measure.sample_at(time_s, rx_v, instants_s)
+        decisions = (samples_v > reference_v).astype(int)
+        offset = measure.align_samples_to_bits(decisions, sent_bits,
+                                               search=len(sent_bits) - len(decisions))
+        expected = sent_bits[offset:offset + len(decisions)]
+        eye = measure.eye_at_instants(time_s, rx_v, instants_s, expected, UI_S)
+        print(f"note: slicer samples aligned at sent bit {offset}")
+        print(f"eye_height_mv = {eye.height_v * 1e3:.2f}")
+        print(f"eye_width_ui = {eye.width_ui:.3f}")
+    except measure.MeasurementError as error:
+        failures.append(f"eye: {error}")
 
     # ENERGY
     energy_j = measure.energy_per_bit_j(
@@ -450,24 +468,19 @@ def main(argv=None):
         {"tx": corner.vdd_v, "rx": corner.vdd_v, "clk": corner.vdd_v},
         {"tx": 1.0, "rx": 1.0, "clk": 1.0 / 16},
         timeline.energy_start_s, timeline.stop_s, BIT_RATE_HZ)
+    print(f"energy_pj_per_bit = {energy_j * 1e12:.4f}")
 
     simulated_bits = round(timeline.stop_s * BIT_RATE_HZ)
-    print(f"note: codes {codes.source}: trim {codes.trim}, ref_a {codes.ref_a}, ref_b {codes.ref_b}")
-    print(f"note: stand-ins {', '.join(standins) if standins else 'none'}")
-    print(f"note: comparison aligned at sent bit {comparison.offset}, "
-          f"slicer samples aligned at sent bit {offset}")
-    print(f"bits_compared = {comparison.bits_compared}")
-    print(f"bit_errors = {comparison.bit_errors}")
-    print(f"alignment_bit = {comparison.offset}")
-    print(f"eye_height_mv = {eye.height_v * 1e3:.2f}")
-    print(f"eye_width_ui = {eye.width_ui:.3f}")
-    print(f"energy_pj_per_bit = {energy_j * 1e12:.4f}")
     print(f"trim_code = {codes.trim}")
     print(f"ref_a_code = {codes.ref_a}")
     print(f"ref_b_code = {codes.ref_b}")
-    print(f"simulated_bits = {simulated_bits:.0f}")
+    print(f"simulated_bits = {simulated_bits}")
     print(f"cpu_s_per_bit = {measure.cpu_seconds_per_bit(cpu_s, simulated_bits):.3f}")
-    return 0
+
+    # A figure that could not be measured fails the run after the others are printed.
+    for failure in failures:
+        print(f"lane: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
