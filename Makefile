@@ -47,8 +47,11 @@ txchain:
 deser:
 	for corner in tt ss ff; do $(SIM) deser --corner $$corner || exit 1; done
 
+LANE_RUN := $(BUILD)/signoff/stolvo.sim.lane/spec/lane/tt
+
 plots:
 	$(PYTHON) -m stolvo.plot_channel
+	$(PYTHON) -m stolvo.plot_eye $(LANE_RUN) --corner tt --after-ns 8 --output doc/plots/eye_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -94,9 +94,10 @@ Findings of the first review
      - Both dividers have a reset released on a known clock edge. The lane aligns
        its comparison on its first 32 bits, counts errors on at least 256 more,
        prints the alignment, and fails if more than one alignment fits.
-     - Lane at tt printing the alignment; comparison tests with a stream from a
-       divider held in reset and an ambiguous alignment, both of which must fail.
-     - yes
+     - Lane at every corner printing the alignment; comparison tests with a
+       stream from a divider held in reset and an ambiguous alignment, both of
+       which must fail.
+     - yes (the planted held-reset case of the lane itself is not built)
    * - 8
      - A trim write that jumps many codes while the clock runs can shorten one
        8 GHz half period below a stage's transition time, so the RX divider gains
@@ -147,8 +148,9 @@ Cases of the second reading
        follower's subthreshold current, so the next lone 0 crosses the
        reference late.
      - medium
-     - Measured on the driver level bench at ss after a long run of ones; the
-       result and any bleed taken are recorded with the driver.
+     - A 10 kohm bleed from the pad to ground in driver_nn. After 200 ns of ones
+       at ss the next 0 was 8.6 ps late without it and is 1.5 ps late with it,
+       for 0.00045 pJ/bit at tt.
      - Driver level bench at ss.
      - yes
    * - R3

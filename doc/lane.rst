@@ -25,9 +25,10 @@ its transistor subcircuit. The bench around the slice holds:
   inverters as the logic's load on ``rx_d``, ``rx_ck2`` and ``rx_ck1``.
 
 The transient starts from power-up (``uic``), because the operating point does not
-converge with the logic clocks in the loop. It runs for 26 ns with KLU and a
-maximum step of 2.5 ps. Bits are compared from 6.5 ns, after the references have
-settled at the slow corners.
+converge with the logic clocks in the loop. It runs for 27.5 ns with KLU and a
+maximum step of 2.5 ps. Bits are compared from 8 ns, after the references have
+settled at the slow corners and the first whole PRBS9 word has reached the RX
+logic (earlier words still hold the zeros of the logic reset).
 
 Logic
 -----

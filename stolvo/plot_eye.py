@@ -35,7 +35,7 @@ def main(argv=None):
     time_s = waves["time"]
     rx_v = waves[PROBES["rx_pad"]]
 
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=80)
     for clock, colour in (("ckp", "tab:blue"), ("ckn", "tab:orange")):
         edges = measure.crossing_times(time_s, waves[PROBES[clock]], args.vdd / 2, "rise")
         edges = edges[edges > args.after_ns * 1e-9]

@@ -31,9 +31,32 @@ measurements, the channel functions and the PRBS reference.
 
 ## Results
 
-The figures of every row, with the corner and the run that made them, are
-written by `signoff run` to `build/signoff/stolvo/report.json` and printed at the
-end of CI. The table below is filled from the last recorded run.
+The table gives the lane figures printed by `signoff run` on
+`signoff/stolvo.toml` in a clean clone (CI), on 2026-12-19. Every lane figure
+comes from the schematic (transistor lane, pre-layout), and the channel loss
+from the channel model. The trim and reference codes (40, 32, 32) were chosen by
+hand at tt and are used unchanged at every corner, because the training logic is
+not built yet. A short transient proves no low error rate: each corner compares
+272 bits.
+
+| Figure | tt | ss | ss_cold | ff | Limit |
+|---|---|---|---|---|---|
+| Bits compared | 272 | no alignment | 272 | 272 | at least 128 |
+| Bit errors | 0 | no alignment | 0 | 0 | 0 |
+| Eye height at the slicer input, mV | 289.6 | -6.2 | 163.9 | 330.1 | at least 120 at ss and ss_cold |
+| Eye width at the slicer input, UI | 0.867 | 0 | 0.722 | 0.931 | at least 0.55 at ss and ss_cold |
+| Energy, pJ/bit | 0.0765 | 0.0649 | 0.0632 | 0.0869 | at most 0.5 at tt (0.3 stretch) |
+| CPU seconds per simulated bit | 3.2 | 3.1 | 3.1 | 4.0 | |
+
+The channel loss at 8 GHz is 2.4999 dB at tt (2.45 to 2.55 dB). At ss the
+sampling edge lands at the end of the eye on the tt codes, so the comparison
+cannot align there. With every wire load doubled (stretch rows) the tt and ss
+lanes cannot align either, and the tt energy is 0.0824 pJ/bit. Those margins wait
+for trained codes. Every row not yet met, and every part not yet built, is listed
+with its reason in `signoff/pending`.
+
+The plots are `doc/plots/channel_loss.png` (channel model) and
+`doc/plots/eye_tt.png` (schematic, the lane at tt).
 
 ## Commands
 
