@@ -124,18 +124,22 @@ def prbs7_bits(seed, count):
     return bits
 
 
-def pwl_bits(bits, ui_s, vdd_v, edge_s, start_s):
+def pwl_levels(times_s, bits, vdd_v, edge_s):
+    """PWL text of a logic signal that starts low and moves to each bit at its time."""
     points = [(0.0, 0.0)]
     level = 0.0
-    for index, bit in enumerate(bits):
-        time = start_s + index * ui_s
+    for time_s, bit in zip(times_s, bits):
         target = vdd_v if bit else 0.0
         if target != level:
-            if time > points[-1][0]:
-                points.append((time, level))
-            points.append((time + edge_s, target))
+            if time_s > points[-1][0]:
+                points.append((time_s, level))
+            points.append((time_s + edge_s, target))
             level = target
-    return " ".join(f"{time:.4e} {value:.4f}" for time, value in points)
+    return " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
+
+
+def pwl_bits(bits, ui_s, vdd_v, edge_s, start_s):
+    return pwl_levels(start_s + ui_s * np.arange(len(bits)), bits, vdd_v, edge_s)
 
 
 def code_ties(prefix, code, width, supply):
@@ -331,18 +335,8 @@ def transmit_bytes(run_dir, timeline):
 
 def byte_pwl(edges_s, values, launch_s, vdd_v, edge_s=15e-12):
     """One PWL per tx_d bit, each byte launched a fixed delay after its clock edge."""
-    sources = []
-    for bit in range(8):
-        points = [(0.0, 0.0)]
-        level = 0.0
-        for time_s, value in zip(edges_s + launch_s, values):
-            target = vdd_v if (value >> bit) & 1 else 0.0
-            if target != level:
-                points.append((time_s, level))
-                points.append((time_s + edge_s, target))
-                level = target
-        sources.append(" ".join(f"{time:.5e} {volts:.4f}" for time, volts in points))
-    return sources
+    return [pwl_levels(edges_s + launch_s, (values >> bit) & 1, vdd_v, edge_s)
+            for bit in range(8)]
 
 
 def receive_words(run_dir, timeline, time_s, waves, vdd_v):

@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
+from stolvo import prbs
+
 MINIMUM_BITS_PER_LEVEL = 16
 MINIMUM_DECISIONS = 16
 ALIGNMENT_MARGIN = 0.25
@@ -471,16 +473,10 @@ def energy_per_bit_j(time_s, supply_current_a, supply_v, weight, t_start_s, t_st
 def words_to_bits(words, width=16):
     """Unpack words into a serial bit stream, bit 0 of each word first in time."""
     size = _positive_integer(width, "width")
-    array = np.asarray(words)
-    if array.ndim != 1 or array.size == 0:
-        raise InvalidInputError(f"words must be a non-empty one-dimensional sequence, got shape {array.shape}")
-    if not np.issubdtype(array.dtype, np.integer):
-        raise InvalidInputError(f"words must be integers, got {array.dtype}")
-    values = array.astype(object)
-    bad = [index for index, value in enumerate(values) if value < 0 or value >= 1 << size]
-    if bad:
-        raise InvalidInputError(f"word {values[bad[0]]!r} at index {bad[0]} does not fit in {size} bits")
-    return np.array([(int(value) >> bit) & 1 for value in values for bit in range(size)], dtype=np.int8)
+    try:
+        return prbs.words_to_bits(words, size).astype(np.int8)
+    except prbs.PrbsError as error:
+        raise InvalidInputError(str(error)) from error
 
 
 def align_samples_to_bits(decisions, sent_bits, search):

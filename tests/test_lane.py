@@ -71,3 +71,10 @@ def test_trim_ties_form_a_thermometer_code():
 def test_code_ties_put_bit_zero_first():
     lines = lane.code_ties("ref_a", 0b000101, 6, "vdd_bench")
     assert ["TIEHI" in line for line in lines] == [True, False, True, False, False, False]
+
+
+def test_pwl_bits_holds_each_bit_for_one_ui():
+    text = lane.pwl_bits([1, 1, 0], 62.5e-12, 0.7, 10e-12, 0.0)
+    points = [float(token) for token in text.split()]
+    # rise at 0, held for two UI, fall at the start of the third
+    assert points == pytest.approx([0.0, 0.0, 10e-12, 0.7, 125e-12, 0.7, 135e-12, 0.0])
