@@ -3,23 +3,22 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane lane-standin channel txchain deser plots clean
+.PHONY: all rtl test pytest signoff lane channel txchain deser plots clean
 
 all: rtl
 
 # LOGIC BUILD
-rtl: $(BUILD)/rtl/lane_tx.vvp $(BUILD)/rtl/lane_rx.vvp
-	for module in prbs9_gen ser16to8 des8to16; do \
-	  yosys -q -p "read_slang rtl/$$module.sv; synth -top $$module" || exit 1; \
+rtl: $(BUILD)/rtl/lane_logic.vvp
+	for module in prbs9_gen ser16to8 des8to16 synchroniser tx_logic divider_reset \
+	    word_transfer prbs9_check slicer_window code_walk density_search code_sweep \
+	    training_sequencer register_file stolvo_logic; do \
+	  yosys -q -p "read_slang --top $$module $(wildcard rtl/*.sv); synth -top $$module; \
+	    select -assert-none t:\$$_DLATCH* t:\$$_SR_* t:\$$_DLATCHSR_*; check -assert" || exit 1; \
 	done
 
-$(BUILD)/rtl/lane_tx.vvp: rtl/prbs9_gen.sv rtl/ser16to8.sv benches/logic/lane_tx.sv
+$(BUILD)/rtl/lane_logic.vvp: rtl/prbs9_gen.sv rtl/ser16to8.sv rtl/des8to16.sv benches/logic/lane_logic.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -s lane_tx -o $@ $^
-
-$(BUILD)/rtl/lane_rx.vvp: rtl/des8to16.sv benches/logic/lane_rx.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -s lane_rx -o $@ $^
+	iverilog -g2012 -s lane_logic -o $@ $^
 
 # TESTS AND SIGN-OFF
 test: rtl pytest signoff
@@ -33,9 +32,6 @@ signoff:
 # LANE
 lane:
 	$(SIM) lane --corner tt
-
-lane-standin:
-	STOLVO_STANDIN=all $(SIM) lane --corner tt
 
 # BLOCK BENCHES
 channel:

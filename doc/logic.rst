@@ -1,189 +1,544 @@
-Lane logic
-==========
+Slice logic
+===========
 
-The lane logic moves 16-bit words at 1 GHz to and from the 8-bit, 2 GHz
-interface of the transistor lane. On the transmit side ``prbs9_gen`` gives a
-PRBS9 word every ``tx_ck1`` cycle and ``ser16to8`` sends it as two bytes on
-``tx_d``. On the receive side ``des8to16`` gathers the bytes of ``rx_d`` and
-returns 16 consecutive bits starting at a chosen bit slip. All three modules
-are synthesisable SystemVerilog in ``rtl/`` with ``timescale 1ps/1ps``.
+The slice logic sends and receives 16-bit words at 1 GHz over the 8-bit,
+2 GHz interface of the transistor slice, and it trains the receiver. The top
+``stolvo_logic`` holds two clock domains. The TX domain runs on ``tx_ck2`` and
+``tx_ck1`` and sends PRBS9 or a fixed word through ``ser16to8``. The RX domain
+runs on ``rx_ck2`` and ``rx_ck1``. There ``des8to16`` gathers the bytes of
+``rx_d``, two PRBS9 checkers judge the bits of each slicer apart, and the
+training sequencer moves the trim and reference codes until the link is
+trained. Firmware reads and writes a register file on ``rx_ck1``. Every module
+is synthesisable SystemVerilog in ``rtl/``, one module a file, with
+``timescale 1ps/1ps``, synchronous active-high resets, and no ``initial``
+block or declaration initialiser.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Domain
+     - Function
+   * - ``stolvo_logic``
+     - both
+     - top, the wiring of every module below
+   * - ``tx_logic``
+     - ``tx_ck1``, ``tx_ck2``
+     - ``prbs9_gen``, the fixed word and ``ser16to8``
+   * - ``prbs9_gen``
+     - ``tx_ck1``
+     - parallel PRBS9 source
+   * - ``ser16to8``
+     - ``tx_ck2``
+     - word to bytes
+   * - ``divider_reset``
+     - ``tx_ck1``
+     - pulse on ``rx_div_rst`` and its acknowledge
+   * - ``synchroniser``
+     - any
+     - two-flop synchroniser of one level
+   * - ``des8to16``
+     - ``rx_ck2``
+     - bytes to words, with the bit slip
+   * - ``word_transfer``
+     - ``rx_ck2``
+     - hands each word to ``rx_ck1``
+   * - ``prbs9_check``
+     - ``rx_ck1``
+     - PRBS9 checker of one slicer
+   * - ``slicer_window``
+     - ``rx_ck1``
+     - error and ones counts of one slicer over a window of words
+   * - ``code_walk``
+     - ``rx_ck1``
+     - a code that moves one step per word toward its target
+   * - ``density_search``
+     - ``rx_ck1``
+     - ones-density search of one reference
+   * - ``code_sweep``
+     - ``rx_ck1``
+     - sweep of every code, keeping the middle of the longest clean run
+   * - ``training_sequencer``
+     - ``rx_ck1``
+     - training steps, time-outs, word boundary and final check
+   * - ``register_file``
+     - ``rx_ck1``
+     - registers and the hold mode
 
 Bit order
 ---------
 
 Bit 0 of a word is the first bit in time, and so is bit 0 of a byte. A word
 goes out as ``word[7:0]`` and then ``word[15:8]``, and ``rx_d[0]`` is the
-earliest bit of a received byte.
+earliest bit of a received byte. Sample k of the receiver is taken by slicer A
+when k is even and by slicer B when k is odd, so the even bits of ``rx_d``
+come from slicer A and the odd bits from slicer B.
 
-PRBS9 generator
----------------
+Ports of the top
+----------------
 
-The generator follows the transition matrix method of "A Comprehensive Design
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - ``tx_ck2``, ``tx_ck1``
+     - in
+     - 1
+     - TX clocks, 2 and 1 GHz; ``tx_ck1`` toggles just after each rising edge of ``tx_ck2``
+   * - ``tx_rst``
+     - in
+     - 1
+     - synchronous reset of the TX domain
+   * - ``tx_d``
+     - out
+     - 8
+     - byte to ``ser8to4``, launched on the rising edge of ``tx_ck2``
+   * - ``rx_ck2``, ``rx_ck1``
+     - in
+     - 1
+     - RX clocks from ``clkdiv_rx``; ``rx_ck1`` toggles just after each rising edge of ``rx_ck2``
+   * - ``rx_rst``
+     - in
+     - 1
+     - synchronous reset of the RX domain
+   * - ``rx_d``
+     - in
+     - 8
+     - byte from the deserialisers, captured on the falling edge of ``rx_ck2``
+   * - ``rx_word``, ``rx_word_valid``
+     - out
+     - 16, 1
+     - received word at the slip in use, on ``rx_ck1``; valid from the eighth ``rx_ck1`` edge after reset
+   * - ``trim``
+     - out
+     - 80
+     - thermometer, code c drives ``trim[c-1:0]`` high
+   * - ``ref_a``, ``ref_b``
+     - out
+     - 6
+     - reference taps of slicers A and B
+   * - ``rx_div_rst``
+     - out
+     - 1
+     - RX divider reset, a pulse made in the TX domain
+   * - ``locked``, ``failed``
+     - out
+     - 1
+     - training result
+   * - ``reg_addr``, ``reg_rdata``
+     - in, out
+     - 4, 16
+     - register read, ``reg_rdata`` combinational from ``reg_addr``
+   * - ``reg_we``, ``reg_wdata``
+     - in
+     - 1, 16
+     - register write on the rising edge of ``rx_ck1``
+   * - ``step``, ``slip``
+     - out
+     - 4, 4
+     - present training step and the slip in use
+
+The parameter ``FIXED_WORD`` (default ``16'hDA94``) sets the fixed word.
+
+Port timing
+-----------
+
+The logic launches ``tx_d`` on the rising edge of ``tx_ck2``. ``rx_d``
+changes 22 to 42 ps after the rising edge of ``rx_ck2``, so ``des8to16``
+captures it on the falling edge, half a 2 GHz period away from that change.
+The captured byte enters the history on the next rising edge, so the word
+latency is the same as with a capture on the rising edge and no insertion
+delay of the routed clock can split a byte between two words.
+
+Both ``ck1`` clocks are sampled as data on their ``ck2`` clock, as in
+``ser16to8``, and must lag the rising edge of ``ck2`` by the divider delay.
+``word_transfer`` uses that sample to load the word at the ``rx_ck2`` edge
+where ``rx_ck1`` falls, so the word is stable for half a word period on both
+sides of the ``rx_ck1`` edge that reads it, whatever the phase of
+``des8to16``. That path has half a word period, so ``rx_word`` is registered on
+``rx_ck1`` before any logic uses it. The slip leaves an ``rx_ck1`` flop and is
+read by ``des8to16`` one ``rx_ck2`` period later, which is an ordinary
+same-clock path because ``rx_ck1`` is made from ``rx_ck2``. The logic at
+2 GHz is the byte capture, the history shift, the 16-bit slip multiplexer
+and the word hand-over, each a few gates deep.
+
+Three signals cross between the domains, each from a flop into a two-flop
+synchroniser. They are the fixed-word request and the divider-reset request
+from RX to TX, and the divider-reset acknowledge from TX to RX. The release
+of ``tx_rst`` is synchronised into the RX domain as well, and training
+starts 16 words after both resets are low.
+
+Transmit words
+--------------
+
+``prbs9_gen`` follows the transition matrix method of "A Comprehensive Design
 Approach for a MZM Based PAM-4 Silicon Photonic Transmitter" (Zhu, Saxena,
 Wu), Section III. The serial register for x^9 + x^5 + 1 has stage 1 fed with
 stage 5 plus stage 9, and stage 9 is the output. With T its transition
 matrix, the state advances by T^16 every word, and word bit i is the last row
-of T^i applied to the state. The rows are computed by constant functions
-inside ``prbs9_gen``, so no table is generated. Reset loads stage 9 with 1 and
-the other stages with 0, and the first words are 0x4201, 0x390C and 0xB0D5.
-The words are combinational in the state flops and are therefore known while
-reset is asserted.
+of T^i applied to the state. The rows are computed by constant functions, so
+no table is generated. Reset loads stage 9 with 1 and the other stages with
+0, and the first words are 0x4201, 0x390C and 0xB0D5.
 
-.. list-table::
+``tx_logic`` sends the fixed word in place of PRBS9 while the request from
+the RX domain, after its synchroniser, is high. The generator runs on
+meanwhile, so PRBS9 resumes where it would have been. The fixed word is
+0xDA94. We chose it from all 16-bit words as one whose 16 rotations all
+differ, with eight ones, four ones on each slicer, runs of at most two equal
+bits, and the largest distance to its own rotations (every other rotation
+differs from it in at least six bits).
+
+``ser16to8`` holds the word in a register clocked by ``ck1`` and sends its two
+halves on ``ck2``. A phase flop samples ``ck1`` on every rising edge of
+``ck2``, and at the edge after a high sample the low half is loaded, half a
+word period away from both updates of the word register.
+
+Receive words
+-------------
+
+``des8to16`` shifts each captured byte into a 32-bit history on the rising
+edge of ``rx_ck2``. A phase flop, cleared by reset, marks every second cycle,
+and on those cycles ``word`` takes the 16 bits of the history that start
+``slip`` bits after the oldest. ``word_valid`` is high for the ``ck2`` cycle
+after each update. The sixteen slips cover every alignment of the word to the
+byte stream. An odd slip moves slicer A to the odd bits of the word, so the
+top picks each slicer's bits by the low bit of the slip.
+
+PRBS9 checker
+-------------
+
+Every other bit of PRBS9 obeys the same recurrence, so each slicer's bits are
+PRBS9 again. ``prbs9_check`` keeps the last nine bits of one slicer as the
+state of the same register as ``prbs9_gen`` and predicts the slicer's next
+eight bits as the last rows of T^9 to T^16 applied to it. Shifting eight bits
+into the nine-bit state equals T^8. One instance runs on each slicer, so
+errors of slicer A never spoil the prediction of B's bits.
+
+The checker has two modes.
+
+- Seeded from received bits, the state takes the received bits every word. It
+  is clean at any slip and after any code change, and each bit error is seen
+  up to three times, once in its own word and again in the predictions that
+  use it.
+- Free-running, the state takes its own predictions, so each bit error counts
+  once. A change from the first mode to the second seeds the state from the
+  received bits.
+
+Sixteen bits of one slicer over two words that are all 0 or all 1 count as
+one error, because PRBS9 never holds them and zero is the fixed point of T.
+An all-zero or all-one stream, a dead line or a stuck slicer therefore never
+passes, and a free-running checker seeded with zeros never recovers. Each
+word gives a registered error figure (bits in error plus the constant span)
+and a ones count for each slicer.
+
+Windows and sweeps
+------------------
+
+``slicer_window`` adds a slicer's figures over a window. A window starts
+together with a code change, discards the words still in the pipeline, and
+counts 16 words (64 in the check). In the loopback bench a change of the
+bytes on ``rx_d`` reaches the ones figure of the checker five to six words
+after the ``rx_ck1`` edge that caused it, depending on the phase of
+``des8to16``, through the falling-edge capture, the history, the word, the
+hand-over, ``rx_word`` and the checker register. The error figure of a
+seeded checker needs one word more, because it predicts from the previous
+word. A window therefore counts the figures registered from DISCARD words
+after the change, eight at reset.
+
+The discard runs apart from the count, so a sweep does not wait for it. The
+sweeps step the code every 19 words whatever the results, and the window of
+each code counts while the next code is already applied. Each code therefore
+costs 16 counted words and three words that belong to no window, as in the
+slice architecture's budgets, and the results come back in code order. With
+the reset discard a window ends two words before the first figure of the
+next code can reach it. A discard too short counts words of the previous code
+and one too long counts words of the next, and either loses a code at one
+edge of a clean run. In the loopback bench, whose decisions use the codes of
+one byte earlier, discards of 7 and 8 both give the exact runs, while 6 loses
+the first code of each run and 9 the last. The reset value of 8 therefore
+still holds with one more word of delay in the receiver. Firmware can change
+it in the DISCARD register.
+
+Every code moves by exactly one step per word, to a sweep's start, through the
+sweep and to the chosen code. ``code_walk`` holds each code and its target.
+The trim thermometer is a shift register, so exactly one ``trim`` bit changes
+per step and no decoder can glitch.
+
+Training
+--------
+
+Training starts 16 words after ``rx_rst`` and ``tx_rst`` are released, from
+trim 40 and both references at 32. No step relies on untrained codes being
+inside the eye, and no step before the word boundary relies on the slip.
+
+.. list-table:: Training steps
    :header-rows: 1
 
-   * - Port
-     - Direction
-     - Width
-     - Description
-   * - ``clk``
-     - in
+   * - Step
+     - Code of ``step``
+     - What it does
+     - Budget, words
+     - Time-out, words
+     - Loopback bench, words
+   * - density
      - 1
-     - word clock, 1 GHz
-   * - ``rst``
-     - in
-     - 1
-     - synchronous reset, active high
-   * - ``word``
-     - out
-     - 16
-     - next 16 PRBS9 bits
-
-16:8 serializer
----------------
-
-``ser16to8`` holds the user word in a register clocked by ``ck1`` and sends
-its two halves on ``ck2``. A phase flop samples ``ck1`` on every rising edge
-of ``ck2``. Because the TX divider toggles ``ck1`` on the rising edge of
-``ck2``, the flop reads high exactly at the edges where ``ck1`` falls, and at
-the next edge the low half is loaded. That edge is half a word period away
-from both updates of the word register. The phase flop is set by reset, so
-the first byte after reset is zero and no word is taken at an edge where the
-word register changes. ``ck1`` must lag ``ck2``, as it does from the divider.
-Bytes are launched on the rising edge of ``ck2``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Width
-     - Description
-   * - ``ck2``
-     - in
-     - 1
-     - ``tx_ck2``, 2 GHz
-   * - ``ck1``
-     - in
-     - 1
-     - ``tx_ck1``, 1 GHz, toggled by ``ck2``
-   * - ``rst``
-     - in
-     - 1
-     - synchronous reset, active high
-   * - ``word``
-     - in
-     - 16
-     - user word, sampled on ``ck1``
-   * - ``byte_out``
-     - out
-     - 8
-     - ``tx_d``, low half first
-
-8:16 deserializer
------------------
-
-``des8to16`` shifts each byte into a 32-bit history on the rising edge of
-``rx_ck2``. A phase flop, cleared by reset, marks every second cycle, and on
-those cycles ``word`` takes the 16 bits of the history that start ``slip``
-bits after the oldest. ``word_valid`` is high for the ``ck2`` cycle after
-each update. The sixteen slips and the two phases cover every alignment of
-the word to the byte stream.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Width
-     - Description
-   * - ``ck2``
-     - in
-     - 1
-     - ``rx_ck2``, 2 GHz
-   * - ``rst``
-     - in
-     - 1
-     - synchronous reset, active high
-   * - ``slip``
-     - in
+     - TX sends PRBS9. Each reference scans until its ones density over 16
+       words is between 40 and 60 percent and keeps the middle of those codes.
+     - 800
+     - 1040
+     - 767
+   * - deskew
+     - 2
+     - Both checkers seed themselves. The trim sweeps all 81 codes, 16 counted
+       words each, and keeps the middle of the longest run clean on both
+       slicers.
+     - 1800
+     - 2340
+     - 1630
+   * - reference
+     - 3
+     - Each reference sweeps its 64 codes on its own checker, both in
+       parallel, and keeps the middle of its longest clean run.
+     - 1300
+     - 1690
+     - 1293
+   * - deskew again
      - 4
-     - bit offset of the word in the history
-   * - ``byte_in``
-     - in
-     - 8
-     - ``rx_d``, bit 0 earliest
-   * - ``word``
-     - out
-     - 16
-     - received word, bit 0 earliest
-   * - ``word_valid``
-     - out
-     - 1
-     - strobe, one ``ck2`` cycle per word
+     - The deskew is repeated with the trained references.
+     - 1800
+     - 2340
+     - 1632
+   * - divider reset
+     - 5
+     - The codes are held and the RX divider is reset.
+     - 50
+     - 65
+     - 14
+   * - word boundary
+     - 6
+     - TX sends the fixed word. The slip steps until the word returns 8 times
+       in a row. TX then returns to PRBS9.
+     - 200
+     - 260
+     - 159
+   * - check
+     - 7
+     - 64 words at the final codes with both checkers free-running.
+     - 100
+     - 130
+     - 82
+   * - total
+     -
+     -
+     - 6050
+     -
+     - 5577
 
-``byte`` is a keyword of SystemVerilog, so the byte ports are named
-``byte_out`` and ``byte_in``. Every reset in the logic is synchronous, so
-``rst`` must stay high for at least two ``ck1`` cycles after the dividers
-release their clocks.
+One word is one ``rx_ck1`` cycle, 1 ns. The last column comes from the
+loopback bench described under Verification, whose density windows are 31 and
+35 codes wide. The budgets and time-outs are those of the slice architecture,
+section Training, with each time-out 30 percent above its budget.
+
+The density search measures the starting code first. With too many ones it
+scans up, with too few it scans down, until a code falls inside the limits,
+and then on until the density leaves them. Starting inside, it scans down to
+the lower limit and then up from above the starting code. A scan that jumps
+from one side of the limits to the other, or reaches an end of the range
+outside them, fails. Each measured code costs 19 words, so a window of W
+codes takes about 19 (W + 2) words.
+
+The sweeps start from the nearer end of the range, so the walk there is at
+most half the range. Each keeps the longest clean run in sweep order, and a
+run that touches an end of the sweep counts by its observed length. A trim run
+that touches an end is flagged in the STATUS register. The chosen code is the
+lower middle of the run.
+
+The divider-reset step raises a request that ``divider_reset`` takes in the
+TX domain. It drives ``rx_div_rst`` high for 4 ``tx_ck1`` cycles, waits 4
+more while the RX clocks restart, and raises the acknowledge. The sequencer
+drops the request when the acknowledge arrives, and ``divider_reset`` drops
+the acknowledge in turn. The RX clocks stop while ``rx_div_rst`` is high, and
+the RX logic simply resumes when they return.
+
+In the word-boundary step the sequencer waits 16 words for the fixed word to
+arrive. A wrong slip shows a rotation of the fixed word, which never equals
+it, so the slip steps on the first mismatch and the discard passes before the
+next comparison. In the check step the checkers seed themselves for 16 words
+while PRBS9 returns, then run free over the 64 counted words.
+
+Lock and failure
+----------------
+
+Lock is granted only with margin. The trim run of the second deskew must hold
+at least MARGIN clean codes on each side of the chosen code, each reference
+run at least two clean codes on each side of its chosen reference, and the
+64-word check must be clean on both slicers. A step that misses its rule ends
+training with the failure flag set, and ``locked`` never rises. The failed
+step and the cause are kept in the FAILURE register.
+
+.. list-table:: Failure causes
+   :header-rows: 1
+
+   * - Cause
+     - Meaning
+   * - 1
+     - the step timed out
+   * - 2
+     - no reference code with a ones density of 40 to 60 percent
+   * - 3
+     - no trim code clean on both slicers
+   * - 4
+     - no clean reference code
+   * - 5
+     - a reference run with fewer than two clean codes on a side of its choice
+   * - 6
+     - a trim run with fewer than MARGIN clean codes on a side of its choice
+   * - 7
+     - errors in the 64-word check
+
+After lock both checkers keep running free, and the error counts accumulate
+from the start of the check until firmware clears them.
+
+Register map
+------------
+
+Registers are read through ``reg_rdata``, combinational from ``reg_addr``,
+and written on the rising edge of ``rx_ck1`` while ``reg_we`` is high. Bits
+not listed read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0x0
+     - CONTROL
+     - read, write
+     - [0] hold, [1] fixed word in hold, [2] free-running checkers in hold
+     - 0
+   * - 0x1
+     - STATUS
+     - read
+     - [3:0] step, [4] locked, [5] failed, [6] codes at their targets, [7] trim run touches an end
+     - 0
+   * - 0x2
+     - TRIM
+     - read, write in hold
+     - [6:0] trim code in use; a write sets the target, at most 80
+     - 40
+   * - 0x3
+     - REF_A
+     - read, write in hold
+     - [5:0] reference code of slicer A
+     - 32
+   * - 0x4
+     - REF_B
+     - read, write in hold
+     - [5:0] reference code of slicer B
+     - 32
+   * - 0x5
+     - SLIP
+     - read, write in hold
+     - [3:0] slip in use
+     - 0
+   * - 0x6
+     - MARGIN
+     - read, write
+     - [6:0] clean trim codes needed on each side of the chosen trim
+     - 9
+   * - 0x7
+     - ERRORS_A
+     - read, a write clears
+     - [15:0] saturating error count of slicer A
+     - 0
+   * - 0x8
+     - ERRORS_B
+     - read, a write clears
+     - [15:0] saturating error count of slicer B
+     - 0
+   * - 0x9
+     - TRIM_RUN
+     - read
+     - [6:0] first code and [15:8] length of the chosen trim run
+     - 0
+   * - 0xA
+     - REF_A_RUN
+     - read
+     - [5:0] first code and [14:8] length of the chosen run of slicer A
+     - 0
+   * - 0xB
+     - REF_B_RUN
+     - read
+     - [5:0] first code and [14:8] length of the chosen run of slicer B
+     - 0
+   * - 0xC
+     - FAILURE
+     - read
+     - [3:0] step that failed, [7:4] cause
+     - 0
+   * - 0xD
+     - WORDS
+     - read
+     - [15:0] words spent in training, saturating
+     - 0
+   * - 0xE
+     - DISCARD
+     - read, write
+     - [4:0] words discarded after a code or slip change
+     - 8
+
+Firmware writes MARGIN from the trim map before training starts, as the
+number of trim codes that span 0.15 UI (9.4 ps) at the mean step of the trim.
+The reset value of nine codes is 0.15 UI at the finest mean step seen in the
+clock path's characterisation, about 1.1 ps at ff, so an unwritten margin
+errs on the safe side. In training the code registers follow the codes, so
+setting hold leaves every code where it is.
+
+Hold mode
+---------
+
+Writing 1 to CONTROL[0] stops training and keeps it stopped (``step`` reads
+10). The code registers then set the targets, and each code walks there one
+step per word, so the lane can load the trained codes and the slip without
+any training. CONTROL[1] sends the fixed word and CONTROL[2] makes both
+checkers run free, seeded from the received bits when it is set. In hold the
+error counts accumulate until cleared. Writing 0 to CONTROL[0] restarts
+training from the density step.
 
 Co-simulation wrappers
 ----------------------
 
 ``benches/logic/lane_tx.sv`` and ``benches/logic/lane_rx.sv`` are bench-only
-tops for d_cosim with Icarus. Each has one input vector and one output vector.
-d_cosim maps the first node of a vector in the instance line to the most
-significant bit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Wrapper
-     - Input vector, first node first
-     - Output vector, first node first
-     - Log file
-   * - ``lane_tx``
-     - ``rst ck1 ck2``
-     - ``tx_d7`` ... ``tx_d0``
-     - ``sent_words.txt``
-   * - ``lane_rx``
-     - ``rst ck2 rx_d7`` ... ``rx_d0``
-     - ``word15`` ... ``word0``
-     - ``received_words.txt``
-
-``lane_tx`` runs ``prbs9_gen`` on ``ck1`` into ``ser16to8``. ``lane_rx`` runs
-``des8to16`` with the slip tied to zero, because the lane aligns its own
-comparison. Each log line is ``<time_ps> <word in 4 hex digits>`` and is
-flushed as it is written. A sent word carries the time of the ``ck2`` edge
-that launches its low byte, and a received word the time of the ``ck2`` edge
-that loads it.
-
-Both wrappers keep the last known level of each input bit, because
-``adc_bridge`` passes through x on every edge and a clock going 0, x, 1 would
-clock the logic twice. The d_cosim model needs ``delay=1p``, since its
-default output delay is 1 ns. ngspice 45 crashes with a second d_cosim
-instance in the same run, so the lane deck needs one instance whose top
-instantiates both wrappers.
+tops for d_cosim with Icarus. They use ``prbs9_gen``, ``ser16to8`` and
+``des8to16``, whose ports are unchanged. Each has one input vector and one
+output vector, and d_cosim maps the first node of a vector in the instance
+line to the most significant bit. Both wrappers keep the last known level of
+each input bit, because ``adc_bridge`` passes through x on every edge and a
+clock going 0, x, 1 would clock the logic twice. The d_cosim model needs
+``delay=1p``, since its default output delay is 1 ns. ngspice 45 crashes with
+a second d_cosim instance in the same run, so the lane deck needs one
+instance whose top instantiates both wrappers.
 
 Verification
 ------------
 
-Every rtl file passes ``yosys -p "read_slang rtl/X.sv; synth -top X"`` with no
-warning from the front end, and compiles in Icarus Verilog 13 with
-``-g2012 -Wall`` without a warning.
+Every module passes ``make rtl``, which synthesises each module and the top
+with ``yosys -p "read_slang --top X rtl/*.sv; synth -top X"`` and fails on any
+latch cell or on a ``check -assert`` finding. A module with a deliberate latch
+was run through the same command and failed it. Synthesis of the top gives
+4782 generic cells, 765 of them flip-flops. Every file compiles in Icarus
+Verilog 13 with ``-g2012 -Wall`` without a warning, and slang reports no
+warning.
 
-``tests/test_prbs.py`` checks the Python reference in ``stolvo/prbs.py`` and
-``tests/test_rtl.py`` runs the Icarus testbenches in ``tests/rtl/``.
+``tests/test_rtl.py`` runs the Icarus testbenches in ``tests/rtl/``. The
+checker results are compared word by word with a model of the checker in the
+test, built from the transition matrix of ``stolvo/prbs.py``.
 
 .. list-table::
    :header-rows: 1
@@ -191,40 +546,78 @@ warning from the front end, and compiles in Icarus Verilog 13 with
    * - Check
      - Run
      - Result
-   * - PRBS9 period and ones
-     - Python reference
-     - 511 bits, 256 ones
-   * - periodic autocorrelation
-     - Python reference
-     - 1 at zero shift, exactly -1/511 at the other 510
-   * - one flipped bit, and x^9 + x + 1 (period 73)
-     - Python reference
-     - both fail the -1/511 check
-   * - T^4 against equation (3) of the cited paper, T^16 against 16 steps
-     - Python reference
-     - equal
    * - generator against the serial reference
      - RTL, Icarus, ``prbs9_gen_tb``
      - 96 of 96 words equal
    * - ser16to8 into des8to16 with ``ck1`` 20 ps after ``ck2`` and 180 ps of line delay
      - RTL, Icarus, ``loopback_tb``
-     - at every slip s, received word 3 + k equals sent bits 16k + s onward, 55 words each
+     - at every slip s, received word 3 + k equals sent bits 16k + s onward
+   * - checker on PRBS9 at bit offsets 0 to 15
+     - RTL, Icarus, ``check_tb``
+     - no error after the second word on either slicer, at every offset
+   * - 10 single errors on one slicer, free-running
+     - RTL, Icarus, ``check_tb``
+     - exactly 10 on that slicer and 0 on the other, for bits 0 and 6 (A) and 5 (B)
+   * - 15 single errors on slicer A, seeded from received bits
+     - RTL, Icarus, ``check_tb``
+     - each word equal to the model, more than 15 in all on A, 0 on B
+   * - slicer A stuck at 0 and at 1
+     - RTL, Icarus, ``check_tb``
+     - at least one error in every word on A, none on B
+   * - all-zero seed, then free run
+     - RTL, Icarus, ``check_tb``
+     - errors in every word on both slicers
+   * - fixed word and return to PRBS9
+     - RTL, Icarus, ``tx_tb``
+     - 0xDA94 repeated, 16 distinct rotations, PRBS9 resumes at its own index
    * - unknown outputs after reset
-     - RTL, Icarus, ``reset_tb``
-     - 0 in 40 ``ck2`` cycles, and 1886 x bits when reset is skipped
-   * - loopback through d_cosim
-     - RTL in ngspice 45 and Icarus, one instance of both wrappers, 40 ns
-     - 37 words sent as PRBS9, 33 received words equal to the sent bits at an offset of 8
+     - RTL, Icarus, ``logic_reset_tb``
+     - 0 in 400 checks of every output (200 cycles of each 2 GHz clock, every register address), and 54744 unknown bits when reset is skipped
+   * - training on an ideal loopback
+     - RTL, Icarus, ``training_tb``
+     - lock, trim 42, ref_a 30 and ref_b 40 (the middles of the set windows), 200 of 200 words aligned after lock, no error, no code step above one
 
-The comparisons are shown to fail on a wrong seed, on reversed bit order and
-on swapped bytes. The d_cosim loopback used ideal pulse sources through
-``adc_bridge`` and an 8-bit ``d_buffer`` of 200 ps in place of the line, so
-it checks the wrappers and their logs and says nothing of the transistor
-lane.
+``training_tb`` closes the loop with a behavioural receiver in the testbench,
+not the link model. Each slicer reads 1 with its reference below a set
+density window and 0 above it, the sent bit inside a set clean window of trim
+and reference codes, and the sent bit with one flip in four elsewhere. The
+decisions of a byte use the codes of one byte earlier. The RX clocks stop
+while ``rx_div_rst`` is high and restart 187 ps after it falls, which moves
+the byte boundary. Slicer A has its density window at references 14 to 44
+and is clean for trim 22 to 58 and reference 20 to 40. Slicer B has its
+density window at 22 to 56 and is clean for trim 26 to 62 and reference 30 to
+50, so the references must train to different codes. The random flips come
+from a fixed seed.
 
-The wrappers are compiled as follows.
+.. list-table:: Training cases of the loopback bench
+   :header-rows: 1
 
-.. code-block:: sh
+   * - Case
+     - Result
+   * - open windows, and again with another line delay and no phase change at the divider reset
+     - lock with the codes above, a different slip, all words aligned
+   * - density windows of slicer A above code 32 and of slicer B below it
+     - lock, with A seeking up and B seeking down, ref_a 47 and ref_b 16
+   * - hold, with trim 10, ref_a 5, ref_b 60 and slip 9 written
+     - codes reach those values one step per word, no training
+   * - the same hold, then hold cleared
+     - training restarts from the held codes and locks with the codes above
+   * - dead line
+     - failure in density, cause 2
+   * - slicer B stuck at 0
+     - failure in density, cause 2
+   * - trim window of slicer A narrowed to 22 to 36 (11 codes clean on both)
+     - failure in deskew again, cause 6
+   * - reference window of slicer A narrowed to 27 to 30
+     - failure in reference, cause 5
+   * - density and clean windows of slicer B over every code
+     - time-out in density after 1041 words, cause 1
+   * - density of slicer B from all ones to all zeros between codes 39 and 40
+     - failure in density, cause 2
+   * - one bit flipped in one byte of 4 on average during the word-boundary step
+     - time-out in word boundary after 261 words, cause 1
+   * - one bit flipped in one byte of 40 on average during the check
+     - failure in check, cause 7
 
-   iverilog -g2012 -s lane_tx -o lane_tx.vvp rtl/prbs9_gen.sv rtl/ser16to8.sv benches/logic/lane_tx.sv
-   iverilog -g2012 -s lane_rx -o lane_rx.vvp rtl/des8to16.sv benches/logic/lane_rx.sv
+The closed-loop bench around the link model, with the corner data, is a
+separate harness and is not described here.

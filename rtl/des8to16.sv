@@ -10,6 +10,17 @@ module des8to16 (
   output logic        word_valid
 );
 
+  // CAPTURE
+  // rx_d changes shortly after the rising edge of ck2, so the byte is taken
+  // on the falling edge, half a period away from that change.
+  logic [7:0] byte_captured;
+
+  always_ff @(negedge ck2)
+    if (rst)
+      byte_captured <= '0;
+    else
+      byte_captured <= byte_in;
+
   // HISTORY
   // Bit 0 is the oldest received bit. The newest byte enters at the top
   // with its bit 0, the earliest in time, below its bit 7.
@@ -23,7 +34,7 @@ module des8to16 (
       word       <= '0;
       word_valid <= 1'b0;
     end else begin
-      history    <= {byte_in, history[31:8]};
+      history    <= {byte_captured, history[31:8]};
       phase      <= ~phase;
       word_valid <= phase;
       if (phase)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stolvo import measure
+from stolvo import measure, pipeline
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,23 +28,21 @@ class Codes:
     trim: int
     ref_a: int
     ref_b: int
+    slip: int
     source: str
-
-
-# Until the training logic closes its loops on the model, the codes are the ones
-# chosen by hand at tt and are used unchanged at every corner.
-HAND_CODES = Codes(trim=40, ref_a=32, ref_b=32, source="chosen by hand at tt")
 
 
 @dataclass(frozen=True)
 class Timeline:
-    stop_s: float = 27.5e-9
+    stop_s: float = 15.1e-9
     div_release_s: float = 1.1875e-9
-    logic_release_s: float = 4.0e-9
     first_ck2_s: float = 1.25e-9
     launch_s: float = 100e-12
-    settled_s: float = 8.0e-9
-    energy_start_s: float = 8.0e-9
+    settled_s: float = 6.6e-9
+    energy_start_s: float = 6.6e-9
+    rx_release_after_s: float = 1.5e-9
+    rx_logic_release_bytes: int = 4
+    capture_delay_s: float = 50e-12
 
 
 @dataclass(frozen=True)
@@ -82,29 +80,9 @@ class Corner:
 
 # NETLIST
 
-def remove_subcircuits(netlist_text, names):
-    """Drop the named subcircuits so that their stand-ins take their place."""
-    kept = []
-    skipping = None
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if skipping is None and len(words) > 1 and words[0].lower() == ".subckt" \
-                and words[1] in names:
-            skipping = words[1]
-            continue
-        if skipping is not None:
-            if words and words[0].lower() == ".ends":
-                skipping = None
-            continue
-        kept.append(line)
-    if skipping is not None:
-        raise RuntimeError(f"lane: subcircuit {skipping} has no .ends")
-    return "\n".join(kept) + "\n"
-
-
-def check_cells(netlist_text, standins):
+def check_cells(netlist_text):
     defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, flags=re.I | re.M))
-    wanted = [name for name in BLOCKS if name not in standins] + list(KIT_CELLS)
+    wanted = list(BLOCKS) + list(KIT_CELLS)
     absent = [name for name in wanted if name not in defined]
     if absent:
         raise SystemExit(f"lane: the netlist lacks {', '.join(absent)}")
@@ -175,7 +153,9 @@ def kit_buffer(name, source, node, supply):
             f"xbuf2_{name} vss {supply} {name}_b {node} INVx4_ASAP7_75t_R"]
 
 
-def bench_lines(corner, codes, timeline, tx_pwl):
+def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
+    """Bench around the slice. The RX divider is released at rx_release_s when given, otherwise
+    with the TX divider at timeline.div_release_s."""
     vdd = corner.vdd_v
     lines = ["* SUPPLIES"]
     for supply in ("vdd_tx", "vdd_rx", "vdd_clk", "vdd_bench", "vdd_aggressor"):
@@ -190,14 +170,19 @@ def bench_lines(corner, codes, timeline, tx_pwl):
         lines += clock_source(f"ck4_{phase}", f"ck4_{phase}", quarter_s, delay_s, vdd)
     lines += clock_source("ck8", "ck8", quarter_s / 2, first_edge_s, vdd)
 
-    lines.append("* DIVIDER AND LOGIC RESETS")
+    lines.append("* DIVIDER RESETS")
     release = timeline.div_release_s
     lines.append(f"vdiv_rst div_rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} "
                  f"{release + 15e-12:.4e} 0)")
     lines += kit_buffer("div_rst", "div_rst_src", "div_rst", "vdd_bench")
-    logic = timeline.logic_release_s
-    lines.append(f"vlogic_rst logic_rst 0 pwl(0 {vdd} {logic:.4e} {vdd} "
-                 f"{logic + 15e-12:.4e} 0)")
+    if rx_release_s is None:
+        lines.append("vdiv_rst_rx div_rst_rx div_rst 0")
+    else:
+        # The source edge leads by the delay of the kit buffer, which the lane measures back.
+        edge_s = rx_release_s - RX_RELEASE_BUFFER_S
+        lines.append(f"vdiv_rst_rx div_rst_rx_src 0 pwl(0 {vdd} {edge_s:.4e} {vdd} "
+                     f"{edge_s + 15e-12:.4e} 0)")
+        lines += kit_buffer("div_rst_rx", "div_rst_rx_src", "div_rst_rx", "vdd_bench")
 
     lines.append("* REFERENCE CURRENT")
     lines.append("iiref vdd_bench iref 20u")
@@ -215,7 +200,7 @@ def bench_lines(corner, codes, timeline, tx_pwl):
     lines.append("xrx rx_pad rxclk_pad iref "
                  + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
                  + " ".join(f"ref_b{bit}" for bit in range(6)) + " "
-                 + trim_nodes + " div_rst "
+                 + trim_nodes + " div_rst_rx "
                  + " ".join(f"rx_d{bit}" for bit in range(8))
                  + " rx_ck2 rx_ck1 vdd_rx vdd_clk vss stolvo_rx")
 
@@ -225,9 +210,9 @@ def bench_lines(corner, codes, timeline, tx_pwl):
 
     lines.append("* AGGRESSORS")
     pattern_bits = int(timeline.stop_s / UI_S) + 8
-    for name, seed in (("agg_a", 0x5A), ("agg_b", 0x23)):
+    for name, seed in AGGRESSORS:
         bits = prbs7_bits(seed, pattern_bits)
-        lines.append(f"v{name} {name}_src 0 pwl({pwl_bits(bits, UI_S, vdd, 12e-12, 0.3e-9)})")
+        lines.append(f"v{name} {name}_src 0 pwl({pwl_bits(bits, UI_S, vdd, 12e-12, AGGRESSOR_START_S)})")
         lines += kit_buffer(name, f"{name}_src", f"{name}_in", "vdd_aggressor")
         lines.append(f"xpre_{name} {name}_in {name}_up {name}_dn vdd_aggressor vss predriver")
         lines.append(f"xdrv_{name} {name}_up {name}_dn {name}_pad vdd_aggressor vss driver_nn")
@@ -236,19 +221,63 @@ def bench_lines(corner, codes, timeline, tx_pwl):
         lines.append(f"cpad_{name}_far {name}_far vss {{120f*cap_scale}}")
         lines.append(f"cw_{name}_far {name}_far vss {{3f*cap_scale*wire_scale}}")
 
-    lines.append("* LOGIC")
-    for bit in range(8):
-        lines.append(f"vtx_logic{bit} tx_logic{bit} 0 pwl({tx_pwl[bit]})")
-        lines += kit_buffer(f"tx_d{bit}", f"tx_logic{bit}", f"tx_d{bit}", "vdd_bench")
-        lines.append(f"cw_tx_d{bit} tx_d{bit} vss {{2f*cap_scale*wire_scale}}")
-    for bit in range(8):
-        lines.append(f"xload_rx_d{bit} vss vdd_bench rx_d{bit} rx_logic{bit} INVx2_ASAP7_75t_R")
-        lines.append(f"cw_rx_d{bit} rx_d{bit} vss {{2f*cap_scale*wire_scale}}")
-    for node in ("tx_ck2", "tx_ck1", "rx_ck2", "rx_ck1"):
-        lines.append(f"xload_{node} vss vdd_bench {node} {node}_logic INVx2_ASAP7_75t_R")
-        lines.append(f"cw_{node} {node} vss {{2f*cap_scale*wire_scale}}")
+    lines += logic_lines(vdd, logic)
     return lines
 
+
+def logic_lines(vdd, logic):
+    """TX and RX logic in one d_cosim instance, behind bridges and kit buffers."""
+    lines = ["* LOGIC"]
+    lines.append(f".model bridge_in adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} "
+                 "rise_delay=1p fall_delay=1p)")
+    lines.append(f".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} "
+                 "t_rise=10p t_fall=10p)")
+    lines.append(f'.model lane_logic d_cosim simulation="ivlng" sim_args=["{logic.program}"] delay=1p')
+
+    lines.append("* LOGIC RESETS")
+    for name, release_s in (("tx_rst", logic.tx_release_s), ("rx_rst", logic.rx_release_s)):
+        lines.append(f"v{name} {name} 0 pwl(0 {vdd} {release_s:.4e} {vdd} "
+                     f"{release_s + 15e-12:.4e} 0)")
+
+    lines.append("* LOGIC INPUTS")
+    for node in ("tx_ck2", "tx_ck1", "rx_ck2"):
+        lines += kit_buffer(f"{node}_logic", node, f"{node}_logic", "vdd_bench")
+        lines.append(f"cw_{node} {node} vss {{2f*cap_scale*wire_scale}}")
+        lines.append(f"cw_{node}_logic {node}_logic vss {{2f*cap_scale*wire_scale}}")
+    for bit in range(8):
+        lines += kit_buffer(f"rx_d{bit}_logic", f"rx_d{bit}", f"rx_logic{bit}", "vdd_bench")
+        lines.append(f"cw_rx_d{bit} rx_d{bit} vss {{2f*cap_scale*wire_scale}}")
+        lines.append(f"cw_rx_logic{bit} rx_logic{bit} vss {{2f*cap_scale*wire_scale}}")
+    lines.append("xload_rx_ck1 vss vdd_bench rx_ck1 rx_ck1_logic INVx2_ASAP7_75t_R")
+    lines.append("cw_rx_ck1 rx_ck1 vss {2f*cap_scale*wire_scale}")
+
+    # One instance holds all the logic: ngspice 45 crashes on a second d_cosim instance. Each
+    # vector lists its most significant bit first.
+    rx_analog = " ".join(f"rx_logic{bit}" for bit in reversed(range(8)))
+    rx_digital = " ".join(f"d_rx{bit}" for bit in reversed(range(8)))
+    tx_digital = " ".join(f"d_tx{bit}" for bit in reversed(range(8)))
+    word_digital = " ".join(f"d_word{bit}" for bit in reversed(range(16)))
+    controls = f"d_tx_rst d_tx_ck1 d_tx_ck2 d_rx_rst d_rx_ck2 {rx_digital}"
+    lines.append(f"alogic_in [tx_rst tx_ck1_logic tx_ck2_logic rx_rst rx_ck2_logic {rx_analog}] "
+                 f"[{controls}] bridge_in")
+    lines.append(f"alogic [{controls}] [{tx_digital} {word_digital}] null lane_logic")
+    lines.append(f"alogic_out [{tx_digital}] ["
+                 + " ".join(f"tx_dac{bit}" for bit in reversed(range(8))) + "] bridge_out")
+
+    lines.append("* LOGIC OUTPUTS")
+    # A dac_bridge straight into a kit gate stalls the transient, so each one drives the
+    # gate through 1 kohm.
+    for bit in range(8):
+        lines.append(f"rdac_tx_d{bit} tx_dac{bit} tx_gate{bit} {{1k*res_scale}}")
+        lines.append(f"cw_tx_gate{bit} tx_gate{bit} vss {{2f*cap_scale*wire_scale}}")
+        lines += kit_buffer(f"tx_d{bit}", f"tx_gate{bit}", f"tx_d{bit}", "vdd_bench")
+        lines.append(f"cw_tx_d{bit} tx_d{bit} vss {{2f*cap_scale*wire_scale}}")
+    return lines
+
+
+AGGRESSORS = (("agg_a", 0x5A), ("agg_b", 0x23))
+AGGRESSOR_START_S = 0.3e-9
+RX_RELEASE_BUFFER_S = 12e-12
 
 PROBES = {
     "rx_pad": "v(rx_pad)",
@@ -259,35 +288,38 @@ PROBES = {
     "i_tx": "i(vvdd_tx)",
     "i_rx": "i(vvdd_rx)",
     "i_clk": "i(vvdd_clk)",
+    "tx_ck2": "v(tx_ck2)",
+    "tx_ck1": "v(tx_ck1)",
     "rx_ck2": "v(rx_ck2)",
+    "rx_ck1": "v(rx_ck1)",
+    "div_rst_rx": "v(div_rst_rx)",
+    "qa": "v(xrx.qa)",
+    "qb": "v(xrx.qb)",
     **{f"rx_d{bit}": f"v(rx_d{bit})" for bit in range(8)},
 }
 
 
-def write_deck(corner, codes, timeline, standins, tx_pwl):
+def write_deck(corner, codes, timeline, logic, rx_release_s=None, presets=()):
     netlist = corner.netlist.read_text()
-    if standins:
-        netlist = remove_subcircuits(netlist, standins)
-    check_cells(netlist, standins)
+    check_cells(netlist)
     cells = corner.run_dir / "lane_cells.sp"
     cells.write_text(netlist)
 
     parts = ["* Stolvo lane",
              f".include {corner.header}",
-             f".include {cells}"]
-    if standins:
-        parts.append(f".include {ROOT}/benches/standin/blocks.sp")
-    parts += [f".include {ROOT}/circuits/tops/stolvo_tx.sp",
-              f".include {ROOT}/circuits/tops/stolvo_rx.sp",
-              f".include {ROOT}/benches/channel_lines.sp"]
-    parts += bench_lines(corner, codes, timeline, tx_pwl)
-    # Sparse 1.3 stalls at the first logic clock edge with the co-simulation in
-    # the deck, so the lane uses KLU.
+             f".include {cells}",
+             f".include {ROOT}/circuits/tops/stolvo_tx.sp",
+             f".include {ROOT}/circuits/tops/stolvo_rx.sp",
+             f".include {ROOT}/benches/channel_lines.sp"]
+    parts += bench_lines(corner, codes, timeline, logic, rx_release_s)
+    parts += list(presets)
+    # The XSPICE bridges force trtol to 1, which xtrtol sets back to the default of 7.
     parts += [".options klu",
               f".tran 0.5p {timeline.stop_s:.4e} 0 2.5p uic",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              "set xtrtol=7",
               "run",
               "wrdata lane_waves.txt " + " ".join(PROBES.values()),
               ".endc",
@@ -297,37 +329,138 @@ def write_deck(corner, codes, timeline, standins, tx_pwl):
     return deck
 
 
+# PRESETS
+# The deck has no operating point and starts from power-up, so the nodes that settle slowly are
+# preset with .ic at the levels that ref_ladder and clock_rx reach on their own at this corner.
+
+PRESET_SELF_BIAS = ("xclkrx.bias", "xclkrx.amp")
+
+
+def preset_deck(corner, codes, run_dir):
+    vdd = corner.vdd_v
+    lines = ["* Stolvo lane presets",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f"vvdd_rx vdd_rx 0 {vdd}",
+             f"vvdd_clk vdd_clk 0 {vdd}",
+             f"vvdd_bench vdd_bench 0 {vdd}",
+             "vvss vss 0 0",
+             "iiref vdd_bench iref 20u",
+             # the mirror diode has no conductance at 0 V, which leaves iref singular
+             f".nodeset v(iref)={vdd / 2:.4f}"]
+    lines += code_ties("ref_a", codes.ref_a, 6, "vdd_bench")
+    lines += code_ties("ref_b", codes.ref_b, 6, "vdd_bench")
+    lines.append("xref iref " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
+                 + " ".join(f"ref_b{bit}" for bit in range(6)) + " ref_a ref_b vdd_rx vss ref_ladder")
+    lines.append("cw_ref_a ref_a vss {2f*cap_scale*wire_scale}")
+    lines.append("cw_ref_b ref_b vss {2f*cap_scale*wire_scale}")
+
+    # The coupling capacitor of clock_rx is open at DC, so its self-bias settles at the trip
+    # point whatever level the input is tied to.
+    lines.append("xtie_rxclk vss vdd_bench rxclk_pad TIELOx1_ASAP7_75t_R")
+    lines.append("xclkrx rxclk_pad ckr vdd_clk vss clock_rx")
+    lines.append("cw_ckr ckr vss {2f*cap_scale*wire_scale}")
+    # The first plain Newton pass finds the thermal nodes of idle tree devices singular at ss
+    # before gmin stepping converges, so the op starts with gmin stepping.
+    lines += [".options klu noopiter",
+              ".control",
+              "op",
+              "set width=200",
+              "print all > preset_op.txt",
+              ".endc",
+              ".end"]
+    deck = run_dir / "presets.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def preset_lines(corner, codes):
+    """.ic lines for the reference network, the code ties and the clock_rx self-bias."""
+    run_dir = corner.run_dir / "presets"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    run_ngspice(preset_deck(corner, codes, run_dir))
+    presets_v = preset_levels(run_dir / "preset_op.txt")
+    for step in range(80):
+        presets_v[f"trim{step}"] = corner.vdd_v if step < codes.trim else 0.0
+    print(f"note: {len(presets_v)} nodes preset, ref_a {presets_v['xrx.ref_a'] * 1e3:.1f} mV, "
+          f"ref_b {presets_v['xrx.ref_b'] * 1e3:.1f} mV, clock_rx bias "
+          f"{presets_v['xrx.xclkrx.bias'] * 1e3:.1f} mV")
+    return [f".ic v({name})={level_v:.6g}" for name, level_v in sorted(presets_v.items())]
+
+
+def preset_levels(path):
+    """Lane node names and levels from the operating point that the preset deck prints."""
+    if not path.exists():
+        raise SystemExit(f"lane: {path} was not written")
+    levels_v = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and "#" not in fields[0]:
+            try:
+                levels_v[fields[0]] = float(fields[2])
+            except ValueError:
+                raise SystemExit(f"lane: {path.name} has a garbled line: {line!r}")
+
+    presets_v = {}
+    for name, level_v in levels_v.items():
+        if name in ("ref_a", "ref_b") or name.startswith("xref.") or name in PRESET_SELF_BIAS:
+            presets_v["xrx." + name] = level_v
+        elif name == "iref" or re.fullmatch(r"ref_[ab]\d", name):
+            presets_v[name] = level_v
+    wanted = ["xrx.ref_a", "xrx.ref_b", "iref", "xrx.xref.tap63"] + [
+        "xrx." + name for name in PRESET_SELF_BIAS]
+    absent = [name for name in wanted if name not in presets_v]
+    if absent:
+        raise SystemExit(f"lane: the preset run gave no level for {', '.join(absent)}")
+    return presets_v
+
+
 # LOGIC
 
-LOGIC_SOURCES = {
-    "tx_replay": ["rtl/prbs9_gen.sv", "rtl/ser16to8.sv", "benches/logic/lane_tx.sv",
-                  "benches/logic/tx_replay.sv"],
-    "rx_replay": ["rtl/des8to16.sv", "benches/logic/lane_rx.sv", "benches/logic/rx_replay.sv"],
-}
+LOGIC_SOURCES = ["rtl/prbs9_gen.sv", "rtl/ser16to8.sv", "rtl/des8to16.sv",
+                 "benches/logic/lane_logic.sv"]
 
 
-def run_logic(run_dir, top, plusargs):
-    program = run_dir / f"{top}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(program)]
-                   + [str(ROOT / name) for name in LOGIC_SOURCES[top]], check=True)
-    result = subprocess.run(["vvp", "-n", str(program)] + plusargs, cwd=run_dir,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout.upper():
-        raise SystemExit(f"lane: {top} failed: {result.stdout}{result.stderr}")
+@dataclass(frozen=True)
+class LogicRun:
+    program: Path
+    tx_release_s: float
+    rx_release_s: float
 
 
-def transmit_bytes(run_dir, timeline):
-    """Bytes of the TX logic at each rising edge of the 2 GHz clock."""
-    run_logic(run_dir, "tx_replay", [f"+first_edge_ps={round(timeline.first_ck2_s * 1e12)}",
-                                     f"+release_ps={round(timeline.logic_release_s * 1e12)}",
-                                     f"+stop_ps={round(timeline.stop_s * 1e12)}"])
+def build_logic(run_dir, slip):
+    program = run_dir / "lane_logic.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "lane_logic", f"-Plane_logic.SLIP={slip}",
+                    "-o", str(program)] + [str(ROOT / name) for name in LOGIC_SOURCES], check=True)
+    return program
+
+
+def logic_releases(data, codes, framing, timeline):
+    """Reset releases of the TX and RX logic, each half way between two clock edges it uses."""
+    tx_release_s = pipeline.tx_ck2_rise_s(data, 1) + CK2_PERIOD_S / 2
+    rise_sample = (framing.first_sample + pipeline.RX_CK2_RISE_SAMPLE
+                   + BYTE_BITS * timeline.rx_logic_release_bytes)
+    rx_release_s = pipeline.sample_time_s(data, codes.trim, rise_sample - 2)
+    return tx_release_s, rx_release_s
+
+
+def read_bytes(run_dir, first_edge_s):
+    """Bytes of the TX logic at each rising edge of tx_ck2 from the first edge after release."""
+    path = run_dir / "tx_bytes.txt"
+    if not path.exists():
+        raise SystemExit("lane: the TX logic wrote no tx_bytes.txt")
     edges_s, values = [], []
-    for number, line in enumerate((run_dir / "tx_bytes.txt").read_text().splitlines(), 1):
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if len(fields) != 2:
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            edge_s, value = int(fields[0]) * 1e-12, int(fields[1], 16)
+        except ValueError:
             raise SystemExit(f"lane: tx_bytes.txt line {number} is garbled: {line!r}")
-        edges_s.append(int(fields[0]) * 1e-12)
-        values.append(int(fields[1], 16))
+        if edge_s > first_edge_s - CK2_PERIOD_S / 2:
+            edges_s.append(edge_s)
+            values.append(value)
     if not values:
         raise SystemExit("lane: the TX logic gave no bytes")
     return np.array(edges_s), np.array(values, dtype=np.int64)
@@ -337,17 +470,6 @@ def byte_pwl(edges_s, values, launch_s, vdd_v, edge_s=15e-12):
     """One PWL per tx_d bit, each byte launched a fixed delay after its clock edge."""
     return [pwl_levels(edges_s + launch_s, (values >> bit) & 1, vdd_v, edge_s)
             for bit in range(8)]
-
-
-def receive_words(run_dir, timeline, time_s, waves, vdd_v):
-    """Bytes held on rx_d at each rising edge of rx_ck2, through the RX logic."""
-    edges_s, values = measure.sample_bytes(
-        time_s, [waves[PROBES[f"rx_d{bit}"]] for bit in range(8)],
-        waves[PROBES["rx_ck2"]], vdd_v, before_s=10e-12)
-    with open(run_dir / "rx_bytes.txt", "w") as handle:
-        for edge_s, value in zip(edges_s, values):
-            handle.write(f"{round(edge_s * 1e12)} {value:02x}\n")
-    run_logic(run_dir, "rx_replay", [f"+release_ps={round(timeline.logic_release_s * 1e12)}"])
 
 
 # RUN
@@ -390,70 +512,300 @@ def read_words(path, after_s):
     return np.array(times_s), np.array(words, dtype=np.int64)
 
 
+# BLOCK FIGURES
+
+def trained_codes(corner, data):
+    """Train the logic on the model of this corner and return its codes."""
+    from stolvo import training
+
+    result = training.train(data, corner.run_dir / "training")
+    for step, time_us in result.step_times_us.items():
+        print(f"note: training step {step} ended at {time_us:.3f} us")
+    print(f"training_us = {result.training_us:.3f}")
+    print(f"training_locked = {int(result.locked)}")
+    print(f"training_failed = {int(result.failed)}")
+    if not result.locked or result.failed:
+        raise SystemExit("lane: training on the model did not lock, so there are no trained codes")
+    return Codes(trim=result.trim, ref_a=result.ref_a, ref_b=result.ref_b, slip=result.slip,
+                 source="trained by the logic on the model of this corner")
+
+
+def print_block_figures(corner, data, link, codes):
+    from stolvo import blocks, model
+
+    levels = data["levels"]
+    print(f"settled_high_mv = {levels['settled_high_v'] * 1e3:.1f}")
+    print(f"settled_low_mv = {levels['settled_low_v'] * 1e3:.1f}")
+    print(f"level_one_ui_after_rise_mv = {levels['one_ui_after_lone_rise_v'] * 1e3:.1f}")
+    print(f"trim_code = {codes.trim}")
+    print(f"ref_a_code = {codes.ref_a}")
+    print(f"ref_b_code = {codes.ref_b}")
+    print(f"slip = {codes.slip}")
+    if codes.trim in (0, 80):
+        print(f"note: the trained trim code {codes.trim} sits at an end of the range")
+
+    estimates = {}
+    for slicer, reference in (("a", codes.ref_a), ("b", codes.ref_b)):
+        estimates[slicer] = model.eye_estimate(link, slicer, codes.trim, reference,
+                                               noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
+                                               ber=TARGET_BER)
+        estimate = estimates[slicer]
+        print(f"model_eye_{slicer}_ui_1e15 = {estimate.width_ui_at_ber:.4f}")
+        print(f"model_height_{slicer}_mv = {estimate.height_v * 1e3:.2f}")
+    worse = model.worse(list(estimates.values()))
+    print(f"note: {worse.describe()}")
+    print(f"model_eye_ui_1e15 = {worse.width_ui_at_ber:.4f}")
+
+    ckp_s, ckn_s = pipeline_delays(data, codes.trim)
+    print(f"clock_path_ps = {ckp_s * 1e12:.2f}")
+    print(f"slicer_clock_spacing_ps = {(UI_S + ckn_s - ckp_s) * 1e12:.2f}")
+    drift_dir = corner.run_dir / "drift"
+    drift_dir.mkdir(exist_ok=True)
+    high = blocks.clock_path_delay(corner, drift_dir, codes.trim, corner.vdd_v + 0.010)
+    low = blocks.clock_path_delay(corner, drift_dir, codes.trim, corner.vdd_v - 0.010)
+    print(f"clock_path_drift_ps_per_10mv = {(high[0] - low[0]) / 2 * 1e12:.3f}")
+
+
+def pipeline_delays(data, trim_code):
+    trim = data["trim"]
+    index = list(trim["codes"]).index(trim_code)
+    return float(trim["ckp_delay_s"][index]), float(trim["ckn_delay_s"][index])
+
+
+# LANE FIGURES
+
+def aggressor_bits(count):
+    return tuple(np.array(prbs7_bits(seed, count), dtype=np.int8) for _, seed in AGGRESSORS)
+
+
+def expected_bits_at(instants_s, sent_bits, centre0_s):
+    """Sent bit whose centre at the pad lies nearest each instant."""
+    index = np.rint((instants_s - centre0_s) / UI_S).astype(int)
+    if np.any(index < 0) or np.any(index >= sent_bits.size):
+        raise measure.OutsideWaveformError("a sampling instant lies outside the sent bits")
+    return sent_bits[index]
+
+
+def lane_figures(corner, data, link, codes, timeline, waves, sent_bits, window):
+    """Eyes of both slicers on the schematic and on the model, for the bits that the lane ran."""
+    time_s = waves["time"]
+    rx_v = waves[PROBES["rx_pad"]]
+    start_s, stop_s = window
+    latency_s = _rise_crossing_s(data)
+
+    # pad decoding at the best phase
+    first = int(np.ceil((start_s - data["first_bit_boundary_s"] - latency_s) / UI_S))
+    last = int(np.floor((stop_s - data["first_bit_boundary_s"] - latency_s) / UI_S)) - 1
+    indices = np.arange(first, last)
+    boundaries_s = data["first_bit_boundary_s"] + latency_s + indices * UI_S
+    threshold_v = 0.5 * (data["levels"]["settled_high_v"] + data["levels"]["settled_low_v"])
+    phase_s = measure.best_decoding_phase(time_s, rx_v, boundaries_s, sent_bits[indices],
+                                          threshold_v, UI_S)
+    pad_bits = measure.decode_levels(time_s, rx_v, boundaries_s + phase_s, threshold_v)
+    centre0_s = data["first_bit_boundary_s"] + latency_s + phase_s
+
+    grid_s = np.arange(start_s - 2 * UI_S, stop_s + 2 * UI_S, 0.5e-12)
+    model_v = link.voltage(sent_bits, grid_s, aggressor_bits(sent_bits.size + 64))
+    eyes, model_eyes = {}, {}
+    for slicer, clock, reference in (("a", "ckp", "ref_a"), ("b", "ckn", "ref_b")):
+        edges_s = measure.crossing_times(time_s, waves[PROBES[clock]], corner.vdd_v / 2, "rise")
+        instants_s = edges_s[(edges_s > start_s + UI_S) & (edges_s < stop_s - 2 * UI_S)]
+        expected = expected_bits_at(instants_s, sent_bits, centre0_s)
+        inside = (time_s >= start_s) & (time_s <= stop_s)
+        reference_v = float(np.mean(waves[PROBES[reference]][inside]))
+        eyes[slicer] = measure.slicer_eye(time_s, rx_v, instants_s, expected, reference_v, UI_S)
+        model_eyes[slicer] = measure.slicer_eye(grid_s, model_v, instants_s, expected, reference_v,
+                                                UI_S)
+    return pad_bits, indices, eyes, model_eyes
+
+
+def _rise_crossing_s(data):
+    """Delay from a bit boundary at the TX port to the 50 % crossing of a rise at the pad."""
+    rise_v = np.asarray(data["edges"]["rise_v"])
+    middle_v = 0.5 * (rise_v[0] + rise_v[-1])
+    index = int(np.flatnonzero(rise_v >= middle_v)[0])
+    return index * data["step_s"]
+
+
+def print_lane_eyes(eyes, model_eyes):
+    for slicer in ("a", "b"):
+        eye = eyes[slicer]
+        print(f"eye_height_{slicer}_mv = {eye.height_v * 1e3:.2f}")
+        print(f"eye_width_{slicer}_ui = {eye.width_ui:.3f}")
+        print(f"margin_one_{slicer}_mv = {eye.one_margin_v * 1e3:.2f}")
+        print(f"margin_zero_{slicer}_mv = {eye.zero_margin_v * 1e3:.2f}")
+        print(f"model_eye_height_{slicer}_mv = {model_eyes[slicer].height_v * 1e3:.2f}")
+        print(f"model_eye_width_{slicer}_ui = {model_eyes[slicer].width_ui:.3f}")
+    lowest, narrowest = measure.worse_slicer(eyes)
+    print(f"note: lowest eye on slicer {lowest}, narrowest on slicer {narrowest}")
+    print(f"eye_height_mv = {eyes[lowest].height_v * 1e3:.2f}")
+    print(f"eye_width_ui = {eyes[narrowest].width_ui:.3f}")
+    print(f"height_vs_model_pct = "
+          f"{measure.agreement_pct(eyes[lowest].height_v, model_eyes[lowest].height_v):.1f}")
+    print(f"width_vs_model_pct = "
+          f"{measure.agreement_pct(eyes[narrowest].width_ui, model_eyes[narrowest].width_ui):.1f}")
+
+
+def check_release(waves, vdd_v, framing):
+    """The RX divider reset must leave between a ckp rising edge and the ckn edge after it."""
+    time_s = waves["time"]
+    released_s = measure.crossing_times(time_s, waves[PROBES["div_rst_rx"]], vdd_v / 2, "fall")
+    if released_s.size != 1:
+        raise SystemExit(f"lane: div_rst_rx fell {released_s.size} times")
+    ckp_s = measure.crossing_times(time_s, waves[PROBES["ckp"]], vdd_v / 2, "rise")
+    ckn_s = measure.crossing_times(time_s, waves[PROBES["ckn"]], vdd_v / 2, "rise")
+    before_s = ckp_s[ckp_s < released_s[0]]
+    after_s = ckn_s[ckn_s > released_s[0]]
+    if before_s.size == 0 or after_s.size == 0:
+        raise SystemExit("lane: no clock edge around the RX divider release")
+    early_ps = (released_s[0] - before_s[-1]) * 1e12
+    late_ps = (after_s[0] - released_s[0]) * 1e12
+    print(f"note: RX divider released {early_ps:.1f} ps after ckp and {late_ps:.1f} ps before ckn")
+    if min(early_ps, late_ps) < RELEASE_MARGIN_PS or after_s[0] - before_s[-1] > UI_S * 1.5:
+        raise SystemExit("lane: the RX divider release is not between the expected clock edges")
+
+
+def split_by_pad(sent_times_s, sent_words, received_words, comparison, first_edge_s, sent_bits, pad):
+    """TX errors (pad against sent) apart from RX errors (received against pad), bit by bit."""
+    first_bits = BYTE_BITS * np.rint((sent_times_s - first_edge_s) / CK2_PERIOD_S).astype(int)
+    sent_list, pad_list, received_list = [], [], []
+    for row, word in enumerate(received_words):
+        start = first_bits[row + comparison.shift_words]
+        for bit in range(16):
+            index = int(start + bit)
+            if index in pad:
+                sent_list.append(sent_bits[index])
+                pad_list.append(pad[index])
+                received_list.append((int(word) >> bit) & 1)
+    if not sent_list:
+        raise measure.TooFewBitsError("no received bit lies where the pad was decoded")
+    return measure.split_errors(sent_list, pad_list, received_list)
+
+
+BYTE_BITS = 8
+RELEASE_MARGIN_PS = 10.0
+DECISION_DELAY_S = 45e-12
+
+
+def framing_mismatches(waves, vdd_v, framing, settled_s):
+    """Bytes on rx_d that differ from the slicer decisions that the framing puts into them."""
+    time_s = waves["time"]
+    released_s = measure.crossing_times(time_s, waves[PROBES["div_rst_rx"]], vdd_v / 2, "fall")[0]
+    ckp_s = measure.crossing_times(time_s, waves[PROBES["ckp"]], vdd_v / 2, "rise")
+    ckn_s = measure.crossing_times(time_s, waves[PROBES["ckn"]], vdd_v / 2, "rise")
+    first_s = ckp_s[ckp_s > released_s][0]
+    instants_s = np.sort(np.concatenate([ckp_s[ckp_s >= first_s], ckn_s[ckn_s > first_s]]))
+    instants_s = instants_s[instants_s + DECISION_DELAY_S < time_s[-1]]
+    decisions = np.empty(instants_s.size, dtype=np.int8)
+    decisions[0::2] = measure.decode_levels(time_s, waves[PROBES["qa"]],
+                                            instants_s[0::2] + DECISION_DELAY_S, vdd_v / 2)
+    decisions[1::2] = measure.decode_levels(time_s, waves[PROBES["qb"]],
+                                            instants_s[1::2] + DECISION_DELAY_S, vdd_v / 2)
+    fall_s, values = measure.sample_bytes_after_fall(
+        time_s, [waves[PROBES[f"rx_d{bit}"]] for bit in range(8)], waves[PROBES["rx_ck2"]],
+        vdd_v, after_s=Timeline.capture_delay_s)
+    values = values[fall_s > released_s]
+    fall_s = fall_s[fall_s > released_s]
+    checked = mismatched = 0
+    for byte_index, (edge_s, value) in enumerate(zip(fall_s, values)):
+        samples = framing.byte_samples(byte_index) - framing.first_sample
+        if edge_s < settled_s or samples.min() < 0 or samples.max() >= decisions.size:
+            continue
+        checked += 1
+        bits = (int(value) >> np.arange(8)) & 1
+        mismatched += int(not np.array_equal(bits, decisions[samples]))
+    if checked == 0:
+        raise measure.TooFewBitsError("no byte after the settling time to check the framing on")
+    return checked, mismatched
+NOISE_V_RMS = 2e-3
+JITTER_S_RMS = 0.5e-12
+TARGET_BER = 1e-15
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="stolvo.lane")
-    parser.add_argument("--standin", default=os.environ.get("STOLVO_STANDIN", ""),
-                        help="comma-separated blocks replaced by behavioural stand-ins, or 'all'")
+    parser.add_argument("--bench", choices=("blocks", "lane"), default="lane")
     args = parser.parse_args(argv)
-    standins = BLOCKS if args.standin == "all" else tuple(
-        name for name in args.standin.split(",") if name)
-    unknown = [name for name in standins if name not in BLOCKS]
-    if unknown:
-        parser.error(f"unknown blocks {unknown}")
+
+    # The block runs import the deck helpers of this module, so they are imported here.
+    from stolvo import blocks, model
 
     corner = Corner.from_environment()
     timeline = Timeline()
-    codes = HAND_CODES
-    edges_s, tx_values = transmit_bytes(corner.run_dir, timeline)
-    tx_pwl = byte_pwl(edges_s, tx_values, timeline.launch_s, corner.vdd_v)
-    deck = write_deck(corner, codes, timeline, standins, tx_pwl)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # BLOCK RUNS, MODEL AND TRAINING
+    data = blocks.characterise(corner, corner.run_dir / "blocks")
+    link = model.LinkModel.from_corner_data(data)
+    codes = trained_codes(corner, data)
+    print(f"note: codes {codes.source}")
+    print_block_figures(corner, data, link, codes)
+    if args.bench == "blocks":
+        finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {finished.ru_utime - started.ru_utime:.1f}")
+        return 0
+
+    # TRANSISTOR LANE
+    framing = pipeline.release_between_edges(data, codes.trim, timeline.rx_release_after_s)
+    first_edge_s = pipeline.tx_ck2_rise_s(data, 0)
+    logic = LogicRun(build_logic(corner.run_dir, codes.slip),
+                     *logic_releases(data, codes, framing, timeline))
+    print(f"note: TX logic released at {logic.tx_release_s * 1e9:.3f} ns, "
+          f"RX logic at {logic.rx_release_s * 1e9:.3f} ns")
+    deck = write_deck(corner, codes, timeline, logic, rx_release_s=framing.release_s,
+                      presets=preset_lines(corner, codes))
     cpu_s = run_ngspice(deck)
+    edges_s, tx_values = read_bytes(corner.run_dir, first_edge_s)
 
     waves = measure.read_wrdata(corner.run_dir / "lane_waves.txt", list(PROBES.values()))
     time_s = waves["time"]
-    receive_words(corner.run_dir, timeline, time_s, waves, corner.vdd_v)
-
     failures = []
-    print(f"note: codes {codes.source}: trim {codes.trim}, ref_a {codes.ref_a}, ref_b {codes.ref_b}")
-    print(f"note: stand-ins {', '.join(standins) if standins else 'none'}")
 
-    # BITS
-    _, sent_words = read_words(corner.run_dir / "sent_words.txt", 0.0)
-    _, received_words = read_words(corner.run_dir / "received_words.txt", timeline.settled_s)
-    sent_bits = measure.words_to_bits(sent_words)
-    try:
-        comparison = measure.compare_bits(sent_bits, measure.words_to_bits(received_words),
-                                          align_bits=32)
-        print(f"note: comparison aligned at sent bit {comparison.offset}")
-        print(f"bits_compared = {comparison.bits_compared}")
-        print(f"bit_errors = {comparison.bit_errors}")
-        print(f"alignment_bit = {comparison.offset}")
-    except measure.MeasurementError as error:
-        failures.append(f"bit comparison: {error}")
+    # the launch edges assumed for tx_d must be the simulated ones
+    simulated_s = measure.crossing_times(time_s, waves[PROBES["tx_ck2"]], corner.vdd_v / 2, "rise")
+    simulated_s = simulated_s[simulated_s > timeline.div_release_s]
+    assumed_s = first_edge_s + CK2_PERIOD_S * np.arange(simulated_s.size)
+    launch_error_ps = float(np.max(np.abs(simulated_s - assumed_s))) * 1e12
+    print(f"tx_launch_error_ps = {launch_error_ps:.2f}")
+    if launch_error_ps > LAUNCH_TOLERANCE_PS:
+        failures.append(f"tx_ck2 moved {launch_error_ps:.1f} ps from the edges that launched tx_d")
 
-    # EYE AT THE SLICER INPUT
-    rx_v = waves[PROBES["rx_pad"]]
+    check_release(waves, corner.vdd_v, framing)
+    checked, mismatched = framing_mismatches(waves, corner.vdd_v, framing, timeline.settled_s)
+    print(f"note: {mismatched} of {checked} rx_d bytes differ from the slicer decisions that the "
+          "framing puts into them")
+    if mismatched:
+        failures.append("the RX framing of the model does not hold on the transistors")
+
+    # EYES AND PAD DECODING
+    sent_bits = pipeline.serial_bits(tx_values).astype(np.int8)
+    window = (timeline.settled_s, timeline.stop_s - 4 * UI_S)
+    pad = None
     try:
-        instants, references = [], []
-        for clock, reference in (("ckp", "ref_a"), ("ckn", "ref_b")):
-            edges = measure.crossing_times(time_s, waves[PROBES[clock]], corner.vdd_v / 2, "rise")
-            edges = edges[(edges > timeline.settled_s) & (edges < timeline.stop_s - 2 * UI_S)]
-            instants.append(edges)
-            references.append(measure.sample_at(time_s, waves[PROBES[reference]], edges))
-        order = np.argsort(np.concatenate(instants))
-        instants_s = np.concatenate(instants)[order]
-        reference_v = np.concatenate(references)[order]
-        samples_v = measure.sample_at(time_s, rx_v, instants_s)
-        decisions = (samples_v > reference_v).astype(int)
-        offset = measure.align_samples_to_bits(decisions, sent_bits,
-                                               search=len(sent_bits) - len(decisions))
-        expected = sent_bits[offset:offset + len(decisions)]
-        eye = measure.eye_at_instants(time_s, rx_v, instants_s, expected, UI_S)
-        print(f"note: slicer samples aligned at sent bit {offset}")
-        print(f"eye_height_mv = {eye.height_v * 1e3:.2f}")
-        print(f"eye_width_ui = {eye.width_ui:.3f}")
+        pad_bits, indices, eyes, model_eyes = lane_figures(corner, data, link, codes, timeline,
+                                                           waves, sent_bits, window)
+        pad = dict(zip(indices.tolist(), pad_bits.tolist()))
+        print_lane_eyes(eyes, model_eyes)
     except measure.MeasurementError as error:
         failures.append(f"eye: {error}")
+
+    # BITS, END TO END
+    sent_times_s, sent_words = read_words(corner.run_dir / "sent_words.txt", 0.0)
+    _, received_words = read_words(corner.run_dir / "received_words.txt", timeline.settled_s)
+    try:
+        comparison = measure.compare_words(sent_words, received_words,
+                                           max_shift_words=sent_words.size - received_words.size)
+        print(f"note: received words match the sent words {comparison.shift_words} words later")
+        print(f"bits_compared = {comparison.bits_compared}")
+        print(f"bit_errors = {comparison.bit_errors}")
+        if pad is not None:
+            split = split_by_pad(sent_times_s, sent_words, received_words, comparison, first_edge_s,
+                                 sent_bits, pad)
+            print(f"tx_bit_errors = {split.tx_errors}")
+            print(f"rx_bit_errors = {split.rx_errors}")
+            print(f"note: TX and RX errors counted on {split.bits} bits decoded at the pad")
+    except measure.MeasurementError as error:
+        failures.append(f"bit comparison: {error}")
 
     # ENERGY
     energy_j = measure.energy_per_bit_j(
@@ -465,16 +817,19 @@ def main(argv=None):
     print(f"energy_pj_per_bit = {energy_j * 1e12:.4f}")
 
     simulated_bits = round(timeline.stop_s * BIT_RATE_HZ)
-    print(f"trim_code = {codes.trim}")
-    print(f"ref_a_code = {codes.ref_a}")
-    print(f"ref_b_code = {codes.ref_b}")
     print(f"simulated_bits = {simulated_bits}")
     print(f"cpu_s_per_bit = {measure.cpu_seconds_per_bit(cpu_s, simulated_bits):.3f}")
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {finished.ru_utime - started.ru_utime:.1f}")
 
     # A figure that could not be measured fails the run after the others are printed.
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)
     return 1 if failures else 0
+
+
+CK2_PERIOD_S = pipeline.CK2_PERIOD_S
+LAUNCH_TOLERANCE_PS = 2.0
 
 
 if __name__ == "__main__":

@@ -290,6 +290,40 @@ def sample_at(time_s, voltage_v, instants_s):
     return _interpolate(time, voltage, instants)
 
 
+def sample_bytes_after_fall(time_s, bit_voltages_v, clock_v, vdd_v, after_s):
+    """Return the falling edges of the clock and the byte on the bits after_s behind each.
+
+    This is how a flip-flop on the falling edge sees the bits behind a clock insertion delay of
+    after_s. Bit k of bit_voltages_v is bit k of the byte and is 1 above vdd_v / 2. Raises
+    InvalidInputError unless exactly eight bits are given, and MeasurementError when a bit sits
+    within a tenth of vdd_v of the threshold when it is read.
+    """
+    vdd = _positive_scalar(vdd_v, "vdd_v")
+    after = _finite_scalar(after_s, "after_s")
+    if len(bit_voltages_v) != 8:
+        raise InvalidInputError(f"expected 8 bit waveforms, got {len(bit_voltages_v)}")
+    edges = crossing_times(time_s, clock_v, vdd / 2, "fall")
+    time = np.asarray(time_s, dtype=float)
+    edges = edges[edges + after < time[-1]]
+    if edges.size == 0:
+        raise NoCrossingError("no falling clock edge early enough to read the bits behind it")
+    return edges, _read_byte(time_s, bit_voltages_v, edges + after, vdd)
+
+
+def _read_byte(time_s, bit_voltages_v, instants, vdd):
+    values = np.zeros(instants.size, dtype=np.int64)
+    for bit, voltage_v in enumerate(bit_voltages_v):
+        sampled = sample_at(time_s, voltage_v, instants)
+        undecided = np.abs(sampled - vdd / 2) < 0.1 * vdd
+        if np.any(undecided):
+            index = np.flatnonzero(undecided)[0]
+            raise MeasurementError(
+                f"bit {bit} is {sampled[index]:.3f} V at {instants[index]:.6e} s, "
+                "too near the threshold to read")
+        values |= (sampled > vdd / 2).astype(np.int64) << bit
+    return values
+
+
 def sample_bytes(time_s, bit_voltages_v, clock_v, vdd_v, before_s):
     """Return the rising edges of the clock and the byte held on the bits before each.
 
@@ -308,17 +342,7 @@ def sample_bytes(time_s, bit_voltages_v, clock_v, vdd_v, before_s):
     edges = edges[edges - before > time[0]]
     if edges.size == 0:
         raise NoCrossingError("no clock edge late enough to sample the bits")
-    values = np.zeros(edges.size, dtype=np.int64)
-    for bit, voltage_v in enumerate(bit_voltages_v):
-        sampled = sample_at(time_s, voltage_v, edges - before)
-        undecided = np.abs(sampled - vdd / 2) < 0.1 * vdd
-        if np.any(undecided):
-            index = np.flatnonzero(undecided)[0]
-            raise MeasurementError(
-                f"bit {bit} is {sampled[index]:.3f} V at {edges[index] - before:.6e} s, "
-                "too near the threshold to read")
-        values |= (sampled > vdd / 2).astype(np.int64) << bit
-    return edges, values
+    return edges, _read_byte(time_s, bit_voltages_v, edges - before, vdd)
 
 
 def _eye_edge(offsets, opening, start, step):
@@ -560,3 +584,217 @@ def cpu_seconds_per_bit(cpu_s, simulated_bits):
     seconds = _positive_scalar(cpu_s, "cpu_s")
     bits = _positive_integer(simulated_bits, "simulated_bits")
     return seconds / bits
+
+
+# SLICER EYES
+
+@dataclass(frozen=True)
+class SlicerEye:
+    height_v: float
+    width_ui: float
+    lowest_one_v: float
+    highest_zero_v: float
+    reference_v: float
+    one_margin_v: float
+    zero_margin_v: float
+    ones: int
+    zeros: int
+
+
+def slicer_eye(time_s, voltage_v, instants_s, bits, reference_v, ui_s, scan_step_s=0.25e-12):
+    """Measure one slicer's eye on its own sampling instants against its own reference.
+
+    Height is the lowest one less the highest zero at the instants. Width is the length in UI of
+    the offsets around zero, scanned from -1 UI to +1 UI, over which every one stays above the
+    fixed reference and every zero below it, so a threshold that floats with time never widens
+    the eye. one_margin_v is the lowest one less the reference and zero_margin_v the reference
+    less the highest zero. A reference outside the eye gives width 0 and a negative margin.
+    """
+    time, voltage = _waveform(time_s, voltage_v, "voltage_v")
+    instants = _finite_vector(instants_s, "instants_s")
+    levels = _bit_vector(bits, "bits")
+    if levels.size != instants.size:
+        raise InvalidInputError(f"bits has {levels.size} values but instants_s has {instants.size}")
+    reference = _finite_scalar(reference_v, "reference_v")
+    ui = _positive_scalar(ui_s, "ui_s")
+    step = _positive_scalar(scan_step_s, "scan_step_s")
+    if step >= ui:
+        raise InvalidInputError(f"scan_step_s {step} must be shorter than ui_s {ui}")
+
+    ones = np.flatnonzero(levels == 1)
+    zeros = np.flatnonzero(levels == 0)
+    if ones.size < MINIMUM_BITS_PER_LEVEL or zeros.size < MINIMUM_BITS_PER_LEVEL:
+        raise TooFewBitsError(
+            f"{ones.size} ones and {zeros.size} zeros, at least {MINIMUM_BITS_PER_LEVEL} of each are needed")
+
+    count = int(np.floor(ui / step + 1e-9))
+    offsets = np.arange(-count, count + 1) * step
+    centre = count
+    samples = _interpolate(time, voltage, (instants[None, :] + offsets[:, None]).ravel())
+    samples = samples.reshape(offsets.size, instants.size)
+    lowest_one = samples[:, ones].min(axis=1)
+    highest_zero = samples[:, zeros].max(axis=1)
+    opening = np.minimum(lowest_one - reference, reference - highest_zero)
+
+    if opening[centre] <= 0:
+        width = 0.0
+    else:
+        left = _eye_edge(offsets, opening, centre, -1)
+        right = _eye_edge(offsets, opening, centre, 1)
+        width = (right - left) / ui
+
+    return SlicerEye(
+        height_v=float(lowest_one[centre] - highest_zero[centre]),
+        width_ui=float(width),
+        lowest_one_v=float(lowest_one[centre]),
+        highest_zero_v=float(highest_zero[centre]),
+        reference_v=reference,
+        one_margin_v=float(lowest_one[centre] - reference),
+        zero_margin_v=float(reference - highest_zero[centre]),
+        ones=int(ones.size),
+        zeros=int(zeros.size),
+    )
+
+
+def worse_slicer(eyes):
+    """Return the name of the slicer with the lower height and the one with the narrower width.
+
+    eyes maps a slicer name to its SlicerEye. Ties go to the name that sorts first.
+    """
+    if not eyes:
+        raise InvalidInputError("no slicer eyes given")
+    names = sorted(eyes)
+    lowest = min(names, key=lambda name: eyes[name].height_v)
+    narrowest = min(names, key=lambda name: eyes[name].width_ui)
+    return lowest, narrowest
+
+
+def agreement_pct(schematic_value, model_value):
+    """Difference of the model from the schematic in percent of the schematic figure."""
+    schematic = _finite_scalar(schematic_value, "schematic_value")
+    model = _finite_scalar(model_value, "model_value")
+    if schematic <= 0:
+        raise InvalidInputError(
+            f"the schematic figure {schematic} must be positive to compare against")
+    return abs(model - schematic) / schematic * 100.0
+
+
+# TX AND RX ERRORS
+
+@dataclass(frozen=True)
+class ErrorSplit:
+    tx_errors: int
+    rx_errors: int
+    bits: int
+
+
+def split_errors(sent_bits, pad_bits, received_bits):
+    """Count bits sent wrong onto the line apart from bits the receiver got wrong.
+
+    pad_bits are the bits decoded at the far pad, and received_bits those that the receive logic
+    returned, each lined up with sent_bits. A TX error is a pad bit that differs from the sent bit.
+    An RX error is a received bit that differs from the pad bit.
+    """
+    sent = _bit_vector(sent_bits, "sent_bits")
+    pad = _bit_vector(pad_bits, "pad_bits")
+    received = _bit_vector(received_bits, "received_bits")
+    if not sent.size == pad.size == received.size:
+        raise InvalidInputError(
+            f"lengths differ: sent {sent.size}, pad {pad.size}, received {received.size}")
+    return ErrorSplit(tx_errors=int(np.count_nonzero(pad != sent)),
+                      rx_errors=int(np.count_nonzero(received != pad)),
+                      bits=int(sent.size))
+
+
+def best_decoding_phase(time_s, voltage_v, boundaries_s, bits, threshold_v, ui_s, steps=25):
+    """Phase inside the unit interval, from its boundary, at which the pad's levels best match bits.
+
+    The phases tried are steps points evenly across one UI. At each, the margin is the smallest
+    distance of a level from the threshold on its correct side. The phase returned is the middle of
+    the longest run of phases whose margin is at least half the best one, so a flat eye gives its
+    centre rather than its first point.
+    """
+    time, voltage = _waveform(time_s, voltage_v, "voltage_v")
+    boundaries = _finite_vector(boundaries_s, "boundaries_s")
+    levels = _bit_vector(bits, "bits")
+    if levels.size != boundaries.size:
+        raise InvalidInputError(f"bits has {levels.size} values but boundaries_s has {boundaries.size}")
+    threshold = _finite_scalar(threshold_v, "threshold_v")
+    ui = _positive_scalar(ui_s, "ui_s")
+    count = _positive_integer(steps, "steps")
+    phases = (np.arange(count) + 0.5) / count * ui
+    sign = np.where(levels == 1, 1.0, -1.0)
+    margins = np.array([np.min(sign * (_interpolate(time, voltage, boundaries + phase) - threshold))
+                        for phase in phases])
+    best = margins.max()
+    if best <= 0:
+        raise EyeScanError(f"no phase decodes every bit, the best margin is {best:.4f} V")
+    good = margins >= best / 2
+    runs, first = [], None
+    for index, flag in enumerate(np.append(good, False)):
+        if flag and first is None:
+            first = index
+        elif not flag and first is not None:
+            runs.append((index - first, first, index - 1))
+            first = None
+    _, first, last = max(runs)
+    return float(0.5 * (phases[first] + phases[last]))
+
+
+def decode_levels(time_s, voltage_v, instants_s, threshold_v):
+    """Bits read from voltage_v at each instant, 1 above the threshold."""
+    time, voltage = _waveform(time_s, voltage_v, "voltage_v")
+    instants = _finite_vector(instants_s, "instants_s")
+    threshold = _finite_scalar(threshold_v, "threshold_v")
+    return (_interpolate(time, voltage, instants) > threshold).astype(np.int8)
+
+
+# WORD COMPARISON AT A KNOWN SLIP
+
+@dataclass(frozen=True)
+class WordComparison:
+    shift_words: int
+    bits_compared: int
+    bit_errors: int
+    first_error_index: int | None
+
+
+def _word_errors(sent, received, shift):
+    difference = np.bitwise_xor(received, sent[shift:shift + received.size])
+    return ((difference[:, None] >> np.arange(16)) & 1).ravel()
+
+
+def compare_words(sent_words, received_words, max_shift_words):
+    """Compare received words with the sent words at a whole-word shift.
+
+    received_words[r] is compared with sent_words[r + shift] for every shift from 0 to
+    max_shift_words, and only those. The shift kept has the fewest bit errors and must be the only
+    one with that count. A shift of the bits by anything other than whole words therefore shows as
+    errors and is never aligned away.
+    """
+    sent = np.asarray(sent_words, dtype=np.int64)
+    received = np.asarray(received_words, dtype=np.int64)
+    if sent.ndim != 1 or received.ndim != 1:
+        raise InvalidInputError("words must be one-dimensional")
+    if np.any((sent < 0) | (sent > 0xFFFF)) or np.any((received < 0) | (received > 0xFFFF)):
+        raise InvalidInputError("words must be 16-bit values")
+    shifts = int(max_shift_words)
+    if shifts < 1:
+        raise InvalidInputError("max_shift_words must be at least 1, so that a shift is judged")
+    if received.size < 2:
+        raise TooFewBitsError(f"{received.size} received words, at least 2 are needed")
+    if sent.size < received.size + shifts:
+        raise TooFewBitsError(
+            f"{sent.size} sent words, {received.size + shifts} are needed to search {shifts} shifts")
+    if np.all(received == received[0]) and received[0] in (0, 0xFFFF):
+        raise ConstantStream(f"every received word is {received[0]:04x}")
+
+    counts = np.array([_word_errors(sent, received, shift).sum() for shift in range(shifts + 1)])
+    best = int(np.argmin(counts))
+    if np.count_nonzero(counts == counts[best]) > 1:
+        tied = np.flatnonzero(counts == counts[best])[:4].tolist()
+        raise AmbiguousAlignment(f"shifts {tied} all give {counts[best]} errors")
+    errors = np.flatnonzero(_word_errors(sent, received, best))
+    return WordComparison(shift_words=best, bits_compared=16 * int(received.size),
+                          bit_errors=int(errors.size),
+                          first_error_index=int(errors[0]) if errors.size else None)

@@ -4,29 +4,6 @@ import pytest
 from stolvo import lane
 
 
-NETLIST = """* cells
-.subckt keep a b
-R1 a b 1
-.ends keep
-.subckt slicer ck inp ref q qb vdd vss
-Nm1 q ck vss vss nmos_lvt l=20n nfin=2
-.ends slicer
-.subckt other x
-.ends other
-"""
-
-
-def test_remove_subcircuits_drops_only_the_named_ones():
-    text = lane.remove_subcircuits(NETLIST, ("slicer",))
-    assert ".subckt keep" in text and ".subckt other" in text
-    assert "slicer" not in text and "Nm1" not in text
-
-
-def test_remove_subcircuits_refuses_an_open_subcircuit():
-    with pytest.raises(RuntimeError):
-        lane.remove_subcircuits(".subckt slicer a\nR1 a 0 1\n", ("slicer",))
-
-
 def test_byte_pwl_launches_each_bit_after_its_edge():
     edges_s = np.array([1e-9, 1.5e-9, 2e-9])
     values = np.array([0x01, 0x80, 0x00])
@@ -78,3 +55,83 @@ def test_pwl_bits_holds_each_bit_for_one_ui():
     points = [float(token) for token in text.split()]
     # rise at 0, held for two UI, fall at the start of the third
     assert points == pytest.approx([0.0, 0.0, 10e-12, 0.7, 125e-12, 0.7, 135e-12, 0.0])
+
+
+def test_read_bytes_keeps_the_edges_from_the_first_one_after_release(tmp_path):
+    (tmp_path / "tx_bytes.txt").write_text("3 00\n1322 00\n1822 01\n2322 42\n")
+    edges_s, values = lane.read_bytes(tmp_path, 1.322e-9)
+    assert list(values) == [0x00, 0x01, 0x42]
+    assert edges_s[0] == pytest.approx(1.322e-9)
+
+
+def test_read_bytes_refuses_a_garbled_line(tmp_path):
+    (tmp_path / "tx_bytes.txt").write_text("1322 00\n1822\n")
+    with pytest.raises(SystemExit):
+        lane.read_bytes(tmp_path, 1.322e-9)
+
+
+def test_read_bytes_needs_its_file(tmp_path):
+    with pytest.raises(SystemExit):
+        lane.read_bytes(tmp_path, 1.322e-9)
+
+
+def test_logic_lines_hold_one_instance_behind_resistors_and_kit_gates():
+    logic = lane.LogicRun(program="lane_logic.vvp", tx_release_s=2.07e-9, rx_release_s=3.7e-9)
+    lines = lane.logic_lines(0.7, logic)
+    assert sum(line.startswith("alogic ") for line in lines) == 1
+    instance = next(line for line in lines if line.startswith("alogic "))
+    # the most significant bit of each vector comes first
+    assert instance.startswith("alogic [d_tx_rst d_tx_ck1 d_tx_ck2 d_rx_rst d_rx_ck2 d_rx7 ")
+    assert "[d_tx7 " in instance and instance.rstrip().endswith("d_word0] null lane_logic")
+    for bit in range(8):
+        assert f"rdac_tx_d{bit} tx_dac{bit} tx_gate{bit} {{1k*res_scale}}" in lines
+        assert f"xbuf1_tx_d{bit} vss vdd_bench tx_gate{bit} tx_d{bit}_b INVx2_ASAP7_75t_R" in lines
+    assert not any(line.startswith("v") and ("tx_d" in line or "rx_d" in line) for line in lines)
+
+
+def test_logic_resets_leave_between_the_edges_they_meet():
+    data = {"tx_ck2_rise_s": [1.322e-9], "ck8_rise0_s": 0.5e-9,
+            "trim": {"codes": [40], "ckp_delay_s": [199.3e-12], "ckn_delay_s": [138.7e-12]}}
+    codes = lane.Codes(trim=40, ref_a=32, ref_b=32, slip=0, source="test")
+    timeline = lane.Timeline()
+    framing = lane.pipeline.release_between_edges(data, 40, timeline.rx_release_after_s)
+    tx_release_s, rx_release_s = lane.logic_releases(data, codes, framing, timeline)
+    # half a ck2 period after the second tx_ck2 rise
+    assert tx_release_s == pytest.approx(1.322e-9 + 500e-12 + 250e-12)
+    # two samples before the rx_ck2 rise that ends the RX logic reset
+    rise_sample = framing.first_sample + 3 + 8 * timeline.rx_logic_release_bytes
+    assert rx_release_s == pytest.approx(
+        lane.pipeline.sample_time_s(data, 40, rise_sample) - 2 * lane.UI_S)
+
+
+def test_preset_levels_map_the_block_nodes_into_the_lane(tmp_path):
+    path = tmp_path / "preset_op.txt"
+    path.write_text("iref = 3.37e-01\nref_a = 2.07e-01\nref_b = 2.06e-01\nref_a5 = 7.0e-01\n"
+                    "xref.tap63 = 4.03e-01\nxref.a_level1_0 = 6.3e-03\nxclkrx.bias = 3.37e-01\n"
+                    "xclkrx.amp = 3.38e-01\nxclkrx.stage_1 = 3.37e-01\nckr = 5.2e-01\n"
+                    "n.xref.nbias_diode#di = 2.0e-08\n")
+    levels_v = lane.preset_levels(path)
+    assert levels_v["xrx.ref_a"] == pytest.approx(0.207)
+    assert levels_v["xrx.ref_b"] == pytest.approx(0.206)
+    assert levels_v["xrx.xref.a_level1_0"] == pytest.approx(6.3e-3)
+    assert levels_v["ref_a5"] == pytest.approx(0.7)
+    assert levels_v["xrx.xclkrx.amp"] == pytest.approx(0.338)
+    # the restoring stages, the output and the device-internal nodes are left to start at 0 V
+    assert "xrx.xclkrx.stage_1" not in levels_v and "ckr" not in levels_v
+    assert not any("#" in name for name in levels_v)
+
+
+def test_preset_levels_refuse_a_garbled_line(tmp_path):
+    path = tmp_path / "preset_op.txt"
+    path.write_text("iref = 3.37e-01\nref_a = nan?\n")
+    with pytest.raises(SystemExit):
+        lane.preset_levels(path)
+
+
+def test_preset_levels_need_the_references_and_the_self_bias(tmp_path):
+    path = tmp_path / "preset_op.txt"
+    path.write_text("iref = 3.37e-01\nref_a = 2.07e-01\nref_b = 2.06e-01\nxref.tap63 = 4.03e-01\n")
+    with pytest.raises(SystemExit):
+        lane.preset_levels(path)
+    with pytest.raises(SystemExit):
+        lane.preset_levels(tmp_path / "missing.txt")

@@ -491,3 +491,27 @@ def test_sample_bytes_needs_eight_bits_and_a_clock():
         measure.sample_bytes(time, bits[:7], clock, 0.7, before_s=10e-12)
     with pytest.raises(measure.NoCrossingError):
         measure.sample_bytes(time, bits, np.zeros_like(time), 0.7, before_s=10e-12)
+
+
+def test_sample_bytes_after_fall_reads_the_byte_of_the_same_period():
+    values = [0x01, 0x80, 0x5A, 0xC3]
+    time, bits, clock = byte_waves(values)
+    edges, read = measure.sample_bytes_after_fall(time, bits, clock, 0.7, after_s=50e-12)
+    assert edges[0] == pytest.approx(250e-12, abs=1.5e-12)
+    # a read behind the rising edge would still see the byte before
+    assert list(read[:4]) == values
+
+
+def test_sample_bytes_after_fall_catches_a_late_change():
+    values = [0x01, 0x80, 0x5A, 0xC3]
+    time, bits, clock = byte_waves(values, change=320e-12)
+    _, read = measure.sample_bytes_after_fall(time, bits, clock, 0.7, after_s=50e-12)
+    assert read[1] == values[0]
+
+
+def test_sample_bytes_after_fall_needs_eight_bits_and_a_clock():
+    time, bits, clock = byte_waves([0x0F, 0xF0])
+    with pytest.raises(measure.InvalidInputError):
+        measure.sample_bytes_after_fall(time, bits[:7], clock, 0.7, after_s=50e-12)
+    with pytest.raises(measure.NoCrossingError):
+        measure.sample_bytes_after_fall(time, bits, np.zeros_like(time), 0.7, after_s=50e-12)

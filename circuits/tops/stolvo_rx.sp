@@ -43,12 +43,12 @@ cw_ckp ckp vss {3f*cap_scale*wire_scale}
 cw_ckn ckn vss {3f*cap_scale*wire_scale}
 cw_ref_a ref_a vss {2f*cap_scale*wire_scale}
 cw_ref_b ref_b vss {2f*cap_scale*wire_scale}
-cw_ckr ckr vss {0.15f*cap_scale*wire_scale}
+cw_ckr ckr vss {2f*cap_scale*wire_scale}
 cw_ckt ckt vss {0.15f*cap_scale*wire_scale}
-cw_c4m c4m vss {0.15f*cap_scale*wire_scale}
-cw_c4mb c4mb vss {0.15f*cap_scale*wire_scale}
-cw_c4s c4s vss {0.15f*cap_scale*wire_scale}
-cw_c4sb c4sb vss {0.15f*cap_scale*wire_scale}
+cw_c4m c4m vss {2f*cap_scale*wire_scale}
+cw_c4mb c4mb vss {2f*cap_scale*wire_scale}
+cw_c4s c4s vss {2f*cap_scale*wire_scale}
+cw_c4sb c4sb vss {2f*cap_scale*wire_scale}
 cw_c2b c2b vss {0.15f*cap_scale*wire_scale}
 cw_c1b c1b vss {0.15f*cap_scale*wire_scale}
 cw_qa qa vss {0.15f*cap_scale*wire_scale}

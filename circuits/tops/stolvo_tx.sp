@@ -2,20 +2,34 @@
 + tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7
 + tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk vss
 
+* CLOCK PIN BUFFERS
+* The phases and ck8 are buffered on the slice's own supplies, so the energy of the clock pins and
+* their wires is counted with the slice. ck8 passes an equal pair to keep the two lines matched.
+xpin1_ck4_0 vss vdd_tx ck4_0 ck4_0_b INVx2_ASAP7_75t_R
+xpin2_ck4_0 vss vdd_tx ck4_0_b ph0 INVx4_ASAP7_75t_R
+xpin1_ck4_90 vss vdd_tx ck4_90 ck4_90_b INVx2_ASAP7_75t_R
+xpin2_ck4_90 vss vdd_tx ck4_90_b ph90 INVx4_ASAP7_75t_R
+xpin1_ck4_180 vss vdd_tx ck4_180 ck4_180_b INVx2_ASAP7_75t_R
+xpin2_ck4_180 vss vdd_tx ck4_180_b ph180 INVx4_ASAP7_75t_R
+xpin1_ck4_270 vss vdd_tx ck4_270 ck4_270_b INVx2_ASAP7_75t_R
+xpin2_ck4_270 vss vdd_tx ck4_270_b ph270 INVx4_ASAP7_75t_R
+xpin1_ck8 vss vdd_clk ck8 ck8_b INVx2_ASAP7_75t_R
+xpin2_ck8 vss vdd_clk ck8_b ck8_in INVx4_ASAP7_75t_R
+
 * DIVIDER
-xdiv ck4_0 ck4_180 div_rst ck2i ck2ib ck2q ck2qb tx_ck1 ck1b vdd_tx vss clkdiv_tx
+xdiv ph0 ph180 div_rst ck2i ck2ib ck2q ck2qb tx_ck1 ck1b vdd_tx vss clkdiv_tx
 
 * SERIALISER
 xser tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 ck2i ck2ib ck2q ck2qb
 + s0 s1 s2 s3 vdd_tx vss ser8to4
-xmux s0 s1 s2 s3 ck4_0 ck4_90 ck4_180 ck4_270 serial vdd_tx vss mux4to1
+xmux s0 s1 s2 s3 ph0 ph90 ph180 ph270 serial vdd_tx vss mux4to1
 
 * DATA DRIVER
 xpre serial up dn vdd_tx vss predriver
 xdrv up dn tx_pad vdd_tx vss driver_nn
 
 * FORWARDED CLOCK DRIVER
-xpreclk ck8 clk_up clk_dn vdd_clk vss predriver
+xpreclk ck8_in clk_up clk_dn vdd_clk vss predriver
 xdrvclk clk_up clk_dn txclk_pad vdd_clk vss driver_nn
 
 * LOGIC CLOCK
@@ -23,10 +37,10 @@ xbufck2a vss vdd_tx ck2i ck2i_logic_b INVx2_ASAP7_75t_R
 xbufck2b vss vdd_tx ck2i_logic_b tx_ck2 INVx4_ASAP7_75t_R
 
 * WIRE LOADS
-cw_ck4_0 ck4_0 vss {2f*cap_scale*wire_scale}
-cw_ck4_90 ck4_90 vss {2f*cap_scale*wire_scale}
-cw_ck4_180 ck4_180 vss {2f*cap_scale*wire_scale}
-cw_ck4_270 ck4_270 vss {2f*cap_scale*wire_scale}
+cw_ph0 ph0 vss {2f*cap_scale*wire_scale}
+cw_ph90 ph90 vss {2f*cap_scale*wire_scale}
+cw_ph180 ph180 vss {2f*cap_scale*wire_scale}
+cw_ph270 ph270 vss {2f*cap_scale*wire_scale}
 cw_ck2i ck2i vss {2f*cap_scale*wire_scale}
 cw_ck2ib ck2ib vss {2f*cap_scale*wire_scale}
 cw_ck2q ck2q vss {2f*cap_scale*wire_scale}
@@ -40,6 +54,12 @@ cw_up up vss {0.15f*cap_scale*wire_scale}
 cw_dn dn vss {0.15f*cap_scale*wire_scale}
 cw_clk_up clk_up vss {0.15f*cap_scale*wire_scale}
 cw_clk_dn clk_dn vss {0.15f*cap_scale*wire_scale}
+cw_ck4_0_b ck4_0_b vss {0.15f*cap_scale*wire_scale}
+cw_ck4_90_b ck4_90_b vss {0.15f*cap_scale*wire_scale}
+cw_ck4_180_b ck4_180_b vss {0.15f*cap_scale*wire_scale}
+cw_ck4_270_b ck4_270_b vss {0.15f*cap_scale*wire_scale}
+cw_ck8_b ck8_b vss {0.15f*cap_scale*wire_scale}
+cw_ck8_in ck8_in vss {0.15f*cap_scale*wire_scale}
 cw_ck2i_logic_b ck2i_logic_b vss {0.15f*cap_scale*wire_scale}
 cw_ck1b ck1b vss {0.15f*cap_scale*wire_scale}
 cw_tx_pad tx_pad vss {5f*cap_scale*wire_scale}

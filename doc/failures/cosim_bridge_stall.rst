@@ -24,13 +24,17 @@ bridges and stall in the same way.
 Fix
 ---
 
-The lane runs the RTL in Icarus outside the transistor deck. The TX logic
-(prbs9_gen and ser16to8) runs first, on clock edges at the times that the reset
-TX divider gives, and each byte enters the deck through a kit buffer 100 ps
-after its ck2 edge, inside the 0 to 150 ps launch window of ser8to4. After the
-transistor run, the byte on rx_d before each rising edge of rx_ck2 is read back
-and des8to16 runs on it in Icarus. The lane also uses KLU, which is faster than
-Sparse on this deck.
+The bridges now follow the settings that keep kit-cell gates from stalling. Each
+dac_bridge has 10 ps edges and a mid-supply undefined level, and drives its kit
+inverter pair through 1 kohm times res_scale. Each adc_bridge has 1 ps delays,
+the d_cosim instance has a 1 ps delay, the solver is KLU, and ``set xtrtol=7``
+restores the truncation tolerance that XSPICE devices force to 1. With these
+settings the whole lane deck with prbs9_gen, ser16to8 and des8to16 in one
+d_cosim instance took the same Newton iterations and time points over 0 to 4 ns
+at tt as the same deck with the bytes replayed as PWL sources (15450 against
+15468 iterations at a 1 ps step). Its CPU time was 10 percent higher, which
+comes from the 11 kit inverter pairs that buffer the bridges.
 
-The specification asks for the 16:8 and 8:16 stages to be co-simulated through
-d_cosim. That stays open in the pending list.
+At the lane's 2.5 ps maximum step ngspice prints "XSPICE time is behind vtime"
+at some logic clock edges, by less than 1 ps after a rejected step. A 500 ps
+logic clock does not notice it.

@@ -1,0 +1,572 @@
+import copy
+import itertools
+import math
+
+import numpy as np
+import pytest
+
+from stolvo import model, prbs
+from stolvo.lane import prbs7_bits
+from stolvo.model import (
+    LinkModel,
+    ModelDataError,
+    ModelError,
+    PatternClosedReceiver,
+    ReceiverModel,
+    eye_estimate,
+    worse,
+)
+
+UI_S = 62.5e-12
+STEP_S = 0.5e-12
+LOW_V = 0.02
+HIGH_V = 0.37
+SWING_V = HIGH_V - LOW_V
+DELAY_S = 25e-12
+RISE_TAU_S = 22e-12
+FALL_TAU_S = 12e-12
+FIRST_BIT_S = 1.3e-9
+
+
+# SYNTHETIC CORNER DATA
+
+def exponential_edge(time_s, tau_s, delay_s=DELAY_S):
+    """First-order RC edge from 0 to 1, starting after delay_s."""
+    return 1 - np.exp(-np.clip(time_s - delay_s, 0, None) / tau_s)
+
+
+def ramp_edge(time_s, duration_s, delay_s=DELAY_S):
+    return np.clip((time_s - delay_s) / duration_s, 0, 1)
+
+
+def bump(time_s, peak_v, tau_s, delay_s=DELAY_S):
+    """Coupled pulse a t/tau exp(1 - t/tau), peak_v at tau_s after the delay."""
+    age = np.clip(time_s - delay_s, 0, None) / tau_s
+    return peak_v * age * np.exp(1 - age)
+
+
+def corner_data(rise=lambda t: exponential_edge(t, RISE_TAU_S),
+                fall=lambda t: exponential_edge(t, FALL_TAU_S),
+                coupling=None, aggressor_boundary_s=0.32e-9, ck8_rise0_s=0.51e-9):
+    """Corner data as the block runs write it, with edges given as 0-to-1 shapes."""
+    edge_time_s = np.arange(48 * 128 + 1) * STEP_S
+    coupling_time_s = np.arange(20 * 128 + 1) * STEP_S
+    if coupling is None:
+        coupling = {("victim_low", "rise"): lambda t: bump(t, 0.025, 12e-12),
+                    ("victim_low", "fall"): lambda t: bump(t, -0.025, 12e-12),
+                    ("victim_high", "rise"): lambda t: bump(t, 0.02, 20e-12),
+                    ("victim_high", "fall"): lambda t: bump(t, -0.04, 20e-12)}
+    return {
+        "format": 1, "corner": "synthetic", "vdd_v": 0.7, "temp_c": 25.0,
+        "res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0,
+        "ui_s": UI_S, "step_s": STEP_S,
+        "edges": {"rise_v": (LOW_V + SWING_V * rise(edge_time_s)).tolist(),
+                  "fall_v": (HIGH_V - SWING_V * fall(edge_time_s)).tolist()},
+        "coupling": {state: {f"{edge}_v": coupling[state, edge](coupling_time_s).tolist()
+                             for edge in ("rise", "fall")}
+                     for state in ("victim_low", "victim_high")},
+        "aggressor_boundary_s": aggressor_boundary_s,
+        "first_bit_boundary_s": FIRST_BIT_S,
+        "tx_ck2_rise_s": [1.25e-9, 1.75e-9],
+        "ck8_rise0_s": ck8_rise0_s,
+        "trim": {"codes": list(range(81)),
+                 "ckp_delay_s": (250e-12 + 1e-12 * np.arange(81)).tolist(),
+                 "ckn_delay_s": (250.5e-12 + 1e-12 * np.arange(81)).tolist()},
+        "reference": {"codes": list(range(64)),
+                      "ref_a_v": (0.195 + 0.0065 * (np.arange(64) - 30)).tolist(),
+                      "ref_b_v": (0.197 + 0.0065 * (np.arange(64) - 30)).tolist()},
+        "levels": {"settled_low_v": LOW_V, "settled_high_v": HIGH_V, "one_ui_after_lone_rise_v": 0.3},
+        "cpu_s": 1.0,
+    }
+
+
+def quiet_coupling():
+    return {(state, edge): (lambda t: 0 * t)
+            for state in ("victim_low", "victim_high") for edge in ("rise", "fall")}
+
+
+def only_coupling(state, edge, shape):
+    coupling = quiet_coupling()
+    coupling[state, edge] = shape
+    return coupling
+
+
+@pytest.fixture(scope="module")
+def good():
+    return LinkModel.from_corner_data(corner_data())
+
+
+# PRBS9
+
+def test_prbs9_autocorrelation_is_minus_one_over_511_off_peak():
+    correlation = prbs.periodic_autocorrelation(prbs.bipolar(prbs.prbs9(511)))
+    assert correlation[0] == pytest.approx(1.0)
+    assert np.allclose(correlation[1:], -1 / 511, rtol=0, atol=1e-12)
+
+
+def test_neighbour_patterns_repeat_every_127_bits():
+    for seed in model.AGGRESSOR_SEEDS:
+        bits = np.array(prbs7_bits(seed, 254))
+        assert np.array_equal(bits[:127], bits[127:])
+        assert int(bits[:127].sum()) == 64
+
+
+# CORNER DATA CHECKS
+
+def _remove(path):
+    def change(data):
+        node = data
+        for key in path[:-1]:
+            node = node[key]
+        del node[path[-1]]
+    return change
+
+
+def _set(path, value):
+    def change(data):
+        node = data
+        for key in path[:-1]:
+            node = node[key]
+        node[path[-1]] = value(node[path[-1]]) if callable(value) else value
+    return change
+
+
+def _swap_edges(data):
+    edges = data["edges"]
+    edges["rise_v"], edges["fall_v"] = edges["fall_v"], edges["rise_v"]
+
+
+def _with_nan(values):
+    values = list(values)
+    values[300] = float("nan")
+    return values
+
+
+GARBLED = {
+    "missing rise": _remove(("edges", "rise_v")),
+    "missing victim_high": _remove(("coupling", "victim_high")),
+    "missing trim": _remove(("trim",)),
+    "missing levels": _remove(("levels", "settled_high_v")),
+    "missing first boundary": _remove(("first_bit_boundary_s",)),
+    "nan in fall": _set(("edges", "fall_v"), _with_nan),
+    "nan in coupling": _set(("coupling", "victim_low", "rise_v"), _with_nan),
+    "text in reference": _set(("reference", "ref_a_v"), lambda v: v[:5] + ["x"] + v[6:]),
+    "rise too short": _set(("edges", "rise_v"), lambda v: v[:40 * 128]),
+    "coupling too short": _set(("coupling", "victim_high", "fall_v"), lambda v: v[:10 * 128]),
+    "step does not divide the UI": _set(("step_s",), 0.7e-12),
+    "step zero": _set(("step_s",), 0.0),
+    "step too coarse": _set(("step_s",), 12.5e-12),
+    "step not a number": _set(("step_s",), "0.5p"),
+    "ui of another rate": _set(("ui_s",), 100e-12),
+    "format 2": _set(("format",), 2),
+    "rise and fall swapped": _swap_edges,
+    "rise not settled": _set(("edges", "rise_v"), lambda v: list(np.array(v) * 0.7)),
+    "coupling not settled": _set(("coupling", "victim_low", "fall_v"), lambda v: list(np.array(v) - 0.01)),
+    "trim code missing": _set(("trim", "codes"), lambda v: v[:-1]),
+    "trim delay missing": _set(("trim", "ckn_delay_s"), lambda v: v[:-1]),
+    "negative trim delay": _set(("trim", "ckp_delay_s"), lambda v: [-x for x in v]),
+    "reference short": _set(("reference", "ref_b_v"), lambda v: v[:63]),
+    "levels inverted": _set(("levels", "settled_low_v"), 0.5),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_corner_data_is_refused(case):
+    data = copy.deepcopy(corner_data())
+    GARBLED[case](data)
+    with pytest.raises(ModelDataError):
+        LinkModel.from_corner_data(data)
+
+
+def test_codes_map_to_delays_and_references(good):
+    assert good.sample_delay_s("a", 40) == pytest.approx(290e-12)
+    assert good.sample_delay_s("b", 40) == pytest.approx(290.5e-12)
+    assert good.reference_v("a", 30) == pytest.approx(0.195)
+    assert good.reference_v("b", 31) == pytest.approx(0.2035)
+    with pytest.raises(ModelError):
+        good.reference_v("c", 3)
+    with pytest.raises(ModelError):
+        good.sample_delay_s("a", 81)
+
+
+# SUPERPOSITION
+
+def test_lone_pulse_is_rise_plus_delayed_fall(good):
+    bits = np.array([0, 0, 1, 0, 0, 0, 0, 0])
+    time_s = np.arange(0, 4 * UI_S, 1e-12)
+    voltage_v = good.voltage(bits, FIRST_BIT_S + 2 * UI_S + time_s)
+    expected_v = (LOW_V + SWING_V * exponential_edge(time_s, RISE_TAU_S)
+                  - SWING_V * exponential_edge(time_s - UI_S, FALL_TAU_S))
+    assert np.allclose(voltage_v, expected_v, rtol=0, atol=2e-5)
+
+
+def test_long_runs_settle_to_the_levels(good):
+    bits = np.array([1] * 60 + [0] * 60)
+    voltage_v = good.voltage(bits, FIRST_BIT_S + np.array([59.9, 119.9]) * UI_S)
+    assert voltage_v == pytest.approx([HIGH_V, LOW_V], abs=1e-9)
+
+
+def test_instant_beyond_the_bits_is_refused(good):
+    with pytest.raises(ModelError):
+        good.voltage(np.array([0, 1, 0]), [FIRST_BIT_S + 3.2 * UI_S])
+
+
+def test_coupled_response_follows_the_victim_state():
+    shape_low = lambda t: bump(t, -0.03, 10e-12)
+    shape_high = lambda t: bump(t, -0.05, 10e-12)
+    coupling = quiet_coupling()
+    coupling["victim_low", "fall"] = shape_low
+    coupling["victim_high", "fall"] = shape_high
+    link = LinkModel.from_corner_data(corner_data(coupling=coupling, aggressor_boundary_s=FIRST_BIT_S + 20e-12))
+    time_s = np.arange(0, 3 * UI_S, 1e-12)
+    instants_s = FIRST_BIT_S + 5 * UI_S + 20e-12 + time_s
+    quiet = np.zeros(12, dtype=int)
+    falling = np.array([1] * 5 + [0] * 7)
+    held_high = np.ones(12, dtype=int)
+    rising = np.array([0] * 5 + [1] * 7)
+    held_low = np.zeros(12, dtype=int)
+    for victim, shape in ((held_high, shape_high), (rising, shape_low), (held_low, shape_low)):
+        change_v = (link.voltage(victim, instants_s, (falling, quiet))
+                    - link.voltage(victim, instants_s, (quiet, quiet)))
+        assert np.allclose(change_v, shape(time_s), rtol=0, atol=1e-6)
+
+
+def test_receiver_agrees_with_superposition(good):
+    receiver = ReceiverModel(good)
+    bits = prbs.prbs9(900)
+    neighbours = [np.array(prbs7_bits(seed, 1200)) for seed in model.AGGRESSOR_SEEDS]
+    for trim in (0, 37, 80):
+        receiver.set_codes(trim, 30, 30)
+        samples = np.arange(0, 700)
+        slicer_delay_s = np.where(samples % 2 == 0, good.sample_delay_s("a", trim), good.sample_delay_s("b", trim))
+        instants_s = good.ck8_rise0_s + samples * UI_S + slicer_delay_s
+        expected_v = good.voltage(bits, instants_s, neighbours)
+        for first in (0, 5, 64, 301):
+            got_v = receiver.sample_voltage_v(bits, samples[first:first + 33])
+            assert np.allclose(got_v, expected_v[first:first + 33], rtol=0, atol=1e-12)
+
+
+# PEAK DISTORTION AGAINST FIRST-ORDER EDGES
+
+def rc_worst_levels(phase_s, rise_tau_s=RISE_TAU_S, fall_tau_s=FALL_TAU_S):
+    """Closed form for first-order edges with the rise slower than the fall, phase from
+    the edge start within one UI and no coupling.
+
+    Backwards from a sampled 1 the edges alternate up, down, up ..., and the level
+    is H - S (sum of up residuals - sum of down residuals), with residual
+    exp(-age/tau). The most recent up sits at the sampled bit; each later pair
+    (down at j, up at j + 1) lowers the one by h(j) = a_r x_r^(j+1) - a_f x_f^j,
+    which is positive and falling in j here, so the worst one takes the pairs at
+    j = 1, 3, 5 ... (an alternating history). For a 0 every such pair raises the
+    level by less than nothing, so the worst zero is a lone fall after a long run.
+    """
+    x_r, x_f = math.exp(-UI_S / rise_tau_s), math.exp(-UI_S / fall_tau_s)
+    a_r, a_f = math.exp(-phase_s / rise_tau_s), math.exp(-phase_s / fall_tau_s)
+    assert a_r * x_r**2 * (1 - x_r) > a_f * x_f * (1 - x_f)
+    residual = a_r + a_r * x_r**2 / (1 - x_r**2) - a_f * x_f / (1 - x_f**2)
+    return LOW_V + SWING_V * (1 - residual), LOW_V + SWING_V * a_f
+
+
+@pytest.mark.parametrize("phase_s", [23e-12, 30e-12, 40e-12, 55e-12])
+def test_worst_levels_match_first_order_edges(phase_s):
+    link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()))
+    lowest_one, highest_zero = link.worst_levels(DELAY_S + phase_s)
+    expected_one, expected_zero = rc_worst_levels(phase_s)
+    assert lowest_one == pytest.approx(expected_one, abs=1e-6)
+    assert highest_zero == pytest.approx(expected_zero, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["rise and fall swapped", "half gain"])
+def test_wrong_channel_fails_the_closed_form(case):
+    if case == "half gain":
+        link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), line_gain=0.5)
+    else:
+        link = LinkModel.from_corner_data(corner_data(
+            rise=lambda t: exponential_edge(t, FALL_TAU_S), fall=lambda t: exponential_edge(t, RISE_TAU_S),
+            coupling=quiet_coupling()))
+    lowest_one, highest_zero = link.worst_levels(DELAY_S + 23e-12)
+    expected_one, expected_zero = rc_worst_levels(23e-12)
+    assert abs(lowest_one - expected_one) > 5e-3 or abs(highest_zero - expected_zero) > 5e-3
+
+
+def held_one_v(phase_s):
+    """Closed form for a 1 whose bit before is also 1: the latest rise is a UI older and
+    the pairs sit at j = 2, 4, 6 ... (same residuals as rc_worst_levels)."""
+    x_r, x_f = math.exp(-UI_S / RISE_TAU_S), math.exp(-UI_S / FALL_TAU_S)
+    a_r, a_f = math.exp(-phase_s / RISE_TAU_S), math.exp(-phase_s / FALL_TAU_S)
+    assert a_r * x_r**3 * (1 - x_r) > a_f * x_f**2 * (1 - x_f)
+    residual = a_r * x_r + a_r * x_r**3 / (1 - x_r**2) - a_f * x_f**2 / (1 - x_f**2)
+    return LOW_V + SWING_V * (1 - residual)
+
+
+def test_worst_crosstalk_by_victim_state():
+    # a 4 ps bump dies within one UI, so only the neighbours' edge in the sampled bit
+    # counts; 60 ps after the edge start a held 1 minus both dips lies below a rising 1
+    dip_v = -0.04
+    dip = lambda t: bump(t, dip_v, 4e-12)
+    offset_s = 56e-12
+    phase_s = offset_s + DELAY_S + 4e-12
+    rising_one_v, expected_zero_v = rc_worst_levels(phase_s - DELAY_S)
+    held_v = held_one_v(phase_s - DELAY_S)
+    assert held_v + 2 * dip_v < rising_one_v < held_v
+
+    for state, expected_one_v in (("victim_high", held_v + 2 * dip_v), ("victim_low", rising_one_v + 2 * dip_v)):
+        link = LinkModel.from_corner_data(corner_data(
+            coupling=only_coupling(state, "fall", dip), aggressor_boundary_s=FIRST_BIT_S + offset_s))
+        lowest_one, highest_zero = link.worst_levels(phase_s)
+        assert lowest_one == pytest.approx(expected_one_v, abs=1e-6)
+        assert highest_zero == pytest.approx(expected_zero_v, abs=1e-6)
+    assert abs((held_v + 2 * dip_v) - (rising_one_v + 2 * dip_v)) > 0.01
+
+
+def test_worst_levels_match_every_short_pattern():
+    fast = corner_data(
+        rise=lambda t: exponential_edge(t, 6e-12, 10e-12), fall=lambda t: exponential_edge(t, 4e-12, 10e-12),
+        coupling={("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
+                  ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
+                  ("victim_high", "rise"): lambda t: bump(t, 0.025, 4e-12, 10e-12),
+                  ("victim_high", "fall"): lambda t: bump(t, -0.045, 4e-12, 10e-12)},
+        aggressor_boundary_s=FIRST_BIT_S + 30e-12)
+    link = LinkModel.from_corner_data(fast)
+    sampled = 40
+    phases_s = np.array([14e-12, 45e-12, 80e-12])
+    instants_s = FIRST_BIT_S + sampled * UI_S + phases_s
+    lowest_one = np.full(phases_s.size, np.inf)
+    highest_zero = np.full(phases_s.size, -np.inf)
+    for victim_bits in itertools.product((0, 1), repeat=5):
+        victim = np.zeros(sampled + 3, dtype=int)
+        victim[sampled - 3:sampled + 2] = victim_bits
+        for first, second in itertools.product(itertools.product((0, 1), repeat=4), repeat=2):
+            neighbours = [np.zeros(sampled + 3, dtype=int) for _ in range(2)]
+            neighbours[0][sampled - 2:sampled + 2] = first
+            neighbours[1][sampled - 2:sampled + 2] = second
+            voltage_v = link.voltage(victim, instants_s, neighbours)
+            if victim[sampled]:
+                lowest_one = np.minimum(lowest_one, voltage_v)
+            else:
+                highest_zero = np.maximum(highest_zero, voltage_v)
+    worst_one, worst_zero = link.worst_levels(phases_s)
+    assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
+    assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
+
+
+# EYE ESTIMATE
+
+RAMP_RISE_S = 20e-12
+RAMP_FALL_S = 10e-12
+
+
+def ramp_model():
+    """Ramps shorter than a UI leave no ISI; trim 40 samples 40 ps after the edge start."""
+    return LinkModel.from_corner_data(corner_data(
+        rise=lambda t: ramp_edge(t, RAMP_RISE_S), fall=lambda t: ramp_edge(t, RAMP_FALL_S),
+        coupling=quiet_coupling(), ck8_rise0_s=0.5125e-9))
+
+
+def ramp_width_ui(noise_v_rms, jitter_s_rms, q=7.941345):
+    """Width at the mid-swing reference: a one is safe from rise_time (1/2 + d) after the
+    edge until the next fall is fall_time (1/2 - d) old, d = q noise / swing."""
+    share = q * noise_v_rms / SWING_V
+    open_s = UI_S + RAMP_FALL_S * (0.5 - share) - RAMP_RISE_S * (0.5 + share)
+    return (open_s - 2 * q * jitter_s_rms) / UI_S
+
+
+def test_q_at_1e15():
+    assert model.q_for_ber(1e-15) == pytest.approx(7.941345, abs=1e-5)
+
+
+def test_eye_estimate_on_a_known_eye():
+    link = ramp_model()
+    estimate = eye_estimate(link, "a", 40, 30)
+    assert estimate.phase_s == pytest.approx(DELAY_S + 40e-12, abs=1e-15)
+    assert estimate.reference_v == pytest.approx(LOW_V + SWING_V / 2)
+    assert estimate.height_v == pytest.approx(SWING_V, abs=1e-9)
+    assert estimate.width_ui == pytest.approx((UI_S + RAMP_FALL_S / 2 - RAMP_RISE_S / 2) / UI_S, abs=1e-5)
+    assert estimate.height_v_at_ber == pytest.approx(SWING_V - 2 * 7.941345 * 2e-3, abs=1e-6)
+    assert estimate.width_ui_at_ber == pytest.approx(ramp_width_ui(2e-3, 0.5e-12), abs=1e-5)
+    assert "2.0 mV rms noise" in estimate.describe() and "0.50 ps rms jitter" in estimate.describe()
+
+
+@pytest.mark.parametrize("noise_v_rms, jitter_s_rms", [(4e-3, 0.5e-12), (2e-3, 1e-12)])
+def test_eye_estimate_shows_twice_the_noise_or_jitter(noise_v_rms, jitter_s_rms):
+    link = ramp_model()
+    nominal = eye_estimate(link, "a", 40, 30)
+    doubled = eye_estimate(link, "a", 40, 30, noise_v_rms=noise_v_rms, jitter_s_rms=jitter_s_rms)
+    assert doubled.width_ui_at_ber == pytest.approx(ramp_width_ui(noise_v_rms, jitter_s_rms), abs=1e-5)
+    assert doubled.width_ui_at_ber < nominal.width_ui_at_ber - 0.02
+    assert doubled.height_v_at_ber == pytest.approx(SWING_V - 2 * 7.941345 * noise_v_rms, abs=1e-6)
+    assert doubled.width_ui == nominal.width_ui
+
+
+def test_eye_estimate_at_a_reference_outside_the_eye():
+    estimate = eye_estimate(ramp_model(), "a", 40, 63)
+    assert estimate.width_ui == 0.0 and estimate.width_ui_at_ber == 0.0
+    assert estimate.one_margin_v < 0
+
+
+def test_bathtub_meets_the_estimate_width():
+    link = ramp_model()
+    estimate = eye_estimate(link, "a", 40, 30)
+    phases_s = estimate.phase_s + np.arange(-625, 626) * 0.1e-12
+    margin_v = model.margins_v(link, "a", 40, 30, phases_s)
+    q = model.bathtub_q(margin_v, 0.1e-12, 2e-3, 0.5e-12)
+    below = np.flatnonzero(q >= estimate.q)
+    assert (below.size - 1) * 0.1e-12 / UI_S == pytest.approx(estimate.width_ui_at_ber, abs=0.004)
+    assert model.ber_from_q(q[625:626])[0] < 1e-30
+    assert model.ber_from_q(q[:1])[0] > 0.1
+
+
+def _estimate(width_ui, height_v, slicer):
+    return model.Estimate(slicer=slicer, trim_code=40, ref_code=30, reference_v=0.2, phase_s=0.0,
+                          lowest_one_v=0.3, highest_zero_v=0.1, height_v=0.2, width_ui=0.7,
+                          height_v_at_ber=height_v, width_ui_at_ber=width_ui, q=7.94,
+                          noise_v_rms=2e-3, jitter_s_rms=0.5e-12, ber=1e-15)
+
+
+def test_worse_slicer_in_both_orders():
+    narrow, wide = _estimate(0.55, 0.15, "a"), _estimate(0.61, 0.12, "b")
+    assert worse([narrow, wide]) is narrow
+    assert worse([wide, narrow]) is narrow
+    low, high = _estimate(0.6, 0.11, "a"), _estimate(0.6, 0.14, "b")
+    assert worse([low, high]) is low
+    assert worse([high, low]) is low
+    with pytest.raises(ModelError):
+        worse([])
+
+
+# RECEIVER
+
+def _centre_codes(link):
+    phase_s, reference_v, _ = link.eye_centre()
+    trim = int(np.argmin([abs(link.sampling_phase_s("a", code) - phase_s) for code in range(81)]))
+    ref = int(np.argmin(np.abs(link.reference_table_v["a"] - reference_v)))
+    return trim, ref
+
+
+def _errors(receiver, bits, first, count):
+    decisions = receiver.decide(bits, first, count)
+    return decisions != bits[receiver.taken_bits(first, count)]
+
+
+def test_receiver_is_clean_at_the_eye_centre(good):
+    trim, ref = _centre_codes(good)
+    receiver = ReceiverModel(good)
+    receiver.set_codes(trim, ref, ref)
+    bits = np.tile(prbs.prbs9(511), 4)
+    assert not _errors(receiver, bits, 40, 1500).any()
+
+
+def test_slicer_offset_moves_the_threshold(good):
+    trim, ref = _centre_codes(good)
+    bits = np.tile(prbs.prbs9(511), 2)
+    for offset_v in (0.4, -0.4):
+        receiver = ReceiverModel(good, slicer_offset_v=(offset_v, 0.0))
+        receiver.set_codes(trim, ref, ref)
+        decisions = receiver.decide(bits, 40, 400)
+        assert np.all(decisions[0::2] == (1 if offset_v < 0 else 0))
+        assert not _errors(receiver, bits, 40, 400)[1::2].any()
+
+
+@pytest.mark.parametrize("stuck", [("a", 0), ("b", 1)])
+def test_stuck_slicer(good, stuck):
+    trim, ref = _centre_codes(good)
+    receiver = ReceiverModel(good, stuck=stuck)
+    receiver.set_codes(trim, ref, ref)
+    decisions = receiver.decide(np.tile(prbs.prbs9(511), 2), 41, 300)
+    stuck_parity = "ab".index(stuck[0])
+    assert np.all(decisions[(np.arange(41, 341) % 2) == stuck_parity] == stuck[1])
+    assert 0 < decisions[(np.arange(41, 341) % 2) != stuck_parity].mean() < 1
+
+
+def test_dead_line_decides_zeros():
+    link = LinkModel.from_corner_data(corner_data(), line_gain=0.0)
+    receiver = ReceiverModel(link)
+    receiver.set_codes(40, 20, 20)
+    assert not receiver.decide(np.tile(prbs.prbs9(511), 2), 40, 500).any()
+
+
+def test_receiver_needs_the_bits_it_samples(good):
+    receiver = ReceiverModel(good)
+    bits = prbs.prbs9(300)
+    last = max(k for k in range(400) if receiver.bits_needed(k) <= bits.size)
+    receiver.decide(bits, last - 15, 16)
+    with pytest.raises(ModelError):
+        receiver.decide(bits, last - 14, 16)
+
+
+def test_receiver_refuses_bad_options(good):
+    with pytest.raises(ModelError):
+        ReceiverModel(good, stuck=("c", 0))
+    with pytest.raises(ModelError):
+        ReceiverModel(good, slicer_offset_v=(0.0,))
+    with pytest.raises(ModelError):
+        ReceiverModel(good).set_codes(81, 0, 0)
+    with pytest.raises(ModelError):
+        ReceiverModel(good).set_codes(0, 64, 0)
+
+
+# TOO-CLOSED CHANNEL
+
+def test_pattern_closed_channel_errs_only_on_its_pattern(good):
+    trim, ref = _centre_codes(good)
+    period = 511 * 127
+    bits = np.tile(prbs.prbs9(511), 135)
+    good_receiver = ReceiverModel(good)
+    closed = PatternClosedReceiver(good)
+    errors = []
+    for receiver in (good_receiver, closed):
+        receiver.set_codes(trim, ref, ref)
+        errors.append(np.concatenate([_errors(receiver, bits, first, 4096)
+                                      for first in range(100, 100 + period, 4096)])[:period])
+    assert not errors[0].any()
+    failed = np.flatnonzero(errors[1])
+    taken = closed.taken_bits(100, period)[failed]
+    assert 6 <= failed.size <= 10
+    for bit in taken:
+        assert list(bits[bit - 9:bit + 2]) == list(model.LONE_ONE_AFTER_LONGEST_ZEROS)
+    assert period / failed.size == pytest.approx(8000, rel=0.25)
+
+
+def test_pattern_closed_channel_is_closed_at_every_code(good):
+    closed = PatternClosedReceiver(good)
+    bits = np.tile(prbs.prbs9(511), 20)
+    closed_bits = np.flatnonzero(closed.closed_bits(bits, np.arange(9, bits.size - 2))) + 9
+    assert closed_bits.size >= 1
+    for trim in (0, 20, 40, 60, 80):
+        closed.set_codes(trim, 30, 30)
+        taken = closed.taken_bits(0, bits.size - 100)
+        for sample in np.flatnonzero(np.isin(taken, closed_bits)):
+            slicer = "ab"[sample % 2]
+            _, highest_zero_v = good.worst_levels(good.sampling_phase_s(slicer, trim))
+            assert closed.sample_voltage_v(bits, [sample])[0] < highest_zero_v
+
+
+# BATHTUB PLOT
+
+def test_bathtub_plot_from_corner_data(tmp_path, capsys):
+    import json
+
+    import matplotlib.image
+
+    from stolvo import plot_bathtub
+
+    source = tmp_path / "corner_data.json"
+    source.write_text(json.dumps(corner_data()))
+    output = tmp_path / "bathtub.png"
+    plot_bathtub.main([str(source), "--output", str(output)])
+    assert matplotlib.image.imread(output).shape[:2] == (400, 600)
+    printed = capsys.readouterr().out
+    assert printed.count("estimate at 1e-15 with 2.0 mV rms noise and 0.50 ps rms jitter") == 2
+
+
+def test_bathtub_plot_refuses_garbled_corner_data(tmp_path):
+    import json
+
+    from stolvo import plot_bathtub
+
+    data = corner_data()
+    del data["coupling"]["victim_low"]
+    source = tmp_path / "corner_data.json"
+    source.write_text(json.dumps(data))
+    with pytest.raises(ModelDataError):
+        plot_bathtub.main([str(source), "--output", str(tmp_path / "bathtub.png")])
