@@ -9,54 +9,40 @@ txchain
 * SUPPLIES
 Vtx vdd_tx 0 {vdd}
 Vphase vdd_phase 0 {vdd}
+Vdrive vdd_drive 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 
 * QUARTER-RATE PHASES
+* Each phase comes through a pair of kit inverters, as in the lane, and each source starts at the level
+* its phase has at time zero.
 Vphase0 phase0_source 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)
 Vphase90 phase90_source 0 pulse({vdd} 0 37.5p 15p 15p 110p 250p)
 Vphase180 phase180_source 0 pulse({vdd} 0 100p 15p 15p 110p 250p)
 Vphase270 phase270_source 0 pulse(0 {vdd} 37.5p 15p 15p 110p 250p)
-Nphase0_first_p phase0_mid phase0_source vdd_phase vdd_phase pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ kit-size first stage
-Nphase0_first_n phase0_mid phase0_source 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ kit-size first stage
-Nphase0_last_p ck4_0 phase0_mid vdd_phase vdd_phase pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ about twenty fins of divider and mux gates
-Nphase0_last_n ck4_0 phase0_mid 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ about twenty fins of divider and mux gates
-
-Nphase90_first_p phase90_mid phase90_source vdd_phase vdd_phase pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ kit-size first stage
-Nphase90_first_n phase90_mid phase90_source 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ kit-size first stage
-Nphase90_last_p ck4_90 phase90_mid vdd_phase vdd_phase pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ about twenty fins of divider and mux gates
-Nphase90_last_n ck4_90 phase90_mid 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ about twenty fins of divider and mux gates
-
-Nphase180_first_p phase180_mid phase180_source vdd_phase vdd_phase pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ kit-size first stage
-Nphase180_first_n phase180_mid phase180_source 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ kit-size first stage
-Nphase180_last_p ck4_180 phase180_mid vdd_phase vdd_phase pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ about twenty fins of divider and mux gates
-Nphase180_last_n ck4_180 phase180_mid 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ about twenty fins of divider and mux gates
-
-Nphase270_first_p phase270_mid phase270_source vdd_phase vdd_phase pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ kit-size first stage
-Nphase270_first_n phase270_mid phase270_source 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ kit-size first stage
-Nphase270_last_p ck4_270 phase270_mid vdd_phase vdd_phase pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ about twenty fins of divider and mux gates
-Nphase270_last_n ck4_270 phase270_mid 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ about twenty fins of divider and mux gates
-
-Cwire_ck4_0 ck4_0 0 {2f*cap_scale*wire_scale}
-Cwire_ck4_90 ck4_90 0 {2f*cap_scale*wire_scale}
-Cwire_ck4_180 ck4_180 0 {2f*cap_scale*wire_scale}
-Cwire_ck4_270 ck4_270 0 {2f*cap_scale*wire_scale}
+Xphase0_first 0 vdd_phase phase0_source phase0_mid INVx2_ASAP7_75t_R
+Xphase0_last 0 vdd_phase phase0_mid ck4_0 INVx4_ASAP7_75t_R
+Xphase90_first 0 vdd_phase phase90_source phase90_mid INVx2_ASAP7_75t_R
+Xphase90_last 0 vdd_phase phase90_mid ck4_90 INVx4_ASAP7_75t_R
+Xphase180_first 0 vdd_phase phase180_source phase180_mid INVx2_ASAP7_75t_R
+Xphase180_last 0 vdd_phase phase180_mid ck4_180 INVx4_ASAP7_75t_R
+Xphase270_first 0 vdd_phase phase270_source phase270_mid INVx2_ASAP7_75t_R
+Xphase270_last 0 vdd_phase phase270_mid ck4_270 INVx4_ASAP7_75t_R
 
 * DIVIDER RESET
 * Released in the middle of a low half of ck4_0, so the next rising edge of ck4_0 is the first one counted.
 Vrst rst_source 0 pwl(0 {vdd} 1037.5p {vdd} 1052.5p 0)
-Nrst_first_p rst_mid rst_source vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control
-Nrst_first_n rst_mid rst_source 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control
-Nrst_last_p rst rst_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control
-Nrst_last_n rst rst_mid 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control
+Xrst_first 0 vdd_bench rst_source rst_mid INVx2_ASAP7_75t_R
+Xrst_last 0 vdd_bench rst_mid rst INVx4_ASAP7_75t_R
 Cwire_rst rst 0 {0.15f*cap_scale*wire_scale}
 
 * BYTE PATTERN
-* A three-bit counter steps once per byte. Each data bit is its own function of the count, so any two
-* bits differ in some byte and a swap or a slip of a whole byte changes the serial stream.
-Aclock [ck2i] [ck2i_logic] clock_bridge
-Acount0 count0_bar ck2i_logic null null count0 count0_bar launch_flop
-Acount1 count1_next ck2i_logic null null count1 count1_bar launch_flop
-Acount2 count2_next ck2i_logic null null count2 count2_bar launch_flop
+* A three-bit counter steps on each rising edge of tx_ck2. Each data bit is its own function of the
+* count, so any two bits differ in some byte and a swap or a slip of a whole byte changes the serial
+* stream.
+Aclock [tx_ck2] [tx_ck2_digital] clock_bridge
+Acount0 count0_bar tx_ck2_digital null null count0 count0_bar launch_flop
+Acount1 count1_next tx_ck2_digital null null count1 count1_bar launch_flop
+Acount2 count2_next tx_ck2_digital null null count2 count2_bar launch_flop
 Asum1 [count0 count1] count1_next xor_gate
 Acarry1 [count0 count1] carry1 and_gate
 Asum2 [count2 carry1] count2_next xor_gate
@@ -65,106 +51,106 @@ Abit6 [count0 count2] bit6 xnor_gate
 Adrive [count0 count1_bar count1_next count2 count0_bar bit5 bit6 carry1]
 + [data0_bridge data1_bridge data2_bridge data3_bridge data4_bridge data5_bridge data6_bridge data7_bridge] drive_bridge
 
-.model clock_bridge adc_bridge(in_low=0.3 in_high=0.36 rise_delay=1e-12 fall_delay=1e-12)
+.model clock_bridge adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model launch_flop d_dff(clk_delay={launch} rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .model xor_gate d_xor(rise_delay=1e-12 fall_delay=1e-12)
 .model xnor_gate d_xnor(rise_delay=1e-12 fall_delay=1e-12)
 .model and_gate d_and(rise_delay=1e-12 fall_delay=1e-12)
-.model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10e-12 t_fall=10e-12)
-Ndata0_first_p data0_mid data0_bridge vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata0_first_n data0_mid data0_bridge 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata0_last_p d0 data0_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-Ndata0_last_n d0 data0_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
+.model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15e-12 t_fall=15e-12)
 
-Ndata1_first_p data1_mid data1_bridge vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata1_first_n data1_mid data1_bridge 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata1_last_p d1 data1_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-Ndata1_last_n d1 data1_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-
-Ndata2_first_p data2_mid data2_bridge vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata2_first_n data2_mid data2_bridge 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata2_last_p d2 data2_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-Ndata2_last_n d2 data2_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-
-Ndata3_first_p data3_mid data3_bridge vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata3_first_n data3_mid data3_bridge 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata3_last_p d3 data3_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-Ndata3_last_n d3 data3_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-
-Ndata4_first_p data4_mid data4_bridge vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata4_first_n data4_mid data4_bridge 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata4_last_p d4 data4_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-Ndata4_last_n d4 data4_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-
-Ndata5_first_p data5_mid data5_bridge vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata5_first_n data5_mid data5_bridge 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata5_last_p d5 data5_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-Ndata5_last_n d5 data5_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-
-Ndata6_first_p data6_mid data6_bridge vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata6_first_n data6_mid data6_bridge 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata6_last_p d6 data6_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-Ndata6_last_n d6 data6_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-
-Ndata7_first_p data7_mid data7_bridge vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata7_first_n data7_mid data7_bridge 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic output stage
-Ndata7_last_p d7 data7_mid vdd_bench vdd_bench pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-Ndata7_last_n d7 data7_mid 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ logic output into the bridge wire
-
-
-Cwire_d0 d0 0 {2f*cap_scale*wire_scale}
-Cwire_d1 d1 0 {2f*cap_scale*wire_scale}
-Cwire_d2 d2 0 {2f*cap_scale*wire_scale}
-Cwire_d3 d3 0 {2f*cap_scale*wire_scale}
-Cwire_d4 d4 0 {2f*cap_scale*wire_scale}
-Cwire_d5 d5 0 {2f*cap_scale*wire_scale}
-Cwire_d6 d6 0 {2f*cap_scale*wire_scale}
-Cwire_d7 d7 0 {2f*cap_scale*wire_scale}
+* LOGIC OUTPUTS
+Xdata0_first 0 vdd_bench data0_bridge data0_mid INVx2_ASAP7_75t_R
+Xdata0_last 0 vdd_bench data0_mid tx_d0 INVx4_ASAP7_75t_R
+Xdata1_first 0 vdd_bench data1_bridge data1_mid INVx2_ASAP7_75t_R
+Xdata1_last 0 vdd_bench data1_mid tx_d1 INVx4_ASAP7_75t_R
+Xdata2_first 0 vdd_bench data2_bridge data2_mid INVx2_ASAP7_75t_R
+Xdata2_last 0 vdd_bench data2_mid tx_d2 INVx4_ASAP7_75t_R
+Xdata3_first 0 vdd_bench data3_bridge data3_mid INVx2_ASAP7_75t_R
+Xdata3_last 0 vdd_bench data3_mid tx_d3 INVx4_ASAP7_75t_R
+Xdata4_first 0 vdd_bench data4_bridge data4_mid INVx2_ASAP7_75t_R
+Xdata4_last 0 vdd_bench data4_mid tx_d4 INVx4_ASAP7_75t_R
+Xdata5_first 0 vdd_bench data5_bridge data5_mid INVx2_ASAP7_75t_R
+Xdata5_last 0 vdd_bench data5_mid tx_d5 INVx4_ASAP7_75t_R
+Xdata6_first 0 vdd_bench data6_bridge data6_mid INVx2_ASAP7_75t_R
+Xdata6_last 0 vdd_bench data6_mid tx_d6 INVx4_ASAP7_75t_R
+Xdata7_first 0 vdd_bench data7_bridge data7_mid INVx2_ASAP7_75t_R
+Xdata7_last 0 vdd_bench data7_mid tx_d7 INVx4_ASAP7_75t_R
+Cwire_tx_d0 tx_d0 0 {2f*cap_scale*wire_scale}
+Cwire_tx_d1 tx_d1 0 {2f*cap_scale*wire_scale}
+Cwire_tx_d2 tx_d2 0 {2f*cap_scale*wire_scale}
+Cwire_tx_d3 tx_d3 0 {2f*cap_scale*wire_scale}
+Cwire_tx_d4 tx_d4 0 {2f*cap_scale*wire_scale}
+Cwire_tx_d5 tx_d5 0 {2f*cap_scale*wire_scale}
+Cwire_tx_d6 tx_d6 0 {2f*cap_scale*wire_scale}
+Cwire_tx_d7 tx_d7 0 {2f*cap_scale*wire_scale}
 
 * CHAIN
-Xdivider ck4_0 ck4_180 rst ck2i ck2ib ck2q ck2qb ck1 ck1b vdd_tx 0 clkdiv_tx
-Xser d0 d1 d2 d3 d4 d5 d6 d7 ck2i ck2ib ck2q ck2qb s0 s1 s2 s3 vdd_tx 0 ser8to4
-Xmux s0 s1 s2 s3 ck4_0 ck4_90 ck4_180 ck4_270 out vdd_tx 0 mux4to1
+* Connected and loaded as in the TX top, from the phase pins to the serial node. The predriver and
+* driver have their own supply, so vdd_tx carries the pin buffers, the divider, ser8to4, mux4to1 and
+* the tx_ck2 buffer.
+Xpin0_first 0 vdd_tx ck4_0 ck4_0_b INVx2_ASAP7_75t_R
+Xpin0_last 0 vdd_tx ck4_0_b ph0 INVx4_ASAP7_75t_R
+Xpin90_first 0 vdd_tx ck4_90 ck4_90_b INVx2_ASAP7_75t_R
+Xpin90_last 0 vdd_tx ck4_90_b ph90 INVx4_ASAP7_75t_R
+Xpin180_first 0 vdd_tx ck4_180 ck4_180_b INVx2_ASAP7_75t_R
+Xpin180_last 0 vdd_tx ck4_180_b ph180 INVx4_ASAP7_75t_R
+Xpin270_first 0 vdd_tx ck4_270 ck4_270_b INVx2_ASAP7_75t_R
+Xpin270_last 0 vdd_tx ck4_270_b ph270 INVx4_ASAP7_75t_R
+Xdivider ph0 ph180 rst ck2i ck2ib ck2q ck2qb tx_ck1 ck1b vdd_tx 0 clkdiv_tx
+Xser tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 ck2i ck2ib ck2q ck2qb s0 s1 s2 s3 vdd_tx 0 ser8to4
+Xmux s0 s1 s2 s3 ph0 ph90 ph180 ph270 serial vdd_tx 0 mux4to1
+Xlogic_clock_first 0 vdd_tx ck2i ck2i_logic_b INVx2_ASAP7_75t_R
+Xlogic_clock_last 0 vdd_tx ck2i_logic_b tx_ck2 INVx4_ASAP7_75t_R
+Xpredriver serial up dn vdd_drive 0 predriver
+Xdriver up dn tx_pad vdd_drive 0 driver_nn
 
-* LOADS
+* WIRE LOADS OF THE TX TOP
+Cwire_ph0 ph0 0 {2f*cap_scale*wire_scale}
+Cwire_ph90 ph90 0 {2f*cap_scale*wire_scale}
+Cwire_ph180 ph180 0 {2f*cap_scale*wire_scale}
+Cwire_ph270 ph270 0 {2f*cap_scale*wire_scale}
+Cwire_ck4_0_b ck4_0_b 0 {0.15f*cap_scale*wire_scale}
+Cwire_ck4_90_b ck4_90_b 0 {0.15f*cap_scale*wire_scale}
+Cwire_ck4_180_b ck4_180_b 0 {0.15f*cap_scale*wire_scale}
+Cwire_ck4_270_b ck4_270_b 0 {0.15f*cap_scale*wire_scale}
 Cwire_ck2i ck2i 0 {2f*cap_scale*wire_scale}
 Cwire_ck2ib ck2ib 0 {2f*cap_scale*wire_scale}
 Cwire_ck2q ck2q 0 {2f*cap_scale*wire_scale}
 Cwire_ck2qb ck2qb 0 {2f*cap_scale*wire_scale}
-Cwire_ck1 ck1 0 {2f*cap_scale*wire_scale}
-Cwire_ck1b ck1b 0 {2f*cap_scale*wire_scale}
 Cwire_s0 s0 0 {0.15f*cap_scale*wire_scale}
 Cwire_s1 s1 0 {0.15f*cap_scale*wire_scale}
 Cwire_s2 s2 0 {0.15f*cap_scale*wire_scale}
 Cwire_s3 s3 0 {0.15f*cap_scale*wire_scale}
+Cwire_serial serial 0 {0.15f*cap_scale*wire_scale}
+Cwire_up up 0 {0.15f*cap_scale*wire_scale}
+Cwire_dn dn 0 {0.15f*cap_scale*wire_scale}
+Cwire_ck2i_logic_b ck2i_logic_b 0 {0.15f*cap_scale*wire_scale}
+Cwire_ck1b ck1b 0 {0.15f*cap_scale*wire_scale}
+Cwire_tx_pad tx_pad 0 {5f*cap_scale*wire_scale}
+Cpad_tx tx_pad 0 {120f*cap_scale}
 
-Nlogic_ck2_p logic_ck2_in ck2i vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic clock input
-Nlogic_ck2_n logic_ck2_in ck2i 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic clock input
-Nlogic_ck1_p logic_ck1_in ck1 vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic clock input
-Nlogic_ck1_n logic_ck1_in ck1 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic clock input
-Nlogic_ck1b_p logic_ck1b_in ck1b vdd_bench vdd_bench pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic clock input
-Nlogic_ck1b_n logic_ck1b_in ck1b 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ logic clock input
-
-Cpredriver out 0 {1.5f*cap_scale}
-Npredriver_p predriver_out out vdd_bench vdd_bench pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ first stages of the predriver
-Npredriver_n predriver_out out 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ first stages of the predriver
-Cpredriver_out predriver_out 0 {1.5f*cap_scale}
+* LOADS OF THE LANE
+Xload_tx_ck2 0 vdd_bench tx_ck2 tx_ck2_logic INVx2_ASAP7_75t_R
+Xload_tx_ck1 0 vdd_bench tx_ck1 tx_ck1_logic INVx2_ASAP7_75t_R
+Cwire_tx_ck2 tx_ck2 0 {2f*cap_scale*wire_scale}
+Cwire_tx_ck1 tx_ck1 0 {2f*cap_scale*wire_scale}
 
 .control
+set xtrtol=7
 let order_all = 1
 let bits_all = 0
-let ser_setup = 1
-let ser_hold = 1
-let retime_setup = 1
-let retime_hold = 1
-let slack_pairs = 0
+let capture_setup = 1
+let capture_hold = 1
+let stream_slack = vector(4)
+let stream_slack = stream_slack + 1
 let run = 0
 let failed_runs = 0
-let late_setting = 150p
-save rst ck4_0 ck4_90 ck4_180 ck4_270 ck2i ck2q d0 d4 d5 d6 d7 xser.d6_held xser.d7_held s0 s1 s2 s3 out vdd_tx vtx#branch vphase#branch
+let late_setting = 250p
+let late_target = 250p
+save rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 s0 s1 s2 s3 serial vdd_tx vtx#branch vphase#branch
 
-* The late run takes away the bench driver delay that the early run measured, so its data moves 150 ps
-* after ck2i rises at every corner.
+* The late run takes away the launch delay that the early run measured, so its data moves 250 ps
+* after tx_ck2 rises at every corner.
 foreach pass 1 2
   if $pass eq 1
     alterparam launch = 1p
@@ -174,7 +160,7 @@ foreach pass 1 2
   reset
   let points = 0
   tran 1p 6n 0 1p
-  linearize rst ck4_0 ck4_90 ck4_180 ck4_270 ck2i ck2q d0 d4 d5 d6 d7 xser.d6_held xser.d7_held s0 s1 s2 s3 out vdd_tx vtx#branch vphase#branch
+  linearize rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 s0 s1 s2 s3 serial vdd_tx vtx#branch vphase#branch
   let run = run + 1
   let points = length(time)
   if points lt 5000
@@ -184,33 +170,33 @@ foreach pass 1 2
     continue
   end
   let order_ok = 1
-  let run_setup = 1
-  let run_hold = 1
 
   * CROSSINGS OF EVERY WATCHED NET
   let supply = v(vdd_tx)
   let half = 0.5 * supply[0]
   let step = time[1] - time[0]
   let sig_rst = v(rst)
-  let sig_ck4_0 = v(ck4_0)
-  let sig_ck4_90 = v(ck4_90)
-  let sig_ck4_180 = v(ck4_180)
-  let sig_ck4_270 = v(ck4_270)
+  let sig_ph0 = v(ph0)
+  let sig_ph90 = v(ph90)
+  let sig_ph180 = v(ph180)
+  let sig_ph270 = v(ph270)
   let sig_ck2i = v(ck2i)
   let sig_ck2q = v(ck2q)
-  let sig_d0 = v(d0)
-  let sig_d4 = v(d4)
-  let sig_d5 = v(d5)
-  let sig_d6 = v(d6)
-  let sig_d7 = v(d7)
-  let sig_held6 = v(xser.d6_held)
-  let sig_held7 = v(xser.d7_held)
+  let sig_tx_ck2 = v(tx_ck2)
+  let sig_d0 = v(tx_d0)
+  let sig_d1 = v(tx_d1)
+  let sig_d2 = v(tx_d2)
+  let sig_d3 = v(tx_d3)
+  let sig_d4 = v(tx_d4)
+  let sig_d5 = v(tx_d5)
+  let sig_d6 = v(tx_d6)
+  let sig_d7 = v(tx_d7)
   let sig_s0 = v(s0)
   let sig_s1 = v(s1)
   let sig_s2 = v(s2)
   let sig_s3 = v(s3)
-  let sig_out = v(out)
-  foreach net rst ck4_0 ck4_90 ck4_180 ck4_270 ck2i ck2q d0 d4 d5 d6 d7 held6 held7 s0 s1 s2 s3 out
+  let sig_serial = v(serial)
+  foreach net rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 serial
     let wave = sig_$net
     let found = vector(400)
     let direction = vector(400)
@@ -234,16 +220,17 @@ foreach pass 1 2
   end
 
   * FIRST COUNTED EDGE
-  * start is the rising edge of ck4_0 that first raises ck2i after reset.
+  * start is the rising edge of ph0, the buffered ck4_0, that first raises ck2i after reset. Every
+  * phase is timed at the buffered net that the divider and the mux see.
   let start = -1
   if count_rst gt 0
     let release = cross_rst[0]
     let k = 0
-    while k lt count_ck4_0
+    while k lt count_ph0
       if start lt 0
-        if dir_ck4_0[k] gt 0
-          if cross_ck4_0[k] gt release
-            let start = cross_ck4_0[k]
+        if dir_ph0[k] gt 0
+          if cross_ph0[k] gt release
+            let start = cross_ph0[k]
           end
         end
       end
@@ -251,7 +238,7 @@ foreach pass 1 2
     end
   end
   if start lt 0
-    echo "no ck4_0 edge after the reset release"
+    echo "no ph0 edge after the reset release"
     let order_ok = 0
     let start = 0
   end
@@ -273,30 +260,107 @@ foreach pass 1 2
     end
   end
 
-  * LAUNCH TIME AFTER CK2I
-  let launch_time = 0
-  if count_d0 gt 0
-    let launch_time = cross_d0[0] - cross_ck2i[0]
-    if run eq 1
-      let late_setting = 151p - launch_time
+  * LAUNCH AFTER CK2I AND TX_CK2
+  * Timed on the first move of tx_d0 one byte after start, from the last rising edges of ck2i and
+  * tx_ck2 before it. d0 changes in every byte.
+  let launch_time = -1
+  let launch_logic = -1
+  let move = -1
+  let k = 0
+  while k lt count_d0
+    if move lt 0
+      if cross_d0[k] gt start + 500p
+        let move = cross_d0[k]
+      end
     end
+    let k = k + 1
+  end
+  if move gt 0
+    let k = 0
+    while k lt count_ck2i
+      if dir_ck2i[k] gt 0
+        if cross_ck2i[k] lt move
+          let launch_time = move - cross_ck2i[k]
+        end
+      end
+      let k = k + 1
+    end
+    let k = 0
+    while k lt count_tx_ck2
+      if dir_tx_ck2[k] gt 0
+        if cross_tx_ck2[k] lt move
+          let launch_logic = move - cross_tx_ck2[k]
+        end
+      end
+      let k = k + 1
+    end
+  end
+  if launch_logic lt 0
+    echo "no move of tx_d0 after a tx_ck2 edge"
+    let order_ok = 0
   else
-    echo "d0 never moves"
+    if run eq 1
+      let late_setting = late_target + 1p - launch_logic
+    end
+  end
+
+  * DIVIDER DELAY
+  * The latest ck2i and tx_ck2 rising edges after the ph0 edge that raises them, from one byte after
+  * start.
+  let ck2i_delay = -1
+  let tx_ck2_delay = -1
+  let k = 0
+  while k lt count_ph0
+    let e = cross_ph0[k]
+    if dir_ph0[k] gt 0
+      if e gt start + 400p
+        let m = 0
+        while m lt count_ck2i
+          if dir_ck2i[m] gt 0
+            if cross_ck2i[m] gt e
+              if cross_ck2i[m] lt e + 200p
+                if cross_ck2i[m] - e gt ck2i_delay
+                  let ck2i_delay = cross_ck2i[m] - e
+                end
+              end
+            end
+          end
+          let m = m + 1
+        end
+        let m = 0
+        while m lt count_tx_ck2
+          if dir_tx_ck2[m] gt 0
+            if cross_tx_ck2[m] gt e
+              if cross_tx_ck2[m] lt e + 200p
+                if cross_tx_ck2[m] - e gt tx_ck2_delay
+                  let tx_ck2_delay = cross_tx_ck2[m] - e
+                end
+              end
+            end
+          end
+          let m = m + 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if ck2i_delay lt 0
+    echo "no ck2i edge after ph0"
     let order_ok = 0
   end
 
   * OUTPUT PHASE AGAINST THE UI GRID
-  * Crossings of out are folded onto one UI from start, and their mean sets the sampling phase.
+  * Crossings of serial are folded onto one UI from start, and their mean sets the sampling phase.
   let ui = 62.5p
   let phase_sum = 0
   let phase_count = 0
   let phase_low = 1
   let phase_high = 0
   let k = 0
-  while k lt count_out
-    let t = cross_out[k]
-    if t gt start + 250p
-      if t lt start + 4250p
+  while k lt count_serial
+    let t = cross_serial[k]
+    if t gt start + 500p
+      if t lt start + 4500p
         let turns = (t - start) / ui
         let fraction = turns - floor(turns)
         let phase_sum = phase_sum + fraction
@@ -313,19 +377,19 @@ foreach pass 1 2
   end
   let offset = 0
   if phase_count lt 8
-    echo "out has too few transitions"
+    echo "serial has too few transitions"
     let order_ok = 0
   else
     let offset = ui * phase_sum / phase_count
     if phase_high - phase_low gt 0.4
-      echo "out transitions are spread over the UI"
+      echo "serial transitions are spread over the UI"
       let order_ok = 0
     end
   end
 
   * BIT ORDER
-  * Byte n is the count after the nth rising edge of ck2i, and its bit j is sampled at the centre of UI j,
-  * one ck4 period after the edge of ck4_0 that launched it.
+  * Byte n is the count after the nth rising edge of tx_ck2, and its bit j is sampled at the centre of
+  * UI j, two ck4 periods after the edge of ph0 that launched it.
   let errors = 0
   let checked = 0
   let n = 1
@@ -360,10 +424,10 @@ foreach pass 1 2
       if j eq 7
         let expected = c0 * c1
       end
-      let t = start + (n - 1) * 500p + 250p + j * ui + offset + 0.5 * ui
+      let t = start + (n - 1) * 500p + 500p + j * ui + offset + 0.5 * ui
       let index = floor((t - time[0]) / step + 0.5)
       if index lt points
-        let seen = sig_out[index] gt half
+        let seen = sig_serial[index] gt half
         if seen ne expected
           let errors = errors + 1
         end
@@ -385,76 +449,17 @@ foreach pass 1 2
     let order_all = 0
   end
 
-  * CAPTURE EDGES
-  * ser8to4 captures d4 to d7 as ck2q falls and the I-side late latches as ck2i rises. Each retiming
-  * latch closes as its opposite phase falls.
-  let edge_d4 = cross_ck2q
-  let edge_d5 = cross_ck2q
-  let edge_d6 = cross_ck2q
-  let edge_d7 = cross_ck2q
-  let edge_held6 = cross_ck2i
-  let edge_held7 = cross_ck2i
-  let edge_s0 = cross_ck4_180
-  let edge_s1 = cross_ck4_270
-  let edge_s2 = cross_ck4_0
-  let edge_s3 = cross_ck4_90
-  let edgedir_d4 = dir_ck2q
-  let edgedir_d5 = dir_ck2q
-  let edgedir_d6 = dir_ck2q
-  let edgedir_d7 = dir_ck2q
-  let edgedir_held6 = dir_ck2i
-  let edgedir_held7 = dir_ck2i
-  let edgedir_s0 = dir_ck4_180
-  let edgedir_s1 = dir_ck4_270
-  let edgedir_s2 = dir_ck4_0
-  let edgedir_s3 = dir_ck4_90
-  let edgecount_d4 = count_ck2q
-  let edgecount_d5 = count_ck2q
-  let edgecount_d6 = count_ck2q
-  let edgecount_d7 = count_ck2q
-  let edgecount_held6 = count_ck2i
-  let edgecount_held7 = count_ck2i
-  let edgecount_s0 = count_ck4_180
-  let edgecount_s1 = count_ck4_270
-  let edgecount_s2 = count_ck4_0
-  let edgecount_s3 = count_ck4_90
-  let want_d4 = -1
-  let want_d5 = -1
-  let want_d6 = -1
-  let want_d7 = -1
-  let want_held6 = 1
-  let want_held7 = 1
-  let want_s0 = -1
-  let want_s1 = -1
-  let want_s2 = -1
-  let want_s3 = -1
-  let group_d4 = 0
-  let group_d5 = 0
-  let group_d6 = 0
-  let group_d7 = 0
-  let group_held6 = 0
-  let group_held7 = 0
-  let group_s0 = 1
-  let group_s1 = 1
-  let group_s2 = 1
-  let group_s3 = 1
-
-  * SETUP AND HOLD
-  * Setup is the time from the last move of the data to the closing edge, hold the time from that edge to
-  * the next move, both at the half-supply crossings.
-  foreach net d4 d5 d6 d7 held6 held7 s0 s1 s2 s3
+  * CAPTURE OF THE BYTE
+  * Every bit is caught as ck2q falls. Setup runs from the last move of tx_d to that edge, hold from the
+  * edge to the next move, both at the half-supply crossings.
+  foreach net d0 d1 d2 d3 d4 d5 d6 d7
     let data = cross_$net
     let data_count = count_$net
-    let edges = edge_$net
-    let edge_dir = edgedir_$net
-    let edge_count = edgecount_$net
-    let want = want_$net
-    let setup = 1
-    let hold = 1
+    let seen_edges = 0
     let k = 0
-    while k lt edge_count
-      let e = edges[k]
-      if edge_dir[k] eq want
+    while k lt count_ck2q
+      let e = cross_ck2q[k]
+      if dir_ck2q[k] lt 0
         if e gt start
           if e lt start + 4000p
             let before = -1
@@ -473,13 +478,13 @@ foreach pass 1 2
             end
             if before gt 0
               if after gt 0
-                if e - before lt setup
-                  let setup = e - before
+                let seen_edges = seen_edges + 1
+                if e - before lt capture_setup
+                  let capture_setup = e - before
                 end
-                if after - e lt hold
-                  let hold = after - e
+                if after - e lt capture_hold
+                  let capture_hold = after - e
                 end
-                let slack_pairs = slack_pairs + 1
               end
             end
           end
@@ -487,31 +492,81 @@ foreach pass 1 2
       end
       let k = k + 1
     end
-    if setup ge 1
+    if seen_edges eq 0
       echo "no capture edge found for $net"
       let order_all = 0
     end
-    if setup lt run_setup
-      let run_setup = setup
+  end
+
+  * STREAM CHANGES AROUND THE RETIMING EDGES
+  * The retiming latch of stream k closes as phase 90k+180 falls. Each move of the stream is timed from
+  * the closing edge before it and to the one after it, and the nearer of the two is its slack.
+  let closing_s0 = cross_ph180
+  let closing_s1 = cross_ph270
+  let closing_s2 = cross_ph0
+  let closing_s3 = cross_ph90
+  let closing_dir_s0 = dir_ph180
+  let closing_dir_s1 = dir_ph270
+  let closing_dir_s2 = dir_ph0
+  let closing_dir_s3 = dir_ph90
+  let closing_count_s0 = count_ph180
+  let closing_count_s1 = count_ph270
+  let closing_count_s2 = count_ph0
+  let closing_count_s3 = count_ph90
+  let stream = 0
+  foreach net s0 s1 s2 s3
+    let moves = cross_$net
+    let move_count = count_$net
+    let edges = closing_$net
+    let edge_dir = closing_dir_$net
+    let edge_count = closing_count_$net
+    let slack = 1
+    let timed = 0
+    let m = 0
+    while m lt move_count
+      let t = moves[m]
+      if t gt start + 250p
+        if t lt start + 4500p
+          let before = -1
+          let after = -1
+          let k = 0
+          while k lt edge_count
+            if edge_dir[k] lt 0
+              if edges[k] lt t
+                let before = edges[k]
+              end
+              if after lt 0
+                if edges[k] gt t
+                  let after = edges[k]
+                end
+              end
+            end
+            let k = k + 1
+          end
+          if before gt 0
+            if after gt 0
+              let timed = timed + 1
+              if t - before lt slack
+                let slack = t - before
+              end
+              if after - t lt slack
+                let slack = after - t
+              end
+            end
+          end
+        end
+      end
+      let m = m + 1
     end
-    if hold lt run_hold
-      let run_hold = hold
+    if timed eq 0
+      echo "no move of $net between two retiming edges"
+      let order_all = 0
+      let slack = 0
     end
-    if group_$net eq 1
-      if setup lt retime_setup
-        let retime_setup = setup
-      end
-      if hold lt retime_hold
-        let retime_hold = hold
-      end
-    else
-      if setup lt ser_setup
-        let ser_setup = setup
-      end
-      if hold lt ser_hold
-        let ser_hold = hold
-      end
+    if slack lt stream_slack[stream]
+      let stream_slack[stream] = slack
     end
+    let stream = stream + 1
   end
 
   * SUPPLY CURRENT OVER FOUR BYTES
@@ -531,22 +586,23 @@ foreach pass 1 2
 
   * FIGURES OF THIS RUN
   let launch_ps = floor(launch_time / 1p * 10 + 0.5) / 10
-  let run_setup = floor(run_setup / 1p * 10 + 0.5) / 10
-  let run_hold = floor(run_hold / 1p * 10 + 0.5) / 10
+  let launch_logic_ps = floor(launch_logic / 1p * 10 + 0.5) / 10
   if run eq 1
+    let ck2i_delay = floor(ck2i_delay / 1p * 10 + 0.5) / 10
+    let tx_ck2_delay = floor(tx_ck2_delay / 1p * 10 + 0.5) / 10
     let energy = floor(supply[0] * chain_charge / samples * 62.5p / 1p * 1e4 + 0.5) / 1e4
     let phase_energy = floor(supply[0] * phase_charge / samples * 62.5p / 1p * 1e4 + 0.5) / 1e4
     let d0_delay = floor((offset + 0.5 * ui) / 1p * 10 + 0.5) / 10
+    echo "ck2i_delay_ps = $&ck2i_delay"
+    echo "tx_ck2_delay_ps = $&tx_ck2_delay"
     echo "launch_early_ps = $&launch_ps"
+    echo "launch_early_after_tx_ck2_ps = $&launch_logic_ps"
     echo "energy_pj_per_bit = $&energy"
     echo "phase_driver_energy_pj_per_bit = $&phase_energy"
     echo "d0_delay_ps = $&d0_delay"
-    echo "setup_slack_early_ps = $&run_setup"
-    echo "hold_slack_early_ps = $&run_hold"
   else
     echo "launch_late_ps = $&launch_ps"
-    echo "setup_slack_late_ps = $&run_setup"
-    echo "hold_slack_late_ps = $&run_hold"
+    echo "launch_late_after_tx_ck2_ps = $&launch_logic_ps"
   end
   if errors gt 0
     echo "run $&run has $&errors wrong bits of $&checked"
@@ -554,31 +610,37 @@ foreach pass 1 2
 end
 
 * FIGURES OF BOTH RUNS
-let setup_slack = ser_setup
-if retime_setup lt setup_slack
-  let setup_slack = retime_setup
+* The worst stream is the first one with the least slack.
+let worst_slack = 1
+let worst_stream = -1
+let k = 0
+while k lt 4
+  if stream_slack[k] lt worst_slack
+    let worst_slack = stream_slack[k]
+    let worst_stream = k
+  end
+  let k = k + 1
 end
-let hold_slack = ser_hold
-if retime_hold lt hold_slack
-  let hold_slack = retime_hold
-end
-let ser_setup = floor(ser_setup / 1p * 10 + 0.5) / 10
-let ser_hold = floor(ser_hold / 1p * 10 + 0.5) / 10
-let retime_setup = floor(retime_setup / 1p * 10 + 0.5) / 10
-let retime_hold = floor(retime_hold / 1p * 10 + 0.5) / 10
-let setup_slack = floor(setup_slack / 1p * 10 + 0.5) / 10
-let hold_slack = floor(hold_slack / 1p * 10 + 0.5) / 10
 echo "order_ok = $&order_all"
 echo "bits_checked = $&bits_all"
 if failed_runs gt 0
   quit
 end
-echo "ser_setup_slack_ps = $&ser_setup"
-echo "ser_hold_slack_ps = $&ser_hold"
-echo "retime_setup_slack_ps = $&retime_setup"
-echo "retime_hold_slack_ps = $&retime_hold"
-echo "setup_slack_ps = $&setup_slack"
-echo "hold_slack_ps = $&hold_slack"
+let slack0 = floor(stream_slack[0] / 1p * 10 + 0.5) / 10
+let slack1 = floor(stream_slack[1] / 1p * 10 + 0.5) / 10
+let slack2 = floor(stream_slack[2] / 1p * 10 + 0.5) / 10
+let slack3 = floor(stream_slack[3] / 1p * 10 + 0.5) / 10
+echo "stream0_slack_ps = $&slack0"
+echo "stream1_slack_ps = $&slack1"
+echo "stream2_slack_ps = $&slack2"
+echo "stream3_slack_ps = $&slack3"
+let worst_slack = floor(worst_slack / 1p * 10 + 0.5) / 10
+let capture_setup = floor(capture_setup / 1p * 10 + 0.5) / 10
+let capture_hold = floor(capture_hold / 1p * 10 + 0.5) / 10
+echo "stream_slack_ps = $&worst_slack"
+echo "stream_slack_stream = $&worst_stream"
+echo "capture_setup_slack_ps = $&capture_setup"
+echo "capture_hold_slack_ps = $&capture_hold"
 .endc
 
 .end

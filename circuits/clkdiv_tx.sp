@@ -9,40 +9,40 @@ Nrst_bar_p rst_bar rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16
 Nrst_bar_n rst_bar rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control, one fin
 
 * SLAVE, OPEN WHILE CK4 HIGH
-Nfeed_p1 feed master_node vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ settles within the half period before the pass gate opens
-Nfeed_p2 feed rst_bar vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ settles within the half period before the pass gate opens
-Nfeed_n1 feed master_node feed_mid vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ settles within the half period before the pass gate opens
-Nfeed_n2 feed_mid rst_bar vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ settles within the half period before the pass gate opens
-Nslave_pass_n feed ck4 slave_node vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, the slave node carries eighteen fins of buffer gate
-Nslave_pass_p feed ck4b slave_node vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, the slave node carries eighteen fins of buffer gate
+Nfeed_p1 feed master_node vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ drives the slave node through the pass gate as ck4 rises, so it sets the ck2i edge
+Nfeed_p2 feed rst_bar vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ drives the slave node through the pass gate as ck4 rises, so it sets the ck2i edge
+Nfeed_n1 feed master_node feed_mid vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ drives the slave node through the pass gate as ck4 rises, so it sets the ck2i edge
+Nfeed_n2 feed_mid rst_bar vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ drives the slave node through the pass gate as ck4 rises, so it sets the ck2i edge
+Nslave_pass_n feed ck4 slave_node vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ six fins, the slave node carries about thirty fins of buffer gate
+Nslave_pass_p feed ck4b slave_node vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ six fins, the slave node carries about thirty fins of buffer gate
 Nslave_hold_up slave_hold_p ck2i vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
 Nslave_hold_pck slave_node ck4 slave_hold_p vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
 Nslave_hold_nck slave_node ck4b slave_hold_n vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
 Nslave_hold_down slave_hold_n ck2i vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
 Nslave_set slave_node rst_bar vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ outweighs the one-fin keeper at power-up
-Nslave_out_p ck2i slave_node vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
-Nslave_out_n ck2i slave_node vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
-Nslave_split_p i_split slave_node vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ half of the final inverter
-Nslave_split_n i_split slave_node vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ half of the final inverter
-Nslave_bar_p ck2ib i_split vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
-Nslave_bar_n ck2ib i_split vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+Nslave_out_p ck2i slave_node vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ ten fins, ck2i within 40 ps of ck4 at ss with doubled wire loads
+Nslave_out_n ck2i slave_node vss vss nmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ ten fins, ck2i within 40 ps of ck4 at ss with doubled wire loads
+Nslave_split_p i_split slave_node vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives the ten-fin complement inverter
+Nslave_split_n i_split slave_node vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives the ten-fin complement inverter
+Nslave_bar_p ck2ib i_split vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ ten fins, the complement carries the same load as ck2i
+Nslave_bar_n ck2ib i_split vss vss nmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ ten fins, the complement carries the same load as ck2i
 
 * MASTER, OPEN WHILE CK4 LOW
-Nmaster_in_up master_in_p ck2i vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, so ck2q follows the falling ck4 edge within 40 ps at ss
-Nmaster_in_pck master_node ck4 master_in_p vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, so ck2q follows the falling ck4 edge within 40 ps at ss
-Nmaster_in_nck master_node ck4b master_in_n vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, so ck2q follows the falling ck4 edge within 40 ps at ss
-Nmaster_in_down master_in_n ck2i vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, so ck2q follows the falling ck4 edge within 40 ps at ss
+Nmaster_in_up master_in_p ck2i vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ six fins, the master node carries about forty fins of gate
+Nmaster_in_pck master_node ck4 master_in_p vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ six fins, the master node carries about forty fins of gate
+Nmaster_in_nck master_node ck4b master_in_n vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ six fins, the master node carries about forty fins of gate
+Nmaster_in_down master_in_n ck2i vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ six fins, the master node carries about forty fins of gate
 Nmaster_hold_up master_hold_p ck2q vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
 Nmaster_hold_pck master_node ck4b master_hold_p vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
 Nmaster_hold_nck master_node ck4 master_hold_n vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
 Nmaster_hold_down master_hold_n ck2q vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ keeper only, one fin
 Nmaster_set master_node rst_bar vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ outweighs the one-fin keeper at power-up
-Nmaster_out_p ck2q master_node vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
-Nmaster_out_n ck2q master_node vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
-Nmaster_split_p q_split master_node vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ half of the final inverter
-Nmaster_split_n q_split master_node vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ half of the final inverter
-Nmaster_bar_p ck2qb q_split vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
-Nmaster_bar_n ck2qb q_split vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ sixteen fins of ser8to4 clock gates and the 2 fF wire with edges under 25 ps at ss
+Nmaster_out_p ck2q master_node vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ ten fins, ck2q within 40 ps of ck4 at ss with doubled wire loads
+Nmaster_out_n ck2q master_node vss vss nmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ ten fins, ck2q within 40 ps of ck4 at ss with doubled wire loads
+Nmaster_split_p q_split master_node vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives the ten-fin complement inverter
+Nmaster_split_n q_split master_node vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives the ten-fin complement inverter
+Nmaster_bar_p ck2qb q_split vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ ten fins, the complement carries the same load as ck2q
+Nmaster_bar_n ck2qb q_split vss vss nmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ ten fins, the complement carries the same load as ck2q
 
 * WORD SLAVE, OPEN WHILE CK2I HIGH
 Nword_feed_p1 word_feed word_master_node vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin, the 2 GHz clock leaves 250 ps
