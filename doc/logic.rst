@@ -263,7 +263,8 @@ still holds with one more word of delay in the receiver. Firmware can change
 it in the DISCARD register.
 
 Every code moves by exactly one step per word, to a sweep's start, through the
-sweep and to the chosen code. ``code_walk`` holds each code and its target.
+sweep, between the codes that the density search measures and to the chosen
+code. ``code_walk`` holds each code and its target.
 The trim thermometer is a shift register, so exactly one ``trim`` bit changes
 per step and no decoder can glitch.
 
@@ -285,11 +286,12 @@ inside the eye, and no step before the word boundary relies on the slip.
      - Loopback bench, words
    * - density
      - 1
-     - TX sends PRBS9. Each reference scans until its ones density over 16
-       words is between 40 and 60 percent and keeps the middle of those codes.
+     - TX sends PRBS9. Each reference scans every fourth code until its ones
+       density over 16 words is between 40 and 60 percent, on until it leaves
+       those limits, and keeps the middle of the measured codes inside them.
      - 800
      - 1040
-     - 767
+     - 307
    * - deskew
      - 2
      - Both checkers seed themselves. The trim sweeps all 81 codes, 16 counted
@@ -335,7 +337,7 @@ inside the eye, and no step before the word boundary relies on the slip.
      -
      - 6050
      -
-     - 5577
+     - 5116
 
 One word is one ``rx_ck1`` cycle, 1 ns. The last column comes from the
 loopback bench described under Verification, whose density windows are 31 and
@@ -345,10 +347,35 @@ section Training, with each time-out 30 percent above its budget.
 The density search measures the starting code first. With too many ones it
 scans up, with too few it scans down, until a code falls inside the limits,
 and then on until the density leaves them. Starting inside, it scans down to
-the lower limit and then up from above the starting code. A scan that jumps
-from one side of the limits to the other, or reaches an end of the range
-outside them, fails. Each measured code costs 19 words, so a window of W
-codes takes about 19 (W + 2) words.
+the lower limit and then up from above the starting code. The scans are
+coarse. They measure every fourth code from the starting code and always the
+end of the range, and between two measured codes the code walks one step per
+word. The window of a measured code starts as the code arrives, so each
+coarse code costs 23 words, 16 counted, 3 that belong to no window and 4 of
+walking.
+
+A density window narrower than four codes can lie between two measured codes.
+When a scan crosses from one side of the limits to the other between two
+measured codes, the search therefore measures every code between them, one
+step at a time and back toward the code it came from. Such a code costs 20
+words, since after a single step its window starts one word after the code
+arrives. Only when none of them is inside the limits does the search fail.
+It fails as well when a scan reaches an end of the range outside the
+limits.
+
+The chosen code is the lower middle of the measured codes inside the limits.
+Each edge of the window lies at most three codes beyond its last measured
+code, so the choice is within two codes of the middle of the whole window.
+That is close enough, because the density step only has to bring each
+reference inside its eye for the deskew, and the reference step after it
+sweeps every code on the slicer's own checker.
+
+The time of the step is bounded whatever the width of the window. The
+longest search starts inside a window that covers every code. It measures
+code 32, eight coarse codes down to 0, walks up to 36, measures eight more up
+to 63 and walks to 31, in 462 words of the loopback bench, 58 percent of the
+800-word budget. A search that seeks, or that measures codes one by one
+between two coarse codes, measures fewer codes and ends sooner.
 
 The sweeps start from the nearer end of the range, so the walk there is at
 most half the range. Each keeps the longest clean run in sweep order, and a
@@ -532,7 +559,7 @@ Every module passes ``make rtl``, which synthesises each module and the top
 with ``yosys -p "read_slang --top X rtl/*.sv; synth -top X"`` and fails on any
 latch cell or on a ``check -assert`` finding. A module with a deliberate latch
 was run through the same command and failed it. Synthesis of the top gives
-4782 generic cells, 765 of them flip-flops. Every file compiles in Icarus
+5550 generic cells, 815 of them flip-flops. Every file compiles in Icarus
 Verilog 13 with ``-g2012 -Wall`` without a warning, and slang reports no
 warning.
 
@@ -610,8 +637,12 @@ from a fixed seed.
      - failure in deskew again, cause 6
    * - reference window of slicer A narrowed to 27 to 30
      - failure in reference, cause 5
+   * - density windows of both slicers over every code
+     - density step of 462 words ending at references 31, then lock with the codes above
    * - density and clean windows of slicer B over every code
-     - time-out in density after 1041 words, cause 1
+     - lock with trim 40, ref_a 30 and ref_b 31, every step within its budget
+   * - density windows of slicer A at 37 to 38 and of slicer B at 25 to 26, between measured codes
+     - density step ending at references 37 and 25, then failure in deskew, cause 3, as reference 25 lies outside the clean window of B
    * - density of slicer B from all ones to all zeros between codes 39 and 40
      - failure in density, cause 2
    * - one bit flipped in one byte of 4 on average during the word-boundary step

@@ -333,8 +333,12 @@ TRAINING_CASES = {
     "density_jump": ["+density_low_b=40", "+density_high_b=39"],
     "check_errors": ["+error_step=7", "+error_bytes=40"],
     "boundary_errors": ["+error_step=6", "+error_bytes=4"],
-    "density_time_out": ["+density_low_b=0", "+density_high_b=63", "+clean_ref_low_b=0",
-                         "+clean_ref_high_b=63", "+clean_trim_low_b=0", "+clean_trim_high_b=80"],
+    "density_everywhere": ["+density_low_a=0", "+density_high_a=63", "+density_low_b=0",
+                           "+density_high_b=63"],
+    "open_everywhere_b": ["+density_low_b=0", "+density_high_b=63", "+clean_ref_low_b=0",
+                          "+clean_ref_high_b=63", "+clean_trim_low_b=0", "+clean_trim_high_b=80"],
+    "density_narrow": ["+density_low_a=37", "+density_high_a=38", "+density_low_b=25",
+                       "+density_high_b=26"],
 }
 
 
@@ -359,6 +363,9 @@ def training_result(lines):
                   jumps=one_value(lines, "code jumps"), lines=lines)
     if any(line.startswith("training words") for line in lines):
         values["training_words"] = one_value(lines, "training words")
+    density = [line.split() for line in lines if line.startswith("density codes ")]
+    if density:
+        values["density_codes"] = (int(density[0][3]), int(density[0][5]))
     return values
 
 
@@ -393,6 +400,45 @@ def test_density_search_seeks_from_outside_its_limits(training):
     assert (result["locked"], result["failed"]) == (1, 0)
     assert (result["ref_a"], result["ref_b"]) == ((40 + 55) // 2, (8 + 24) // 2)
     assert result["steps"][1] <= BUDGET_WORDS[1]
+
+
+def test_density_window_over_every_code_finishes_in_budget(training):
+    # The coarse scan measures every fourth code and both ends, so the
+    # middle of the measured codes that pass is that of the whole range.
+    result = training["density_everywhere"]
+    assert result["steps"][1] <= BUDGET_WORDS[1]
+    assert result["density_codes"] == (31, 31)
+    assert (result["locked"], result["failed"]) == (1, 0)
+    assert (result["trim"], result["ref_a"], result["ref_b"]) == (42, 30, 40)
+    for case in ("open", "seek", "open_everywhere_b", "density_narrow"):
+        assert training[case]["steps"][1] <= BUDGET_WORDS[1], case
+
+
+def test_density_scan_keeps_the_middle_of_the_measured_codes(training):
+    # Slicer A passes at references 14 to 44 and is measured at 16 to 44,
+    # slicer B passes at 22 to 56 and is measured at 24 to 56.
+    assert training["open"]["density_codes"] == ((16 + 44) // 2, (24 + 56) // 2)
+    assert training["seek"]["density_codes"] == ((36 + 60) // 2, (4 + 28) // 2)
+
+
+def test_every_code_open_on_one_slicer_locks_in_budget(training):
+    result = training["open_everywhere_b"]
+    assert (result["locked"], result["failed"]) == (1, 0)
+    assert (result["trim"], result["ref_a"], result["ref_b"]) == ((22 + 58) // 2, 30, 31)
+    assert result["aligned"] == result["compared"] == 200
+    for step, words in result["steps"].items():
+        assert words <= BUDGET_WORDS[step], (step, words)
+
+
+def test_density_window_between_measured_codes_is_found(training):
+    # Both windows lie between two measured codes of the coarse scan, A while
+    # seeking up and B while seeking down, so only the scan of the codes
+    # between them finds them. Reference 25 lies outside the clean window of
+    # B, so the deskew then fails.
+    result = training["density_narrow"]
+    assert result["density_codes"] == (37, 25)
+    assert (result["locked"], result["failed"]) == (0, 1)
+    assert (result["failed_step"], result["cause"]) == (2, 3)
 
 
 def test_training_finds_the_word_boundary_at_another_lag(training):
@@ -437,7 +483,6 @@ def test_training_restarts_when_hold_is_cleared(training):
     ("stuck_b", 1, 2),
     ("trim_margin", 4, 6),
     ("reference_margin", 3, 5),
-    ("density_time_out", 1, 1),
     ("density_jump", 1, 2),
     ("check_errors", 7, 7),
     ("boundary_errors", 6, 1),

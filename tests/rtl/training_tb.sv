@@ -168,6 +168,8 @@ module training_tb;
       words++;
     if (!rx_rst && step !== last_step) begin
       $display("step %0d words %0d", last_step, words - step_began);
+      if (last_step == 4'd1)
+        $display("density codes ref_a %0d ref_b %0d", ref_a, ref_b);
       step_began = words;
       last_step = step;
     end

@@ -1,0 +1,287 @@
+Training bench
+==============
+
+The training sequencer and both loops of ``stolvo_logic`` are checked in a
+closed loop around the link model. The RTL top runs in Icarus Verilog 13 under
+cocotb 2.1, and the cocotb test stands in for the slice. It clocks the logic,
+turns the TX bytes into serial bits, asks the receiver model for the slicer
+decisions at the codes that the logic drives, and returns them on ``rx_d``. The
+same harness gives the trained codes, the slip and the RX divider release to the
+blocks and lane benches through ``stolvo.training.train``.
+
+Harness
+-------
+
+``stolvo/training.py`` builds the top with the cocotb runner
+(``get_runner("icarus")``, ``-g2012``, every file of ``rtl/``) and runs the test
+module ``tests/cocotb/closed_loop.py``. The simulation time is the lane time
+base of the corner data, so every edge sits where the slice puts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Driven as
+   * - ``tx_ck2``
+     - 2 GHz, first rising edge at the first ``tx_ck2`` edge of the corner data
+   * - ``tx_ck1``
+     - 1 GHz, rising 20 ps after the even rising edges of ``tx_ck2``
+   * - ``rx_ck2``, ``rx_ck1``
+     - 2 and 1 GHz, restarted after each RX divider release at the edge that the
+       divider rule gives, ``rx_ck1`` 20 ps after the even rising edges of ``rx_ck2``
+   * - ``rx_d``
+     - changed on the rising edge of ``rx_ck2``, half a period from the falling
+       edge that captures it
+   * - ``rx_rst``, ``tx_rst``
+     - held for eight ``rx_ck1`` cycles, ``rx_rst`` released first
+   * - ``reg_addr``, ``reg_we``, ``reg_wdata``
+     - the lock margin written between the two releases, then the status
+       register addressed for the rest of the run
+
+Byte i of ``tx_d``, launched on the i-th rising edge of ``tx_ck2``, carries serial
+bits 8 i to 8 i + 7 with bit 0 first. Byte m after an RX divider release holds
+samples 8 m + p + j in ``rx_d`` bit j, and sample k is taken by slicer A when k
+is even. The divider is released midway between a ``ckp`` edge and the ``ckn``
+edge after it, at the trim code then in force, and the byte phase p follows
+from the first ``ckp`` edge that it counts. Both rules live in
+``stolvo/pipeline.py``, which the lane uses too. While ``rx_div_rst`` is high
+the RX clocks stop low, and on its release the byte phase is found again.
+
+The register file clears in reset, so the trim lock margin is written after
+``rx_rst`` falls and before ``tx_rst`` lets training start, and it is read back.
+It is 0.15 UI in trim codes at the mean step of the finer of the two slicer
+clocks, rounded up.
+
+Every change of ``trim``, ``ref_a`` and ``ref_b`` is recorded, and a change of
+more than one code is a failure of its run. ``trim`` must be a thermometer
+code, and an unknown output bit after reset is a failure too. Step times come
+from the step field of the status register and are counted in simulated time,
+which is whole ``rx_ck1`` cycles. Every run has a fixed seed and stops after a
+set simulated time.
+
+After lock the harness reads ``rx_word`` once per ``rx_ck1`` cycle for 0.2 µs and
+finds the words in the sent bits at one latency within the last PRBS9 period.
+Every word must match, and the latency must put the words on the boundary at
+which the TX sent its fixed word.
+
+The receiver model costs about as much for 256 samples as for 8, so the harness
+decides up to 256 samples at once, on the bits sent so far continued as PRBS9,
+or as the fixed word once the stream repeats every word. A decision is used
+only when the bits that it depends on have been sent and equal the prediction.
+A code change or a wrong prediction starts a new batch, so the bytes on
+``rx_d`` are exactly those that the model gives for the bits sent. A code change
+reaches the next byte presented, which can be up to one byte sooner than in the
+slice. The logic discards three words after each change, so this does not alter
+what it counts.
+
+Bench
+-----
+
+``python3 -m stolvo.logic_bench`` is the bench ``logic`` of
+``signoff/stolvo.toml``. It runs the Icarus reset test of the top
+(``tests/rtl/logic_reset_tb.sv``) and then the cases below on the corner data in
+``tests/cases/corner_ss.json``, ``corner_ss_cold.json`` and ``corner_ff.json``.
+It prints ``failures`` and ``unknown_outputs``, a ``note:`` line for each case,
+and the time of each training step at each corner. It exits non-zero when a
+corner file is missing or garbled, when the reset test prints a line it cannot
+parse, or when a run crashes. A case that fails stays in and counts in
+``failures``. ``--cases`` and ``--work`` point it at other corner data and
+another work folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 40 32
+
+   * - Case
+     - Corner
+     - Run
+     - Passes when
+   * - ``corner_ss``, ``corner_ss_cold``, ``corner_ff``
+     - each
+     - training from reset
+     - lock within 10 µs, no failure flag, clean words on the word boundary,
+       trained codes inside the worst-case eye
+   * - ``offsets_a_plus``, ``offsets_a_minus``
+     - ss_cold
+     - slicer offsets of +40 and -40 mV, then -40 and +40 mV
+     - as above, and each reference within 15 mV of its own slicer's centre
+   * - ``closed_channel``
+     - ss
+     - the receiver whose eye closes only for a lone 1 after eight zeros with
+       both neighbours falling (about one error in 8000 bits)
+     - failure flag and never a lock
+   * - ``middle_off_eye``
+     - ss
+     - the clock shifted so that the middle trim code samples half a UI from
+       the eye centre
+     - trained as a corner, training begins with the density step, and a
+       reference moves before the trim does
+   * - ``middle_code_sequence``
+     - ss
+     - the shifted corner decided at trim 40 and references 32 over 1022 bits
+     - errors at every latency, so a lock at the middle codes cannot succeed
+   * - ``dead_line``
+     - ss
+     - line gain zero
+     - failure flag and never a lock
+   * - ``stuck_slicer``
+     - ss
+     - slicer A stuck at 0
+     - failure flag and never a lock
+   * - ``late_framing``
+     - ss
+     - the data 11 UI later, so the receiver frames each word 5 bits late
+     - trained as a corner, words clean on the word boundary
+   * - ``truncated_eye``
+     - ff
+     - the clock shifted so that the eye closes 45 ps after trim code 0
+     - trained with 0.15 UI to the nearer closed code or end of the trim, or a
+       failure flag and never a lock
+   * - ``code_steps``
+     - all
+     - every code write of every run
+     - no write moves a code by more than one
+
+Results
+-------
+
+The bench has not run whole on the stored corner data, because the link model
+refuses ``corner_ss.json`` and ``corner_ss_cold.json``. Their coupled responses
+for a high victim end 2.5 to 3.9 mV from zero. The two ff cases were run alone
+on ``corner_ff.json``, with the link model on that block-run data and the logic:
+
+- ``corner_ff`` fails. The density step times out after 1.04 µs, for the reason
+  given below for the synthetic ff corner. The ff ladder spans 6 to 350 mV, and
+  every code reads a ones density inside the limits.
+- ``truncated_eye`` passes. Training locks at 5.50 µs at trim 19, 21.1 ps from
+  the nearer closed code or end of the trim, with references 36 and 36 and slip 6.
+
+The run below is the bench on synthetic corner data
+from ``tests/cocotb/synthetic_corner.py`` (RC edges and coupled bumps, no block
+run behind them), with the RTL as it stands, to show the harness and the cases
+at work. Its figures come from the link model on synthetic data and the logic,
+and none of them stands for the slice.
+
+.. code-block:: sh
+
+   python3 tests/cocotb/synthetic_corner.py build/synthetic
+   python3 -m stolvo.logic_bench --cases build/synthetic
+
+.. list-table:: Cases on synthetic corner data (model and logic)
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Case
+     - Result
+     - Detail
+   * - ``corner_ss``
+     - pass
+     - lock at 5.38 µs, trim 67, references 15 and 16, slip 3
+   * - ``corner_ss_cold``
+     - pass
+     - lock at 5.38 µs, trim 38, references 13 and 14, slip 4
+   * - ``corner_ff``
+     - fail
+     - the density step times out after 1.04 µs (see below)
+   * - ``offsets_a_plus``
+     - pass
+     - references 8 and 18, -0.1 and -4.0 mV from their own centres
+   * - ``offsets_a_minus``
+     - pass
+     - references 18 and 8, -3.9 and -0.2 mV from their own centres
+   * - ``closed_channel``
+     - fail
+     - lock reported at 5.4 µs (see below)
+   * - ``middle_off_eye``
+     - pass
+     - lock at 5.09 µs, trim 54, density first
+   * - ``middle_code_sequence``
+     - pass
+     - 256 errors in 1022 bits at the middle codes
+   * - ``dead_line``
+     - pass
+     - failure flag at 0.66 µs in the density step
+   * - ``stuck_slicer``
+     - pass
+     - failure flag at 0.70 µs in the density step
+   * - ``late_framing``
+     - pass
+     - lock at 5.48 µs at slip 14, against slip 3 at the nominal framing
+   * - ``truncated_eye``
+     - pass
+     - lock at trim 20, 22.0 ps from the nearer closed code or end
+   * - ``code_steps``
+     - pass
+     - 5706 code writes in 11 runs, each of one code
+
+The run printed ``failures = 2`` and ``unknown_outputs = 0`` (400 checked cycles
+of the reset test). Two runs took 69 and 76 CPU seconds on one core, within the
+2 minutes planned for the bench, and gave the same results.
+
+.. list-table:: Training step times on synthetic corner data, µs (model and logic)
+   :header-rows: 1
+
+   * - Step
+     - ss
+     - ss_cold
+     - Budget
+   * - density
+     - 0.685
+     - 0.644
+     - 0.8
+   * - deskew
+     - 1.634
+     - 1.634
+     - 1.8
+   * - reference
+     - 1.293
+     - 1.293
+     - 1.3
+   * - deskew again
+     - 1.603
+     - 1.632
+     - 1.8
+   * - divider reset
+     - 0.018
+     - 0.018
+     - 0.05
+   * - word boundary
+     - 0.051
+     - 0.060
+     - 0.2
+   * - check
+     - 0.082
+     - 0.082
+     - 0.1
+   * - from reset release to lock
+     - 5.385
+     - 5.382
+     - 6.1
+
+.. figure:: plots/training_ss.png
+
+   Codes against time at ss on synthetic corner data, from the RTL in Icarus
+   around the link model (``python3 -m stolvo.plot_training --cases
+   build/synthetic --data "synthetic corner data"``).
+
+Two cases fail on the synthetic data:
+
+- ``corner_ff``. The ff ladder spans 0.32 V and lies wholly inside the 0.4 V eye,
+  so every reference code has a ones density inside the limits. The density
+  search scans them all at 19 words a code and passes its time-out of 1040
+  words. The ff block-run data behaves the same.
+- ``closed_channel``. The model's receiver errs about once in 6400 bits at every
+  trim and reference code. A window of 16 words sees the error only by chance,
+  and the 64-word check missed it in this run, so neither the margin rule nor
+  the check stopped the lock. The bench lists this case as a known miss with
+  that reason, and it still counts in ``failures``.
+
+Planted fault
+-------------
+
+``tests/faults/checker_accepts_constant.patch`` is a deliberate test bug that
+makes the PRBS9 checker stop counting a span of constant bits as an error. On
+the synthetic corner data the bench printed ``failures = 4`` with the patch
+applied to a copy of the project, against 2 without it. ``corner_ss_cold`` and
+both offset cases end with the failure flag, because a reference above every 1
+reads as a clean run in the reference sweep.
