@@ -28,15 +28,17 @@ Vbuf vdd_buf 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 
 * CLOCK AND RESET
-Vclock clock_source 0 pulse(0 {vdd} 50p 12p 12p 50.5p 125p)
-Xclock_stage0 clock_source clock_mid vdd 0 bench_inverter
-Xclock_stage1 clock_mid trim_in vdd 0 bench_inverter
+* The trim input comes from a copy of the clock_rx output stage, driven by sharp edges so that
+* its high time stays within 0.6 ps of half a period at every corner.
+Vclock clock_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
+Nclock_p trim_in clock_source vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ as the clock_rx output stage
+Nclock_n trim_in clock_source 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ as the clock_rx output stage
+Cwire_trim_in trim_in 0 {2f*cap_scale*wire_scale}
 Vreset reset_source 0 pwl(0 0 330p 0 342p {vdd})
 Xreset_stage reset_source rst vdd 0 bench_inverter
 
 * TRIM CODE
-* Each control is held through 2 kohm, about a kit buffer, because the loads return their
-* charge through the control lines.
+* Each control is held through 2 kohm, about a kit buffer.
 Rset0 vdd_code t0 {code>0 ? 2k : 1t}
 Rclear0 t0 0 {code>0 ? 1t : 2k}
 Rset1 vdd_code t1 {code>1 ? 2k : 1t}
@@ -229,34 +231,62 @@ Xlogic_c1 c1 logic_c1 vdd 0 bench_inverter
 .options method=gear maxord=2
 
 .control
-set codes = ( 0 1 2 3 4 7 8 20 40 60 75 76 77 78 79 )
+set codes = ( 0 1 2 3 4 7 8 20 40 60 76 77 78 79 80 )
 let count = 15
 let rise_ps = vector(count)
 let fall_ps = vector(count)
+let spacing_ps = vector(count)
 let code_list = vector(count)
 let failures = 0
 let i = 0
 
 * SWEEP
+* The open steps leave their capacitors floating, so every run starts from uic. Each delay is
+* taken stage group by stage group (a4, a10, out), each group shorter than one period.
 foreach c $codes
   alterparam code=$c
   reset
-  tran 1p 1n 0 1p
+  tran 1p 1n 0 1p uic
   let supply = v(vdd)[length(v(vdd))-1]
   let half = supply/2
-  let rise = -1
-  let fall = -1
-  meas tran rise trig v(trim_in) val=$&half rise=4 targ v(trim_out) val=$&half rise=4
-  meas tran fall trig v(trim_in) val=$&half fall=4 targ v(trim_out) val=$&half fall=4
-  if rise <= 0 | fall <= 0
+  let in_rise = -1
+  let a4_rise = -1
+  let a10_rise = -1
+  let out_rise = -1
+  let in_fall = -1
+  let a4_fall = -1
+  let a10_fall = -1
+  let out_fall = -1
+  let ckp_rise = -1
+  let ckn_rise = -1
+  meas tran in_rise when v(trim_in)=$&half rise=1 td=500p
+  meas tran a4_rise when v(xtrim.a4)=$&half rise=1 td=$&in_rise
+  meas tran a10_rise when v(xtrim.a10)=$&half rise=1 td=$&a4_rise
+  meas tran out_rise when v(trim_out)=$&half rise=1 td=$&a10_rise
+  meas tran in_fall when v(trim_in)=$&half fall=1 td=$&in_rise
+  meas tran a4_fall when v(xtrim.a4)=$&half fall=1 td=$&in_fall
+  meas tran a10_fall when v(xtrim.a10)=$&half fall=1 td=$&a4_fall
+  meas tran out_fall when v(trim_out)=$&half fall=1 td=$&a10_fall
+  meas tran ckp_rise when v(ckp)=$&half rise=1 td=$&out_rise
+  meas tran ckn_rise when v(ckn)=$&half rise=1 td=$&out_fall
+  if in_rise <= 0 | a4_rise <= 0 | a10_rise <= 0 | out_rise <= 0 | in_fall <= 0 | a4_fall <= 0 | a10_fall <= 0 | out_fall <= 0
     let const.failures = const.failures + 1
   end
+  if ckp_rise <= 0 | ckn_rise <= 0
+    let const.failures = const.failures + 1
+  end
+  let rise = out_rise - in_rise
+  let fall = out_fall - in_fall
+  let spacing = ckn_rise - ckp_rise
   let const.rise_ps[const.i] = rise*1e12
   let const.fall_ps[const.i] = fall*1e12
+  let const.spacing_ps[const.i] = spacing*1e12
   let const.code_list[const.i] = $c
   let rise_ps_now = rise*1e12
   let fall_ps_now = fall*1e12
-  echo "code $c rise_ps $&rise_ps_now fall_ps $&fall_ps_now"
+  let spacing_ps_now = spacing*1e12
+  let in_high_ps_now = (in_fall - in_rise)*1e12
+  echo "code $c rise_ps $&rise_ps_now fall_ps $&fall_ps_now spacing_ps $&spacing_ps_now in_high_ps $&in_high_ps_now"
   let const.i = const.i + 1
 end
 setplot const
@@ -286,6 +316,8 @@ let max_step_ps = max_step_rise_ps
 if max_step_fall_ps > max_step_ps
   let max_step_ps = max_step_fall_ps
 end
+let spacing_min_ps = vecmin(spacing_ps)
+let spacing_max_ps = vecmax(spacing_ps)
 let range_rise_ps = rise_ps[count-1] - rise_ps[0]
 let range_fall_ps = fall_ps[count-1] - fall_ps[0]
 let range_ps = range_rise_ps
@@ -296,14 +328,16 @@ if failures > 0
   let monotonic = 0
   let max_step_ps = 1000
   let range_ps = 0
+  let spacing_min_ps = 0
+  let spacing_max_ps = 1000
 end
-print failures monotonic max_step_rise_ps max_step_fall_ps max_step_ps range_rise_ps range_fall_ps range_ps
+print failures monotonic max_step_rise_ps max_step_fall_ps max_step_ps range_rise_ps range_fall_ps range_ps spacing_min_ps spacing_max_ps
 
 * MIDDLE CODE, CLOCK QUALITY AND ENERGY
 * The energy window is one period of c1, so the dividers add whole cycles.
 alterparam code=40
 reset
-tran 1p 2.2n 0 1p
+tran 1p 2.2n 0 1p uic
 let supply = v(vdd)[length(v(vdd))-1]
 let half = supply/2
 let ckp_rise = -1

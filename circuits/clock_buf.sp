@@ -1,7 +1,7 @@
 .subckt clock_buf in ckp ckn vdd vss
 
 * INPUT
-Nsplit_p split in vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives both branches, about 2 fF
+Nsplit_p split in vdd vdd pmos_lvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=2.7e-07 pdej=2.7e-07 $ one fin above the nmos, so ckn rises one UI after ckp at every corner
 Nsplit_n split in vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives both branches, about 2 fF
 
 * TRUE BRANCH

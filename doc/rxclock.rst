@@ -4,29 +4,65 @@ Receive clock path
 The restored forwarded clock from ``clock_rx`` passes through ``delay_trim``
 and ``clock_buf`` to the two slicers and ``clkdiv_rx``. The trim moves the
 sampling edge over one UI plus the line skew, so the deskew loop can find an
-eye centre at every corner. The divider gives both 4 GHz phases for the
-deserialisers, and 2 GHz and 1 GHz for the logic.
+eye centre at every corner. One trim serves both slicers, so ``ckn`` must rise
+one UI (62.5 ps) after ``ckp`` at every corner and every code. The divider
+gives both 4 GHz phases for the deserialisers, and 2 GHz and 1 GHz for the
+logic.
 
 Delay trim
 ----------
 
-``delay_trim`` is a chain of 16 lvt inverters of two fins each, followed by a
-two-stage output buffer. ``out`` has the polarity of ``in``. Each trim step is
-a pair of three-fin PMOS loads, one on each node of a neighbouring pair, whose
-gates are the chain nodes and whose sources and drains are ``tk``. With ``tk``
-high the channel forms while its node is low, and with ``tk`` low the device
-stays off. One node of the pair rises while the other falls, so every step
-slows both clock edges alike. Step k sits on pair k mod 8, so the load grows
-evenly along the chain as the code rises and no single stage slows alone.
+``delay_trim`` carries the clock on two chains of 14 slvt inverters of six
+fins, ``a1`` to ``a14`` and ``b1`` to ``b14``, which run in anti-phase. A
+four-fin pass gate gives ``a0`` from ``in`` and a six-fin inverter gives its
+complement ``b0``, with about the same delay. Every second node pair, from
+``a0``/``b0`` to ``a14``/``b14``, is held in anti-phase by a pair of two-fin
+cross-coupled inverters. A three-fin and a six-fin inverter buffer ``a14`` to
+``out``, and ``b14`` drives an equal three-fin dummy. ``out`` has the polarity
+of ``in``.
 
-The loads return their charge through the control lines. Every ``tk`` must be
-held by a static driver, such as a kit buffer of the register file, and a
-floating control shifts the delay.
+Each trim step is a pair of equal loads on the same node of both chains, so
+one load sits on a rising node and the other on a falling node. A load is a
+two-fin NMOS switch, whose gate is ``tk``, into a ten-fin NMOS gate capacitor.
+Step k sits on pair 1 + (k mod 12), so the load grows evenly along the chains.
+Pairs 0, 13 and 14 carry no step, which keeps the edges into the output
+buffer equally sharp at every code.
 
-The channel charge of a PMOS gate varies less over the corners than an ideal
-capacitor, which scales by 1.2 and 0.8. The step at ss is therefore only about
-1.3 times the step at ff, where the design review of the slice plan (finding 2)
-expects a factor of about 3 for capacitors that follow cap_scale.
+The two chains and the keepers remove the duty error at its source. A
+single-ended line of switched loads lets the high time of the clock drift with
+the code and, at ss with doubled wire loads, grow until pulses are lost (see
+the note on duty error building up along a single-ended trim line). Here each
+keeper pair switches at the crossing of its two nodes, and both chains see the
+same loads, so the output stays high for its input's high time within about
+1 ps at every code.
+
+A closed switch shows the gate capacitor to its node. An open switch hides it
+behind the switch, so code 0 costs only the switch drains. The gate
+capacitance tracks the drive over the corners better than a fixed capacitor,
+and the step at ss is about 1.6 times the step at ff.
+
+The control lines drive only gates, so ``tk`` carries no load current. An
+open step leaves its capacitor node floating, with no DC path, and it keeps
+the charge of the last code. The operating point is therefore not defined,
+and every deck that contains ``delay_trim`` starts its transient with
+``uic``. A jump from code 0 to 40 at tt (run ``d4_tt_jump_0_40``) disturbs
+one pair of slicer clock edges, and the next pair is settled.
+
+.. list-table:: Devices of the RX clock blocks
+   :header-rows: 1
+
+   * - Block
+     - FinFETs
+     - Wire capacitors
+   * - delay_trim, chains, split, keepers and buffer
+     - 98
+     - 32
+   * - delay_trim, 80 steps
+     - 320
+     - 160
+   * - clock_buf
+     - 14
+     - 3
 
 .. list-table:: Ports of delay_trim
    :header-rows: 1
@@ -36,7 +72,7 @@ expects a factor of about 3 for capacitors that follow cap_scale.
      - Description
    * - ``in``
      - in
-     - 8 GHz from ``clock_rx``, rail to rail, two fins of gate
+     - 8 GHz from ``clock_rx``, rail to rail
    * - ``t0`` to ``t79``
      - in
      - thermometer code, static, each asserted ``tk`` adds one step
@@ -51,11 +87,15 @@ Clock buffer
 ------------
 
 ``clock_buf`` splits the trimmed clock into ``ckp``, which follows ``in``, and
-its complement ``ckn``. Both branches have two stages. The true branch uses an
-always-on transmission gate where the complement branch has an inverter, so
-the two delays track over the corners. A pair of two-fin cross-coupled
-inverters between ``ckp`` and ``ckn`` pulls the crossing to mid-swing. Each
-eight-fin output drives one slicer clock input, the divider and 3 fF of wire.
+its complement ``ckn``. A first inverter ``split`` feeds both branches. The
+true branch then has an always-on transmission gate where the complement
+branch has an inverter, so both branches have two stages. ``ckn`` rises
+through the rising edge of ``split``, so the PMOS of ``split`` has five fins
+against four in the NMOS, which makes ``ckn`` rise one high time after ``ckp``
+within 0.6 ps at every corner (see the note on slicer clocks more than one UI
+apart through clock_buf). A pair of two-fin cross-coupled inverters between
+``ckp`` and ``ckn`` pulls the crossing to mid-swing. Each eight-fin output
+drives one slicer clock input, the divider and 3 fF of wire.
 
 .. list-table:: Ports of clock_buf
    :header-rows: 1
@@ -128,25 +168,51 @@ fixed by the clock edge that follows the fall of ``rst``.
 Testbench
 ---------
 
-The ``rxclock`` testbench drives ``delay_trim`` with an 8 GHz rail-to-rail
-clock through two four-fin inverters. ``clock_buf`` carries 3 fF of wire on
-each output and drives the two real slicers and ``clkdiv_rx``, whose outputs
-drive two deserialisers and the logic buffers through 2 fF of wire. Every
-``tk`` is held through 2 kohm. The deck sweeps codes 0 to 4, 7, 8, 20, 40, 60
-and 75 to 79 and measures both edges from the trim input to its output. The
-largest step is taken between neighbouring codes, and the wide gaps only
-confirm that the delay grows. At code 40 it measures the clock quality, the
-divider edges and the energy over one period of ``c1`` (16 bits). The deck
+The ``rxclock`` testbench drives ``delay_trim`` from a copy of the ``clock_rx``
+output stage (ten-fin PMOS, eight-fin NMOS) with 15 ps input edges and 2 fF of
+wire, so the trim input is high for half a period within 0.6 ps at every
+corner. ``clock_buf`` carries 3 fF of wire on each output and drives the two
+real slicers and ``clkdiv_rx``, whose outputs drive two deserialisers and the
+logic buffers through 2 fF of wire. Every ``tk`` is held through 2 kohm. The
+deck sweeps codes 0 to 4, 7, 8, 20, 40, 60 and 76 to 80 and measures both
+edges from the trim input to its output, stage group by stage group through
+``a4`` and ``a10``, so that no group is longer than one period. At each code
+it also prints the spacing from ``ckp`` rising to ``ckn`` rising and the high
+time of the trim input. The largest step is taken between neighbouring codes,
+and the wide gaps only confirm that the delay grows. At code 40 it measures the
+clock quality, the divider edges and the energy over one period of ``c1`` (16
+bits). Every run starts from ``uic`` because the open steps float. The deck
 carries the tt header, and the other corners are run by changing the model
 file, ``.temp`` and the ``.param`` line.
+
+The figures below come from three further schematic benches built on the same
+blocks, named by their runs.
+
+* The trim sweeps (``d4_<corner>_sweep_<codes>_w1``) step the code by one
+  every three periods and measure, for every code, the first rising and the first falling input
+  edge launched at least 10 ps after the control settles, through
+  ``delay_trim`` and ``clock_buf`` to ``ckp`` rising and ``ckn`` rising. Both
+  edges leave ``clock_buf`` before the next code. The spacing is the input
+  high time plus the falling-edge delay less the rising-edge delay. The
+  deserialisers are replaced by 1 fF on ``c4m`` and ``c4s``. Every clock period
+  of ``ckp`` and ``ckn`` is printed, so a swallowed pulse shows as a period of
+  250 ps.
+* The wire sweeps (``d4_<corner>_sweep_<codes>_w2``) repeat the trim sweep
+  with wire_scale 2.
+* The path runs (``p_<corner>_path_c40_dv<mV>_w1``) simulate 3 ns of the
+  whole forwarded clock at code 40. ck8 passes two bench inverters, the TX predriver and
+  ``driver_nn``, the 2 mm line with 120 fF pads, ``clock_rx`` with the 2 fF of
+  the RX top on ``ckr``, ``delay_trim``, ``clock_buf``, both slicers,
+  ``clkdiv_rx`` and both deserialisers. Each RX clock block has its own supply.
+  The pad crossing is taken at the middle of the pad swing, and the edges are
+  measured after 2.4 ns.
 
 Results
 -------
 
-All figures come from the schematic, from runs of the ``rxclock`` testbench.
-Delays run from the trim input to its output at half swing.
+All figures come from the schematic. None comes from the model.
 
-.. list-table:: Delay trim
+.. list-table:: Trim sweeps, every code from 0 to 80, wire_scale 1
    :header-rows: 1
 
    * - Figure
@@ -154,117 +220,265 @@ Delays run from the trim input to its output at half swing.
      - ss_cold
      - ff
    * - delay at code 0, rising and falling, ps
-     - 222.2 and 223.8
-     - 206.0 and 207.1
-     - 122.8 and 123.3
+     - 131.8 and 132.6
+     - 120.1 and 120.8
+     - 77.1 and 77.5
    * - delay at code 40, rising and falling, ps
-     - 279.9 and 282.1
-     - 255.1 and 255.8
-     - 167.2 and 166.8
+     - 182.1 and 182.6
+     - 161.8 and 162.2
+     - 107.1 and 107.4
+   * - delay at code 80, rising and falling, ps
+     - 244.1 and 244.3
+     - 213.3 and 213.7
+     - 147.0 and 147.4
+   * - range, rising and falling, ps
+     - 112.3 and 111.7
+     - 93.2 and 92.9
+     - 69.8 and 69.9
    * - largest step, rising and falling, ps
-     - 1.48 and 1.50
-     - 1.26 and 1.26
-     - 1.14 and 1.16
-   * - range from code 0 to 79, rising and falling, ps
-     - 108.4 and 114.2
-     - 95.3 and 95.8
-     - 87.8 and 86.4
-   * - monotonic over the codes run
+     - 1.69 and 1.72
+     - 1.46 and 1.55
+     - 1.14 and 1.25
+   * - smallest step, rising and falling, ps
+     - 0.92 and 0.97
+     - 0.76 and 0.81
+     - 0.51 and 0.52
+   * - monotonic on both edges
      - yes
      - yes
      - yes
+   * - ``ckn`` rising after ``ckp`` rising, ps
+     - 61.94 to 62.74
+     - 62.45 to 63.01
+     - 62.67 to 63.03
+   * - trim input high time, ps
+     - 61.9
+     - 62.3
+     - 62.6
+   * - ``ckt`` high time less input high time, ps
+     - -0.60 to 0.03
+     - -0.20 to 0.24
+     - 0.07 to 0.29
+   * - periods of ``ckp``, ps
+     - 124.7 to 126.8
+     - 124.9 to 126.5
+     - 124.9 to 126.2
+   * - smallest swing of ``a7``, ``b7``, ``ckp``, ``ckn``, fraction of VDD
+     - 0.96
+     - 1.00
+     - 1.01
+   * - run and CPU time
+     - ``d4_ss_sweep_0_80_s1_w1``, 898 s
+     - ``d4_ss_cold_sweep_0_80_s1_w1``, 926 s
+     - ``d4_ff_sweep_0_80_s1_w1``, 1063 s
 
-The trim meets its targets at every corner run. The largest step is 1.50 ps at
-ss against 3 ps, and the range at ff is 86.4 ps against 64 ps (one UI plus the
-line skew) and the 38 ps of the specification. The two edges differ by up to
-6 ps at the top codes at ss, which moves the duty cycle of the trimmed clock by
-about 5 %.
+The delays run from the trim input to ``ckp`` rising and from the trim input
+falling to ``ckn`` rising, so they include ``clock_buf``. The range at ff is
+69.8 ps against the 64 ps of one UI plus the line skew, and the largest step at
+the slow corners is 1.72 ps against 3 ps. On the rising edge at ss the steps
+alternate by about 0.25 ps between odd and even codes. Steps on even pairs
+share their nodes with a keeper, which is the likely cause, but this was not
+checked. The slicer clocks stay within 0.6 ps of
+one UI at every corner swept, inside the 2 ps window.
 
-.. list-table:: Clock buffer and divider at code 40
+.. list-table:: Trim sweeps with wire_scale 2
    :header-rows: 1
 
    * - Figure
      - ss
      - ss_cold
+     - tt
      - ff
-   * - ``ckn`` falling after ``ckp`` rising, ps
-     - 0.9
-     - 1.0
-     - 1.0
-   * - crossing of ``ckp`` and ``ckn``, fraction of VDD
-     - 0.52
-     - 0.52
-     - 0.55
-   * - ``c4m`` after ``ckp`` falling, ps
-     - 39.5
-     - 37.4
-     - 21.0
-   * - ``c4s`` after ``ckp`` rising, ps
-     - 42.6
-     - 36.6
-     - 20.6
-   * - ``c2`` after ``c4s`` rising, ps
-     - 41.0
-     - 38.0
-     - 25.2
-   * - ``c1`` after ``c2`` rising, ps
-     - 40.0
-     - 37.5
-     - 21.9
-   * - first ``c4m`` rise after the preceding ``ckp`` fall, ps
-     - 39.5
-     - 37.9
-     - 20.6
+   * - codes run
+     - every code from 48 to 80
+     - every fourth code
+     - every fourth code
+     - every fourth code
+   * - pulses of ``ckp`` lost
+     - none
+     - none
+     - none
+     - none
+   * - periods of ``ckp``, ps
+     - 124.3 to 127.6
+     - 124.1 to 132.4
+     - 124.6 to 131.1
+     - 124.9 to 129.9
+   * - ``ckt`` high time less input high time, ps
+     - -1.5 to -0.2
+     - -0.5 to 0.7
+     - 0.3 to 0.5
+     - 0.3 to 0.5
+   * - smallest swing of ``a7``, ``b7``, ``ckp``, ``ckn``, fraction of VDD
+     - 0.91
+     - 0.98
+     - 0.99
+     - 1.00
+   * - run and CPU time
+     - ``d4_ss_sweep_48_80_s1_w2``, 381 s
+     - ``d4_ss_cold_sweep_0_80_s4_w2``, 179 s
+     - ``d4_tt_sweep_0_80_s4_w2``, 166 s
+     - ``d4_ff_sweep_0_80_s4_w2``, 215 s
 
-The first rise of ``c4m`` after the reset comes exactly one ``c4m`` delay after
-a falling edge of ``ckp``, so the divider starts on a known edge.
+The clock keeps every pulse at every code run. A swallowed pulse would show as
+a period of 250 ps. The longer periods come from the code changes, which add
+up to four steps at once. With doubled wires the rising edge at ss takes
+287.4 ps at code 80. At ss the falling edges of the top codes reach ``ckn``
+after the next code change, so the sweep gives no spacing there. A run at
+code 80 alone (``d4_ss_c80_w2``) gave 61.3 ps. At ss_cold the spacing stays
+within 61.9 to 63.3 ps, at tt within 62.9 to 63.3 ps and at ff within 62.9 to
+63.2 ps. The range at ff grows to 78.8 ps.
 
-.. list-table:: Energy at code 40, pJ per bit at 16 Gb/s
+.. list-table:: Whole forwarded clock path at code 40, wire_scale 1
    :header-rows: 1
 
-   * - Block
+   * - Figure
      - tt
      - ss
      - ss_cold
      - ff
-   * - delay_trim, with its controls
-     - 0.0069
-     - 0.0058
-     - 0.0056
-     - 0.0084
-   * - clock_buf
-     - 0.0039
-     - 0.0037
-     - 0.0036
-     - 0.0042
-   * - clkdiv_rx
-     - 0.0042
-     - 0.0040
-     - 0.0038
-     - 0.0046
-   * - total
-     - 0.0149
-     - 0.0135
-     - 0.0130
-     - 0.0172
+   * - ``rxclk_pad`` rising to ``ckp`` rising, ps
+     - 159.6
+     - 222.4
+     - 200.3
+     - 125.2
+   * - ``rxclk_pad`` falling to ``ckn`` rising, ps
+     - 163.5
+     - 226.7
+     - 204.8
+     - 127.3
+   * - of which ``clock_rx``, rising and falling, ps
+     - 25.8 and 29.4
+     - 40.1 and 44.2
+     - 38.4 and 42.5
+     - 17.9 and 19.8
+   * - ``ckr`` high time, ps
+     - 62.3
+     - 61.7
+     - 62.2
+     - 62.6
+   * - ``ckn`` rising after ``ckp`` rising, ps
+     - 62.55
+     - 62.03
+     - 62.52
+     - 62.75
+   * - ``ckp`` rising after ``ckn`` rising, ps
+     - 62.48
+     - 62.99
+     - 62.52
+     - 62.28
+   * - energy of delay_trim with its controls, pJ per bit
+     - 0.031
+     - 0.027
+     - 0.025
+     - 0.038
+   * - energy of clock_buf, pJ per bit
+     - 0.004
+     - 0.004
+     - 0.004
+     - 0.004
+   * - energy of clkdiv_rx, pJ per bit
+     - 0.004
+     - 0.004
+     - 0.003
+     - 0.004
+   * - energy of the three blocks, pJ per bit
+     - 0.039
+     - 0.035
+     - 0.032
+     - 0.047
+   * - run and CPU time
+     - ``p_tt_path_c40_dv+0_w1``, 158 s
+     - ``p_ss_path_c40_dv+0_w1``, 142 s
+     - ``p_ss_cold_path_c40_dv+0_w1``, 106 s
+     - ``p_ff_path_c40_dv+0_w1``, 132 s
 
-The energy plan allows 0.04 pJ per bit for these three blocks at tt, and the
-run at tt used 0.0149 pJ per bit.
+Of the 222.4 ps from ``rxclk_pad`` to ``ckp`` at ss, ``clock_rx`` takes
+40.1 ps, ``delay_trim`` and ``clock_buf`` take 131.8 ps at code 0, and code 40
+adds 50.3 ps. The 2 fF of wire on ``ckr`` adds about 7 ps to ``clock_rx`` at
+ss. The energy plan allows 0.04 pJ per bit for these three blocks at tt, and
+they use 0.039 pJ per bit there, so the margin is small. The trim alone takes
+0.031 pJ per bit, against 0.0069 pJ per bit for the former single chain of
+two-fin stages.
 
-In the ss_cold and ff runs the deck printed ``clock_failures = 1``. The guard
-then also tripped on the charge drawn through the trim controls, which is a
-few attocoulombs of either sign, and no measure had failed. The guard now trips
-only on an unset charge.
+.. list-table:: Drift of the path at code 40
+   :header-rows: 1
 
-At tt we ran the deck with codes 0, 1, 40, 78 and 79 only, to save time. That
-run gave a step of 1.18 ps, a range of 92.9 ps, a delay of 161.2 ps at code 0
-and no failed measure.
+   * - Figure
+     - ``ckp``
+     - ``ckn``
+   * - per 10 mV more on vdd_rx at ss, ps
+     - -1.50
+     - -1.90
+   * - per 10 mV less on vdd_rx at ss, ps
+     - 1.63
+     - 2.00
+   * - from ss_cold to ss, ps
+     - 22.1
+     - 22.0
+
+The supply runs are ``p_ss_path_c40_dv+10_w1`` and ``p_ss_path_c40_dv-10_w1``.
+The drift from ss_cold to ss is about a third of a UI. The trained lane
+tolerates it only within the eye-width margin of the budget, and the datasheet
+has to state the temperature change after training that it allows.
+
+.. list-table:: rxclock testbench at tt, run ``rxclock_tt`` (689 CPU s)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - delay of delay_trim alone at codes 0, 40 and 80, rising, ps
+     - 75.9, 112.4 and 159.4
+   * - range, rising and falling, ps
+     - 83.4 and 83.4
+   * - largest step between neighbouring codes run, rising and falling, ps
+     - 1.27 and 1.28
+   * - monotonic over the codes run
+     - yes
+   * - ``ckn`` rising after ``ckp`` rising over the codes run, ps
+     - 62.69 to 62.88
+   * - ``ckn`` falling after ``ckp`` rising at code 40, ps
+     - 1.0
+   * - crossing of ``ckp`` and ``ckn``, fraction of VDD
+     - 0.53
+   * - ``c4m`` after ``ckp`` falling, ps
+     - 28.0
+   * - ``c4s`` after ``ckp`` rising, ps
+     - 28.3
+   * - ``c2`` after ``c4s`` rising, ps
+     - 31.0
+   * - ``c1`` after ``c2`` rising, ps
+     - 28.7
+   * - first ``c4m`` rise after the preceding ``ckp`` fall, ps
+     - 27.7
+   * - energy of delay_trim, clock_buf and clkdiv_rx, pJ per bit
+     - 0.0310, 0.0039 and 0.0042, total 0.0391
+
+The deck printed ``failures = 0`` and ``clock_failures = 0``. The first rise of
+``c4m`` after the reset comes one ``c4m`` delay after a falling edge of
+``ckp``, so the divider starts on a known edge.
 
 What was not run
 ----------------
 
-* Codes 5, 6, 9 to 19 and the other gaps were not simulated one by one, so a
-  step larger than the ones listed could hide between the codes run.
-* The code jumps of the design review of the slice plan (finding 8), with the
-  divider phase checked after each jump, were not run.
-* No mismatch was applied.
+* Mismatch. No ``delvtrand`` samples of the chains, keepers or ``clock_buf``
+  were run, so the spacing rests on matched devices. A mismatch between the
+  two chains or the two branches of ``clock_buf`` moves the spacing directly.
+* A closed-loop corrector that senses ``ckp`` rising to ``ckn`` rising. The
+  spacing follows the ``ckr`` high time one to one, and a duty error of the TX
+  clock or the line reaches the slicers. In the path runs ``ckr`` was high for
+  61.7 to 62.6 ps.
+* Full 81-code sweeps at tt. At tt the ``rxclock`` testbench ran 15 codes.
+* Wire_scale 2 at ss below code 48, and every code between the fourth codes
+  at the other corners.
+* The path at codes other than 40, and the vdd_rx drift at corners other than
+  ss.
+* The code-jump bench of the design review of the slice plan (finding 8).
+  Only a jump from code 0 to 40 at tt was run, and it disturbed one pair of
+  slicer clock edges.
+* The operating point without ``uic``. The open steps float, so it was not
+  attempted.
+* The blocks bench, the lane and signoff's trim sweep with this design. The
+  trim grows from 196 to 418 FinFETs, and the 3 ns path run costs 106 to 158 CPU
+  s, so the lane's CPU time must be measured again.
+* ``clock_rx`` is unchanged.
