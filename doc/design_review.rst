@@ -33,7 +33,9 @@ Findings of the first review
        offsets of +-40 mV in both orders and the middle trim 0.5 UI off; the old
        sequence kept as a failing case; blocks bench training time at every
        corner.
-     - no
+     - yes (``logic`` bench cases corner_ss, corner_ss_cold, corner_ff,
+       middle_off_eye, middle_code_sequence and both offset orders; blocks
+       bench training time at every corner)
    * - 2
      - A 32-step capacitor trim cannot give 3 ps steps at ss and 38 ps of range at
        ff together, because the step grows about three times from ff to ss. It
@@ -109,7 +111,8 @@ Findings of the first review
      - Transistor bench of delay_trim, clock_buf and clkdiv_rx writing 16 to 0,
        31 to 12 and 0 to 31 at eight ck8 phases; a cocotb assertion that
        consecutive code writes differ by at most one.
-     - no
+     - partly (the cocotb assertion runs on every write of every case; the
+       transistor code-jump bench is not built)
    * - 9
      - An all-zero stream passes a PRBS9 checker built on T^16, because zero is
        its fixed point, so a dead line or a stuck slicer reports lock.
@@ -118,7 +121,7 @@ Findings of the first review
        all-zero seed and needs a ones density between 40 and 60 percent.
      - cocotb cases with the line gain at zero, one slicer stuck at 0, and the
        reference sweep at ss ladder scaling.
-     - no (the lane comparison already rejects a constant stream)
+     - yes (``logic`` bench cases dead_line, stuck_slicer and corner_ss)
 
 Cases of the second reading
 ---------------------------
@@ -142,7 +145,8 @@ Cases of the second reading
        differ, and the slip that returns it is kept. User words are then checked
        end to end without realignment.
      - cocotb case with the receiver framing 5 bits late.
-     - no (training is not built)
+     - yes (``logic`` bench case late_framing; the lane compares at the trained
+       slip and searches whole-word latencies only)
    * - R2
      - After a long run of ones the unterminated line keeps charging through the
        follower's subthreshold current, so the next lone 0 crosses the
@@ -157,11 +161,11 @@ Cases of the second reading
      - At ff a truncated eye can leave deskew at the edge of the first eye, 5 ps
        from errors, while the centre of the next eye needs another slip.
      - medium
-     - Open. The training must sweep the trim with a checker that is clean at any
-       slip and keep a run with both edges visible before it finds the slip; a
-       longer trim is the other lever.
+     - Deskew sweeps every trim code with checkers that seed themselves, so they
+       are clean at any slip. A run that touches an end counts by its observed
+       length and is flagged. The slip is found afterwards by the fixed word.
      - cocotb case at ff with a 45 ps eye starting at code 0.
-     - no (training is not built)
+     - yes (``logic`` bench case truncated_eye)
    * - R4
      - No timing is agreed between the routed logic and the 2 GHz latches, so
        the flow can report positive slack against port delays that the
@@ -171,3 +175,194 @@ Cases of the second reading
        measured on the transistor blocks, and the flow is constrained with them.
      - Flow script with propagated clocks and the measured port delays.
      - no (the flow is not built)
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as at a design review, from its netlists,
+its scripts and the waveforms of a clean CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - The RX clock path is about 350 ps at ss at trim 40, most of it the 16
+       fixed stages of delay_trim, and the data path has no copy of it. The eye
+       centre moves about 25 ps between ss_cold and ss at one code and 0.46 ps
+       per mV of vdd_rx. Slicer B samples 64.3 to 67.7 ps after slicer A.
+     - high
+     - A new delay_trim of two anti-phase chains with switched capacitor
+       steps, and a wider PMOS in the clock_buf splitter. The path from
+       rxclk_pad to ckp at code 40 is 222 ps at ss. The spacing of the two
+       slicer clocks stays within 61.9 to 63.1 ps over every code at ss,
+       ss_cold and ff (doc/rxclock.rst). The change went through its own
+       review, below.
+     - Blocks bench at every corner (path delay, drift per 10 mV, spacing at
+       the trained code); lane eye width at ss and ss_cold.
+     - yes
+   * - L2
+     - With doubled wire loads at ss the TX sent 4 wrong bits in 308, all on
+       stream 2, because the stream changed on the transistor ck2i while its
+       retiming latch closed on the quarter-rate phase.
+     - high
+     - ser8to4 catches every tx_d bit on ck2q falling and holds it, so each
+       stream changes only on its own I or Q edge, and the TX divider drives
+       harder. The worst stream now changes 64.6 ps from its retiming edge at
+       ss with doubled wire loads.
+     - TX chain bench at every corner with wire_scale 1 and 2; the lane prints
+       TX errors (decoded at the pad) apart from RX errors.
+     - yes
+   * - L3
+     - rx_d changes 22 to 42 ps after rx_ck2 rises, and des8to16 took it on the
+       same rising edge. A clock insertion delay above about 20 ps in the
+       routed logic captures the new byte.
+     - medium
+     - des8to16 captures rx_d on the falling edge of rx_ck2. The lane runs the
+       logic in the deck through d_cosim, so tx_d launches from the simulated
+       tx_ck2 edge and rx_d is read at the simulated rx_ck2 falling edge, each
+       behind a kit inverter pair as the clock insertion delay.
+     - Lane at every corner; the flow's port constraints.
+     - partly (the flow is not built)
+   * - L4
+     - The eye width counted every instant at which any threshold would
+       separate ones from zeros, so the threshold floated with time (0.66 UI
+       against 0.61 UI with the best fixed threshold at ss).
+     - medium
+     - Each slicer's eye is measured on its own samples, the width at its own
+       trained reference. The lane prints both slicers, the worse one, and
+       each slicer's margin to its reference.
+     - Measurement tests with a known eye whose fixed-threshold width differs
+       from the floating one; lane eye width at ss and ss_cold.
+     - yes
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - T1
+     - A checker on the whole word lets slicer A's errors spoil the prediction
+       of B's bits, so both references train to the overlap of the two eyes.
+     - high
+     - One checker for each slicer, on its own eight bits of a word through
+       T^8, with its own error count and its own constant-bit rule.
+     - ``logic`` bench cases with offsets of +40 and -40 mV in both orders;
+       RTL test that errors on A do not show on B.
+     - yes
+   * - T2
+     - The RX divider counts trimmed clock edges from its reset, so a lane that
+       starts at the trained code can start its divider a period away from the
+       model's.
+     - high
+     - After deskew the model holds the final codes and resets the RX divider,
+       released midway between a ckp and the next ckn edge, and the word
+       boundary step follows. The lane releases its divider by the same rule
+       and checks on its slicer outputs that the framing holds.
+     - Lane at every corner (release instant, framing check, whole-word
+       comparison at the trained slip).
+     - yes
+   * - T3
+     - A channel whose eye is closed only for a lone 1 after eight zeros with
+       both neighbours falling errs about once in 8000 bits and can pass a
+       short check, so lock would be reported with a negative 1e-15 opening.
+     - medium
+     - Lock only with 0.15 UI of clean trim codes and two clean reference
+       codes on each side, and a 64-word final check.
+     - ``logic`` bench case closed_channel.
+     - listed miss: the case channel errs at every code, so the margin rule
+       does not see it, and the 64-word check catches the pattern only by
+       chance
+   * - T4
+     - The step budgets left out the walks to each sweep's start and the words
+       still in the pipeline after a code change.
+     - medium
+     - Budgets restated with walks and discarded words, each time-out 30
+       percent above its step's budget, and a coarse density scan that fits
+       its budget whatever the width of the window.
+     - ``logic`` bench step times at every corner; RTL test of a density
+       window over all 64 codes.
+     - yes
+
+Review of the new RX clock path
+-------------------------------
+
+The first proposal for L1 (one chain of 14 stages with switched MOS capacitor
+steps) was given to a reviewer who had no part in it, with the specification
+and the plan, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1.1
+     - At ss with doubled wire loads the duty error built up along the chain,
+       and from code 74 clock_buf swallowed pulses, so a deskew sweep would
+       stop the RX clocks.
+     - high
+     - Two chains in anti-phase with cross-coupled keepers on every second
+       node pair, and each step loading the same node of both chains.
+     - Clock path runs at ss with wire_scale 2 at every code from 48 to 80 and
+       at every fourth code at tt, ss_cold and ff: no pulse lost.
+     - yes (codes below 48 at ss with wire_scale 2 not run)
+   * - L1.2
+     - The two slicer clocks were 64 to 81 ps apart, and the corrector that
+       was outlined equalises high times, which cannot see clock_buf's own
+       skew.
+     - high
+     - The duty error is removed at its source by the anti-phase chains, and
+       the clock_buf splitter PMOS goes from 4 to 5 fins. The spacing rests on
+       matching, with no loop that senses it.
+     - 81-code sweeps at ss, ss_cold and ff, path runs at every corner; the
+       blocks bench prints the spacing at the trained code.
+     - yes (mismatch not run)
+   * - L1.3
+     - The drift from ss_cold to ss at one code (22 ps with the built path)
+       exceeds the 15.8 ps that the slow-corner time budget leaves after
+       random jitter.
+     - medium
+     - None in the circuit. The datasheet states the drift that a trained lane
+       tolerates.
+     - Blocks bench drift figures.
+     - open
+   * - L1.4
+     - The new trim raises the lane's CPU time (418 FinFETs in delay_trim
+       against 196).
+     - medium
+     - Not reduced. The lane's CPU time is measured and printed.
+     - Lane ``cpu_s`` at every corner.
+     - open (over the 12 CPU-minute target, see the pending list)
+   * - L1.5
+     - An 81-code trim sweep on the transistors costs 12 to 18 CPU-minutes.
+     - medium
+     - The blocks bench measures every eighth code and interpolates. The trim
+       bench, which measures every code, is not built.
+     - Blocks bench ``cpu_s``.
+     - partly
+   * - L1.6
+     - The proposal's path bench loaded ckr with 0.15 fF instead of the 2 fF of
+       the RX top.
+     - low
+     - The figures of the built path carry the 2 fF.
+     - Path runs; blocks bench on the RX top.
+     - yes

@@ -520,7 +520,7 @@ def trained_codes(corner, data):
 
     result = training.train(data, corner.run_dir / "training")
     for step, time_us in result.step_times_us.items():
-        print(f"note: training step {step} ended at {time_us:.3f} us")
+        print(f"note: training step {step} took {time_us:.3f} us")
     print(f"training_us = {result.training_us:.3f}")
     print(f"training_locked = {int(result.locked)}")
     print(f"training_failed = {int(result.failed)}")
@@ -530,7 +530,7 @@ def trained_codes(corner, data):
                  source="trained by the logic on the model of this corner")
 
 
-def print_block_figures(corner, data, link, codes):
+def print_block_figures(corner, data, link, codes, drift=True):
     from stolvo import blocks, model
 
     levels = data["levels"]
@@ -559,6 +559,8 @@ def print_block_figures(corner, data, link, codes):
     ckp_s, ckn_s = pipeline_delays(data, codes.trim)
     print(f"clock_path_ps = {ckp_s * 1e12:.2f}")
     print(f"slicer_clock_spacing_ps = {(UI_S + ckn_s - ckp_s) * 1e12:.2f}")
+    if not drift:
+        return
     drift_dir = corner.run_dir / "drift"
     drift_dir.mkdir(exist_ok=True)
     high = blocks.clock_path_delay(corner, drift_dir, codes.trim, corner.vdd_v + 0.010)
@@ -739,7 +741,9 @@ def main(argv=None):
     link = model.LinkModel.from_corner_data(data)
     codes = trained_codes(corner, data)
     print(f"note: codes {codes.source}")
-    print_block_figures(corner, data, link, codes)
+    for name, cpu_s in blocks.RUN_CPU_S.items():
+        print(f"note: block run {name} took {cpu_s:.1f} CPU s")
+    print_block_figures(corner, data, link, codes, drift=args.bench == "blocks")
     if args.bench == "blocks":
         finished = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_s = {finished.ru_utime - started.ru_utime:.1f}")

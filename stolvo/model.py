@@ -15,6 +15,8 @@ MINIMUM_SAMPLES_PER_UI = 16
 SETTLED_TOLERANCE = 0.05
 COUPLING_TAIL_TOLERANCE = 0.1
 COUPLING_TAIL_FLOOR_V = 2e-3
+TAIL_FIT_UI = 4
+TAIL_END_V = 0.1e-3
 NEIGHBOURS = 2
 AGGRESSOR_SEEDS = (0x5A, 0x23)
 PRBS7_PERIOD = 127
@@ -113,6 +115,29 @@ def _check_settled(name, value_v, target_v, swing_v):
         raise ModelDataError(
             f"{name} is {value_v:.4f} V where the settled level {target_v:.4f} V of the edge responses "
             f"is expected (more than {SETTLED_TOLERANCE:.0%} of the swing away)")
+
+
+def extend_decaying_tail(values_v, samples_per_ui, span_ui=TAIL_FIT_UI, floor_v=TAIL_END_V):
+    """Continue a coupled response whose record ends before it has settled.
+
+    A victim held high recovers through the bleed resistor alone, so its coupled bump can
+    outlast the record. When the last span_ui UIs decay with one sign, the record is continued
+    by the exponential through the means of their first and last UI until it is below
+    floor_v. A tail that is flat, grows or changes sign is returned as it is, so the settling
+    check still refuses it.
+    """
+    values = np.asarray(values_v, dtype=float)
+    window = span_ui * samples_per_ui
+    if values.size < 2 * window:
+        return values
+    first_v = values[-window:-window + samples_per_ui].mean()
+    last_v = values[-samples_per_ui:].mean()
+    if abs(last_v) <= floor_v or np.sign(first_v) != np.sign(last_v) or abs(last_v) >= abs(first_v):
+        return values
+    tau_samples = (window - samples_per_ui) / np.log(first_v / last_v)
+    extra = int(np.ceil(tau_samples * np.log(abs(last_v) / floor_v)))
+    tail = values[-1] * np.exp(-np.arange(1, extra + 1) / tau_samples)
+    return np.concatenate([values, tail])
 
 
 def _check_coupling_settled(name, values_v, samples_per_ui):
@@ -230,6 +255,7 @@ class LinkModel:
         for state in VICTIM_STATES:
             for edge in ("rise_v", "fall_v"):
                 values_v = _vector(data, ("coupling", state, edge), coupling_length)
+                values_v = extend_decaying_tail(values_v, samples_per_ui)
                 _check_coupling_settled(f"coupling.{state}.{edge}", values_v, samples_per_ui)
                 coupling[state, edge[:4]] = EdgeResponse(values_v, 0.0, step_s)
 

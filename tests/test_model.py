@@ -570,3 +570,28 @@ def test_bathtub_plot_refuses_garbled_corner_data(tmp_path):
     source.write_text(json.dumps(data))
     with pytest.raises(ModelDataError):
         plot_bathtub.main([str(source), "--output", str(tmp_path / "bathtub.png")])
+
+
+# COUPLED TAILS
+
+def test_decaying_tail_is_continued_by_its_exponential():
+    samples_per_ui = 125
+    step_ui = 1 / samples_per_ui
+    age_ui = np.arange(24 * samples_per_ui + 1) * step_ui
+    tau_ui = 6.0
+    values_v = 0.025 * np.exp(-age_ui / tau_ui)
+    extended = model.extend_decaying_tail(values_v, samples_per_ui)
+    assert extended.size > values_v.size
+    later_ui = np.arange(extended.size) * step_ui
+    assert extended == pytest.approx(0.025 * np.exp(-later_ui / tau_ui), abs=2e-4)
+    assert abs(extended[-1]) <= 0.1e-3 + 1e-9
+
+
+@pytest.mark.parametrize("shape", ["flat", "growing", "sign"])
+def test_tail_that_does_not_decay_is_left_alone(shape):
+    samples_per_ui = 125
+    age_ui = np.arange(24 * samples_per_ui + 1) / samples_per_ui
+    values_v = {"flat": np.full(age_ui.size, 0.004),
+                "growing": 0.001 * np.exp(age_ui / 10),
+                "sign": 0.004 * np.cos(age_ui / 3)}[shape]
+    assert np.array_equal(model.extend_decaying_tail(values_v, samples_per_ui), values_v)

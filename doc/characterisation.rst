@@ -1,0 +1,336 @@
+Block characterisation
+======================
+
+The link model, the training harness and the lane take everything they know about
+the transistors from one file per corner, the corner data. ``stolvo.blocks``
+writes it. It runs a handful of small transistor decks at the corner, each holding
+only the blocks it needs, every block as its subcircuit from the netlist of the
+cells, loaded by its real next stage and driven through kit inverters with real
+edges. Every resistor and capacitor of the decks scales with ``res_scale``,
+``cap_scale`` and ``wire_scale``. ``characterise(corner, run_dir)`` returns the
+data and writes ``corner_data.json`` in the run folder. The format is the one of
+the interface between the parts, section A.
+
+As a sign-off command bench, ``python3 -m stolvo.blocks`` reads the corner from the
+environment, works in ``$SIGNOFF_DIR``, includes ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, prints its figures as ``name = number`` and exits with 1 when
+a simulation or a measurement fails. It is the bench ``blocks`` of
+``signoff/stolvo.toml``.
+
+Runs
+----
+
+At most two ngspice runs go at a time. The clock runs come first because the others
+take their timing from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Gives
+   * - clock front
+     - ck8 through the clock path to ``ckp`` and ``ckn``, trim code 80
+     - ``ck8_rise0_s``, the clock pad delay, the phase of ``ckr`` and the longest
+       trim delay, for the schedules below
+   * - TX clock
+     - TX top with its bytes held at zero
+     - the first ``tx_ck2`` edge after the divider release
+   * - references
+     - ``ref_ladder`` with 20 uA into ``iref`` and both slicers on its outputs
+     - ``ref_a`` and ``ref_b`` at every code
+   * - trim sweep
+     - the whole clock path with its loads, the code stepped through 0 to 40 in one
+       transient and 41 to 80 in another
+     - ``ckp_delay_s`` and ``ckn_delay_s`` at every code
+   * - edges
+     - TX top, bundle channel, RX pad and both slicers, neighbours quiet
+     - ``rise_v``, ``fall_v``, the levels, ``first_bit_boundary_s``,
+       ``tx_ck2_rise_s``
+   * - coupled
+     - six bundles with their drivers and slicers, one neighbour switching
+     - the coupled responses and ``aggressor_boundary_s``
+
+Every transient starts from power-up (``uic``) with a maximum step of 2.5 ps, as the
+lane does, and every response is resampled on a 0.5 ps grid (``step_s``). A
+transient that ends before its stop time, a log with an error, a missing crossing or
+a figure outside its expected range stops the characterisation.
+
+Data edges
+----------
+
+The TX top runs on the lane's clocks, divider reset and logic loads, and its bytes
+enter on ``tx_d`` through kit inverter pairs 100 ps after each ``tx_ck2`` rising
+edge, as in the lane. Those edges come from the TX clock run. The serial bits are
+zeros, 49 ones from bit 49 and zeros again, so the line has settled for at least
+48 UI before each edge. The channel is the three-line bundle, with both neighbours
+held low by their own predriver and driver. The victim's far end carries its pad,
+the 3 fF wire and both slicers, clocked at 8 GHz on opposite edges through kit
+inverters at the middle of the data bit, where training puts them.
+
+Time zero of each response is the ck4 rising edge at the slice port that opens the
+mux window of the first bit of the new value. The run finds it from the mux output
+and checks the bit index three ways. The mux output must change within one UI of a
+phase edge of the expected phase (phase 90 for bit 49, phase 180 for bit 98), the
+run of ones must last 49 UI at the mux, and the mux output must have stayed low for
+48 UI before it. A bit off by one or two fails the phase check, and a stream
+carrying the wrong half of a byte changes the run length by 4 UI.
+
+The settled levels are the pad voltage averaged over the clock period before each
+time zero. The level one UI after a lone rise is taken one UI after the rise
+crosses the middle of the two settled levels.
+
+Coupled responses
+-----------------
+
+We drive one neighbour at a time, with the other held low, because the bundle is
+symmetric (equal coupling and shield capacitance on both sides), so the response to
+either neighbour is the same. Each bundle has the victim, the switching neighbour and
+the quiet one, each with its own predriver and driver, and the victim's two clocked
+slicers. The neighbour's bits come from a PWL on the lane's aggressor grid (from
+0.3 ns, 12 ps edges) through kit inverters on the aggressor supply, and its single
+edge falls on bit 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bundle
+     - Victim
+     - Neighbour
+     - Used as
+   * - low, rise
+     - held low
+     - rises at bit 16
+     - ``victim_low.rise_v``
+   * - low, fall
+     - held low
+     - high from bit 0, falls at bit 16
+     - ``victim_low.fall_v``
+   * - high, rise
+     - high from bit 0
+     - rises at bit 16
+     - ``victim_high.rise_v``
+   * - high, fall
+     - high from bit 0
+     - high from bit 0, falls at bit 16
+     - ``victim_high.fall_v``
+   * - high, quiet low
+     - high from bit 0
+     - low
+     - settled level of high, rise
+   * - high, quiet high
+     - high from bit 0
+     - high from bit 0
+     - settled level of high, fall
+
+The settled level removed from a high victim is the waveform of its quiet twin,
+because the follower still creeps up after 16 UI. A low victim is periodic with the
+slicer clocks before the edge, so its settled level is its last clock period before
+time zero, repeated. Time zero is the neighbour's nominal boundary,
+``aggressor_boundary_s + 16 UI``, where ``aggressor_boundary_s`` is 0.3 ns plus the
+delay from the PWL to the predriver input, averaged over the rising and falling
+edges of the four moving bundles. A response that moves within 20 ps of time zero,
+before a neighbour edge can reach the far end, fails the run.
+
+Clock path and true delays
+--------------------------
+
+The clock decks copy the forwarded-clock part of the TX top (the ck8 pin buffers,
+predriver and driver), then the 2 mm clock line, ``clock_rx``, ``delay_trim``,
+``clock_buf``, the two slicers' clock inputs and ``clkdiv_rx`` with the stated wire
+loads. ck8 comes from the lane's source, except for one marker period at 2 ns that
+is high for a whole period and then low for a whole period. The marker keeps the
+average of the clock, so the AC-coupled receiver hardly moves, and it makes the
+interval between two rising edges two periods and two intervals between falling
+edges one and a half periods at every node of the path. At every node we number the
+edges from the first one after the marker. The true delay of an edge is the time
+from a ck8 port edge to the ``ckp`` (or ``ckn``) edge with the same number, so the
+whole number of periods is counted and not assumed. The numbering fails if the
+marker is missing, has the wrong pattern, or any edge is lost or added after it.
+Start-up, which drops pulses while the receiver bias settles, is left out by
+starting the search three and a half periods before the marker.
+
+The trim lines are driven from PWL sources through kit inverters, because tie cells
+cannot switch. Lines that do not switch in a transient sit on kit inverters with a
+static input, so every line has the same driver at every code. The driver can
+matter. With the first ``delay_trim``, whose steps drew their load current through
+the trim lines, a split sweep that held the lines of the other half on tie cells
+gave 1.8 ps less delay at ss with 41 lines high than the same lines on inverters.
+
+The sweep runs as two transients side by side, codes 0 to 40 and 41 to 80, so that
+the bench ends within its time limit. Each code holds for a whole number of half
+periods, enough for a rising and a falling edge to cross ``delay_trim`` after the
+code change and before the next one. The clock front run gives the longest trim
+delay, at code 80, and the phase of ``ckr``, and each change falls 19 ps before a
+``ckr`` edge. For each code we take the first rising and the first falling edge
+that enter ``delay_trim`` at least 15 ps after the change and leave it at least 8 ps
+before the next, so no code is read from an edge that a change overtook. The
+instant of each change is the measured crossing of its trim line, which must lie
+within 15 ps of its schedule.
+
+``ckp_delay_s`` runs from a ck8 rising edge at the port and ``ckn_delay_s`` from a
+ck8 falling edge. The slicer clock spacing is the ``ckn`` instant less the ``ckp``
+instant less one UI, which includes the duty error of ck8 at the port.
+
+``clock_path_delay(corner, run_dir, code, vdd_rx_v)`` runs the same clock path at one
+code with ``vdd_rx`` set, and gives both delays from the first edges after 2.7 ns.
+
+References
+----------
+
+A settled reference is a DC solution, so we sweep the code in one DC analysis, both
+trees at the same code, with behavioural sources splitting the swept code into its
+bits and kit inverters driving the code lines. We read the tree outputs and not the
+ladder taps, because at ss the leakage of the unselected gates lifts the output
+0.78 mV above its tap at code 0. Each code needs dynamic gmin stepping to solve, and
+its singular-matrix warnings are accepted only when every stepping completed.
+
+Figures
+-------
+
+Schematic, from the runs named in the second column, at the nominal wire loads, with
+the cells as they stood when the corner data in ``tests/cases/`` were made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - ss
+     - ss_cold
+     - ff
+   * - settled low level, mV
+     - edges
+     - 0.009
+     - -0.001
+     - 0.000
+   * - settled high level, mV
+     - edges
+     - 495.7
+     - 445.8
+     - 525.8
+   * - level one UI after a lone rise, mV
+     - edges
+     - 356.2
+     - 334.8
+     - 476.8
+   * - first ``tx_ck2`` edge after the release, ps
+     - TX clock
+     - 1349.2
+     - 1344.2
+     - 1308.1
+   * - boundary of serial bit 0, ps
+     - edges
+     - 1774.1
+     - 1773.8
+     - 1768.5
+   * - coupled dip on a high victim, one neighbour, mV
+     - coupled
+     - -30.4
+     - -26.9
+     - -36.5
+   * - coupled bump on a high victim, one neighbour, mV
+     - coupled
+     - 24.7
+     - 23.2
+     - 31.3
+   * - coupled bump on a low victim, one neighbour, mV
+     - coupled
+     - 13.3
+     - 13.1
+     - 24.9
+   * - coupled dip on a low victim, one neighbour, mV
+     - coupled
+     - -19.5
+     - -18.3
+     - -32.1
+   * - neighbour bit 0 boundary, ps
+     - coupled
+     - 321.8
+     - 321.2
+     - 316.2
+   * - ``ckp`` delay at codes 0, 40 and 80, ps
+     - trim sweep
+     - 256.2, 306.6, 368.3
+     - 238.6, 280.4, 331.7
+     - 148.3, 178.1, 217.5
+   * - ``ckn`` delay at codes 0, 40 and 80, ps
+     - trim sweep
+     - 255.3, 304.9, 366.8
+     - 238.3, 279.1, 330.8
+     - 148.2, 177.8, 217.7
+   * - largest and smallest trim step, ps
+     - trim sweep
+     - 2.02, 0.53
+     - 1.71, 0.24
+     - 1.36, 0.28
+   * - slicer clock spacing at code 40 and worst over the codes, ps
+     - trim sweep
+     - 0.0, 0.8
+     - 0.0, 1.0
+     - 0.4, 1.1
+   * - duty error of ck8 at the port, ps
+     - trim sweep
+     - 1.70
+     - 1.34
+     - 0.67
+   * - references at codes 0 and 63, mV
+     - references
+     - 7.8, 450.2
+     - 6.9, 440.9
+     - 5.5, 350.4
+   * - code window of the sweep, ps
+     - clock front
+     - 312.5
+     - 312.5
+     - 250.0
+   * - CPU time of the two sweep halves, s
+     - trim sweep
+     - 319, 308
+     - 362, 352
+     - 349, 346
+   * - CPU time of the edge run, s
+     - edges
+     - 220
+     - 178
+     - 249
+   * - CPU time of the references, coupled, clock front and TX clock runs, s
+     - all
+     - 80, 47, 57, 30
+     - 85, 48, 56, 40
+     - 69, 60, 59, 26
+   * - CPU time in all, s
+     - all
+     - 1060
+     - 1120
+     - 1159
+
+Both slicers see the same reference levels to within 0.1 uV at every code. The
+coupled figures are for one neighbour, and both neighbours of a line switching
+together add up to about twice as much. The slicer clocks sit one UI apart within
+1.1 ps at every code and corner, the worst at ff, against 2 ps required. The duty
+error of ck8 at the port is part of that figure.
+
+``clock_path_delay`` at ss and code 40 gave 306.3 ps for ``ckp`` and 305.2 ps for
+``ckn`` at the nominal ``vdd_rx``, within 0.3 ps of the sweep at that code. With 10
+mV more on ``vdd_rx`` the delays fall by 3.2 ps (``ckp``) and 3.6 ps (``ckn``), from
+the runs at 10 mV above and below.
+
+Cost and what was not run
+-------------------------
+
+A characterisation takes 18 to 19 CPU minutes, against the 3 minutes that the bench
+is meant to take, and about 11 to 13 minutes of wall time on two cores of a loaded
+machine. Each half of the trim sweep takes 5 to 6 CPU minutes for 13 to 16 ns of a
+clock path of about 1000 devices, of which ``delay_trim`` holds 418, the 80
+trim-line inverters 320 and ``clkdiv_rx`` 122, and the window per code follows the
+longest trim delay. The edge run takes 3.0 to 4.1 CPU minutes for 11 ns of the TX
+top, the channel and the slicers, and the references, the coupled run and the two
+clock runs about 1.5, 1, 1 and 0.5 minutes.
+
+The corner data in ``tests/cases/`` come from ``signoff sim`` at ss, ss_cold and ff
+with the nominal wire loads. The runs with the wire loads doubled were not repeated
+after ``delay_trim`` was redesigned. With the first ``delay_trim`` the
+characterisation at ss with doubled wire loads stopped in the clock front run,
+because ``ckt`` toggled only four times in 2 ns at code 80. The typical corner was
+not characterised for this note.
