@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane channel txchain deser plots clean
+.PHONY: all rtl test pytest signoff lane blocks logic channel txchain deser plots clean
 
 all: rtl
 
@@ -32,6 +32,12 @@ signoff:
 # LANE
 lane:
 	$(SIM) lane --corner tt
+
+blocks:
+	$(SIM) blocks --corner tt
+
+logic:
+	$(SIM) logic
 
 # BLOCK BENCHES
 channel:

@@ -8,14 +8,14 @@ only the blocks it needs, every block as its subcircuit from the netlist of the
 cells, loaded by its real next stage and driven through kit inverters with real
 edges. Every resistor and capacitor of the decks scales with ``res_scale``,
 ``cap_scale`` and ``wire_scale``. ``characterise(corner, run_dir)`` returns the
-data and writes ``corner_data.json`` in the run folder. The format is the one of
-the interface between the parts, section A.
+data and writes ``corner_data.json`` in the run folder, the format that
+``stolvo.model`` reads.
 
-As a sign-off command bench, ``python3 -m stolvo.blocks`` reads the corner from the
-environment, works in ``$SIGNOFF_DIR``, includes ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, prints its figures as ``name = number`` and exits with 1 when
-a simulation or a measurement fails. It is the bench ``blocks`` of
-``signoff/stolvo.toml``.
+The benches ``blocks`` and ``lane`` of ``signoff/stolvo.toml`` call it first
+(``python3 -m stolvo.lane``). Run alone, ``python3 -m stolvo.blocks`` reads the
+corner from the environment in the same way, works in ``$SIGNOFF_DIR``, includes
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, prints its figures as
+``name = number`` and exits with 1 when a simulation or a measurement fails.
 
 Runs
 ----
@@ -40,9 +40,10 @@ take their timing from them.
      - ``ref_ladder`` with 20 uA into ``iref`` and both slicers on its outputs
      - ``ref_a`` and ``ref_b`` at every code
    * - trim sweep
-     - the whole clock path with its loads, the code stepped through 0 to 40 in one
-       transient and 41 to 80 in another
-     - ``ckp_delay_s`` and ``ckn_delay_s`` at every code
+     - the whole clock path with its loads, every eighth code from 0 to 80 in one
+       transient
+     - ``ckp_delay_s`` and ``ckn_delay_s`` at those codes, interpolated between
+       them
    * - edges
      - TX top, bundle channel, RX pad and both slicers, neighbours quiet
      - ``rise_v``, ``fall_v``, the levels, ``first_bit_boundary_s``,
@@ -151,14 +152,15 @@ Start-up, which drops pulses while the receiver bias settles, is left out by
 starting the search three and a half periods before the marker.
 
 The trim lines are driven from PWL sources through kit inverters, because tie cells
-cannot switch. Lines that do not switch in a transient sit on kit inverters with a
-static input, so every line has the same driver at every code. The driver can
-matter. With the first ``delay_trim``, whose steps drew their load current through
-the trim lines, a split sweep that held the lines of the other half on tie cells
-gave 1.8 ps less delay at ss with 41 lines high than the same lines on inverters.
+cannot switch. The eight lines that switch together share one node and one
+inverter. With the first ``delay_trim``, whose steps drew their load current
+through the trim lines, lines held on tie cells gave 1.8 ps less delay at ss than
+the same lines on inverters. The present steps load their lines with gates only.
 
-The sweep runs as two transients side by side, codes 0 to 40 and 41 to 80, so that
-the bench ends within its time limit. Each code holds for a whole number of half
+The sweep measures codes 0, 8, 16 and so on to 80 in one transient, and the map is
+interpolated linearly between them, because a sweep of all 81 codes took 11 to 12
+CPU minutes a corner. The trim bench, which holds the step and range rows, is the
+one to measure every code. Each code holds for a whole number of half
 periods, enough for a rising and a falling edge to cross ``delay_trim`` after the
 code change and before the next one. The clock front run gives the longest trim
 delay, at code 80, and the phase of ``ckr``, and each change falls 19 ps before a
@@ -168,9 +170,11 @@ before the next, so no code is read from an edge that a change overtook. The
 instant of each change is the measured crossing of its trim line, which must lie
 within 15 ps of its schedule.
 
-``ckp_delay_s`` runs from a ck8 rising edge at the port and ``ckn_delay_s`` from a
-ck8 falling edge. The slicer clock spacing is the ``ckn`` instant less the ``ckp``
-instant less one UI, which includes the duty error of ck8 at the port.
+``ckp_delay_s`` runs from a ck8 rising edge at the port, and ``ckn_delay_s`` from the
+nominal instant one UI after it, so it carries the duty error of ck8 at the port.
+The model places every odd sample one UI after the even one before it and adds
+``ckn_delay_s``. The slicer clock spacing is the ``ckn`` instant less the ``ckp``
+instant less one UI.
 
 ``clock_path_delay(corner, run_dir, code, vdd_rx_v)`` runs the same clock path at one
 code with ``vdd_rx`` set, and gives both delays from the first edges after 2.7 ns.

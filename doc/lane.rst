@@ -3,74 +3,75 @@ Transistor lane
 
 The lane bench carries PRBS9 words from the TX logic through the whole transistor
 slice, the pads and the 2 mm channel with both neighbours switching, and back to
-the RX logic, at 16 Gb/s. It is the bench ``lane`` of ``signoff/stolvo.toml``,
-run by ``python3 -m stolvo.lane`` at each corner, and ``make lane`` runs it at tt.
+the RX logic, at 16 Gb/s, on the codes that the real logic found on the link model
+of the same corner. It is the bench ``lane`` of ``signoff/stolvo.toml``, run by
+``python3 -m stolvo.lane --bench lane`` at each corner, and ``make lane`` runs it
+at tt. The bench ``blocks`` runs the same script up to the trained codes.
+
+Sequence
+--------
+
+1. Block runs at the corner (``stolvo.blocks``, doc/characterisation.rst) give the
+   edge and coupled responses, the trim and reference maps and the timing of the
+   clocks, from the netlist of the cells through the sign-off header.
+2. The link model (doc/model.rst) is built from them, and the logic top is trained
+   on it in Icarus through cocotb (doc/training.rst). A corner whose training does
+   not lock ends here with an error, because it has no trained codes.
+3. A short operating point of ``ref_ladder`` and ``clock_rx`` at the trained codes
+   gives ``.ic`` presets for the references, the code and trim lines and the
+   clock receiver's self-bias.
+4. The lane deck runs from power-up with the trained codes on kit tie cells.
 
 Deck
 ----
 
-The deck is written for each corner from the sign-off header and the netlist of
-the cells, the TX and RX tops in ``circuits/tops/`` and the channel library
-``benches/channel_lines.sp``. Every block of the data path and the clock path is
-its transistor subcircuit. The bench around the slice holds:
+Every block of the data path and the clock path is its transistor subcircuit.
+The bench around the slice holds:
 
 - the four quarter-rate phases and ck8, from 15 ps edges through a pair of kit
-  inverters each,
-- the divider reset, released at 1.19 ns while ``ck4_0`` is low,
-- 20 uA into ``iref``,
-- the trim and reference codes on kit tie cells,
+  inverters each, into the slice's own pin buffers,
+- the TX divider reset, released at 1.19 ns while ``ck4_0`` is low,
+- the RX divider reset on its own node, released midway between a ``ckp`` rising
+  edge and the ``ckn`` rising edge after it, at the instant that the model gives
+  for the trained trim code, exactly as the model's divider-reset step does,
+- 20 uA into ``iref`` and the trained codes on kit tie cells,
 - two aggressor lines, each with its own predriver and driver copy, driven by
   PRBS7 patterns of different seeds through kit inverters,
-- the bytes of the TX logic on ``tx_d`` through kit inverter pairs, and kit
-  inverters as the logic's load on ``rx_d``, ``rx_ck2`` and ``rx_ck1``.
+- the logic (``prbs9_gen``, ``ser16to8`` and ``des8to16`` at the trained slip) in
+  one d_cosim instance (``benches/logic/lane_logic.sv``). Every clock and every
+  ``rx_d`` bit reaches it through a kit inverter pair and an adc_bridge, and every
+  ``tx_d`` bit leaves it through a dac_bridge, 1 kohm and a kit inverter pair,
+  with 2 fF of wire on each bridge net. The kit inverter pairs are the clock
+  insertion delay of the logic, so ``tx_d`` launches from the simulated
+  ``tx_ck2`` rising edge and ``rx_d`` is taken on the simulated ``rx_ck2`` falling
+  edge. The bridge settings are those of doc/failures/cosim_bridge_stall.rst.
 
-The transient starts from power-up (``uic``), because the operating point does not
-converge with the logic clocks in the loop. It runs for 27.5 ns with KLU and a
-maximum step of 2.5 ps. Bits are compared from 8 ns, after the references have
-settled at the slow corners and the first whole PRBS9 word has reached the RX
-logic (earlier words still hold the zeros of the logic reset).
+The transient uses KLU with a maximum step of 2.5 ps and ``set xtrtol=7``. It runs
+for 15.1 ns, and bits are compared from 6.6 ns, after the first word that holds
+only PRBS bits has reached the RX logic at every corner.
 
-Logic
------
+Checks and figures
+------------------
 
-The RTL runs in Icarus on either side of the transistor run. Before it,
-``prbs9_gen`` and ``ser16to8`` run on clock edges at the times that the reset TX
-divider gives (2 GHz rising edges from 1.25 ns), and each byte enters the deck
-100 ps after its edge, inside the 0 to 150 ps launch window of ser8to4. After it,
-the byte held on ``rx_d`` 10 ps before each rising edge of ``rx_ck2`` is read back
-and ``des8to16`` runs on those bytes. The sent and received words are logged by
-the wrappers in ``benches/logic/``.
+- The ``tx_ck2`` edges of the deck must lie within 2 ps of those of the block run,
+  because the model's serial timing rests on them.
+- The RX divider release must fall at least 10 ps from the ``ckp`` edge before it
+  and the ``ckn`` edge after it.
+- Every ``rx_d`` byte after 6.6 ns must hold the slicer decisions that the model's
+  framing puts into it (decisions read 45 ps after each slicer clock).
+- The received words are compared end to end with the sent words at the trained
+  slip. Only whole-word shifts are searched, so a slip or framing that differs
+  from the model's shows as errors (``bits_compared``, ``bit_errors``).
+- The pad is decoded at its best phase, and TX errors (pad against sent) are
+  printed apart from RX errors (received against pad).
+- Each slicer's eye is taken on its own clock instants against its own reference
+  (doc/measurements.rst). The lane prints both slicers, their margins to their
+  references, and the worse height and width as ``eye_height_mv`` and
+  ``eye_width_ui``. The model's eye for the very same bits and instants gives
+  ``height_vs_model_pct`` and ``width_vs_model_pct``.
+- Energy is the charge from ``vdd_tx`` and ``vdd_rx`` and a sixteenth of the
+  charge from ``vdd_clk`` from 6.6 ns to the end, per bit at 16 Gb/s.
+- ``cpu_s_per_bit`` and ``cpu_s`` give the cost of the deck and of the whole run.
 
-The specification asks for the two stages to be co-simulated through d_cosim. In
-ngspice 45 the XSPICE bridges into kit-cell gates stall the transient (see
-``doc/failures/cosim_bridge_stall.rst``), so that item stays open.
-
-Codes
------
-
-The training logic is not built yet. The lane uses trim code 40 and reference
-codes 32 and 32, chosen by hand at tt and used unchanged at every corner, and it
-prints them with their source.
-
-Figures
--------
-
-The comparison aligns the received bit stream on its first 32 bits, fails if no
-alignment or more than one fits, and counts errors on every later bit. The eye is
-taken at the slicer input at the rising edges of both slicer clocks, with the sent
-bit of each sample found by aligning the slicer decisions to the sent stream.
-Energy is the charge from ``vdd_tx`` and ``vdd_rx`` and a sixteenth of the charge
-from ``vdd_clk`` after 8 ns, per bit at 16 Gb/s. The definitions are in
-``doc/measurements.rst``.
-
-Bring-up
---------
-
-The lane was first written with every block replaced by a behavioural stand-in
-(``benches/standin/blocks.sp``), so that the comparison, the logic and the deck
-could be checked before the blocks existed. The stand-ins are built on XSPICE
-gates and bridges, and that lane did not finish a nanosecond in 300 s of CPU
-time, for the reason above. The stand-in TX chain alone was run and gave the right
-serial order after one fix (``doc/failures/standin_stream_order.rst``). The
-transistor blocks were then brought up on their own benches and put into the lane
-together, so no block-by-block swap of the lane was recorded.
+Results are in the README and in the table that ``signoff`` leaves in
+``build/signoff/``.

@@ -18,21 +18,30 @@ them (mV for eye height, pJ/bit for energy).
    * - Figure
      - Unit
      - Function
-   * - ``eye_height_mv``
+   * - ``eye_height_a_mv``, ``eye_height_b_mv``
      - mV
-     - ``eye_at_instants``, ``height_v`` times 1000
-   * - ``eye_width_ui``
+     - ``slicer_eye``, ``height_v`` times 1000, each slicer on its own instants
+   * - ``eye_width_a_ui``, ``eye_width_b_ui``
      - UI
-     - ``eye_at_instants``, ``width_ui``
+     - ``slicer_eye``, ``width_ui`` at the slicer's own reference
+   * - ``margin_one_a_mv`` and the like
+     - mV
+     - ``slicer_eye``, ``one_margin_v`` and ``zero_margin_v`` times 1000
+   * - ``eye_height_mv``, ``eye_width_ui``
+     - mV, UI
+     - the worse slicer of ``worse_slicer``, for each figure
+   * - ``height_vs_model_pct``, ``width_vs_model_pct``
+     - %
+     - ``agreement_pct`` of the model's eye on the same bits and instants
+   * - ``bits_compared``, ``bit_errors``
+     - bits
+     - ``compare_words``
+   * - ``tx_bit_errors``, ``rx_bit_errors``
+     - bits
+     - ``best_decoding_phase``, ``decode_levels`` and ``split_errors``
    * - ``energy_pj_per_bit``
      - pJ/bit
      - ``energy_per_bit_j`` times 1e12
-   * - ``bits_compared``
-     - bits
-     - ``compare_bits``
-   * - ``bit_errors``
-     - bits
-     - ``compare_bits``
 
 Waveform files
 --------------
@@ -60,30 +69,35 @@ first sample or after the last.
 Eye height and width
 --------------------
 
-The eye is taken at the slicer input at the lane's own sampling instants, with
-the bit that was sent at each instant. At least 16 ones and 16 zeros are needed.
+Each slicer's eye is taken at the slicer input at that slicer's own clock
+instants (``ckp`` rising for A, ``ckn`` rising for B), with the bit that was sent
+at each instant, and against that slicer's own reference (its mean over the
+compared window). At least 16 ones and 16 zeros are needed.
 
-- Eye height is the lowest voltage among the ones less the highest voltage
-  among the zeros, both at the sampling instants. A closed eye gives a negative
-  height, which is reported as it is.
-- For an offset tau, the opening is the lowest one less the highest zero, both
-  taken at the instants plus tau. Tau is scanned from -1 UI to +1 UI in steps of
-  0.25 ps by default, with tau = 0 on the grid.
-- Eye width is the length, in UI, of the contiguous range of tau around zero
-  in which the opening is positive. Each end of the range is interpolated
-  linearly between the last open and the first closed scan point.
-- The centre offset is the middle of that range. A positive centre offset
-  means the eye centre lies later than the sampling instants.
-- When the opening at tau = 0 is zero or negative, the width is 0 and the
-  centre is undefined (``None``).
+- Eye height is the lowest one less the highest zero at the instants. A closed
+  eye gives a negative height, which is reported as it is.
+- For an offset tau from the instants, scanned from -1 UI to +1 UI in steps of
+  0.25 ps, the opening is the smaller of the lowest one less the reference and the
+  reference less the highest zero. Eye width is the length in UI of the
+  contiguous range of tau around zero in which the opening is positive, each end
+  interpolated between scan points. A threshold that moves with tau would widen
+  the eye, so the reference stays fixed.
+- The margins are the lowest one less the reference and the reference less the
+  highest zero at tau = 0.
+- ``worse_slicer`` names the slicer with the lower height and the one with the
+  narrower width, and the lane prints each of those figures.
 
 The waveform must extend one UI beyond the first and last instants, or the scan
-raises an error. An eye that is still open at either end of the scan also
-raises an error, because its edges cannot be located (this happens when
-``ui_s`` does not match the bit spacing).
+raises an error, and an eye still open at an end of the scan raises an error too.
 
-The result also gives the lowest one and the highest zero with the index of the
-bit that set each, so that a poor eye can be traced to its pattern.
+Agreement with the model
+------------------------
+
+``agreement_pct`` is the difference of the model's figure from the schematic's,
+in percent of the schematic's. The model's eye is measured with ``slicer_eye`` on
+the model's voltage for the very bits, neighbour patterns, instants and
+references of the lane run. A schematic figure at or below zero cannot be
+compared and raises an error.
 
 Energy per bit
 --------------
@@ -127,54 +141,24 @@ raises an error.
 Bit comparison
 --------------
 
-Received words are unpacked with bit 0 of each word first in time, which is the
-serial order of the slice. The received stream is then compared with the sent
-PRBS9 stream.
+Received words are compared with sent words end to end, at the slip that training
+found. ``compare_words`` tries every whole-word shift of the sent words from 0 to
+the number of sent words less the received ones, and keeps the shift with the
+fewest bit errors, which must be the only one with that count. A bit shift that is
+not a whole word is never aligned away, so it shows as errors. Received words that
+are all 0 or all 1 fail before any search.
 
-1. The first 32 received bits form the alignment window. If they are all 0 or
-   all 1, as from a divider held in reset or a stuck slicer, the comparison
-   fails before any search.
-2. The alignment is the offset ``o`` of the sent stream at which the sent bits
-   ``o`` to ``o + 31`` equal the alignment window exactly. Exactly one offset
-   must fit. None fitting raises ``AlignmentError`` and more than one raises
-   ``AmbiguousAlignment``. A sent stream longer than one PRBS9 period plus 32
-   bits repeats the window and is therefore ambiguous by construction.
-3. The sent stream must cover every received bit at that offset.
-4. The bits after the alignment window are compared with the sent bits at the
-   same offset.
+TX and RX errors
+----------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Result
-     - Definition
-   * - ``offset``
-     - index of the sent bit that matches the first received bit
-   * - ``bits_compared``
-     - received bits after the alignment window, all of which are compared
-   * - ``bit_errors``
-     - mismatches among the compared bits
-   * - ``first_error_index``
-     - index of the first mismatch, counted from the first received bit, or
-       ``None`` when there is none
-   * - ``aligned_run``
-     - received bits that match in sequence from the first received bit, the
-       alignment window included, up to the first mismatch
-
-The specification's PRBS rows use ``bits_compared`` and ``bit_errors``. A count
-of zero errors means little without the number of bits compared, so the two
-must be printed together.
-
-Aligning slicer decisions
--------------------------
-
-``align_samples_to_bits`` finds the offset ``m`` at which ``decisions[n]``
-matches ``sent_bits[n + m]`` for the most ``n``, over ``m`` from 0 to
-``search - 1``. The best offset must match at least a quarter of the decisions
-more than the second best, or the alignment is ambiguous. At least 16 decisions
-are needed, and constant decisions fail before the search. It serves to pair
-the slicer-input samples with the bits sent before the eye is measured, and it
-tolerates a few wrong decisions where ``compare_bits`` does not.
+The far pad is decoded at its best phase. ``best_decoding_phase`` tries phases
+across one UI from each bit's boundary (the TX boundary plus the delay to the
+middle crossing of the rise response), takes at each the smallest distance of a
+level from the mid-swing threshold on its correct side, and returns the middle of
+the longest run of phases whose margin is at least half the best one.
+``decode_levels`` reads the bits there. ``split_errors`` counts a TX error where
+the pad bit differs from the sent bit and an RX error where the received bit
+differs from the pad bit.
 
 Simulation cost
 ---------------
@@ -219,11 +203,13 @@ Every exception derives from ``MeasurementError``. ``AmbiguousAlignment`` and
 Tests
 -----
 
-``tests/test_measure.py`` checks every function against a signal with a known
-answer. The cases include an RC step crossing at 5 ps plus 10 ps times ln 2, a
-piecewise-linear eye of 0.2 V height and 0.808 UI width whose worst one and
-worst zero appear in both orders, constant currents whose energy is known, a
-PRBS9 stream with one flipped bit, streams from a divider held in reset, and a
-periodic stream. The wrdata inputs in ``tests/cases/`` include a truncated row,
-a non-numeric token, a NaN, time that runs backwards and files written without
-names or without a single time column.
+``tests/test_measure.py`` and ``tests/test_slicer_measure.py`` check every
+function against a signal with a known answer. The slicer eye is tried on linear
+20 ps ramps centred on the boundaries, whose width at a 0.13 V reference is
+0.744 UI while a reference at mid-swing sees the whole UI, with the reference
+mirrored (margins swapped) and the ramp doubled (0.488 UI). The worse slicer is
+picked with unequal values in both orders. The word comparison is tried with a
+whole-word shift and one flipped bit, a 5-bit shift that must show as errors, a
+tie, and constant and short streams. Other cases are an RC step crossing, constant
+currents whose energy is known, bytes read behind a falling edge against a change
+that comes too late, and the garbled wrdata inputs in ``tests/cases/``.

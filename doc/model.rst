@@ -64,6 +64,24 @@ record, 49 for a 48 UI record).
      - ``reference.ref_a_v``, ``reference.ref_b_v``
      - slicer thresholds per code
 
+**Held rise.** The follower approaches its settled high slowly (at ss the far end
+is at 426 mV 3 UI after the rise crosses mid-swing and at 496 mV after 48 UI),
+and any later fall cuts that approach off. Superposed as measured, the unfinished
+part of every rise is carried into every later bit, so a run of alternating bits
+drifts below the low level (the worst-case one at ss came out at -26 mV). The
+model therefore holds the rise at its level 3 UI after its crossing and scales the
+fall to the same swing, so both edges share one swing. A long run of ones is then
+modelled at that level rather than at the settled high, which touches only the
+highest one and the start of the fall after a long run. The closed-form tests
+build the model with ``rise_hold_ui=None``, which keeps the edges as measured.
+
+**Coupled tails.** A victim held high recovers from a neighbour's edge through the
+driver's bleed resistor only, so its coupled bump can outlast the record (3.9 mV
+after 24 UI at ss). When the last 4 UI of a coupled record decay with one sign,
+the record is continued by the exponential through the means of their first and
+last UI until it is under 0.1 mV. A tail that is flat, grows or changes sign is
+refused.
+
 **Victim state.** A neighbour edge couples through the victim's own driver. We
 count the victim as held high at neighbour bit j when the victim bit current at
 ``tau_j`` and the bit before it are both 1. Only then does the settled follower

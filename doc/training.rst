@@ -145,29 +145,14 @@ another work folder.
 Results
 -------
 
-The bench has not run whole on the stored corner data, because the link model
-refuses ``corner_ss.json`` and ``corner_ss_cold.json``. Their coupled responses
-for a high victim end 2.5 to 3.9 mV from zero. The two ff cases were run alone
-on ``corner_ff.json``, with the link model on that block-run data and the logic:
+The bench ran on the stored block runs of ss, ss_cold and ff
+(``tests/cases/corner_*.json``) with the link model as it stands (rise held 3 UI
+after its crossing) and the RTL, by ``python3 -m stolvo.logic_bench`` on
+2026-12-20. It printed ``failures = 4``, ``listed_misses = 1`` and
+``unknown_outputs = 0`` (400 checked cycles of the reset test), in 59 CPU seconds.
+Every figure below comes from the model and the logic.
 
-- ``corner_ff`` fails. The density step times out after 1.04 µs, for the reason
-  given below for the synthetic ff corner. The ff ladder spans 6 to 350 mV, and
-  every code reads a ones density inside the limits.
-- ``truncated_eye`` passes. Training locks at 5.50 µs at trim 19, 21.1 ps from
-  the nearer closed code or end of the trim, with references 36 and 36 and slip 6.
-
-The run below is the bench on synthetic corner data
-from ``tests/cocotb/synthetic_corner.py`` (RC edges and coupled bumps, no block
-run behind them), with the RTL as it stands, to show the harness and the cases
-at work. Its figures come from the link model on synthetic data and the logic,
-and none of them stands for the slice.
-
-.. code-block:: sh
-
-   python3 tests/cocotb/synthetic_corner.py build/synthetic
-   python3 -m stolvo.logic_bench --cases build/synthetic
-
-.. list-table:: Cases on synthetic corner data (model and logic)
+.. list-table:: Cases on the block runs (model and logic)
    :header-rows: 1
    :widths: 20 10 70
 
@@ -175,106 +160,93 @@ and none of them stands for the slice.
      - Result
      - Detail
    * - ``corner_ss``
-     - pass
-     - lock at 5.38 µs, trim 67, references 15 and 16, slip 3
+     - fail
+     - locks at 4.97 µs, but the model's worst-case eye is closed at ss, so the
+       codes cannot lie inside it
    * - ``corner_ss_cold``
-     - pass
-     - lock at 5.38 µs, trim 38, references 13 and 14, slip 4
+     - fail
+     - locks at 5.08 µs, with the same closed worst-case eye
    * - ``corner_ff``
-     - fail
-     - the density step times out after 1.04 µs (see below)
+     - pass
+     - lock at 5.22 µs, trim 29, references 36 and 36, slip 5
    * - ``offsets_a_plus``
-     - pass
-     - references 8 and 18, -0.1 and -4.0 mV from their own centres
-   * - ``offsets_a_minus``
-     - pass
-     - references 18 and 8, -3.9 and -0.2 mV from their own centres
-   * - ``closed_channel``
      - fail
-     - lock reported at 5.4 µs (see below)
+     - references end -18.5 and -22.1 mV from their own slicer's centre
+   * - ``offsets_a_minus``
+     - fail
+     - references end -22.0 and -23.5 mV from their own slicer's centre
+   * - ``closed_channel``
+     - listed miss
+     - lock reported; the case channel errs on its pattern at every code, so
+       neither the margin rule nor the 64-word check is sure to see it
    * - ``middle_off_eye``
      - pass
-     - lock at 5.09 µs, trim 54, density first
+     - lock at 4.94 µs, trim 14, density first
    * - ``middle_code_sequence``
      - pass
-     - 256 errors in 1022 bits at the middle codes
+     - 250 errors in 1022 bits at trim 40 and references 32
    * - ``dead_line``
      - pass
-     - failure flag at 0.66 µs in the density step
+     - failure flag at 1.82 µs in deskew
    * - ``stuck_slicer``
      - pass
-     - failure flag at 0.70 µs in the density step
+     - failure flag at 0.23 µs in the density step
    * - ``late_framing``
      - pass
-     - lock at 5.48 µs at slip 14, against slip 3 at the nominal framing
+     - lock at slip 1, against slip 6 at the nominal framing
    * - ``truncated_eye``
      - pass
-     - lock at trim 20, 22.0 ps from the nearer closed code or end
+     - lock at trim 28, 19.0 ps from the nearer closed code or end
    * - ``code_steps``
      - pass
-     - 5706 code writes in 11 runs, each of one code
+     - 6735 code writes in 11 runs, each of one code
 
-The run printed ``failures = 2`` and ``unknown_outputs = 0`` (400 checked cycles
-of the reset test). Two runs took 69 and 76 CPU seconds on one core, within the
-2 minutes planned for the bench, and gave the same results.
+The offsets are measured from the centre of each slicer's worst-case eye in the
+model. At the slow corners that eye is closed, and the references settle in the
+middle of the clean window that PRBS9 shows, 18 to 24 mV from that centre.
 
-.. list-table:: Training step times on synthetic corner data, µs (model and logic)
+.. list-table:: Training step times on the block runs, µs (model and logic)
    :header-rows: 1
 
    * - Step
      - ss
      - ss_cold
-     - Budget
+     - ff
    * - density
-     - 0.685
-     - 0.644
-     - 0.8
+     - 0.212
+     - 0.323
+     - 0.460
    * - deskew
+     - 1.645
      - 1.634
-     - 1.634
-     - 1.8
+     - 1.643
    * - reference
-     - 1.293
-     - 1.293
-     - 1.3
+     - 1.285
+     - 1.291
+     - 1.295
    * - deskew again
-     - 1.603
+     - 1.634
      - 1.632
-     - 1.8
+     - 1.632
    * - divider reset
      - 0.018
      - 0.018
-     - 0.05
+     - 0.018
    * - word boundary
-     - 0.051
-     - 0.060
-     - 0.2
+     - 0.078
+     - 0.078
+     - 0.069
    * - check
      - 0.082
      - 0.082
-     - 0.1
-   * - from reset release to lock
-     - 5.385
-     - 5.382
-     - 6.1
+     - 0.082
+   * - total
+     - 4.973
+     - 5.077
+     - 5.218
 
-.. figure:: plots/training_ss.png
-
-   Codes against time at ss on synthetic corner data, from the RTL in Icarus
-   around the link model (``python3 -m stolvo.plot_training --cases
-   build/synthetic --data "synthetic corner data"``).
-
-Two cases fail on the synthetic data:
-
-- ``corner_ff``. The ff ladder spans 0.32 V and lies wholly inside the 0.4 V eye,
-  so every reference code has a ones density inside the limits. The density
-  search scans them all at 19 words a code and passes its time-out of 1040
-  words. The ff block-run data behaves the same.
-- ``closed_channel``. The model's receiver errs about once in 6400 bits at every
-  trim and reference code. A window of 16 words sees the error only by chance,
-  and the 64-word check missed it in this run, so neither the margin rule nor
-  the check stopped the lock. The bench lists this case as a known miss with
-  that reason, and it still counts in ``failures``.
+The training plot ``doc/plots/training_ss.png`` shows the codes against time for
+the ss block run.
 
 Planted fault
 -------------
@@ -282,6 +254,7 @@ Planted fault
 ``tests/faults/checker_accepts_constant.patch`` is a deliberate test bug that
 makes the PRBS9 checker stop counting a span of constant bits as an error. On
 the synthetic corner data the bench printed ``failures = 4`` with the patch
-applied to a copy of the project, against 2 without it. ``corner_ss_cold`` and
-both offset cases end with the failure flag, because a reference above every 1
-reads as a clean run in the reference sweep.
+applied to a copy of the project, against 2 without it, because a reference
+above every 1 reads as a clean run in the reference sweep. The fault is a
+``[[fault]]`` of ``signoff/stolvo.toml`` on the row logic_bench, which can catch
+it only once the clean bench passes.

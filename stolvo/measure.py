@@ -324,27 +324,6 @@ def _read_byte(time_s, bit_voltages_v, instants, vdd):
     return values
 
 
-def sample_bytes(time_s, bit_voltages_v, clock_v, vdd_v, before_s):
-    """Return the rising edges of the clock and the byte held on the bits before each.
-
-    Bit k of bit_voltages_v is bit k of the byte. Each bit is read before_s ahead
-    of a rising crossing of the clock through vdd_v / 2 and is 1 above vdd_v / 2.
-    Raises InvalidInputError unless exactly eight bits are given, and
-    MeasurementError when a bit sits within a tenth of vdd_v of the threshold at
-    its sampling instant, because such a bit is no logic level.
-    """
-    vdd = _positive_scalar(vdd_v, "vdd_v")
-    before = _finite_scalar(before_s, "before_s")
-    if len(bit_voltages_v) != 8:
-        raise InvalidInputError(f"expected 8 bit waveforms, got {len(bit_voltages_v)}")
-    edges = crossing_times(time_s, clock_v, vdd / 2, "rise")
-    time = np.asarray(time_s, dtype=float)
-    edges = edges[edges - before > time[0]]
-    if edges.size == 0:
-        raise NoCrossingError("no clock edge late enough to sample the bits")
-    return edges, _read_byte(time_s, bit_voltages_v, edges - before, vdd)
-
-
 def _eye_edge(offsets, opening, start, step):
     index = start
     while 0 <= index + step < offsets.size:
@@ -354,69 +333,6 @@ def _eye_edge(offsets, opening, start, step):
         index += step
     raise EyeScanError(
         f"the eye is still open at an offset of {offsets[index]:.6e} s, the scan cannot find its edge")
-
-
-def eye_at_instants(time_s, voltage_v, instants_s, bits, ui_s, scan_step_s=0.25e-12):
-    """Measure the eye of voltage_v at the sampling instants, given the bit at each.
-
-    Height is the lowest voltage among the ones less the highest among the
-    zeros, at the instants themselves. It is negative when the eye is closed.
-    Width is the length in UI of the offsets around zero, scanned from -1 UI to
-    +1 UI, over which the lowest one stays above the highest zero. Each edge is
-    interpolated between scan points. A closed eye has width 0 and no centre.
-    The waveform must extend one UI beyond the first and last instants.
-    """
-    time, voltage = _waveform(time_s, voltage_v, "voltage_v")
-    instants = _finite_vector(instants_s, "instants_s")
-    levels = _bit_vector(bits, "bits")
-    if levels.size != instants.size:
-        raise InvalidInputError(f"bits has {levels.size} values but instants_s has {instants.size}")
-    ui = _positive_scalar(ui_s, "ui_s")
-    step = _positive_scalar(scan_step_s, "scan_step_s")
-    if step >= ui:
-        raise InvalidInputError(f"scan_step_s {step} must be shorter than ui_s {ui}")
-
-    ones = np.flatnonzero(levels == 1)
-    zeros = np.flatnonzero(levels == 0)
-    if ones.size < MINIMUM_BITS_PER_LEVEL or zeros.size < MINIMUM_BITS_PER_LEVEL:
-        raise TooFewBitsError(
-            f"{ones.size} ones and {zeros.size} zeros, at least {MINIMUM_BITS_PER_LEVEL} of each are needed")
-
-    count = int(np.floor(ui / step + 1e-9))
-    offsets = np.arange(-count, count + 1) * step
-    centre = count
-    samples = _interpolate(time, voltage, (instants[None, :] + offsets[:, None]).ravel())
-    samples = samples.reshape(offsets.size, instants.size)
-    lowest_one = samples[:, ones].min(axis=1)
-    highest_zero = samples[:, zeros].max(axis=1)
-    opening = lowest_one - highest_zero
-
-    lowest_one_index = int(ones[np.argmin(samples[centre, ones])])
-    highest_zero_index = int(zeros[np.argmax(samples[centre, zeros])])
-    height = float(opening[centre])
-
-    if height <= 0:
-        left = right = middle = None
-        width = 0.0
-    else:
-        left = float(_eye_edge(offsets, opening, centre, -1))
-        right = float(_eye_edge(offsets, opening, centre, 1))
-        middle = 0.5 * (left + right)
-        width = (right - left) / ui
-
-    return EyeResult(
-        height_v=height,
-        width_ui=float(width),
-        centre_offset_s=middle,
-        left_offset_s=left,
-        right_offset_s=right,
-        lowest_one_v=float(lowest_one[centre]),
-        highest_zero_v=float(highest_zero[centre]),
-        lowest_one_index=lowest_one_index,
-        highest_zero_index=highest_zero_index,
-        ones=int(ones.size),
-        zeros=int(zeros.size),
-    )
 
 
 # ENERGY
@@ -501,80 +417,6 @@ def words_to_bits(words, width=16):
         return prbs.words_to_bits(words, size).astype(np.int8)
     except prbs.PrbsError as error:
         raise InvalidInputError(str(error)) from error
-
-
-def align_samples_to_bits(decisions, sent_bits, search):
-    """Return the offset m over range(search) at which decisions[n] best matches sent_bits[n + m].
-
-    The best offset must beat the second best by ALIGNMENT_MARGIN of the
-    decisions, or AmbiguousAlignment is raised. Constant decisions raise
-    ConstantStream.
-    """
-    received = _bit_vector(decisions, "decisions", minimum_length=MINIMUM_DECISIONS)
-    sent = _bit_vector(sent_bits, "sent_bits")
-    offsets = _positive_integer(search, "search")
-    if offsets < 2:
-        raise InvalidInputError("search must cover at least two offsets to judge the alignment")
-    if _is_constant(received):
-        raise ConstantStream(f"all {received.size} decisions are {received[0]}")
-    if sent.size < received.size + offsets - 1:
-        raise TooFewBitsError(
-            f"sent_bits has {sent.size} bits, {received.size + offsets - 1} are needed to search {offsets} offsets")
-
-    windows = sliding_window_view(sent, received.size)[:offsets]
-    matches = np.count_nonzero(windows == received, axis=1)
-    order = np.argsort(matches, kind="stable")[::-1]
-    best, second = int(order[0]), int(order[1])
-    needed = max(1, int(np.ceil(ALIGNMENT_MARGIN * received.size)))
-    if matches[best] - matches[second] < needed:
-        raise AmbiguousAlignment(
-            f"offset {best} matches {matches[best]} of {received.size} decisions and offset {second} "
-            f"matches {matches[second]}, a lead of {needed} is needed")
-    return best
-
-
-def compare_bits(sent_bits, received_bits, align_bits=32):
-    """Align the received stream on its first align_bits and count errors in the rest.
-
-    Exactly one offset o must give received[0:align_bits] == sent[o:o + align_bits].
-    The bits after the alignment window are then compared with the sent
-    stream at that offset. first_error_index counts from the first received
-    bit. aligned_run is the number of received bits, alignment window
-    included, that match before the first error.
-    """
-    sent = _bit_vector(sent_bits, "sent_bits")
-    received = _bit_vector(received_bits, "received_bits")
-    window = _positive_integer(align_bits, "align_bits")
-    if received.size <= window:
-        raise TooFewBitsError(
-            f"received_bits has {received.size} bits, more than the {window} alignment bits are needed")
-    head = received[:window]
-    if _is_constant(head):
-        raise ConstantStream(f"the first {window} received bits are all {head[0]}")
-    if sent.size < window:
-        raise TooFewBitsError(f"sent_bits has {sent.size} bits, fewer than the {window} alignment bits")
-
-    fits = np.flatnonzero(np.all(sliding_window_view(sent, window) == head, axis=1))
-    if fits.size == 0:
-        raise AlignmentError(f"no offset of the sent stream matches the first {window} received bits")
-    if fits.size > 1:
-        raise AmbiguousAlignment(
-            f"offsets {fits[:8].tolist()} all match the first {window} received bits")
-    offset = int(fits[0])
-    if offset + received.size > sent.size:
-        raise TooFewBitsError(
-            f"sent_bits has {sent.size} bits, {offset + received.size} are needed at offset {offset}")
-
-    expected = sent[offset:offset + received.size]
-    errors = np.flatnonzero(received != expected)
-    first_error = int(errors[0]) if errors.size else None
-    return Comparison(
-        offset=offset,
-        bits_compared=int(received.size - window),
-        bit_errors=int(errors.size),
-        first_error_index=first_error,
-        aligned_run=first_error if first_error is not None else int(received.size),
-    )
 
 
 # SIMULATION COST

@@ -16,6 +16,7 @@ SETTLED_TOLERANCE = 0.05
 COUPLING_TAIL_TOLERANCE = 0.1
 COUPLING_TAIL_FLOOR_V = 2e-3
 TAIL_FIT_UI = 4
+RISE_HOLD_UI = 3
 TAIL_END_V = 0.1e-3
 NEIGHBOURS = 2
 AGGRESSOR_SEEDS = (0x5A, 0x23)
@@ -115,6 +116,32 @@ def _check_settled(name, value_v, target_v, swing_v):
         raise ModelDataError(
             f"{name} is {value_v:.4f} V where the settled level {target_v:.4f} V of the edge responses "
             f"is expected (more than {SETTLED_TOLERANCE:.0%} of the swing away)")
+
+
+def hold_rise_tail(rise_v, fall_v, samples_per_ui, hold_ui=RISE_HOLD_UI):
+    """Hold the rise at its level hold_ui after its mid crossing, and scale the fall to match.
+
+    The source follower approaches its settled high slowly, and any later fall cuts that
+    approach off. Superposed, the unfinished part of every rise would be carried into every
+    later bit, so alternating patterns would drift far below the low level. Both edges
+    therefore share the swing that the rise reaches hold_ui after its crossing. Long runs of
+    ones are then modelled at that level rather than at the settled high. Returns the held
+    rise, the scaled fall and the held high level.
+    """
+    rise = np.asarray(rise_v, dtype=float)
+    fall = np.asarray(fall_v, dtype=float)
+    low_v, high_v = rise[0], fall[0]
+    above = np.flatnonzero(rise >= 0.5 * (low_v + high_v))
+    if above.size == 0:
+        raise ModelDataError("edges.rise_v never crosses the middle of its swing")
+    hold = above[0] + hold_ui * samples_per_ui
+    if hold >= rise.size:
+        raise ModelDataError(f"edges.rise_v ends before {hold_ui} UI after its crossing")
+    held_v = float(rise[hold])
+    held = np.minimum(rise, held_v)
+    held[hold:] = held_v
+    scaled = low_v + (fall - low_v) * (held_v - low_v) / (high_v - low_v)
+    return held, scaled, held_v
 
 
 def extend_decaying_tail(values_v, samples_per_ui, span_ui=TAIL_FIT_UI, floor_v=TAIL_END_V):
@@ -224,7 +251,8 @@ class LinkModel:
         self.crossing_s = 0.5 * (_crossing_s(rise, middle_v) + _crossing_s(fall, -middle_v))
 
     @classmethod
-    def from_corner_data(cls, data, line_gain=1.0):
+    def from_corner_data(cls, data, line_gain=1.0, rise_hold_ui=RISE_HOLD_UI):
+        """The model of one corner. rise_hold_ui None keeps the edges as measured."""
         if not isinstance(data, dict):
             raise ModelDataError("corner data must be a dict")
         if _field(data, ("format",)) != CORNER_DATA_FORMAT:
@@ -247,6 +275,9 @@ class LinkModel:
         _check_settled("levels.settled_high_v", _number(data, "levels", "settled_high_v"), high_v, swing_v)
         _check_settled("edges.rise_v at its end", rise_v[-1], high_v, swing_v)
         _check_settled("edges.fall_v at its end", fall_v[-1], low_v, swing_v)
+        if rise_hold_ui is not None:
+            rise_v, fall_v, high_v = hold_rise_tail(rise_v, fall_v, samples_per_ui, rise_hold_ui)
+        swing_v = high_v - low_v
         rise = EdgeResponse(rise_v - low_v, swing_v, step_s)
         fall = EdgeResponse(fall_v - high_v, -swing_v, step_s)
 

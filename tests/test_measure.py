@@ -17,12 +17,9 @@ from stolvo.measure import (
     OutsideWaveformError,
     TooFewBitsError,
     WaveformFileError,
-    align_samples_to_bits,
-    compare_bits,
     cpu_seconds_per_bit,
     crossing_times,
     energy_per_bit_j,
-    eye_at_instants,
     read_wrdata,
     sample_at,
     words_to_bits,
@@ -140,146 +137,8 @@ def test_sample_at_rejects_instant_outside(instant_s):
 
 # ALIGNMENT OF DECISIONS
 
-@pytest.mark.parametrize("offset", [3, 27])
-def test_align_finds_offset_despite_errors(offset):
-    sent = prbs9(200)
-    decisions = sent[offset:offset + 64].copy()
-    decisions[[5, 20, 40]] ^= 1
-
-    assert align_samples_to_bits(decisions, sent, 32) == offset
-
-
-def test_align_rejects_periodic_stream():
-    sent = np.tile([0, 1], 100)
-    with pytest.raises(AmbiguousAlignment):
-        align_samples_to_bits(sent[:64], sent, 16)
-
-
-@pytest.mark.parametrize("value", [0, 1])
-def test_align_rejects_constant_decisions(value):
-    with pytest.raises(ConstantStream):
-        align_samples_to_bits(np.full(64, value), prbs9(200), 32)
-
-
-def test_align_rejects_short_sent_stream():
-    sent = prbs9(80)
-    with pytest.raises(TooFewBitsError):
-        align_samples_to_bits(sent[:64], sent, 32)
-
 
 # EYE
-
-def piecewise_eye(bits, levels, shifts, rise_s=20e-12):
-    points = [(0.0, levels[0])]
-    for k in range(1, len(bits)):
-        if levels[k] != levels[k - 1]:
-            boundary = k * UI_S + shifts.get(k, 0.0)
-            points.append((boundary - rise_s / 2, levels[k - 1]))
-            points.append((boundary + rise_s / 2, levels[k]))
-    points.append((len(bits) * UI_S, levels[-1]))
-    time, voltage = zip(*points)
-    return np.array(time), np.array(voltage)
-
-
-def run_middle(bits, value, indices):
-    for k in indices:
-        if np.all(bits[k - 1:k + 2] == value):
-            return k
-    raise AssertionError("pattern has no such run")
-
-
-def edge_indices(bits, rising):
-    wanted = (0, 1) if rising else (1, 0)
-    return [k for k in range(1, len(bits)) if (bits[k - 1], bits[k]) == wanted]
-
-
-def known_eye(swap_order):
-    bits = prbs9(120)
-    levels = np.where(bits == 1, 0.4, 0.1)
-    inside = range(3, len(bits) - 3)
-    if swap_order:
-        inside = inside[::-1]
-    weak_one = run_middle(bits, 1, inside)
-    strong_zero = run_middle(bits, 0, inside)
-    levels[weak_one] = 0.35
-    levels[strong_zero] = 0.15
-
-    rises = edge_indices(bits, True)
-    falls = edge_indices(bits, False)
-    early, late = (-5e-12, 7e-12) if not swap_order else (7e-12, -5e-12)
-    shifts = {rises[3]: early, falls[3]: early, rises[-4]: late, falls[-4]: late}
-
-    time, voltage = piecewise_eye(bits, levels, shifts)
-    used = np.arange(2, len(bits) - 2)
-    instants = (used + 0.5) * UI_S
-    return time, voltage, instants, bits[used], weak_one - 2, strong_zero - 2
-
-
-@pytest.mark.parametrize("swap_order", [False, True])
-def test_eye_of_piecewise_pattern(swap_order):
-    time, voltage, instants, bits, weak_one, strong_zero = known_eye(swap_order)
-
-    eye = eye_at_instants(time, voltage, instants, bits, UI_S)
-
-    assert eye.height_v == pytest.approx(0.2, abs=1e-9)
-    assert eye.lowest_one_v == pytest.approx(0.35, abs=1e-9)
-    assert eye.highest_zero_v == pytest.approx(0.15, abs=1e-9)
-    assert eye.lowest_one_index == weak_one
-    assert eye.highest_zero_index == strong_zero
-    assert eye.width_ui == pytest.approx((62.5 - 12) / 62.5, abs=1e-6)
-    assert eye.left_offset_s == pytest.approx(-31.25e-12 + 7e-12, abs=1e-16)
-    assert eye.right_offset_s == pytest.approx(31.25e-12 - 5e-12, abs=1e-16)
-    assert eye.centre_offset_s == pytest.approx(1e-12, abs=1e-16)
-
-
-def test_eye_scales_with_swing():
-    time, voltage, instants, bits, _, _ = known_eye(False)
-
-    eye = eye_at_instants(time, 0.5 * voltage, instants, bits, UI_S)
-
-    assert eye.height_v == pytest.approx(0.1, abs=1e-9)
-    assert eye.width_ui == pytest.approx((62.5 - 12) / 62.5, abs=1e-6)
-
-
-def test_eye_sampled_late_is_off_centre():
-    time, voltage, instants, bits, _, _ = known_eye(False)
-
-    eye = eye_at_instants(time, voltage, instants + 10e-12, bits, UI_S)
-
-    assert eye.centre_offset_s == pytest.approx(-9e-12, abs=1e-16)
-    assert eye.width_ui == pytest.approx((62.5 - 12) / 62.5, abs=1e-6)
-
-
-def test_closed_eye_reports_negative_height():
-    time, voltage, instants, bits, _, _ = known_eye(False)
-
-    eye = eye_at_instants(time, voltage, instants, 1 - bits, UI_S)
-
-    assert eye.height_v == pytest.approx(-0.3, abs=1e-9)
-    assert eye.width_ui == 0.0
-    assert eye.centre_offset_s is None
-
-
-def test_eye_rejects_too_few_ones():
-    time, voltage, instants, bits, _, _ = known_eye(False)
-    keep = np.concatenate((np.flatnonzero(bits == 1)[:15], np.flatnonzero(bits == 0)))
-    keep.sort()
-    with pytest.raises(TooFewBitsError):
-        eye_at_instants(time, voltage, instants[keep], bits[keep], UI_S)
-
-
-def test_eye_rejects_scan_beyond_waveform():
-    time, voltage, instants, bits, _, _ = known_eye(False)
-    with pytest.raises(OutsideWaveformError):
-        eye_at_instants(time, voltage, instants - 2 * UI_S, bits, UI_S)
-
-
-def test_eye_rejects_eye_wider_than_scan():
-    bits = prbs9(120)
-    time, voltage = piecewise_eye(np.repeat(bits, 4), np.repeat(np.where(bits == 1, 0.4, 0.1), 4), {})
-    instants = (4 * np.arange(2, len(bits) - 2) + 2) * UI_S
-    with pytest.raises(EyeScanError):
-        eye_at_instants(time, voltage, instants, bits[2:-2], UI_S)
 
 
 # ENERGY
@@ -369,68 +228,6 @@ def test_words_to_bits_rejects_bad_words(words):
         words_to_bits(words)
 
 
-@pytest.mark.parametrize("offset", [0, 37, 100])
-def test_compare_counts_one_flipped_bit(offset):
-    sent = prbs9(420)
-    received = sent[offset:offset + 300].copy()
-    received[100] ^= 1
-
-    result = compare_bits(sent, received)
-
-    assert result.offset == offset
-    assert result.bits_compared == 268
-    assert result.bit_errors == 1
-    assert result.first_error_index == 100
-    assert result.aligned_run == 100
-
-
-def test_compare_clean_stream():
-    sent = prbs9(420)
-
-    result = compare_bits(sent, sent[5:305])
-
-    assert (result.offset, result.bits_compared, result.bit_errors) == (5, 268, 0)
-    assert result.first_error_index is None
-    assert result.aligned_run == 300
-
-
-@pytest.mark.parametrize("value", [0, 1])
-def test_compare_rejects_divider_in_reset(value):
-    with pytest.raises(ConstantStream):
-        compare_bits(prbs9(420), np.full(300, value))
-
-
-def test_compare_rejects_periodic_stream():
-    sent = np.tile([0, 1], 200)
-    with pytest.raises(AmbiguousAlignment):
-        compare_bits(sent, sent[:300])
-
-
-def test_compare_rejects_error_in_alignment_bits():
-    sent = prbs9(420)
-    received = sent[37:337].copy()
-    received[10] ^= 1
-    with pytest.raises(AlignmentError) as caught:
-        compare_bits(sent, received)
-    assert type(caught.value) is AlignmentError
-
-
-@pytest.mark.parametrize("received_end", [421, 32])
-def test_compare_rejects_short_streams(received_end):
-    sent = prbs9(420)
-    received = np.concatenate((sent, prbs9(10, seed=0x0A5)))[:received_end]
-    with pytest.raises(TooFewBitsError):
-        compare_bits(sent, received)
-
-
-def test_compare_rejects_non_binary_bits():
-    sent = prbs9(420)
-    received = sent[:300].copy()
-    received[200] = 2
-    with pytest.raises(InvalidInputError):
-        compare_bits(sent, received)
-
-
 # SIMULATION COST
 
 def test_cpu_seconds_per_bit():
@@ -459,38 +256,6 @@ def byte_waves(values, vdd=0.7, period=500e-12, change=60e-12, edge=10e-12, step
             levels[time >= start] = vdd * ((value >> bit) & 1)
         bits.append(levels)
     return time, bits, clock
-
-
-def test_sample_bytes_reads_the_byte_held_before_each_edge():
-    values = [0x01, 0x80, 0x5A, 0xC3]
-    time, bits, clock = byte_waves(values)
-    edges, read = measure.sample_bytes(time, bits, clock, 0.7, before_s=10e-12)
-    assert edges[0] == pytest.approx(500e-12 + 5e-12, abs=1e-12)
-    # the byte launched after edge n is read at edge n + 1
-    assert list(read[:4]) == values
-
-
-def test_sample_bytes_sees_a_swapped_bit_order():
-    values = [0x01, 0x80, 0x5A, 0xC3]
-    time, bits, clock = byte_waves(values)
-    _, read = measure.sample_bytes(time, bits[::-1], clock, 0.7, before_s=10e-12)
-    assert list(read[:4]) != values
-    assert read[0] == 0x80
-
-
-def test_sample_bytes_refuses_a_bit_at_the_threshold():
-    time, bits, clock = byte_waves([0x0F, 0xF0])
-    bits[3] = np.full_like(time, 0.35)
-    with pytest.raises(measure.MeasurementError):
-        measure.sample_bytes(time, bits, clock, 0.7, before_s=10e-12)
-
-
-def test_sample_bytes_needs_eight_bits_and_a_clock():
-    time, bits, clock = byte_waves([0x0F, 0xF0])
-    with pytest.raises(measure.InvalidInputError):
-        measure.sample_bytes(time, bits[:7], clock, 0.7, before_s=10e-12)
-    with pytest.raises(measure.NoCrossingError):
-        measure.sample_bytes(time, bits, np.zeros_like(time), 0.7, before_s=10e-12)
 
 
 def test_sample_bytes_after_fall_reads_the_byte_of_the_same_period():

@@ -93,7 +93,7 @@ def only_coupling(state, edge, shape):
 
 @pytest.fixture(scope="module")
 def good():
-    return LinkModel.from_corner_data(corner_data())
+    return LinkModel.from_corner_data(corner_data(), rise_hold_ui=None)
 
 
 # PRBS9
@@ -217,7 +217,7 @@ def test_coupled_response_follows_the_victim_state():
     coupling = quiet_coupling()
     coupling["victim_low", "fall"] = shape_low
     coupling["victim_high", "fall"] = shape_high
-    link = LinkModel.from_corner_data(corner_data(coupling=coupling, aggressor_boundary_s=FIRST_BIT_S + 20e-12))
+    link = LinkModel.from_corner_data(corner_data(coupling=coupling, aggressor_boundary_s=FIRST_BIT_S + 20e-12), rise_hold_ui=None)
     time_s = np.arange(0, 3 * UI_S, 1e-12)
     instants_s = FIRST_BIT_S + 5 * UI_S + 20e-12 + time_s
     quiet = np.zeros(12, dtype=int)
@@ -269,7 +269,7 @@ def rc_worst_levels(phase_s, rise_tau_s=RISE_TAU_S, fall_tau_s=FALL_TAU_S):
 
 @pytest.mark.parametrize("phase_s", [23e-12, 30e-12, 40e-12, 55e-12])
 def test_worst_levels_match_first_order_edges(phase_s):
-    link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()))
+    link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), rise_hold_ui=None)
     lowest_one, highest_zero = link.worst_levels(DELAY_S + phase_s)
     expected_one, expected_zero = rc_worst_levels(phase_s)
     assert lowest_one == pytest.approx(expected_one, abs=1e-6)
@@ -279,11 +279,11 @@ def test_worst_levels_match_first_order_edges(phase_s):
 @pytest.mark.parametrize("case", ["rise and fall swapped", "half gain"])
 def test_wrong_channel_fails_the_closed_form(case):
     if case == "half gain":
-        link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), line_gain=0.5)
+        link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), line_gain=0.5, rise_hold_ui=None)
     else:
         link = LinkModel.from_corner_data(corner_data(
             rise=lambda t: exponential_edge(t, FALL_TAU_S), fall=lambda t: exponential_edge(t, RISE_TAU_S),
-            coupling=quiet_coupling()))
+            coupling=quiet_coupling()), rise_hold_ui=None)
     lowest_one, highest_zero = link.worst_levels(DELAY_S + 23e-12)
     expected_one, expected_zero = rc_worst_levels(23e-12)
     assert abs(lowest_one - expected_one) > 5e-3 or abs(highest_zero - expected_zero) > 5e-3
@@ -312,7 +312,8 @@ def test_worst_crosstalk_by_victim_state():
 
     for state, expected_one_v in (("victim_high", held_v + 2 * dip_v), ("victim_low", rising_one_v + 2 * dip_v)):
         link = LinkModel.from_corner_data(corner_data(
-            coupling=only_coupling(state, "fall", dip), aggressor_boundary_s=FIRST_BIT_S + offset_s))
+            coupling=only_coupling(state, "fall", dip), aggressor_boundary_s=FIRST_BIT_S + offset_s),
+            rise_hold_ui=None)
         lowest_one, highest_zero = link.worst_levels(phase_s)
         assert lowest_one == pytest.approx(expected_one_v, abs=1e-6)
         assert highest_zero == pytest.approx(expected_zero_v, abs=1e-6)
@@ -595,3 +596,29 @@ def test_tail_that_does_not_decay_is_left_alone(shape):
                 "growing": 0.001 * np.exp(age_ui / 10),
                 "sign": 0.004 * np.cos(age_ui / 3)}[shape]
     assert np.array_equal(model.extend_decaying_tail(values_v, samples_per_ui), values_v)
+
+
+# HELD RISE
+
+def test_rise_is_held_three_ui_after_its_crossing():
+    samples_per_ui = 125
+    step_s = UI_S / samples_per_ui
+    time_s = np.arange(48 * samples_per_ui + 1) * step_s
+    rise_v = LOW_V + SWING_V * (1 - np.exp(-time_s / 60e-12))
+    fall_v = LOW_V + SWING_V * np.exp(-time_s / 10e-12)
+    held, scaled, high_v = model.hold_rise_tail(rise_v, fall_v, samples_per_ui)
+    crossing = int(np.flatnonzero(rise_v >= LOW_V + SWING_V / 2)[0])
+    expected_v = LOW_V + SWING_V * (1 - np.exp(-time_s[crossing + 3 * samples_per_ui] / 60e-12))
+    assert high_v == pytest.approx(expected_v, abs=1e-12)
+    assert held[-1] == high_v and held[:crossing].tolist() == rise_v[:crossing].tolist()
+    assert scaled[0] == pytest.approx(high_v) and scaled[-1] == pytest.approx(LOW_V, abs=1e-6)
+    # a slower rise is held further from the settled level
+    _, _, slower_v = model.hold_rise_tail(LOW_V + SWING_V * (1 - np.exp(-time_s / 120e-12)),
+                                          fall_v, samples_per_ui)
+    assert slower_v < high_v
+
+
+def test_held_rise_needs_a_crossing():
+    flat = np.zeros(6001)
+    with pytest.raises(model.ModelDataError):
+        model.hold_rise_tail(flat, flat + 0.3, 125)

@@ -12,7 +12,6 @@ from stolvo.measure import (
     best_decoding_phase,
     compare_words,
     decode_levels,
-    eye_at_instants,
     slicer_eye,
     split_errors,
     worse_slicer,
@@ -65,16 +64,18 @@ def test_slicer_eye_width_at_a_low_reference():
     assert eye.zero_margin_v == pytest.approx(0.03, abs=1e-9)
 
 
-def test_floating_threshold_is_wider_than_the_slicer_eye():
+def test_a_floating_threshold_would_read_the_whole_ui():
+    # the ramps cross mid-swing on the boundaries, so a threshold free to move with time
+    # separates the levels over the whole UI, while the slicer at 0.13 V sees 0.744 UI
     bits = prbs.prbs9(200).astype(np.int8)
     time, voltage = ramp_wave(bits, 20e-12)
     instants, expected = centre_samples(bits)
 
-    floating = eye_at_instants(time, voltage, instants, expected, UI_S)
-    fixed = slicer_eye(time, voltage, instants, expected, 0.13, UI_S)
+    middle = slicer_eye(time, voltage, instants, expected, 0.25, UI_S)
+    low = slicer_eye(time, voltage, instants, expected, 0.13, UI_S)
 
-    assert floating.width_ui == pytest.approx(1.0, abs=2e-3)
-    assert fixed.width_ui < floating.width_ui - 0.2
+    assert middle.width_ui == pytest.approx(1.0, abs=2e-3)
+    assert low.width_ui < middle.width_ui - 0.2
 
 
 def test_slicer_eye_sees_a_mirrored_reference():

@@ -24,10 +24,17 @@ threshold with no second supply. The receiver is unterminated.
 
 The blocks, their ports and their timing are listed in `doc/blocks.rst`. Each
 block is one hand-written SPICE subcircuit in `circuits/`, and the TX and RX tops
-are in `circuits/tops/`. The logic is SystemVerilog in `rtl/`. The channel model,
-the bench decks and the behavioural stand-ins used for bring-up are in
-`benches/`. The Python package `stolvo/` holds the lane bench script, the
-measurements, the channel functions and the PRBS reference.
+are in `circuits/tops/`. The logic is SystemVerilog in `rtl/`: the PRBS9 source,
+the 16:8 and 8:16 stages, one PRBS9 checker for each slicer, the training
+sequencer with its two loops and the register file, all under one top
+(`stolvo_logic`). The Python package `stolvo/` holds the link model, the block
+runs that feed it, the training harness, and the lane script with its
+measurements.
+
+A lane run starts with short transistor runs of the blocks at the corner, builds
+the link model from them, trains the real logic on that model in Icarus (cocotb),
+and then runs the whole transistor deck on the trained codes, with the 16:8 and
+8:16 stages and the PRBS generator in one d_cosim instance inside the deck.
 
 ## Results
 
@@ -62,12 +69,13 @@ The plots are `doc/plots/channel_loss.png` (channel model) and
 
 The project needs ngspice 45 with its Icarus co-simulation (`ivlng`), Icarus
 Verilog, Yosys with `read_slang`, the ASAP7 kit under `$PDK_ROOT`, Python 3.11
-with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off tool of the
-project. `signoff` runs every bench at every corner and holds each figure to the
-specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that every failure is on the list in `signoff/pending`.
+with numpy, scipy, matplotlib, pytest and cocotb 2.1, and `signoff`, the sign-off
+tool of the project. `signoff` runs every bench at every corner and holds each
+figure to the specification. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
-Run the transistor lane at the typical corner:
+Run the transistor lane at the typical corner (block runs, training on the model,
+then the lane deck, at nominal and doubled wire loads):
 
     make lane
 
@@ -76,6 +84,6 @@ what CI runs through `.ci/run`:
 
     make test
 
-Other targets are `make txchain` and `make deser` (the TX chain and deserialiser
-benches at their corners), `make channel`, `make lane-standin` (the lane with
-every block replaced by its behavioural stand-in) and `make plots`.
+Other targets are `make blocks` (block runs, model and training at tt), `make
+logic` (the logic bench around the model), `make txchain` and `make deser` (the TX
+chain and deserialiser benches at their corners), `make channel` and `make plots`.
