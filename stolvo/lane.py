@@ -29,6 +29,7 @@ class Codes:
     ref_a: int
     ref_b: int
     slip: int
+    first_sample_phase: int
     source: str
 
 
@@ -378,8 +379,18 @@ def preset_lines(corner, codes):
     """.ic lines for the reference network, the code ties and the clock_rx self-bias."""
     run_dir = corner.run_dir / "presets"
     run_dir.mkdir(parents=True, exist_ok=True)
-    run_ngspice(preset_deck(corner, codes, run_dir))
-    presets_v = preset_levels(run_dir / "preset_op.txt")
+    try:
+        run_ngspice(preset_deck(corner, codes, run_dir))
+        presets_v = preset_levels(run_dir / "preset_op.txt")
+    except SystemExit as error:
+        # Without an operating point the references start from ground and settle in about
+        # 6 ns at the slow corners, before the compared bits begin.
+        print(f"note: no operating point for the presets ({error}), the references start at 0 V")
+        presets_v = {f"ref_{slicer}{bit}": corner.vdd_v * ((code >> bit) & 1)
+                     for slicer, code in (("a", codes.ref_a), ("b", codes.ref_b)) for bit in range(6)}
+        for step in range(80):
+            presets_v[f"trim{step}"] = corner.vdd_v if step < codes.trim else 0.0
+        return [f".ic v({name})={level_v:.6g}" for name, level_v in sorted(presets_v.items())]
     for step in range(80):
         presets_v[f"trim{step}"] = corner.vdd_v if step < codes.trim else 0.0
     print(f"note: {len(presets_v)} nodes preset, ref_a {presets_v['xrx.ref_a'] * 1e3:.1f} mV, "
@@ -526,7 +537,9 @@ def trained_codes(corner, data):
     print(f"training_failed = {int(result.failed)}")
     if not result.locked or result.failed:
         raise SystemExit("lane: training on the model did not lock, so there are no trained codes")
+    first_sample = result.byte_phase - pipeline.RX_FIRST_BYTE_SAMPLE
     return Codes(trim=result.trim, ref_a=result.ref_a, ref_b=result.ref_b, slip=result.slip,
+                 first_sample_phase=first_sample % pipeline.WORD_SAMPLES,
                  source="trained by the logic on the model of this corner")
 
 
@@ -750,7 +763,10 @@ def main(argv=None):
         return 0
 
     # TRANSISTOR LANE
-    framing = pipeline.release_between_edges(data, codes.trim, timeline.rx_release_after_s)
+    # The release keeps the model's place in the 16-sample word of the divider, or the
+    # trained slip would frame the words a whole number of samples away.
+    framing = pipeline.release_between_edges(data, codes.trim, timeline.rx_release_after_s,
+                                             codes.first_sample_phase)
     first_edge_s = pipeline.tx_ck2_rise_s(data, 0)
     logic = LogicRun(build_logic(corner.run_dir, codes.slip),
                      *logic_releases(data, codes, framing, timeline))

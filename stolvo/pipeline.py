@@ -7,6 +7,7 @@ import numpy as np
 UI_S = 62.5e-12
 BYTE_BITS = 8
 CK2_PERIOD_S = BYTE_BITS * UI_S
+WORD_SAMPLES = 16
 
 
 class PipelineError(ValueError):
@@ -85,11 +86,21 @@ class RxFraming:
         return self.ck2_rise_sample(byte_index) + BYTE_BITS // 2
 
 
-def release_between_edges(corner_data, trim_code, not_before_s):
-    """Release instant of the RX divider reset at or after not_before_s, and its first sample."""
+def release_between_edges(corner_data, trim_code, not_before_s, first_sample_phase=None):
+    """Release instant of the RX divider reset at or after not_before_s, and its first sample.
+
+    The divider counts 16 samples a word, so a lane that must keep the word framing of a
+    trained model passes first_sample_phase, the model's first sample modulo 16, and the
+    release moves on to the next edge that gives the same phase.
+    """
     sample = 0
     while sample_time_s(corner_data, trim_code, sample) < not_before_s:
         sample += 2
+    if first_sample_phase is not None:
+        if first_sample_phase % 2:
+            raise PipelineError("the first sample after a release is a ckp sample, so it is even")
+        while (sample + 2 - first_sample_phase) % WORD_SAMPLES:
+            sample += 2
     rise_s = sample_time_s(corner_data, trim_code, sample)
     next_s = sample_time_s(corner_data, trim_code, sample + 1)
     return RxFraming(release_s=0.5 * (rise_s + next_s), first_sample=sample + 2)

@@ -92,7 +92,7 @@ def test_logic_lines_hold_one_instance_behind_resistors_and_kit_gates():
 def test_logic_resets_leave_between_the_edges_they_meet():
     data = {"tx_ck2_rise_s": [1.322e-9], "ck8_rise0_s": 0.5e-9,
             "trim": {"codes": [40], "ckp_delay_s": [199.3e-12], "ckn_delay_s": [138.7e-12]}}
-    codes = lane.Codes(trim=40, ref_a=32, ref_b=32, slip=0, source="test")
+    codes = lane.Codes(trim=40, ref_a=32, ref_b=32, slip=0, first_sample_phase=0, source="test")
     timeline = lane.Timeline()
     framing = lane.pipeline.release_between_edges(data, 40, timeline.rx_release_after_s)
     tx_release_s, rx_release_s = lane.logic_releases(data, codes, framing, timeline)

@@ -63,3 +63,17 @@ def test_byte_framing_counts_from_the_first_sample():
     assert framing.byte_samples(0).tolist() == list(range(12, 20))
     assert framing.byte_samples(2).tolist() == list(range(28, 36))
     assert framing.ck2_fall_sample(1) - framing.ck2_rise_sample(1) == 4
+
+
+@pytest.mark.parametrize("phase", [0, 6, 14])
+def test_release_keeps_the_word_phase_of_the_model(phase):
+    data = corner_data()
+    framing = pipeline.release_between_edges(data, 40, 1.5e-9, first_sample_phase=phase)
+    plain = pipeline.release_between_edges(data, 40, 1.5e-9)
+    assert framing.first_sample % 16 == phase
+    assert plain.first_sample <= framing.first_sample < plain.first_sample + 16
+
+
+def test_release_refuses_an_odd_word_phase():
+    with pytest.raises(PipelineError):
+        pipeline.release_between_edges(corner_data(), 40, 1.5e-9, first_sample_phase=3)
