@@ -38,32 +38,43 @@ and then runs the whole transistor deck on the trained codes, with the 16:8 and
 
 ## Results
 
-The table gives the lane figures printed by `signoff run` on
-`signoff/stolvo.toml` in a clean clone (CI), on 2026-12-19. Every lane figure
-comes from the schematic (transistor lane, pre-layout), and the channel loss
-from the channel model. The trim and reference codes (40, 32, 32) were chosen by
-hand at tt and are used unchanged at every corner, because the training logic is
-not built yet. A short transient proves no low error rate: each corner compares
-272 bits.
+The table gives the figures of the trained lane from `signoff sim` runs of the
+`lane` bench at each corner on 2026-12-20, one corner a run, with the link model
+and the logic trained on it inside each run. Lane figures come from the schematic
+(transistor lane, pre-layout), the 1e-15 estimate and the training time from the
+model and the logic. A short transient proves no low error rate: each corner
+compares 128 bits end to end at the trained slip. The bit errors of these runs
+come from a release of the RX divider at a different place in the divider's
+16-sample word than in the model, which put the words 2 bits off the trained
+slip. The release now keeps the model's place (doc/failures/rx_release_word_phase.rst),
+and `signoff run` in CI gives the figures of the present lane; the pending list
+says which rows that run left unmet.
 
-| Figure | tt | ss | ss_cold | ff | Limit |
-|---|---|---|---|---|---|
-| Bits compared | 272 | no alignment | 272 | 272 | at least 128 |
-| Bit errors | 0 | no alignment | 0 | 0 | 0 |
-| Eye height at the slicer input, mV | 289.6 | -6.2 | 163.9 | 330.1 | at least 120 at ss and ss_cold |
-| Eye width at the slicer input, UI | 0.867 | 0 | 0.722 | 0.931 | at least 0.55 at ss and ss_cold |
-| Energy, pJ/bit | 0.0765 | 0.0649 | 0.0632 | 0.0869 | at most 0.5 at tt (0.3 stretch) |
-| CPU seconds per simulated bit | 3.2 | 3.1 | 3.1 | 4.0 | |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Trained codes (trim, ref A, ref B, slip) | 62, 22, 22, 6 | 23, 24, 24, 6 | 28, 35, 36, 5 | |
+| Training time, us (model and logic) | 4.92 | 4.88 | 5.22 | at most 10 |
+| Eye at 1e-15, UI (model estimate, 2 mV and 0.5 ps rms) | 0.256 | 0 | 0.648 | at least 0.15 at ss and ss_cold |
+| Bits compared | 128 | 128 | 128 | at least 128 |
+| Bit errors (before the release fix), TX and RX | 57 (0 TX) | 57 (0 TX) | 57 (0 TX) | 0 |
+| Eye height, worse slicer, mV | 322.6 | 197.4 | 387.4 | at least 120 at ss and ss_cold |
+| Eye width at the slicer's reference, UI | 0.801 | 0.576 | 0.886 | at least 0.55 at ss and ss_cold |
+| Model against schematic, height and width, % | 16.2, 2.4 | 1.1, 9.4 | 1.3, 0.6 | at most 20 |
+| Energy, pJ/bit | 0.114 | 0.087 | 0.117 | at most 0.5 at tt (0.3 stretch) |
+| Clock path from ck8 to ckp at the trained code, ps | 251 | 283 | 168 | |
+| Slicer clock spacing, ps | 63.06 | 63.06 | 62.88 | 62.5 within 2 |
+| CPU seconds of the whole run (per simulated bit of the deck) | 1653 (4.6) | 1687 (4.6) | 2020 (6.0) | |
 
-The channel loss at 8 GHz is 2.4999 dB at tt (2.45 to 2.55 dB). At ss the
-sampling edge lands at the end of the eye on the tt codes, so the comparison
-cannot align there. With every wire load doubled (stretch rows) the tt and ss
-lanes cannot align either, and the tt energy is 0.0824 pJ/bit. Those margins wait
-for trained codes. Every row not yet met, and every part not yet built, is listed
-with its reason in `signoff/pending`.
+The ss_cold run and the runs with every wire load doubled are in the CI run. At
+ss and ss_cold the model's peak-distortion worst case is closed although the eye
+of the same model on the lane's bits agrees with the transistors within 10
+percent (doc/model.rst). The channel loss at 8 GHz is 2.4999 dB at tt (channel
+model, 2.45 to 2.55 dB). Every row not yet met, and every part not yet built, is
+listed with its reason in `signoff/pending`.
 
-The plots are `doc/plots/channel_loss.png` (channel model) and
-`doc/plots/eye_tt.png` (schematic, the lane at tt).
+The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
+(schematic, the first lane at tt), `doc/plots/bathtub_ss.png` (model, block runs
+at ss) and `doc/plots/training_ss.png` (model and logic, block runs at ss).
 
 ## Commands
 
