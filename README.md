@@ -38,37 +38,39 @@ and then runs the whole transistor deck on the trained codes, with the 16:8 and
 
 ## Results
 
-The table gives the figures of the trained lane from `signoff sim` runs of the
-`lane` bench at each corner on 2026-12-20, one corner a run, with the link model
-and the logic trained on it inside each run. Lane figures come from the schematic
-(transistor lane, pre-layout), the 1e-15 estimate and the training time from the
-model and the logic. A short transient proves no low error rate: each corner
-compares 128 bits end to end at the trained slip. The bit errors of these runs
-come from a release of the RX divider at a different place in the divider's
-16-sample word than in the model, which put the words 2 bits off the trained
-slip. The release now keeps the model's place (doc/failures/rx_release_word_phase.rst),
-and `signoff run` in CI gives the figures of the present lane; the pending list
-says which rows that run left unmet.
+The table gives the figures printed by `signoff run` on `signoff/stolvo.toml` in a
+clean clone through `.ci/run` on 2026-12-20, which ended SIGNOFF FAIL only on the
+planted logic fault (below) and with every other failure on the pending list.
+Lane figures come from the schematic (transistor lane, pre-layout, on the codes
+that the logic trained on the model of the same corner), the 1e-15 estimate and
+the training time from the model and the logic. A short transient proves no low
+error rate: each corner compares 128 bits end to end at the trained slip.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Trained codes (trim, ref A, ref B, slip) | 62, 22, 22, 6 | 23, 24, 24, 6 | 28, 35, 36, 5 | |
-| Training time, us (model and logic) | 4.92 | 4.88 | 5.22 | at most 10 |
-| Eye at 1e-15, UI (model estimate, 2 mV and 0.5 ps rms) | 0.256 | 0 | 0.648 | at least 0.15 at ss and ss_cold |
-| Bits compared | 128 | 128 | 128 | at least 128 |
-| Bit errors (before the release fix), TX and RX | 57 (0 TX) | 57 (0 TX) | 57 (0 TX) | 0 |
-| Eye height, worse slicer, mV | 322.6 | 197.4 | 387.4 | at least 120 at ss and ss_cold |
-| Eye width at the slicer's reference, UI | 0.801 | 0.576 | 0.886 | at least 0.55 at ss and ss_cold |
-| Model against schematic, height and width, % | 16.2, 2.4 | 1.1, 9.4 | 1.3, 0.6 | at most 20 |
-| Energy, pJ/bit | 0.114 | 0.087 | 0.117 | at most 0.5 at tt (0.3 stretch) |
-| Clock path from ck8 to ckp at the trained code, ps | 251 | 283 | 168 | |
-| Slicer clock spacing, ps | 63.06 | 63.06 | 62.88 | 62.5 within 2 |
-| CPU seconds of the whole run (per simulated bit of the deck) | 1653 (4.6) | 1687 (4.6) | 2020 (6.0) | |
+| Figure | tt | ss | ss_cold | ff | Limit |
+|---|---|---|---|---|---|
+| Trained codes (trim, ref A, ref B, slip) | 62, 30, 29, 6 | 23, 24, 24, 6 | 37, 25, 25, 6 | 29, 36, 36, 5 | |
+| Training time, us (model and logic) | 4.96 | 4.88 | 5.08 | 5.22 | at most 10 |
+| Eye at 1e-15, UI (model estimate, 2 mV and 0.5 ps rms) | 0.398 | 0 | 0 | 0.695 | at least 0.15 at ss and ss_cold |
+| Bits compared | 128 | 128 | 128 | 128 | at least 128 |
+| Bit errors (TX, RX) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 |
+| Eye height, worse slicer, mV | 322.9 | 197.3 | 211.4 | 388.0 | at least 120 at ss and ss_cold |
+| Eye width at the slicer's reference, UI | 0.773 | 0.583 | 0.574 | 0.886 | at least 0.55 at ss and ss_cold |
+| Model against schematic, height and width, % | 8.3, 0.9 | 1.1, 8.0 | 4.3, 5.8 | 1.5, 4.0 | at most 20 |
+| Energy, pJ/bit | 0.1137 | 0.0872 | 0.0869 | 0.1173 | at most 0.5 at tt (0.3 stretch) |
+| Clock path from ck8 to ckp at the trained code, ps | 251 | 283 | 277 | 168 | |
+| Its drift per 10 mV of vdd_rx, ps | -3.0 | -2.3 | -3.0 | -1.3 | |
+| Slicer clock spacing, ps | 63.06 | 63.06 | 62.75 | 62.85 | 62.5 within 2 |
+| CPU seconds of the lane run (per simulated bit of the deck) | 1718 (4.7) | 1653 (4.5) | 1760 (4.4) | 2032 (5.9) | |
 
-The ss_cold run and the runs with every wire load doubled are in the CI run. At
-ss and ss_cold the model's peak-distortion worst case is closed although the eye
-of the same model on the lane's bits agrees with the transistors within 10
-percent (doc/model.rst). The channel loss at 8 GHz is 2.4999 dB at tt (channel
+With every wire load doubled the tt lane compared 128 bits with no error, with an
+eye of 324.8 mV and 0.709 UI and 0.1196 pJ/bit. At ss with doubled loads the
+block run could not count the ck8 marker through the clock path at trim code 80,
+so that lane and its stretch rows gave no figure. At ss and ss_cold the model's
+peak-distortion worst case is closed, although the model's eye on the lane's own
+bits agrees with the transistors within 10 percent (doc/model.rst). The logic
+bench fails 4 of its cases for the same reason and for the offset cases
+(doc/training.rst), so the planted checker fault, which needs a passing bench to
+be caught, is listed too. The channel loss at 8 GHz is 2.4999 dB at tt (channel
 model, 2.45 to 2.55 dB). Every row not yet met, and every part not yet built, is
 listed with its reason in `signoff/pending`.
 
