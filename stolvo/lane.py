@@ -15,8 +15,11 @@ from stolvo import measure, pipeline
 
 ROOT = Path(__file__).resolve().parent.parent
 
-UI_S = 62.5e-12
+UI_S = pipeline.UI_S
 BIT_RATE_HZ = 16e9
+BYTE_BITS = pipeline.BYTE_BITS
+CK2_PERIOD_S = pipeline.CK2_PERIOD_S
+LAUNCH_TOLERANCE_PS = 2.0
 BLOCKS = ("clkdiv_tx", "ser8to4", "mux4to1", "predriver", "driver_nn", "clock_rx",
           "delay_trim", "clock_buf", "clkdiv_rx", "slicer", "ref_ladder", "deser1to4")
 KIT_CELLS = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R",
@@ -697,7 +700,6 @@ def split_by_pad(sent_times_s, sent_words, received_words, comparison, first_edg
     return measure.split_errors(sent_list, pad_list, received_list)
 
 
-BYTE_BITS = 8
 RELEASE_MARGIN_PS = 10.0
 DECISION_DELAY_S = 45e-12
 
@@ -847,9 +849,6 @@ def main(argv=None):
         print(f"lane: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
-
-CK2_PERIOD_S = pipeline.CK2_PERIOD_S
-LAUNCH_TOLERANCE_PS = 2.0
 
 
 if __name__ == "__main__":
