@@ -90,6 +90,22 @@ carry the coupled charge, which is the case the ``victim_high`` run measures
 at that bit, is held by a conducting device and takes the ``victim_low``
 response.
 
+**End of a held-high residual.** The follower holds a high line weakly, so the
+``victim_high`` responses decay slowly (at ss 15 mV is left 10 UI after a
+neighbour's rise). The victim's next fall turns its pull-down on and takes the
+line to the low level from wherever it started, so that residual does not
+outlive the fall. A held-high coupled term is therefore multiplied by the share
+of the fall still to come at its next fall boundary ``t_k``::
+
+    s(t) = 1 - f(t - t_k) / (V_L - V_H),   clipped to [0, 1]
+
+and by zero from ``HANDOVER_UI`` = 2 UI after the fall's mid crossing on, where
+the fall is within 1.2% of its swing at ss. The clip keeps an overshoot of the
+fall from turning the residual over. Without this rule the model carried every
+held-high bump past the victim's falls into its zeros, and the peak-distortion
+worst case was closed at ss and ss_cold (highest zero 276 mV at ss), while the
+lane's transistor eye was 197 mV high.
+
 Sampling and codes
 ------------------
 
@@ -134,11 +150,14 @@ The worst-case levels at a sampling phase come from peak-distortion analysis
 chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits). With edge
 responses the voltage is a sum of terms, each fixed by one pair of consecutive
 bits of the victim and, for the coupled terms, of a neighbour together with
-the victim pair. A dynamic programme over the last victim bit and the last
-neighbour bit therefore gives the exact lowest 1 and highest 0 over every
-pattern, in four states and one step per UI of the record. The two neighbours
-share the coupled responses and their boundaries, so their worst patterns are
-the same and the coupled term counts twice.
+the victim pair, and for a held-high coupled term also of the victim's first
+fall after it. A dynamic programme that runs back from the sample over the victim
+bit, the neighbour bit and the victim's first fall after them therefore gives the
+exact lowest 1 and highest 0 over every pattern, in one step per UI of the
+record. Only falls within ``HANDOVER_UI`` of the sample leave a share, so the fall
+takes one of a few states (none yet, one of the recent boundaries, or older). The
+two neighbours share the coupled responses and their boundaries, so their worst
+patterns are the same and the coupled term counts twice.
 
 The analysis covers every pattern, not only the patterns of PRBS9. With a slow
 rise and a fast fall the lowest 1 ends a long alternating run, because each
@@ -299,6 +318,11 @@ and coupled pulses of a few tens of mV.
        neighbour bits
    * - worst crosstalk by victim state
      - held-high and held-low dips against their closed forms
+   * - end of a held-high residual
+     - a slow bump on a held-high victim follows 1 - f(t) / (V_L - V_H) of an
+       exponential fall and is zero from ``HANDOVER_UI``; a victim held high
+       keeps the whole bump; the worst levels with two-UI held-high pulses
+       match every pattern of 5 victim and 2 x 4 neighbour bits
    * - superposition and receiver
      - a lone pulse is one rise and one delayed fall; the receiver agrees
        with the superposition within 1e-12 V at three trim codes

@@ -105,6 +105,11 @@ another work folder.
      - ss_cold
      - slicer offsets of +40 and -40 mV, then -40 and +40 mV
      - as above, and each reference within 15 mV of its own slicer's centre
+   * - ``half_swing``
+     - ss
+     - line gain 0.5, so the top reference codes lie above every 1 and both
+       slicers see zeros alone there
+     - lock, and each reference within 15 mV of its own slicer's centre
    * - ``closed_channel``
      - ss
      - the receiver whose eye closes only for a lone 1 after eight zeros with
@@ -147,10 +152,11 @@ Results
 
 The bench ran on the stored block runs of ss, ss_cold and ff
 (``tests/cases/corner_*.json``) with the link model as it stands (rise held 3 UI
-after its crossing) and the RTL, by ``python3 -m stolvo.logic_bench`` on
-2026-12-20. It printed ``failures = 4``, ``listed_misses = 1`` and
-``unknown_outputs = 0`` (400 checked cycles of the reset test), in 59 CPU seconds.
-Every figure below comes from the model and the logic.
+after its crossing, a held-high residual ended by the victim's next fall) and the
+RTL, by ``python3 -m stolvo.logic_bench`` on 2026-12-20. It printed
+``failures = 0``, ``listed_misses = 0`` and ``unknown_outputs = 0`` (400 checked
+cycles of the reset test), in 72 CPU seconds. Every figure below comes from the
+model and the logic.
 
 .. list-table:: Cases on the block runs (model and logic)
    :header-rows: 1
@@ -160,50 +166,56 @@ Every figure below comes from the model and the logic.
      - Result
      - Detail
    * - ``corner_ss``
-     - fail
-     - locks at 4.97 µs, but the model's worst-case eye is closed at ss, so the
-       codes cannot lie inside it
+     - pass
+     - lock at 4.99 µs, trim 24, references 21 and 21, slip 6
    * - ``corner_ss_cold``
-     - fail
-     - locks at 5.08 µs, with the same closed worst-case eye
+     - pass
+     - lock at 5.08 µs, trim 36, references 22 and 21, slip 6
    * - ``corner_ff``
      - pass
-     - lock at 5.22 µs, trim 29, references 36 and 36, slip 5
+     - lock at 5.22 µs, trim 29, references 34 and 34, slip 5
    * - ``offsets_a_plus``
-     - fail
-     - references end -18.5 and -22.1 mV from their own slicer's centre
+     - pass
+     - references end -0.7 and -3.5 mV from their own slicer's centre
    * - ``offsets_a_minus``
-     - fail
-     - references end -22.0 and -23.5 mV from their own slicer's centre
+     - pass
+     - references end +3.0 and -12.6 mV from their own slicer's centre
+   * - ``half_swing``
+     - pass
+     - lock at 4.99 µs, trim 23, references 10 and 10, -8.3 and -8.0 mV from
+       their own slicer's centre
    * - ``closed_channel``
-     - listed miss
-     - lock reported; the case channel errs on its pattern at every code, so
-       neither the margin rule nor the 64-word check is sure to see it
+     - pass
+     - failure flag at 4.96 µs in the 64-word check; the case is still listed
+       as a possible miss, because neither the margin rule nor the check is
+       sure to meet the closed pattern
    * - ``middle_off_eye``
      - pass
-     - lock at 4.94 µs, trim 14, density first
+     - lock at 4.94 µs, trim 16, density first
    * - ``middle_code_sequence``
      - pass
-     - 250 errors in 1022 bits at trim 40 and references 32
+     - 255 errors in 1022 bits at trim 40 and references 32
    * - ``dead_line``
      - pass
-     - failure flag at 1.82 µs in deskew
+     - failure flag at 0.23 µs in the density step
    * - ``stuck_slicer``
      - pass
-     - failure flag at 0.23 µs in the density step
+     - failure flag at 0.25 µs in the density step
    * - ``late_framing``
      - pass
      - lock at slip 1, against slip 6 at the nominal framing
    * - ``truncated_eye``
      - pass
-     - lock at trim 28, 19.0 ps from the nearer closed code or end
+     - lock at trim 27, 18.3 ps from the nearer closed code or end
    * - ``code_steps``
      - pass
-     - 6735 code writes in 11 runs, each of one code
+     - 6801 code writes in 11 runs, each of one code
 
 The offsets are measured from the centre of each slicer's worst-case eye in the
-model. At the slow corners that eye is closed, and the references settle in the
-middle of the clean window that PRBS9 shows, 18 to 24 mV from that centre.
+model. With the first edge model that eye was closed at the slow corners, so
+``corner_ss`` and ``corner_ss_cold`` failed and the references settled 18 to
+24 mV from the centres of the closed eyes (the earlier run of this bench, with
+``failures = 4``).
 
 .. list-table:: Training step times on the block runs, µs (model and logic)
    :header-rows: 1
@@ -213,19 +225,19 @@ middle of the clean window that PRBS9 shows, 18 to 24 mV from that centre.
      - ss_cold
      - ff
    * - density
-     - 0.212
+     - 0.227
      - 0.323
      - 0.460
    * - deskew
      - 1.645
-     - 1.634
+     - 1.636
      - 1.643
    * - reference
-     - 1.285
-     - 1.291
-     - 1.295
+     - 1.289
+     - 1.292
+     - 1.293
    * - deskew again
-     - 1.634
+     - 1.635
      - 1.632
      - 1.632
    * - divider reset
@@ -241,9 +253,9 @@ middle of the clean window that PRBS9 shows, 18 to 24 mV from that centre.
      - 0.082
      - 0.082
    * - total
-     - 4.973
-     - 5.077
-     - 5.218
+     - 4.993
+     - 5.080
+     - 5.216
 
 The training plot ``doc/plots/training_ss.png`` shows the codes against time for
 the ss block run.
@@ -252,9 +264,8 @@ Planted fault
 -------------
 
 ``tests/faults/checker_accepts_constant.patch`` is a deliberate test bug that
-makes the PRBS9 checker stop counting a span of constant bits as an error. On
-the synthetic corner data the bench printed ``failures = 4`` with the patch
-applied to a copy of the project, against 2 without it, because a reference
-above every 1 reads as a clean run in the reference sweep. The fault is a
-``[[fault]]`` of ``signoff/stolvo.toml`` on the row logic_bench, which can catch
-it only once the clean bench passes.
+makes the PRBS9 checker stop counting a span of constant bits as an error. With
+the patch applied to a copy of the project the bench printed ``failures = 1``:
+``half_swing`` ended with the failure flag, because the zeros above every 1 read
+as the longest clean run of the reference sweep. The fault is a ``[[fault]]`` of
+``signoff/stolvo.toml`` on the row logic_bench.

@@ -22,6 +22,7 @@ CORNERS = ("ss", "ss_cold", "ff")
 
 TRAINING_LIMIT_US = 10.0
 OFFSET_V = 0.040
+HALF_SWING_GAIN = 0.5
 REFERENCE_CENTRE_V = 0.015
 MIDDLE_TRIM = 40
 MIDDLE_REFERENCE = 32
@@ -233,21 +234,36 @@ def case_corner(runs, corners, corner):
     return verdict(f"corner_{corner}", problems, [result], describe(result))
 
 
+def centred_references(model, result, offsets_v, detail, problems):
+    """Each reference within REFERENCE_CENTRE_V of its own slicer's centre at the trained trim."""
+    for slicer, ref, offset_v in (("a", result.ref_a, offsets_v[0]), ("b", result.ref_b, offsets_v[1])):
+        error_v = model.reference_v(slicer, ref) - reference_centre_v(model, slicer, result.trim, offset_v)
+        detail += f", ref_{slicer} {1e3 * error_v:+.1f} mV from its centre"
+        if abs(error_v) > REFERENCE_CENTRE_V:
+            problems.append(f"ref_{slicer} {1e3 * error_v:+.1f} mV from its own slicer's centre")
+    return detail
+
+
 def case_offsets(runs, corners, name, offsets_v):
     data = corners["ss_cold"]
     result = runs.train(data, training.Case(name=name, slicer_offset_v=offsets_v))
     problems = trained(result)
     detail = describe(result)
     if result.locked:
-        model = LinkModel.from_corner_data(data)
-        for slicer, ref, offset_v in (("a", result.ref_a, offsets_v[0]),
-                                      ("b", result.ref_b, offsets_v[1])):
-            error_v = model.reference_v(slicer, ref) - reference_centre_v(model, slicer, result.trim,
-                                                                          offset_v)
-            detail += f", ref_{slicer} {1e3 * error_v:+.1f} mV from its centre"
-            if abs(error_v) > REFERENCE_CENTRE_V:
-                problems.append(f"ref_{slicer} {1e3 * error_v:+.1f} mV from its own slicer's centre")
+        detail = centred_references(LinkModel.from_corner_data(data), result, offsets_v, detail, problems)
     return verdict(name, problems, [result], detail)
+
+
+def case_half_swing(runs, corners):
+    # the top reference codes lie above every 1, where both slicers see zeros alone
+    data = corners["ss"]
+    result = runs.train(data, training.Case(name="half_swing", line_gain=HALF_SWING_GAIN))
+    problems = trained(result)
+    detail = describe(result)
+    if result.locked:
+        model = LinkModel.from_corner_data(data, line_gain=HALF_SWING_GAIN)
+        detail = centred_references(model, result, (0.0, 0.0), detail, problems)
+    return verdict("half_swing", problems, [result], detail)
 
 
 def case_closed_channel(runs, corners):
@@ -399,6 +415,7 @@ def run_cases(corners, folder):
     verdicts += [
         case_offsets(runs, corners, "offsets_a_plus", (OFFSET_V, -OFFSET_V)),
         case_offsets(runs, corners, "offsets_a_minus", (-OFFSET_V, OFFSET_V)),
+        case_half_swing(runs, corners),
         case_closed_channel(runs, corners),
         case_middle_off_eye(runs, corners),
         case_middle_sequence(corners),

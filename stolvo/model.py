@@ -17,6 +17,7 @@ COUPLING_TAIL_TOLERANCE = 0.1
 COUPLING_TAIL_FLOOR_V = 2e-3
 TAIL_FIT_UI = 4
 RISE_HOLD_UI = 3
+HANDOVER_UI = 2
 TAIL_END_V = 0.1e-3
 NEIGHBOURS = 2
 AGGRESSOR_SEEDS = (0x5A, 0x23)
@@ -248,7 +249,9 @@ class LinkModel:
         self.aggressor_lag_bits = math.floor((aggressor_boundary_s - first_bit_boundary_s) / ui_s)
         self.aggressor_offset_s = (aggressor_boundary_s - first_bit_boundary_s) - self.aggressor_lag_bits * ui_s
         middle_v = 0.5 * (high_v - low_v)
-        self.crossing_s = 0.5 * (_crossing_s(rise, middle_v) + _crossing_s(fall, -middle_v))
+        self.fall_crossing_s = _crossing_s(fall, -middle_v)
+        self.crossing_s = 0.5 * (_crossing_s(rise, middle_v) + self.fall_crossing_s)
+        self.handover_s = self.fall_crossing_s + HANDOVER_UI * ui_s
 
     @classmethod
     def from_corner_data(cls, data, line_gain=1.0, rise_hold_ui=RISE_HOLD_UI):
@@ -350,6 +353,19 @@ class LinkModel:
         offset_s = self.sample_offset_s(slicer, trim_code)
         return self.crossing_s + (offset_s - self.crossing_s) % self.ui_s
 
+    def high_share(self, fall_age_s):
+        """Part of a coupled charge on a held-high victim that is left at each age of the victim's next fall.
+
+        The settled follower holds a high line weakly, so a neighbour's edge leaves a slow
+        residual there. The victim's fall turns the pull-down on and takes the line to its low
+        level whatever it started from, so the residual goes as the fall progresses: the share
+        is 1 - f(t) / (V_L - V_H) within [0, 1], and zero from HANDOVER_UI after the fall's
+        crossing on, where the fall has settled.
+        """
+        age_s = np.asarray(fall_age_s, dtype=float)
+        share = np.clip(1.0 - self.fall.at(age_s) / self.fall.final_v, 0.0, 1.0)
+        return np.where(age_s < self.handover_s, share, 0.0)
+
     # SUPERPOSITION
 
     def _victim_sum_v(self, bits, ages_s):
@@ -382,14 +398,22 @@ class LinkModel:
         now = np.where(valid, padded[np.clip(edges, -1, None) + 1], 0)
         before = np.where(valid, padded[np.clip(edges, -1, None)], 0)
         victim_index = edges + self.aggressor_lag_bits
-        victim_high = ((victim_index >= 1) & (bits[np.clip(victim_index, 0, bits.size - 1)] == 1)
+        clipped = np.clip(victim_index, 0, bits.size - 1)
+        victim_high = ((victim_index >= 1) & (bits[clipped] == 1)
                        & (bits[np.clip(victim_index - 1, 0, bits.size - 1)] == 1))
         ages = ages_s[:, None] - edges * self.ui_s
+
+        # the victim's next fall ends the residual of a held-high victim
+        fall_bit = next_zero(bits)[clipped]
+        victim_ages_s = ages_s[:, None] + (self.aggressor_boundary_s - self.first_bit_boundary_s)
+        share = np.where(fall_bit < bits.size, self.high_share(victim_ages_s - fall_bit * self.ui_s), 1.0)
+
         total_v = np.zeros(ages.shape)
         for state, high in (("victim_low", False), ("victim_high", True)):
             chosen = victim_high == high
-            total_v += np.where(chosen & (now == 1) & (before == 0), self.coupling[state, "rise"].at(ages), 0.0)
-            total_v += np.where(chosen & (now == 0) & (before == 1), self.coupling[state, "fall"].at(ages), 0.0)
+            scale = share if high else 1.0
+            total_v += np.where(chosen & (now == 1) & (before == 0), scale * self.coupling[state, "rise"].at(ages), 0.0)
+            total_v += np.where(chosen & (now == 0) & (before == 1), scale * self.coupling[state, "fall"].at(ages), 0.0)
         return total_v.sum(axis=1)
 
     def voltage(self, bits, instants_s, aggressor_bits=None):
@@ -451,30 +475,48 @@ class LinkModel:
         last = max(0, math.floor(phases_s.max() / ui) + 1)
         swing_v = self.line_gain * (self.high_v - self.low_v)
 
-        # cost[p, victim bit, neighbour bit], the level times sign, minimised
-        cost = np.empty((phases_s.size, 2, 2))
-        cost[:, 0, :] = sign * self.low_v
-        cost[:, 1, :] = sign * (self.low_v + swing_v)
-        for m in range(first + 1, last + 1):
+        # victim falls young enough to leave part of a held-high residual, then none and past
+        oldest = max(first + 1, math.floor((phases_s.min() - self.handover_s) / ui) + 1)
+        falls = np.arange(oldest, last + 1)
+        none, past = falls.size, falls.size + 1
+        share = np.ones((phases_s.size, falls.size + 2))
+        share[:, :falls.size] = self.high_share(phases_s[:, None] - falls[None, :] * ui)
+        share[:, past] = 0.0
+
+        # backwards from the sample, cost[p, b, a, f] of the boundaries after bit m, the level
+        # times sign, minimised, with victim bit b and neighbour bit a at m and f the victim's
+        # first fall after m
+        cost = np.full((phases_s.size, 2, 2, falls.size + 2), np.inf)
+        cost[:, :, :, none] = 0.0
+        if last == 0:
+            cost[:, 1 - bit] = np.inf
+        for m in range(last, first, -1):
             victim_age = phases_s - m * ui
             coupled_age = victim_age - self.aggressor_offset_s
-            victim_step = np.zeros((phases_s.size, 2, 2))
-            victim_step[:, 0, 1] = self.line_gain * self.rise.at(victim_age)
-            victim_step[:, 1, 0] = self.line_gain * self.fall.at(victim_age)
-            # coupled[p, b, a, b', a'], the victim held high only when b = b' = 1
-            coupled_step = np.zeros((phases_s.size, 2, 2, 2, 2))
+            victim_v = {(0, 1): self.line_gain * self.rise.at(victim_age),
+                        (1, 0): self.line_gain * self.fall.at(victim_age)}
+            fall_state = m - oldest if m >= oldest else past
+            new = np.full(cost.shape, np.inf)
             for b_before, b_now in ((0, 0), (0, 1), (1, 0), (1, 1)):
-                state = VICTIM_STATES[b_before & b_now]
-                coupled_step[:, b_before, 0, b_now, 1] = NEIGHBOURS * self.coupling[state, "rise"].at(coupled_age)
-                coupled_step[:, b_before, 1, b_now, 0] = NEIGHBOURS * self.coupling[state, "fall"].at(coupled_age)
-            # total[p, b, a, b', a'] from state (b, a) to (b', a')
-            total = (cost[:, :, :, None, None]
-                     + sign * victim_step[:, :, None, :, None]
-                     + sign * coupled_step)
-            cost = total.min(axis=(1, 2))
-            if m == 0:
-                cost[:, 1 - bit, :] = np.inf
-        return sign * cost.min(axis=(1, 2))
+                high = b_before & b_now
+                step_v = victim_v.get((b_before, b_now), np.zeros(phases_s.size))[:, None]
+                for a_before, a_now in ((0, 0), (0, 1), (1, 0), (1, 1)):
+                    coupled_v = 0.0
+                    if a_before != a_now:
+                        edge = "rise" if a_now else "fall"
+                        response = self.coupling[VICTIM_STATES[high], edge].at(coupled_age)[:, None]
+                        coupled_v = NEIGHBOURS * response * (share if high else 1.0)
+                    candidate = cost[:, b_now, a_now, :] + sign * (step_v + coupled_v)
+                    if (b_before, b_now) == (1, 0):
+                        new[:, 1, a_before, fall_state] = np.minimum(new[:, 1, a_before, fall_state],
+                                                                     candidate.min(axis=1))
+                    else:
+                        new[:, b_before, a_before, :] = np.minimum(new[:, b_before, a_before, :], candidate)
+            cost = new
+            if m - 1 == 0:
+                cost[:, 1 - bit] = np.inf
+        settled = sign * (self.low_v + swing_v * np.arange(2.0))
+        return sign * (cost + settled[None, :, None, None]).min(axis=(1, 2, 3))
 
     def eye_centre(self, scan_step_s=SCAN_STEP_S, level_step_v=0.5e-3):
         """Phase and reference at the middle of the widest worst-case opening of one bit's eye.
@@ -499,6 +541,17 @@ class LinkModel:
                     best_phase_s = 0.5 * (phases_s[start] + phases_s[stop - 1])
                     best_reference_v = reference_v
         return float(best_phase_s), float(best_reference_v), float(best_width)
+
+
+def next_zero(bits):
+    """Index of the first 0 after each bit (strictly later), or the length where none follows."""
+    bits = np.asarray(bits)
+    later = np.full(bits.size, bits.size, dtype=np.int64)
+    zeros = np.flatnonzero(bits == 0)
+    position = np.searchsorted(zeros, np.arange(bits.size), side="right")
+    found = position < zeros.size
+    later[found] = zeros[position[found]]
+    return later
 
 
 def _bits(values, name):
@@ -656,6 +709,8 @@ class _TrimTables:
     coupled_v: dict
     base_v: np.ndarray
     high_change_v: np.ndarray
+    high_v: np.ndarray
+    high_share: np.ndarray
 
 
 class ReceiverModel:
@@ -695,7 +750,8 @@ class ReceiverModel:
     def _tables(self, trim_code):
         model = self.model
         ui = model.ui_s
-        bit_lag, taken_lag, odd, even, edge_lag, base, high_change = [], [], [], [], [], [], []
+        bit_lag, taken_lag, odd, even, edge_lag, base, high_change, high, share = [], [], [], [], [], [], [], [], []
+        fall_ages = np.arange(int(math.ceil(model.handover_s / ui)) + 2)
         coupled = {key: [] for key in model.coupling}
         for slicer in SLICERS:
             offset_s = model.sample_offset_s(slicer, trim_code)
@@ -707,6 +763,7 @@ class ReceiverModel:
             taken_lag.append(math.floor((offset_s - model.crossing_s) / ui))
             odd.append(0.5 * (rise_v - fall_v))
             even.append(0.5 * (rise_v + fall_v))
+            share.append(model.high_share(offset_s - lag * ui + fall_ages * ui))
 
             coupled_offset_s = offset_s - model.aggressor_offset_s - model.aggressor_lag_bits * ui
             lag = math.floor(coupled_offset_s / ui)
@@ -719,9 +776,10 @@ class ReceiverModel:
                         + self.phase_falls @ taps["victim_low", "fall"])
             high_change.append(self.phase_rises * (taps["victim_high", "rise"] - taps["victim_low", "rise"])
                                + self.phase_falls * (taps["victim_high", "fall"] - taps["victim_low", "fall"]))
+            high.append(self.phase_rises * taps["victim_high", "rise"] + self.phase_falls * taps["victim_high", "fall"])
         return _TrimTables(np.array(bit_lag), np.array(taken_lag), np.array(odd), np.array(even), np.array(edge_lag),
                            {key: np.array(value) for key, value in coupled.items()},
-                           np.array(base), np.array(high_change))
+                           np.array(base), np.array(high_change), np.array(high), np.array(share))
 
     def set_codes(self, trim_code, ref_a_code, ref_b_code):
         model = self.model
@@ -774,14 +832,23 @@ class ReceiverModel:
         # neighbour edges, coupled by the victim state at each
         state_index = (state_last - low)[:, None] + self.coupled_offsets[None, :]
         states = victim[state_index] * victim[state_index - 1]
+
+        # share of a held-high residual left at the victim's next fall
+        fall_age = (last - low)[:, None] - next_zero(victim)[state_index]
+        oldest = tables.high_share.shape[1] - 1
+        share = np.where(fall_age < 0, 1.0,
+                         tables.high_share[parity[:, None], np.clip(fall_age, 0, oldest)] * (fall_age <= oldest))
         if edge_last.min() - model.coupling_taps + 1 >= 1:
             phase = edge_last % PRBS7_PERIOD
-            return total_v + tables.base_v[parity, phase] + (states * tables.high_change_v[parity, phase]).sum(axis=1)
+            return (total_v + tables.base_v[parity, phase]
+                    + (states * (tables.high_change_v[parity, phase] - (1.0 - share) * tables.high_v[parity, phase])
+                       ).sum(axis=1))
         rises, falls = self._neighbour_edges(edge_last[:, None] + self.coupled_offsets[None, :])
         coupled = {key: value[parity] for key, value in tables.coupled_v.items()}
         low_state = 1 - states
-        return total_v + (rises * (low_state * coupled["victim_low", "rise"] + states * coupled["victim_high", "rise"])
-                          + falls * (low_state * coupled["victim_low", "fall"] + states * coupled["victim_high", "fall"])
+        high_state = states * share
+        return total_v + (rises * (low_state * coupled["victim_low", "rise"] + high_state * coupled["victim_high", "rise"])
+                          + falls * (low_state * coupled["victim_low", "fall"] + high_state * coupled["victim_high", "fall"])
                           ).sum(axis=1)
 
     def decide(self, bits, first_sample, count):

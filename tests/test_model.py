@@ -231,6 +231,83 @@ def test_coupled_response_follows_the_victim_state():
         assert np.allclose(change_v, shape(time_s), rtol=0, atol=1e-6)
 
 
+def tent(time_s, peak_v, width_s, delay_s=DELAY_S):
+    """Triangular coupled pulse, peak_v at width_s / 2 after the delay and zero after width_s."""
+    return peak_v * np.clip(1 - np.abs(2 * (time_s - delay_s) / width_s - 1), 0, None)
+
+
+def test_victim_fall_ends_a_held_high_residual():
+    # a slow bump on a held-high victim, then the victim falls 3 UI after the neighbour's edge
+    shape = lambda t: bump(t, 0.03, 60e-12)
+    offset_s = 20e-12
+    link = LinkModel.from_corner_data(corner_data(
+        coupling=only_coupling("victim_high", "rise", shape), aggressor_boundary_s=FIRST_BIT_S + offset_s),
+        rise_hold_ui=None)
+    victim = np.array([1] * 8 + [0] * 6)
+    rising = np.array([0] * 5 + [1] * 9)
+    quiet = np.zeros(14, dtype=int)
+    edge_s = FIRST_BIT_S + 5 * UI_S + offset_s
+    fall_s = FIRST_BIT_S + 8 * UI_S
+    instants_s = fall_s + np.arange(-30e-12, 5 * UI_S, 1e-12)
+    change_v = link.voltage(victim, instants_s, (rising, quiet)) - link.voltage(victim, instants_s, (quiet, quiet))
+
+    fall_age_s = instants_s - fall_s
+    left = np.where(fall_age_s < DELAY_S, 1.0, np.exp(-np.clip(fall_age_s - DELAY_S, 0, None) / FALL_TAU_S))
+    left[fall_age_s >= link.handover_s] = 0.0
+    expected_v = shape(instants_s - edge_s) * left
+    assert np.allclose(change_v, expected_v, rtol=0, atol=1e-6)
+    assert change_v[0] > 0.02 and np.all(change_v[fall_age_s >= link.handover_s] == 0.0)
+
+
+def test_held_high_victim_keeps_its_residual():
+    shape = lambda t: bump(t, 0.03, 60e-12)
+    link = LinkModel.from_corner_data(corner_data(
+        coupling=only_coupling("victim_high", "rise", shape), aggressor_boundary_s=FIRST_BIT_S + 20e-12),
+        rise_hold_ui=None)
+    victim = np.ones(14, dtype=int)
+    rising = np.array([0] * 5 + [1] * 9)
+    quiet = np.zeros(14, dtype=int)
+    instants_s = FIRST_BIT_S + 8 * UI_S + np.arange(0, 5 * UI_S, 1e-12)
+    change_v = link.voltage(victim, instants_s, (rising, quiet)) - link.voltage(victim, instants_s, (quiet, quiet))
+    assert np.allclose(change_v, shape(instants_s - FIRST_BIT_S - 5 * UI_S - 20e-12), rtol=0, atol=1e-6)
+
+
+def test_worst_levels_with_a_held_high_residual_match_every_short_pattern():
+    # held-high pulses last two UI, so the victim's falls in the window cut them part way
+    fast = corner_data(
+        rise=lambda t: exponential_edge(t, 6e-12, 10e-12), fall=lambda t: exponential_edge(t, 4e-12, 10e-12),
+        coupling={("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
+                  ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
+                  ("victim_high", "rise"): lambda t: tent(t, 0.06, 2 * UI_S, 10e-12),
+                  ("victim_high", "fall"): lambda t: tent(t, -0.08, 2 * UI_S, 10e-12)},
+        aggressor_boundary_s=FIRST_BIT_S + 30e-12)
+    link = LinkModel.from_corner_data(fast, rise_hold_ui=None)
+    sampled = 40
+    phases_s = np.array([14e-12, 20e-12, 45e-12])
+    instants_s = FIRST_BIT_S + sampled * UI_S + phases_s
+    lowest_one = np.full(phases_s.size, np.inf)
+    highest_zero = np.full(phases_s.size, -np.inf)
+    for victim_bits in itertools.product((0, 1), repeat=5):
+        victim = np.zeros(sampled + 3, dtype=int)
+        victim[sampled - 3:sampled + 2] = victim_bits
+        for first, second in itertools.product(itertools.product((0, 1), repeat=4), repeat=2):
+            neighbours = [np.zeros(sampled + 3, dtype=int) for _ in range(2)]
+            neighbours[0][sampled - 2:sampled + 2] = first
+            neighbours[1][sampled - 2:sampled + 2] = second
+            voltage_v = link.voltage(victim, instants_s, neighbours)
+            if victim[sampled]:
+                lowest_one = np.minimum(lowest_one, voltage_v)
+            else:
+                highest_zero = np.maximum(highest_zero, voltage_v)
+    worst_one, worst_zero = link.worst_levels(phases_s)
+    assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
+    assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
+
+    # kept whole after the victim's fall, the residual would raise the highest zero
+    shares = link.high_share(phases_s)
+    assert 0.2 < shares[0] < 0.6 and shares[2] < 1e-3
+
+
 def test_receiver_agrees_with_superposition(good):
     receiver = ReceiverModel(good)
     bits = prbs.prbs9(900)
