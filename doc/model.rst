@@ -75,6 +75,25 @@ modelled at that level rather than at the settled high, which touches only the
 highest one and the start of the fall after a long run. The closed-form tests
 build the model with ``rise_hold_ui=None``, which keeps the edges as measured.
 
+**Fall after an unfinished rise.** The follower stops pulling up as soon as the
+pull-down turns on, and the pull-down discharges the line much as a current
+source does. A fall that starts before the rise has finished therefore follows
+the fall response from the point where that passes the level the rise had
+reached, rather than subtracting a whole fall from a rise that runs on. With
+``F(t)`` the fall above the low level, ``t_on`` its onset (the last sample within
+0.5% of the swing) and ``L`` the level of the rise at the onset, the rise term
+becomes ``S + F(a + d) - F(a)`` for a fall of age ``a`` past its onset, where
+``F(t_on + d) = L`` and S is the swing. Before the onset the rise runs on, and
+from ``HANDOVER_UI`` after the fall's crossing on it is the whole swing. A run of
+ss transistor decks with a lone 1, a rise and a fall (the edges deck of the lane
+run at ss with its bytes changed) gave 148 mV 12 ps after the lone 1's fall onset,
+against 169 mV with this rule and 202 mV superposed, and superposition carried
+the line 80 mV below ground after the pulse. Without the rule the model's eye on
+the ss lane's own bits was 23.5% wider than the transistor eye at the trained
+reference, because its lone ones fell too late; with it the widths agree within
+11% on that run. The closed-form tests build the model with
+``fall_cuts_rise=False``, which superposes every rise whole.
+
 **Coupled tails.** A victim held high recovers from a neighbour's edge through the
 driver's bleed resistor only, so its coupled bump can outlast the record (3.9 mV
 after 24 UI at ss). When the last 4 UI of a coupled record decay with one sign,
@@ -150,8 +169,8 @@ The worst-case levels at a sampling phase come from peak-distortion analysis
 chip-to-chip signaling schemes", 2002 Symposium on VLSI Circuits). With edge
 responses the voltage is a sum of terms, each fixed by one pair of consecutive
 bits of the victim and, for the coupled terms, of a neighbour together with
-the victim pair, and for a held-high coupled term also of the victim's first
-fall after it. A dynamic programme that runs back from the sample over the victim
+the victim pair, and for a rise or a held-high coupled term also of the victim's
+first fall after it. A dynamic programme that runs back from the sample over the victim
 bit, the neighbour bit and the victim's first fall after them therefore gives the
 exact lowest 1 and highest 0 over every pattern, in one step per UI of the
 record. Only falls within ``HANDOVER_UI`` of the sample leave a share, so the fall
@@ -318,6 +337,11 @@ and coupled pulses of a few tens of mV.
        neighbour bits
    * - worst crosstalk by victim state
      - held-high and held-low dips against their closed forms
+   * - fall after an unfinished rise
+     - a lone pulse on first-order edges falls as L exp(-t / tau) from the level L
+       of its rise at the fall's onset, more than 3 mV from the superposed pulse;
+       the worst levels with a 1.5 UI ramp rise match every pattern of 5 victim
+       and 2 x 4 neighbour bits and differ from the superposed ones
    * - end of a held-high residual
      - a slow bump on a held-high victim follows 1 - f(t) / (V_L - V_H) of an
        exponential fall and is zero from ``HANDOVER_UI``; a victim held high

@@ -152,10 +152,11 @@ Results
 
 The bench ran on the stored block runs of ss, ss_cold and ff
 (``tests/cases/corner_*.json``) with the link model as it stands (rise held 3 UI
-after its crossing, a held-high residual ended by the victim's next fall) and the
+after its crossing and cut by the next fall, a held-high residual ended by the
+victim's next fall) and the
 RTL, by ``python3 -m stolvo.logic_bench`` on 2026-12-20. It printed
-``failures = 0``, ``listed_misses = 0`` and ``unknown_outputs = 0`` (400 checked
-cycles of the reset test), in 72 CPU seconds. Every figure below comes from the
+``failures = 0``, ``listed_misses = 1`` and ``unknown_outputs = 0`` (400 checked
+cycles of the reset test), in 84 CPU seconds. Every figure below comes from the
 model and the logic.
 
 .. list-table:: Cases on the block runs (model and logic)
@@ -167,34 +168,33 @@ model and the logic.
      - Detail
    * - ``corner_ss``
      - pass
-     - lock at 4.99 µs, trim 24, references 21 and 21, slip 6
+     - lock at 5.00 µs, trim 20, references 22 and 22, slip 6
    * - ``corner_ss_cold``
      - pass
-     - lock at 5.08 µs, trim 36, references 22 and 21, slip 6
+     - lock at 5.06 µs, trim 33, references 21 and 21, slip 6
    * - ``corner_ff``
      - pass
-     - lock at 5.22 µs, trim 29, references 34 and 34, slip 5
+     - lock at 5.22 µs, trim 27, references 34 and 34, slip 5
    * - ``offsets_a_plus``
      - pass
-     - references end -0.7 and -3.5 mV from their own slicer's centre
+     - references end -5.8 and -2.3 mV from their own slicer's centre
    * - ``offsets_a_minus``
      - pass
-     - references end +3.0 and -12.6 mV from their own slicer's centre
+     - references end -10.0 and -11.9 mV from their own slicer's centre
    * - ``half_swing``
      - pass
-     - lock at 4.99 µs, trim 23, references 10 and 10, -8.3 and -8.0 mV from
+     - lock at 4.99 µs, trim 21, references 10 and 10, -5.1 and -4.6 mV from
        their own slicer's centre
    * - ``closed_channel``
-     - pass
-     - failure flag at 4.96 µs in the 64-word check; the case is still listed
-       as a possible miss, because neither the margin rule nor the check is
-       sure to meet the closed pattern
+     - listed miss
+     - lock reported; the case channel errs on its pattern at every code, so
+       neither the margin rule nor the 64-word check is sure to see it
    * - ``middle_off_eye``
      - pass
-     - lock at 4.94 µs, trim 16, density first
+     - lock at 4.96 µs, trim 16, density first
    * - ``middle_code_sequence``
      - pass
-     - 255 errors in 1022 bits at trim 40 and references 32
+     - 236 errors in 1022 bits at trim 40 and references 32
    * - ``dead_line``
      - pass
      - failure flag at 0.23 µs in the density step
@@ -206,16 +206,20 @@ model and the logic.
      - lock at slip 1, against slip 6 at the nominal framing
    * - ``truncated_eye``
      - pass
-     - lock at trim 27, 18.3 ps from the nearer closed code or end
+     - lock at trim 26, 17.6 ps from the nearer closed code or end
    * - ``code_steps``
      - pass
-     - 6801 code writes in 11 runs, each of one code
+     - 7435 code writes in 12 runs, each of one code
 
-The offsets are measured from the centre of each slicer's worst-case eye in the
-model. With the first edge model that eye was closed at the slow corners, so
-``corner_ss`` and ``corner_ss_cold`` failed and the references settled 18 to
-24 mV from the centres of the closed eyes (the earlier run of this bench, with
-``failures = 4``).
+A slicer's own centre is the middle of the range of thresholds over which that
+slicer is clean at the trained trim code, taken over one joint period of the
+training patterns (PRBS9 data against the two PRBS7 neighbours, 64 897 samples of
+that slicer) on the model, with the slicer's offset removed. This is the clean
+range of the design review's case T1. An earlier version of the bench took the
+middle of the peak-distortion worst case over every pattern instead, and missed
+by 15.8 mV on ``offsets_a_minus``. At ss_cold the rarest patterns raise the
+highest zero 9 mV above anything the training patterns show and lower the lowest
+one by 2 mV, which moves that middle 4 mV away from the range the search sees.
 
 .. list-table:: Training step times on the block runs, µs (model and logic)
    :header-rows: 1
@@ -226,18 +230,18 @@ model. With the first edge model that eye was closed at the slow corners, so
      - ff
    * - density
      - 0.227
-     - 0.323
+     - 0.299
      - 0.460
    * - deskew
+     - 1.650
+     - 1.639
      - 1.645
-     - 1.636
-     - 1.643
    * - reference
-     - 1.289
-     - 1.292
+     - 1.294
+     - 1.293
      - 1.293
    * - deskew again
-     - 1.635
+     - 1.634
      - 1.632
      - 1.632
    * - divider reset
@@ -253,9 +257,9 @@ model. With the first edge model that eye was closed at the slow corners, so
      - 0.082
      - 0.082
    * - total
-     - 4.993
-     - 5.080
-     - 5.216
+     - 5.002
+     - 5.060
+     - 5.218
 
 The training plot ``doc/plots/training_ss.png`` shows the codes against time for
 the ss block run.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stolvo import training
+from stolvo import prbs, training
 from stolvo.model import LinkModel, ReceiverModel
 
 ROOT = training.ROOT
@@ -24,6 +24,9 @@ TRAINING_LIMIT_US = 10.0
 OFFSET_V = 0.040
 HALF_SWING_GAIN = 0.5
 REFERENCE_CENTRE_V = 0.015
+JOINT_PERIOD_BITS = 511 * 127          # PRBS9 data against the PRBS7 neighbours
+CLEAN_RANGE_START_SAMPLES = 64
+SLICERS = ("a", "b")
 MIDDLE_TRIM = 40
 MIDDLE_REFERENCE = 32
 LATE_FRAMING_BITS = 5
@@ -75,9 +78,24 @@ def slicer_levels(model, slicer, trim_code):
     return model.worst_levels(model.sampling_phase_s(slicer, trim_code))
 
 
+def clean_range_v(model, slicer, trim_code):
+    """Lowest one and highest zero that a slicer sees over one joint period of the training
+    patterns (PRBS9 data, PRBS7 neighbours): the slicer is clean for any threshold between."""
+    receiver = ReceiverModel(model)
+    receiver.set_codes(trim_code, 0, 0)
+    first = 2 * CLEAN_RANGE_START_SAMPLES + SLICERS.index(slicer)
+    samples = first + 2 * np.arange(JOINT_PERIOD_BITS)
+    bits = prbs.prbs9(receiver.bits_needed(int(samples[-1])) + 1)
+    taken = bits[receiver.taken_bits(first, 2 * JOINT_PERIOD_BITS)[::2]]
+    voltage_v = np.concatenate([receiver.sample_voltage_v(bits, part)
+                                for part in np.array_split(samples, 16)])
+    return float(voltage_v[taken == 1].min()), float(voltage_v[taken == 0].max())
+
+
 def reference_centre_v(model, slicer, trim_code, offset_v):
-    """Reference that puts the slicer's threshold, offset included, midway in its eye."""
-    lowest_one_v, highest_zero_v = slicer_levels(model, slicer, trim_code)
+    """Reference that puts the slicer's threshold, offset included, midway in the range of
+    thresholds over which it is clean at the trained trim."""
+    lowest_one_v, highest_zero_v = clean_range_v(model, slicer, trim_code)
     return 0.5 * (lowest_one_v + highest_zero_v) - offset_v
 
 

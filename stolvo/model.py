@@ -18,6 +18,7 @@ COUPLING_TAIL_FLOOR_V = 2e-3
 TAIL_FIT_UI = 4
 RISE_HOLD_UI = 3
 HANDOVER_UI = 2
+FALL_ONSET = 0.005
 TAIL_END_V = 0.1e-3
 NEIGHBOURS = 2
 AGGRESSOR_SEEDS = (0x5A, 0x23)
@@ -227,7 +228,7 @@ class LinkModel:
 
     def __init__(self, *, corner, ui_s, low_v, high_v, rise, fall, coupling,
                  first_bit_boundary_s, aggressor_boundary_s, ck8_rise0_s,
-                 delay_s, reference_v, line_gain=1.0):
+                 delay_s, reference_v, line_gain=1.0, fall_cuts_rise=True):
         if not (math.isfinite(line_gain) and line_gain >= 0):
             raise ModelError(f"line_gain must be finite and not negative, got {line_gain}")
         self.corner = corner
@@ -243,6 +244,7 @@ class LinkModel:
         self.delay_s = delay_s
         self.reference_table_v = reference_v
         self.line_gain = float(line_gain)
+        self.fall_cuts_rise = bool(fall_cuts_rise)
 
         self.victim_taps = int(math.ceil(max(rise.length_s, fall.length_s) / ui_s)) + 1
         self.coupling_taps = int(math.ceil(max(r.length_s for r in coupling.values()) / ui_s)) + 1
@@ -253,9 +255,17 @@ class LinkModel:
         self.crossing_s = 0.5 * (_crossing_s(rise, middle_v) + self.fall_crossing_s)
         self.handover_s = self.fall_crossing_s + HANDOVER_UI * ui_s
 
+        # the fall above the low level from its onset to its lowest point, for its inverse
+        swing_v = -fall.final_v
+        onset = max(int(np.flatnonzero(np.abs(fall.change_v) > FALL_ONSET * swing_v)[0]) - 1, 0)
+        self.fall_onset_s = onset * fall.step_s
+        after_onset = swing_v + fall.change_v[onset:]
+        self._fall_from_onset_v = np.minimum.accumulate(after_onset[:int(np.argmin(after_onset)) + 1])
+
     @classmethod
-    def from_corner_data(cls, data, line_gain=1.0, rise_hold_ui=RISE_HOLD_UI):
-        """The model of one corner. rise_hold_ui None keeps the edges as measured."""
+    def from_corner_data(cls, data, line_gain=1.0, rise_hold_ui=RISE_HOLD_UI, fall_cuts_rise=True):
+        """The model of one corner. rise_hold_ui None keeps the edges as measured, and
+        fall_cuts_rise False superposes every rise whole."""
         if not isinstance(data, dict):
             raise ModelDataError("corner data must be a dict")
         if _field(data, ("format",)) != CORNER_DATA_FORMAT:
@@ -311,7 +321,8 @@ class LinkModel:
                    first_bit_boundary_s=_number(data, "first_bit_boundary_s"),
                    aggressor_boundary_s=_number(data, "aggressor_boundary_s"),
                    ck8_rise0_s=_number(data, "ck8_rise0_s"),
-                   delay_s=delay_s, reference_v=reference_v, line_gain=line_gain)
+                   delay_s=delay_s, reference_v=reference_v, line_gain=line_gain,
+                   fall_cuts_rise=fall_cuts_rise)
 
     # CODES
 
@@ -366,6 +377,32 @@ class LinkModel:
         share = np.clip(1.0 - self.fall.at(age_s) / self.fall.final_v, 0.0, 1.0)
         return np.where(age_s < self.handover_s, share, 0.0)
 
+    def fall_advance_s(self, level_v):
+        """Time after its onset at which the fall, above the low level, passes level_v."""
+        samples = np.arange(self._fall_from_onset_v.size)
+        return np.interp(-np.asarray(level_v, dtype=float), -self._fall_from_onset_v, samples) * self.fall.step_s
+
+    def rise_cut_v(self, rise_age_s, fall_age_s):
+        """Rise term of a victim rise whose next fall has the given age.
+
+        The follower stops when the pull-down turns on, and the pull-down discharges the
+        line as a current source does, so the line follows the fall response from the
+        point where that passes the level the rise had reached at the fall's onset. The
+        rise term is therefore S + F(a + d) - F(a), with F the fall above the low level,
+        a the fall's age and d its advance to that level. Before the onset the rise runs
+        on, and from HANDOVER_UI after the fall's crossing the line has settled, so the
+        rise term is the whole swing.
+        """
+        rise_age = np.asarray(rise_age_s, dtype=float)
+        fall_age = np.asarray(fall_age_s, dtype=float)
+        if not self.fall_cuts_rise:
+            return self.rise.at(np.broadcast_arrays(rise_age, fall_age)[0])
+        swing_v = self.rise.final_v
+        level_v = self.rise.at(rise_age - fall_age + self.fall_onset_s)
+        advanced_v = (self.fall.at(fall_age + self.fall_advance_s(level_v)) - self.fall.at(fall_age))
+        cut_v = np.where(fall_age < self.handover_s, swing_v + advanced_v, swing_v)
+        return np.where(fall_age < self.fall_onset_s, self.rise.at(rise_age), cut_v)
+
     # SUPERPOSITION
 
     def _victim_sum_v(self, bits, ages_s):
@@ -382,7 +419,12 @@ class LinkModel:
         rising = (now == 1) & (before == 0)
         falling = (now == 0) & (before == 1)
         settled_v = (self.high_v - self.low_v) * padded[last + 1]
-        return settled_v + np.sum(np.where(rising, self.rise.at(ages), 0.0)
+
+        # each rise is cut by the victim's next fall
+        fall_index = next_zero(padded)[index]
+        fall_ages = ages - (fall_index - index) * self.ui_s
+        rise_v = np.where(fall_index < padded.size, self.rise_cut_v(ages, fall_ages), self.rise.at(ages))
+        return settled_v + np.sum(np.where(rising, rise_v, 0.0)
                                   + np.where(falling, self.fall.at(ages), 0.0), axis=1)
 
     def _coupled_v(self, bits, aggressor, ages_s):
@@ -480,7 +522,8 @@ class LinkModel:
         falls = np.arange(oldest, last + 1)
         none, past = falls.size, falls.size + 1
         share = np.ones((phases_s.size, falls.size + 2))
-        share[:, :falls.size] = self.high_share(phases_s[:, None] - falls[None, :] * ui)
+        fall_ages_s = phases_s[:, None] - falls[None, :] * ui
+        share[:, :falls.size] = self.high_share(fall_ages_s)
         share[:, past] = 0.0
 
         # backwards from the sample, cost[p, b, a, f] of the boundaries after bit m, the level
@@ -493,13 +536,18 @@ class LinkModel:
         for m in range(last, first, -1):
             victim_age = phases_s - m * ui
             coupled_age = victim_age - self.aggressor_offset_s
-            victim_v = {(0, 1): self.line_gain * self.rise.at(victim_age),
-                        (1, 0): self.line_gain * self.fall.at(victim_age)}
+            # a rise is cut by the first fall after it
+            rise_v = np.empty((phases_s.size, falls.size + 2))
+            rise_v[:, :falls.size] = self.rise_cut_v(victim_age[:, None], fall_ages_s)
+            rise_v[:, none] = self.rise.at(victim_age)
+            rise_v[:, past] = self.rise.final_v if self.fall_cuts_rise else self.rise.at(victim_age)
+            victim_v = {(0, 1): self.line_gain * rise_v,
+                        (1, 0): self.line_gain * self.fall.at(victim_age)[:, None]}
             fall_state = m - oldest if m >= oldest else past
             new = np.full(cost.shape, np.inf)
             for b_before, b_now in ((0, 0), (0, 1), (1, 0), (1, 1)):
                 high = b_before & b_now
-                step_v = victim_v.get((b_before, b_now), np.zeros(phases_s.size))[:, None]
+                step_v = victim_v.get((b_before, b_now), np.zeros((phases_s.size, 1)))
                 for a_before, a_now in ((0, 0), (0, 1), (1, 0), (1, 1)):
                     coupled_v = 0.0
                     if a_before != a_now:
@@ -711,6 +759,7 @@ class _TrimTables:
     high_change_v: np.ndarray
     high_v: np.ndarray
     high_share: np.ndarray
+    rise_cut_v: np.ndarray
 
 
 class ReceiverModel:
@@ -750,7 +799,7 @@ class ReceiverModel:
     def _tables(self, trim_code):
         model = self.model
         ui = model.ui_s
-        bit_lag, taken_lag, odd, even, edge_lag, base, high_change, high, share = [], [], [], [], [], [], [], [], []
+        bit_lag, taken_lag, odd, even, edge_lag, base, high_change, high, share, cut = ([] for _ in range(10))
         fall_ages = np.arange(int(math.ceil(model.handover_s / ui)) + 2)
         coupled = {key: [] for key in model.coupling}
         for slicer in SLICERS:
@@ -764,6 +813,12 @@ class ReceiverModel:
             odd.append(0.5 * (rise_v - fall_v))
             even.append(0.5 * (rise_v + fall_v))
             share.append(model.high_share(offset_s - lag * ui + fall_ages * ui))
+
+            # change of rise j when step i is the victim's next fall, and none in the last column
+            change_v = np.zeros((ages_s.size, ages_s.size + 1))
+            change_v[:, :-1] = model.line_gain * (model.rise_cut_v(ages_s[:, None], ages_s[None, :])
+                                                  - model.rise.at(ages_s)[:, None])
+            cut.append(np.triu(change_v, 1))
 
             coupled_offset_s = offset_s - model.aggressor_offset_s - model.aggressor_lag_bits * ui
             lag = math.floor(coupled_offset_s / ui)
@@ -779,7 +834,8 @@ class ReceiverModel:
             high.append(self.phase_rises * taps["victim_high", "rise"] + self.phase_falls * taps["victim_high", "fall"])
         return _TrimTables(np.array(bit_lag), np.array(taken_lag), np.array(odd), np.array(even), np.array(edge_lag),
                            {key: np.array(value) for key, value in coupled.items()},
-                           np.array(base), np.array(high_change), np.array(high), np.array(share))
+                           np.array(base), np.array(high_change), np.array(high), np.array(share),
+                           np.array(cut))
 
     def set_codes(self, trim_code, ref_a_code, ref_b_code):
         model = self.model
@@ -828,6 +884,14 @@ class ReceiverModel:
         steps = np.diff(window, axis=1)
         total_v = (model.low_v + model.line_gain * (model.high_v - model.low_v) * window[:, 0]
                    + (steps * tables.odd_v[parity] + steps * steps * tables.even_v[parity]).sum(axis=1))
+
+        # each rise cut by the victim's next fall
+        taps = steps.shape[1]
+        fall_step = np.where(steps == -1, np.arange(taps)[None, :], taps)
+        next_fall = np.minimum.accumulate(fall_step[:, ::-1], axis=1)[:, ::-1]
+        next_fall = np.concatenate((next_fall[:, 1:], np.full((steps.shape[0], 1), taps)), axis=1)
+        cut_v = tables.rise_cut_v[parity[:, None], np.arange(taps)[None, :], next_fall]
+        total_v = total_v + np.where(steps == 1, cut_v, 0.0).sum(axis=1)
 
         # neighbour edges, coupled by the victim state at each
         state_index = (state_last - low)[:, None] + self.coupled_offsets[None, :]

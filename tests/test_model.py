@@ -191,13 +191,23 @@ def test_codes_map_to_delays_and_references(good):
 
 # SUPERPOSITION
 
-def test_lone_pulse_is_rise_plus_delayed_fall(good):
+def test_lone_pulse_falls_from_the_level_its_rise_reached(good):
+    # the fall is first order, so from the level L at its onset it decays as L exp(-t / tau)
     bits = np.array([0, 0, 1, 0, 0, 0, 0, 0])
     time_s = np.arange(0, 4 * UI_S, 1e-12)
     voltage_v = good.voltage(bits, FIRST_BIT_S + 2 * UI_S + time_s)
-    expected_v = (LOW_V + SWING_V * exponential_edge(time_s, RISE_TAU_S)
-                  - SWING_V * exponential_edge(time_s - UI_S, FALL_TAU_S))
-    assert np.allclose(voltage_v, expected_v, rtol=0, atol=2e-5)
+    onset_s = good.fall_onset_s
+    assert DELAY_S <= onset_s <= DELAY_S + STEP_S
+    level_v = SWING_V * exponential_edge(UI_S + onset_s, RISE_TAU_S)
+    fall_age_s = time_s - UI_S
+    expected_v = np.where(fall_age_s < onset_s, LOW_V + SWING_V * exponential_edge(time_s, RISE_TAU_S),
+                          LOW_V + level_v * np.exp(-np.clip(fall_age_s - onset_s, 0, None) / FALL_TAU_S))
+    assert np.allclose(voltage_v, expected_v, rtol=0, atol=0.5e-3)
+
+    # superposed, the unfinished rise would keep pushing the line up through the fall
+    superposed_v = (LOW_V + SWING_V * exponential_edge(time_s, RISE_TAU_S)
+                    - SWING_V * exponential_edge(time_s - UI_S, FALL_TAU_S))
+    assert np.max(np.abs(superposed_v - expected_v)) > 0.003
 
 
 def test_long_runs_settle_to_the_levels(good):
@@ -282,23 +292,8 @@ def test_worst_levels_with_a_held_high_residual_match_every_short_pattern():
                   ("victim_high", "fall"): lambda t: tent(t, -0.08, 2 * UI_S, 10e-12)},
         aggressor_boundary_s=FIRST_BIT_S + 30e-12)
     link = LinkModel.from_corner_data(fast, rise_hold_ui=None)
-    sampled = 40
     phases_s = np.array([14e-12, 20e-12, 45e-12])
-    instants_s = FIRST_BIT_S + sampled * UI_S + phases_s
-    lowest_one = np.full(phases_s.size, np.inf)
-    highest_zero = np.full(phases_s.size, -np.inf)
-    for victim_bits in itertools.product((0, 1), repeat=5):
-        victim = np.zeros(sampled + 3, dtype=int)
-        victim[sampled - 3:sampled + 2] = victim_bits
-        for first, second in itertools.product(itertools.product((0, 1), repeat=4), repeat=2):
-            neighbours = [np.zeros(sampled + 3, dtype=int) for _ in range(2)]
-            neighbours[0][sampled - 2:sampled + 2] = first
-            neighbours[1][sampled - 2:sampled + 2] = second
-            voltage_v = link.voltage(victim, instants_s, neighbours)
-            if victim[sampled]:
-                lowest_one = np.minimum(lowest_one, voltage_v)
-            else:
-                highest_zero = np.maximum(highest_zero, voltage_v)
+    lowest_one, highest_zero = every_short_pattern(link, phases_s)
     worst_one, worst_zero = link.worst_levels(phases_s)
     assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
     assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
@@ -346,7 +341,8 @@ def rc_worst_levels(phase_s, rise_tau_s=RISE_TAU_S, fall_tau_s=FALL_TAU_S):
 
 @pytest.mark.parametrize("phase_s", [23e-12, 30e-12, 40e-12, 55e-12])
 def test_worst_levels_match_first_order_edges(phase_s):
-    link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), rise_hold_ui=None)
+    link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), rise_hold_ui=None,
+                                      fall_cuts_rise=False)
     lowest_one, highest_zero = link.worst_levels(DELAY_S + phase_s)
     expected_one, expected_zero = rc_worst_levels(phase_s)
     assert lowest_one == pytest.approx(expected_one, abs=1e-6)
@@ -356,11 +352,12 @@ def test_worst_levels_match_first_order_edges(phase_s):
 @pytest.mark.parametrize("case", ["rise and fall swapped", "half gain"])
 def test_wrong_channel_fails_the_closed_form(case):
     if case == "half gain":
-        link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), line_gain=0.5, rise_hold_ui=None)
+        link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), line_gain=0.5,
+                                          rise_hold_ui=None, fall_cuts_rise=False)
     else:
         link = LinkModel.from_corner_data(corner_data(
             rise=lambda t: exponential_edge(t, FALL_TAU_S), fall=lambda t: exponential_edge(t, RISE_TAU_S),
-            coupling=quiet_coupling()), rise_hold_ui=None)
+            coupling=quiet_coupling()), rise_hold_ui=None, fall_cuts_rise=False)
     lowest_one, highest_zero = link.worst_levels(DELAY_S + 23e-12)
     expected_one, expected_zero = rc_worst_levels(23e-12)
     assert abs(lowest_one - expected_one) > 5e-3 or abs(highest_zero - expected_zero) > 5e-3
@@ -390,24 +387,15 @@ def test_worst_crosstalk_by_victim_state():
     for state, expected_one_v in (("victim_high", held_v + 2 * dip_v), ("victim_low", rising_one_v + 2 * dip_v)):
         link = LinkModel.from_corner_data(corner_data(
             coupling=only_coupling(state, "fall", dip), aggressor_boundary_s=FIRST_BIT_S + offset_s),
-            rise_hold_ui=None)
+            rise_hold_ui=None, fall_cuts_rise=False)
         lowest_one, highest_zero = link.worst_levels(phase_s)
         assert lowest_one == pytest.approx(expected_one_v, abs=1e-6)
         assert highest_zero == pytest.approx(expected_zero_v, abs=1e-6)
     assert abs((held_v + 2 * dip_v) - (rising_one_v + 2 * dip_v)) > 0.01
 
 
-def test_worst_levels_match_every_short_pattern():
-    fast = corner_data(
-        rise=lambda t: exponential_edge(t, 6e-12, 10e-12), fall=lambda t: exponential_edge(t, 4e-12, 10e-12),
-        coupling={("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
-                  ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
-                  ("victim_high", "rise"): lambda t: bump(t, 0.025, 4e-12, 10e-12),
-                  ("victim_high", "fall"): lambda t: bump(t, -0.045, 4e-12, 10e-12)},
-        aggressor_boundary_s=FIRST_BIT_S + 30e-12)
-    link = LinkModel.from_corner_data(fast)
-    sampled = 40
-    phases_s = np.array([14e-12, 45e-12, 80e-12])
+def every_short_pattern(link, phases_s, sampled=40):
+    """Lowest one and highest zero over every pattern of 5 victim and 2 x 4 neighbour bits."""
     instants_s = FIRST_BIT_S + sampled * UI_S + phases_s
     lowest_one = np.full(phases_s.size, np.inf)
     highest_zero = np.full(phases_s.size, -np.inf)
@@ -423,9 +411,44 @@ def test_worst_levels_match_every_short_pattern():
                 lowest_one = np.minimum(lowest_one, voltage_v)
             else:
                 highest_zero = np.maximum(highest_zero, voltage_v)
+    return lowest_one, highest_zero
+
+
+def test_worst_levels_match_every_short_pattern():
+    fast = corner_data(
+        rise=lambda t: exponential_edge(t, 6e-12, 10e-12), fall=lambda t: exponential_edge(t, 4e-12, 10e-12),
+        coupling={("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
+                  ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
+                  ("victim_high", "rise"): lambda t: bump(t, 0.025, 4e-12, 10e-12),
+                  ("victim_high", "fall"): lambda t: bump(t, -0.045, 4e-12, 10e-12)},
+        aggressor_boundary_s=FIRST_BIT_S + 30e-12)
+    link = LinkModel.from_corner_data(fast)
+    phases_s = np.array([14e-12, 45e-12, 80e-12])
+    lowest_one, highest_zero = every_short_pattern(link, phases_s)
     worst_one, worst_zero = link.worst_levels(phases_s)
     assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
     assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
+
+
+def test_worst_levels_with_a_cut_rise_match_every_short_pattern():
+    # a ramp rise of 1.5 UI is still climbing when a fall one UI later cuts it
+    slow = corner_data(
+        rise=lambda t: ramp_edge(t, 1.5 * UI_S, 10e-12), fall=lambda t: exponential_edge(t, 4e-12, 10e-12),
+        coupling={("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
+                  ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
+                  ("victim_high", "rise"): lambda t: bump(t, 0.025, 4e-12, 10e-12),
+                  ("victim_high", "fall"): lambda t: bump(t, -0.045, 4e-12, 10e-12)},
+        aggressor_boundary_s=FIRST_BIT_S + 30e-12)
+    link = LinkModel.from_corner_data(slow, rise_hold_ui=None)
+    phases_s = np.array([14e-12, 45e-12, 80e-12])
+    lowest_one, highest_zero = every_short_pattern(link, phases_s)
+    worst_one, worst_zero = link.worst_levels(phases_s)
+    assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
+    assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
+
+    superposed_one, superposed_zero = LinkModel.from_corner_data(
+        slow, rise_hold_ui=None, fall_cuts_rise=False).worst_levels(phases_s)
+    assert np.max(np.abs(superposed_one - worst_one)) + np.max(np.abs(superposed_zero - worst_zero)) > 0.01
 
 
 # EYE ESTIMATE
