@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from stolvo import measure
-from stolvo.lane import (FATAL_LOG, ROOT, UI_S, Corner, Timeline, byte_pwl, check_cells, clock_source,
-                         kit_buffer, pwl_bits)
+from stolvo import measure, sources
+from stolvo.lane import (FATAL_LOG, ROOT, UI_S, Corner, Timeline, bits_source, byte_sources, check_cells,
+                         clock_source, kit_buffer, release_source)
 
 PERIOD_S = 2 * UI_S
 QUARTER_S = 4 * UI_S
@@ -246,10 +246,10 @@ def parse_values(log_text, prefix, indices):
 
 # STIMULUS
 
-def marker_clock_lines(name, node, vdd_v, stop_s):
-    """The lane's 8 GHz source, but with period MARKER_PERIOD high for a whole period
-    and the next low for a whole period, through the same pair of kit inverters."""
-    points = [(0.0, 0.0)]
+def marker_clock_steps(vdd_v, stop_s):
+    """Edge centres and steps of the lane's 8 GHz source, but with period MARKER_PERIOD high
+    for a whole period and the next low for a whole period."""
+    centres_s, steps_v = [], []
     period = 0
     while CLOCK_START_S + period * PERIOD_S < stop_s:
         rise_s = CLOCK_START_S + period * PERIOD_S
@@ -257,13 +257,18 @@ def marker_clock_lines(name, node, vdd_v, stop_s):
             period += 1
             continue
         fall_s = rise_s + (PERIOD_S if period == MARKER_PERIOD else PERIOD_S / 2)
-        points += [(rise_s, 0.0), (rise_s + CLOCK_EDGE_S, vdd_v),
-                   (fall_s, vdd_v), (fall_s + CLOCK_EDGE_S, 0.0)]
+        centres_s += [rise_s + CLOCK_EDGE_S / 2, fall_s + CLOCK_EDGE_S / 2]
+        steps_v += [vdd_v, -vdd_v]
         period += 1
-    text = " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
-    return [f"v{name} {name}_src 0 pwl({text})",
-            f"xsrc1_{name} vss vdd_bench {name}_src {name}_b INVx2_ASAP7_75t_R",
-            f"xsrc2_{name} vss vdd_bench {name}_b {node} INVx4_ASAP7_75t_R"]
+    return centres_s, steps_v
+
+
+def marker_clock_lines(name, node, vdd_v, stop_s):
+    """The marker clock through the same pair of kit inverters as the lane's source."""
+    expression = sources.steps_expression(0.0, *marker_clock_steps(vdd_v, stop_s), CLOCK_EDGE_S)
+    return sources.source_lines(name, f"{name}_src", expression) + [
+        f"xsrc1_{name} vss vdd_bench {name}_src {name}_b INVx2_ASAP7_75t_R",
+        f"xsrc2_{name} vss vdd_bench {name}_b {node} INVx4_ASAP7_75t_R"]
 
 
 def serial_bits(count):
@@ -330,8 +335,7 @@ def clock_path_lines(vdd_v, trim_nodes, loads):
             lines.append(f"xload_{node} vss vdd_bench {node} {node}_logic INVx2_ASAP7_75t_R")
             lines.append(wire(node, node, "2f"))
         release_s = Timeline().div_release_s
-        lines.append(f"vdiv_rst div_rst_src 0 pwl(0 {vdd_v} {release_s:.4e} {vdd_v} "
-                     f"{release_s + CLOCK_EDGE_S:.4e} 0)")
+        lines += release_source("div_rst", "div_rst_src", vdd_v, release_s, CLOCK_EDGE_S)
         lines += kit_buffer("div_rst", "div_rst_src", "div_rst", "vdd_bench")
     return lines
 
@@ -538,8 +542,7 @@ def sweep_deck(corner, run_dir, schedule):
     for position in positions:
         step = schedule.codes[position - 1]
         fall_s = schedule.change_s(position) - TRIM_LINE_DELAY_S - CLOCK_EDGE_S / 2
-        body.append(f"vtrim{step} trim{step}_src 0 pwl(0 {vdd} {fall_s:.5e} {vdd} "
-                    f"{fall_s + CLOCK_EDGE_S:.5e} 0)")
+        body += release_source(f"trim{step}", f"trim{step}_src", vdd, fall_s, CLOCK_EDGE_S)
         body.append(f"xtrim_driver{step} vss vdd_bench trim{step}_src trim{step} INVx2_ASAP7_75t_R")
     for step in range(80):
         if step not in first_step:
@@ -779,7 +782,7 @@ def line_driver(name, source, supply):
 
 # EDGE RUN
 
-def tx_lines(corner, timeline, byte_sources):
+def tx_lines(corner, timeline, byte_expressions):
     """The TX top on the lane's clocks, divider reset, byte sources and logic loads."""
     vdd = corner.vdd_v
     body = supplies(vdd, ("vdd_tx", "vdd_rx", "vdd_clk", "vdd_bench", "vdd_aggressor"))
@@ -790,12 +793,11 @@ def tx_lines(corner, timeline, byte_sources):
     body += clock_source("ck8", "ck8", PERIOD_S, CLOCK_START_S, vdd)
     body.append("* DIVIDER RESET")
     release_s = timeline.div_release_s
-    body.append(f"vdiv_rst div_rst_src 0 pwl(0 {vdd} {release_s:.4e} {vdd} "
-                f"{release_s + CLOCK_EDGE_S:.4e} 0)")
+    body += release_source("div_rst", "div_rst_src", vdd, release_s, CLOCK_EDGE_S)
     body += kit_buffer("div_rst", "div_rst_src", "div_rst", "vdd_bench")
     body.append("* BYTES")
     for bit in range(8):
-        body.append(f"vtx_logic{bit} tx_logic{bit} 0 pwl({byte_sources[bit]})")
+        body += sources.source_lines(f"tx_logic{bit}", f"tx_logic{bit}", byte_expressions[bit])
         body += kit_buffer(f"tx_d{bit}", f"tx_logic{bit}", f"tx_d{bit}", "vdd_bench")
         body.append(wire(f"tx_d{bit}", f"tx_d{bit}", "2f"))
     for node in ("tx_ck2", "tx_ck1"):
@@ -811,7 +813,7 @@ def tx_lines(corner, timeline, byte_sources):
 def tx_clock_deck(corner, run_dir, timeline):
     """The TX with its bytes held at zero, for the tx_ck2 edges that launch the bytes."""
     stop_s = timeline.first_ck2_s + 3 * BYTE_PERIOD_S
-    body = tx_lines(corner, timeline, ["0 0"] * 8)
+    body = tx_lines(corner, timeline, ["0"] * 8)
     body += ["* PADS", "ctx_pad tx_pad vss {245f*cap_scale}", "ctxclk_pad txclk_pad vss {245f*cap_scale}"]
     return write_run(corner, run_dir, "tx_clock", body, stop_s, ["v(tx_ck2)"], tops=True)
 
@@ -831,7 +833,7 @@ def edge_deck(corner, run_dir, front, references, timeline, first_ck2_s):
     byte_count = math.ceil((stop_s - first_ck2_s) / BYTE_PERIOD_S)
     edges_s = first_ck2_s + BYTE_PERIOD_S * np.arange(byte_count)
     values = bytes_of(serial_bits(8 * byte_count))
-    body = tx_lines(corner, timeline, byte_pwl(edges_s, values, timeline.launch_s, vdd))
+    body = tx_lines(corner, timeline, byte_sources(edges_s, values, timeline.launch_s, vdd))
     body += ["* CHANNEL",
              "xbundle agg_a_pad tx_pad agg_b_pad agg_a_far rx_pad agg_b_far bundle2mm",
              "xclkline txclk_pad rxclk_pad line2mm", pad("rxclk", "rxclk_pad"),
@@ -944,16 +946,16 @@ def coupling_deck(corner, run_dir, front, references):
         body.append(f"* BUNDLE {name.upper()}")
         victim, neighbour, quiet = f"victim_{name}", f"near_{name}", f"quiet_{name}"
         if victim_high:
-            text = pwl_bits([1], UI_S, vdd, AGGRESSOR_EDGE_S, AGGRESSOR_START_S)
-            body.append(f"v{victim} {victim}_src 0 pwl({text})")
+            body += bits_source(victim, f"{victim}_src", [1], UI_S, vdd, AGGRESSOR_EDGE_S,
+                                AGGRESSOR_START_S)
             body += kit_buffer(victim, f"{victim}_src", f"{victim}_in", "vdd_tx")
         else:
             body.append(f"xtie_{victim} vss vdd_tx {victim}_in TIELOx1_ASAP7_75t_R")
         if motion is None:
             body.append(f"xtie_{neighbour} vss vdd_aggressor {neighbour}_in TIELOx1_ASAP7_75t_R")
         else:
-            text = pwl_bits(neighbour_bits(motion), UI_S, vdd, AGGRESSOR_EDGE_S, AGGRESSOR_START_S)
-            body.append(f"v{neighbour} {neighbour}_src 0 pwl({text})")
+            body += bits_source(neighbour, f"{neighbour}_src", neighbour_bits(motion), UI_S, vdd,
+                                AGGRESSOR_EDGE_S, AGGRESSOR_START_S)
             body += kit_buffer(neighbour, f"{neighbour}_src", f"{neighbour}_in", "vdd_aggressor")
             probes.append(f"v({neighbour}_in)")
         body.append(f"xtie_{quiet} vss vdd_aggressor {quiet}_in TIELOx1_ASAP7_75t_R")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stolvo import measure, pipeline
+from stolvo import measure, pipeline, sources
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -106,22 +106,16 @@ def prbs7_bits(seed, count):
     return bits
 
 
-def pwl_levels(times_s, bits, vdd_v, edge_s):
-    """PWL text of a logic signal that starts low and moves to each bit at its time."""
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for time_s, bit in zip(times_s, bits):
-        target = vdd_v if bit else 0.0
-        if target != level:
-            if time_s > points[-1][0]:
-                points.append((time_s, level))
-            points.append((time_s + edge_s, target))
-            level = target
-    return " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
+def bits_source(name, node, bits, ui_s, vdd_v, edge_s, start_s):
+    """Source of a logic signal that starts low and holds bits[k] for one UI from start_s + k UI."""
+    expression = sources.levels_expression(start_s + ui_s * np.arange(len(bits)), bits, vdd_v, edge_s)
+    return sources.source_lines(name, node, expression)
 
 
-def pwl_bits(bits, ui_s, vdd_v, edge_s, start_s):
-    return pwl_levels(start_s + ui_s * np.arange(len(bits)), bits, vdd_v, edge_s)
+def release_source(name, node, vdd_v, release_s, edge_s=15e-12):
+    """Reset source, high from power-up and falling by a ramp from release_s."""
+    expression = sources.levels_expression([release_s], [0], vdd_v, edge_s, start_bit=1)
+    return sources.source_lines(name, node, expression)
 
 
 def code_ties(prefix, code, width, supply):
@@ -141,10 +135,8 @@ def trim_ties(code, supply):
 
 
 def clock_source(name, node, period_s, delay_s, vdd_v, edge_s=15e-12):
-    high_s = period_s / 2 - edge_s
-    return [
-        f"v{name} {name}_src 0 pulse(0 {vdd_v} {delay_s:.4e} {edge_s:.1e} {edge_s:.1e} "
-        f"{high_s:.4e} {period_s:.4e})",
+    expression = sources.clock_expression(period_s, delay_s, vdd_v, edge_s)
+    return sources.source_lines(name, f"{name}_src", expression) + [
         f"xsrc1_{name} vss vdd_bench {name}_src {name}_b INVx2_ASAP7_75t_R",
         f"xsrc2_{name} vss vdd_bench {name}_b {node} INVx4_ASAP7_75t_R",
     ]
@@ -176,16 +168,14 @@ def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
 
     lines.append("* DIVIDER RESETS")
     release = timeline.div_release_s
-    lines.append(f"vdiv_rst div_rst_src 0 pwl(0 {vdd} {release:.4e} {vdd} "
-                 f"{release + 15e-12:.4e} 0)")
+    lines += release_source("div_rst", "div_rst_src", vdd, release)
     lines += kit_buffer("div_rst", "div_rst_src", "div_rst", "vdd_bench")
     if rx_release_s is None:
         lines.append("vdiv_rst_rx div_rst_rx div_rst 0")
     else:
         # The source edge leads by the delay of the kit buffer, which the lane measures back.
         edge_s = rx_release_s - RX_RELEASE_BUFFER_S
-        lines.append(f"vdiv_rst_rx div_rst_rx_src 0 pwl(0 {vdd} {edge_s:.4e} {vdd} "
-                     f"{edge_s + 15e-12:.4e} 0)")
+        lines += release_source("div_rst_rx", "div_rst_rx_src", vdd, edge_s)
         lines += kit_buffer("div_rst_rx", "div_rst_rx_src", "div_rst_rx", "vdd_bench")
 
     lines.append("* REFERENCE CURRENT")
@@ -216,7 +206,7 @@ def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
     pattern_bits = int(timeline.stop_s / UI_S) + 8
     for name, seed in AGGRESSORS:
         bits = prbs7_bits(seed, pattern_bits)
-        lines.append(f"v{name} {name}_src 0 pwl({pwl_bits(bits, UI_S, vdd, 12e-12, AGGRESSOR_START_S)})")
+        lines += bits_source(name, f"{name}_src", bits, UI_S, vdd, 12e-12, AGGRESSOR_START_S)
         lines += kit_buffer(name, f"{name}_src", f"{name}_in", "vdd_aggressor")
         lines.append(f"xpre_{name} {name}_in {name}_up {name}_dn vdd_aggressor vss predriver")
         lines.append(f"xdrv_{name} {name}_up {name}_dn {name}_pad vdd_aggressor vss driver_nn")
@@ -240,8 +230,7 @@ def logic_lines(vdd, logic):
 
     lines.append("* LOGIC RESETS")
     for name, release_s in (("tx_rst", logic.tx_release_s), ("rx_rst", logic.rx_release_s)):
-        lines.append(f"v{name} {name} 0 pwl(0 {vdd} {release_s:.4e} {vdd} "
-                     f"{release_s + 15e-12:.4e} 0)")
+        lines += release_source(name, name, vdd, release_s)
 
     lines.append("* LOGIC INPUTS")
     for node in ("tx_ck2", "tx_ck1", "rx_ck2"):
@@ -480,9 +469,9 @@ def read_bytes(run_dir, first_edge_s):
     return np.array(edges_s), np.array(values, dtype=np.int64)
 
 
-def byte_pwl(edges_s, values, launch_s, vdd_v, edge_s=15e-12):
-    """One PWL per tx_d bit, each byte launched a fixed delay after its clock edge."""
-    return [pwl_levels(edges_s + launch_s, (values >> bit) & 1, vdd_v, edge_s)
+def byte_sources(edges_s, values, launch_s, vdd_v, edge_s=15e-12):
+    """One source expression per tx_d bit, each byte launched a fixed delay after its clock edge."""
+    return [sources.levels_expression(edges_s + launch_s, (values >> bit) & 1, vdd_v, edge_s)
             for bit in range(8)]
 
 

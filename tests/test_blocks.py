@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stolvo import blocks, measure
+from stolvo import blocks, measure, sources
 from stolvo.blocks import (FALLING_MARKER, PERIOD_S, RISING_MARKER, UI_S, BitIndexError,
                            CharacterisationError, ClockEdges, MarkerError, TrimWindowError)
 
@@ -135,16 +135,23 @@ def test_bytes_put_each_serial_bit_in_its_byte_and_position():
 # CLOCK MARKER AND TRUE DELAYS
 
 def test_marker_clock_source_holds_the_marker_for_a_period_each_way():
-    lines = blocks.marker_clock_lines("ck8", "ck8", 0.7, 3e-9)
-    points = np.array([float(token) for token in lines[0].split("pwl(")[1].rstrip(")").split()])
-    time_s, volts = points[0::2], points[1::2]
+    time_s = np.arange(0, 3e-9, 0.1e-12)
+    volts = sources.steps_value(time_s, 0.0, *blocks.marker_clock_steps(0.7, 3e-9), blocks.CLOCK_EDGE_S)
     rises = measure.crossing_times(time_s, volts, 0.35, "rise")
     falls = measure.crossing_times(time_s, volts, 0.35, "fall")
     marker_s = blocks.CLOCK_START_S + blocks.MARKER_PERIOD * PERIOD_S + blocks.CLOCK_EDGE_S / 2
     index = int(np.argmin(np.abs(rises - marker_s)))
-    assert rises[index + 1] - rises[index] == pytest.approx(2 * PERIOD_S)
-    assert falls[falls > rises[index]][0] - rises[index] == pytest.approx(PERIOD_S)
-    assert rises[index] - rises[index - 1] == pytest.approx(PERIOD_S)
+    assert rises[index] == pytest.approx(marker_s, abs=0.01e-12)
+    assert rises[index + 1] - rises[index] == pytest.approx(2 * PERIOD_S, abs=0.01e-12)
+    assert falls[falls > rises[index]][0] - rises[index] == pytest.approx(PERIOD_S, abs=0.01e-12)
+    assert rises[index] - rises[index - 1] == pytest.approx(PERIOD_S, abs=0.01e-12)
+
+
+def test_marker_clock_lines_drive_the_port_through_kit_inverters():
+    lines = blocks.marker_clock_lines("ck8", "ck8", 0.7, 3e-9)
+    assert lines[0].startswith("bck8 ck8_src 0 v=")
+    assert lines[-2].split()[3:] == ["ck8_src", "ck8_b", "INVx2_ASAP7_75t_R"]
+    assert lines[-1].split()[3:] == ["ck8_b", "ck8", "INVx4_ASAP7_75t_R"]
 
 
 def test_true_delay_counts_whole_periods():

@@ -1,21 +1,28 @@
 import numpy as np
 import pytest
 
-from stolvo import lane
+from stolvo import lane, measure
 
 
-def test_byte_pwl_launches_each_bit_after_its_edge():
+def evaluate(expression, time_s):
+    names = {"tanh": np.tanh, "floor": np.floor, "u": lambda x: np.where(x > 0, 1.0, 0.0),
+             "time": np.asarray(time_s, dtype=float)}
+    return eval(expression, {"__builtins__": {}}, names)
+
+
+def test_byte_sources_launch_each_bit_after_its_edge():
     edges_s = np.array([1e-9, 1.5e-9, 2e-9])
     values = np.array([0x01, 0x80, 0x00])
-    sources = lane.byte_pwl(edges_s, values, 100e-12, 0.7, edge_s=10e-12)
-    bit0 = [float(token) for token in sources[0].split()]
-    bit7 = [float(token) for token in sources[7].split()]
+    expressions = lane.byte_sources(edges_s, values, 100e-12, 0.7, edge_s=10e-12)
+    time_s = np.arange(0, 2.5e-9, 0.1e-12)
+    bit0 = evaluate(expressions[0], time_s)
+    bit7 = evaluate(expressions[7], time_s)
     # bit 0 rises 100 ps after the first edge and falls 100 ps after the second
-    assert bit0[2:6] == pytest.approx([1.1e-9, 0.0, 1.11e-9, 0.7])
-    assert bit0[6:10] == pytest.approx([1.6e-9, 0.7, 1.61e-9, 0.0])
+    assert measure.crossing_times(time_s, bit0, 0.35, "rise") == pytest.approx([1.105e-9], abs=0.01e-12)
+    assert measure.crossing_times(time_s, bit0, 0.35, "fall") == pytest.approx([1.605e-9], abs=0.01e-12)
     # bit 7 rises with the second byte only
-    assert bit7[2:6] == pytest.approx([1.6e-9, 0.0, 1.61e-9, 0.7])
-    assert sources[3] == "0.00000e+00 0.0000"
+    assert measure.crossing_times(time_s, bit7, 0.35, "rise") == pytest.approx([1.605e-9], abs=0.01e-12)
+    assert expressions[3] == "0"
 
 
 def test_read_words_refuses_a_garbled_line(tmp_path):
@@ -50,11 +57,24 @@ def test_code_ties_put_bit_zero_first():
     assert ["TIEHI" in line for line in lines] == [True, False, True, False, False, False]
 
 
-def test_pwl_bits_holds_each_bit_for_one_ui():
-    text = lane.pwl_bits([1, 1, 0], 62.5e-12, 0.7, 10e-12, 0.0)
-    points = [float(token) for token in text.split()]
+def test_bits_source_holds_each_bit_for_one_ui():
+    lines = lane.bits_source("agg", "agg_src", [1, 1, 0], 62.5e-12, 0.7, 10e-12, 0.0)
+    assert lines[0].startswith("bagg agg_src 0 v=")
+    expression = " ".join([lines[0].split("v=", 1)[1]] + [line[2:] for line in lines[1:]])
+    time_s = np.arange(0, 0.3e-9, 0.1e-12)
+    volts = evaluate(expression, time_s)
     # rise at 0, held for two UI, fall at the start of the third
-    assert points == pytest.approx([0.0, 0.0, 10e-12, 0.7, 125e-12, 0.7, 135e-12, 0.0])
+    assert measure.crossing_times(time_s, volts, 0.35, "rise") == pytest.approx([5e-12], abs=0.01e-12)
+    assert measure.crossing_times(time_s, volts, 0.35, "fall") == pytest.approx([130e-12], abs=0.01e-12)
+
+
+def test_release_source_falls_once_after_its_release():
+    lines = lane.release_source("div_rst", "div_rst_src", 0.7, 1.1875e-9)
+    expression = " ".join([lines[0].split("v=", 1)[1]] + [line[2:] for line in lines[1:]])
+    time_s = np.arange(0, 2e-9, 0.1e-12)
+    volts = evaluate(expression, time_s)
+    assert volts[0] == pytest.approx(0.7)
+    assert measure.crossing_times(time_s, volts, 0.35, "fall") == pytest.approx([1.195e-9], abs=0.01e-12)
 
 
 def test_read_bytes_keeps_the_edges_from_the_first_one_after_release(tmp_path):
