@@ -28,14 +28,14 @@ REFERENCE_CODES = 64
 PARALLEL_RUNS = 2
 TRAN = ".tran 0.5p {stop:.4e} 0 2.5p uic"
 
-# Serial bits of the edge run: zeros, 49 ones from bit 49, then zeros. Bit 49 opens on
-# ck4_90 and bit 98 on ck4_180, so a bit index off by one or two shows as the wrong phase.
+# Serial bits of the edge run: zeros, 49 ones from bit 29, then zeros. Bit 29 opens on
+# ck4_90 and bit 78 on ck4_180, so a bit index off by one or two shows as the wrong phase.
 # The mux output settles to zeros only after the divider release, so the run starts late
-# enough for 48 UI of zeros after that.
-RISE_BIT = 49
-FALL_BIT = 98
+# enough for 24 UI of zeros after that. The line settles low within 0.01 mV in 24 UI.
+RISE_BIT = 29
+FALL_BIT = 78
 EDGE_RESPONSE_UI = FALL_BIT - RISE_BIT
-SETTLED_UI = 48
+SETTLED_UI = 24
 LATEST_FIRST_BIT_S = 1.8e-9
 
 # Coupled runs: the neighbour switches at bit 16 of its grid, the victim rose at bit 0.
@@ -899,7 +899,7 @@ def measure_edges(corner, waves, timeline, first_ck2_s):
                             f"{FALL_BIT - RISE_BIT}")
     settled = (time_s >= rise_zero_s - SETTLED_UI * UI_S) & (time_s <= run_rise_s - 5e-12)
     if rise_zero_s < SETTLED_UI * UI_S or serial_v[settled].max() >= half_v:
-        raise CharacterisationError("the mux output was not low for 48 UI before the run of ones")
+        raise CharacterisationError(f"the mux output was not low for {SETTLED_UI} UI before the run of ones")
     if fall_zero_s + EDGE_RESPONSE_UI * UI_S > time_s[-1]:
         raise CharacterisationError("the run stops before the fall response is complete")
 

@@ -125,11 +125,11 @@ def test_opening_edge_needs_all_four_phases():
 
 def test_bytes_put_each_serial_bit_in_its_byte_and_position():
     values = blocks.bytes_of(blocks.serial_bits(120))
-    # bits 49 to 97 are ones: byte 6 holds bits 48 to 55 with bit 48 zero
-    assert values[6] == 0xFE
-    assert values[7] == 0xFF
-    assert values[12] == 0x03
-    assert values[5] == 0x00 and values[13] == 0x00
+    # bits 29 to 77 are ones: byte 3 holds bits 24 to 31 with bits 24 to 28 zero
+    assert values[3] == 0xE0
+    assert values[4] == 0xFF and values[8] == 0xFF
+    assert values[9] == 0x3F
+    assert values[2] == 0x00 and values[10] == 0x00
 
 
 # CLOCK MARKER AND TRUE DELAYS
