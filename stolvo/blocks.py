@@ -420,8 +420,9 @@ def front_deck(corner, run_dir):
     stop_s = CLOCK_SETTLED_S + 6 * PERIOD_S
     body = supplies(vdd, ("vdd_clk", "vdd_rx", "vdd_bench"))
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
-    body += clock_path_lines(vdd, [f"trim{step}" for step in range(80)], loads=False)
-    body += ["* CODE 80"] + trim_drivers(80, vdd)
+    nodes, drivers = held_code_lines(80, vdd)
+    body += clock_path_lines(vdd, nodes, loads=False)
+    body += ["* CODE 80"] + drivers
     probes = ["v(ck8_src)", "v(ck8)", "v(rxclk_pad)", "v(ckr)", "v(ckt)"]
     return write_run(corner, run_dir, "clock_front", body, stop_s, probes)
 
@@ -487,11 +488,19 @@ def trim_driver(step, high, vdd_v):
             f"xtrim_driver{step} vss vdd_bench trim{step}_src trim{step} INVx2_ASAP7_75t_R"]
 
 
-def trim_drivers(code, vdd_v):
-    lines = []
+def held_code_lines(code, vdd_v):
+    """Trim nodes and drivers of a code held for the whole run.
+
+    As in the sweep, the lines of one group of SWEEP_STRIDE steps that sit at one level
+    share a node and a kit inverter, which leaves 10 or 11 inverters in place of 80."""
+    nodes, lines = [], []
     for step in range(80):
-        lines += trim_driver(step, step < code, vdd_v)
-    return lines
+        group_start = step - step % SWEEP_STRIDE
+        first = max(group_start, code) if step >= code else group_start
+        nodes.append(f"trim{first}")
+        if first == step:
+            lines += trim_driver(step, step < code, vdd_v)
+    return nodes, lines
 
 
 @dataclass(frozen=True)
@@ -654,8 +663,9 @@ def clock_path_delay(corner, run_dir, code, vdd_rx_v):
     stop_s = CLOCK_SETTLED_S + 6 * PERIOD_S
     body = supplies(vdd, ("vdd_clk", "vdd_rx", "vdd_bench"), vdd_rx_v=vdd_rx_v)
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
-    body += clock_path_lines(vdd, [f"trim{step}" for step in range(80)], loads=True)
-    body += [f"* CODE {code}"] + trim_drivers(code, vdd)
+    nodes, drivers = held_code_lines(code, vdd)
+    body += clock_path_lines(vdd, nodes, loads=True)
+    body += [f"* CODE {code}"] + drivers
     name = f"clock_path_code{code}_{round(vdd_rx_v * 1e4)}e-4v"
     probes = ["v(ck8)", "v(ckr)", "v(ckt)", "v(ckp)", "v(ckn)"]
     waves = simulate(write_run(corner, run_dir, name, body, stop_s, probes))

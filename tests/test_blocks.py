@@ -154,6 +154,32 @@ def test_marker_clock_lines_drive_the_port_through_kit_inverters():
     assert lines[-1].split()[3:] == ["ck8_b", "ck8", "INVx4_ASAP7_75t_R"]
 
 
+def held_line_levels(code):
+    """Level of every trim line, from the source of the inverter that drives its node."""
+    nodes, lines = blocks.held_code_lines(code, 0.7)
+    source_v = {line.split()[1].removesuffix("_src"): float(line.split()[3])
+                for line in lines if line.startswith("vtrim")}
+    return nodes, [0.7 - source_v[node] for node in nodes]
+
+
+def test_held_code_drives_a_thermometer_code_in_groups_of_eight():
+    nodes, levels_v = held_line_levels(37)
+    assert levels_v == [0.7] * 37 + [0.0] * 43
+    assert nodes[32:40] == ["trim32"] * 5 + ["trim37"] * 3
+    assert len(set(nodes)) == 11
+    for code in (0, 80):
+        nodes, levels_v = held_line_levels(code)
+        assert levels_v == [0.7 if code else 0.0] * 80
+        assert len(set(nodes)) == 10
+
+
+def test_held_code_never_joins_lines_at_different_levels():
+    for code in range(81):
+        nodes, levels_v = held_line_levels(code)
+        for node in set(nodes):
+            assert len({level for name, level in zip(nodes, levels_v) if name == node}) == 1
+
+
 def test_true_delay_counts_whole_periods():
     delay_s = 3.3 * PERIOD_S
     source_rise, _ = clock_crossings(40, PERIOD_S, 0.5e-9, marker=blocks.MARKER_PERIOD)
