@@ -702,7 +702,9 @@ def reference_deck(corner, run_dir):
              f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}",
              "xsla slicer_ck slicer_in ref_a qa qab vdd_rx vss slicer",
              "xslb slicer_ck slicer_in ref_b qb qbb vdd_rx vss slicer",
-             ".options klu",
+             # Plain Newton iteration fails at every code, so noopiter skips those 100
+             # iterations a code and goes straight to gmin stepping.
+             ".options klu noopiter",
              ".control",
              f"dc vcode 0 {REFERENCE_CODES - 1} 1",
              "wrdata references.txt v(ref_a) v(ref_b)",
@@ -822,7 +824,7 @@ def tx_lines(corner, timeline, byte_expressions):
 
 def tx_clock_deck(corner, run_dir, timeline):
     """The TX with its bytes held at zero, for the tx_ck2 edges that launch the bytes."""
-    stop_s = timeline.first_ck2_s + 3 * BYTE_PERIOD_S
+    stop_s = timeline.first_ck2_s + 2 * BYTE_PERIOD_S
     body = tx_lines(corner, timeline, ["0"] * 8)
     body += ["* PADS", "ctx_pad tx_pad vss {245f*cap_scale}", "ctxclk_pad txclk_pad vss {245f*cap_scale}"]
     return write_run(corner, run_dir, "tx_clock", body, stop_s, ["v(tx_ck2)"], tops=True)
