@@ -57,14 +57,27 @@ lane does, and every response is resampled on a 0.5 ps grid (``step_s``). A
 transient that ends before its stop time, a log with an error, a missing crossing or
 a figure outside its expected range stops the characterisation.
 
+Every clock, bit and reset source of the decks is a behavioural source whose edges
+are tanh steps (``stolvo.sources``), as in the lane. A tanh step with a time
+constant of half the old ramp time has that ramp's mid-swing slope and crosses
+mid-swing at the same instant. We avoid PWL and PULSE sources because each of their
+corners is a breakpoint, at which ngspice cuts its step to a tenth and restarts at
+first order. At tt the edge run needed 4460 time points in place of 6862. The kit
+inverters behind each source shape the edges that the blocks see, and the ck4
+phases reach the slice port about 1 ps later than from the old ramps. A maximum
+step of 5 ps would halve the time points again, but the edge run at tt then aborted
+with a time step too small in the first kit inverter of ``ck4_0``, and 10 ps did the
+same in the TX clock run, so the maximum step stays at 2.5 ps.
+
 Data edges
 ----------
 
 The TX top runs on the lane's clocks, divider reset and logic loads, and its bytes
 enter on ``tx_d`` through kit inverter pairs 100 ps after each ``tx_ck2`` rising
 edge, as in the lane. Those edges come from the TX clock run. The serial bits are
-zeros, 49 ones from bit 49 and zeros again, so the line has settled for at least
-48 UI before each edge. The channel is the three-line bundle, with both neighbours
+zeros, 49 ones from bit 29 and zeros again, so the line has settled for at least
+24 UI before each edge. After a fall the line is within 0.01 mV of its final low
+level 24 UI later, at tt and at ss. The channel is the three-line bundle, with both neighbours
 held low by their own predriver and driver. The victim's far end carries its pad,
 the 3 fF wire and both slicers, clocked at 8 GHz on opposite edges through kit
 inverters at the middle of the data bit, where training puts them.
@@ -72,9 +85,9 @@ inverters at the middle of the data bit, where training puts them.
 Time zero of each response is the ck4 rising edge at the slice port that opens the
 mux window of the first bit of the new value. The run finds it from the mux output
 and checks the bit index three ways. The mux output must change within one UI of a
-phase edge of the expected phase (phase 90 for bit 49, phase 180 for bit 98), the
+phase edge of the expected phase (phase 90 for bit 29, phase 180 for bit 78), the
 run of ones must last 49 UI at the mux, and the mux output must have stayed low for
-48 UI before it. A bit off by one or two fails the phase check, and a stream
+24 UI before it. A bit off by one or two fails the phase check, and a stream
 carrying the wrong half of a byte changes the run length by 4 UI.
 
 The settled levels are the pad voltage averaged over the clock period before each
@@ -88,7 +101,7 @@ We drive one neighbour at a time, with the other held low, because the bundle is
 symmetric (equal coupling and shield capacitance on both sides), so the response to
 either neighbour is the same. Each bundle has the victim, the switching neighbour and
 the quiet one, each with its own predriver and driver, and the victim's two clocked
-slicers. The neighbour's bits come from a PWL on the lane's aggressor grid (from
+slicers. The neighbour's bits come from a source on the lane's aggressor grid (from
 0.3 ns, 12 ps edges) through kit inverters on the aggressor supply, and its single
 edge falls on bit 16.
 
@@ -129,7 +142,7 @@ because the follower still creeps up after 16 UI. A low victim is periodic with 
 slicer clocks before the edge, so its settled level is its last clock period before
 time zero, repeated. Time zero is the neighbour's nominal boundary,
 ``aggressor_boundary_s + 16 UI``, where ``aggressor_boundary_s`` is 0.3 ns plus the
-delay from the PWL to the predriver input, averaged over the rising and falling
+delay from the source to the predriver input, averaged over the rising and falling
 edges of the four moving bundles. A response that moves within 20 ps of time zero,
 before a neighbour edge can reach the far end, fails the run.
 
@@ -151,9 +164,11 @@ marker is missing, has the wrong pattern, or any edge is lost or added after it.
 Start-up, which drops pulses while the receiver bias settles, is left out by
 starting the search three and a half periods before the marker.
 
-The trim lines are driven from PWL sources through kit inverters, because tie cells
+The trim lines are driven from sources through kit inverters, because tie cells
 cannot switch. The eight lines that switch together share one node and one
-inverter. With the first ``delay_trim``, whose steps drew their load current
+inverter. The clock front run and ``clock_path_delay`` hold their code in the same
+groups of eight, with the lines of a group that sit at one level on one node and one
+inverter, so they need 10 or 11 inverters in place of 80. With the first ``delay_trim``, whose steps drew their load current
 through the trim lines, lines held on tie cells gave 1.8 ps less delay at ss than
 the same lines on inverters. The present steps load their lines with gates only.
 
@@ -188,6 +203,8 @@ bits and kit inverters driving the code lines. We read the tree outputs and not 
 ladder taps, because at ss the leakage of the unselected gates lifts the output
 0.78 mV above its tap at code 0. Each code needs dynamic gmin stepping to solve, and
 its singular-matrix warnings are accepted only when every stepping completed.
+Plain Newton iteration never solves a code, so the sweep runs with ``noopiter``
+and goes straight to gmin stepping, with the same levels to the last printed digit.
 
 Figures
 -------

@@ -28,8 +28,9 @@ Deck
 Every block of the data path and the clock path is its transistor subcircuit.
 The bench around the slice holds:
 
-- the four quarter-rate phases and ck8, from 15 ps edges through a pair of kit
-  inverters each, into the slice's own pin buffers,
+- the four quarter-rate phases and ck8, from tanh edges with the mid-swing slope
+  of a 15 ps ramp through a pair of kit inverters each, into the slice's own pin
+  buffers,
 - the TX divider reset, released at 1.19 ns while ``ck4_0`` is low,
 - the RX divider reset on its own node, released midway between a ``ckp`` rising
   edge and the ``ckn`` rising edge after it, at the instant that the model gives
@@ -46,7 +47,10 @@ The bench around the slice holds:
   ``tx_ck2`` rising edge and ``rx_d`` is taken on the simulated ``rx_ck2`` falling
   edge. The bridge settings are those of doc/failures/cosim_bridge_stall.rst.
 
-The transient uses KLU with a maximum step of 2.5 ps and ``set xtrtol=7``. It runs
+Every bench source is a behavioural source with tanh edges, as in the block runs
+(doc/characterisation.rst), because the corners of PWL and PULSE sources are
+breakpoints that cut the time step. The transient uses KLU with a maximum step of
+2.5 ps and ``set xtrtol=7``. It runs
 for 15.1 ns, and bits are compared from 6.6 ns, after the first word that holds
 only PRBS bits has reached the RX logic at every corner.
 
