@@ -1,6 +1,7 @@
 """Transistor lane bench: PRBS9 words through the slice, the channel and back."""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -741,7 +742,11 @@ def main(argv=None):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # BLOCK RUNS, MODEL AND TRAINING
-    data = blocks.characterise(corner, corner.run_dir / "blocks")
+    data, made_here = blocks.shared_characterise(corner, corner.run_dir.parent.parent / "shared_block_runs")
+    (corner.run_dir / "corner_data.json").write_text(json.dumps(data, indent=1) + "\n")
+    if not made_here:
+        print("note: the block runs of this corner were made by the other bench of this sign-off run, "
+              "which counts their CPU time")
     link = model.LinkModel.from_corner_data(data)
     codes = trained_codes(corner, data)
     print(f"note: codes {codes.source}")
