@@ -316,26 +316,6 @@ the cells as they stood when the corner data in ``tests/cases/`` were made.
      - 312.5
      - 312.5
      - 250.0
-   * - CPU time of the two sweep halves, s
-     - trim sweep
-     - 319, 308
-     - 362, 352
-     - 349, 346
-   * - CPU time of the edge run, s
-     - edges
-     - 220
-     - 178
-     - 249
-   * - CPU time of the references, coupled, clock front and TX clock runs, s
-     - all
-     - 80, 47, 57, 30
-     - 85, 48, 56, 40
-     - 69, 60, 59, 26
-   * - CPU time in all, s
-     - all
-     - 1060
-     - 1120
-     - 1159
 
 Both slicers see the same reference levels to within 0.1 uV at every code. The
 coupled figures are for one neighbour, and both neighbours of a line switching
@@ -351,14 +331,65 @@ the runs at 10 mV above and below.
 Cost and what was not run
 -------------------------
 
-A characterisation takes 18 to 19 CPU minutes, against the 3 minutes that the bench
-is meant to take, and about 11 to 13 minutes of wall time on two cores of a loaded
-machine. Each half of the trim sweep takes 5 to 6 CPU minutes for 13 to 16 ns of a
-clock path of about 1000 devices, of which ``delay_trim`` holds 418, the 80
-trim-line inverters 320 and ``clkdiv_rx`` 122, and the window per code follows the
-longest trim delay. The edge run takes 3.0 to 4.1 CPU minutes for 11 ns of the TX
-top, the channel and the slicers, and the references, the coupled run and the two
-clock runs about 1.5, 1, 1 and 0.5 minutes.
+The table gives the CPU time and the accepted time points of each run, from
+``signoff sim`` with the nominal wire loads on a machine loaded with other runs, so
+the CPU times scatter by up to a third between repeats (the time points do not).
+The old column is the bench before the tanh sources, the shorter edge and TX clock
+runs, the shared trim drivers and ``noopiter``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt, old
+     - tt, new
+     - ss, old
+     - ss, new
+   * - clock front, s (points)
+     - 56 (1676)
+     - 23 (1403)
+     - 58 (1673)
+     - 28 (1400)
+   * - TX clock, s (points)
+     - 32 (1334)
+     - 18 (918)
+     - 38 (1334)
+     - 22 (918)
+   * - references, s
+     - 74
+     - 66
+     - 85
+     - 72
+   * - trim sweep, s (points)
+     - 99 (3181)
+     - 74 (2536)
+     - 103 (3156)
+     - 74 (2548)
+   * - coupled, s (points)
+     - 52 (1421)
+     - 53 (1188)
+     - 51 (1427)
+     - 39 (1182)
+   * - edges, s (points)
+     - 223 (6862)
+     - 162 (3960)
+     - 219 (6866)
+     - 130 (3957)
+   * - all block runs, s
+     - 536
+     - 396
+     - 554
+     - 366
+
+Every transient now takes about one time point per 2.5 ps, its maximum step, so
+the sources no longer set the step. The edge run is still the largest, at 9.8 ns of
+the TX top, the channel and the slicers. The trim sweep spends 2.7 ns of its 6.4 ns
+waiting for ``clock_rx`` to settle before the first code. We kept that wait,
+because at ss ``ckt`` still drops pulses until 1.4 ns and the delay from ck8 to
+``ckr`` settles to 0.1 ps only near 2 ns, so an earlier marker would move the
+delays or lose the count. Each code of the reference sweep needs about 210 Newton
+iterations of gmin stepping, and a 1 Tohm shunt on every node or a smaller
+iteration limit for the sweep made it slower.
 
 The corner data in ``tests/cases/`` come from ``signoff sim`` at ss, ss_cold and ff
 with the nominal wire loads. The runs with the wire loads doubled were not repeated
