@@ -87,6 +87,9 @@ At tt (``signoff sim`` of the lane and blocks benches together, nominal wire
 loads) the deck took 6342 time points and 3.1 CPU seconds per simulated bit, and
 the whole lane run 1095 CPU seconds, of which 331 were block runs. With PWL and
 PULSE sources the same deck took 9469 time points and 4.7 CPU seconds per bit, and
-the run 1666 CPU seconds. The deck now steps at about its 2.5 ps maximum step
+the run 1666 CPU seconds. At ss the deck took 6220 time points in place of 9224
+(3.7 against 4.7 CPU seconds per bit) and the run 1272 CPU seconds in place of 1746,
+with the same trained codes, an eye of 197.6 mV and 0.580 UI against 197.3 mV and
+0.583 UI, and no bit error. The deck now steps at about its 2.5 ps maximum step
 throughout, so its cost follows its device count and its 15.1 ns. The machine was
 loaded with other runs, which spreads the CPU times of repeats by up to a third.
