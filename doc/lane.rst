@@ -28,8 +28,9 @@ Deck
 Every block of the data path and the clock path is its transistor subcircuit.
 The bench around the slice holds:
 
-- the four quarter-rate phases and ck8, from 15 ps edges through a pair of kit
-  inverters each, into the slice's own pin buffers,
+- the four quarter-rate phases and ck8, from tanh edges with the mid-swing slope
+  of a 15 ps ramp through a pair of kit inverters each, into the slice's own pin
+  buffers,
 - the TX divider reset, released at 1.19 ns while ``ck4_0`` is low,
 - the RX divider reset on its own node, released midway between a ``ckp`` rising
   edge and the ``ckn`` rising edge after it, at the instant that the model gives
@@ -46,7 +47,10 @@ The bench around the slice holds:
   ``tx_ck2`` rising edge and ``rx_d`` is taken on the simulated ``rx_ck2`` falling
   edge. The bridge settings are those of doc/failures/cosim_bridge_stall.rst.
 
-The transient uses KLU with a maximum step of 2.5 ps and ``set xtrtol=7``. It runs
+Every bench source is a behavioural source with tanh edges, as in the block runs
+(doc/characterisation.rst), because the corners of PWL and PULSE sources are
+breakpoints that cut the time step. The transient uses KLU with a maximum step of
+2.5 ps and ``set xtrtol=7``. It runs
 for 15.1 ns, and bits are compared from 6.6 ns, after the first word that holds
 only PRBS bits has reached the RX logic at every corner.
 
@@ -75,3 +79,17 @@ Checks and figures
 
 Results are in the README and in the table that ``signoff`` leaves in
 ``build/signoff/``.
+
+Cost
+----
+
+At tt (``signoff sim`` of the lane and blocks benches together, nominal wire
+loads) the deck took 6342 time points and 3.1 CPU seconds per simulated bit, and
+the whole lane run 1095 CPU seconds, of which 331 were block runs. With PWL and
+PULSE sources the same deck took 9469 time points and 4.7 CPU seconds per bit, and
+the run 1666 CPU seconds. At ss the deck took 6220 time points in place of 9224
+(3.7 against 4.7 CPU seconds per bit) and the run 1272 CPU seconds in place of 1746,
+with the same trained codes, an eye of 197.6 mV and 0.580 UI against 197.3 mV and
+0.583 UI, and no bit error. The deck now steps at about its 2.5 ps maximum step
+throughout, so its cost follows its device count and its 15.1 ns. The machine was
+loaded with other runs, which spreads the CPU times of repeats by up to a third.

@@ -1,3 +1,5 @@
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -11,9 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from stolvo import measure
-from stolvo.lane import (FATAL_LOG, ROOT, UI_S, Corner, Timeline, byte_pwl, check_cells, clock_source,
-                         kit_buffer, pwl_bits)
+from stolvo import measure, sources
+from stolvo.lane import (FATAL_LOG, ROOT, UI_S, Corner, Timeline, bits_source, byte_sources, check_cells,
+                         clock_source, kit_buffer, release_source)
 
 PERIOD_S = 2 * UI_S
 QUARTER_S = 4 * UI_S
@@ -28,14 +30,14 @@ REFERENCE_CODES = 64
 PARALLEL_RUNS = 2
 TRAN = ".tran 0.5p {stop:.4e} 0 2.5p uic"
 
-# Serial bits of the edge run: zeros, 49 ones from bit 49, then zeros. Bit 49 opens on
-# ck4_90 and bit 98 on ck4_180, so a bit index off by one or two shows as the wrong phase.
+# Serial bits of the edge run: zeros, 49 ones from bit 29, then zeros. Bit 29 opens on
+# ck4_90 and bit 78 on ck4_180, so a bit index off by one or two shows as the wrong phase.
 # The mux output settles to zeros only after the divider release, so the run starts late
-# enough for 48 UI of zeros after that.
-RISE_BIT = 49
-FALL_BIT = 98
+# enough for 24 UI of zeros after that. The line settles low within 0.01 mV in 24 UI.
+RISE_BIT = 29
+FALL_BIT = 78
 EDGE_RESPONSE_UI = FALL_BIT - RISE_BIT
-SETTLED_UI = 48
+SETTLED_UI = 24
 LATEST_FIRST_BIT_S = 1.8e-9
 
 # Coupled runs: the neighbour switches at bit 16 of its grid, the victim rose at bit 0.
@@ -246,10 +248,10 @@ def parse_values(log_text, prefix, indices):
 
 # STIMULUS
 
-def marker_clock_lines(name, node, vdd_v, stop_s):
-    """The lane's 8 GHz source, but with period MARKER_PERIOD high for a whole period
-    and the next low for a whole period, through the same pair of kit inverters."""
-    points = [(0.0, 0.0)]
+def marker_clock_steps(vdd_v, stop_s):
+    """Edge centres and steps of the lane's 8 GHz source, but with period MARKER_PERIOD high
+    for a whole period and the next low for a whole period."""
+    centres_s, steps_v = [], []
     period = 0
     while CLOCK_START_S + period * PERIOD_S < stop_s:
         rise_s = CLOCK_START_S + period * PERIOD_S
@@ -257,13 +259,18 @@ def marker_clock_lines(name, node, vdd_v, stop_s):
             period += 1
             continue
         fall_s = rise_s + (PERIOD_S if period == MARKER_PERIOD else PERIOD_S / 2)
-        points += [(rise_s, 0.0), (rise_s + CLOCK_EDGE_S, vdd_v),
-                   (fall_s, vdd_v), (fall_s + CLOCK_EDGE_S, 0.0)]
+        centres_s += [rise_s + CLOCK_EDGE_S / 2, fall_s + CLOCK_EDGE_S / 2]
+        steps_v += [vdd_v, -vdd_v]
         period += 1
-    text = " ".join(f"{time:.5e} {volts:.4f}" for time, volts in points)
-    return [f"v{name} {name}_src 0 pwl({text})",
-            f"xsrc1_{name} vss vdd_bench {name}_src {name}_b INVx2_ASAP7_75t_R",
-            f"xsrc2_{name} vss vdd_bench {name}_b {node} INVx4_ASAP7_75t_R"]
+    return centres_s, steps_v
+
+
+def marker_clock_lines(name, node, vdd_v, stop_s):
+    """The marker clock through the same pair of kit inverters as the lane's source."""
+    expression = sources.steps_expression(0.0, *marker_clock_steps(vdd_v, stop_s), CLOCK_EDGE_S)
+    return sources.source_lines(name, f"{name}_src", expression) + [
+        f"xsrc1_{name} vss vdd_bench {name}_src {name}_b INVx2_ASAP7_75t_R",
+        f"xsrc2_{name} vss vdd_bench {name}_b {node} INVx4_ASAP7_75t_R"]
 
 
 def serial_bits(count):
@@ -330,8 +337,7 @@ def clock_path_lines(vdd_v, trim_nodes, loads):
             lines.append(f"xload_{node} vss vdd_bench {node} {node}_logic INVx2_ASAP7_75t_R")
             lines.append(wire(node, node, "2f"))
         release_s = Timeline().div_release_s
-        lines.append(f"vdiv_rst div_rst_src 0 pwl(0 {vdd_v} {release_s:.4e} {vdd_v} "
-                     f"{release_s + CLOCK_EDGE_S:.4e} 0)")
+        lines += release_source("div_rst", "div_rst_src", vdd_v, release_s, CLOCK_EDGE_S)
         lines += kit_buffer("div_rst", "div_rst_src", "div_rst", "vdd_bench")
     return lines
 
@@ -416,8 +422,9 @@ def front_deck(corner, run_dir):
     stop_s = CLOCK_SETTLED_S + 6 * PERIOD_S
     body = supplies(vdd, ("vdd_clk", "vdd_rx", "vdd_bench"))
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
-    body += clock_path_lines(vdd, [f"trim{step}" for step in range(80)], loads=False)
-    body += ["* CODE 80"] + trim_drivers(80, vdd)
+    nodes, drivers = held_code_lines(80, vdd)
+    body += clock_path_lines(vdd, nodes, loads=False)
+    body += ["* CODE 80"] + drivers
     probes = ["v(ck8_src)", "v(ck8)", "v(rxclk_pad)", "v(ckr)", "v(ckt)"]
     return write_run(corner, run_dir, "clock_front", body, stop_s, probes)
 
@@ -483,11 +490,19 @@ def trim_driver(step, high, vdd_v):
             f"xtrim_driver{step} vss vdd_bench trim{step}_src trim{step} INVx2_ASAP7_75t_R"]
 
 
-def trim_drivers(code, vdd_v):
-    lines = []
+def held_code_lines(code, vdd_v):
+    """Trim nodes and drivers of a code held for the whole run.
+
+    As in the sweep, the lines of one group of SWEEP_STRIDE steps that sit at one level
+    share a node and a kit inverter, which leaves 10 or 11 inverters in place of 80."""
+    nodes, lines = [], []
     for step in range(80):
-        lines += trim_driver(step, step < code, vdd_v)
-    return lines
+        group_start = step - step % SWEEP_STRIDE
+        first = max(group_start, code) if step >= code else group_start
+        nodes.append(f"trim{first}")
+        if first == step:
+            lines += trim_driver(step, step < code, vdd_v)
+    return nodes, lines
 
 
 @dataclass(frozen=True)
@@ -538,8 +553,7 @@ def sweep_deck(corner, run_dir, schedule):
     for position in positions:
         step = schedule.codes[position - 1]
         fall_s = schedule.change_s(position) - TRIM_LINE_DELAY_S - CLOCK_EDGE_S / 2
-        body.append(f"vtrim{step} trim{step}_src 0 pwl(0 {vdd} {fall_s:.5e} {vdd} "
-                    f"{fall_s + CLOCK_EDGE_S:.5e} 0)")
+        body += release_source(f"trim{step}", f"trim{step}_src", vdd, fall_s, CLOCK_EDGE_S)
         body.append(f"xtrim_driver{step} vss vdd_bench trim{step}_src trim{step} INVx2_ASAP7_75t_R")
     for step in range(80):
         if step not in first_step:
@@ -651,8 +665,9 @@ def clock_path_delay(corner, run_dir, code, vdd_rx_v):
     stop_s = CLOCK_SETTLED_S + 6 * PERIOD_S
     body = supplies(vdd, ("vdd_clk", "vdd_rx", "vdd_bench"), vdd_rx_v=vdd_rx_v)
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
-    body += clock_path_lines(vdd, [f"trim{step}" for step in range(80)], loads=True)
-    body += [f"* CODE {code}"] + trim_drivers(code, vdd)
+    nodes, drivers = held_code_lines(code, vdd)
+    body += clock_path_lines(vdd, nodes, loads=True)
+    body += [f"* CODE {code}"] + drivers
     name = f"clock_path_code{code}_{round(vdd_rx_v * 1e4)}e-4v"
     probes = ["v(ck8)", "v(ckr)", "v(ckt)", "v(ckp)", "v(ckn)"]
     waves = simulate(write_run(corner, run_dir, name, body, stop_s, probes))
@@ -689,7 +704,9 @@ def reference_deck(corner, run_dir):
              f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}",
              "xsla slicer_ck slicer_in ref_a qa qab vdd_rx vss slicer",
              "xslb slicer_ck slicer_in ref_b qb qbb vdd_rx vss slicer",
-             ".options klu",
+             # Plain Newton iteration fails at every code, so noopiter skips those 100
+             # iterations a code and goes straight to gmin stepping.
+             ".options klu noopiter",
              ".control",
              f"dc vcode 0 {REFERENCE_CODES - 1} 1",
              "wrdata references.txt v(ref_a) v(ref_b)",
@@ -779,7 +796,7 @@ def line_driver(name, source, supply):
 
 # EDGE RUN
 
-def tx_lines(corner, timeline, byte_sources):
+def tx_lines(corner, timeline, byte_expressions):
     """The TX top on the lane's clocks, divider reset, byte sources and logic loads."""
     vdd = corner.vdd_v
     body = supplies(vdd, ("vdd_tx", "vdd_rx", "vdd_clk", "vdd_bench", "vdd_aggressor"))
@@ -790,12 +807,11 @@ def tx_lines(corner, timeline, byte_sources):
     body += clock_source("ck8", "ck8", PERIOD_S, CLOCK_START_S, vdd)
     body.append("* DIVIDER RESET")
     release_s = timeline.div_release_s
-    body.append(f"vdiv_rst div_rst_src 0 pwl(0 {vdd} {release_s:.4e} {vdd} "
-                f"{release_s + CLOCK_EDGE_S:.4e} 0)")
+    body += release_source("div_rst", "div_rst_src", vdd, release_s, CLOCK_EDGE_S)
     body += kit_buffer("div_rst", "div_rst_src", "div_rst", "vdd_bench")
     body.append("* BYTES")
     for bit in range(8):
-        body.append(f"vtx_logic{bit} tx_logic{bit} 0 pwl({byte_sources[bit]})")
+        body += sources.source_lines(f"tx_logic{bit}", f"tx_logic{bit}", byte_expressions[bit])
         body += kit_buffer(f"tx_d{bit}", f"tx_logic{bit}", f"tx_d{bit}", "vdd_bench")
         body.append(wire(f"tx_d{bit}", f"tx_d{bit}", "2f"))
     for node in ("tx_ck2", "tx_ck1"):
@@ -810,8 +826,8 @@ def tx_lines(corner, timeline, byte_sources):
 
 def tx_clock_deck(corner, run_dir, timeline):
     """The TX with its bytes held at zero, for the tx_ck2 edges that launch the bytes."""
-    stop_s = timeline.first_ck2_s + 3 * BYTE_PERIOD_S
-    body = tx_lines(corner, timeline, ["0 0"] * 8)
+    stop_s = timeline.first_ck2_s + 2 * BYTE_PERIOD_S
+    body = tx_lines(corner, timeline, ["0"] * 8)
     body += ["* PADS", "ctx_pad tx_pad vss {245f*cap_scale}", "ctxclk_pad txclk_pad vss {245f*cap_scale}"]
     return write_run(corner, run_dir, "tx_clock", body, stop_s, ["v(tx_ck2)"], tops=True)
 
@@ -831,7 +847,7 @@ def edge_deck(corner, run_dir, front, references, timeline, first_ck2_s):
     byte_count = math.ceil((stop_s - first_ck2_s) / BYTE_PERIOD_S)
     edges_s = first_ck2_s + BYTE_PERIOD_S * np.arange(byte_count)
     values = bytes_of(serial_bits(8 * byte_count))
-    body = tx_lines(corner, timeline, byte_pwl(edges_s, values, timeline.launch_s, vdd))
+    body = tx_lines(corner, timeline, byte_sources(edges_s, values, timeline.launch_s, vdd))
     body += ["* CHANNEL",
              "xbundle agg_a_pad tx_pad agg_b_pad agg_a_far rx_pad agg_b_far bundle2mm",
              "xclkline txclk_pad rxclk_pad line2mm", pad("rxclk", "rxclk_pad"),
@@ -897,7 +913,7 @@ def measure_edges(corner, waves, timeline, first_ck2_s):
                             f"{FALL_BIT - RISE_BIT}")
     settled = (time_s >= rise_zero_s - SETTLED_UI * UI_S) & (time_s <= run_rise_s - 5e-12)
     if rise_zero_s < SETTLED_UI * UI_S or serial_v[settled].max() >= half_v:
-        raise CharacterisationError("the mux output was not low for 48 UI before the run of ones")
+        raise CharacterisationError(f"the mux output was not low for {SETTLED_UI} UI before the run of ones")
     if fall_zero_s + EDGE_RESPONSE_UI * UI_S > time_s[-1]:
         raise CharacterisationError("the run stops before the fall response is complete")
 
@@ -944,16 +960,16 @@ def coupling_deck(corner, run_dir, front, references):
         body.append(f"* BUNDLE {name.upper()}")
         victim, neighbour, quiet = f"victim_{name}", f"near_{name}", f"quiet_{name}"
         if victim_high:
-            text = pwl_bits([1], UI_S, vdd, AGGRESSOR_EDGE_S, AGGRESSOR_START_S)
-            body.append(f"v{victim} {victim}_src 0 pwl({text})")
+            body += bits_source(victim, f"{victim}_src", [1], UI_S, vdd, AGGRESSOR_EDGE_S,
+                                AGGRESSOR_START_S)
             body += kit_buffer(victim, f"{victim}_src", f"{victim}_in", "vdd_tx")
         else:
             body.append(f"xtie_{victim} vss vdd_tx {victim}_in TIELOx1_ASAP7_75t_R")
         if motion is None:
             body.append(f"xtie_{neighbour} vss vdd_aggressor {neighbour}_in TIELOx1_ASAP7_75t_R")
         else:
-            text = pwl_bits(neighbour_bits(motion), UI_S, vdd, AGGRESSOR_EDGE_S, AGGRESSOR_START_S)
-            body.append(f"v{neighbour} {neighbour}_src 0 pwl({text})")
+            body += bits_source(neighbour, f"{neighbour}_src", neighbour_bits(motion), UI_S, vdd,
+                                AGGRESSOR_EDGE_S, AGGRESSOR_START_S)
             body += kit_buffer(neighbour, f"{neighbour}_src", f"{neighbour}_in", "vdd_aggressor")
             probes.append(f"v({neighbour}_in)")
         body.append(f"xtie_{quiet} vss vdd_aggressor {quiet}_in TIELOx1_ASAP7_75t_R")
@@ -1101,6 +1117,66 @@ def _characterise(corner, run_dir):
         "trim_window_ps": schedules[0].window_s * 1e12,
     }
     return data, figures
+
+
+# BLOCK RUNS SHARED BETWEEN BENCHES
+
+# The blocks and lane benches of one sign-off run characterise the same corner from the same
+# netlist, so the first of them to start runs the decks and the other takes its corner data.
+DEPENDENCIES = ("stolvo/blocks.py", "stolvo/lane.py", "stolvo/sources.py", "stolvo/measure.py",
+                "benches/channel_lines.sp", "circuits/tops/stolvo_tx.sp")
+
+
+def spice_text(text):
+    """Netlist text without its comment lines, which name the bench that wrote it."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def corner_key(corner):
+    """Digest of what the block runs depend on: the corner, its header and netlist, and the
+    decks and measurements of this package."""
+    digest = hashlib.sha256()
+    digest.update(repr((corner.name, corner.vdd_v, corner.temp_c, corner.res_scale,
+                        corner.cap_scale, corner.wire_scale)).encode())
+    for path in (corner.header, corner.netlist):
+        digest.update(spice_text(Path(path).read_text()).encode())
+    for name in DEPENDENCIES:
+        digest.update((ROOT / name).read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def read_shared(path):
+    """Corner data and run CPU times that another bench left in the shared folder."""
+    try:
+        stored = json.loads(Path(path).read_text())
+        data, run_cpu_s = stored["data"], stored["run_cpu_s"]
+        if not isinstance(data, dict) or data.get("format") != 1:
+            raise ValueError("no corner data of format 1")
+        run_cpu_s = {str(name): float(seconds) for name, seconds in run_cpu_s.items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise CharacterisationError(f"{path}: unreadable shared block runs ({error})") from None
+    return data, run_cpu_s
+
+
+def shared_characterise(corner, shared_root):
+    """Corner data from the shared folder of this corner, made here when no other bench has
+    made them. RUN_CPU_S holds the CPU time of every block run either way, and the second
+    value is True when the runs were made here."""
+    folder = Path(shared_root) / corner_key(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    stored = folder / "corner_runs.json"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            data, run_cpu_s = read_shared(stored)
+            RUN_CPU_S.clear()
+            RUN_CPU_S.update(run_cpu_s)
+            return data, False
+        data = characterise(corner, folder / "blocks")
+        partial = folder / "corner_runs.part"
+        partial.write_text(json.dumps({"data": data, "run_cpu_s": dict(RUN_CPU_S)}) + "\n")
+        partial.replace(stored)
+        return data, True
 
 
 # REPORT

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from stolvo import blocks, measure
+from stolvo import blocks, measure, sources
 from stolvo.blocks import (FALLING_MARKER, PERIOD_S, RISING_MARKER, UI_S, BitIndexError,
                            CharacterisationError, ClockEdges, MarkerError, TrimWindowError)
+from stolvo.lane import Corner
 
 STEP_S = 0.1e-12
 
@@ -125,26 +126,59 @@ def test_opening_edge_needs_all_four_phases():
 
 def test_bytes_put_each_serial_bit_in_its_byte_and_position():
     values = blocks.bytes_of(blocks.serial_bits(120))
-    # bits 49 to 97 are ones: byte 6 holds bits 48 to 55 with bit 48 zero
-    assert values[6] == 0xFE
-    assert values[7] == 0xFF
-    assert values[12] == 0x03
-    assert values[5] == 0x00 and values[13] == 0x00
+    # bits 29 to 77 are ones: byte 3 holds bits 24 to 31 with bits 24 to 28 zero
+    assert values[3] == 0xE0
+    assert values[4] == 0xFF and values[8] == 0xFF
+    assert values[9] == 0x3F
+    assert values[2] == 0x00 and values[10] == 0x00
 
 
 # CLOCK MARKER AND TRUE DELAYS
 
 def test_marker_clock_source_holds_the_marker_for_a_period_each_way():
-    lines = blocks.marker_clock_lines("ck8", "ck8", 0.7, 3e-9)
-    points = np.array([float(token) for token in lines[0].split("pwl(")[1].rstrip(")").split()])
-    time_s, volts = points[0::2], points[1::2]
+    time_s = np.arange(0, 3e-9, 0.1e-12)
+    volts = sources.steps_value(time_s, 0.0, *blocks.marker_clock_steps(0.7, 3e-9), blocks.CLOCK_EDGE_S)
     rises = measure.crossing_times(time_s, volts, 0.35, "rise")
     falls = measure.crossing_times(time_s, volts, 0.35, "fall")
     marker_s = blocks.CLOCK_START_S + blocks.MARKER_PERIOD * PERIOD_S + blocks.CLOCK_EDGE_S / 2
     index = int(np.argmin(np.abs(rises - marker_s)))
-    assert rises[index + 1] - rises[index] == pytest.approx(2 * PERIOD_S)
-    assert falls[falls > rises[index]][0] - rises[index] == pytest.approx(PERIOD_S)
-    assert rises[index] - rises[index - 1] == pytest.approx(PERIOD_S)
+    assert rises[index] == pytest.approx(marker_s, abs=0.01e-12)
+    assert rises[index + 1] - rises[index] == pytest.approx(2 * PERIOD_S, abs=0.01e-12)
+    assert falls[falls > rises[index]][0] - rises[index] == pytest.approx(PERIOD_S, abs=0.01e-12)
+    assert rises[index] - rises[index - 1] == pytest.approx(PERIOD_S, abs=0.01e-12)
+
+
+def test_marker_clock_lines_drive_the_port_through_kit_inverters():
+    lines = blocks.marker_clock_lines("ck8", "ck8", 0.7, 3e-9)
+    assert lines[0].startswith("bck8 ck8_src 0 v=")
+    assert lines[-2].split()[3:] == ["ck8_src", "ck8_b", "INVx2_ASAP7_75t_R"]
+    assert lines[-1].split()[3:] == ["ck8_b", "ck8", "INVx4_ASAP7_75t_R"]
+
+
+def held_line_levels(code):
+    """Level of every trim line, from the source of the inverter that drives its node."""
+    nodes, lines = blocks.held_code_lines(code, 0.7)
+    source_v = {line.split()[1].removesuffix("_src"): float(line.split()[3])
+                for line in lines if line.startswith("vtrim")}
+    return nodes, [0.7 - source_v[node] for node in nodes]
+
+
+def test_held_code_drives_a_thermometer_code_in_groups_of_eight():
+    nodes, levels_v = held_line_levels(37)
+    assert levels_v == [0.7] * 37 + [0.0] * 43
+    assert nodes[32:40] == ["trim32"] * 5 + ["trim37"] * 3
+    assert len(set(nodes)) == 11
+    for code in (0, 80):
+        nodes, levels_v = held_line_levels(code)
+        assert levels_v == [0.7 if code else 0.0] * 80
+        assert len(set(nodes)) == 10
+
+
+def test_held_code_never_joins_lines_at_different_levels():
+    for code in range(81):
+        nodes, levels_v = held_line_levels(code)
+        for node in set(nodes):
+            assert len({level for name, level in zip(nodes, levels_v) if name == node}) == 1
 
 
 def test_true_delay_counts_whole_periods():
@@ -512,3 +546,70 @@ def test_edge_run_needs_the_mux_output():
     del waves["v(xtx.serial)"]
     with pytest.raises(KeyError):
         blocks.measure_edges(FakeCorner(), waves, blocks.Timeline(), TX_CK2_S)
+
+
+# BLOCK RUNS SHARED BETWEEN BENCHES
+
+def shared_corner(tmp_path, netlist_title="* The cells of bench lane", wire_scale=1.0):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n")
+    netlist = tmp_path / f"cells_{netlist_title.split()[-1]}_{wire_scale}.spice"
+    netlist.write_text(f"{netlist_title}\n.subckt slicer ck in ref q qb vdd vss\n.ends slicer\n")
+    return Corner("tt", 0.7, 25.0, 1.0, 1.0, wire_scale, tmp_path, header, netlist)
+
+
+def fake_characterise(calls):
+    def characterise(corner, run_dir):
+        calls.append(run_dir)
+        blocks.RUN_CPU_S.clear()
+        blocks.RUN_CPU_S.update({"edges": 160.0, "trim_sweep": 75.0})
+        return {"format": 1, "corner": corner.name, "wire_scale": corner.wire_scale}
+    return characterise
+
+
+def test_corner_key_ignores_the_bench_title_but_not_the_wire_loads(tmp_path):
+    lane_key = blocks.corner_key(shared_corner(tmp_path))
+    assert blocks.corner_key(shared_corner(tmp_path, "* The cells of bench blocks")) == lane_key
+    assert blocks.corner_key(shared_corner(tmp_path, wire_scale=2.0)) != lane_key
+
+
+def test_corner_key_follows_the_netlist(tmp_path):
+    corner = shared_corner(tmp_path)
+    key = blocks.corner_key(corner)
+    corner.netlist.write_text(corner.netlist.read_text().replace("ck in", "ck input"))
+    assert blocks.corner_key(corner) != key
+
+
+def test_second_bench_takes_the_block_runs_of_the_first(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "characterise", fake_characterise(calls))
+    first, made_first = blocks.shared_characterise(shared_corner(tmp_path), tmp_path / "shared")
+    blocks.RUN_CPU_S.clear()
+    second, made_second = blocks.shared_characterise(
+        shared_corner(tmp_path, "* The cells of bench blocks"), tmp_path / "shared")
+    assert (made_first, made_second) == (True, False)
+    assert len(calls) == 1 and second == first
+    assert blocks.RUN_CPU_S == {"edges": 160.0, "trim_sweep": 75.0}
+
+
+def test_other_wire_loads_make_their_own_block_runs(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "characterise", fake_characterise(calls))
+    blocks.shared_characterise(shared_corner(tmp_path), tmp_path / "shared")
+    data, made = blocks.shared_characterise(shared_corner(tmp_path, wire_scale=2.0), tmp_path / "shared")
+    assert made and len(calls) == 2 and data["wire_scale"] == 2.0
+
+
+def test_garbled_shared_block_runs_fail(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "characterise", fake_characterise(calls))
+    corner = shared_corner(tmp_path)
+    blocks.shared_characterise(corner, tmp_path / "shared")
+    stored = tmp_path / "shared" / blocks.corner_key(corner) / "corner_runs.json"
+    stored.write_text(stored.read_text()[:-20])
+    with pytest.raises(CharacterisationError):
+        blocks.shared_characterise(corner, tmp_path / "shared")
+    stored.write_text('{"data": {"format": 2}, "run_cpu_s": {}}\n')
+    with pytest.raises(CharacterisationError):
+        blocks.shared_characterise(corner, tmp_path / "shared")
+    assert len(calls) == 1
