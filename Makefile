@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane blocks logic channel txchain deser plots clean
+.PHONY: all rtl test pytest signoff lane blocks logic offset channel txchain deser plots clean
 
 all: rtl
 
@@ -38,6 +38,9 @@ blocks:
 
 logic:
 	$(SIM) logic
+
+offset:
+	for corner in tt ss ss_cold ff; do $(SIM) offset --corner $$corner || exit 1; done
 
 # BLOCK BENCHES
 channel:

@@ -1,0 +1,641 @@
+import argparse
+import copy
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from stolvo import measure, training
+from stolvo.lane import FATAL_LOG, ROOT, UI_S, Corner
+from stolvo.logic_bench import load_corner, reference_centre_v
+from stolvo.model import LinkModel
+
+SEEDS = tuple(range(1, 33))
+SLICERS = ("a", "b")
+MISMATCHED_CELLS = ("slicer", "clock_buf", "ref_ladder")
+ROLES = {"slicer_a": 0, "slicer_b": 1, "clock_buf": 2, "ref_ladder": 3}
+REFERENCE_CODES = 64
+PERIOD_S = 2 * UI_S
+
+# threshold search
+SEARCH_SPAN_V = 0.128
+SEARCH_STEPS = 9
+CLOCK_EDGE_S = 15e-12
+CLOCK_FALL_S = 20e-12
+DECISION_READ_S = 150e-12
+REF_SOURCE_OHM = 2000.0
+
+# clock spacing run
+SPACING_PERIODS = 6
+SPACING_SETTLED_PERIODS = 3
+
+# training
+REFERENCE_STEP_RUN_US = 3.6
+LONG_RUN_US = 14.0
+SEARCH_STEPS_NAMES = ("density", "deskew", "reference")
+
+
+class OffsetError(measure.MeasurementError):
+    """The offset bench cannot give a figure: a missing or garbled input, or a failed run."""
+
+
+# MISMATCH
+
+def fin_sigma_v(vt_sigma_fin_v, fins):
+    """Threshold sigma of a device of the given fin count."""
+    if fins < 1:
+        raise OffsetError(f"a device has {fins} fins")
+    return vt_sigma_fin_v / math.sqrt(fins)
+
+
+def subckt_lines(netlist_text, cell):
+    """Lines of one subcircuit from .subckt to .ends, continuation lines joined, comments dropped."""
+    joined = []
+    for raw in netlist_text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    start = [k for k, line in enumerate(joined)
+             if re.match(rf"\.subckt\s+{re.escape(cell)}\s", line, flags=re.I)]
+    if len(start) != 1:
+        raise OffsetError(f"the netlist defines {cell} {len(start)} times")
+    for k in range(start[0] + 1, len(joined)):
+        if joined[k].lower().startswith(".subckt"):
+            raise OffsetError(f"{cell} holds a nested subcircuit")
+        if joined[k].lower().startswith(".ends"):
+            return joined[start[0]:k + 1]
+    raise OffsetError(f"{cell} has no .ends")
+
+
+def device_fins(line):
+    found = re.search(r"\bnfin\s*=\s*(\d+)\b", line, flags=re.I)
+    if not found:
+        raise OffsetError(f"no fin count on the device line {line!r}")
+    return int(found.group(1))
+
+
+def finfet_lines(lines):
+    """Indices of the FinFET lines of a subcircuit; any other instance fails."""
+    indices = []
+    for k, line in enumerate(lines[1:-1], start=1):
+        kind = line[0].upper()
+        if kind == "N":
+            indices.append(k)
+        elif kind not in "RCV":
+            raise OffsetError(f"cannot give mismatch to the instance {line.split()[0]}")
+    if not indices:
+        raise OffsetError(f"{lines[0]} holds no FinFET")
+    return indices
+
+
+def draw_shifts_v(seed, role, fins, vt_sigma_fin_v):
+    """delvtrand of each device in order, normal with the sigma of its fin count."""
+    generator = np.random.default_rng((seed, ROLES[role]))
+    sigmas_v = np.array([fin_sigma_v(vt_sigma_fin_v, count) for count in fins])
+    return generator.standard_normal(sigmas_v.size) * sigmas_v
+
+
+def mismatched_copy(lines, name, shifts_v):
+    """The subcircuit under a new name with delvtrand on every FinFET."""
+    indices = finfet_lines(lines)
+    if len(shifts_v) != len(indices):
+        raise OffsetError(f"{len(shifts_v)} shifts for {len(indices)} FinFETs")
+    header = lines[0].split()
+    result = list(lines)
+    result[0] = " ".join([header[0], name] + header[2:])
+    for index, shift_v in zip(indices, shifts_v):
+        result[index] = f"{lines[index]} delvtrand={shift_v:.6e}"
+    result[-1] = f".ends {name}"
+    return result
+
+
+def copy_name(cell, seed, role):
+    suffix = role.split("_")[-1] if role.startswith("slicer") else ""
+    return f"{cell}_s{seed:02d}{suffix}"
+
+
+def mismatched_cells(netlist_text, seeds, vt_sigma_fin_v):
+    """Text of every mismatched copy, and the shifts of each copy by name."""
+    roles = {"slicer_a": "slicer", "slicer_b": "slicer", "clock_buf": "clock_buf", "ref_ladder": "ref_ladder"}
+    originals = {cell: subckt_lines(netlist_text, cell) for cell in MISMATCHED_CELLS}
+    text, shifts = [], {}
+    for seed in seeds:
+        for role, cell in roles.items():
+            lines = originals[cell]
+            fins = [device_fins(lines[k]) for k in finfet_lines(lines)]
+            name = copy_name(cell, seed, role)
+            shifts[name] = draw_shifts_v(seed, role, fins, vt_sigma_fin_v)
+            text += mismatched_copy(lines, name, shifts[name])
+    return "\n".join(text) + "\n", shifts
+
+
+# DECKS
+
+BENCH_INVERTER = """.subckt offset_bench_inverter a y vdd vss fin_n=3 fin_p=3
+Nn y a vss vss nmos_rvt l=20n nfin={fin_n} asej={fin_n*7.29e-16} adej={fin_n*7.29e-16} psej={fin_n*5.4e-8} pdej={fin_n*5.4e-8}
+Np y a vdd vdd pmos_rvt l=20n nfin={fin_p} asej={fin_p*7.29e-16} adej={fin_p*7.29e-16} psej={fin_p*5.4e-8} pdej={fin_p*5.4e-8}
+.ends offset_bench_inverter"""
+
+
+def wire(name, node, farads):
+    return f"cw_{name} {node} vss {{{farads}*cap_scale*wire_scale}}"
+
+
+def deck_head(corner, title, cells_path):
+    return [f"* Stolvo offset: {title}",
+            f".include {corner.header}",
+            f".include {corner.netlist}",
+            f".include {cells_path}",
+            BENCH_INVERTER,
+            f"vvdd vdd 0 {corner.vdd_v}",
+            "vvss vss 0 0"]
+
+
+def instance_names(seeds):
+    """Instance suffix of every slicer of the threshold run, slicer A of each seed first."""
+    return [f"s{seed:02d}{slicer}" for seed in seeds for slicer in SLICERS]
+
+
+def output_loads(suffix):
+    lines = []
+    for node in (f"q_{suffix}", f"qb_{suffix}"):
+        lines += [f"xload_{node} {node} load_{node} vdd vss offset_bench_inverter fin_n=1 fin_p=1",
+                  f"cload_{node} {node} vss {{1f*cap_scale}}"]
+    return lines
+
+
+def threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves):
+    """One decision of every slicer from reset, each input at its own level."""
+    body = deck_head(corner, "slicer thresholds", cells_path)
+    body += ["* CLOCK",
+             f"vclock clock_source 0 pwl(0 {corner.vdd_v} {CLOCK_FALL_S:.4e} {corner.vdd_v} "
+             f"{CLOCK_FALL_S + CLOCK_EDGE_S:.4e} 0)"]
+    probes = []
+    for suffix, level_v in zip(suffixes, levels_v):
+        body += [f"* SLICER {suffix.upper()}",
+                 f"xck_{suffix} clock_source ck_{suffix} vdd vss offset_bench_inverter fin_n=6 fin_p=8",
+                 wire(f"ck_{suffix}", f"ck_{suffix}", "3f"),
+                 f"vin_{suffix} in_source_{suffix} 0 {level_v:.6f}",
+                 f"rin_{suffix} in_source_{suffix} in_{suffix} {{50*res_scale}}",
+                 f"cpad_{suffix} in_{suffix} vss {{120f*cap_scale}}",
+                 wire(f"in_{suffix}", f"in_{suffix}", "3f"),
+                 f"vref_{suffix} ref_source_{suffix} 0 {reference_v:.6f}",
+                 f"rref_{suffix} ref_source_{suffix} ref_{suffix} {REF_SOURCE_OHM:g}",
+                 f"cref_{suffix} ref_{suffix} vss {{40f*cap_scale}}",
+                 f"xsl_{suffix} ck_{suffix} in_{suffix} ref_{suffix} q_{suffix} qb_{suffix} vdd vss "
+                 f"slicer_{suffix}"]
+        body += output_loads(suffix)
+        probes += [f"v(xsl_{suffix}.set)", f"v(xsl_{suffix}.reset)"]
+    body += [".options klu",
+             f".tran 0.5p {DECISION_READ_S:.4e}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {waves} " + " ".join(probes),
+             ".endc", ".end"]
+    return "\n".join(body) + "\n", probes
+
+
+def spacing_deck(corner, cells_path, seeds, waves):
+    """Every seed's clock buffer, and one without mismatch, driven alike and loaded by its
+    own slicers and a divider held in reset."""
+    vdd = corner.vdd_v
+    body = deck_head(corner, "slicer clock spacing", cells_path)
+    body += ["* CLOCK",
+             f"vclock clock_source 0 pulse(0 {vdd} {CLOCK_FALL_S:.4e} {CLOCK_EDGE_S:.4e} "
+             f"{CLOCK_EDGE_S:.4e} {PERIOD_S / 2 - CLOCK_EDGE_S:.4e} {PERIOD_S:.4e})",
+             f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}",
+             f"vslicer_ref slicer_ref 0 {0.25 * vdd:.4f}",
+             f"vdiv_rst div_rst 0 {vdd}"]
+    probes = []
+    for seed in (None,) + tuple(seeds):
+        tag = "nominal" if seed is None else f"s{seed:02d}"
+        buffer = "clock_buf" if seed is None else copy_name("clock_buf", seed, "clock_buf")
+        slicer = {slicer: "slicer" if seed is None else copy_name("slicer", seed, f"slicer_{slicer}")
+                  for slicer in SLICERS}
+        body += [f"* CLOCK BUFFER {tag.upper()}",
+                 f"xdrive1_{tag} clock_source drive_{tag} vdd vss offset_bench_inverter fin_n=2 fin_p=3",
+                 f"xdrive2_{tag} drive_{tag} ckt_{tag} vdd vss offset_bench_inverter fin_n=6 fin_p=6",
+                 wire(f"drive_{tag}", f"drive_{tag}", "0.15f"), wire(f"ckt_{tag}", f"ckt_{tag}", "0.15f"),
+                 f"xbuf_{tag} ckt_{tag} ckp_{tag} ckn_{tag} vdd vss {buffer}",
+                 wire(f"ckp_{tag}", f"ckp_{tag}", "3f"), wire(f"ckn_{tag}", f"ckn_{tag}", "3f"),
+                 f"xsla_{tag} ckp_{tag} slicer_in slicer_ref qa_{tag} qab_{tag} vdd vss {slicer['a']}",
+                 f"xslb_{tag} ckn_{tag} slicer_in slicer_ref qb_{tag} qbb_{tag} vdd vss {slicer['b']}",
+                 f"xdiv_{tag} ckp_{tag} ckn_{tag} div_rst c4m_{tag} c4mb_{tag} c4s_{tag} c4sb_{tag} "
+                 f"c2_{tag} c2b_{tag} c1_{tag} c1b_{tag} vdd vss clkdiv_rx"]
+        for node in ("c4m", "c4mb", "c4s", "c4sb", "c2", "c2b", "c1", "c1b", "qa", "qab", "qb", "qbb"):
+            body.append(wire(f"{node}_{tag}", f"{node}_{tag}", "0.15f"))
+        probes += [f"v(ckp_{tag})", f"v(ckn_{tag})"]
+    stop_s = CLOCK_FALL_S + SPACING_PERIODS * PERIOD_S
+    body += [".options klu",
+             f".tran 0.5p {stop_s:.4e} 0 2.5p uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {waves} " + " ".join(probes),
+             ".endc", ".end"]
+    return "\n".join(body) + "\n", probes, stop_s
+
+
+def reference_deck(corner, cells_path, seeds, table):
+    """DC sweep of the code on every seed's ladder, both trees at the same code.
+
+    As in the block run of the references, behavioural sources split the code into
+    its bits and kit inverters drive the code lines, and the slicers load the outputs."""
+    vdd = corner.vdd_v
+    body = deck_head(corner, "reference taps", cells_path)[:-2]
+    body += [f"vvdd_rx vdd_rx 0 {vdd}", f"vvdd_bench vdd_bench 0 {vdd}", "vvss vss 0 0",
+             "* CODE LINES THROUGH KIT INVERTERS", "vcode code 0 0",
+             "xtie_ck vss vdd_bench slicer_ck TIELOx1_ASAP7_75t_R",
+             f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}"]
+    for bit in range(6):
+        weight = 2 ** bit
+        body.append(f"bcode{bit} code{bit}_b 0 v={vdd}*(1-floor(v(code)/{weight}+0.01)"
+                    f"+2*floor(v(code)/{2 * weight}+0.01))")
+        for tree in SLICERS:
+            body.append(f"xcode_{tree}{bit} vss vdd_bench code{bit}_b ref_{tree}{bit} INVx2_ASAP7_75t_R")
+    probes = []
+    for seed in seeds:
+        tag = f"s{seed:02d}"
+        body += [f"* LADDER {tag.upper()}",
+                 f"iiref_{tag} vdd_bench iref_{tag} 20u",
+                 f"xref_{tag} iref_{tag} " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
+                 + " ".join(f"ref_b{bit}" for bit in range(6))
+                 + f" ref_a_{tag} ref_b_{tag} vdd_rx vss {copy_name('ref_ladder', seed, 'ref_ladder')}",
+                 wire(f"ref_a_{tag}", f"ref_a_{tag}", "2f"), wire(f"ref_b_{tag}", f"ref_b_{tag}", "2f")]
+        for tree in SLICERS:
+            body.append(f"xsl{tree}_{tag} slicer_ck slicer_in ref_{tree}_{tag} q{tree}_{tag} q{tree}b_{tag} "
+                        f"vdd_rx vss {copy_name('slicer', seed, f'slicer_{tree}')}")
+        probes += [f"v(ref_a_{tag})", f"v(ref_b_{tag})"]
+    body += [".options klu",
+             ".control", "set wr_singlescale",
+             f"dc vcode 0 {REFERENCE_CODES - 1} 1",
+             f"wrdata {table} " + " ".join(probes),
+             ".endc", ".end"]
+    return "\n".join(body) + "\n", probes
+
+
+# RUNS
+
+def run_ngspice(deck_path, log_ok=None):
+    """Batch run of one deck; its CPU time is counted with this process's children."""
+    log = deck_path.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    good = log_ok(text) if log_ok is not None else FATAL_LOG.search(text) is None
+    if result.returncode != 0 or not good:
+        raise OffsetError(f"{deck_path.name}: ngspice failed; see {log}")
+
+
+def write_deck(run_dir, name, text):
+    path = Path(run_dir) / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+# MEASUREMENTS
+
+def decisions_at_end(waves, suffixes, vdd_v):
+    """True where a slicer decided 1 (set above reset) at the end of the run.
+
+    Both latch outputs must lie at least half a supply apart, so an unresolved
+    latch never counts as a decision."""
+    decisions = []
+    for suffix in suffixes:
+        if f"v(xsl_{suffix}.set)" not in waves or f"v(xsl_{suffix}.reset)" not in waves:
+            raise OffsetError(f"the run gives no decision of slicer {suffix}")
+        set_v = waves[f"v(xsl_{suffix}.set)"][-1]
+        reset_v = waves[f"v(xsl_{suffix}.reset)"][-1]
+        if abs(set_v - reset_v) < 0.5 * vdd_v:
+            raise OffsetError(f"slicer {suffix} has not decided: set {set_v:.3f} V, reset {reset_v:.3f} V")
+        decisions.append(set_v > reset_v)
+    return np.array(decisions)
+
+
+def bisect(low_v, high_v, decided_one):
+    """Next bracket of each threshold: a 1 at the middle moves the upper end down."""
+    middle_v = 0.5 * (low_v + high_v)
+    return np.where(decided_one, low_v, middle_v), np.where(decided_one, middle_v, high_v)
+
+
+def thresholds_from_brackets(low_v, high_v, start_low_v, start_high_v):
+    """Middle of each final bracket; a bracket at an end of the search range fails."""
+    width_v = high_v - low_v
+    at_end = (low_v <= start_low_v + 1e-9) | (high_v >= start_high_v - 1e-9)
+    if np.any(at_end):
+        raise OffsetError(f"{int(np.count_nonzero(at_end))} thresholds lie outside the search range "
+                          f"of {SEARCH_SPAN_V * 1e3:.0f} mV about the reference")
+    if np.any(width_v <= 0):
+        raise OffsetError("a threshold bracket is empty")
+    return 0.5 * (low_v + high_v)
+
+
+def read_dc_table(path, columns, points):
+    """Columns of a DC sweep written by wrdata with wr_singlescale and no names: the swept
+    value, then one column per probe."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise OffsetError(f"cannot read {path}: {error}") from None
+    if rows.shape != (points, columns + 1):
+        raise OffsetError(f"{path} holds {rows.shape[0]} rows of {rows.shape[1]} values, "
+                          f"expected {points} rows of {columns + 1}")
+    if not np.all(np.isfinite(rows)):
+        raise OffsetError(f"{path} holds a non-finite value")
+    if not np.allclose(rows[:, 0], np.arange(points)):
+        raise OffsetError(f"{path} does not list codes 0 to {points - 1} in order")
+    return rows[:, 1:]
+
+
+def settled_crossings_s(time_s, voltage_v, level_v, after_s, count):
+    crossings = measure.crossing_times(time_s, voltage_v, level_v, "rise")
+    crossings = crossings[crossings > after_s]
+    if crossings.size < count:
+        raise OffsetError(f"{crossings.size} rising crossings after {after_s * 1e12:.0f} ps, "
+                          f"{count} expected")
+    return crossings[:count]
+
+
+def clock_shifts_s(nominal_s, sample_s):
+    """Mean shift of a sample's clock edges from the nominal ones, edge by edge."""
+    nominal_s, sample_s = np.asarray(nominal_s), np.asarray(sample_s)
+    if nominal_s.size == 0 or nominal_s.size != sample_s.size:
+        raise OffsetError(f"{sample_s.size} clock edges against {nominal_s.size} nominal ones")
+    shifts_s = sample_s - nominal_s
+    if np.any(np.abs(shifts_s) > PERIOD_S / 4):
+        raise OffsetError(f"a clock edge moved {np.abs(shifts_s).max() * 1e12:.1f} ps, "
+                          "so the edges cannot be paired")
+    return float(np.mean(shifts_s))
+
+
+# SAMPLE OF THE LINK
+
+def sample_corner_data(corner_data, taps_v, clock_shift_s):
+    """Corner data of one sample: its own reference taps and its slicer clocks moved.
+
+    taps_v holds the ref_a and ref_b levels of codes 0 to 63, and clock_shift_s the
+    shift of the ckp and ckn edges from the block run's."""
+    data = copy.deepcopy(corner_data)
+    for slicer in SLICERS:
+        levels = np.asarray(taps_v[slicer], dtype=float)
+        if levels.shape != (REFERENCE_CODES,) or not np.all(np.isfinite(levels)):
+            raise OffsetError(f"ref_{slicer} needs {REFERENCE_CODES} finite levels")
+        data["reference"][f"ref_{slicer}_v"] = [float(value) for value in levels]
+    for slicer, key in zip(SLICERS, ("ckp_delay_s", "ckn_delay_s")):
+        data["trim"][key] = [value + clock_shift_s[slicer] for value in corner_data["trim"][key]]
+    return data
+
+
+def codes_after_reference(result):
+    """Trim and reference codes in force when the reference step hands over to the second
+    deskew, from the code trace of the run; None when that step was never reached."""
+    handover = [time_ns for time_ns, step in result.steps if step == "deskew_again"]
+    if not handover:
+        return None
+    codes = {}
+    for time_ns, name, code in result.trace:
+        if time_ns <= handover[0]:
+            codes[name] = code
+    missing = [name for name in ("trim", "ref_a", "ref_b") if name not in codes]
+    if missing:
+        raise OffsetError(f"{result.case}: no {', '.join(missing)} before the reference step ended")
+    return codes
+
+
+def residual_v(model, slicer, trim_code, ref_code, offset_v):
+    """Threshold of a trained slicer, reference plus offset, less its own eye centre."""
+    return model.reference_v(slicer, ref_code) - reference_centre_v(model, slicer, trim_code, offset_v)
+
+
+def worst_residual(residuals_v):
+    """(seed, slicer, residual) of the largest magnitude; the first one on a tie."""
+    if not residuals_v:
+        raise OffsetError("no residual offsets to compare")
+    key = max(residuals_v, key=lambda item: abs(residuals_v[item]))
+    return key[0], key[1], residuals_v[key]
+
+
+def slicer_spacing_s(corner_data, trim_code, clock_shift_s):
+    """ckn instant less ckp instant less one UI at a trim code, with a sample's clock shifts."""
+    trim = corner_data["trim"]
+    return (trim["ckn_delay_s"][trim_code] - trim["ckp_delay_s"][trim_code]
+            + clock_shift_s["b"] - clock_shift_s["a"])
+
+
+@dataclass
+class Sample:
+    seed: int
+    offset_v: dict
+    taps_v: dict
+    clock_shift_s: dict
+    codes: dict | None = None
+    residual_v: dict | None = None
+    spacing_s: float | None = None
+    run_us: float = 0.0
+
+
+def harness_problems(result):
+    problems = [f"code jump {jump['name']} {jump['previous']} to {jump['code']}" for jump in result.code_jumps]
+    return problems + list(result.faults)
+
+
+def train_sample(corner_data, sample, work_dir, build_dir):
+    """The real logic's reference search on the sample, stopped once both references are set."""
+    data = sample_corner_data(corner_data, sample.taps_v, sample.clock_shift_s)
+    offsets_v = (sample.offset_v["a"], sample.offset_v["b"])
+    for run_us in (REFERENCE_STEP_RUN_US, LONG_RUN_US):
+        case = training.Case(name=f"seed{sample.seed:02d}", slicer_offset_v=offsets_v, run_us=run_us)
+        result = training.train(data, Path(work_dir) / f"seed{sample.seed:02d}", case, build_dir=build_dir)
+        problems = harness_problems(result)
+        if problems:
+            raise OffsetError(f"seed {sample.seed}: {'; '.join(problems)}")
+        codes = codes_after_reference(result)
+        if codes is not None or result.failed:
+            break
+    sample.run_us = run_us
+    if codes is None:
+        failure = result.failure or {}
+        raise OffsetError(f"seed {sample.seed}: training failed before its references were set "
+                          f"(step {failure.get('step')}, cause {failure.get('cause')})")
+    model = LinkModel.from_corner_data(data)
+    sample.codes = codes
+    sample.residual_v = {slicer: residual_v(model, slicer, codes["trim"], codes[f"ref_{slicer}"],
+                                            sample.offset_v[slicer]) for slicer in SLICERS}
+    sample.spacing_s = slicer_spacing_s(corner_data, codes["trim"], sample.clock_shift_s)
+    return sample
+
+
+# TRANSISTOR RUNS OF ALL SEEDS
+
+def measure_taps(corner, run_dir, cells_path, seeds):
+    """ref_a and ref_b at every code on every seed's ladder."""
+    from stolvo.blocks import gmin_stepping_log_ok
+
+    table = Path(run_dir) / "taps.txt"
+    table.unlink(missing_ok=True)
+    text, probes = reference_deck(corner, cells_path, seeds, table.name)
+    # The selector trees solve at DC only through gmin stepping, as in the block run.
+    run_ngspice(write_deck(run_dir, "taps", text), log_ok=gmin_stepping_log_ok)
+    levels = read_dc_table(table, len(probes), REFERENCE_CODES)
+    taps = {}
+    for index, seed in enumerate(seeds):
+        taps[seed] = {"a": levels[:, 2 * index], "b": levels[:, 2 * index + 1]}
+        for slicer in SLICERS:
+            if np.any(np.diff(taps[seed][slicer]) <= 0):
+                raise OffsetError(f"seed {seed}: ref_{slicer} does not rise with its code")
+    return taps
+
+
+def measure_clock_shifts(corner, run_dir, cells_path, seeds):
+    """Shift of each seed's ckp and ckn edges from those of the buffer without mismatch."""
+    waves_path = Path(run_dir) / "spacing_waves.txt"
+    waves_path.unlink(missing_ok=True)
+    text, probes, stop_s = spacing_deck(corner, cells_path, seeds, waves_path.name)
+    run_ngspice(write_deck(run_dir, "spacing", text))
+    waves = measure.read_wrdata(waves_path, probes)
+    if waves["time"][-1] < stop_s - 1e-13:
+        raise OffsetError(f"the spacing run stopped at {waves['time'][-1] * 1e12:.1f} ps")
+    after_s = CLOCK_FALL_S + SPACING_SETTLED_PERIODS * PERIOD_S
+    count = SPACING_PERIODS - SPACING_SETTLED_PERIODS - 1
+    level_v = corner.vdd_v / 2
+
+    def edges(tag, node):
+        return settled_crossings_s(waves["time"], waves[f"v({node}_{tag})"], level_v, after_s, count)
+
+    nominal = {"a": edges("nominal", "ckp"), "b": edges("nominal", "ckn")}
+    return {seed: {slicer: clock_shifts_s(nominal[slicer], edges(f"s{seed:02d}", node))
+                   for slicer, node in zip(SLICERS, ("ckp", "ckn"))} for seed in seeds}
+
+
+def measure_offsets(corner, run_dir, cells_path, seeds, reference_v):
+    """Input-referred offset of every slicer, by bisection on one decision from reset."""
+    suffixes = instance_names(seeds)
+    start_low_v = np.full(len(suffixes), reference_v - SEARCH_SPAN_V)
+    start_high_v = np.full(len(suffixes), reference_v + SEARCH_SPAN_V)
+    low_v, high_v = start_low_v.copy(), start_high_v.copy()
+    for step in range(SEARCH_STEPS):
+        waves_path = Path(run_dir) / f"thresholds_{step}_waves.txt"
+        waves_path.unlink(missing_ok=True)
+        levels_v = 0.5 * (low_v + high_v)
+        text, probes = threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves_path.name)
+        run_ngspice(write_deck(run_dir, f"thresholds_{step}", text))
+        waves = measure.read_wrdata(waves_path, probes)
+        if waves["time"][-1] < DECISION_READ_S - 1e-13:
+            raise OffsetError(f"threshold run {step} stopped at {waves['time'][-1] * 1e12:.1f} ps")
+        low_v, high_v = bisect(low_v, high_v, decisions_at_end(waves, suffixes, corner.vdd_v))
+    thresholds_v = thresholds_from_brackets(low_v, high_v, start_low_v, start_high_v)
+    offsets = {}
+    for seed in seeds:
+        offsets[seed] = {slicer: float(thresholds_v[suffixes.index(f"s{seed:02d}{slicer}")] - reference_v)
+                         for slicer in SLICERS}
+    return offsets
+
+
+# BENCH
+
+def cpu_s():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def vt_sigma_fin_from_environment():
+    text = os.environ.get("SIGNOFF_VT_SIGMA_FIN")
+    if not text:
+        raise OffsetError("the corner gives no vt_sigma_fin (SIGNOFF_VT_SIGMA_FIN)")
+    try:
+        value = float(text)
+    except ValueError:
+        raise OffsetError(f"vt_sigma_fin is not a number: {text!r}") from None
+    if not 0 < value < 0.2:
+        raise OffsetError(f"vt_sigma_fin of {value} V is not a threshold sigma")
+    return value
+
+
+def check_corner_data(corner, corner_data):
+    """The stored block-run data must be of the corner that runs."""
+    for key, value in (("vdd_v", corner.vdd_v), ("temp_c", corner.temp_c), ("res_scale", corner.res_scale),
+                       ("cap_scale", corner.cap_scale), ("wire_scale", corner.wire_scale)):
+        if not math.isclose(float(corner_data.get(key, math.nan)), value, rel_tol=1e-6, abs_tol=1e-9):
+            raise OffsetError(f"the corner data has {key} {corner_data.get(key)}, the corner {value}")
+
+
+def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
+    run_dir = Path(corner.run_dir) / "offset"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    corner_data = load_corner(corner.name, cases_folder)
+    check_corner_data(corner, corner_data)
+    netlist_text = Path(corner.netlist).read_text()
+    cells_text, _ = mismatched_cells(netlist_text, seeds, vt_sigma_fin_v)
+    cells_path = run_dir / "mismatch_cells.sp"
+    cells_path.write_text(cells_text)
+
+    model = LinkModel.from_corner_data(corner_data)
+    _, reference_v, _ = model.eye_centre()
+    taps = measure_taps(corner, run_dir, cells_path, seeds)
+    shifts = measure_clock_shifts(corner, run_dir, cells_path, seeds)
+    offsets = measure_offsets(corner, run_dir, cells_path, seeds, reference_v)
+
+    samples = []
+    for seed in seeds:
+        sample = Sample(seed=seed, offset_v=offsets[seed], taps_v=taps[seed], clock_shift_s=shifts[seed])
+        samples.append(train_sample(corner_data, sample, run_dir / "training", run_dir / "sim_build"))
+    return samples, reference_v
+
+
+def report(samples, vt_sigma_fin_v, reference_v, cpu_total_s):
+    lines = [f"note: seeds {', '.join(str(sample.seed) for sample in samples)}; delvtrand on every FinFET "
+             f"of both slicers, the clock buffer and the reference ladder, sigma "
+             f"{vt_sigma_fin_v * 1e3:.1f} mV / sqrt(nfin)",
+             f"note: offsets measured against a reference at {reference_v * 1e3:.1f} mV"]
+    for sample in samples:
+        lines.append(
+            f"note: seed {sample.seed}: offset a {sample.offset_v['a'] * 1e3:+.2f} mV, "
+            f"b {sample.offset_v['b'] * 1e3:+.2f} mV; ref_a code 32 {sample.taps_v['a'][32] * 1e3:.2f} mV, "
+            f"ref_b {sample.taps_v['b'][32] * 1e3:.2f} mV; ckp {sample.clock_shift_s['a'] * 1e12:+.2f} ps, "
+            f"ckn {sample.clock_shift_s['b'] * 1e12:+.2f} ps; trim {sample.codes['trim']}, "
+            f"ref_a {sample.codes['ref_a']}, ref_b {sample.codes['ref_b']}; residual a "
+            f"{sample.residual_v['a'] * 1e3:+.2f} mV, b {sample.residual_v['b'] * 1e3:+.2f} mV")
+    residuals = {(sample.seed, slicer): sample.residual_v[slicer] for sample in samples for slicer in SLICERS}
+    seed, slicer, worst_v = worst_residual(residuals)
+    offsets = {(sample.seed, slicer): sample.offset_v[slicer] for sample in samples for slicer in SLICERS}
+    _, _, largest_offset_v = worst_residual(offsets)
+    spacings_s = [sample.spacing_s for sample in samples]
+    lines.append(f"note: worst residual on slicer {slicer} of seed {seed}")
+    figures = {
+        "worst_mv": abs(worst_v) * 1e3,
+        "samples": len(samples),
+        "offset_largest_mv": abs(largest_offset_v) * 1e3,
+        "offset_sigma_mv": float(np.std(list(offsets.values()))) * 1e3,
+        "spacing_min_ps": min(spacings_s) * 1e12,
+        "spacing_max_ps": max(spacings_s) * 1e12,
+        "cpu_s": cpu_total_s,
+    }
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="stolvo.offset")
+    parser.add_argument("--cases", type=Path, default=ROOT / "tests" / "cases", help="folder of the corner data")
+    args = parser.parse_args(argv)
+    corner = Corner.from_environment()
+    try:
+        vt_sigma_fin_v = vt_sigma_fin_from_environment()
+        samples, reference_v = run(corner, vt_sigma_fin_v, args.cases)
+    except (measure.MeasurementError, training.TrainingError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    for line in report(samples, vt_sigma_fin_v, reference_v, cpu_s()):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

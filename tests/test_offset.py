@@ -1,0 +1,277 @@
+import numpy as np
+import pytest
+
+from stolvo import offset
+from stolvo.offset import OffsetError
+from stolvo.training import TrainingResult
+
+SUBCKT = """* cells
+.subckt pair inp ref out vdd vss
+Ninp out inp tail vdd pmos_slvt l=20n nfin=4 asej=2.9e-15 $ input device
+Nref out ref tail vdd pmos_slvt l=20n
++ nfin=1 asej=7.3e-16
+Cw_out out vss {0.15f*cap_scale*wire_scale}
+.ends pair
+.subckt other a b
+Xinner a b pair
+.ends other
+"""
+
+
+# MISMATCH
+
+def test_fin_sigma_falls_with_the_root_of_the_fin_count():
+    assert offset.fin_sigma_v(0.025, 1) == pytest.approx(0.025)
+    assert offset.fin_sigma_v(0.025, 4) == pytest.approx(0.0125)
+    with pytest.raises(OffsetError):
+        offset.fin_sigma_v(0.025, 0)
+
+
+def test_drawn_shifts_have_the_sigma_of_their_fins():
+    shifts_v = offset.draw_shifts_v(3, "slicer_a", [4] * 20000, 0.025)
+    assert np.std(shifts_v) == pytest.approx(0.0125, rel=0.03)
+    assert abs(np.mean(shifts_v)) < 0.0005
+
+
+def test_draws_repeat_by_seed_and_differ_by_role():
+    first = offset.draw_shifts_v(7, "slicer_a", [6, 3], 0.025)
+    assert np.array_equal(first, offset.draw_shifts_v(7, "slicer_a", [6, 3], 0.025))
+    assert not np.array_equal(first, offset.draw_shifts_v(7, "slicer_b", [6, 3], 0.025))
+    assert not np.array_equal(first, offset.draw_shifts_v(8, "slicer_a", [6, 3], 0.025))
+
+
+def test_mismatched_copy_shifts_every_finfet_and_renames():
+    lines = offset.subckt_lines(SUBCKT, "pair")
+    copy = offset.mismatched_copy(lines, "pair_s01a", [0.01, -0.02])
+
+    assert copy[0] == ".subckt pair_s01a inp ref out vdd vss"
+    assert copy[1].endswith("delvtrand=1.000000e-02")
+    assert "nfin=1 asej=7.3e-16 delvtrand=-2.000000e-02" in copy[2]
+    assert "delvtrand" not in copy[3]
+    assert copy[-1] == ".ends pair_s01a"
+    assert [offset.device_fins(copy[k]) for k in offset.finfet_lines(copy)] == [4, 1]
+
+
+def test_mismatched_copy_needs_one_shift_per_finfet():
+    lines = offset.subckt_lines(SUBCKT, "pair")
+    with pytest.raises(OffsetError):
+        offset.mismatched_copy(lines, "pair_s01a", [0.01])
+
+
+def test_a_subcircuit_with_instances_is_refused():
+    with pytest.raises(OffsetError):
+        offset.finfet_lines(offset.subckt_lines(SUBCKT, "other"))
+
+
+@pytest.mark.parametrize("text", [SUBCKT.replace(".ends pair\n", ""), SUBCKT + SUBCKT, "* none\n"])
+def test_a_missing_or_doubled_subcircuit_fails(text):
+    with pytest.raises(OffsetError):
+        offset.subckt_lines(text, "pair")
+
+
+def test_a_device_without_fins_fails():
+    with pytest.raises(OffsetError):
+        offset.device_fins("Nx d g s b nmos_slvt l=20n")
+
+
+# THRESHOLD SEARCH
+
+def search(thresholds_v, centre_v=0.2):
+    start_low = np.full(len(thresholds_v), centre_v - offset.SEARCH_SPAN_V)
+    start_high = np.full(len(thresholds_v), centre_v + offset.SEARCH_SPAN_V)
+    low, high = start_low.copy(), start_high.copy()
+    for _ in range(offset.SEARCH_STEPS):
+        middle = 0.5 * (low + high)
+        low, high = offset.bisect(low, high, middle > np.asarray(thresholds_v))
+    return offset.thresholds_from_brackets(low, high, start_low, start_high)
+
+
+def test_bisection_finds_known_thresholds():
+    found = search([0.2173, 0.1841, 0.2])
+    resolution = 2 * offset.SEARCH_SPAN_V / 2 ** offset.SEARCH_STEPS
+    assert resolution <= 0.5e-3
+    assert found == pytest.approx([0.2173, 0.1841, 0.2], abs=resolution / 2 + 1e-9)
+
+
+def test_a_threshold_outside_the_search_range_fails():
+    with pytest.raises(OffsetError):
+        search([0.2, 0.2 + offset.SEARCH_SPAN_V + 0.01])
+    with pytest.raises(OffsetError):
+        search([0.2 - offset.SEARCH_SPAN_V - 0.01, 0.2])
+
+
+def waves_of(levels):
+    waves = {"time": np.array([0.0, 1e-10])}
+    for suffix, (set_v, reset_v) in levels.items():
+        waves[f"v(xsl_{suffix}.set)"] = np.array([0.0, set_v])
+        waves[f"v(xsl_{suffix}.reset)"] = np.array([0.0, reset_v])
+    return waves
+
+
+def test_decisions_follow_set_against_reset():
+    waves = waves_of({"s01a": (0.68, 0.01), "s01b": (0.02, 0.69)})
+    assert list(offset.decisions_at_end(waves, ["s01a", "s01b"], 0.7)) == [True, False]
+    assert list(offset.decisions_at_end(waves, ["s01b", "s01a"], 0.7)) == [False, True]
+
+
+def test_an_unresolved_latch_fails():
+    with pytest.raises(OffsetError):
+        offset.decisions_at_end(waves_of({"s01a": (0.40, 0.30)}), ["s01a"], 0.7)
+
+
+def test_a_slicer_missing_from_the_run_fails():
+    with pytest.raises(OffsetError):
+        offset.decisions_at_end(waves_of({"s01a": (0.68, 0.01)}), ["s01a", "s02a"], 0.7)
+
+
+# REFERENCE TAPS
+
+def write_table(path, rows):
+    path.write_text("\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+
+
+def test_dc_table_columns(tmp_path):
+    rows = [[code, 0.01 * code, 0.02 * code] for code in range(64)]
+    write_table(tmp_path / "taps.txt", rows)
+    levels = offset.read_dc_table(tmp_path / "taps.txt", 2, 64)
+    assert levels[10] == pytest.approx([0.1, 0.2])
+
+
+@pytest.mark.parametrize("damage", ["short_row", "missing_code", "text", "swapped_codes", "nan"])
+def test_a_garbled_dc_table_fails(tmp_path, damage):
+    rows = [[code, 0.01 * code, 0.02 * code] for code in range(64)]
+    if damage == "short_row":
+        rows[5] = rows[5][:2]
+    elif damage == "missing_code":
+        del rows[40]
+    elif damage == "text":
+        rows[3][1] = "singular"
+    elif damage == "swapped_codes":
+        rows[3][0], rows[4][0] = 4, 3
+    else:
+        rows[7][2] = "nan"
+    write_table(tmp_path / "taps.txt", rows)
+    with pytest.raises(OffsetError):
+        offset.read_dc_table(tmp_path / "taps.txt", 2, 64)
+
+
+# CLOCK SHIFTS
+
+def test_clock_shift_is_the_mean_edge_shift():
+    nominal = np.array([100e-12, 225e-12, 350e-12])
+    assert offset.clock_shifts_s(nominal, nominal + 1.5e-12) == pytest.approx(1.5e-12)
+    assert offset.clock_shifts_s(nominal, nominal - 0.7e-12) == pytest.approx(-0.7e-12)
+
+
+@pytest.mark.parametrize("sample", [np.array([101e-12, 226e-12]), np.array([140e-12, 265e-12, 390e-12])])
+def test_unpaired_clock_edges_fail(sample):
+    with pytest.raises(OffsetError):
+        offset.clock_shifts_s(np.array([100e-12, 225e-12, 350e-12]), sample)
+
+
+def test_settled_crossings_skip_the_start():
+    time_s = np.linspace(0, 1e-9, 4001)
+    voltage_v = 0.35 + 0.35 * np.sin(2 * np.pi * 8e9 * time_s)
+    crossings = offset.settled_crossings_s(time_s, voltage_v, 0.35, 0.3e-9, 3)
+    assert crossings == pytest.approx([0.375e-9, 0.5e-9, 0.625e-9], abs=0.3e-12)
+    with pytest.raises(OffsetError):
+        offset.settled_crossings_s(time_s, voltage_v, 0.35, 0.3e-9, 7)
+
+
+# SAMPLE OF THE LINK
+
+def corner_data():
+    return {"trim": {"codes": list(range(81)), "ckp_delay_s": [200e-12 + 1e-12 * k for k in range(81)],
+                     "ckn_delay_s": [201e-12 + 1e-12 * k for k in range(81)]},
+            "reference": {"codes": list(range(64)), "ref_a_v": [0.007 * (k + 1) for k in range(64)],
+                          "ref_b_v": [0.007 * (k + 1) for k in range(64)]}}
+
+
+def test_sample_data_carries_its_taps_and_clock_shifts():
+    data = corner_data()
+    taps = {"a": np.linspace(0.01, 0.45, 64), "b": np.linspace(0.02, 0.46, 64)}
+    sample = offset.sample_corner_data(data, taps, {"a": 1e-12, "b": -2e-12})
+    assert sample["reference"]["ref_a_v"][0] == pytest.approx(0.01)
+    assert sample["reference"]["ref_b_v"][0] == pytest.approx(0.02)
+    assert sample["trim"]["ckp_delay_s"][10] == pytest.approx(211e-12)
+    assert sample["trim"]["ckn_delay_s"][10] == pytest.approx(209e-12)
+    assert data["trim"]["ckp_delay_s"][10] == pytest.approx(210e-12)
+
+
+def test_sample_data_needs_every_tap():
+    with pytest.raises(OffsetError):
+        offset.sample_corner_data(corner_data(), {"a": np.zeros(63), "b": np.zeros(64)}, {"a": 0, "b": 0})
+
+
+def test_spacing_adds_the_sample_clock_shifts():
+    spacing_s = offset.slicer_spacing_s(corner_data(), 10, {"a": 0.5e-12, "b": 2.0e-12})
+    assert spacing_s == pytest.approx(2.5e-12)
+
+
+class FlatEye:
+    """Lowest one 0.30 V and highest zero 0.10 V at every phase, taps 7 mV apart."""
+
+    def sampling_phase_s(self, slicer, trim_code):
+        return 30e-12
+
+    def worst_levels(self, phase_s):
+        return 0.30, 0.10
+
+    def reference_v(self, slicer, code):
+        return 0.007 * (code + 1)
+
+
+def test_residual_is_threshold_less_centre():
+    # ref code 29 is 0.21 V; with +5 mV of offset the threshold is 0.215 V, 15 mV above 0.2 V
+    assert offset.residual_v(FlatEye(), "a", 40, 29, 0.005) == pytest.approx(0.015)
+    assert offset.residual_v(FlatEye(), "a", 40, 29, -0.005) == pytest.approx(0.005)
+    assert offset.residual_v(FlatEye(), "b", 40, 26, 0.0) == pytest.approx(-0.011)
+
+
+def test_worst_residual_in_both_orders():
+    first = {(1, "a"): 0.004, (1, "b"): -0.012, (2, "a"): 0.009}
+    second = dict(reversed(list(first.items())))
+    assert offset.worst_residual(first) == (1, "b", -0.012)
+    assert offset.worst_residual(second) == (1, "b", -0.012)
+    assert offset.worst_residual({(3, "a"): 0.002, (3, "b"): 0.005}) == (3, "b", 0.005)
+    assert offset.worst_residual({(3, "b"): 0.005, (3, "a"): 0.002}) == (3, "b", 0.005)
+    with pytest.raises(OffsetError):
+        offset.worst_residual({})
+
+
+def result_with(steps, trace):
+    return TrainingResult(case="seed01", trim=None, ref_a=None, ref_b=None, slip=None, locked=False,
+                          failed=False, locked_ever=False, lock_lost=False, step_times_us={},
+                          training_us=None, training_words=None, failure=None, rx_release_s=None,
+                          byte_phase=None, lock_margin_codes=3, steps=steps, trace=trace)
+
+
+def test_codes_are_those_at_the_end_of_the_reference_step():
+    steps = [(10.0, "density"), (200.0, "deskew"), (1900.0, "reference"), (3200.0, "deskew_again")]
+    trace = [(1.0, "trim", 40), (1.0, "ref_a", 32), (1.0, "ref_b", 32), (1500.0, "trim", 24),
+             (3100.0, "ref_a", 21), (3150.0, "ref_b", 23), (3250.0, "trim", 23)]
+    assert offset.codes_after_reference(result_with(steps, trace)) == {"trim": 24, "ref_a": 21, "ref_b": 23}
+
+
+def test_no_codes_before_the_reference_step_ends():
+    steps = [(10.0, "density"), (200.0, "deskew"), (1900.0, "reference")]
+    assert offset.codes_after_reference(result_with(steps, [(1.0, "trim", 40)])) is None
+    with pytest.raises(OffsetError):
+        offset.codes_after_reference(result_with(steps + [(3200.0, "deskew_again")], [(1.0, "trim", 40)]))
+
+
+# CORNER
+
+@pytest.mark.parametrize("text", [None, "", "0.025x", "25"])
+def test_vt_sigma_must_come_from_the_corner(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_VT_SIGMA_FIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VT_SIGMA_FIN", text)
+    with pytest.raises(OffsetError):
+        offset.vt_sigma_fin_from_environment()
+
+
+def test_vt_sigma_of_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VT_SIGMA_FIN", "0.025")
+    assert offset.vt_sigma_fin_from_environment() == pytest.approx(0.025)
