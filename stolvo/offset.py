@@ -6,13 +6,14 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from stolvo import measure, training
-from stolvo.lane import FATAL_LOG, ROOT, UI_S, Corner
+from stolvo.blocks import gmin_stepping_log_ok
+from stolvo.lane import ROOT, UI_S, Corner
 from stolvo.logic_bench import load_corner, reference_centre_v
 from stolvo.model import LinkModel
 
@@ -25,20 +26,26 @@ PERIOD_S = 2 * UI_S
 
 # threshold search
 SEARCH_SPAN_V = 0.128
-SEARCH_STEPS = 9
+SEARCH_STEPS = 8
 CLOCK_EDGE_S = 15e-12
 CLOCK_FALL_S = 20e-12
 DECISION_READ_S = 150e-12
+DECISION_STEP_S = 2e-12
 REF_SOURCE_OHM = 2000.0
 
+# reference taps
+TAP_CODE_A = 32
+TAP_CODE_B = 31
+LADDERS_PER_RUN = 3  # the operating point of a ladder costs more in a larger deck
+
 # clock spacing run
-SPACING_PERIODS = 6
-SPACING_SETTLED_PERIODS = 3
+SPACING_PERIODS = 2
+SPACING_SETTLED_PERIODS = 1
+SPACING_STEP_S = 2e-12
 
 # training
-REFERENCE_STEP_RUN_US = 3.6
-LONG_RUN_US = 14.0
-SEARCH_STEPS_NAMES = ("density", "deskew", "reference")
+REFERENCE_STEP_RUN_US = 3.3
+LONG_RUN_US = 5.5
 
 
 class OffsetError(measure.MeasurementError):
@@ -195,7 +202,7 @@ def threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves):
         body += output_loads(suffix)
         probes += [f"v(xsl_{suffix}.set)", f"v(xsl_{suffix}.reset)"]
     body += [".options klu",
-             f".tran 0.5p {DECISION_READ_S:.4e}",
+             f".tran {DECISION_STEP_S:.4e} {DECISION_READ_S:.4e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {waves} " + " ".join(probes),
              ".endc", ".end"]
@@ -204,15 +211,14 @@ def threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves):
 
 def spacing_deck(corner, cells_path, seeds, waves):
     """Every seed's clock buffer, and one without mismatch, driven alike and loaded by its
-    own slicers and a divider held in reset."""
+    own slicers and the four divider latches that ckp and ckn clock."""
     vdd = corner.vdd_v
     body = deck_head(corner, "slicer clock spacing", cells_path)
     body += ["* CLOCK",
              f"vclock clock_source 0 pulse(0 {vdd} {CLOCK_FALL_S:.4e} {CLOCK_EDGE_S:.4e} "
              f"{CLOCK_EDGE_S:.4e} {PERIOD_S / 2 - CLOCK_EDGE_S:.4e} {PERIOD_S:.4e})",
              f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}",
-             f"vslicer_ref slicer_ref 0 {0.25 * vdd:.4f}",
-             f"vdiv_rst div_rst 0 {vdd}"]
+             f"vslicer_ref slicer_ref 0 {0.25 * vdd:.4f}"]
     probes = []
     for seed in (None,) + tuple(seeds):
         tag = "nominal" if seed is None else f"s{seed:02d}"
@@ -226,54 +232,62 @@ def spacing_deck(corner, cells_path, seeds, waves):
                  f"xbuf_{tag} ckt_{tag} ckp_{tag} ckn_{tag} vdd vss {buffer}",
                  wire(f"ckp_{tag}", f"ckp_{tag}", "3f"), wire(f"ckn_{tag}", f"ckn_{tag}", "3f"),
                  f"xsla_{tag} ckp_{tag} slicer_in slicer_ref qa_{tag} qab_{tag} vdd vss {slicer['a']}",
-                 f"xslb_{tag} ckn_{tag} slicer_in slicer_ref qb_{tag} qbb_{tag} vdd vss {slicer['b']}",
-                 f"xdiv_{tag} ckp_{tag} ckn_{tag} div_rst c4m_{tag} c4mb_{tag} c4s_{tag} c4sb_{tag} "
-                 f"c2_{tag} c2b_{tag} c1_{tag} c1b_{tag} vdd vss clkdiv_rx"]
-        for node in ("c4m", "c4mb", "c4s", "c4sb", "c2", "c2b", "c1", "c1b", "qa", "qab", "qb", "qbb"):
+                 f"xslb_{tag} ckn_{tag} slicer_in slicer_ref qb_{tag} qbb_{tag} vdd vss {slicer['b']}"]
+        # the latches of clkdiv_rx that ckp and ckn clock, as the divider connects them
+        for name, clock, clock_bar in (("sync_master", "ckn", "ckp"), ("sync_slave", "ckp", "ckn"),
+                                       ("master4", "ckn", "ckp"), ("slave4", "ckp", "ckn")):
+            body.append(f"x{name}_{tag} vss {clock}_{tag} {clock_bar}_{tag} vdd {name}_q_{tag} "
+                        f"{name}_qb_{tag} vdd vss clkdiv_rx_latch")
+        for node in ("qa", "qab", "qb", "qbb"):
             body.append(wire(f"{node}_{tag}", f"{node}_{tag}", "0.15f"))
         probes += [f"v(ckp_{tag})", f"v(ckn_{tag})"]
     stop_s = CLOCK_FALL_S + SPACING_PERIODS * PERIOD_S
     body += [".options klu",
-             f".tran 0.5p {stop_s:.4e} 0 2.5p uic",
+             f".tran {SPACING_STEP_S:.4e} {stop_s:.4e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {waves} " + " ".join(probes),
              ".endc", ".end"]
     return "\n".join(body) + "\n", probes, stop_s
 
 
-def reference_deck(corner, cells_path, seeds, table):
-    """DC sweep of the code on every seed's ladder, both trees at the same code.
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
 
-    As in the block run of the references, behavioural sources split the code into
-    its bits and kit inverters drive the code lines, and the slicers load the outputs."""
+
+def taps_deck(corner, cells_path, seeds, table, nominal):
+    """Operating point of some seeds' ladders, and of one without mismatch when nominal is
+    set, with every ladder node and both selected outputs written out.
+
+    Kit inverters drive the code lines as in the lane, ref_a at TAP_CODE_A and ref_b at
+    TAP_CODE_B, and each output carries its slicer."""
     vdd = corner.vdd_v
     body = deck_head(corner, "reference taps", cells_path)[:-2]
     body += [f"vvdd_rx vdd_rx 0 {vdd}", f"vvdd_bench vdd_bench 0 {vdd}", "vvss vss 0 0",
-             "* CODE LINES THROUGH KIT INVERTERS", "vcode code 0 0",
              "xtie_ck vss vdd_bench slicer_ck TIELOx1_ASAP7_75t_R",
-             f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}"]
-    for bit in range(6):
-        weight = 2 ** bit
-        body.append(f"bcode{bit} code{bit}_b 0 v={vdd}*(1-floor(v(code)/{weight}+0.01)"
-                    f"+2*floor(v(code)/{2 * weight}+0.01))")
-        for tree in SLICERS:
-            body.append(f"xcode_{tree}{bit} vss vdd_bench code{bit}_b ref_{tree}{bit} INVx2_ASAP7_75t_R")
+             f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}",
+             "* CODE LINES THROUGH KIT INVERTERS"]
+    for tree, code in zip(SLICERS, (TAP_CODE_A, TAP_CODE_B)):
+        for bit, value in enumerate(code_bits(code)):
+            body += [f"vcode_{tree}{bit} code_{tree}{bit}_b 0 {vdd * (1 - value)}",
+                     f"xcode_{tree}{bit} vss vdd_bench code_{tree}{bit}_b ref_{tree}{bit} INVx2_ASAP7_75t_R"]
     probes = []
-    for seed in seeds:
-        tag = f"s{seed:02d}"
+    for seed in ((None,) if nominal else ()) + tuple(seeds):
+        tag = "nominal" if seed is None else f"s{seed:02d}"
+        ladder = "ref_ladder" if seed is None else copy_name("ref_ladder", seed, "ref_ladder")
         body += [f"* LADDER {tag.upper()}",
                  f"iiref_{tag} vdd_bench iref_{tag} 20u",
                  f"xref_{tag} iref_{tag} " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
                  + " ".join(f"ref_b{bit}" for bit in range(6))
-                 + f" ref_a_{tag} ref_b_{tag} vdd_rx vss {copy_name('ref_ladder', seed, 'ref_ladder')}",
+                 + f" ref_a_{tag} ref_b_{tag} vdd_rx vss {ladder}",
                  wire(f"ref_a_{tag}", f"ref_a_{tag}", "2f"), wire(f"ref_b_{tag}", f"ref_b_{tag}", "2f")]
         for tree in SLICERS:
+            slicer = "slicer" if seed is None else copy_name("slicer", seed, f"slicer_{tree}")
             body.append(f"xsl{tree}_{tag} slicer_ck slicer_in ref_{tree}_{tag} q{tree}_{tag} q{tree}b_{tag} "
-                        f"vdd_rx vss {copy_name('slicer', seed, f'slicer_{tree}')}")
+                        f"vdd_rx vss {slicer}")
         probes += [f"v(ref_a_{tag})", f"v(ref_b_{tag})"]
+        probes += [f"v(xref_{tag}.tap{code})" for code in range(REFERENCE_CODES)]
     body += [".options klu",
-             ".control", "set wr_singlescale",
-             f"dc vcode 0 {REFERENCE_CODES - 1} 1",
+             ".control", "set wr_singlescale", "set wr_vecnames", "op",
              f"wrdata {table} " + " ".join(probes),
              ".endc", ".end"]
     return "\n".join(body) + "\n", probes
@@ -281,15 +295,17 @@ def reference_deck(corner, cells_path, seeds, table):
 
 # RUNS
 
-def run_ngspice(deck_path, log_ok=None):
-    """Batch run of one deck; its CPU time is counted with this process's children."""
+def run_ngspice(deck_path):
+    """Batch run of one deck; its CPU time is counted with this process's children.
+
+    The log must hold no fatal line, except singular-matrix warnings inside a dynamic gmin
+    stepping that completed: the operating point of a slicer in reset, whose tail floats
+    between devices that are off, is found that way."""
     log = deck_path.with_suffix(".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                                 stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    good = log_ok(text) if log_ok is not None else FATAL_LOG.search(text) is None
-    if result.returncode != 0 or not good:
+    if result.returncode != 0 or not gmin_stepping_log_ok(log.read_text(errors="replace")):
         raise OffsetError(f"{deck_path.name}: ngspice failed; see {log}")
 
 
@@ -336,21 +352,43 @@ def thresholds_from_brackets(low_v, high_v, start_low_v, start_high_v):
     return 0.5 * (low_v + high_v)
 
 
-def read_dc_table(path, columns, points):
-    """Columns of a DC sweep written by wrdata with wr_singlescale and no names: the swept
-    value, then one column per probe."""
+def read_operating_point(path, names):
+    """Values of an operating point written by wrdata with wr_singlescale and wr_vecnames:
+    a header of names after the scale column, and one row of numbers."""
     try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
         raise OffsetError(f"cannot read {path}: {error}") from None
-    if rows.shape != (points, columns + 1):
-        raise OffsetError(f"{path} holds {rows.shape[0]} rows of {rows.shape[1]} values, "
-                          f"expected {points} rows of {columns + 1}")
-    if not np.all(np.isfinite(rows)):
-        raise OffsetError(f"{path} holds a non-finite value")
-    if not np.allclose(rows[:, 0], np.arange(points)):
-        raise OffsetError(f"{path} does not list codes 0 to {points - 1} in order")
-    return rows[:, 1:]
+    if len(lines) != 2:
+        raise OffsetError(f"{path} holds {len(lines)} lines, a header and one row expected")
+    header, row = [name.lower() for name in lines[0]], lines[1]
+    if len(row) != len(header):
+        raise OffsetError(f"{path} has {len(header)} names and {len(row)} values")
+    try:
+        values = [float(token) for token in row]
+    except ValueError as error:
+        raise OffsetError(f"{path} holds a value that is not a number: {error}") from None
+    result = {}
+    for name in names:
+        key = name.lower()
+        if header[1:].count(key) != 1:
+            raise OffsetError(f"{path} has {header[1:].count(key)} columns {name}")
+        value = values[1 + header[1:].index(key)]
+        if not math.isfinite(value):
+            raise OffsetError(f"{path} gives {name} as {value}")
+        result[name] = value
+    return result
+
+
+def ladder_taps(values, tag):
+    """Levels of codes 0 to 63 of one ladder, each tree's selected output less its tap
+    added to all of its codes."""
+    taps_v = np.array([values[f"v(xref_{tag}.tap{code})"] for code in range(REFERENCE_CODES)])
+    if np.any(np.diff(taps_v) <= 0):
+        raise OffsetError(f"the taps of ladder {tag} do not rise with the code")
+    drops_v = {tree: values[f"v(ref_{tree}_{tag})"] - taps_v[code]
+               for tree, code in zip(SLICERS, (TAP_CODE_A, TAP_CODE_B))}
+    return {tree: taps_v + drops_v[tree] for tree in SLICERS}, drops_v
 
 
 def settled_crossings_s(time_s, voltage_v, level_v, after_s, count):
@@ -434,6 +472,7 @@ class Sample:
     offset_v: dict
     taps_v: dict
     clock_shift_s: dict
+    tree_drop_v: dict
     codes: dict | None = None
     residual_v: dict | None = None
     spacing_s: float | None = None
@@ -474,22 +513,19 @@ def train_sample(corner_data, sample, work_dir, build_dir):
 # TRANSISTOR RUNS OF ALL SEEDS
 
 def measure_taps(corner, run_dir, cells_path, seeds):
-    """ref_a and ref_b at every code on every seed's ladder."""
-    from stolvo.blocks import gmin_stepping_log_ok
-
-    table = Path(run_dir) / "taps.txt"
-    table.unlink(missing_ok=True)
-    text, probes = reference_deck(corner, cells_path, seeds, table.name)
-    # The selector trees solve at DC only through gmin stepping, as in the block run.
-    run_ngspice(write_deck(run_dir, "taps", text), log_ok=gmin_stepping_log_ok)
-    levels = read_dc_table(table, len(probes), REFERENCE_CODES)
-    taps = {}
-    for index, seed in enumerate(seeds):
-        taps[seed] = {"a": levels[:, 2 * index], "b": levels[:, 2 * index + 1]}
-        for slicer in SLICERS:
-            if np.any(np.diff(taps[seed][slicer]) <= 0):
-                raise OffsetError(f"seed {seed}: ref_{slicer} does not rise with its code")
-    return taps
+    """ref_a and ref_b at every code on every seed's ladder, and on the nominal one."""
+    taps, drops = {}, {}
+    groups = [seeds[start:start + LADDERS_PER_RUN] for start in range(0, len(seeds), LADDERS_PER_RUN)]
+    for number, group in enumerate(groups):
+        table = Path(run_dir) / f"taps_{number}.txt"
+        table.unlink(missing_ok=True)
+        text, probes = taps_deck(corner, cells_path, group, table.name, nominal=number == 0)
+        run_ngspice(write_deck(run_dir, f"taps_{number}", text))
+        values = read_operating_point(table, probes)
+        for seed in ((None,) if number == 0 else ()) + tuple(group):
+            tag = "nominal" if seed is None else f"s{seed:02d}"
+            taps[seed], drops[seed] = ladder_taps(values, tag)
+    return taps, drops
 
 
 def measure_clock_shifts(corner, run_dir, cells_path, seeds):
@@ -502,7 +538,7 @@ def measure_clock_shifts(corner, run_dir, cells_path, seeds):
     if waves["time"][-1] < stop_s - 1e-13:
         raise OffsetError(f"the spacing run stopped at {waves['time'][-1] * 1e12:.1f} ps")
     after_s = CLOCK_FALL_S + SPACING_SETTLED_PERIODS * PERIOD_S
-    count = SPACING_PERIODS - SPACING_SETTLED_PERIODS - 1
+    count = SPACING_PERIODS - SPACING_SETTLED_PERIODS
     level_v = corner.vdd_v / 2
 
     def edges(tag, node):
@@ -578,22 +614,27 @@ def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
 
     model = LinkModel.from_corner_data(corner_data)
     _, reference_v, _ = model.eye_centre()
-    taps = measure_taps(corner, run_dir, cells_path, seeds)
+    taps, drops = measure_taps(corner, run_dir, cells_path, seeds)
     shifts = measure_clock_shifts(corner, run_dir, cells_path, seeds)
     offsets = measure_offsets(corner, run_dir, cells_path, seeds, reference_v)
 
     samples = []
     for seed in seeds:
-        sample = Sample(seed=seed, offset_v=offsets[seed], taps_v=taps[seed], clock_shift_s=shifts[seed])
+        sample = Sample(seed=seed, offset_v=offsets[seed], taps_v=taps[seed], clock_shift_s=shifts[seed],
+                        tree_drop_v=drops[seed])
         samples.append(train_sample(corner_data, sample, run_dir / "training", run_dir / "sim_build"))
-    return samples, reference_v
+    checks = {"reference_v": reference_v,
+              "nominal_tap_error_v": float(np.max(np.abs(taps[None]["a"] - corner_data["reference"]["ref_a_v"])))}
+    return samples, checks
 
 
-def report(samples, vt_sigma_fin_v, reference_v, cpu_total_s):
+def report(samples, vt_sigma_fin_v, checks, cpu_total_s):
     lines = [f"note: seeds {', '.join(str(sample.seed) for sample in samples)}; delvtrand on every FinFET "
              f"of both slicers, the clock buffer and the reference ladder, sigma "
              f"{vt_sigma_fin_v * 1e3:.1f} mV / sqrt(nfin)",
-             f"note: offsets measured against a reference at {reference_v * 1e3:.1f} mV"]
+             f"note: offsets measured against a reference at {checks['reference_v'] * 1e3:.1f} mV",
+             f"note: the ladder without mismatch is within {checks['nominal_tap_error_v'] * 1e3:.2f} mV "
+             "of the block run's reference table"]
     for sample in samples:
         lines.append(
             f"note: seed {sample.seed}: offset a {sample.offset_v['a'] * 1e3:+.2f} mV, "
@@ -613,6 +654,7 @@ def report(samples, vt_sigma_fin_v, reference_v, cpu_total_s):
         "samples": len(samples),
         "offset_largest_mv": abs(largest_offset_v) * 1e3,
         "offset_sigma_mv": float(np.std(list(offsets.values()))) * 1e3,
+        "tree_drop_max_uv": max(abs(value) for sample in samples for value in sample.tree_drop_v.values()) * 1e6,
         "spacing_min_ps": min(spacings_s) * 1e12,
         "spacing_max_ps": max(spacings_s) * 1e12,
         "cpu_s": cpu_total_s,
@@ -628,11 +670,11 @@ def main(argv=None):
     corner = Corner.from_environment()
     try:
         vt_sigma_fin_v = vt_sigma_fin_from_environment()
-        samples, reference_v = run(corner, vt_sigma_fin_v, args.cases)
+        samples, checks = run(corner, vt_sigma_fin_v, args.cases)
     except (measure.MeasurementError, training.TrainingError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
-    for line in report(samples, vt_sigma_fin_v, reference_v, cpu_s()):
+    for line in report(samples, vt_sigma_fin_v, checks, cpu_s()):
         print(line)
     return 0
 

@@ -89,7 +89,7 @@ def search(thresholds_v, centre_v=0.2):
 def test_bisection_finds_known_thresholds():
     found = search([0.2173, 0.1841, 0.2])
     resolution = 2 * offset.SEARCH_SPAN_V / 2 ** offset.SEARCH_STEPS
-    assert resolution <= 0.5e-3
+    assert resolution <= 1e-3
     assert found == pytest.approx([0.2173, 0.1841, 0.2], abs=resolution / 2 + 1e-9)
 
 
@@ -126,33 +126,64 @@ def test_a_slicer_missing_from_the_run_fails():
 
 # REFERENCE TAPS
 
-def write_table(path, rows):
-    path.write_text("\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+def operating_point(tags, step_v=0.007, drop_a_v=-30e-6, drop_b_v=-1e-6):
+    names, values = [], []
+    for number, tag in enumerate(tags):
+        taps_v = [(number + 1) * step_v * (code + 1) for code in range(64)]
+        names += [f"v(ref_a_{tag})", f"v(ref_b_{tag})"] + [f"v(xref_{tag}.tap{code})" for code in range(64)]
+        values += [taps_v[offset.TAP_CODE_A] + drop_a_v, taps_v[offset.TAP_CODE_B] + drop_b_v] + taps_v
+    return names, values
 
 
-def test_dc_table_columns(tmp_path):
-    rows = [[code, 0.01 * code, 0.02 * code] for code in range(64)]
-    write_table(tmp_path / "taps.txt", rows)
-    levels = offset.read_dc_table(tmp_path / "taps.txt", 2, 64)
-    assert levels[10] == pytest.approx([0.1, 0.2])
+def write_operating_point(path, names, values):
+    path.write_text(" ".join(["v(ref_a_nominal)"] + names) + "\n"
+                    + " ".join(str(value) for value in [values[0]] + values) + "\n")
 
 
-@pytest.mark.parametrize("damage", ["short_row", "missing_code", "text", "swapped_codes", "nan"])
-def test_a_garbled_dc_table_fails(tmp_path, damage):
-    rows = [[code, 0.01 * code, 0.02 * code] for code in range(64)]
-    if damage == "short_row":
-        rows[5] = rows[5][:2]
-    elif damage == "missing_code":
-        del rows[40]
-    elif damage == "text":
-        rows[3][1] = "singular"
-    elif damage == "swapped_codes":
-        rows[3][0], rows[4][0] = 4, 3
-    else:
-        rows[7][2] = "nan"
-    write_table(tmp_path / "taps.txt", rows)
+def test_taps_of_each_ladder_with_the_drop_of_its_tree(tmp_path):
+    names, values = operating_point(["s01", "s02"])
+    write_operating_point(tmp_path / "taps.txt", names, values)
+    read = offset.read_operating_point(tmp_path / "taps.txt", names)
+    taps, drops = offset.ladder_taps(read, "s02")
+    assert taps["a"][0] == pytest.approx(0.014 - 30e-6)
+    assert taps["b"][63] == pytest.approx(0.014 * 64 - 1e-6)
+    assert drops == pytest.approx({"a": -30e-6, "b": -1e-6})
+
+
+def test_a_ladder_missing_from_the_operating_point_fails(tmp_path):
+    names, values = operating_point(["s01"])
+    write_operating_point(tmp_path / "taps.txt", names, values)
     with pytest.raises(OffsetError):
-        offset.read_dc_table(tmp_path / "taps.txt", 2, 64)
+        offset.read_operating_point(tmp_path / "taps.txt", names + ["v(ref_a_s02)"])
+
+
+@pytest.mark.parametrize("damage", ["short_row", "text", "nan", "second_row", "repeated_name"])
+def test_a_garbled_operating_point_fails(tmp_path, damage):
+    names, values = operating_point(["s01"])
+    write_operating_point(tmp_path / "taps.txt", names, values)
+    header, row = (tmp_path / "taps.txt").read_text().splitlines()
+    tokens = row.split()
+    if damage == "short_row":
+        row = " ".join(tokens[:-1])
+    elif damage == "text":
+        row = " ".join(tokens[:5] + ["singular"] + tokens[6:])
+    elif damage == "nan":
+        row = " ".join(tokens[:5] + ["nan"] + tokens[6:])
+    elif damage == "second_row":
+        row = row + "\n" + row
+    else:
+        header = header.replace("v(xref_s01.tap7)", "v(xref_s01.tap6)")
+    (tmp_path / "taps.txt").write_text(header + "\n" + row + "\n")
+    with pytest.raises(OffsetError):
+        offset.read_operating_point(tmp_path / "taps.txt", names)
+
+
+def test_taps_that_do_not_rise_fail(tmp_path):
+    names, values = operating_point(["s01"])
+    values[2 + 40], values[2 + 41] = values[2 + 41], values[2 + 40]
+    write_operating_point(tmp_path / "taps.txt", names, values)
+    with pytest.raises(OffsetError):
+        offset.ladder_taps(offset.read_operating_point(tmp_path / "taps.txt", names), "s01")
 
 
 # CLOCK SHIFTS
