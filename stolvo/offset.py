@@ -201,7 +201,9 @@ def threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves):
                  f"slicer_{suffix}"]
         body += output_loads(suffix)
         probes += [f"v(xsl_{suffix}.set)", f"v(xsl_{suffix}.reset)"]
-    body += [".options klu",
+    # A slicer in reset has a floating tail and a keeper with three operating points, and
+    # at ss the operating point of the whole deck fails without the 1 Tohm shunts.
+    body += [".options klu rshunt=1e12",
              f".tran {DECISION_STEP_S:.4e} {DECISION_READ_S:.4e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {waves} " + " ".join(probes),
@@ -242,7 +244,7 @@ def spacing_deck(corner, cells_path, seeds, waves):
             body.append(wire(f"{node}_{tag}", f"{node}_{tag}", "0.15f"))
         probes += [f"v(ckp_{tag})", f"v(ckn_{tag})"]
     stop_s = CLOCK_FALL_S + SPACING_PERIODS * PERIOD_S
-    body += [".options klu",
+    body += [".options klu rshunt=1e12",
              f".tran {SPACING_STEP_S:.4e} {stop_s:.4e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {waves} " + " ".join(probes),
@@ -614,16 +616,22 @@ def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
 
     model = LinkModel.from_corner_data(corner_data)
     _, reference_v, _ = model.eye_centre()
+    cpu_marks = [cpu_s()]
     taps, drops = measure_taps(corner, run_dir, cells_path, seeds)
+    cpu_marks.append(cpu_s())
     shifts = measure_clock_shifts(corner, run_dir, cells_path, seeds)
+    cpu_marks.append(cpu_s())
     offsets = measure_offsets(corner, run_dir, cells_path, seeds, reference_v)
+    cpu_marks.append(cpu_s())
 
     samples = []
     for seed in seeds:
         sample = Sample(seed=seed, offset_v=offsets[seed], taps_v=taps[seed], clock_shift_s=shifts[seed],
                         tree_drop_v=drops[seed])
         samples.append(train_sample(corner_data, sample, run_dir / "training", run_dir / "sim_build"))
+    cpu_marks.append(cpu_s())
     checks = {"reference_v": reference_v,
+              "cpu_parts_s": dict(zip(("taps", "spacing", "thresholds", "training"), np.diff(cpu_marks))),
               "nominal_tap_error_v": float(np.max(np.abs(taps[None]["a"] - corner_data["reference"]["ref_a_v"])))}
     return samples, checks
 
@@ -657,6 +665,7 @@ def report(samples, vt_sigma_fin_v, checks, cpu_total_s):
         "tree_drop_max_uv": max(abs(value) for sample in samples for value in sample.tree_drop_v.values()) * 1e6,
         "spacing_min_ps": min(spacings_s) * 1e12,
         "spacing_max_ps": max(spacings_s) * 1e12,
+        **{f"cpu_s_{part}": value for part, value in checks["cpu_parts_s"].items()},
         "cpu_s": cpu_total_s,
     }
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
