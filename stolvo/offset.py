@@ -1,5 +1,6 @@
 import argparse
 import copy
+import json
 import math
 import os
 import re
@@ -10,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from cocotb_tools.check_results import get_results
 
 from stolvo import measure, training
 from stolvo.blocks import gmin_stepping_log_ok
@@ -29,7 +31,8 @@ SEARCH_SPAN_V = 0.128
 SEARCH_STEPS = 8
 CLOCK_EDGE_S = 15e-12
 CLOCK_FALL_S = 20e-12
-DECISION_READ_S = 150e-12
+RESET_PHASE_S = UI_S - CLOCK_EDGE_S / 2
+DECISION_READ_S = RESET_PHASE_S + 110e-12
 DECISION_STEP_S = 2e-12
 REF_SOURCE_OHM = 2000.0
 
@@ -46,6 +49,8 @@ SPACING_STEP_S = 2e-12
 # training
 REFERENCE_STEP_RUN_US = 3.3
 LONG_RUN_US = 5.5
+BATCH_MODULE = "offset_samples"
+JOBS_VARIABLE = "STOLVO_OFFSET_JOBS"
 
 
 class OffsetError(measure.MeasurementError):
@@ -179,12 +184,23 @@ def output_loads(suffix):
     return lines
 
 
+def reset_state(suffix, level_v, reference_v, vdd_v):
+    """Initial conditions of a slicer entering reset, its tail still high from the last
+    evaluation, with its input and reference settled."""
+    levels = {f"in_{suffix}": level_v, f"ref_{suffix}": reference_v, f"ck_{suffix}": 0.0,
+              f"xsl_{suffix}.ckb": vdd_v, f"xsl_{suffix}.tail": vdd_v, f"xsl_{suffix}.setb": vdd_v, f"xsl_{suffix}.resetb": vdd_v,
+              f"q_{suffix}": 0.0, f"qb_{suffix}": vdd_v, f"load_q_{suffix}": vdd_v, f"load_qb_{suffix}": 0.0}
+    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in levels.items())
+
+
 def threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves):
-    """One decision of every slicer from reset, each input at its own level."""
+    """One decision of every slicer from reset, each input at its own level.
+
+    The clock edge comes one reset phase after the start, as in the running slicer."""
     body = deck_head(corner, "slicer thresholds", cells_path)
     body += ["* CLOCK",
-             f"vclock clock_source 0 pwl(0 {corner.vdd_v} {CLOCK_FALL_S:.4e} {corner.vdd_v} "
-             f"{CLOCK_FALL_S + CLOCK_EDGE_S:.4e} 0)"]
+             f"vclock clock_source 0 pwl(0 {corner.vdd_v} {RESET_PHASE_S:.4e} {corner.vdd_v} "
+             f"{RESET_PHASE_S + CLOCK_EDGE_S:.4e} 0)"]
     probes = []
     for suffix, level_v in zip(suffixes, levels_v):
         body += [f"* SLICER {suffix.upper()}",
@@ -200,11 +216,13 @@ def threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves):
                  f"xsl_{suffix} ck_{suffix} in_{suffix} ref_{suffix} q_{suffix} qb_{suffix} vdd vss "
                  f"slicer_{suffix}"]
         body += output_loads(suffix)
+        body.append(reset_state(suffix, level_v, reference_v, corner.vdd_v))
         probes += [f"v(xsl_{suffix}.set)", f"v(xsl_{suffix}.reset)"]
-    # A slicer in reset has a floating tail and a keeper with three operating points, and
-    # at ss the operating point of the whole deck fails without the 1 Tohm shunts.
-    body += [".options klu rshunt=1e12",
-             f".tran {DECISION_STEP_S:.4e} {DECISION_READ_S:.4e}",
+    # A slicer in reset has a floating tail and a keeper with three operating points, and the
+    # operating point of the whole deck fails at some input levels, so the run starts from
+    # the reset state instead.
+    body += [".options klu",
+             f".tran {DECISION_STEP_S:.4e} {DECISION_READ_S:.4e} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {waves} " + " ".join(probes),
              ".endc", ".end"]
@@ -486,30 +504,107 @@ def harness_problems(result):
     return problems + list(result.faults)
 
 
-def train_sample(corner_data, sample, work_dir, build_dir):
-    """The real logic's reference search on the sample, stopped once both references are set."""
-    data = sample_corner_data(corner_data, sample.taps_v, sample.clock_shift_s)
-    offsets_v = (sample.offset_v["a"], sample.offset_v["b"])
-    for run_us in (REFERENCE_STEP_RUN_US, LONG_RUN_US):
-        case = training.Case(name=f"seed{sample.seed:02d}", slicer_offset_v=offsets_v, run_us=run_us)
-        result = training.train(data, Path(work_dir) / f"seed{sample.seed:02d}", case, build_dir=build_dir)
-        problems = harness_problems(result)
-        if problems:
-            raise OffsetError(f"seed {sample.seed}: {'; '.join(problems)}")
-        codes = codes_after_reference(result)
-        if codes is not None or result.failed:
-            break
-    sample.run_us = run_us
+# TRAINING OF ALL SEEDS IN ONE SIMULATION
+
+def shift_time_base(corner_data, start_s):
+    """The same corner with every absolute time later by start_s, for a run that starts then."""
+    data = dict(corner_data)
+    for key in ("ck8_rise0_s", "first_bit_boundary_s", "aggressor_boundary_s"):
+        data[key] = corner_data[key] + start_s
+    data["tx_ck2_rise_s"] = [value + start_s for value in corner_data["tx_ck2_rise_s"]]
+    return data
+
+
+def write_jobs(path, corner_data, samples, run_us, folder):
+    """One job a sample: its taps, clock shifts, offsets and where its result goes."""
+    jobs = []
+    for sample in samples:
+        jobs.append({"seed": sample.seed,
+                     "taps_v": {slicer: [float(value) for value in sample.taps_v[slicer]] for slicer in SLICERS},
+                     "clock_shift_s": sample.clock_shift_s,
+                     "offset_v": [sample.offset_v[slicer] for slicer in SLICERS],
+                     "run_us": run_us,
+                     "result": str(Path(folder) / f"seed{sample.seed:02d}.json")})
+    Path(path).write_text(json.dumps({"corner_data": corner_data, "jobs": jobs}))
+    return [Path(job["result"]) for job in jobs]
+
+
+def read_jobs(path):
+    """(corner data, case, result path) of every job of a jobs file."""
+    content = json.loads(Path(path).read_text())
+    jobs = []
+    for job in content["jobs"]:
+        data = sample_corner_data(content["corner_data"], job["taps_v"], job["clock_shift_s"])
+        case = training.Case(name=f"seed{job['seed']:02d}", slicer_offset_v=tuple(job["offset_v"]),
+                             run_us=job["run_us"])
+        jobs.append((data, case, Path(job["result"])))
+    return jobs
+
+
+def train_batch(corner_data, samples, run_us, folder, build_dir):
+    """Training results of the samples, from one Icarus run with one test a sample."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    result_paths = write_jobs(folder / "jobs.json", corner_data, samples, run_us, folder)
+    for path in result_paths:
+        path.unlink(missing_ok=True)
+    runner = training.build(build_dir)
+    # The simulator takes its Python path from this process.
+    added = [str(path) for path in (ROOT, training.COCOTB_FOLDER) if str(path) not in sys.path]
+    sys.path[:0] = added
+    try:
+        results = runner.test(test_module=BATCH_MODULE, hdl_toplevel=training.TOP, test_dir=folder,
+                              extra_env={JOBS_VARIABLE: str(folder / "jobs.json")}, seed=training.SEED,
+                              log_file=folder / "cocotb.log")
+        tests, failures = get_results(results)
+    except (RuntimeError, SystemExit) as error:
+        raise OffsetError(f"the training run failed, see {folder / 'cocotb.log'}") from error
+    finally:
+        del sys.path[:len(added)]
+    if tests != len(samples) or failures:
+        raise OffsetError(f"{failures} of {tests} training tests failed for {len(samples)} samples, "
+                          f"see {folder / 'cocotb.log'}")
+    trained = []
+    for path in result_paths:
+        if not path.exists():
+            raise OffsetError(f"the training run wrote no {path.name}")
+        trained.append(training.TrainingResult(**json.loads(path.read_text())))
+    return trained
+
+
+def finish_sample(corner_data, sample, result):
+    """Codes and residuals of a sample once its references are set."""
+    problems = harness_problems(result)
+    if problems:
+        raise OffsetError(f"seed {sample.seed}: {'; '.join(problems)}")
+    codes = codes_after_reference(result)
     if codes is None:
         failure = result.failure or {}
-        raise OffsetError(f"seed {sample.seed}: training failed before its references were set "
+        raise OffsetError(f"seed {sample.seed}: training did not set its references "
                           f"(step {failure.get('step')}, cause {failure.get('cause')})")
-    model = LinkModel.from_corner_data(data)
+    model = LinkModel.from_corner_data(sample_corner_data(corner_data, sample.taps_v, sample.clock_shift_s))
     sample.codes = codes
     sample.residual_v = {slicer: residual_v(model, slicer, codes["trim"], codes[f"ref_{slicer}"],
                                             sample.offset_v[slicer]) for slicer in SLICERS}
     sample.spacing_s = slicer_spacing_s(corner_data, codes["trim"], sample.clock_shift_s)
     return sample
+
+
+def train_samples(corner_data, samples, folder, build_dir):
+    """The real logic's reference search on every sample, stopped once both references are set.
+
+    A sample that has neither reached the second deskew by REFERENCE_STEP_RUN_US nor failed
+    is trained again for LONG_RUN_US."""
+    results = dict(zip((sample.seed for sample in samples),
+                       train_batch(corner_data, samples, REFERENCE_STEP_RUN_US, Path(folder) / "short", build_dir)))
+    late = [sample for sample in samples
+            if codes_after_reference(results[sample.seed]) is None and not results[sample.seed].failed]
+    if late:
+        results.update(zip((sample.seed for sample in late),
+                           train_batch(corner_data, late, LONG_RUN_US, Path(folder) / "long", build_dir)))
+    for sample in samples:
+        sample.run_us = LONG_RUN_US if sample in late else REFERENCE_STEP_RUN_US
+    return [finish_sample(corner_data, sample, results[sample.seed]) for sample in samples]
 
 
 # TRANSISTOR RUNS OF ALL SEEDS
@@ -624,11 +719,9 @@ def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
     offsets = measure_offsets(corner, run_dir, cells_path, seeds, reference_v)
     cpu_marks.append(cpu_s())
 
-    samples = []
-    for seed in seeds:
-        sample = Sample(seed=seed, offset_v=offsets[seed], taps_v=taps[seed], clock_shift_s=shifts[seed],
-                        tree_drop_v=drops[seed])
-        samples.append(train_sample(corner_data, sample, run_dir / "training", run_dir / "sim_build"))
+    samples = [Sample(seed=seed, offset_v=offsets[seed], taps_v=taps[seed], clock_shift_s=shifts[seed],
+                      tree_drop_v=drops[seed]) for seed in seeds]
+    samples = train_samples(corner_data, samples, run_dir / "training", run_dir / "sim_build")
     cpu_marks.append(cpu_s())
     checks = {"reference_v": reference_v,
               "cpu_parts_s": dict(zip(("taps", "spacing", "thresholds", "training"), np.diff(cpu_marks))),

@@ -306,3 +306,41 @@ def test_vt_sigma_must_come_from_the_corner(monkeypatch, text):
 def test_vt_sigma_of_the_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VT_SIGMA_FIN", "0.025")
     assert offset.vt_sigma_fin_from_environment() == pytest.approx(0.025)
+
+
+# TRAINING OF ALL SEEDS IN ONE SIMULATION
+
+def timed_corner_data():
+    data = corner_data()
+    data.update({"ck8_rise0_s": 0.5e-9, "first_bit_boundary_s": 1.7e-9, "aggressor_boundary_s": 0.3e-9,
+                 "tx_ck2_rise_s": [1.3e-9, 1.8e-9]})
+    return data
+
+
+def test_time_base_moves_every_absolute_time_alike():
+    data = timed_corner_data()
+    moved = offset.shift_time_base(data, 7e-9)
+    assert moved["ck8_rise0_s"] == pytest.approx(7.5e-9)
+    assert moved["first_bit_boundary_s"] == pytest.approx(8.7e-9)
+    assert moved["aggressor_boundary_s"] == pytest.approx(7.3e-9)
+    assert moved["tx_ck2_rise_s"] == pytest.approx([8.3e-9, 8.8e-9])
+    assert moved["trim"] == data["trim"]
+    assert data["ck8_rise0_s"] == pytest.approx(0.5e-9)
+
+
+def test_jobs_carry_each_sample(tmp_path):
+    taps = {"a": np.linspace(0.01, 0.45, 64), "b": np.linspace(0.02, 0.46, 64)}
+    samples = [offset.Sample(seed=seed, offset_v={"a": 0.01 * seed, "b": -0.02}, taps_v=taps,
+                             clock_shift_s={"a": 1e-12, "b": -1e-12}, tree_drop_v={"a": 0.0, "b": 0.0})
+               for seed in (4, 9)]
+    paths = offset.write_jobs(tmp_path / "jobs.json", timed_corner_data(), samples, 3.3, tmp_path)
+    jobs = offset.read_jobs(tmp_path / "jobs.json")
+
+    assert [path.name for path in paths] == ["seed04.json", "seed09.json"]
+    data, case, result = jobs[1]
+    assert case.name == "seed09" and case.slicer_offset_v == pytest.approx((0.09, -0.02))
+    assert case.run_us == pytest.approx(3.3)
+    assert result == paths[1]
+    assert data["reference"]["ref_b_v"][0] == pytest.approx(0.02)
+    assert data["trim"]["ckp_delay_s"][0] == pytest.approx(201e-12)
+    assert data["trim"]["ckn_delay_s"][0] == pytest.approx(200e-12)

@@ -381,7 +381,9 @@ class ClosedLoop:
         for clock in (dut.tx_ck2, dut.tx_ck1, dut.rx_ck2, dut.rx_ck1):
             clock.value = 0
 
-        await Timer(to_ps(pipeline.tx_ck2_rise_s(self.data, 0)), unit="ps")
+        # The corner data hold absolute times, so a run that starts later in the same
+        # simulation comes with its times moved by its start.
+        await Timer(to_ps(pipeline.tx_ck2_rise_s(self.data, 0)) - now_ps(), unit="ps")
         self.tx_ck2.start(start_high=True)
         await Timer(to_ps(training.CK1_LAG_S), unit="ps")
         self.tx_ck1.start(start_high=True)

@@ -1,0 +1,118 @@
+Offset testbench
+================
+
+Each slicer has an input-referred offset from the threshold mismatch of its
+devices, and the reference ladder moves with the mismatch of its mirror. The
+reference search of the training logic sets each slicer's reference on its own
+checker, so what is left after training is the distance from the slicer's
+threshold (reference plus offset) to the centre of its own eye. The offset
+testbench measures that residual on fixed mismatch samples. It is the bench
+``offset`` of ``signoff/stolvo.toml`` (``python3 -m stolvo.offset``) and
+prints the figures of the rows ``slicer_offset`` and ``offset_samples``.
+
+Mismatch
+--------
+
+Every FinFET of both slicers, of the clock buffer and of the reference ladder
+(mirror and selector trees) gets the BSIM-CMG instance parameter
+``delvtrand``, drawn from a normal distribution with a sigma of
+``vt_sigma_fin / sqrt(nfin)``. ``vt_sigma_fin`` is read from the corner's
+parameters (``SIGNOFF_VT_SIGMA_FIN``, 25 mV at every corner of the
+specification), never typed into the bench. A positive ``delvtrand`` makes an
+ASAP7 device stronger on both flavours: on one fin of ``nmos_slvt`` and
+``pmos_slvt``, 50 mV of ``delvtrand`` gave the drain current of 50 mV more
+gate drive. The draws are symmetric, so the sign does not change the samples'
+statistics.
+
+The seeds are 1 to 32 at every corner. Each seed draws from its own stream
+for each of the four mismatched instances (slicer A, slicer B, clock buffer,
+ladder), in the order of the devices in the netlist, so a device added to one
+block leaves the draws of the others alone. The bench writes a copy of each
+subcircuit per seed and instance with the shifts on its device lines
+(``mismatch_cells.sp`` in the run folder) and prints the seeds and the sigma.
+
+Transistor runs
+---------------
+
+All three runs use the corner's header and netlist and one thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Run
+     - What it gives
+   * - taps
+     - The operating point of every seed's ladder and of one without mismatch,
+       three ladders per deck, with 20 uA into ``iref``, the code lines driven
+       by kit inverters and both outputs loaded by that seed's slicers (clock
+       tied low). Every ladder node is read, and each tree's selected output
+       (``ref_a`` at code 32, ``ref_b`` at code 31) less its tap is added to all
+       of that tree's codes. This drop is the leakage of the trees and stays
+       below 80 uV. The ladder without mismatch must agree with the block
+       run's reference table, and the bench prints how closely.
+   * - spacing
+     - One transient of every seed's clock buffer and one without mismatch,
+       each driven from the same 8 GHz source through two bench inverters and
+       loaded by its seed's slicers and by the four ``clkdiv_rx`` latches that
+       ``ckp`` and ``ckn`` clock. The shift of each seed's ``ckp`` and ``ckn``
+       rising edges from those of the nominal buffer, in the second period,
+       moves that seed's slicer clocks in the model.
+   * - thresholds
+     - Eight runs of one decision of every slicer from reset, each input at its
+       own level through 50 ohm with its 120 fF pad, the reference at the
+       level of the model's eye centre through 2 kohm with the 40 fF
+       decoupling capacitor, and the clock from a bench inverter. The sign of
+       ``set`` less ``reset`` 150 ps after the clock edge halves each slicer's
+       bracket, from 128 mV on either side of the reference to 1 mV. A latch
+       that has not decided, or a threshold at an end of the bracket, fails the
+       bench. The offset is the threshold less the reference.
+
+Reference search
+----------------
+
+The search runs on the link model of the corner, taken from the block-run data
+stored in ``tests/cases/corner_CORNER.json``. These are the blocks bench's
+schematic runs without mismatch (see that folder's index for the command that
+made them), so the eye is the schematic eye of the corner. For each seed the
+bench replaces the reference tables by that seed's taps, moves the ``ckp`` and
+``ckn`` delays of every trim code by its clock shifts, and trains the real
+logic (every file of ``rtl/``) in Icarus through ``stolvo.training.train``
+with that seed's two offsets on the ``ReceiverModel``.
+
+Training stops 3.3 us after the reset release, once the reference step has
+handed over to the second deskew, because the references do not move after
+that. A seed that has not reached that point is run again for 5.5 us, and one
+whose training fails before it fails the bench. The trim and reference codes
+in force at the hand-over are taken from the code trace of the run.
+
+The residual of each slicer is its reference level at the trained code plus
+its offset, less its eye centre at the trained trim. The eye centre is the
+middle of the worst-case lowest one and highest zero at that slicer's sampling
+phase, as in the logic bench.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``worst_mv``
+     - largest residual magnitude over both slicers and every seed
+   * - ``samples``
+     - seeds trained
+   * - ``offset_largest_mv``, ``offset_sigma_mv``
+     - largest offset magnitude and the spread of all 64 offsets
+   * - ``tree_drop_max_uv``
+     - largest drop through a selected tree
+   * - ``spacing_min_ps``, ``spacing_max_ps``
+     - ``ckn`` less ``ckp`` less one UI at each seed's trained trim: the block
+       run's spacing at that code plus the seed's clock shifts
+   * - ``cpu_s``, ``cpu_s_taps``, ``cpu_s_spacing``, ``cpu_s_thresholds``,
+       ``cpu_s_training``
+     - CPU seconds of the bench and of each part
+
+A ``note:`` line for each seed gives both offsets, the taps at code 32, the
+clock shifts, the trained codes and both residuals.
