@@ -59,14 +59,16 @@ All three runs use the corner's header and netlist and one thread each.
        rising edges from those of the nominal buffer, in the second period,
        moves that seed's slicer clocks in the model.
    * - thresholds
-     - Eight runs of one decision of every slicer from reset, each input at its
-       own level through 50 ohm with its 120 fF pad, the reference at the
-       level of the model's eye centre through 2 kohm with the 40 fF
-       decoupling capacitor, and the clock from a bench inverter. The sign of
-       ``set`` less ``reset`` 150 ps after the clock edge halves each slicer's
-       bracket, from 128 mV on either side of the reference to 1 mV. A latch
-       that has not decided, or a threshold at an end of the bracket, fails the
-       bench. The offset is the threshold less the reference.
+     - Eight runs of one decision of every slicer, each input at its own level
+       through 50 ohm with its 120 fF pad, the reference at the level of the
+       model's eye centre through 2 kohm with the 40 fF decoupling capacitor,
+       and the clock from a bench inverter. Each run starts at the beginning of
+       a reset phase, with the tail still high from an evaluation and the input
+       and reference settled, and the clock rises one reset phase later. The
+       sign of ``set`` less ``reset`` 110 ps after the clock edge halves each
+       slicer's bracket, from 128 mV on either side of the reference to 1 mV.
+       A latch that has not decided, or a threshold at an end of the bracket,
+       fails the bench. The offset is the threshold less the reference.
 
 Reference search
 ----------------
@@ -80,11 +82,17 @@ bench replaces the reference tables by that seed's taps, moves the ``ckp`` and
 logic (every file of ``rtl/``) in Icarus through ``stolvo.training.train``
 with that seed's two offsets on the ``ReceiverModel``.
 
-Training stops 3.3 us after the reset release, once the reference step has
+Training stops 3.6 us after the reset release, once the reference step has
 handed over to the second deskew, because the references do not move after
 that. A seed that has not reached that point is run again for 5.5 us, and one
 whose training fails before it fails the bench. The trim and reference codes
 in force at the hand-over are taken from the code trace of the run.
+
+Every seed is trained in one Icarus run, one cocotb test a seed
+(``tests/cocotb/offset_samples.py``), which saves the start-up of a simulator
+for each seed. cocotb ends each test's tasks and clocks, and the next seed's
+corner data has every absolute time moved by the simulation time at which its
+test starts. On three samples at tt the codes equal those of separate runs.
 
 The residual of each slicer is its reference level at the trained code plus
 its offset, less its eye centre at the trained trim. The eye centre is the

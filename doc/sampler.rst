@@ -266,8 +266,9 @@ ladder with its mirror draws 80 uA, or 3.5 fJ per bit at 16 Gb/s.
 Open points
 -----------
 
-- The mismatch of the input pair is not simulated here. The offset after
-  training is measured by the offset testbench.
+- Mismatch is not simulated here. On the offset testbench the input-referred
+  offset of the whole slicer has a sigma of 23 mV at tt and at ss (schematic,
+  64 slicers), against the 14 mV of the input pair alone.
 - From ground the references settle in about 6 ns at the slow corners, a
   little longer than the 5 ns of lane start-up. A lane transient that starts
   from its operating point has the references settled from the first step.

@@ -47,7 +47,7 @@ SPACING_SETTLED_PERIODS = 1
 SPACING_STEP_S = 2e-12
 
 # training
-REFERENCE_STEP_RUN_US = 3.3
+REFERENCE_STEP_RUN_US = 3.6
 LONG_RUN_US = 5.5
 BATCH_MODULE = "offset_samples"
 JOBS_VARIABLE = "STOLVO_OFFSET_JOBS"
@@ -229,6 +229,14 @@ def threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves):
     return "\n".join(body) + "\n", probes
 
 
+def clock_low_state(tag, vdd_v):
+    """Initial conditions of a clock buffer and its drivers with the clock low."""
+    levels = {f"drive_{tag}": vdd_v, f"ckt_{tag}": 0.0, f"xbuf_{tag}.split": vdd_v,
+              f"xbuf_{tag}.true_mid": vdd_v, f"xbuf_{tag}.complement_mid": 0.0,
+              f"ckp_{tag}": 0.0, f"ckn_{tag}": vdd_v}
+    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in levels.items())
+
+
 def spacing_deck(corner, cells_path, seeds, waves):
     """Every seed's clock buffer, and one without mismatch, driven alike and loaded by its
     own slicers and the four divider latches that ckp and ckn clock."""
@@ -260,10 +268,14 @@ def spacing_deck(corner, cells_path, seeds, waves):
                         f"{name}_qb_{tag} vdd vss clkdiv_rx_latch")
         for node in ("qa", "qab", "qb", "qbb"):
             body.append(wire(f"{node}_{tag}", f"{node}_{tag}", "0.15f"))
+        body.append(clock_low_state(tag, vdd))
         probes += [f"v(ckp_{tag})", f"v(ckn_{tag})"]
     stop_s = CLOCK_FALL_S + SPACING_PERIODS * PERIOD_S
-    body += [".options klu rshunt=1e12",
-             f".tran {SPACING_STEP_S:.4e} {stop_s:.4e}",
+    # The operating point of this deck takes gmin stepping and up to a minute at ss_cold, so
+    # the run starts from the clock path's state with its input low, and the edges are taken
+    # after the first period.
+    body += [".options klu",
+             f".tran {SPACING_STEP_S:.4e} {stop_s:.4e} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {waves} " + " ".join(probes),
              ".endc", ".end"]
