@@ -55,9 +55,11 @@ All three runs use the corner's header and netlist and one thread each.
      - One transient of every seed's clock buffer and one without mismatch,
        each driven from the same 8 GHz source through two bench inverters and
        loaded by its seed's slicers and by the four ``clkdiv_rx`` latches that
-       ``ckp`` and ``ckn`` clock. The shift of each seed's ``ckp`` and ``ckn``
-       rising edges from those of the nominal buffer, in the second period,
-       moves that seed's slicer clocks in the model.
+       ``ckp`` and ``ckn`` clock. The run starts from the clock path's state
+       with its input low, because the operating point of this deck needs gmin
+       stepping. The shift of each seed's ``ckp`` and ``ckn`` rising edges from
+       those of the nominal buffer, in the second period, moves that seed's
+       slicer clocks in the model.
    * - thresholds
      - Eight runs of one decision of every slicer, each input at its own level
        through 50 ohm with its 120 fF pad, the reference at the level of the
@@ -124,3 +126,109 @@ Figures
 
 A ``note:`` line for each seed gives both offsets, the taps at code 32, the
 clock shifts, the trained codes and both residuals.
+
+Results
+-------
+
+The offsets, taps and clock shifts come from the schematic, and the trained
+codes and residuals from the logic on the link model of the corner. Each
+corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
+CORNER`` at commit ``e1c8ae4`` of this bench, on one core of a machine whose
+load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - worst residual offset (mV), ``worst_mv``
+     - 22.4
+     - 11.9
+     - 11.9
+     - 93.2
+   * - slicer and seed of the worst
+     - A, 32
+     - A, 11
+     - B, 26
+     - A, 2
+   * - samples
+     - 32
+     - 32
+     - 32
+     - 32
+   * - offset sigma (mV)
+     - 22.7
+     - 23.2
+     - 21.0
+     - 23.7
+   * - largest offset (mV)
+     - 59.5
+     - 62.5
+     - 59.5
+     - 63.5
+   * - reference of the threshold runs (mV)
+     - 160.7
+     - 163.5
+     - 151.2
+     - 157.4
+   * - ladder without mismatch against the block run (mV)
+     - 0.12
+     - 1.13
+     - 0.03
+     - 0.06
+   * - largest tree drop (uV)
+     - 77
+     - 610
+     - 22
+     - 37
+   * - slicer clock spacing, min and max (ps)
+     - -0.72, 2.27
+     - -3.25, 1.08
+     - -3.08, 1.22
+     - -1.11, 0.81
+   * - CPU: taps, spacing, thresholds, training (s)
+     - 44, 29, 66, 118
+     - 45, 27, 67, 122
+     - 70, 30, 71, 115
+     - 66, 34, 72, 106
+   * - CPU of the bench (s)
+     - 259
+     - 263
+     - 288
+     - 280
+
+The row ``slicer_offset`` is met at ss and ss_cold and missed at tt and ff.
+Every residual above 9.2 mV at tt, and every one above 8.2 mV at ff, belongs to
+a slicer whose worst-case clean run of reference codes reaches code 0 or 63, so
+the search centres a run cut by the end of the ladder. At ff the ladder tops out
+at 350 mV without mismatch while the worst-case eye reaches 399 mV, so 45 of the
+64 runs are cut. The cause and the ways out are in the failure note on
+reference runs cut by the end of the ladder. At ss and ss_cold no run is cut, and
+the residuals come from the reference step of 6 to 8 mV and from the 16-word
+windows of the search, which see less than the worst-case eye.
+
+The spacing of the slicer clocks is the block run's spacing at each trained
+trim plus the seed's clock shifts. Mismatch moves it by -1.1 to +1.5 ps, and at
+ss and ss_cold the spacing without mismatch is already -2.1 to -0.4 ps, so the
+2 ps that one trim can serve is exceeded there by up to 1.2 ps.
+
+The bench takes 259 to 288 CPU seconds on this machine, against the 4 minutes
+planned. Training is the largest part, at about 3.7 s a seed for 3.6 us of
+simulated time.
+
+Open points
+-----------
+
+- The taps carry each tree's leakage drop at one code. The drop changes with the
+  code, and at ss the ladder without mismatch differs from the block run's DC
+  sweep by up to 1.1 mV at code 0 and 0.5 mV in the middle codes.
+- The offset is measured at one reference level, the model's eye centre, and
+  applied at every code.
+- The residual is taken at the trim of the reference step. The second deskew
+  moves the trim by a few codes and leaves the references alone.
+- The eye is that of the stored block runs. The ladder without mismatch agrees
+  with their reference tables within the figures above, which is the check that
+  they still match the circuits.
