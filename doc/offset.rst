@@ -211,9 +211,11 @@ the residuals come from the reference step of 6 to 8 mV and from the 16-word
 windows of the search, which see less than the worst-case eye.
 
 The spacing of the slicer clocks is the block run's spacing at each trained
-trim plus the seed's clock shifts. Mismatch moves it by -1.1 to +1.5 ps, and at
-ss and ss_cold the spacing without mismatch is already -2.1 to -0.4 ps, so the
-2 ps that one trim can serve is exceeded there by up to 1.2 ps.
+trim plus the seed's clock shifts. Mismatch moves it by -1.3 to +1.7 ps at tt
+and by -1.9 to +2.7 ps at ss. At ss and ss_cold the spacing without mismatch is
+already -2.1 to -0.4 ps over the trim codes, so on some seeds the slicer clocks
+are up to 1.25 ps further from one UI apart than the 2 ps that one trim can
+serve.
 
 The bench takes 259 to 288 CPU seconds on this machine, against the 4 minutes
 planned. Training is the largest part, at about 3.7 s a seed for 3.6 us of
