@@ -50,6 +50,11 @@ SPACING_STEP_S = 2e-12
 REFERENCE_STEP_RUN_US = 3.6
 LONG_RUN_US = 5.5
 BATCH_MODULE = "offset_samples"
+
+# residual centres: a clock shift of 2 ps moved the centre of the clean range by 1.8 mV at
+# most at tt and ss
+CENTRE_SHIFT_S = 2e-12
+CENTRE_SHIFT_BOUND_V = 2.5e-3
 JOBS_VARIABLE = "STOLVO_OFFSET_JOBS"
 
 
@@ -506,6 +511,7 @@ class Sample:
     clock_shift_s: dict
     tree_drop_v: dict
     codes: dict | None = None
+    exact: set | None = None
     residual_v: dict | None = None
     spacing_s: float | None = None
     run_us: float = 0.0
@@ -584,8 +590,9 @@ def train_batch(corner_data, samples, run_us, folder, build_dir):
     return trained
 
 
-def finish_sample(corner_data, sample, result):
-    """Codes and residuals of a sample once its references are set."""
+def finish_sample(corner_data, sample, result, centres):
+    """Codes and residuals of a sample once its references are set, each residual against
+    the centre of the corner's eye without the sample's clock shifts."""
     problems = harness_problems(result)
     if problems:
         raise OffsetError(f"seed {sample.seed}: {'; '.join(problems)}")
@@ -594,12 +601,49 @@ def finish_sample(corner_data, sample, result):
         failure = result.failure or {}
         raise OffsetError(f"seed {sample.seed}: training did not set its references "
                           f"(step {failure.get('step')}, cause {failure.get('cause')})")
-    model = LinkModel.from_corner_data(sample_corner_data(corner_data, sample.taps_v, sample.clock_shift_s))
     sample.codes = codes
-    sample.residual_v = {slicer: residual_v(model, slicer, codes["trim"], codes[f"ref_{slicer}"],
-                                            sample.offset_v[slicer]) for slicer in SLICERS}
+    sample.residual_v = {}
+    for slicer in SLICERS:
+        level_v = sample.taps_v[slicer][codes[f"ref_{slicer}"]]
+        sample.residual_v[slicer] = level_v + sample.offset_v[slicer] - centres(slicer, codes["trim"])
+    sample.exact = set()
     sample.spacing_s = slicer_spacing_s(corner_data, codes["trim"], sample.clock_shift_s)
     return sample
+
+
+def exact_candidates(samples):
+    """Slicers whose residual can be the worst once their own clock shifts are in the centre.
+
+    A shift of CENTRE_SHIFT_S or less moves a centre by CENTRE_SHIFT_BOUND_V or less, so
+    every slicer within twice that of the largest residual is measured again, and every
+    slicer of a seed whose clock moved further."""
+    largest_v = max(abs(value) for sample in samples for value in sample.residual_v.values())
+    candidates = []
+    for sample in samples:
+        moved = max(abs(value) for value in sample.clock_shift_s.values()) > CENTRE_SHIFT_S
+        for slicer in SLICERS:
+            if moved or abs(sample.residual_v[slicer]) >= largest_v - 2 * CENTRE_SHIFT_BOUND_V:
+                candidates.append((sample, slicer))
+    return candidates
+
+
+def measure_residuals(corner_data, samples):
+    """Residuals of every slicer, the candidates for the worst against their own eye."""
+    nominal = LinkModel.from_corner_data(corner_data)
+    cache = {}
+
+    def centre_v(slicer, trim_code):
+        if (slicer, trim_code) not in cache:
+            cache[slicer, trim_code] = reference_centre_v(nominal, slicer, trim_code, 0.0)
+        return cache[slicer, trim_code]
+
+    samples = [finish_sample(corner_data, sample, result, centre_v) for sample, result in samples]
+    for sample, slicer in exact_candidates(samples):
+        model = LinkModel.from_corner_data(sample_corner_data(corner_data, sample.taps_v, sample.clock_shift_s))
+        sample.residual_v[slicer] = residual_v(model, slicer, sample.codes["trim"],
+                                               sample.codes[f"ref_{slicer}"], sample.offset_v[slicer])
+        sample.exact.add(slicer)
+    return samples
 
 
 def train_samples(corner_data, samples, folder, build_dir):
@@ -616,7 +660,7 @@ def train_samples(corner_data, samples, folder, build_dir):
                            train_batch(corner_data, late, LONG_RUN_US, Path(folder) / "long", build_dir)))
     for sample in samples:
         sample.run_us = LONG_RUN_US if sample in late else REFERENCE_STEP_RUN_US
-    return [finish_sample(corner_data, sample, results[sample.seed]) for sample in samples]
+    return measure_residuals(corner_data, [(sample, results[sample.seed]) for sample in samples])
 
 
 # TRANSISTOR RUNS OF ALL SEEDS
@@ -755,7 +799,8 @@ def report(samples, vt_sigma_fin_v, checks, cpu_total_s):
             f"ref_b {sample.taps_v['b'][32] * 1e3:.2f} mV; ckp {sample.clock_shift_s['a'] * 1e12:+.2f} ps, "
             f"ckn {sample.clock_shift_s['b'] * 1e12:+.2f} ps; trim {sample.codes['trim']}, "
             f"ref_a {sample.codes['ref_a']}, ref_b {sample.codes['ref_b']}; residual a "
-            f"{sample.residual_v['a'] * 1e3:+.2f} mV, b {sample.residual_v['b'] * 1e3:+.2f} mV")
+            f"{sample.residual_v['a'] * 1e3:+.2f} mV, b {sample.residual_v['b'] * 1e3:+.2f} mV"
+            f"{'; own eye for ' + ' and '.join(sorted(sample.exact)) if sample.exact else ''}")
     residuals = {(sample.seed, slicer): sample.residual_v[slicer] for sample in samples for slicer in SLICERS}
     seed, slicer, worst_v = worst_residual(residuals)
     offsets = {(sample.seed, slicer): sample.offset_v[slicer] for sample in samples for slicer in SLICERS}

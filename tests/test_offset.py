@@ -239,24 +239,42 @@ def test_spacing_adds_the_sample_clock_shifts():
     assert spacing_s == pytest.approx(2.5e-12)
 
 
-class FlatEye:
-    """Lowest one 0.30 V and highest zero 0.10 V at every phase, taps 7 mV apart."""
-
-    def sampling_phase_s(self, slicer, trim_code):
-        return 30e-12
-
-    def worst_levels(self, phase_s):
-        return 0.30, 0.10
+class Taps:
+    """Taps 7 mV apart."""
 
     def reference_v(self, slicer, code):
         return 0.007 * (code + 1)
 
 
-def test_residual_is_threshold_less_centre():
+def test_residual_is_threshold_less_centre(monkeypatch):
+    # a slicer with offset v is centred by a reference at 0.2 V - v
+    monkeypatch.setattr(offset, "reference_centre_v", lambda model, slicer, trim, offset_v: 0.2 - offset_v)
     # ref code 29 is 0.21 V; with +5 mV of offset the threshold is 0.215 V, 15 mV above 0.2 V
-    assert offset.residual_v(FlatEye(), "a", 40, 29, 0.005) == pytest.approx(0.015)
-    assert offset.residual_v(FlatEye(), "a", 40, 29, -0.005) == pytest.approx(0.005)
-    assert offset.residual_v(FlatEye(), "b", 40, 26, 0.0) == pytest.approx(-0.011)
+    assert offset.residual_v(Taps(), "a", 40, 29, 0.005) == pytest.approx(0.015)
+    assert offset.residual_v(Taps(), "a", 40, 29, -0.005) == pytest.approx(0.005)
+    assert offset.residual_v(Taps(), "b", 40, 26, 0.0) == pytest.approx(-0.011)
+
+
+def sample_with(seed, residuals_v, shift_s=0.5e-12):
+    sample = offset.Sample(seed=seed, offset_v={"a": 0.0, "b": 0.0}, taps_v={}, tree_drop_v={},
+                           clock_shift_s={"a": shift_s, "b": -shift_s})
+    sample.residual_v = dict(zip(offset.SLICERS, residuals_v))
+    return sample
+
+
+def test_candidates_for_the_worst_in_both_orders():
+    bound_v = offset.CENTRE_SHIFT_BOUND_V
+    samples = [sample_with(1, (0.020, -0.003)), sample_with(2, (0.001, -(0.020 - 1.5 * bound_v))),
+               sample_with(3, (0.020 - 2.5 * bound_v, 0.0))]
+    for order in (samples, samples[::-1]):
+        found = {(sample.seed, slicer) for sample, slicer in offset.exact_candidates(order)}
+        assert found == {(1, "a"), (2, "b")}
+
+
+def test_a_seed_whose_clock_moved_far_is_a_candidate():
+    samples = [sample_with(1, (0.020, 0.0)), sample_with(2, (0.001, 0.001), shift_s=2.5e-12)]
+    found = {(sample.seed, slicer) for sample, slicer in offset.exact_candidates(samples)}
+    assert found == {(1, "a"), (2, "a"), (2, "b")}
 
 
 def test_worst_residual_in_both_orders():
