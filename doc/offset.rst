@@ -97,9 +97,16 @@ corner data has every absolute time moved by the simulation time at which its
 test starts. On three samples at tt the codes equal those of separate runs.
 
 The residual of each slicer is its reference level at the trained code plus
-its offset, less its eye centre at the trained trim. The eye centre is the
-middle of the worst-case lowest one and highest zero at that slicer's sampling
-phase, as in the logic bench.
+its offset, less its eye centre at the trained trim. As in the logic bench, the
+eye centre is the middle of the range of thresholds over which the slicer is
+clean for one joint period of the training patterns (PRBS9 data against the
+PRBS7 neighbours). That range costs 2 to 3 CPU seconds a slicer, so it is
+found once for each trim code and slicer on the corner's eye, without the
+seed's clock shifts. A clock shift of 2 ps moved that centre by 1.8 mV at most
+at tt and ss, so every slicer within 5 mV of the largest residual, and every
+slicer of a seed whose clock moved more than 2 ps, is measured again on its own
+eye. The worst residual is therefore always taken on the slicer's own eye, and
+the seed notes say which residuals were.
 
 Figures
 -------
@@ -133,7 +140,7 @@ Results
 The offsets, taps and clock shifts come from the schematic, and the trained
 codes and residuals from the logic on the link model of the corner. Each
 corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
-CORNER`` at commit ``e1c8ae4`` of this bench, on one core of a machine whose
+CORNER`` at commit ``fc96a11`` of this bench, on one core of a machine whose
 load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
 
 .. list-table::
@@ -145,14 +152,14 @@ load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
      - ss_cold
      - ff
    * - worst residual offset (mV), ``worst_mv``
-     - 22.4
-     - 11.9
-     - 11.9
-     - 93.2
+     - 23.4
+     - 11.2
+     - 11.1
+     - 98.9
    * - slicer and seed of the worst
-     - A, 32
+     - A, 2
+     - B, 17
      - A, 11
-     - B, 26
      - A, 2
    * - samples
      - 32
@@ -160,20 +167,20 @@ load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
      - 32
      - 32
    * - offset sigma (mV)
-     - 22.7
-     - 23.2
-     - 21.0
-     - 23.7
+     - 22.2
+     - 22.8
+     - 20.6
+     - 27.1
    * - largest offset (mV)
      - 59.5
-     - 62.5
-     - 59.5
-     - 63.5
+     - 61.5
+     - 58.5
+     - 72.5
    * - reference of the threshold runs (mV)
-     - 160.7
-     - 163.5
-     - 151.2
-     - 157.4
+     - 167.7
+     - 170.0
+     - 156.7
+     - 119.4
    * - ladder without mismatch against the block run (mV)
      - 0.12
      - 1.13
@@ -185,41 +192,48 @@ load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
      - 22
      - 37
    * - slicer clock spacing, min and max (ps)
-     - -0.72, 2.27
-     - -3.25, 1.08
-     - -3.08, 1.22
-     - -1.11, 0.81
-   * - CPU: taps, spacing, thresholds, training (s)
-     - 44, 29, 66, 118
-     - 45, 27, 67, 122
-     - 70, 30, 71, 115
-     - 66, 34, 72, 106
+     - -0.74, 2.25
+     - -3.17, 1.47
+     - -2.70, 1.59
+     - -0.85, 1.04
+   * - slicers measured again on their own eye
+     - 2
+     - 11
+     - 14
+     - 2
+   * - CPU: taps, spacing, thresholds, training with residuals (s)
+     - 45, 27, 63, 127
+     - 41, 26, 65, 177
+     - 66, 25, 63, 180
+     - 57, 27, 64, 142
    * - CPU of the bench (s)
-     - 259
-     - 263
-     - 288
-     - 280
+     - 264
+     - 310
+     - 336
+     - 292
 
 The row ``slicer_offset`` is met at ss and ss_cold and missed at tt and ff.
-Every residual above 9.2 mV at tt, and every one above 8.2 mV at ff, belongs to
-a slicer whose worst-case clean run of reference codes reaches code 0 or 63, so
-the search centres a run cut by the end of the ladder. At ff the ladder tops out
-at 350 mV without mismatch while the worst-case eye reaches 399 mV, so 45 of the
-64 runs are cut. The cause and the ways out are in the failure note on
-reference runs cut by the end of the ladder. At ss and ss_cold no run is cut, and
-the residuals come from the reference step of 6 to 8 mV and from the 16-word
-windows of the search, which see less than the worst-case eye.
+Every residual above 5.9 mV at tt and ff belongs to a slicer whose worst-case
+clean run of reference codes reaches code 0 or 63 (17 of the 64 slicers at tt,
+47 at ff), so the search centres a run cut by the end of the ladder. At ff the
+ladder tops out at 350 mV without mismatch while the worst-case eye reaches
+406 mV. The cause and the ways out are in the failure note on reference runs
+cut by the end of the ladder. At ss and ss_cold no run is cut, and the
+residuals come from the reference step of 6 to 8 mV and from the 16-word
+windows of the search.
 
 The spacing of the slicer clocks is the block run's spacing at each trained
 trim plus the seed's clock shifts. Mismatch moves it by -1.3 to +1.7 ps at tt
 and by -1.9 to +2.7 ps at ss. At ss and ss_cold the spacing without mismatch is
 already -2.1 to -0.4 ps over the trim codes, so on some seeds the slicer clocks
-are up to 1.25 ps further from one UI apart than the 2 ps that one trim can
+are up to 1.2 ps further from one UI apart than the 2 ps that one trim can
 serve.
 
-The bench takes 259 to 288 CPU seconds on this machine, against the 4 minutes
-planned. Training is the largest part, at about 3.7 s a seed for 3.6 us of
-simulated time.
+The bench takes 264 to 336 CPU seconds on this machine, against the 4 minutes
+planned. Training takes about 3.7 s a seed for 3.6 us of simulated time, and
+the clean range behind each eye centre 2 to 3 s a slicer and trim code, which
+is why the slow corners, with more distinct trims and more slicers near the
+worst, take longest.
 
 Open points
 -----------

@@ -267,7 +267,7 @@ Open points
 -----------
 
 - Mismatch is not simulated here. On the offset testbench the input-referred
-  offset of the whole slicer has a sigma of 23 mV at tt and at ss (schematic,
+  offset of the whole slicer has a sigma of 22 to 23 mV at tt and ss (schematic,
   64 slicers), against the 14 mV of the input pair alone.
 - From ground the references settle in about 6 ns at the slow corners, a
   little longer than the 5 ns of lane start-up. A lane transient that starts
