@@ -34,7 +34,7 @@ CLOCK_FALL_S = 20e-12
 RESET_PHASE_S = UI_S - CLOCK_EDGE_S / 2
 DECISION_READ_S = RESET_PHASE_S + 110e-12
 DECISION_STEP_S = 2e-12
-REF_SOURCE_OHM = 2000.0
+REF_SOURCE_OHM = 2000.0  # with 40 fF, slower than one evaluation, like the selector tree
 
 # reference taps
 TAP_CODE_A = 32
