@@ -1,0 +1,250 @@
+Offset testbench
+================
+
+Each slicer has an input-referred offset from the threshold mismatch of its
+devices, and the reference ladder moves with the mismatch of its mirror. The
+reference search of the training logic sets each slicer's reference on its own
+checker, so what is left after training is the distance from the slicer's
+threshold (reference plus offset) to the centre of its own eye. The offset
+testbench measures that residual on fixed mismatch samples. It is the bench
+``offset`` of ``signoff/stolvo.toml`` (``python3 -m stolvo.offset``) and
+prints the figures of the rows ``slicer_offset`` and ``offset_samples``.
+
+Mismatch
+--------
+
+Every FinFET of both slicers, of the clock buffer and of the reference ladder
+(mirror and selector trees) gets the BSIM-CMG instance parameter
+``delvtrand``, drawn from a normal distribution with a sigma of
+``vt_sigma_fin / sqrt(nfin)``. ``vt_sigma_fin`` is read from the corner's
+parameters (``SIGNOFF_VT_SIGMA_FIN``, 25 mV at every corner of the
+specification), never typed into the bench. A positive ``delvtrand`` makes an
+ASAP7 device stronger on both flavours: on one fin of ``nmos_slvt`` and
+``pmos_slvt``, 50 mV of ``delvtrand`` gave the drain current of 50 mV more
+gate drive. The draws are symmetric, so the sign does not change the samples'
+statistics.
+
+The seeds are 1 to 32 at every corner. Each seed draws from its own stream
+for each of the four mismatched instances (slicer A, slicer B, clock buffer,
+ladder), in the order of the devices in the netlist, so a device added to one
+block leaves the draws of the others alone. The bench writes a copy of each
+subcircuit per seed and instance with the shifts on its device lines
+(``mismatch_cells.sp`` in the run folder) and prints the seeds and the sigma.
+
+Transistor runs
+---------------
+
+All three runs use the corner's header and netlist and one thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Run
+     - What it gives
+   * - taps
+     - The operating point of every seed's ladder and of one without mismatch,
+       three ladders per deck, with 20 uA into ``iref``, the code lines driven
+       by kit inverters and both outputs loaded by that seed's slicers (clock
+       tied low). Every ladder node is read, and each tree's selected output
+       (``ref_a`` at code 32, ``ref_b`` at code 31) less its tap is added to all
+       of that tree's codes. This drop is the leakage of the trees and stays
+       below 80 uV. The ladder without mismatch must agree with the block
+       run's reference table, and the bench prints how closely.
+   * - spacing
+     - One transient of every seed's clock buffer and one without mismatch,
+       each driven from the same 8 GHz source through two bench inverters and
+       loaded by its seed's slicers and by the four ``clkdiv_rx`` latches that
+       ``ckp`` and ``ckn`` clock. The run starts from the clock path's state
+       with its input low, because the operating point of this deck needs gmin
+       stepping. The shift of each seed's ``ckp`` and ``ckn`` rising edges from
+       those of the nominal buffer, in the second period, moves that seed's
+       slicer clocks in the model.
+   * - thresholds
+     - Eight runs of one decision of every slicer, each input at its own level
+       through 50 ohm with its 120 fF pad, the reference at the level of the
+       model's eye centre through 2 kohm with the 40 fF decoupling capacitor,
+       and the clock from a bench inverter. Each run starts at the beginning of
+       a reset phase, with the tail still high from an evaluation and the input
+       and reference settled, and the clock rises one reset phase later. The
+       sign of ``set`` less ``reset`` 110 ps after the clock edge halves each
+       slicer's bracket, from 128 mV on either side of the reference to 1 mV.
+       A latch that has not decided, or a threshold at an end of the bracket,
+       fails the bench. The offset is the threshold less the reference.
+
+Reference search
+----------------
+
+The search runs on the link model of the corner, taken from the block-run data
+stored in ``tests/cases/corner_CORNER.json``. These are the blocks bench's
+schematic runs without mismatch (see that folder's index for the command that
+made them), so the eye is the schematic eye of the corner. For each seed the
+bench replaces the reference tables by that seed's taps, moves the ``ckp`` and
+``ckn`` delays of every trim code by its clock shifts, and trains the real
+logic (every file of ``rtl/``) in Icarus through ``stolvo.training.train``
+with that seed's two offsets on the ``ReceiverModel``.
+
+Training stops 3.6 us after the reset release, once the reference step has
+handed over to the second deskew, because the references do not move after
+that. A seed that has not reached that point is run again for 5.5 us, and one
+whose training fails before it fails the bench. The trim and reference codes
+in force at the hand-over are taken from the code trace of the run.
+
+Every seed is trained in one Icarus run, one cocotb test a seed
+(``tests/cocotb/offset_samples.py``), which saves the start-up of a simulator
+for each seed. cocotb ends each test's tasks and clocks, and the next seed's
+corner data has every absolute time moved by the simulation time at which its
+test starts. On three samples at tt the codes equal those of separate runs.
+
+The residual of each slicer is its reference level at the trained code plus
+its offset, less its eye centre at the trained trim. As in the logic bench, the
+eye centre is the middle of the range of thresholds over which the slicer is
+clean for one joint period of the training patterns (PRBS9 data against the
+PRBS7 neighbours). That range costs 2 to 3 CPU seconds a slicer, so it is
+found once for each trim code and slicer on the corner's eye, without the
+seed's clock shifts. A clock shift of 2 ps moved that centre by 1.8 mV at most
+at tt and ss, so every slicer within 5 mV of the largest residual, and every
+slicer of a seed whose clock moved more than 2 ps, is measured again on its own
+eye. The worst residual is therefore always taken on the slicer's own eye, and
+the seed notes say which residuals were.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``worst_mv``
+     - largest residual magnitude over both slicers and every seed
+   * - ``samples``
+     - seeds trained
+   * - ``offset_largest_mv``, ``offset_sigma_mv``
+     - largest offset magnitude and the spread of all 64 offsets
+   * - ``tree_drop_max_uv``
+     - largest drop through a selected tree
+   * - ``spacing_min_ps``, ``spacing_max_ps``
+     - ``ckn`` less ``ckp`` less one UI at each seed's trained trim: the block
+       run's spacing at that code plus the seed's clock shifts
+   * - ``cpu_s``, ``cpu_s_taps``, ``cpu_s_spacing``, ``cpu_s_thresholds``,
+       ``cpu_s_training``
+     - CPU seconds of the bench and of each part
+
+A ``note:`` line for each seed gives both offsets, the taps at code 32, the
+clock shifts, the trained codes and both residuals.
+
+Results
+-------
+
+The offsets, taps and clock shifts come from the schematic, and the trained
+codes and residuals from the logic on the link model of the corner. Each
+corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
+CORNER`` at commit ``fc96a11`` of this bench, on one core of a machine whose
+load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - worst residual offset (mV), ``worst_mv``
+     - 23.4
+     - 11.2
+     - 11.1
+     - 98.9
+   * - slicer and seed of the worst
+     - A, 2
+     - B, 17
+     - A, 11
+     - A, 2
+   * - samples
+     - 32
+     - 32
+     - 32
+     - 32
+   * - offset sigma (mV)
+     - 22.2
+     - 22.8
+     - 20.6
+     - 27.1
+   * - largest offset (mV)
+     - 59.5
+     - 61.5
+     - 58.5
+     - 72.5
+   * - reference of the threshold runs (mV)
+     - 167.7
+     - 170.0
+     - 156.7
+     - 119.4
+   * - ladder without mismatch against the block run (mV)
+     - 0.12
+     - 1.13
+     - 0.03
+     - 0.06
+   * - largest tree drop (uV)
+     - 77
+     - 610
+     - 22
+     - 37
+   * - slicer clock spacing, min and max (ps)
+     - -0.74, 2.25
+     - -3.17, 1.47
+     - -2.70, 1.59
+     - -0.85, 1.04
+   * - slicers measured again on their own eye
+     - 2
+     - 11
+     - 14
+     - 2
+   * - CPU: taps, spacing, thresholds, training with residuals (s)
+     - 45, 27, 63, 127
+     - 41, 26, 65, 177
+     - 66, 25, 63, 180
+     - 57, 27, 64, 142
+   * - CPU of the bench (s)
+     - 264
+     - 310
+     - 336
+     - 292
+
+The row ``slicer_offset`` is met at ss and ss_cold and missed at tt and ff.
+Every residual above 5.9 mV at tt and ff belongs to a slicer whose worst-case
+clean run of reference codes reaches code 0 or 63 (17 of the 64 slicers at tt,
+47 at ff), so the search centres a run cut by the end of the ladder. At ff the
+ladder tops out at 350 mV without mismatch while the worst-case eye reaches
+406 mV. The cause and the ways out are in the failure note on reference runs
+cut by the end of the ladder. At ss and ss_cold no run is cut, and the
+residuals come from the reference step of 6 to 8 mV and from the 16-word
+windows of the search.
+
+The spacing of the slicer clocks is the block run's spacing at each trained
+trim plus the seed's clock shifts. Mismatch moves it by -1.3 to +1.7 ps at tt
+and by -1.9 to +2.7 ps at ss. At ss and ss_cold the spacing without mismatch is
+already -2.1 to -0.4 ps over the trim codes, so on some seeds the slicer clocks
+are up to 1.2 ps further from one UI apart than the 2 ps that one trim can
+serve.
+
+The bench takes 264 to 336 CPU seconds on this machine, against the 4 minutes
+planned. Training takes about 3.7 s a seed for 3.6 us of simulated time, and
+the clean range behind each eye centre 2 to 3 s a slicer and trim code, which
+is why the slow corners, with more distinct trims and more slicers near the
+worst, take longest.
+
+Open points
+-----------
+
+- The taps carry each tree's leakage drop at one code. The drop changes with the
+  code, and at ss the ladder without mismatch differs from the block run's DC
+  sweep by up to 1.1 mV at code 0 and 0.5 mV in the middle codes.
+- The offset is measured at one reference level, the model's eye centre, and
+  applied at every code.
+- The residual is taken at the trim of the reference step. The second deskew
+  moves the trim by a few codes and leaves the references alone.
+- The eye is that of the stored block runs. The ladder without mismatch agrees
+  with their reference tables within the figures above, which is the check that
+  they still match the circuits.
