@@ -41,7 +41,7 @@ take their timing from them.
      - Deck
      - Gives
    * - clock front
-     - ck8 through the clock path to ``ckp`` and ``ckn``, trim code 80
+     - ck8 through the clock path to ``ckp`` and ``ckn``, trim code 0 and then 80
      - ``ck8_rise0_s``, the clock pad delay, the phase of ``ckr`` and the longest
        trim delay, for the schedules below
    * - TX clock
@@ -177,9 +177,16 @@ starting the search three and a half periods before the marker.
 
 The trim lines are driven from sources through kit inverters, because tie cells
 cannot switch. The eight lines that switch together share one node and one
-inverter. The clock front run and ``clock_path_delay`` hold their code in the same
-groups of eight, with the lines of a group that sit at one level on one node and one
-inverter, so they need 10 or 11 inverters in place of 80. With the first ``delay_trim``, whose steps drew their load current
+inverter. ``clock_path_delay`` holds its code in the same groups of eight, with the
+lines of a group that sit at one level on one node and one inverter, so it needs 10
+or 11 inverters in place of 80. The clock front run lets the marker pass at code 0
+and then raises the code to 80 one group of eight a period, 2.7 ns after the start,
+and reads the longest trim delay from the last edges, six periods after the last
+group. With code 80 held from the start, the pulse after the marker, which
+``clock_rx`` narrows by about 5 ps after the long low, died in ``delay_trim`` at ss
+with doubled wire loads and the edges could not be numbered. A group moves every
+edge by less than a quarter period (15 ps at ss with doubled loads), so the
+numbering holds through the climb. With the first ``delay_trim``, whose steps drew their load current
 through the trim lines, lines held on tie cells gave 1.8 ps less delay at ss than
 the same lines on inverters. The present steps load their lines with gates only.
 

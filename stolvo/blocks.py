@@ -419,12 +419,22 @@ def simulate(run):
 
 def front_deck(corner, run_dir):
     vdd = corner.vdd_v
-    stop_s = CLOCK_SETTLED_S + 6 * PERIOD_S
+    groups = TRIM_CODES // SWEEP_STRIDE
+    stop_s = CLOCK_SETTLED_S + (groups + 6) * PERIOD_S
     body = supplies(vdd, ("vdd_clk", "vdd_rx", "vdd_bench"))
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
-    nodes, drivers = held_code_lines(80, vdd)
-    body += clock_path_lines(vdd, nodes, loads=False)
-    body += ["* CODE 80"] + drivers
+    body += clock_path_lines(vdd, [f"trim{step - step % SWEEP_STRIDE}" for step in range(80)], loads=False)
+
+    # The marker passes the trim at code 0. A pulse next to the marker, narrowed by the
+    # history of clock_rx, dies in the longest trim at ss with doubled wire loads, while
+    # the steady clock passes; the code therefore climbs to 80 after the marker, one
+    # group a period, which moves every edge by less than a quarter period.
+    body.append("* CODE 0 TO 80 AFTER THE MARKER")
+    for group in range(groups):
+        step = group * SWEEP_STRIDE
+        body += release_source(f"trim{step}", f"trim{step}_src", vdd, CLOCK_SETTLED_S + group * PERIOD_S,
+                               CLOCK_EDGE_S)
+        body.append(f"xtrim_driver{step} vss vdd_bench trim{step}_src trim{step} INVx2_ASAP7_75t_R")
     probes = ["v(ck8_src)", "v(ck8)", "v(rxclk_pad)", "v(ckr)", "v(ckt)"]
     return write_run(corner, run_dir, "clock_front", body, stop_s, probes)
 
