@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane blocks logic channel txchain deser plots clean
+.PHONY: all rtl test pytest signoff lane blocks logic channel txchain deser trim plots clean
 
 all: rtl
 
@@ -48,6 +48,9 @@ txchain:
 
 deser:
 	for corner in tt ss ff; do $(SIM) deser --corner $$corner || exit 1; done
+
+trim:
+	for corner in tt ss ss_cold ff; do $(SIM) trim --corner $$corner --out $(BUILD)/signoff/trim_$$corner || exit 1; done
 
 LANE_RUN := $(BUILD)/signoff/stolvo.sim.lane/spec/lane/tt
 
