@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane blocks logic channel txchain deser trim plots clean
+.PHONY: all rtl test pytest signoff lane blocks logic channel txchain deser trim trim-jump plots clean
 
 all: rtl
 
@@ -51,6 +51,9 @@ deser:
 
 trim:
 	for corner in tt ss ss_cold ff; do $(SIM) trim --corner $$corner --out $(BUILD)/signoff/trim_$$corner || exit 1; done
+
+trim-jump:
+	for corner in ss ss_cold ff; do $(SIM) trim_jump --corner $$corner --out $(BUILD)/signoff/trim_jump_$$corner || exit 1; done
 
 LANE_RUN := $(BUILD)/signoff/stolvo.sim.lane/spec/lane/tt
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stolvo import measure, trim
+from stolvo import measure, trim, trim_jump
 from stolvo.blocks import CharacterisationError, MarkerError, TrimWindowError
 from stolvo.trim import CODES, MARKER_PERIOD, PERIOD_S, UI_S, TrimFigureError
 
@@ -309,3 +309,58 @@ def test_sweep_result_refuses_a_short_or_garbled_waves_file(tmp_path):
     with pytest.raises(measure.WaveformFileError):
         trim.sweep_result(tmp_path / "absent.txt", line_log(schedule), schedule, VDD_V, HELD, HELD)
 
+
+# CODE JUMPS
+
+def divider_rises(start_s, stop_s, lost_at_s=None, shift_at_s=None, shift_s=0.0, extra=0):
+    """c1 rises every eight periods, one period later after a lost edge (or earlier after a
+    gained one), and shift_s later after a change of the trim delay."""
+    rises = start_s + trim_jump.DIVIDER_PERIODS * PERIOD_S * np.arange(40)
+    if lost_at_s is not None:
+        rises = np.where(rises > lost_at_s, rises + extra * PERIOD_S, rises)
+    if shift_at_s is not None:
+        rises = np.where(rises > shift_at_s, rises + shift_s, rises)
+    return rises[rises < stop_s]
+
+
+def test_divider_slip_reads_a_lost_and_a_gained_edge():
+    write_s = 3.03e-9
+    for extra in (1, -1, 2, -3):
+        rises = divider_rises(1.7e-9, 8e-9, lost_at_s=write_s, extra=extra)
+        assert trim_jump.divider_slip(rises, write_s, 8e-9) == extra
+
+
+def test_divider_slip_takes_a_delay_change_for_no_slip():
+    write_s = 3.03e-9
+    for shift_s in (-50e-12, 50e-12):
+        rises = divider_rises(1.2e-9, 8e-9, shift_at_s=write_s, shift_s=shift_s)
+        assert trim_jump.divider_slip(rises, write_s, 8e-9) == 0
+    # a lost edge with the delay 50 ps shorter is still a lost edge
+    rises = divider_rises(1.2e-9, 8e-9, lost_at_s=write_s, extra=1, shift_at_s=write_s, shift_s=-50e-12)
+    assert trim_jump.divider_slip(rises, write_s, 8e-9) == 1
+
+
+def test_divider_slip_needs_the_divider_on_both_sides():
+    rises = divider_rises(1.2e-9, 2.9e-9)
+    with pytest.raises(trim_jump.SlipError):
+        trim_jump.divider_slip(rises, 3.03e-9, 8e-9)
+    with pytest.raises(trim_jump.SlipError):
+        trim_jump.divider_slip(np.array([]), 3.03e-9, 8e-9)
+    irregular = np.append(divider_rises(1.2e-9, 5e-9), [5.3e-9, 6.1e-9])
+    with pytest.raises(trim_jump.SlipError):
+        trim_jump.divider_slip(irregular, 3.03e-9, 8e-9)
+
+
+def test_jump_lines_follow_the_writes():
+    assert trim_jump.code_sequence() == [16, 0, 31, 12]
+    writes_s = trim_jump.write_times_s(3)
+    assert writes_s[1] - writes_s[0] == pytest.approx(trim_jump.WRITE_SPACING_PERIODS * PERIOD_S)
+    assert (writes_s[0] - trim.CLOCK_START_S) / PERIOD_S == pytest.approx(trim_jump.FIRST_WRITE_PERIOD + 3 / 8)
+    # line 5 is on at 16, off at 0, on at 31 and stays on at 12
+    source = trim_jump.line_source(5, [16, 0, 31, 12], writes_s, VDD_V)[0]
+    assert source.count("tanh") == 2 and "v = 0.7000*(1-0.5*" in source and "+0.5*" in source
+    # line 20 is on only between the writes of 31 and 12
+    source = trim_jump.line_source(20, [16, 0, 31, 12], writes_s, VDD_V)[0]
+    assert "v = 0.7000*(0+0.5*" in source and source.count("tanh") == 2
+    # line 40 never switches
+    assert "tanh" not in trim_jump.line_source(40, [16, 0, 31, 12], writes_s, VDD_V)[0]
