@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from stolvo import measure
-from stolvo.blocks import PERIOD_S, CharacterisationError, ngspice
+from stolvo.blocks import PERIOD_S, RUN_CPU_S, CharacterisationError, ngspice
 from stolvo.lane import UI_S, Corner
 from stolvo.trim import (LINE_EDGE_S, LINE_RESISTANCE, STEPS, deck_body, deck_text, source_edge_s)
 
@@ -124,6 +124,7 @@ def main():
         print(f"lost_{before}_to_{after} = {sum(slip > 0 for slip in slips)}")
         print(f"gained_{before}_to_{after} = {sum(slip < 0 for slip in slips)}")
         print(f"shortest_pulse_{before}_to_{after}_ps = {min(pulses_ps):.1f}")
+    print(f"cpu_s = {sum(RUN_CPU_S.values()):.1f}")
     return 0
 
 
