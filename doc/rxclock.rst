@@ -458,6 +458,82 @@ The deck printed ``failures = 0`` and ``clock_failures = 0``. The first rise of
 ``c4m`` after the reset comes one ``c4m`` delay after a falling edge of
 ``ckp``, so the divider starts on a known edge.
 
+Code jumps
+----------
+
+The deskew loop moves the trim one code per word, also on the way to a sweep's
+start and to the chosen code, because a write that jumps many codes while the
+clock runs might shorten a half period below a divider stage's transition time
+or dump stale charge on the chain, so that ``clkdiv_rx`` gains or loses an edge
+and every word rotates. The ``trim_jump`` bench (``python3 -m stolvo.trim_jump``,
+run by ``make trim-jump``) looks for that slip on the schematic.
+
+It uses the deck of the trim bench (``delay_trim``, ``clock_buf``, both slicers
+and ``clkdiv_rx``, as in Trim bench, Deck) with a clock that has no marker,
+because the marker would take an edge from the divider. The divider is released
+after two periods. Each run holds code 16 from power-up and then writes 0, 31
+and 12 in turn, 12 periods apart, so the writes are 16 to 0, 0 to 31 and 31 to
+12. All lines of a write switch together, as a register write does, through
+2 kohm each. The later writes also meet the charge that the earlier ones left on
+the open steps. The eight runs at a corner put the writes at eighths of a
+period after a rising edge of the clock source. Before each write we take the
+last rise of ``c1``, and after it the first rise at least 0.4 ns later. With no
+edge gained or lost they are a whole number of divider periods (eight periods
+of ``ckp``) apart, and a lost edge moves ``c1`` one period of ``ckp`` later.
+The trim delay changes by less than half a period at any of these writes, so it
+cannot be read as a slip. The bench also prints the shortest high or low time of
+``ckp`` in the 0.4 ns after each write.
+
+.. list-table:: Code jumps at eight clock phases, runs ``build/signoff/trim_jump_CORNER``
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ss_cold
+     - ff
+   * - runs in which the divider slipped, 16 to 0
+     - 0 of 8
+     - 0 of 8
+     - 0 of 8
+   * - runs in which the divider slipped, 0 to 31
+     - 0 of 8
+     - 0 of 8
+     - 0 of 8
+   * - runs in which the divider slipped, 31 to 12
+     - 0 of 8
+     - 0 of 8
+     - 0 of 8
+   * - shortest ``ckp`` high or low time, 16 to 0, ps
+     - 49.8
+     - 51.2
+     - 53.0
+   * - shortest ``ckp`` high or low time, 31 to 12, ps
+     - 46.0
+     - 47.7
+     - 49.1
+
+All figures come from the schematic. No write slipped the divider at any phase
+or corner. A write that lowers the code shortens one half period of ``ckp`` by
+the change of the trim delay (17.5 ps for 16 to 0 and 24.7 ps for 31 to 12 at
+ss), to 46 ps at the least, which is still well above the transition time of a
+divider stage. A write that raises the code only lengthens one. The eight runs
+took 689 CPU seconds at ff, and one run took 63 CPU seconds at ss.
+
+This reading holds only while a write changes the trim delay by less than half
+a period, which the three writes do (at most 37.3 ps, 0 to 31 at ss). A larger
+jump does slip the divider. In one further run at ss, not part of the bench,
+the same deck wrote 80 to 0, 0 to 80 and 80 to 40 at phase 0. At the write from
+80 to 0 the edge that was inside ``delay_trim`` left it early, ``ckp`` went low
+for only 15.6 ps, and ``c1`` rose 14 ps after eight periods from its last rise
+before the write. The trim delay alone moves it 110.9 ps earlier (code 80 to 0
+in the trim bench at ss), so the divider lost that edge. The writes from 0 to 80
+and from 80 to 40 moved ``c1`` by 111.0 ps and -61.2 ps, the change of the trim
+delay, and slipped nothing.
+
+The loops still move one code per word. The jumps run here are those of the
+design review of the slice plan, and a larger jump or a write during a
+divider reset was not run.
+
 What was not run
 ----------------
 
@@ -468,14 +544,12 @@ What was not run
   spacing follows the ``ckr`` high time one to one, and a duty error of the TX
   clock or the line reaches the slicers. In the path runs ``ckr`` was high for
   61.7 to 62.6 ps.
-* Full 81-code sweeps at tt. At tt the ``rxclock`` testbench ran 15 codes.
+* Full 81-code sweeps at tt here. The trim bench now runs every code at every
+  corner (see Trim bench).
 * Wire_scale 2 at ss below code 48, and every code between the fourth codes
   at the other corners.
 * The path at codes other than 40, and the vdd_rx drift at corners other than
   ss.
-* The code-jump bench of the design review of the slice plan (finding 8).
-  Only a jump from code 0 to 40 at tt was run, and it disturbed one pair of
-  slicer clock edges.
 * The operating point without ``uic``. The open steps float, so it was not
   attempted.
 * The blocks bench, the lane and signoff's trim sweep with this design. The
