@@ -15,10 +15,10 @@ STEPS = 80
 CODES = STEPS + 1
 
 # CLOCK
-# The source is a smooth square wave from a behavioural source, because a PWL clock puts four
-# breakpoints in every period and each one restarts the time step; that alone cost a third of
-# the run. Period MARKER_PERIOD stays high for a whole period and the next stays low, which
-# numbers the edges on every node.
+# The source is a smooth square wave from a behavioural source. A PWL clock puts four breakpoints
+# in every period, each one restarts the time step, and a PWL clock through kit inverters made a
+# short run 1.6 times as long. Period MARKER_PERIOD stays high for a whole period and the next
+# stays low, which numbers the edges on every node.
 CLOCK_START_S = 0.1e-9
 CLOCK_SHARPNESS = 4
 MARKER_PERIOD = 6
@@ -35,16 +35,15 @@ LINE_RESISTANCE = "2k"
 LINE_EDGE_S = 5e-12
 LINE_TOLERANCE_S = 5e-12
 
+# MEASUREMENT
+# A step must add more than STEP_RESOLUTION_PS to count as a delay. Two edges in one divider
+# state at one code read within 0.01 ps, and a step is within 0.13 ps of a run at a 1 ps maximum
+# time step, so a smaller step cannot be told from none. A maximum step of 5 ps moved the steps
+# by up to 0.7 ps.
 DIVIDER_SAMPLE_LEAD_S = 1e-12
-
+STEP_RESOLUTION_PS = 0.1
 TRAN_STEP = "0.5p"
 TRAN_MAX_STEP = "2.5p"
-
-
-# A step must add more than this to count as a delay. Two edges of the same parity at one code
-# read within 0.01 ps, and a step is within 0.13 ps of a run at a 1 ps maximum time step, so a
-# step smaller than this cannot be told from none.
-STEP_RESOLUTION_PS = 0.1
 
 
 class TrimFigureError(measure.MeasurementError):
