@@ -471,7 +471,7 @@ run by ``make trim-jump``) looks for that slip on the schematic.
 It uses the deck of the trim bench (``delay_trim``, ``clock_buf``, both slicers
 and ``clkdiv_rx``, as in Trim bench, Deck) with a clock that has no marker,
 because the marker would take an edge from the divider. The divider is released
-after two periods. Each run holds code 16 from power-up and then writes 0, 31
+after two and a quarter periods. Each run holds code 16 from power-up and then writes 0, 31
 and 12 in turn, 12 periods apart, so the writes are 16 to 0, 0 to 31 and 31 to
 12. All lines of a write switch together, as a register write does, through
 2 kohm each. The later writes also meet the charge that the earlier ones left on
@@ -513,8 +513,8 @@ cannot be read as a slip. The bench also prints the shortest high or low time of
      - 49.1
 
 All figures come from the schematic. No write slipped the divider at any phase
-or corner. A write that lowers the code shortens one half period of ``ckp`` by
-the change of the trim delay (17.5 ps for 16 to 0 and 24.7 ps for 31 to 12 at
+or corner. A write that lowers the code shortens a high or low time of ``ckp``
+(the trim delay falls by 17.5 ps for 16 to 0 and by 24.7 ps for 31 to 12 at
 ss), to 46 ps at the least, which is still well above the transition time of a
 divider stage. A write that raises the code only lengthens one. The eight runs
 took 689 CPU seconds at ff, and one run took 63 CPU seconds at ss.
@@ -524,15 +524,15 @@ a period, which the three writes do (at most 37.3 ps, 0 to 31 at ss). A larger
 jump does slip the divider. In one further run at ss, not part of the bench,
 the same deck wrote 80 to 0, 0 to 80 and 80 to 40 at phase 0. At the write from
 80 to 0 the edge that was inside ``delay_trim`` left it early, ``ckp`` went low
-for only 15.6 ps, and ``c1`` rose 14 ps after eight periods from its last rise
-before the write. The trim delay alone moves it 110.9 ps earlier (code 80 to 0
+for only 15.6 ps, and the first rise of ``c1`` after the write came eight
+periods and 14 ps after its last rise before it. The trim delay alone moves it 110.9 ps earlier (code 80 to 0
 in the trim bench at ss), so the divider lost that edge. The writes from 0 to 80
 and from 80 to 40 moved ``c1`` by 111.0 ps and -61.2 ps, the change of the trim
 delay, and slipped nothing.
 
-The loops still move one code per word. The jumps run here are those of the
-design review of the slice plan, and a larger jump or a write during a
-divider reset was not run.
+The loops still move one code per word, because a jump of 80 codes slipped the
+divider. Jumps of 32 to 79 codes, and writes during a divider reset, were not
+run.
 
 What was not run
 ----------------
