@@ -57,7 +57,7 @@ def divider_slip(c1_rise_s, write_s, next_write_s):
 
     The last c1 rise before the write and the first one after the trim has settled are a whole
     number of divider periods apart when no edge was gained or lost; a lost edge moves c1 one
-    period of ckp later. The trim delay changes by less than half a period at any write, so it
+    period of ckp later. The trim delay changes by less than half a period at each of WRITES, so it
     cannot be taken for a slip."""
     rises = np.asarray(c1_rise_s, dtype=float)
     before = rises[rises < write_s]
