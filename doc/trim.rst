@@ -183,9 +183,9 @@ blocks bench measures the spacing through the whole forwarded-clock path.
 
 The bench takes 302 to 342 CPU seconds a corner, against the 3 CPU-minutes
 that the plan allows. These runs shared the 8 cores with 10 to 20 other
-processes, and the same short deck took 20 s with a load of about 12 and 45 s
-with a load of about 16, so the figure on an idle core is lower but was not
-measured. The sweep deck runs for 24.5 ns at ss and 19.6 ns at ff. A maximum
+processes. Run again at ss with 5 or 6 processes on the 8 cores
+(``build/signoff/trim_ss_quiet``), it took 310 CPU seconds, 54 of them in the
+held runs, with the same figures. The sweep deck runs for 24.5 ns at ss and 19.6 ns at ff. A maximum
 step of 5 ps would halve the time, but it moved the steps at ss by up to 0.7 ps
 against a run with 1 ps.
 
