@@ -300,3 +300,48 @@ with ``ones_run`` at 200 ns, with and without ``Rbleed``. Each run took 5.5 to
 The bleed costs 0.00045 pJ/bit at tt (0.03442 without it and 0.03487 with it,
 on the 128 PRBS9 bits of the 2 ns runs) and 0.0003 pJ/bit at ss. It lowers
 the level one UI after a lone rise by 5.6 mV at tt and 8.5 mV at ss.
+
+Planted fault
+-------------
+
+The fault ``tests/faults/series_resistor_without_device.patch`` sets Rs to
+50 ohm, the line impedance alone, as if the conducting pull-down added no
+resistance of its own. The line then sees about 70 ohm on a falling edge, and
+the far-end fall at ss takes 65 ps (20 to 80 %) against 32 ps. The level one
+UI after a lone rise hardly moves (341 against 357 mV at ss, 314 against
+336 mV at ss_cold), so the driver's level figures would pass it, but the ISI
+of the slower edges closes most of the worst-case eye. The sign-off
+configuration lists it as a fault of ``model_eye_1e15``, so the blocks bench
+is rerun with it at ss and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without the fault
+     - With the fault
+   * - ss_cold, model_eye_ui_1e15
+     - 0.447 UI (slicer A at trim 35, ref 22)
+     - 0.104 UI (slicer B at trim 35, ref 23)
+   * - ss_cold, worst-case height of the worse slicer
+     - 156.6 mV
+     - 50.9 mV
+   * - ss
+     - 0.419 UI (trim 23, ref 22)
+     - no figure, the bench stops in the clock path run
+
+The figures come from the model, with edges from the schematic, in runs of the
+blocks bench at each corner with ``wire_scale`` at 1, on a copy of the project
+with and without the patch. The level and edge figures above come from the
+schematic, in runs of ``benches/driver.sp`` with the patched ``driver_nn``.
+
+The forwarded clock passes a copy of the same driver, so the fault slows the
+clock line as well. At ss the clock path run can then no longer count the ck8
+marker through the trim chain at code 80, and the bench stops before the
+model is built. The row fails at ss by that stop, not by a figure. With the
+edge and coupled responses of the faulted driver and the clock and trim data
+of a clean run at ss, the model gives 0.000 UI at the codes that training
+found (trim 26, references 22 and 22), so the eye closes at ss as well.
+
+With the fault the blocks bench takes 740 CPU seconds at ss_cold and 130 at
+ss, where it stops early.
