@@ -45,7 +45,8 @@ Findings of the first review
        both polarities. A deskew run that touches either end is flagged.
      - Trim bench at ss, ss_cold and ff printing the largest step per edge and
        the range; blocks bench printing the trained trim code.
-     - partly (block bench of the trim, no trim row bench)
+     - yes (``trim`` bench at every corner: monotonic, largest step 1.84 ps at
+       ss and 1.53 ps at ss_cold, range 68.4 ps at ff)
    * - 3
      - Crosstalk on a high victim is not held by the settled follower, so two
        falling neighbours pull it down by about 43 mV, while a low victim sees a
@@ -111,8 +112,10 @@ Findings of the first review
      - Transistor bench of delay_trim, clock_buf and clkdiv_rx writing 16 to 0,
        31 to 12 and 0 to 31 at eight ck8 phases; a cocotb assertion that
        consecutive code writes differ by at most one.
-     - partly (the cocotb assertion runs on every write of every case; the
-       transistor code-jump bench is not built)
+     - yes (the cocotb assertion runs on every write of every case; the
+       ``trim_jump`` bench, a make target, found no slip for the three writes at
+       eight phases at ss, ss_cold and ff, and one run outside it that wrote 80
+       to 0 at ss lost a divider edge)
    * - 9
      - An all-zero stream passes a PRBS9 checker built on T^16, because zero is
        its fixed point, so a dead line or a stuck slicer reports lock.
@@ -262,8 +265,9 @@ Review of the changed plan
      - One checker for each slicer, on its own eight bits of a word through
        T^8, with its own error count and its own constant-bit rule.
      - ``logic`` bench cases with offsets of +40 and -40 mV in both orders;
-       RTL test that errors on A do not show on B.
-     - yes
+       RTL test that errors on A do not show on B; ``offset`` bench.
+     - yes (the ``offset`` bench misses the 15 mV row at tt and ff, where the
+       end of the ladder cuts a slicer's clean run, see the pending list)
    * - T2
      - The RX divider counts trimmed clock edges from its reset, so a lane that
        starts at the trained code can start its divider a period away from the
@@ -356,9 +360,10 @@ and the plan, before it was built.
      - An 81-code trim sweep on the transistors costs 12 to 18 CPU-minutes.
      - medium
      - The blocks bench measures every eighth code and interpolates. The trim
-       bench, which measures every code, is not built.
-     - Blocks bench ``cpu_s``.
-     - partly
+       bench measures every code.
+     - Blocks bench ``cpu_s``; trim bench CPU.
+     - partly (the trim bench takes 5 to 6 CPU-minutes a corner, over its
+       3-minute budget)
    * - L1.6
      - The proposal's path bench loaded ckr with 0.15 fF instead of the 2 fF of
        the RX top.
