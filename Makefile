@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane blocks logic offset channel txchain deser trim trim-jump plots clean
+.PHONY: all rtl test pytest signoff lane blocks logic offset channel txchain deser trim trim-jump wire2x plots clean
 
 all: rtl
 
@@ -41,6 +41,10 @@ logic:
 
 offset:
 	for corner in tt ss ss_cold ff; do $(SIM) offset --corner $$corner || exit 1; done
+
+# DOUBLED WIRE LOADS OUTSIDE CI
+wire2x:
+	$(SIM) lane --corner ss_cold,ff --at wire_scale=2 --out $(BUILD)/signoff/lane_wire2x
 
 # BLOCK BENCHES
 channel:
