@@ -350,17 +350,14 @@ def deck_text(corner, title, body, stop_s, probes, waves, tops=False, after_run=
     if tops:
         parts.append(f".include {ROOT}/circuits/tops/stolvo_tx.sp")
     parts += body
-    parts += [".options klu",
-              TRAN.format(stop=stop_s),
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "run",
-              f"wrdata {waves} " + " ".join(probes),
-              *after_run,
-              ".endc",
-              ".end"]
+    parts += transient_lines(TRAN.format(stop=stop_s), waves, probes, after_run)
     return "\n".join(parts) + "\n"
+
+
+def transient_lines(tran, waves, probes, after_run=()):
+    """The transient, its waves written in one table, then the lines after the run."""
+    return [".options klu", tran, ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {waves} " + " ".join(probes), *after_run, ".endc", ".end"]
 
 
 @dataclass(frozen=True)

@@ -2,7 +2,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from numpy.lib.stride_tricks import sliding_window_view
 
 from stolvo.lane import UI_S, prbs7_bits
 

@@ -11,7 +11,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from cocotb_tools.check_results import get_results
 
 from stolvo import measure, training
 from stolvo.blocks import gmin_stepping_log_ok
@@ -567,18 +566,11 @@ def train_batch(corner_data, samples, run_us, folder, build_dir):
     for path in result_paths:
         path.unlink(missing_ok=True)
     runner = training.build(build_dir)
-    # The simulator takes its Python path from this process.
-    added = [str(path) for path in (ROOT, training.COCOTB_FOLDER) if str(path) not in sys.path]
-    sys.path[:0] = added
     try:
-        results = runner.test(test_module=BATCH_MODULE, hdl_toplevel=training.TOP, test_dir=folder,
-                              extra_env={JOBS_VARIABLE: str(folder / "jobs.json")}, seed=training.SEED,
-                              log_file=folder / "cocotb.log")
-        tests, failures = get_results(results)
-    except (RuntimeError, SystemExit) as error:
-        raise OffsetError(f"the training run failed, see {folder / 'cocotb.log'}") from error
-    finally:
-        del sys.path[:len(added)]
+        tests, failures = training.run_tests(runner, BATCH_MODULE, folder,
+                                             {JOBS_VARIABLE: str(folder / "jobs.json")})
+    except training.TrainingError as error:
+        raise OffsetError(str(error)) from error
     if tests != len(samples) or failures:
         raise OffsetError(f"{failures} of {tests} training tests failed for {len(samples)} samples, "
                           f"see {folder / 'cocotb.log'}")

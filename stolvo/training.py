@@ -196,6 +196,21 @@ def children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
+def run_tests(runner, module, folder, environment):
+    """Tests and failures of one cocotb run of the logic top in folder."""
+    # The simulator takes its Python path from this process.
+    added = [str(path) for path in (ROOT, COCOTB_FOLDER) if str(path) not in sys.path]
+    sys.path[:0] = added
+    try:
+        results = runner.test(test_module=module, hdl_toplevel=TOP, test_dir=folder, extra_env=environment,
+                              seed=SEED, log_file=folder / "cocotb.log")
+        return get_results(results)
+    except (RuntimeError, SystemExit) as error:
+        raise TrainingError(f"the cocotb run failed, see {folder / 'cocotb.log'}") from error
+    finally:
+        del sys.path[:len(added)]
+
+
 def train(corner_data, work_dir, case=None, build_dir=None):
     case = case or Case()
     work_dir = Path(work_dir).resolve()
@@ -208,19 +223,8 @@ def train(corner_data, work_dir, case=None, build_dir=None):
     job_path.write_text(json.dumps({"corner_data": corner_data, "case": asdict(case),
                                     "result": str(result_path)}))
 
-    # The simulator takes its Python path from this process.
-    added = [str(path) for path in (ROOT, COCOTB_FOLDER) if str(path) not in sys.path]
-    sys.path[:0] = added
     cpu_before_s = children_cpu_s()
-    try:
-        results = runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, test_dir=work_dir,
-                              extra_env={JOB_VARIABLE: str(job_path)}, seed=SEED,
-                              log_file=work_dir / "cocotb.log")
-        tests, failures = get_results(results)
-    except (RuntimeError, SystemExit) as error:
-        raise TrainingError(f"training run failed, see {work_dir / 'cocotb.log'}") from error
-    finally:
-        del sys.path[:len(added)]
+    tests, failures = run_tests(runner, TEST_MODULE, work_dir, {JOB_VARIABLE: str(job_path)})
     if tests != 1 or failures:
         raise TrainingError(f"training test failed, see {work_dir / 'cocotb.log'}")
     if not result_path.exists():

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from stolvo import measure
+from stolvo import blocks, measure
 from stolvo.blocks import (FALLING_MARKER, PERIOD_S, RISING_MARKER, TRIM_GUARD_AFTER_S, TRIM_GUARD_BEFORE_S,
                            CharacterisationError, ClockEdges, MarkerError, clean_ordinal, ngspice,
                            ordinal_edges, parse_values, true_delay, wire)
@@ -286,20 +286,9 @@ PROBES = ("v(ckr)", "v(ckt)", "v(ckp)", "v(ckn)", "v(c4s)")
 
 
 def deck_text(corner, title, body, stop_s, waves, probes=PROBES, after_run=()):
-    return "\n".join([f"* Stolvo trim: {title}",
-                      f".include {corner.header}",
-                      f".include {corner.netlist}",
-                      *body,
-                      ".options klu",
-                      f".tran {TRAN_STEP} {stop_s:.5e} 0 {TRAN_MAX_STEP} uic",
-                      ".control",
-                      "set wr_singlescale",
-                      "set wr_vecnames",
-                      "run",
-                      f"wrdata {waves} " + " ".join(probes),
-                      *after_run,
-                      ".endc",
-                      ".end"]) + "\n"
+    tran = f".tran {TRAN_STEP} {stop_s:.5e} 0 {TRAN_MAX_STEP} uic"
+    return "\n".join([f"* Stolvo trim: {title}", f".include {corner.header}", f".include {corner.netlist}",
+                      *body, *blocks.transient_lines(tran, waves, probes, after_run)]) + "\n"
 
 
 def simulate(corner, run_dir, name, body, stop_s, after_run=()):

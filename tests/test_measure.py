@@ -6,10 +6,6 @@ import pytest
 
 from stolvo import measure
 from stolvo.measure import (
-    AlignmentError,
-    AmbiguousAlignment,
-    ConstantStream,
-    EyeScanError,
     InvalidInputError,
     MeasurementError,
     NegativeEnergyError,

@@ -286,17 +286,11 @@ def test_worst_levels_with_a_held_high_residual_match_every_short_pattern():
     # held-high pulses last two UI, so the victim's falls in the window cut them part way
     fast = corner_data(
         rise=lambda t: exponential_edge(t, 6e-12, 10e-12), fall=lambda t: exponential_edge(t, 4e-12, 10e-12),
-        coupling={("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
-                  ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
-                  ("victim_high", "rise"): lambda t: tent(t, 0.06, 2 * UI_S, 10e-12),
-                  ("victim_high", "fall"): lambda t: tent(t, -0.08, 2 * UI_S, 10e-12)},
+        coupling=short_coupling(lambda t: tent(t, 0.06, 2 * UI_S, 10e-12), lambda t: tent(t, -0.08, 2 * UI_S, 10e-12)),
         aggressor_boundary_s=FIRST_BIT_S + 30e-12)
     link = LinkModel.from_corner_data(fast, rise_hold_ui=None)
     phases_s = np.array([14e-12, 20e-12, 45e-12])
-    lowest_one, highest_zero = every_short_pattern(link, phases_s)
-    worst_one, worst_zero = link.worst_levels(phases_s)
-    assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
-    assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
+    assert_worst_levels_match_every_short_pattern(link, phases_s)
 
     # kept whole after the victim's fall, the residual would raise the highest zero
     shares = link.high_share(phases_s)
@@ -394,6 +388,22 @@ def test_worst_crosstalk_by_victim_state():
     assert abs((held_v + 2 * dip_v) - (rising_one_v + 2 * dip_v)) > 0.01
 
 
+def short_coupling(high_rise, high_fall):
+    """Fast victim-low bumps and the given held-high responses."""
+    return {("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
+            ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
+            ("victim_high", "rise"): high_rise,
+            ("victim_high", "fall"): high_fall}
+
+
+def assert_worst_levels_match_every_short_pattern(link, phases_s):
+    lowest_one, highest_zero = every_short_pattern(link, phases_s)
+    worst_one, worst_zero = link.worst_levels(phases_s)
+    assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
+    assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
+    return worst_one, worst_zero
+
+
 def every_short_pattern(link, phases_s, sampled=40):
     """Lowest one and highest zero over every pattern of 5 victim and 2 x 4 neighbour bits."""
     instants_s = FIRST_BIT_S + sampled * UI_S + phases_s
@@ -417,34 +427,21 @@ def every_short_pattern(link, phases_s, sampled=40):
 def test_worst_levels_match_every_short_pattern():
     fast = corner_data(
         rise=lambda t: exponential_edge(t, 6e-12, 10e-12), fall=lambda t: exponential_edge(t, 4e-12, 10e-12),
-        coupling={("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
-                  ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
-                  ("victim_high", "rise"): lambda t: bump(t, 0.025, 4e-12, 10e-12),
-                  ("victim_high", "fall"): lambda t: bump(t, -0.045, 4e-12, 10e-12)},
+        coupling=short_coupling(lambda t: bump(t, 0.025, 4e-12, 10e-12), lambda t: bump(t, -0.045, 4e-12, 10e-12)),
         aggressor_boundary_s=FIRST_BIT_S + 30e-12)
     link = LinkModel.from_corner_data(fast)
-    phases_s = np.array([14e-12, 45e-12, 80e-12])
-    lowest_one, highest_zero = every_short_pattern(link, phases_s)
-    worst_one, worst_zero = link.worst_levels(phases_s)
-    assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
-    assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
+    assert_worst_levels_match_every_short_pattern(link, np.array([14e-12, 45e-12, 80e-12]))
 
 
 def test_worst_levels_with_a_cut_rise_match_every_short_pattern():
     # a ramp rise of 1.5 UI is still climbing when a fall one UI later cuts it
     slow = corner_data(
         rise=lambda t: ramp_edge(t, 1.5 * UI_S, 10e-12), fall=lambda t: exponential_edge(t, 4e-12, 10e-12),
-        coupling={("victim_low", "rise"): lambda t: bump(t, 0.03, 4e-12, 10e-12),
-                  ("victim_low", "fall"): lambda t: bump(t, -0.03, 4e-12, 10e-12),
-                  ("victim_high", "rise"): lambda t: bump(t, 0.025, 4e-12, 10e-12),
-                  ("victim_high", "fall"): lambda t: bump(t, -0.045, 4e-12, 10e-12)},
+        coupling=short_coupling(lambda t: bump(t, 0.025, 4e-12, 10e-12), lambda t: bump(t, -0.045, 4e-12, 10e-12)),
         aggressor_boundary_s=FIRST_BIT_S + 30e-12)
     link = LinkModel.from_corner_data(slow, rise_hold_ui=None)
     phases_s = np.array([14e-12, 45e-12, 80e-12])
-    lowest_one, highest_zero = every_short_pattern(link, phases_s)
-    worst_one, worst_zero = link.worst_levels(phases_s)
-    assert np.allclose(worst_one, lowest_one, rtol=0, atol=1e-9)
-    assert np.allclose(worst_zero, highest_zero, rtol=0, atol=1e-9)
+    worst_one, worst_zero = assert_worst_levels_match_every_short_pattern(link, phases_s)
 
     superposed_one, superposed_zero = LinkModel.from_corner_data(
         slow, rise_hold_ui=None, fall_cuts_rise=False).worst_levels(phases_s)
