@@ -1,11 +1,8 @@
 * rxclock: receive clock path, trim sweep and energy
 
 * CORNER
-* Other corners swap the model file, .temp and the .param line (ss 0.665 V 105 C 1.2 1.2,
-* ss_cold 0.665 V 0 C 1.2 1.2, ff 0.735 V 0 C 0.8 0.8).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1 vt_sigma_fin=0.025
+* The corner's header or the sign-off tool supplies the models, .temp and the corner parameters.
+* A .temp of the deck's own would come after the header's and override it.
 .param code=40
 
 .include ../circuits/delay_trim.sp

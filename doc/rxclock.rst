@@ -181,9 +181,10 @@ it also prints the spacing from ``ckp`` rising to ``ckn`` rising and the high
 time of the trim input. The largest step is taken between neighbouring codes,
 and the wide gaps only confirm that the delay grows. At code 40 it measures the
 clock quality, the divider edges and the energy over one period of ``c1`` (16
-bits). Every run starts from ``uic`` because the open steps float. The deck
-carries the tt header, and the other corners are run by changing the model
-file, ``.temp`` and the ``.param`` line.
+bits). Every run starts from ``uic`` because the open steps float. Like the
+other block decks, the deck carries no corner. It runs behind a corner header
+or through the sign-off tool, which supplies the models, ``.temp`` and the
+corner parameters.
 
 The figures below come from three further schematic benches built on the same
 blocks, named by their runs.
