@@ -57,3 +57,32 @@ plots:
 
 clean:
 	rm -rf $(BUILD)
+
+# CROSSED CORNERS
+# Not part of CI. Every bench runs at every crossed corner, each into its own folder, and the
+# command bench blocks runs alone at the end because it keeps two ngspice runs going itself.
+CROSSED_CONFIG := benches/crossed.toml
+CROSSED_CORNERS := ff_hot_low ff_hot_high ss_passives_low ff_passives_high tt_res_high tt_cap_high
+CROSSED_DECKS := channel driver sampler deser txchain rxclock
+CROSSED_BLOCKS_CORNERS := ff_hot_low ff_hot_high ss_passives_low ff_passives_high
+CROSSED_DECK_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_DECKS),crossed-$(bench)-$(corner)))
+CROSSED_BLOCKS_RUNS := $(foreach corner,$(CROSSED_BLOCKS_CORNERS),crossed-blocks-$(corner))
+
+.PHONY: crossed crossed-decks crossed-blocks
+
+crossed:
+	$(MAKE) -k -j2 crossed-decks; decks=$$?; \
+	$(MAKE) -k -j1 crossed-blocks; blocks=$$?; \
+	test $$decks -eq 0 && test $$blocks -eq 0
+
+crossed-decks: $(CROSSED_DECK_RUNS)
+
+crossed-blocks: $(CROSSED_BLOCKS_RUNS)
+
+# A run's printout is kept beside its folder whether it passed or not.
+crossed-%:
+	@mkdir -p $(BUILD)/crossed/$(lastword $(subst -, ,$*))
+	@signoff sim $(CROSSED_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+	  --out $(BUILD)/crossed/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)) \
+	  > $(BUILD)/crossed/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)).log 2>&1; status=$$?; \
+	tail -n 3 $(BUILD)/crossed/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)).log; exit $$status
