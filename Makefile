@@ -86,3 +86,11 @@ crossed-%:
 	  --out $(BUILD)/crossed/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)) \
 	  > $(BUILD)/crossed/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)).log 2>&1; status=$$?; \
 	tail -n 3 $(BUILD)/crossed/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)).log; exit $$status
+
+# The same benches at a locked corner, for comparison (make locked-sampler-ff)
+locked-%:
+	@mkdir -p $(BUILD)/locked/$(lastword $(subst -, ,$*))
+	@signoff sim $(CROSSED_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+	  --out $(BUILD)/locked/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)) \
+	  > $(BUILD)/locked/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)).log 2>&1; status=$$?; \
+	tail -n 3 $(BUILD)/locked/$(lastword $(subst -, ,$*))/$(firstword $(subst -, ,$*)).log; exit $$status

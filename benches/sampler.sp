@@ -272,7 +272,9 @@ else
   let value = (sampled_mean - $vref_text) * 1e3
   set ref_shift_mv_text = "$&value"
 end
-if (charge_in = 0) | (charge_b = 0) | (step_start < 0) | (step_end < 0) | (step_start_b < 0) | (step_end_b < 0) | (failed > 0)
+* The low input level lies below ground wherever the reference is under 200 mV (ff), so only the
+* starting value of -1 marks a failed measure.
+if (charge_in = 0) | (charge_b = 0) | (step_start = -1) | (step_end = -1) | (step_start_b = -1) | (step_end_b = -1) | (failed > 0)
   set input_cap_ff_text = "nan"
 else
   let input_cap = charge_in / (step_end - step_start)
