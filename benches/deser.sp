@@ -64,8 +64,11 @@ Vpattern pattern 0 pwl(0 {level_high}
 + 4306.00p {level_high} 4314.00p {level_low} 4431.00p {level_low} 4439.00p {level_high} 4493.50p {level_high} 4501.50p {level_low}
 + 4618.50p {level_low} 4626.50p {level_high} 4743.50p {level_high} 4751.50p {level_low} 4806.00p {level_low} 4814.00p {level_high}
 + 4931.00p {level_high} 4939.00p {level_low} 4993.50p {level_low} 5001.50p {level_high})
+* The input carries the receive pad as in the slice. Without it the slicers' kickback into a 3 fF node
+* through the source resistance flipped 2 mV decisions at ff with res_scale 1.2.
 Rpattern pattern inp {50*res_scale}
 Cpattern inp 0 {3f*cap_scale*wire_scale}
+Cpad inp 0 {120f*cap_scale}
 Vref ref_source 0 0.2
 Rref ref_source ref {2k*res_scale}
 Cref ref 0 {200f*cap_scale}
