@@ -96,7 +96,8 @@ The ``deser`` testbench drives ``clock_buf`` from an 8 GHz clock through two
 four-fin inverters, and ``clkdiv_rx`` from ``clock_buf`` with 3 fF of wire on
 ``ckp`` and ``ckn``. Both slicers and both deserialisers are transistor
 level. The slicer input is the first 80 bits of PRBS7 at 16 Gb/s from a
-source of 50 ohm, stepping ±2 mV around a 0.2 V reference in the first run
+source of 50 ohm onto 120 fF of pad and 3 fF of wire, as ``rx_pad`` is in the
+slice, stepping ±2 mV around a 0.2 V reference in the first run
 and ±200 mV in the second. The bits start at 60 ps, so the clock edges reach
 the slicers 18 ps (ff) to 35 ps (ss) into a bit. Every ``rx_d`` bit drives a small buffer through
 2 fF of wire, and ``c2`` and ``c1`` drive the logic buffers.
@@ -119,8 +120,9 @@ Results
 -------
 
 All figures come from the schematic, from runs of the ``deser`` testbench
-through the sign-off tool at ss and ff. Each run reads 48 bits, six words,
-for each input size.
+through the sign-off tool at ss and ff (runs ``locked/ss/deser`` and
+``locked/ff/deser`` of ``make locked-deser-CORNER``). Each run reads 48 bits,
+six words, for each input size.
 
 .. list-table::
    :header-rows: 1
@@ -146,29 +148,30 @@ for each input size.
      - 0
      - 0
    * - setup slack A and B, ps
-     - 47.7 and 44.2
-     - 64.0 and 58.7
-     - 56.7 and 55.0
-     - 63.7 and 61.7
+     - 47.3 and 46.5
+     - 61.7 and 61.1
+     - 55.7 and 56.7
+     - 62.2 and 63.1
    * - hold slack A and B, ps
-     - 72.0 and 73.5
-     - 55.5 and 58.5
-     - 65.1 and 66.0
-     - 60.0 and 60.9
+     - 73.8 and 72.2
+     - 58.0 and 55.9
+     - 66.8 and 64.8
+     - 61.3 and 59.4
    * - ``setup_slack_ps``
-     - 44.2
-     - 58.7
-     - 55.0
-     - 61.7
+     - 46.5
+     - 61.1
+     - 55.7
+     - 62.2
    * - ``hold_slack_ps``
-     - 72.0
-     - 55.5
-     - 65.1
-     - 60.0
+     - 72.2
+     - 55.9
+     - 64.8
+     - 59.4
 
-The smallest slack is 44.2 ps of setup at ss with ±2 mV, where the slicer
+The smallest slack is 46.5 ps of setup at ss with ±2 mV, where the slicer
 takes about 15 ps longer to decide than with ±200 mV. The slack moves little
 between the corners because the slicer delay and the divider delay slow down
-together.
+together. The deck without the pad on its input gave 44.2 ps as the smallest
+setup slack and 55.5 ps as the smallest hold slack at the same corners.
 
 We did not run the final deck at tt, and no mismatch was applied.

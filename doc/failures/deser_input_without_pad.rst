@@ -34,4 +34,8 @@ Fix
 
 The bench input now carries the pad, ``120f*cap_scale``, as ``rx_pad`` does in
 the slice. The sampler bench, whose input already carried the pad, decided
-every ±2 mV step right at the same corner.
+every ±2 mV step right at the same corner. With the pad the bench made no
+wrong decision at ff_passives_high (run ``ff_passives_high/deser``). At the
+locked ss and ff corners (runs ``locked/ss/deser`` and ``locked/ff/deser``)
+every decision stayed right and the order held, and the slacks grew by 0.4 to
+2.3 ps, because the slicers now see a cleaner input.

@@ -22,4 +22,7 @@ Fix
 ---
 
 The guard now tests for the starting value itself. The run at tt_cap_high,
-where the low level is -27 mV, printed 0.37 fF with the new guard.
+where the low level is -27 mV, printed 0.37 fF with the new guard. At the
+locked ff corner (run ``locked/ff/sampler``, low level -19 mV) the bench now
+prints 0.26 fF, the value in the sampler's results, and every other figure of
+that run equals the recorded one.
