@@ -37,5 +37,5 @@ the slice. The sampler bench, whose input already carried the pad, decided
 every ±2 mV step right at the same corner. With the pad the bench made no
 wrong decision at ff_passives_high (run ``ff_passives_high/deser``). At the
 locked ss and ff corners (runs ``locked/ss/deser`` and ``locked/ff/deser``)
-every decision stayed right and the order held, and the slacks grew by 0.4 to
-2.3 ps, because the slicers now see a cleaner input.
+every decision stayed right and the order held, and the worst slacks moved by
+-0.6 to +2.4 ps.
