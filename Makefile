@@ -59,8 +59,9 @@ clean:
 	rm -rf $(BUILD)
 
 # CROSSED CORNERS
-# Not part of CI. Every bench runs at every crossed corner, each into its own folder, and the
-# command bench blocks runs alone at the end because it keeps two ngspice runs going itself.
+# Not part of CI. Every bench runs at every crossed corner, each into its own folder. The command
+# bench blocks runs alone at the end: the tool runs it at wire_scale 1 and 2 together, because of
+# the doubled-load row of the locked limits, and each run keeps two ngspice runs going.
 CROSSED_CONFIG := benches/crossed.toml
 CROSSED_CORNERS := ff_hot_low ff_hot_high ss_passives_low ff_passives_high tt_res_high tt_cap_high
 CROSSED_DECKS := channel driver sampler deser txchain rxclock
