@@ -371,3 +371,32 @@ and the plan, before it was built.
      - The figures of the built path carry the 2 fF.
      - Path runs; blocks bench on the RX top.
      - yes
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow (fast transistors hot at both supplies, passives at
+the opposite end from the transistors, and resistors and capacitors spread
+apart). No block stopped working or missed a row there. The results are in the
+corner notes (Crossed corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - C1
+     - At ff with passives at 1.2 the deserialiser bench gave 7 wrong decisions
+       with the slicer input 2 mV from its reference. The bench fed the slicers
+       through its 60 ohm source onto 3 fF, without the 120 fF receive pad that
+       they sit on in the slice.
+     - low
+     - The bench input carries the pad, ``120f*cap_scale``. No circuit changed.
+     - Deserialiser bench at the crossing and at ss and ff.
+     - yes
