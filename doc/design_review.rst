@@ -379,7 +379,7 @@ Each block's shortest bench was run once outside CI at the crossings that the
 specification's ranges allow (fast transistors hot at both supplies, passives at
 the opposite end from the transistors, and resistors and capacitors spread
 apart). No block stopped working or missed a row there. The results are in the
-corner notes (Crossed corners).
+notes Crossed corners.
 
 .. list-table::
    :header-rows: 1
