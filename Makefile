@@ -64,9 +64,15 @@ trim-jump:
 
 LANE_RUN := $(BUILD)/signoff/stolvo.sim.lane/spec/lane/tt
 
+WIRE2X_SS_RUN := $(BUILD)/signoff/stolvo/spec/lane/ss_wire_scale_2
+
 plots:
 	$(PYTHON) -m stolvo.plot_channel
 	$(PYTHON) -m stolvo.plot_eye $(LANE_RUN) --corner tt --after-ns 8 --output doc/plots/eye_tt.png
+	$(PYTHON) -m stolvo.plot_eye $(WIRE2X_SS_RUN) --corner ss --vdd 0.665 --after-ns 8 --output doc/plots/eye_ss_wire2x.png
+	$(PYTHON) -m stolvo.plot_bathtub tests/cases/corner_ss.json
+	$(PYTHON) -m stolvo.plot_training
+	$(PYTHON) -m stolvo.plot_margins
 
 clean:
 	rm -rf $(BUILD)
