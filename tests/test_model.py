@@ -670,6 +670,26 @@ def test_bathtub_plot_refuses_garbled_corner_data(tmp_path):
         plot_bathtub.main([str(source), "--output", str(tmp_path / "bathtub.png")])
 
 
+def test_margin_scan_is_the_worst_case_height_over_one_ui(good):
+    from stolvo import plot_margins
+
+    phases_s, height_v = plot_margins.height_scan(good)
+    assert phases_s[0] == 0.0 and phases_s[-1] == pytest.approx(UI_S)
+    lowest_one_v, highest_zero_v = good.worst_levels(good.crossing_s + phases_s[[10, 60]])
+    assert height_v[[10, 60]] == pytest.approx(lowest_one_v - highest_zero_v, abs=1e-12)
+
+
+def test_margin_scan_plot_needs_every_corner(tmp_path):
+    import json
+
+    from stolvo import plot_margins
+
+    for corner in ("tt", "ss", "ss_cold"):
+        (tmp_path / f"corner_{corner}.json").write_text(json.dumps(corner_data()))
+    with pytest.raises(FileNotFoundError):
+        plot_margins.main(["--cases", str(tmp_path), "--output", str(tmp_path / "scan.png")])
+
+
 # COUPLED TAILS
 
 def test_decaying_tail_is_continued_by_its_exponential():
