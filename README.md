@@ -39,44 +39,50 @@ and then runs the whole transistor deck on the trained codes, with the 16:8 and
 ## Results
 
 The table gives the figures printed by `signoff run` on `signoff/stolvo.toml` in a
-clean clone through `.ci/run` on 2026-12-20, which ended SIGNOFF FAIL only on the
-planted logic fault (below) and with every other failure on the pending list.
-Lane figures come from the schematic (transistor lane, pre-layout, on the codes
-that the logic trained on the model of the same corner), the 1e-15 estimate and
-the training time from the model and the logic. A short transient proves no low
-error rate: each corner compares 128 bits end to end at the trained slip.
+clean clone through `.ci/run` on 2026-12-20 (commit 1af078a), which ended
+SIGNOFF OPEN: every failure is on the pending list, and the three planted faults
+were caught. Lane figures come from the schematic (transistor lane, pre-layout,
+on the codes that the logic trained on the model of the same corner), the 1e-15
+estimate and the training time from the model and the logic. The last column
+repeats the ss lane with every wire load doubled, the slice's stand-in for a
+layout. A short transient proves no low error rate: each corner compares 128 bits
+end to end at the trained slip.
 
-| Figure | tt | ss | ss_cold | ff | Limit |
-|---|---|---|---|---|---|
-| Trained codes (trim, ref A, ref B, slip) | 62, 30, 29, 6 | 23, 24, 24, 6 | 37, 25, 25, 6 | 29, 36, 36, 5 | |
-| Training time, us (model and logic) | 4.96 | 4.88 | 5.08 | 5.22 | at most 10 |
-| Eye at 1e-15, UI (model estimate, 2 mV and 0.5 ps rms) | 0.398 | 0 | 0 | 0.695 | at least 0.15 at ss and ss_cold |
-| Bits compared | 128 | 128 | 128 | 128 | at least 128 |
-| Bit errors (TX, RX) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 |
-| Eye height, worse slicer, mV | 322.9 | 197.3 | 211.4 | 388.0 | at least 120 at ss and ss_cold |
-| Eye width at the slicer's reference, UI | 0.773 | 0.583 | 0.574 | 0.886 | at least 0.55 at ss and ss_cold |
-| Model against schematic, height and width, % | 8.3, 0.9 | 1.1, 8.0 | 4.3, 5.8 | 1.5, 4.0 | at most 20 |
-| Energy, pJ/bit | 0.1137 | 0.0872 | 0.0869 | 0.1173 | at most 0.5 at tt (0.3 stretch) |
-| Clock path from ck8 to ckp at the trained code, ps | 251 | 283 | 277 | 168 | |
-| Its drift per 10 mV of vdd_rx, ps | -3.0 | -2.3 | -3.0 | -1.3 | |
-| Slicer clock spacing, ps | 63.06 | 63.06 | 62.75 | 62.85 | 62.5 within 2 |
-| CPU seconds of the lane run (per simulated bit of the deck) | 1718 (4.7) | 1653 (4.5) | 1760 (4.4) | 2032 (5.9) | |
+| Figure | tt | ss | ss_cold | ff | ss, wires doubled | Limit |
+|---|---|---|---|---|---|---|
+| Trained codes (trim, ref A, ref B, slip) | 59, 26, 27, 6 | 20, 22, 22, 6 | 32, 21, 21, 6 | 27, 34, 34, 5 | 43, 21, 22, 5 | |
+| Training time, µs (model and logic) | 4.98 | 4.90 | 5.09 | 5.22 | 5.02 | at most 10 |
+| Eye at 1e-15, UI (model estimate, 2 mV and 0.5 ps rms) | 0.570 | 0.321 | 0.369 | 0.706 | 0.308 | at least 0.15 at ss and ss_cold |
+| Bits compared | 128 | 128 | 128 | 128 | 128 | at least 128 |
+| Bit errors (TX, RX) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 |
+| Eye height, worse slicer, mV | 310.7 | 179.5 | 188.7 | 387.7 | 170.5 | at least 120 at ss and ss_cold |
+| Eye width at the slicer's reference, UI | 0.799 | 0.604 | 0.670 | 0.899 | 0.569 | at least 0.55 at ss and ss_cold |
+| Model against schematic, height and width, % | 0.4, 6.4 | 3.6, 9.4 | 3.7, 3.6 | 0.4, 3.4 | 6.7, 14.1 | at most 20 |
+| Energy, pJ/bit | 0.1126 | 0.0863 | 0.0857 | 0.1165 | 0.1052 | at most 0.5 at tt (0.3 stretch) |
+| Clock path from ck8 to ckp at the trained code, ps | 248 | 279 | 271 | 167 | 359 | |
+| Slicer clock spacing, ps | 63.05 | 63.06 | 63.00 | 62.78 | 62.68 | 62.5 within 2 |
+| Trim: largest step, range, ps (monotonic at every corner) | 1.47, 82.6 | 1.84, 110.9 | 1.53, 92.4 | 1.41, 68.4 | | step at most 3 at ss and ss_cold, range at least 38 at ff |
+| Worst slicer offset after reference training, 32 seeds, mV | 23.4 | 11.2 | 11.1 | 98.9 | | at most 15 |
+| CPU seconds of the lane run (per simulated bit) | 1341 (3.6) | 1273 (3.4) | 1325 (3.5) | 1647 (4.7) | 1277 (3.4) | |
 
-With every wire load doubled the tt lane compared 128 bits with no error, with an
-eye of 324.8 mV and 0.709 UI and 0.1196 pJ/bit. At ss with doubled loads the
-block run could not count the ck8 marker through the clock path at trim code 80,
-so that lane and its stretch rows gave no figure. At ss and ss_cold the model's
-peak-distortion worst case is closed, although the model's eye on the lane's own
-bits agrees with the transistors within 10 percent (doc/model.rst). The logic
-bench fails 4 of its cases for the same reason and for the offset cases
-(doc/training.rst), so the planted checker fault, which needs a passing bench to
-be caught, is listed too. The channel loss at 8 GHz is 2.4999 dB at tt (channel
-model, 2.45 to 2.55 dB). Every row not yet met, and every part not yet built, is
-listed with its reason in `signoff/pending`.
+With every wire load doubled the tt lane compared 128 bits with no error (eye
+314.2 mV and 0.773 UI, 0.1185 pJ/bit), and `make wire2x` gave no error at ss_cold
+(183.3 mV, 0.635 UI) and ff (408.4 mV, 0.871 UI). The datasheet
+(`doc/datasheet.rst`) gives every margin at nominal and doubled loads, per slicer,
+and says which ones move by more than a tenth. The slicer offset row is met at ss
+and ss_cold and missed at tt and ff, where the end of the reference ladder cuts a
+slicer's clean run of codes. The OpenROAD flow of the logic is not built yet. The
+channel loss at 8 GHz is 2.500 dB at tt (channel model, 2.45 to 2.55 dB). Every
+row not yet met, and every part not yet built, is listed with its reason in
+`signoff/pending`. The whole CI run took 52 minutes and 232 CPU-minutes on an
+8-core machine that other runs shared for its first half.
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
-(schematic, the first lane at tt), `doc/plots/bathtub_ss.png` (model, block runs
-at ss) and `doc/plots/training_ss.png` (model and logic, block runs at ss).
+(schematic, the first lane at tt), `doc/plots/eye_ss_wire2x.png` (schematic, the
+ss lane with doubled wire loads of the CI run), `doc/plots/bathtub_ss.png` (model,
+block runs at ss), `doc/plots/margin_scan.png` (model, worst-case height against
+phase at every corner) and `doc/plots/training_ss.png` (model and logic, block
+runs at ss).
 
 ## Commands
 
@@ -98,5 +104,9 @@ what CI runs through `.ci/run`:
     make test
 
 Other targets are `make blocks` (block runs, model and training at tt), `make
-logic` (the logic bench around the model), `make txchain` and `make deser` (the TX
-chain and deserialiser benches at their corners), `make channel` and `make plots`.
+logic` (the logic bench around the model), `make trim` and `make offset` (the trim
+bench and the mismatch bench at every corner), `make trim-jump` (trim code jumps
+at eight clock phases), `make wire2x` (the lane with doubled wire loads at ss_cold
+and ff), `make crossed` (every block bench at the crossed corners, outside CI),
+`make txchain` and `make deser` (the TX chain and deserialiser benches at their
+corners), `make channel` and `make plots`.
