@@ -362,6 +362,10 @@ and coupled pulses of a few tens of mV.
 Figures
 -------
 
+The blocks bench of the CI run of commit 1af078a (``signoff run`` through
+``.ci/run`` on 2026-12-20) gave these estimates at the trained codes. Every figure
+is from the model, built from the block runs of the same corner.
+
 .. list-table::
    :header-rows: 1
 
@@ -370,28 +374,23 @@ Figures
      - Worse slicer
      - Worst-case width (UI), height (mV)
      - Estimate at 1e-15, width (UI), height (mV)
-     - Run
    * - tt
-     -
-     -
-     -
-     -
-     -
+     - 59, 26, 27
+     - B
+     - 0.733, 286.6
+     - 0.570, 254.8
    * - ss
-     -
-     -
-     -
-     -
-     -
+     - 20, 22, 22
+     - B
+     - 0.515, 139.0
+     - 0.321, 107.2
    * - ss_cold
-     -
-     -
-     -
-     -
-     -
+     - 32, 21, 21
+     - B
+     - 0.561, 156.6
+     - 0.369, 124.8
    * - ff
-     -
-     -
-     -
-     -
-     -
+     - 27, 34, 34
+     - B
+     - 0.856, 367.9
+     - 0.706, 336.1
