@@ -33,7 +33,7 @@ The victim's fall now ends both. A held-high residual is scaled by the share of 
 fall still to come, and a rise is cut at the fall's onset, after which the line
 follows the fall response from the level the rise had reached. The worst-case eye
 at ss is 154 mV high and 0.51 UI wide at the trained codes of the stored ss block
-run, the estimate at 1e-15 is 0.42 UI at ss and 0.45 UI at ss_cold in the blocks
-bench, and the model's width on the ss lane's bits agrees with the transistors
-within 11%. The rules and their tests are in the Link model notes, under Edge
+run. In the CI run of commit 1af078a the estimate at 1e-15 was 0.321 UI at ss and
+0.369 UI at ss_cold, and the model agreed with the ss lane within 3.6% in height
+and 9.4% in width. The rules and their tests are in the Link model notes, under Edge
 superposition.
