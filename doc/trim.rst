@@ -192,14 +192,16 @@ against a run with 1 ps.
 Planted fault
 -------------
 
-``tests/faults/trim_step_control.patch`` gives step 41 the control line of
-step 40, as a copied line would. Line ``t40`` then switches two steps and
-``t41`` none, so code 41 adds two steps and code 42 adds nothing. It is listed
-as a ``[[fault]]`` that must fail ``trim_monotonic``. Applied to a copy and run
-at ff (``signoff sim signoff/stolvo.toml trim --corner ff``), the bench printed
-``monotonic = 0``. From code 41 to 42 the rising-edge delay moved by -0.011 ps
-and the falling-edge delay by 0.000 ps, and from code 40 to 41 by 1.98 and
-2.04 ps, two steps at once. The step of nothing would pass a test for a
-positive step about half the time, which is why a step must exceed 0.1 ps. At
-the slow corners two steps at once come close to 3 ps, so the fault may fail
-``trim_step`` there too.
+``tests/faults/trim_load_control_grounded.patch`` ties the control port of the
+chain-B load of every step to ``vss`` in place of ``t``, as a wrongly edited copy
+of the line above would. Only the chain-A loads then switch. It is listed as a
+``[[fault]]`` that must fail ``trim_range``, which holds at ff alone, so the fault
+reruns the bench at one corner. Applied to a copy and run at ff (``signoff sim
+signoff/stolvo.toml trim --corner ff``), the bench printed a range of 35.2 ps
+against the 38 ps of the row and 68.4 ps without the fault, and ``monotonic = 0``
+(the smallest step fell to 0.098 ps).
+
+An earlier planted fault gave step 41 the control line of step 40. It failed
+``trim_monotonic`` at ff (a step of -0.011 ps from code 41 to 42) and
+``trim_step`` at ss (3.002 ps), but ``trim_monotonic`` holds at every corner, so
+signoff reran the bench four times for it, about 21 CPU-minutes of the CI run.
