@@ -74,8 +74,10 @@ and ss_cold and missed at tt and ff, where the end of the reference ladder cuts 
 slicer's clean run of codes. The OpenROAD flow of the logic is not built yet. The
 channel loss at 8 GHz is 2.500 dB at tt (channel model, 2.45 to 2.55 dB). Every
 row not yet met, and every part not yet built, is listed with its reason in
-`signoff/pending`. The whole CI run took 52 minutes and 232 CPU-minutes on an
-8-core machine that other runs shared for its first half.
+`signoff/pending`. The same CI run on commit e207efe, which plants the trim fault
+at ff alone, gave the same verdict and took 40 minutes and 215 CPU-minutes on an
+otherwise idle 8-core machine. That is over the 200 CPU-minutes that a 2-core CI
+machine can give in its 120 minutes, and is listed as `ci_cpu`.
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
 (schematic, the first lane at tt), `doc/plots/eye_ss_wire2x.png` (schematic, the
