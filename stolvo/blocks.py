@@ -643,18 +643,26 @@ def true_delay(source_s, image_s, ordinal):
     return float(delay_s)
 
 
-def sweep_delays(edges, change_s):
-    """ckp and ckn delay at every code from the edges that crossed the trim inside
-    the code's window; change_s[c] is the measured instant code c took effect."""
+def window_ordinals(edges, change_s):
+    """Ordinals of the first rising and first falling edge that cross the trim inside each
+    code's window, a guard after the code took effect and a guard before the next; the
+    last code's window is as long as the one before."""
     bounds_s = list(change_s) + [change_s[-1] + (change_s[-1] - change_s[-2])]
-    ckp_s, ckn_s = [], []
+    rises, falls = [], []
     for code in range(len(change_s)):
         start_s = bounds_s[code] + TRIM_GUARD_BEFORE_S
         stop_s = bounds_s[code + 1] - TRIM_GUARD_AFTER_S
-        rise = clean_ordinal(edges.ckr_rise, edges.ckt_rise, start_s, stop_s)
-        fall = clean_ordinal(edges.ckr_fall, edges.ckt_fall, start_s, stop_s)
-        ckp_s.append(true_delay(edges.port_rise, edges.ckp_rise, rise))
-        ckn_s.append(true_delay(edges.port_fall, edges.ckn_rise, fall))
+        rises.append(clean_ordinal(edges.ckr_rise, edges.ckt_rise, start_s, stop_s))
+        falls.append(clean_ordinal(edges.ckr_fall, edges.ckt_fall, start_s, stop_s))
+    return rises, falls
+
+
+def sweep_delays(edges, change_s):
+    """ckp and ckn delay at every code from the edges that crossed the trim inside
+    the code's window; change_s[c] is the measured instant code c took effect."""
+    rises, falls = window_ordinals(edges, change_s)
+    ckp_s = [true_delay(edges.port_rise, edges.ckp_rise, rise) for rise in rises]
+    ckn_s = [true_delay(edges.port_fall, edges.ckn_rise, fall) for fall in falls]
     return np.array(ckp_s), np.array(ckn_s)
 
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from stolvo import blocks, measure
 from stolvo.blocks import (FALLING_MARKER, PERIOD_S, RISING_MARKER, TRIM_GUARD_AFTER_S, TRIM_GUARD_BEFORE_S,
-                           CharacterisationError, ClockEdges, MarkerError, clean_ordinal, ngspice,
+                           CharacterisationError, ClockEdges, MarkerError, ngspice,
                            ordinal_edges, parse_values, true_delay, wire)
 from stolvo.lane import UI_S, Corner
 
@@ -115,19 +115,10 @@ def code_edges(edges, change_s):
     change_s[c] is the instant at which code c took effect. Each code takes the first edge that
     enters the trim a guard after its code took effect and leaves it a guard before the next
     code, so no measured edge saw two codes. The last code's window is as long as the one before."""
-    change = np.asarray(change_s, dtype=float)
-    bounds_s = np.append(change, change[-1] + (change[-1] - change[-2]))
-    rise_s, fall_s, rise_ordinals, fall_ordinals = [], [], [], []
-    for code in range(change.size):
-        start_s = bounds_s[code] + TRIM_GUARD_BEFORE_S
-        stop_s = bounds_s[code + 1] - TRIM_GUARD_AFTER_S
-        rise = clean_ordinal(edges.ckr_rise, edges.ckt_rise, start_s, stop_s)
-        fall = clean_ordinal(edges.ckr_fall, edges.ckt_fall, start_s, stop_s)
-        rise_s.append(true_delay(edges.ckr_rise, edges.ckp_rise, rise))
-        fall_s.append(true_delay(edges.ckr_fall, edges.ckn_rise, fall))
-        rise_ordinals.append(rise)
-        fall_ordinals.append(fall)
-    return np.array(rise_s), np.array(fall_s), np.array(rise_ordinals), np.array(fall_ordinals)
+    rises, falls = blocks.window_ordinals(edges, list(np.asarray(change_s, dtype=float)))
+    rise_s = [true_delay(edges.ckr_rise, edges.ckp_rise, rise) for rise in rises]
+    fall_s = [true_delay(edges.ckr_fall, edges.ckn_rise, fall) for fall in falls]
+    return np.array(rise_s), np.array(fall_s), np.array(rises), np.array(falls)
 
 
 def divider_phases(waves, vdd_v, ckp_rise_s, ordinals):
