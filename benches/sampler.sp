@@ -30,7 +30,6 @@ Cw_ckp ckp 0 {3f*cap_scale*wire_scale}
 Cw_ckn ckn 0 {3f*cap_scale*wire_scale}
 
 * REFERENCE
-Iref vdd iref dc 20u
 * Each source gives the complement of a code bit, which a bench inverter restores.
 Vbit0 bit0_source 0 {vdd*(1-(floor(code/1)-2*floor(code/2)))}
 Vbit1 bit1_source 0 {vdd*(1-(floor(code/2)-2*floor(code/4)))}
@@ -44,7 +43,7 @@ Xbit2 bit2_source bit2 vdd 0 bench_inverter fin_n=1 fin_p=1
 Xbit3 bit3_source bit3 vdd 0 bench_inverter fin_n=1 fin_p=1
 Xbit4 bit4_source bit4 vdd 0 bench_inverter fin_n=1 fin_p=1
 Xbit5 bit5_source bit5 vdd 0 bench_inverter fin_n=1 fin_p=1
-Xladder iref bit0 bit1 bit2 bit3 bit4 bit5 bit0 bit1 bit2 bit3 bit4 bit5 ref_a ref_b vdd 0 ref_ladder
+Xladder bit0 bit1 bit2 bit3 bit4 bit5 bit0 bit1 bit2 bit3 bit4 bit5 ref_a ref_b vdd 0 ref_ladder
 Cw_ref_a ref_a 0 {2f*cap_scale*wire_scale}
 Cw_ref_b ref_b 0 {2f*cap_scale*wire_scale}
 
@@ -97,13 +96,13 @@ let failed = 0
 * OPERATING POINT AND TAPS
 op
 let vref_found = v(ref_a)
-let tap0 = v(xladder.tap0)
+let tap1 = v(xladder.tap1)
 let tap32 = v(xladder.tap32)
 let tap63 = v(xladder.tap63)
-let ladder_current = @r.xladder.rladder0[i]
-let headroom = v(vdd) - tap63
-let value = tap0 * 1e3
-set tap0_text = "$&value"
+let ladder_current = @r.xladder.rtop[i]
+let top_fraction = tap63 / v(vdd)
+let value = tap1 * 1e3
+set tap1_text = "$&value"
 let value = tap32 * 1e3
 set tap32_text = "$&value"
 let value = tap63 * 1e3
@@ -112,8 +111,8 @@ let value = vref_found * 1e3
 set ref_code_text = "$&value"
 let value = ladder_current * 1e6
 set ladder_current_text = "$&value"
-let value = headroom * 1e3
-set headroom_text = "$&value"
+let value = top_fraction
+set top_fraction_text = "$&value"
 let band = vref_found - 1m
 set band_text = "$&band"
 set vref_text = "$&vref_found"
@@ -319,12 +318,12 @@ echo "ref_error_at_sample_mv = $ref_error_mv_text"
 echo "ref_shift_mv = $ref_shift_mv_text"
 echo "input_cap_ff = $input_cap_ff_text"
 echo "energy_per_decision_fj = $energy_per_decision_fj_text"
-echo "tap0_mv = $tap0_text"
+echo "tap1_mv = $tap1_text"
 echo "tap32_mv = $tap32_text"
 echo "tap63_mv = $tap63_text"
 echo "ref_code_mv = $ref_code_text"
 echo "ladder_current_ua = $ladder_current_text"
-echo "mirror_headroom_mv = $headroom_text"
+echo "tap63_fraction_of_vdd = $top_fraction_text"
 echo "ref_settle_ns = $settle_text"
 quit
 .endc

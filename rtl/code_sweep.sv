@@ -4,7 +4,8 @@
 module code_sweep #(
   parameter int WIDTH = 7,
   parameter int LAST = 80,
-  parameter int STEP_WORDS = 19        // words at each code
+  parameter int STEP_WORDS = 19,       // words at each code
+  parameter bit CENTRE_CUT = 1'b0      // centre a cut run on the peer's length
 ) (
   input  logic             clk,
   input  logic             rst,
@@ -22,12 +23,15 @@ module code_sweep #(
   output logic             margin_ok,
   output logic             at_end,        // the run touches an end of the sweep
   output logic [WIDTH-1:0] run_first,     // lowest code of the run
-  output logic [WIDTH:0]   run_length
+  output logic [WIDTH:0]   run_length,
+  output logic             measured_all,  // run_first and run_length are final
+  input  logic             peer_measured,
+  input  logic [WIDTH:0]   peer_length
 );
 
   localparam logic [WIDTH-1:0] LAST_CODE = WIDTH'(LAST);
 
-  typedef enum logic [2:0] {IDLE, WALK, SWEEP, CHOOSE, RESULT, RETURN, FINISHED} state_t;
+  typedef enum logic [2:0] {IDLE, WALK, SWEEP, CHOOSE, PAIR, RESULT, RETURN, FINISHED} state_t;
 
   state_t           state;
   logic             downward;      // sweep from the top code
@@ -38,8 +42,13 @@ module code_sweep #(
   logic [WIDTH:0]   length;        // length of the present run
   logic [WIDTH-1:0] best_start;    // first code of the best run in sweep order
   logic [WIDTH-1:0] middle;
+  logic [WIDTH-1:0] run_last;
+  logic [WIDTH:0]   span;          // eye height in codes
+  logic [WIDTH-1:0] half_span;
 
   assign done = (state == FINISHED);
+  assign measured_all = (state == PAIR) || (state == RESULT) || (state == RETURN)
+                        || (state == FINISHED);
 
   // SWEEP
   // The code steps every STEP_WORDS words whatever the results, and each
@@ -122,8 +131,13 @@ module code_sweep #(
         // A run is kept by its observed length even where it touches an end.
         CHOOSE: begin
           run_first <= downward ? best_start - WIDTH'(run_length - 1'b1) : best_start;
-          state     <= RESULT;
+          state     <= PAIR;
         end
+
+        // The peer's sweep may still be counting its last codes.
+        PAIR:
+          if (!CENTRE_CUT || peer_measured)
+            state <= RESULT;
 
         RESULT: begin
           if (run_length != '0)
@@ -144,6 +158,20 @@ module code_sweep #(
       endcase
     end
 
-  assign middle = run_first + WIDTH'((run_length - 1'b1) >> 1);
+  // CENTRE
+  // A run cut by one end of the ladder is centred half the eye height from its inner
+  // edge. Both slicers see the same eye, so the longer of the two runs gives that
+  // height; with both runs cut it is a lower bound.
+  assign run_last  = run_first + WIDTH'(run_length - 1'b1);
+  assign span      = (CENTRE_CUT && peer_length > run_length) ? peer_length : run_length;
+  assign half_span = WIDTH'((span - 1'b1) >> 1);
+
+  always_comb
+    if (CENTRE_CUT && span > run_length && run_first == '0 && run_last != LAST_CODE)
+      middle = (run_last > half_span) ? run_last - half_span : '0;
+    else if (CENTRE_CUT && span > run_length && run_last == LAST_CODE && run_first != '0)
+      middle = (LAST_CODE - run_first > half_span) ? run_first + half_span : LAST_CODE;
+    else
+      middle = run_first + WIDTH'((run_length - 1'b1) >> 1);
 
 endmodule

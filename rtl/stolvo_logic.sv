@@ -201,23 +201,26 @@ module stolvo_logic #(
   logic       sweep_margin_ok_a, sweep_margin_ok_b;
   logic [5:0] ref_a_run_first, ref_b_run_first;
   logic [6:0] ref_a_run_length, ref_b_run_length;
+  logic       sweep_measured_a, sweep_measured_b;
 
-  code_sweep #(.WIDTH(6), .LAST(63)) sweep_a (
+  code_sweep #(.WIDTH(6), .LAST(63), .CENTRE_CUT(1'b1)) sweep_a (
     .clk(rx_ck1), .rst(rx_rst), .enable(step == REFERENCE && !hold),
     .start(step == REFERENCE && step_start), .code(ref_a), .settled(ref_a_settled),
     .target(sweep_target_a), .window_start(sweep_start_a), .window_done(window_done_a),
     .clean(errors_a == '0), .margin(6'd2), .done(sweep_done_a), .failed(sweep_failed_a),
     .margin_ok(sweep_margin_ok_a), .at_end(), .run_first(ref_a_run_first),
-    .run_length(ref_a_run_length)
+    .run_length(ref_a_run_length), .measured_all(sweep_measured_a),
+    .peer_measured(sweep_measured_b), .peer_length(ref_b_run_length)
   );
 
-  code_sweep #(.WIDTH(6), .LAST(63)) sweep_b (
+  code_sweep #(.WIDTH(6), .LAST(63), .CENTRE_CUT(1'b1)) sweep_b (
     .clk(rx_ck1), .rst(rx_rst), .enable(step == REFERENCE && !hold),
     .start(step == REFERENCE && step_start), .code(ref_b), .settled(ref_b_settled),
     .target(sweep_target_b), .window_start(sweep_start_b), .window_done(window_done_b),
     .clean(errors_b == '0), .margin(6'd2), .done(sweep_done_b), .failed(sweep_failed_b),
     .margin_ok(sweep_margin_ok_b), .at_end(), .run_first(ref_b_run_first),
-    .run_length(ref_b_run_length)
+    .run_length(ref_b_run_length), .measured_all(sweep_measured_b),
+    .peer_measured(sweep_measured_a), .peer_length(ref_a_run_length)
   );
 
   // DESKEW
@@ -232,7 +235,8 @@ module stolvo_logic #(
     .window_done(window_done_a & window_done_b),
     .clean(errors_a == '0 && errors_b == '0), .margin(margin), .done(deskew_done),
     .failed(deskew_failed), .margin_ok(deskew_margin_ok), .at_end(trim_at_end),
-    .run_first(trim_run_first), .run_length(trim_run_length)
+    .run_first(trim_run_first), .run_length(trim_run_length), .measured_all(),
+    .peer_measured(1'b1), .peer_length('0)
   );
 
   // SEQUENCE

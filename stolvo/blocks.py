@@ -702,8 +702,7 @@ def reference_deck(corner, run_dir):
     the code lines, so the ladder sees the same source as in the lane."""
     vdd = corner.vdd_v
     body = supplies(vdd, ("vdd_rx", "vdd_bench"))
-    body += ["* REFERENCE CURRENT", "iiref vdd_bench iref 20u",
-             "* CODE LINES THROUGH KIT INVERTERS", "vcode code 0 0"]
+    body += ["* CODE LINES THROUGH KIT INVERTERS", "vcode code 0 0"]
     for bit in range(6):
         weight = 2 ** bit
         body.append(f"bcode{bit} code{bit}_b 0 v={vdd}*(1-floor(v(code)/{weight}+0.01)"
@@ -711,7 +710,7 @@ def reference_deck(corner, run_dir):
         for ladder in ("a", "b"):
             body.append(f"xcode_{ladder}{bit} vss vdd_bench code{bit}_b ref_{ladder}{bit} "
                         "INVx2_ASAP7_75t_R")
-    body += ["xref iref " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
+    body += ["xref " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
              + " ".join(f"ref_b{bit}" for bit in range(6)) + " ref_a ref_b vdd_rx vss ref_ladder",
              wire("ref_a", "ref_a", "2f"), wire("ref_b", "ref_b", "2f"),
              "* SLICER LOADS",

@@ -179,9 +179,6 @@ def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
         lines += release_source("div_rst_rx", "div_rst_rx_src", vdd, edge_s)
         lines += kit_buffer("div_rst_rx", "div_rst_rx_src", "div_rst_rx", "vdd_bench")
 
-    lines.append("* REFERENCE CURRENT")
-    lines.append("iiref vdd_bench iref 20u")
-
     lines.append("* CODES")
     lines += trim_ties(codes.trim, "vdd_bench")
     lines += code_ties("ref_a", codes.ref_a, 6, "vdd_bench")
@@ -192,7 +189,7 @@ def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
     lines.append("xtx ck4_0 ck4_90 ck4_180 ck4_270 ck8 div_rst "
                  + " ".join(f"tx_d{bit}" for bit in range(8))
                  + " tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk vss stolvo_tx")
-    lines.append("xrx rx_pad rxclk_pad iref "
+    lines.append("xrx rx_pad rxclk_pad "
                  + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
                  + " ".join(f"ref_b{bit}" for bit in range(6)) + " "
                  + trim_nodes + " div_rst_rx "
@@ -338,13 +335,10 @@ def preset_deck(corner, codes, run_dir):
              f"vvdd_rx vdd_rx 0 {vdd}",
              f"vvdd_clk vdd_clk 0 {vdd}",
              f"vvdd_bench vdd_bench 0 {vdd}",
-             "vvss vss 0 0",
-             "iiref vdd_bench iref 20u",
-             # the mirror diode has no conductance at 0 V, which leaves iref singular
-             f".nodeset v(iref)={vdd / 2:.4f}"]
+             "vvss vss 0 0"]
     lines += code_ties("ref_a", codes.ref_a, 6, "vdd_bench")
     lines += code_ties("ref_b", codes.ref_b, 6, "vdd_bench")
-    lines.append("xref iref " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
+    lines.append("xref " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
                  + " ".join(f"ref_b{bit}" for bit in range(6)) + " ref_a ref_b vdd_rx vss ref_ladder")
     lines.append("cw_ref_a ref_a vss {2f*cap_scale*wire_scale}")
     lines.append("cw_ref_b ref_b vss {2f*cap_scale*wire_scale}")
@@ -409,9 +403,9 @@ def preset_levels(path):
     for name, level_v in levels_v.items():
         if name in ("ref_a", "ref_b") or name.startswith("xref.") or name in PRESET_SELF_BIAS:
             presets_v["xrx." + name] = level_v
-        elif name == "iref" or re.fullmatch(r"ref_[ab]\d", name):
+        elif re.fullmatch(r"ref_[ab]\d", name):
             presets_v[name] = level_v
-    wanted = ["xrx.ref_a", "xrx.ref_b", "iref", "xrx.xref.tap63"] + [
+    wanted = ["xrx.ref_a", "xrx.ref_b", "xrx.xref.tap63"] + [
         "xrx." + name for name in PRESET_SELF_BIAS]
     absent = [name for name in wanted if name not in presets_v]
     if absent:

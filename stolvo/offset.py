@@ -306,13 +306,12 @@ def taps_deck(corner, cells_path, seeds, table, nominal):
         for bit, value in enumerate(code_bits(code)):
             body += [f"vcode_{tree}{bit} code_{tree}{bit}_b 0 {vdd * (1 - value)}",
                      f"xcode_{tree}{bit} vss vdd_bench code_{tree}{bit}_b ref_{tree}{bit} INVx2_ASAP7_75t_R"]
-    probes = []
+    probes = [tap_probe("", 0)]
     for seed in ((None,) if nominal else ()) + tuple(seeds):
         tag = "nominal" if seed is None else f"s{seed:02d}"
         ladder = "ref_ladder" if seed is None else copy_name("ref_ladder", seed, "ref_ladder")
         body += [f"* LADDER {tag.upper()}",
-                 f"iiref_{tag} vdd_bench iref_{tag} 20u",
-                 f"xref_{tag} iref_{tag} " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
+                 f"xref_{tag} " + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
                  + " ".join(f"ref_b{bit}" for bit in range(6))
                  + f" ref_a_{tag} ref_b_{tag} vdd_rx vss {ladder}",
                  wire(f"ref_a_{tag}", f"ref_a_{tag}", "2f"), wire(f"ref_b_{tag}", f"ref_b_{tag}", "2f")]
@@ -321,7 +320,7 @@ def taps_deck(corner, cells_path, seeds, table, nominal):
             body.append(f"xsl{tree}_{tag} slicer_ck slicer_in ref_{tree}_{tag} q{tree}_{tag} q{tree}b_{tag} "
                         f"vdd_rx vss {slicer}")
         probes += [f"v(ref_a_{tag})", f"v(ref_b_{tag})"]
-        probes += [f"v(xref_{tag}.tap{code})" for code in range(REFERENCE_CODES)]
+        probes += [tap_probe(tag, code) for code in range(1, REFERENCE_CODES)]
     body += [".options klu",
              ".control", "set wr_singlescale", "set wr_vecnames", "op",
              f"wrdata {table} " + " ".join(probes),
@@ -416,10 +415,15 @@ def read_operating_point(path, names):
     return result
 
 
+def tap_probe(tag, code):
+    """Node of a ladder's tap; code 0 selects vss."""
+    return "v(vss)" if code == 0 else f"v(xref_{tag}.tap{code})"
+
+
 def ladder_taps(values, tag):
     """Levels of codes 0 to 63 of one ladder, each tree's selected output less its tap
     added to all of its codes."""
-    taps_v = np.array([values[f"v(xref_{tag}.tap{code})"] for code in range(REFERENCE_CODES)])
+    taps_v = np.array([values[tap_probe(tag, code)] for code in range(REFERENCE_CODES)])
     if np.any(np.diff(taps_v) <= 0):
         raise OffsetError(f"the taps of ladder {tag} do not rise with the code")
     drops_v = {tree: values[f"v(ref_{tree}_{tag})"] - taps_v[code]

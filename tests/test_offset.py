@@ -127,11 +127,11 @@ def test_a_slicer_missing_from_the_run_fails():
 # REFERENCE TAPS
 
 def operating_point(tags, step_v=0.007, drop_a_v=-30e-6, drop_b_v=-1e-6):
-    names, values = [], []
+    names, values = ["v(vss)"], [0.0]
     for number, tag in enumerate(tags):
-        taps_v = [(number + 1) * step_v * (code + 1) for code in range(64)]
-        names += [f"v(ref_a_{tag})", f"v(ref_b_{tag})"] + [f"v(xref_{tag}.tap{code})" for code in range(64)]
-        values += [taps_v[offset.TAP_CODE_A] + drop_a_v, taps_v[offset.TAP_CODE_B] + drop_b_v] + taps_v
+        taps_v = [(number + 1) * step_v * code for code in range(64)]
+        names += [f"v(ref_a_{tag})", f"v(ref_b_{tag})"] + [f"v(xref_{tag}.tap{code})" for code in range(1, 64)]
+        values += [taps_v[offset.TAP_CODE_A] + drop_a_v, taps_v[offset.TAP_CODE_B] + drop_b_v] + taps_v[1:]
     return names, values
 
 
@@ -145,8 +145,8 @@ def test_taps_of_each_ladder_with_the_drop_of_its_tree(tmp_path):
     write_operating_point(tmp_path / "taps.txt", names, values)
     read = offset.read_operating_point(tmp_path / "taps.txt", names)
     taps, drops = offset.ladder_taps(read, "s02")
-    assert taps["a"][0] == pytest.approx(0.014 - 30e-6)
-    assert taps["b"][63] == pytest.approx(0.014 * 64 - 1e-6)
+    assert taps["a"][0] == pytest.approx(-30e-6)
+    assert taps["b"][63] == pytest.approx(0.014 * 63 - 1e-6)
     assert drops == pytest.approx({"a": -30e-6, "b": -1e-6})
 
 

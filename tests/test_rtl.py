@@ -493,3 +493,79 @@ def test_closed_channel_fails_and_never_locks(training, case, failed_step, cause
     assert (result["failed_step"], result["cause"]) == (failed_step, cause)
     if cause == 1:
         assert result["steps"][failed_step] == TIME_OUT_WORDS[failed_step] + 1
+
+
+# REFERENCE SWEEPS OF BOTH SLICERS
+
+def sweep_pair(folder, bands, starts=(0, 32)):
+    """Final code, run and margin of both sweeps, each clean over its band of codes."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    image = folder / "code_sweep_pair_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "code_sweep_pair_tb",
+                    f"-Pcode_sweep_pair_tb.START_A={starts[0]}",
+                    f"-Pcode_sweep_pair_tb.START_B={starts[1]}", "-o", str(image),
+                    str(ROOT / "rtl" / "code_sweep.sv"), str(ROOT / "rtl" / "code_walk.sv"),
+                    str(BENCHES / "code_sweep_pair_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    plusargs = [f"+{edge}_{slicer}={code}" for slicer, band in zip("ab", bands) if band is not None
+                for edge, code in zip(("low", "high"), band)]
+    lines = run_bench(image, folder, *plusargs)
+    result = {}
+    for slicer in ("a", "b"):
+        found = [line.split() for line in lines if line.startswith(slicer + " ")]
+        if len(found) != 1:
+            raise RuntimeError(f"no result line for slicer {slicer}: {lines}")
+        code, first, length, margin_ok, failed = map(int, found[0][1:])
+        result[slicer] = {"code": code, "first": first, "length": length,
+                          "margin_ok": bool(margin_ok), "failed": bool(failed)}
+    return result
+
+
+def test_whole_runs_keep_their_middles(tmp_path):
+    result = sweep_pair(tmp_path, ((10, 40), (12, 43)))
+    assert (result["a"]["code"], result["b"]["code"]) == (25, 27)
+
+
+@pytest.mark.parametrize("starts", [(0, 32), (32, 0)])
+def test_a_run_cut_at_code_0_is_centred_on_the_other_slicers_length(tmp_path, starts):
+    # The sweep that starts at 32 walks to 63 first and measures its last code later.
+    result = sweep_pair(tmp_path, ((5, 50), (0, 38)), starts)
+    assert result["a"]["code"] == 27
+    assert (result["b"]["first"], result["b"]["length"]) == (0, 39)
+    assert result["b"]["code"] == 38 - 22
+    assert result["b"]["margin_ok"]
+
+
+def test_the_cut_run_may_be_either_slicers(tmp_path):
+    result = sweep_pair(tmp_path, ((0, 38), (5, 50)))
+    assert (result["a"]["code"], result["b"]["code"]) == (16, 27)
+
+
+def test_a_run_cut_at_code_63_is_centred_from_its_first_code(tmp_path):
+    result = sweep_pair(tmp_path, ((20, 63), (10, 55)))
+    assert (result["a"]["code"], result["b"]["code"]) == (20 + 22, 32)
+
+
+def test_both_runs_cut_take_the_longer_as_the_eye_height(tmp_path):
+    result = sweep_pair(tmp_path, ((0, 32), (0, 33)))
+    assert (result["a"]["code"], result["b"]["code"]) == (32 - 16, 16)
+
+
+def test_a_centre_below_the_ladder_fails_the_margin(tmp_path):
+    result = sweep_pair(tmp_path, ((0, 20), (10, 55)))
+    assert result["a"]["code"] == 0
+    assert not result["a"]["margin_ok"]
+    assert result["b"]["margin_ok"]
+
+
+def test_a_slicer_never_clean_fails_its_sweep_alone(tmp_path):
+    result = sweep_pair(tmp_path, ((10, 40), (70, 80)))
+    assert result["b"]["failed"] and not result["a"]["failed"]
+    assert result["a"]["code"] == 25
+
+
+def test_a_band_missing_from_the_sweep_pair_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        sweep_pair(tmp_path, ((10, 40), None))
