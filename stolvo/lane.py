@@ -562,6 +562,20 @@ def print_block_figures(corner, data, link, codes, drift=True):
     print(f"note: {worse.describe()}")
     print(f"model_eye_ui_1e15 = {worse.width_ui_at_ber:.4f}")
 
+    # drift of both sampling instants that the estimate holds through
+    tolerances = [model.drift_tolerance(link, slicer, codes.trim, reference, noise_v_rms=NOISE_V_RMS,
+                                        jitter_s_rms=JITTER_S_RMS, ber=TARGET_BER)
+                  for slicer, reference in (("a", codes.ref_a), ("b", codes.ref_b))]
+    for tolerance in tolerances:
+        print(f"model_drift_tolerance_{tolerance.slicer}_early_ps = {tolerance.early_s * 1e12:.2f}")
+        print(f"model_drift_tolerance_{tolerance.slicer}_late_ps = {tolerance.late_s * 1e12:.2f}")
+    early, late = model.lane_drift_tolerance(tolerances)
+    print(f"note: the estimate at {TARGET_BER:.0e} holds with both sampling instants moved up to "
+          f"{early.early_s * 1e12:.2f} ps early (slicer {early.slicer.upper()}) and "
+          f"{late.late_s * 1e12:.2f} ps late (slicer {late.slicer.upper()})")
+    print(f"model_drift_tolerance_early_ps = {early.early_s * 1e12:.2f}")
+    print(f"model_drift_tolerance_late_ps = {late.late_s * 1e12:.2f}")
+
     ckp_s, ckn_s = pipeline_delays(data, codes.trim)
     print(f"clock_path_ps = {ckp_s * 1e12:.2f}")
     print(f"slicer_clock_spacing_ps = {(UI_S + ckn_s - ckp_s) * 1e12:.2f}")
@@ -572,6 +586,11 @@ def print_block_figures(corner, data, link, codes, drift=True):
     high = blocks.clock_path_delay(corner, drift_dir, codes.trim, corner.vdd_v + 0.010)
     low = blocks.clock_path_delay(corner, drift_dir, codes.trim, corner.vdd_v - 0.010)
     print(f"clock_path_drift_ps_per_10mv = {(high[0] - low[0]) / 2 * 1e12:.3f}")
+    rise_v, fall_v = model.supply_step_tolerated_v(early.early_s, late.late_s, (high[0] - low[0]) / 0.020)
+    print(f"note: the clock path drift leaves the estimate holding for a vdd_rx rise of {rise_v * 1e3:.1f} mV "
+          f"and a fall of {fall_v * 1e3:.1f} mV after training")
+    print(f"model_supply_rise_tolerated_mv = {rise_v * 1e3:.1f}")
+    print(f"model_supply_fall_tolerated_mv = {fall_v * 1e3:.1f}")
 
 
 def pipeline_delays(data, trim_code):

@@ -651,6 +651,12 @@ def _open_interval(phases_s, opening, centre):
     """Length of the run of positive opening around index centre, edges interpolated."""
     if opening[centre] <= 0:
         return 0.0
+    start_s, stop_s = _open_ends(phases_s, opening, centre)
+    return stop_s - start_s
+
+
+def _open_ends(phases_s, opening, centre):
+    """First and last phase of the run of positive opening around index centre, edges interpolated."""
     ends = []
     for step in (-1, 1):
         index = centre
@@ -660,7 +666,7 @@ def _open_interval(phases_s, opening, centre):
             raise ModelError("the eye is open across the whole scan, its edge is not seen")
         fraction = opening[index] / (opening[index] - opening[index + step])
         ends.append(phases_s[index] + fraction * (phases_s[index + step] - phases_s[index]))
-    return ends[1] - ends[0]
+    return ends[0], ends[1]
 
 
 def margins_v(model, slicer, trim_code, ref_code, phases_s):
@@ -735,6 +741,78 @@ def worse(estimates):
     if not estimates:
         raise ModelError("no estimates to compare")
     return min(estimates, key=lambda e: (e.width_ui_at_ber, e.height_v_at_ber))
+
+
+# DRIFT TOLERANCE
+
+@dataclass(frozen=True)
+class DriftTolerance:
+    """Shift of a slicer's sampling instant, each way, up to which the estimate at ber still holds."""
+    slicer: str
+    early_s: float
+    late_s: float
+
+
+def held_interval_s(phases_s, margin_v, centre, noise_v_rms, jitter_s_rms, q):
+    """Phases around phases_s[centre] at which the estimate at q holds: the worst-case margin
+    stays above q noise_v_rms for q jitter_s_rms either side. None when it fails at the centre."""
+    opening_v = np.asarray(margin_v, dtype=float) - q * noise_v_rms
+    if opening_v[centre] <= 0:
+        return None
+    start_s, stop_s = _open_ends(np.asarray(phases_s, dtype=float), opening_v, centre)
+    start_s, stop_s = start_s + q * jitter_s_rms, stop_s - q * jitter_s_rms
+    if not start_s <= phases_s[centre] <= stop_s:
+        return None
+    return start_s, stop_s
+
+
+def drift_tolerance(model, slicer, trim_code, ref_code, noise_v_rms=2e-3, jitter_s_rms=0.5e-12,
+                    ber=1e-15, scan_step_s=SCAN_STEP_S):
+    """How far one slicer's sampling instant may move early and late, at its trained trim and
+    reference codes, before the estimate at ber fails. Zero both ways when it fails unmoved.
+
+    Both slicers take their instants from one clock path, so a drift of that path moves
+    both by the same time, and the lane tolerates the smaller figure of the two each way.
+    """
+    if not all(math.isfinite(value) and value > 0 for value in (noise_v_rms, jitter_s_rms)):
+        raise ModelError("the tolerance needs positive, finite noise and jitter")
+    q = q_for_ber(ber)
+    phase_s = model.sampling_phase_s(slicer, trim_code)
+    count = int(round(model.ui_s / scan_step_s))
+    phases_s = phase_s + np.arange(-count, count + 1) * scan_step_s
+    held = held_interval_s(phases_s, margins_v(model, slicer, trim_code, ref_code, phases_s), count,
+                           noise_v_rms, jitter_s_rms, q)
+    if held is None:
+        return DriftTolerance(slicer, 0.0, 0.0)
+    start_s, stop_s = held
+    return DriftTolerance(slicer, early_s=phase_s - start_s, late_s=stop_s - phase_s)
+
+
+def lane_drift_tolerance(tolerances):
+    """The smaller early and the smaller late tolerance over the slicers, with the slicer of each."""
+    tolerances = list(tolerances)
+    if not tolerances:
+        raise ModelError("no tolerances to compare")
+    early = min(tolerances, key=lambda tolerance: tolerance.early_s)
+    late = min(tolerances, key=lambda tolerance: tolerance.late_s)
+    return early, late
+
+
+def supply_step_tolerated_v(early_s, late_s, drift_s_per_v):
+    """Rise and fall of vdd_rx after training that the clock path drift leaves within the tolerance.
+
+    A path that gets faster with supply (drift below zero) moves the instants early as the
+    supply rises, so a rise spends the early tolerance and a fall the late one.
+    """
+    if not all(math.isfinite(value) for value in (early_s, late_s, drift_s_per_v)):
+        raise ModelError("the supply step needs finite tolerances and drift")
+    if early_s < 0 or late_s < 0:
+        raise ModelError(f"tolerances must not be negative, got {early_s:.3e} s and {late_s:.3e} s")
+    if drift_s_per_v == 0:
+        return math.inf, math.inf
+    if drift_s_per_v < 0:
+        return early_s / -drift_s_per_v, late_s / -drift_s_per_v
+    return late_s / drift_s_per_v, early_s / drift_s_per_v
 
 
 # RECEIVER

@@ -532,6 +532,102 @@ def test_worse_slicer_in_both_orders():
         worse([])
 
 
+# DRIFT TOLERANCE
+
+Q_1E15 = 7.941345
+
+
+def ramp_held_interval_s(reference_v, noise_v_rms=2e-3, jitter_s_rms=0.5e-12, q=Q_1E15):
+    """Phases after a bit's boundary at which the ramp eye holds the estimate: a one clears the
+    reference by q noise once the rise has passed it by that much, until the next fall comes as
+    close, and the instant keeps q jitter from either end."""
+    rise_share = (reference_v + q * noise_v_rms - LOW_V) / SWING_V
+    fall_share = (HIGH_V - reference_v - q * noise_v_rms) / SWING_V
+    start_s = DELAY_S + RAMP_RISE_S * rise_share + q * jitter_s_rms
+    stop_s = DELAY_S + UI_S + RAMP_FALL_S * fall_share - q * jitter_s_rms
+    return start_s, stop_s
+
+
+@pytest.mark.parametrize("slicer, noise_v_rms, jitter_s_rms", [
+    ("a", 2e-3, 0.5e-12), ("b", 2e-3, 0.5e-12), ("a", 4e-3, 0.5e-12), ("a", 2e-3, 1e-12)])
+def test_drift_tolerance_on_a_known_eye(slicer, noise_v_rms, jitter_s_rms):
+    # trim 30 samples slicer A 10 ps before the middle of the ramp eye, B half a ps later
+    link = ramp_model()
+    tolerance = model.drift_tolerance(link, slicer, 30, 30, noise_v_rms=noise_v_rms, jitter_s_rms=jitter_s_rms)
+    phase_s = DELAY_S + 30e-12 + (0.5e-12 if slicer == "b" else 0.0)
+    start_s, stop_s = ramp_held_interval_s(link.reference_v(slicer, 30), noise_v_rms, jitter_s_rms)
+    assert tolerance.slicer == slicer
+    assert tolerance.early_s == pytest.approx(phase_s - start_s, abs=0.01e-12)
+    assert tolerance.late_s == pytest.approx(stop_s - phase_s, abs=0.01e-12)
+    assert tolerance.late_s > 2 * tolerance.early_s
+    estimate = eye_estimate(link, slicer, 30, 30, noise_v_rms=noise_v_rms, jitter_s_rms=jitter_s_rms)
+    assert tolerance.early_s + tolerance.late_s == pytest.approx(estimate.width_ui_at_ber * UI_S, abs=0.01e-12)
+
+
+def test_drift_tolerance_is_zero_where_the_estimate_fails_unmoved():
+    link = ramp_model()
+    start_s, _ = ramp_held_interval_s(link.reference_v("a", 30))
+    # trim 14 samples inside the eye but within the jitter's reach of its opening edge
+    assert DELAY_S + 14e-12 < start_s < DELAY_S + 15e-12
+    assert model.drift_tolerance(link, "a", 14, 30) == model.DriftTolerance("a", 0.0, 0.0)
+    assert model.drift_tolerance(link, "a", 15, 30).early_s == pytest.approx(DELAY_S + 15e-12 - start_s, abs=0.01e-12)
+    assert model.drift_tolerance(link, "a", 40, 63) == model.DriftTolerance("a", 0.0, 0.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"slicer": "c"}, {"trim_code": 81}, {"ref_code": -1}, {"noise_v_rms": 0.0},
+    {"jitter_s_rms": float("nan")}, {"noise_v_rms": float("inf")}, {"ber": 0.0}])
+def test_drift_tolerance_refuses_bad_inputs(change):
+    arguments = {"slicer": "a", "trim_code": 30, "ref_code": 30, **change}
+    with pytest.raises(ModelError):
+        model.drift_tolerance(ramp_model(), **arguments)
+
+
+def test_lane_takes_the_smaller_tolerance_each_way_in_both_orders():
+    late_a = model.DriftTolerance("a", early_s=5e-12, late_s=14e-12)
+    late_b = model.DriftTolerance("b", early_s=7e-12, late_s=12e-12)
+    for order in ([late_a, late_b], [late_b, late_a]):
+        early, late = model.lane_drift_tolerance(order)
+        assert (early.slicer, early.early_s) == ("a", 5e-12)
+        assert (late.slicer, late.late_s) == ("b", 12e-12)
+    with pytest.raises(ModelError):
+        model.lane_drift_tolerance([])
+
+
+def test_supply_step_spends_the_tolerance_the_drift_points_at():
+    # 3 ps per 10 mV, faster with supply: a rise moves the instants early
+    rise_v, fall_v = model.supply_step_tolerated_v(6e-12, 15e-12, -3e-12 / 10e-3)
+    assert rise_v == pytest.approx(20e-3) and fall_v == pytest.approx(50e-3)
+    rise_v, fall_v = model.supply_step_tolerated_v(6e-12, 15e-12, 3e-12 / 10e-3)
+    assert rise_v == pytest.approx(50e-3) and fall_v == pytest.approx(20e-3)
+    assert model.supply_step_tolerated_v(6e-12, 15e-12, 0.0) == (math.inf, math.inf)
+
+
+def test_blocks_bench_prints_the_tolerance_of_the_lane(capsys):
+    from stolvo import lane
+
+    data = corner_data(rise=lambda t: ramp_edge(t, RAMP_RISE_S), fall=lambda t: ramp_edge(t, RAMP_FALL_S),
+                       coupling=quiet_coupling(), ck8_rise0_s=0.5125e-9)
+    codes = lane.Codes(trim=30, ref_a=30, ref_b=30, slip=0, first_sample_phase=0, source="test")
+    lane.print_block_figures(None, data, LinkModel.from_corner_data(data), codes, drift=False)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    start_a_s, _ = ramp_held_interval_s(0.195)
+    _, stop_b_s = ramp_held_interval_s(0.197)
+    early_ps = (DELAY_S + 30e-12 - start_a_s) * 1e12
+    late_ps = (stop_b_s - DELAY_S - 30.5e-12) * 1e12
+    assert float(printed["model_drift_tolerance_a_early_ps"]) == pytest.approx(early_ps, abs=0.01)
+    assert float(printed["model_drift_tolerance_early_ps"]) == pytest.approx(early_ps, abs=0.01)
+    assert float(printed["model_drift_tolerance_late_ps"]) == pytest.approx(late_ps, abs=0.01)
+    assert float(printed["model_drift_tolerance_b_late_ps"]) == pytest.approx(late_ps, abs=0.01)
+
+
+@pytest.mark.parametrize("early_s, late_s, drift_s_per_v", [
+    (-1e-12, 15e-12, -3e-10), (6e-12, float("nan"), -3e-10), (6e-12, 15e-12, float("inf"))])
+def test_supply_step_refuses_bad_inputs(early_s, late_s, drift_s_per_v):
+    with pytest.raises(ModelError):
+        model.supply_step_tolerated_v(early_s, late_s, drift_s_per_v)
+
+
 # RECEIVER
 
 def _centre_codes(link):
