@@ -69,6 +69,47 @@ Forwarded clock
      - ``ckp`` follows ``in`` and ``ckn`` is its complement, both sized for two
        slicers and the divider.
 
+The three blocks are untracked delay, because the data path has no copy of
+them. Once the codes are trained, a change of their delay with supply or
+temperature moves both slicers' sampling instants together inside the eye. The
+blocks bench prints the path and its drift from the schematic, and from the link
+model how far the instants may move at the trained codes before the estimate at
+1e-15 fails.
+
+.. list-table:: Clock path figures of the blocks bench
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Meaning
+   * - ``clock_path_ps``
+     - schematic
+     - ``ck8`` to ``ckp`` at the trained trim code
+   * - ``clock_path_drift_ps_per_10mv``
+     - schematic
+     - its change for 10 mV more on vdd_rx, from runs at ±10 mV
+   * - ``model_drift_tolerance_a_early_ps``, ``..._late_ps``, and for ``b``
+     - model
+     - shift of that slicer's instant at which the estimate fails at its trained
+       reference, each way; zero both ways when it fails unmoved
+   * - ``model_drift_tolerance_early_ps``, ``model_drift_tolerance_late_ps``
+     - model
+     - the smaller of the two slicers each way, which the lane tolerates
+   * - ``model_supply_rise_tolerated_mv``, ``model_supply_fall_tolerated_mv``
+     - model, schematic
+     - vdd_rx step after training that the path drift keeps within the lane's
+       tolerance
+
+The slow corners tolerate least. On the block runs and trained codes of the
+sign-off run of commit 1a905af, the lane trained at ss tolerates 6.65 ps early
+and 12.82 ps late, and the lane trained at ss_cold 8.37 ps early and 14.18 ps
+late (model). The path moves 22.1 ps from ss_cold to ss at one code (schematic,
+path runs of the receive clock notes) and 2.2 to 2.7 ps per 10 mV of vdd_rx
+(schematic, blocks bench of that run). A trained lane therefore tolerates
+neither a change of temperature across the range nor the whole supply range at
+the slow corners, and it must be retrained after a temperature change. The
+figures of every corner are given in the datasheet (Drift after training).
+
 Receive half
 ------------
 

@@ -184,9 +184,8 @@ Margins that move by more than a tenth with doubled wire loads:
 - The clock path at ss grows by 80 ps (29 %), because every trim and buffer node
   carries twice its wire, and training takes trim code 43 in place of 20 to put
   the slicer clocks back in the eye. Its drift per 10 mV grows from 2.2 to 3.8 ps,
-  so the 22 ps that the path moves from ss_cold to ss at one code grows too. A
-  trained lane holds its codes only while the supply and temperature stay within
-  what the eye width leaves, and the pending list keeps the drift open.
+  so the 22 ps that the path moves from ss_cold to ss at one code grows too. What
+  a trained lane tolerates is given under Drift after training below.
 - Slicer B at ss loses 12 % of its margin to ones (88.4 to 77.8 mV), 10 % of its
   height (189.9 to 170.5 mV) and 11 % of its width (0.636 to 0.569 UI), still above
   the 120 mV and 0.55 UI rows. The doubled pad and line loads slow the follower's
@@ -205,6 +204,93 @@ Margins that move by more than a tenth with doubled wire loads:
 
 No doubled-load figure misses a binding row. Every other margin moves by less
 than a tenth.
+
+Drift after training
+~~~~~~~~~~~~~~~~~~~~
+
+The receive clock path (``clock_rx``, ``delay_trim``, ``clock_buf``) has no copy in
+the data path, so any change of its delay after training moves both slicers'
+sampling instants together inside the eye. We take the tolerance from the link
+model. At the trained trim and reference codes both instants are moved early and
+late until the estimate at 1e-15 (2 mV and 0.5 ps rms) no longer holds at the
+trained references, and the lane tolerates the smaller shift of the two slicers
+each way. The path speeds up with supply, so a vdd_rx rise after training moves
+the instants early and a fall moves them late. Warming moves them late.
+
+The tolerances are computed with the link model of commit 4ebc387 on the block
+runs and trained codes of the sign-off run of commit 1a905af, which gave the same
+codes, model eyes and clock path figures as the CI run of the table above. The
+blocks bench at tt on commit 4ebc387 (run ``drift_blocks_tt``) printed the same
+tt figures end to end. The supply steps combine these tolerances with the drift
+per 10 mV of the table above.
+
+.. list-table:: Shift of the sampling instants that the trained lane tolerates
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ss, doubled loads
+   * - Early, slicer A, B (ps)
+     - model
+     - 16.52, 16.48
+     - 6.65, 7.21
+     - 8.37, 8.87
+     - 23.86, 24.14
+     - 6.57, 8.09
+   * - Late, slicer A, B (ps)
+     - model
+     - 20.00, 19.15
+     - 13.38, 12.82
+     - 14.68, 14.18
+     - 20.24, 19.96
+     - 12.69, 11.76
+   * - Lane, early and late (ps)
+     - model
+     - 16.48, 19.15
+     - 6.65, 12.82
+     - 8.37, 14.18
+     - 23.86, 19.96
+     - 6.57, 11.76
+   * - vdd_rx rise and fall after training (mV)
+     - model, schematic
+     - 56.4, 65.5
+     - 30.5, 58.8
+     - 31.1, 52.7
+     - 195.6, 163.6
+     - 17.5, 31.3
+
+The drift between the corners comes from the schematic. The path runs of the
+receive clock notes (``p_ss_path_c40_dv+0_w1`` and ``p_ss_cold_path_c40_dv+0_w1``)
+give 22.1 ps from ss_cold to ss at code 40. In the block runs of the sign-off run
+above the sampling instant moves against the data by 24.4 ps late at the code
+trained at ss_cold (32) and by 21.3 ps early at the code trained at ss (20).
+
+The trained lane does not tolerate these:
+
+- A change of temperature across the range. Warming from ss_cold to ss moves
+  the instants 22 to 24 ps late, where the lane trained at ss_cold tolerates
+  14.18 ps, and cooling from ss to ss_cold moves them 21 ps early, where the lane
+  trained at ss tolerates 6.65 ps. On the model of the other corner the ss_cold codes
+  leave the ss instants 1.8 ps inside the edge of the opening and the ss codes
+  leave the ss_cold instants 0.2 to 0.9 ps inside it, both less than the 4.0 ps
+  that the random jitter takes at 1e-15, so the estimate fails either way. The
+  lane must be retrained after a temperature change. Read linearly, which no run
+  checks, the drift at the trained codes allows about 30 °C of cooling after
+  training at ss and about 60 °C of warming after training at ss_cold.
+- The whole supply range at the slow corners. A lane trained at ss or ss_cold
+  tolerates a vdd_rx rise of about 30 mV, less than the 70 mV from 0.665 to
+  0.735 V, and with doubled loads at ss only 17.5 mV. At tt and ff the whole
+  range of ±5 % is tolerated.
+- Supply and temperature drift together. Their shifts add, and the figures above
+  each assume the other stays as it was at training.
+
+The supply steps cover the clock path from ``ck8`` to ``ckp`` alone. The slicer's
+own clock-to-sample delay on vdd_rx is not in them. The pending list keeps the
+drift open.
 
 Other rows
 ----------

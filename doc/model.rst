@@ -160,6 +160,8 @@ lies between the crossing and one UI after it.
      - phase, reference and width of the widest worst-case opening
    * - ``eye_estimate(model, slicer, trim_code, ref_code, noise_v_rms=2e-3, jitter_s_rms=0.5e-12, ber=1e-15)``
      - ``Estimate`` of one slicer
+   * - ``drift_tolerance(model, slicer, trim_code, ref_code, noise_v_rms=2e-3, jitter_s_rms=0.5e-12, ber=1e-15)``
+     - ``DriftTolerance`` of one slicer, ``early_s`` and ``late_s``
 
 Peak distortion
 ---------------
@@ -231,6 +233,28 @@ chosen by ``worse`` as the narrower eye at the BER and, on a tie, the lower one.
 bathtubs at a corner into ``doc/plots/bathtub_<corner>.png`` (600 by 400
 pixels). Without codes it takes the trim code nearest the centre of the widest
 worst-case opening and each slicer's reference code nearest its middle.
+
+Drift tolerance
+---------------
+
+The receive clock path has no copy in the data path, so a drift of its delay
+after training moves both slicers' sampling instants by the same time.
+``drift_tolerance`` gives how far one slicer's instant may move early and late
+at its trained trim and reference codes before the estimate at the BER fails.
+The estimate holds at a phase when the worst-case margin stays above ``q
+sigma_v`` for ``q sigma_t`` either side, the rule of the bathtub. Around the
+trained phase that leaves the run where the margin exceeds ``q sigma_v``, less
+``q sigma_t`` at each end, and the tolerance each way is the distance from the
+trained phase to that end. When the estimate fails at the trained phase itself,
+the tolerance is zero both ways. Otherwise the two add up to the slicer's
+width at the BER.
+
+``lane_drift_tolerance`` takes the smaller early and the smaller late figure of
+the two slicers, which may come from different slicers.
+``supply_step_tolerated_v(early_s, late_s, drift_s_per_v)`` turns them into the
+vdd_rx rise and fall after training that a clock path drift of
+``drift_s_per_v`` leaves within them. A path that speeds up with supply moves
+the instants early as the supply rises, so a rise spends the early tolerance.
 
 Receiver for training
 ---------------------
@@ -354,6 +378,17 @@ and coupled pulses of a few tens of mV.
      - analytic width and height; twice the noise or the jitter shows
    * - worse slicer
      - unequal widths and equal widths with unequal heights, both orders
+   * - drift tolerance on ramp edges
+     - analytic distance from the sampling phase to each end of the held run,
+       off-centre so that early and late differ by more than twice, for both
+       slicers and with twice the noise or the jitter; zero both ways where the
+       phase lies within the jitter's reach of the edge or the reference is
+       outside the eye; bad slicer, codes, noise, jitter or BER raise
+   * - lane tolerance and supply step
+     - the smaller figure each way from different slicers, in both orders;
+       the supply rise spends the early tolerance for a negative drift and the
+       late one for a positive drift; the blocks bench prints the analytic
+       figures
    * - garbled corner data
      - each case in the list above raises
    * - too-closed channel
