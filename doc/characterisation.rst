@@ -48,7 +48,7 @@ take their timing from them.
      - TX top with its bytes held at zero
      - the first ``tx_ck2`` edge after the divider release
    * - references
-     - ``ref_ladder`` with 20 uA into ``iref`` and both slicers on its outputs
+     - ``ref_ladder`` with both slicers on its outputs
      - ``ref_a`` and ``ref_b`` at every code
    * - trim sweep
      - the whole clock path with its loads, every eighth code from 0 to 80 in one

@@ -42,9 +42,6 @@ ports that cross between the dies and the logic are these.
    * - ``rx_pad``, ``rxclk_pad``
      - in, RX
      - data and clock lines at the far end
-   * - ``iref``
-     - in, RX
-     - 20 µA reference current of the reference ladder
    * - ``ref_a[5:0]``, ``ref_b[5:0]``, ``trim[79:0]``
      - in, RX
      - trained reference codes of both slicers and the thermometer trim code

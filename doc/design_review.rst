@@ -400,3 +400,72 @@ notes Crossed corners.
      - The bench input carries the pad, ``120f*cap_scale``. No circuit changed.
      - Deserialiser bench at the crossing and at ss and ff.
      - yes
+
+Review of the divider ladder and the centring of cut runs
+---------------------------------------------------------
+
+The offset testbench missed the residual offset at tt and ff because clean runs
+of reference codes were cut by the ends of the ladder. The change (the ladder a
+divider of vdd_rx without the current mirror, and a reference run cut by an end
+centred on the longer run of the two slicers) was given to a reviewer who had no
+part in it, with the specification, the plan and the change, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - V1
+     - The two sweeps finish up to 31 words apart, because each first walks to
+       its nearer end. A sweep that read the other slicer's run length when it
+       finished could take a run still being counted (two codes short at tt).
+     - medium
+     - Each sweep waits after measuring its last code until the other has
+       measured its own, and only then chooses its code and judges its margin.
+       The reference step ends when both references have settled.
+     - Icarus bench of both sweeps started at codes 0 and 32 and the reverse,
+       with the run cut on the sweep that ends first and on the one that ends
+       last.
+     - yes (``code_sweep_pair_tb``)
+   * - V2
+     - A cut run's centre rests on three window edges (its inner edge and both
+       edges of the other run) against two for a whole run, and a 16-word
+       window passes up to 2.6 codes beyond a clean edge at tt.
+     - medium
+     - None in the logic. The offset testbench shows whether the residual
+       stays within the limit.
+     - Offset testbench at every corner, each residual near the worst taken on
+       the slicer's own eye.
+     - yes
+   * - V3
+     - With both runs cut at code 0 (offsets of +72 and +65 mV at tt) the
+       longer run is only a lower bound of the eye height, and both thresholds
+       land about 19 mV above the centre.
+     - low
+     - None. It needs both offsets above about 61 mV, roughly 1e-4 of lanes,
+       and seeds 1 to 32 hold no such pair. The logic notes state the bound.
+     - Icarus bench case with both runs cut.
+     - partly (no cocotb case on the link model)
+   * - V4
+     - The reference now follows vdd_rx (about 0.25 mV per mV at the tt eye
+       centre), while the ones follow vdd_tx on the other die and the zeros
+       vss.
+     - low
+     - The datasheet states the reference's move per 10 mV of vdd_rx next to
+       the clock path's drift.
+     - Divider ratio, stated in the datasheet.
+     - yes
+   * - V5
+     - Settling after a code step is set by the selector tree (about 22 kohm
+       with 48 fF), not by the ladder, and a step of tree A moves ref_b by
+       1.8 mV at B's sampling edges for about 2 ns.
+     - low
+     - None. The error is 0.3 mV at ss 3 ns after a 31 to 32 step, when the
+       window starts counting.
+     - Ladder run at ss stepping one tree, outside CI.
+     - yes

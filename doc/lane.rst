@@ -35,7 +35,7 @@ The bench around the slice holds:
 - the RX divider reset on its own node, released midway between a ``ckp`` rising
   edge and the ``ckn`` rising edge after it, at the instant that the model gives
   for the trained trim code, exactly as the model's divider-reset step does,
-- 20 uA into ``iref`` and the trained codes on kit tie cells,
+- the trained codes on kit tie cells,
 - two aggressor lines, each with its own predriver and driver copy, driven by
   PRBS7 patterns of different seeds through kit inverters,
 - the logic (``prbs9_gen``, ``ser16to8`` and ``des8to16`` at the trained slip) in

@@ -303,7 +303,8 @@ inside the eye, and no step before the word boundary relies on the slip.
    * - reference
      - 3
      - Each reference sweeps its 64 codes on its own checker, both in
-       parallel, and keeps the middle of its longest clean run.
+       parallel, and keeps the middle of its longest clean run. A run cut by
+       an end of the ladder is centred on the longer run of the two.
      - 1300
      - 1690
      - 1293
@@ -382,6 +383,20 @@ most half the range. Each keeps the longest clean run in sweep order, and a
 run that touches an end of the sweep counts by its observed length. A trim run
 that touches an end is flagged in the STATUS register. The chosen code is the
 lower middle of the run.
+
+The reference sweeps wait for each other before they choose. A slicer whose
+offset puts its threshold inside the eye at code 0 (or code 63) sees a run cut
+by the ladder, and the middle of that run lies off the eye centre by half the
+part cut away. Both slicers sample the same line at the same trim, so their
+eyes are equally high in codes within a few percent, and the longer of the two
+runs gives that height. A run that touches one end of the ladder, and is
+shorter than the other slicer's, is then centred half that length from its
+inner edge. With both runs cut the longer one is only a lower bound of the eye
+height, and both choices can lie off their centres. The ladder reaches above
+the eye at every corner, so in practice only runs cut at code 0 occur, by
+slicers whose offset exceeds the lowest clean threshold (about 30 mV at tt and
+ff). A whole run keeps its middle, and the margin rule is applied to the code
+chosen.
 
 The divider-reset step raises a request that ``divider_reset`` takes in the
 TX domain. It drives ``rx_div_rst`` high for 4 ``tx_ck1`` cycles, waits 4
@@ -600,6 +615,13 @@ test, built from the transition matrix of ``stolvo/prbs.py``.
    * - unknown outputs after reset
      - RTL, Icarus, ``logic_reset_tb``
      - 0 in 400 checks of every output (200 cycles of each 2 GHz clock, every register address), and 54744 unknown bits when reset is skipped
+   * - both reference sweeps, started at codes 0 and 32 and the reverse, each
+       clean over a set band of codes
+     - RTL, Icarus, ``code_sweep_pair_tb``
+     - whole runs keep their middles. A run cut at code 0 or 63 is centred half
+       the other slicer's length from its inner edge, whichever sweep ends first.
+       With both cut the longer run sets the height, a centre below the ladder
+       fails the margin, and a slicer never clean fails alone
    * - training on an ideal loopback
      - RTL, Icarus, ``training_tb``
      - lock, trim 42, ref_a 30 and ref_b 40 (the middles of the set windows), 200 of 200 words aligned after lock, no error, no code step above one

@@ -16,7 +16,7 @@ threshold with no second supply. The receiver is unterminated.
  ser8to4 (latches, 2 GHz I/Q) -> 4 x 4 Gb/s                   deser1to4 x2 (4 and 2 GHz)
    | retiming on the quarter-rate phases                        ^ 2 x 8 Gb/s
  mux4to1 -> 16 Gb/s                                           slicer A (rising)  slicer B (falling)
-   | predriver -> driver_nn -> pad == 2 mm line == pad -------> rx pad ^ ref_ladder (iref)
+   | predriver -> driver_nn -> pad == 2 mm line == pad -------> rx pad ^ ref_ladder (vdd_rx divider)
                                      (two switching neighbours)
  ck8 -> predriver -> driver_nn -> pad == 2 mm line == pad -> clock_rx -> delay_trim -> clock_buf
                                      (shielded)                                       -> clkdiv_rx
