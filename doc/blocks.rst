@@ -131,10 +131,11 @@ Receive half
        ``ref`` on the rising edge of ``ck`` and holds the decision on ``q``
        until the next one.
    * - ref_ladder
-     - ``iref a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 ref_a ref_b vdd vss``
-     - ``iref`` (20 uA into the mirror) sets a 64-tap ladder of about 0.4 V
-       span at tt. Two 6-bit transmission-gate trees select ``ref_a`` and
-       ``ref_b``, each with its decoupling capacitor. Code 0 is the lowest tap.
+     - ``a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 ref_a ref_b vdd vss``
+     - Resistor divider of ``vdd`` with 63 taps from 0.0108 to 0.680 of the
+       supply (7.56 mV steps at tt). Two 6-bit transmission-gate trees select
+       ``ref_a`` and ``ref_b``, each with its decoupling capacitor. Code 0
+       selects ``vss``.
    * - deser1to4
      - ``d c4 c4b c2 c2b q0 q1 q2 q3 vdd vss``
      - One slicer's 8 Gb/s stream into four 2 Gb/s outputs, all changing

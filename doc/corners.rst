@@ -298,6 +298,8 @@ Slicer and reference ladder
 Runs CORNER/sampler, with ff_hot_low kept as ``ff_hot_low/sampler_guard``. The
 runs at ff_hot_low, ff_hot_high and ss_passives_low used the deck before its
 input-step guard was fixed, so they printed no input capacitance (Failures).
+All of these sampler figures were taken with the earlier, current-fed ladder,
+before it became a divider of ``vdd``.
 
 .. list-table::
    :header-rows: 1

@@ -2,19 +2,21 @@ Offset testbench
 ================
 
 Each slicer has an input-referred offset from the threshold mismatch of its
-devices, and the reference ladder moves with the mismatch of its mirror. The
-reference search of the training logic sets each slicer's reference on its own
-checker, so what is left after training is the distance from the slicer's
-threshold (reference plus offset) to the centre of its own eye. The offset
-testbench measures that residual on fixed mismatch samples. It is the bench
-``offset`` of ``signoff/stolvo.toml`` (``python3 -m stolvo.offset``) and
-prints the figures of the rows ``slicer_offset`` and ``offset_samples``.
+devices. The resistors of the reference ladder are ideal and carry no
+mismatch, so the only mismatch of the ladder is in its selector trees and
+their inverters. The reference search of the training logic sets each
+slicer's reference on its own checker, so what is left after training is the
+distance from the slicer's threshold (reference plus offset) to the centre of
+its own eye. The offset testbench measures that residual on fixed mismatch
+samples. It is the bench ``offset`` of ``signoff/stolvo.toml``
+(``python3 -m stolvo.offset``) and prints the figures of the rows
+``slicer_offset`` and ``offset_samples``.
 
 Mismatch
 --------
 
 Every FinFET of both slicers, of the clock buffer and of the reference ladder
-(mirror and selector trees) gets the BSIM-CMG instance parameter
+(selector trees and their inverters) gets the BSIM-CMG instance parameter
 ``delvtrand``, drawn from a normal distribution with a sigma of
 ``vt_sigma_fin / sqrt(nfin)``. ``vt_sigma_fin`` is read from the corner's
 parameters (``SIGNOFF_VT_SIGMA_FIN``, 25 mV at every corner of the
@@ -44,13 +46,14 @@ All three runs use the corner's header and netlist and one thread each.
      - What it gives
    * - taps
      - The operating point of every seed's ladder and of one without mismatch,
-       three ladders per deck, with 20 uA into ``iref``, the code lines driven
-       by kit inverters and both outputs loaded by that seed's slicers (clock
-       tied low). Every ladder node is read, and each tree's selected output
-       (``ref_a`` at code 32, ``ref_b`` at code 31) less its tap is added to all
-       of that tree's codes. This drop is the leakage of the trees and stays
-       below 80 uV. The ladder without mismatch must agree with the block
-       run's reference table, and the bench prints how closely.
+       three ladders per deck on ``vdd_rx``, the code lines driven by kit
+       inverters and both outputs loaded by that seed's slicers (clock tied
+       low). Every ladder node is read, with ``vss`` as the level of code 0,
+       and each tree's selected output (``ref_a`` at code 32, ``ref_b`` at
+       code 31) less its tap is added to all of that tree's codes. This drop
+       is the leakage of the trees and stays below 80 uV. The ladder without
+       mismatch must agree with the block run's reference table, and the
+       bench prints how closely.
    * - spacing
      - One transient of every seed's clock buffer and one without mismatch,
        each driven from the same 8 GHz source through two bench inverters and

@@ -60,12 +60,49 @@ before training, while the gate stays well under the 1 fF target. The tail has
 Reference ladder
 ----------------
 
-The 20 uA that the bench forces into ``iref`` flows into a diode-connected
-NMOS, is mirrored into a diode-connected PMOS and leaves a PMOS three times as
-wide as 60 uA into the top of the ladder. The ladder has 64 segments of 104 ohm
-from ``vss``, so tap k sits (k+1) steps of 6.25 mV above ground at tt and code
-63 is near 0.4 V. The step scales with ``res_scale`` and with the mirror
-current, so it grows to about 7 mV at ss and falls to 5.5 mV at ff.
+The ladder is a resistor divider of ``vdd``. ``Rtop`` (3730 ohm) runs from
+``vdd`` to tap 63, and 63 resistors of 126 ohm run from tap 63 down to
+``vss``, the last one between tap 1 and ``vss``. Code 0 selects ``vss``
+itself. Tap k therefore sits at k x 126 / 11668 of ``vdd``, and tap 63 at
+0.680 of ``vdd``. Every resistor follows ``res_scale``, so the taps keep their
+fractions of the supply at every corner and only the current changes. The
+table gives the ideal values, which the sampler testbench matches within
+0.03 mV at tap 1 and 0.2 mV at tap 63 (Results).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vdd`` (V)
+     - Step (mV)
+     - Tap 63 (mV)
+     - Current (uA)
+   * - tt
+     - 0.700
+     - 7.56
+     - 476
+     - 60.0
+   * - ss, ss_cold
+     - 0.665
+     - 7.18
+     - 452
+     - 47.5
+   * - ff
+     - 0.735
+     - 7.94
+     - 500
+     - 78.7
+
+The earlier ladder was fed by a 1:3 mirror of a 20 uA reference current, so
+its span followed ``res_scale`` and the mirror's mismatch (19 percent of
+current, one sigma). At ff it topped out at 350 mV, below the 406 mV top of
+the worst-case eye, and with mismatch the top code lay anywhere from 288 to
+553 mV at tt. A slicer's clean run of reference codes could then be cut by
+the end of the ladder, and the reference search centred such a run away from
+the eye centre (Failures, Reference runs cut by the end of the ladder).
+``Rtop`` is chosen so that tap 63 lies 94 mV above the top of the ff eye, more
+than the largest slicer offset (about 60 mV at tt). The resistors are ideal
+elements and carry no mismatch.
 
 Each reference is selected by a binary tree of transmission gates, six levels
 deep, with bit 0 at the taps and bit 5 at the output. The complements of the
@@ -79,9 +116,6 @@ capacitor of 40 fF.
    * - Port
      - Direction
      - Function
-   * - ``iref``
-     - in
-     - 20 uA into the block
    * - ``a0`` to ``a5``
      - in
      - code of ``ref_a``, ``a0`` the LSB
@@ -93,7 +127,7 @@ capacitor of 40 fF.
      - selected taps, each with its decoupling capacitor
    * - ``vdd``, ``vss``
      - supply
-     -
+     - ``vdd`` also feeds the divider
 
 Testbench
 ---------
@@ -138,6 +172,9 @@ The figures are the following.
   two slicers.
 - ``energy_per_decision_fj`` is the energy drawn from the supply of slicer A
   over seven decisions, divided by seven.
+- ``tap1_mv``, ``tap32_mv`` and ``tap63_mv`` are ladder nodes at the
+  operating point. ``ladder_current_ua`` is the current through ``Rtop`` and
+  ``tap63_fraction_of_vdd`` is tap 63 divided by ``vdd``.
 - ``ref_settle_ns`` is the time at which ``ref_a`` last enters 1 mV of its
   final value when every node starts from ground, with the clocks stopped.
 
@@ -145,7 +182,8 @@ Results
 -------
 
 The figures below come from the schematic, from runs of the sampler testbench
-at each corner with code 32.
+with code 32 at commit ``bffdfbd`` (``make locked-sampler-tt``, and likewise
+``-ss``, ``-ss_cold`` and ``-ff``).
 
 .. list-table::
    :header-rows: 1
@@ -164,28 +202,28 @@ at each corner with code 32.
      - 1
    * - ck to q, 2 mV (ps)
      - ``ck_to_q_2mv_ps``
-     - 33.2
-     - 53.3
-     - 44.6
-     - 24.4
+     - 33.6
+     - 53.4
+     - 44.7
+     - 24.7
    * - ck to q, 20 mV (ps)
      - ``ck_to_q_20mv_ps``
-     - 26.8
+     - 27.1
      - 39.6
      - 35.9
-     - 19.7
+     - 19.9
    * - ck to q, 200 mV (ps)
      - ``ck_to_q_200mv_ps``
-     - 23.5
+     - 24.2
      - 34.8
-     - 32.6
-     - 16.8
+     - 32.7
+     - 17.6
    * - reference ripple, peak to peak (mV)
      - ``kickback_ref_mv``
-     - 3.6
+     - 3.4
      - 2.6
      - 2.6
-     - 5.3
+     - 4.6
    * - reference error at sampling edges (mV)
      - ``ref_error_at_sample_mv``
      - 0.20
@@ -194,58 +232,58 @@ at each corner with code 32.
      - 0.24
    * - reference shift with the clock running (mV)
      - ``ref_shift_mv``
-     - -0.99
-     - -0.59
+     - -0.86
+     - -0.60
      - -0.38
-     - -1.86
+     - -1.43
    * - input capacitance (fF)
      - ``input_cap_ff``
-     - 0.33
+     - 0.30
      - 0.38
      - 0.36
-     - 0.26
+     - 0.24
    * - energy per decision (fJ)
      - ``energy_per_decision_fj``
-     - 3.86
+     - 3.80
      - 3.74
      - 3.29
-     - 4.41
-   * - tap of code 0 (mV)
-     - ``tap0_mv``
-     - 6.29
-     - 7.04
-     - 6.89
-     - 5.48
+     - 4.27
+   * - tap of code 1 (mV)
+     - ``tap1_mv``
+     - 7.56
+     - 7.15
+     - 7.18
+     - 7.94
    * - tap of code 32 (mV)
      - ``tap32_mv``
-     - 207.6
-     - 231.8
-     - 227.3
-     - 180.7
+     - 241.8
+     - 229.4
+     - 229.8
+     - 254.0
    * - tap of code 63 (mV)
      - ``tap63_mv``
-     - 402.6
-     - 450.0
-     - 440.9
-     - 350.4
-   * - ladder current (uA)
+     - 476.2
+     - 452.2
+     - 452.4
+     - 500.0
+   * - ladder current through ``Rtop`` (uA)
      - ``ladder_current_ua``
-     - 60.4
-     - 56.3
-     - 55.1
-     - 65.7
-   * - mirror headroom, vdd less tap 63 (mV)
-     - ``mirror_headroom_mv``
-     - 297
-     - 215
-     - 224
-     - 385
+     - 60.0
+     - 47.5
+     - 47.5
+     - 78.7
+   * - tap 63 as a fraction of ``vdd``
+     - ``tap63_fraction_of_vdd``
+     - 0.6803
+     - 0.6800
+     - 0.6803
+     - 0.6803
    * - reference settling from ground to 1 mV (ns)
      - ``ref_settle_ns``
-     - 4.0
-     - 6.1
-     - 6.0
-     - 2.1
+     - 3.8
+     - 5.6
+     - 5.4
+     - 2.5
 
 The delay for a 20 mV input at ss is 39.6 ps, just inside the 40 ps allowed.
 A 2 mV input takes up to 53 ps at ss. The slicer stays sensitive to its input
@@ -254,14 +292,15 @@ falling edge of ``ck``. In the trained eye the input is tens of millivolts from
 the reference at the sampling edge and the decision is made well before the
 next bit arrives.
 
-Once the clocks run, the reference settles 0.4 to 1.9 mV below its
+Once the clocks run, the reference settles 0.4 to 1.4 mV below its
 operating-point value. The shift is the same for every decision and the
 reference search absorbs it. The part that changes from one decision to the
 next stays below 0.25 mV at every corner.
 
 Each bit is decided once, by one of the two slicers, so the slicers use about
-3.9 fJ per bit at tt, not counting the clock buffers that drive ``ck``. The
-ladder with its mirror draws 80 uA, or 3.5 fJ per bit at 16 Gb/s.
+3.8 fJ per bit at tt, not counting the clock buffers that drive ``ck``. The
+ladder draws about 60 uA from ``vdd`` at tt, or 2.6 fJ per bit at 16 Gb/s
+(3.6 fJ at ff, where it draws 79 uA at 0.735 V).
 
 Open points
 -----------
@@ -269,7 +308,7 @@ Open points
 - Mismatch is not simulated here. On the offset testbench the input-referred
   offset of the whole slicer has a sigma of 22 to 23 mV at tt and ss (schematic,
   64 slicers), against the 14 mV of the input pair alone.
-- From ground the references settle in about 6 ns at the slow corners, a
+- From ground the references settle in 5.4 to 5.6 ns at the slow corners, a
   little longer than the 5 ns of lane start-up. A lane transient that starts
   from its operating point has the references settled from the first step.
 - The measurements are made in the control language of the deck and have no
