@@ -1,28 +1,31 @@
 .subckt clock_buf in ckp ckn vdd vss
 
+* The path devices are slvt. Their larger overdrive cuts the share of the slicer clock spacing
+* that follows threshold mismatch, and shortens the clock path.
+
 * INPUT
-Nsplit_p split in vdd vdd pmos_lvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=2.7e-07 pdej=2.7e-07 $ one fin above the nmos, so ckn rises one UI after ckp at every corner
-Nsplit_n split in vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives both branches, about 2 fF
+Nsplit_p split in vdd vdd pmos_slvt l=20n nfin=15 asej=1.093e-14 adej=1.093e-14 psej=8.1e-07 pdej=8.1e-07 $ sets the ckn edge against the slope of in, the largest input that the trim output drives in time
+Nsplit_n split in vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ three fins under the pmos, which centres the spacing over the corners
 
 * TRUE BRANCH
 * An always-on transmission gate takes the place of the inverter in the other branch, so both
 * branches have two stages and track over the corners.
-Npass_n split vdd true_mid vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ matches the delay of complement_inv at tt
-Npass_p split vss true_mid vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ matches the delay of complement_inv at tt
-Ntrue_p ckp true_mid vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ one slicer, the divider and 3 fF of wire in about 8 ps
-Ntrue_n ckp true_mid vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ one slicer, the divider and 3 fF of wire in about 8 ps
+Npass_n split vdd true_mid vss nmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ matches the delay of complement_inv
+Npass_p split vss true_mid vdd pmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ matches the delay of complement_inv
+Ntrue_p ckp true_mid vdd vdd pmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ one slicer, the divider and 3 fF of wire in about 5 ps
+Ntrue_n ckp true_mid vss vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ same as true_p
 
 * COMPLEMENT BRANCH
-Ncomplement_inv_p complement_mid split vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ same gate load on split as the pass gate
-Ncomplement_inv_n complement_mid split vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ same gate load on split as the pass gate
-Ncomplement_p ckn complement_mid vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ same as the true output
-Ncomplement_n ckn complement_mid vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ same as the true output
+Ncomplement_inv_p complement_mid split vdd vdd pmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ same gate load on split as the pass gate
+Ncomplement_inv_n complement_mid split vss vss nmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ same gate load on split as the pass gate
+Ncomplement_p ckn complement_mid vdd vdd pmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ same as the true output
+Ncomplement_n ckn complement_mid vss vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ same as the true output
 
 * CROSSING KEEPERS
-Nkeep_true_p ckp ckn vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a quarter of the output, pulls the crossing to mid-swing without fighting it
-Nkeep_true_n ckp ckn vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a quarter of the output
-Nkeep_complement_p ckn ckp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a quarter of the output
-Nkeep_complement_n ckn ckp vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a quarter of the output
+Nkeep_true_p ckp ckn vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ a quarter of the output, pulls the crossing to mid-swing without fighting it
+Nkeep_true_n ckp ckn vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ a quarter of the output
+Nkeep_complement_p ckn ckp vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ a quarter of the output
+Nkeep_complement_n ckn ckp vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ a quarter of the output
 
 * WIRE LOADS
 Cw_split split vss {0.15f*cap_scale*wire_scale}
