@@ -4,7 +4,7 @@
 * that follows threshold mismatch, and shortens the clock path.
 
 * INPUT
-Nsplit_p split in vdd vdd pmos_slvt l=20n nfin=15 asej=1.093e-14 adej=1.093e-14 psej=8.1e-07 pdej=8.1e-07 $ sets the ckn edge against the slope of in, the largest input that the trim output drives in time
+Nsplit_p split in vdd vdd pmos_slvt l=20n nfin=15 asej=1.093e-14 adej=1.093e-14 psej=8.1e-07 pdej=8.1e-07 $ sets the spacing from the slope of in, and more fins slow that slope for no gain
 Nsplit_n split in vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ three fins under the pmos, which centres the spacing over the corners
 
 * TRUE BRANCH
@@ -12,7 +12,7 @@ Nsplit_n split in vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 
 * branches have two stages and track over the corners.
 Npass_n split vdd true_mid vss nmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ matches the delay of complement_inv
 Npass_p split vss true_mid vdd pmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ matches the delay of complement_inv
-Ntrue_p ckp true_mid vdd vdd pmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ one slicer, the divider and 3 fF of wire in about 5 ps
+Ntrue_p ckp true_mid vdd vdd pmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ wide so that mismatch moves ckp little, 6 ps edges into one slicer, the divider and 3 fF at tt
 Ntrue_n ckp true_mid vss vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ same as true_p
 
 * COMPLEMENT BRANCH

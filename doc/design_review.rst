@@ -336,10 +336,13 @@ and the plan, before it was built.
      - high
      - The duty error is removed at its source by the anti-phase chains, and
        the clock_buf splitter PMOS goes from 4 to 5 fins. The spacing rests on
-       matching, with no loop that senses it.
+       matching, with no loop that senses it. Under mismatch it reached 3.2 ps
+       at ss, so clock_buf became slvt at three times the width, with 15 over
+       12 fins in the splitter.
      - 81-code sweeps at ss, ss_cold and ff, path runs at every corner; the
-       blocks bench prints the spacing at the trained code.
-     - yes (mismatch not run)
+       blocks bench prints the spacing at the trained code; the offset bench
+       gives -1.04 to +1.40 ps over 32 seeds at every corner.
+     - yes
    * - L1.3
      - The drift from ss_cold to ss at one code (22 ps with the built path)
        exceeds the 15.8 ps that the slow-corner time budget leaves after

@@ -140,8 +140,8 @@ Results
 The offsets, taps and clock shifts come from the schematic, and the trained
 codes and residuals from the logic on the link model of the corner. Each
 corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
-CORNER`` at commit ``fc96a11`` of this bench, on one core of a machine whose
-load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
+CORNER`` at commit ``7053543``, on one core of a machine shared with other
+runs, which inflates the CPU times.
 
 .. list-table::
    :header-rows: 1
@@ -152,14 +152,14 @@ load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
      - ss_cold
      - ff
    * - worst residual offset (mV), ``worst_mv``
-     - 23.4
+     - 26.3
      - 11.2
-     - 11.1
-     - 98.9
+     - 10.2
+     - 99.3
    * - slicer and seed of the worst
      - A, 2
-     - B, 17
-     - A, 11
+     - A, 25
+     - A, 18
      - A, 2
    * - samples
      - 32
@@ -167,20 +167,20 @@ load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
      - 32
      - 32
    * - offset sigma (mV)
-     - 22.2
-     - 22.8
-     - 20.6
-     - 27.1
+     - 22.1
+     - 22.7
+     - 20.5
+     - 29.1
    * - largest offset (mV)
-     - 59.5
-     - 61.5
      - 58.5
-     - 72.5
+     - 60.5
+     - 58.5
+     - 76.5
    * - reference of the threshold runs (mV)
-     - 167.7
-     - 170.0
-     - 156.7
-     - 119.4
+     - 168.3
+     - 170.8
+     - 157.6
+     - 102.1
    * - ladder without mismatch against the block run (mV)
      - 0.12
      - 1.13
@@ -192,29 +192,29 @@ load average stood between 10 and 14 on 8 cores, which inflates the CPU times.
      - 22
      - 37
    * - slicer clock spacing, min and max (ps)
-     - -0.74, 2.25
-     - -3.17, 1.47
-     - -2.70, 1.59
-     - -0.85, 1.04
+     - -0.16, 1.22
+     - -1.04, 0.85
+     - -0.42, 1.40
+     - 0.00, 1.03
    * - slicers measured again on their own eye
-     - 2
-     - 11
+     - 1
      - 14
+     - 24
      - 2
    * - CPU: taps, spacing, thresholds, training with residuals (s)
-     - 45, 27, 63, 127
-     - 41, 26, 65, 177
-     - 66, 25, 63, 180
-     - 57, 27, 64, 142
+     - 52, 31, 64, 129
+     - 49, 31, 72, 187
+     - 70, 32, 75, 201
+     - 63, 33, 67, 144
    * - CPU of the bench (s)
-     - 264
-     - 310
-     - 336
-     - 292
+     - 278
+     - 342
+     - 380
+     - 309
 
 The row ``slicer_offset`` is met at ss and ss_cold and missed at tt and ff.
-Every residual above 5.9 mV at tt and ff belongs to a slicer whose worst-case
-clean run of reference codes reaches code 0 or 63 (17 of the 64 slicers at tt,
+In the former runs at commit ``fc96a11``, with the same misses, every
+residual above 5.9 mV at tt and ff belongs to a slicer whose worst-case clean run of reference codes reaches code 0 or 63 (17 of the 64 slicers at tt,
 47 at ff), so the search centres a run cut by the end of the ladder. At ff the
 ladder tops out at 350 mV without mismatch while the worst-case eye reaches
 406 mV. The cause and the ways out are in the failure note on reference runs
@@ -223,13 +223,12 @@ residuals come from the reference step of 6 to 8 mV and from the 16-word
 windows of the search.
 
 The spacing of the slicer clocks is the block run's spacing at each trained
-trim plus the seed's clock shifts. Mismatch moves it by -1.3 to +1.7 ps at tt
-and by -1.9 to +2.7 ps at ss. At ss and ss_cold the spacing without mismatch is
-already -2.1 to -0.4 ps over the trim codes, so on some seeds the slicer clocks
-are up to 1.2 ps further from one UI apart than the 2 ps that one trim can
-serve.
+trim plus the seed's clock shifts. Mismatch moves it by -0.67 to +0.67 ps at
+tt and by -0.98 to +0.98 ps at ss, and without mismatch it lies between -1.20
+and +1.14 ps over the trim codes at every corner, so every seed keeps its
+slicer clocks within 1.4 ps of one UI.
 
-The bench takes 264 to 336 CPU seconds on this machine, against the 4 minutes
+The bench takes 278 to 380 CPU seconds on this machine, against the 4 minutes
 planned. Training takes about 3.7 s a seed for 3.6 us of simulated time, and
 the clean range behind each eye centre 2 to 3 s a slicer and trim code, which
 is why the slow corners, with more distinct trims and more slicers near the

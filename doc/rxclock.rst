@@ -89,13 +89,48 @@ Clock buffer
 ``clock_buf`` splits the trimmed clock into ``ckp``, which follows ``in``, and
 its complement ``ckn``. A first inverter ``split`` feeds both branches. The
 true branch then has an always-on transmission gate where the complement
-branch has an inverter, so both branches have two stages. ``ckn`` rises
-through the rising edge of ``split``, so the PMOS of ``split`` has five fins
-against four in the NMOS, which makes ``ckn`` rise one high time after ``ckp``
-within 0.6 ps at every corner (see the note on slicer clocks more than one UI
-apart through clock_buf). A pair of two-fin cross-coupled inverters between
-``ckp`` and ``ckn`` pulls the crossing to mid-swing. Each eight-fin output
-drives one slicer clock input, the divider and 3 fF of wire.
+branch has an inverter, so both branches have two stages. A pair of six-fin
+lvt cross-coupled inverters between ``ckp`` and ``ckn`` pulls the crossing to
+mid-swing. Each 24-fin output drives one slicer clock input, the divider and
+3 fF of wire.
+
+The spacing of the two slicer clocks sets the sizes. Every path device is slvt
+and about three times the width that the loads alone would need, because
+threshold mismatch in this block moves ``ckn`` against ``ckp`` directly. The
+PMOS of ``split`` has 15 fins against 12 in the NMOS, which centres the spacing
+over the corners (see the notes on slicer clocks more than one UI apart through
+clock_buf and on slicer clock spacing spread by mismatch).
+
+.. list-table:: Slicer clock spacing less one UI, ps (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - without mismatch, codes 0 to 80
+     - +0.45 to +1.10
+     - -1.20 to +0.67
+     - 0.00 to +1.14
+     - +0.22 to +1.01
+   * - 32 seeds at their trained trims
+     - -0.16 to +1.22
+     - -1.04 to +0.85
+     - -0.42 to +1.40
+     - 0.00 to +1.03
+
+The first row is from the trim sweeps of the blocks runs
+``spacing_blocks_CORNER`` (``--at wire_scale=1``), the second from the offset
+runs ``spacing_offset_CORNER``, both at commit ``7053543``. Mismatch alone
+moves the spacing by -0.98 to +0.98 ps at ss and -0.67 to +0.67 ps at tt.
+
+At one trim code ``ckp`` now arrives 4.6 to 4.9 ps earlier at tt, 7.4 to 8.7
+ps at ss and 2.1 to 2.9 ps at ff than with the former lvt buffer of five to
+eight fins, so training settles seven codes higher at ss and ss_cold and the path at the
+trained code stays as long as before. The buffer takes 0.0077 pJ per bit at
+tt against 0.0039 pJ per bit before, measured on its own supply in the spacing
+deck of the offset testbench (schematic).
 
 .. list-table:: Ports of clock_buf
    :header-rows: 1

@@ -22,3 +22,7 @@ Fix
 The PMOS of ``split`` now has five fins against four in the NMOS. clock_buf
 now adds 0.6 ps at ss, 0.3 ps at ss_cold, 0.2 ps at tt and 0.0 ps at ff to the
 spacing. Six fins overshot to -1.1 ps at ss.
+
+Mismatch later required every path device in slvt at three times the width
+(see the note on slicer clock spacing spread by mismatch). The same balance is
+now 15 fins in the PMOS of ``split`` against 12 in the NMOS.
