@@ -15,8 +15,9 @@ Cause
 -----
 
 We gave one device at a time a shift of one sigma in the spacing deck of the
-offset testbench and took the change of the spacing. Only the devices that make the rising edges of ``ckp`` and ``ckn``
-count, and at ss each of them moved the spacing by 0.3 to 0.45 ps.
+offset testbench and took the change of the spacing. Only the devices that
+make the rising edges of ``ckp`` and ``ckn`` count, and at ss each of them
+moved the spacing by 0.3 to 0.45 ps.
 
 .. list-table:: Spacing change for one sigma on one device, ss (schematic)
    :header-rows: 1
