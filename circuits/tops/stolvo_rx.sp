@@ -1,4 +1,4 @@
-.subckt stolvo_rx rx_pad rxclk_pad iref
+.subckt stolvo_rx rx_pad rxclk_pad
 + ref_a0 ref_a1 ref_a2 ref_a3 ref_a4 ref_a5 ref_b0 ref_b1 ref_b2 ref_b3 ref_b4 ref_b5
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9
 + trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
@@ -26,7 +26,7 @@ xbuf ckt ckp ckn vdd_rx vss clock_buf
 xdiv ckp ckn div_rst c4m c4mb c4s c4sb rx_ck2 c2b rx_ck1 c1b vdd_rx vss clkdiv_rx
 
 * REFERENCES
-xref iref ref_a0 ref_a1 ref_a2 ref_a3 ref_a4 ref_a5 ref_b0 ref_b1 ref_b2 ref_b3 ref_b4 ref_b5
+xref ref_a0 ref_a1 ref_a2 ref_a3 ref_a4 ref_a5 ref_b0 ref_b1 ref_b2 ref_b3 ref_b4 ref_b5
 + ref_a ref_b vdd_rx vss ref_ladder
 
 * SLICERS

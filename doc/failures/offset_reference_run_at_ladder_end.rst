@@ -35,16 +35,21 @@ windows of the search.
 Fix
 ---
 
-Not fixed. The bench and the limit stand, and the row stays open. The first
-change removes the cause at tt and ff, the other two make it rarer at tt, and
-the offset testbench shows whether they are enough:
+Two changes, made together and reviewed before they were built (design review,
+V1 to V5):
 
-- In the reference search, a run that touches code 0 or 63 is not centred on
-  its middle. Both slicers share the ladder and see the same eye height, so a
-  cut run can be centred on its inner edge and the length of the other
-  slicer's run when that one is whole. At ff both runs are cut, so the ladder
-  must also reach above the eye there (a larger span or more current).
-- A ladder mirror with less mismatch (more fins and more overdrive), so that the
-  ladder span stays within a few percent of its design.
-- A slicer with a smaller offset (a wider input pair and latch), so that fewer
-  thresholds leave the ladder's range.
+- The ladder is a divider of vdd_rx without the mirror. Tap 63 sits at 0.68 of
+  the supply (476 mV at tt, 452 mV at ss and ss_cold, 500 mV at ff), above every
+  eye top plus the largest negative offset, and code 0 selects vss. The taps no
+  longer follow res_scale, and the ideal resistors carry no mismatch.
+- The reference search waits until both sweeps have measured every code. A run
+  that touches one end of the ladder and is shorter than the other slicer's is
+  centred half the longer run from its inner edge, because both slicers see the
+  same eye height in codes.
+
+With the clock buffer of that time, the offset testbench at commit ``8fa5ec9``
+gave a worst residual of 7.4 mV at tt, 11.9 mV at ss, 12.1 mV at ss_cold and
+8.4 mV at ff (schematic offsets and taps, logic on the model of each corner).
+With both runs cut the longer run is only a lower bound of the eye height. That
+needs both offsets of one lane above about 60 mV, and none of the 32 seeds has
+such a pair.
