@@ -349,9 +349,11 @@ and the plan, before it was built.
        random jitter.
      - medium
      - None in the circuit. The datasheet states the drift that a trained lane
-       tolerates.
-     - Blocks bench drift figures.
-     - open
+       tolerates, and that the lane must be retrained after a temperature
+       change across the range.
+     - Blocks bench drift figures and the model's drift tolerance at every
+       corner.
+     - yes
    * - L1.4
      - The new trim raises the lane's CPU time (418 FinFETs in delay_trim
        against 196).
