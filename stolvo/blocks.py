@@ -355,9 +355,22 @@ def deck_text(corner, title, body, stop_s, probes, waves, tops=False, after_run=
 
 
 def transient_lines(tran, waves, probes, after_run=()):
-    """The transient, its waves written in one table, then the lines after the run."""
-    return [".options klu", tran, ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata {waves} " + " ".join(probes), *after_run, ".endc", ".end"]
+    """The transient, its waves written in one table, then the lines after the run.
+
+    Only the probes and the vectors that a meas line reads are kept, because keeping every
+    node costs about 5 % of the CPU time of a large deck."""
+    return [".options klu", *sources.save_lines(saved_vectors(probes, after_run)), tran, ".control",
+            "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {waves} " + " ".join(probes),
+            *after_run, ".endc", ".end"]
+
+
+def saved_vectors(probes, control_lines=()):
+    """The probes, then every vector that a meas line among the control lines reads, once each."""
+    vectors = list(probes)
+    for line in control_lines:
+        if line.split(" ", 1)[0] == "meas":
+            vectors += re.findall(r"\b[vi]\([^()]+\)", line)
+    return list(dict.fromkeys(vectors))
 
 
 @dataclass(frozen=True)

@@ -308,7 +308,7 @@ def write_deck(corner, codes, timeline, logic, rx_release_s=None, presets=()):
     parts += bench_lines(corner, codes, timeline, logic, rx_release_s)
     parts += list(presets)
     # The XSPICE bridges force trtol to 1, which xtrtol sets back to the default of 7.
-    parts += [".options klu",
+    parts += [".options klu", *sources.save_lines(list(PROBES.values())),
               f".tran 0.5p {timeline.stop_s:.4e} 0 2.5p uic",
               ".control",
               "set wr_singlescale",

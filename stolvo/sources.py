@@ -95,3 +95,15 @@ def source_lines(name, node, expression, width=100):
             line = f"{line} {word}" if line else word
     lines.append(line)
     return lines
+
+
+def save_lines(vectors, width=100):
+    """A .save card of the vectors, folded on continuation lines."""
+    if not vectors:
+        raise ValueError("a transient must keep at least one vector")
+    lines = [".save"]
+    for vector in vectors:
+        if len(lines[-1]) + 1 + len(vector) > width:
+            lines.append("+")
+        lines[-1] += " " + vector
+    return lines

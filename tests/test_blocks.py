@@ -393,6 +393,20 @@ def test_gmin_stepping_log_passes_only_completed_steppings():
     assert not blocks.gmin_stepping_log_ok(good + "doAnalyses: TRAN:  Timestep too small\n")
 
 
+def test_transient_keeps_the_probes_and_the_measured_lines_only():
+    after_run = ["let trim_on = -1",
+                 "meas tran trim_on when v(trim8)=0.3500 rise=1 td=1.00000e-09",
+                 "echo trim_on 8 $&trim_on",
+                 "meas tran trim_on when v(trim16)=0.3500 rise=1 td=1.20000e-09",
+                 "meas tran late when v(ckp)=0.3500 fall=1"]
+    lines = blocks.transient_lines(".tran 0.5p 2n 0 2.5p uic", "waves.txt", ["v(ckp)", "v(xtx.serial)"],
+                                   after_run)
+    saves = [line for line in lines if line.startswith(".save")]
+    assert saves == [".save v(ckp) v(xtx.serial) v(trim8) v(trim16)"]
+    assert lines.index(saves[0]) < lines.index(".tran 0.5p 2n 0 2.5p uic")
+    assert "wrdata waves.txt v(ckp) v(xtx.serial)" in lines
+
+
 def test_parse_values_needs_every_index():
     text = "trim_on = 2.5e-09\ntrim_on 0 2.5e-09\ntrim_on 1 2.8e-09\n"
     assert blocks.parse_values(text, "trim_on", [0, 1]) == pytest.approx([2.5e-9, 2.8e-9])

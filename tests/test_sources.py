@@ -91,3 +91,16 @@ def test_source_lines_fold_without_breaking_a_word():
     lines = sources.source_lines("agg", "agg_src", expression, width=80)
     assert len(lines) > 10
     assert folded(lines) == f"bagg agg_src 0 v={expression}"
+
+
+def test_save_card_keeps_every_vector_once_in_order():
+    vectors = [f"v(trim{step})" for step in range(30)] + ["i(vvdd_tx)", "v(xrx.ckp)"]
+    lines = sources.save_lines(vectors, width=60)
+    assert len(lines) > 1 and all(len(line) <= 60 for line in lines)
+    assert lines[0].startswith(".save ")
+    assert folded(lines).split()[1:] == vectors
+
+
+def test_save_card_refuses_an_empty_list():
+    with pytest.raises(ValueError):
+        sources.save_lines([])
