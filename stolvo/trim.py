@@ -303,7 +303,7 @@ def read_waves(path, stop_s):
 
 # HELD CODES
 
-HELD_EDGE = 4
+HELD_EDGE = FIRST_SWEEP_PERIOD - (MARKER_PERIOD + 2)  # the pair that the sweep takes at code 0
 HELD_STOP_S = CLOCK_START_S + (MARKER_PERIOD + 2 + HELD_EDGE + 4) * PERIOD_S
 
 
