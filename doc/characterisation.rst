@@ -64,7 +64,8 @@ take their timing from them.
      - the coupled responses and ``aggressor_boundary_s``
 
 Every transient starts from power-up (``uic``) with a maximum step of 2.5 ps, as the
-lane does, and every response is resampled on a 0.5 ps grid (``step_s``). A
+lane does, and keeps only its probes and the lines that its ``meas`` commands read.
+Every response is resampled on a 0.5 ps grid (``step_s``). A
 transient that ends before its stop time, a log with an error, a missing crossing or
 a figure outside its expected range stops the characterisation.
 

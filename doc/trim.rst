@@ -28,7 +28,8 @@ and period 7 low, and this marker numbers the edges on every node, as in the
 block characterisation. The trim lines and the divider reset are
 hyperbolic-tangent steps with a 5 ps time constant, each held through 2 kohm
 (about a kit inverter). Every transient starts from ``uic`` with a maximum step
-of 2.5 ps.
+of 2.5 ps and keeps only the probed nodes and the trim lines that the sweep
+measures.
 
 Sweep
 -----
@@ -45,7 +46,9 @@ effect at the measured crossing of its line, which must lie within 5 ps of the
 schedule.
 
 The windows come from two short runs before the sweep, with the code held at 0
-and at 80. They give the delay through ``delay_trim`` at both ends, and the
+and at 80. Each reads the pair of edges that the sweep takes at code 0, two
+periods after the marker, and stops four periods after the first of them. They
+give the delay through ``delay_trim`` at both ends, and the
 sweep assumes a straight line between them, which lies above the measured
 delays because the steps grow towards the top codes. They also give the delay
 from the source to the trim input, so every change falls 18 ps before the next
@@ -188,6 +191,17 @@ processes. Run again at ss with 5 or 6 processes on the 8 cores
 held runs, with the same figures. The sweep deck runs for 24.5 ns at ss and 19.6 ns at ff. A maximum
 step of 5 ps would halve the time, but it moved the steps at ss by up to 0.7 ps
 against a run with 1 ps.
+
+The held runs stop at 1.85 ns, four periods after their first edge, and every
+transient keeps only the vectors that the bench reads. Against the bench with
+2.1 ns held runs that kept every vector, run side by side at tt
+(``build/signoff/cpu2_trim_tt_pair_after`` at commit 13259c0 against
+``build/exp/tree_before/build/signoff/cpu2_trim_tt_pair_before`` at commit
+1a905af), the bench took 308 CPU seconds against 316, 49 of them in the held runs
+against 54, and every delay agreed within 0.001 ps. The sweep sets the cost. Each
+of its windows is the whole number of half periods in which one edge of each
+polarity crosses the whole trim between the guards, 3 to 5 at tt, because no
+code changes while a measured edge is in the trim.
 
 Planted fault
 -------------
