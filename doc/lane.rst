@@ -50,7 +50,8 @@ The bench around the slice holds:
 Every bench source is a behavioural source with tanh edges, as in the block runs
 (doc/characterisation.rst), because the corners of PWL and PULSE sources are
 breakpoints that cut the time step. The transient uses KLU with a maximum step of
-2.5 ps and ``set xtrtol=7``. It runs
+2.5 ps and ``set xtrtol=7``, and it keeps only the vectors that the bench reads.
+It runs
 for 15.1 ns, and bits are compared from 6.6 ns, after the first word that holds
 only PRBS bits has reached the RX logic at every corner.
 
@@ -93,3 +94,24 @@ with the same trained codes, an eye of 197.6 mV and 0.580 UI against 197.3 mV an
 0.583 UI, and no bit error. The deck now steps at about its 2.5 ps maximum step
 throughout, so its cost follows its device count and its 15.1 ns. The machine was
 loaded with other runs, which spreads the CPU times of repeats by up to a third.
+
+Keeping only the vectors that the bench reads leaves the waves and every figure
+unchanged (``build/signoff/cpu2_lane_tt_save`` at commit ce3f889 against
+``build/signoff/cpu2_lane_tt_before`` at commit 1a905af). Its own deck and the
+deck that kept every vector, run side by side at tt (``build/exp/pa`` and
+``build/exp/pb``), took 897 and 906 CPU seconds and 71 MB and 811 MB, so it saves
+memory and about 1 % of the time.
+
+The same bits cannot be sent earlier. The resets of the TX logic are
+synchronous, so the logic must see a ``tx_ck1`` edge in reset, and its first word
+is loaded on the second ``tx_ck1`` edge after the divider release. Released before
+the first edge, the TX logic put out unknown bytes. Comparing from the first word,
+which reaches the RX logic in part only, would need the RX logic released two
+bytes earlier and would end the deck 1 ns sooner, but the eye and energy would
+then be taken on bits 16 UI earlier. Taken from the waves of the run at tt
+(``build/signoff/cpu2_lane_tt_before``, commit 1a905af) over 5.6 to 14.1 ns
+against 6.6 to 15.1 ns, the worse eye kept its width and lost 0.3 % of its height,
+but the energy fell by 1.0 % and slicer A's width grew by 2.4 %, so the deck keeps
+its 15.1 ns. A maximum step of 3.125 ps took 5819 time points and rejected 446 in
+place of 6342, with the same decisions and an eye within 0.3 %, but it moved the
+slicer clock edges by up to 1.3 ps, so the maximum step stays at 2.5 ps.

@@ -357,8 +357,8 @@ def deck_text(corner, title, body, stop_s, probes, waves, tops=False, after_run=
 def transient_lines(tran, waves, probes, after_run=()):
     """The transient, its waves written in one table, then the lines after the run.
 
-    Only the probes and the vectors that a meas line reads are kept, because keeping every
-    node costs about 5 % of the CPU time of a large deck."""
+    Only the probes and the vectors that a meas line reads are kept. Every node of the lane
+    deck takes 800 MB over its run."""
     return [".options klu", *sources.save_lines(saved_vectors(probes, after_run)), tran, ".control",
             "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {waves} " + " ".join(probes),
             *after_run, ".endc", ".end"]
