@@ -112,6 +112,6 @@ then be taken on bits 16 UI earlier. Taken from the waves of the run at tt
 (``build/signoff/cpu2_lane_tt_before``, commit 1a905af) over 5.6 to 14.1 ns
 against 6.6 to 15.1 ns, the worse eye kept its width and lost 0.3 % of its height,
 but the energy fell by 1.0 % and slicer A's width grew by 2.4 %, so the deck keeps
-its 15.1 ns. A maximum step of 3.125 ps took 5819 time points and rejected 446 in
-place of 6342, with the same decisions and an eye within 0.3 %, but it moved the
+its 15.1 ns. The same deck with a maximum step of 3.125 ps (``build/exp/l3``)
+took 5819 time points and rejected 446 in place of 6342, with the same decisions and an eye within 0.3 %, but it moved the
 slicer clock edges by up to 1.3 ps, so the maximum step stays at 2.5 ps.
