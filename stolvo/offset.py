@@ -751,6 +751,16 @@ def check_corner_data(corner, corner_data):
             raise OffsetError(f"the corner data has {key} {corner_data.get(key)}, the corner {value}")
 
 
+def threshold_reference_v(model):
+    """Middle of the worst-case eye's levels at the phase of its widest opening, where the
+    references train to. The widest opening itself lies low in a fast corner's eye."""
+    phase_s, _, width_s = model.eye_centre()
+    if width_s <= 0:
+        raise OffsetError("the eye of the corner data is closed")
+    lowest_one_v, highest_zero_v = model.worst_levels(np.array([phase_s]))
+    return float(0.5 * (lowest_one_v[0] + highest_zero_v[0]))
+
+
 def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
     run_dir = Path(corner.run_dir) / "offset"
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -762,7 +772,7 @@ def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
     cells_path.write_text(cells_text)
 
     model = LinkModel.from_corner_data(corner_data)
-    _, reference_v, _ = model.eye_centre()
+    reference_v = threshold_reference_v(model)
     cpu_marks = [cpu_s()]
     taps, drops = measure_taps(corner, run_dir, cells_path, seeds)
     cpu_marks.append(cpu_s())

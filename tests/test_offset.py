@@ -362,3 +362,29 @@ def test_jobs_carry_each_sample(tmp_path):
     assert data["reference"]["ref_b_v"][0] == pytest.approx(0.02)
     assert data["trim"]["ckp_delay_s"][0] == pytest.approx(201e-12)
     assert data["trim"]["ckn_delay_s"][0] == pytest.approx(200e-12)
+
+
+# LEVEL OF THE THRESHOLD RUNS
+
+class StubEye:
+    def __init__(self, width_s, lowest_one_v=0.31, highest_zero_v=0.05):
+        self.width_s, self.levels_v = width_s, (lowest_one_v, highest_zero_v)
+        self.phases_s = []
+
+    def eye_centre(self):
+        return 40e-12, 0.09, self.width_s
+
+    def worst_levels(self, phases_s):
+        self.phases_s.append(float(phases_s[0]))
+        return np.array([self.levels_v[0]]), np.array([self.levels_v[1]])
+
+
+def test_threshold_runs_sit_midway_between_the_levels_at_the_widest_phase():
+    eye = StubEye(30e-12)
+    assert offset.threshold_reference_v(eye) == pytest.approx(0.18)
+    assert eye.phases_s == [40e-12]
+
+
+def test_threshold_runs_on_a_closed_eye_fail():
+    with pytest.raises(OffsetError):
+        offset.threshold_reference_v(StubEye(0.0))
