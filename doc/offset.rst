@@ -65,8 +65,9 @@ All three runs use the corner's header and netlist and one thread each.
        slicer clocks in the model.
    * - thresholds
      - Eight runs of one decision of every slicer, each input at its own level
-       through 50 ohm with its 120 fF pad, the reference at the level of the
-       model's eye centre through 2 kohm with the 40 fF decoupling capacitor,
+       through 50 ohm with its 120 fF pad, the reference midway between the
+       model's worst-case levels at the phase of its widest opening (where the
+       references train) through 2 kohm with the 40 fF decoupling capacitor,
        and the clock from a bench inverter. Each run starts at the beginning of
        a reset phase, with the tail still high from an evaluation and the input
        and reference settled, and the clock rises one reset phase later. The
@@ -243,8 +244,10 @@ Open points
 - The taps carry each tree's leakage drop at one code. The drop changes with the
   code, and at ss the ladder without mismatch differs from the block run's DC
   sweep by up to 1.1 mV at code 0 and 0.5 mV in the middle codes.
-- The offset is measured at one reference level, the model's eye centre, and
-  applied at every code.
+- The offset is measured at one reference level, the middle of the eye, and
+  applied at every code. The widest opening lies low in the ff eye (102 mV
+  against a middle of 222 mV), so an earlier bench that measured there took
+  the ff offsets 120 mV below the references that training chooses.
 - The residual is taken at the trim of the reference step. The second deskew
   moves the trim by a few codes and leaves the references alone.
 - The eye is that of the stored block runs. The ladder without mismatch agrees
