@@ -72,6 +72,17 @@ def prbs9(count, seed=PRBS9_SEED):
     return lfsr_bits(count, PRBS9_ORDER, PRBS9_TAPS, seed)
 
 
+def prbs9_repeated(count, seed=PRBS9_SEED):
+    """The same bits as prbs9, one period from the register and the rest repeated.
+
+    The register loop costs about 20 us a bit, and a joint period of the training
+    patterns needs some 130,000 bits.
+    """
+    if count < 0:
+        raise PrbsError("count must not be negative")
+    return np.resize(prbs9(PRBS9_PERIOD, seed), count)
+
+
 def sequence_period(bits):
     """Smallest p for which the sequence repeats with period p."""
     sequence = as_bits(bits, "sequence")

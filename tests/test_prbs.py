@@ -34,6 +34,19 @@ def test_period_and_ones():
     assert int(bits[:511].sum()) == 256
 
 
+def test_repeated_period_gives_the_register_bits():
+    assert np.array_equal(prbs.prbs9_repeated(1500), prbs.prbs9(1500))
+    assert np.array_equal(prbs.prbs9_repeated(700, seed=(1,) * 9), prbs.prbs9(700, seed=(1,) * 9))
+    assert prbs.prbs9_repeated(0).size == 0
+
+
+def test_repeated_period_rejects_a_negative_count_and_a_short_seed():
+    with pytest.raises(prbs.PrbsError):
+        prbs.prbs9_repeated(-1)
+    with pytest.raises(prbs.PrbsError):
+        prbs.prbs9_repeated(20, seed=(0,) * 8)
+
+
 def test_first_bits_from_seed():
     # Stage 9 starts at 1, so the output is 1 followed by eight zeros.
     assert list(prbs.prbs9(10)) == [1, 0, 0, 0, 0, 0, 0, 0, 0, 1]
