@@ -321,7 +321,9 @@ def taps_deck(corner, cells_path, seeds, table, nominal):
                         f"vdd_rx vss {slicer}")
         probes += [f"v(ref_a_{tag})", f"v(ref_b_{tag})"]
         probes += [tap_probe(tag, code) for code in range(1, REFERENCE_CODES)]
-    body += [".options klu",
+    # The direct Newton iteration never converges with the slicers in reset and costs a
+    # third of the run before gmin stepping takes over, so it is skipped.
+    body += [".options klu noopiter",
              ".control", "set wr_singlescale", "set wr_vecnames", "op",
              f"wrdata {table} " + " ".join(probes),
              ".endc", ".end"]
