@@ -1,9 +1,16 @@
+import sys
+
 import numpy as np
 import pytest
 
-from stolvo import offset
+from stolvo import offset, prbs, training
+from stolvo.logic_bench import load_corner
+from stolvo.model import LinkModel, ModelError, ReceiverModel
 from stolvo.offset import OffsetError
 from stolvo.training import TrainingResult
+
+sys.path.insert(0, str(training.COCOTB_FOLDER))
+import offset_samples  # noqa: E402
 
 SUBCKT = """* cells
 .subckt pair inp ref out vdd vss
@@ -362,3 +369,51 @@ def test_jobs_carry_each_sample(tmp_path):
     assert data["reference"]["ref_b_v"][0] == pytest.approx(0.02)
     assert data["trim"]["ckp_delay_s"][0] == pytest.approx(201e-12)
     assert data["trim"]["ckn_delay_s"][0] == pytest.approx(200e-12)
+
+
+# DECISIONS OF THE TRAINING RUN
+
+OFFSETS_V = (0.012, -0.02)
+
+
+@pytest.fixture(scope="module")
+def tt_link():
+    return LinkModel.from_corner_data(load_corner("tt"))
+
+
+def fresh_decisions(link, bits, first, count, codes):
+    receiver = ReceiverModel(link, slicer_offset_v=OFFSETS_V)
+    receiver.set_codes(*codes)
+    return receiver.decide(bits, first, count)
+
+
+def test_kept_input_decides_as_a_fresh_receiver_at_new_references(tt_link):
+    bits = prbs.prbs9_repeated(3000)
+    receiver = offset_samples.SlicedReceiver(tt_link, slicer_offset_v=OFFSETS_V)
+    receiver.set_codes(40, 32, 32)
+    before = receiver.decide(bits, 600, 256)
+    receiver.set_codes(40, 20, 44)
+    after = receiver.slice()
+    assert np.array_equal(before, fresh_decisions(tt_link, bits, 600, 256, (40, 32, 32)))
+    assert np.array_equal(after, fresh_decisions(tt_link, bits, 600, 256, (40, 20, 44)))
+    assert not np.array_equal(before, after)
+
+
+def test_batch_is_kept_at_a_reference_change_and_dropped_at_a_trim_change(tt_link):
+    bits = prbs.prbs9_repeated(3000)
+    receiver = offset_samples.SlicedReceiver(tt_link, slicer_offset_v=OFFSETS_V)
+    receiver.set_codes(40, 32, 32)
+    decisions = offset_samples.SlicedDecisions(receiver)
+    decisions.byte(600, bits)
+    receiver.set_codes(40, 20, 44)
+    decisions.codes_changed()
+    size = decisions.values.size
+    assert decisions.bytes == training.rx_bytes(fresh_decisions(tt_link, bits, 600, size, (40, 20, 44)))
+    receiver.set_codes(41, 20, 44)
+    decisions.codes_changed()
+    assert decisions.values is None and decisions.size == offset_samples.TRIM_STEP_BATCH
+
+
+def test_slicing_before_any_decision_fails(tt_link):
+    with pytest.raises(ModelError):
+        offset_samples.SlicedReceiver(tt_link).slice()

@@ -3,11 +3,13 @@ import os
 import cocotb
 import numpy as np
 from cocotb.simtime import get_sim_time
+from cocotb.triggers import ValueChange
 
-from closed_loop import ClosedLoop, Decisions
+from closed_loop import REG_STATUS, STEP_FIELD, STEP_NAMES, ClosedLoop, Decisions, now_ps
 from stolvo import offset, training
-from stolvo.model import ReceiverModel
+from stolvo.model import ModelError, ReceiverModel
 
+HANDOVER_STEP = next(step for step, name in STEP_NAMES.items() if name == "deskew_again")
 TRIM_STEP_BATCH = 128  # the deskew moves the trim every 300 samples or so
 
 JOBS = offset.read_jobs(os.environ[offset.JOBS_VARIABLE]) if offset.JOBS_VARIABLE in os.environ else []
@@ -33,6 +35,8 @@ class SlicedReceiver(ReceiverModel):
 
     def slice(self):
         """Decisions on the kept input at the present thresholds."""
+        if self.input_v is None:
+            raise ModelError("no slicer input kept to decide on")
         decisions = (self.input_v > self.threshold_v[self.input_samples % 2]).astype(np.uint8)
         if self.stuck is not None:
             slicer, level = self.stuck
@@ -56,10 +60,25 @@ class SlicedDecisions(Decisions):
 
 
 class SampleLoop(ClosedLoop):
+    """The closed loop of one sample, ended once the reference step hands over to the
+    second deskew, since the codes in force then are all that the bench takes."""
+
     def __init__(self, dut, corner_data, case):
         super().__init__(dut, corner_data, case)
         self.receiver = SlicedReceiver(self.link, slicer_offset_v=case.slicer_offset_v, stuck=case.stuck)
         self.decisions = SlicedDecisions(self.receiver)
+
+    async def watch_step(self):
+        dut = self.dut
+        while True:
+            await ValueChange(dut.reg_rdata)
+            if int(dut.reg_addr.value) != REG_STATUS:
+                continue
+            status = self.resolved(dut.reg_rdata, "status register")
+            if status is not None and self.steps[-1][1] != status & STEP_FIELD:
+                self.steps.append((now_ps(), status & STEP_FIELD))
+                if status & STEP_FIELD == HANDOVER_STEP:
+                    self.done.set()
 
 
 # One test per sample, so that cocotb ends each sample's tasks and clocks before the next.
