@@ -53,7 +53,9 @@ All three runs use the corner's header and netlist and one thread each.
        code 31) less its tap is added to all of that tree's codes. This drop
        is the leakage of the trees and stays below 80 uV. The ladder without
        mismatch must agree with the block run's reference table, and the
-       bench prints how closely.
+       bench prints how closely. The direct Newton iteration never converges
+       with the slicers in reset, so the run goes straight to gmin stepping
+       (``noopiter``), which gives the same operating point.
    * - spacing
      - One transient of every seed's clock buffer and one without mismatch,
        each driven from the same 8 GHz source through two bench inverters and
@@ -87,23 +89,27 @@ bench replaces the reference tables by that seed's taps, moves the ``ckp`` and
 logic (every file of ``rtl/``) in Icarus through ``stolvo.training.train``
 with that seed's two offsets on the ``ReceiverModel``.
 
-Training stops 3.6 us after the reset release, once the reference step has
-handed over to the second deskew, because the references do not move after
-that. A seed that has not reached that point is run again for 5.5 us, and one
-whose training fails before it fails the bench. The trim and reference codes
-in force at the hand-over are taken from the code trace of the run.
+Training of a seed ends when the reference step hands over to the second
+deskew, because the references do not move after that, and 3.6 us after the
+reset release at the latest. A seed that has not reached that point is run
+again for 5.5 us, and one whose training fails before it fails the bench. The
+trim and reference codes in force at the hand-over are taken from the code
+trace of the run.
 
 Every seed is trained in one Icarus run, one cocotb test a seed
 (``tests/cocotb/offset_samples.py``), which saves the start-up of a simulator
 for each seed. cocotb ends each test's tasks and clocks, and the next seed's
 corner data has every absolute time moved by the simulation time at which its
 test starts. On three samples at tt the codes equal those of separate runs.
+While only the reference codes change, the harness keeps the model's slicer
+input for its batch of samples and compares it with the new thresholds, so
+the link model runs again only at a new trim code.
 
 The residual of each slicer is its reference level at the trained code plus
 its offset, less its eye centre at the trained trim. As in the logic bench, the
 eye centre is the middle of the range of thresholds over which the slicer is
 clean for one joint period of the training patterns (PRBS9 data against the
-PRBS7 neighbours). That range costs 2 to 3 CPU seconds a slicer, so it is
+PRBS7 neighbours). That range costs about 0.6 CPU seconds a slicer, so it is
 found once for each trim code and slicer on the corner's eye, without the
 seed's clock shifts. A clock shift of 2 ps moved that centre by 1.8 mV at most
 at tt and ss, so every slicer within 5 mV of the largest residual, and every
@@ -231,11 +237,89 @@ tt and by -0.98 to +0.98 ps at ss, and without mismatch it lies between -1.20
 and +1.14 ps over the trim codes at every corner, so every seed keeps its
 slicer clocks within 1.4 ps of one UI.
 
-The bench takes 278 to 380 CPU seconds on this machine, against the 4 minutes
-planned. Training takes about 3.7 s a seed for 3.6 us of simulated time, and
-the clean range behind each eye centre 2 to 3 s a slicer and trim code, which
-is why the slow corners, with more distinct trims and more slicers near the
-worst, take longest.
+CPU time
+--------
+
+The CPU rows of the results table come before three changes that leave every
+printed figure other than CPU alone:
+
+- the taps runs go straight to gmin stepping,
+- the clean range repeats one PRBS9 period instead of running the register
+  over the joint period of the patterns, which had taken 1.4 of its 2.2 s,
+- training ends at the hand-over, and the harness compares the slicer input it
+  already has with the thresholds of a new reference code.
+
+We ran the bench at commit ``4c268ce``, before the changes, and at commit
+``dc9cdff``, after them, side by side at each corner. Every seed note and every
+figure other than CPU is the same in both runs of a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Taps (s)
+     - Spacing (s)
+     - Thresholds (s)
+     - Training with residuals (s)
+     - Bench (s)
+   * - tt, before
+     - 55.0
+     - 32.4
+     - 77.1
+     - 177.8
+     - 344.3
+   * - tt, after
+     - 45.2
+     - 31.3
+     - 59.4
+     - 110.0
+     - 247.7
+   * - ss, before
+     - 41.7
+     - 29.7
+     - 72.3
+     - 190.4
+     - 336.0
+   * - ss, after
+     - 33.1
+     - 30.7
+     - 70.3
+     - 129.7
+     - 265.7
+   * - ss_cold, before
+     - 66.4
+     - 32.0
+     - 73.1
+     - 136.7
+     - 310.2
+   * - ss_cold, after
+     - 59.9
+     - 32.4
+     - 69.7
+     - 93.2
+     - 257.3
+   * - ff, before
+     - 50.3
+     - 29.0
+     - 59.8
+     - 117.2
+     - 258.2
+   * - ff, after
+     - 44.0
+     - 30.1
+     - 62.5
+     - 90.2
+     - 228.6
+
+The machine was shared with other runs at a load of 8 to 12 on its 8 cores,
+which inflates every part by up to a third. The spacing and threshold runs,
+unchanged, took 23.7 and 49.9 s in a run at tt at a lighter load, whose bench
+total was 215 s. Even so, only ff is below the 4 minutes planned. The spacing
+and threshold runs spend almost all of their time in device evaluation, and
+each seed's training still costs 2.5 to 3.5 s in Icarus, cocotb and the link
+model. At this load the three transistor runs take 135 to 160 s and the
+training of the 32 seeds 80 to 110 s, which leaves no room for the residuals
+within 240 s.
 
 Open points
 -----------
