@@ -150,8 +150,9 @@ Results
 The offsets, taps and clock shifts come from the schematic, and the trained
 codes and residuals from the logic on the link model of the corner. Each
 corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
-CORNER`` at commit ``7053543``, on one core of a machine shared with other
-runs, which inflates the CPU times.
+CORNER`` at commit ``fbf98fc`` (divider ladder, matched clock buffer, centring
+of cut runs), on one core of a machine shared with other runs, which inflates
+the CPU times.
 
 .. list-table::
    :header-rows: 1
@@ -162,75 +163,78 @@ runs, which inflates the CPU times.
      - ss_cold
      - ff
    * - worst residual offset (mV), ``worst_mv``
-     - 26.3
-     - 11.2
-     - 10.2
-     - 99.3
+     - 9.9
+     - 10.8
+     - 12.5
+     - 9.9
    * - slicer and seed of the worst
-     - A, 2
-     - A, 25
-     - A, 18
-     - A, 2
+     - B, 20
+     - A, 1
+     - A, 30
+     - B, 14
    * - samples
      - 32
      - 32
      - 32
      - 32
    * - offset sigma (mV)
-     - 22.1
-     - 22.7
-     - 20.5
-     - 29.1
+     - 21.7
+     - 22.5
+     - 20.3
+     - 19.6
    * - largest offset (mV)
      - 58.5
      - 60.5
      - 58.5
-     - 76.5
+     - 55.5
    * - reference of the threshold runs (mV)
-     - 168.3
-     - 170.8
-     - 157.6
-     - 102.1
+     - 174.6
+     - 174.1
+     - 160.7
+     - 221.6
    * - ladder without mismatch against the block run (mV)
-     - 0.12
-     - 1.13
-     - 0.03
-     - 0.06
+     - 0.16
+     - 1.39
+     - 0.04
+     - 0.08
    * - largest tree drop (uV)
-     - 77
-     - 610
-     - 22
-     - 37
+     - 104
+     - 782
+     - 31
+     - 50
    * - slicer clock spacing, min and max (ps)
-     - -0.16, 1.22
-     - -1.04, 0.85
-     - -0.42, 1.40
-     - 0.00, 1.03
-   * - slicers measured again on their own eye
-     - 1
-     - 14
-     - 24
-     - 2
+     - -0.12, 1.18
+     - -1.07, 0.92
+     - -0.42, 1.38
+     - -0.12, 0.97
+   * - seeds with a slicer measured again on its own eye
+     - 13
+     - 19
+     - 7
+     - 7
    * - CPU: taps, spacing, thresholds, training with residuals (s)
-     - 52, 31, 64, 129
-     - 49, 31, 72, 187
-     - 70, 32, 75, 201
-     - 63, 33, 67, 144
+     - 47, 28, 63, 151
+     - 35, 26, 63, 185
+     - 50, 29, 67, 142
+     - 54, 29, 65, 128
    * - CPU of the bench (s)
+     - 290
+     - 311
+     - 290
      - 278
-     - 342
-     - 380
-     - 309
 
-The row ``slicer_offset`` is met at ss and ss_cold and missed at tt and ff.
-In the former runs at commit ``fc96a11``, with the same misses, every
-residual above 5.9 mV at tt and ff belongs to a slicer whose worst-case clean run of reference codes reaches code 0 or 63 (17 of the 64 slicers at tt,
-47 at ff), so the search centres a run cut by the end of the ladder. At ff the
-ladder tops out at 350 mV without mismatch while the worst-case eye reaches
-406 mV. The cause and the ways out are in the failure note on reference runs
-cut by the end of the ladder. At ss and ss_cold no run is cut, and the
-residuals come from the reference step of 6 to 8 mV and from the 16-word
-windows of the search.
+The row ``slicer_offset`` is met at every corner. With the current-fed ladder
+(runs at commit ``7053543``) it was missed at tt (26.3 mV) and ff (99.3 mV),
+because the ladder's ends cut the clean runs of reference codes. The cause and
+the fix are in the failure note on reference runs cut by the end of the ladder.
+Now the ladder reaches above every eye, and a run cut at code 0 is centred on
+the longer run of the two slicers. The residuals come from the reference step
+of 7.2 to 7.9 mV, from the 16-word windows of the search, and from the
+difference between the two slicers' eye heights where a run was cut.
+
+The ff offsets were measured 120 mV lower in earlier runs (102 mV, the level of
+the widest opening), where the pair runs at a higher overdrive, and their sigma
+was 29 mV against 19.6 mV at the middle of the eye.
 
 The spacing of the slicer clocks is the block run's spacing at each trained
 trim plus the seed's clock shifts. Mismatch moves it by -0.67 to +0.67 ps at
