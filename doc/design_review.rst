@@ -442,8 +442,8 @@ part in it, with the specification, the plan and the change, before it was built
        edges of the other run) against two for a whole run, and a 16-word
        window passes up to 2.6 codes beyond a clean edge at tt.
      - medium
-     - None in the logic. The offset testbench shows whether the residual
-       stays within the limit.
+     - None in the logic. The offset testbench gives a worst residual of 9.9
+       to 12.5 mV over the corners, within the 15 mV limit.
      - Offset testbench at every corner, each residual near the worst taken on
        the slicer's own eye.
      - yes
