@@ -1,4 +1,4 @@
-import math
+import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -7,7 +7,7 @@ import numpy as np
 
 from stolvo import blocks, measure
 from stolvo.blocks import (FALLING_MARKER, PERIOD_S, RISING_MARKER, TRIM_GUARD_AFTER_S, TRIM_GUARD_BEFORE_S,
-                           CharacterisationError, ClockEdges, MarkerError, ngspice,
+                           CharacterisationError, ClockEdges, MarkerError, TrimWindowError, ngspice,
                            ordinal_edges, parse_values, true_delay, wire)
 from stolvo.lane import UI_S, Corner
 
@@ -21,16 +21,19 @@ CODES = STEPS + 1
 # stays low, which numbers the edges on every node.
 CLOCK_START_S = 0.1e-9
 CLOCK_SHARPNESS = 4
-MARKER_PERIOD = 6
+MARKER_PERIOD = 4
 MARKER_SEARCH_S = CLOCK_START_S + (MARKER_PERIOD - 2.5) * PERIOD_S
 DIVIDER_RELEASE_S = CLOCK_START_S + 2.25 * PERIOD_S
 FIRST_SWEEP_PERIOD = MARKER_PERIOD + 4
 
 # CODE CHANGES
-# Each change is placed so that the next clock edge enters the trim ENTRY_AFTER_CHANGE_S later,
-# a little after the guard of the edge choice, and each code is held for whole half periods.
+# The sweep starts ENTRY_AFTER_CHANGE_S before its first edge enters the trim, a little after
+# the guard of the edge choice. Every code then takes one rising and one falling edge, and a
+# line switches while the edges are elsewhere in the chain, between the last edge of its old
+# code and the first of its new one at the nodes that its step loads.
 ENTRY_AFTER_CHANGE_S = TRIM_GUARD_BEFORE_S + 3e-12
-WINDOW_MARGIN_S = 5e-12
+HALF_PERIODS_PER_CODE = 2
+LINE_MARGIN_S = 8e-12
 LINE_RESISTANCE = "2k"
 LINE_EDGE_S = 5e-12
 LINE_TOLERANCE_S = 5e-12
@@ -48,6 +51,58 @@ TRAN_MAX_STEP = "2.5p"
 
 class TrimFigureError(measure.MeasurementError):
     """The delays given cannot yield the trim figures."""
+
+
+class TrimNetlistError(measure.MeasurementError):
+    """The netlist does not show which chain nodes each trim step loads."""
+
+
+# STEP NODES
+
+def subckt_body(netlist_text, name):
+    """Ports and instance lines of one subcircuit."""
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\s*\.ends\b", netlist_text,
+                      flags=re.I | re.M | re.S)
+    if match is None:
+        raise TrimNetlistError(f"the netlist holds no subcircuit {name}")
+    lines = [line.split() for line in match.group(2).splitlines()]
+    return match.group(1).split(), [fields for fields in lines if fields and fields[0][0] in "xX"]
+
+
+def step_nodes(netlist_text, steps=STEPS):
+    """Chain nodes of delay_trim that the load of each trim step switches, step k on port t<k>.
+
+    Only a load whose control is the control port of delay_trim_step counts, so a load tied
+    off in the netlist is left out of its step."""
+    step_ports, step_lines = subckt_body(netlist_text, "delay_trim_step")
+    loads = []
+    for fields in step_lines:
+        if fields[-1] != "delay_trim_load":
+            continue
+        if len(fields) != 5 or fields[1] not in step_ports:
+            raise TrimNetlistError(f"unread load {' '.join(fields)}")
+        loads.append((step_ports.index(fields[1]), fields[2]))
+    _, trim_lines = subckt_body(netlist_text, "delay_trim")
+    nodes = {}
+    for fields in trim_lines:
+        if fields[-1] != "delay_trim_step":
+            continue
+        nets = fields[1:-1]
+        if len(nets) != len(step_ports):
+            raise TrimNetlistError(f"{fields[0]} has {len(nets)} nets for {len(step_ports)} ports")
+        for node_port, control_port in loads:
+            control = nets[step_ports.index(control_port)] if control_port in step_ports else control_port
+            line = re.fullmatch(r"t(\d+)", control)
+            if line is not None:
+                nodes.setdefault(int(line.group(1)), []).append(nets[node_port])
+    if sorted(nodes) != list(range(steps)):
+        raise TrimNetlistError(f"the netlist switches loads on {len(nodes)} of the {steps} trim lines")
+    return tuple(tuple(dict.fromkeys(nodes[step])) for step in range(steps))
+
+
+def chain_probes(nodes):
+    """Vectors of every chain node that a step loads."""
+    return tuple(f"v(xtrim.{node})" for node in sorted({node for step in nodes for node in step}))
 
 
 # FIGURES
@@ -108,14 +163,67 @@ def trim_edges(waves, vdd_v):
                       ckn_rise=edges("v(ckn)", "rise", FALLING_MARKER))
 
 
-def code_edges(edges, change_s):
-    """Delay and ordinal of the rising edge (ckr rising to ckp rising) and of the falling edge
-    (ckr falling to ckn rising) taken at every code.
+def chain_passages(waves, vdd_v, nodes):
+    """Crossings of every chain node that a step loads, numbered as the ckr rises and the ckr
+    falls that caused them.
 
-    change_s[c] is the instant at which code c took effect. Each code takes the first edge that
-    enters the trim a guard after its code took effect and leaves it a guard before the next
-    code, so no measured edge saw two codes. The last code's window is as long as the one before."""
-    rises, falls = blocks.window_ordinals(edges, list(np.asarray(change_s, dtype=float)))
+    A node of either chain may follow ckr or its complement. The crossings that carry the
+    rising marker belong to the ckr rises."""
+    time_s = waves["time"]
+    rise_passages, fall_passages = {}, {}
+    for node in sorted({node for step in nodes for node in step}):
+        probe = f"v(xtrim.{node})"
+        rises = measure.crossing_times(time_s, waves[probe], vdd_v / 2, "rise")
+        falls = measure.crossing_times(time_s, waves[probe], vdd_v / 2, "fall")
+        for with_rise, with_fall in ((rises, falls), (falls, rises)):
+            try:
+                rise_passages[node] = ordinal_edges(with_rise, PERIOD_S, RISING_MARKER, after_s=MARKER_SEARCH_S)
+                fall_passages[node] = ordinal_edges(with_fall, PERIOD_S, FALLING_MARKER, after_s=MARKER_SEARCH_S)
+                break
+            except MarkerError:
+                continue
+        else:
+            raise MarkerError(f"{probe}: no marker in either polarity")
+    return rise_passages, fall_passages
+
+
+def walk_ordinals(entry_s, passages_s, nodes, change_s):
+    """First edge of one polarity taken at every code of the one-step walk.
+
+    change_s[0] is the instant the walk starts and change_s[c + 1] the instant line c switched,
+    so code c + 1 took effect. An edge counts for code c when it enters the trim a guard after
+    the start, passes the nodes of every step that is on a guard after its line switched, and
+    passes the nodes of every step still off a guard before its line switches. No edge then
+    saw a load change while it crossed that load."""
+    change = np.asarray(change_s, dtype=float)
+    if change.size != len(nodes) + 1:
+        raise TrimWindowError(f"{change.size} changes for {len(nodes)} steps")
+    count = min([len(entry_s)] + [len(passages_s[node]) for step in nodes for node in step])
+    entry = np.asarray(entry_s[:count], dtype=float)
+    # earliest and latest crossing of each edge over the nodes of each step
+    first_s = np.array([np.min([passages_s[node][:count] for node in step], axis=0) for step in nodes])
+    last_s = np.array([np.max([passages_s[node][:count] for node in step], axis=0) for step in nodes])
+    if np.any(first_s < entry):
+        raise TrimWindowError("an edge crosses a chain node before it enters the trim")
+    after_on = first_s >= change[1:, None] + TRIM_GUARD_BEFORE_S
+    before_on = last_s <= change[1:, None] - TRIM_GUARD_AFTER_S
+    started = entry >= change[0] + TRIM_GUARD_BEFORE_S
+    ordinals = []
+    for code in range(len(nodes) + 1):
+        fits = np.flatnonzero(started & np.all(after_on[:code], axis=0) & np.all(before_on[code:], axis=0))
+        if fits.size == 0:
+            raise TrimWindowError(f"no edge crosses the trim at code {code} clear of every line change")
+        ordinals.append(int(fits[0]))
+    return ordinals
+
+
+def code_edges(edges, passages, nodes, change_s):
+    """Delay and ordinal of the rising edge (ckr rising to ckp rising) and of the falling edge
+    (ckr falling to ckn rising) taken at every code; passages are the rising-edge and
+    falling-edge crossings of the chain nodes."""
+    rise_passages, fall_passages = passages
+    rises = walk_ordinals(edges.ckr_rise, rise_passages, nodes, change_s)
+    falls = walk_ordinals(edges.ckr_fall, fall_passages, nodes, change_s)
     rise_s = [true_delay(edges.ckr_rise, edges.ckp_rise, rise) for rise in rises]
     fall_s = [true_delay(edges.ckr_fall, edges.ckn_rise, fall) for fall in falls]
     return np.array(rise_s), np.array(fall_s), np.array(rises), np.array(falls)
@@ -145,10 +253,11 @@ def phase_referred_delays(delays_s, phases, phase_offset_s):
     return np.where(phase == 1, delays - offsets, delays)
 
 
-def code_delays(waves, vdd_v, change_s, rise_phase_offset_s, fall_phase_offset_s):
+def code_delays(waves, vdd_v, change_s, nodes, rise_phase_offset_s, fall_phase_offset_s):
     """Rising-edge and falling-edge delay at every code, in divider state 0, in seconds."""
     edges = trim_edges(waves, vdd_v)
-    rise_s, fall_s, rise_ordinals, fall_ordinals = code_edges(edges, change_s)
+    passages = chain_passages(waves, vdd_v, nodes)
+    rise_s, fall_s, rise_ordinals, fall_ordinals = code_edges(edges, passages, nodes, change_s)
     return (phase_referred_delays(rise_s, divider_phases(waves, vdd_v, edges.ckp_rise, rise_ordinals),
                                   rise_phase_offset_s),
             phase_referred_delays(fall_s, divider_phases(waves, vdd_v, edges.ckp_rise, fall_ordinals),
@@ -162,36 +271,54 @@ def source_edge_s(half_period):
     return CLOCK_START_S + half_period * UI_S
 
 
-def window_half_periods(trim_delay_s, source_spread_s):
-    """Half periods from a change to the next that hold an edge of each polarity through the trim.
+def node_delays_s(first, last, edge, codes):
+    """Delay from the trim input to every chain node at every code, a straight line between the
+    held codes; edge is "node_rise_s" or "node_fall_s"."""
+    return {node: np.linspace(first[edge][node], last[edge][node], codes) for node in first[edge]}
 
-    source_spread_s is how much later one polarity reaches the trim input than the other."""
-    need_s = ENTRY_AFTER_CHANGE_S + source_spread_s + UI_S + trim_delay_s + TRIM_GUARD_AFTER_S + WINDOW_MARGIN_S
-    return max(2, math.ceil(need_s / UI_S))
+
+def line_switch_s(old_passes_s, new_passes_s):
+    """Instant for a line between the last crossing of its old code and the first of its new one
+    at the nodes of its step, in the middle of what the guards leave.
+
+    At least LINE_MARGIN_S must remain on either side, for a line that switches off its
+    schedule and for the straight line between the held codes."""
+    earliest_s = max(old_passes_s) + TRIM_GUARD_AFTER_S
+    latest_s = min(new_passes_s) - TRIM_GUARD_BEFORE_S
+    if latest_s - earliest_s < 2 * LINE_MARGIN_S:
+        raise TrimWindowError(f"the edges pass the loads of a step with {(latest_s - earliest_s) * 1e12:.1f} ps "
+                              "between the guards, too little for its line to switch between them")
+    return (earliest_s + latest_s) / 2
 
 
 @dataclass(frozen=True)
 class Schedule:
-    change_s: tuple  # change_s[c] is the instant code c takes effect, and the last entry ends the sweep
+    change_s: tuple  # change_s[0] starts the sweep, change_s[k + 1] switches line k
+    stop_s: float
 
 
-def sweep_schedule(trim_delays_s, source_delays_s):
-    """Code changes for estimated trim delays at every code and the source-to-trim-input delay
-    of both edges.
+def sweep_schedule(first, last, nodes):
+    """Code changes from the held codes first and last, with a rising and a falling edge for
+    every code, the rising one first.
 
-    The window of each code also holds the next code's delay, so the last code, whose window
-    the edge choice takes equal to the one before, fits as well."""
-    delays_s = np.asarray(trim_delays_s, dtype=float)
-    lead_s = ENTRY_AFTER_CHANGE_S - min(source_delays_s)
-    spread_s = max(source_delays_s) - min(source_delays_s)
-    half_period = 2 * FIRST_SWEEP_PERIOD
-    change_s = []
-    for code in range(delays_s.size):
-        change_s.append(source_edge_s(half_period) - lead_s)
-        half_period += window_half_periods(max(delays_s[code], delays_s[min(code + 1, delays_s.size - 1)]),
-                                           spread_s)
-    change_s.append(source_edge_s(half_period) - lead_s)
-    return Schedule(change_s=tuple(change_s))
+    The source-to-trim-input delays are those of the last held code."""
+    lead_s = ENTRY_AFTER_CHANGE_S - min(last["source_rise_s"], last["source_fall_s"])
+    start = 2 * FIRST_SWEEP_PERIOD
+    rise_delays_s = node_delays_s(first, last, "node_rise_s", len(nodes) + 1)
+    fall_delays_s = node_delays_s(first, last, "node_fall_s", len(nodes) + 1)
+
+    def rise_entry_s(code):
+        return source_edge_s(start + HALF_PERIODS_PER_CODE * code) + last["source_rise_s"]
+
+    def fall_entry_s(code):
+        return source_edge_s(start + HALF_PERIODS_PER_CODE * code + 1) + last["source_fall_s"]
+
+    change_s = [source_edge_s(start) - lead_s]
+    for step, step_nodes in enumerate(nodes):
+        change_s.append(line_switch_s([fall_entry_s(step) + fall_delays_s[node][step] for node in step_nodes],
+                                      [rise_entry_s(step + 1) + rise_delays_s[node][step + 1]
+                                       for node in step_nodes]))
+    return Schedule(change_s=tuple(change_s), stop_s=fall_entry_s(len(nodes)) + last["fall_s"] + UI_S)
 
 
 # DECK
@@ -259,13 +386,13 @@ def held_line(step, high, vdd_v):
 def sweep_lines(vdd_v, schedule):
     """One step more for every code, line k rising as code k + 1 takes effect."""
     return [step_source(f"line{step}", f"trim{step}", schedule.change_s[step + 1], vdd_v)
-            for step in range(len(schedule.change_s) - 2)]
+            for step in range(len(schedule.change_s) - 1)]
 
 
 def line_searches(vdd_v, schedule):
     """Control lines that print the instant each trim line crosses mid-supply."""
     lines = []
-    for step in range(len(schedule.change_s) - 2):
+    for step in range(len(schedule.change_s) - 1):
         search_s = schedule.change_s[step + 1] - PERIOD_S
         lines += ["let trim_on = -1",
                   f"meas tran trim_on when v(trim{step})={vdd_v / 2:.4f} rise=1 td={search_s:.5e}",
@@ -276,25 +403,25 @@ def line_searches(vdd_v, schedule):
 PROBES = ("v(ckr)", "v(ckt)", "v(ckp)", "v(ckn)", "v(c4s)")
 
 
-def deck_text(corner, title, body, stop_s, waves, probes=PROBES, after_run=()):
+def deck_text(corner, title, body, stop_s, waves, probes, after_run=()):
     tran = f".tran {TRAN_STEP} {stop_s:.5e} 0 {TRAN_MAX_STEP} uic"
     return "\n".join([f"* Stolvo trim: {title}", f".include {corner.header}", f".include {corner.netlist}",
                       *body, *blocks.transient_lines(tran, waves, probes, after_run)]) + "\n"
 
 
-def simulate(corner, run_dir, name, body, stop_s, after_run=()):
+def simulate(corner, run_dir, name, body, stop_s, probes, after_run=()):
     """Run one deck; return the path of its waves and the text of its log."""
     deck = run_dir / f"{name}.sp"
     waves = run_dir / f"{name}_waves.txt"
-    deck.write_text(deck_text(corner, name, body, stop_s, waves.name, after_run=after_run))
+    deck.write_text(deck_text(corner, name, body, stop_s, waves.name, probes, after_run=after_run))
     if waves.exists():
         waves.unlink()
     ngspice(deck)
     return waves, deck.with_suffix(".log").read_text(errors="replace")
 
 
-def read_waves(path, stop_s):
-    waves = measure.read_wrdata(path, list(PROBES))
+def read_waves(path, stop_s, probes):
+    waves = measure.read_wrdata(path, list(probes))
     if waves["time"][-1] < stop_s - 1e-12:
         raise CharacterisationError(f"{path.name}: the transient stopped at {waves['time'][-1]:.4e} s, "
                                     f"before {stop_s:.4e} s")
@@ -307,11 +434,13 @@ HELD_EDGE = FIRST_SWEEP_PERIOD - (MARKER_PERIOD + 2)  # the pair that the sweep 
 HELD_STOP_S = CLOCK_START_S + (MARKER_PERIOD + 2 + HELD_EDGE + 4) * PERIOD_S
 
 
-def held_delays(waves, vdd_v):
+def held_delays(waves, vdd_v, nodes):
     """Delays of two edge pairs in turn at a held code, one in each divider state: through the
-    trim (ckr to ckt), to the slicer clocks (ckr to ckp and ckn), and from the source to the trim
-    input. Delays are given in divider state 0, with the offset of state 1."""
+    trim (ckr to ckt), to the slicer clocks (ckr to ckp and ckn), from the source to the trim
+    input and from the trim input to every chain node that a step loads. Delays are given in
+    divider state 0, with the offset of state 1."""
     edges = trim_edges(waves, vdd_v)
+    rise_passages, fall_passages = chain_passages(waves, vdd_v, nodes)
     pair = np.array([HELD_EDGE, HELD_EDGE + 1])
     if pair[-1] >= min(len(edges.ckr_rise), len(edges.ckr_fall), len(edges.ckp_rise)):
         raise MarkerError(f"edge {pair[-1]} after the marker was not simulated")
@@ -329,34 +458,29 @@ def held_delays(waves, vdd_v):
             "rise_phase_offset_s": true_delay(edges.ckr_rise, edges.ckp_rise, second) - rise_s,
             "fall_phase_offset_s": true_delay(edges.ckr_fall, edges.ckn_rise, second) - fall_s,
             "source_rise_s": float(edges.ckr_rise[first] - source_edge_s(first_rise)),
-            "source_fall_s": float(edges.ckr_fall[first] - source_edge_s(first_rise + 1))}
+            "source_fall_s": float(edges.ckr_fall[first] - source_edge_s(first_rise + 1)),
+            "node_rise_s": {node: true_delay(edges.ckr_rise, passes_s, first)
+                            for node, passes_s in rise_passages.items()},
+            "node_fall_s": {node: true_delay(edges.ckr_fall, passes_s, first)
+                            for node, passes_s in fall_passages.items()}}
 
 
-def run_held(corner, run_dir, code):
+def run_held(corner, run_dir, code, nodes):
     lines = [held_line(step, step < code, corner.vdd_v) for step in range(STEPS)]
-    path, _ = simulate(corner, run_dir, f"trim_code{code}", deck_body(corner.vdd_v, lines), HELD_STOP_S)
-    return held_delays(read_waves(path, HELD_STOP_S), corner.vdd_v)
+    probes = PROBES + chain_probes(nodes)
+    path, _ = simulate(corner, run_dir, f"trim_code{code}", deck_body(corner.vdd_v, lines), HELD_STOP_S, probes)
+    return held_delays(read_waves(path, HELD_STOP_S, probes), corner.vdd_v, nodes)
 
 
 # SWEEP
 
-def window_estimate_s(first, last):
-    """Trim delay at every code for the windows, a straight line between the held codes.
-
-    The delay grows faster at the top codes, so the line lies above it in between."""
-    first_s = max(first["trim_rise_s"], first["trim_fall_s"])
-    last_s = max(last["trim_rise_s"], last["trim_fall_s"])
-    return np.linspace(first_s, last_s, CODES)
-
-
-def sweep_result(waves_path, log_text, schedule, vdd_v, first, last):
+def sweep_result(waves_path, log_text, schedule, vdd_v, nodes, first, last):
     """Rising-edge and falling-edge delay at every code of a sweep run, in divider state 0, with
     the state offsets of the held codes first and last."""
-    stop_s = schedule.change_s[-1] + PERIOD_S
-    waves = read_waves(waves_path, stop_s)
-    steps = range(len(schedule.change_s) - 2)
+    waves = read_waves(waves_path, schedule.stop_s, PROBES + chain_probes(nodes))
+    steps = range(len(schedule.change_s) - 1)
     line_on_s = parse_values(log_text, "trim_on", steps)
-    late_s = line_on_s - np.array(schedule.change_s[1:-1])
+    late_s = line_on_s - np.array(schedule.change_s[1:])
     if np.any(np.abs(late_s) > LINE_TOLERANCE_S):
         raise CharacterisationError(f"a trim line crossed mid-supply {np.max(np.abs(late_s)) * 1e12:.1f} ps "
                                     "away from its schedule")
@@ -364,15 +488,14 @@ def sweep_result(waves_path, log_text, schedule, vdd_v, first, last):
     codes = change_s.size
     rise_offset_s = np.linspace(first["rise_phase_offset_s"], last["rise_phase_offset_s"], codes)
     fall_offset_s = np.linspace(first["fall_phase_offset_s"], last["fall_phase_offset_s"], codes)
-    return code_delays(waves, vdd_v, change_s, rise_offset_s, fall_offset_s)
+    return code_delays(waves, vdd_v, change_s, nodes, rise_offset_s, fall_offset_s)
 
 
-def run_sweep(corner, run_dir, schedule, first, last):
-    stop_s = schedule.change_s[-1] + PERIOD_S
+def run_sweep(corner, run_dir, schedule, nodes, first, last):
     path, log_text = simulate(corner, run_dir, "trim_sweep",
-                              deck_body(corner.vdd_v, sweep_lines(corner.vdd_v, schedule)), stop_s,
-                              line_searches(corner.vdd_v, schedule))
-    return sweep_result(path, log_text, schedule, corner.vdd_v, first, last)
+                              deck_body(corner.vdd_v, sweep_lines(corner.vdd_v, schedule)), schedule.stop_s,
+                              PROBES + chain_probes(nodes), line_searches(corner.vdd_v, schedule))
+    return sweep_result(path, log_text, schedule, corner.vdd_v, nodes, first, last)
 
 
 # REPORT
@@ -386,12 +509,12 @@ def main():
     corner = Corner.from_environment()
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        first = run_held(corner, corner.run_dir, 0)
-        last = run_held(corner, corner.run_dir, STEPS)
-        schedule = sweep_schedule(window_estimate_s(first, last),
-                                  (last["source_rise_s"], last["source_fall_s"]))
+        nodes = step_nodes(corner.netlist.read_text())
+        first = run_held(corner, corner.run_dir, 0, nodes)
+        last = run_held(corner, corner.run_dir, STEPS, nodes)
+        schedule = sweep_schedule(first, last, nodes)
         held_cpu_s = cpu_s(started)
-        rise_s, fall_s = run_sweep(corner, corner.run_dir, schedule, first, last)
+        rise_s, fall_s = run_sweep(corner, corner.run_dir, schedule, nodes, first, last)
     except measure.MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -415,7 +538,7 @@ def main():
     print(f"delay_code0_fall_ps = {fall_ps[0]:.3f}")
     print(f"delay_code80_rise_ps = {rise_ps[-1]:.3f}")
     print(f"delay_code80_fall_ps = {fall_ps[-1]:.3f}")
-    print(f"window_ps = {np.mean(np.diff(schedule.change_s[:-1])) * 1e12:.1f}")
+    print(f"window_ps = {np.mean(np.diff(schedule.change_s)) * 1e12:.1f}")
     print(f"held_cpu_s = {held_cpu_s:.1f}")
     print(f"cpu_s = {cpu_s(started):.1f}")
     return 0
