@@ -23,8 +23,8 @@ inverter and the ten-fin over eight-fin output stage) on a bench supply.
 The clock source is a behavioural square wave, a hyperbolic tangent of a sine,
 rather than a PWL. A PWL clock puts four breakpoints in every period, each one
 restarts the time step, and with a PWL clock through kit inverters a short run
-of the same deck took 1.6 times as long. Period 6 stays high for a whole period
-and period 7 low, and this marker numbers the edges on every node, as in the
+of the same deck took 1.6 times as long. Period 4 stays high for a whole period
+and period 5 low, and this marker numbers the edges on every node, as in the
 block characterisation. The trim lines and the divider reset are
 hyperbolic-tangent steps with a 5 ps time constant, each held through 2 kohm
 (about a kit inverter). Every transient starts from ``uic`` with a maximum step
@@ -35,27 +35,68 @@ Sweep
 -----
 
 The sweep starts at code 0 and switches one more line on for every code, as
-the deskew loop does, up to code 80, all in one transient. Each code is held
-for a whole number of half periods, long enough for one rising and one falling
-edge to cross ``delay_trim`` after the change and before the next one. For
-every code we take the first rising and the first falling edge that enter
-``delay_trim`` at least 15 ps after the line crossed mid-supply and leave it at
-least 8 ps before the next line does, the same choice as in the block
-characterisation, so no edge is read while a step switches. The code takes
-effect at the measured crossing of its line, which must lie within 5 ps of the
-schedule.
+the deskew loop does, up to code 80, all in one transient. Every code takes
+one rising edge and the falling edge half a period later, so the sweep moves
+on by one code a period. The delay through ``delay_trim`` is 64 to 217 ps,
+1.0 to 3.5 half periods, so more than one edge is in the chain
+when a line switches. A line may switch while the edges
+are elsewhere, because a step only loads its own nodes of the two chains.
 
-The windows come from two short runs before the sweep, with the code held at 0
-and at 80. Each reads the pair of edges that the sweep takes at code 0, two
+Step k loads node pair 1 + (k mod 12), one node of each polarity in chain A
+and chain B. The bench reads this map from the ``delay_trim`` netlist, from
+the loads of ``delay_trim_step`` whose control is the step's own line, and
+probes those 24 nodes (``xtrim.a1`` to ``xtrim.b12``). A load tied off in the
+netlist drops out of its step. The crossings of each node are numbered as
+the trim input edges that caused them, by the same marker as every other node,
+so a node of either polarity is read correctly.
+
+For every code we take the first rising and the first falling edge that:
+
+- enter ``delay_trim`` at least 15 ps after the sweep starts,
+- cross the nodes of every step already on at least 15 ps after its line
+  crossed mid-supply,
+- cross the nodes of every step still off at least 8 ps before its line does.
+
+The guards are those of the block characterisation, applied at the nodes of
+the step in place of the trim input and output, so no edge is read while one
+of its loads switches. A code takes effect at the measured crossing of its
+line, which must lie within 5 ps of the schedule.
+
+The schedule comes from two short runs before the sweep, with the code held at
+0 and at 80. Each reads the pair of edges that the sweep takes at code 0, two
 periods after the marker, and stops four periods after the first of them. They
-give the delay through ``delay_trim`` at both ends, and the
-sweep assumes a straight line between them, which lies above the measured
-delays because the steps grow towards the top codes. They also give the delay
-from the source to the trim input, so every change falls 18 ps before the next
-edge reaches the trim. Each window holds that lead, half a period, the trim
-delay, the 8 ps guard and 5 ps of margin, rounded up to whole half periods. The
-windows grow from 4 to 5 half periods at ss and ss_cold, from 3 to 5 at tt and
-from 3 to 4 at ff.
+give the delay from the source to the trim input, so the sweep starts 18 ps
+before its first edge reaches the trim, and the delay from the trim input to
+every loaded node at both ends. The sweep takes a straight line between the
+two ends for each node. Line k then crosses mid-supply in the middle of the
+interval that the guards leave between the falling edge of code k and the
+rising edge of code k + 1 at its nodes, and at least 8 ps must remain on either
+side. In the runs below the line crossed 23 to 32 ps after the one edge and 26
+to 35 ps before the other at ss, 25 to 32 ps and 28 to 35 ps at ff. The run stops half a period after the last
+falling edge reaches ``ckn``.
+
+The first edge after a change reads a little differently from a held code, in
+two ways. Both were found at ss against held runs at single codes, made with
+the bench's own held deck (codes 35, 47, 60, 62, 71, 74, 76 and 78).
+
+- The store of the new load charges only from the moment its line switches.
+  The first edge that pulls its high node low finds less charge than at a held
+  code and comes early, by up to 0.21 ps at ss where the step sits on pairs 9
+  to 12 (0.213 ps at code 47). In a trial with the line 8 ps after the guard
+  of the old code, 41 ps before the new edge (``build/signoff/trimsweep_try2_ss``),
+  it was 0.09 ps.
+- At the high codes, the first edge after a change gains up to 0.35 ps over
+  pairs 3 to 12 when the step sits on pair 2. It follows an edge of the old
+  code, which left those nodes one step earlier than an edge of the new code
+  would have, and only the first edge carries it. The line in the middle of the
+  interval offsets part of it with the first effect, and the sweep read code 74
+  0.11 ps late on the rising edge, against 0.27 ps in the trial with the early
+  line.
+
+The sweep with one code per window took the first edge after a change as well,
+rising or falling in turn, and carries the second effect too. At code 74 its
+falling edge read 0.195 ps late against the held run, and at code 62 0.143 ps.
+An unused edge after every change would remove both, at 3 half periods a code.
 
 The rising-edge delay runs from the trim input rising to ``ckp`` rising, and
 the falling-edge delay from the trim input falling to ``ckn`` rising. These
@@ -63,10 +104,10 @@ are the sampling instants of the two slicers.
 
 The divider toggles on every rising edge of ``ckp`` and loads both slicer
 clocks differently in its two states. At a held code the ``ckn`` rise of one
-state comes up to 0.21 ps earlier or later than the other, and the ``ckp``
-rise up to 0.03 ps. The sweep takes edges in both states as the windows
-alternate between odd and even half periods, and a step read across the two
-states would carry that difference. The bench therefore reads the state of
+state comes up to 0.05 ps earlier than the other, and the ``ckp`` rise up
+to 0.01 ps. The sweep takes its edges in the two states on
+alternate codes, and a step read across the two states would carry that
+difference. The bench therefore reads the state of
 ``c4s`` just before each ``ckp`` rising edge and refers every delay to state 0,
 with the offset of state 1 from the held runs, taken on a straight line
 between code 0 and code 80.
@@ -92,7 +133,8 @@ Figures
    * - ``held_code0_error_ps``, ``held_code80_error_ps``
      - largest difference between the sweep and the held run at that code
    * - ``window_ps``, ``held_cpu_s``, ``cpu_s``
-     - mean window, CPU time of the held runs and of the whole bench
+     - mean time from one line change to the next, CPU time of the held runs
+       and of the whole bench
 
 A step must exceed 0.1 ps to count. Two edges of one divider state at one code
 read within 0.01 ps of each other, and at ss the steps of a run with a 2.5 ps
@@ -108,8 +150,8 @@ Results
 -------
 
 All figures come from the schematic, in the runs
-``signoff sim signoff/stolvo.toml trim --corner CORNER --out build/signoff/trim_CORNER``
-(``make trim`` runs all four). None comes from the model.
+``signoff sim signoff/stolvo.toml trim --corner CORNER --out build/signoff/trimsweep_try3_CORNER``
+at commit ff8fdf8 (``make trim`` runs all four). None comes from the model.
 
 .. list-table:: Trim bench, every code from 0 to 80
    :header-rows: 1
@@ -120,88 +162,136 @@ All figures come from the schematic, in the runs
      - ss_cold
      - ff
    * - delay at code 0, rising and falling edge, ps
-     - 98.38 and 98.88
-     - 132.53 and 133.50
-     - 121.05 and 121.78
-     - 79.03 and 79.08
+     - 93.36 and 94.16
+     - 124.04 and 124.56
+     - 113.04 and 113.74
+     - 75.92 and 76.67
    * - delay at code 80, rising and falling edge, ps
-     - 180.98 and 181.83
-     - 243.43 and 245.61
-     - 213.44 and 214.56
-     - 147.45 and 148.29
+     - 175.93 and 177.04
+     - 234.85 and 236.77
+     - 205.34 and 206.47
+     - 144.82 and 145.60
    * - range, rising and falling edge, ps
-     - 82.60 and 82.96
-     - 110.91 and 112.11
-     - 92.39 and 92.78
-     - 68.42 and 69.21
+     - 82.57 and 82.88
+     - 110.81 and 112.21
+     - 92.30 and 92.73
+     - 68.90 and 68.93
    * - largest step, rising and falling edge, ps
-     - 1.35 and 1.47
-     - 1.84 and 1.78
-     - 1.53 and 1.53
-     - 1.41 and 1.29
+     - 1.34 and 1.44
+     - 2.04 and 1.76
+     - 1.57 and 1.48
+     - 1.30 and 1.33
    * - smallest step, rising and falling edge, ps
-     - 0.58 and 0.57
-     - 0.83 and 0.76
-     - 0.65 and 0.65
-     - 0.30 and 0.30
+     - 0.60 and 0.47
+     - 0.82 and 0.70
+     - 0.69 and 0.62
+     - 0.31 and 0.30
    * - ``monotonic``
      - 1
      - 1
      - 1
      - 1
    * - divider state 1 less state 0, rising and falling edge, ps
-     - -0.02 and -0.13
-     - +0.01 and -0.21
-     - -0.02 and -0.18
-     - -0.02 and -0.11
+     - -0.01 and -0.04
+     - -0.01 and -0.05
+     - -0.01 and -0.04
+     - -0.01 and -0.04
    * - sweep less held run at codes 0 and 80, largest, ps
-     - 0.000 and 0.000
-     - 0.001 and 0.004
-     - 0.000 and 0.002
-     - 0.000 and 0.001
+     - 0.000 and 0.057
+     - 0.000 and 0.084
+     - 0.000 and 0.077
+     - 0.000 and 0.053
    * - mean window, ps
-     - 243.8
-     - 283.6
-     - 271.9
-     - 223.4
+     - 126.0
+     - 126.5
+     - 126.2
+     - 125.8
    * - CPU time, held runs and whole bench, s
-     - 51 and 302
-     - 46 and 342
-     - 51 and 323
-     - 54 and 309
+     - 41 and 166
+     - 30 and 150
+     - 33 and 145
+     - 43 and 198
 
-Every row holds. The largest step at the slow corners is 1.84 ps against 3 ps,
-and the range at ff is 68.4 ps against 38 ps. The steps are uneven along the
+Every row holds. The largest step at the slow corners is 2.04 ps against 3 ps,
+and the range at ff is 68.9 ps against 38 ps. The steps are uneven along the
 code, because they sit on different node pairs. At ff they run from 0.30 to
-1.41 ps, and the smallest ones sit on the first pairs of the chains (steps 1, 5
-and 9 on the rising edge, 11, 2 and 6 on the falling edge). At ss the steps on odd pairs, which carry no keeper, are 0.2 to 0.5 ps
-larger than those on even pairs.
+1.33 ps. At ss the steps on odd pairs, which carry no keeper, average 1.53 ps
+against 1.25 ps on even pairs.
 
-The sweep and the held runs agree within 0.004 ps at both ends, so no measured
-edge was disturbed by a change. The falling-edge delay exceeds the rising-edge
-delay by 0.1 to 2.2 ps, most at ss at code 80. That difference moves ``ckn``
-away from one UI after ``ckp`` by the same amount when the trim input is high
-for exactly half a period. It depends on the edges at the trim input, and the
-blocks bench measures the spacing through the whole forwarded-clock path.
+The sweep and the held runs agree at code 0 exactly and within 0.084 ps at code
+80, where the rising edge is the first edge after line 79 switched. The
+falling-edge delay exceeds the rising-edge delay by 0.16 to 1.92 ps, most at ss
+at code 80. That difference moves ``ckn`` away from one UI after ``ckp`` by the
+same amount when the trim input is high for exactly half a period. It depends
+on the edges at the trim input, and the blocks bench measures the spacing
+through the whole forwarded-clock path.
 
-The bench takes 302 to 342 CPU seconds a corner, against the 3 CPU-minutes
-that the plan allows. These runs shared the 8 cores with 10 to 20 other
-processes. Run again at ss with 5 or 6 processes on the 8 cores
-(``build/signoff/trim_ss_quiet``), it took 310 CPU seconds, 54 of them in the
-held runs, with the same figures. The sweep deck runs for 24.5 ns at ss and 19.6 ns at ff. A maximum
-step of 5 ps would halve the time, but it moved the steps at ss by up to 0.7 ps
-against a run with 1 ps.
+Against the sweep with one code per window
+-------------------------------------------
 
-The held runs stop at 1.85 ns, four periods after their first edge, and every
-transient keeps only the vectors that the bench reads. Against the bench with
-2.1 ns held runs that kept every vector, run side by side at tt
-(``build/signoff/cpu2_trim_tt_pair_after`` at commit 13259c0 against
-``build/exp/tree_before/build/signoff/cpu2_trim_tt_pair_before`` at commit
-1a905af), the bench took 308 CPU seconds against 316, 49 of them in the held runs
-against 54, and every delay agreed within 0.001 ps. The sweep sets the cost. Each
-of its windows is the whole number of half periods in which one edge of each
-polarity crosses the whole trim between the guards, 3 to 5 at tt, because no
-code changes while a measured edge is in the trim.
+The previous bench held every code for the fewest whole half periods that let
+one edge of each polarity cross the whole trim between the guards, 3 to 5 at
+tt and 4 to 5 at ss, with the marker in period 6. We ran it at commit 59d1fa9
+(``build/signoff/trimsweep_before_CORNER``) and compared every code.
+
+.. list-table:: Sweep at one code a period less sweep with one code per window
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - largest difference of a delay, either edge, ps
+     - 0.108
+     - 0.210
+     - 0.139
+     - 0.074
+   * - largest difference of a step, either edge, ps
+     - 0.103
+     - 0.204
+     - 0.104
+     - 0.083
+   * - ``max_step_ps``, before and after
+     - 1.444 and 1.443
+     - 1.905 and 2.041
+     - 1.527 and 1.571
+     - 1.325 and 1.329
+   * - ``range_ps``, before and after
+     - 82.627 and 82.570
+     - 110.894 and 110.812
+     - 92.374 and 92.297
+     - 68.929 and 68.899
+   * - CPU time, whole bench, s (ff side by side)
+     - 320 and 166
+     - 360 and 150
+     - 337 and 145
+     - 301 and 194
+
+The codes whose step sits on pairs 9 to 12 make the largest differences, the
+rising edge reading up to 0.21 ps early at ss (code 47), which the held runs
+confirm. At the high codes the old sweep read some falling edges late by up to
+0.195 ps against the held runs, where the new one is within 0.02 ps. Code 0 is
+the same to 0.001 ps in both, though the marker now sits two periods earlier.
+
+The sweep deck runs for 11.4 to 11.5 ns against 19.7 to 24.6 ns, and the held
+runs for 1.6 ns against 1.85 ns. The CPU times above come from runs that
+shared the 8 cores with 6 to 20 other processes. Run side by side at ff with
+a load of about 18 (``build/signoff/trimsweep_pair_before_ff`` at commit
+59d1fa9 against ``build/signoff/trimsweep_pair_after_ff`` at commit ff8fdf8),
+the bench took 194 CPU seconds against 301, 42 of them in the held runs
+against 54, with the same figures as the first runs. A second run at tt took
+174 CPU seconds. At ff the sweep costs 13.3 CPU seconds a simulated
+nanosecond, against 11.5 at tt, and the bench stays above the 3 CPU-minutes
+that the plan allows. Keeping only the vectors that the bench reads had saved
+8 CPU seconds at tt before (``build/signoff/cpu2_trim_tt_pair_after`` at
+commit 13259c0), and the 24 chain nodes that the sweep now keeps cost no
+visible time.
+
+The blocks bench keeps its sweep of every eighth code. Its lines switch in
+groups of eight on one shared node, and the eight steps of a group load eight
+of the twelve pairs along the whole chain, so there is no instant at which an
+edge is clear of all of them.
 
 Planted fault
 -------------
@@ -210,10 +300,11 @@ Planted fault
 chain-B load of every step to ``vss`` in place of ``t``, as a wrongly edited copy
 of the line above would. Only the chain-A loads then switch. It is listed as a
 ``[[fault]]`` that must fail ``trim_range``, which holds at ff alone, so the fault
-reruns the bench at one corner. Applied to a copy and run at ff (``signoff sim
-signoff/stolvo.toml trim --corner ff``), the bench printed a range of 35.2 ps
-against the 38 ps of the row and 68.4 ps without the fault, and ``monotonic = 0``
-(the smallest step fell to 0.098 ps).
+reruns the bench at one corner. Applied to a copy of commit ff8fdf8 and run at
+ff (``build/signoff/trimsweep_fault_ff``), the bench printed a range of 35.6 ps
+against the 38 ps of the row and 68.9 ps without the fault, and ``monotonic = 0``
+(the smallest step fell to 0.091 ps). The sweep then reads the step nodes of
+chain A alone from the netlist, and the lines switch clear of those nodes.
 
 An earlier planted fault gave step 41 the control line of step 40. It failed
 ``trim_monotonic`` at ff (a step of -0.011 ps from code 41 to 42) and
