@@ -366,8 +366,11 @@ def preset_lines(corner, codes):
     """.ic lines for the reference network, the code ties and the clock_rx self-bias."""
     run_dir = corner.run_dir / "presets"
     run_dir.mkdir(parents=True, exist_ok=True)
+    # The operating point goes straight to gmin stepping, whose singular-matrix warnings
+    # are harmless once it completes.
+    from stolvo import blocks
     try:
-        run_ngspice(preset_deck(corner, codes, run_dir))
+        run_ngspice(preset_deck(corner, codes, run_dir), log_ok=blocks.gmin_stepping_log_ok)
         presets_v = preset_levels(run_dir / "preset_op.txt")
     except SystemExit as error:
         # Without an operating point the references start from ground and settle in about
@@ -476,7 +479,7 @@ FATAL_LOG = re.compile(r"(?im)^(error|.*fatal|.*simulation\(s\) aborted|.*timest
                        r"|.*singular matrix|.*no such vector)")
 
 
-def run_ngspice(deck):
+def run_ngspice(deck, log_ok=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
@@ -486,7 +489,8 @@ def run_ngspice(deck):
     cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
     fatal = FATAL_LOG.search(text)
-    if result.returncode != 0 or fatal:
+    accepted = not fatal if log_ok is None else log_ok(text)
+    if result.returncode != 0 or not accepted:
         reason = fatal.group(0) if fatal else f"exit code {result.returncode}"
         raise SystemExit(f"lane: ngspice failed ({reason}); see {log}")
     return cpu_s
