@@ -220,7 +220,7 @@ A settled reference is a DC solution, so we sweep the code in one DC analysis, b
 trees at the same code, with behavioural sources splitting the swept code into its
 bits and kit inverters driving the code lines. We read the tree outputs and not the
 ladder taps, because at ss the leakage of the unselected gates lifts the output
-0.78 mV above its tap at code 0. Each code needs dynamic gmin stepping to solve, and
+1.0 mV above ``vss`` at code 0. Each code needs dynamic gmin stepping to solve, and
 its singular-matrix warnings are accepted only when every stepping completed.
 Plain Newton iteration never solves a code, so the sweep runs with ``noopiter``
 and goes straight to gmin stepping, with the same levels to the last printed digit.
@@ -228,99 +228,121 @@ and goes straight to gmin stepping, with the same levels to the last printed dig
 Figures
 -------
 
-Schematic, from the runs named in the second column, at the nominal wire loads, with
-the cells as they stood when the corner data in ``tests/cases/`` were made.
+Schematic, at the nominal wire loads, from the block runs of the lane runs
+``build/signoff/new_lane_CORNER`` at commit 5c3e3d5 (divider ladder and slvt
+``clock_buf``). The corner data of these runs are the files in ``tests/cases/``.
+The duty error and the code window are not stored in the corner data, and we
+read them again from the waves of the same runs with the functions of
+``stolvo.blocks``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Run
+     - tt
      - ss
      - ss_cold
      - ff
    * - settled low level, mV
      - edges
-     - 0.009
-     - -0.001
-     - 0.000
+     - -0.003
+     - 0.006
+     - -0.003
+     - -0.005
    * - settled high level, mV
      - edges
+     - 499.0
      - 495.7
      - 445.8
      - 525.8
    * - level one UI after a lone rise, mV
      - edges
+     - 409.1
      - 356.2
      - 334.8
-     - 476.8
+     - 476.9
    * - first ``tx_ck2`` edge after the release, ps
      - TX clock
-     - 1349.2
-     - 1344.2
-     - 1308.1
+     - 1324.8
+     - 1350.7
+     - 1345.6
+     - 1308.9
    * - boundary of serial bit 0, ps
      - edges
-     - 1774.1
-     - 1773.8
-     - 1768.5
+     - 1771.8
+     - 1775.4
+     - 1775.1
+     - 1769.3
    * - coupled dip on a high victim, one neighbour, mV
      - coupled
+     - -31.4
      - -30.4
      - -26.9
-     - -36.5
+     - -36.4
    * - coupled bump on a high victim, one neighbour, mV
      - coupled
+     - 27.9
      - 24.7
      - 23.2
      - 31.3
    * - coupled bump on a low victim, one neighbour, mV
      - coupled
+     - 18.1
      - 13.3
      - 13.1
      - 24.9
    * - coupled dip on a low victim, one neighbour, mV
      - coupled
+     - -24.5
      - -19.5
      - -18.3
-     - -32.1
+     - -32.0
    * - neighbour bit 0 boundary, ps
      - coupled
-     - 321.8
-     - 321.2
-     - 316.2
+     - 319.4
+     - 323.0
+     - 322.5
+     - 316.9
    * - ``ckp`` delay at codes 0, 40 and 80, ps
      - trim sweep
-     - 256.2, 306.6, 368.3
-     - 238.6, 280.4, 331.7
-     - 148.3, 178.1, 217.5
+     - 184.8, 221.1, 268.1
+     - 247.9, 298.3, 361.0
+     - 230.8, 272.5, 324.4
+     - 146.0, 175.2, 215.1
    * - ``ckn`` delay at codes 0, 40 and 80, ps
      - trim sweep
-     - 255.3, 304.9, 366.8
-     - 238.3, 279.1, 330.8
-     - 148.2, 177.8, 217.7
+     - 185.9, 221.6, 268.6
+     - 248.6, 298.3, 359.8
+     - 232.0, 272.9, 324.4
+     - 146.7, 176.0, 215.8
    * - largest and smallest trim step, ps
      - trim sweep
-     - 2.02, 0.53
-     - 1.71, 0.24
-     - 1.36, 0.28
+     - 1.27, 0.72
+     - 1.70, 1.02
+     - 1.40, 0.86
+     - 1.06, 0.55
    * - slicer clock spacing at code 40 and worst over the codes, ps
      - trim sweep
-     - 0.0, 0.8
-     - 0.0, 1.0
+     - 0.5, 1.1
+     - 0.0, -1.2
      - 0.4, 1.1
+     - 0.8, 1.0
    * - duty error of ck8 at the port, ps
      - trim sweep
-     - 1.70
-     - 1.34
-     - 0.67
+     - 0.99
+     - 1.80
+     - 1.43
+     - 0.77
    * - references at codes 0 and 63, mV
      - references
-     - 7.8, 450.2
-     - 6.9, 440.9
-     - 5.5, 350.4
+     - 0.1, 476.2
+     - 1.0, 452.4
+     - 0.0, 452.4
+     - 0.1, 500.0
    * - code window of the sweep, ps
      - clock front
+     - 312.5
      - 312.5
      - 312.5
      - 250.0
@@ -328,8 +350,9 @@ the cells as they stood when the corner data in ``tests/cases/`` were made.
 Both slicers see the same reference levels to within 0.1 uV at every code. The
 coupled figures are for one neighbour, and both neighbours of a line switching
 together add up to about twice as much. The slicer clocks sit one UI apart within
-1.1 ps at every code and corner, the worst at ff, against 2 ps required. The duty
-error of ck8 at the port is part of that figure.
+1.2 ps at every code and corner, against 2 ps required. The worst is at ss, where
+``ckn`` comes 1.2 ps early at code 80. The duty error of ck8 at the port is part
+of that figure. Code 63 gives 0.68 of the supply at every corner.
 
 ``clock_path_delay`` at ss and code 40 gave 306.3 ps for ``ckp`` and 305.2 ps for
 ``ckn`` at the nominal ``vdd_rx``, within 0.3 ps of the sweep at that code. With 10
@@ -388,6 +411,54 @@ runs, the shared trim drivers and ``noopiter``.
      - 396
      - 554
      - 366
+
+The block runs of the present cells (divider ladder and slvt ``clock_buf``) were
+made by the lane runs ``build/signoff/new_lane_CORNER`` at commit 5c3e3d5, under
+the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - clock front, s (points)
+     - 39 (1903)
+     - 42 (1900)
+     - 39 (1901)
+     - 44 (1925)
+   * - TX clock, s (points)
+     - 26 (918)
+     - 25 (918)
+     - 27 (918)
+     - 27 (918)
+   * - references, s
+     - 38
+     - 79
+     - 45
+     - 90
+   * - trim sweep, s (points)
+     - 87 (2536)
+     - 89 (2548)
+     - 93 (2545)
+     - 90 (2328)
+   * - coupled, s (points)
+     - 55 (1188)
+     - 56 (1182)
+     - 59 (1182)
+     - 59 (1202)
+   * - edges, s (points)
+     - 176 (3960)
+     - 174 (3957)
+     - 174 (3957)
+     - 197 (4026)
+   * - all block runs, s
+     - 422
+     - 465
+     - 436
+     - 506
 
 Every transient now takes about one time point per 2.5 ps, its maximum step, so
 the sources no longer set the step. The edge run is still the largest, at 9.8 ns of

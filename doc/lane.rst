@@ -17,9 +17,11 @@ Sequence
 2. The link model (doc/model.rst) is built from them, and the logic top is trained
    on it in Icarus through cocotb (doc/training.rst). A corner whose training does
    not lock ends here with an error, because it has no trained codes.
-3. A short operating point of ``ref_ladder`` and ``clock_rx`` at the trained codes
-   gives ``.ic`` presets for the references, the code and trim lines and the
-   clock receiver's self-bias.
+3. A short operating point of ``ref_ladder`` on ``vdd_rx`` and of ``clock_rx``, at
+   the trained codes, gives ``.ic`` presets for the ladder taps, both selector
+   trees and references, the code and trim lines and the clock receiver's
+   self-bias. Without that operating point the code and trim lines are preset
+   alone and the references start at 0 V.
 4. The lane deck runs from power-up with the trained codes on kit tie cells.
 
 Deck
@@ -78,22 +80,124 @@ Checks and figures
   charge from ``vdd_clk`` from 6.6 ns to the end, per bit at 16 Gb/s.
 - ``cpu_s_per_bit`` and ``cpu_s`` give the cost of the deck and of the whole run.
 
-Results are in the README and in the table that ``signoff`` leaves in
-``build/signoff/``.
+Results
+-------
+
+The runs ``build/signoff/new_lane_CORNER`` were made at commit 5c3e3d5 with
+``signoff sim signoff/stolvo.toml lane --corner CORNER --at wire_scale=1``, on the
+divider ladder and the slvt ``clock_buf``. Every corner locked and compared 128
+bits without an error, with no TX or RX error at the pad, and every ``rx_d``
+byte held the decisions that the model's framing puts into it. The codes come
+from the logic trained on the link model of the corner, and the eyes, margins
+and energy from the transistor lane.
+
+.. list-table:: Lane at the nominal wire loads
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - trained trim, references A and B, slip
+     - model and logic
+     - 62, 23 and 23, 6
+     - 27, 23 and 23, 6
+     - 39, 21 and 22, 6
+     - 28, 27 and 27, 5
+   * - training time, µs
+     - model and logic
+     - 4.899
+     - 4.976
+     - 5.057
+     - 5.204
+   * - eye at 1e-15 (2 mV and 0.5 ps rms), UI
+     - model
+     - 0.576
+     - 0.324
+     - 0.368
+     - 0.668
+   * - bits compared, bit errors
+     - schematic
+     - 128, 0
+     - 128, 0
+     - 128, 0
+     - 128, 0
+   * - eye height, slicer A and B, mV
+     - schematic
+     - 315.6 and 301.7
+     - 183.0 and 190.7
+     - 189.3 and 193.9
+     - 386.9 and 404.0
+   * - eye width, slicer A and B, UI
+     - schematic
+     - 0.811 and 0.802
+     - 0.605 and 0.620
+     - 0.667 and 0.655
+     - 0.882 and 0.865
+   * - slicer A margin to ones and zeros, mV
+     - schematic
+     - 169.3 and 146.3
+     - 98.2 and 84.7
+     - 106.0 and 83.3
+     - 191.4 and 195.5
+   * - slicer B margin to ones and zeros, mV
+     - schematic
+     - 145.1 and 156.7
+     - 85.6 and 105.1
+     - 85.3 and 108.6
+     - 222.1 and 181.9
+   * - worse height and width against the model, %
+     - schematic and model
+     - 0.0 and 5.9
+     - 2.7 and 9.3
+     - 3.7 and 8.5
+     - 0.4 and 3.6
+   * - energy, pJ/bit
+     - schematic
+     - 0.1168
+     - 0.0906
+     - 0.0894
+     - 0.1217
+   * - deck, time points and CPU s per simulated bit
+     -
+     - 6350, 3.66
+     - 6211, 3.57
+     - 6241, 3.70
+     - 7030, 5.00
+   * - whole run and block runs, CPU s
+     -
+     - 1314, 422
+     - 1334, 465
+     - 1338, 436
+     - 1720, 506
+
+The lower eye is slicer B's at tt and slicer A's at the other corners. At ss_cold
+the preset run took a singular-matrix warning in a selector tree as a failure,
+although its gmin stepping completed, so that lane started its references at
+0 V. That lane still passed every check above, and its eye lies within 3.7 % of
+the model's in height. Commit
+5c3e3d5 predates the deck that keeps only the vectors it reads, so these runs
+kept every vector, which costs about 1 % of the CPU time (see Cost).
 
 Cost
 ----
 
-At tt (``signoff sim`` of the lane and blocks benches together, nominal wire
-loads) the deck took 6342 time points and 3.1 CPU seconds per simulated bit, and
-the whole lane run 1095 CPU seconds, of which 331 were block runs. With PWL and
-PULSE sources the same deck took 9469 time points and 4.7 CPU seconds per bit, and
-the run 1666 CPU seconds. At ss the deck took 6220 time points in place of 9224
-(3.7 against 4.7 CPU seconds per bit) and the run 1272 CPU seconds in place of 1746,
-with the same trained codes, an eye of 197.6 mV and 0.580 UI against 197.3 mV and
-0.583 UI, and no bit error. The deck now steps at about its 2.5 ps maximum step
-throughout, so its cost follows its device count and its 15.1 ns. The machine was
-loaded with other runs, which spreads the CPU times of repeats by up to a third.
+The cost of each run at the present cells is in the table of Results. The deck
+steps at about its 2.5 ps maximum step throughout, so its cost follows its
+device count and its 15.1 ns. The machine was loaded with other runs, which
+spreads the CPU times of repeats by up to a third.
+
+The tanh sources were compared with PWL and PULSE sources on the cells before
+the divider ladder and the slvt ``clock_buf``. At tt (``signoff sim`` of the lane
+and blocks benches together, nominal wire loads) the deck took 6342 time points
+and 3.1 CPU seconds per simulated bit, and the whole lane run 1095 CPU seconds,
+of which 331 were block runs. With PWL and PULSE sources the same deck took 9469
+time points and 4.7 CPU seconds per bit, and the run 1666 CPU seconds. At ss the
+deck took 6220 time points in place of 9224 (3.7 against 4.7 CPU seconds per
+bit) and the run 1272 CPU seconds in place of 1746, with the same trained codes,
+an eye of 197.6 mV and 0.580 UI against 197.3 mV and 0.583 UI, and no bit error.
 
 Keeping only the vectors that the bench reads leaves the waves and every figure
 unchanged (``build/signoff/cpu2_lane_tt_save`` at commit ce3f889 against

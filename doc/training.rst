@@ -150,13 +150,15 @@ another work folder.
 Results
 -------
 
-The bench ran on the stored block runs of ss, ss_cold and ff
-(``tests/cases/corner_*.json``) with the link model as it stands (rise held 3 UI
-after its crossing and cut by the next fall, a held-high residual ended by the
-victim's next fall) and the
-RTL, by ``python3 -m stolvo.logic_bench`` on 2026-12-20. It printed
+The bench ran as the sign-off run ``build/signoff/final_logic`` (``logic`` at
+tt) on the corner data of commit 102f2eb, which are the
+block runs of the lane runs ``new_lane_ss``, ``new_lane_ss_cold`` and
+``new_lane_ff`` (divider ladder and slvt ``clock_buf``), with the link model as
+it stands (rise held 3 UI after its crossing and cut by the next fall, a
+held-high residual ended by the victim's next fall) and the RTL that centres a
+cut reference run on the longer run of the two slicers. It printed
 ``failures = 0``, ``listed_misses = 1`` and ``unknown_outputs = 0`` (400 checked
-cycles of the reset test), in 84 CPU seconds. Every figure below comes from the
+cycles of the reset test), in 110 CPU seconds. Every figure below comes from the
 model and the logic.
 
 .. list-table:: Cases on the block runs (model and logic)
@@ -168,22 +170,22 @@ model and the logic.
      - Detail
    * - ``corner_ss``
      - pass
-     - lock at 5.00 µs, trim 20, references 22 and 22, slip 6
+     - lock at 4.98 µs, trim 27, references 23 and 23, slip 6
    * - ``corner_ss_cold``
      - pass
-     - lock at 5.06 µs, trim 33, references 21 and 21, slip 6
+     - lock at 5.06 µs, trim 39, references 21 and 22, slip 6
    * - ``corner_ff``
      - pass
-     - lock at 5.22 µs, trim 27, references 34 and 34, slip 5
+     - lock at 5.20 µs, trim 28, references 27 and 27, slip 5
    * - ``offsets_a_plus``
      - pass
-     - references end -5.8 and -2.3 mV from their own slicer's centre
+     - references end -7.5 and -1.7 mV from their own slicer's centre
    * - ``offsets_a_minus``
      - pass
-     - references end -10.0 and -11.9 mV from their own slicer's centre
+     - references end -9.6 and -2.0 mV from their own slicer's centre
    * - ``half_swing``
      - pass
-     - lock at 4.99 µs, trim 21, references 10 and 10, -5.1 and -4.6 mV from
+     - lock at 4.99 µs, trim 27, references 11 and 11, both -3.3 mV from
        their own slicer's centre
    * - ``closed_channel``
      - listed miss
@@ -191,7 +193,7 @@ model and the logic.
        neither the margin rule nor the 64-word check is sure to see it
    * - ``middle_off_eye``
      - pass
-     - lock at 4.96 µs, trim 16, density first
+     - lock at 4.94 µs, trim 15, density first
    * - ``middle_code_sequence``
      - pass
      - 236 errors in 1022 bits at trim 40 and references 32
@@ -200,16 +202,16 @@ model and the logic.
      - failure flag at 0.23 µs in the density step
    * - ``stuck_slicer``
      - pass
-     - failure flag at 0.25 µs in the density step
+     - failure flag at 0.23 µs in the density step
    * - ``late_framing``
      - pass
      - lock at slip 1, against slip 6 at the nominal framing
    * - ``truncated_eye``
      - pass
-     - lock at trim 26, 17.6 ps from the nearer closed code or end
+     - lock at trim 25, 16.6 ps from the nearer closed code or end
    * - ``code_steps``
      - pass
-     - 7435 code writes in 12 runs, each of one code
+     - 7327 code writes in 12 runs, none of more than one code
 
 A slicer's own centre is the middle of the range of thresholds over which that
 slicer is clean at the trained trim code, taken over one joint period of the
@@ -225,30 +227,37 @@ one by 2 mV, which moves that middle 4 mV away from the range the search sees.
    :header-rows: 1
 
    * - Step
+     - tt
      - ss
      - ss_cold
      - ff
    * - density
-     - 0.227
+     - 0.168
+     - 0.212
      - 0.299
-     - 0.460
+     - 0.442
    * - deskew
-     - 1.650
-     - 1.639
-     - 1.645
+     - 1.611
+     - 1.642
+     - 1.633
+     - 1.646
    * - reference
+     - 1.290
+     - 1.288
      - 1.294
-     - 1.293
-     - 1.293
+     - 1.296
    * - deskew again
+     - 1.633
+     - 1.637
      - 1.634
-     - 1.632
      - 1.632
    * - divider reset
      - 0.018
      - 0.018
      - 0.018
+     - 0.018
    * - word boundary
+     - 0.078
      - 0.078
      - 0.078
      - 0.069
@@ -256,13 +265,20 @@ one by 2 mV, which moves that middle 4 mV away from the range the search sees.
      - 0.082
      - 0.082
      - 0.082
+     - 0.082
    * - total
-     - 5.002
-     - 5.060
-     - 5.218
+     - 4.899
+     - 4.976
+     - 5.057
+     - 5.204
 
-The training plot ``doc/plots/training_ss.png`` shows the codes against time for
-the ss block run.
+The ss, ss_cold and ff columns are from ``final_logic``. The tt column is from
+the lane run ``new_lane_tt`` at commit 5c3e3d5, whose block runs are
+``tests/cases/corner_tt.json``, and the lane runs of the other three corners
+trained to the same codes in the same step times as ``final_logic``.
+
+The training plot ``doc/plots/training_ss.png`` shows the codes against time on
+the ss corner data of commit 102f2eb (``python3 -m stolvo.plot_training``).
 
 Planted fault
 -------------
