@@ -130,7 +130,8 @@ ps at ss and 2.1 to 2.9 ps at ff than with the former lvt buffer of five to
 eight fins, so training settles seven codes higher at ss and ss_cold and the path at the
 trained code stays as long as before. The buffer takes 0.0077 pJ per bit at
 tt against 0.0039 pJ per bit before, measured on its own supply in the spacing
-deck of the offset testbench (schematic).
+deck of the offset testbench (schematic, a run outside CI at commit
+``7053543``).
 
 .. list-table:: Ports of clock_buf
    :header-rows: 1
@@ -221,8 +222,9 @@ other block decks, the deck carries no corner. It runs behind a corner header
 or through the sign-off tool, which supplies the models, ``.temp`` and the
 corner parameters.
 
-The figures below come from three further schematic benches built on the same
-blocks, named by their runs.
+Apart from the trim table, the figures below come from three further schematic
+benches built on the same blocks with the former lvt ``clock_buf``, named by
+their runs.
 
 * The trim sweeps (``d4_<corner>_sweep_<codes>_w1``) step the code by one
   every three periods and measure, for every code, the first rising and the first falling input
@@ -248,76 +250,72 @@ Results
 
 All figures come from the schematic. None comes from the model.
 
-.. list-table:: Trim sweeps, every code from 0 to 80, wire_scale 1
+The trim figures come from the trim bench (see Trim bench) on the present cells,
+in the runs ``build/signoff/final_trim_CORNER`` at commit cb14c44. The path runs,
+the wire sweeps and the rxclock testbench run further down were made with the
+former lvt ``clock_buf`` of five to eight fins and were not repeated. At one trim
+code the present buffer brings ``ckp`` 4.6 to 8.7 ps earlier (see Clock buffer),
+and its energy is given there.
+
+.. list-table:: Trim bench, every code from 0 to 80, wire_scale 1
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss
      - ss_cold
      - ff
    * - delay at code 0, rising and falling, ps
-     - 131.8 and 132.6
-     - 120.1 and 120.8
-     - 77.1 and 77.5
+     - 93.36 and 94.16
+     - 124.04 and 124.56
+     - 113.04 and 113.74
+     - 75.92 and 76.67
    * - delay at code 40, rising and falling, ps
-     - 182.1 and 182.6
-     - 161.8 and 162.2
-     - 107.1 and 107.4
+     - 129.41 and 129.96
+     - 173.88 and 174.51
+     - 154.20 and 154.90
+     - 105.38 and 105.69
    * - delay at code 80, rising and falling, ps
-     - 244.1 and 244.3
-     - 213.3 and 213.7
-     - 147.0 and 147.4
+     - 175.98 and 177.04
+     - 234.94 and 236.75
+     - 205.41 and 206.46
+     - 144.87 and 145.60
    * - range, rising and falling, ps
-     - 112.3 and 111.7
-     - 93.2 and 92.9
-     - 69.8 and 69.9
+     - 82.63 and 82.88
+     - 110.89 and 112.20
+     - 92.37 and 92.73
+     - 68.95 and 68.93
    * - largest step, rising and falling, ps
-     - 1.69 and 1.72
-     - 1.46 and 1.55
-     - 1.14 and 1.25
+     - 1.34 and 1.44
+     - 1.91 and 1.80
+     - 1.53 and 1.48
+     - 1.27 and 1.33
    * - smallest step, rising and falling, ps
-     - 0.92 and 0.97
-     - 0.76 and 0.81
-     - 0.51 and 0.52
+     - 0.61 and 0.47
+     - 0.85 and 0.70
+     - 0.70 and 0.62
+     - 0.31 and 0.29
    * - monotonic on both edges
      - yes
      - yes
      - yes
-   * - ``ckn`` rising after ``ckp`` rising, ps
-     - 61.94 to 62.74
-     - 62.45 to 63.01
-     - 62.67 to 63.03
-   * - trim input high time, ps
-     - 61.9
-     - 62.3
-     - 62.6
-   * - ``ckt`` high time less input high time, ps
-     - -0.60 to 0.03
-     - -0.20 to 0.24
-     - 0.07 to 0.29
-   * - periods of ``ckp``, ps
-     - 124.7 to 126.8
-     - 124.9 to 126.5
-     - 124.9 to 126.2
-   * - smallest swing of ``a7``, ``b7``, ``ckp``, ``ckn``, fraction of VDD
-     - 0.96
-     - 1.00
-     - 1.01
-   * - run and CPU time
-     - ``d4_ss_sweep_0_80_s1_w1``, 898 s
-     - ``d4_ss_cold_sweep_0_80_s1_w1``, 926 s
-     - ``d4_ff_sweep_0_80_s1_w1``, 1063 s
+     - yes
+   * - CPU time of the run, s
+     - 299
+     - 303
+     - 309
+     - 297
 
-The delays run from the trim input to ``ckp`` rising and from the trim input
-falling to ``ckn`` rising, so they include ``clock_buf``. The range at ff is
-69.8 ps against the 64 ps of one UI plus the line skew, and the largest step at
-the slow corners is 1.72 ps against 3 ps. On the rising edge at ss the steps
-alternate by about 0.25 ps between odd and even codes. Steps on even pairs
-share their nodes with a keeper, which is the likely cause, but this was not
-checked. The slicer clocks stay within 0.6 ps of
-one UI at every corner swept, inside the 2 ps window.
+The delays run from the trim input rising to ``ckp`` rising and from the trim
+input falling to ``ckn`` rising, so they include ``clock_buf``. The range at ff
+is 68.9 ps against the 64 ps of one UI plus the line skew, and the largest step
+at the slow corners is 1.91 ps against 3 ps. At ss the steps from an even code
+to the next odd one are 0.24 ps longer on average than those from an odd code,
+on both edges. Steps on even pairs share their nodes with a keeper, which is
+the likely cause, but this was not checked. The slicer clock spacing over the
+codes is given under Clock buffer and stays within 1.20 ps of one UI.
 
-.. list-table:: Trim sweeps with wire_scale 2
+.. list-table:: Trim sweeps with wire_scale 2, former lvt clock_buf
    :header-rows: 1
 
    * - Figure
@@ -365,7 +363,7 @@ code 80 alone (``d4_ss_c80_w2``) gave 61.3 ps. At ss_cold the spacing stays
 within 61.9 to 63.3 ps, at tt within 62.9 to 63.3 ps and at ff within 62.9 to
 63.2 ps. The range at ff grows to 78.8 ps.
 
-.. list-table:: Whole forwarded clock path at code 40, wire_scale 1
+.. list-table:: Whole forwarded clock path at code 40, wire_scale 1, former lvt clock_buf
    :header-rows: 1
 
    * - Figure
@@ -433,11 +431,15 @@ Of the 222.4 ps from ``rxclk_pad`` to ``ckp`` at ss, ``clock_rx`` takes
 40.1 ps, ``delay_trim`` and ``clock_buf`` take 131.8 ps at code 0, and code 40
 adds 50.3 ps. The 2 fF of wire on ``ckr`` adds about 7 ps to ``clock_rx`` at
 ss. The energy plan allows 0.04 pJ per bit for these three blocks at tt, and
-they use 0.039 pJ per bit there, so the margin is small. The trim alone takes
-0.031 pJ per bit, against 0.0069 pJ per bit for the former single chain of
-two-fin stages.
+with the former buffer they used 0.039 pJ per bit there. The present buffer
+takes 0.0077 pJ per bit in place of 0.0039, so the three blocks now take about
+0.043 pJ per bit at tt and exceed their share of the plan by about 0.003 pJ per
+bit. The whole lane takes 0.1168 pJ per bit at tt (``new_lane_tt``, commit
+5c3e3d5, schematic), against 0.5 required and 0.3 as the stretch goal. The trim
+alone takes 0.031 pJ per bit, against 0.0069 pJ per bit for the former single
+chain of two-fin stages.
 
-.. list-table:: Drift of the path at code 40
+.. list-table:: Drift of the path at code 40, former lvt clock_buf
    :header-rows: 1
 
    * - Figure
@@ -454,11 +456,15 @@ two-fin stages.
      - 22.0
 
 The supply runs are ``p_ss_path_c40_dv+10_w1`` and ``p_ss_path_c40_dv-10_w1``.
-The drift from ss_cold to ss is about a third of a UI. The trained lane
+On the present cells ``delay_trim`` and ``clock_buf`` alone move 19.7 ps on the
+rising and 19.6 ps on the falling edge from ss_cold to ss at code 40 (trim bench
+runs ``final_trim_ss`` and ``final_trim_ss_cold``, commit cb14c44), and
+``clock_rx``, which did not change, adds 1.7 ps on both edges in the path
+runs. The drift from ss_cold to ss stays about a third of a UI. The trained lane
 tolerates it only within the eye-width margin of the budget, and the datasheet
-has to state the temperature change after training that it allows.
+states the temperature change after training that it allows.
 
-.. list-table:: rxclock testbench at tt, run ``rxclock_tt`` (689 CPU s)
+.. list-table:: rxclock testbench at tt, run ``rxclock_tt`` (689 CPU s), former lvt clock_buf
    :header-rows: 1
 
    * - Figure
@@ -573,22 +579,20 @@ run.
 What was not run
 ----------------
 
-* Mismatch. No ``delvtrand`` samples of the chains, keepers or ``clock_buf``
-  were run, so the spacing rests on matched devices. A mismatch between the
-  two chains or the two branches of ``clock_buf`` moves the spacing directly.
+* Mismatch in ``delay_trim``. No ``delvtrand`` samples of the chains or
+  keepers were run, and a mismatch between the two chains moves the spacing
+  directly. ``clock_buf`` was run with mismatch in the offset testbench (see
+  Clock buffer).
 * A closed-loop corrector that senses ``ckp`` rising to ``ckn`` rising. The
   spacing follows the ``ckr`` high time one to one, and a duty error of the TX
   clock or the line reaches the slicers. In the path runs ``ckr`` was high for
   61.7 to 62.6 ps.
-* Full 81-code sweeps at tt here. The trim bench now runs every code at every
-  corner (see Trim bench).
 * Wire_scale 2 at ss below code 48, and every code between the fourth codes
   at the other corners.
 * The path at codes other than 40, and the vdd_rx drift at corners other than
   ss.
 * The operating point without ``uic``. The open steps float, so it was not
   attempted.
-* The blocks bench, the lane and signoff's trim sweep with this design. The
-  trim grows from 196 to 418 FinFETs, and the 3 ns path run costs 106 to 158 CPU
-  s, so the lane's CPU time must be measured again.
+* The path runs, the wire sweeps and the rxclock testbench with the slvt
+  ``clock_buf``.
 * ``clock_rx`` is unchanged.
