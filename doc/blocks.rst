@@ -100,15 +100,73 @@ model how far the instants may move at the trained codes before the estimate at
      - vdd_rx step after training that the path drift keeps within the lane's
        tolerance
 
-The slow corners tolerate least. On the block runs and trained codes of the
-sign-off run of commit 1a905af, the lane trained at ss tolerates 6.65 ps early
-and 12.82 ps late, and the lane trained at ss_cold 8.37 ps early and 14.18 ps
-late (model). The path moves 22.1 ps from ss_cold to ss at one code (schematic,
-path runs of the receive clock notes) and 2.2 to 2.7 ps per 10 mV of vdd_rx
-(schematic, blocks bench of that run). A trained lane therefore tolerates
-neither a change of temperature across the range nor the whole supply range at
-the slow corners, and it must be retrained after a temperature change. The
-figures of every corner are given in the datasheet (Drift after training).
+The figures below are from the lane runs ``build/signoff/new_lane_CORNER`` at
+commit 5c3e3d5, which print the same figures on the same block runs, and the
+drift and supply rows from the blocks runs ``DRIFTRUNS``
+at commit cb14c44, whose block runs, codes and tolerances equal those of the
+lane runs. The cells are the divider ladder and the slvt ``clock_buf``.
+
+.. list-table:: Clock path and drift at the trained codes, nominal wire loads
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - ``clock_path_ps``
+     - schematic
+     - 246.25
+     - 279.95
+     - 271.29
+     - 165.00
+   * - slicer clock spacing less one UI, ps
+     - schematic
+     - +0.55
+     - +0.05
+     - +0.45
+     - +0.46
+   * - ``model_drift_tolerance_a_early_ps``, ``..._b_...``
+     - model
+     - 14.71, 15.26
+     - 7.91, 7.96
+     - 8.40, 9.98
+     - 20.31, 20.76
+   * - ``model_drift_tolerance_a_late_ps``, ``..._b_...``
+     - model
+     - 21.28, 20.73
+     - 12.35, 12.30
+     - 14.61, 13.47
+     - 21.45, 20.99
+   * - ``model_drift_tolerance_early_ps``, ``..._late_ps``
+     - model
+     - 14.71, 20.73
+     - 7.91, 12.30
+     - 8.40, 13.47
+     - 20.31, 20.99
+   * - ``clock_path_drift_ps_per_10mv``
+     - schematic
+     - not run
+     - SSDRIFT
+     - -2.785
+     - not run
+   * - ``model_supply_rise_tolerated_mv``, ``..._fall_...``
+     - model, schematic
+     - not run
+     - SSSUPPLY
+     - 30.2, 48.4
+     - not run
+
+The slow corners tolerate least. The lane trained at ss tolerates 7.91 ps early
+and 12.30 ps late, and the lane trained at ss_cold 8.40 ps early and 13.47 ps
+late. ``delay_trim`` and ``clock_buf`` alone move 19.7 ps from ss_cold to ss at
+code 40 (trim bench runs ``final_trim_ss`` and ``final_trim_ss_cold``, commit
+cb14c44, schematic), and ``clock_rx`` adds about 1.7 ps (path runs of the
+receive clock notes). A trained lane therefore tolerates neither a change of
+temperature across the range nor the whole supply range at the slow corners,
+and it must be retrained after a temperature change. The datasheet gives the
+drift after training at every corner (Drift after training).
 
 Receive half
 ------------

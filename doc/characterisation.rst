@@ -470,9 +470,10 @@ delays or lose the count. Each code of the reference sweep needs about 210 Newto
 iterations of gmin stepping, and a 1 Tohm shunt on every node or a smaller
 iteration limit for the sweep made it slower.
 
-The corner data in ``tests/cases/`` come from ``signoff sim`` at ss, ss_cold and ff
-with the nominal wire loads. The runs with the wire loads doubled were not repeated
-after ``delay_trim`` was redesigned. With the first ``delay_trim`` the
-characterisation at ss with doubled wire loads stopped in the clock front run,
-because ``ckt`` toggled only four times in 2 ns at code 80. The typical corner was
-not characterised for this note.
+The corner data in ``tests/cases/`` come from the lane runs ``new_lane_CORNER``
+at tt, ss, ss_cold and ff with the nominal wire loads. With the wire loads doubled
+the characterisation completed at every corner in the lane runs ``new_lane2x_tt``,
+``new_lane2x_ss`` and ``lane_wire2x`` (ss_cold and ff) at commit cb14c44, whose
+block runs took 416, 459, 423 and 486 CPU seconds at tt, ss, ss_cold and ff. With
+the first ``delay_trim`` the characterisation at ss with doubled wire loads stopped
+in the clock front run, because ``ckt`` toggled only four times in 2 ns at code 80.

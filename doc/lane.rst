@@ -173,13 +173,111 @@ and energy from the transistor lane.
      - 1338, 436
      - 1720, 506
 
-The lower eye is slicer B's at tt and slicer A's at the other corners. At ss_cold
-the preset run took a singular-matrix warning in a selector tree as a failure,
-although its gmin stepping completed, so that lane started its references at
-0 V. That lane still passed every check above, and its eye lies within 3.7 % of
-the model's in height. Commit
-5c3e3d5 predates the deck that keeps only the vectors it reads, so these runs
-kept every vector, which costs about 1 % of the CPU time (see Cost).
+The lower eye is slicer B's at tt and slicer A's at the other corners.
+
+At ss_cold the log of the preset operating point held a singular-matrix warning
+from a selector tree. The lane counts such a warning as a failure even though
+gmin stepping completed, so that lane started its references at 0 V. It still
+passed every check above, and its eye lies within 3.7 % of the model's in
+height.
+
+Commit 5c3e3d5 predates the deck that keeps only the vectors it reads, so these
+runs kept every vector, which costs about 1 % of the CPU time (see Cost).
+
+With every wire load doubled (``--at wire_scale=2``) the runs are
+``build/signoff/new_lane2x_tt`` and ``new_lane2x_ss``, and
+``build/signoff/lane_wire2x`` for ss_cold and ff (``make wire2x``), all at commit
+cb14c44 on the same cells. Every corner locked and compared 128 bits without an
+error, with no TX or RX error at the pad and every ``rx_d`` byte as the model
+frames it.
+
+.. list-table:: Lane with every wire load doubled
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - trained trim, references A and B, slip
+     - model and logic
+     - 49, 22 and 22, 6
+     - 13, 22 and 22, 6
+     - 23, 21 and 21, 6
+     - 22, 27 and 27, 5
+   * - training time, µs
+     - model and logic
+     - 5.070
+     - 4.949
+     - 4.995
+     - 5.185
+   * - eye at 1e-15 (2 mV and 0.5 ps rms), UI
+     - model
+     - 0.544
+     - 0.313
+     - 0.386
+     - 0.590
+   * - bits compared, bit errors
+     - schematic
+     - 128, 0
+     - 128, 0
+     - 128, 0
+     - 128, 0
+   * - eye height, slicer A and B, mV
+     - schematic
+     - 323.3 and 314.7
+     - 160.5 and 174.8
+     - 179.8 and 192.1
+     - 390.6 and 406.5
+   * - eye width, slicer A and B, UI
+     - schematic
+     - 0.783 and 0.780
+     - 0.566 and 0.602
+     - 0.643 and 0.656
+     - 0.827 and 0.844
+   * - slicer A margin to ones and zeros, mV
+     - schematic
+     - 175.4 and 148.0
+     - 77.3 and 83.1
+     - 87.9 and 91.9
+     - 194.4 and 196.3
+   * - slicer B margin to ones and zeros, mV
+     - schematic
+     - 160.6 and 154.1
+     - 90.7 and 84.1
+     - 97.3 and 94.8
+     - 225.5 and 181.0
+   * - worse height and width against the model, %
+     - schematic and model
+     - 1.3 and 7.2
+     - 7.3 and 16.0
+     - 4.0 and 8.3
+     - 0.3 and 7.9
+   * - energy, pJ/bit
+     - schematic
+     - 0.1243
+     - 0.0969
+     - 0.0961
+     - 0.1284
+   * - deck, time points and CPU s per simulated bit
+     -
+     - 6285, 4.21
+     - 6249, 4.07
+     - 6272, 4.06
+     - 6980, 5.18
+   * - whole run and block runs, CPU s
+     -
+     - 1442, 416
+     - 1449, 459
+     - 1411, 423
+     - 1746, 486
+
+The doubled loads slow the clock path, so training settles on a lower trim code
+at every corner (13 to 16 codes lower at tt, ss and ss_cold, 6 at ff). The
+tightest figure is slicer A's width at ss, 0.566 UI against the 0.55 UI row,
+where the model's width differs from the lane's by 16 %. The ss_cold lane started its references at 0 V for the
+same preset warning as at the nominal loads.
 
 Cost
 ----
