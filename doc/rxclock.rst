@@ -363,6 +363,15 @@ code 80 alone (``d4_ss_c80_w2``) gave 61.3 ps. At ss_cold the spacing stays
 within 61.9 to 63.3 ps, at tt within 62.9 to 63.3 ps and at ff within 62.9 to
 63.2 ps. The range at ff grows to 78.8 ps.
 
+With the slvt ``clock_buf`` and doubled wire loads, the trim sweeps of the block
+runs in the lane runs ``new_lane2x_tt``, ``new_lane2x_ss`` and ``lane_wire2x``
+(commit cb14c44, every eighth code) numbered every clock edge after the marker,
+so no pulse was lost at the codes swept. The slicer clock spacing less one UI
+lies within 0.79 to 1.30 ps at tt, 0.58 to 1.81 ps at ss_cold and 0.74 to
+1.30 ps at ff. At ss it lies within -1.06 to +1.11 ps from code 0 to 72 and
+reaches -2.17 ps at code 80, outside the 2 ps window. The lane trained at ss
+with doubled loads settled at code 13, where the spacing is +0.75 ps.
+
 .. list-table:: Whole forwarded clock path at code 40, wire_scale 1, former lvt clock_buf
    :header-rows: 1
 
