@@ -230,7 +230,8 @@ Figures
 
 Schematic, at the nominal wire loads, from the block runs of the lane runs
 ``build/signoff/new_lane_CORNER`` at commit 5c3e3d5 (divider ladder and slvt
-``clock_buf``). The corner data of these runs are the files in ``tests/cases/``.
+``clock_buf``). The corner data of these runs are the files in ``tests/cases/``
+at commit 102f2eb.
 The duty error and the code window are not stored in the corner data, and we
 read them again from the waves of the same runs with the functions of
 ``stolvo.blocks``.
@@ -354,10 +355,12 @@ together add up to about twice as much. The slicer clocks sit one UI apart withi
 ``ckn`` comes 1.2 ps early at code 80. The duty error of ck8 at the port is part
 of that figure. Code 63 gives 0.68 of the supply at every corner.
 
-``clock_path_delay`` at ss and code 40 gave 306.3 ps for ``ckp`` and 305.2 ps for
-``ckn`` at the nominal ``vdd_rx``, within 0.3 ps of the sweep at that code. With 10
-mV more on ``vdd_rx`` the delays fall by 3.2 ps (``ckp``) and 3.6 ps (``ckn``), from
-the runs at 10 mV above and below.
+``clock_path_delay`` at ss_cold and code 39, the trained code, gave 274.1 ps for
+``ckp`` with ``vdd_rx`` 10 mV below the nominal and 268.5 ps with 10 mV above, whose
+mean lies within 0.01 ps of the sweep at that code. With 10 mV more on ``vdd_rx``
+the delays fall by 2.8 ps (``ckp``) and 3.1 ps (``ckn``). These are the drift runs
+of the blocks run ``build/signoff/docs2_blocks_ss_cold`` at commit cb14c44
+(schematic), whose block runs equal those of ``new_lane_ss_cold``.
 
 Cost and what was not run
 -------------------------

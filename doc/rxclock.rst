@@ -602,6 +602,8 @@ What was not run
   ss.
 * The operating point without ``uic``. The open steps float, so it was not
   attempted.
-* The path runs, the wire sweeps and the rxclock testbench with the slvt
-  ``clock_buf``.
+* The path runs, the trim and wire sweeps and the rxclock testbench with the
+  slvt ``clock_buf``. The trim bench does not measure the high time of ``ckt``,
+  the periods of ``ckp`` or the swing of the chain nodes, so these were last
+  measured with the former buffer.
 * ``clock_rx`` is unchanged.
