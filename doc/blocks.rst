@@ -101,10 +101,11 @@ model how far the instants may move at the trained codes before the estimate at
        tolerance
 
 The figures below are from the lane runs ``build/signoff/new_lane_CORNER`` at
-commit 5c3e3d5, which print the same figures on the same block runs, and the
-drift and supply rows from the blocks runs ``DRIFTRUNS``
-at commit cb14c44, whose block runs, codes and tolerances equal those of the
-lane runs. The cells are the divider ladder and the slvt ``clock_buf``.
+commit 5c3e3d5, which print the same figures on the same block runs. The drift
+and supply rows are from the blocks runs ``drift_blocks_ss`` and
+``docs2_blocks_ss_cold`` at commit cb14c44, whose codes and tolerances equal
+those of the lane runs. The cells are the divider ladder and the slvt
+``clock_buf``.
 
 .. list-table:: Clock path and drift at the trained codes, nominal wire loads
    :header-rows: 1
@@ -148,13 +149,13 @@ lane runs. The cells are the divider ladder and the slvt ``clock_buf``.
    * - ``clock_path_drift_ps_per_10mv``
      - schematic
      - not run
-     - SSDRIFT
+     - -2.344
      - -2.785
      - not run
    * - ``model_supply_rise_tolerated_mv``, ``..._fall_...``
      - model, schematic
      - not run
-     - SSSUPPLY
+     - 33.8, 52.5
      - 30.2, 48.4
      - not run
 
