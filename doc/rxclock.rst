@@ -556,29 +556,38 @@ cannot be read as a slip. The bench also prints the shortest high or low time of
      - 0 of 8
    * - shortest ``ckp`` high or low time, 16 to 0, ps
      - 49.8
-     - 51.2
-     - 53.0
+     - 51.0
+     - 52.6
+   * - shortest ``ckp`` high or low time, 0 to 31, ps
+     - 62.1
+     - 61.9
+     - 62.4
    * - shortest ``ckp`` high or low time, 31 to 12, ps
-     - 46.0
-     - 47.7
-     - 49.1
+     - 46.3
+     - 47.5
+     - 49.3
+   * - CPU time of the eight runs, s
+     - 701
+     - 677
+     - 774
 
-All figures come from the schematic. No write slipped the divider at any phase
-or corner. A write that lowers the code shortens a high or low time of ``ckp``
-(the trim delay falls by 17.5 ps for 16 to 0 and by 24.7 ps for 31 to 12 at
-ss), to 46 ps at the least, which is still well above the transition time of a
-divider stage. A write that raises the code only lengthens one. The eight runs
-took 689 CPU seconds at ff, and one run took 63 CPU seconds at ss.
+All figures come from the schematic, in the runs made by ``make trim-jump`` at
+commit cb14c44 with the slvt ``clock_buf``. No write slipped the divider at any
+phase or corner. A write that lowers the code shortens a high or low time of
+``ckp`` (the trim delay falls by 17.5 ps for 16 to 0 and by 24.6 ps for 31 to
+12 at ss), to 46.3 ps at the least, which is still well above the transition
+time of a divider stage. A write that raises the code only lengthens one.
 
-This reading holds only while a write changes the trim delay by less than half
-a period, which the three writes do (at most 37.3 ps, 0 to 31 at ss). A larger
-jump does slip the divider. In one further run at ss, not part of the bench,
-the same deck wrote 80 to 0, 0 to 80 and 80 to 40 at phase 0. At the write from
-80 to 0 the edge that was inside ``delay_trim`` left it early, ``ckp`` went low
-for only 15.6 ps, and the first rise of ``c1`` after the write came eight
-periods and 14 ps after its last rise before it. The trim delay alone moves it 110.9 ps earlier (code 80 to 0
-in the trim bench at ss), so the divider lost that edge. The writes from 0 to 80
-and from 80 to 40 moved ``c1`` by 111.0 ps and -61.2 ps, the change of the trim
+This reading holds only while a write changes the trim delay by less than half a
+period, which the three writes do (at most 37.2 ps, 0 to 31 at ss). A larger
+jump does slip the divider. In one further run at ss with the former lvt
+``clock_buf``, not part of the bench, the same deck wrote 80 to 0, 0 to 80 and
+80 to 40 at phase 0. At the write from 80 to 0 the edge that was inside
+``delay_trim`` left it early, ``ckp`` went low for only 15.6 ps, and the first
+rise of ``c1`` after the write came eight periods and 14 ps after its last rise
+before it. The trim delay alone moves it 110.9 ps earlier (code 80 to 0 in the
+trim bench at ss), so the divider lost that edge. The writes from 0 to 80 and
+from 80 to 40 moved ``c1`` by 111.0 ps and -61.2 ps, the change of the trim
 delay, and slipped nothing.
 
 The loops still move one code per word, because a jump of 80 codes slipped the
