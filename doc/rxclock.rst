@@ -251,12 +251,12 @@ Results
 All figures come from the schematic. None comes from the model.
 
 The trim figures come from the trim bench (see Trim bench) on the present cells,
-in the runs ``build/signoff/final_trim_CORNER`` at commit cb14c44, which held each
-code for a window of several half periods. The path runs,
-the wire sweeps and the rxclock testbench run further down were made with the
-former lvt ``clock_buf`` of five to eight fins and were not repeated. At one trim
-code the present buffer brings ``ckp`` 4.6 to 8.7 ps earlier (see Clock buffer),
-and its energy is given there.
+in the runs ``build/signoff/final_trim_CORNER`` at commit cb14c44, which held
+each code for a window of several half periods. The path runs, the wire sweeps
+and the rxclock testbench run further down were made with the former lvt
+``clock_buf`` of five to eight fins and were not repeated. At one trim code the
+present buffer brings ``ckp`` 4.6 to 8.7 ps earlier (see Clock buffer), and its
+energy is given there.
 
 .. list-table:: Trim bench, every code from 0 to 80, wire_scale 1
    :header-rows: 1
