@@ -258,6 +258,12 @@ and the rxclock testbench run further down were made with the former lvt
 present buffer brings ``ckp`` 4.6 to 8.7 ps earlier (see Clock buffer), and its
 energy is given there.
 
+The trim bench now sweeps one code a clock period (runs
+``build/signoff/trim2_CORNER`` at commit 48871ea). Its largest steps are 1.44,
+2.04, 1.57 and 1.33 ps and its ranges 82.57, 110.81, 92.30 and 68.90 ps at tt,
+ss, ss_cold and ff, within 0.21 ps of the table below, and the trim notes
+compare the two sweeps code by code.
+
 .. list-table:: Trim bench, every code from 0 to 80, wire_scale 1
    :header-rows: 1
 
