@@ -397,9 +397,12 @@ and coupled pulses of a few tens of mV.
 Figures
 -------
 
-The blocks bench of the CI run of commit 1af078a (``signoff run`` through
-``.ci/run`` on 2026-12-20) gave these estimates at the trained codes. Every figure
-is from the model, built from the block runs of the same corner.
+The lane bench at each corner on commit 5c3e3d5 (sign-off runs ``new_lane_tt``,
+``new_lane_ss``, ``new_lane_ss_cold`` and ``new_lane_ff``, with the divider
+ladder and the wider clock_buf) gave these estimates at the trained codes. Every
+estimate is from the model, built from the block runs of the same corner. The last
+column compares the model's eye with the schematic lane's on the same bits, for
+the lower and the narrower of the two slicers' eyes (limit 20 %).
 
 .. list-table::
    :header-rows: 1
@@ -409,23 +412,28 @@ is from the model, built from the block runs of the same corner.
      - Worse slicer
      - Worst-case width (UI), height (mV)
      - Estimate at 1e-15, width (UI), height (mV)
+     - Model against schematic, height and width (%)
    * - tt
-     - 59, 26, 27
+     - 62, 23, 23
      - B
-     - 0.733, 286.6
-     - 0.570, 254.8
+     - 0.738, 276.6
+     - 0.576, 244.8
+     - 0.0, 5.9
    * - ss
-     - 20, 22, 22
-     - B
-     - 0.515, 139.0
-     - 0.321, 107.2
+     - 27, 23, 23
+     - A
+     - 0.517, 139.6
+     - 0.324, 107.9
+     - 2.7, 9.3
    * - ss_cold
-     - 32, 21, 21
-     - B
-     - 0.561, 156.6
-     - 0.369, 124.8
+     - 39, 21, 22
+     - A
+     - 0.561, 154.8
+     - 0.368, 123.1
+     - 3.7, 8.5
    * - ff
-     - 27, 34, 34
-     - B
-     - 0.856, 367.9
-     - 0.706, 336.1
+     - 28, 27, 27
+     - A
+     - 0.822, 366.1
+     - 0.668, 334.3
+     - 0.4, 3.6
