@@ -38,53 +38,67 @@ and then runs the whole transistor deck on the trained codes, with the 16:8 and
 
 ## Results
 
-The table gives the figures printed by `signoff run` on `signoff/stolvo.toml` in a
-clean clone through `.ci/run` on 2026-12-20 (commit 1af078a), which ended
-SIGNOFF OPEN: every failure is on the pending list, and the three planted faults
-were caught. Lane figures come from the schematic (transistor lane, pre-layout,
-on the codes that the logic trained on the model of the same corner), the 1e-15
-estimate and the training time from the model and the logic. The last column
-repeats the ss lane with every wire load doubled, the slice's stand-in for a
-layout. A short transient proves no low error rate: each corner compares 128 bits
-end to end at the trained slip.
+The table gives the figures printed by `signoff sim` on `signoff/stolvo.toml` in
+sign-off runs of one bench at one corner, on the circuits with the divider ladder
+and the wider clock_buf. The lanes at nominal wire loads ran on commit 5c3e3d5
+(runs `new_lane_tt`, `new_lane_ss`, `new_lane_ss_cold` and `new_lane_ff`), the
+lanes with doubled wire loads on commit cb14c44 (`new_lane2x_tt`, `new_lane2x_ss`
+and `lane_wire2x`), the offset bench on commit fbf98fc (`final_offset_*`), and
+the trim bench on commit cb14c44 at tt and ff and on commit dba7c74 at ss and
+ss_cold (`final_trim_*`), with the same trim circuits. Lane figures come from the
+schematic (transistor lane, pre-layout, on the codes that the logic trained on the
+model of the same corner), the 1e-15 estimate and the training time from the model
+and the logic. The last column repeats the ss lane with every wire load doubled,
+the slice's stand-in for a layout. A short transient proves no low error rate:
+each corner compares 128 bits end to end at the trained slip.
 
 | Figure | tt | ss | ss_cold | ff | ss, wires doubled | Limit |
 |---|---|---|---|---|---|---|
-| Trained codes (trim, ref A, ref B, slip) | 59, 26, 27, 6 | 20, 22, 22, 6 | 32, 21, 21, 6 | 27, 34, 34, 5 | 43, 21, 22, 5 | |
-| Training time, µs (model and logic) | 4.98 | 4.90 | 5.09 | 5.22 | 5.02 | at most 10 |
-| Eye at 1e-15, UI (model estimate, 2 mV and 0.5 ps rms) | 0.570 | 0.321 | 0.369 | 0.706 | 0.308 | at least 0.15 at ss and ss_cold |
+| Trained codes (trim, ref A, ref B, slip) | 62, 23, 23, 6 | 27, 23, 23, 6 | 39, 21, 22, 6 | 28, 27, 27, 5 | 13, 22, 22, 6 | |
+| Training time, µs (model and logic) | 4.90 | 4.98 | 5.06 | 5.20 | 4.95 | at most 10 |
+| Eye at 1e-15, UI (model estimate, 2 mV and 0.5 ps rms) | 0.576 | 0.324 | 0.368 | 0.668 | 0.313 | at least 0.15 at ss and ss_cold |
 | Bits compared | 128 | 128 | 128 | 128 | 128 | at least 128 |
 | Bit errors (TX, RX) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 |
-| Eye height, worse slicer, mV | 310.7 | 179.5 | 188.7 | 387.7 | 170.5 | at least 120 at ss and ss_cold |
-| Eye width at the slicer's reference, UI | 0.799 | 0.604 | 0.670 | 0.899 | 0.569 | at least 0.55 at ss and ss_cold |
-| Model against schematic, height and width, % | 0.4, 6.4 | 3.6, 9.4 | 3.7, 3.6 | 0.4, 3.4 | 6.7, 14.1 | at most 20 |
-| Energy, pJ/bit | 0.1126 | 0.0863 | 0.0857 | 0.1165 | 0.1052 | at most 0.5 at tt (0.3 stretch) |
-| Clock path from ck8 to ckp at the trained code, ps | 248 | 279 | 271 | 167 | 359 | |
-| Slicer clock spacing, ps | 63.05 | 63.06 | 63.00 | 62.78 | 62.68 | 62.5 within 2 |
-| Trim: largest step, range, ps (monotonic at every corner) | 1.47, 82.6 | 1.84, 110.9 | 1.53, 92.4 | 1.41, 68.4 | | step at most 3 at ss and ss_cold, range at least 38 at ff |
-| Worst slicer offset after reference training, 32 seeds, mV | 23.4 | 11.2 | 11.1 | 98.9 | | at most 15 |
-| CPU seconds of the lane run (per simulated bit) | 1341 (3.6) | 1273 (3.4) | 1325 (3.5) | 1647 (4.7) | 1277 (3.4) | |
+| Eye height, worse slicer, mV | 301.7 | 183.0 | 189.3 | 386.9 | 160.5 | at least 120 at ss and ss_cold |
+| Eye width at the slicer's reference, UI | 0.802 | 0.605 | 0.655 | 0.865 | 0.566 | at least 0.55 at ss and ss_cold |
+| Model against schematic, height and width, % | 0.0, 5.9 | 2.7, 9.3 | 3.7, 8.5 | 0.4, 3.6 | 7.3, 16.0 | at most 20 |
+| Energy, pJ/bit | 0.1168 | 0.0906 | 0.0894 | 0.1217 | 0.0969 | at most 0.5 at tt (0.3 stretch) |
+| Clock path from ck8 to ckp at the trained code, ps | 246 | 280 | 271 | 165 | 294 | |
+| Slicer clock spacing, ps | 63.05 | 62.55 | 62.95 | 62.96 | 63.25 | 62.5 within 2 |
+| Trim: largest step, range, ps (monotonic at every corner) | 1.44, 82.6 | 1.91, 110.9 | 1.53, 92.4 | 1.33, 68.9 | | step at most 3 at ss and ss_cold, range at least 38 at ff |
+| Worst slicer offset after reference training, 32 seeds, mV | 9.9 | 10.8 | 12.5 | 9.9 | | at most 15 |
+| CPU seconds of the lane run (per simulated bit) | 1314 (3.7) | 1334 (3.6) | 1338 (3.7) | 1720 (5.0) | 1449 (4.1) | |
 
 With every wire load doubled the tt lane compared 128 bits with no error (eye
-314.2 mV and 0.773 UI, 0.1185 pJ/bit), and `make wire2x` gave no error at ss_cold
-(183.3 mV, 0.635 UI) and ff (408.4 mV, 0.871 UI). The datasheet
+314.7 mV and 0.780 UI, 0.1243 pJ/bit), and `make wire2x` gave no error at ss_cold
+(179.8 mV, 0.643 UI) and ff (390.6 mV, 0.827 UI). The datasheet
 (`doc/datasheet.rst`) gives every margin at nominal and doubled loads, per slicer,
-and says which ones move by more than a tenth. The slicer offset row is met at ss
-and ss_cold and missed at tt and ff, where the end of the reference ladder cuts a
-slicer's clean run of codes. The OpenROAD flow of the logic is not built yet. The
-channel loss at 8 GHz is 2.500 dB at tt (channel model, 2.45 to 2.55 dB). Every
-row not yet met, and every part not yet built, is listed with its reason in
-`signoff/pending`. The same CI run on commit e207efe, which plants the trim fault
+and says which ones move by more than a tenth. The slicer offset row is now met at
+every corner. The reference ladder is a divider of vdd_rx whose top tap sits at
+0.68 of the supply, above every eye plus the largest slicer offset, and a
+reference run cut by an end of the ladder is centred on the longer run of the two
+slicers. With mismatch on every FinFET the offset bench keeps the two slicer
+clocks within 1.4 ps of one UI (-1.07 to +1.38 ps over the four corners). The
+OpenROAD flow of the logic is not built yet. The channel loss at 8 GHz is 2.500 dB
+at tt (channel model, 2.45 to 2.55 dB, CI run of commit 1af078a), and the logic
+bench (run `final_logic`) ends with no failure and no unknown output. Every row
+not yet met, and every part not yet built, is listed with its reason in
+`signoff/pending`. The last CI run in a clean clone through `.ci/run`, on commit
+1af078a with the circuits before these changes, ended SIGNOFF OPEN with every
+failure on the pending list and the three planted faults caught.
+The same CI run on commit e207efe, which plants the trim fault
 at ff alone, gave the same verdict and took 40 minutes and 215 CPU-minutes on an
 otherwise idle 8-core machine. That is over the 200 CPU-minutes that a 2-core CI
 machine can give in its 120 minutes, and is listed as `ci_cpu`.
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
-(schematic, the first lane at tt), `doc/plots/eye_ss_wire2x.png` (schematic, the
-ss lane with doubled wire loads of the CI run), `doc/plots/bathtub_ss.png` (model,
-block runs at ss), `doc/plots/margin_scan.png` (model, worst-case height against
-phase at every corner) and `doc/plots/training_ss.png` (model and logic, block
-runs at ss).
+(schematic, the first lane at tt, before the divider ladder and the wider
+clock_buf), `doc/plots/eye_ss_wire2x.png` (schematic, the ss lane with doubled
+wire loads of run `new_lane2x_ss`), `doc/plots/bathtub_ss.png` (model, block runs
+at ss of run `new_lane_ss`), `doc/plots/margin_scan.png` (model, worst-case height
+against phase at every corner, block runs of the four `new_lane_*` runs) and
+`doc/plots/training_ss.png` (model and logic, block runs at ss of run
+`new_lane_ss`).
 
 ## Commands
 
