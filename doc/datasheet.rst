@@ -72,11 +72,13 @@ Margins at nominal and doubled wire loads
 The lane figures come from the schematic: the transistor lane of each corner on
 the codes that the real logic trained on the link model of the same corner, 128
 PRBS9 bits compared end to end with two switching neighbours. The nominal loads
-and the doubled loads at tt and ss come from the CI run of commit 1af078a
-(``signoff run`` through ``.ci/run`` on 2026-12-20). The doubled loads at ss_cold
-and ff come from ``make wire2x`` on commit 99b8401 with the same lane and model
-code. A margin is the worse slicer's lowest 1 above its own reference, or its
-reference above the highest 0, at its own sampling instants.
+come from the sign-off runs of the lane bench on commit 5c3e3d5 (``new_lane_tt``,
+``new_lane_ss``, ``new_lane_ss_cold`` and ``new_lane_ff``). The doubled loads come
+from runs on commit cb14c44, which keeps the same circuits and lane code:
+``new_lane2x_tt`` and ``new_lane2x_ss`` (``--at wire_scale=2``) and ``make wire2x``
+(run ``lane_wire2x``) at ss_cold and ff. A margin is the worse slicer's lowest 1
+above its own reference, or its reference above the highest 0, at its own
+sampling instants.
 
 .. list-table:: Lane and model at each corner, nominal / doubled wire loads
    :header-rows: 1
@@ -89,10 +91,10 @@ reference above the highest 0, at its own sampling instants.
      - ff
    * - Trained trim, ref A, ref B, slip
      - logic on model
-     - 59, 26, 27, 6 / 42, 26, 26, 6
-     - 20, 22, 22, 6 / 43, 21, 22, 5
-     - 32, 21, 21, 6 / 13, 22, 21, 6
-     - 27, 34, 34, 5 / 21, 33, 32, 5
+     - 62, 23, 23, 6 / 49, 22, 22, 6
+     - 27, 23, 23, 6 / 13, 22, 22, 6
+     - 39, 21, 22, 6 / 23, 21, 21, 6
+     - 28, 27, 27, 5 / 22, 27, 27, 5
    * - Bit errors in 128 (TX, RX)
      - schematic
      - 0 / 0
@@ -101,70 +103,70 @@ reference above the highest 0, at its own sampling instants.
      - 0 / 0
    * - Eye height A, B (mV)
      - schematic
-     - 321.8, 310.7 / 322.7, 314.2
-     - 179.5, 189.9 / 181.4, 170.5
-     - 188.7, 193.9 / 183.3, 192.7
-     - 387.7, 402.2 / 408.4, 425.9
+     - 315.6, 301.7 / 323.3, 314.7
+     - 183.0, 190.7 / 160.5, 174.8
+     - 189.3, 193.9 / 179.8, 192.1
+     - 386.9, 404.0 / 390.6, 406.5
    * - Eye width A, B (UI)
      - schematic
-     - 0.811, 0.799 / 0.784, 0.773
-     - 0.604, 0.636 / 0.614, 0.569
-     - 0.670, 0.685 / 0.635, 0.654
-     - 0.908, 0.899 / 0.871, 0.888
+     - 0.811, 0.802 / 0.783, 0.780
+     - 0.605, 0.620 / 0.566, 0.602
+     - 0.667, 0.655 / 0.643, 0.656
+     - 0.882, 0.865 / 0.827, 0.844
    * - Margin to ones A, B (mV)
      - schematic
-     - 177.9, 149.2 / 171.3, 156.7
-     - 100.1, 88.4 / 98.8, 77.8
-     - 104.7, 92.0 / 79.3, 96.9
-     - 214.6, 243.8 / 236.5, 270.5
+     - 169.3, 145.1 / 175.4, 160.6
+     - 98.2, 85.6 / 77.3, 90.7
+     - 106.0, 85.3 / 87.9, 97.2
+     - 191.4, 222.1 / 194.3, 225.5
    * - Margin to zeros A, B (mV)
      - schematic
-     - 143.9, 161.5 / 151.4, 157.5
-     - 79.4, 101.5 / 82.7, 92.8
-     - 84.1, 101.9 / 104.0, 95.8
-     - 173.2, 158.4 / 171.8, 155.5
+     - 146.3, 156.7 / 148.0, 154.1
+     - 84.7, 105.1 / 83.1, 84.1
+     - 83.3, 108.6 / 91.9, 94.8
+     - 195.5, 181.9 / 196.3, 181.0
    * - Model against schematic, height and width (%)
      - model, schematic
-     - 0.4, 6.4 / 1.3, 7.5
-     - 3.6, 9.4 / 6.7, 14.1
-     - 3.7, 3.6 / 4.6, 5.5
-     - 0.4, 3.4 / 0.8, 7.9
+     - 0.0, 5.9 / 1.3, 7.2
+     - 2.7, 9.3 / 7.3, 16.0
+     - 3.7, 8.5 / 4.0, 8.3
+     - 0.4, 3.6 / 0.3, 7.9
    * - Eye at 1e-15, worse slicer (UI), 2 mV and 0.5 ps rms
      - model
-     - 0.570 / 0.535
-     - 0.321 / 0.308
-     - 0.369 / 0.383
-     - 0.706 / 0.632
+     - 0.576 / 0.544
+     - 0.324 / 0.313
+     - 0.368 / 0.386
+     - 0.668 / 0.590
    * - Training time (µs)
      - logic on model
-     - 4.98 / 5.17
-     - 4.90 / 5.02
-     - 5.09 / 4.94
-     - 5.22 / 5.15
+     - 4.90 / 5.07
+     - 4.98 / 4.95
+     - 5.06 / 5.00
+     - 5.20 / 5.18
    * - Energy (pJ/bit)
      - schematic
-     - 0.1126 / 0.1185
-     - 0.0863 / 0.1052
-     - 0.0857 / 0.0910
-     - 0.1165 / 0.1233
+     - 0.1168 / 0.1243
+     - 0.0906 / 0.0969
+     - 0.0894 / 0.0961
+     - 0.1217 / 0.1284
    * - Clock path ck8 to ckp at the trained code (ps)
      - schematic
-     - 247.7 / 255.9
-     - 279.3 / 358.9
-     - 271.1 / 287.0
-     - 167.0 / 175.8
+     - 246.2 / 256.0
+     - 279.9 / 294.2
+     - 271.3 / 285.1
+     - 165.0 / 171.3
    * - Its drift per 10 mV of vdd_rx (ps)
      - schematic
-     - -2.92 / not run
-     - -2.18 / -3.75
-     - -2.69 / not run
-     - -1.22 / not run
+     - not run / not run
+     - -2.34 / -1.83
+     - not run / not run
+     - not run / not run
    * - Slicer clock spacing (ps), 62.5 within 2
      - schematic
-     - 63.05 / 63.34
-     - 63.06 / 62.68
-     - 63.00 / 63.93
-     - 62.78 / 63.16
+     - 63.05 / 63.58
+     - 62.55 / 63.25
+     - 62.95 / 63.75
+     - 62.96 / 63.79
    * - Least TX stream slack to its retiming edge (ps), at least 40
      - schematic
      - 90.4 / 83.5
@@ -173,31 +175,40 @@ reference above the highest 0, at its own sampling instants.
      - 84.3 / 88.6
 
 The TX stream slack comes from the TX chain bench at each corner and with
-``--at wire_scale=2`` (the TX chain notes, Results). The drift is printed by the
-blocks bench only, which CI runs with doubled loads at ss alone.
+``--at wire_scale=2`` (the TX chain notes, Results), and no TX circuit has changed
+since. The drift is printed by the blocks bench only. It comes from the blocks
+bench on commit cb14c44 (runs ``drift_blocks_*``, where ``drift_blocks_ss`` holds
+the doubled loads at ss too, which the bench runs with the nominal ones), which
+trained the same codes and printed the same clock path and model figures as the
+lanes.
 
 Margins that move by more than a tenth with doubled wire loads:
 
-- The clock path at ss grows by 80 ps (29 %), because every trim and buffer node
-  carries twice its wire, and training takes trim code 43 in place of 20 to put
-  the slicer clocks back in the eye. Its drift per 10 mV grows from 2.2 to 3.8 ps,
-  so the 22 ps that the path moves from ss_cold to ss at one code grows too. What
-  a trained lane tolerates is given under Drift after training below.
-- Slicer B at ss loses 12 % of its margin to ones (88.4 to 77.8 mV), 10 % of its
-  height (189.9 to 170.5 mV) and 11 % of its width (0.636 to 0.569 UI), still above
-  the 120 mV and 0.55 UI rows. The doubled pad and line loads slow the follower's
-  rise, which the worse slicer sees first.
-- At ss_cold slicer A's margin to ones falls from 104.7 to 79.3 mV (24 %) while
-  its margin to zeros grows from 84.1 to 104.0 mV, because its trained reference
-  moved one code up; its eye height moves by 3 %.
-- Energy at ss grows by 22 % (0.0863 to 0.1052 pJ/bit), as the clock and data
-  wires charge twice their wire capacitance.
+- At ss slicer A loses 21 % of its margin to ones (98.2 to 77.3 mV) and 12 % of
+  its height (183.0 to 160.5 mV), and slicer B loses 20 % of its margin to zeros
+  (105.1 to 84.1 mV). With the doubled pad and line loads the edges are slower,
+  and at their instants A's lowest 1 falls by 28 mV and B's highest 0 rises by
+  14 mV. Training takes trim code 13 in place of 27 and both references one code
+  (7.2 mV) lower. A's width falls by 6 % to 0.566 UI, still above the 0.55 UI
+  row, and the model's width against the schematic grows from 9.3 to 16.0 %,
+  within the 20 % row.
+- At ss the lane's drift tolerance falls from 7.91 to 5.01 ps early (37 %) and
+  grows from 12.30 to 13.81 ps late, because the trained instant sits nearer the
+  early edge of the held run. Its effect on the supply range is given under
+  Drift after training below.
+- At ss_cold slicer A's margin to ones falls from 106.0 to 87.9 mV (17 %) and its
+  margin to zeros grows from 83.3 to 91.9 mV (10 %), because at the same
+  reference code A's lowest 1 sits 18 mV lower and its highest 0 9 mV lower.
+  Slicer B's margin to ones grows from 85.3 to 97.2 mV (14 %) and its margin to
+  zeros falls from 108.6 to 94.8 mV (13 %), because its reference trained one
+  code lower. Both eye heights move by 5 % or less.
+- At tt slicer B's margin to ones grows from 145.1 to 160.6 mV (11 %), because
+  both references trained one code (7.6 mV) lower.
+- At ff the estimate at 1e-15 falls by 12 % (0.668 to 0.590 UI), with trim code
+  22 in place of 28. The eye heights and margins at ff move by 2 % or less.
 - The TX stream slack falls by 17 % at ss (77.5 to 64.6 ps) and by 15 % at
   ss_cold (80.7 to 68.6 ps), where the TX divider delay is longest, and stays
   above 40 ps.
-- At ff the estimate at 1e-15 falls by 10 % (0.706 to 0.632 UI), and both
-  slicers' margins to ones grow by 10 to 11 % because their references trained
-  one or two codes lower.
 
 No doubled-load figure misses a binding row. Every other margin moves by less
 than a tenth.
@@ -214,12 +225,13 @@ trained references, and the lane tolerates the smaller shift of the two slicers
 each way. The path speeds up with supply, so a vdd_rx rise after training moves
 the instants early and a fall moves them late. Warming moves them late.
 
-The tolerances are computed with the link model of commit 4ebc387 on the block
-runs and trained codes of the sign-off run of commit 1a905af, which gave the same
-codes, model eyes and clock path figures as the CI run of the table above. The
-blocks bench at tt on commit 4ebc387 (run ``drift_blocks_tt``) printed the same
-tt figures end to end. The supply steps combine these tolerances with the drift
-per 10 mV of the table above.
+The tolerances are printed with the model figures of each lane run above
+(``new_lane_*`` and, for the doubled loads at ss, ``new_lane2x_ss``). The supply
+steps combine them with the clock path's drift per 10 mV of the table above, and
+the blocks bench prints them. The reference ladder is a divider of vdd_rx, so a
+trained reference moves by its own fraction of any vdd_rx change after training,
+about 2.5 mV per 10 mV at the reference of about 175 mV trained at tt (from the
+divider ratio, not simulated).
 
 .. list-table:: Shift of the sampling instants that the trained lane tolerates
    :header-rows: 1
@@ -233,61 +245,62 @@ per 10 mV of the table above.
      - ss, doubled loads
    * - Early, slicer A, B (ps)
      - model
-     - 16.52, 16.48
-     - 6.65, 7.21
-     - 8.37, 8.87
-     - 23.86, 24.14
-     - 6.57, 8.09
+     - 14.71, 15.26
+     - 7.91, 7.96
+     - 8.40, 9.98
+     - 20.31, 20.76
+     - 5.01, 5.76
    * - Late, slicer A, B (ps)
      - model
-     - 20.00, 19.15
-     - 13.38, 12.82
-     - 14.68, 14.18
-     - 20.24, 19.96
-     - 12.69, 11.76
+     - 21.28, 20.73
+     - 12.35, 12.30
+     - 14.61, 13.47
+     - 21.45, 20.99
+     - 14.55, 13.81
    * - Lane, early and late (ps)
      - model
-     - 16.48, 19.15
-     - 6.65, 12.82
-     - 8.37, 14.18
-     - 23.86, 19.96
-     - 6.57, 11.76
+     - 14.71, 20.73
+     - 7.91, 12.30
+     - 8.40, 13.47
+     - 20.31, 20.99
+     - 5.01, 13.81
    * - vdd_rx rise and fall after training (mV)
      - model, schematic
-     - 56.4, 65.5
-     - 30.5, 58.8
-     - 31.1, 52.7
-     - 195.6, 163.6
-     - 17.5, 31.3
+     - not run
+     - 33.8, 52.5
+     - not run
+     - not run
+     - 27.3, 75.3
 
-The drift between the corners comes from the schematic. The path runs of the
-receive clock notes (``p_ss_path_c40_dv+0_w1`` and ``p_ss_cold_path_c40_dv+0_w1``)
-give 22.1 ps from ss_cold to ss at code 40. In the block runs of the sign-off run
-above the sampling instant moves against the data by 24.4 ps late at the code
-trained at ss_cold (32) and by 21.3 ps early at the code trained at ss (20).
+The drift between the corners comes from the link model on the block runs of
+``new_lane_ss`` and ``new_lane_ss_cold``. At the code trained at ss_cold (39)
+the sampling instants sit 25.1 to 25.5 ps later against the data at ss than at
+ss_cold, and at the code trained at ss (27) they sit 21.9 to 22.5 ps earlier at
+ss_cold than at ss.
 
 The trained lane does not tolerate these:
 
 - A change of temperature across the range. Warming from ss_cold to ss moves
-  the instants 22 to 24 ps late, where the lane trained at ss_cold tolerates
-  14.18 ps, and cooling from ss to ss_cold moves them 21 ps early, where the lane
-  trained at ss tolerates 6.65 ps. On the model of the other corner the ss_cold codes
-  leave the ss instants 1.8 ps inside the edge of the opening and the ss codes
-  leave the ss_cold instants 0.2 to 0.9 ps inside it, both less than the 4.0 ps
-  that the random jitter takes at 1e-15, so the estimate fails either way. The
-  lane must be retrained after a temperature change. Read linearly, which no run
-  checks, the drift at the trained codes allows about 30 °C of cooling after
-  training at ss and about 60 °C of warming after training at ss_cold.
-- The whole supply range at the slow corners. A lane trained at ss or ss_cold
-  tolerates a vdd_rx rise of about 30 mV, less than the 70 mV from 0.665 to
-  0.735 V, and with doubled loads at ss only 17.5 mV. At tt and ff the whole
-  range of ±5 % is tolerated.
+  the instants 25 ps late, where the lane trained at ss_cold tolerates
+  13.47 ps, and cooling from ss to ss_cold moves them 22 ps early, where the lane
+  trained at ss tolerates 7.91 ps. On the model of the other corner the ss_cold
+  codes leave the ss instants 0.2 to 0.9 ps inside the edge of the opening (the
+  worst-case margin less the noise at 1e-15), and the ss codes leave the ss_cold
+  instants outside it, both less than the 4.0 ps that the random jitter takes at
+  1e-15, so the estimate fails either way. The lane must be retrained after a
+  temperature change. Read linearly, which no run checks, the drift at the
+  trained codes allows about 35 °C of cooling after training at ss and about
+  55 °C of warming after training at ss_cold.
+- The whole supply range at ss. A lane trained at ss tolerates a vdd_rx rise of
+  33.8 mV and a fall of 52.5 mV, less than the 70 mV from 0.665 to 0.735 V, and
+  with doubled loads a rise of 27.3 mV. The supply steps at tt, ss_cold and ff
+  are not run yet.
 - Supply and temperature drift together. Their shifts add, and the figures above
   each assume the other stays as it was at training.
 
 The supply steps cover the clock path from ``ck8`` to ``ckp`` alone. The slicer's
-own clock-to-sample delay on vdd_rx is not in them. The pending list keeps the
-drift open.
+own clock-to-sample delay on vdd_rx is not in them, and neither is the move of
+the references with vdd_rx.
 
 Other rows
 ----------
@@ -299,16 +312,20 @@ Other rows
      - Figure
      - Source and run
    * - Trim: monotonic, largest step, range
-     - monotonic at every corner; 1.84 ps at ss and 1.53 ps at ss_cold (at most
-       3); 68.4 ps at ff (at least 38)
-     - schematic, trim bench in the CI run above
+     - monotonic at every corner; 1.91 ps at ss and 1.53 ps at ss_cold (at most
+       3); 68.9 ps at ff (at least 38)
+     - schematic, trim bench (``final_trim_*``, commit cb14c44 at tt and ff,
+       dba7c74 at ss and ss_cold)
    * - Slicer offset after reference training, 32 seeds a corner
-     - 23.4 mV at tt, 11.2 at ss, 11.1 at ss_cold, 98.9 at ff (at most 15;
-       missed at tt and ff, see the pending list)
-     - schematic offsets and taps, logic on model, offset bench in the CI run
+     - 9.9 mV at tt, 10.8 at ss, 12.5 at ss_cold, 9.9 at ff (at most 15)
+     - schematic offsets and taps, logic on model, offset bench
+       (``final_offset_*``, commit fbf98fc)
+   * - Slicer clock spacing with mismatch, 32 seeds a corner
+     - -1.07 to +1.38 ps from one UI over the four corners (62.5 within 2)
+     - schematic, offset bench (``final_offset_*``, commit fbf98fc)
    * - Channel loss at 8 GHz
      - 2.500 dB (2.45 to 2.55)
-     - channel model, CI run
+     - channel model, CI run of commit 1af078a
    * - Logic bench and reset test
      - 0 failures, 0 unknown outputs
-     - logic on model, CI run
+     - logic on model, logic bench (``final_logic``)
