@@ -157,9 +157,9 @@ sampling instants.
      - 165.0 / 171.3
    * - Its drift per 10 mV of vdd_rx (ps)
      - schematic
-     - not run / not run
+     - -2.88 / not run
      - -2.34 / -1.83
-     - not run / not run
+     - -2.79 / not run
      - not run / not run
    * - Slicer clock spacing (ps), 62.5 within 2
      - schematic
@@ -176,11 +176,10 @@ sampling instants.
 
 The TX stream slack comes from the TX chain bench at each corner and with
 ``--at wire_scale=2`` (the TX chain notes, Results), and no TX circuit has changed
-since. The drift is printed by the blocks bench only. It comes from the blocks
-bench on commit cb14c44 (runs ``drift_blocks_*``, where ``drift_blocks_ss`` holds
-the doubled loads at ss too, which the bench runs with the nominal ones), which
-trained the same codes and printed the same clock path and model figures as the
-lanes.
+since. The drift is printed by the blocks bench only, and comes from the blocks
+bench on commit cb14c44 (runs ``drift_blocks_*``). At ss the bench runs the
+doubled loads with the nominal ones. Every blocks run trained the same codes and
+printed the same clock path and model figures as the lane of its corner.
 
 Margins that move by more than a tenth with doubled wire loads:
 
@@ -266,9 +265,9 @@ divider ratio, not simulated).
      - 5.01, 13.81
    * - vdd_rx rise and fall after training (mV)
      - model, schematic
-     - not run
+     - 51.0, 71.9
      - 33.8, 52.5
-     - not run
+     - 30.2, 48.4
      - not run
      - 27.3, 75.3
 
@@ -291,10 +290,11 @@ The trained lane does not tolerate these:
   temperature change. Read linearly, which no run checks, the drift at the
   trained codes allows about 35 °C of cooling after training at ss and about
   55 °C of warming after training at ss_cold.
-- The whole supply range at ss. A lane trained at ss tolerates a vdd_rx rise of
-  33.8 mV and a fall of 52.5 mV, less than the 70 mV from 0.665 to 0.735 V, and
-  with doubled loads a rise of 27.3 mV. The supply steps at tt, ss_cold and ff
-  are not run yet.
+- The whole supply range at the slow corners. A lane trained at ss tolerates a
+  vdd_rx rise of 33.8 mV and one trained at ss_cold 30.2 mV, less than the 70 mV
+  from 0.665 to 0.735 V, and with doubled loads at ss only 27.3 mV.
+  At tt the whole range of ±5 % is tolerated, a rise of 51.0 mV and a fall of
+  71.9 mV. The supply step at ff is not run yet.
 - Supply and temperature drift together. Their shifts add, and the figures above
   each assume the other stays as it was at training.
 
