@@ -271,8 +271,8 @@ divider ratio, not simulated).
      - not run
      - 27.3, 75.3
 
-The drift between the corners comes from the link model on the block runs of
-``new_lane_ss`` and ``new_lane_ss_cold``. At the code trained at ss_cold (39)
+The drift between the corners comes from the link model, built on the block runs
+of ``new_lane_ss`` and ``new_lane_ss_cold``. At the code trained at ss_cold (39)
 the sampling instants sit 25.1 to 25.5 ps later against the data at ss than at
 ss_cold, and at the code trained at ss (27) they sit 21.9 to 22.5 ps earlier at
 ss_cold than at ss.
@@ -284,9 +284,9 @@ The trained lane does not tolerate these:
   13.47 ps, and cooling from ss to ss_cold moves them 22 ps early, where the lane
   trained at ss tolerates 7.91 ps. On the model of the other corner the ss_cold
   codes leave the ss instants 0.2 to 0.9 ps inside the edge of the opening (the
-  worst-case margin less the noise at 1e-15), and the ss codes leave the ss_cold
-  instants outside it, both less than the 4.0 ps that the random jitter takes at
-  1e-15, so the estimate fails either way. The lane must be retrained after a
+  worst-case margin less the noise at 1e-15), less than the 4.0 ps that the
+  random jitter takes at 1e-15, and the ss codes leave the ss_cold instants
+  outside it, so the estimate fails either way. The lane must be retrained after a
   temperature change. Read linearly, which no run checks, the drift at the
   trained codes allows about 35 °C of cooling after training at ss and about
   55 °C of warming after training at ss_cold.
@@ -321,7 +321,7 @@ Other rows
      - schematic offsets and taps, logic on model, offset bench
        (``final_offset_*``, commit fbf98fc)
    * - Slicer clock spacing with mismatch, 32 seeds a corner
-     - -1.07 to +1.38 ps from one UI over the four corners (62.5 within 2)
+     - -1.07 to +1.38 ps from one UI over the four corners (at most 2 either way)
      - schematic, offset bench (``final_offset_*``, commit fbf98fc)
    * - Channel loss at 8 GHz
      - 2.500 dB (2.45 to 2.55)
