@@ -160,7 +160,7 @@ sampling instants.
      - -2.88 / not run
      - -2.34 / -1.83
      - -2.79 / not run
-     - not run / not run
+     - -1.00 / not run
    * - Slicer clock spacing (ps), 62.5 within 2
      - schematic
      - 63.05 / 63.58
@@ -268,7 +268,7 @@ divider ratio, not simulated).
      - 51.0, 71.9
      - 33.8, 52.5
      - 30.2, 48.4
-     - not run
+     - 202.9, 209.7
      - 27.3, 75.3
 
 The drift between the corners comes from the link model, built on the block runs
@@ -293,8 +293,7 @@ The trained lane does not tolerate these:
 - The whole supply range at the slow corners. A lane trained at ss tolerates a
   vdd_rx rise of 33.8 mV and one trained at ss_cold 30.2 mV, less than the 70 mV
   from 0.665 to 0.735 V, and with doubled loads at ss only 27.3 mV.
-  At tt the whole range of ±5 % is tolerated, a rise of 51.0 mV and a fall of
-  71.9 mV. The supply step at ff is not run yet.
+  At tt and ff the whole range of ±5 % is tolerated.
 - Supply and temperature drift together. Their shifts add, and the figures above
   each assume the other stays as it was at training.
 
