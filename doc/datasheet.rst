@@ -311,10 +311,10 @@ Other rows
      - Figure
      - Source and run
    * - Trim: monotonic, largest step, range
-     - monotonic at every corner; 1.91 ps at ss and 1.53 ps at ss_cold (at most
+     - monotonic at every corner; 2.04 ps at ss and 1.57 ps at ss_cold (at most
        3); 68.9 ps at ff (at least 38)
-     - schematic, trim bench (``final_trim_*``, commit cb14c44 at tt and ff,
-       dba7c74 at ss and ss_cold)
+     - schematic, trim bench sweeping one code a period (``trim2_*``, commit
+       48871ea)
    * - Slicer offset after reference training, 32 seeds a corner
      - 9.9 mV at tt, 10.8 at ss, 12.5 at ss_cold, 9.9 at ff (at most 15)
      - schematic offsets and taps, logic on model, offset bench

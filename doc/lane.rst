@@ -176,10 +176,12 @@ and energy from the transistor lane.
 The lower eye is slicer B's at tt and slicer A's at the other corners.
 
 At ss_cold the log of the preset operating point held a singular-matrix warning
-from a selector tree. The lane counts such a warning as a failure even though
-gmin stepping completed, so that lane started its references at 0 V. It still
-passed every check above, and its eye lies within 3.7 % of the model's in
-height.
+from a selector tree. The lane then counted such a warning as a failure even
+though gmin stepping completed, so that lane started its references at 0 V. It
+still passed every check above, and its eye lies within 3.7 % of the model's in
+height. The presets now accept the warning once gmin stepping completes, as the
+block runs do, and the ss_cold lane with them (run ``check_lane_ss_cold``)
+presets the references to 150.8 and 158.0 mV.
 
 Commit 5c3e3d5 predates the deck that keeps only the vectors it reads, so these
 runs kept every vector, which costs about 1 % of the CPU time (see Cost).
@@ -276,8 +278,9 @@ frames it.
 The doubled loads slow the clock path, so training settles on a lower trim code
 at every corner (13 to 16 codes lower at tt, ss and ss_cold, 6 at ff). The
 tightest figure is slicer A's width at ss, 0.566 UI against the 0.55 UI row,
-where the model's width differs from the lane's by 16 %. The ss_cold lane started its references at 0 V for the
-same preset warning as at the nominal loads.
+where the model's width differs from the lane's by 16 %. The ss_cold lane
+started its references at 0 V for the same preset warning as at the nominal
+loads.
 
 Cost
 ----

@@ -44,8 +44,8 @@ and the wider clock_buf. The lanes at nominal wire loads ran on commit 5c3e3d5
 (runs `new_lane_tt`, `new_lane_ss`, `new_lane_ss_cold` and `new_lane_ff`), the
 lanes with doubled wire loads on commit cb14c44 (`new_lane2x_tt`, `new_lane2x_ss`
 and `lane_wire2x`), the offset bench on commit fbf98fc (`final_offset_*`), and
-the trim bench on commit cb14c44 at tt and ff and on commit dba7c74 at ss and
-ss_cold (`final_trim_*`), with the same trim circuits. Lane figures come from the
+the trim bench, which sweeps one code a clock period, on commit 48871ea
+(`trim2_*`). Lane figures come from the
 schematic (transistor lane, pre-layout, on the codes that the logic trained on the
 model of the same corner), the 1e-15 estimate and the training time from the model
 and the logic. The last column repeats the ss lane with every wire load doubled,
@@ -65,7 +65,7 @@ each corner compares 128 bits end to end at the trained slip.
 | Energy, pJ/bit | 0.1168 | 0.0906 | 0.0894 | 0.1217 | 0.0969 | at most 0.5 at tt (0.3 stretch) |
 | Clock path from ck8 to ckp at the trained code, ps | 246 | 280 | 271 | 165 | 294 | |
 | Slicer clock spacing, ps | 63.05 | 62.55 | 62.95 | 62.96 | 63.25 | 62.5 within 2 |
-| Trim: largest step, range, ps (monotonic at every corner) | 1.44, 82.6 | 1.91, 110.9 | 1.53, 92.4 | 1.33, 68.9 | | step at most 3 at ss and ss_cold, range at least 38 at ff |
+| Trim: largest step, range, ps (monotonic at every corner) | 1.44, 82.6 | 2.04, 110.8 | 1.57, 92.3 | 1.33, 68.9 | | step at most 3 at ss and ss_cold, range at least 38 at ff |
 | Worst slicer offset after reference training, 32 seeds, mV | 9.9 | 10.8 | 12.5 | 9.9 | | at most 15 |
 | CPU seconds of the lane run (per simulated bit) | 1314 (3.7) | 1334 (3.6) | 1338 (3.7) | 1720 (5.0) | 1449 (4.1) | |
 
