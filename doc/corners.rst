@@ -742,6 +742,65 @@ Points to watch, none of them a missed check:
   tt_cap_high, against 0.04 in the energy budget, which holds at tt with
   nominal passives.
 
+Reruns after the divider ladder and the wider clock buffer
+----------------------------------------------------------
+
+The reference ladder became a divider of vdd_rx and clock_buf became slvt at
+three times its width after the runs above, so the two benches that hold those
+cells were run again at every crossing (``make crossed-sampler-CORNER`` and
+``make crossed-rxclock-CORNER`` at commit 59d1fa9 and 98a568b, schematic).
+Neither failed anywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ff_hot_high
+     - ss_passives_low
+     - ff_passives_high
+     - tt_res_high
+     - tt_cap_high
+   * - sampler: every decision right (``slicer_ok``)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - sampler: tap 63, mV
+     - 452.1
+     - 499.8
+     - 452.3
+     - 500.0
+     - 476.2
+     - 476.2
+   * - rxclock: failures, monotonic
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - rxclock: range and largest step, ps
+     - 84.2, 1.27
+     - 83.0, 1.26
+     - 103.7, 1.55
+     - 74.4, 1.16
+     - 80.4, 1.23
+     - 86.4, 1.32
+   * - rxclock: slicer clock spacing over the codes, ps
+     - 62.70 to 62.93
+     - 62.88 to 63.17
+     - 61.97 to 62.39
+     - 63.00 to 63.18
+     - 62.68 to 62.90
+     - 62.83 to 63.04
+
+The taps hold 0.68 of the supply at every crossing, whatever the passives. The
+trim range and steps are those of the earlier runs, because the testbench takes
+them before clock_buf, and the slicer clocks stay within 0.7 ps of one UI.
+
 What was not run
 ----------------
 
