@@ -748,7 +748,7 @@ Reruns after the divider ladder and the wider clock buffer
 The reference ladder became a divider of vdd_rx and clock_buf became slvt at
 three times its width after the runs above, so the two benches that hold those
 cells were run again at every crossing (``make crossed-sampler-CORNER`` and
-``make crossed-rxclock-CORNER`` at commit 59d1fa9 and 98a568b, schematic).
+``make crossed-rxclock-CORNER`` at commit 48871ea, schematic).
 Neither failed anywhere.
 
 .. list-table::
