@@ -335,6 +335,10 @@ class ClosedLoop:
             status = self.resolved(dut.reg_rdata, "status register")
             if status is not None and self.steps[-1][1] != status & STEP_FIELD:
                 self.steps.append((now_ps(), status & STEP_FIELD))
+                self.step_changed(status & STEP_FIELD)
+
+    def step_changed(self, step):
+        pass
 
     async def collect_words(self):
         dut = self.dut

@@ -3,9 +3,8 @@ import os
 import cocotb
 import numpy as np
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ValueChange
 
-from closed_loop import REG_STATUS, STEP_FIELD, STEP_NAMES, ClosedLoop, Decisions, now_ps
+from closed_loop import STEP_NAMES, ClosedLoop, Decisions
 from stolvo import offset, training
 from stolvo.model import ModelError, ReceiverModel
 
@@ -68,17 +67,9 @@ class SampleLoop(ClosedLoop):
         self.receiver = SlicedReceiver(self.link, slicer_offset_v=case.slicer_offset_v, stuck=case.stuck)
         self.decisions = SlicedDecisions(self.receiver)
 
-    async def watch_step(self):
-        dut = self.dut
-        while True:
-            await ValueChange(dut.reg_rdata)
-            if int(dut.reg_addr.value) != REG_STATUS:
-                continue
-            status = self.resolved(dut.reg_rdata, "status register")
-            if status is not None and self.steps[-1][1] != status & STEP_FIELD:
-                self.steps.append((now_ps(), status & STEP_FIELD))
-                if status & STEP_FIELD == HANDOVER_STEP:
-                    self.done.set()
+    def step_changed(self, step):
+        if step == HANDOVER_STEP:
+            self.done.set()
 
 
 # One test per sample, so that cocotb ends each sample's tasks and clocks before the next.
