@@ -367,8 +367,9 @@ and the plan, before it was built.
      - The blocks bench measures every eighth code and interpolates. The trim
        bench measures every code.
      - Blocks bench ``cpu_s``; trim bench CPU.
-     - partly (the trim bench takes 5 to 6 CPU-minutes a corner, over its
-       3-minute budget)
+     - partly (the trim bench, which now steps one code a clock period, took
+       157 to 178 CPU s a corner in the CI run of commit b7198fc, and up to
+       209 s at ff under a heavier load, against its 3-minute budget)
    * - L1.6
      - The proposal's path bench loaded ckr with 0.15 fF instead of the 2 fF of
        the RX top.

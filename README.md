@@ -83,13 +83,12 @@ OpenROAD flow of the logic is not built yet. The channel loss at 8 GHz is 2.500 
 at tt (channel model, 2.45 to 2.55 dB, CI run of commit 1af078a), and the logic
 bench (run `final_logic`) ends with no failure and no unknown output. Every row
 not yet met, and every part not yet built, is listed with its reason in
-`signoff/pending`. The last CI run in a clean clone through `.ci/run`, on commit
-1af078a with the circuits before these changes, ended SIGNOFF OPEN with every
-failure on the pending list and the three planted faults caught.
-The same CI run on commit e207efe, which plants the trim fault
-at ff alone, gave the same verdict and took 40 minutes and 215 CPU-minutes on an
-otherwise idle 8-core machine. That is over the 200 CPU-minutes that a 2-core CI
-machine can give in its 120 minutes, and is listed as `ci_cpu`.
+`signoff/pending`. The CI run in a clean clone through `.ci/run` on commit
+b7198fc, with these circuits, printed the same figures as the runs above and ended
+SIGNOFF OPEN: only the four flow rows failed, all on the pending list, and the
+three planted faults were caught. It took 37 minutes and 196 CPU-minutes on an
+otherwise idle 8-core machine, within the 200 CPU-minutes that a 2-core CI machine
+can give in its 120 minutes. The six lane runs took 132 CPU-minutes of that.
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
 (schematic, the first lane at tt, before the divider ladder and the wider
