@@ -85,7 +85,7 @@ def clean_range_v(model, slicer, trim_code):
     receiver.set_codes(trim_code, 0, 0)
     first = 2 * CLEAN_RANGE_START_SAMPLES + SLICERS.index(slicer)
     samples = first + 2 * np.arange(JOINT_PERIOD_BITS)
-    bits = prbs.prbs9_repeated(receiver.bits_needed(int(samples[-1])) + 1)
+    bits = prbs.prbs9(receiver.bits_needed(int(samples[-1])) + 1)
     taken = bits[receiver.taken_bits(first, 2 * JOINT_PERIOD_BITS)[::2]]
     voltage_v = np.concatenate([receiver.sample_voltage_v(bits, part)
                                 for part in np.array_split(samples, 16)])

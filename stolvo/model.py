@@ -996,7 +996,11 @@ class ReceiverModel:
         if count <= 0:
             return np.zeros(0, dtype=np.uint8)
         samples = first_sample + np.arange(count)
-        decisions = (self.sample_voltage_v(bits, samples) > self.threshold_v[samples % 2]).astype(np.uint8)
+        return self.slice_input(samples, self.sample_voltage_v(bits, samples))
+
+    def slice_input(self, samples, voltage_v):
+        """Decisions on the slicer input of the samples at the present thresholds."""
+        decisions = (voltage_v > self.threshold_v[samples % 2]).astype(np.uint8)
         if self.stuck is not None:
             slicer, level = self.stuck
             decisions[samples % 2 == SLICERS.index(slicer)] = level

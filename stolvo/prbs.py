@@ -69,18 +69,11 @@ def lfsr_bits(count, order=PRBS9_ORDER, taps=PRBS9_TAPS, seed=PRBS9_SEED):
 
 
 def prbs9(count, seed=PRBS9_SEED):
-    return lfsr_bits(count, PRBS9_ORDER, PRBS9_TAPS, seed)
-
-
-def prbs9_repeated(count, seed=PRBS9_SEED):
-    """The same bits as prbs9, one period from the register and the rest repeated.
-
-    The register loop costs about 20 us a bit, and a joint period of the training
-    patterns needs some 130,000 bits.
-    """
-    if count < 0:
-        raise PrbsError("count must not be negative")
-    return np.resize(prbs9(PRBS9_PERIOD, seed), count)
+    """The register's output. One period comes from the register and the rest repeats
+    it, because the register loop costs about 20 us a bit and a joint period of the
+    training patterns needs some 130,000 bits."""
+    period = lfsr_bits(min(count, PRBS9_PERIOD), PRBS9_ORDER, PRBS9_TAPS, seed)
+    return np.resize(period, count)
 
 
 def sequence_period(bits):

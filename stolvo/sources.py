@@ -83,9 +83,8 @@ def clock_expression(period_s, delay_s, high_v, edge_s):
             f"-tanh(({phase}-{3 * period_s / 4:.6e})*{rate:.6e}))")
 
 
-def source_lines(name, node, expression, width=100):
-    """A behavioural voltage source from node to ground, folded on continuation lines."""
-    words = f"b{name} {node} 0 v={expression}".split(" ")
+def folded_lines(words, width=100):
+    """The words of one card, folded on continuation lines."""
     lines, line = [], ""
     for word in words:
         if line and len(line) + 1 + len(word) > width:
@@ -97,13 +96,13 @@ def source_lines(name, node, expression, width=100):
     return lines
 
 
+def source_lines(name, node, expression, width=100):
+    """A behavioural voltage source from node to ground, folded on continuation lines."""
+    return folded_lines(f"b{name} {node} 0 v={expression}".split(" "), width)
+
+
 def save_lines(vectors, width=100):
     """A .save card of the vectors, folded on continuation lines."""
     if not vectors:
         raise ValueError("a transient must keep at least one vector")
-    lines = [".save"]
-    for vector in vectors:
-        if len(lines[-1]) + 1 + len(vector) > width:
-            lines.append("+")
-        lines[-1] += " " + vector
-    return lines
+    return folded_lines([".save", *vectors], width)

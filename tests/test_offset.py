@@ -413,7 +413,7 @@ def fresh_decisions(link, bits, first, count, codes):
 
 
 def test_kept_input_decides_as_a_fresh_receiver_at_new_references(tt_link):
-    bits = prbs.prbs9_repeated(3000)
+    bits = prbs.prbs9(3000)
     receiver = offset_samples.SlicedReceiver(tt_link, slicer_offset_v=OFFSETS_V)
     receiver.set_codes(40, 32, 32)
     before = receiver.decide(bits, 600, 256)
@@ -425,7 +425,7 @@ def test_kept_input_decides_as_a_fresh_receiver_at_new_references(tt_link):
 
 
 def test_batch_is_kept_at_a_reference_change_and_dropped_at_a_trim_change(tt_link):
-    bits = prbs.prbs9_repeated(3000)
+    bits = prbs.prbs9(3000)
     receiver = offset_samples.SlicedReceiver(tt_link, slicer_offset_v=OFFSETS_V)
     receiver.set_codes(40, 32, 32)
     decisions = offset_samples.SlicedDecisions(receiver)

@@ -35,16 +35,17 @@ def test_period_and_ones():
 
 
 def test_repeated_period_gives_the_register_bits():
-    assert np.array_equal(prbs.prbs9_repeated(1500), prbs.prbs9(1500))
-    assert np.array_equal(prbs.prbs9_repeated(700, seed=(1,) * 9), prbs.prbs9(700, seed=(1,) * 9))
-    assert prbs.prbs9_repeated(0).size == 0
+    assert np.array_equal(prbs.prbs9(1500), prbs.lfsr_bits(1500))
+    seed = (1,) * 9
+    assert np.array_equal(prbs.prbs9(700, seed=seed), prbs.lfsr_bits(700, seed=seed))
+    assert prbs.prbs9(0).size == 0
 
 
-def test_repeated_period_rejects_a_negative_count_and_a_short_seed():
+def test_a_negative_count_and_a_short_seed_fail():
     with pytest.raises(prbs.PrbsError):
-        prbs.prbs9_repeated(-1)
+        prbs.prbs9(-1)
     with pytest.raises(prbs.PrbsError):
-        prbs.prbs9_repeated(20, seed=(0,) * 8)
+        prbs.prbs9(20, seed=(0,) * 8)
 
 
 def test_first_bits_from_seed():

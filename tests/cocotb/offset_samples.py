@@ -36,11 +36,7 @@ class SlicedReceiver(ReceiverModel):
         """Decisions on the kept input at the present thresholds."""
         if self.input_v is None:
             raise ModelError("no slicer input kept to decide on")
-        decisions = (self.input_v > self.threshold_v[self.input_samples % 2]).astype(np.uint8)
-        if self.stuck is not None:
-            slicer, level = self.stuck
-            decisions[self.input_samples % 2 == offset.SLICERS.index(slicer)] = level
-        return decisions
+        return self.slice_input(self.input_samples, self.input_v)
 
 
 class SlicedDecisions(Decisions):
