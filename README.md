@@ -88,7 +88,10 @@ b7198fc, with these circuits, printed the same figures as the runs above and end
 SIGNOFF OPEN: only the four flow rows failed, all on the pending list, and the
 three planted faults were caught. It took 37 minutes and 196 CPU-minutes on an
 otherwise idle 8-core machine, within the 200 CPU-minutes that a 2-core CI machine
-can give in its 120 minutes. The six lane runs took 132 CPU-minutes of that.
+can give in its 120 minutes. The six lane runs took 132 CPU-minutes of that. The
+same CI run on commit b5228d5, with other bench runs sharing the machine, took 43
+minutes and 226 CPU-minutes, so the margin is not yet there and `ci_cpu` stays
+listed.
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
 (schematic, the first lane at tt, before the divider ladder and the wider
