@@ -25,7 +25,7 @@ Nn y a vss vss nmos_lvt l=20n nfin={fins} asej={fins*7.29e-16} adej={fins*7.29e-
 Vbench vdd_bench 0 {vdd}
 Vpre vdd_pre 0 {vdd}
 Vdrv vdd_drv 0 {vdd}
-Vclk vdd_clk 0 {vdd}
+Vclk vdd_clk_tx 0 {vdd}
 Vcrx vdd_crx 0 {vdd}
 
 * DATA PATTERN
@@ -66,8 +66,8 @@ Nslicer_b 0 far vdd_bench vdd_bench pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4
 Vck8 ck8 0 pulse(0 {vdd} 0 10p 10p {ui-10p} {2*ui})
 Xclock_1 ck8 ck8_b vdd_bench 0 bench_inv fins=2
 Xclock_2 ck8_b ck8_in vdd_bench 0 bench_inv fins=3
-Xclock_predriver ck8_in ck_up ck_dn vdd_clk 0 predriver
-Xclock_driver ck_up ck_dn ck_pad vdd_clk 0 driver_nn
+Xclock_predriver ck8_in ck_up ck_dn vdd_clk_tx 0 predriver
+Xclock_driver ck_up ck_dn ck_pad vdd_clk_tx 0 driver_nn
 Cck_pad ck_pad 0 {120f*cap_scale}
 Cw_ck_pad ck_pad 0 {5f*cap_scale*wire_scale}
 Xclock_line ck_pad ck_far line2mm

@@ -286,10 +286,14 @@ def bytes_of(bits):
 
 # DECKS
 
+RX_DIE_SUPPLIES = ("vdd_rx", "vdd_clk_rx")
+
+
 def supplies(vdd_v, names, vdd_rx_v=None):
+    """Bench supplies; vdd_rx_v moves the RX die's supplies together, as they are one net there."""
     lines = []
     for supply in names:
-        volts = vdd_rx_v if (supply == "vdd_rx" and vdd_rx_v is not None) else vdd_v
+        volts = vdd_rx_v if (supply in RX_DIE_SUPPLIES and vdd_rx_v is not None) else vdd_v
         lines.append(f"v{supply} {supply} 0 {volts}")
     lines.append("vvss vss 0 0")
     return lines
@@ -306,17 +310,17 @@ def pad(name, node):
 def clock_path_lines(vdd_v, trim_nodes, loads):
     """ck8 port to ckp and ckn as in the slice tops, with its stated wire loads."""
     lines = ["* FORWARDED CLOCK, TX SIDE",
-             "xpin1_ck8 vss vdd_clk ck8 pin_ck8_b INVx2_ASAP7_75t_R",
-             "xpin2_ck8 vss vdd_clk pin_ck8_b pin_ck8 INVx4_ASAP7_75t_R",
+             "xpin1_ck8 vss vdd_clk_tx ck8 pin_ck8_b INVx2_ASAP7_75t_R",
+             "xpin2_ck8 vss vdd_clk_tx pin_ck8_b pin_ck8 INVx4_ASAP7_75t_R",
              wire("pin_ck8_b", "pin_ck8_b", "0.15f"), wire("pin_ck8", "pin_ck8", "0.15f"),
-             "xpreclk pin_ck8 clk_up clk_dn vdd_clk vss predriver",
-             "xdrvclk clk_up clk_dn txclk_pad vdd_clk vss driver_nn",
+             "xpreclk pin_ck8 clk_up clk_dn vdd_clk_tx vss predriver",
+             "xdrvclk clk_up clk_dn txclk_pad vdd_clk_tx vss driver_nn",
              wire("clk_up", "clk_up", "0.15f"), wire("clk_dn", "clk_dn", "0.15f"),
              wire("txclk_pad", "txclk_pad", "5f"), pad("txclk", "txclk_pad"),
              "xclkline txclk_pad rxclk_pad line2mm",
              "* FORWARDED CLOCK, RX SIDE",
              pad("rxclk", "rxclk_pad"),
-             "xclkrx rxclk_pad ckr vdd_clk vss clock_rx",
+             "xclkrx rxclk_pad ckr vdd_clk_rx vss clock_rx",
              wire("ckr", "ckr", "2f"),
              "xtrim ckr " + " ".join(trim_nodes) + " ckt vdd_rx vss delay_trim",
              wire("ckt", "ckt", "0.15f"),
@@ -431,7 +435,7 @@ def front_deck(corner, run_dir):
     vdd = corner.vdd_v
     groups = TRIM_CODES // SWEEP_STRIDE
     stop_s = CLOCK_SETTLED_S + (groups + 6) * PERIOD_S
-    body = supplies(vdd, ("vdd_clk", "vdd_rx", "vdd_bench"))
+    body = supplies(vdd, ("vdd_clk_tx", "vdd_clk_rx", "vdd_rx", "vdd_bench"))
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
     body += clock_path_lines(vdd, [f"trim{step - step % SWEEP_STRIDE}" for step in range(80)], loads=False)
 
@@ -560,7 +564,7 @@ def sweep_deck(corner, run_dir, schedule):
     vdd = corner.vdd_v
     positions = range(1, len(schedule.codes))
     stop_s = schedule.change_s(len(schedule.codes)) + PERIOD_S
-    body = supplies(vdd, ("vdd_clk", "vdd_rx", "vdd_bench"))
+    body = supplies(vdd, ("vdd_clk_tx", "vdd_clk_rx", "vdd_rx", "vdd_bench"))
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
     # The lines that switch together share one node and one kit inverter.
     first_step = {}
@@ -639,8 +643,8 @@ def clock_edges(waves, vdd_v, vdd_rx_v):
     return ClockEdges(
         port_rise=edges("v(ck8)", vdd_v / 2, "rise", RISING_MARKER),
         port_fall=edges("v(ck8)", vdd_v / 2, "fall", FALLING_MARKER),
-        ckr_rise=edges("v(ckr)", vdd_v / 2, "rise", RISING_MARKER),
-        ckr_fall=edges("v(ckr)", vdd_v / 2, "fall", FALLING_MARKER),
+        ckr_rise=edges("v(ckr)", vdd_rx_v / 2, "rise", RISING_MARKER),
+        ckr_fall=edges("v(ckr)", vdd_rx_v / 2, "fall", FALLING_MARKER),
         ckt_rise=edges("v(ckt)", vdd_rx_v / 2, "rise", RISING_MARKER),
         ckt_fall=edges("v(ckt)", vdd_rx_v / 2, "fall", FALLING_MARKER),
         ckp_rise=edges("v(ckp)", vdd_rx_v / 2, "rise", RISING_MARKER),
@@ -691,7 +695,7 @@ def clock_path_delay(corner, run_dir, code, vdd_rx_v):
     run_dir = Path(run_dir)
     vdd = corner.vdd_v
     stop_s = CLOCK_SETTLED_S + 6 * PERIOD_S
-    body = supplies(vdd, ("vdd_clk", "vdd_rx", "vdd_bench"), vdd_rx_v=vdd_rx_v)
+    body = supplies(vdd, ("vdd_clk_tx", "vdd_clk_rx", "vdd_rx", "vdd_bench"), vdd_rx_v=vdd_rx_v)
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
     nodes, drivers = held_code_lines(code, vdd)
     body += clock_path_lines(vdd, nodes, loads=True)
@@ -826,7 +830,7 @@ def line_driver(name, source, supply):
 def tx_lines(corner, timeline, byte_expressions):
     """The TX top on the lane's clocks, divider reset, byte sources and logic loads."""
     vdd = corner.vdd_v
-    body = supplies(vdd, ("vdd_tx", "vdd_rx", "vdd_clk", "vdd_bench", "vdd_aggressor"))
+    body = supplies(vdd, ("vdd_tx", "vdd_rx", "vdd_clk_tx", "vdd_bench", "vdd_aggressor"))
     body.append("* QUARTER-RATE PHASES AND FORWARDED CLOCK")
     for phase in (0, 90, 180, 270):
         body += clock_source(f"ck4_{phase}", f"ck4_{phase}", QUARTER_S,
@@ -847,7 +851,7 @@ def tx_lines(corner, timeline, byte_expressions):
     body += ["* TX",
              "xtx ck4_0 ck4_90 ck4_180 ck4_270 ck8 div_rst "
              + " ".join(f"tx_d{bit}" for bit in range(8))
-             + " tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk vss stolvo_tx"]
+             + " tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk_tx vss stolvo_tx"]
     return body
 
 

@@ -155,7 +155,7 @@ def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
     with the TX divider at timeline.div_release_s."""
     vdd = corner.vdd_v
     lines = ["* SUPPLIES"]
-    for supply in ("vdd_tx", "vdd_rx", "vdd_clk", "vdd_bench", "vdd_aggressor"):
+    for supply in ("vdd_tx", "vdd_rx", "vdd_clk_tx", "vdd_clk_rx", "vdd_bench", "vdd_aggressor"):
         lines.append(f"v{supply} {supply} 0 {vdd}")
     lines.append("vvss vss 0 0")
 
@@ -188,13 +188,13 @@ def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
     trim_nodes = " ".join(f"trim{step}" for step in range(80))
     lines.append("xtx ck4_0 ck4_90 ck4_180 ck4_270 ck8 div_rst "
                  + " ".join(f"tx_d{bit}" for bit in range(8))
-                 + " tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk vss stolvo_tx")
+                 + " tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk_tx vss stolvo_tx")
     lines.append("xrx rx_pad rxclk_pad "
                  + " ".join(f"ref_a{bit}" for bit in range(6)) + " "
                  + " ".join(f"ref_b{bit}" for bit in range(6)) + " "
                  + trim_nodes + " div_rst_rx "
                  + " ".join(f"rx_d{bit}" for bit in range(8))
-                 + " rx_ck2 rx_ck1 vdd_rx vdd_clk vss stolvo_rx")
+                 + " rx_ck2 rx_ck1 vdd_rx vdd_clk_rx vss stolvo_rx")
 
     lines.append("* CHANNEL")
     lines.append("xbundle agg_a_pad tx_pad agg_b_pad agg_a_far rx_pad agg_b_far bundle2mm")
@@ -278,7 +278,8 @@ PROBES = {
     "ref_b": "v(xrx.ref_b)",
     "i_tx": "i(vvdd_tx)",
     "i_rx": "i(vvdd_rx)",
-    "i_clk": "i(vvdd_clk)",
+    "i_clk_tx": "i(vvdd_clk_tx)",
+    "i_clk_rx": "i(vvdd_clk_rx)",
     "tx_ck2": "v(tx_ck2)",
     "tx_ck1": "v(tx_ck1)",
     "rx_ck2": "v(rx_ck2)",
@@ -333,7 +334,7 @@ def preset_deck(corner, codes, run_dir):
              f".include {corner.header}",
              f".include {corner.netlist}",
              f"vvdd_rx vdd_rx 0 {vdd}",
-             f"vvdd_clk vdd_clk 0 {vdd}",
+             f"vvdd_clk_rx vdd_clk_rx 0 {vdd}",
              f"vvdd_bench vdd_bench 0 {vdd}",
              "vvss vss 0 0"]
     lines += code_ties("ref_a", codes.ref_a, 6, "vdd_bench")
@@ -346,7 +347,7 @@ def preset_deck(corner, codes, run_dir):
     # The coupling capacitor of clock_rx is open at DC, so its self-bias settles at the trip
     # point whatever level the input is tied to.
     lines.append("xtie_rxclk vss vdd_bench rxclk_pad TIELOx1_ASAP7_75t_R")
-    lines.append("xclkrx rxclk_pad ckr vdd_clk vss clock_rx")
+    lines.append("xclkrx rxclk_pad ckr vdd_clk_rx vss clock_rx")
     lines.append("cw_ckr ckr vss {2f*cap_scale*wire_scale}")
     # The first plain Newton pass finds the thermal nodes of idle tree devices singular at ss
     # before gmin stepping converges, so the op starts with gmin stepping.
@@ -841,12 +842,18 @@ def main(argv=None):
         failures.append(f"bit comparison: {error}")
 
     # ENERGY
-    energy_j = measure.energy_per_bit_j(
-        time_s,
-        {"tx": -waves[PROBES["i_tx"]], "rx": -waves[PROBES["i_rx"]], "clk": -waves[PROBES["i_clk"]]},
-        {"tx": corner.vdd_v, "rx": corner.vdd_v, "clk": corner.vdd_v},
-        {"tx": 1.0, "rx": 1.0, "clk": 1.0 / 16},
-        timeline.energy_start_s, timeline.stop_s, BIT_RATE_HZ)
+    # The forwarded-clock path serves the slice's 16 data bits, so each bit carries a sixteenth.
+    domains = ("tx", "rx", "clk_tx", "clk_rx")
+    currents_a = {domain: -waves[PROBES[f"i_{domain}"]] for domain in domains}
+    weights = {"tx": 1.0, "rx": 1.0, "clk_tx": 1.0 / 16, "clk_rx": 1.0 / 16}
+    supplies_v = {domain: corner.vdd_v for domain in domains}
+    energies_j = measure.domain_energy_j(time_s, currents_a, supplies_v, weights,
+                                         timeline.energy_start_s, timeline.stop_s)
+    bits_in_window = (timeline.stop_s - timeline.energy_start_s) * BIT_RATE_HZ
+    for domain in domains:
+        print(f"energy_{domain}_pj_per_bit = {energies_j[domain] / bits_in_window * 1e12:.4f}")
+    energy_j = measure.energy_per_bit_j(time_s, currents_a, supplies_v, weights,
+                                        timeline.energy_start_s, timeline.stop_s, BIT_RATE_HZ)
     print(f"energy_pj_per_bit = {energy_j * 1e12:.4f}")
 
     simulated_bits = round(timeline.stop_s * BIT_RATE_HZ)

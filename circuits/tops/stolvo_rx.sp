@@ -8,10 +8,10 @@
 + trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
 + trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69
 + trim70 trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79
-+ div_rst rx_d0 rx_d1 rx_d2 rx_d3 rx_d4 rx_d5 rx_d6 rx_d7 rx_ck2 rx_ck1 vdd_rx vdd_clk vss
++ div_rst rx_d0 rx_d1 rx_d2 rx_d3 rx_d4 rx_d5 rx_d6 rx_d7 rx_ck2 rx_ck1 vdd_rx vdd_clk_rx vss
 
 * FORWARDED CLOCK PATH
-xclkrx rxclk_pad ckr vdd_clk vss clock_rx
+xclkrx rxclk_pad ckr vdd_clk_rx vss clock_rx
 xtrim ckr
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9
 + trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19

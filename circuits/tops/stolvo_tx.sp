@@ -1,6 +1,6 @@
 .subckt stolvo_tx ck4_0 ck4_90 ck4_180 ck4_270 ck8 div_rst
 + tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7
-+ tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk vss
++ tx_ck2 tx_ck1 tx_pad txclk_pad vdd_tx vdd_clk_tx vss
 
 * CLOCK PIN BUFFERS
 * The phases and ck8 are buffered on the slice's own supplies, so the energy of the clock pins and
@@ -13,8 +13,8 @@ xpin1_ck4_180 vss vdd_tx ck4_180 ck4_180_b INVx2_ASAP7_75t_R
 xpin2_ck4_180 vss vdd_tx ck4_180_b ph180 INVx4_ASAP7_75t_R
 xpin1_ck4_270 vss vdd_tx ck4_270 ck4_270_b INVx2_ASAP7_75t_R
 xpin2_ck4_270 vss vdd_tx ck4_270_b ph270 INVx4_ASAP7_75t_R
-xpin1_ck8 vss vdd_clk ck8 ck8_b INVx2_ASAP7_75t_R
-xpin2_ck8 vss vdd_clk ck8_b ck8_in INVx4_ASAP7_75t_R
+xpin1_ck8 vss vdd_clk_tx ck8 ck8_b INVx2_ASAP7_75t_R
+xpin2_ck8 vss vdd_clk_tx ck8_b ck8_in INVx4_ASAP7_75t_R
 
 * DIVIDER
 xdiv ph0 ph180 div_rst ck2i ck2ib ck2q ck2qb tx_ck1 ck1b vdd_tx vss clkdiv_tx
@@ -29,8 +29,8 @@ xpre serial up dn vdd_tx vss predriver
 xdrv up dn tx_pad vdd_tx vss driver_nn
 
 * FORWARDED CLOCK DRIVER
-xpreclk ck8_in clk_up clk_dn vdd_clk vss predriver
-xdrvclk clk_up clk_dn txclk_pad vdd_clk vss driver_nn
+xpreclk ck8_in clk_up clk_dn vdd_clk_tx vss predriver
+xdrvclk clk_up clk_dn txclk_pad vdd_clk_tx vss driver_nn
 
 * LOGIC CLOCK
 xbufck2a vss vdd_tx ck2i ck2i_logic_b INVx2_ASAP7_75t_R
