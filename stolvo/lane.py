@@ -21,7 +21,7 @@ BIT_RATE_HZ = 16e9
 BYTE_BITS = pipeline.BYTE_BITS
 CK2_PERIOD_S = pipeline.CK2_PERIOD_S
 LAUNCH_TOLERANCE_PS = 2.0
-BLOCKS = ("clkdiv_tx", "ser8to4", "mux4to1", "predriver", "driver_nn", "clock_rx",
+BLOCKS = ("clkdiv_tx", "ser8to4", "mux4to1", "predriver", "driver_nn", "clock_rx", "clock_spine",
           "delay_trim", "clock_buf", "clkdiv_rx", "slicer", "ref_ladder", "deser1to4")
 KIT_CELLS = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R",
              "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R")
