@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane blocks logic offset channel txchain deser trim trim-jump wire2x plots clean
+.PHONY: all rtl test pytest signoff lane blocks logic offset channel txchain deser trim trim-jump wire2x cases plots clean
 
 all: rtl
 
@@ -43,8 +43,19 @@ offset:
 	for corner in tt ss ss_cold ff; do $(SIM) offset --corner $$corner || exit 1; done
 
 # DOUBLED WIRE LOADS OUTSIDE CI
+# The layout stand-in: the lane and the blocks bench at every corner with every wire load doubled.
 wire2x:
-	$(SIM) lane --corner ss_cold,ff --at wire_scale=2 --out $(BUILD)/signoff/lane_wire2x
+	$(SIM) lane blocks --corner tt,ss,ss_cold,ff --at wire_scale=2 -j 8 --out $(BUILD)/signoff/wire2x
+
+# STORED CORNER DATA
+# tests/cases/corner_*.json, each made by the blocks bench at its corner and stamped with the
+# digest of what it depends on.
+CASE_CORNERS := tt ss ss_cold ff
+
+cases: $(addprefix cases-,$(CASE_CORNERS))
+
+cases-%:
+	$(PYTHON) -m stolvo.corner_cases $*
 
 # BLOCK BENCHES
 channel:

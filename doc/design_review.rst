@@ -426,7 +426,7 @@ part in it, with the specification, the plan and the change, before it was built
      - Fix
      - Test or run
      - Exists
-   * - V1
+   * - D1
      - The two sweeps finish up to 31 words apart, because each first walks to
        its nearer end. A sweep that read the other slicer's run length when it
        finished could take a run still being counted (two codes short at tt).
@@ -438,7 +438,7 @@ part in it, with the specification, the plan and the change, before it was built
        with the run cut on the sweep that ends first and on the one that ends
        last.
      - yes (``code_sweep_pair_tb``)
-   * - V2
+   * - D2
      - A cut run's centre rests on three window edges (its inner edge and both
        edges of the other run) against two for a whole run, and a 16-word
        window passes up to 2.6 codes beyond a clean edge at tt.
@@ -448,7 +448,7 @@ part in it, with the specification, the plan and the change, before it was built
      - Offset testbench at every corner, each residual near the worst taken on
        the slicer's own eye.
      - yes
-   * - V3
+   * - D3
      - With both runs cut at code 0 (offsets of +72 and +65 mV at tt) the
        longer run is only a lower bound of the eye height, and both thresholds
        land about 19 mV above the centre.
@@ -457,7 +457,7 @@ part in it, with the specification, the plan and the change, before it was built
        and seeds 1 to 32 hold no such pair. The logic notes state the bound.
      - Icarus bench case with both runs cut.
      - partly (no cocotb case on the link model)
-   * - V4
+   * - D4
      - The reference now follows vdd_rx (about 0.25 mV per mV at the tt eye
        centre), while the ones follow vdd_tx on the other die and the zeros
        vss.
@@ -466,7 +466,7 @@ part in it, with the specification, the plan and the change, before it was built
        the clock path's drift.
      - Divider ratio, stated in the datasheet.
      - yes
-   * - V5
+   * - D5
      - Settling after a code step is set by the selector tree (about 22 kohm
        with 48 fF), not by the ladder, and a step of tree A moves ref_b by
        1.8 mV at B's sampling edges for about 2 ns.
@@ -475,3 +475,175 @@ part in it, with the specification, the plan and the change, before it was built
        window starts counting.
      - Ladder run at ss stepping one tree, outside CI.
      - yes
+
+Review of the lane at every corner
+----------------------------------
+
+The slice with 19 of 23 rows met was read as at a design review: the netlists
+and tops, the lane decks and waveforms of a clean-clone CI run at all six lane
+runs with the figures recomputed, short mismatch and fan-out decks of the RX
+clock path, and a trial of the stock flow on the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - V1
+     - The slicer clocks' spacing is the high time of the received clock, and
+       clock_rx's restoring stages had 2-fin devices. With mismatch on clock_rx
+       alone the high time spread with a sigma of 1.96 ps at tt and 3.37 ps at
+       ss_cold, against 62.5 +- 2 ps. The offset testbench put mismatch only on
+       clock_buf, the slicers and the ladder, driven from an ideal pulse.
+     - high
+     - clock_rx is sized so the whole RX clock path holds the spacing under
+       mismatch. The spacing run puts mismatch on clock_rx, clock_spine,
+       delay_trim and clock_buf together, driven from the clock line.
+     - Offset testbench spacing at every corner, 32 seeds, within 2 ps.
+     - STATE_V1
+   * - V2
+     - One clock_rx serves the 16 bits of the slice but was sized for one
+       delay_trim input. With 16 trim inputs and 40 fF of wire it swung 87 mV
+       at tt, so the slice had no clock.
+     - high
+     - One clock_rx per slice drives clock_spine, which buffers the clock to
+       the 17 delay_trim inputs. The single-bit benches load the spine with the
+       other 16 trim inputs and the spine wire, this bit at the far end.
+     - Lane, blocks, trim and offset testbenches with the spine; energy per
+       supply domain.
+     - STATE_V2
+   * - V3
+     - The eye rows were taken on 64 samples per slicer without PRBS9's
+       longest runs. Over all 88 decided samples the ss eye was 0.574 UI where
+       0.605 UI was printed.
+     - high
+     - The eye is taken over every decided bit. The compared span holds PRBS9's
+       longest runs of both polarities, and the aggressors switch at the phase
+       that the model finds worst.
+     - Lane at every corner printing the decisions behind each eye and the runs
+       covered; ``make lane-long``.
+     - STATE_V3
+   * - V4
+     - The RX clock path is untracked. Warming from ss_cold to ss moves the
+       sampling instant about 25 ps late, where a lane trained at ss_cold
+       tolerates 13.5 ps.
+     - high
+     - None within the rows of the specification. The datasheet states the
+       drift tolerated and when training must be repeated.
+     - A lane trained at one corner and run at another, which comes with a
+       tracking loop.
+     - no (no tracking loop is built, so no lane runs across corners)
+   * - V5
+     - clkdiv_tx needed its reset released while ck4 was low and had no
+       synchroniser, so a release while ck4 was high shortened the first I phase.
+     - medium
+     - clkdiv_tx retimes its reset on ck4 with two latches, as clkdiv_rx does.
+     - TX chain testbench with the release swept across one ck4 period at ss
+       and ff (``make txchain``).
+     - STATE_V5
+   * - V6
+     - The blocks and lane testbenches shared their block runs through a folder
+       of the sign-off run, so a blocks figure could come from the lane's run.
+     - medium
+     - Each testbench makes its own block runs. The CPU is bought back in the
+       lane's start-up.
+     - CI with the CPU time of each testbench printed.
+     - STATE_V6
+   * - V7
+     - The logic and offset testbenches read stored corner data that recorded
+       nothing of the circuits it came from.
+     - medium
+     - Each stored file carries the command that made it and the digest of
+       what it depends on. ``make cases`` regenerates them.
+     - Unit test that fails when a digest no longer matches.
+     - STATE_V7
+   * - V8
+     - The records overstated the lane. Item 7 was marked done with 256 counted
+       bits while the lane compared 128, the TX and RX split was counted on 92
+       of them, and CPU figures came from a loaded machine.
+     - medium
+     - At least 144 bits compared, the split on all of them, CPU figures from
+       the clean-clone CI run with the load stated, and every lane printing its
+       time points and Newton iterations.
+     - Lane at tt; CI log.
+     - STATE_V8
+   * - V9
+     - A trial of the stock flow misses setup at SS with the 5 % derate on
+       rx_ck1, rx_ck2 and tx_d.
+     - high
+     - The sweep result is registered over two states, the slip is an rx_ck2
+       register, the port windows come from the TX chain and deserialiser
+       testbenches, and the lane uses the routed insertion delays.
+     - Flow rows; lane with the routed delays.
+     - no (the flow of the logic is not built yet)
+   * - V10
+     - The router reports no violation, but the kit's KLayout deck finds 272
+       markers on the same GDS.
+     - medium
+     - The flow row counts the router's violations. The deck runs as a make
+       target, and its markers are listed by cause.
+     - ``make flow-drc`` recorded.
+     - no (the flow of the logic is not built yet)
+
+Review of the changed plan after V1 to V10
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - P1
+     - The drift run moved only vdd_rx, while clock_rx and the spine sat on
+       vdd_clk. On the RX die the supplies are one net, so the tolerated supply
+       rise was overstated.
+     - medium
+     - vdd_clk is split into vdd_clk_tx and vdd_clk_rx, both counted at one
+       sixteenth. The drift run moves vdd_rx and vdd_clk_rx together.
+     - Blocks testbench drift figures at every corner.
+     - STATE_P1
+   * - P2
+     - A duty-cycle corrector in the shared clock_rx, trained by one bit, hands
+       that bit's error to the other 16.
+     - medium
+     - clock_rx and the spine are sized to keep their shared spacing error
+       within about +-0.6 ps under mismatch, with no trained loop.
+     - Offset testbench spacing with mismatch on the whole RX clock path.
+     - STATE_P2
+   * - P3
+     - Every per-bit generator starts from 0x100 and leaves reset together, so
+       in the full slice no line sees crosstalk during training.
+     - high
+     - Each line's generator starts from its own reset state, and the final
+       check runs with the odd lines inverted.
+     - cocotb full-slice case with one marginal bit, which must be remapped.
+     - no (the full width is not built yet)
+   * - P4
+     - Once benches share nothing the CPU budgets did not close: CI would reach
+       199 to 216 CPU-minutes before load.
+     - high
+     - Budgets re-based (blocks 7 min, lane 15 and 18 at ff, start-up at most 60
+       bits), fault reruns counted, the doubled-wire stretch rows moved to
+       ``make wire2x``.
+     - Clean-clone CI with each bench's CPU printed.
+     - STATE_P4
+   * - P5
+     - From the fixed reset state PRBS9's run of eight zeros falls in the first,
+       uncompared word and the run of nine ones at bit 382, so 144 compared bits
+       could hold neither.
+     - high
+     - The generator's reset state is a parameter, and the lane sets the state
+       that puts both runs in its compared span, prints the runs covered and
+       fails if either is missing.
+     - Lane at every corner printing the runs covered.
+     - STATE_P5

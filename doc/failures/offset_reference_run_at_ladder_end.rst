@@ -36,7 +36,7 @@ Fix
 ---
 
 Two changes, made together and reviewed before they were built (design review,
-V1 to V5):
+D1 to D5):
 
 - The ladder is a divider of vdd_rx without the mirror. Tap 63 sits at 0.68 of
   the supply (476 mV at tt, 452 mV at ss and ss_cold, 500 mV at ff), above every
