@@ -1,12 +1,38 @@
+* Latch of the reset retiming, open while ck is high. No reset of its own: rst asserts the divider's
+* reset directly through the release NOR, and a running ck4 fills both latches with it.
+.subckt clkdiv_tx_latch d ck ckb q vdd vss
+Npass_n d ck store vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin overrides the one-fin keeper, with half a ck4 period to settle
+Npass_p d ckb store vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ one fin overrides the one-fin keeper, with half a ck4 period to settle
+Nstore_p qb store vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ drives the keeper and the output inverter only
+Nstore_n qb store vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ drives the keeper and the output inverter only
+Nkeep_top_p keep_up qb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ weak keeper, loses to the pass gate
+Nkeep_clock_p store ck keep_up vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ weak keeper, loses to the pass gate
+Nkeep_clock_n store ckb keep_down vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ weak keeper, loses to the pass gate
+Nkeep_bottom_n keep_down qb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ weak keeper, loses to the pass gate
+Nq_p q qb vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the next latch or the release nor, five fins of gate
+Nq_n q qb vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the next latch or the release nor, five fins of gate
+Cw_store store vss {0.15f*cap_scale*wire_scale}
+Cw_qb qb vss {0.15f*cap_scale*wire_scale}
+Cw_keep_up keep_up vss {0.15f*cap_scale*wire_scale}
+Cw_keep_down keep_down vss {0.15f*cap_scale*wire_scale}
+.ends clkdiv_tx_latch
+
 .subckt clkdiv_tx ck4 ck4b rst ck2i ck2ib ck2q ck2qb ck1 ck1b vdd vss
 
 * RESET
-* Reset pulls every storage node high and forces the slave input high through the feed NAND, so the
-* pass gates and keepers agree with it in both clock phases and ck2i, ck2q and ck1 stay low. Without
-* it a symmetric toggle loop can sit at its midpoint in a noiseless transient. Release rst while ck4
-* is low, and the next rising edge of ck4 raises ck2i.
-Nrst_bar_p rst_bar rst vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control, one fin
-Nrst_bar_n rst_bar rst vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ static control, one fin
+* rst asserts the reset at once through the release nor. Its release is retimed by two latches on ck4,
+* the first open while ck4 is high and the second while it is low, so rst_bar always rises just after a
+* falling edge of ck4, and the next rising edge of ck4 raises ck2i. A release while ck4 is high is taken
+* at the falling edge that ends that high half; a release while ck4 is low waits for the next one. While
+* the internal reset is high, a small PMOS pulls every storage node high and the feed NAND forces the
+* slave input high, so the pass gates and keepers agree with it in both clock phases and ck2i, ck2q and
+* ck1 stay low. Without it a symmetric toggle loop can sit at its midpoint in a noiseless transient.
+Xsync_master rst ck4 ck4b sync_mid vdd vss clkdiv_tx_latch
+Xsync_slave sync_mid ck4b ck4 rst_sync vdd vss clkdiv_tx_latch
+Nrelease_rst_p release_mid rst vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ stacked pull-up of the nor, fifteen fins of reset gate within half a ck4 period at ss
+Nrelease_sync_p rst_bar rst_sync release_mid vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ stacked pull-up of the nor, fifteen fins of reset gate within half a ck4 period at ss
+Nrelease_rst_n rst_bar rst vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ asserts reset at once, without the clock; no timing, one fin
+Nrelease_sync_n rst_bar rst_sync vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ holds reset until the retimed release; no timing, one fin
 
 * SLAVE, OPEN WHILE CK4 HIGH
 Nfeed_p1 feed master_node vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ drives the slave node through the pass gate as ck4 rises, so it sets the ck2i edge
@@ -77,6 +103,9 @@ Nword_master_out_p word_quadrature word_master_node vdd vdd pmos_rvt l=20n nfin=
 Nword_master_out_n word_quadrature word_master_node vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=5.4e-08 pdej=5.4e-08 $ drives the keeper only
 
 * WIRE LOADS
+Cw_sync_mid sync_mid vss {0.15f*cap_scale*wire_scale}
+Cw_rst_sync rst_sync vss {0.15f*cap_scale*wire_scale}
+Cw_release_mid release_mid vss {0.15f*cap_scale*wire_scale}
 Cw_rst_bar rst_bar vss {0.15f*cap_scale*wire_scale}
 Cw_feed feed vss {0.15f*cap_scale*wire_scale}
 Cw_master_node master_node vss {0.15f*cap_scale*wire_scale}
