@@ -11,6 +11,7 @@
 + div_rst rx_d0 rx_d1 rx_d2 rx_d3 rx_d4 rx_d5 rx_d6 rx_d7 rx_ck2 rx_ck1 vdd_rx vdd_clk_rx vss
 
 * FORWARDED CLOCK PATH
+* This bit's delay_trim sits at tap16, the far end of the spine.
 xclkrx rxclk_pad ckr vdd_clk_rx vss clock_rx
 xspine ckr spine0 spine1 spine2 spine3 spine4 spine5 spine6 spine7 spine8 spine9 spine10 spine11 spine12 spine13 spine14 spine15 ckb vdd_clk_rx vss clock_spine
 xtrim ckb
@@ -28,7 +29,8 @@ xdiv ckp ckn div_rst c4m c4mb c4s c4sb rx_ck2 c2b rx_ck1 c1b vdd_rx vss clkdiv_r
 
 * TRIM INPUTS OF THE OTHER SIXTEEN BITS
 * Each spine tap carries the input stage of one more delay_trim, as the pass gate and split
-* inverter of that block load it.
+* inverter of that block load it. The spine buffers every tap, so these loads set its energy
+* and leave this bit's edges at tap16 alone.
 Nload0_pass_n spine0 vdd_rx load0_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
 Nload0_pass_p spine0 vss load0_a vdd_rx pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
 Nload0_inv_p load0_b spine0 vdd_rx vdd_rx pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
