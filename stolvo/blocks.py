@@ -307,8 +307,35 @@ def pad(name, node):
     return f"cpad_{name} {node} vss {{120f*cap_scale}}"
 
 
+SPINE_TAPS = 17
+
+
+def other_trim_input_lines(node, index, supply):
+    """Input stage of another bit's delay_trim on a spine tap: its pass gate and split inverter."""
+    def device(name, drain, gate, source, bulk, kind, fins):
+        return (f"N{name} {drain} {gate} {source} {bulk} {kind} l=20n nfin={fins} asej={fins * 0.729e-15:.4g} "
+                f"adej={fins * 0.729e-15:.4g} psej={fins * 5.4e-8:.4g} pdej={fins * 5.4e-8:.4g}")
+    prefix = f"load{index}"
+    return [device(f"{prefix}_pass_n", node, supply, f"{prefix}_a", "vss", "nmos_slvt", 4),
+            device(f"{prefix}_pass_p", node, "vss", f"{prefix}_a", supply, "pmos_slvt", 4),
+            device(f"{prefix}_inv_p", f"{prefix}_b", node, supply, supply, "pmos_slvt", 6),
+            device(f"{prefix}_inv_n", f"{prefix}_b", node, "vss", "vss", "nmos_slvt", 6)]
+
+
+def spine_lines(source, trim_input, supply, load_supply):
+    """clock_spine from source to trim_input at its far tap, the other sixteen taps loaded by the
+    input stages of the other bits' delay_trim, as in the RX top."""
+    taps = [f"spine{tap}" for tap in range(SPINE_TAPS - 1)]
+    lines = [f"xspine {source} {' '.join(taps)} {trim_input} {supply} vss clock_spine",
+             "* TRIM INPUTS OF THE OTHER SIXTEEN BITS"]
+    for index, node in enumerate(taps):
+        lines += other_trim_input_lines(node, index, load_supply)
+    return lines
+
+
 def clock_path_lines(vdd_v, trim_nodes, loads):
-    """ck8 port to ckp and ckn as in the slice tops, with its stated wire loads."""
+    """ck8 port to ckp and ckn as in the slice tops, with its stated wire loads; this bit's
+    delay_trim sits at the far tap of the spine."""
     lines = ["* FORWARDED CLOCK, TX SIDE",
              "xpin1_ck8 vss vdd_clk_tx ck8 pin_ck8_b INVx2_ASAP7_75t_R",
              "xpin2_ck8 vss vdd_clk_tx pin_ck8_b pin_ck8 INVx4_ASAP7_75t_R",
@@ -322,7 +349,8 @@ def clock_path_lines(vdd_v, trim_nodes, loads):
              pad("rxclk", "rxclk_pad"),
              "xclkrx rxclk_pad ckr vdd_clk_rx vss clock_rx",
              wire("ckr", "ckr", "2f"),
-             "xtrim ckr " + " ".join(trim_nodes) + " ckt vdd_rx vss delay_trim",
+             *spine_lines("ckr", "ckb", "vdd_clk_rx", "vdd_rx"),
+             "xtrim ckb " + " ".join(trim_nodes) + " ckt vdd_rx vss delay_trim",
              wire("ckt", "ckt", "0.15f"),
              "xbuf ckt ckp ckn vdd_rx vss clock_buf",
              wire("ckp", "ckp", "3f"), wire("ckn", "ckn", "3f")]
@@ -449,7 +477,7 @@ def front_deck(corner, run_dir):
         body += release_source(f"trim{step}", f"trim{step}_src", vdd, CLOCK_SETTLED_S + group * PERIOD_S,
                                CLOCK_EDGE_S)
         body.append(f"xtrim_driver{step} vss vdd_bench trim{step}_src trim{step} INVx2_ASAP7_75t_R")
-    probes = ["v(ck8_src)", "v(ck8)", "v(rxclk_pad)", "v(ckr)", "v(ckt)"]
+    probes = ["v(ck8_src)", "v(ck8)", "v(rxclk_pad)", "v(ckb)", "v(ckt)"]
     return write_run(corner, run_dir, "clock_front", body, stop_s, probes)
 
 
@@ -458,7 +486,7 @@ class Front:
     ck8_rise0_s: float
     kit_delay_s: float
     pad_delay_s: float
-    ckr_rise_s: float
+    ckb_rise_s: float
     trim_delay_max_s: float
 
 
@@ -485,15 +513,15 @@ def measure_front(corner, waves):
 
     port = ordinal_edges(port_rise, PERIOD_S, RISING_MARKER, node="rise of v(ck8)")
     pad = edges("v(rxclk_pad)", pad_mid_v, "rise", RISING_MARKER)
-    ckr = edges("v(ckr)", half_v, "rise", RISING_MARKER)
+    ckb = edges("v(ckb)", half_v, "rise", RISING_MARKER)
     ckt_rise = edges("v(ckt)", half_v, "rise", RISING_MARKER)
-    ckr_fall = edges("v(ckr)", half_v, "fall", FALLING_MARKER)
+    ckb_fall = edges("v(ckb)", half_v, "fall", FALLING_MARKER)
     ckt_fall = edges("v(ckt)", half_v, "fall", FALLING_MARKER)
-    last = min(len(ckt_rise), len(ckr), len(ckt_fall), len(ckr_fall)) - 1
-    trim_delay_max_s = max(ckt_rise[last] - ckr[last], ckt_fall[last] - ckr_fall[last])
+    last = min(len(ckt_rise), len(ckb), len(ckt_fall), len(ckb_fall)) - 1
+    trim_delay_max_s = max(ckt_rise[last] - ckb[last], ckt_fall[last] - ckb_fall[last])
     return Front(ck8_rise0_s=ck8_rise0_s, kit_delay_s=kit_delay_s,
                  pad_delay_s=float(pad[min(len(pad), len(port)) - 1] - port[min(len(pad), len(port)) - 1]),
-                 ckr_rise_s=float(ckr[-1]), trim_delay_max_s=float(trim_delay_max_s))
+                 ckb_rise_s=float(ckb[-1]), trim_delay_max_s=float(trim_delay_max_s))
 
 
 # TRIM SWEEP
@@ -542,16 +570,16 @@ class Schedule:
 
 
 def trim_schedule(front, codes):
-    """Code changes TRIM_LEAD_S before a ckr edge, each code held for whole half periods
-    that fit both edges through the longest trim delay.
+    """Code changes TRIM_LEAD_S before an edge at the trim input ckb, each code held for whole
+    half periods that fit both edges through the longest trim delay.
 
-    The lead exceeds the guard of the edge choice, so a ckr edge that comes a fraction
+    The lead exceeds the guard of the edge choice, so a ckb edge that comes a fraction
     of a picosecond earlier than in the clock front run still counts, and the spread
     covers a trim line that switches a few picoseconds off its schedule."""
     need_s = TRIM_LEAD_S + UI_S + front.trim_delay_max_s + TRIM_GUARD_AFTER_S + TRIM_LINE_SPREAD_S
     halves = max(3, math.ceil(need_s / UI_S))
-    periods = math.ceil((CLOCK_SETTLED_S + TRIM_LEAD_S - front.ckr_rise_s) / PERIOD_S)
-    start_s = front.ckr_rise_s + periods * PERIOD_S - TRIM_LEAD_S
+    periods = math.ceil((CLOCK_SETTLED_S + TRIM_LEAD_S - front.ckb_rise_s) / PERIOD_S)
+    start_s = front.ckb_rise_s + periods * PERIOD_S - TRIM_LEAD_S
     return Schedule(codes=tuple(codes), start_s=start_s, window_s=halves * UI_S)
 
 
@@ -591,7 +619,7 @@ def sweep_deck(corner, run_dir, schedule):
         after_run += ["let trim_on = -1",
                       f"meas tran trim_on when v(trim{step})={vdd / 2:.4f} rise=1 td={search_s:.5e}",
                       f"echo trim_on {step} $&trim_on"]
-    probes = ["v(ck8)", "v(ckr)", "v(ckt)", "v(ckp)", "v(ckn)"]
+    probes = ["v(ck8)", "v(ckb)", "v(ckt)", "v(ckp)", "v(ckn)"]
     return write_run(corner, run_dir, "trim_sweep", body, stop_s, probes, after_run=after_run)
 
 
@@ -622,8 +650,8 @@ def run_sweep(corner, run_dir, schedule):
 class ClockEdges:
     port_rise: np.ndarray
     port_fall: np.ndarray
-    ckr_rise: np.ndarray
-    ckr_fall: np.ndarray
+    ckb_rise: np.ndarray
+    ckb_fall: np.ndarray
     ckt_rise: np.ndarray
     ckt_fall: np.ndarray
     ckp_rise: np.ndarray
@@ -643,8 +671,8 @@ def clock_edges(waves, vdd_v, vdd_rx_v):
     return ClockEdges(
         port_rise=edges("v(ck8)", vdd_v / 2, "rise", RISING_MARKER),
         port_fall=edges("v(ck8)", vdd_v / 2, "fall", FALLING_MARKER),
-        ckr_rise=edges("v(ckr)", vdd_rx_v / 2, "rise", RISING_MARKER),
-        ckr_fall=edges("v(ckr)", vdd_rx_v / 2, "fall", FALLING_MARKER),
+        ckb_rise=edges("v(ckb)", vdd_rx_v / 2, "rise", RISING_MARKER),
+        ckb_fall=edges("v(ckb)", vdd_rx_v / 2, "fall", FALLING_MARKER),
         ckt_rise=edges("v(ckt)", vdd_rx_v / 2, "rise", RISING_MARKER),
         ckt_fall=edges("v(ckt)", vdd_rx_v / 2, "fall", FALLING_MARKER),
         ckp_rise=edges("v(ckp)", vdd_rx_v / 2, "rise", RISING_MARKER),
@@ -669,8 +697,8 @@ def window_ordinals(edges, change_s):
     for code in range(len(change_s)):
         start_s = bounds_s[code] + TRIM_GUARD_BEFORE_S
         stop_s = bounds_s[code + 1] - TRIM_GUARD_AFTER_S
-        rises.append(clean_ordinal(edges.ckr_rise, edges.ckt_rise, start_s, stop_s))
-        falls.append(clean_ordinal(edges.ckr_fall, edges.ckt_fall, start_s, stop_s))
+        rises.append(clean_ordinal(edges.ckb_rise, edges.ckt_rise, start_s, stop_s))
+        falls.append(clean_ordinal(edges.ckb_fall, edges.ckt_fall, start_s, stop_s))
     return rises, falls
 
 
@@ -701,7 +729,7 @@ def clock_path_delay(corner, run_dir, code, vdd_rx_v):
     body += clock_path_lines(vdd, nodes, loads=True)
     body += [f"* CODE {code}"] + drivers
     name = f"clock_path_code{code}_{round(vdd_rx_v * 1e4)}e-4v"
-    probes = ["v(ck8)", "v(ckr)", "v(ckt)", "v(ckp)", "v(ckn)"]
+    probes = ["v(ck8)", "v(ckb)", "v(ckt)", "v(ckp)", "v(ckn)"]
     waves = simulate(write_run(corner, run_dir, name, body, stop_s, probes))
     edges = clock_edges(waves, vdd, vdd_rx_v)
     rise = int(np.flatnonzero(edges.port_rise >= CLOCK_SETTLED_S)[0])

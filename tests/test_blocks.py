@@ -155,6 +155,36 @@ def test_marker_clock_lines_drive_the_port_through_kit_inverters():
     assert lines[-1].split()[3:] == ["ck8_b", "ck8", "INVx4_ASAP7_75t_R"]
 
 
+def test_clock_path_puts_this_trim_at_the_far_tap_of_the_spine():
+    lines = blocks.clock_path_lines(0.7, [f"trim{step}" for step in range(80)], loads=False)
+    spine = [line.split() for line in lines if line.startswith("xspine")]
+    assert len(spine) == 1
+    assert spine[0][1] == "ckr" and spine[0][-4:] == ["ckb", "vdd_clk_rx", "vss", "clock_spine"]
+    assert spine[0][2:-4] == [f"spine{tap}" for tap in range(16)]
+    trim = next(line.split() for line in lines if line.startswith("xtrim"))
+    assert trim[1] == "ckb" and trim[-1] == "delay_trim"
+    clock_rx = next(line.split() for line in lines if line.startswith("xclkrx"))
+    assert clock_rx[1:3] == ["rxclk_pad", "ckr"]
+
+
+def test_other_trim_inputs_load_every_near_tap_as_in_the_rx_top():
+    lines = blocks.clock_path_lines(0.7, [f"trim{step}" for step in range(80)], loads=False)
+    loads = [line for line in lines if line.startswith("Nload")]
+    top = (blocks.ROOT / "circuits/tops/stolvo_rx.sp").read_text()
+    in_top = [line.split(" $")[0] for line in top.splitlines() if line.startswith("Nload")]
+    assert loads == in_top
+    assert len(loads) == 64
+    for tap in range(16):
+        gates = [line.split()[2] for line in loads if line.startswith(f"Nload{tap}_inv")]
+        assert gates == [f"spine{tap}"] * 2
+
+
+def test_other_trim_input_junctions_follow_the_fins():
+    pass_n, _, inverter_p, _ = blocks.other_trim_input_lines("spine3", 3, "vdd_rx")
+    assert "nfin=4 asej=2.916e-15" in pass_n
+    assert "nfin=6 asej=4.374e-15" in inverter_p and "psej=3.24e-07" in inverter_p
+
+
 def held_line_levels(code):
     """Level of every trim line, from the source of the inverter that drives its node."""
     nodes, lines = blocks.held_code_lines(code, 0.7)
@@ -276,12 +306,12 @@ def sweep_edges(ckp_delays_s, ckn_delays_s, change_s, count=400):
     def code_at(times_s):
         return np.clip(np.searchsorted(change_s, times_s, side="right") - 1, 0, len(change_s) - 1)
 
-    ckr_rise, ckr_fall = port_rise + front_s, port_fall + front_s
-    trim_rise = np.asarray(ckp_delays_s)[code_at(ckr_rise)] - front_s - buffer_s
-    trim_fall = np.asarray(ckn_delays_s)[code_at(ckr_fall)] - front_s - buffer_s
-    return ClockEdges(port_rise=port_rise, port_fall=port_fall, ckr_rise=ckr_rise, ckr_fall=ckr_fall,
-                      ckt_rise=ckr_rise + trim_rise, ckt_fall=ckr_fall + trim_fall,
-                      ckp_rise=ckr_rise + trim_rise + buffer_s, ckn_rise=ckr_fall + trim_fall + buffer_s)
+    ckb_rise, ckb_fall = port_rise + front_s, port_fall + front_s
+    trim_rise = np.asarray(ckp_delays_s)[code_at(ckb_rise)] - front_s - buffer_s
+    trim_fall = np.asarray(ckn_delays_s)[code_at(ckb_fall)] - front_s - buffer_s
+    return ClockEdges(port_rise=port_rise, port_fall=port_fall, ckb_rise=ckb_rise, ckb_fall=ckb_fall,
+                      ckt_rise=ckb_rise + trim_rise, ckt_fall=ckb_fall + trim_fall,
+                      ckp_rise=ckb_rise + trim_rise + buffer_s, ckn_rise=ckb_fall + trim_fall + buffer_s)
 
 
 def test_sweep_delays_read_every_code_from_its_own_window():
@@ -313,7 +343,7 @@ def test_slicer_spacing_is_ckn_less_ckp_in_both_orders():
 
 def test_port_duty_error_is_fall_less_rise_less_one_ui():
     rises = 1e-9 + PERIOD_S * np.arange(10)
-    edges = ClockEdges(port_rise=rises, port_fall=rises + UI_S + 0.8e-12, ckr_rise=rises, ckr_fall=rises,
+    edges = ClockEdges(port_rise=rises, port_fall=rises + UI_S + 0.8e-12, ckb_rise=rises, ckb_fall=rises,
                        ckt_rise=rises, ckt_fall=rises, ckp_rise=rises, ckn_rise=rises)
     assert blocks.port_duty_error_s(edges) == pytest.approx(0.8e-12)
 
