@@ -8,7 +8,7 @@ import numpy as np
 from stolvo import blocks, measure
 from stolvo.blocks import (FALLING_MARKER, PERIOD_S, RISING_MARKER, TRIM_GUARD_AFTER_S, TRIM_GUARD_BEFORE_S,
                            CharacterisationError, ClockEdges, MarkerError, TrimWindowError, ngspice,
-                           ordinal_edges, parse_values, true_delay, wire)
+                           ordinal_edges, parse_values, spine_lines, true_delay, wire)
 from stolvo.lane import UI_S, Corner
 
 STEPS = 80
@@ -146,17 +146,17 @@ def range_ps(rise_ps, fall_ps):
 # EDGES AND DELAYS
 
 def trim_edges(waves, vdd_v):
-    """Crossings at the trim input (ckr), its output (ckt) and the slicer clocks, each numbered
-    from the first edge after the marker. ckn rises on the falling edges of ckr."""
+    """Crossings at the trim input (ckb), its output (ckt) and the slicer clocks, each numbered
+    from the first edge after the marker. ckn rises on the falling edges of ckb."""
     time_s = waves["time"]
 
     def edges(probe, edge, pattern):
         crossings = measure.crossing_times(time_s, waves[probe], vdd_v / 2, edge)
         return ordinal_edges(crossings, PERIOD_S, pattern, after_s=MARKER_SEARCH_S, node=f"{edge} of {probe}")
 
-    ckr_rise = edges("v(ckr)", "rise", RISING_MARKER)
-    ckr_fall = edges("v(ckr)", "fall", FALLING_MARKER)
-    return ClockEdges(port_rise=ckr_rise, port_fall=ckr_fall, ckr_rise=ckr_rise, ckr_fall=ckr_fall,
+    ckb_rise = edges("v(ckb)", "rise", RISING_MARKER)
+    ckb_fall = edges("v(ckb)", "fall", FALLING_MARKER)
+    return ClockEdges(port_rise=ckb_rise, port_fall=ckb_fall, ckb_rise=ckb_rise, ckb_fall=ckb_fall,
                       ckt_rise=edges("v(ckt)", "rise", RISING_MARKER),
                       ckt_fall=edges("v(ckt)", "fall", FALLING_MARKER),
                       ckp_rise=edges("v(ckp)", "rise", RISING_MARKER),
@@ -164,11 +164,11 @@ def trim_edges(waves, vdd_v):
 
 
 def chain_passages(waves, vdd_v, nodes):
-    """Crossings of every chain node that a step loads, numbered as the ckr rises and the ckr
+    """Crossings of every chain node that a step loads, numbered as the ckb rises and the ckb
     falls that caused them.
 
-    A node of either chain may follow ckr or its complement. The crossings that carry the
-    rising marker belong to the ckr rises."""
+    A node of either chain may follow ckb or its complement. The crossings that carry the
+    rising marker belong to the ckb rises."""
     time_s = waves["time"]
     rise_passages, fall_passages = {}, {}
     for node in sorted({node for step in nodes for node in step}):
@@ -218,14 +218,14 @@ def walk_ordinals(entry_s, passages_s, nodes, change_s):
 
 
 def code_edges(edges, passages, nodes, change_s):
-    """Delay and ordinal of the rising edge (ckr rising to ckp rising) and of the falling edge
-    (ckr falling to ckn rising) taken at every code; passages are the rising-edge and
+    """Delay and ordinal of the rising edge (ckb rising to ckp rising) and of the falling edge
+    (ckb falling to ckn rising) taken at every code; passages are the rising-edge and
     falling-edge crossings of the chain nodes."""
     rise_passages, fall_passages = passages
-    rises = walk_ordinals(edges.ckr_rise, rise_passages, nodes, change_s)
-    falls = walk_ordinals(edges.ckr_fall, fall_passages, nodes, change_s)
-    rise_s = [true_delay(edges.ckr_rise, edges.ckp_rise, rise) for rise in rises]
-    fall_s = [true_delay(edges.ckr_fall, edges.ckn_rise, fall) for fall in falls]
+    rises = walk_ordinals(edges.ckb_rise, rise_passages, nodes, change_s)
+    falls = walk_ordinals(edges.ckb_fall, fall_passages, nodes, change_s)
+    rise_s = [true_delay(edges.ckb_rise, edges.ckp_rise, rise) for rise in rises]
+    fall_s = [true_delay(edges.ckb_fall, edges.ckn_rise, fall) for fall in falls]
     return np.array(rise_s), np.array(fall_s), np.array(rises), np.array(falls)
 
 
@@ -343,8 +343,11 @@ def step_source(name, node, on_s, vdd_v, rising=True):
 
 def deck_body(vdd_v, lines, marker=True):
     """The bench around the trim, with lines[k] the source lines of trim line k."""
-    body = [f"vvdd_rx vdd_rx 0 {vdd_v}", f"vvdd_bench vdd_bench 0 {vdd_v}", "vvss vss 0 0"]
+    body = [f"vvdd_rx vdd_rx 0 {vdd_v}", f"vvdd_clk_rx vdd_clk_rx 0 {vdd_v}", f"vvdd_bench vdd_bench 0 {vdd_v}",
+            "vvss vss 0 0"]
     body += ["* 8 GHZ SOURCE"] + clock_source(vdd_v, marker)
+    # Two inverters sized as the last two stages of clock_rx stand for it, because its coupled
+    # input needs a line and a settled self-bias. The spine behind them sets the edges at the trim.
     body += ["* CLOCK_RX OUTPUT STAGES",
              "ninput_p ckr_b clock_src vdd_bench vdd_bench pmos_lvt l=20n nfin=4 asej=2.916e-15 "
              "adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07",
@@ -355,8 +358,9 @@ def deck_body(vdd_v, lines, marker=True):
              "noutput_n ckr ckr_b vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 "
              "psej=4.32e-07 pdej=4.32e-07",
              wire("ckr_b", "ckr_b", "0.15f"), wire("ckr", "ckr", "2f")]
+    body += ["* CLOCK SPINE, THIS BIT AT ITS FAR TAP"] + spine_lines("ckr", "ckb", "vdd_clk_rx", "vdd_rx")
     body += ["* TRIM AND CLOCK BUFFER",
-             "xtrim ckr " + " ".join(f"trim{step}" for step in range(STEPS)) + " ckt vdd_rx vss delay_trim",
+             "xtrim ckb " + " ".join(f"trim{step}" for step in range(STEPS)) + " ckt vdd_rx vss delay_trim",
              wire("ckt", "ckt", "0.15f"),
              "xbuf ckt ckp ckn vdd_rx vss clock_buf",
              wire("ckp", "ckp", "3f"), wire("ckn", "ckn", "3f")]
@@ -400,7 +404,7 @@ def line_searches(vdd_v, schedule):
     return lines
 
 
-PROBES = ("v(ckr)", "v(ckt)", "v(ckp)", "v(ckn)", "v(c4s)")
+PROBES = ("v(ckb)", "v(ckt)", "v(ckp)", "v(ckn)", "v(c4s)")
 
 
 def deck_text(corner, title, body, stop_s, waves, probes, after_run=()):
@@ -436,32 +440,32 @@ HELD_STOP_S = CLOCK_START_S + (MARKER_PERIOD + 2 + HELD_EDGE + 4) * PERIOD_S
 
 def held_delays(waves, vdd_v, nodes):
     """Delays of two edge pairs in turn at a held code, one in each divider state: through the
-    trim (ckr to ckt), to the slicer clocks (ckr to ckp and ckn), from the source to the trim
+    trim (ckb to ckt), to the slicer clocks (ckb to ckp and ckn), from the source to the trim
     input and from the trim input to every chain node that a step loads. Delays are given in
     divider state 0, with the offset of state 1."""
     edges = trim_edges(waves, vdd_v)
     rise_passages, fall_passages = chain_passages(waves, vdd_v, nodes)
     pair = np.array([HELD_EDGE, HELD_EDGE + 1])
-    if pair[-1] >= min(len(edges.ckr_rise), len(edges.ckr_fall), len(edges.ckp_rise)):
+    if pair[-1] >= min(len(edges.ckb_rise), len(edges.ckb_fall), len(edges.ckp_rise)):
         raise MarkerError(f"edge {pair[-1]} after the marker was not simulated")
     phases = divider_phases(waves, vdd_v, edges.ckp_rise, pair)
     if phases[0] == phases[1]:
         raise CharacterisationError("the divider holds its state over two ckp edges")
     first, second = pair[np.argsort(phases)]
     first_rise = 2 * (MARKER_PERIOD + 2 + first)
-    rise_s = true_delay(edges.ckr_rise, edges.ckp_rise, first)
-    fall_s = true_delay(edges.ckr_fall, edges.ckn_rise, first)
-    return {"trim_rise_s": true_delay(edges.ckr_rise, edges.ckt_rise, first),
-            "trim_fall_s": true_delay(edges.ckr_fall, edges.ckt_fall, first),
+    rise_s = true_delay(edges.ckb_rise, edges.ckp_rise, first)
+    fall_s = true_delay(edges.ckb_fall, edges.ckn_rise, first)
+    return {"trim_rise_s": true_delay(edges.ckb_rise, edges.ckt_rise, first),
+            "trim_fall_s": true_delay(edges.ckb_fall, edges.ckt_fall, first),
             "rise_s": rise_s,
             "fall_s": fall_s,
-            "rise_phase_offset_s": true_delay(edges.ckr_rise, edges.ckp_rise, second) - rise_s,
-            "fall_phase_offset_s": true_delay(edges.ckr_fall, edges.ckn_rise, second) - fall_s,
-            "source_rise_s": float(edges.ckr_rise[first] - source_edge_s(first_rise)),
-            "source_fall_s": float(edges.ckr_fall[first] - source_edge_s(first_rise + 1)),
-            "node_rise_s": {node: true_delay(edges.ckr_rise, passes_s, first)
+            "rise_phase_offset_s": true_delay(edges.ckb_rise, edges.ckp_rise, second) - rise_s,
+            "fall_phase_offset_s": true_delay(edges.ckb_fall, edges.ckn_rise, second) - fall_s,
+            "source_rise_s": float(edges.ckb_rise[first] - source_edge_s(first_rise)),
+            "source_fall_s": float(edges.ckb_fall[first] - source_edge_s(first_rise + 1)),
+            "node_rise_s": {node: true_delay(edges.ckb_rise, passes_s, first)
                             for node, passes_s in rise_passages.items()},
-            "node_fall_s": {node: true_delay(edges.ckr_fall, passes_s, first)
+            "node_fall_s": {node: true_delay(edges.ckb_fall, passes_s, first)
                             for node, passes_s in fall_passages.items()}}
 
 

@@ -18,7 +18,7 @@ WRITE_SPACING_PERIODS = 12
 SETTLE_S = 0.4e-9
 DIVIDER_PERIODS = 8  # c1 rises once every eight periods of ckp
 PARALLEL_RUNS = 2
-PROBES = ("v(ckr)", "v(ckp)", "v(rx_ck1)")
+PROBES = ("v(ckb)", "v(ckp)", "v(rx_ck1)")
 
 
 class SlipError(measure.MeasurementError):

@@ -14,7 +14,7 @@ SOURCE_DELAY_S = 12e-12
 BUFFER_DELAY_S = 25e-12
 DIVIDER_DELAY_S = 30e-12
 TRIM_NETLIST = Path(__file__).resolve().parents[1] / "circuits" / "delay_trim.sp"
-# a walk of five steps on three node pairs; a node of pair p follows ckr when p is even
+# a walk of five steps on three node pairs; a node of pair p follows ckb when p is even
 NODES = (("a1", "b1"), ("a2", "b2"), ("a3", "b3"), ("a1", "b1"), ("a2", "b2"))
 NODE_DELAY_S = {"a1": 20e-12, "b1": 21e-12, "a2": 45e-12, "b2": 44e-12, "a3": 70e-12, "b3": 71e-12}
 
@@ -45,7 +45,7 @@ def square_wave(time_s, rises_s, falls_s):
     return np.interp(time_s, times, volts)
 
 
-def node_follows_ckr(node):
+def node_follows_ckb(node):
     return (int(node[1:]) + (node[0] == "b")) % 2 == 0
 
 
@@ -56,7 +56,7 @@ def sweep_waves(rise_delays_s, fall_delays_s, change_s, stop_s, odd_offset_s=0.0
     change_s[0] starts the walk and change_s[k + 1] switches line k. An edge crosses every node
     NODE_DELAY_S after it enters, whatever the code."""
     source_rise, source_fall = source_edges(stop_s)
-    ckr_rise, ckr_fall = source_rise + SOURCE_DELAY_S, source_fall + SOURCE_DELAY_S
+    ckb_rise, ckb_fall = source_rise + SOURCE_DELAY_S, source_fall + SOURCE_DELAY_S
     odd = (np.round((source_rise - trim.CLOCK_START_S) / PERIOD_S) - MARKER_PERIOD) % 2 == 1
     change = np.asarray(change_s, dtype=float)
 
@@ -67,8 +67,8 @@ def sweep_waves(rise_delays_s, fall_delays_s, change_s, stop_s, odd_offset_s=0.0
             codes += passes_s >= change[step + 1]
         return codes
 
-    ckt_rise = ckr_rise + np.asarray(rise_delays_s)[code_at(ckr_rise)] - BUFFER_DELAY_S + odd * odd_offset_s
-    ckt_fall = ckr_fall + np.asarray(fall_delays_s)[code_at(ckr_fall)] - BUFFER_DELAY_S + odd * odd_offset_s
+    ckt_rise = ckb_rise + np.asarray(rise_delays_s)[code_at(ckb_rise)] - BUFFER_DELAY_S + odd * odd_offset_s
+    ckt_fall = ckb_fall + np.asarray(fall_delays_s)[code_at(ckb_fall)] - BUFFER_DELAY_S + odd * odd_offset_s
     time_s = np.arange(0.0, stop_s, SAMPLE_S)
     # c4s toggles after every ckp rise and is low before the rises of even ordinals, the first
     # of which is rise MARKER_PERIOD + 1 of the run
@@ -77,13 +77,13 @@ def sweep_waves(rise_delays_s, fall_delays_s, change_s, stop_s, odd_offset_s=0.0
     level_after = (np.arange(toggles.size) - MARKER_PERIOD) % 2
     waves = {"time": time_s,
              "v(c4s)": square_wave(time_s, toggles[level_after == 1], toggles[level_after == 0]),
-             "v(ckr)": square_wave(time_s, ckr_rise, ckr_fall),
+             "v(ckb)": square_wave(time_s, ckb_rise, ckb_fall),
              "v(ckt)": square_wave(time_s, ckt_rise, ckt_fall),
              "v(ckp)": square_wave(time_s, ckt_rise + BUFFER_DELAY_S, ckt_fall + BUFFER_DELAY_S),
              "v(ckn)": square_wave(time_s, ckt_fall + BUFFER_DELAY_S, ckt_rise + BUFFER_DELAY_S)}
     for node, delay_s in NODE_DELAY_S.items():
-        rises_s, falls_s = ckr_rise + delay_s, ckr_fall + delay_s
-        waves[f"v(xtrim.{node})"] = (square_wave(time_s, rises_s, falls_s) if node_follows_ckr(node)
+        rises_s, falls_s = ckb_rise + delay_s, ckb_fall + delay_s
+        waves[f"v(xtrim.{node})"] = (square_wave(time_s, rises_s, falls_s) if node_follows_ckb(node)
                                      else square_wave(time_s, falls_s, rises_s))
     return waves
 
@@ -283,16 +283,16 @@ def test_walk_refuses_a_swapped_edge_or_a_missing_window():
         trim.walk_ordinals(entry_s, passes_s, nodes, [entry_s[1] - 20e-12])
 
 
-def test_chain_passages_number_each_node_by_the_ckr_edge():
+def test_chain_passages_number_each_node_by_the_ckb_edge():
     schedule, rise_s, fall_s, waves = known_sweep()
     edges = trim.trim_edges(waves, VDD_V)
     rise_passes, fall_passes = trim.chain_passages(waves, VDD_V, NODES)
     assert set(rise_passes) == set(NODE_DELAY_S)
     for node, delay_s in NODE_DELAY_S.items():
-        count = min(len(rise_passes[node]), len(edges.ckr_rise))
-        assert rise_passes[node][:count] - edges.ckr_rise[:count] == pytest.approx(delay_s, abs=0.02e-12)
-        count = min(len(fall_passes[node]), len(edges.ckr_fall))
-        assert fall_passes[node][:count] - edges.ckr_fall[:count] == pytest.approx(delay_s, abs=0.02e-12)
+        count = min(len(rise_passes[node]), len(edges.ckb_rise))
+        assert rise_passes[node][:count] - edges.ckb_rise[:count] == pytest.approx(delay_s, abs=0.02e-12)
+        count = min(len(fall_passes[node]), len(edges.ckb_fall))
+        assert fall_passes[node][:count] - edges.ckb_fall[:count] == pytest.approx(delay_s, abs=0.02e-12)
     waves["v(xtrim.a2)"] = np.full(waves["time"].size, VDD_V)
     with pytest.raises(measure.MeasurementError):
         trim.chain_passages(waves, VDD_V, NODES)
