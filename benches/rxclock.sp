@@ -5,6 +5,7 @@
 * A .temp of the deck's own would come after the header's and override it.
 .param code=40
 
+.include ../circuits/clock_spine.sp
 .include ../circuits/delay_trim.sp
 .include ../circuits/clock_buf.sp
 .include ../circuits/clkdiv_rx.sp
@@ -23,14 +24,84 @@ Vtrim vdd_trim 0 {vdd}
 Vcode vdd_code 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
 Vdiv vdd_div 0 {vdd}
+Vspine vdd_spine 0 {vdd}
+Vground vss 0 0
 
 * CLOCK AND RESET
-* The trim input comes from a copy of the clock_rx output stage, driven by sharp edges so that
-* its high time stays within 0.6 ps of half a period at every corner.
+* A copy of the clock_rx output stage, driven by sharp edges, feeds clock_spine, whose far tap
+* is the trim input.
 Vclock clock_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
-Nclock_p trim_in clock_source vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ as the clock_rx output stage
-Nclock_n trim_in clock_source 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ as the clock_rx output stage
-Cwire_trim_in trim_in 0 {2f*cap_scale*wire_scale}
+Nclock_p spine_in clock_source vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ as the clock_rx output stage
+Nclock_n spine_in clock_source 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ as the clock_rx output stage
+Cwire_spine_in spine_in 0 {2f*cap_scale*wire_scale}
+Xspine spine_in spine0 spine1 spine2 spine3 spine4 spine5 spine6 spine7 spine8 spine9 spine10 spine11 spine12 spine13 spine14 spine15 trim_in vdd_spine 0 clock_spine
+
+* TRIM INPUTS OF THE OTHER SIXTEEN BITS
+* On the bench supply, so that the trim energy is this bit's alone.
+Nload0_pass_n spine0 vdd load0_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload0_pass_p spine0 vss load0_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload0_inv_p load0_b spine0 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload0_inv_n load0_b spine0 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload1_pass_n spine1 vdd load1_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload1_pass_p spine1 vss load1_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload1_inv_p load1_b spine1 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload1_inv_n load1_b spine1 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload2_pass_n spine2 vdd load2_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload2_pass_p spine2 vss load2_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload2_inv_p load2_b spine2 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload2_inv_n load2_b spine2 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload3_pass_n spine3 vdd load3_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload3_pass_p spine3 vss load3_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload3_inv_p load3_b spine3 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload3_inv_n load3_b spine3 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload4_pass_n spine4 vdd load4_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload4_pass_p spine4 vss load4_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload4_inv_p load4_b spine4 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload4_inv_n load4_b spine4 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload5_pass_n spine5 vdd load5_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload5_pass_p spine5 vss load5_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload5_inv_p load5_b spine5 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload5_inv_n load5_b spine5 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload6_pass_n spine6 vdd load6_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload6_pass_p spine6 vss load6_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload6_inv_p load6_b spine6 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload6_inv_n load6_b spine6 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload7_pass_n spine7 vdd load7_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload7_pass_p spine7 vss load7_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload7_inv_p load7_b spine7 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload7_inv_n load7_b spine7 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload8_pass_n spine8 vdd load8_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload8_pass_p spine8 vss load8_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload8_inv_p load8_b spine8 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload8_inv_n load8_b spine8 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload9_pass_n spine9 vdd load9_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload9_pass_p spine9 vss load9_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload9_inv_p load9_b spine9 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload9_inv_n load9_b spine9 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload10_pass_n spine10 vdd load10_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload10_pass_p spine10 vss load10_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload10_inv_p load10_b spine10 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload10_inv_n load10_b spine10 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload11_pass_n spine11 vdd load11_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload11_pass_p spine11 vss load11_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload11_inv_p load11_b spine11 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload11_inv_n load11_b spine11 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload12_pass_n spine12 vdd load12_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload12_pass_p spine12 vss load12_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload12_inv_p load12_b spine12 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload12_inv_n load12_b spine12 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload13_pass_n spine13 vdd load13_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload13_pass_p spine13 vss load13_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload13_inv_p load13_b spine13 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload13_inv_n load13_b spine13 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload14_pass_n spine14 vdd load14_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload14_pass_p spine14 vss load14_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload14_inv_p load14_b spine14 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload14_inv_n load14_b spine14 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload15_pass_n spine15 vdd load15_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload15_pass_p spine15 vss load15_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
+Nload15_inv_p load15_b spine15 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload15_inv_n load15_b spine15 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
 Vreset reset_source 0 pwl(0 0 330p 0 342p {vdd})
 Xreset_stage reset_source rst vdd 0 bench_inverter
 
@@ -354,6 +425,7 @@ let trim_charge = 1
 let code_charge = 1
 let buf_charge = 1
 let div_charge = 1
+let spine_charge = 1
 meas tran ckp_rise when v(ckp)=$&half rise=10
 meas tran ckn_fall when v(ckn)=$&half fall=10
 meas tran ckp_fall when v(ckp)=$&half fall=10
@@ -375,6 +447,7 @@ meas tran trim_charge integ i(vtrim) from=1.0n to=2.0n
 meas tran code_charge integ i(vcode) from=1.0n to=2.0n
 meas tran buf_charge integ i(vbuf) from=1.0n to=2.0n
 meas tran div_charge integ i(vdiv) from=1.0n to=2.0n
+meas tran spine_charge integ i(vspine) from=1.0n to=2.0n
 let clock_failures = 0
 if ckp_rise < 0 | ckn_fall < 0 | ckp_fall < 0 | cross < 0 | c4m_edge < 0 | c4s_edge < 0
   let clock_failures = clock_failures + 1
@@ -383,7 +456,7 @@ if c4s_rise < 0 | c2_edge < 0 | c2_rise < 0 | c1_edge < 0 | first_c4m_rise < 0 |
   let clock_failures = clock_failures + 1
 end
 * The trim controls return about as much charge as they take, so code_charge may have either sign.
-if trim_charge > 0.5 | code_charge > 0.5 | buf_charge > 0.5 | div_charge > 0.5
+if trim_charge > 0.5 | code_charge > 0.5 | buf_charge > 0.5 | div_charge > 0.5 | spine_charge > 0.5
   let clock_failures = clock_failures + 1
 end
 let skew_ps = (ckn_fall - ckp_rise)*1e12
@@ -397,12 +470,13 @@ let first_c4s_rise_ns = first_c4s_rise*1e9
 let first_c4m_after_ckp_fall_ps = (first_c4m_rise - first_fall)*1e12
 print clock_failures skew_ps cross_fraction c4m_after_ckp_fall_ps c4s_after_ckp_rise_ps c2_after_c4s_rise_ps c1_after_c2_rise_ps first_c4m_rise_ns first_c4s_rise_ns first_c4m_after_ckp_fall_ps
 
-* One nanosecond carries 16 bits at 16 Gb/s.
+* One nanosecond carries 16 bits at 16 Gb/s. The spine serves 16 bits and counts at one sixteenth.
+let spine_pj_per_bit = -spine_charge*supply/16/16*1e12
 let trim_pj_per_bit = -(trim_charge + code_charge)*supply/16*1e12
 let buf_pj_per_bit = -buf_charge*supply/16*1e12
 let div_pj_per_bit = -div_charge*supply/16*1e12
 let clock_path_pj_per_bit = trim_pj_per_bit + buf_pj_per_bit + div_pj_per_bit
-print trim_pj_per_bit buf_pj_per_bit div_pj_per_bit clock_path_pj_per_bit
+print spine_pj_per_bit trim_pj_per_bit buf_pj_per_bit div_pj_per_bit clock_path_pj_per_bit
 .endc
 
 .end
