@@ -40,13 +40,14 @@ LINE_TOLERANCE_S = 5e-12
 
 # MEASUREMENT
 # A step must add more than STEP_RESOLUTION_PS to count as a delay. Two edges in one divider
-# state at one code read within 0.01 ps, and a step is within 0.13 ps of a run at a 1 ps maximum
-# time step, so a smaller step cannot be told from none. A maximum step of 5 ps moved the steps
-# by up to 0.7 ps.
+# state at one code read within 0.02 ps, so a smaller step cannot be told from none. The spine's
+# tap buffer gives the trim input edges of about 4 ps. With a maximum time step of 2.5 ps the
+# falling-edge delay at ff then wandered by 0.5 ps from period to period at one code, and one step
+# read -0.12 ps. With 1 ps it repeats within 0.02 ps and lies within 0.4 ps of a run at 0.5 ps.
 DIVIDER_SAMPLE_LEAD_S = 1e-12
 STEP_RESOLUTION_PS = 0.1
 TRAN_STEP = "0.5p"
-TRAN_MAX_STEP = "2.5p"
+TRAN_MAX_STEP = "1p"
 
 
 class TrimFigureError(measure.MeasurementError):
