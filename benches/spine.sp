@@ -9,14 +9,16 @@
 
 * SUPPLIES
 * The spine has its own supply, so that its energy and its delay per millivolt can be read.
+* The copy of the clock_rx output stage moves with it, as both sit on vdd_clk_rx.
 Vbench vdd 0 {vdd}
+Vcopy vdd_copy 0 {vdd+supply_step}
 Vspine vdd_spine 0 {vdd+supply_step}
 Vground vss 0 0
 
 * CLOCK
 * A copy of the clock_rx output stage, driven by sharp edges, feeds the spine.
 Vclock clock_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
-Nclock_p spine_in clock_source vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ as the clock_rx output stage
+Nclock_p spine_in clock_source vdd_copy vdd_copy pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ as the clock_rx output stage
 Nclock_n spine_in clock_source vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ as the clock_rx output stage
 Cwire_spine_in spine_in vss {2f*cap_scale*wire_scale}
 Xspine spine_in spine0 spine1 spine2 spine3 spine4 spine5 spine6 spine7 spine8 spine9 spine10 spine11 spine12 spine13 spine14 spine15 trim_in vdd_spine vss clock_spine
@@ -185,6 +187,7 @@ let k = 0
 tran 1p 2n 0 1p uic
 let supply = v(vdd_spine)[length(v(vdd_spine))-1]
 let half = supply/2
+let half_in = v(vdd_copy)[length(v(vdd_copy))-1]/2
 let low = 0.2*supply
 let high = 0.8*supply
 let in_rise = -1
@@ -198,8 +201,8 @@ let tap_fall_low = -1
 let tap_min_v = -1
 let tap_max_v = -1
 let spine_charge = 1
-meas tran in_rise when v(spine_in)=$&half rise=1 td=1n
-meas tran in_fall when v(spine_in)=$&half fall=1 td=$&in_rise
+meas tran in_rise when v(spine_in)=$&half_in rise=1 td=1n
+meas tran in_fall when v(spine_in)=$&half_in fall=1 td=$&in_rise
 meas tran tap_rise when v(trim_in)=$&half rise=1 td=$&in_rise
 meas tran tap_fall when v(trim_in)=$&half fall=1 td=$&in_fall
 meas tran tap_rise_low when v(trim_in)=$&low rise=1 td=$&in_rise
@@ -226,19 +229,20 @@ let energy_fj_per_cycle = -spine_charge*supply/8*1e15
 print const.failures rise_delay_ps fall_delay_ps high_time_change_ps rise_time_ps fall_time_ps swing_fraction energy_fj_per_cycle
 
 * DRIFT
-* The spine's supply moves 10 mV each way at the same edge; the drift is half the difference.
+* The spine's supply moves 10 mV each way; the drift is half the difference.
 foreach step -0.01 0.01
   alterparam supply_step=$step
   reset
   tran 1p 1.4n 0 1p uic
   let supply = v(vdd_spine)[length(v(vdd_spine))-1]
   let half = supply/2
+  let half_in = v(vdd_copy)[length(v(vdd_copy))-1]/2
   let in_rise = -1
   let in_fall = -1
   let tap_rise = -1
   let tap_fall = -1
-  meas tran in_rise when v(spine_in)=$&half rise=1 td=1n
-  meas tran in_fall when v(spine_in)=$&half fall=1 td=$&in_rise
+  meas tran in_rise when v(spine_in)=$&half_in rise=1 td=1n
+  meas tran in_fall when v(spine_in)=$&half_in fall=1 td=$&in_rise
   meas tran tap_rise when v(trim_in)=$&half rise=1 td=$&in_rise
   meas tran tap_fall when v(trim_in)=$&half fall=1 td=$&in_fall
   if in_rise < 0 | in_fall < 0 | tap_rise < 0 | tap_fall < 0
