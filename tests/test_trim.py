@@ -498,3 +498,15 @@ def test_jump_lines_follow_the_writes():
     assert "v = 0.7000*(0+0.5*" in source and source.count("tanh") == 2
     # line 40 never switches
     assert "tanh" not in trim_jump.line_source(40, [16, 0, 31, 12], writes_s, VDD_V)[0]
+
+
+def test_trim_deck_takes_its_input_from_the_far_tap_of_the_spine():
+    body = trim.deck_body(0.7, [trim.held_line(step, False, 0.7) for step in range(trim.STEPS)])
+    spine = [line.split() for line in body if line.startswith("xspine")]
+    assert len(spine) == 1
+    assert spine[0][1] == "ckr" and spine[0][-4:] == ["ckb", "vdd_clk_rx", "vss", "clock_spine"]
+    trim_line = next(line.split() for line in body if line.startswith("xtrim"))
+    assert trim_line[1] == "ckb"
+    assert any(line.split()[:2] == ["vvdd_clk_rx", "vdd_clk_rx"] for line in body)
+    assert len([line for line in body if line.startswith("Nload")]) == 64
+    assert trim.PROBES[0] == "v(ckb)"
