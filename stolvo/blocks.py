@@ -349,7 +349,7 @@ def clock_path_lines(vdd_v, trim_nodes, loads):
              pad("rxclk", "rxclk_pad"),
              "xclkrx rxclk_pad ckr vdd_clk_rx vss clock_rx",
              wire("ckr", "ckr", "2f"),
-             *spine_lines("ckr", "ckb", "vdd_clk_rx", "vdd_rx"),
+             *spine_lines("ckr", "ckb", "vdd_clk_rx", "vdd_clk_rx"),
              "xtrim ckb " + " ".join(trim_nodes) + " ckt vdd_rx vss delay_trim",
              wire("ckt", "ckt", "0.15f"),
              "xbuf ckt ckp ckn vdd_rx vss clock_buf",

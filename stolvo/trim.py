@@ -359,7 +359,7 @@ def deck_body(vdd_v, lines, marker=True):
              "noutput_n ckr ckr_b vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 "
              "psej=4.32e-07 pdej=4.32e-07",
              wire("ckr_b", "ckr_b", "0.15f"), wire("ckr", "ckr", "2f")]
-    body += ["* CLOCK SPINE, THIS BIT AT ITS FAR TAP"] + spine_lines("ckr", "ckb", "vdd_clk_rx", "vdd_rx")
+    body += ["* CLOCK SPINE, THIS BIT AT ITS FAR TAP"] + spine_lines("ckr", "ckb", "vdd_clk_rx", "vdd_clk_rx")
     body += ["* TRIM AND CLOCK BUFFER",
              "xtrim ckb " + " ".join(f"trim{step}" for step in range(STEPS)) + " ckt vdd_rx vss delay_trim",
              wire("ckt", "ckt", "0.15f"),
