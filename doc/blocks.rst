@@ -60,6 +60,12 @@ Forwarded clock
      - ``in out vdd vss``
      - AC-coupled, self-biased receiver of the low-swing forwarded clock,
        rail-to-rail ``out``; settles within 5 ns of start-up.
+   * - clock_spine
+     - ``in tap0 tap1 ... tap16 vdd vss``
+     - Carries the restored clock along the slice to the 17 ``delay_trim``
+       inputs (16 data bits and the spare). Every tap has the polarity of
+       ``in``. ``tap16`` is the far end, where the single-bit tops put their
+       own trim.
    * - delay_trim
      - ``in t0 t1 ... t79 out vdd vss``
      - 80 thermometer controls; each asserted ``tk`` adds one step of delay for
@@ -69,7 +75,21 @@ Forwarded clock
      - ``ckp`` follows ``in`` and ``ckn`` is its complement, both sized for two
        slicers and the divider.
 
-The three blocks are untracked delay, because the data path has no copy of
+One ``clock_rx`` and one ``clock_spine`` serve the whole slice, on
+``vdd_clk_rx``, and the energy counts them at one sixteenth. The spine drives a
+trunk of 90 fF (18 bump pitches of about 25 µm) through five inverters of 9
+over 7, 22 over 16, 60 over 46, 160 over 120 and 420 over 320 fins (PMOS over
+NMOS, all slvt), and one inverter of 20 over 16 fins at each tap restores a
+sharp edge for that bit's trim. Its input gate is 16 fins, the load on
+``clock_rx``. Each stage is about three times the one before, so no stage has a
+slow edge on which threshold mismatch would move the high time, and each PMOS
+is wider than its NMOS so the two edges keep their spacing. The wire is
+extracted as capacitance only, so the trunk is one node and every tap sees the
+same edge. The spine has 44 FinFETs. In the single-bit tops and benches the 16
+near taps carry the pass gate and split inverter of another bit's trim, and
+this bit's trim sits at ``tap16``.
+
+The four blocks from ``clock_rx`` on are untracked delay, because the data path has no copy of
 them. Once the codes are trained, a change of their delay with supply or
 temperature moves both slicers' sampling instants together inside the eye. The
 blocks bench prints the path and its drift from the schematic, and from the link
@@ -87,7 +107,8 @@ model how far the instants may move at the trained codes before the estimate at
      - ``ck8`` to ``ckp`` at the trained trim code
    * - ``clock_path_drift_ps_per_10mv``
      - schematic
-     - its change for 10 mV more on vdd_rx, from runs at ±10 mV
+     - its change for 10 mV more on vdd_rx and vdd_clk_rx together, from runs
+       at ±10 mV
    * - ``model_drift_tolerance_a_early_ps``, ``..._late_ps``, and for ``b``
      - model
      - shift of that slicer's instant at which the estimate fails at its trained
@@ -158,6 +179,69 @@ those of the lane runs. The cells are the divider ladder and the slvt
      - 33.8, 52.5
      - 30.2, 48.4
      - not run
+
+The table above is from before ``clock_spine``. With the spine ahead of the
+trim we ran the blocks bench at tt, ss and ff
+(``signoff sim signoff/stolvo.toml blocks --corner CORNER --out build/signoff/spine_blocks_CORNER``
+at commit 374b344, schematic and model). The drift runs move vdd_rx and
+vdd_clk_rx together, so ``clock_rx`` and the spine count in them.
+
+.. list-table:: Clock path and drift at the trained codes with the spine, nominal wire loads
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+     - ff
+   * - trained trim code, before and now
+     - model
+     - 62 and 39
+     - 27 and 47
+     - 28 and 63
+   * - ``clock_path_ps``, before and now
+     - schematic
+     - 246.25 and 246.66
+     - 279.95 and 343.26
+     - 165.00 and 219.78
+   * - slicer clock spacing, ps
+     - schematic
+     - 62.81
+     - 62.36
+     - 62.87
+   * - ``model_drift_tolerance_early_ps``, ``..._late_ps``
+     - model
+     - 15.11, 20.98
+     - 7.48, 11.71
+     - 10.09, 27.97
+   * - ``clock_path_drift_ps_per_10mv``, vdd_rx and vdd_clk_rx
+     - schematic
+     - -2.999
+     - -4.989
+     - -2.900
+   * - ``model_supply_rise_tolerated_mv``, ``..._fall_...``
+     - model, schematic
+     - 50.4, 70.0
+     - 15.0, 23.5
+     - 34.8, 96.4
+   * - CPU time of the bench, s
+     -
+     - 647
+     - 708
+     - 743
+
+At tt the trim took up the spine's 29 ps and the path at the trained code
+stayed where it was. At ss it could not. Code 27 sat 38 ps above code 0 and the
+spine adds 39 ps there, so the earlier eye would have needed the trim below code
+0, and training chose the next eye, one UI later. The path grew by 63.3 ps to
+343 ps, its drift rose to -4.99 ps per 10 mV, and the supply rise that a lane
+trained at ss tolerates fell from 33.8 mV (with vdd_rx alone moved) to 15.0 mV.
+Only a spine well under 38 ps at ss, with room for half an eye, would keep the
+earlier eye, and driving the 90 fF of the trunk takes most of its 39 ps. At ff,
+where the eye is wide, training chose code 63, 55 ps later than before, with
+10.1 ps of early margin against 20.3 ps before. We did not look into where its
+clean run ended. The rows of the bench (eye at 1e-15 and training time) hold at
+ss and ff. The bench was not run at ss_cold.
 
 The slow corners tolerate least. The lane trained at ss tolerates 7.91 ps early
 and 12.30 ps late, and the lane trained at ss_cold 8.40 ps early and 13.47 ps

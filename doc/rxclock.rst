@@ -1,13 +1,153 @@
 Receive clock path
 ==================
 
-The restored forwarded clock from ``clock_rx`` passes through ``delay_trim``
-and ``clock_buf`` to the two slicers and ``clkdiv_rx``. The trim moves the
+``clock_rx`` restores the forwarded clock once for the slice, and
+``clock_spine`` carries it along the slice to the ``delay_trim`` of each of the
+17 bits. In each bit it passes through ``delay_trim`` and ``clock_buf`` to the
+two slicers and ``clkdiv_rx``. The trim moves the
 sampling edge over one UI plus the line skew, so the deskew loop can find an
 eye centre at every corner. One trim serves both slicers, so ``ckn`` must rise
 one UI (62.5 ps) after ``ckp`` at every corner and every code. The divider
 gives both 4 GHz phases for the deserialisers, and 2 GHz and 1 GHz for the
 logic.
+
+Clock spine
+-----------
+
+``clock_spine`` takes ``ckr`` from ``clock_rx`` and drives a trunk that runs 18
+bump pitches, about 450 µm, along the slice, with 90 fF of wire. One inverter
+at each of the 17 taps gives that bit's ``delay_trim`` a sharp edge, so the
+trims load the trunk only through their buffers and every trim sees an edge
+like the one it was designed with. Five slvt inverters taper by about three
+from the input, 9 over 7 fins (16 in all, the load on ``clock_rx``), to 420
+over 320 fins on the trunk, and each tap inverter has 20 over 16 fins. Every
+tap is six inversions from ``in``.
+
+We buffer a driven trunk rather than chain repeaters from tap to tap. A chain
+would put up to 17 repeater delays in front of the far bit, all of it
+untracked delay that drifts with the supply, where the trunk puts five stages
+and one tap inverter in front of every bit. The wire is extracted as
+capacitance only, as the kit notes state, and the plan gives only the 90 fF,
+so the trunk has no resistance and every tap switches at the same instant. A
+real trunk would delay its far taps against its near ones by its RC delay. Each
+bit's trim takes up that skew, and an RC delay does not move with the supply,
+though it does with temperature. We did not model it.
+
+The high time of the clock is the spacing of the slicer clocks for all 17 bits,
+so the spine must not change it. A threshold shift in a device moves only the
+edge that the device drives, and moves it the more, the slower that edge is.
+The gentle taper therefore keeps every edge short, and each PMOS is wider than
+its NMOS so that the rising and falling edges match. The input stage still sets
+most of the spread, because its switching point moves against the edge from
+``clock_rx`` and its size is held to 16 fins. A first design with three stages
+tapering by seven spread the high time half as much again (see the failure
+note on the spine's input stage).
+
+The figures below come from the spine deck (``benches/spine.sp``), run behind a
+corner header by hand with ngspice, one thread and a 1 ps maximum step, at
+commit 85d9b26 (runs ``build/spine_deck/spine_CORNER_wN``, schematic). A copy
+of the ``clock_rx`` output stage drives the spine, the 16 near taps carry the
+pass gate and split inverter of another bit's trim, and the far tap drives the
+real ``delay_trim`` at code 40. The spine and the copy share a supply, which
+the drift run moves by 10 mV each way. Delays run from ``ckr`` to the far tap
+at mid-supply, and the edge times from 20 to 80 percent of the supply at the
+far tap. The energy is that of the spine's supply over eight periods after the
+first nanosecond, so it includes the charge of the 17 trim inputs.
+
+.. list-table:: Spine deck, ``ckr`` to the far tap (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ss, wires doubled
+   * - delay, rising and falling, ps
+     - 29.34 and 29.38
+     - 39.20 and 39.13
+     - 35.58 and 35.48
+     - 23.92 and 24.06
+     - 45.89 and 45.50
+   * - high time at the far tap less that of ``ckr``, ps
+     - +0.04
+     - -0.08
+     - -0.10
+     - +0.13
+     - -0.39
+   * - rise and fall time at the far tap, 20 to 80 percent, ps
+     - 4.11 and 3.90
+     - 5.87 and 5.36
+     - 4.89 and 4.53
+     - 3.34 and 3.27
+     - 7.36 and 6.81
+   * - swing at the far tap, fraction of the supply
+     - 1.04
+     - 1.03
+     - 1.04
+     - 1.05
+     - 1.02
+   * - energy of the spine, fJ per 8 GHz cycle
+     - 165.0
+     - 152.9
+     - 144.0
+     - 189.2
+     - 206.6
+   * - delay change for 10 mV more, rising and falling, ps
+     - -0.30 and -0.30
+     - -0.48 and -0.47
+     - -0.49 and -0.47
+     - -0.18 and -0.19
+     - -0.58 and -0.56
+   * - run and CPU time
+     - ``spine_tt_w1``, 139 s
+     - ``spine_ss_w1``, 124 s
+     - ``spine_ss_cold_w1``, 121 s
+     - ``spine_ff_w1``, 144 s
+     - ``spine_ss_w2``, 122 s
+
+The far tap swings from rail to rail at every corner, a few percent beyond the
+rails where the edges couple through the gates, with edges of 3 to 6 ps, and
+7.4 ps at ss with every wire load doubled. The spine changes the high time by
+at most 0.13 ps at nominal wire loads and 0.39 ps with them doubled. Its delay
+of 24 to 39 ps is untracked and drifts by 0.18 to 0.49 ps per 10 mV. At tt one
+cycle takes 165 fJ, which serves 16 bits over two bit times, so the spine
+counts 0.0052 pJ per bit, half of the 0.01 pJ per bit that the plan gives the
+whole forwarded-clock path at one sixteenth. The lane's energy figure includes
+it through vdd_clk_rx.
+
+Threshold mismatch was run on the spine alone as a design check, outside the
+project's benches. A script wrote the spine deck's circuit with ``delvtrand`` on
+each of the 44 spine devices, drawn from 25 mV over the root of its fin count
+(seeds 0 to 31), a copy of the ``clock_rx`` output stage on a bench supply and
+the input stage of a trim on every tap, and ran it at a 1 ps maximum step
+(``build/hand/mc_CORNER_SEED``, commit 22735cc, schematic).
+
+.. list-table:: High time at the far tap less that of ``ckr`` under mismatch of the spine, 32 seeds
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - standard deviation, ps
+     - 0.32
+     - 0.40
+   * - lowest and highest, ps
+     - -0.91 and +0.65
+     - -1.08 and +0.91
+   * - standard deviation of the delay, rising and falling, ps
+     - 0.22 and 0.18
+     - 0.30 and 0.20
+
+One sigma on one device at ss_cold moved the high time by 0.19 and 0.22 ps in
+the input stage, 0.10 and 0.11 ps in the second stage, 0.10 and 0.12 ps in the
+tap inverter and 0.07 ps or less in every other device, 0.37 ps as a root sum
+of squares. The spine's share of the spacing spread is therefore not well under
+0.6 ps at the extremes of 32 seeds, and the input stage sets most of it. A
+faster edge from ``clock_rx`` into the 16-fin input, or a wider input gate,
+would cut it; nothing in the spine behind the input stage would. The offset
+bench, which puts mismatch on the whole RX clock path, was not rerun with the
+spine.
 
 Delay trim
 ----------
@@ -204,10 +344,14 @@ fixed by the clock edge that follows the fall of ``rst``.
 Testbench
 ---------
 
-The ``rxclock`` testbench drives ``delay_trim`` from a copy of the ``clock_rx``
-output stage (ten-fin PMOS, eight-fin NMOS) with 15 ps input edges and 2 fF of
-wire, so the trim input is high for half a period within 0.6 ps at every
-corner. ``clock_buf`` carries 3 fF of wire on each output and drives the two
+The ``rxclock`` testbench drives ``clock_spine`` from a copy of the
+``clock_rx`` output stage (ten-fin PMOS, eight-fin NMOS) with 15 ps input edges
+and 2 fF of wire, and ``delay_trim`` sits at the spine's far tap, with the pass
+gate and split inverter of another bit's trim on each near tap. The spine has
+its own supply and its energy is printed at one sixteenth. The deck had the
+spine added at commit 374b344 and has not been run since; every figure of it
+below is from the deck without the spine, whose trim input was the copy of the
+output stage itself and high for half a period within 0.6 ps at every corner. ``clock_buf`` carries 3 fF of wire on each output and drives the two
 real slicers and ``clkdiv_rx``, whose outputs drive two deserialisers and the
 logic buffers through 2 fF of wire. Every ``tk`` is held through 2 kohm. The
 deck sweeps codes 0 to 4, 7, 8, 20, 40, 60 and 76 to 80 and measures both
@@ -526,8 +670,9 @@ or dump stale charge on the chain, so that ``clkdiv_rx`` gains or loses an edge
 and every word rotates. The ``trim_jump`` bench (``python3 -m stolvo.trim_jump``,
 run by ``make trim-jump``) looks for that slip on the schematic.
 
-It uses the deck of the trim bench (``delay_trim``, ``clock_buf``, both slicers
-and ``clkdiv_rx``, as in Trim bench, Deck) with a clock that has no marker,
+It uses the deck of the trim bench (``clock_spine`` with the trim at its far
+tap, ``delay_trim``, ``clock_buf``, both slicers and ``clkdiv_rx``, as in Trim
+bench, Deck) with a clock that has no marker,
 because the marker would take an edge from the divider. The divider is released
 after two and a quarter periods. Each run holds code 16 from power-up and then writes 0, 31
 and 12 in turn, 12 periods apart, so the writes are 16 to 0, 0 to 31 and 31 to
@@ -623,3 +768,9 @@ What was not run
   the periods of ``ckp`` or the swing of the chain nodes, so these were last
   measured with the former buffer.
 * ``clock_rx`` is unchanged.
+* The rxclock testbench with the spine ahead of the trim.
+* The spine with mismatch together with the rest of the RX clock path. The
+  spine's own spread is a design check on the spine deck alone (see Clock
+  spine).
+* Resistance of the spine's trunk, and the skew between its taps that would
+  follow from it.

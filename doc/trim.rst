@@ -5,7 +5,8 @@ The ``trim`` bench holds the three rows of the clock delay trim: the trim is
 monotonic at every corner, no step exceeds 3 ps at ss and ss_cold, and the
 range from the first to the last code is at least 38 ps at ff. It runs
 ``python3 -m stolvo.trim`` as a command bench of ``signoff/stolvo.toml`` on the
-schematic of ``delay_trim``, ``clock_buf``, ``clkdiv_rx`` and ``slicer``, and
+schematic of ``clock_spine``, ``delay_trim``, ``clock_buf``, ``clkdiv_rx`` and
+``slicer``, and
 prints ``trim.monotonic``, ``trim.max_step_ps`` and ``trim.range_ps``.
 
 Deck
@@ -17,8 +18,14 @@ and ``ckn`` slicer B, and both clock ``clkdiv_rx``, whose reset is released
 after two and a quarter periods. The slicers sample fixed levels. The
 deserialisers and the logic are left out and stand as 2 fF of wire on every
 divider output. The trim
-input comes from a copy of the last two stages of ``clock_rx`` (a four-fin
-inverter and the ten-fin over eight-fin output stage) on a bench supply.
+input is the far tap of ``clock_spine``, as in the RX top, with the pass gate
+and split inverter of another bit's trim on each of the 16 near taps. The spine
+is on its own supply and is driven by a copy of the last two stages of
+``clock_rx`` (a four-fin inverter and the ten-fin over eight-fin output stage)
+on a bench supply, with 2 fF of wire on ``ckr``. ``clock_rx`` itself is left
+out, because its coupled input needs a line and a settled self-bias; the
+spine's tap buffer sets the edges at the trim input. All delays run from the
+trim input, the far tap ``ckb``.
 
 The clock source is a behavioural square wave, a hyperbolic tangent of a sine,
 rather than a PWL. A PWL clock puts four breakpoints in every period, each one
@@ -28,8 +35,10 @@ and period 5 low, and this marker numbers the edges on every node, as in the
 block characterisation. The trim lines and the divider reset are
 hyperbolic-tangent steps with a 5 ps time constant, each held through 2 kohm
 (about a kit inverter). Every transient starts from ``uic`` with a maximum step
-of 2.5 ps and keeps only the probed nodes and the trim lines that the sweep
-measures.
+of 1 ps and keeps only the probed nodes and the trim lines that the sweep
+measures. With 2.5 ps, the sharp edges behind the spine made single edges
+wander by up to 0.5 ps at ff (see the failure note on the time step behind the
+spine).
 
 Sweep
 -----
@@ -136,12 +145,12 @@ Figures
      - mean time from one line change to the next, CPU time of the held runs
        and of the whole bench
 
-A step must exceed 0.1 ps to count. Two edges of one divider state at one code
-read within 0.01 ps of each other, and at ss the steps of a run with a 2.5 ps
-maximum time step lie within 0.13 ps of a run with 1 ps. Below 0.1 ps a step
-cannot be told from none, and a trim that keeps the edge where it was for one
-code is not monotonic for the deskew loop either. The smallest step measured,
-0.30 ps at ff, is three times the resolution.
+A step must exceed 0.1 ps to count. Behind the spine, two edges of one
+divider state at one code read within 0.02 ps of each other with a 1 ps
+maximum time step, and a held run lies within 0.4 ps of one at 0.5 ps. Below
+0.1 ps a step cannot be told from none, and a trim that keeps the edge where it
+was for one code is not monotonic for the deskew loop either. The smallest step
+measured behind the spine, 0.48 ps at ff, is almost five times the resolution.
 
 The measurement functions are in ``stolvo.trim`` and are tested in
 ``tests/test_trim.py``.
@@ -225,6 +234,73 @@ at code 80. That difference moves ``ckn`` away from one UI after ``ckp`` by the
 same amount when the trim input is high for exactly half a period. It depends
 on the edges at the trim input, and the blocks bench measures the spacing
 through the whole forwarded-clock path.
+
+Behind the clock spine
+----------------------
+
+The table above is from the bench before ``clock_spine`` stood ahead of the
+trim, when a copy of the ``clock_rx`` output stage drove the trim input through
+2 fF. The bench now drives the trim from the spine's far tap with a 1 ps
+maximum time step. We ran it at ss and ff
+(``signoff sim signoff/stolvo.toml trim --corner CORNER --out build/signoff/spine_trim_CORNER``
+at commit 108532e, schematic). It was not rerun at tt and ss_cold.
+
+.. list-table:: Trim bench behind the spine, every code from 0 to 80
+   :header-rows: 1
+
+   * - Figure
+     - ss, before
+     - ss, now
+     - ff, before
+     - ff, now
+   * - delay at code 0, rising and falling edge, ps
+     - 124.04 and 124.56
+     - 120.35 and 120.50
+     - 75.92 and 76.67
+     - 72.73 and 72.83
+   * - delay at code 80, rising and falling edge, ps
+     - 234.85 and 236.77
+     - 231.57 and 233.29
+     - 144.82 and 145.60
+     - 142.72 and 143.12
+   * - range, rising and falling edge, ps
+     - 110.81 and 112.21
+     - 111.22 and 112.79
+     - 68.90 and 68.93
+     - 69.99 and 70.29
+   * - largest step, rising and falling edge, ps
+     - 2.04 and 1.76
+     - 2.08 and 1.74
+     - 1.30 and 1.33
+     - 1.10 and 1.09
+   * - smallest step, either edge, ps
+     - 0.70
+     - 0.77
+     - 0.30
+     - 0.48
+   * - ``monotonic``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - sweep less held run at codes 0 and 80, largest, ps
+     - 0.000 and 0.084
+     - 0.000 and 0.095
+     - 0.000 and 0.053
+     - 0.000 and 0.036
+   * - CPU time, held runs and whole bench, s
+     - 30 and 150
+     - 89 and 422
+     - 43 and 198
+     - 104 and 503
+
+Every row still holds: the largest step at ss is 2.08 ps against 3 ps, and the
+range at ff is 70.0 ps against 38 ps. The delays from the trim input are 2 to
+4 ps shorter, partly because the tap buffer gives a sharper edge than the copy
+of the output stage did and partly because of the finer time step. The bench
+now costs two to three times as much CPU, most of it from the 1 ps step; at
+2.5 ps the same deck took 244 s at ss and 275 s at ff, but wandered by 0.5 ps
+at ff. It runs well above the 3 CPU-minutes that the plan allows.
 
 Against the sweep with one code per window
 -------------------------------------------
