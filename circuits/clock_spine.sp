@@ -5,8 +5,8 @@
 * longer that stage's edges. Five inverters taper by about three from the 16 fins that
 * clock_rx drives, so no stage has a slow edge, and an even count to every tap keeps the polarity.
 * Each pmos is wider than its nmos so the rising and falling edges match.
-Nstage1_p stage_1 in vdd vdd pmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ 16 fins on clock_rx's output; the wider pmos centres the duty cycle
-Nstage1_n stage_1 in vss vss nmos_slvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=3.78e-07 pdej=3.78e-07 $ 16 fins on clock_rx's output; the wider pmos centres the duty cycle
+Nstage1_p stage_1 in vdd vdd pmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ 16 fins on clock_rx's output, the pmos wider to centre the duty cycle
+Nstage1_n stage_1 in vss vss nmos_slvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=3.78e-07 pdej=3.78e-07 $ 16 fins on clock_rx's output, the pmos wider to centre the duty cycle
 Nstage2_p stage_2 stage_1 vdd vdd pmos_slvt l=20n nfin=22 asej=1.604e-14 adej=1.604e-14 psej=1.188e-06 pdej=1.188e-06 $ taper of two and a half keeps the input stage's edge short
 Nstage2_n stage_2 stage_1 vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ taper of two and a half keeps the input stage's edge short
 Nstage3_p stage_3 stage_2 vdd vdd pmos_slvt l=20n nfin=60 asej=4.374e-14 adej=4.374e-14 psej=3.24e-06 pdej=3.24e-06 $ taper of about three
