@@ -724,7 +724,8 @@ cannot be read as a slip. The bench also prints the shortest high or low time of
      - 774
 
 All figures come from the schematic, in the runs made by ``make trim-jump`` at
-commit cb14c44 with the slvt ``clock_buf``. No write slipped the divider at any
+commit cb14c44 with the slvt ``clock_buf``, before the spine stood ahead of the
+trim. The bench has not been run with the spine. No write slipped the divider at any
 phase or corner. A write that lowers the code shortens a high or low time of
 ``ckp`` (the trim delay falls by 17.5 ps for 16 to 0 and by 24.6 ps for 31 to
 12 at ss), to 46.3 ps at the least, which is still well above the transition
