@@ -241,66 +241,67 @@ Behind the clock spine
 The table above is from the bench before ``clock_spine`` stood ahead of the
 trim, when a copy of the ``clock_rx`` output stage drove the trim input through
 2 fF. The bench now drives the trim from the spine's far tap with a 1 ps
-maximum time step. We ran it at ss and ff
-(``signoff sim signoff/stolvo.toml trim --corner CORNER --out build/signoff/spine_trim_CORNER``
-at commit 108532e, schematic). It was not rerun at tt and ss_cold.
+maximum time step. We ran it at ss, ss_cold and ff
+(``signoff sim signoff/stolvo.toml trim --corner CORNER --out build/signoff/spine_trim_CORNER``,
+at commit 108532e for ss and ff and 3bc9e4e for ss_cold, which differ only in
+the supply of the near-tap loads, schematic).
 
-.. list-table:: Trim bench behind the spine, every code from 0 to 80
+.. list-table:: Trim bench behind the spine, every code from 0 to 80, before and now
    :header-rows: 1
 
    * - Figure
-     - ss, before
-     - ss, now
-     - ff, before
-     - ff, now
-   * - delay at code 0, rising and falling edge, ps
-     - 124.04 and 124.56
-     - 120.35 and 120.50
-     - 75.92 and 76.67
-     - 72.73 and 72.83
-   * - delay at code 80, rising and falling edge, ps
-     - 234.85 and 236.77
-     - 231.57 and 233.29
-     - 144.82 and 145.60
-     - 142.72 and 143.12
-   * - range, rising and falling edge, ps
-     - 110.81 and 112.21
-     - 111.22 and 112.79
-     - 68.90 and 68.93
-     - 69.99 and 70.29
-   * - largest step, rising and falling edge, ps
-     - 2.04 and 1.76
-     - 2.08 and 1.74
-     - 1.30 and 1.33
-     - 1.10 and 1.09
+     - ss
+     - ss_cold
+     - ff
+   * - delay at code 0, rising edge, ps
+     - 124.04 and 120.35
+     - 113.04 and 109.31
+     - 75.92 and 72.73
+   * - delay at code 0, falling edge, ps
+     - 124.56 and 120.50
+     - 113.74 and 109.47
+     - 76.67 and 72.83
+   * - delay at code 80, rising edge, ps
+     - 234.85 and 231.57
+     - 205.34 and 202.25
+     - 144.82 and 142.72
+   * - delay at code 80, falling edge, ps
+     - 236.77 and 233.29
+     - 206.47 and 202.81
+     - 145.60 and 143.12
+   * - ``range_ps`` (the smaller edge)
+     - 110.81 and 111.22
+     - 92.30 and 92.94
+     - 68.90 and 69.99
+   * - ``max_step_ps`` (the larger edge)
+     - 2.04 and 2.08
+     - 1.57 and 1.54
+     - 1.33 and 1.10
    * - smallest step, either edge, ps
-     - 0.70
-     - 0.77
-     - 0.30
-     - 0.48
+     - 0.70 and 0.77
+     - 0.62 and 0.65
+     - 0.30 and 0.48
    * - ``monotonic``
-     - 1
-     - 1
-     - 1
-     - 1
+     - 1 and 1
+     - 1 and 1
+     - 1 and 1
    * - sweep less held run at codes 0 and 80, largest, ps
-     - 0.000 and 0.084
-     - 0.000 and 0.095
-     - 0.000 and 0.053
-     - 0.000 and 0.036
+     - 0.000, 0.084 and 0.000, 0.095
+     - 0.000, 0.077 and 0.001, 0.070
+     - 0.000, 0.053 and 0.000, 0.036
    * - CPU time, held runs and whole bench, s
-     - 30 and 150
-     - 89 and 422
-     - 43 and 198
-     - 104 and 503
+     - 30, 150 and 89, 422
+     - 33, 145 and 103, 508
+     - 43, 198 and 104, 503
 
-Every row still holds: the largest step at ss is 2.08 ps against 3 ps, and the
-range at ff is 70.0 ps against 38 ps. The delays from the trim input are 2 to
+Every row still holds. The largest step at the slow corners is 2.08 ps against
+3 ps, and the range at ff is 70.0 ps against 38 ps. The delays from the trim input are 2 to
 4 ps shorter, partly because the tap buffer gives a sharper edge than the copy
 of the output stage did and partly because of the finer time step. The bench
-now costs two to three times as much CPU, most of it from the 1 ps step; at
-2.5 ps the same deck took 244 s at ss and 275 s at ff, but wandered by 0.5 ps
-at ff. It runs well above the 3 CPU-minutes that the plan allows.
+now costs two and a half to three and a half times as much CPU, most of it
+from the 1 ps step. At 2.5 ps the same deck took 244 s at ss and 275 s at ff,
+but wandered by 0.5 ps at ff. It runs well above the 3 CPU-minutes that the
+plan allows.
 
 Against the sweep with one code per window
 -------------------------------------------
