@@ -427,9 +427,11 @@ let buf_charge = 1
 let div_charge = 1
 let spine_charge = 1
 meas tran ckp_rise when v(ckp)=$&half rise=10
-meas tran ckn_fall when v(ckn)=$&half fall=10
 meas tran ckp_fall when v(ckp)=$&half fall=10
+* The spine ahead of the trim shifts the first edges, so the ckn fall is taken near the ckp rise
+* and not by its count.
 let cross_start = ckp_rise - 30e-12
+meas tran ckn_fall when v(ckn)=$&half fall=1 td=$&cross_start
 meas tran cross when v(ckp)=v(ckn) td=$&cross_start cross=1
 let cross_level = v(ckp)[0]
 meas tran cross_level find v(ckp) at=$&cross
