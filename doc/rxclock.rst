@@ -349,9 +349,10 @@ The ``rxclock`` testbench drives ``clock_spine`` from a copy of the
 and 2 fF of wire, and ``delay_trim`` sits at the spine's far tap, with the pass
 gate and split inverter of another bit's trim on each near tap. The spine has
 its own supply and its energy is printed at one sixteenth. The deck had the
-spine added at commit 374b344 and has not been run since; every figure of it
-below is from the deck without the spine, whose trim input was the copy of the
-output stage itself and high for half a period within 0.6 ps at every corner. ``clock_buf`` carries 3 fF of wire on each output and drives the two
+spine added at commit 374b344 and was run with it at tt only (see Results).
+The other figures of it below are from the deck without the spine, whose trim
+input was the copy of the output stage itself and high for half a period within
+0.6 ps at every corner. ``clock_buf`` carries 3 fF of wire on each output and drives the two
 real slicers and ``clkdiv_rx``, whose outputs drive two deserialisers and the
 logic buffers through 2 fF of wire. Every ``tk`` is held through 2 kohm. The
 deck sweeps codes 0 to 4, 7, 8, 20, 40, 60 and 76 to 80 and measures both
@@ -660,6 +661,41 @@ The deck printed ``failures = 0`` and ``clock_failures = 0``. The first rise of
 ``c4m`` after the reset comes one ``c4m`` delay after a falling edge of
 ``ckp``, so the divider starts on a known edge.
 
+With the spine ahead of the trim and the slvt ``clock_buf`` the deck ran at tt
+(``signoff sim benches/crossed.toml rxclock --corner tt --out build/signoff/spine_rxclock_tt``,
+commit 374b344, schematic). Its CPU time was not recorded; it took about 14
+minutes on one core of a loaded machine.
+
+.. list-table:: rxclock testbench at tt with the spine, run ``spine_rxclock_tt``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - high time at the trim input, ps
+     - 62.57
+   * - delay of delay_trim alone at codes 0, 40 and 80, rising, ps
+     - 76.1, 112.6 and 159.4
+   * - range, rising and falling, ps
+     - 83.35 and 83.27
+   * - largest step between neighbouring codes run, rising and falling, ps
+     - 1.27 and 1.28
+   * - monotonic over the codes run
+     - yes
+   * - ``ckn`` rising after ``ckp`` rising over the codes run, ps
+     - 62.57 to 62.77
+   * - crossing of ``ckp`` and ``ckn``, fraction of VDD
+     - 0.59
+   * - ``c4m`` after ``ckp`` falling, ``c4s`` after ``ckp`` rising, ps
+     - 25.6 and 28.2
+   * - energy of the spine at one sixteenth, delay_trim, clock_buf and
+       clkdiv_rx, pJ per bit
+     - 0.0052, 0.0311, 0.0076 and 0.0042
+
+The deck printed ``failures = 0`` and ``clock_failures = 0``. It printed
+``skew_ps`` = 126.4, one period too many, because it took the tenth edge of
+each clock from the start of the run (see the failure note on the rxclock skew);
+the deck now takes the ``ckn`` fall next to the ``ckp`` rise and was not rerun.
+
 Code jumps
 ----------
 
@@ -769,7 +805,7 @@ What was not run
   the periods of ``ckp`` or the swing of the chain nodes, so these were last
   measured with the former buffer.
 * ``clock_rx`` is unchanged.
-* The rxclock testbench with the spine ahead of the trim.
+* The rxclock testbench with the spine at corners other than tt.
 * The spine with mismatch together with the rest of the RX clock path. The
   spine's own spread is a design check on the spine deck alone (see Clock
   spine).
