@@ -241,43 +241,51 @@ Behind the clock spine
 The table above is from the bench before ``clock_spine`` stood ahead of the
 trim, when a copy of the ``clock_rx`` output stage drove the trim input through
 2 fF. The bench now drives the trim from the spine's far tap with a 1 ps
-maximum time step. We ran it at ss, ss_cold and ff
+maximum time step. We ran it at every corner
 (``signoff sim signoff/stolvo.toml trim --corner CORNER --out build/signoff/spine_trim_CORNER``,
-at commit 108532e for ss and ff and 3bc9e4e for ss_cold, which differ only in
-the supply of the near-tap loads, schematic).
+at commit 108532e for ss and ff and 3bc9e4e for tt and ss_cold, which differ
+only in the supply of the near-tap loads, schematic).
 
 .. list-table:: Trim bench behind the spine, every code from 0 to 80, before and now
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss
      - ss_cold
      - ff
    * - delay at code 0, rising edge, ps
+     - 93.36 and 90.11
      - 124.04 and 120.35
      - 113.04 and 109.31
      - 75.92 and 72.73
    * - delay at code 0, falling edge, ps
+     - 94.16 and 90.25
      - 124.56 and 120.50
      - 113.74 and 109.47
      - 76.67 and 72.83
    * - delay at code 80, rising edge, ps
+     - 175.93 and 173.54
      - 234.85 and 231.57
      - 205.34 and 202.25
      - 144.82 and 142.72
    * - delay at code 80, falling edge, ps
+     - 177.04 and 174.07
      - 236.77 and 233.29
      - 206.47 and 202.81
      - 145.60 and 143.12
    * - ``range_ps`` (the smaller edge)
+     - 82.57 and 83.44
      - 110.81 and 111.22
      - 92.30 and 92.94
      - 68.90 and 69.99
    * - ``max_step_ps`` (the larger edge)
+     - 1.44 and 1.34
      - 2.04 and 2.08
      - 1.57 and 1.54
      - 1.33 and 1.10
    * - smallest step, either edge, ps
+     - 0.47 and 0.57
      - 0.70 and 0.77
      - 0.62 and 0.65
      - 0.30 and 0.48
@@ -285,11 +293,14 @@ the supply of the near-tap loads, schematic).
      - 1 and 1
      - 1 and 1
      - 1 and 1
+     - 1 and 1
    * - sweep less held run at codes 0 and 80, largest, ps
+     - 0.000, 0.057 and 0.000, 0.055
      - 0.000, 0.084 and 0.000, 0.095
      - 0.000, 0.077 and 0.001, 0.070
      - 0.000, 0.053 and 0.000, 0.036
    * - CPU time, held runs and whole bench, s
+     - 41, 166 and 90, 429
      - 30, 150 and 89, 422
      - 33, 145 and 103, 508
      - 43, 198 and 104, 503
