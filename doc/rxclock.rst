@@ -49,12 +49,12 @@ commit 85d9b26 (runs ``build/spine_deck/spine_CORNER_wN``, schematic). A copy
 of the ``clock_rx`` output stage drives the spine, the 16 near taps carry the
 pass gate and split inverter of another bit's trim, and the far tap drives the
 real ``delay_trim`` at code 40. The spine and the copy share a supply, which
-the drift run moves by 10 mV each way. Delays run from ``ckr`` to the far tap
-at mid-supply, and the edge times from 20 to 80 percent of the supply at the
+the drift run moves by 10 mV each way. Delays run from the spine's input to the far
+tap at mid-supply, and the edge times from 20 to 80 percent of the supply at the
 far tap. The energy is that of the spine's supply over eight periods after the
 first nanosecond, so it includes the charge of the 17 trim inputs.
 
-.. list-table:: Spine deck, ``ckr`` to the far tap (schematic)
+.. list-table:: Spine deck, spine input to the far tap (schematic)
    :header-rows: 1
 
    * - Figure
@@ -69,7 +69,7 @@ first nanosecond, so it includes the charge of the 17 trim inputs.
      - 35.58 and 35.48
      - 23.92 and 24.06
      - 45.89 and 45.50
-   * - high time at the far tap less that of ``ckr``, ps
+   * - high time at the far tap less that at the input, ps
      - +0.04
      - -0.08
      - -0.10
