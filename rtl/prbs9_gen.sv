@@ -1,7 +1,9 @@
 // Parallel PRBS9 source, sixteen bits per word clock.
 `timescale 1ps/1ps
 
-module prbs9_gen (
+module prbs9_gen #(
+  parameter logic [8:0] SEED = 9'h100  // reset state, bit k is stage k+1
+) (
   input  logic        clk,
   input  logic        rst,
   output logic [15:0] word
@@ -9,7 +11,11 @@ module prbs9_gen (
 
   localparam int ORDER = 9;
   localparam int WIDTH = 16;
-  localparam logic [ORDER-1:0] SEED = 9'h100;  // s9 = 1, others 0
+
+  // An all-zero register never leaves zero.
+  if (SEED == '0) begin : zero_seed
+    $error("prbs9_gen: SEED must not be zero");
+  end
 
   // TRANSITION MATRIX
   // State bit k is stage k+1 of the serial register. One serial step is

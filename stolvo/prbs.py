@@ -1,9 +1,13 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 PRBS9_ORDER = 9
 PRBS9_TAPS = (9, 5)
 PRBS9_PERIOD = 2**PRBS9_ORDER - 1
 PRBS9_SEED = (0, 0, 0, 0, 0, 0, 0, 0, 1)
+PRBS9_LONGEST_ONES = 9
+PRBS9_LONGEST_ZEROS = 8
 WORD_WIDTH = 16
 
 
@@ -147,6 +151,94 @@ def parallel_words(count, width=WORD_WIDTH, order=PRBS9_ORDER, taps=PRBS9_TAPS,
         words.append(int(np.dot(word_bits.astype(np.int64), 1 << np.arange(width))))
         state = gf2_product(word_step, state)
     return words
+
+
+# RESET STATES
+# A state is also written as the integer of the RTL parameter SEED, bit k for stage k+1, so
+# the default state (0, ..., 0, 1) is 0x100.
+
+def state_value(state, order=PRBS9_ORDER):
+    state_bits = as_state(state, order)
+    return int(np.dot(state_bits.astype(np.int64), 1 << np.arange(order)))
+
+
+def state_bits(value, order=PRBS9_ORDER):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise PrbsError(f"a state value must be an integer, got {value!r}")
+    if not 0 < value < 2**order:
+        raise PrbsError(f"a state value must lie between 1 and {2**order - 1}, got {value}")
+    return tuple(int(bit) for bit in (int(value) >> np.arange(order)) & 1)
+
+
+def state_after(steps, seed=PRBS9_SEED):
+    """State of the register the given number of serial steps after seed."""
+    if steps < 0:
+        raise PrbsError("steps must not be negative")
+    return tuple(int(bit) for bit in apply_matrix(matrix_power(transition_matrix(), steps), seed))
+
+
+@dataclass(frozen=True)
+class Run:
+    """Longest run of one polarity: its length and its first bit, None when the bit never occurs."""
+    length: int
+    first: object
+
+    @property
+    def last(self):
+        return None if self.first is None else self.first + self.length - 1
+
+
+@dataclass(frozen=True)
+class RunsCovered:
+    ones: Run
+    zeros: Run
+
+
+def longest_run(bits, level):
+    """The first of the longest runs of level in bits."""
+    serial = as_bits(bits)
+    matches = np.concatenate(([0], (serial == level).astype(np.int8), [0]))
+    edges = np.flatnonzero(np.diff(matches))
+    if edges.size == 0:
+        return Run(0, None)
+    starts, stops = edges[0::2], edges[1::2]
+    longest = int(np.argmax(stops - starts))
+    return Run(int(stops[longest] - starts[longest]), int(starts[longest]))
+
+
+def runs_covered(bits):
+    """Length and first position of the longest run of ones and of zeros."""
+    return RunsCovered(ones=longest_run(bits, 1), zeros=longest_run(bits, 0))
+
+
+def reset_state_for_span(first_bit, count):
+    """Reset state that puts PRBS9's run of nine ones and run of eight zeros inside a span.
+
+    Bit 0 is the first serial bit after reset, bit 0 of the generator's first word, and the
+    line carries each word from its bit 0 up. Of the states whose bits first_bit to
+    first_bit + count - 1 hold both runs, the one whose runs lie furthest from the span's
+    ends is returned, as the integer of the RTL parameter SEED; on a tie, the earliest in
+    the sequence from 0x100.
+    """
+    if isinstance(first_bit, bool) or not isinstance(first_bit, (int, np.integer)) or first_bit < 0:
+        raise PrbsError(f"first_bit must be a non-negative integer, got {first_bit!r}")
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise PrbsError(f"count must be a positive integer, got {count!r}")
+    period = prbs9(PRBS9_PERIOD)
+    best_margin, best_steps = -1, None
+    for steps in range(PRBS9_PERIOD):
+        start = (steps + first_bit) % PRBS9_PERIOD
+        span = np.resize(np.roll(period, -start), count)
+        runs = runs_covered(span)
+        if runs.ones.length != PRBS9_LONGEST_ONES or runs.zeros.length != PRBS9_LONGEST_ZEROS:
+            continue
+        margin = min(runs.ones.first, runs.zeros.first,
+                     count - 1 - runs.ones.last, count - 1 - runs.zeros.last)
+        if margin > best_margin:
+            best_margin, best_steps = margin, steps
+    if best_steps is None:
+        raise PrbsError(f"no reset state puts both longest runs in {count} bits from bit {first_bit}")
+    return state_value(state_after(best_steps))
 
 
 # AUTOCORRELATION

@@ -170,3 +170,132 @@ def test_bad_inputs_raise():
         prbs.word_offset([1, 2, 3], prbs.prbs9(20))
     with pytest.raises(prbs.PrbsError):
         prbs.sequence_period([1, 0, 1])
+
+
+# LONGEST RUNS AND RESET STATES
+
+def test_longest_runs_from_the_default_seed():
+    covered = prbs.runs_covered(prbs.prbs9(prbs.PRBS9_PERIOD))
+    assert covered.zeros == prbs.Run(8, 1)
+    assert covered.ones == prbs.Run(9, 382)
+    assert (covered.zeros.last, covered.ones.last) == (8, 390)
+
+
+def test_runs_keep_their_polarity_and_order():
+    ones_first = np.array([0, 1, 1, 1, 0, 0, 1, 0, 0, 0, 0, 0, 1], dtype=np.uint8)
+    covered = prbs.runs_covered(ones_first)
+    assert covered.ones == prbs.Run(3, 1)
+    assert covered.zeros == prbs.Run(5, 7)
+    swapped = prbs.runs_covered(1 - ones_first)
+    assert swapped.ones == prbs.Run(5, 7)
+    assert swapped.zeros == prbs.Run(3, 1)
+    zeros_first = ones_first[::-1].copy()
+    covered = prbs.runs_covered(zeros_first)
+    assert covered.zeros == prbs.Run(5, 1)
+    assert covered.ones == prbs.Run(3, 9)
+
+
+def test_the_first_of_equal_runs_is_given_and_a_missing_level_has_no_position():
+    assert prbs.runs_covered([1, 1, 0, 1, 1]).ones == prbs.Run(2, 0)
+    covered = prbs.runs_covered([1, 1, 1])
+    assert covered.zeros == prbs.Run(0, None)
+    assert covered.zeros.last is None
+
+
+def test_a_span_from_the_second_word_of_the_default_seed_holds_neither_run():
+    covered = prbs.runs_covered(prbs.prbs9(160)[16:])
+    assert covered.ones.length < prbs.PRBS9_LONGEST_ONES
+    assert covered.zeros.length < prbs.PRBS9_LONGEST_ZEROS
+
+
+def test_a_span_with_only_the_zeros_run():
+    covered = prbs.runs_covered(prbs.prbs9(144))
+    assert covered.zeros == prbs.Run(8, 1)
+    assert covered.ones.length < prbs.PRBS9_LONGEST_ONES
+
+
+def test_state_values_follow_the_rtl_parameter():
+    assert prbs.state_value(prbs.PRBS9_SEED) == 0x100
+    assert prbs.state_bits(0x100) == prbs.PRBS9_SEED
+    assert prbs.state_bits(0x001) == (1, 0, 0, 0, 0, 0, 0, 0, 0)
+    assert prbs.state_after(0) == prbs.PRBS9_SEED
+    assert prbs.state_after(prbs.PRBS9_PERIOD) == prbs.PRBS9_SEED
+    later = prbs.state_after(37)
+    assert np.array_equal(prbs.prbs9(50, seed=later), prbs.prbs9(87)[37:])
+
+
+def test_reset_state_for_the_span_from_the_second_word():
+    seed = prbs.reset_state_for_span(16, 144)
+    assert seed == prbs.state_value(prbs.state_after(363)) == 0x143
+    covered = prbs.runs_covered(prbs.prbs9(160, seed=prbs.state_bits(seed))[16:])
+    assert covered.ones == prbs.Run(9, 3)
+    assert covered.zeros == prbs.Run(8, 133)
+    assert 144 - 1 - covered.zeros.last == 3
+
+
+def test_every_state_from_360_to_366_holds_both_runs_and_363_is_centred():
+    margins = {}
+    for steps in range(355, 372):
+        covered = prbs.runs_covered(prbs.prbs9(160, seed=prbs.state_after(steps))[16:])
+        both = (covered.ones.length == 9) and (covered.zeros.length == 8)
+        assert both == (360 <= steps <= 366), steps
+        if both:
+            margins[steps] = min(covered.ones.first, 143 - covered.zeros.last)
+    assert margins == {360: 0, 361: 1, 362: 2, 363: 3, 364: 2, 365: 1, 366: 0}
+
+
+def span_margins(first_bit, count):
+    """Margin of the runs from the span's ends, and which run comes first, for every state."""
+    found = {}
+    for steps in range(prbs.PRBS9_PERIOD):
+        seed = prbs.state_after(steps)
+        covered = prbs.runs_covered(prbs.prbs9(first_bit + count, seed=seed)[first_bit:])
+        if covered.ones.length == 9 and covered.zeros.length == 8:
+            margin = min(covered.ones.first, covered.zeros.first,
+                         count - 1 - covered.ones.last, count - 1 - covered.zeros.last)
+            order = "ones first" if covered.ones.first < covered.zeros.first else "zeros first"
+            found[prbs.state_value(seed)] = (margin, order)
+    return found
+
+
+def test_reset_state_takes_the_wider_margin_of_either_order():
+    # 392 bits hold the zeros run before the ones run with at most one bit to spare, and
+    # the ones run before the zeros run with far more.
+    margins = span_margins(0, 392)
+    best = {order: max(m for m, o in margins.values() if o == order)
+            for order in ("ones first", "zeros first")}
+    assert best == {"ones first": 127, "zeros first": 1}
+    seed = prbs.reset_state_for_span(0, 392)
+    assert margins[seed] == (127, "ones first")
+
+
+def test_equal_margins_take_the_earlier_state():
+    margins = span_margins(16, 145)
+    tied = [seed for seed, (margin, _) in margins.items() if margin == 3]
+    assert sorted(tied) == sorted([prbs.state_value(prbs.state_after(steps)) for steps in (362, 363)])
+    assert prbs.reset_state_for_span(16, 145) == prbs.state_value(prbs.state_after(362))
+
+
+def test_a_span_too_short_for_both_runs_fails():
+    assert prbs.reset_state_for_span(16, 138)
+    with pytest.raises(prbs.PrbsError):
+        prbs.reset_state_for_span(16, 137)
+
+
+@pytest.mark.parametrize("bits", [[], [0, 1, 2], [0.5, 1.0], [[0, 1], [1, 0]], ["a", "b"]])
+def test_garbled_runs_input_fails(bits):
+    with pytest.raises(prbs.PrbsError):
+        prbs.runs_covered(bits)
+
+
+@pytest.mark.parametrize("first_bit, count", [(-1, 144), (16, 0), (16, -5), (16.5, 144),
+                                              (16, 144.0), (True, 144), ("16", 144)])
+def test_garbled_span_fails(first_bit, count):
+    with pytest.raises(prbs.PrbsError):
+        prbs.reset_state_for_span(first_bit, count)
+
+
+@pytest.mark.parametrize("value", [0, 512, -3, 1.5, True, "0x143"])
+def test_garbled_state_value_fails(value):
+    with pytest.raises(prbs.PrbsError):
+        prbs.state_bits(value)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stolvo import prbs
+from stolvo import pipeline, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("prbs9_gen.sv", "ser16to8.sv", "des8to16.sv")]
@@ -86,6 +86,53 @@ def test_comparison_catches_wrong_bit_order(generator_words):
     assert prbs.first_word_mismatch(reversed_words, reference) == 0
     swapped_bytes = [((w & 0xFF) << 8) | (w >> 8) for w in generator_words]
     assert prbs.first_word_mismatch(swapped_bytes, reference) == 0
+
+
+# RESET STATE
+
+LANE_LOGIC = [*RTL, ROOT / "benches" / "logic" / "lane_logic.sv"]
+
+
+def seeded_bytes(folder, seed=None, count=96):
+    """Reset state and tx_d bytes of lane_logic built with SEED, or with its default."""
+    parameters = [] if seed is None else [f"-Pprbs9_seed_tb.SEED={seed}"]
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    image = folder / "prbs9_seed_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "prbs9_seed_tb", *parameters, "-o", str(image),
+                    *map(str, LANE_LOGIC), str(BENCHES / "prbs9_seed_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    lines = run_bench(image, folder, f"+bytes={count}")
+    states = [int(line.split()[1], 16) for line in lines if line.startswith("state ")]
+    if len(states) != 1:
+        raise RuntimeError(f"expected one state line, found {len(states)}")
+    return states[0], tagged_words(lines, "byte")
+
+
+def test_generator_starts_from_its_seed_parameter(tmp_path):
+    seed = prbs.reset_state_for_span(16, 144)
+    state, tx_bytes = seeded_bytes(tmp_path, seed)
+    assert state == seed
+    assert len(tx_bytes) == 96
+    sent = pipeline.serial_bits(tx_bytes)
+    assert np.array_equal(sent, prbs.prbs9(sent.size, seed=prbs.state_bits(seed)))
+    assert not np.array_equal(sent, prbs.prbs9(sent.size))
+    covered = prbs.runs_covered(sent[16:160])
+    assert (covered.ones.first, covered.zeros.first) == (3, 133)
+
+
+def test_default_seed_is_unchanged(tmp_path):
+    state, tx_bytes = seeded_bytes(tmp_path)
+    assert state == 0x100
+    sent = pipeline.serial_bits(tx_bytes)
+    assert np.array_equal(sent, prbs.prbs9(sent.size))
+    assert tx_bytes[:2] == [0x01, 0x42]
+
+
+def test_a_zero_seed_fails_to_build(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        seeded_bytes(tmp_path, 0)
 
 
 # LOOPBACK

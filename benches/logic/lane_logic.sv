@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 
 module lane_logic #(
-  parameter int SLIP = 0         // bit slip of des8to16, set at build time
+  parameter int SLIP = 0,             // bit slip of des8to16, set at build time
+  parameter logic [8:0] SEED = 9'h100  // reset state of the PRBS9 generator
 ) (
   input  logic [12:0] controls,  // {tx_rst, tx_ck1, tx_ck2, rx_rst, rx_ck2, rx_d[7:0]}, deck lists tx_rst first
   output logic [23:0] outputs    // {tx_d[7:0], word[15:0]}, deck lists tx_d7 first
@@ -31,7 +32,7 @@ module lane_logic #(
   logic [15:0] tx_word;
   logic [7:0]  tx_d;
 
-  prbs9_gen generator (.clk(tx_ck1), .rst(tx_rst), .word(tx_word));
+  prbs9_gen #(.SEED(SEED)) generator (.clk(tx_ck1), .rst(tx_rst), .word(tx_word));
 
   ser16to8 serializer (
     .ck2(tx_ck2), .ck1(tx_ck1), .rst(tx_rst), .word(tx_word), .byte_out(tx_d)
