@@ -180,8 +180,22 @@ Wu), Section III. The serial register for x^9 + x^5 + 1 has stage 1 fed with
 stage 5 plus stage 9, and stage 9 is the output. With T its transition
 matrix, the state advances by T^16 every word, and word bit i is the last row
 of T^i applied to the state. The rows are computed by constant functions, so
-no table is generated. Reset loads stage 9 with 1 and the other stages with
-0, and the first words are 0x4201, 0x390C and 0xB0D5.
+no table is generated. Reset loads the state from the parameter ``SEED``,
+whose bit k is stage k+1. Its default 0x100 loads stage 9 with 1 and the other
+stages with 0, and the first words are then 0x4201, 0x390C and 0xB0D5. An
+all-zero ``SEED`` would never leave zero, so it stops the build.
+
+The line carries each word from bit 0 up, so serial bit n after reset is bit
+n mod 16 of word n div 16. From 0x100 the run of eight zeros is bits 1 to 8 and
+the run of nine ones bits 382 to 390, so the 144 bits from the second word
+hold neither. The function ``reset_state_for_span`` of the PRBS module gives
+the state whose serial bits in a given span hold both runs, as far from the
+span's ends as they can be, and ``lane_logic`` passes its own ``SEED`` on to
+the generator. For 144 bits from the second word that is 0x143, the state 363
+steps after 0x100, and the ones run is then bits 19 to 27 and the zeros run
+bits 149 to 156, three bits from either end. The choice and the RTL are
+checked against each other in Icarus, with the bytes of the lane logic built
+at 0x143 equal to the Python reference from the same state.
 
 ``tx_logic`` sends the fixed word in place of PRBS9 while the request from
 the RX domain, after its synchroniser, is high. The generator runs on
