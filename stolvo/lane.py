@@ -150,9 +150,10 @@ def kit_buffer(name, source, node, supply):
             f"xbuf2_{name} vss {supply} {name}_b {node} INVx4_ASAP7_75t_R"]
 
 
-def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
+def bench_lines(corner, codes, timeline, logic, rx_release_s=None, *, aggressor_start_s):
     """Bench around the slice. The RX divider is released at rx_release_s when given, otherwise
-    with the TX divider at timeline.div_release_s."""
+    with the TX divider at timeline.div_release_s. The neighbours' sources start at
+    aggressor_start_s."""
     vdd = corner.vdd_v
     lines = ["* SUPPLIES"]
     for supply in ("vdd_tx", "vdd_rx", "vdd_clk_tx", "vdd_clk_rx", "vdd_bench", "vdd_aggressor"):
@@ -204,7 +205,7 @@ def bench_lines(corner, codes, timeline, logic, rx_release_s=None):
     pattern_bits = int(timeline.stop_s / UI_S) + 8
     for name, seed in AGGRESSORS:
         bits = prbs7_bits(seed, pattern_bits)
-        lines += bits_source(name, f"{name}_src", bits, UI_S, vdd, 12e-12, AGGRESSOR_START_S)
+        lines += bits_source(name, f"{name}_src", bits, UI_S, vdd, 12e-12, aggressor_start_s)
         lines += kit_buffer(name, f"{name}_src", f"{name}_in", "vdd_aggressor")
         lines.append(f"xpre_{name} {name}_in {name}_up {name}_dn vdd_aggressor vss predriver")
         lines.append(f"xdrv_{name} {name}_up {name}_dn {name}_pad vdd_aggressor vss driver_nn")
@@ -270,6 +271,64 @@ AGGRESSORS = (("agg_a", 0x5A), ("agg_b", 0x23))
 AGGRESSOR_START_S = 0.3e-9
 RX_RELEASE_BUFFER_S = 12e-12
 
+
+# AGGRESSOR PHASE
+# The coupling run of the blocks starts its neighbour sources at blocks.AGGRESSOR_START_S
+# through the same kit buffer as the lane and measures the neighbours' bit 0 boundary at the
+# buffer output, so the buffer delay carries over to the lane's sources.
+
+def aggressor_buffer_delay_s(data):
+    from stolvo import blocks
+
+    delay_s = data["aggressor_boundary_s"] - blocks.AGGRESSOR_START_S
+    if not 0.0 < delay_s < UI_S:
+        raise SystemExit(f"lane: the coupling run puts the neighbours' boundary {delay_s * 1e12:.1f} ps "
+                         "after their source start, outside one UI")
+    return delay_s
+
+
+def aggressor_boundary_s(data, start_s):
+    """Boundary of the neighbours' bit 0 at their driver inputs for sources that start at start_s."""
+    return start_s + aggressor_buffer_delay_s(data)
+
+
+def aggressor_start_s(data, offset_s):
+    """The first source start from AGGRESSOR_START_S that puts the neighbours' boundaries
+    offset_s after the victim's."""
+    if not 0.0 <= offset_s < UI_S:
+        raise SystemExit(f"lane: an aggressor offset of {offset_s * 1e12:.2f} ps is outside one UI")
+    nominal_s = aggressor_boundary_s(data, AGGRESSOR_START_S)
+    wanted_s = data["first_bit_boundary_s"] + offset_s
+    return AGGRESSOR_START_S + (wanted_s - nominal_s) % UI_S
+
+
+@dataclass(frozen=True)
+class AggressorSetting:
+    start_s: float
+    link: object
+    phase: object
+
+
+def worst_aggressor_setting(data, link, codes):
+    """Neighbour sources at the offset where the model's eye at the trained codes is smallest."""
+    from stolvo import model
+
+    phase = model.worst_aggressor_phase(link, codes.trim, (codes.ref_a, codes.ref_b),
+                                        noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
+                                        ber=TARGET_BER)
+    start_s = aggressor_start_s(data, phase.offset_s)
+    moved = link.with_aggressor_boundary(aggressor_boundary_s(data, start_s))
+    estimate = phase.estimate
+    print(f"note: over {len(phase.offsets_s)} aggressor offsets the model's eye is smallest with the "
+          f"neighbours' boundaries {phase.offset_s * 1e12:.2f} ps after the victim's at the driver inputs "
+          f"(block runs {link.aggressor_offset_s * 1e12:.2f} ps), sources from {start_s * 1e9:.4f} ns")
+    print(f"aggressor_phase_ps = {phase.far_end_offset_s * 1e12:.2f}")
+    print(f"model_eye_worst_phase_ui_1e15 = {estimate.width_ui_at_ber:.4f}")
+    print(f"model_height_worst_phase_mv = {estimate.height_v * 1e3:.2f}")
+    print(f"note: at the worst aggressor phase, {estimate.describe()}")
+    return AggressorSetting(start_s=start_s, link=moved, phase=phase)
+
+
 PROBES = {
     "rx_pad": "v(rx_pad)",
     "ckp": "v(xrx.ckp)",
@@ -291,7 +350,7 @@ PROBES = {
 }
 
 
-def write_deck(corner, codes, timeline, logic, rx_release_s=None, presets=()):
+def write_deck(corner, codes, timeline, logic, rx_release_s=None, presets=(), *, aggressor_start_s):
     netlist = corner.netlist.read_text()
     check_cells(netlist)
     cells = corner.run_dir / "lane_cells.sp"
@@ -303,7 +362,7 @@ def write_deck(corner, codes, timeline, logic, rx_release_s=None, presets=()):
              f".include {ROOT}/circuits/tops/stolvo_tx.sp",
              f".include {ROOT}/circuits/tops/stolvo_rx.sp",
              f".include {ROOT}/benches/channel_lines.sp"]
-    parts += bench_lines(corner, codes, timeline, logic, rx_release_s)
+    parts += bench_lines(corner, codes, timeline, logic, rx_release_s, aggressor_start_s=aggressor_start_s)
     parts += list(presets)
     # The XSPICE bridges force trtol to 1, which xtrtol sets back to the default of 7.
     parts += [".options klu", *sources.save_lines(list(PROBES.values())),
@@ -777,6 +836,8 @@ def main(argv=None):
         return 0
 
     # TRANSISTOR LANE
+    aggressors = worst_aggressor_setting(data, link, codes)
+    link = aggressors.link
     # The release keeps the model's place in the 16-sample word of the divider, or the
     # trained slip would frame the words a whole number of samples away.
     framing = pipeline.release_between_edges(data, codes.trim, timeline.rx_release_after_s,
@@ -787,7 +848,7 @@ def main(argv=None):
     print(f"note: TX logic released at {logic.tx_release_s * 1e9:.3f} ns, "
           f"RX logic at {logic.rx_release_s * 1e9:.3f} ns")
     deck = write_deck(corner, codes, timeline, logic, rx_release_s=framing.release_s,
-                      presets=preset_lines(corner, codes))
+                      presets=preset_lines(corner, codes), aggressor_start_s=aggressors.start_s)
     cpu_s = run_ngspice(deck)
     edges_s, tx_values = read_bytes(corner.run_dir, first_edge_s)
 

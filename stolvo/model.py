@@ -1,3 +1,4 @@
+import copy
 import math
 from dataclasses import dataclass
 
@@ -238,7 +239,6 @@ class LinkModel:
         self.fall = fall
         self.coupling = coupling
         self.first_bit_boundary_s = first_bit_boundary_s
-        self.aggressor_boundary_s = aggressor_boundary_s
         self.ck8_rise0_s = ck8_rise0_s
         self.delay_s = delay_s
         self.reference_table_v = reference_v
@@ -247,8 +247,7 @@ class LinkModel:
 
         self.victim_taps = int(math.ceil(max(rise.length_s, fall.length_s) / ui_s)) + 1
         self.coupling_taps = int(math.ceil(max(r.length_s for r in coupling.values()) / ui_s)) + 1
-        self.aggressor_lag_bits = math.floor((aggressor_boundary_s - first_bit_boundary_s) / ui_s)
-        self.aggressor_offset_s = (aggressor_boundary_s - first_bit_boundary_s) - self.aggressor_lag_bits * ui_s
+        self._place_aggressors(aggressor_boundary_s)
         middle_v = 0.5 * (high_v - low_v)
         self.fall_crossing_s = _crossing_s(fall, -middle_v)
         self.crossing_s = 0.5 * (_crossing_s(rise, middle_v) + self.fall_crossing_s)
@@ -260,6 +259,44 @@ class LinkModel:
         self.fall_onset_s = onset * fall.step_s
         after_onset = swing_v + fall.change_v[onset:]
         self._fall_from_onset_v = np.minimum.accumulate(after_onset[:int(np.argmin(after_onset)) + 1])
+
+    def _place_aggressors(self, aggressor_boundary_s):
+        if not math.isfinite(aggressor_boundary_s):
+            raise ModelError(f"aggressor_boundary_s must be finite, got {aggressor_boundary_s}")
+        self.aggressor_boundary_s = float(aggressor_boundary_s)
+        lead_s = self.aggressor_boundary_s - self.first_bit_boundary_s
+        self.aggressor_lag_bits = math.floor(lead_s / self.ui_s)
+        self.aggressor_offset_s = lead_s - self.aggressor_lag_bits * self.ui_s
+
+    def with_aggressor_boundary(self, aggressor_boundary_s):
+        """The same link with the neighbours' bit 0 boundary at aggressor_boundary_s."""
+        moved = copy.copy(self)
+        moved._place_aggressors(aggressor_boundary_s)
+        return moved
+
+    def with_aggressor_offset(self, offset_s):
+        """The same link with the neighbours' boundaries offset_s after the victim's, 0 to 1 UI,
+        and the same lag in whole bits."""
+        if not (math.isfinite(offset_s) and 0.0 <= offset_s < self.ui_s):
+            raise ModelError(f"the aggressor offset must lie from 0 to one UI, got {offset_s}")
+        return self.with_aggressor_boundary(
+            self.first_bit_boundary_s + self.aggressor_lag_bits * self.ui_s + offset_s)
+
+    @property
+    def coupled_peak_s(self):
+        """Age of the peak of a neighbour's coupled bump on a low victim, mean of rise and fall."""
+        ages_s = [np.argmax(np.abs(self.coupling["victim_low", edge].change_v)) * self.coupling["victim_low", edge].step_s
+                  for edge in ("rise", "fall")]
+        return float(np.mean(ages_s))
+
+    def far_end_aggressor_offset_s(self):
+        """Neighbours' edges after the victim's at the far end, -UI/2 to UI/2.
+
+        A neighbour's edge is counted at the peak of its coupled bump on a low victim, the
+        victim's at the mid crossing of its own edges.
+        """
+        lead_s = self.aggressor_offset_s + self.coupled_peak_s - self.crossing_s
+        return lead_s - self.ui_s * math.floor(lead_s / self.ui_s + 0.5)
 
     @classmethod
     def from_corner_data(cls, data, line_gain=1.0, rise_hold_ui=RISE_HOLD_UI, fall_cuts_rise=True):
@@ -741,6 +778,55 @@ def worse(estimates):
     if not estimates:
         raise ModelError("no estimates to compare")
     return min(estimates, key=lambda e: (e.width_ui_at_ber, e.height_v_at_ber))
+
+
+# AGGRESSOR PHASE
+
+AGGRESSOR_PHASE_STEPS = 16
+
+
+@dataclass(frozen=True)
+class AggressorPhase:
+    """The neighbours' offset at which the worse slicer's eye is smallest, and the scan.
+
+    offset_s counts from the victim's bit boundaries to the neighbours', both at the
+    driver inputs, within one UI; far_end_offset_s is the same offset at the far end.
+    """
+    offset_s: float
+    far_end_offset_s: float
+    aggressor_boundary_s: float
+    estimate: Estimate
+    offsets_s: tuple
+    estimates: tuple
+
+
+def worst_aggressor_phase(model, trim_code, ref_codes, steps=AGGRESSOR_PHASE_STEPS, noise_v_rms=2e-3,
+                          jitter_s_rms=0.5e-12, ber=1e-15, scan_step_s=SCAN_STEP_S):
+    """Scan the neighbours' offset over one UI in steps and return the offset of the smallest eye.
+
+    At each offset both slicers' estimates are taken at the given trim and reference codes
+    (ref_codes holds slicer A's, then B's), and the worse of the two counts, as the blocks
+    bench reports it. The smallest is the narrowest at ber, then the lowest; of equal eyes
+    the first offset is taken.
+    """
+    if isinstance(steps, bool) or not isinstance(steps, (int, np.integer)) or steps < 2:
+        raise ModelError(f"the scan needs an integer number of steps, at least 2, got {steps!r}")
+    ref_codes = tuple(ref_codes)
+    if len(ref_codes) != len(SLICERS):
+        raise ModelError(f"ref_codes must hold one code per slicer, got {ref_codes!r}")
+    offsets_s = tuple(float(step * model.ui_s / steps) for step in range(steps))
+    estimates = []
+    for offset_s in offsets_s:
+        moved = model.with_aggressor_offset(offset_s)
+        estimates.append(worse([eye_estimate(moved, slicer, trim_code, ref_code, noise_v_rms=noise_v_rms,
+                                             jitter_s_rms=jitter_s_rms, ber=ber, scan_step_s=scan_step_s)
+                                for slicer, ref_code in zip(SLICERS, ref_codes)]))
+    smallest = worse(estimates)
+    index = next(number for number, estimate in enumerate(estimates) if estimate is smallest)
+    moved = model.with_aggressor_offset(offsets_s[index])
+    return AggressorPhase(offset_s=offsets_s[index], far_end_offset_s=moved.far_end_aggressor_offset_s(),
+                          aggressor_boundary_s=moved.aggressor_boundary_s, estimate=smallest,
+                          offsets_s=offsets_s, estimates=tuple(estimates))
 
 
 # DRIFT TOLERANCE

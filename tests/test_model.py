@@ -1,6 +1,8 @@
 import copy
 import itertools
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -26,6 +28,7 @@ DELAY_S = 25e-12
 RISE_TAU_S = 22e-12
 FALL_TAU_S = 12e-12
 FIRST_BIT_S = 1.3e-9
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # SYNTHETIC CORNER DATA
@@ -835,3 +838,188 @@ def test_held_rise_needs_a_crossing():
     flat = np.zeros(6001)
     with pytest.raises(model.ModelDataError):
         model.hold_rise_tail(flat, flat + 0.3, 125)
+
+
+# AGGRESSOR PHASE
+
+PHASE_TRIM = 40
+PHASE_REF = 24
+PHASE_SCAN_STEP_S = 1e-12
+
+
+def narrow_bump_link(worst_step, peak_v=0.06, tau_s=3e-12):
+    """A link whose neighbours' bumps peak at slicer A's sampling instant when their boundaries
+    are worst_step sixteenths of a UI after the victim's."""
+    quiet = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), rise_hold_ui=None)
+    phase_s = quiet.sampling_phase_s("a", PHASE_TRIM)
+    delay_s = (phase_s - worst_step * UI_S / 16 - tau_s) % UI_S
+    coupling = {(state, edge): (lambda t, sign=(1 if edge == "rise" else -1): bump(t, sign * peak_v, tau_s, delay_s))
+                for state in ("victim_low", "victim_high") for edge in ("rise", "fall")}
+    return LinkModel.from_corner_data(corner_data(coupling=coupling), rise_hold_ui=None)
+
+
+def key(estimate):
+    return (estimate.width_ui_at_ber, estimate.height_v_at_ber)
+
+
+@pytest.mark.parametrize("worst_step", [3, 12])
+def test_worst_aggressor_phase_puts_the_bump_on_the_sampling_instant(worst_step):
+    link = narrow_bump_link(worst_step)
+    phase = model.worst_aggressor_phase(link, PHASE_TRIM, (PHASE_REF, PHASE_REF), scan_step_s=PHASE_SCAN_STEP_S)
+    assert phase.offsets_s == pytest.approx([step * UI_S / 16 for step in range(16)], abs=1e-18)
+    assert phase.offset_s == pytest.approx(worst_step * UI_S / 16, abs=1e-18)
+    assert phase.estimate is phase.estimates[worst_step]
+    assert phase.estimate.slicer == "a"
+    assert phase.aggressor_boundary_s == pytest.approx(
+        FIRST_BIT_S + link.aggressor_lag_bits * UI_S + worst_step * UI_S / 16, abs=1e-18)
+    others = [key(estimate) for number, estimate in enumerate(phase.estimates) if number != worst_step]
+    assert all(key(phase.estimate) < other for other in others)
+    # the neighbouring offsets on either side give wider eyes, and not equal ones
+    before, after = phase.estimates[worst_step - 1], phase.estimates[worst_step + 1]
+    assert before.width_ui_at_ber > phase.estimate.width_ui_at_ber + 0.1
+    assert after.width_ui_at_ber > phase.estimate.width_ui_at_ber + 0.1
+    assert before.width_ui_at_ber != pytest.approx(after.width_ui_at_ber, abs=0.02)
+
+
+def test_worst_aggressor_phase_without_coupling_takes_the_first_offset():
+    link = LinkModel.from_corner_data(corner_data(coupling=quiet_coupling()), rise_hold_ui=None)
+    phase = model.worst_aggressor_phase(link, PHASE_TRIM, (PHASE_REF, PHASE_REF), steps=4,
+                                        scan_step_s=PHASE_SCAN_STEP_S)
+    assert phase.offset_s == 0.0
+    assert len({key(estimate) for estimate in phase.estimates}) == 1
+
+
+@pytest.mark.parametrize("steps, ref_codes, trim", [(1, (24, 24), 40), (2.5, (24, 24), 40), (True, (24, 24), 40),
+                                                    (4, (24,), 40), (4, (24, 24, 24), 40), (4, (24, 64), 40),
+                                                    (4, (24, 24), 81)])
+def test_worst_aggressor_phase_refuses_a_garbled_request(good, steps, ref_codes, trim):
+    with pytest.raises(ModelError):
+        model.worst_aggressor_phase(good, trim, ref_codes, steps=steps, scan_step_s=PHASE_SCAN_STEP_S)
+
+
+def test_aggressor_offset_moves_with_the_boundary(good):
+    # the block runs put the neighbours 20 ps after the victim, 16 bits earlier
+    assert good.aggressor_offset_s == pytest.approx(20e-12, abs=1e-18)
+    assert good.aggressor_lag_bits == -16
+    later = good.with_aggressor_boundary(good.aggressor_boundary_s + 5e-12)
+    assert later.aggressor_offset_s == pytest.approx(25e-12, abs=1e-18)
+    wrapped = good.with_aggressor_boundary(good.aggressor_boundary_s + 50e-12)
+    assert wrapped.aggressor_offset_s == pytest.approx(7.5e-12, abs=1e-18)
+    assert wrapped.aggressor_lag_bits == -15
+    assert good.aggressor_offset_s == pytest.approx(20e-12, abs=1e-18)
+    moved = good.with_aggressor_offset(40e-12)
+    assert (moved.aggressor_offset_s, moved.aggressor_lag_bits) == (pytest.approx(40e-12, abs=1e-18), -16)
+    for wrong in (-1e-12, UI_S, float("nan")):
+        with pytest.raises(ModelError):
+            good.with_aggressor_offset(wrong)
+    with pytest.raises(ModelError):
+        good.with_aggressor_boundary(float("inf"))
+
+
+def test_far_end_offset_counts_from_the_victim_crossing_to_the_coupled_peak(good):
+    # victim crossings at 25 ps plus ln 2 times 22 ps and 12 ps, bumps peaking 12 ps after 25 ps
+    crossing_s = DELAY_S + math.log(2.0) * 0.5 * (RISE_TAU_S + FALL_TAU_S)
+    assert good.crossing_s == pytest.approx(crossing_s, abs=0.05e-12)
+    assert good.coupled_peak_s == pytest.approx(37e-12, abs=1e-18)
+    assert good.far_end_aggressor_offset_s() == pytest.approx(20e-12 + 37e-12 - crossing_s, abs=0.05e-12)
+    later = good.with_aggressor_offset(60e-12)
+    assert later.far_end_aggressor_offset_s() == pytest.approx(60e-12 + 37e-12 - crossing_s - UI_S, abs=0.05e-12)
+
+
+# LANE AGGRESSOR SOURCES
+
+@pytest.fixture(scope="module")
+def corner_tt():
+    return json.loads((CASES / "corner_tt.json").read_text())
+
+
+def test_lane_sources_at_the_nominal_start_give_the_block_run_boundary(corner_tt):
+    from stolvo import blocks, lane
+
+    assert lane.AGGRESSOR_START_S == blocks.AGGRESSOR_START_S
+    assert lane.aggressor_boundary_s(corner_tt, lane.AGGRESSOR_START_S) == corner_tt["aggressor_boundary_s"]
+    link = LinkModel.from_corner_data(corner_tt)
+    assert lane.aggressor_start_s(corner_tt, link.aggressor_offset_s) == pytest.approx(lane.AGGRESSOR_START_S,
+                                                                                       abs=1e-18)
+
+
+@pytest.mark.parametrize("offset_s", [0.0, 10e-12, 35.15625e-12, UI_S - 0.1e-12])
+def test_lane_source_start_gives_the_model_offset(corner_tt, offset_s):
+    from stolvo import lane
+
+    link = LinkModel.from_corner_data(corner_tt)
+    start_s = lane.aggressor_start_s(corner_tt, offset_s)
+    assert lane.AGGRESSOR_START_S <= start_s < lane.AGGRESSOR_START_S + UI_S
+    moved = link.with_aggressor_boundary(lane.aggressor_boundary_s(corner_tt, start_s))
+    assert moved.aggressor_offset_s == pytest.approx(offset_s, abs=1e-18)
+
+
+def test_a_later_offset_starts_the_sources_later(corner_tt):
+    from stolvo import lane
+
+    early_s = lane.aggressor_start_s(corner_tt, 10e-12)
+    assert lane.aggressor_start_s(corner_tt, 15e-12) - early_s == pytest.approx(5e-12, abs=1e-18)
+    assert (lane.aggressor_start_s(corner_tt, 5e-12) - early_s) % UI_S == pytest.approx(UI_S - 5e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("boundary_s", [0.29e-9, 0.3e-9, 0.3e-9 + UI_S + 1e-12, None])
+def test_a_coupling_run_from_another_start_is_refused(corner_tt, boundary_s):
+    from stolvo import lane
+
+    data = dict(corner_tt)
+    if boundary_s is None:
+        del data["aggressor_boundary_s"]
+    else:
+        data["aggressor_boundary_s"] = boundary_s
+    with pytest.raises((SystemExit, KeyError)):
+        lane.aggressor_start_s(data, 10e-12)
+
+
+@pytest.mark.parametrize("offset_s", [-1e-12, UI_S, float("nan")])
+def test_an_offset_outside_one_ui_is_refused(corner_tt, offset_s):
+    from stolvo import lane
+
+    with pytest.raises(SystemExit):
+        lane.aggressor_start_s(corner_tt, offset_s)
+
+
+def test_the_lane_moves_its_sources_and_its_model_to_the_worst_phase(corner_tt, monkeypatch, capsys):
+    from stolvo import lane
+
+    link = LinkModel.from_corner_data(corner_tt)
+    estimate = eye_estimate(link, "a", 40, 24)
+    found = model.AggressorPhase(offset_s=30e-12, far_end_offset_s=-12e-12, aggressor_boundary_s=0.0,
+                                 estimate=estimate, offsets_s=(0.0, 30e-12), estimates=(estimate, estimate))
+    asked = []
+    monkeypatch.setattr(model, "worst_aggressor_phase",
+                        lambda *args, **options: asked.append((args[1:], options)) or found)
+    codes = lane.Codes(trim=40, ref_a=24, ref_b=25, slip=0, first_sample_phase=0, source="test")
+    setting = lane.worst_aggressor_setting(corner_tt, link, codes)
+    assert asked[0][0] == (40, (24, 25))
+    assert setting.start_s == pytest.approx(lane.aggressor_start_s(corner_tt, 30e-12), abs=1e-18)
+    assert setting.link.aggressor_offset_s == pytest.approx(30e-12, abs=1e-18)
+    assert link.aggressor_offset_s == pytest.approx(corner_tt["aggressor_boundary_s"]
+                                                    - corner_tt["first_bit_boundary_s"] + 24 * UI_S, abs=1e-18)
+    printed = capsys.readouterr().out
+    assert "aggressor_phase_ps = -12.00" in printed
+    assert f"model_eye_worst_phase_ui_1e15 = {estimate.width_ui_at_ber:.4f}" in printed
+
+
+def test_bench_lines_start_both_neighbours_at_the_given_instant(monkeypatch):
+    from stolvo import lane
+
+    starts = {}
+
+    def recording_source(name, node, bits, ui_s, vdd_v, edge_s, start_s):
+        starts[name] = start_s
+        return []
+
+    monkeypatch.setattr(lane, "bits_source", recording_source)
+    corner = lane.Corner(name="tt", vdd_v=0.7, temp_c=25.0, res_scale=1.0, cap_scale=1.0, wire_scale=1.0,
+                         run_dir=Path("run"), header=Path("header.sp"), netlist=Path("cells.sp"))
+    codes = lane.Codes(trim=40, ref_a=24, ref_b=25, slip=0, first_sample_phase=0, source="test")
+    logic = lane.LogicRun(program=Path("lane_logic.vvp"), tx_release_s=2e-9, rx_release_s=3e-9)
+    lane.bench_lines(corner, codes, lane.Timeline(), logic, aggressor_start_s=0.3271e-9)
+    assert starts == {"agg_a": 0.3271e-9, "agg_b": 0.3271e-9}
+    with pytest.raises(TypeError):
+        lane.bench_lines(corner, codes, lane.Timeline(), logic)
