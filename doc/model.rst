@@ -162,6 +162,10 @@ lies between the crossing and one UI after it.
      - ``Estimate`` of one slicer
    * - ``drift_tolerance(model, slicer, trim_code, ref_code, noise_v_rms=2e-3, jitter_s_rms=0.5e-12, ber=1e-15)``
      - ``DriftTolerance`` of one slicer, ``early_s`` and ``late_s``
+   * - ``worst_aggressor_phase(model, trim_code, ref_codes, steps=16, noise_v_rms=2e-3, jitter_s_rms=0.5e-12, ber=1e-15)``
+     - ``AggressorPhase``, the offset of the smallest eye, its far-end offset and estimate, and the scan
+   * - ``LinkModel.with_aggressor_boundary(aggressor_boundary_s)``, ``with_aggressor_offset(offset_s)``
+     - the same link with the neighbours moved
 
 Peak distortion
 ---------------
@@ -255,6 +259,76 @@ the two slicers, which may come from different slicers.
 vdd_rx rise and fall after training that a clock path drift of
 ``drift_s_per_v`` leaves within them. A path that speeds up with supply moves
 the instants early as the supply rises, so a rise spends the early tolerance.
+
+Aggressor phase
+---------------
+
+The block runs start the neighbours' sources at one fixed instant, and at every
+corner their bit boundaries then fall about 47.5 ps after the victim's, that is
+15 ps before them. The worst-case eye depends on this offset, because it moves
+the coupled bumps within the victim's eye. ``worst_aggressor_phase`` steps the
+offset over one UI in 16 steps of 3.9 ps, keeping the neighbours' lag in whole
+bits, and takes both slicers' estimates at the given trim and reference codes at
+each step. The worse slicer counts, as ``worse`` chooses it, and the offset with
+the narrowest eye at the BER, then the lowest, is returned with the whole scan.
+Of equal eyes the first offset is taken.
+
+The offset counts between the boundaries as the corner data place them, the
+victim's at the port clock edge that opens its bit and the neighbours' at their
+predriver inputs. At the far end we count the victim's edge at its mid crossing
+and a neighbour's at the peak of its coupled bump on a low victim, and
+``far_end_offset_s`` is the second less the first, within half a UI either side.
+
+The lane's neighbour sources pass through the same kit buffer as those of the
+coupling run, so a source that starts at t puts the boundary at t plus the
+buffer delay that the coupling run measured. The lane starts its sources at the
+first instant from 0.3 ns that gives the worst offset at its trained codes, moves
+its own copy of the model to the same boundary for the model eye it prints, and
+prints ``aggressor_phase_ps`` (the far-end offset),
+``model_eye_worst_phase_ui_1e15`` and ``model_height_worst_phase_mv``. The codes
+themselves are trained with the neighbours at the block-run offset.
+
+The table gives the scan on the block-run data of each corner that the tests
+keep (blocks bench at nominal wire loads), at the codes that the logic trains on
+the model of that corner. All figures are from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim, ref A, ref B
+     - Worst offset, at the far end (ps)
+     - Worse slicer there
+     - Estimate at 1e-15 there, width (UI), height (mV)
+     - Width at 1e-15 at the block-run offset (UI)
+   * - tt
+     - 62, 23, 23
+     - 35.2, -15.2
+     - A
+     - 0.540, 270.9
+     - 0.576
+   * - ss
+     - 27, 23, 23
+     - 0.0, 9.2
+     - A
+     - 0.307, 78.3
+     - 0.324
+   * - ss_cold
+     - 39, 21, 22
+     - 0.0, -3.8
+     - B
+     - 0.358, 91.3
+     - 0.368
+   * - ff
+     - 28, 27, 27
+     - 23.4, -12.3
+     - A
+     - 0.617, 388.9
+     - 0.668
+
+At ss the next step, 3.9 ps later, gives almost the same eye (0.308 UI), so the
+scan resolves the worst offset there only to about one step. A scan takes 20 to
+32 CPU s at a corner.
 
 Receiver for training
 ---------------------
@@ -389,6 +463,12 @@ and coupled pulses of a few tens of mV.
        the supply rise spends the early tolerance for a negative drift and the
        late one for a positive drift; the blocks bench prints the analytic
        figures
+   * - aggressor phase
+     - narrow bumps that peak at slicer A's instant for one offset, placed early
+       and late in the scan, give that offset with wider and unequal eyes on
+       either side; without coupling the first offset; the lane's source start
+       gives the model offset, later for a later offset; bad steps, codes, or a
+       coupling run from another start raise
    * - garbled corner data
      - each case in the list above raises
    * - too-closed channel
