@@ -158,8 +158,8 @@ def parallel_words(count, width=WORD_WIDTH, order=PRBS9_ORDER, taps=PRBS9_TAPS,
 # the default state (0, ..., 0, 1) is 0x100.
 
 def state_value(state, order=PRBS9_ORDER):
-    state_bits = as_state(state, order)
-    return int(np.dot(state_bits.astype(np.int64), 1 << np.arange(order)))
+    register = as_state(state, order)
+    return int(np.dot(register.astype(np.int64), 1 << np.arange(order)))
 
 
 def state_bits(value, order=PRBS9_ORDER):
