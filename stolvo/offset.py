@@ -1,5 +1,6 @@
 import argparse
 import copy
+import functools
 import json
 import math
 import os
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stolvo import measure, training
+from stolvo import measure, sources, training
 from stolvo.blocks import gmin_stepping_log_ok
 from stolvo.lane import ROOT, UI_S, Corner
 from stolvo.logic_bench import load_corner, reference_centre_v
@@ -20,8 +21,10 @@ from stolvo.model import LinkModel
 
 SEEDS = tuple(range(1, 33))
 SLICERS = ("a", "b")
-MISMATCHED_CELLS = ("slicer", "clock_buf", "ref_ladder")
-ROLES = {"slicer_a": 0, "slicer_b": 1, "clock_buf": 2, "ref_ladder": 3}
+SAMPLER_ROLES = {"slicer_a": "slicer", "slicer_b": "slicer", "clock_buf": "clock_buf", "ref_ladder": "ref_ladder"}
+CLOCK_PATH_ROLES = {"clock_rx": "clock_rx", "clock_spine": "clock_spine", "delay_trim": "delay_trim"}
+ROLES = {"slicer_a": 0, "slicer_b": 1, "clock_buf": 2, "ref_ladder": 3, "clock_rx": 4, "clock_spine": 5,
+         "delay_trim": 6, "trim_inputs": 7}
 REFERENCE_CODES = 64
 PERIOD_S = 2 * UI_S
 
@@ -41,9 +44,16 @@ TAP_CODE_B = 31
 LADDERS_PER_RUN = 3  # the operating point of a ladder costs more in a larger deck
 
 # clock spacing run
-SPACING_PERIODS = 2
-SPACING_SETTLED_PERIODS = 1
+SPACING_TRIM_CODE = 40
+TRIM_CODES = 80
+LINE_IMPEDANCE_OHM = 50.0  # root of 33.5 pH over 13.4 fF, one section of line2mm
+LINE_RUN_PERIODS = 12
+SPACING_STOP_S = 480e-12
+SPACING_FLUSH_S = 250e-12
 SPACING_STEP_S = 2e-12
+SETTLE_PERIODS = 24
+RX_INPUT_NODE = "bias"  # behind the coupling capacitor of clock_rx
+SETTLED_BIAS_V = 0.2e-3
 
 # training
 REFERENCE_STEP_RUN_US = 3.6
@@ -70,6 +80,7 @@ def fin_sigma_v(vt_sigma_fin_v, fins):
     return vt_sigma_fin_v / math.sqrt(fins)
 
 
+@functools.lru_cache(maxsize=64)
 def subckt_lines(netlist_text, cell):
     """Lines of one subcircuit from .subckt to .ends, continuation lines joined, comments dropped."""
     joined = []
@@ -87,8 +98,54 @@ def subckt_lines(netlist_text, cell):
         if joined[k].lower().startswith(".subckt"):
             raise OffsetError(f"{cell} holds a nested subcircuit")
         if joined[k].lower().startswith(".ends"):
-            return joined[start[0]:k + 1]
+            return tuple(joined[start[0]:k + 1])
     raise OffsetError(f"{cell} has no .ends")
+
+
+NODE_COUNTS = {"N": 4, "R": 2, "C": 2, "V": 2}
+GLOBAL_NODES = {"0", "gnd"}
+
+
+def instance_parts(line):
+    """Name, nodes and the rest of an instance line; an X line's rest is its subcircuit."""
+    tokens = line.split()
+    kind = tokens[0][0].upper()
+    if kind == "X":
+        if any("=" in token for token in tokens):
+            raise OffsetError(f"cannot flatten the instance {tokens[0]}, which has parameters")
+        return tokens[0], tokens[1:-1], tokens[-1:]
+    if kind not in NODE_COUNTS:
+        raise OffsetError(f"cannot flatten the instance {tokens[0]}")
+    count = NODE_COUNTS[kind]
+    if len(tokens) < count + 2:
+        raise OffsetError(f"the instance line {line!r} is short")
+    return tokens[0], tokens[1:1 + count], tokens[1 + count:]
+
+
+@functools.lru_cache(maxsize=64)
+def flat_subckt_lines(netlist_text, cell):
+    """Lines of a subcircuit with every subcircuit instance in it expanded in place.
+
+    An inner device takes the instance name after its kind letter, and an inner node that
+    is no port takes it as a prefix, so each device can carry its own threshold shift."""
+    lines = subckt_lines(netlist_text, cell)
+    body = []
+    for line in lines[1:-1]:
+        if line[0].upper() != "X":
+            body.append(line)
+            continue
+        name, nodes, (inner,) = instance_parts(line)
+        inner_lines = flat_subckt_lines(netlist_text, inner)
+        ports = [port.lower() for port in inner_lines[0].split()[2:]]
+        if len(ports) != len(nodes) or any("=" in port or port == "params:" for port in ports):
+            raise OffsetError(f"{name} gives {len(nodes)} nodes to {inner} with ports {' '.join(ports)}")
+        mapping = dict(zip(ports, nodes))
+        for inner_line in inner_lines[1:-1]:
+            inner_name, inner_nodes, rest = instance_parts(inner_line)
+            renamed = [mapping.get(node.lower(), node if node.lower() in GLOBAL_NODES else f"{name}_{node}")
+                       for node in inner_nodes]
+            body.append(" ".join([f"{inner_name[0]}{name}_{inner_name[1:]}", *renamed, *rest]))
+    return (lines[0], *body, lines[-1])
 
 
 def device_fins(line):
@@ -138,10 +195,10 @@ def copy_name(cell, seed, role):
     return f"{cell}_s{seed:02d}{suffix}"
 
 
-def mismatched_cells(netlist_text, seeds, vt_sigma_fin_v):
-    """Text of every mismatched copy, and the shifts of each copy by name."""
-    roles = {"slicer_a": "slicer", "slicer_b": "slicer", "clock_buf": "clock_buf", "ref_ladder": "ref_ladder"}
-    originals = {cell: subckt_lines(netlist_text, cell) for cell in MISMATCHED_CELLS}
+def mismatched_cells(netlist_text, seeds, vt_sigma_fin_v, roles=SAMPLER_ROLES):
+    """Text of a mismatched copy of each role's cell for every seed, and the shifts of each
+    copy by name."""
+    originals = {cell: flat_subckt_lines(netlist_text, cell) for cell in set(roles.values())}
     text, shifts = [], {}
     for seed in seeds:
         for role, cell in roles.items():
@@ -233,38 +290,200 @@ def threshold_deck(corner, cells_path, suffixes, levels_v, reference_v, waves):
     return "\n".join(body) + "\n", probes
 
 
-def clock_low_state(tag, vdd_v):
-    """Initial conditions of a clock buffer and its drivers with the clock low."""
-    levels = {f"drive_{tag}": vdd_v, f"ckt_{tag}": 0.0, f"xbuf_{tag}.split": vdd_v,
-              f"xbuf_{tag}.true_mid": vdd_v, f"xbuf_{tag}.complement_mid": 0.0,
-              f"ckp_{tag}": 0.0, f"ckn_{tag}": vdd_v}
-    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in levels.items())
+@functools.lru_cache(maxsize=8)
+def trim_input_stage(netlist_text):
+    """Devices of delay_trim on its input port, which load every spine tap in the top, and
+    the ports of delay_trim."""
+    lines = flat_subckt_lines(netlist_text, "delay_trim")
+    ports = [port.lower() for port in lines[0].split()[2:]]
+    stage = [line for line in lines[1:-1]
+             if line[0].upper() == "N" and ports[0] in [node.lower() for node in instance_parts(line)[1][:3]]]
+    if not stage:
+        raise OffsetError("no device of delay_trim is on its input")
+    return tuple(stage), tuple(ports)
 
 
-def spacing_deck(corner, cells_path, seeds, waves):
-    """Every seed's clock buffer, and one without mismatch, driven alike and loaded by its
-    own slicers and the four divider latches that ckp and ckn clock."""
+def trim_input_lines(stage, ports, node, name, shifts_v):
+    """One trim input stage on a node, its inner nodes its own."""
+    mapping = {ports[0]: node, ports[-2]: "vdd", ports[-1]: "vss"}
+    if len(shifts_v) != len(stage):
+        raise OffsetError(f"{len(shifts_v)} shifts for a trim input stage of {len(stage)} devices")
+    lines = []
+    for line, shift_v in zip(stage, shifts_v):
+        device, nodes, rest = instance_parts(line)
+        renamed = [mapping.get(node_name.lower(), f"{name}_{node_name}") for node_name in nodes]
+        lines.append(" ".join([f"N{name}_{device[1:]}", *renamed, *rest, f"delvtrand={shift_v:.6e}"]))
+    return lines
+
+
+def spine_taps(netlist_text):
+    """Tap count of clock_spine, whose ports are in, the taps, vdd and vss."""
+    ports = subckt_lines(netlist_text, "clock_spine")[0].split()[2:]
+    if len(ports) < 4:
+        raise OffsetError(f"clock_spine has the ports {' '.join(ports)}")
+    return len(ports) - 3
+
+
+def receiver_lines(tag, cells, netlist_text, load_shifts_v):
+    """Pad, clock_rx and the spine as in the top: this bit on the last tap, every other tap
+    loaded by the input stage of another delay_trim."""
+    stage, ports = trim_input_stage(netlist_text)
+    taps = spine_taps(netlist_text)
+    spine_nodes = [f"spine{tap}_{tag}" for tap in range(taps - 1)] + [f"ckb_{tag}"]
+    lines = [f"cpad_{tag} pad_{tag} vss {{120f*cap_scale}}",
+             f"xrx_{tag} pad_{tag} ckr_{tag} vdd vss {cells['clock_rx']}",
+             wire(f"ckr_{tag}", f"ckr_{tag}", "2f"),
+             f"xspine_{tag} ckr_{tag} {' '.join(spine_nodes)} vdd vss {cells['clock_spine']}"]
+    for tap, node in enumerate(spine_nodes[:-1]):
+        lines += trim_input_lines(stage, ports, node, f"load{tap}_{tag}",
+                                  load_shifts_v[tap * len(stage):(tap + 1) * len(stage)])
+    return lines
+
+
+def trim_load_shifts_v(netlist_text, seed, vt_sigma_fin_v):
+    """Threshold shifts of the other bits' trim input stages on the spine; none without a seed."""
+    stage, _ = trim_input_stage(netlist_text)
+    fins = [device_fins(line) for line in stage] * (spine_taps(netlist_text) - 1)
+    if seed is None:
+        return np.zeros(len(fins))
+    return draw_shifts_v(seed, "trim_inputs", fins, vt_sigma_fin_v)
+
+
+def line_impedance_ohm(cap_scale):
+    return LINE_IMPEDANCE_OHM / math.sqrt(cap_scale)
+
+
+def line_deck(corner, netlist_text, waves):
+    """The TX clock driver into line2mm and the receiver without mismatch, with the current
+    into the RX pad, so the far end can be replayed as a source behind the line impedance."""
     vdd = corner.vdd_v
-    body = deck_head(corner, "slicer clock spacing", cells_path)
-    body += ["* CLOCK",
-             f"vclock clock_source 0 pulse(0 {vdd} {CLOCK_FALL_S:.4e} {CLOCK_EDGE_S:.4e} "
-             f"{CLOCK_EDGE_S:.4e} {PERIOD_S / 2 - CLOCK_EDGE_S:.4e} {PERIOD_S:.4e})",
-             f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}",
-             f"vslicer_ref slicer_ref 0 {0.25 * vdd:.4f}"]
+    stop_s = LINE_RUN_PERIODS * PERIOD_S
+    cells = {"clock_rx": "clock_rx", "clock_spine": "clock_spine"}
+    stage, ports = trim_input_stage(netlist_text)
+    body = [f"* Stolvo offset: forwarded clock line",
+            f".include {corner.header}",
+            f".include {corner.netlist}",
+            f".include {ROOT / 'benches' / 'channel_lines.sp'}",
+            f"vvdd vdd 0 {vdd}",
+            "vvss vss 0 0",
+            "* TX CLOCK",
+            f"vck8 ck8 0 pulse(0 {vdd} {CLOCK_FALL_S:.4e} {CLOCK_EDGE_S:.4e} {CLOCK_EDGE_S:.4e} "
+            f"{PERIOD_S / 2 - CLOCK_EDGE_S:.4e} {PERIOD_S:.4e})",
+            "xpin1 vss vdd ck8 pin_b INVx2_ASAP7_75t_R",
+            "xpin2 vss vdd pin_b pin INVx4_ASAP7_75t_R",
+            wire("pin_b", "pin_b", "0.15f"), wire("pin", "pin", "0.15f"),
+            "xpre pin up dn vdd vss predriver",
+            "xdrv up dn txclk_pad vdd vss driver_nn",
+            wire("up", "up", "0.15f"), wire("dn", "dn", "0.15f"), wire("txclk_pad", "txclk_pad", "5f"),
+            "cpad_tx txclk_pad vss {120f*cap_scale}",
+            "* LINE",
+            "xline txclk_pad line_end line2mm",
+            "vsense line_end pad_nominal 0",
+            "* RECEIVER"]
+    body += receiver_lines("nominal", cells, netlist_text, trim_load_shifts_v(netlist_text, None, 0.0))
+    body += trim_input_lines(stage, ports, "ckb_nominal", "trim_nominal", np.zeros(len(stage)))
+    rx_nodes = internal_nodes(flat_subckt_lines(netlist_text, "clock_rx"))
+    probes = ["i(vsense)"] + receiver_state_probes("nominal", rx_nodes)
+    body += [".options klu", *sources.save_lines(probes),
+             f".tran 0.5p {stop_s:.4e} 0 1p uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {waves} " + " ".join(probes),
+             ".endc", ".end"]
+    return "\n".join(body) + "\n", probes, stop_s
+
+
+def internal_nodes(lines):
+    """Nodes of a flat subcircuit that are not its ports, in order of first use."""
+    ports = {port.lower() for port in lines[0].split()[2:]} | GLOBAL_NODES
+    nodes = [node for line in lines[1:-1] for node in instance_parts(line)[1] if node.lower() not in ports]
+    return list(dict.fromkeys(nodes))
+
+
+def receiver_state_probes(tag, rx_nodes):
+    return [f"v(pad_{tag})", f"v(ckr_{tag})"] + [f"v(xrx_{tag}.{node})" for node in rx_nodes]
+
+
+def settle_deck(corner, cells_path, seeds, rx_nodes, replay, start_levels_v, waves):
+    """Every seed's clock_rx, and one without mismatch, each from its own pad behind the line
+    impedance for SETTLE_PERIODS, all starting from the state of the line run."""
+    stop_s = SETTLE_PERIODS * PERIOD_S
+    body = deck_head(corner, "clock_rx settling", cells_path) + replay_source("line", "line_source", *replay)
     probes = []
     for seed in (None,) + tuple(seeds):
         tag = "nominal" if seed is None else f"s{seed:02d}"
-        buffer = "clock_buf" if seed is None else copy_name("clock_buf", seed, "clock_buf")
-        slicer = {slicer: "slicer" if seed is None else copy_name("slicer", seed, f"slicer_{slicer}")
-                  for slicer in SLICERS}
-        body += [f"* CLOCK BUFFER {tag.upper()}",
-                 f"xdrive1_{tag} clock_source drive_{tag} vdd vss offset_bench_inverter fin_n=2 fin_p=3",
-                 f"xdrive2_{tag} drive_{tag} ckt_{tag} vdd vss offset_bench_inverter fin_n=6 fin_p=6",
-                 wire(f"drive_{tag}", f"drive_{tag}", "0.15f"), wire(f"ckt_{tag}", f"ckt_{tag}", "0.15f"),
-                 f"xbuf_{tag} ckt_{tag} ckp_{tag} ckn_{tag} vdd vss {buffer}",
+        rx = "clock_rx" if seed is None else copy_name("clock_rx", seed, "clock_rx")
+        body += [f"rline_{tag} line_source pad_{tag} {line_impedance_ohm(corner.cap_scale):.4f}",
+                 f"cpad_{tag} pad_{tag} vss {{120f*cap_scale}}",
+                 f"xrx_{tag} pad_{tag} ckr_{tag} vdd vss {rx}",
+                 wire(f"ckr_{tag}", f"ckr_{tag}", "2f"),
+                 initial_conditions(receiver_state_probes(tag, rx_nodes), start_levels_v)]
+        probes += receiver_state_probes(tag, rx_nodes)
+    body += [".options klu", *sources.save_lines(probes),
+             f".tran {SPACING_STEP_S:.4e} {stop_s:.4e} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {waves} " + " ".join(probes),
+             ".endc", ".end"]
+    return "\n".join(body) + "\n", probes, stop_s
+
+
+def initial_conditions(probes, levels_v):
+    """An .ic card of the nodes of the probes, each at the level of its own probe name
+    without the copy's tag."""
+    return ".ic " + " ".join(f"{probe}={levels_v[untagged(probe)]:.6f}" for probe in probes)
+
+
+def copy_tag(seed):
+    return "nominal" if seed is None else f"s{seed:02d}"
+
+
+def untagged(probe):
+    """v(pad_s01) and v(xrx_s01.amp) become v(pad) and v(xrx.amp)."""
+    return re.sub(r"^v\((pad|ckr|xrx)_(nominal|s\d\d)\b", r"v(\1", probe)
+
+
+def tagged(probe, tag):
+    """v(pad) and v(xrx.amp) become v(pad_s01) and v(xrx_s01.amp) for the tag s01."""
+    return re.sub(r"^v\((pad|ckr|xrx)\b", rf"v(\1_{tag}", probe)
+
+
+def replay_source(name, node, times_s, values_v):
+    """A source that repeats one period from time zero.
+
+    A PWL source would put a breakpoint at every point, and ngspice takes a tenth of the
+    breakpoint spacing as its step after each, so the period is a table of a behavioural
+    source instead."""
+    points = [f"{time_s:.5e}, {value_v:.6f}," for time_s, value_v in zip(times_s, values_v)]
+    points[-1] = points[-1].rstrip(",")
+    return sources.folded_lines([f"b{name}", node, "0", f"v=pwl(time-{PERIOD_S:.5e}*floor(time/{PERIOD_S:.5e}),",
+                                 *points, ")"], 100)
+
+
+def spacing_deck(corner, netlist_text, cells_paths, seeds, vt_sigma_fin_v, replay, presets_v, waves):
+    """Every seed's RX clock path, and one without mismatch, each from its own pad behind the
+    line impedance, with clock_rx, the loaded spine, delay_trim at SPACING_TRIM_CODE and
+    clock_buf loaded by its own slicers and the four divider latches that ckp and ckn clock."""
+    vdd = corner.vdd_v
+    body = deck_head(corner, "slicer clock spacing", cells_paths[0])
+    body.insert(4, f".include {cells_paths[1]}")
+    body += ["* FAR END OF THE CLOCK LINE"]
+    body += replay_source("line", "line_source", *replay)
+    body += [f"vslicer_in slicer_in 0 {0.3 * vdd:.4f}",
+             f"vslicer_ref slicer_ref 0 {0.25 * vdd:.4f}"]
+    codes = " ".join("vdd" if step < SPACING_TRIM_CODE else "vss" for step in range(TRIM_CODES))
+    probes = []
+    for seed in (None,) + tuple(seeds):
+        tag = "nominal" if seed is None else f"s{seed:02d}"
+        roles = {**CLOCK_PATH_ROLES, "clock_buf": "clock_buf", "slicer_a": "slicer", "slicer_b": "slicer"}
+        cells = {role: cell if seed is None else copy_name(cell, seed, role) for role, cell in roles.items()}
+        body += [f"* RX CLOCK PATH {tag.upper()}",
+                 f"rline_{tag} line_source pad_{tag} {line_impedance_ohm(corner.cap_scale):.4f}"]
+        body += receiver_lines(tag, cells, netlist_text, trim_load_shifts_v(netlist_text, seed, vt_sigma_fin_v))
+        body += [f"xtrim_{tag} ckb_{tag} {codes} ckt_{tag} vdd vss {cells['delay_trim']}",
+                 wire(f"ckt_{tag}", f"ckt_{tag}", "0.15f"),
+                 f"xbuf_{tag} ckt_{tag} ckp_{tag} ckn_{tag} vdd vss {cells['clock_buf']}",
                  wire(f"ckp_{tag}", f"ckp_{tag}", "3f"), wire(f"ckn_{tag}", f"ckn_{tag}", "3f"),
-                 f"xsla_{tag} ckp_{tag} slicer_in slicer_ref qa_{tag} qab_{tag} vdd vss {slicer['a']}",
-                 f"xslb_{tag} ckn_{tag} slicer_in slicer_ref qb_{tag} qbb_{tag} vdd vss {slicer['b']}"]
+                 f"xsla_{tag} ckp_{tag} slicer_in slicer_ref qa_{tag} qab_{tag} vdd vss {cells['slicer_a']}",
+                 f"xslb_{tag} ckn_{tag} slicer_in slicer_ref qb_{tag} qbb_{tag} vdd vss {cells['slicer_b']}"]
         # the latches of clkdiv_rx that ckp and ckn clock, as the divider connects them
         for name, clock, clock_bar in (("sync_master", "ckn", "ckp"), ("sync_slave", "ckp", "ckn"),
                                        ("master4", "ckn", "ckp"), ("slave4", "ckp", "ckn")):
@@ -272,18 +491,17 @@ def spacing_deck(corner, cells_path, seeds, waves):
                         f"{name}_qb_{tag} vdd vss clkdiv_rx_latch")
         for node in ("qa", "qab", "qb", "qbb"):
             body.append(wire(f"{node}_{tag}", f"{node}_{tag}", "0.15f"))
-        body.append(clock_low_state(tag, vdd))
-        probes += [f"v(ckp_{tag})", f"v(ckn_{tag})"]
-    stop_s = CLOCK_FALL_S + SPACING_PERIODS * PERIOD_S
-    # The operating point of this deck takes gmin stepping and up to a minute at ss_cold, so
-    # the run starts from the clock path's state with its input low, and the edges are taken
-    # after the first period.
-    body += [".options klu",
-             f".tran {SPACING_STEP_S:.4e} {stop_s:.4e} uic",
+        body.append(".ic " + " ".join(f"{probe}={level_v:.6f}" for probe, level_v in presets_v[seed].items()))
+        probes += [f"v(ckb_{tag})", f"v(ckp_{tag})", f"v(ckn_{tag})"]
+    # The operating point of the slicers and latches takes gmin stepping, so the run starts
+    # with every node at zero but the pads and the nodes of clock_rx, which start where the
+    # settling run left them. Edges are taken once the path has flushed.
+    body += [".options klu", *sources.save_lines(probes),
+             f".tran {SPACING_STEP_S:.4e} {SPACING_STOP_S:.4e} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {waves} " + " ".join(probes),
              ".endc", ".end"]
-    return "\n".join(body) + "\n", probes, stop_s
+    return "\n".join(body) + "\n", probes
 
 
 def code_bits(code):
@@ -433,15 +651,6 @@ def ladder_taps(values, tag):
     return {tree: taps_v + drops_v[tree] for tree in SLICERS}, drops_v
 
 
-def settled_crossings_s(time_s, voltage_v, level_v, after_s, count):
-    crossings = measure.crossing_times(time_s, voltage_v, level_v, "rise")
-    crossings = crossings[crossings > after_s]
-    if crossings.size < count:
-        raise OffsetError(f"{crossings.size} rising crossings after {after_s * 1e12:.0f} ps, "
-                          f"{count} expected")
-    return crossings[:count]
-
-
 def clock_shifts_s(nominal_s, sample_s):
     """Mean shift of a sample's clock edges from the nominal ones, edge by edge."""
     nominal_s, sample_s = np.asarray(nominal_s), np.asarray(sample_s)
@@ -452,6 +661,65 @@ def clock_shifts_s(nominal_s, sample_s):
         raise OffsetError(f"a clock edge moved {np.abs(shifts_s).max() * 1e12:.1f} ps, "
                           "so the edges cannot be paired")
     return float(np.mean(shifts_s))
+
+
+def crossings_s(time_s, voltage_v, level_v, edge):
+    try:
+        return measure.crossing_times(time_s, voltage_v, level_v, edge)
+    except measure.MeasurementError as error:
+        raise OffsetError(str(error)) from None
+
+
+def last_pair_s(first_s, second_s, name):
+    """The last crossing of first_s that a crossing of second_s follows, and that one."""
+    paired = [value for value in first_s if np.any(second_s > value)]
+    if not paired:
+        raise OffsetError(f"no {name} in the run")
+    return paired[-1], float(second_s[second_s > paired[-1]][0])
+
+
+def spacing_edges_s(time_s, ckp_v, ckn_v, level_v):
+    """The last ckp rise of the run that a ckn rise follows, and that ckn rise.
+
+    The run starts from a state that sends stray edges down the path, so the last edges
+    are the settled ones."""
+    ckp_rise_s, ckn_rise_s = last_pair_s(crossings_s(time_s, ckp_v, level_v, "rise"),
+                                         crossings_s(time_s, ckn_v, level_v, "rise"), "ckp rise before a ckn rise")
+    if abs(ckn_rise_s - ckp_rise_s - UI_S) > UI_S / 2:
+        raise OffsetError(f"ckn rises {(ckn_rise_s - ckp_rise_s) * 1e12:.1f} ps after ckp, "
+                          "so the edges cannot be paired")
+    return ckp_rise_s, ckn_rise_s
+
+
+def high_time_s(time_s, voltage_v, level_v):
+    """Fall less rise of the last complete high phase of the run."""
+    rises_s = crossings_s(time_s, voltage_v, level_v, "rise")
+    falls_s = crossings_s(time_s, voltage_v, level_v, "fall")
+    complete_s = falls_s[falls_s > rises_s[0]]
+    if complete_s.size == 0:
+        raise OffsetError("no complete high phase in the run")
+    return float(complete_s[-1] - rises_s[rises_s < complete_s[-1]][-1])
+
+
+def worst_signed(values):
+    """The value of the largest magnitude, the first one on a tie."""
+    values = list(values)
+    if not values:
+        raise OffsetError("no values to compare")
+    if not all(math.isfinite(value) for value in values):
+        raise OffsetError("a value to compare is not finite")
+    return max(values, key=abs)
+
+
+def replay_period(time_s, pad_v, current_a, impedance_ohm, start_s, step_s):
+    """One period of the source behind the line impedance that gives the recorded far end,
+    on an even grid from start_s, the last point equal to the first."""
+    if start_s < time_s[0] or start_s + PERIOD_S > time_s[-1]:
+        raise OffsetError(f"the line run does not hold the period from {start_s * 1e12:.1f} ps")
+    count = round(PERIOD_S / step_s)
+    offsets_s = np.arange(count) * (PERIOD_S / count)
+    source_v = np.interp(start_s + offsets_s, time_s, pad_v + impedance_ohm * current_a)
+    return np.append(offsets_s, PERIOD_S), np.append(source_v, source_v[0])
 
 
 # SAMPLE OF THE LINK
@@ -501,13 +769,6 @@ def worst_residual(residuals_v):
     return key[0], key[1], residuals_v[key]
 
 
-def slicer_spacing_s(corner_data, trim_code, clock_shift_s):
-    """ckn instant less ckp instant less one UI at a trim code, with a sample's clock shifts."""
-    trim = corner_data["trim"]
-    return (trim["ckn_delay_s"][trim_code] - trim["ckp_delay_s"][trim_code]
-            + clock_shift_s["b"] - clock_shift_s["a"])
-
-
 @dataclass
 class Sample:
     seed: int
@@ -518,7 +779,6 @@ class Sample:
     codes: dict | None = None
     exact: set | None = None
     residual_v: dict | None = None
-    spacing_s: float | None = None
     run_us: float = 0.0
 
 
@@ -605,7 +865,6 @@ def finish_sample(corner_data, sample, result, centres):
         level_v = sample.taps_v[slicer][codes[f"ref_{slicer}"]]
         sample.residual_v[slicer] = level_v + sample.offset_v[slicer] - centres(slicer, codes["trim"])
     sample.exact = set()
-    sample.spacing_s = slicer_spacing_s(corner_data, codes["trim"], sample.clock_shift_s)
     return sample
 
 
@@ -679,25 +938,97 @@ def measure_taps(corner, run_dir, cells_path, seeds):
     return taps, drops
 
 
-def measure_clock_shifts(corner, run_dir, cells_path, seeds):
-    """Shift of each seed's ckp and ckn edges from those of the buffer without mismatch."""
-    waves_path = Path(run_dir) / "spacing_waves.txt"
+def measure_line(corner, run_dir, netlist_text):
+    """One period of the source that replays the far end of the clock line, and the pad and
+    clock_rx levels where that period starts, a quarter period after a pad fall, where the
+    pad is flat."""
+    waves_path = Path(run_dir) / "line_waves.txt"
     waves_path.unlink(missing_ok=True)
-    text, probes, stop_s = spacing_deck(corner, cells_path, seeds, waves_path.name)
-    run_ngspice(write_deck(run_dir, "spacing", text))
+    text, probes, stop_s = line_deck(corner, netlist_text, waves_path.name)
+    run_ngspice(write_deck(run_dir, "line", text))
     waves = measure.read_wrdata(waves_path, probes)
     if waves["time"][-1] < stop_s - 1e-13:
+        raise OffsetError(f"the line run stopped at {waves['time'][-1] * 1e12:.1f} ps")
+    time_s, pad_v = waves["time"], waves["v(pad_nominal)"]
+    level_v = 0.5 * (pad_v[time_s > stop_s - 2 * PERIOD_S].max() + pad_v[time_s > stop_s - 2 * PERIOD_S].min())
+    falls_s = crossings_s(time_s, pad_v, level_v, "fall")
+    start_s = falls_s[falls_s < stop_s - 1.25 * PERIOD_S][-1] + PERIOD_S / 4
+    replay = replay_period(time_s, pad_v, waves["i(vsense)"], line_impedance_ohm(corner.cap_scale),
+                           start_s, SPACING_STEP_S / 4)
+    levels_v = {untagged(probe): float(np.interp(start_s, time_s, waves[probe])) for probe in probes[1:]}
+    return replay, levels_v
+
+
+def measure_settled_states(corner, run_dir, netlist_text, cells_path, seeds, replay, start_levels_v):
+    """Levels of the pad and every node of each copy's clock_rx after SETTLE_PERIODS, at the
+    phase where the replayed period starts.
+
+    The input of clock_rx settles through its feedback resistor over nanoseconds, and a
+    copy that starts off its own level moves the high time for the whole spacing run, so
+    each copy settles first and a bias still moving fails the bench."""
+    rx_nodes = internal_nodes(flat_subckt_lines(netlist_text, "clock_rx"))
+    waves_path = Path(run_dir) / "settle_waves.txt"
+    waves_path.unlink(missing_ok=True)
+    text, probes, stop_s = settle_deck(corner, cells_path, seeds, rx_nodes, replay, start_levels_v,
+                                       waves_path.name)
+    run_ngspice(write_deck(run_dir, "settle", text))
+    waves = measure.read_wrdata(waves_path, probes)
+    time_s = waves["time"]
+    if time_s[-1] < stop_s - 1e-13:
+        raise OffsetError(f"the settling run stopped at {time_s[-1] * 1e12:.1f} ps")
+    states = {}
+    for seed in (None,) + tuple(seeds):
+        tag = "nominal" if seed is None else f"s{seed:02d}"
+        states[seed] = {untagged(probe): float(waves[probe][-1]) for probe in receiver_state_probes(tag, rx_nodes)}
+        bias = waves[f"v(xrx_{tag}.{RX_INPUT_NODE})"]
+        moved_v = bias[-1] - np.interp(stop_s - PERIOD_S, time_s, bias)
+        if abs(moved_v) > SETTLED_BIAS_V:
+            raise OffsetError(f"the clock_rx input of copy {tag} still moved {moved_v * 1e3:.2f} mV "
+                              "in the last period of the settling run")
+    return states
+
+
+def measure_clock_spacing(corner, run_dir, netlist_text, cells_paths, seeds, vt_sigma_fin_v):
+    """Spacing, shared part and ckp and ckn shifts of every seed's RX clock path.
+
+    The shared part is the shift of the high time at the spine's tap, which delay_trim and
+    clock_buf pass on to the spacing edge for edge."""
+    replay, line_levels_v = measure_line(corner, run_dir, netlist_text)
+    states = measure_settled_states(corner, run_dir, netlist_text, cells_paths[1], seeds, replay, line_levels_v)
+    presets_v = {seed: {tagged(probe, copy_tag(seed)): level_v for probe, level_v in states[seed].items()}
+                 for seed in states}
+    waves_path = Path(run_dir) / "spacing_waves.txt"
+    waves_path.unlink(missing_ok=True)
+    text, probes = spacing_deck(corner, netlist_text, cells_paths, seeds, vt_sigma_fin_v, replay, presets_v,
+                                waves_path.name)
+    run_ngspice(write_deck(run_dir, "spacing", text))
+    waves = measure.read_wrdata(waves_path, probes)
+    if waves["time"][-1] < SPACING_STOP_S - 1e-13:
         raise OffsetError(f"the spacing run stopped at {waves['time'][-1] * 1e12:.1f} ps")
-    after_s = CLOCK_FALL_S + SPACING_SETTLED_PERIODS * PERIOD_S
-    count = SPACING_PERIODS - SPACING_SETTLED_PERIODS
-    level_v = corner.vdd_v / 2
+    return clock_figures(waves, seeds, corner.vdd_v / 2)
 
-    def edges(tag, node):
-        return settled_crossings_s(waves["time"], waves[f"v({node}_{tag})"], level_v, after_s, count)
 
-    nominal = {"a": edges("nominal", "ckp"), "b": edges("nominal", "ckn")}
-    return {seed: {slicer: clock_shifts_s(nominal[slicer], edges(f"s{seed:02d}", node))
-                   for slicer, node in zip(SLICERS, ("ckp", "ckn"))} for seed in seeds}
+def clock_figures(waves, seeds, level_v):
+    """Spacing, shared part and ckp and ckn shifts of every seed, and the spacing without
+    mismatch, from the ckb, ckp and ckn waves of each copy."""
+    time_s = waves["time"]
+
+    def path(tag):
+        ckp_rise_s, ckn_rise_s = spacing_edges_s(time_s, waves[f"v(ckp_{tag})"], waves[f"v(ckn_{tag})"], level_v)
+        return {"spacing": ckn_rise_s - ckp_rise_s - UI_S, "ckp": ckp_rise_s, "ckn": ckn_rise_s,
+                "high": high_time_s(time_s, waves[f"v(ckb_{tag})"], level_v)}
+
+    nominal = path("nominal")
+    if nominal["ckp"] < SPACING_FLUSH_S:
+        raise OffsetError(f"the last ckp rise with a ckn rise after it comes at {nominal['ckp'] * 1e12:.1f} ps, "
+                          f"before the path has flushed at {SPACING_FLUSH_S * 1e12:.0f} ps")
+    results = {}
+    for seed in seeds:
+        sample = path(f"s{seed:02d}")
+        results[seed] = {"spacing_s": sample["spacing"], "shared_s": sample["high"] - nominal["high"],
+                         "clock_shift_s": {slicer: clock_shifts_s([nominal[node]], [sample[node]])
+                                           for slicer, node in zip(SLICERS, ("ckp", "ckn"))}}
+    return results, nominal
 
 
 def measure_offsets(corner, run_dir, cells_path, seeds, reference_v):
@@ -769,25 +1100,30 @@ def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
     corner_data = load_corner(corner.name, cases_folder)
     check_corner_data(corner, corner_data)
     netlist_text = Path(corner.netlist).read_text()
-    cells_text, _ = mismatched_cells(netlist_text, seeds, vt_sigma_fin_v)
     cells_path = run_dir / "mismatch_cells.sp"
-    cells_path.write_text(cells_text)
+    cells_path.write_text(mismatched_cells(netlist_text, seeds, vt_sigma_fin_v)[0])
+    path_cells_path = run_dir / "mismatch_clock_path.sp"
+    path_cells_path.write_text(mismatched_cells(netlist_text, seeds, vt_sigma_fin_v, CLOCK_PATH_ROLES)[0])
 
     model = LinkModel.from_corner_data(corner_data)
     reference_v = threshold_reference_v(model)
     cpu_marks = [cpu_s()]
     taps, drops = measure_taps(corner, run_dir, cells_path, seeds)
     cpu_marks.append(cpu_s())
-    shifts = measure_clock_shifts(corner, run_dir, cells_path, seeds)
+    clock, nominal_path = measure_clock_spacing(corner, run_dir, netlist_text, (cells_path, path_cells_path),
+                                                     seeds, vt_sigma_fin_v)
     cpu_marks.append(cpu_s())
     offsets = measure_offsets(corner, run_dir, cells_path, seeds, reference_v)
     cpu_marks.append(cpu_s())
 
-    samples = [Sample(seed=seed, offset_v=offsets[seed], taps_v=taps[seed], clock_shift_s=shifts[seed],
+    samples = [Sample(seed=seed, offset_v=offsets[seed], taps_v=taps[seed], clock_shift_s=clock[seed]["clock_shift_s"],
                       tree_drop_v=drops[seed]) for seed in seeds]
     samples = train_samples(corner_data, samples, run_dir / "training", run_dir / "sim_build")
     cpu_marks.append(cpu_s())
     checks = {"reference_v": reference_v,
+              "spacing_s": {seed: clock[seed]["spacing_s"] for seed in seeds},
+              "shared_s": {seed: clock[seed]["shared_s"] for seed in seeds},
+              "nominal_path": nominal_path,
               "cpu_parts_s": dict(zip(("taps", "spacing", "thresholds", "training"), np.diff(cpu_marks))),
               "nominal_tap_error_v": float(np.max(np.abs(taps[None]["a"] - corner_data["reference"]["ref_a_v"])))}
     return samples, checks
@@ -797,6 +1133,12 @@ def report(samples, vt_sigma_fin_v, checks, cpu_total_s):
     lines = [f"note: seeds {', '.join(str(sample.seed) for sample in samples)}; delvtrand on every FinFET "
              f"of both slicers, the clock buffer and the reference ladder, sigma "
              f"{vt_sigma_fin_v * 1e3:.1f} mV / sqrt(nfin)",
+             "note: spacing run with delvtrand on every FinFET of clock_rx, clock_spine, the trim input "
+             f"stages on its other taps, delay_trim at code {SPACING_TRIM_CODE}, clock_buf and its slicers, "
+             "each path driven from its own pad by the replayed far end of line2mm",
+             f"note: spacing edges at ckp {checks['nominal_path']['ckp'] * 1e12:.1f} ps and ckn "
+             f"{checks['nominal_path']['ckn'] * 1e12:.1f} ps, ckb high for {checks['nominal_path']['high'] * 1e12:.2f} ps "
+             "without mismatch",
              f"note: offsets measured against a reference at {checks['reference_v'] * 1e3:.1f} mV",
              f"note: the ladder without mismatch is within {checks['nominal_tap_error_v'] * 1e3:.2f} mV "
              "of the block run's reference table"]
@@ -805,7 +1147,8 @@ def report(samples, vt_sigma_fin_v, checks, cpu_total_s):
             f"note: seed {sample.seed}: offset a {sample.offset_v['a'] * 1e3:+.2f} mV, "
             f"b {sample.offset_v['b'] * 1e3:+.2f} mV; ref_a code 32 {sample.taps_v['a'][32] * 1e3:.2f} mV, "
             f"ref_b {sample.taps_v['b'][32] * 1e3:.2f} mV; ckp {sample.clock_shift_s['a'] * 1e12:+.2f} ps, "
-            f"ckn {sample.clock_shift_s['b'] * 1e12:+.2f} ps; trim {sample.codes['trim']}, "
+            f"ckn {sample.clock_shift_s['b'] * 1e12:+.2f} ps; spacing {checks['spacing_s'][sample.seed] * 1e12:+.2f} ps, "
+            f"shared {checks['shared_s'][sample.seed] * 1e12:+.2f} ps; trim {sample.codes['trim']}, "
             f"ref_a {sample.codes['ref_a']}, ref_b {sample.codes['ref_b']}; residual a "
             f"{sample.residual_v['a'] * 1e3:+.2f} mV, b {sample.residual_v['b'] * 1e3:+.2f} mV"
             f"{'; own eye for ' + ' and '.join(sorted(sample.exact)) if sample.exact else ''}")
@@ -813,7 +1156,7 @@ def report(samples, vt_sigma_fin_v, checks, cpu_total_s):
     seed, slicer, worst_v = worst_residual(residuals)
     offsets = {(sample.seed, slicer): sample.offset_v[slicer] for sample in samples for slicer in SLICERS}
     _, _, largest_offset_v = worst_residual(offsets)
-    spacings_s = [sample.spacing_s for sample in samples]
+    spacings_s = list(checks["spacing_s"].values())
     lines.append(f"note: worst residual on slicer {slicer} of seed {seed}")
     figures = {
         "worst_mv": abs(worst_v) * 1e3,
@@ -821,8 +1164,12 @@ def report(samples, vt_sigma_fin_v, checks, cpu_total_s):
         "offset_largest_mv": abs(largest_offset_v) * 1e3,
         "offset_sigma_mv": float(np.std(list(offsets.values()))) * 1e3,
         "tree_drop_max_uv": max(abs(value) for sample in samples for value in sample.tree_drop_v.values()) * 1e6,
+        "spacing_worst_ps": worst_signed(spacings_s) * 1e12,
         "spacing_min_ps": min(spacings_s) * 1e12,
         "spacing_max_ps": max(spacings_s) * 1e12,
+        "spacing_samples": len(spacings_s),
+        "spacing_shared_worst_ps": worst_signed(checks["shared_s"].values()) * 1e12,
+        "spacing_nominal_ps": checks["nominal_path"]["spacing"] * 1e12,
         **{f"cpu_s_{part}": value for part, value in checks["cpu_parts_s"].items()},
         "cpu_s": cpu_total_s,
     }

@@ -1,3 +1,4 @@
+import math
 import sys
 
 import numpy as np
@@ -68,6 +69,38 @@ def test_mismatched_copy_needs_one_shift_per_finfet():
 def test_a_subcircuit_with_instances_is_refused():
     with pytest.raises(OffsetError):
         offset.finfet_lines(offset.subckt_lines(SUBCKT, "other"))
+
+
+def test_flattening_gives_each_inner_device_its_own_name_and_nodes():
+    text = SUBCKT + ".subckt both a b c vdd vss\nXone a b out1 vdd vss pair\nXtwo a c out2 vdd vss pair\n.ends both\n"
+    lines = offset.flat_subckt_lines(text, "both")
+    assert [line.split()[:5] for line in lines[1:-1]] == [
+        ["NXone_inp", "out1", "a", "Xone_tail", "vdd"], ["NXone_ref", "out1", "b", "Xone_tail", "vdd"],
+        ["CXone_w_out", "out1", "vss", "{0.15f*cap_scale*wire_scale}"],
+        ["NXtwo_inp", "out2", "a", "Xtwo_tail", "vdd"], ["NXtwo_ref", "out2", "c", "Xtwo_tail", "vdd"],
+        ["CXtwo_w_out", "out2", "vss", "{0.15f*cap_scale*wire_scale}"]]
+    assert [offset.device_fins(lines[k]) for k in offset.finfet_lines(lines)] == [4, 1, 4, 1]
+
+
+@pytest.mark.parametrize("instance", ["Xone a b pair", "Xone a b c d e f pair", "Xone a b c d e pair w=1"])
+def test_flattening_a_wrong_instance_fails(instance):
+    with pytest.raises(OffsetError):
+        offset.flat_subckt_lines(SUBCKT + f".subckt both a b c d e\n{instance}\n.ends both\n", "both")
+
+
+def test_trim_input_stage_is_every_device_on_the_input():
+    text = (".subckt delay_trim in t0 out vdd vss\n"
+            "Npass a0 vdd in vss nmos_slvt l=20n nfin=4\n"
+            "Ninv b0 in vdd vdd pmos_slvt l=20n nfin=6\n"
+            "Nnext a1 a0 vss vss nmos_slvt l=20n nfin=6\n"
+            ".ends delay_trim\n")
+    stage, ports = offset.trim_input_stage(text)
+    assert [line.split()[0] for line in stage] == ["Npass", "Ninv"]
+    lines = offset.trim_input_lines(stage, ports, "spine3_s01", "load3_s01", [0.01, -0.02])
+    assert lines[0].split()[:5] == ["Nload3_s01_pass", "load3_s01_a0", "vdd", "spine3_s01", "vss"]
+    assert lines[1].endswith("delvtrand=-2.000000e-02")
+    with pytest.raises(OffsetError):
+        offset.trim_input_lines(stage, ports, "spine3_s01", "load3_s01", [0.01])
 
 
 @pytest.mark.parametrize("text", [SUBCKT.replace(".ends pair\n", ""), SUBCKT + SUBCKT, "* none\n"])
@@ -207,13 +240,122 @@ def test_unpaired_clock_edges_fail(sample):
         offset.clock_shifts_s(np.array([100e-12, 225e-12, 350e-12]), sample)
 
 
-def test_settled_crossings_skip_the_start():
-    time_s = np.linspace(0, 1e-9, 4001)
-    voltage_v = 0.35 + 0.35 * np.sin(2 * np.pi * 8e9 * time_s)
-    crossings = offset.settled_crossings_s(time_s, voltage_v, 0.35, 0.3e-9, 3)
-    assert crossings == pytest.approx([0.375e-9, 0.5e-9, 0.625e-9], abs=0.3e-12)
+# CLOCK SPACING
+
+TIME_S = np.arange(0, 500e-12, 0.25e-12)
+
+
+def square_v(rise_s, high_s, edge_s=4e-12, period_s=125e-12):
+    """A 0.7 V clock of trapezoid edges, rising through 0.35 V at rise_s and every period after."""
+    phase_s = np.mod(TIME_S - rise_s + edge_s / 2, period_s)
+    rising = np.clip(phase_s / edge_s, 0, 1)
+    falling = np.clip((phase_s - high_s) / edge_s, 0, 1)
+    return 0.7 * (rising - falling)
+
+
+def test_spacing_edges_are_the_last_settled_pair():
+    # ckp rises at 100, 225, 350 and 475 ps; ckn rises 65.5 ps after each and falls 10 ps later,
+    # so a factor of 2, the wrong ckn edge or swapped clocks would show
+    ckp_v = square_v(100e-12, 62.5e-12)
+    ckn_v = square_v(165.5e-12, 10e-12)
+    ckp_rise_s, ckn_rise_s = offset.spacing_edges_s(TIME_S, ckp_v, ckn_v, 0.35)
+    assert ckp_rise_s == pytest.approx(350e-12, abs=0.05e-12)
+    assert ckn_rise_s - ckp_rise_s - offset.UI_S == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_early_ckn_gives_a_negative_spacing():
+    ckp_rise_s, ckn_rise_s = offset.spacing_edges_s(TIME_S, square_v(100e-12, 62.5e-12), square_v(160e-12, 62.5e-12),
+                                                    0.35)
+    assert ckn_rise_s - ckp_rise_s - offset.UI_S == pytest.approx(-2.5e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("ckn_v", [np.zeros(TIME_S.size), square_v(110e-12, 62.5e-12), np.full(TIME_S.size, np.nan)])
+def test_spacing_without_a_paired_ckn_rise_fails(ckn_v):
     with pytest.raises(OffsetError):
-        offset.settled_crossings_s(time_s, voltage_v, 0.35, 0.3e-9, 7)
+        offset.spacing_edges_s(TIME_S, square_v(100e-12, 62.5e-12), ckn_v, 0.35)
+
+
+def test_high_time_of_the_last_complete_phase():
+    assert offset.high_time_s(TIME_S, square_v(50e-12, 61e-12), 0.35) == pytest.approx(61e-12, abs=0.05e-12)
+    assert offset.high_time_s(TIME_S, 0.7 - square_v(50e-12, 61e-12), 0.35) == pytest.approx(64e-12, abs=0.05e-12)
+    with pytest.raises(OffsetError):
+        offset.high_time_s(TIME_S, np.zeros(TIME_S.size), 0.35)
+
+
+def clock_waves(tags):
+    """ckb, ckp and ckn of copies given as (ckb high time, ckp rise, ckn rise less ckp rise)."""
+    waves = {"time": TIME_S}
+    for tag, (high_s, ckp_s, gap_s) in tags.items():
+        waves[f"v(ckb_{tag})"] = square_v(40e-12, high_s)
+        waves[f"v(ckp_{tag})"] = square_v(ckp_s, 62.5e-12)
+        waves[f"v(ckn_{tag})"] = square_v(ckp_s + gap_s, 62.5e-12)
+    return waves
+
+
+def test_clock_figures_against_the_copy_without_mismatch():
+    waves = clock_waves({"nominal": (62.5e-12, 100e-12, 62.5e-12), "s01": (63.5e-12, 101e-12, 64e-12),
+                         "s02": (61.75e-12, 99e-12, 60e-12)})
+    results, nominal = offset.clock_figures(waves, (1, 2), 0.35)
+    assert nominal["spacing"] == pytest.approx(0, abs=0.05e-12)
+    assert nominal["high"] == pytest.approx(62.5e-12, abs=0.05e-12)
+    assert results[1]["spacing_s"] == pytest.approx(1.5e-12, abs=0.05e-12)
+    assert results[2]["spacing_s"] == pytest.approx(-2.5e-12, abs=0.05e-12)
+    assert results[1]["shared_s"] == pytest.approx(1e-12, abs=0.05e-12)
+    assert results[2]["shared_s"] == pytest.approx(-0.75e-12, abs=0.05e-12)
+    assert results[1]["clock_shift_s"] == pytest.approx({"a": 1e-12, "b": 2.5e-12}, abs=0.05e-12)
+    assert results[2]["clock_shift_s"] == pytest.approx({"a": -1e-12, "b": -3.5e-12}, abs=0.05e-12)
+
+
+def test_clock_figures_before_the_path_has_flushed_fail():
+    waves = clock_waves({"nominal": (62.5e-12, 100e-12, 62.5e-12), "s01": (62.5e-12, 100e-12, 62.5e-12)})
+    waves = {name: values[TIME_S < 300e-12] for name, values in waves.items()}
+    with pytest.raises(OffsetError):
+        offset.clock_figures(waves, (1,), 0.35)
+
+
+def test_states_move_between_copies_by_tag():
+    assert offset.untagged("v(xrx_s07.amp)") == "v(xrx.amp)"
+    assert offset.untagged("v(pad_nominal)") == "v(pad)"
+    assert offset.tagged("v(xrx.bias)", "s12") == "v(xrx_s12.bias)"
+    assert offset.tagged(offset.untagged("v(ckr_s03)"), "s04") == "v(ckr_s04)"
+
+
+def test_internal_nodes_leave_out_ports_and_ground():
+    lines = offset.subckt_lines(SUBCKT, "pair")
+    assert offset.internal_nodes(lines) == ["tail"]
+
+
+def test_clock_figures_of_a_missing_copy_fail():
+    waves = clock_waves({"nominal": (62.5e-12, 100e-12, 62.5e-12)})
+    with pytest.raises(KeyError):
+        offset.clock_figures(waves, (1,), 0.35)
+
+
+@pytest.mark.parametrize("values, worst", [([1.0, -3.0, 2.0], -3.0), ([-3.0, 3.5], 3.5), ([3.5, -3.0], 3.5),
+                                           ([2.0, -2.5], -2.5), ([-2.5, 2.0], -2.5), ([0.4], 0.4)])
+def test_worst_signed_is_the_largest_magnitude_in_either_order(values, worst):
+    assert offset.worst_signed(values) == worst
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf]])
+def test_worst_signed_of_nothing_or_garbage_fails(values):
+    with pytest.raises(OffsetError):
+        offset.worst_signed(values)
+
+
+def test_replay_period_adds_the_line_drop():
+    time_s = np.linspace(0, 500e-12, 2001)
+    pad_v = 0.2 + 0.1 * np.sin(2 * np.pi * 8e9 * time_s)
+    current_a = 1e-3 * np.cos(2 * np.pi * 8e9 * time_s)
+    times_s, source_v = offset.replay_period(time_s, pad_v, current_a, 50.0, 250e-12, 0.5e-12)
+    assert times_s[0] == 0 and times_s[-1] == pytest.approx(offset.PERIOD_S)
+    assert np.all(np.diff(times_s) > 0)
+    assert source_v[0] == source_v[-1]
+    # at 250 ps the pad is at 0.2 V and the current at +1 mA, so the source is 50 mV above
+    assert source_v[0] == pytest.approx(0.25, abs=1e-4)
+    assert source_v[125] == pytest.approx(0.2 + 0.1 * np.sin(2 * np.pi * 8e9 * 312.5e-12) + 0.05 * np.cos(2 * np.pi * 8e9 * 312.5e-12), abs=1e-4)
+    with pytest.raises(OffsetError):
+        offset.replay_period(time_s, pad_v, current_a, 50.0, 400e-12, 0.5e-12)
 
 
 # SAMPLE OF THE LINK
@@ -239,11 +381,6 @@ def test_sample_data_carries_its_taps_and_clock_shifts():
 def test_sample_data_needs_every_tap():
     with pytest.raises(OffsetError):
         offset.sample_corner_data(corner_data(), {"a": np.zeros(63), "b": np.zeros(64)}, {"a": 0, "b": 0})
-
-
-def test_spacing_adds_the_sample_clock_shifts():
-    spacing_s = offset.slicer_spacing_s(corner_data(), 10, {"a": 0.5e-12, "b": 2.0e-12})
-    assert spacing_s == pytest.approx(2.5e-12)
 
 
 class Taps:
