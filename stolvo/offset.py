@@ -961,7 +961,7 @@ def measure_line(corner, run_dir, netlist_text):
 
 def measure_settled_states(corner, run_dir, netlist_text, cells_path, seeds, replay, start_levels_v):
     """Levels of the pad and every node of each copy's clock_rx after SETTLE_PERIODS, at the
-    phase where the replayed period starts.
+    phase where the replayed period starts, and the shift of each seed's ckr high time.
 
     The input of clock_rx settles through its feedback resistor over nanoseconds, and a
     copy that starts off its own level moves the high time for the whole spacing run, so
@@ -976,7 +976,7 @@ def measure_settled_states(corner, run_dir, netlist_text, cells_path, seeds, rep
     time_s = waves["time"]
     if time_s[-1] < stop_s - 1e-13:
         raise OffsetError(f"the settling run stopped at {time_s[-1] * 1e12:.1f} ps")
-    states = {}
+    states, high_s = {}, {}
     for seed in (None,) + tuple(seeds):
         tag = "nominal" if seed is None else f"s{seed:02d}"
         states[seed] = {untagged(probe): float(waves[probe][-1]) for probe in receiver_state_probes(tag, rx_nodes)}
@@ -985,16 +985,19 @@ def measure_settled_states(corner, run_dir, netlist_text, cells_path, seeds, rep
         if abs(moved_v) > SETTLED_BIAS_V:
             raise OffsetError(f"the clock_rx input of copy {tag} still moved {moved_v * 1e3:.2f} mV "
                               "in the last period of the settling run")
-    return states
+        high_s[seed] = high_time_s(time_s, waves[f"v(ckr_{tag})"], corner.vdd_v / 2)
+    return states, {seed: high_s[seed] - high_s[None] for seed in seeds}
 
 
 def measure_clock_spacing(corner, run_dir, netlist_text, cells_paths, seeds, vt_sigma_fin_v):
-    """Spacing, shared part and ckp and ckn shifts of every seed's RX clock path.
+    """Spacing, shared part and ckp and ckn shifts of every seed's RX clock path, the path
+    without mismatch, and each seed's shift of the ckr high time from clock_rx alone.
 
     The shared part is the shift of the high time at the spine's tap, which delay_trim and
     clock_buf pass on to the spacing edge for edge."""
     replay, line_levels_v = measure_line(corner, run_dir, netlist_text)
-    states = measure_settled_states(corner, run_dir, netlist_text, cells_paths[1], seeds, replay, line_levels_v)
+    states, rx_shifts_s = measure_settled_states(corner, run_dir, netlist_text, cells_paths[1], seeds, replay,
+                                                 line_levels_v)
     presets_v = {seed: {tagged(probe, copy_tag(seed)): level_v for probe, level_v in states[seed].items()}
                  for seed in states}
     waves_path = Path(run_dir) / "spacing_waves.txt"
@@ -1005,7 +1008,8 @@ def measure_clock_spacing(corner, run_dir, netlist_text, cells_paths, seeds, vt_
     waves = measure.read_wrdata(waves_path, probes)
     if waves["time"][-1] < SPACING_STOP_S - 1e-13:
         raise OffsetError(f"the spacing run stopped at {waves['time'][-1] * 1e12:.1f} ps")
-    return clock_figures(waves, seeds, corner.vdd_v / 2)
+    results, nominal = clock_figures(waves, seeds, corner.vdd_v / 2)
+    return results, nominal, rx_shifts_s
 
 
 def clock_figures(waves, seeds, level_v):
@@ -1110,8 +1114,8 @@ def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
     cpu_marks = [cpu_s()]
     taps, drops = measure_taps(corner, run_dir, cells_path, seeds)
     cpu_marks.append(cpu_s())
-    clock, nominal_path = measure_clock_spacing(corner, run_dir, netlist_text, (cells_path, path_cells_path),
-                                                     seeds, vt_sigma_fin_v)
+    clock, nominal_path, rx_shifts_s = measure_clock_spacing(corner, run_dir, netlist_text,
+                                                             (cells_path, path_cells_path), seeds, vt_sigma_fin_v)
     cpu_marks.append(cpu_s())
     offsets = measure_offsets(corner, run_dir, cells_path, seeds, reference_v)
     cpu_marks.append(cpu_s())
@@ -1124,6 +1128,7 @@ def run(corner, vt_sigma_fin_v, cases_folder, seeds=SEEDS):
               "spacing_s": {seed: clock[seed]["spacing_s"] for seed in seeds},
               "shared_s": {seed: clock[seed]["shared_s"] for seed in seeds},
               "nominal_path": nominal_path,
+              "rx_shifts_s": rx_shifts_s,
               "cpu_parts_s": dict(zip(("taps", "spacing", "thresholds", "training"), np.diff(cpu_marks))),
               "nominal_tap_error_v": float(np.max(np.abs(taps[None]["a"] - corner_data["reference"]["ref_a_v"])))}
     return samples, checks
@@ -1139,6 +1144,8 @@ def report(samples, vt_sigma_fin_v, checks, cpu_total_s):
              f"note: spacing edges at ckp {checks['nominal_path']['ckp'] * 1e12:.1f} ps and ckn "
              f"{checks['nominal_path']['ckn'] * 1e12:.1f} ps, ckb high for {checks['nominal_path']['high'] * 1e12:.2f} ps "
              "without mismatch",
+             f"note: clock_rx alone in the settling run (2 fF on ckr) moves the ckr high time by "
+             f"{worst_signed(checks['rx_shifts_s'].values()) * 1e12:+.2f} ps at worst",
              f"note: offsets measured against a reference at {checks['reference_v'] * 1e3:.1f} mV",
              f"note: the ladder without mismatch is within {checks['nominal_tap_error_v'] * 1e3:.2f} mV "
              "of the block run's reference table"]

@@ -579,3 +579,27 @@ def test_batch_is_kept_at_a_reference_change_and_dropped_at_a_trim_change(tt_lin
 def test_slicing_before_any_decision_fails(tt_link):
     with pytest.raises(ModelError):
         offset_samples.SlicedReceiver(tt_link).slice()
+
+
+def test_report_prints_the_spacing_figures_of_the_seeds():
+    samples = []
+    for seed in (1, 2, 3):
+        sample = offset.Sample(seed=seed, offset_v={"a": 0.001, "b": -0.002},
+                               taps_v={"a": np.linspace(0, 0.5, 64), "b": np.linspace(0, 0.5, 64)},
+                               clock_shift_s={"a": 0.0, "b": 0.0}, tree_drop_v={"a": 1e-5, "b": 2e-5},
+                               codes={"trim": 40, "ref_a": 30, "ref_b": 31}, exact=set(),
+                               residual_v={"a": 0.001 * seed, "b": -0.001})
+        samples.append(sample)
+    checks = {"reference_v": 0.2, "nominal_tap_error_v": 1e-4,
+              "spacing_s": {1: 1.5e-12, 2: -2.5e-12, 3: 2.0e-12}, "shared_s": {1: 0.3e-12, 2: -0.1e-12, 3: 0.4e-12},
+              "nominal_path": {"spacing": 0.2e-12, "ckp": 330e-12, "ckn": 392e-12, "high": 62.4e-12},
+              "rx_shifts_s": {1: 0.1e-12, 2: -0.2e-12, 3: 0.0}, "cpu_parts_s": {"spacing": 100.0}}
+    figures = dict(line.split(" = ") for line in offset.report(samples, 0.025, checks, 200.0) if " = " in line)
+    assert float(figures["spacing_worst_ps"]) == pytest.approx(-2.5)
+    assert float(figures["spacing_min_ps"]) == pytest.approx(-2.5)
+    assert float(figures["spacing_max_ps"]) == pytest.approx(2.0)
+    assert float(figures["spacing_samples"]) == 3
+    assert float(figures["spacing_shared_worst_ps"]) == pytest.approx(0.4)
+    assert float(figures["spacing_nominal_ps"]) == pytest.approx(0.2)
+    assert float(figures["worst_mv"]) == pytest.approx(3.0)
+    assert float(figures["cpu_s_spacing"]) == pytest.approx(100.0)
