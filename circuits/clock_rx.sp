@@ -1,20 +1,24 @@
 .subckt clock_rx in out vdd vss
 
 * AC COUPLING
-Ccouple in bias {20f*cap_scale} $ well above the 2-fin gate it feeds, so little of the swing is lost
+Ccouple in bias {200f*cap_scale} $ eight times the gates on bias, so bias keeps 89 % of the pad swing
 
 * SELF-BIASED INVERTER
-Nbias_p amp bias vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ small gate, so Ccouple keeps most of the swing
-Nbias_n amp bias vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ small gate, so Ccouple keeps most of the swing
-Rfeedback amp bias {20k*res_scale} $ 0.4 ns with Ccouple, settled well inside 5 ns
+* The first two stages slice the slow edge of the line, so their threshold mismatch sets
+* most of the spread of the high time. They are wide and slvt, because the spread falls
+* with the root of the fin count and with the overdrive. clock_rx is counted at one
+* sixteenth, so the width costs little energy.
+Nbias_p amp bias vdd vdd pmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ wide, so a threshold shift moves the slicing point of the pad edge little
+Nbias_n amp bias vss vss nmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ same as bias_p
+Rfeedback amp bias {3k*res_scale} $ with Ccouple and the gates, bias settles within 0.05 mV about 3.5 ns after start-up at tt and ss_cold
 
 * RESTORING INVERTERS
-Nstage1_p stage_1 amp vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ light load on the biased node
-Nstage1_n stage_1 amp vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ light load on the biased node
-Nstage2_p stage_2 stage_1 vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ taper of two
-Nstage2_n stage_2 stage_1 vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ taper of two
-Nstage3_p out stage_2 vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ wider than the NMOS to centre the duty cycle
-Nstage3_n out stage_2 vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ drives the delay_trim input, 4 fins and 3 fF
+Nstage1_p stage_1 amp vdd vdd pmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ slices the edge of amp, so as wide as the biased inverter
+Nstage1_n stage_1 amp vss vss nmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ same as stage1_p
+Nstage2_p stage_2 stage_1 vdd vdd pmos_slvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06 $ sharp edge into stage3, mismatch here counts less
+Nstage2_n stage_2 stage_1 vss vss nmos_slvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06 $ same as stage2_p
+Nstage3_p out stage_2 vdd vdd pmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ drives the spine input, 16 fins and 2 fF; half the nmos, which shortens the high time by the 0.9 ps that delay_trim and clock_buf add
+Nstage3_n out stage_2 vss vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.592e-06 pdej=2.592e-06 $ drives the spine input, 16 fins and 2 fF, with sharp edges
 
 * WIRE LOADS
 Cw_bias bias vss {0.15f*cap_scale*wire_scale}
