@@ -1,5 +1,3 @@
-import fcntl
-import hashlib
 import json
 import math
 import os
@@ -1148,66 +1146,6 @@ def _characterise(corner, run_dir):
         "trim_window_ps": schedules[0].window_s * 1e12,
     }
     return data, figures
-
-
-# BLOCK RUNS SHARED BETWEEN BENCHES
-
-# The blocks and lane benches of one sign-off run characterise the same corner from the same
-# netlist, so the first of them to start runs the decks and the other takes its corner data.
-DEPENDENCIES = ("stolvo/blocks.py", "stolvo/lane.py", "stolvo/sources.py", "stolvo/measure.py",
-                "benches/channel_lines.sp", "circuits/tops/stolvo_tx.sp")
-
-
-def spice_text(text):
-    """Netlist text without its comment lines, which name the bench that wrote it."""
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-
-
-def corner_key(corner):
-    """Digest of what the block runs depend on: the corner, its header and netlist, and the
-    decks and measurements of this package."""
-    digest = hashlib.sha256()
-    digest.update(repr((corner.name, corner.vdd_v, corner.temp_c, corner.res_scale,
-                        corner.cap_scale, corner.wire_scale)).encode())
-    for path in (corner.header, corner.netlist):
-        digest.update(spice_text(Path(path).read_text()).encode())
-    for name in DEPENDENCIES:
-        digest.update((ROOT / name).read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def read_shared(path):
-    """Corner data and run CPU times that another bench left in the shared folder."""
-    try:
-        stored = json.loads(Path(path).read_text())
-        data, run_cpu_s = stored["data"], stored["run_cpu_s"]
-        if not isinstance(data, dict) or data.get("format") != 1:
-            raise ValueError("no corner data of format 1")
-        run_cpu_s = {str(name): float(seconds) for name, seconds in run_cpu_s.items()}
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise CharacterisationError(f"{path}: unreadable shared block runs ({error})") from None
-    return data, run_cpu_s
-
-
-def shared_characterise(corner, shared_root):
-    """Corner data from the shared folder of this corner, made here when no other bench has
-    made them. RUN_CPU_S holds the CPU time of every block run either way, and the second
-    value is True when the runs were made here."""
-    folder = Path(shared_root) / corner_key(corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    stored = folder / "corner_runs.json"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists():
-            data, run_cpu_s = read_shared(stored)
-            RUN_CPU_S.clear()
-            RUN_CPU_S.update(run_cpu_s)
-            return data, False
-        data = characterise(corner, folder / "blocks")
-        partial = folder / "corner_runs.part"
-        partial.write_text(json.dumps({"data": data, "run_cpu_s": dict(RUN_CPU_S)}) + "\n")
-        partial.replace(stored)
-        return data, True
 
 
 # REPORT

@@ -4,7 +4,6 @@ import pytest
 from stolvo import blocks, measure, sources
 from stolvo.blocks import (FALLING_MARKER, PERIOD_S, RISING_MARKER, UI_S, BitIndexError,
                            CharacterisationError, ClockEdges, MarkerError, TrimWindowError)
-from stolvo.lane import Corner
 
 STEP_S = 0.1e-12
 
@@ -560,70 +559,3 @@ def test_edge_run_needs_the_mux_output():
     del waves["v(xtx.serial)"]
     with pytest.raises(KeyError):
         blocks.measure_edges(FakeCorner(), waves, blocks.Timeline(), TX_CK2_S)
-
-
-# BLOCK RUNS SHARED BETWEEN BENCHES
-
-def shared_corner(tmp_path, netlist_title="* The cells of bench lane", wire_scale=1.0):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 25\n")
-    netlist = tmp_path / f"cells_{netlist_title.split()[-1]}_{wire_scale}.spice"
-    netlist.write_text(f"{netlist_title}\n.subckt slicer ck in ref q qb vdd vss\n.ends slicer\n")
-    return Corner("tt", 0.7, 25.0, 1.0, 1.0, wire_scale, tmp_path, header, netlist)
-
-
-def fake_characterise(calls):
-    def characterise(corner, run_dir):
-        calls.append(run_dir)
-        blocks.RUN_CPU_S.clear()
-        blocks.RUN_CPU_S.update({"edges": 160.0, "trim_sweep": 75.0})
-        return {"format": 1, "corner": corner.name, "wire_scale": corner.wire_scale}
-    return characterise
-
-
-def test_corner_key_ignores_the_bench_title_but_not_the_wire_loads(tmp_path):
-    lane_key = blocks.corner_key(shared_corner(tmp_path))
-    assert blocks.corner_key(shared_corner(tmp_path, "* The cells of bench blocks")) == lane_key
-    assert blocks.corner_key(shared_corner(tmp_path, wire_scale=2.0)) != lane_key
-
-
-def test_corner_key_follows_the_netlist(tmp_path):
-    corner = shared_corner(tmp_path)
-    key = blocks.corner_key(corner)
-    corner.netlist.write_text(corner.netlist.read_text().replace("ck in", "ck input"))
-    assert blocks.corner_key(corner) != key
-
-
-def test_second_bench_takes_the_block_runs_of_the_first(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(blocks, "characterise", fake_characterise(calls))
-    first, made_first = blocks.shared_characterise(shared_corner(tmp_path), tmp_path / "shared")
-    blocks.RUN_CPU_S.clear()
-    second, made_second = blocks.shared_characterise(
-        shared_corner(tmp_path, "* The cells of bench blocks"), tmp_path / "shared")
-    assert (made_first, made_second) == (True, False)
-    assert len(calls) == 1 and second == first
-    assert blocks.RUN_CPU_S == {"edges": 160.0, "trim_sweep": 75.0}
-
-
-def test_other_wire_loads_make_their_own_block_runs(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(blocks, "characterise", fake_characterise(calls))
-    blocks.shared_characterise(shared_corner(tmp_path), tmp_path / "shared")
-    data, made = blocks.shared_characterise(shared_corner(tmp_path, wire_scale=2.0), tmp_path / "shared")
-    assert made and len(calls) == 2 and data["wire_scale"] == 2.0
-
-
-def test_garbled_shared_block_runs_fail(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(blocks, "characterise", fake_characterise(calls))
-    corner = shared_corner(tmp_path)
-    blocks.shared_characterise(corner, tmp_path / "shared")
-    stored = tmp_path / "shared" / blocks.corner_key(corner) / "corner_runs.json"
-    stored.write_text(stored.read_text()[:-20])
-    with pytest.raises(CharacterisationError):
-        blocks.shared_characterise(corner, tmp_path / "shared")
-    stored.write_text('{"data": {"format": 2}, "run_cpu_s": {}}\n')
-    with pytest.raises(CharacterisationError):
-        blocks.shared_characterise(corner, tmp_path / "shared")
-    assert len(calls) == 1
