@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -419,6 +420,41 @@ def words_to_bits(words, width=16):
 
 
 # SIMULATION COST
+
+class LogError(MeasurementError):
+    """An ngspice log lacks a statistic, or holds it garbled or twice."""
+
+
+@dataclass(frozen=True)
+class TransientStatistics:
+    accepted: int
+    rejected: int
+    newton_iterations: int
+
+
+STATISTIC_LINES = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+                   "newton_iterations": "Transient iterations"}
+
+
+def transient_statistics(log_text):
+    """Accepted and rejected time points and Newton iterations of a transient, from the lines that
+    ngspice's ``rusage traniter accept rejected`` prints into the log.
+
+    Each line must appear exactly once and hold a whole number. Raises LogError otherwise.
+    """
+    values = {}
+    for field, label in STATISTIC_LINES.items():
+        lines = re.findall(rf"(?m)^\s*{label}\s*=(.*)$", log_text)
+        if len(lines) != 1:
+            raise LogError(f"the log holds {len(lines)} lines of {label!r}, expected one")
+        text = lines[0].strip()
+        if not re.fullmatch(r"\d+", text):
+            raise LogError(f"the log gives {label!r} as {text!r}, not a whole number")
+        values[field] = int(text)
+    if values["accepted"] == 0:
+        raise LogError("the log gives no accepted time point")
+    return TransientStatistics(**values)
+
 
 def cpu_seconds_per_bit(cpu_s, simulated_bits):
     """Return the CPU time of a run divided by the bits it simulated."""

@@ -276,3 +276,35 @@ def test_sample_bytes_after_fall_needs_eight_bits_and_a_clock():
         measure.sample_bytes_after_fall(time, bits[:7], clock, 0.7, after_s=50e-12)
     with pytest.raises(measure.NoCrossingError):
         measure.sample_bytes_after_fall(time, bits, np.zeros_like(time), 0.7, after_s=50e-12)
+
+
+# TRANSIENT STATISTICS
+
+STATISTICS_LOG = """No. of Data Rows : 5035
+Transient iterations = 10068
+
+Accepted timepoints = 5035
+
+Rejected timepoints = 12
+Note: Simulation executed from .control section
+"""
+
+
+def test_transient_statistics_read_points_and_iterations():
+    statistics = measure.transient_statistics(STATISTICS_LOG)
+    assert statistics.accepted == 5035
+    assert statistics.rejected == 12
+    assert statistics.newton_iterations == 10068
+
+
+@pytest.mark.parametrize("log_text", [
+    STATISTICS_LOG.replace("Accepted timepoints = 5035", ""),
+    STATISTICS_LOG.replace("Transient iterations = 10068", "Transient iterations = 1.0e4"),
+    STATISTICS_LOG.replace("Rejected timepoints = 12", "Rejected timepoints ="),
+    STATISTICS_LOG + "Accepted timepoints = 5035\n",
+    STATISTICS_LOG.replace("Accepted timepoints = 5035", "Accepted timepoints = 0"),
+    "",
+])
+def test_transient_statistics_refuse_a_missing_garbled_or_repeated_line(log_text):
+    with pytest.raises(measure.LogError):
+        measure.transient_statistics(log_text)
