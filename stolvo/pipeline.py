@@ -16,13 +16,26 @@ class PipelineError(ValueError):
 
 # TX SIDE
 # Byte i is launched on the i-th rising edge of tx_ck2 after the TX divider release and carries
-# serial bits 8 i to 8 i + 7, tx_d bit 0 first. tx_ck1 rises on the even edges.
+# serial bits 8 i to 8 i + 7, tx_d bit 0 first. tx_ck1 rises on the even edges. ser16to8 sends the
+# low byte of a word first, so word bit j goes out j bits after word bit 0. With the TX logic
+# reset over tx_ck2 edge 0 only, the first PRBS9 word loads on the tx_ck1 edge of edge 2 and
+# leaves as bytes 3 and 4.
+
+FIRST_PRBS_BYTE = 3
 
 def serial_bits(tx_bytes):
     values = np.asarray(tx_bytes, dtype=np.int64)
     if values.ndim != 1 or np.any((values < 0) | (values > 255)):
         raise PipelineError("tx_bytes must be a list of bytes")
     return ((values[:, None] >> np.arange(BYTE_BITS)) & 1).astype(np.uint8).ravel()
+
+
+def word_bits(words):
+    """Serial bits of 16-bit words as ser16to8 sends them, word bit 0 first."""
+    values = np.asarray(words, dtype=np.int64)
+    if values.ndim != 1 or np.any((values < 0) | (values > 0xFFFF)):
+        raise PipelineError("words must be a list of 16-bit values")
+    return serial_bits(np.stack([values & 0xFF, values >> BYTE_BITS], axis=1).ravel())
 
 
 def tx_ck2_rise_s(corner_data, index):
@@ -84,6 +97,36 @@ class RxFraming:
 
     def ck2_fall_sample(self, byte_index):
         return self.ck2_rise_sample(byte_index) + BYTE_BITS // 2
+
+
+# RX WORDS
+# des8to16 takes byte n on the n-th falling edge of rx_ck2 after the divider release and shifts it
+# into its 32-bit history on the next rising edge. With its reset released just before rise r, it
+# loads a word on rises r + 1, r + 3 and so on, and the word loaded on rise n holds bits slip to
+# slip + 15 of bytes n - 5 to n - 2, oldest byte first. It is logged one rise later.
+
+OLDEST_WORD_BYTE = -5
+
+
+def word_samples(framing, rise_index, slip):
+    """The 16 samples of the word that des8to16 loads on rise rise_index, first in time first."""
+    if not 0 <= slip < WORD_SAMPLES:
+        raise PipelineError(f"slip {slip} lies outside 0 to 15")
+    positions = slip + np.arange(WORD_SAMPLES)
+    byte_index = rise_index + OLDEST_WORD_BYTE + positions // BYTE_BITS
+    return (framing.first_sample + RX_FIRST_BYTE_SAMPLE + BYTE_BITS * byte_index
+            + positions % BYTE_BITS)
+
+
+def first_full_word_rise(release_rise, slip):
+    """First rise on which des8to16, released just before rise release_rise, loads a word whose
+    bytes were all captured out of reset."""
+    if release_rise < 1:
+        raise PipelineError("the RX logic must see a rise of rx_ck2 in reset")
+    rise = release_rise - OLDEST_WORD_BYTE - (slip % WORD_SAMPLES) // BYTE_BITS
+    if (rise - release_rise) % 2 == 0:
+        rise += 1
+    return rise
 
 
 def release_between_edges(corner_data, trim_code, not_before_s, first_sample_phase=None):

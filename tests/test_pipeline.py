@@ -76,3 +76,45 @@ def test_release_keeps_the_word_phase_of_the_model(phase):
 def test_release_refuses_an_odd_word_phase():
     with pytest.raises(PipelineError):
         pipeline.release_between_edges(corner_data(), 40, 1.5e-9, first_sample_phase=3)
+
+
+def test_word_bits_send_the_low_byte_first_and_bit_zero_first():
+    bits = pipeline.word_bits([0x0001, 0x0100, 0x8000])
+    assert bits.tolist()[:16] == [1] + [0] * 15
+    assert bits.tolist()[16:32] == [0] * 8 + [1] + [0] * 7
+    assert bits.tolist()[32:] == [0] * 15 + [1]
+    # the same bits as ser16to8's bytes, low byte first
+    assert pipeline.word_bits([0x8001]).tolist() == pipeline.serial_bits([0x01, 0x80]).tolist()
+
+
+def test_word_bits_reject_a_value_wider_than_a_word():
+    with pytest.raises(PipelineError):
+        pipeline.word_bits([0x10000])
+
+
+@pytest.mark.parametrize("slip, first", [(0, 28), (6, 34), (15, 43)])
+def test_word_samples_take_the_slip_from_the_oldest_byte(slip, first):
+    framing = pipeline.RxFraming(release_s=1e-9, first_sample=20)
+    # rise 7 loads bytes 2 to 5; byte 2 holds samples 28 to 35
+    samples = pipeline.word_samples(framing, 7, slip)
+    assert samples.tolist() == list(range(first, first + 16))
+    assert pipeline.word_samples(framing, 9, slip)[0] == first + 16
+
+
+def test_word_samples_refuse_a_slip_of_a_whole_word():
+    with pytest.raises(PipelineError):
+        pipeline.word_samples(pipeline.RxFraming(release_s=1e-9, first_sample=20), 7, 16)
+
+
+@pytest.mark.parametrize("release_rise, slip, rise", [(2, 6, 7), (2, 10, 7), (3, 6, 8), (4, 15, 9)])
+def test_first_full_word_rise_waits_for_bytes_out_of_reset(release_rise, slip, rise):
+    assert pipeline.first_full_word_rise(release_rise, slip) == rise
+    framing = pipeline.RxFraming(release_s=1e-9, first_sample=20)
+    oldest = pipeline.word_samples(framing, rise, slip)[0]
+    assert oldest >= framing.byte_samples(release_rise)[0]
+    assert (rise - release_rise) % 2 == 1
+
+
+def test_first_full_word_rise_needs_a_rise_in_reset():
+    with pytest.raises(PipelineError):
+        pipeline.first_full_word_rise(0, 6)
