@@ -7,12 +7,12 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from stolvo import measure, pipeline, sources
+from stolvo import measure, pipeline, prbs, sources
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,15 +39,17 @@ class Codes:
 
 @dataclass(frozen=True)
 class Timeline:
-    stop_s: float = 15.1e-9
-    div_release_s: float = 1.1875e-9
+    # The TX divider is released while ck4_0 is low after its first rise, so that ck4 has run
+    # through the divider's reset before the release. first_ck2_s only bounds the block run of the
+    # TX clock, which waits two periods after it; the lane takes the edges themselves from that run.
+    div_release_s: float = 0.6875e-9
     first_ck2_s: float = 1.25e-9
     launch_s: float = 100e-12
-    settled_s: float = 6.6e-9
-    energy_start_s: float = 6.6e-9
-    rx_release_after_s: float = 1.5e-9
-    rx_logic_release_bytes: int = 4
+    rx_release_after_s: float = 0.9e-9
+    # Two rises of rx_ck2 in reset; an even count keeps the word phase that training found.
+    rx_logic_release_bytes: int = 2
     capture_delay_s: float = 50e-12
+    stop_s: float | None = None
 
 
 @dataclass(frozen=True)
@@ -313,6 +315,7 @@ def write_deck(corner, codes, timeline, logic, rx_release_s=None, presets=()):
               "set wr_vecnames",
               "set xtrtol=7",
               "run",
+              "rusage traniter accept rejected",
               "wrdata lane_waves.txt " + " ".join(PROBES.values()),
               ".endc",
               ".end"]
@@ -430,18 +433,19 @@ class LogicRun:
     rx_release_s: float
 
 
-def build_logic(run_dir, slip):
+def build_logic(run_dir, slip, seed):
     program = run_dir / "lane_logic.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "lane_logic", f"-Plane_logic.SLIP={slip}",
-                    "-o", str(program)] + [str(ROOT / name) for name in LOGIC_SOURCES], check=True)
+                    f"-Plane_logic.SEED={seed}", "-o", str(program)]
+                   + [str(ROOT / name) for name in LOGIC_SOURCES], check=True)
     return program
 
 
 def logic_releases(data, codes, framing, timeline):
-    """Reset releases of the TX and RX logic, each half way between two clock edges it uses."""
-    tx_release_s = pipeline.tx_ck2_rise_s(data, 1) + CK2_PERIOD_S / 2
-    rise_sample = (framing.first_sample + pipeline.RX_CK2_RISE_SAMPLE
-                   + BYTE_BITS * timeline.rx_logic_release_bytes)
+    """Reset releases of the TX and RX logic, each after the first clock edges it must see in
+    reset and half way between two clock edges it uses."""
+    tx_release_s = pipeline.tx_ck2_rise_s(data, 0) + CK2_PERIOD_S / 2
+    rise_sample = framing.ck2_rise_sample(timeline.rx_logic_release_bytes)
     rx_release_s = pipeline.sample_time_s(data, codes.trim, rise_sample - 2)
     return tx_release_s, rx_release_s
 
@@ -606,43 +610,42 @@ def aggressor_bits(count):
 
 def expected_bits_at(instants_s, sent_bits, centre0_s):
     """Sent bit whose centre at the pad lies nearest each instant."""
-    index = np.rint((instants_s - centre0_s) / UI_S).astype(int)
+    index = bit_index_at(instants_s, centre0_s)
     if np.any(index < 0) or np.any(index >= sent_bits.size):
         raise measure.OutsideWaveformError("a sampling instant lies outside the sent bits")
     return sent_bits[index]
 
 
-def lane_figures(corner, data, link, codes, timeline, waves, sent_bits, window):
-    """Eyes of both slicers on the schematic and on the model, for the bits that the lane ran."""
+def bit_index_at(instants_s, centre0_s):
+    """Serial bit whose centre at the pad lies nearest each instant."""
+    return np.rint((np.asarray(instants_s) - centre0_s) / UI_S).astype(int)
+
+
+def decided_instants(instants_s, centre0_s, first_bit, end_s):
+    """Sampling instants that decide serial bit first_bit or a later one, and that lie one UI
+    before end_s, where the eye scan ends."""
+    instants_s = np.asarray(instants_s)
+    keep = (bit_index_at(instants_s, centre0_s) >= first_bit) & (instants_s + UI_S <= end_s)
+    return instants_s[keep]
+
+
+def slicer_eyes(waves, grid_s, model_v, instants, sent_bits, centre0_s):
+    """Eye of each slicer on the schematic and on the model, at the same instants, bits and
+    references. instants maps a slicer to its sampling instants."""
     time_s = waves["time"]
     rx_v = waves[PROBES["rx_pad"]]
-    start_s, stop_s = window
-    latency_s = _rise_crossing_s(data)
-
-    # pad decoding at the best phase
-    first = int(np.ceil((start_s - data["first_bit_boundary_s"] - latency_s) / UI_S))
-    last = int(np.floor((stop_s - data["first_bit_boundary_s"] - latency_s) / UI_S)) - 1
-    indices = np.arange(first, last)
-    boundaries_s = data["first_bit_boundary_s"] + latency_s + indices * UI_S
-    threshold_v = 0.5 * (data["levels"]["settled_high_v"] + data["levels"]["settled_low_v"])
-    phase_s = measure.best_decoding_phase(time_s, rx_v, boundaries_s, sent_bits[indices],
-                                          threshold_v, UI_S)
-    pad_bits = measure.decode_levels(time_s, rx_v, boundaries_s + phase_s, threshold_v)
-    centre0_s = data["first_bit_boundary_s"] + latency_s + phase_s
-
-    grid_s = np.arange(start_s - 2 * UI_S, stop_s + 2 * UI_S, 0.5e-12)
-    model_v = link.voltage(sent_bits, grid_s, aggressor_bits(sent_bits.size + 64))
     eyes, model_eyes = {}, {}
-    for slicer, clock, reference in (("a", "ckp", "ref_a"), ("b", "ckn", "ref_b")):
-        edges_s = measure.crossing_times(time_s, waves[PROBES[clock]], corner.vdd_v / 2, "rise")
-        instants_s = edges_s[(edges_s > start_s + UI_S) & (edges_s < stop_s - 2 * UI_S)]
+    for slicer, reference in (("a", "ref_a"), ("b", "ref_b")):
+        instants_s = instants[slicer]
+        if instants_s.size == 0:
+            raise measure.TooFewBitsError(f"slicer {slicer} decided no bit")
         expected = expected_bits_at(instants_s, sent_bits, centre0_s)
-        inside = (time_s >= start_s) & (time_s <= stop_s)
+        inside = (time_s >= instants_s[0]) & (time_s <= instants_s[-1])
         reference_v = float(np.mean(waves[PROBES[reference]][inside]))
         eyes[slicer] = measure.slicer_eye(time_s, rx_v, instants_s, expected, reference_v, UI_S)
         model_eyes[slicer] = measure.slicer_eye(grid_s, model_v, instants_s, expected, reference_v,
                                                 UI_S)
-    return pad_bits, indices, eyes, model_eyes
+    return eyes, model_eyes
 
 
 def _rise_crossing_s(data):
@@ -656,6 +659,7 @@ def _rise_crossing_s(data):
 def print_lane_eyes(eyes, model_eyes):
     for slicer in ("a", "b"):
         eye = eyes[slicer]
+        print(f"eye_decisions_{slicer} = {eye.ones + eye.zeros}")
         print(f"eye_height_{slicer}_mv = {eye.height_v * 1e3:.2f}")
         print(f"eye_width_{slicer}_ui = {eye.width_ui:.3f}")
         print(f"margin_one_{slicer}_mv = {eye.one_margin_v * 1e3:.2f}")
@@ -691,29 +695,13 @@ def check_release(waves, vdd_v, framing):
         raise SystemExit("lane: the RX divider release is not between the expected clock edges")
 
 
-def split_by_pad(sent_times_s, sent_words, received_words, comparison, first_edge_s, sent_bits, pad):
-    """TX errors (pad against sent) apart from RX errors (received against pad), bit by bit."""
-    first_bits = BYTE_BITS * np.rint((sent_times_s - first_edge_s) / CK2_PERIOD_S).astype(int)
-    sent_list, pad_list, received_list = [], [], []
-    for row, word in enumerate(received_words):
-        start = first_bits[row + comparison.shift_words]
-        for bit in range(16):
-            index = int(start + bit)
-            if index in pad:
-                sent_list.append(sent_bits[index])
-                pad_list.append(pad[index])
-                received_list.append((int(word) >> bit) & 1)
-    if not sent_list:
-        raise measure.TooFewBitsError("no received bit lies where the pad was decoded")
-    return measure.split_errors(sent_list, pad_list, received_list)
-
-
 RELEASE_MARGIN_PS = 10.0
 DECISION_DELAY_S = 45e-12
 
 
-def framing_mismatches(waves, vdd_v, framing, settled_s):
-    """Bytes on rx_d that differ from the slicer decisions that the framing puts into them."""
+def framing_mismatches(waves, vdd_v, framing, after_s):
+    """Bytes on rx_d read after after_s that differ from the slicer decisions that the framing
+    puts into them."""
     time_s = waves["time"]
     released_s = measure.crossing_times(time_s, waves[PROBES["div_rst_rx"]], vdd_v / 2, "fall")[0]
     ckp_s = measure.crossing_times(time_s, waves[PROBES["ckp"]], vdd_v / 2, "rise")
@@ -734,37 +722,168 @@ def framing_mismatches(waves, vdd_v, framing, settled_s):
     checked = mismatched = 0
     for byte_index, (edge_s, value) in enumerate(zip(fall_s, values)):
         samples = framing.byte_samples(byte_index) - framing.first_sample
-        if edge_s < settled_s or samples.min() < 0 or samples.max() >= decisions.size:
+        if edge_s < after_s or samples.min() < 0 or samples.max() >= decisions.size:
             continue
         checked += 1
         bits = (int(value) >> np.arange(8)) & 1
         mismatched += int(not np.array_equal(bits, decisions[samples]))
     if checked == 0:
-        raise measure.TooFewBitsError("no byte after the settling time to check the framing on")
+        raise measure.TooFewBitsError("no byte after the RX logic release to check the framing on")
     return checked, mismatched
+
+
+# PLAN
+# The compared words are fixed before the run from the block runs' timing: the first word that
+# des8to16 loads from bytes captured out of reset and whose bits the TX logic sent from PRBS9,
+# and the words after it. The run stops once the last of them is logged.
+
+MAXIMUM_BITS_BEFORE_COMPARED = 60
+# rx_ck2 rises within a sample of its planned sample; the logic logs a word 100 ps after that.
+LOG_MARGIN_S = 100e-12
+RISE_TOLERANCE_SAMPLES = 2
+
+
+@dataclass(frozen=True)
+class Plan:
+    framing: pipeline.RxFraming
+    first_prbs_bit: int
+    first_word_rise: int
+    words: int
+    first_compared_bit: int
+    boundary0_s: float
+    stop_s: float
+
+    @property
+    def word_rises(self):
+        return self.first_word_rise + 2 * np.arange(self.words)
+
+    @property
+    def compared_bits(self):
+        return pipeline.WORD_SAMPLES * self.words
+
+    def pad_boundary_s(self, bit):
+        """Boundary of serial bit bit at the pad, where a rise crosses mid-swing."""
+        return self.boundary0_s + bit * UI_S
+
+    @property
+    def bits_before_compared(self):
+        return int(round(self.pad_boundary_s(self.first_compared_bit) / UI_S))
+
+
+def plan_lane(data, codes, timeline, words):
+    """Compared words and stop of a lane run, from the block runs' timing and the trained codes."""
+    framing = pipeline.release_between_edges(data, codes.trim, timeline.rx_release_after_s,
+                                             codes.first_sample_phase)
+    boundary0_s = data["first_bit_boundary_s"] + _rise_crossing_s(data)
+    first_prbs_bit = BYTE_BITS * pipeline.FIRST_PRBS_BYTE
+
+    def bits_of(samples):
+        instants_s = np.array([pipeline.sample_time_s(data, codes.trim, int(sample))
+                               for sample in samples])
+        return np.floor((instants_s - boundary0_s) / UI_S).astype(int)
+
+    rise = pipeline.first_full_word_rise(timeline.rx_logic_release_bytes, codes.slip)
+    while bits_of(pipeline.word_samples(framing, rise, codes.slip)[:1])[0] < first_prbs_bit:
+        rise += 2
+    bits = bits_of(pipeline.word_samples(framing, rise, codes.slip))
+    if not np.array_equal(bits, bits[0] + np.arange(pipeline.WORD_SAMPLES)):
+        raise SystemExit(f"lane: the word on rx_ck2 rise {rise} holds serial bits {bits.tolist()}")
+    if (bits[0] - first_prbs_bit) % pipeline.WORD_SAMPLES:
+        raise SystemExit(f"lane: the framing and slip put a received word at serial bit {bits[0]}, "
+                         f"off the sent words that start at bit {first_prbs_bit}")
+    # the last word is logged on the rise after the one that loads it
+    last_log_sample = framing.ck2_rise_sample(rise + 2 * (words - 1) + 1) + 1
+    stop_s = pipeline.sample_time_s(data, codes.trim, last_log_sample) + LOG_MARGIN_S
+    return Plan(framing=framing, first_prbs_bit=first_prbs_bit, first_word_rise=rise, words=words,
+                first_compared_bit=int(bits[0]), boundary0_s=boundary0_s, stop_s=stop_s)
+
+
+def print_plan(plan, timeline, logic):
+    print(f"note: TX divider released at {timeline.div_release_s * 1e9:.3f} ns, TX logic at "
+          f"{logic.tx_release_s * 1e9:.3f} ns, RX divider at {plan.framing.release_s * 1e9:.3f} ns, "
+          f"RX logic at {logic.rx_release_s * 1e9:.3f} ns")
+    print(f"note: {plan.words} words compared from serial bit {plan.first_compared_bit}, at the pad "
+          f"from {plan.pad_boundary_s(plan.first_compared_bit) * 1e9:.3f} ns, loaded on rx_ck2 rises "
+          f"{plan.word_rises[0]} to {plan.word_rises[-1]}; the run stops at {plan.stop_s * 1e9:.3f} ns")
+    print(f"bits_before_compared = {plan.bits_before_compared}")
+
+
+# RECEIVED WORDS
+
+def words_on_rises(word_times_s, words, rises_s, wanted_rises):
+    """The received word loaded on each wanted rise of rx_ck2. A word is logged a little after the
+    rise that loads it, through the logic's clock buffers, and before the next rise."""
+    word_times_s = np.asarray(word_times_s, dtype=float)
+    rises_s = np.asarray(rises_s, dtype=float)
+    rise_of_word = np.searchsorted(rises_s, word_times_s, side="right") - 1
+    chosen = []
+    for rise in wanted_rises:
+        found = np.flatnonzero(rise_of_word == rise)
+        if found.size != 1:
+            raise measure.TooFewBitsError(f"the RX logic logged {found.size} words on rx_ck2 rise {rise}")
+        chosen.append(int(words[found[0]]))
+    return np.array(chosen, dtype=np.int64)
+
+
+def check_first_rise(rises_s, data, codes, plan):
+    """The first rx_ck2 rise after the RX divider release must be the one the plan counts from."""
+    if len(rises_s) == 0:
+        raise measure.NoCrossingError("rx_ck2 never rose after the RX divider release")
+    planned_s = pipeline.sample_time_s(data, codes.trim, plan.framing.ck2_rise_sample(0))
+    offset_s = rises_s[0] - planned_s
+    print(f"note: rx_ck2 rose {offset_s * 1e12:.1f} ps after the instant of its planned sample")
+    if abs(offset_s) > RISE_TOLERANCE_SAMPLES * UI_S:
+        raise measure.MeasurementError(f"the first rx_ck2 rise lies {offset_s * 1e12:.1f} ps from the "
+                                       "planned one, so the plan counts the rises wrong")
+
+
+def sent_word_bits(sent_times_s, first_edge_s):
+    """Serial bit of the first bit of each sent word, from the tx_ck2 edge that launched it."""
+    edges = np.rint((np.asarray(sent_times_s) - first_edge_s) / CK2_PERIOD_S).astype(int)
+    return BYTE_BITS * edges
+
+
+def received_bits(words):
+    return pipeline.word_bits(words).astype(np.int8)
+
+
+# SIMULATION STATISTICS
+
+def print_statistics(statistics, deck_cpu_s, block_cpu_s, simulated_bits):
+    print(f"time_points = {statistics.accepted}")
+    print(f"rejected_time_points = {statistics.rejected}")
+    print(f"newton_iterations = {statistics.newton_iterations}")
+    print(f"simulated_bits = {simulated_bits}")
+    print(f"cpu_s_block_runs = {block_cpu_s:.1f}")
+    print(f"cpu_s_deck = {deck_cpu_s:.1f}")
+    print(f"cpu_s_per_bit = {measure.cpu_seconds_per_bit(deck_cpu_s, simulated_bits):.3f}")
+
+
 NOISE_V_RMS = 2e-3
 JITTER_S_RMS = 0.5e-12
 TARGET_BER = 1e-15
+DEFAULT_BITS = 144
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="stolvo.lane")
     parser.add_argument("--bench", choices=("blocks", "lane"), default="lane")
+    parser.add_argument("--bits", type=int, default=DEFAULT_BITS,
+                        help="bits compared end to end, rounded up to whole words")
     args = parser.parse_args(argv)
+    if args.bits < DEFAULT_BITS:
+        parser.error(f"--bits must be at least {DEFAULT_BITS}")
 
     # The block runs import the deck helpers of this module, so they are imported here.
     from stolvo import blocks, model
 
     corner = Corner.from_environment()
-    timeline = Timeline()
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # BLOCK RUNS, MODEL AND TRAINING
-    data, made_here = blocks.shared_characterise(corner, corner.run_dir.parent.parent / "shared_block_runs")
+    data = blocks.characterise(corner, corner.run_dir / "blocks")
+    block_cpu_s = sum(blocks.RUN_CPU_S.values())
     (corner.run_dir / "corner_data.json").write_text(json.dumps(data, indent=1) + "\n")
-    if not made_here:
-        print("note: the block runs of this corner were made by the other bench of this sign-off run, "
-              "which counts their CPU time")
     link = model.LinkModel.from_corner_data(data)
     codes = trained_codes(corner, data)
     print(f"note: codes {codes.source}")
@@ -772,28 +891,43 @@ def main(argv=None):
         print(f"note: block run {name} took {cpu_s:.1f} CPU s")
     print_block_figures(corner, data, link, codes, drift=args.bench == "blocks")
     if args.bench == "blocks":
+        print(f"cpu_s_block_runs = {block_cpu_s:.1f}")
         finished = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_s = {finished.ru_utime - started.ru_utime:.1f}")
         return 0
 
-    # TRANSISTOR LANE
+    # PLAN
     # The release keeps the model's place in the 16-sample word of the divider, or the
     # trained slip would frame the words a whole number of samples away.
-    framing = pipeline.release_between_edges(data, codes.trim, timeline.rx_release_after_s,
-                                             codes.first_sample_phase)
+    words = -(-args.bits // pipeline.WORD_SAMPLES)
+    plan = plan_lane(data, codes, Timeline(), words)
+    timeline = replace(Timeline(), stop_s=plan.stop_s)
     first_edge_s = pipeline.tx_ck2_rise_s(data, 0)
-    logic = LogicRun(build_logic(corner.run_dir, codes.slip),
-                     *logic_releases(data, codes, framing, timeline))
-    print(f"note: TX logic released at {logic.tx_release_s * 1e9:.3f} ns, "
-          f"RX logic at {logic.rx_release_s * 1e9:.3f} ns")
-    deck = write_deck(corner, codes, timeline, logic, rx_release_s=framing.release_s,
+    # The PRBS9 reset state puts the run of nine ones and the run of eight zeros in the
+    # compared span.
+    seed = prbs.reset_state_for_span(plan.first_compared_bit - plan.first_prbs_bit,
+                                     plan.compared_bits)
+    print(f"note: PRBS9 reset state 0x{seed:03x}")
+    logic = LogicRun(build_logic(corner.run_dir, codes.slip, seed),
+                     *logic_releases(data, codes, plan.framing, timeline))
+    print_plan(plan, timeline, logic)
+    failures = []
+    if plan.bits_before_compared > MAXIMUM_BITS_BEFORE_COMPARED:
+        failures.append(f"{plan.bits_before_compared} simulated bits come before the compared span, "
+                        f"more than {MAXIMUM_BITS_BEFORE_COMPARED}")
+
+    # TRANSISTOR LANE
+    deck = write_deck(corner, codes, timeline, logic, rx_release_s=plan.framing.release_s,
                       presets=preset_lines(corner, codes))
-    cpu_s = run_ngspice(deck)
+    deck_cpu_s = run_ngspice(deck)
+    try:
+        statistics = measure.transient_statistics(deck.with_suffix(".log").read_text(errors="replace"))
+    except measure.MeasurementError as error:
+        raise SystemExit(f"lane: {error}")
     edges_s, tx_values = read_bytes(corner.run_dir, first_edge_s)
 
     waves = measure.read_wrdata(corner.run_dir / "lane_waves.txt", list(PROBES.values()))
     time_s = waves["time"]
-    failures = []
 
     # the launch edges assumed for tx_d must be the simulated ones
     simulated_s = measure.crossing_times(time_s, waves[PROBES["tx_ck2"]], corner.vdd_v / 2, "rise")
@@ -804,61 +938,108 @@ def main(argv=None):
     if launch_error_ps > LAUNCH_TOLERANCE_PS:
         failures.append(f"tx_ck2 moved {launch_error_ps:.1f} ps from the edges that launched tx_d")
 
-    check_release(waves, corner.vdd_v, framing)
-    checked, mismatched = framing_mismatches(waves, corner.vdd_v, framing, timeline.settled_s)
+    check_release(waves, corner.vdd_v, plan.framing)
+    checked, mismatched = framing_mismatches(waves, corner.vdd_v, plan.framing, logic.rx_release_s)
     print(f"note: {mismatched} of {checked} rx_d bytes differ from the slicer decisions that the "
           "framing puts into them")
     if mismatched:
         failures.append("the RX framing of the model does not hold on the transistors")
 
-    # EYES AND PAD DECODING
+    # BITS, END TO END
     sent_bits = pipeline.serial_bits(tx_values).astype(np.int8)
-    window = (timeline.settled_s, timeline.stop_s - 4 * UI_S)
-    pad = None
+    sent_times_s, sent_words = read_words(corner.run_dir / "sent_words.txt", 0.0)
+    word_times_s, all_received = read_words(corner.run_dir / "received_words.txt", 0.0)
+    first_sent_bits = sent_word_bits(sent_times_s, first_edge_s)
+    if first_sent_bits.size == 0 or first_sent_bits[0] != plan.first_prbs_bit:
+        failures.append(f"the first sent word left from serial bit {first_sent_bits[:1].tolist()}, "
+                        f"the plan has {plan.first_prbs_bit}")
+    compared = None
     try:
-        pad_bits, indices, eyes, model_eyes = lane_figures(corner, data, link, codes, timeline,
-                                                           waves, sent_bits, window)
-        pad = dict(zip(indices.tolist(), pad_bits.tolist()))
+        released_s = measure.crossing_times(time_s, waves[PROBES["div_rst_rx"]], corner.vdd_v / 2,
+                                            "fall")[0]
+        rises_s = measure.crossing_times(time_s, waves[PROBES["rx_ck2"]], corner.vdd_v / 2, "rise")
+        rises_s = rises_s[rises_s > released_s]
+        check_first_rise(rises_s, data, codes, plan)
+        received_words = words_on_rises(word_times_s, all_received, rises_s, plan.word_rises)
+        comparison = measure.compare_words(sent_words, received_words,
+                                           max_shift_words=sent_words.size - received_words.size)
+        compared = slice(comparison.shift_words, comparison.shift_words + received_words.size)
+        print(f"note: received words match the sent words {comparison.shift_words} words later")
+        print(f"bits_compared = {comparison.bits_compared}")
+        print(f"bit_errors = {comparison.bit_errors}")
+        if comparison.bits_compared < args.bits:
+            failures.append(f"{comparison.bits_compared} bits compared, fewer than {args.bits}")
+    except measure.MeasurementError as error:
+        failures.append(f"bit comparison: {error}")
+
+    # PRBS9 RUNS IN THE COMPARED SPAN
+    if compared is not None:
+        runs = prbs.runs_covered(pipeline.word_bits(sent_words[compared]))
+        print(f"run_ones_covered = {runs.ones.length}")
+        print(f"run_zeros_covered = {runs.zeros.length}")
+        if runs.ones.length < prbs.PRBS9_LONGEST_ONES or runs.zeros.length < prbs.PRBS9_LONGEST_ZEROS:
+            failures.append(f"the compared span holds runs of {runs.ones.length} ones and "
+                            f"{runs.zeros.length} zeros, not PRBS9's {prbs.PRBS9_LONGEST_ONES} "
+                            f"and {prbs.PRBS9_LONGEST_ZEROS}")
+
+    # PAD DECODING AND TX AND RX ERRORS
+    centre0_s = None
+    try:
+        if compared is None:
+            raise measure.TooFewBitsError("no compared words to decode the pad on")
+        indices = (first_sent_bits[compared][:, None] + np.arange(pipeline.WORD_SAMPLES)).ravel()
+        boundaries_s = plan.pad_boundary_s(indices)
+        threshold_v = 0.5 * (data["levels"]["settled_high_v"] + data["levels"]["settled_low_v"])
+        rx_v = waves[PROBES["rx_pad"]]
+        phase_s = measure.best_decoding_phase(time_s, rx_v, boundaries_s, sent_bits[indices],
+                                              threshold_v, UI_S)
+        centre0_s = plan.boundary0_s + phase_s
+        pad_bits = measure.decode_levels(time_s, rx_v, boundaries_s + phase_s, threshold_v)
+        split = measure.split_errors(sent_bits[indices], pad_bits, received_bits(received_words))
+        print(f"tx_bit_errors = {split.tx_errors}")
+        print(f"rx_bit_errors = {split.rx_errors}")
+        print(f"note: TX and RX errors counted on {split.bits} bits decoded at the pad")
+        if split.bits != comparison.bits_compared:
+            failures.append(f"TX and RX errors counted on {split.bits} of "
+                            f"{comparison.bits_compared} compared bits")
+    except measure.MeasurementError as error:
+        failures.append(f"pad decoding: {error}")
+
+    # EYES OVER EVERY DECIDED BIT
+    try:
+        if centre0_s is None:
+            raise measure.TooFewBitsError("no decoding phase at the pad to place the bits on")
+        instants = {}
+        for slicer, clock in (("a", "ckp"), ("b", "ckn")):
+            edges = measure.crossing_times(time_s, waves[PROBES[clock]], corner.vdd_v / 2, "rise")
+            instants[slicer] = decided_instants(edges, centre0_s, plan.first_prbs_bit, time_s[-1])
+        first_s = min(instants["a"][0], instants["b"][0]) - 2 * UI_S
+        grid_s = np.arange(first_s, time_s[-1] + 1e-12, 0.5e-12)
+        model_v = link.voltage(sent_bits, grid_s, aggressor_bits(sent_bits.size + 64))
+        eyes, model_eyes = slicer_eyes(waves, grid_s, model_v, instants, sent_bits, centre0_s)
         print_lane_eyes(eyes, model_eyes)
     except measure.MeasurementError as error:
         failures.append(f"eye: {error}")
 
-    # BITS, END TO END
-    sent_times_s, sent_words = read_words(corner.run_dir / "sent_words.txt", 0.0)
-    _, received_words = read_words(corner.run_dir / "received_words.txt", timeline.settled_s)
-    try:
-        comparison = measure.compare_words(sent_words, received_words,
-                                           max_shift_words=sent_words.size - received_words.size)
-        print(f"note: received words match the sent words {comparison.shift_words} words later")
-        print(f"bits_compared = {comparison.bits_compared}")
-        print(f"bit_errors = {comparison.bit_errors}")
-        if pad is not None:
-            split = split_by_pad(sent_times_s, sent_words, received_words, comparison, first_edge_s,
-                                 sent_bits, pad)
-            print(f"tx_bit_errors = {split.tx_errors}")
-            print(f"rx_bit_errors = {split.rx_errors}")
-            print(f"note: TX and RX errors counted on {split.bits} bits decoded at the pad")
-    except measure.MeasurementError as error:
-        failures.append(f"bit comparison: {error}")
-
     # ENERGY
     # The forwarded-clock path serves the slice's 16 data bits, so each bit carries a sixteenth.
+    # The window spans the compared bits at the pad.
     domains = ("tx", "rx", "clk_tx", "clk_rx")
     currents_a = {domain: -waves[PROBES[f"i_{domain}"]] for domain in domains}
     weights = {"tx": 1.0, "rx": 1.0, "clk_tx": 1.0 / 16, "clk_rx": 1.0 / 16}
     supplies_v = {domain: corner.vdd_v for domain in domains}
+    energy_start_s = plan.pad_boundary_s(plan.first_compared_bit)
+    energy_stop_s = plan.pad_boundary_s(plan.first_compared_bit + plan.compared_bits)
     energies_j = measure.domain_energy_j(time_s, currents_a, supplies_v, weights,
-                                         timeline.energy_start_s, timeline.stop_s)
-    bits_in_window = (timeline.stop_s - timeline.energy_start_s) * BIT_RATE_HZ
+                                         energy_start_s, energy_stop_s)
     for domain in domains:
-        print(f"energy_{domain}_pj_per_bit = {energies_j[domain] / bits_in_window * 1e12:.4f}")
+        print(f"energy_{domain}_pj_per_bit = {energies_j[domain] / plan.compared_bits * 1e12:.4f}")
     energy_j = measure.energy_per_bit_j(time_s, currents_a, supplies_v, weights,
-                                        timeline.energy_start_s, timeline.stop_s, BIT_RATE_HZ)
+                                        energy_start_s, energy_stop_s, BIT_RATE_HZ)
     print(f"energy_pj_per_bit = {energy_j * 1e12:.4f}")
 
-    simulated_bits = round(timeline.stop_s * BIT_RATE_HZ)
-    print(f"simulated_bits = {simulated_bits}")
-    print(f"cpu_s_per_bit = {measure.cpu_seconds_per_bit(cpu_s, simulated_bits):.3f}")
+    # COST
+    print_statistics(statistics, deck_cpu_s, block_cpu_s, round(timeline.stop_s / UI_S))
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {finished.ru_utime - started.ru_utime:.1f}")
 
@@ -866,7 +1047,6 @@ def main(argv=None):
     for failure in failures:
         print(f"lane: {failure}", file=sys.stderr)
     return 1 if failures else 0
-
 
 
 if __name__ == "__main__":

@@ -116,10 +116,11 @@ def test_logic_resets_leave_between_the_edges_they_meet():
     timeline = lane.Timeline()
     framing = lane.pipeline.release_between_edges(data, 40, timeline.rx_release_after_s)
     tx_release_s, rx_release_s = lane.logic_releases(data, codes, framing, timeline)
-    # half a ck2 period after the second tx_ck2 rise
-    assert tx_release_s == pytest.approx(1.322e-9 + 500e-12 + 250e-12)
-    # two samples before the rx_ck2 rise that ends the RX logic reset
-    rise_sample = framing.first_sample + 3 + 8 * timeline.rx_logic_release_bytes
+    # half a ck2 period after the first tx_ck2 rise, which resets the TX logic
+    assert tx_release_s == pytest.approx(1.322e-9 + 250e-12)
+    # two samples before the rx_ck2 rise that ends the RX logic reset, after two in reset
+    assert timeline.rx_logic_release_bytes == 2
+    rise_sample = framing.first_sample + 3 + 8 * 2
     assert rx_release_s == pytest.approx(
         lane.pipeline.sample_time_s(data, 40, rise_sample) - 2 * lane.UI_S)
 
@@ -155,3 +156,143 @@ def test_preset_levels_need_the_references_and_the_self_bias(tmp_path):
         lane.preset_levels(path)
     with pytest.raises(SystemExit):
         lane.preset_levels(tmp_path / "missing.txt")
+
+
+# PLAN
+
+def plan_data(boundary_shift_s=0.0):
+    """Corner data whose sample k decides serial bit k at the middle of its unit interval."""
+    ui_s = lane.UI_S
+    rise_v = [0.0] * 200 + [0.4] * 100
+    return {"first_bit_boundary_s": 0.72e-9 - 100e-12 - ui_s / 2 + boundary_shift_s,
+            "tx_ck2_rise_s": [0.82e-9, 1.32e-9], "ck8_rise0_s": 0.52e-9,
+            "edges": {"rise_v": rise_v, "fall_v": rise_v[::-1]}, "step_s": 0.5e-12,
+            "trim": {"codes": list(range(81)), "ckp_delay_s": [0.2e-9] * 81,
+                     "ckn_delay_s": [0.2e-9] * 81}}
+
+
+def plan_codes(first_sample_phase):
+    return lane.Codes(trim=40, ref_a=23, ref_b=23, slip=6, first_sample_phase=first_sample_phase,
+                      source="test")
+
+
+def test_plan_compares_from_the_first_prbs_word():
+    plan = lane.plan_lane(plan_data(), plan_codes(10), lane.Timeline(), 9)
+    # released before sample 10, whose word on rise 7 starts at sample 24, the first PRBS9 bit
+    assert plan.framing.first_sample == 10
+    assert plan.first_word_rise == 7
+    assert plan.first_compared_bit == 24 == plan.first_prbs_bit
+    assert plan.word_rises.tolist() == list(range(7, 25, 2))
+    assert plan.compared_bits == 144
+    assert plan.bits_before_compared == 35
+    # the last word loads on rise 23 and is logged on rise 24, sample 10 + 3 + 192
+    assert plan.stop_s == pytest.approx(0.72e-9 + 206 * lane.UI_S + 100e-12)
+
+
+def test_plan_waits_for_the_prbs_bits_of_a_late_transmitter():
+    plan = lane.plan_lane(plan_data(boundary_shift_s=16 * lane.UI_S), plan_codes(10),
+                          lane.Timeline(), 9)
+    assert plan.first_word_rise == 9
+    assert plan.first_compared_bit == 24
+    assert plan.bits_before_compared == 35 + 16
+
+
+def test_plan_refuses_words_off_the_sent_words():
+    with pytest.raises(SystemExit):
+        lane.plan_lane(plan_data(), plan_codes(12), lane.Timeline(), 9)
+
+
+# RECEIVED WORDS
+
+def test_words_on_rises_take_the_word_logged_after_each_rise():
+    rises_s = 1e-9 + 0.5e-9 * np.arange(10)
+    word_times_s = rises_s[[3, 5, 7]] + 25e-12
+    words = np.array([0x1111, 0x2222, 0x3333])
+    assert lane.words_on_rises(word_times_s, words, rises_s, [5, 7]).tolist() == [0x2222, 0x3333]
+    with pytest.raises(measure.TooFewBitsError):
+        lane.words_on_rises(word_times_s, words, rises_s, [7, 9])
+    with pytest.raises(measure.TooFewBitsError):
+        lane.words_on_rises(np.append(word_times_s, rises_s[7] + 40e-12), np.append(words, 0x4444),
+                            rises_s, [7])
+
+
+def test_sent_word_bits_count_eight_bits_a_tx_ck2_edge():
+    first_edge_s = 0.82e-9
+    times_s = first_edge_s + 0.5e-9 * np.array([3, 5, 7]) + 20e-12
+    assert lane.sent_word_bits(times_s, first_edge_s).tolist() == [24, 40, 56]
+
+
+def test_first_rise_must_be_the_planned_one():
+    plan = lane.plan_lane(plan_data(), plan_codes(10), lane.Timeline(), 9)
+    planned_s = 0.72e-9 + (10 + 3) * lane.UI_S
+    lane.check_first_rise(np.array([planned_s + 40e-12]), plan_data(), plan_codes(10), plan)
+    with pytest.raises(measure.MeasurementError):
+        lane.check_first_rise(np.array([planned_s + 8 * lane.UI_S]), plan_data(), plan_codes(10), plan)
+    with pytest.raises(measure.NoCrossingError):
+        lane.check_first_rise(np.array([]), plan_data(), plan_codes(10), plan)
+
+
+# EYES OVER EVERY DECIDED BIT
+
+def pad_waves(bits, centre0_s, dent_index=None, dent_v=0.3, high_v=0.4, edge_s=20e-12):
+    ui_s = lane.UI_S
+    time_s = np.arange(0.0, centre0_s + (bits.size + 1) * ui_s, 0.5e-12)
+    levels_v = high_v * bits.astype(float)
+    if dent_index is not None:
+        levels_v[dent_index] = dent_v
+    boundaries_s = centre0_s - ui_s / 2 + ui_s * np.arange(bits.size)
+    points_s = np.ravel(np.column_stack([boundaries_s + edge_s / 2, boundaries_s + ui_s - edge_s / 2]))
+    pad_v = np.interp(time_s, points_s, np.repeat(levels_v, 2))
+    reference = np.full(time_s.size, high_v / 2)
+    return {"time": time_s, lane.PROBES["rx_pad"]: pad_v,
+            lane.PROBES["ref_a"]: reference, lane.PROBES["ref_b"]: reference}
+
+
+def eye_case(dent_index):
+    rng = np.random.default_rng(7)
+    bits = rng.integers(0, 2, 200).astype(np.int8)
+    bits[190] = bits[191] = 1
+    centre0_s = 1e-9
+    waves = pad_waves(bits, centre0_s, dent_index)
+    centres_s = centre0_s + lane.UI_S * np.arange(bits.size)
+    instants = {"a": lane.decided_instants(centres_s[0::2], centre0_s, 24, waves["time"][-1]),
+                "b": lane.decided_instants(centres_s[1::2], centre0_s, 24, waves["time"][-1])}
+    return waves, instants, bits, centre0_s
+
+
+def test_decided_instants_run_from_the_first_prbs_bit_to_the_end_of_the_scan():
+    centre0_s = 1e-9
+    centres_s = centre0_s + lane.UI_S * np.arange(200)
+    end_s = centres_s[-1] - 0.5 * lane.UI_S
+    kept = lane.decided_instants(centres_s[0::2], centre0_s, 24, end_s)
+    # bits 24 to 196; bit 198 lies less than one UI before the end
+    assert kept.size == (196 - 24) // 2 + 1
+    assert kept[0] == pytest.approx(centres_s[24])
+
+
+@pytest.mark.parametrize("dent_index, low_slicer", [(190, "a"), (191, "b")])
+def test_eye_counts_every_decision_and_sees_a_late_weak_bit(dent_index, low_slicer, capsys):
+    waves, instants, bits, centre0_s = eye_case(dent_index)
+    grid_s = waves["time"]
+    eyes, model_eyes = lane.slicer_eyes(waves, grid_s, waves[lane.PROBES["rx_pad"]], instants,
+                                        bits, centre0_s)
+    for slicer in ("a", "b"):
+        assert eyes[slicer].ones + eyes[slicer].zeros == instants[slicer].size
+        assert model_eyes[slicer] == eyes[slicer]
+    other = "b" if low_slicer == "a" else "a"
+    # bit 190 or 191, near the end of the run, sets one slicer's height
+    assert eyes[low_slicer].height_v == pytest.approx(0.3, abs=1e-3)
+    assert eyes[other].height_v == pytest.approx(0.4, abs=1e-3)
+    lane.print_lane_eyes(eyes, model_eyes)
+    printed = capsys.readouterr().out
+    assert f"eye_decisions_a = {instants['a'].size}" in printed
+    assert f"eye_decisions_b = {instants['b'].size}" in printed
+    assert "eye_height_mv = 300.00" in printed
+    assert f"note: lowest eye on slicer {low_slicer}" in printed
+
+
+def test_eye_needs_decisions_of_each_slicer():
+    waves, instants, bits, centre0_s = eye_case(None)
+    instants["b"] = instants["b"][:0]
+    with pytest.raises(measure.TooFewBitsError):
+        lane.slicer_eyes(waves, waves["time"], waves[lane.PROBES["rx_pad"]], instants, bits, centre0_s)
