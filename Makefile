@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane blocks logic offset channel txchain deser trim trim-jump wire2x plots clean
+.PHONY: all rtl test pytest signoff lane lane-long lane-long-ss lane-long-ss-cold lane-long-ss-wire2x blocks logic offset channel txchain deser trim trim-jump wire2x plots clean
 
 all: rtl
 
@@ -45,6 +45,19 @@ offset:
 # DOUBLED WIRE LOADS OUTSIDE CI
 wire2x:
 	$(SIM) lane --corner ss_cold,ff --at wire_scale=2 --out $(BUILD)/signoff/lane_wire2x
+
+# TWO PRBS9 PERIODS OUTSIDE CI
+# Each run compares 1024 bits and takes about an hour and a quarter of one core.
+lane-long: lane-long-ss lane-long-ss-cold lane-long-ss-wire2x
+
+lane-long-ss:
+	$(SIM) lane_long --corner ss --out $(BUILD)/signoff/lane_long_ss
+
+lane-long-ss-cold:
+	$(SIM) lane_long --corner ss_cold --out $(BUILD)/signoff/lane_long_ss_cold
+
+lane-long-ss-wire2x:
+	$(SIM) lane_long --corner ss --at wire_scale=2 --out $(BUILD)/signoff/lane_long_ss_wire2x
 
 # BLOCK BENCHES
 channel:
