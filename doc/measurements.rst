@@ -18,6 +18,9 @@ them (mV for eye height, pJ/bit for energy).
    * - Figure
      - Unit
      - Function
+   * - ``eye_decisions_a``, ``eye_decisions_b``
+     - decisions
+     - ``slicer_eye``, ``ones`` plus ``zeros``, the decisions behind each slicer's eye
    * - ``eye_height_a_mv``, ``eye_height_b_mv``
      - mV
      - ``slicer_eye``, ``height_v`` times 1000, each slicer on its own instants
@@ -38,10 +41,22 @@ them (mV for eye height, pJ/bit for energy).
      - ``compare_words``
    * - ``tx_bit_errors``, ``rx_bit_errors``
      - bits
-     - ``best_decoding_phase``, ``decode_levels`` and ``split_errors``
+     - ``best_decoding_phase``, ``decode_levels`` and ``split_errors`` on every compared bit
+   * - ``run_ones_covered``, ``run_zeros_covered``
+     - bits
+     - ``prbs.runs_covered`` on the sent bits of the compared words
    * - ``energy_pj_per_bit``
      - pJ/bit
      - ``energy_per_bit_j`` times 1e12
+   * - ``energy_tx_pj_per_bit`` and the other domains
+     - pJ/bit
+     - ``domain_energy_j`` over the compared bits
+   * - ``time_points``, ``rejected_time_points``, ``newton_iterations``
+     - count
+     - ``transient_statistics`` of the lane deck's log
+   * - ``cpu_s_deck``, ``cpu_s_block_runs``, ``cpu_s_per_bit``
+     - s
+     - CPU time of the ngspice runs, ``cpu_seconds_per_bit`` for the deck
 
 Waveform files
 --------------
@@ -71,8 +86,13 @@ Eye height and width
 
 Each slicer's eye is taken at the slicer input at that slicer's own clock
 instants (``ckp`` rising for A, ``ckn`` rising for B), with the bit that was sent
-at each instant, and against that slicer's own reference (its mean over the
-compared window). At least 16 ones and 16 zeros are needed.
+at each instant, and against that slicer's own reference (its mean from the
+slicer's first counted instant to its last). The lane counts every instant at
+which the slicer decides a bit from the first PRBS9 bit at the pad to the end of
+the run, less the last UI, which the width scan needs. That is every decision
+the slicer makes on data, inside and outside the compared words, and the lane
+prints the count as ``eye_decisions_a`` and ``eye_decisions_b``. At least 16
+ones and 16 zeros are needed.
 
 - Eye height is the lowest one less the highest zero at the instants. A closed
   eye gives a negative height, which is reported as it is.
@@ -119,16 +139,20 @@ window ends interpolated. Each domain's integral is multiplied by its weight.
    * - ``rx``
      - ``vdd_rx``
      - 1
-   * - ``clk``
-     - ``vdd_clk``
+   * - ``clk_tx``
+     - ``vdd_clk_tx``
+     - 1/16
+   * - ``clk_rx``
+     - ``vdd_clk_rx``
      - 1/16
 
-The ``clk`` weight counts one sixteenth of the forwarded-clock path, because
+The clock weights count one sixteenth of the forwarded-clock path, because
 that path serves sixteen data bits.
 
 Energy per bit is the weighted sum divided by the number of bits in the window,
-which is the bit rate times the window length. The window should start after
-the start-up and span a whole number of words.
+which is the bit rate times the window length. The lane's window runs from the
+boundary of the first compared bit at the pad to the boundary after the last,
+so it spans the compared words exactly.
 
 The current is taken as positive when it flows from the supply into the
 circuit. ngspice reports the current of a voltage source as negative when the
@@ -151,7 +175,9 @@ are all 0 or all 1 fail before any search.
 TX and RX errors
 ----------------
 
-The far pad is decoded at its best phase. ``best_decoding_phase`` tries phases
+The far pad is decoded on every compared bit, so the split counts the same bits
+as ``bits_compared``, and the lane fails when the two counts differ. It is
+decoded at its best phase. ``best_decoding_phase`` tries phases
 across one UI from each bit's boundary (the TX boundary plus the delay to the
 middle crossing of the rise response), takes at each the smallest distance of a
 level from the mid-swing threshold on its correct side, and returns the middle of
@@ -163,8 +189,15 @@ differs from the pad bit.
 Simulation cost
 ---------------
 
-``cpu_seconds_per_bit`` divides the CPU time of the lane run by the number of
+``cpu_seconds_per_bit`` divides the CPU time of the lane deck by the number of
 bits it simulated. Both must be positive, and the bit count must be an integer.
+
+The lane deck ends its ``.control`` block with ``rusage traniter accept
+rejected``, and ``transient_statistics`` reads the lines ``Transient iterations``
+(the Newton iterations of the transient), ``Accepted timepoints`` and
+``Rejected timepoints`` from its log. Each line must appear exactly once with a
+whole number, and at least one time point must be accepted, or it raises
+``LogError`` and the lane fails.
 
 Errors
 ------
@@ -190,6 +223,8 @@ Errors
      - the eye is still open at an end of the scan
    * - ``NegativeEnergyError``
      - a domain or the total returns energy over the window
+   * - ``LogError``
+     - an ngspice log lacks a statistic, or holds it garbled or twice
    * - ``AlignmentError``
      - no offset of the sent stream fits
    * - ``AmbiguousAlignment``
@@ -212,4 +247,16 @@ picked with unequal values in both orders. The word comparison is tried with a
 whole-word shift and one flipped bit, a 5-bit shift that must show as errors, a
 tie, and constant and short streams. Other cases are an RC step crossing, constant
 currents whose energy is known, bytes read behind a falling edge against a change
-that comes too late, and the garbled wrdata inputs in ``tests/cases/``.
+that comes too late, and the garbled wrdata inputs in ``tests/cases/``. The
+statistics of a log are read from a known log, and a missing, garbled, repeated
+or zero line must fail.
+
+``tests/test_lane.py`` checks the eye over every decision on a pad waveform
+whose one weak bit lies near the end of the run, on slicer A and then on slicer
+B. The weak slicer's height must be that bit's level, the decision counts must
+be every counted instant, and the worse slicer must be reported in both orders.
+It also checks the plan of the compared words against corner data whose
+timing is known, the choice of the received word on each rise, and the start
+of each sent word on the line. ``tests/test_pipeline.py`` checks the order of a
+word's bits on the line, the samples of each received word at three slips and
+the first word out of reset.
