@@ -45,7 +45,9 @@ class Timeline:
     div_release_s: float = 0.6875e-9
     first_ck2_s: float = 1.25e-9
     launch_s: float = 100e-12
-    rx_release_after_s: float = 0.9e-9
+    # The first ck8 pulses die in clock_rx while its self-bias settles, until about 1.2 ns at ss.
+    # The trained word phase then puts the release near 2 ns at every corner.
+    rx_release_after_s: float = 1.5e-9
     # Two rises of rx_ck2 in reset; an even count keeps the word phase that training found.
     rx_logic_release_bytes: int = 2
     capture_delay_s: float = 50e-12
@@ -831,7 +833,8 @@ def check_first_rise(rises_s, data, codes, plan):
         raise measure.NoCrossingError("rx_ck2 never rose after the RX divider release")
     planned_s = pipeline.sample_time_s(data, codes.trim, plan.framing.ck2_rise_sample(0))
     offset_s = rises_s[0] - planned_s
-    print(f"note: rx_ck2 rose {offset_s * 1e12:.1f} ps after the instant of its planned sample")
+    print(f"note: the first rx_ck2 rise lies {offset_s * 1e12:.1f} ps from the instant of its "
+          "planned sample")
     if abs(offset_s) > RISE_TOLERANCE_SAMPLES * UI_S:
         raise measure.MeasurementError(f"the first rx_ck2 rise lies {offset_s * 1e12:.1f} ps from the "
                                        "planned one, so the plan counts the rises wrong")

@@ -171,13 +171,16 @@ def plan_data(boundary_shift_s=0.0):
                      "ckn_delay_s": [0.2e-9] * 81}}
 
 
+PLAN_TIMELINE = lane.Timeline(rx_release_after_s=0.9e-9)
+
+
 def plan_codes(first_sample_phase):
     return lane.Codes(trim=40, ref_a=23, ref_b=23, slip=6, first_sample_phase=first_sample_phase,
                       source="test")
 
 
 def test_plan_compares_from_the_first_prbs_word():
-    plan = lane.plan_lane(plan_data(), plan_codes(10), lane.Timeline(), 9)
+    plan = lane.plan_lane(plan_data(), plan_codes(10), PLAN_TIMELINE, 9)
     # released before sample 10, whose word on rise 7 starts at sample 24, the first PRBS9 bit
     assert plan.framing.first_sample == 10
     assert plan.first_word_rise == 7
@@ -191,7 +194,7 @@ def test_plan_compares_from_the_first_prbs_word():
 
 def test_plan_waits_for_the_prbs_bits_of_a_late_transmitter():
     plan = lane.plan_lane(plan_data(boundary_shift_s=16 * lane.UI_S), plan_codes(10),
-                          lane.Timeline(), 9)
+                          PLAN_TIMELINE, 9)
     assert plan.first_word_rise == 9
     assert plan.first_compared_bit == 24
     assert plan.bits_before_compared == 35 + 16
@@ -199,7 +202,7 @@ def test_plan_waits_for_the_prbs_bits_of_a_late_transmitter():
 
 def test_plan_refuses_words_off_the_sent_words():
     with pytest.raises(SystemExit):
-        lane.plan_lane(plan_data(), plan_codes(12), lane.Timeline(), 9)
+        lane.plan_lane(plan_data(), plan_codes(12), PLAN_TIMELINE, 9)
 
 
 # RECEIVED WORDS
@@ -223,7 +226,7 @@ def test_sent_word_bits_count_eight_bits_a_tx_ck2_edge():
 
 
 def test_first_rise_must_be_the_planned_one():
-    plan = lane.plan_lane(plan_data(), plan_codes(10), lane.Timeline(), 9)
+    plan = lane.plan_lane(plan_data(), plan_codes(10), PLAN_TIMELINE, 9)
     planned_s = 0.72e-9 + (10 + 3) * lane.UI_S
     lane.check_first_rise(np.array([planned_s + 40e-12]), plan_data(), plan_codes(10), plan)
     with pytest.raises(measure.MeasurementError):
