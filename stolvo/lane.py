@@ -774,6 +774,8 @@ class Plan:
 
 def plan_lane(data, codes, timeline, words):
     """Compared words and stop of a lane run, from the block runs' timing and the trained codes."""
+    # The RX divider release keeps the model's place in the 16-sample word of the divider, or
+    # the trained slip would frame the words a whole number of samples away.
     framing = pipeline.release_between_edges(data, codes.trim, timeline.rx_release_after_s,
                                              codes.first_sample_phase)
     boundary0_s = data["first_bit_boundary_s"] + _rise_crossing_s(data)
@@ -850,6 +852,19 @@ def received_bits(words):
     return pipeline.word_bits(words).astype(np.int8)
 
 
+def split_at_pad(time_s, rx_v, boundary0_s, first_bits, sent_bits, received_words, threshold_v):
+    """TX and RX errors on every bit of the compared words, with the pad decoded at its best
+    phase, and the centre of serial bit 0 at that phase. first_bits holds the serial bit of the
+    first bit of each compared sent word, and received_words the words compared with them."""
+    indices = (np.asarray(first_bits)[:, None] + np.arange(pipeline.WORD_SAMPLES)).ravel()
+    boundaries_s = boundary0_s + indices * UI_S
+    phase_s = measure.best_decoding_phase(time_s, rx_v, boundaries_s, sent_bits[indices],
+                                          threshold_v, UI_S)
+    pad_bits = measure.decode_levels(time_s, rx_v, boundaries_s + phase_s, threshold_v)
+    split = measure.split_errors(sent_bits[indices], pad_bits, received_bits(received_words))
+    return split, boundary0_s + phase_s
+
+
 # SIMULATION STATISTICS
 
 def print_statistics(statistics, deck_cpu_s, block_cpu_s, simulated_bits):
@@ -900,8 +915,6 @@ def main(argv=None):
         return 0
 
     # PLAN
-    # The release keeps the model's place in the 16-sample word of the divider, or the
-    # trained slip would frame the words a whole number of samples away.
     words = -(-args.bits // pipeline.WORD_SAMPLES)
     plan = plan_lane(data, codes, Timeline(), words)
     timeline = replace(Timeline(), stop_s=plan.stop_s)
@@ -990,15 +1003,10 @@ def main(argv=None):
     try:
         if compared is None:
             raise measure.TooFewBitsError("no compared words to decode the pad on")
-        indices = (first_sent_bits[compared][:, None] + np.arange(pipeline.WORD_SAMPLES)).ravel()
-        boundaries_s = plan.pad_boundary_s(indices)
         threshold_v = 0.5 * (data["levels"]["settled_high_v"] + data["levels"]["settled_low_v"])
-        rx_v = waves[PROBES["rx_pad"]]
-        phase_s = measure.best_decoding_phase(time_s, rx_v, boundaries_s, sent_bits[indices],
-                                              threshold_v, UI_S)
-        centre0_s = plan.boundary0_s + phase_s
-        pad_bits = measure.decode_levels(time_s, rx_v, boundaries_s + phase_s, threshold_v)
-        split = measure.split_errors(sent_bits[indices], pad_bits, received_bits(received_words))
+        split, centre0_s = split_at_pad(time_s, waves[PROBES["rx_pad"]], plan.boundary0_s,
+                                        first_sent_bits[compared], sent_bits, received_words,
+                                        threshold_v)
         print(f"tx_bit_errors = {split.tx_errors}")
         print(f"rx_bit_errors = {split.rx_errors}")
         print(f"note: TX and RX errors counted on {split.bits} bits decoded at the pad")

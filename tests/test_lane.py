@@ -299,3 +299,44 @@ def test_eye_needs_decisions_of_each_slicer():
     instants["b"] = instants["b"][:0]
     with pytest.raises(measure.TooFewBitsError):
         lane.slicer_eyes(waves, waves["time"], waves[lane.PROBES["rx_pad"]], instants, bits, centre0_s)
+
+
+# TX AND RX ERRORS ON EVERY COMPARED BIT
+
+def split_case():
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, 200).astype(np.int8)
+    centre0_s = 1e-9
+    waves = pad_waves(bits, centre0_s)
+    first_bits = np.array([24, 40, 56])
+    words = np.array([int(np.dot(bits[first:first + 16], 1 << np.arange(16))) for first in first_bits])
+    return waves, bits, centre0_s, first_bits, words
+
+
+def test_split_counts_every_compared_bit_in_serial_order():
+    waves, bits, centre0_s, first_bits, words = split_case()
+    boundary0_s = centre0_s - lane.UI_S / 2
+    split, found_s = lane.split_at_pad(waves["time"], waves[lane.PROBES["rx_pad"]], boundary0_s,
+                                       first_bits, bits, words, 0.2)
+    assert (split.bits, split.tx_errors, split.rx_errors) == (48, 0, 0)
+    assert found_s == pytest.approx(centre0_s, abs=3e-12)
+    # the received words read most significant bit first would differ
+    reversed_words = [int(f"{word:016b}"[::-1], 2) for word in words]
+    split, _ = lane.split_at_pad(waves["time"], waves[lane.PROBES["rx_pad"]], boundary0_s,
+                                 first_bits, bits, reversed_words, 0.2)
+    assert split.rx_errors > 0
+
+
+def test_split_puts_a_wrong_received_bit_on_the_receiver():
+    waves, bits, centre0_s, first_bits, words = split_case()
+    words[2] ^= 1 << 15
+    split, _ = lane.split_at_pad(waves["time"], waves[lane.PROBES["rx_pad"]],
+                                 centre0_s - lane.UI_S / 2, first_bits, bits, words, 0.2)
+    assert (split.bits, split.tx_errors, split.rx_errors) == (48, 0, 1)
+
+
+def test_split_needs_a_received_word_for_each_sent_word():
+    waves, bits, centre0_s, first_bits, words = split_case()
+    with pytest.raises(measure.InvalidInputError):
+        lane.split_at_pad(waves["time"], waves[lane.PROBES["rx_pad"]], centre0_s - lane.UI_S / 2,
+                          first_bits, bits, words[:2], 0.2)
