@@ -6,56 +6,95 @@ slice, the pads and the 2 mm channel with both neighbours switching, and back to
 the RX logic, at 16 Gb/s, on the codes that the real logic found on the link model
 of the same corner. It is the bench ``lane`` of ``signoff/stolvo.toml``, run by
 ``python3 -m stolvo.lane --bench lane`` at each corner, and ``make lane`` runs it
-at tt. The bench ``blocks`` runs the same script up to the trained codes.
+at tt. The bench ``blocks`` runs the same script up to the trained codes. The
+bench ``lane_long`` compares 1024 bits, two whole PRBS9 periods, and runs outside
+CI through ``make lane-long`` at ss, ss_cold and ss with every wire load doubled.
 
 Sequence
 --------
 
-1. Block runs at the corner (``stolvo.blocks``, doc/characterisation.rst) give the
-   edge and coupled responses, the trim and reference maps and the timing of the
-   clocks, from the netlist of the cells through the sign-off header.
-2. The link model (doc/model.rst) is built from them, and the logic top is trained
-   on it in Icarus through cocotb (doc/training.rst). A corner whose training does
-   not lock ends here with an error, because it has no trained codes.
+1. The bench makes its own block runs at the corner (``stolvo.blocks``, described
+   in Block characterisation), which give the edge and coupled responses, the trim
+   and reference maps and the timing of the clocks, from the netlist of the cells
+   through the sign-off header. The blocks and lane benches share no run and keep
+   no result between runs.
+2. The link model (Link model) is built from them, and the logic top is trained
+   on it in Icarus through cocotb (Training bench). A corner whose training does not
+   lock ends here with an error, because it has no trained codes.
 3. A short operating point of ``ref_ladder`` on ``vdd_rx`` and of ``clock_rx``, at
    the trained codes, gives ``.ic`` presets for the ladder taps, both selector
    trees and references, the code and trim lines and the clock receiver's
    self-bias. Without that operating point the code and trim lines are preset
    alone and the references start at 0 V.
-4. The lane deck runs from power-up with the trained codes on kit tie cells.
+4. The plan fixes, from the block runs' timing and the trained codes, the resets,
+   the compared words, the PRBS9 reset state and the stop of the deck (Timeline).
+5. The lane deck runs from power-up with the trained codes on kit tie cells.
 
 Deck
 ----
 
-Every block of the data path and the clock path is its transistor subcircuit.
+Every block of the data path and the clock path is its transistor subcircuit,
+with this bit's ``delay_trim`` at the far tap of ``clock_spine``.
 The bench around the slice holds:
 
 - the four quarter-rate phases and ck8, from tanh edges with the mid-swing slope
   of a 15 ps ramp through a pair of kit inverters each, into the slice's own pin
   buffers,
-- the TX divider reset, released at 1.19 ns while ``ck4_0`` is low,
-- the RX divider reset on its own node, released midway between a ``ckp`` rising
-  edge and the ``ckn`` rising edge after it, at the instant that the model gives
-  for the trained trim code, exactly as the model's divider-reset step does,
+- the TX divider reset and the RX divider reset, each on its own node, at the
+  instants of the Timeline,
 - the trained codes on kit tie cells,
 - two aggressor lines, each with its own predriver and driver copy, driven by
   PRBS7 patterns of different seeds through kit inverters,
-- the logic (``prbs9_gen``, ``ser16to8`` and ``des8to16`` at the trained slip) in
-  one d_cosim instance (``benches/logic/lane_logic.sv``). Every clock and every
-  ``rx_d`` bit reaches it through a kit inverter pair and an adc_bridge, and every
-  ``tx_d`` bit leaves it through a dac_bridge, 1 kohm and a kit inverter pair,
-  with 2 fF of wire on each bridge net. The kit inverter pairs are the clock
-  insertion delay of the logic, so ``tx_d`` launches from the simulated
-  ``tx_ck2`` rising edge and ``rx_d`` is taken on the simulated ``rx_ck2`` falling
-  edge. The bridge settings are those of doc/failures/cosim_bridge_stall.rst.
+- the logic (``prbs9_gen`` at the planned reset state, ``ser16to8`` and
+  ``des8to16`` at the trained slip) in one d_cosim instance
+  (``benches/logic/lane_logic.sv``). Every clock and every ``rx_d`` bit reaches it
+  through a kit inverter pair and an adc_bridge, and every ``tx_d`` bit leaves it
+  through a dac_bridge, 1 kohm and a kit inverter pair, with 2 fF of wire on each
+  bridge net. The kit inverter pairs are the clock insertion delay of the logic,
+  so ``tx_d`` launches from the simulated ``tx_ck2`` rising edge and ``rx_d`` is
+  taken on the simulated ``rx_ck2`` falling edge. The bridge settings are those
+  of the failure note "XSPICE bridges into transistor gates".
 
-Every bench source is a behavioural source with tanh edges, as in the block runs
-(doc/characterisation.rst), because the corners of PWL and PULSE sources are
-breakpoints that cut the time step. The transient uses KLU with a maximum step of
-2.5 ps and ``set xtrtol=7``, and it keeps only the vectors that the bench reads.
-It runs
-for 15.1 ns, and bits are compared from 6.6 ns, after the first word that holds
-only PRBS bits has reached the RX logic at every corner.
+Every bench source is a behavioural source with tanh edges, as in the block runs,
+because the corners of PWL and PULSE sources are breakpoints that cut the time
+step. The transient uses KLU with a maximum step of 2.5 ps and ``set xtrtol=7``,
+keeps only the vectors that the bench reads, and ends with ``rusage traniter
+accept rejected``, whose lines give the time points and Newton iterations.
+
+Timeline
+--------
+
+Every release comes as early as the clocks allow, and the run stops once the
+last compared word is logged. The clocks start at 0.5 ns.
+
+- The TX divider reset is released at 0.6875 ns, while ``ck4_0`` is low after its
+  first rise. The first ``tx_ck2`` edge after it comes from the block run of the
+  TX clock, so nothing in the lane assumes the divider's latency, and the lane
+  checks every simulated ``tx_ck2`` edge against it.
+- The TX logic is released half a ``ck2`` period after that first edge, which
+  resets it with ``tx_ck1``. PRBS9 word 0 loads on the ``tx_ck1`` edge of the
+  third ``tx_ck2`` edge and leaves as bytes 3 and 4, so serial bit 24 is the first
+  PRBS9 bit on the line. The lane checks that the first sent word left there.
+- The RX divider reset is released midway between a ``ckp`` rise and the next
+  ``ckn`` rise, at the first such instant after 0.9 ns whose first sample keeps
+  the model's place in the 16-sample word, for the reason given in the failure
+  note "RX divider release and the trained slip".
+- The RX logic is released two samples before the third ``rx_ck2`` rise after
+  the divider release, after two rises in reset. An even count keeps the word
+  phase that training found.
+- ``des8to16`` loads a word on every other ``rx_ck2`` rise from the bytes it
+  captured four to one rises before, and logs it on the next rise. The first
+  compared word is the first whose bytes were all captured out of reset and whose
+  bits are all PRBS9, and the words on the next eight loading rises follow it, 144
+  bits in all. The plan checks that each of them holds 16 consecutive serial bits
+  that start on a sent word.
+- The run stops 100 ps after the sample at which the ``rx_ck2`` rise that logs the
+  last compared word is due, plus one sample.
+
+The PRBS9 reset state is the one that puts the run of nine ones and the run of
+eight zeros inside the compared bits (``prbs.reset_state_for_span``), and the
+logic is built with it as ``SEED``. ``bits_before_compared`` is the boundary of
+the first compared bit at the pad in UI from the start of the run, at most 60.
 
 Checks and figures
 ------------------
@@ -63,25 +102,133 @@ Checks and figures
 - The ``tx_ck2`` edges of the deck must lie within 2 ps of those of the block run,
   because the model's serial timing rests on them.
 - The RX divider release must fall at least 10 ps from the ``ckp`` edge before it
-  and the ``ckn`` edge after it.
-- Every ``rx_d`` byte after 6.6 ns must hold the slicer decisions that the model's
-  framing puts into it (decisions read 45 ps after each slicer clock).
-- The received words are compared end to end with the sent words at the trained
-  slip. Only whole-word shifts are searched, so a slip or framing that differs
-  from the model's shows as errors (``bits_compared``, ``bit_errors``).
-- The pad is decoded at its best phase, and TX errors (pad against sent) are
-  printed apart from RX errors (received against pad).
+  and the ``ckn`` edge after it, and the first ``rx_ck2`` rise after it within two
+  samples of the one the plan counts from.
+- Every ``rx_d`` byte read after the RX logic release must hold the slicer
+  decisions that the model's framing puts into it (decisions read 45 ps after each
+  slicer clock).
+- The words that ``des8to16`` loads on the planned rises are compared end to end
+  with the sent words at the trained slip (``bits_compared``, ``bit_errors``).
+  Only whole-word shifts are searched, so a slip or framing that differs from the
+  model's shows as errors. Fewer compared bits than asked fail the lane.
+- The pad is decoded at its best phase on every compared bit, and TX errors (pad
+  against sent) are printed apart from RX errors (received against pad), counted
+  on all compared bits.
+- ``run_ones_covered`` and ``run_zeros_covered`` are the longest runs in the sent
+  bits of the compared words. A run shorter than PRBS9's nine ones or eight zeros
+  fails the lane.
 - Each slicer's eye is taken on its own clock instants against its own reference
-  (doc/measurements.rst). The lane prints both slicers, their margins to their
-  references, and the worse height and width as ``eye_height_mv`` and
-  ``eye_width_ui``. The model's eye for the very same bits and instants gives
-  ``height_vs_model_pct`` and ``width_vs_model_pct``.
+  (Lane measurements), over every bit it decides from the first PRBS9 bit at the
+  pad to the end of the run, less the last UI that the width scan needs. The lane
+  prints the number of decisions behind each eye (``eye_decisions_a``,
+  ``eye_decisions_b``), both slicers, their margins to their references, and the
+  worse height and width as ``eye_height_mv`` and ``eye_width_ui``. The model's
+  eye on the very same bits and instants gives ``height_vs_model_pct`` and
+  ``width_vs_model_pct``.
 - Energy is the charge from ``vdd_tx`` and ``vdd_rx`` and a sixteenth of the
-  charge from ``vdd_clk`` from 6.6 ns to the end, per bit at 16 Gb/s.
-- ``cpu_s_per_bit`` and ``cpu_s`` give the cost of the deck and of the whole run.
+  charge from ``vdd_clk_tx`` and ``vdd_clk_rx``, over the compared bits at the pad,
+  per bit at 16 Gb/s, and each domain is printed apart.
+- ``time_points``, ``rejected_time_points`` and ``newton_iterations`` come from
+  the deck's log, and a log without them fails the lane. ``cpu_s_block_runs``,
+  ``cpu_s_deck`` and ``cpu_s_per_bit`` give the cost of the block runs and the
+  deck, and ``cpu_s`` that of the whole run.
 
 Results
 -------
+
+The runs ``build/signoff/lane_tt`` and ``build/signoff/lane_ss`` were made at
+commit 7679d36 with ``signoff sim signoff/stolvo.toml lane --corner CORNER --out
+build/signoff/lane_CORNER``, at the nominal wire loads, on the redesigned
+``clock_spine``. Both compared 144 bits from the first PRBS9 word without an
+error, with no TX or RX error on any of the 144 bits at the pad, both longest
+PRBS9 runs in the compared bits, and all 22 ``rx_d`` bytes after the RX logic
+release as the model frames them. The codes come from the logic trained on the
+link model of the corner, the eyes, margins and energy from the transistor lane.
+
+.. list-table:: Lane at the nominal wire loads, eye over every decided bit
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+   * - trained trim, references A and B, slip
+     - model and logic
+     - 40, 23 and 23, 6
+     - 46, 24 and 23, 5
+   * - eye at 1e-15 (2 mV and 0.5 ps rms), UI
+     - model
+     - 0.576
+     - 0.324
+   * - bits compared, bit errors, TX and RX errors
+     - schematic
+     - 144, 0, 0 and 0
+     - 144, 0, 0 and 0
+   * - runs of ones and zeros in the compared bits
+     - schematic
+     - 9 and 8
+     - 9 and 8
+   * - decisions behind the eye, slicer A and B
+     - schematic
+     - 92 and 91
+     - 92 and 92
+   * - eye height, slicer A and B, mV
+     - schematic
+     - 289.7 and 309.9
+     - 182.2 and 187.3
+   * - eye width, slicer A and B, UI
+     - schematic
+     - 0.770 and 0.808
+     - 0.581 and 0.615
+   * - slicer A margin to ones and zeros, mV
+     - schematic
+     - 140.8 and 148.9
+     - 80.0 and 102.2
+   * - slicer B margin to ones and zeros, mV
+     - schematic
+     - 162.1 and 147.8
+     - 88.8 and 98.5
+   * - worse height and width against the model, %
+     - schematic and model
+     - 0.3 and 2.3
+     - 2.6 and 0.8
+   * - energy, TX, RX, TX clock and RX clock, pJ/bit
+     - schematic
+     - 0.0462, 0.0533, 0.0047, 0.0053
+     - 0.0401, 0.0491, 0.0035, 0.0049
+   * - energy, pJ/bit
+     - schematic
+     - 0.1095
+     - 0.0976
+   * - bits before the compared bits, simulated bits
+     -
+     - 46, 230
+     - 47, 231
+   * - deck, time points (rejected) and Newton iterations
+     -
+     - 6052 (167), 26174
+     - 5961 (32), 24196
+   * - CPU s of the block runs, the deck and the whole run
+     -
+     - 497, 993, 1500
+     - 522, 915, 1447
+
+The worse slicer is A at both corners. Slicer B's width at ss is 0.615 UI over
+all its 92 decisions, and 0.644 UI over the 72 that fall in the compared words,
+taken afterwards from the waves of run ``lane_ss`` with the same functions. At tt
+slicer A's width is 0.770 UI over all decisions and 0.781 UI over the compared
+words. Counting every decision narrows an eye or leaves it as it is, and both
+eye rows still hold at ss.
+
+The lane was not run at ss_cold or ff on this timeline, nor with doubled wire
+loads, and ``make lane-long`` was not run.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The runs below were made on earlier cells and the earlier timeline, which
+compared 128 bits from 6.6 ns and took each eye over the decisions that fell in
+the compared words. They are kept for the figures that the datasheet quotes.
 
 The runs ``build/signoff/new_lane_CORNER`` were made at commit 5c3e3d5 with
 ``signoff sim signoff/stolvo.toml lane --corner CORNER --at wire_scale=1``, on the
@@ -91,7 +238,7 @@ byte held the decisions that the model's framing puts into it. The codes come
 from the logic trained on the link model of the corner, and the eyes, margins
 and energy from the transistor lane.
 
-.. list-table:: Lane at the nominal wire loads
+.. list-table:: Earlier lane at the nominal wire loads
    :header-rows: 1
 
    * - Figure
@@ -193,7 +340,7 @@ cb14c44 on the same cells. Every corner locked and compared 128 bits without an
 error, with no TX or RX error at the pad and every ``rx_d`` byte as the model
 frames it.
 
-.. list-table:: Lane with every wire load doubled
+.. list-table:: Earlier lane with every wire load doubled
    :header-rows: 1
 
    * - Figure
@@ -285,10 +432,23 @@ loads.
 Cost
 ----
 
-The cost of each run at the present cells is in the table of Results. The deck
-steps at about its 2.5 ps maximum step throughout, so its cost follows its
-device count and its 15.1 ns. The machine was loaded with other runs, which
-spreads the CPU times of repeats by up to a third.
+The deck steps at about its 2.5 ps maximum step throughout, so its cost follows
+its device count and its simulated bits, 230 at tt and 231 at ss. The runs of
+Results were made side by side on a machine loaded with other benches (load
+average 5 to 8 on 8 cores), where the tt lane took 1500 CPU seconds: 497 for its
+block runs, 993 for the deck (4.3 per simulated bit) and the rest for the presets,
+the training and the figures. That is above the 15 CPU-minutes that the plan
+allows a lane. The plan counts about 270 CPU seconds for the block runs on a
+quiet machine, and a lane on a quiet machine is still to be run before the
+budget can be judged.
+
+The start-up is 46 bits at tt and 47 at ss before the first compared bit reaches
+the pad, and the deck ends 40 UI after the last compared bit has passed it. The
+start is set by the clocks, which start at 0.5 ns, by the TX divider, which needs
+``ck4`` running through its reset, and by ``ser16to8``, from which PRBS9 word 0
+leaves as bytes 3 and 4. The end is set by ``des8to16``, which loads a word from
+the bytes captured four to one ``rx_ck2`` rises before and logs it on the next
+rise.
 
 The tanh sources were compared with PWL and PULSE sources on the cells before
 the divider ladder and the slvt ``clock_buf``. At tt (``signoff sim`` of the lane
@@ -307,16 +467,6 @@ deck that kept every vector, run side by side at tt (``build/exp/pa`` and
 ``build/exp/pb``), took 897 and 906 CPU seconds and 71 MB and 811 MB, so it saves
 memory and about 1 % of the time.
 
-The same bits cannot be sent earlier. The resets of the TX logic are
-synchronous, so the logic must see a ``tx_ck1`` edge in reset, and its first word
-is loaded on the second ``tx_ck1`` edge after the divider release. Released before
-the first edge, the TX logic put out unknown bytes. Comparing from the first word,
-which reaches the RX logic in part only, would need the RX logic released two
-bytes earlier and would end the deck 1 ns sooner, but the eye and energy would
-then be taken on bits 16 UI earlier. Taken from the waves of the run at tt
-(``build/signoff/cpu2_lane_tt_before``, commit 1a905af) over 5.6 to 14.1 ns
-against 6.6 to 15.1 ns, the worse eye kept its width and lost 0.3 % of its height,
-but the energy fell by 1.0 % and slicer A's width grew by 2.4 %, so the deck keeps
-its 15.1 ns. The same deck with a maximum step of 3.125 ps (``build/exp/l3``)
+The same deck with a maximum step of 3.125 ps (``build/exp/l3``)
 took 5819 time points and rejected 446 in place of 6342, with the same decisions and an eye within 0.3 %, but it moved the
 slicer clock edges by up to 1.3 ps, so the maximum step stays at 2.5 ps.
