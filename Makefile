@@ -47,7 +47,8 @@ wire2x:
 	$(SIM) lane --corner ss_cold,ff --at wire_scale=2 --out $(BUILD)/signoff/lane_wire2x
 
 # TWO PRBS9 PERIODS OUTSIDE CI
-# Each run compares 1024 bits and takes about an hour and a quarter of one core.
+# Each run compares 1024 bits in about 1110 simulated bits, some 80 CPU-minutes at the
+# 4 CPU seconds a bit of the 144-bit lanes.
 lane-long: lane-long-ss lane-long-ss-cold lane-long-ss-wire2x
 
 lane-long-ss:
