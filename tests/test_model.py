@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import itertools
 import json
 import math
@@ -1019,7 +1020,7 @@ def test_bench_lines_start_both_neighbours_at_the_given_instant(monkeypatch):
                          run_dir=Path("run"), header=Path("header.sp"), netlist=Path("cells.sp"))
     codes = lane.Codes(trim=40, ref_a=24, ref_b=25, slip=0, first_sample_phase=0, source="test")
     logic = lane.LogicRun(program=Path("lane_logic.vvp"), tx_release_s=2e-9, rx_release_s=3e-9)
-    lane.bench_lines(corner, codes, lane.Timeline(), logic, aggressor_start_s=0.3271e-9)
+    lane.bench_lines(corner, codes, dataclasses.replace(lane.Timeline(), stop_s=15e-9), logic, aggressor_start_s=0.3271e-9)
     assert starts == {"agg_a": 0.3271e-9, "agg_b": 0.3271e-9}
     with pytest.raises(TypeError):
-        lane.bench_lines(corner, codes, lane.Timeline(), logic)
+        lane.bench_lines(corner, codes, dataclasses.replace(lane.Timeline(), stop_s=15e-9), logic)
