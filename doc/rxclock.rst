@@ -761,7 +761,12 @@ cannot be read as a slip. The bench also prints the shortest high or low time of
 
 All figures come from the schematic, in the runs made by ``make trim-jump`` at
 commit cb14c44 with the slvt ``clock_buf``, before the spine stood ahead of the
-trim. The bench has not been run with the spine. No write slipped the divider at any
+trim. With the spine and a 1 ps maximum step the bench ran at ss
+(``signoff sim signoff/stolvo.toml trim_jump --corner ss --out build/signoff/spine_trim_jump_ss``,
+commit 3bc9e4e, schematic). No write slipped the divider at any of the eight
+phases, the shortest ``ckp`` high or low times were 49.9, 62.2 and 46.0 ps for
+the three writes, and the eight runs took 1480 CPU s. It was not run with the
+spine at ss_cold and ff. No write slipped the divider at any
 phase or corner. A write that lowers the code shortens a high or low time of
 ``ckp`` (the trim delay falls by 17.5 ps for 16 to 0 and by 24.6 ps for 31 to
 12 at ss), to 46.3 ps at the least, which is still well above the transition
