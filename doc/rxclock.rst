@@ -106,10 +106,16 @@ first nanosecond, so it includes the charge of the 17 trim inputs.
      - ``spine_ff_w1``, 144 s
      - ``spine_ss_w2``, 122 s
 
+With every wire load doubled the deck also ran at tt, ss_cold and ff (runs
+``spine_tt_w2``, ``spine_ss_cold_w2`` and ``spine_ff_w2``, 75, 89 and 108 CPU
+s). The delay was 33.41 and 33.14, 41.79 and 41.27, and 26.32 and 26.25 ps,
+the high time changed by -0.27, -0.52 and -0.08 ps, the edges took 5.0, 6.0
+and 3.8 ps, and the far tap swung from rail to rail with no failure.
+
 The far tap swings from rail to rail at every corner, a few percent beyond the
 rails where the edges couple through the gates, with edges of 3 to 6 ps, and
 7.4 ps at ss with every wire load doubled. The spine changes the high time by
-at most 0.13 ps at nominal wire loads and 0.39 ps with them doubled. Its delay
+at most 0.13 ps at nominal wire loads and 0.52 ps with them doubled. Its delay
 of 24 to 39 ps is untracked and drifts by 0.18 to 0.49 ps per 10 mV. At tt one
 cycle takes 165 fJ, which serves 16 bits over two bit times, so the spine
 counts 0.0052 pJ per bit, half of the 0.01 pJ per bit that the plan gives the
