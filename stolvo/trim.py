@@ -43,11 +43,13 @@ LINE_TOLERANCE_S = 5e-12
 # state at one code read within 0.02 ps, so a smaller step cannot be told from none. The spine's
 # tap buffer gives the trim input edges of about 4 ps. With a maximum time step of 2.5 ps the
 # falling-edge delay at ff then wandered by 0.5 ps from period to period at one code, and one step
-# read -0.12 ps. With 1 ps it repeats within 0.02 ps and lies within 0.4 ps of a run at 0.5 ps.
+# read -0.12 ps. With 1 ps it repeats within 0.02 ps. The bench runs at 2 ps, which gives the
+# largest step within 0.1 ps of the 1 ps runs at every corner for little more than half their CPU,
+# and leaves the smallest step at ff at 0.21 ps against 0.48 ps.
 DIVIDER_SAMPLE_LEAD_S = 1e-12
 STEP_RESOLUTION_PS = 0.1
 TRAN_STEP = "0.5p"
-TRAN_MAX_STEP = "1p"
+TRAN_MAX_STEP = "2p"
 
 
 class TrimFigureError(measure.MeasurementError):

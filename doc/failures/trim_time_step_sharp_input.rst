@@ -32,3 +32,11 @@ maximum time step of 1 ps. The held runs are within 0.4 ps of a run at
 0.5 ps, and two edges of one divider state at one code read within 0.02 ps.
 The runs were ``build/signoff/spine_trim_ff`` at commit 374b344 with the 2.5 ps
 step and the held deck rerun by hand at 1, 1.5 and 0.5 ps.
+
+The 1 ps step took 422 to 508 CPU s a corner (runs ``spine_trim_*``), against
+the 3 CPU-minutes of the plan. With a maximum step of 2 ps the trim bench gave
+the same verdicts at every corner, with the largest step within 0.1 ps of the
+1 ps runs (1.44, 2.06, 1.55 and 1.18 ps at tt, ss, ss_cold and ff) and the
+smallest step at ff 0.21 ps against 0.48 ps, in 262 to 282 CPU s (runs
+``trim2p_*``, on a machine shared with other runs). The bench now runs at 2 ps.
+The smaller margin of the smallest step at ff is the price of that CPU.
