@@ -76,9 +76,12 @@ last compared word is logged. The clocks start at 0.5 ns.
   third ``tx_ck2`` edge and leaves as bytes 3 and 4, so serial bit 24 is the first
   PRBS9 bit on the line. The lane checks that the first sent word left there.
 - The RX divider reset is released midway between a ``ckp`` rise and the next
-  ``ckn`` rise, at the first such instant after 0.9 ns whose first sample keeps
+  ``ckn`` rise, at the first such instant after 1.5 ns whose first sample keeps
   the model's place in the 16-sample word, for the reason given in the failure
-  note "RX divider release and the trained slip".
+  note "RX divider release and the trained slip". The slicer clocks run from
+  about 1.2 ns at ss (failure note "RX divider released before the forwarded
+  clock ran"), and the word phase puts the release between 1.9 and 2.1 ns at
+  every corner run.
 - The RX logic is released two samples before the third ``rx_ck2`` rise after
   the divider release, after two rises in reset. An even count keeps the word
   phase that training found.
