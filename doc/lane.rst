@@ -139,14 +139,16 @@ Checks and figures
 Results
 -------
 
-The runs ``build/signoff/lane_tt`` and ``build/signoff/lane_ss`` were made at
-commit 7679d36 with ``signoff sim signoff/stolvo.toml lane --corner CORNER --out
+The runs ``build/signoff/lane_CORNER`` were made at commit 7679d36 with
+``signoff sim signoff/stolvo.toml lane --corner CORNER --out
 build/signoff/lane_CORNER``, at the nominal wire loads, on the redesigned
-``clock_spine``. Both compared 144 bits from the first PRBS9 word without an
-error, with no TX or RX error on any of the 144 bits at the pad, both longest
-PRBS9 runs in the compared bits, and all 22 ``rx_d`` bytes after the RX logic
-release as the model frames them. The codes come from the logic trained on the
-link model of the corner, the eyes, margins and energy from the transistor lane.
+``clock_spine``, tt and ss side by side and then ss_cold and ff. Every corner
+compared 144 bits from the first PRBS9 word without an error, with no TX or RX
+error on any of the 144 bits at the pad, both longest PRBS9 runs in the compared
+bits, and all 22 ``rx_d`` bytes after the RX logic release as the model frames
+them. Every row of the lane is met at every corner. The codes come from the
+logic trained on the link model of the corner, the eyes, margins and energy from
+the transistor lane.
 
 .. list-table:: Lane at the nominal wire loads, eye over every decided bit
    :header-rows: 1
@@ -155,76 +157,160 @@ link model of the corner, the eyes, margins and energy from the transistor lane.
      - Source
      - tt
      - ss
+     - ss_cold
+     - ff
    * - trained trim, references A and B, slip
      - model and logic
      - 40, 23 and 23, 6
      - 46, 24 and 23, 5
+     - 14, 22 and 22, 6
+     - 63, 30 and 30, 6
    * - eye at 1e-15 (2 mV and 0.5 ps rms), UI
      - model
      - 0.576
      - 0.324
+     - 0.375
+     - 0.623
    * - bits compared, bit errors, TX and RX errors
      - schematic
+     - 144, 0, 0 and 0
+     - 144, 0, 0 and 0
      - 144, 0, 0 and 0
      - 144, 0, 0 and 0
    * - runs of ones and zeros in the compared bits
      - schematic
      - 9 and 8
      - 9 and 8
+     - 9 and 8
+     - 9 and 8
    * - decisions behind the eye, slicer A and B
      - schematic
      - 92 and 91
      - 92 and 92
+     - 92 and 91
+     - 92 and 91
    * - eye height, slicer A and B, mV
      - schematic
      - 289.7 and 309.9
      - 182.2 and 187.3
+     - 204.3 and 207.7
+     - 340.4 and 370.0
    * - eye width, slicer A and B, UI
      - schematic
      - 0.770 and 0.808
      - 0.581 and 0.615
+     - 0.644 and 0.653
+     - 0.817 and 0.843
    * - slicer A margin to ones and zeros, mV
      - schematic
      - 140.8 and 148.9
      - 80.0 and 102.2
+     - 95.2 and 109.1
+     - 142.5 and 197.9
    * - slicer B margin to ones and zeros, mV
      - schematic
      - 162.1 and 147.8
      - 88.8 and 98.5
+     - 99.1 and 108.6
+     - 171.1 and 199.0
+   * - model eye height, slicer A and B, mV
+     - model
+     - 290.6 and 309.7
+     - 177.4 and 176.3
+     - 199.9 and 203.2
+     - 345.4 and 368.3
+   * - model eye width, slicer A and B, UI
+     - model
+     - 0.752 and 0.781
+     - 0.576 and 0.617
+     - 0.628 and 0.630
+     - 0.793 and 0.797
    * - worse height and width against the model, %
      - schematic and model
      - 0.3 and 2.3
      - 2.6 and 0.8
+     - 2.2 and 2.5
+     - 1.5 and 3.0
    * - energy, TX, RX, TX clock and RX clock, pJ/bit
      - schematic
      - 0.0462, 0.0533, 0.0047, 0.0053
      - 0.0401, 0.0491, 0.0035, 0.0049
+     - 0.0388, 0.0372, 0.0035, 0.0046
+     - 0.0510, 0.0743, 0.0057, 0.0061
    * - energy, pJ/bit
      - schematic
      - 0.1095
      - 0.0976
+     - 0.0841
+     - 0.1371
    * - bits before the compared bits, simulated bits
      -
      - 46, 230
      - 47, 231
+     - 47, 230
+     - 46, 229
    * - deck, time points (rejected) and Newton iterations
      -
      - 6052 (167), 26174
      - 5961 (32), 24196
+     - 5955 (35), 24644
+     - 6675 (1045), 33155
    * - CPU s of the block runs, the deck and the whole run
      -
      - 497, 993, 1500
      - 522, 915, 1447
+     - 438, 868, 1314
+     - 527, 1198, 1730
 
-The worse slicer is A at both corners. Slicer B's width at ss is 0.615 UI over
-all its 92 decisions, and 0.644 UI over the 72 that fall in the compared words,
-taken afterwards from the waves of run ``lane_ss`` with the same functions. At tt
-slicer A's width is 0.770 UI over all decisions and 0.781 UI over the compared
-words. Counting every decision narrows an eye or leaves it as it is, and both
-eye rows still hold at ss.
 
-The lane was not run at ss_cold or ff on this timeline, nor with doubled wire
-loads, and ``make lane-long`` was not run.
+The worse slicer is A at every corner, in height and in width. The releases of
+the RX divider and logic at each corner are in the table below, with the TX
+divider at 0.6875 ns everywhere.
+
+.. list-table:: Timeline of the runs, ns
+   :header-rows: 1
+
+   * - Event
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - TX logic released
+     - 1.075
+     - 1.101
+     - 1.096
+     - 1.059
+   * - RX divider released
+     - 1.926
+     - 2.023
+     - 1.957
+     - 1.896
+   * - RX logic released
+     - 3.082
+     - 3.180
+     - 3.113
+     - 3.052
+   * - first compared bit at the pad
+     - 2.876
+     - 2.924
+     - 2.911
+     - 2.847
+   * - stop
+     - 14.370
+     - 14.467
+     - 14.400
+     - 14.339
+
+Taken afterwards from the waves of the same runs with the same functions, the
+eye over the 72 decisions per slicer that fall in the compared words is wider
+than the eye over all of them in four cases: slicer A at tt (0.781 against 0.770
+UI), slicer B at ss (0.644 against 0.615 UI), slicer A at ss_cold (0.670 against
+0.644 UI and 207.5 against 204.3 mV) and slicer A at ff (0.821 against 0.817
+UI). The other cases are equal. Counting every decision therefore narrows the
+eye, and the rows still hold at ss and ss_cold.
+
+The lane was not run with doubled wire loads on this timeline, and
+``make lane-long`` was not run.
 
 Earlier runs
 ~~~~~~~~~~~~
@@ -436,17 +522,18 @@ Cost
 ----
 
 The deck steps at about its 2.5 ps maximum step throughout, so its cost follows
-its device count and its simulated bits, 230 at tt and 231 at ss. The runs of
-Results were made side by side on a machine loaded with other benches (load
-average 5 to 8 on 8 cores), where the tt lane took 1500 CPU seconds: 497 for its
-block runs, 993 for the deck (4.3 per simulated bit) and the rest for the presets,
-the training and the figures. That is above the 15 CPU-minutes that the plan
-allows a lane. The plan counts about 270 CPU seconds for the block runs on a
-quiet machine, and a lane on a quiet machine is still to be run before the
-budget can be judged.
+its device count and its simulated bits, 230 or 231 at every corner. The runs of
+Results were made two at a time on a machine loaded with other benches (load
+average 5 to 12 on 8 cores). The whole lane took 1500 CPU seconds at tt, 1447 at
+ss, 1314 at ss_cold and 1730 at ff, of which the block runs took 438 to 527 and
+the deck 868 to 1198 (3.8 to 5.2 per simulated bit). The ff deck rejected 1045
+time points where the others rejected 32 to 167. Every corner is above the 15
+CPU-minutes (18 at ff) that the plan allows a lane. The plan counts about 270 CPU
+seconds for the block runs on a quiet machine, and a lane on a quiet machine is
+still to be run before the budget can be judged.
 
-The start-up is 46 bits at tt and 47 at ss before the first compared bit reaches
-the pad, and the deck ends 40 UI after the last compared bit has passed it. The
+The start-up is 46 or 47 bits at every corner before the first compared bit reaches
+the pad, and the deck ends about 40 UI after the last compared bit has passed it. The
 start is set by the clocks, which start at 0.5 ns, by the TX divider, which needs
 ``ck4`` running through its reset, and by ``ser16to8``, from which PRBS9 word 0
 leaves as bytes 3 and 4. The end is set by ``des8to16``, which loads a word from
