@@ -29,8 +29,11 @@ Xphase270_first 0 vdd_phase phase270_source phase270_mid INVx2_ASAP7_75t_R
 Xphase270_last 0 vdd_phase phase270_mid ck4_270 INVx4_ASAP7_75t_R
 
 * DIVIDER RESET
-* Released in the middle of a low half of ck4_0, so the next rising edge of ck4_0 is the first one counted.
-Vrst rst_source 0 pwl(0 {vdd} 1037.5p {vdd} 1052.5p 0)
+* The divider retimes the release on ck4: it takes it at the first falling edge of ck4_0 after it, and
+* the rising edge after that one raises ck2i and is the first one counted. The two main runs release rst
+* in the middle of a low half of ck4_0, and the release sweep moves it over one ck4 period.
+.param release=787.5p
+Vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+15p} 0)
 Xrst_first 0 vdd_bench rst_source rst_mid INVx2_ASAP7_75t_R
 Xrst_last 0 vdd_bench rst_mid rst INVx4_ASAP7_75t_R
 Cwire_rst rst 0 {0.15f*cap_scale*wire_scale}
@@ -147,6 +150,21 @@ let run = 0
 let failed_runs = 0
 let late_setting = 250p
 let late_target = 250p
+let sweep_phases = 8
+let sweep_index = 0
+let sweep_half = 0
+let sweep_offset = 0
+let sweep_checked = 0
+let sweep_different = 0
+let sweep_bits = 0
+let sweep_edges_min = 99
+let sweep_edges_max = 0
+let sweep_margin = 1
+let sweep_delay_error = 0
+let sweep_high_ck2i = 1
+let sweep_high_ck2q = 1
+let sweep_high_ck1 = 1
+let sweep_short = -1
 save rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 s0 s1 s2 s3 serial vdd_tx vtx#branch vphase#branch
 
 * The late run takes away the launch delay that the early run measured, so its data moves 250 ps
@@ -220,17 +238,28 @@ foreach pass 1 2
   end
 
   * FIRST COUNTED EDGE
-  * start is the rising edge of ph0, the buffered ck4_0, that first raises ck2i after reset. Every
-  * phase is timed at the buffered net that the divider and the mux see.
+  * start is the rising edge of ph0, the buffered ck4_0, that first raises ck2i after reset: the first
+  * one after the falling edge of ph0 that follows the release. Every phase is timed at the buffered
+  * net that the divider and the mux see.
   let start = -1
   if count_rst gt 0
     let release = cross_rst[0]
+    let taken = -1
     let k = 0
     while k lt count_ph0
-      if start lt 0
-        if dir_ph0[k] gt 0
+      if taken lt 0
+        if dir_ph0[k] lt 0
           if cross_ph0[k] gt release
-            let start = cross_ph0[k]
+            let taken = cross_ph0[k]
+          end
+        end
+      end
+      if taken gt 0
+        if start lt 0
+          if dir_ph0[k] gt 0
+            if cross_ph0[k] gt taken
+              let start = cross_ph0[k]
+            end
           end
         end
       end
@@ -600,6 +629,8 @@ foreach pass 1 2
     echo "energy_pj_per_bit = $&energy"
     echo "phase_driver_energy_pj_per_bit = $&phase_energy"
     echo "d0_delay_ps = $&d0_delay"
+    let sweep_half = half
+    let sweep_offset = offset
   else
     echo "launch_late_ps = $&launch_ps"
     echo "launch_late_after_tx_ck2_ps = $&launch_logic_ps"
@@ -607,6 +638,358 @@ foreach pass 1 2
   if errors gt 0
     echo "run $&run has $&errors wrong bits of $&checked"
   end
+end
+
+* RELEASE SWEEP
+* rst is released at eight instants evenly spread over one ck4 period, with the early launch, in short
+* runs that save only the nets read here. Their time step is capped at 5 ps, against 1 ps in the main
+* runs, which cut their CPU time by more than half and moved no figure by more than 0.6 ps at ss. In every run the release must be taken at the first falling
+* edge of ph0 after it (or the next one for a release less than 30 ps before that edge, inside the
+* setup of the first latch), the internal reset must rise while ph0 is low, and the next rising edge of
+* ph0 must raise ck2i with the steady delay. ck2q must first rise on the falling edge after it, and ck1
+* must first rise after that same ck2i edge. The first high pulse of ck2i, ck2q and ck1 must be no more
+* than 5 ps shorter than the pulse after it, and the first two bytes must come out at out as in the main
+* runs, sampled on the UI grid of the early run.
+delete all
+save rst ph0 ck2i ck2q tx_ck1 serial xdivider.rst_bar
+alterparam launch = 1p
+while sweep_index lt sweep_phases
+  let release_at = 412.5p + sweep_index * 250p / sweep_phases
+  let stop_at = release_at + 2100p
+  alterparam release = $&release_at
+  reset
+  let points = 0
+  tran 1p $&stop_at 0 5p
+  linearize rst ph0 ck2i ck2q tx_ck1 serial xdivider.rst_bar
+  let points = length(time)
+  let phase_ok = 1
+  if points lt 1500
+    echo "release run $&sweep_index did not finish"
+    let phase_ok = 0
+  else
+    let step = time[1] - time[0]
+    let half = sweep_half
+    let sig_rst = v(rst)
+    let sig_ph0 = v(ph0)
+    let sig_ck2i = v(ck2i)
+    let sig_ck2q = v(ck2q)
+    let sig_ck1 = v(tx_ck1)
+    let sig_bar = v(xdivider.rst_bar)
+    let sig_serial = v(serial)
+    * The waves are scanned in strides of 5 points, and point by point only in a stride whose ends lie
+    * on opposite sides of half supply, which takes a fifth of the time of the main runs' scan. A pulse
+    * narrower than 5 ps that starts and ends inside one stride is not seen.
+    foreach net rst ph0 ck2i ck2q ck1 bar
+      let wave = sig_$net
+      let found = vector(100)
+      let direction = vector(100)
+      let count = 0
+      let i = 0
+      while i lt points - 1
+        let j = i + 5
+        if j gt points - 1
+          let j = points - 1
+        end
+        let below_before = wave[i] lt half
+        let below_now = wave[j] lt half
+        if below_before ne below_now
+          let m = i + 1
+          while m le j
+            let below_before = wave[m - 1] lt half
+            let below_now = wave[m] lt half
+            if below_before ne below_now
+              let a = wave[m - 1] - half
+              let b = wave[m] - half
+              let found[count] = time[m - 1] + step * a / (a - b)
+              let direction[count] = 1 - 2 * below_now
+              let count = count + 1
+            end
+            let m = m + 1
+          end
+        end
+        let i = j
+      end
+      let cross_$net = found
+      let dir_$net = direction
+      let count_$net = count
+    end
+
+    * RETIMED RELEASE
+    * taken is the falling edge of ph0 before the internal reset rises, and edge the rising edge after it.
+    let release = -1
+    if count_rst gt 0
+      if dir_rst[0] lt 0
+        let release = cross_rst[0]
+      end
+    end
+    let bar_rise = -1
+    let k = 0
+    while k lt count_bar
+      if dir_bar[k] gt 0
+        let bar_rise = cross_bar[k]
+      end
+      let k = k + 1
+    end
+    let first_fall = -1
+    let second_fall = -1
+    let taken = -1
+    let edge = -1
+    let edges_after_release = 0
+    let k = 0
+    while k lt count_ph0
+      let e = cross_ph0[k]
+      if dir_ph0[k] lt 0
+        if e gt release
+          if first_fall gt 0
+            if second_fall lt 0
+              let second_fall = e
+            end
+          else
+            let first_fall = e
+          end
+        end
+        if e lt bar_rise
+          let taken = e
+        end
+      else
+        if taken gt 0
+          if edge lt 0
+            if e gt bar_rise
+              let edge = e
+            end
+          end
+        end
+        if e gt release
+          if edge lt 0
+            let edges_after_release = edges_after_release + 1
+          end
+        end
+      end
+      let k = k + 1
+    end
+    if release lt 0
+      echo "release run $&sweep_index: rst does not fall"
+      let phase_ok = 0
+    end
+    if bar_rise lt 0
+      echo "release run $&sweep_index: the internal reset does not rise"
+      let phase_ok = 0
+    end
+    if edge lt 0
+      echo "release run $&sweep_index: no ph0 edge after the internal release"
+      let phase_ok = 0
+    end
+    if phase_ok gt 0
+      let edges_after_release = edges_after_release + 1
+      let on_time = taken eq first_fall
+      if taken eq second_fall
+        if first_fall - release lt 30p
+          let on_time = 1
+        end
+      end
+      if on_time eq 0
+        echo "release run $&sweep_index: the release is taken on the wrong falling edge of ph0"
+        let phase_ok = 0
+      end
+      let margin = edge - bar_rise
+      if margin lt sweep_margin
+        let sweep_margin = margin
+      end
+      if margin lt 30p
+        echo "release run $&sweep_index: the internal reset rises less than 30 ps before ph0"
+        let phase_ok = 0
+      end
+      if edges_after_release lt sweep_edges_min
+        let sweep_edges_min = edges_after_release
+      end
+      if edges_after_release gt sweep_edges_max
+        let sweep_edges_max = edges_after_release
+      end
+    end
+
+    * FIRST EDGES AND FIRST PHASES
+    if phase_ok gt 0
+      if count_ck2i lt 4
+        echo "release run $&sweep_index: ck2i does not toggle twice"
+        let phase_ok = 0
+      end
+      if count_ck2q lt 4
+        echo "release run $&sweep_index: ck2q does not toggle twice"
+        let phase_ok = 0
+      end
+      if count_ck1 lt 4
+        echo "release run $&sweep_index: ck1 does not toggle twice"
+        let phase_ok = 0
+      end
+    end
+    if phase_ok gt 0
+      if dir_ck2i[0] lt 0
+        echo "release run $&sweep_index: ck2i falls first"
+        let phase_ok = 0
+      end
+      let first_delay = cross_ck2i[0] - edge
+      if first_delay lt 0
+        echo "release run $&sweep_index: ck2i rises before the first counted edge"
+        let phase_ok = 0
+      end
+      if first_delay gt 100p
+        echo "release run $&sweep_index: ck2i rises more than 100 ps after the first counted edge"
+        let phase_ok = 0
+      end
+      * The second rising edge of ck2i comes two ck4 periods later, after the last ph0 edge before it.
+      let later_edge = -1
+      let k = 0
+      while k lt count_ph0
+        if dir_ph0[k] gt 0
+          if cross_ph0[k] lt cross_ck2i[2]
+            let later_edge = cross_ph0[k]
+          end
+        end
+        let k = k + 1
+      end
+      let delay_error = abs(first_delay - (cross_ck2i[2] - later_edge))
+      if delay_error gt sweep_delay_error
+        let sweep_delay_error = delay_error
+      end
+      if delay_error gt 5p
+        echo "release run $&sweep_index: the first ck2i edge is more than 5 ps off the steady delay"
+        let phase_ok = 0
+      end
+      let q_edge = -1
+      let k = 0
+      while k lt count_ph0
+        if q_edge lt 0
+          if dir_ph0[k] lt 0
+            if cross_ph0[k] gt cross_ck2i[0]
+              let q_edge = cross_ph0[k]
+            end
+          end
+        end
+        let k = k + 1
+      end
+      if dir_ck2q[0] lt 0
+        echo "release run $&sweep_index: ck2q falls first"
+        let phase_ok = 0
+      end
+      if cross_ck2q[0] lt q_edge
+        echo "release run $&sweep_index: ck2q rises before the falling edge after the first ck2i edge"
+        let phase_ok = 0
+      end
+      if cross_ck2q[0] gt q_edge + 100p
+        echo "release run $&sweep_index: ck2q rises more than 100 ps after the falling edge after the first ck2i edge"
+        let phase_ok = 0
+      end
+      if dir_ck1[0] lt 0
+        echo "release run $&sweep_index: ck1 falls first"
+        let phase_ok = 0
+      end
+      if cross_ck1[0] lt cross_ck2i[0]
+        echo "release run $&sweep_index: ck1 rises before the first ck2i edge"
+        let phase_ok = 0
+      end
+      if cross_ck1[0] gt cross_ck2i[0] + 200p
+        echo "release run $&sweep_index: ck1 rises more than 200 ps after the first ck2i edge"
+        let phase_ok = 0
+      end
+      let high_ck2i = cross_ck2i[1] - cross_ck2i[0]
+      let high_ck2q = cross_ck2q[1] - cross_ck2q[0]
+      let high_ck1 = cross_ck1[1] - cross_ck1[0]
+      let short_ck2i = cross_ck2i[3] - cross_ck2i[2] - high_ck2i
+      let short_ck2q = cross_ck2q[3] - cross_ck2q[2] - high_ck2q
+      let short_ck1 = cross_ck1[3] - cross_ck1[2] - high_ck1
+      if high_ck2i lt sweep_high_ck2i
+        let sweep_high_ck2i = high_ck2i
+      end
+      if high_ck2q lt sweep_high_ck2q
+        let sweep_high_ck2q = high_ck2q
+      end
+      if high_ck1 lt sweep_high_ck1
+        let sweep_high_ck1 = high_ck1
+      end
+      let short = short_ck2i
+      if short_ck2q gt short
+        let short = short_ck2q
+      end
+      if short_ck1 gt short
+        let short = short_ck1
+      end
+      if short gt sweep_short
+        let sweep_short = short
+      end
+      if short gt 5p
+        echo "release run $&sweep_index: a first high phase is more than 5 ps short"
+        let phase_ok = 0
+      end
+
+      * BIT ORDER OF THE FIRST TWO BYTES
+      let ui = 62.5p
+      let errors = 0
+      let n = 1
+      while n le 2
+        let count_now = n
+        let c0 = count_now - 2 * floor(count_now / 2)
+        let c1 = floor(count_now / 2) - 2 * floor(count_now / 4)
+        let c2 = floor(count_now / 4)
+        let j = 0
+        while j lt 8
+          if j eq 0
+            let expected = c0
+          end
+          if j eq 1
+            let expected = 1 - c1
+          end
+          if j eq 2
+            let expected = abs(c0 - c1)
+          end
+          if j eq 3
+            let expected = c2
+          end
+          if j eq 4
+            let expected = 1 - c0
+          end
+          if j eq 5
+            let expected = abs(c1 - c2)
+          end
+          if j eq 6
+            let expected = 1 - abs(c0 - c2)
+          end
+          if j eq 7
+            let expected = c0 * c1
+          end
+          let t = edge + (n - 1) * 500p + 500p + j * ui + sweep_offset + 0.5 * ui
+          let index = floor((t - time[0]) / step + 0.5)
+          if index lt points
+            let seen = sig_serial[index] gt half
+            if seen ne expected
+              let errors = errors + 1
+            end
+            let sweep_bits = sweep_bits + 1
+          else
+            let errors = errors + 1
+          end
+          let j = j + 1
+        end
+        let n = n + 1
+      end
+      if errors gt 0
+        echo "release run $&sweep_index: $&errors of the first 16 bits are wrong"
+        let phase_ok = 0
+      end
+      let release_ps = floor(release / 1p * 10 + 0.5) / 10
+      let edge_ps = floor(edge / 1p * 10 + 0.5) / 10
+      let margin_ps = floor(margin / 1p * 10 + 0.5) / 10
+      let high_ck2i_ps = floor(high_ck2i / 1p * 10 + 0.5) / 10
+      let high_ck2q_ps = floor(high_ck2q / 1p * 10 + 0.5) / 10
+      let high_ck1_ps = floor(high_ck1 / 1p * 10 + 0.5) / 10
+      echo "release run $&sweep_index: rst falls at $&release_ps ps, ph0 rising edge $&edges_after_release after it at $&edge_ps ps raises ck2i, internal reset $&margin_ps ps before it, first highs $&high_ck2i_ps $&high_ck2q_ps $&high_ck1_ps ps"
+    end
+  end
+  let sweep_checked = sweep_checked + 1
+  if phase_ok eq 0
+    let sweep_different = sweep_different + 1
+    let order_all = 0
+  end
+  let sweep_index = sweep_index + 1
 end
 
 * FIGURES OF BOTH RUNS
@@ -621,6 +1004,23 @@ while k lt 4
   end
   let k = k + 1
 end
+let sweep_margin = floor(sweep_margin / 1p * 10 + 0.5) / 10
+let sweep_delay_error = floor(sweep_delay_error / 1p * 10 + 0.5) / 10
+let sweep_high_ck2i = floor(sweep_high_ck2i / 1p * 10 + 0.5) / 10
+let sweep_high_ck2q = floor(sweep_high_ck2q / 1p * 10 + 0.5) / 10
+let sweep_high_ck1 = floor(sweep_high_ck1 / 1p * 10 + 0.5) / 10
+let sweep_short = floor(sweep_short / 1p * 10 + 0.5) / 10
+echo "release_phases = $&sweep_checked"
+echo "release_phases_different = $&sweep_different"
+echo "release_bits_checked = $&sweep_bits"
+echo "release_edges_min = $&sweep_edges_min"
+echo "release_edges_max = $&sweep_edges_max"
+echo "release_margin_ps = $&sweep_margin"
+echo "release_ck2i_delay_error_ps = $&sweep_delay_error"
+echo "release_ck2i_first_high_ps = $&sweep_high_ck2i"
+echo "release_ck2q_first_high_ps = $&sweep_high_ck2q"
+echo "release_ck1_first_high_ps = $&sweep_high_ck1"
+echo "release_first_phase_short_ps = $&sweep_short"
 echo "order_ok = $&order_all"
 echo "bits_checked = $&bits_all"
 if failed_runs gt 0
