@@ -1,7 +1,7 @@
 .subckt clock_rx in out vdd vss
 
 * AC COUPLING
-Ccouple in bias {200f*cap_scale} $ eight times the gates on bias, so bias keeps 89 % of the pad swing
+Ccouple in bias {200f*cap_scale} $ about seven times the gates on bias, so bias keeps 87 % of the pad swing at tt
 
 * SELF-BIASED INVERTER
 * The first two stages slice the slow edge of the line, so their threshold mismatch sets

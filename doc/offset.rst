@@ -17,26 +17,61 @@ Mismatch
 
 Every FinFET of both slicers, of the clock buffer and of the reference ladder
 (selector trees and their inverters) gets the BSIM-CMG instance parameter
-``delvtrand``, drawn from a normal distribution with a sigma of
-``vt_sigma_fin / sqrt(nfin)``. ``vt_sigma_fin`` is read from the corner's
-parameters (``SIGNOFF_VT_SIGMA_FIN``, 25 mV at every corner of the
-specification), never typed into the bench. A positive ``delvtrand`` makes an
+``delvtrand``. The spacing run adds every FinFET of the RX clock path ahead of
+the clock buffer: ``clock_rx``, ``clock_spine``, ``delay_trim`` and the input
+stages of the sixteen other trims that load the spine. Each shift is drawn
+from a normal distribution with a sigma of ``vt_sigma_fin / sqrt(nfin)``.
+``vt_sigma_fin`` is read from the corner's parameters (``SIGNOFF_VT_SIGMA_FIN``,
+25 mV at every corner of the specification), never typed into the bench. A positive ``delvtrand`` makes an
 ASAP7 device stronger on both flavours: on one fin of ``nmos_slvt`` and
 ``pmos_slvt``, 50 mV of ``delvtrand`` gave the drain current of 50 mV more
 gate drive. The draws are symmetric, so the sign does not change the samples'
 statistics.
 
 The seeds are 1 to 32 at every corner. Each seed draws from its own stream
-for each of the four mismatched instances (slicer A, slicer B, clock buffer,
-ladder), in the order of the devices in the netlist, so a device added to one
-block leaves the draws of the others alone. The bench writes a copy of each
+for each of the eight mismatched instances (slicer A, slicer B, clock buffer,
+ladder, ``clock_rx``, ``clock_spine``, ``delay_trim`` and the sixteen trim input
+stages on the spine), in the order of the devices in the netlist, so a device
+added to one block leaves the draws of the others alone, and the first four
+draw as they did before the clock path was added. ``delay_trim`` holds its
+trim steps as subcircuits, so the bench expands them in place and every load
+device of each step carries its own shift. The bench writes a copy of each
 subcircuit per seed and instance with the shifts on its device lines
-(``mismatch_cells.sp`` in the run folder) and prints the seeds and the sigma.
+(``mismatch_cells.sp`` and ``mismatch_clock_path.sp`` in the run folder) and
+prints the seeds and the sigma.
 
 Transistor runs
 ---------------
 
-All three runs use the corner's header and netlist and one thread each.
+The devices with ``delvtrand`` in each run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Run
+     - With mismatch
+     - Without mismatch
+   * - taps
+     - ladder, both slicers
+     - kit inverters on the code lines
+   * - line
+     - none
+     - TX clock path, ``clock_rx``, spine, trim input stages
+   * - settle
+     - ``clock_rx``
+     - one copy of ``clock_rx`` as the reference
+   * - spacing
+     - ``clock_rx``, ``clock_spine``, the sixteen trim input stages on the
+       spine, ``delay_trim``, ``clock_buf``, both slicers
+     - the four ``clkdiv_rx`` latches, and one whole copy as the reference
+   * - thresholds
+     - both slicers
+     - the bench inverter of each clock
+
+All runs use the corner's header and netlist and one thread each. The spine
+comes from the netlist like every other block, so the spacing run follows the
+spine that sign-off hands it.
 
 .. list-table::
    :header-rows: 1
@@ -56,15 +91,39 @@ All three runs use the corner's header and netlist and one thread each.
        bench prints how closely. The direct Newton iteration never converges
        with the slicers in reset, so the run goes straight to gmin stepping
        (``noopiter``), which gives the same operating point.
+   * - line
+     - The TX clock path as in the blocks runs (an ideal 8 GHz source, the two
+       kit pin inverters, ``predriver`` and ``driver_nn``) into ``line2mm``
+       with 120 fF pads, and at the far end ``clock_rx`` and the spine without
+       mismatch, loaded as below. Twelve periods from zero. One period of the
+       far end, starting a quarter period after a fall of the pad where it is
+       flat, is kept as the pad voltage plus 50 ohm (over the root of
+       ``cap_scale``) times the current into the pad: the source that, behind
+       the line impedance, gives the recorded pad. Driving 33 receivers from
+       one line would load it 33 times over, so each copy of the path gets this
+       source through its own 50 ohm instead.
+   * - settle
+     - Every seed's ``clock_rx`` and one without mismatch, each from its own pad
+       behind the line impedance, for 24 periods from the line run's state. The
+       level of every node of each copy at the start of the replayed period
+       presets the spacing run. The input of ``clock_rx`` settles through its
+       feedback resistor over nanoseconds, so a copy whose input still moves by
+       more than 0.2 mV in the last period fails the bench.
    * - spacing
-     - One transient of every seed's clock buffer and one without mismatch,
-       each driven from the same 8 GHz source through two bench inverters and
-       loaded by its seed's slicers and by the four ``clkdiv_rx`` latches that
-       ``ckp`` and ``ckn`` clock. The run starts from the clock path's state
-       with its input low, because the operating point of this deck needs gmin
-       stepping. The shift of each seed's ``ckp`` and ``ckn`` rising edges from
-       those of the nominal buffer, in the second period, moves that seed's
-       slicer clocks in the model.
+     - One transient of every seed's RX clock path and one without mismatch:
+       the pad, ``clock_rx`` with 2 fF on its output, the spine with this bit's
+       ``delay_trim`` on its last tap and the input stage of another
+       ``delay_trim`` (its pass gate and split inverter) on each of the other
+       taps, ``delay_trim`` at code 40 of 80 (the middle, codes tied to the
+       supply), ``clock_buf``, and on ``ckp`` and ``ckn`` that seed's slicers,
+       the four ``clkdiv_rx`` latches that they clock and 3 fF of wire each.
+       The run lasts 480 ps from the settled state with the rest of the path at
+       zero, so stray edges leave the path first. The spacing is the last
+       ``ckp`` rise of the run that a ``ckn`` rise follows, to that ``ckn``
+       rise, less one UI. That ``ckp`` rise must come after 250 ps, when the
+       path has passed one edge from the settled pad, or the bench fails. The
+       shift of each seed's ``ckp`` and ``ckn`` rises from those of the copy
+       without mismatch moves that seed's slicer clocks in the model.
    * - thresholds
      - Eight runs of one decision of every slicer, each input at its own level
        through 50 ohm with its 120 fF pad, the reference midway between the
@@ -134,25 +193,41 @@ Figures
      - largest offset magnitude and the spread of all 64 offsets
    * - ``tree_drop_max_uv``
      - largest drop through a selected tree
-   * - ``spacing_min_ps``, ``spacing_max_ps``
-     - ``ckn`` less ``ckp`` less one UI at each seed's trained trim: the block
-       run's spacing at that code plus the seed's clock shifts
+   * - ``spacing_worst_ps``
+     - ``ckn`` rise less ``ckp`` rise less one UI from the spacing run, the
+       seed's value of the largest magnitude, with its sign
+   * - ``spacing_min_ps``, ``spacing_max_ps``, ``spacing_samples``
+     - the lowest and highest spacing over the seeds, and the seeds behind them
+   * - ``spacing_shared_worst_ps``
+     - the part that ``clock_rx`` and the spine share among the bits: each
+       seed's high time of ``ckb`` (the spine's tap of this bit) less that of
+       the copy without mismatch, the value of the largest magnitude
+   * - ``spacing_nominal_ps``
+     - the spacing of the copy without mismatch
    * - ``cpu_s``, ``cpu_s_taps``, ``cpu_s_spacing``, ``cpu_s_thresholds``,
        ``cpu_s_training``
      - CPU seconds of the bench and of each part
 
 A ``note:`` line for each seed gives both offsets, the taps at code 32, the
-clock shifts, the trained codes and both residuals.
+clock shifts, its spacing and shared part, the trained codes and both
+residuals.
 
 Results
 -------
 
-The offsets, taps and clock shifts come from the schematic, and the trained
-codes and residuals from the logic on the link model of the corner. Each
-corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
-CORNER`` at commit ``fbf98fc`` (divider ladder, matched clock buffer, centring
-of cut runs), on one core of a machine shared with other runs, which inflates
-the CPU times.
+The offsets, taps, clock shifts and spacings come from the schematic, and the
+trained codes and residuals from the logic on the link model of the corner.
+Each corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
+CORNER --out build/signoff/v6_CORNER`` with ``clock_rx`` of commit
+``ef20458``, on one core of a machine shared with other runs, which inflates
+the CPU times. The spine in these runs is the five-stage ``clock_spine`` with a
+buffer at each tap from the clock branch (commit ``22735cc``), put in place of
+the first spine for the runs only, because the first spine drives only its
+first tap and leaves ``ckb`` without a clock. The tt and ss_cold runs came from
+the bench one commit before the note on ``clock_rx`` alone, whose figure we
+took from their settling runs with the same function. The row ``clock_rx``
+alone is each seed's ``ckr`` high time less that of the copy without mismatch
+in the settling run, where ``clock_rx`` drives only its 2 fF of wire.
 
 .. list-table::
    :header-rows: 1
@@ -162,36 +237,16 @@ the CPU times.
      - ss
      - ss_cold
      - ff
-   * - worst residual offset (mV), ``worst_mv``
-     - 9.9
-     - 10.8
-     - 12.5
-     - 9.9
-   * - slicer and seed of the worst
-     - B, 20
-     - A, 1
-     - A, 30
-     - B, 14
-   * - samples
-     - 32
-     - 32
-     - 32
-     - 32
-   * - offset sigma (mV)
-     - 21.7
-     - 22.5
-     - 20.3
-     - 19.6
-   * - largest offset (mV)
-     - 58.5
-     - 60.5
-     - 58.5
-     - 55.5
-   * - reference of the threshold runs (mV)
-     - 174.6
-     - 174.1
-     - 160.7
-     - 221.6
+   * - worst residual (mV)
+     - 9.40
+     - 12.17
+     - 9.48
+     - 6.09
+   * - largest offset, sigma of the offsets (mV)
+     - 58.5, 21.7
+     - 60.5, 22.5
+     - 58.5, 20.3
+     - 55.5, 19.6
    * - ladder without mismatch against the block run (mV)
      - 0.16
      - 1.39
@@ -202,26 +257,51 @@ the CPU times.
      - 782
      - 31
      - 50
-   * - slicer clock spacing, min and max (ps)
-     - -0.12, 1.18
-     - -1.07, 0.92
-     - -0.42, 1.38
-     - -0.12, 0.97
    * - seeds with a slicer measured again on its own eye
+     - 14
      - 13
-     - 19
-     - 7
-     - 7
-   * - CPU: taps, spacing, thresholds, training with residuals (s)
-     - 47, 28, 63, 151
-     - 35, 26, 63, 185
-     - 50, 29, 67, 142
-     - 54, 29, 65, 128
+     - 28
+     - 30
+   * - spacing, worst (ps)
+     - +3.45
+     - -4.96
+     - +3.94
+     - +2.74
+   * - spacing, min and max (ps)
+     - -2.84, +3.45
+     - -4.96, +4.45
+     - -3.86, +3.94
+     - -2.21, +2.74
+   * - spacing without mismatch (ps)
+     - +0.33
+     - -0.42
+     - -0.04
+     - +0.28
+   * - shared part, worst (ps)
+     - +0.75
+     - +1.32
+     - +1.07
+     - +0.68
+   * - clock_rx alone in the settling run, worst (ps)
+     - +0.31
+     - +0.50
+     - +0.56
+     - +0.23
+   * - sigma of the spacing, of the shared part (ps)
+     - 1.56, 0.29
+     - 2.34, 0.50
+     - 1.95, 0.41
+     - 1.20, 0.28
+   * - CPU: taps, spacing, thresholds, training (s)
+     - 47, 300, 79, 115
+     - 33, 268, 73, 129
+     - 57, 295, 78, 147
+     - 49, 370, 67, 113
    * - CPU of the bench (s)
-     - 290
-     - 311
-     - 290
-     - 278
+     - 544
+     - 505
+     - 579
+     - 601
 
 The row ``slicer_offset`` is met at every corner. With the current-fed ladder
 (runs at commit ``7053543``) it was missed at tt (26.3 mV) and ff (99.3 mV),
@@ -236,16 +316,47 @@ The ff offsets were measured 120 mV lower in earlier runs (102 mV, the level of
 the widest opening), where the pair runs at a higher overdrive, and their sigma
 was 29 mV against 19.6 mV at the middle of the eye.
 
-The spacing of the slicer clocks is the block run's spacing at each trained
-trim plus the seed's clock shifts. Mismatch moves it by -0.67 to +0.67 ps at
-tt and by -0.98 to +0.98 ps at ss, and without mismatch it lies between -1.20
-and +1.14 ps over the trim codes at every corner, so every seed keeps its
-slicer clocks within 1.4 ps of one UI.
+The slicer clocks miss one UI by more than 2 ps at every corner. The spacing
+spreads from -2.84 to +3.45 ps at tt and from -4.96 to +4.45 ps at ss, while
+the copy without mismatch lies within 0.42 ps of one UI at every corner, so
+the miss is mismatch. The shared part spreads with a sigma of 0.28 to 0.50 ps
+and reaches +1.32 ps at ss, against the 0.6 ps that the slice can afford
+without a trim of its own. ``clock_rx`` alone moves its output's high time by
+0.23 to 0.56 ps at worst, so the spine sets most of the shared part. The rest
+of each seed's spacing, its spacing less its shared part and the nominal,
+spreads with a sigma of 1.25 ps at ff to 2.40 ps at ss. Each bit has that part
+for itself, from ``delay_trim`` and ``clock_buf``. The failure note "Slicer clock
+spacing spread by mismatch in delay_trim" gives the cause and what is left to
+do. The sizing of ``clock_rx`` is in the receive clock path notes, section
+Clock receiver.
+
+The shared part is taken at the spine's tap of this bit, ``ckb``, as the shift
+of its high time from the copy without mismatch. ``ckp`` follows the rise of
+``ckb`` and ``ckn`` its fall through the same ``delay_trim``, so a high time
+moved at ``ckb`` moves the spacing by as much, and the devices of
+``delay_trim`` and ``clock_buf`` add their own part on top. VALIDATION_HERE
+
+Training sees the new clock shifts, which now carry the delay spread of the
+whole path, and the worst residual stays between 6.1 and 12.2 mV. The row
+``slicer_offset`` is met at every corner.
 
 CPU time
 --------
 
-The CPU rows of the results table come before three changes that leave every
+The spacing run now simulates 33 copies of the RX clock path, about 650
+FinFETs each (418 of them in ``delay_trim``), over 256 time points, after the
+line run (1.5 ns, about 10 s) and the settling run (33 copies of ``clock_rx``
+over 3 ns). The spacing part took 268 to 370 s and the bench 505 to 601 s, so
+the bench misses its 5 CPU-minutes by 205 to 301 s at every corner, against 33
+to 37 s for the former spacing run. The edges are taken from the second pad
+edge after the settled start, because the first ones still carry the zero
+start of ``delay_trim``, the slicers and the latches (0.5 ps on the spacing at
+tt), and a step of 2 ps is needed (5 ps moved the spacing by up to 0.7 ps at
+no gain in CPU). Presetting every node of the path from one run without
+mismatch would let the run start just before the edges it measures and cut the
+spacing part by about half. That was not done.
+
+The CPU rows of the table below come before three changes that leave every
 printed figure other than CPU alone:
 
 - the taps runs go straight to gmin stepping,

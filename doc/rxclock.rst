@@ -83,6 +83,69 @@ one pair of slicer clock edges, and the next pair is settled.
      - supply
      -
 
+Clock receiver
+--------------
+
+``clock_rx`` restores the forwarded clock at the far end of the clock line
+once for the slice and drives the input of ``clock_spine``. The pad swings
+0.36 V at tt and 0.26 V at ss_cold with edges shaped by the line. A 200 fF
+capacitor couples the pad to ``bias``, the input of an inverter biased at its
+own switching point through 3 kohm, and three restoring inverters follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - PMOS, NMOS fins (slvt)
+     - Reason
+   * - biased inverter (``bias`` to ``amp``)
+     - 128, 128
+     - slices the pad edge, the slowest in the path
+   * - ``stage1``
+     - 128, 128
+     - slices the edge of ``amp``, the next slowest
+   * - ``stage2``
+     - 96, 96
+     - sharp edge into the output stage
+   * - ``stage3``
+     - 24, 48
+     - drives the spine input (16 fins and 2 fF); the narrow PMOS shortens the
+       high time by about the 0.9 ps that ``delay_trim`` and ``clock_buf`` add
+
+The spacing of the slicer clocks follows the high time of the clock that
+``clock_rx`` and the spine hand to all 17 bits, and no bit may trim that shared
+part, since one bit's training would pass its own error to the other sixteen.
+A threshold shift in a stage moves its switching point, so the rising and
+falling edges cross it one earlier and one later, by the shift over the slope
+of that stage's input. The first two stages see the slowest edges. With
+two-fin lvt devices there, the high time of the spine's tap spread with a sigma
+of about 1.6 ps at tt and 2.8 ps at ss_cold (failure note "High time of the
+forwarded clock spread by mismatch in clock_rx"). The spread falls with the
+root of the fin count and with the overdrive, so these stages are now wide and
+slvt.
+
+The offset testbench's settling run gives the share of ``clock_rx`` alone
+(each seed's ``clock_rx`` with 2 fF on its output, driven by the replayed
+line): the ``ckr`` high time moves by +0.31 ps at worst at tt (sigma 0.13 ps)
+and +0.56 ps at ss_cold (sigma 0.22 ps), runs ``v6_tt`` and ``v6_ss_cold``
+(schematic), and +0.50 ps at ss and +0.23 ps at ff. With 64 fins in the first
+two stages the same run gave +0.70 ps at ss_cold (sigma 0.27 ps, a run that
+was not committed), so doubling the width gains less than the root of two. The
+spine sets most of the shared part, which reaches +0.68 to +1.32 ps over the
+corners (offset testbench, section Results).
+
+Width costs little here, since ``clock_rx`` is counted at one sixteenth. With
+its input held at the switching point, where every stage sits at mid-supply,
+``clock_rx`` draws 3.7 mA at tt: at most 2.6 mW, or 10 fJ per bit at one
+sixteenth of 16 Gb/s. The gates on ``bias`` take 13 % of the coupled swing
+(0.312 V at ``bias`` for 0.357 V at the pad at tt). The offset testbench's line
+run starts from zero and lasts 1.5 ns, and in the settling run that follows,
+``bias`` at the start of a period moves 35 mV at tt and 23 mV at ss_cold in
+the first 0.25 ns, and less than 0.05 mV a period after 1.75 ns, so it settles
+within about 3.3 ns of start-up, inside the 5 ns allowed. ``ckr`` rises in 3.3 ps and
+falls in 1.7 ps (20 to 80 %) into the spine at tt, and in 4.2 ps and 2.1 ps at
+ss_cold.
+
 Clock buffer
 ------------
 
@@ -622,4 +685,5 @@ What was not run
   slvt ``clock_buf``. The trim bench does not measure the high time of ``ckt``,
   the periods of ``ckp`` or the swing of the chain nodes, so these were last
   measured with the former buffer.
-* ``clock_rx`` is unchanged.
+* ``clock_rx`` at skewed process corners, which the specification does not
+  list. Its nominal high time rests on the ratio of its NMOS and PMOS.

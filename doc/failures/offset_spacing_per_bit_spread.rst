@@ -1,0 +1,33 @@
+Slicer clock spacing spread by mismatch in delay_trim
+=====================================================
+
+What failed
+-----------
+
+With mismatch on every FinFET of the RX clock path, the offset testbench puts
+``ckn`` between 2.21 ps short of and 2.74 ps beyond one UI after ``ckp`` at ff,
+and between 4.96 ps short of and 4.45 ps beyond at ss, over the 32 seeds
+(runs ``v6_CORNER`` with ``clock_rx`` of commit ``ef20458``, schematic). The
+two slicer clocks must sit one UI apart within 2 ps at every corner. Without
+mismatch the spacing lies within 0.42 ps of one UI at every corner.
+
+Cause
+-----
+
+The part that ``clock_rx`` and the spine share spreads with a sigma of 0.28 to
+0.50 ps over the corners. The rest, each seed's spacing less its shared part
+and the nominal, spreads with a sigma of 1.25 ps at ff, 1.59 ps at tt, 2.00 ps
+at ss_cold and 2.40 ps at ss. It comes from ``delay_trim`` and ``clock_buf``,
+which each bit has for itself. ``clock_buf`` alone spread the spacing by -0.98
+to +0.98 ps at ss in the former spacing run, so most of it is ``delay_trim``,
+whose chains, two-fin keepers and two-fin load switches had never been run
+with mismatch.
+
+Fix
+---
+
+Open. The spread is each bit's own, so a duty-cycle corrector in each bit with
+its own training step can take it out, or wider devices in ``delay_trim`` can
+cut it. Neither is part of this change, which sized ``clock_rx`` and gave the
+offset testbench the whole path. Which devices of ``delay_trim`` carry the
+spread has not been run.
