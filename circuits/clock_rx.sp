@@ -10,7 +10,7 @@ Ccouple in bias {200f*cap_scale} $ about seven times the gates on bias, so bias 
 * sixteenth, so the width costs little energy.
 Nbias_p amp bias vdd vdd pmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ wide, so a threshold shift moves the slicing point of the pad edge little
 Nbias_n amp bias vss vss nmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ same as bias_p
-Rfeedback amp bias {3k*res_scale} $ with Ccouple and the gates, bias settles within 0.05 mV about 3.5 ns after start-up at tt and ss_cold
+Rfeedback amp bias {3k*res_scale} $ with Ccouple and the gates, bias settles within 0.05 mV in about 3.3 ns from start-up at tt and ss_cold
 
 * RESTORING INVERTERS
 Nstage1_p stage_1 amp vdd vdd pmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ slices the edge of amp, so as wide as the biased inverter

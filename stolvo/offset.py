@@ -994,7 +994,7 @@ def measure_clock_spacing(corner, run_dir, netlist_text, cells_paths, seeds, vt_
     without mismatch, and each seed's shift of the ckr high time from clock_rx alone.
 
     The shared part is the shift of the high time at the spine's tap, which delay_trim and
-    clock_buf pass on to the spacing edge for edge."""
+    clock_buf pass on to the spacing about one for one."""
     replay, line_levels_v = measure_line(corner, run_dir, netlist_text)
     states, rx_shifts_s = measure_settled_states(corner, run_dir, netlist_text, cells_paths[1], seeds, replay,
                                                  line_levels_v)
