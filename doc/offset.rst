@@ -206,7 +206,8 @@ Figures
      - the spacing of the copy without mismatch
    * - ``cpu_s``, ``cpu_s_taps``, ``cpu_s_spacing``, ``cpu_s_thresholds``,
        ``cpu_s_training``
-     - CPU seconds of the bench and of each part
+     - CPU seconds of the bench and of each part, the spacing part with its
+       line and settling runs
 
 A ``note:`` line for each seed gives both offsets, the taps at code 32, the
 clock shifts, its spacing and shared part, the trained codes and both
@@ -448,6 +449,14 @@ within 240 s.
 
 Open points
 -----------
+
+- The bench takes 505 to 601 CPU seconds a corner against 5 minutes, most of it
+  in the spacing run (section CPU time).
+- The slicer clocks miss one UI by up to 4.96 ps, from the mismatch of
+  ``delay_trim``, and the shared part reaches 1.32 ps, most of it from the
+  spine. Both are open design faults.
+- The spacing is taken at trim code 40 only, and the seeds' clock shifts at
+  that code move the slicer clocks of the model at every code.
 
 - The taps carry each tree's leakage drop at one code. The drop changes with the
   code, and at ss the ladder without mismatch differs from the block run's DC

@@ -667,10 +667,10 @@ run.
 What was not run
 ----------------
 
-* Mismatch in ``delay_trim``. No ``delvtrand`` samples of the chains or
-  keepers were run, and a mismatch between the two chains moves the spacing
-  directly. ``clock_buf`` was run with mismatch in the offset testbench (see
-  Clock buffer).
+* Mismatch in ``delay_trim`` outside the offset testbench. Its spacing run
+  puts ``delvtrand`` on every device of the path at code 40 only, and there
+  ``delay_trim`` and ``clock_buf`` spread the spacing with a sigma of 1.25 to
+  2.40 ps (offset testbench, section Results).
 * A closed-loop corrector that senses ``ckp`` rising to ``ckn`` rising. The
   spacing follows the ``ckr`` high time one to one, and a duty error of the TX
   clock or the line reaches the slicers. In the path runs ``ckr`` was high for
