@@ -224,9 +224,11 @@ CORNER --out build/signoff/v6_CORNER`` with ``clock_rx`` of commit
 the CPU times. The spine in these runs is the five-stage ``clock_spine`` with a
 buffer at each tap from the clock branch (commit ``22735cc``), put in place of
 the first spine for the runs only, because the first spine drives only its
-first tap and leaves ``ckb`` without a clock. The tt and ss_cold runs came from
-the bench one commit before the note on ``clock_rx`` alone, whose figure we
-took from their settling runs with the same function. The row ``clock_rx``
+first tap and leaves ``ckb`` without a clock. The ss and ff runs used the bench
+of commit ``160280f``. The tt and ss_cold runs used the working copy just
+before it, which lacked only that commit's note on ``clock_rx`` alone and the
+order of one function's results, so we took that figure from their settling
+runs with the same function. The row ``clock_rx``
 alone is each seed's ``ckr`` high time less that of the copy without mismatch
 in the settling run, where ``clock_rx`` drives only its 2 fF of wire.
 
