@@ -309,7 +309,92 @@ UI), slicer B at ss (0.644 against 0.615 UI), slicer A at ss_cold (0.670 against
 UI). The other cases are equal. Counting every decision therefore narrows the
 eye, and the rows still hold at ss and ss_cold.
 
-The lane was not run with doubled wire loads on this timeline, and
+With every wire load doubled, ss and ss_cold were run at commit f458b12, whose
+lane code is that of 7679d36, with ``--at wire_scale=2`` into
+``build/signoff/lane_wire2x_ss`` and ``build/signoff/lane_wire2x_ss_cold``, side
+by side. Both compared 144 bits without an error, with both longest runs and
+every ``rx_d`` byte as the model frames it, and every lane row is met. The
+tightest figure is slicer A at ss, 159.6 mV and 0.582 UI against 120 mV and
+0.55 UI.
+
+.. list-table:: Lane with every wire load doubled, eye over every decided bit
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - ss
+     - ss_cold
+   * - trained trim, references A and B, slip
+     - model and logic
+     - 29, 22 and 22, 5
+     - 43, 21 and 21, 5
+   * - eye at 1e-15 (2 mV and 0.5 ps rms), UI
+     - model
+     - 0.313
+     - 0.386
+   * - bits compared, bit errors, TX and RX errors
+     - schematic
+     - 144, 0, 0 and 0
+     - 144, 0, 0 and 0
+   * - runs of ones and zeros in the compared bits
+     - schematic
+     - 9 and 8
+     - 9 and 8
+   * - decisions behind the eye, slicer A and B
+     - schematic
+     - 92 and 92
+     - 92 and 92
+   * - eye height, slicer A and B, mV
+     - schematic
+     - 159.6 and 164.5
+     - 181.4 and 183.7
+   * - eye width, slicer A and B, UI
+     - schematic
+     - 0.582 and 0.588
+     - 0.639 and 0.646
+   * - slicer A margin to ones and zeros, mV
+     - schematic
+     - 87.6 and 72.0
+     - 91.8 and 89.6
+   * - slicer B margin to ones and zeros, mV
+     - schematic
+     - 84.5 and 80.0
+     - 89.2 and 94.4
+   * - model eye height, slicer A and B, mV
+     - model
+     - 150.3 and 161.8
+     - 172.6 and 185.8
+   * - model eye width, slicer A and B, UI
+     - model
+     - 0.602 and 0.633
+     - 0.646 and 0.665
+   * - worse height and width against the model, %
+     - schematic and model
+     - 5.8 and 3.4
+     - 4.9 and 1.1
+   * - energy, TX, RX, TX clock and RX clock, pJ/bit
+     - schematic
+     - 0.0431, 0.0522, 0.0036, 0.0066
+     - 0.0418, 0.0530, 0.0035, 0.0063
+   * - energy, pJ/bit
+     - schematic
+     - 0.1055
+     - 0.1046
+   * - bits before the compared bits, simulated bits
+     -
+     - 47, 232
+     - 47, 232
+   * - deck, time points (rejected) and Newton iterations
+     -
+     - 5999 (37), 24155
+     - 6026 (49), 24670
+   * - CPU s of the block runs, the deck and the whole run
+     -
+     - 499, 946, 1454
+     - 469, 946, 1423
+
+
+The lane was not run at tt or ff with doubled wire loads on this timeline, and
 ``make lane-long`` was not run.
 
 Earlier runs
