@@ -17,16 +17,12 @@ corner from the environment in the same way, works in ``$SIGNOFF_DIR``, includes
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, prints its figures as
 ``name = number`` and exits with 1 when a simulation or a measurement fails.
 
-The two benches share their block runs within one sign-off run. They keep them in
-``shared_block_runs`` beside the bench folders, under a digest of the corner, its
-header, the netlist without its comment lines, and the decks and measurements of
-``stolvo``. The first bench to reach a corner runs the decks under a file lock, and
-the other waits for the lock and reads the corner data and the CPU time of each run.
-That bench then prints a note and its ``cpu_s`` leaves the block runs out. A
-corner with other wire loads, another netlist or other bench code has its own
-digest and its own runs, and a stored file that cannot be read fails the bench.
-Each sign-off run starts from an empty build folder, so nothing carries over from
-an earlier run.
+Each of the two benches makes its own block runs in its own folder, so no figure
+of one bench comes from a run of the other. The same corner data is also stored
+for the logic and offset testbenches as ``tests/cases/corner_*.json``, which
+``make cases`` regenerates from the blocks bench and stamps with the command that
+made it and a digest of the circuits and code it depends on. A unit test fails
+when the digest no longer matches the tree.
 
 Runs
 ----
