@@ -1,6 +1,6 @@
 .subckt delay_trim_load node t vss
-Nswitch node t store vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ twice the former switch for the twelve-fin chain, so the step stays
-Ncap vss store vss vss nmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ twice the former load for the twelve-fin chain, so the step stays about 0.9 ps at ff and 1.4 ps at ss
+Nswitch node t store vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ small open-step load on the chain node, a third of a chain stage
+Ncap vss store vss vss nmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ sets the step, about 0.8 ps at ff and 1.25 ps at ss on average, in proportion to the twelve-fin chain
 Cw_store store vss {0.15f*cap_scale*wire_scale}
 .ends delay_trim_load
 
