@@ -96,19 +96,22 @@ per-bit part is that of each seed's spacing less its shared part.
 
 The per-bit spread fell by a factor of about 1.8 and the shared part by half
 at ss. The spacing now meets 2 ps at ff and, by 0.001 ps, at tt, but still
-misses it at ss and ss_cold. The shared part still exceeds 0.6 ps at ss and ss_cold, where
-``clock_rx`` alone moves the high time by up to 0.50 and 0.54 ps. That share
-did not move with the wider output stage, so it comes from the biased inverter
-and the first restoring stage, whose 128 fins already gave less than the root
-of two over 64. The spacing without mismatch lies 0.28 to 0.52 ps above one UI
-and adds to the positive extremes. This attempt therefore leaves the fault
-open. Cutting the per-bit sigma below about 0.8 ps at ss would need about
-three times the present width in ``delay_trim``, with its input stage and the
-spine's taps grown to match.
+misses it at ss and ss_cold. The shared part still exceeds 0.6 ps at ss and
+ss_cold, where ``clock_rx`` alone moves the high time by up to 0.50 and
+0.54 ps. That share did not move with the wider output stage, so it likely
+comes from the biased inverter and the first restoring stage, whose 128 fins
+already gave less than the root of two over 64. No run took it device by
+device. The spacing without mismatch lies 0.28 to 0.52 ps above one UI and
+adds to the positive extremes. This attempt therefore leaves the fault open.
+If the per-bit sigma falls with the root of the fin count, as it did here,
+bringing it below about 0.8 ps at ss would need about three times the present
+width in ``delay_trim``, with its input stage and the spine's taps grown to
+match.
 
 The trim rows still hold (trim bench runs ``a2_trim_ss``, ``a2_trim_ss_cold``
 and ``a2_trim_ff``). In a hand-built deck at tt (``build/hand/a2_deck_tt``,
-schematic) the spine's delay fell from 28.4 to 24.2 ps, its energy rose from
+schematic), each spine driven by its own ``clock_rx`` output stage, the
+spine's delay fell from 28.4 to 24.2 ps, its energy rose from
 5.1 to 8.4 fJ per bit at one sixteenth, and ``delay_trim`` at code 40 took
 65.2 fJ per bit against 31.0 fJ before. The changes add about 0.037 pJ per bit
 to the lane, which took 0.11 pJ per bit at tt before them, against 0.5 pJ per
