@@ -100,7 +100,9 @@ Findings of the first review
      - Lane at every corner printing the alignment; comparison tests with a
        stream from a divider held in reset and an ambiguous alignment, both of
        which must fail.
-     - yes (the planted held-reset case of the lane itself is not built)
+     - partly (the lane compares 144 bits at the slip trained on the model and
+       searches only for a whole-word latency; it does not align on 32 bits and
+       count 256 more, and the planted held-reset case of the lane is not built)
    * - 8
      - A trim write that jumps many codes while the clock runs can shorten one
        8 GHz half period below a stage's transition time, so the RX divider gains
@@ -505,7 +507,7 @@ clock path, and a trial of the stock flow on the logic.
        mismatch. The spacing run puts mismatch on clock_rx, clock_spine,
        delay_trim and clock_buf together, driven from the clock line.
      - Offset testbench spacing at every corner, 32 seeds, within 2 ps.
-     - STATE_V1
+     - partly (offset testbench at every corner, 32 seeds; the worst is +2.66 ps at ss and +2.67 ps at ss_cold after two attempts, listed as open)
    * - V2
      - One clock_rx serves the 16 bits of the slice but was sized for one
        delay_trim input. With 16 trim inputs and 40 fF of wire it swung 87 mV
@@ -516,7 +518,7 @@ clock path, and a trial of the stock flow on the logic.
        other 16 trim inputs and the spine wire, this bit at the far end.
      - Lane, blocks, trim and offset testbenches with the spine; energy per
        supply domain.
-     - STATE_V2
+     - yes (lane, blocks, trim and offset testbenches with the spine; the lane prints the energy of each supply domain)
    * - V3
      - The eye rows were taken on 64 samples per slicer without PRBS9's
        longest runs. Over all 88 decided samples the ss eye was 0.574 UI where
@@ -527,7 +529,7 @@ clock path, and a trial of the stock flow on the logic.
        that the model finds worst.
      - Lane at every corner printing the decisions behind each eye and the runs
        covered; ``make lane-long``.
-     - STATE_V3
+     - yes (every lane prints the decisions behind each eye and the runs covered, with the aggressors at the model's worst phase; ``make lane-long`` recorded in the datasheet)
    * - V4
      - The RX clock path is untracked. Warming from ss_cold to ss moves the
        sampling instant about 25 ps late, where a lane trained at ss_cold
@@ -545,7 +547,7 @@ clock path, and a trial of the stock flow on the logic.
      - clkdiv_tx retimes its reset on ck4 with two latches, as clkdiv_rx does.
      - TX chain testbench with the release swept across one ck4 period at ss
        and ff (``make txchain``).
-     - STATE_V5
+     - yes (TX chain testbench at every corner, eight release phases, every one starting the divider alike)
    * - V6
      - The blocks and lane testbenches shared their block runs through a folder
        of the sign-off run, so a blocks figure could come from the lane's run.
@@ -553,7 +555,7 @@ clock path, and a trial of the stock flow on the logic.
      - Each testbench makes its own block runs. The CPU is bought back in the
        lane's start-up.
      - CI with the CPU time of each testbench printed.
-     - STATE_V6
+     - yes (each testbench makes its own block runs; 46 or 47 simulated bits come before the compared span)
    * - V7
      - The logic and offset testbenches read stored corner data that recorded
        nothing of the circuits it came from.
@@ -561,7 +563,7 @@ clock path, and a trial of the stock flow on the logic.
      - Each stored file carries the command that made it and the digest of
        what it depends on. ``make cases`` regenerates them.
      - Unit test that fails when a digest no longer matches.
-     - STATE_V7
+     - yes (``tests/test_corner_cases.py``)
    * - V8
      - The records overstated the lane. Item 7 was marked done with 256 counted
        bits while the lane compared 128, the TX and RX split was counted on 92
@@ -571,7 +573,7 @@ clock path, and a trial of the stock flow on the logic.
        the clean-clone CI run with the load stated, and every lane printing its
        time points and Newton iterations.
      - Lane at tt; CI log.
-     - STATE_V8
+     - yes (144 bits compared, the split on all of them, time points and Newton iterations printed by every lane)
    * - V9
      - A trial of the stock flow misses setup at SS with the 5 % derate on
        rx_ck1, rx_ck2 and tx_d.
@@ -611,7 +613,7 @@ Review of the changed plan after V1 to V10
      - vdd_clk is split into vdd_clk_tx and vdd_clk_rx, both counted at one
        sixteenth. The drift run moves vdd_rx and vdd_clk_rx together.
      - Blocks testbench drift figures at every corner.
-     - STATE_P1
+     - yes (blocks testbench drift run)
    * - P2
      - A duty-cycle corrector in the shared clock_rx, trained by one bit, hands
        that bit's error to the other 16.
@@ -619,7 +621,7 @@ Review of the changed plan after V1 to V10
      - clock_rx and the spine are sized to keep their shared spacing error
        within about +-0.6 ps under mismatch, with no trained loop.
      - Offset testbench spacing with mismatch on the whole RX clock path.
-     - STATE_P2
+     - partly (no trained loop on clock_rx or the spine; their shared part is up to +0.67 ps at ss, listed as open)
    * - P3
      - Every per-bit generator starts from 0x100 and leaves reset together, so
        in the full slice no line sees crosstalk during training.
@@ -636,7 +638,7 @@ Review of the changed plan after V1 to V10
        bits), fault reruns counted, the doubled-wire stretch rows moved to
        ``make wire2x``.
      - Clean-clone CI with each bench's CPU printed.
-     - STATE_P4
+     - partly (the blocks, lane, offset and trim testbenches are still over their budgets, listed as open with their figures)
    * - P5
      - From the fixed reset state PRBS9's run of eight zeros falls in the first,
        uncompared word and the run of nine ones at bit 382, so 144 compared bits
@@ -646,4 +648,4 @@ Review of the changed plan after V1 to V10
        that puts both runs in its compared span, prints the runs covered and
        fails if either is missing.
      - Lane at every corner printing the runs covered.
-     - STATE_P5
+     - yes (the lane sets the reset state, prints both runs and fails if either is missing)
