@@ -18,8 +18,8 @@ threshold with no second supply. The receiver is unterminated.
  mux4to1 -> 16 Gb/s                                           slicer A (rising)  slicer B (falling)
    | predriver -> driver_nn -> pad == 2 mm line == pad -------> rx pad ^ ref_ladder (vdd_rx divider)
                                      (two switching neighbours)
- ck8 -> predriver -> driver_nn -> pad == 2 mm line == pad -> clock_rx -> delay_trim -> clock_buf
-                                     (shielded)                                       -> clkdiv_rx
+ ck8 -> predriver -> driver_nn -> pad == 2 mm line == pad -> clock_rx -> clock_spine -> delay_trim -> clock_buf
+                                     (shielded)          (one per slice)  (to 17 bits)   (one per bit) -> clkdiv_rx
 ```
 
 The blocks, their ports and their timing are listed in `doc/blocks.rst`. Each
@@ -30,6 +30,12 @@ sequencer with its two loops and the register file, all under one top
 (`stolvo_logic`). The Python package `stolvo/` holds the link model, the block
 runs that feed it, the training harness, and the lane script with its
 measurements.
+
+The forwarded clock is received once for the slice's 16 data bits and the spare.
+clock_rx restores it and clock_spine carries it to each bit's own delay_trim, so
+the single-bit benches load the spine with the input stages of the other 16 trims
+and put this bit at its far end. clock_rx and the spine sit on vdd_clk_rx and the
+TX clock driver on vdd_clk_tx, both counted at one sixteenth in the energy.
 
 A lane run starts with short transistor runs of the blocks at the corner, builds
 the link model from them, trains the real logic on that model in Icarus (cocotb),
@@ -111,8 +117,8 @@ tool of the project. `signoff` runs every bench at every corner and holds each
 figure to the specification. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
-Run the transistor lane at the typical corner (block runs, training on the model,
-then the lane deck, at nominal and doubled wire loads):
+Run the transistor lane at the typical corner (its own block runs, training on the
+model, then the lane deck, at the nominal wire loads):
 
     make lane
 
@@ -124,7 +130,12 @@ what CI runs through `.ci/run`:
 Other targets are `make blocks` (block runs, model and training at tt), `make
 logic` (the logic bench around the model), `make trim` and `make offset` (the trim
 bench and the mismatch bench at every corner), `make trim-jump` (trim code jumps
-at eight clock phases), `make wire2x` (the lane with doubled wire loads at ss_cold
-and ff), `make crossed` (every block bench at the crossed corners, outside CI),
-`make txchain` and `make deser` (the TX chain and deserialiser benches at their
-corners), `make channel` and `make plots`.
+at eight clock phases), `make wire2x` (the lane and the blocks bench with every
+wire load doubled at all four corners), `make lane-long` (two whole PRBS9 periods
+compared at ss, ss_cold and ss with doubled wire loads), `make cases` (the stored
+corner data of `tests/cases` from the blocks bench, stamped with the digest of what
+it depends on), `make crossed` (every block bench at the crossed corners, outside
+CI), `make txchain` and `make deser` (the TX chain and deserialiser benches at
+their corners), `make channel` and `make plots`. The runs of `make wire2x`, `make
+lane-long`, `make cases`, `make crossed`, `make txchain`, `make deser` and `make
+trim-jump` are not part of CI.
