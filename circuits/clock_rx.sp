@@ -17,8 +17,8 @@ Nstage1_p stage_1 amp vdd vdd pmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331
 Nstage1_n stage_1 amp vss vss nmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ same as stage1_p
 Nstage2_p stage_2 stage_1 vdd vdd pmos_slvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06 $ sharp edge into stage3, mismatch here counts less
 Nstage2_n stage_2 stage_1 vss vss nmos_slvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06 $ same as stage2_p
-Nstage3_p out stage_2 vdd vdd pmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.592e-06 pdej=2.592e-06 $ drives the spine input, 63 fins and 2 fF; half the nmos, which shortens the high time by the 0.9 ps that delay_trim and clock_buf add
-Nstage3_n out stage_2 vss vss nmos_slvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.184e-06 pdej=5.184e-06 $ drives the spine input, 63 fins and 2 fF, with sharp edges
+Nstage3_p out stage_2 vdd vdd pmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.296e-06 pdej=1.296e-06 $ drives the spine input, 16 fins and 2 fF; half the nmos, which shortens the high time by the 0.9 ps that delay_trim and clock_buf add
+Nstage3_n out stage_2 vss vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.592e-06 pdej=2.592e-06 $ drives the spine input, 16 fins and 2 fF, with sharp edges
 
 * WIRE LOADS
 Cw_bias bias vss {0.15f*cap_scale*wire_scale}

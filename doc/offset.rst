@@ -219,15 +219,18 @@ Results
 The offsets, taps, clock shifts and spacings come from the schematic, and the
 trained codes and residuals from the logic on the link model of the corner.
 Each corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
-CORNER --out build/signoff/a2_CORNER`` at commit ``781fcfc``, with the wider
-spine, ``clock_rx`` output stage and ``delay_trim`` of the second attempt at
-the spacing (failure note "High time of the forwarded clock spread by mismatch
-in clock_rx", section Attempt 2), on one core of a machine shared with other
-runs, which inflates the CPU times. The spacing rows give the first attempt's
-runs ``v6_CORNER`` (``clock_rx`` of commit ``ef20458``, the former spine and
-``delay_trim``) before the present ones. The row ``clock_rx`` alone is each
-seed's ``ckr`` high time less that of the copy without mismatch in the
-settling run, where ``clock_rx`` drives only its 2 fF of wire.
+CORNER --out build/signoff/v6_CORNER`` with ``clock_rx`` of commit
+``ef20458``, on one core of a machine shared with other runs, which inflates
+the CPU times. The spine in these runs is the five-stage ``clock_spine`` with a
+buffer at each tap from the clock branch (commit ``22735cc``), put in place of
+the first spine for the runs only, because the first spine drives only its
+first tap and leaves ``ckb`` without a clock. The ss and ff runs used the bench
+of commit ``160280f``. The tt and ss_cold runs used the working copy just
+before it, which lacked only that commit's note on ``clock_rx`` alone and the
+order of one function's results, so we took that figure from their settling
+runs with the same function. The row ``clock_rx``
+alone is each seed's ``ckr`` high time less that of the copy without mismatch
+in the settling run, where ``clock_rx`` drives only its 2 fF of wire.
 
 .. list-table::
    :header-rows: 1
@@ -238,10 +241,10 @@ settling run, where ``clock_rx`` drives only its 2 fF of wire.
      - ss_cold
      - ff
    * - worst residual (mV)
-     - 9.81
-     - 12.85
-     - 9.62
-     - 10.08
+     - 9.40
+     - 12.17
+     - 9.48
+     - 6.09
    * - largest offset, sigma of the offsets (mV)
      - 58.5, 21.7
      - 60.5, 22.5
@@ -258,50 +261,50 @@ settling run, where ``clock_rx`` drives only its 2 fF of wire.
      - 31
      - 50
    * - seeds with a slicer measured again on its own eye
-     - 8
-     - 3
-     - 27
-     - 5
-   * - spacing, worst (ps), first attempt and now
-     - +3.45 and +2.00
-     - -4.96 and +2.66
-     - +3.94 and +2.67
-     - +2.74 and +1.47
-   * - spacing, min and max (ps), first attempt and now
-     - -2.84, +3.45 and -1.21, +2.00
-     - -4.96, +4.45 and -2.10, +2.66
-     - -3.86, +3.94 and -1.42, +2.67
-     - -2.21, +2.74 and -1.15, +1.47
-   * - spacing without mismatch (ps), first attempt and now
-     - +0.33 and +0.50
-     - -0.42 and +0.28
-     - -0.04 and +0.52
-     - +0.28 and +0.31
-   * - shared part, worst (ps), first attempt and now
-     - +0.75 and -0.48
-     - +1.32 and +0.67
-     - +1.07 and +0.65
-     - +0.68 and +0.26
-   * - clock_rx alone in the settling run, worst (ps), first attempt and now
-     - +0.31 and +0.29
-     - +0.50 and +0.50
-     - +0.56 and +0.54
-     - +0.23 and +0.27
-   * - sigma of the spacing, of the shared part (ps), first attempt and now
-     - 1.56, 0.29 and 0.87, 0.22
-     - 2.34, 0.50 and 1.26, 0.29
-     - 1.95, 0.41 and 1.05, 0.28
-     - 1.20, 0.28 and 0.69, 0.12
+     - 14
+     - 13
+     - 28
+     - 30
+   * - spacing, worst (ps)
+     - +3.45
+     - -4.96
+     - +3.94
+     - +2.74
+   * - spacing, min and max (ps)
+     - -2.84, +3.45
+     - -4.96, +4.45
+     - -3.86, +3.94
+     - -2.21, +2.74
+   * - spacing without mismatch (ps)
+     - +0.33
+     - -0.42
+     - -0.04
+     - +0.28
+   * - shared part, worst (ps)
+     - +0.75
+     - +1.32
+     - +1.07
+     - +0.68
+   * - clock_rx alone in the settling run, worst (ps)
+     - +0.31
+     - +0.50
+     - +0.56
+     - +0.23
+   * - sigma of the spacing, of the shared part (ps)
+     - 1.56, 0.29
+     - 2.34, 0.50
+     - 1.95, 0.41
+     - 1.20, 0.28
    * - CPU: taps, spacing, thresholds, training (s)
-     - 54, 332, 78, 112
-     - 37, 315, 71, 117
-     - 60, 324, 74, 147
-     - 55, 351, 62, 94
+     - 47, 300, 79, 115
+     - 33, 268, 73, 129
+     - 57, 295, 78, 147
+     - 49, 370, 67, 113
    * - CPU of the bench (s)
-     - 578
      - 544
-     - 608
-     - 563
+     - 505
+     - 579
+     - 601
 
 The row ``slicer_offset`` is met at every corner. With the current-fed ladder
 (runs at commit ``7053543``) it was missed at tt (26.3 mV) and ff (99.3 mV),
@@ -316,23 +319,19 @@ The ff offsets were measured 120 mV lower in earlier runs (102 mV, the level of
 the widest opening), where the pair runs at a higher overdrive, and their sigma
 was 29 mV against 19.6 mV at the middle of the eye.
 
-The slicer clocks still miss one UI by more than 2 ps at ss (+2.66 ps) and
-ss_cold (+2.67 ps), and reach +2.00 ps at tt, but now lie within 1.47 ps at ff.
-In the first attempt they missed at every corner, by up to 4.96 ps at ss. The
-part of each seed's spacing that is its own, its spacing less its shared part,
-now spreads with a sigma of 0.71 ps at ff to 1.31 ps at ss, against 1.25 to
-2.40 ps before, which is about the root of the doubled width of ``delay_trim``
-with a little more from the keepers on every pair. The shared part reaches
--0.48 to +0.67 ps over the corners, against +0.68 to +1.32 ps, and still
-exceeds the 0.6 ps that the slice can afford without a trim of its own at ss
-and ss_cold. There ``clock_rx`` alone moves its output's high time by up to
-0.50 and 0.54 ps, as before, so ``clock_rx`` now sets most of the shared part
-and the spine little. The spacing without mismatch lies 0.28 to 0.52 ps above
-one UI and adds to the positive extremes, which set the worst figure at every
-corner. The failure note "High time of the forwarded clock spread by mismatch
-in clock_rx" (section Attempt 2) gives the changes and what is left. The
-sizing of ``clock_rx`` and the spine is in the receive clock path notes,
-sections Clock spine and Clock receiver.
+The slicer clocks miss one UI by more than 2 ps at every corner. The spacing
+spreads from -2.84 to +3.45 ps at tt and from -4.96 to +4.45 ps at ss, while
+the copy without mismatch lies within 0.42 ps of one UI at every corner, so
+the miss is mismatch. The shared part spreads with a sigma of 0.28 to 0.50 ps
+and reaches +1.32 ps at ss, against the 0.6 ps that the slice can afford
+without a trim of its own. ``clock_rx`` alone moves its output's high time by
+0.23 to 0.56 ps at worst, so the spine sets most of the shared part. The rest
+of each seed's spacing, its spacing less its shared part and the nominal,
+spreads with a sigma of 1.25 ps at ff to 2.40 ps at ss. Each bit has that part
+for itself, from ``delay_trim`` and ``clock_buf``. The failure note "Slicer clock
+spacing spread by mismatch in delay_trim" gives the cause and what is left to
+do. The sizing of ``clock_rx`` is in the receive clock path notes, section
+Clock receiver.
 
 The shared part is taken at the spine's tap of this bit, ``ckb``, as the shift
 of its high time from the copy without mismatch. ``ckp`` follows the rise of
@@ -350,18 +349,17 @@ a sixth low. The bench does not make that second run, which would cost as much
 again as the spacing run.
 
 Training sees the new clock shifts, which now carry the delay spread of the
-whole path, and the worst residual stays between 9.6 and 12.9 mV. The row
+whole path, and the worst residual stays between 6.1 and 12.2 mV. The row
 ``slicer_offset`` is met at every corner.
 
 CPU time
 --------
 
-The spacing run now simulates 33 copies of the RX clock path, about 680
-FinFETs each (446 of them in ``delay_trim``), over 256 time points, after the
+The spacing run now simulates 33 copies of the RX clock path, about 650
+FinFETs each (418 of them in ``delay_trim``), over 256 time points, after the
 line run (1.5 ns, about 10 s) and the settling run (33 copies of ``clock_rx``
-over 3 ns). The spacing part took 315 to 351 s and the bench 544 to 608 s in
-the runs ``a2_CORNER``, so the bench misses its 5 CPU-minutes by 244 to 308 s
-at every corner, against 33
+over 3 ns). The spacing part took 268 to 370 s and the bench 505 to 601 s, so
+the bench misses its 5 CPU-minutes by 205 to 301 s at every corner, against 33
 to 37 s for the former spacing run. The edges are taken from the second pad
 edge after the settled start, because the first ones still carry the zero
 start of ``delay_trim``, the slicers and the latches (0.5 ps on the spacing at
@@ -454,11 +452,11 @@ within 240 s.
 Open points
 -----------
 
-- The bench takes 544 to 608 CPU seconds a corner against 5 minutes, most of it
+- The bench takes 505 to 601 CPU seconds a corner against 5 minutes, most of it
   in the spacing run (section CPU time).
-- The slicer clocks miss one UI by up to 2.67 ps at ss and ss_cold, most of
-  it from the mismatch of ``delay_trim``, and the shared part reaches 0.67 ps,
-  most of it from ``clock_rx``. Both are open design faults.
+- The slicer clocks miss one UI by up to 4.96 ps, from the mismatch of
+  ``delay_trim``, and the shared part reaches 1.32 ps, most of it from the
+  spine. Both are open design faults.
 - The spacing is taken at trim code 40 only, and the seeds' clock shifts at
   that code move the slicer clocks of the model at every code.
 

@@ -18,10 +18,9 @@ Clock spine
 bump pitches, about 450 µm, along the slice, with 90 fF of wire. One inverter
 at each of the 17 taps gives that bit's ``delay_trim`` a sharp edge, so the
 trims load the trunk only through their buffers and every trim sees an edge
-like the one it was designed with. Five slvt inverters taper by two to two
-and a half from the input, 36 over 27 fins (63 in all, the load on
-``clock_rx``), through 84 over 64, 200 over 150 and 420 over 320 fins to 840
-over 640 fins on the trunk, and each tap inverter has 30 over 24 fins. Every
+like the one it was designed with. Five slvt inverters taper by about three
+from the input, 9 over 7 fins (16 in all, the load on ``clock_rx``), to 420
+over 320 fins on the trunk, and each tap inverter has 20 over 16 fins. Every
 tap is six inversions from ``in``.
 
 We buffer a driven trunk rather than chain repeaters from tap to tap. A chain
@@ -38,17 +37,13 @@ The high time of the clock is the spacing of the slicer clocks for all 17 bits,
 so the spine must not change it. A threshold shift in a device moves only the
 edge that the device drives, and moves it the more, the slower that edge is.
 The gentle taper therefore keeps every edge short, and each PMOS is wider than
-its NMOS so that the rising and falling edges match. The input stage set most
-of the spread while it had 16 fins, because its switching point moves against
-the edge from ``clock_rx``, so it now has four times as many and the trunk
-driver twice as many (failure note "High time of the forwarded clock spread by
-mismatch in clock_rx", section Attempt 2). A first design with three stages
+its NMOS so that the rising and falling edges match. The input stage still sets
+most of the spread, because its switching point moves against the edge from
+``clock_rx`` and its size is held to 16 fins. A first design with three stages
 tapering by seven spread the high time half as much again (see the failure
 note on the spine's input stage).
 
-The figures below are of the former sizes, 9 over 7 fins at the input to 420
-over 320 fins on the trunk and 20 over 16 fins at each tap, and were not run
-again. They come from the spine deck (``benches/spine.sp``), run behind a
+The figures below come from the spine deck (``benches/spine.sp``), run behind a
 corner header by hand with ngspice, one thread and a 1 ps maximum step, at
 commit 85d9b26 (runs ``build/spine_deck/spine_CORNER_wN``, schematic). A copy
 of the ``clock_rx`` output stage drives the spine, the 16 near taps carry the
@@ -157,32 +152,24 @@ of squares. The spine's share of the spacing spread is therefore not well under
 0.6 ps at the extremes of 32 seeds, and the input stage sets most of it. A
 faster edge from ``clock_rx`` into the 16-fin input, or a wider input gate,
 would cut it; nothing in the spine behind the input stage would. The offset
-bench, which puts mismatch on the whole RX clock path, now runs the spine, and
-with the wider spine its shared part reaches -0.48 to +0.67 ps over the corners
-(offset testbench, section Results).
+bench, which puts mismatch on the whole RX clock path, was not rerun with the
+spine.
 
 Delay trim
 ----------
 
-``delay_trim`` carries the clock on two chains of 14 slvt inverters of 12
+``delay_trim`` carries the clock on two chains of 14 slvt inverters of six
 fins, ``a1`` to ``a14`` and ``b1`` to ``b14``, which run in anti-phase. A
 four-fin pass gate gives ``a0`` from ``in`` and a six-fin inverter gives its
-complement ``b0``, with about the same delay. Every node pair, from
-``a0``/``b0`` to ``a14``/``b14``, is held in anti-phase by a pair of four-fin
-cross-coupled inverters. A six-fin and a 12-fin inverter buffer ``a14`` to
-``out``, and ``b14`` drives an equal six-fin dummy. ``out`` has the polarity
+complement ``b0``, with about the same delay. Every second node pair, from
+``a0``/``b0`` to ``a14``/``b14``, is held in anti-phase by a pair of two-fin
+cross-coupled inverters. A three-fin and a six-fin inverter buffer ``a14`` to
+``out``, and ``b14`` drives an equal three-fin dummy. ``out`` has the polarity
 of ``in``.
-
-The chains, keepers, loads and buffers are twice as wide as in the first
-design, and the keepers sit on every pair rather than every second one, because
-threshold mismatch in these devices set most of the spread of the slicer clock
-spacing (failure note "High time of the forwarded clock spread by mismatch in
-clock_rx", section Attempt 2). The input stage kept its size, so each spine tap
-keeps its load.
 
 Each trim step is a pair of equal loads on the same node of both chains, so
 one load sits on a rising node and the other on a falling node. A load is a
-four-fin NMOS switch, whose gate is ``tk``, into a 20-fin NMOS gate capacitor.
+two-fin NMOS switch, whose gate is ``tk``, into a ten-fin NMOS gate capacitor.
 Step k sits on pair 1 + (k mod 12), so the load grows evenly along the chains.
 Pairs 0, 13 and 14 carry no step, which keeps the edges into the output
 buffer equally sharp at every code.
@@ -214,7 +201,7 @@ one pair of slicer clock edges, and the next pair is settled.
      - FinFETs
      - Wire capacitors
    * - delay_trim, chains, split, keepers and buffer
-     - 126
+     - 98
      - 32
    * - delay_trim, 80 steps
      - 320
@@ -267,8 +254,8 @@ own switching point through 3 kohm, and three restoring inverters follow.
      - 96, 96
      - sharp edge into the output stage
    * - ``stage3``
-     - 48, 96
-     - drives the spine input (63 fins and 2 fF); the narrow PMOS shortens the
+     - 24, 48
+     - drives the spine input (16 fins and 2 fF); the narrow PMOS shortens the
        high time by about the 0.9 ps that ``delay_trim`` and ``clock_buf`` add
 
 The spacing of the slicer clocks follows the high time of the clock that
@@ -289,29 +276,21 @@ line): the ``ckr`` high time moves by +0.31 ps at worst at tt (sigma 0.13 ps)
 and +0.56 ps at ss_cold (sigma 0.22 ps), runs ``v6_tt`` and ``v6_ss_cold``
 (schematic), and +0.50 ps at ss and +0.23 ps at ff. With 64 fins in the first
 two stages the same run gave +0.70 ps at ss_cold (sigma 0.27 ps, a run that
-was not committed), so doubling the width gains less than the root of two.
-With the first design of the spine, that spine set most of the shared part,
-which reached +0.68 to +1.32 ps over the corners. With the present spine and
-the 48 over 96 fin output stage, the share of ``clock_rx`` alone is +0.29,
-+0.50, +0.54 and +0.27 ps at tt, ss, ss_cold and ff, and the shared part
-reaches -0.48, +0.67, +0.65 and +0.26 ps (runs ``a2_CORNER``, offset
-testbench, section Results). ``clock_rx`` now sets most of the shared part,
-which still exceeds 0.6 ps at ss and ss_cold. The wider output stage left its
-share where it was, so the biased inverter and the first restoring stage carry
-it.
+was not committed), so doubling the width gains less than the root of two. The
+spine sets most of the shared part, which reaches +0.68 to +1.32 ps over the
+corners (offset testbench, section Results).
 
 Width costs little here, since ``clock_rx`` is counted at one sixteenth. With
 its input held at the switching point, where every stage sits at mid-supply,
-``clock_rx`` drew 3.7 mA at tt with the former 24 over 48 fin output stage: at
-most 2.6 mW, or 10 fJ per bit at one sixteenth of 16 Gb/s. The present output
-stage draws more at that point, which was not measured. The gates on ``bias`` take 13 % of the coupled swing
+``clock_rx`` draws 3.7 mA at tt: at most 2.6 mW, or 10 fJ per bit at one
+sixteenth of 16 Gb/s. The gates on ``bias`` take 13 % of the coupled swing
 (0.312 V at ``bias`` for 0.357 V at the pad at tt). The offset testbench's line
 run starts from zero and lasts 1.5 ns, and in the settling run that follows,
 ``bias`` at the start of a period moves 35 mV at tt and 23 mV at ss_cold in
 the first 0.25 ns, and less than 0.05 mV a period after 1.75 ns, so it settles
-within about 3.3 ns of start-up, inside the 5 ns allowed. With the former
-output stage and spine input, ``ckr`` rose in 3.3 ps and fell in 1.7 ps (20 to
-80 %) at tt, and in 4.2 ps and 2.1 ps at ss_cold. These were not measured again.
+within about 3.3 ns of start-up, inside the 5 ns allowed. ``ckr`` rises in 3.3 ps and
+falls in 1.7 ps (20 to 80 %) into the spine at tt, and in 4.2 ps and 2.1 ps at
+ss_cold.
 
 Clock buffer
 ------------
@@ -883,13 +862,8 @@ What was not run
 
 * Mismatch in ``delay_trim`` outside the offset testbench. Its spacing run
   puts ``delvtrand`` on every device of the path at code 40 only, and there
-  ``delay_trim`` and ``clock_buf`` spread the spacing with a sigma of 0.71 to
-  1.31 ps with the present cells (offset testbench, section Results).
-* The spine deck with the present spine. A hand-built deck at tt
-  (``build/hand/a2_deck_tt``, schematic) gave a spine delay of 24.2 ps rising
-  and 23.2 ps falling, against 28.4 and 27.9 ps with the former spine in the
-  same deck, and 8.4 fJ per bit at one sixteenth against 5.1 fJ. The other
-  corners, the drift per 10 mV and the lane's energy were not run.
+  ``delay_trim`` and ``clock_buf`` spread the spacing with a sigma of 1.25 to
+  2.40 ps (offset testbench, section Results).
 * A closed-loop corrector that senses ``ckp`` rising to ``ckn`` rising. The
   spacing follows the ``ckr`` high time one to one, and a duty error of the TX
   clock or the line reaches the slicers. In the path runs ``ckr`` was high for

@@ -314,76 +314,6 @@ from the 1 ps step. At 2.5 ps the same deck took 244 s at ss and 275 s at ff,
 but wandered by 0.5 ps at ff. It runs well above the 3 CPU-minutes that the
 plan allows.
 
-With the wider chains
----------------------
-
-The second attempt at the slicer clock spacing doubled the chains, keepers,
-loads and output buffer of ``delay_trim`` and put a keeper pair on every node
-pair rather than every second one (receive clock path notes, section Delay
-trim). It also widened the spine ahead of the trim. We ran the bench at the
-three corners of its rows (``signoff sim signoff/stolvo.toml trim --corner
-CORNER --out build/signoff/a2_trim_CORNER``, commit ``781fcfc``, schematic).
-tt was not run. The figures before are those of the runs ``spine_trim_CORNER``
-above.
-
-.. list-table:: Trim bench with the wider chains, every code from 0 to 80, before and now
-   :header-rows: 1
-
-   * - Figure
-     - ss
-     - ss_cold
-     - ff
-   * - delay at code 0, rising edge, ps
-     - 120.35 and 127.68
-     - 109.31 and 115.80
-     - 72.73 and 78.96
-   * - delay at code 0, falling edge, ps
-     - 120.50 and 128.83
-     - 109.47 and 116.64
-     - 72.83 and 79.44
-   * - delay at code 80, rising edge, ps
-     - 231.57 and 227.28
-     - 202.25 and 197.92
-     - 142.72 and 144.92
-   * - delay at code 80, falling edge, ps
-     - 233.29 and 229.11
-     - 202.81 and 199.20
-     - 143.12 and 145.68
-   * - ``range_ps`` (the smaller edge)
-     - 111.22 and 99.60
-     - 92.94 and 82.12
-     - 69.99 and 65.96
-   * - ``max_step_ps`` (the larger edge)
-     - 2.08 and 1.64
-     - 1.54 and 1.27
-     - 1.10 and 1.02
-   * - smallest step, either edge, ps
-     - 0.77 and 0.90
-     - 0.65 and 0.76
-     - 0.48 and 0.56
-   * - ``monotonic``
-     - 1 and 1
-     - 1 and 1
-     - 1 and 1
-   * - CPU time of the whole bench, s
-     - 422 and 442
-     - 508 and 469
-     - 503 and 537
-
-Every row still holds. The largest step at the slow corners is 1.64 ps against
-3 ps, and the range at ff is 66.0 ps against 38 ps. The steps are more even,
-because every pair now carries a keeper, and the range is about a tenth
-smaller, likely because the keepers on the odd pairs help the stage that
-drives each load, which was not checked. The
-delay at code 0 grew by 6 to 8 ps, because the split stage kept its size and
-now drives chains twice as wide. The falling-edge delay now exceeds the rising
-one by 0.5 to 1.8 ps, against 0.1 to 1.7 ps before.
-
-The planted fault that ties the chain-B load of every step to ``vss`` still
-applies to the new netlist and still fails the range at ff. In a copy of the
-tree with it applied, the bench gave a range of 22.0 ps at ff against 38 ps
-(run ``fault_trim_ff`` in that copy, 513 CPU s, schematic).
-
 Against the sweep with one code per window
 -------------------------------------------
 

@@ -28,10 +28,6 @@ Fix
 
 Open. The spread is each bit's own, so a duty-cycle corrector in each bit with
 its own training step can take it out, or wider devices in ``delay_trim`` can
-cut it. The first change sized ``clock_rx`` and gave the offset testbench the
-whole path. The second doubled the chains, keepers, loads and output buffer of
-``delay_trim`` and put a keeper pair on every node pair, which cut the sigma of
-the per-bit part to 0.71 ps at ff and 1.31 ps at ss (runs ``a2_CORNER``), not
-enough to bring the spacing within 2 ps at ss and ss_cold (failure note "High
-time of the forwarded clock spread by mismatch in clock_rx", section Attempt
-2). Which devices of ``delay_trim`` carry the spread has not been run.
+cut it. Neither is part of this change, which sized ``clock_rx`` and gave the
+offset testbench the whole path. Which devices of ``delay_trim`` carry the
+spread has not been run.
