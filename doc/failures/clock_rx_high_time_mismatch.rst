@@ -38,3 +38,91 @@ settling runs of the offset testbench, where each seed's ``clock_rx`` drives
 0.22 ps at ss_cold, runs ``v6_CORNER``). With the spine, the shared part still
 reaches 0.68 to 1.32 ps, most of it from the spine, as the offset testbench's
 results show.
+
+Attempt 2
+---------
+
+After the first fix the spacing still missed 2 ps at every corner, by up to
+4.96 ps at ss (runs ``v6_CORNER``). Two causes remained. The spine's first
+stages were small (9 over 7 and 22 over 16 fins) behind the 24 over 48 fins of
+the ``clock_rx`` output, and the smallest devices set most of the shared
+spread. Each bit's own part, from ``delay_trim`` and ``clock_buf``, spread with
+a sigma of 1.25 to 2.40 ps, from six-fin chain stages, two-fin keepers on every
+second node pair, two-fin load switches and a three-fin output buffer.
+
+We changed the following, all slvt:
+
+- the spine's first stage to 36 over 27 fins, four times its former width,
+  with a taper of two to two and a half through 84 over 64, 200 over 150 and
+  420 over 320 fins to a trunk driver of 840 over 640 fins, twice the former,
+  and each tap inverter to 30 over 24 fins. The spine keeps five inverters and
+  the tap inverter, so every tap keeps its polarity.
+- the ``clock_rx`` output stage to 48 over 96 fins, twice the former, for the
+  63 fins of the spine's first stage.
+- the ``delay_trim`` chains to 12 fins a device, with each load twice the
+  former (a four-fin switch into a 20-fin gate capacitor) so that the steps
+  keep their size, a four-fin keeper pair on every node pair in place of
+  every second one, a six-fin output buffer and dummy and a 12-fin second
+  buffer. The pass gate and split inverter at the input keep their four and
+  six fins, so every spine tap keeps its load.
+
+With these cells the offset testbench gives the figures below (runs
+``a2_CORNER``, commit ``781fcfc``, schematic, 32 seeds). The sigma of the
+per-bit part is that of each seed's spacing less its shared part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - spacing, worst (ps), first and second attempt
+     - +3.45 and +2.00
+     - -4.96 and +2.66
+     - +3.94 and +2.67
+     - +2.74 and +1.47
+   * - shared part, worst (ps), first and second attempt
+     - +0.75 and -0.48
+     - +1.32 and +0.67
+     - +1.07 and +0.65
+     - +0.68 and +0.26
+   * - sigma of the per-bit part (ps), first and second attempt
+     - 1.59 and 0.92
+     - 2.40 and 1.31
+     - 2.00 and 1.11
+     - 1.25 and 0.71
+
+The per-bit spread fell by a factor of about 1.8 and the shared part by half
+at ss. The spacing now meets 2 ps at ff and, by 0.001 ps, at tt, but still
+misses it at ss and ss_cold. The shared part still exceeds 0.6 ps at ss and
+ss_cold, where ``clock_rx`` alone moves the high time by up to 0.50 and
+0.54 ps. That share did not move with the wider output stage, so it likely
+comes from the biased inverter and the first restoring stage, whose 128 fins
+already gave less than the root of two over 64. No run took it device by
+device. The spacing without mismatch lies 0.28 to 0.52 ps above one UI and
+adds to the positive extremes. This attempt therefore leaves the fault open.
+If the per-bit sigma falls with the root of the fin count, as it did here,
+bringing it below about 0.8 ps at ss would need about three times the present
+width in ``delay_trim``, with its input stage and the spine's taps grown to
+match.
+
+The trim rows still hold (trim bench runs ``a2_trim_ss``, ``a2_trim_ss_cold``
+and ``a2_trim_ff``). In a hand-built deck at tt (``build/hand/a2_deck_tt``,
+schematic), each spine driven by its own ``clock_rx`` output stage, the
+spine's delay fell from 28.4 to 24.2 ps, its energy rose from
+5.1 to 8.4 fJ per bit at one sixteenth, and ``delay_trim`` at code 40 took
+65.2 fJ per bit against 31.0 fJ before. The changes add about 0.037 pJ per bit
+to the lane, which took 0.11 pJ per bit at tt before them, against 0.5 pJ per
+bit required. The lane bench was not run with them.
+
+These cells were not kept. With them the blocks bench failed at ss and ss_cold
+before any figure (``make cases`` runs ``build/cases/ss`` and
+``build/cases/ss_cold``): its trim sweep found no clock edge that crossed the
+trim inside the window of one code, ``no edge crosses the trim between 4.6598e-09
+and 4.9493e-09 s`` at ss. The window is sized from the longest trim delay of the
+clock front run, and the wider chains behind the unchanged input stage lengthen
+that delay. The bench passed at tt and ff. The cause was not traced further, so
+the slice keeps the cells of the first attempt, and the spacing row stays open
+with their figures.
