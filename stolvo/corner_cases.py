@@ -77,10 +77,12 @@ def check_case(path, root=ROOT):
 
 # REGENERATION
 
-def run_folder(out):
-    found = sorted(Path(out).rglob("corner_data.json"))
+def bench_corner_data(out, corner):
+    """The corner data that the blocks bench writes in its own run folder; its block runs
+    leave a copy in a folder below, which is not read."""
+    found = sorted(Path(out).glob(f"*/blocks/{corner}/corner_data.json"))
     if len(found) != 1:
-        raise StaleCaseError(f"{out}: {len(found)} corner_data.json files, expected one")
+        raise StaleCaseError(f"{out}: {len(found)} corner data files of the blocks bench at {corner}")
     return found[0]
 
 
@@ -94,7 +96,7 @@ def regenerate(corner, build):
         raise StaleCaseError(f"the blocks bench failed at {corner}")
     if dependency_digest() != digest:
         raise StaleCaseError("the tree changed while the blocks bench ran")
-    data = json.loads(run_folder(out).read_text())
+    data = json.loads(bench_corner_data(out, corner).read_text())
     target = CASES_FOLDER / f"corner_{corner}.json"
     target.write_text(json.dumps(stamped(data, corner, digest), indent=1) + "\n")
     print(f"wrote {target.relative_to(ROOT)}")

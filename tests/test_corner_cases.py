@@ -81,3 +81,13 @@ def test_a_garbled_case_fails(tmp_path):
 def test_stamping_refuses_data_of_another_corner():
     with pytest.raises(StaleCaseError, match="ss"):
         stamped({"format": 1, "corner": "tt"}, "ss", "0" * 64)
+
+
+def test_the_bench_copy_is_read_and_not_the_block_runs_copy(tmp_path):
+    bench = tmp_path / "spec" / "blocks" / "ss"
+    (bench / "blocks").mkdir(parents=True)
+    (bench / "corner_data.json").write_text("{}")
+    (bench / "blocks" / "corner_data.json").write_text("{}")
+    assert corner_cases.bench_corner_data(tmp_path, "ss") == bench / "corner_data.json"
+    with pytest.raises(StaleCaseError, match="0 corner data"):
+        corner_cases.bench_corner_data(tmp_path, "tt")
