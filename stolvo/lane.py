@@ -296,6 +296,9 @@ def aggressor_boundary_s(data, start_s):
     return start_s + aggressor_buffer_delay_s(data)
 
 
+SHIFT_ROUNDING_S = 1e-21
+
+
 def aggressor_start_s(data, offset_s):
     """The first source start from AGGRESSOR_START_S that puts the neighbours' boundaries
     offset_s after the victim's."""
@@ -303,7 +306,12 @@ def aggressor_start_s(data, offset_s):
         raise SystemExit(f"lane: an aggressor offset of {offset_s * 1e12:.2f} ps is outside one UI")
     nominal_s = aggressor_boundary_s(data, AGGRESSOR_START_S)
     wanted_s = data["first_bit_boundary_s"] + offset_s
-    return AGGRESSOR_START_S + (wanted_s - nominal_s) % UI_S
+    # A shift of a whole number of UI comes back from the modulo a rounding error short of
+    # one UI, which would start the sources a bit late.
+    shift_s = (wanted_s - nominal_s) % UI_S
+    if UI_S - shift_s < SHIFT_ROUNDING_S:
+        shift_s = 0.0
+    return AGGRESSOR_START_S + shift_s
 
 
 @dataclass(frozen=True)

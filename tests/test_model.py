@@ -976,6 +976,17 @@ def test_a_coupling_run_from_another_start_is_refused(corner_tt, boundary_s):
         lane.aggressor_start_s(data, 10e-12)
 
 
+def test_a_whole_ui_shift_starts_the_sources_on_time():
+    from stolvo import lane
+
+    data = {"aggressor_boundary_s": 0.3e-9 + 19e-12}
+    for whole_ui in range(-40, 41):
+        data["first_bit_boundary_s"] = data["aggressor_boundary_s"] + whole_ui * UI_S
+        assert lane.aggressor_start_s(data, 0.0) == pytest.approx(lane.AGGRESSOR_START_S, abs=1e-18)
+        assert lane.aggressor_start_s(data, UI_S - 1e-12) == pytest.approx(lane.AGGRESSOR_START_S + UI_S - 1e-12,
+                                                                           abs=1e-18)
+
+
 @pytest.mark.parametrize("offset_s", [-1e-12, UI_S, float("nan")])
 def test_an_offset_outside_one_ui_is_refused(corner_tt, offset_s):
     from stolvo import lane
@@ -999,8 +1010,8 @@ def test_the_lane_moves_its_sources_and_its_model_to_the_worst_phase(corner_tt, 
     assert asked[0][0] == (40, (24, 25))
     assert setting.start_s == pytest.approx(lane.aggressor_start_s(corner_tt, 30e-12), abs=1e-18)
     assert setting.link.aggressor_offset_s == pytest.approx(30e-12, abs=1e-18)
-    assert link.aggressor_offset_s == pytest.approx(corner_tt["aggressor_boundary_s"]
-                                                    - corner_tt["first_bit_boundary_s"] + 24 * UI_S, abs=1e-18)
+    assert link.aggressor_offset_s == pytest.approx((corner_tt["aggressor_boundary_s"]
+                                                     - corner_tt["first_bit_boundary_s"]) % UI_S, abs=1e-18)
     printed = capsys.readouterr().out
     assert "aggressor_phase_ps = -12.00" in printed
     assert f"model_eye_worst_phase_ui_1e15 = {estimate.width_ui_at_ber:.4f}" in printed
