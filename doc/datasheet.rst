@@ -51,9 +51,15 @@ ports that cross between the dies and the logic are these.
    * - ``rx_d[7:0]``, ``rx_ck2``, ``rx_ck1``
      - out, RX
      - byte to the logic at 2 GHz and the divided clocks
-   * - ``vdd_tx``, ``vdd_rx``, ``vdd_clk``, ``vss``
+   * - ``vdd_tx``, ``vdd_rx``, ``vss``
      - supply
-     - 0.7 V ± 5 %
+     - 0.7 V ± 5 %, TX and RX halves of the bit
+   * - ``vdd_clk_tx``, ``vdd_clk_rx``
+     - supply
+     - 0.7 V ± 5 %, the forwarded clock's driver on the TX die and its
+       ``clock_rx`` and ``clock_spine`` on the RX die, shared by the 16 bits of the
+       slice and counted at one sixteenth; on each die one net with the bit's own
+       supply
 
 Port timing
 -----------
