@@ -1,0 +1,34 @@
+Slicer offset missed at tt on the corner data of the spine
+==========================================================
+
+What failed
+-----------
+
+With the stored corner data made again on the slice with ``clock_spine``, the
+resized ``clock_rx`` and the retimed TX divider, the offset bench gave a worst
+residual of 17.94 mV at tt (seed 32, slicer A, offset +56.5 mV, reference code
+18) and -17.28 mV on seed 31, slicer B (offset +34.5 mV, reference code 16),
+against the 15 mV of the specification. The clean-clone CI run of commit
+72642fc printed it, and the row, met at every corner before, failed there. The
+other corners gave 9.73 mV at ss, 12.09 mV at ss_cold and 9.90 mV at ff.
+
+Cause
+-----
+
+The same seeds and offsets gave 3.95 mV and -3.28 mV on the corner data of the
+former clock path (run ``v6_tt``), where training took trim code 63. On the new
+data it takes code 52 or 53, so the references are swept at another sampling
+instant of the model's eye. Both slicers with a residual over 15 mV have offsets
+above 34 mV, so their clean reference runs are cut by code 0 of the ladder and
+centred by the length of the other slicer's run. The trained references sit two
+codes above and below the centres. The design review of the ladder (D2) gives
+the 16-word window of the sweep as able to pass up to 2.6 codes beyond a clean
+edge at tt, and two codes at 7.5 mV a code is the residual seen. This is the
+likely cause. It was not traced step by step in the training records.
+
+Fix
+---
+
+None yet. The row stays failed until the reference search holds a cut run within
+15 mV on this data, for example with a longer count at each code near the edges
+of a run.
