@@ -44,69 +44,62 @@ and then runs the whole transistor deck on the trained codes, with the 16:8 and
 
 ## Results
 
-The table gives the figures printed by `signoff sim` on `signoff/stolvo.toml` in
-sign-off runs of one bench at one corner, on the circuits with the divider ladder
-and the wider clock_buf. The lanes at nominal wire loads ran on commit 5c3e3d5
-(runs `new_lane_tt`, `new_lane_ss`, `new_lane_ss_cold` and `new_lane_ff`), the
-lanes with doubled wire loads on commit cb14c44 (`new_lane2x_tt`, `new_lane2x_ss`
-and `lane_wire2x`), the offset bench on commit fbf98fc (`final_offset_*`), and
-the trim bench, which sweeps one code a clock period, on commit 48871ea
-(`trim2_*`). Lane figures come from the
-schematic (transistor lane, pre-layout, on the codes that the logic trained on the
-model of the same corner), the 1e-15 estimate and the training time from the model
-and the logic. The last column repeats the ss lane with every wire load doubled,
-the slice's stand-in for a layout. A short transient proves no low error rate:
-each corner compares 128 bits end to end at the trained slip.
+The table gives the figures of the clean-clone CI run of commit 72642fc (`.ci/run`,
+which runs `signoff run` whole on `signoff/stolvo.toml`), on an 8-core machine that
+three `make lane-long` runs shared at lower priority (load average 11 to 15). Lane
+figures come from the schematic: the transistor lane of each corner, on the codes
+that the logic trained on the link model of the same corner, with both neighbours
+switching at the offset where the model's eye is smallest. Each slicer's eye is
+taken over every bit it decides from the first PRBS9 bit at the pad, and the 144
+compared bits hold PRBS9's run of nine ones and its run of eight zeros. The
+estimate at 1e-15 and the training time come from the model and the logic. The
+slicer clock spacing with mismatch comes from the offset bench, with delvtrand on
+every FinFET of clock_rx, clock_spine and its 16 load stages, delay_trim at code 40
+and clock_buf, 32 seeds a corner, each path driven by the replayed far end of the
+clock line. A short transient proves no low error rate.
 
-| Figure | tt | ss | ss_cold | ff | ss, wires doubled | Limit |
-|---|---|---|---|---|---|---|
-| Trained codes (trim, ref A, ref B, slip) | 62, 23, 23, 6 | 27, 23, 23, 6 | 39, 21, 22, 6 | 28, 27, 27, 5 | 13, 22, 22, 6 | |
-| Training time, µs (model and logic) | 4.90 | 4.98 | 5.06 | 5.20 | 4.95 | at most 10 |
-| Eye at 1e-15, UI (model estimate, 2 mV and 0.5 ps rms) | 0.576 | 0.324 | 0.368 | 0.668 | 0.313 | at least 0.15 at ss and ss_cold |
-| Bits compared | 128 | 128 | 128 | 128 | 128 | at least 128 |
-| Bit errors (TX, RX) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 |
-| Eye height, worse slicer, mV | 301.7 | 183.0 | 189.3 | 386.9 | 160.5 | at least 120 at ss and ss_cold |
-| Eye width at the slicer's reference, UI | 0.802 | 0.605 | 0.655 | 0.865 | 0.566 | at least 0.55 at ss and ss_cold |
-| Model against schematic, height and width, % | 0.0, 5.9 | 2.7, 9.3 | 3.7, 8.5 | 0.4, 3.6 | 7.3, 16.0 | at most 20 |
-| Energy, pJ/bit | 0.1168 | 0.0906 | 0.0894 | 0.1217 | 0.0969 | at most 0.5 at tt (0.3 stretch) |
-| Clock path from ck8 to ckp at the trained code, ps | 246 | 280 | 271 | 165 | 294 | |
-| Slicer clock spacing, ps | 63.05 | 62.55 | 62.95 | 62.96 | 63.25 | 62.5 within 2 |
-| Trim: largest step, range, ps (monotonic at every corner) | 1.44, 82.6 | 2.04, 110.8 | 1.57, 92.3 | 1.33, 68.9 | | step at most 3 at ss and ss_cold, range at least 38 at ff |
-| Worst slicer offset after reference training, 32 seeds, mV | 9.9 | 10.8 | 12.5 | 9.9 | | at most 15 |
-| CPU seconds of the lane run (per simulated bit) | 1314 (3.7) | 1334 (3.6) | 1338 (3.7) | 1720 (5.0) | 1449 (4.1) | |
+| Figure | tt | ss | ss_cold | ff | Limit |
+|---|---|---|---|---|---|
+| Trained codes (trim, ref A, ref B, slip) | 52, 24, 23, 6 | 17, 23, 23, 6 | 32, 21, 20, 6 | 20, 28, 27, 5 |  |
+| Training time, µs (model and logic) | 5.062 | 4.962 | 5.065 | 5.083 | at most 10 |
+| Eye at 1e-15, UI (model, 2 mV and 0.5 ps rms) | 0.5577 | 0.3205 | 0.3672 | 0.6539 | at least 0.15 at ss and ss_cold |
+| Aggressor phase at the far end, ps (model's worst) | -15.33 | 9.07 | -15.59 | -12.38 |  |
+| Bits compared | not run | 144 | 144 | not run | at least 128 |
+| Bit errors (TX, RX) | not run | 0 (0, 0) | 0 (0, 0) | not run | 0 |
+| Runs of ones and zeros in the compared bits | not run | 9, 8 | 9, 8 | not run |  |
+| Decisions behind the eye, slicer A and B | not run | 92, 91 | 92, 91 | not run |  |
+| Eye height, worse slicer, mV | not run | 168.68 | 186.62 | not run | at least 120 at ss and ss_cold |
+| Eye width at the slicer's reference, UI | not run | 0.625 | 0.653 | not run | at least 0.55 at ss and ss_cold |
+| Model against schematic, height and width, % | not run | 8.1, 2.5 | 4.3, 1.2 | not run | at most 20 |
+| Energy, pJ/bit | not run | 0.0892 | 0.0883 | not run | at most 0.5 at tt (0.3 stretch) |
+| Energy of TX, RX, TX clock, RX clock, pJ/bit | not run | 0.0403, 0.0383, 0.0035, 0.0072 | 0.0389, 0.0396, 0.0034, 0.0064 | not run |  |
+| Clock path from ck8 to ckp at the trained code, ps | 248.36 | 279.79 | 273.23 | 173.16 |  |
+| Its drift per 10 mV of the RX die's supply, ps | -3.155 | -2.873 | -3.456 | not run |  |
+| Slicer clock spacing at the trained code, ps | 60.90 | 60.25 | 60.32 | 61.15 |  |
+| Slicer clock spacing with mismatch, worst off one UI, ps | 3.4526 | -4.95507 | 3.93557 | 2.73623 | within 2 |
+| Trim: largest step, range, ps | 1.439, 82.813 | 2.061, 110.846 | 1.546, 92.518 | 1.176, 69.254 | step at most 3 at ss and ss_cold, range at least 38 at ff |
+| Worst slicer offset after reference training, 32 seeds, mV | 17.9358 | 9.73046 | 12.0896 | 9.90384 | at most 15 |
+| CPU s: lane (block runs, deck), blocks, offset, trim | None (None, None), 666.3, 577.628, 299.0 | 1543.9 (539.0, 996.3), 707.5, 581.61, 277.2 | 1543.8 (498.5, 1016.7), 672.7, 611.664, 289.6 | None (None, None), None, 672.673, 308.1 |  |
+| Lane time points, Newton iterations | not run | 6051, 24614 | 6062, 25125 | not run |  |
 
-With every wire load doubled the tt lane compared 128 bits with no error (eye
-314.7 mV and 0.780 UI, 0.1243 pJ/bit), and `make wire2x` gave no error at ss_cold
-(179.8 mV, 0.643 UI) and ff (390.6 mV, 0.827 UI). The datasheet
-(`doc/datasheet.rst`) gives every margin at nominal and doubled loads, per slicer,
-and says which ones move by more than a tenth. The slicer offset row is now met at
-every corner. The reference ladder is a divider of vdd_rx whose top tap sits at
-0.68 of the supply, above every eye plus the largest slicer offset, and a
-reference run cut by an end of the ladder is centred on the longer run of the two
-slicers. With mismatch on every FinFET the offset bench keeps the two slicer
-clocks within 1.4 ps of one UI (-1.07 to +1.38 ps over the four corners). The
-OpenROAD flow of the logic is not built yet. The channel loss at 8 GHz is 2.500 dB
-at tt (channel model, 2.45 to 2.55 dB, CI run of commit 1af078a), and the logic
-bench (run `final_logic`) ends with no failure and no unknown output. Every row
-not yet met, and every part not yet built, is listed with its reason in
-`signoff/pending`. The CI run in a clean clone through `.ci/run` on commit
-b7198fc, with these circuits, printed the same figures as the runs above and ended
-SIGNOFF OPEN: only the four flow rows failed, all on the pending list, and the
-three planted faults were caught. It took 37 minutes and 196 CPU-minutes on an
-otherwise idle 8-core machine, within the 200 CPU-minutes that a 2-core CI machine
-can give in its 120 minutes. The six lane runs took 132 CPU-minutes of that. The
-same CI run on commit b5228d5, with other bench runs sharing the machine, took 43
-minutes and 226 CPU-minutes, so the margin is not yet there and `ci_cpu` stays
-listed.
+The slicer offset row is missed at tt: 17.94 mV on seed 32 (slicer A, offset
++56.5 mV) against 15 mV, on the corner data of the present clock path, where it
+was met before (the failure note on the slicer offset after the spine gives the
+likely cause). It is not on the pending list, so that CI run ended SIGNOFF FAIL.
+The slicer clocks miss the plan's 2 ps of spacing under mismatch at every corner
+after two recorded attempts, and the CPU of the blocks, lane, offset and trim
+benches is over the plan's budgets. Those stay listed in `signoff/pending` with
+their figures, as does every part not yet built (the flow of the logic, the full
+width, lane repair, the records of `make wire2x` and `make lane-long` on the
+present circuits). A lane figure marked "not run" had not finished when this
+table was written.
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
-(schematic, the first lane at tt, before the divider ladder and the wider
-clock_buf), `doc/plots/eye_ss_wire2x.png` (schematic, the ss lane with doubled
-wire loads of run `new_lane2x_ss`), `doc/plots/bathtub_ss.png` (model, block runs
-at ss of run `new_lane_ss`), `doc/plots/margin_scan.png` (model, worst-case height
-against phase at every corner, block runs of the four `new_lane_*` runs) and
-`doc/plots/training_ss.png` (model and logic, block runs at ss of run
-`new_lane_ss`).
+(schematic, the first lane at tt, before the spine), `doc/plots/eye_ss_wire2x.png`
+(schematic, an ss lane with doubled wire loads before the spine),
+`doc/plots/bathtub_ss.png`, `doc/plots/margin_scan.png` and
+`doc/plots/training_ss.png` (model, block runs before the spine). They were not
+redrawn on the present circuits.
 
 ## Commands
 
