@@ -75,6 +75,13 @@ logic, which closes these ports with propagated clocks, is not built yet.
 Margins at nominal and doubled wire loads
 -----------------------------------------
 
+The tables of this section and of the next two come from the former clock path,
+before ``clock_spine``, the resized ``clock_rx`` and the retimed TX divider. The
+figures of the present circuits at the nominal wire loads come from the
+clean-clone CI run of commit 72642fc and are given in the README (Results),
+together with the slicer offset missed at tt on them. ``make wire2x`` and ``make
+lane-long`` have not yet been recorded on the present circuits.
+
 The lane figures come from the schematic: the transistor lane of each corner on
 the codes that the real logic trained on the link model of the same corner, 128
 PRBS9 bits compared end to end with two switching neighbours. The nominal loads
