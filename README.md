@@ -64,23 +64,23 @@ clock line. A short transient proves no low error rate.
 | Training time, µs (model and logic) | 5.062 | 4.962 | 5.065 | 5.083 | at most 10 |
 | Eye at 1e-15, UI (model, 2 mV and 0.5 ps rms) | 0.5577 | 0.3205 | 0.3672 | 0.6539 | at least 0.15 at ss and ss_cold |
 | Aggressor phase at the far end, ps (model's worst) | -15.33 | 9.07 | -15.59 | -12.38 |  |
-| Bits compared | not run | 144 | 144 | not run | at least 128 |
-| Bit errors (TX, RX) | not run | 0 (0, 0) | 0 (0, 0) | not run | 0 |
-| Runs of ones and zeros in the compared bits | not run | 9, 8 | 9, 8 | not run |  |
-| Decisions behind the eye, slicer A and B | not run | 92, 91 | 92, 91 | not run |  |
-| Eye height, worse slicer, mV | not run | 168.68 | 186.62 | not run | at least 120 at ss and ss_cold |
-| Eye width at the slicer's reference, UI | not run | 0.625 | 0.653 | not run | at least 0.55 at ss and ss_cold |
-| Model against schematic, height and width, % | not run | 8.1, 2.5 | 4.3, 1.2 | not run | at most 20 |
-| Energy, pJ/bit | not run | 0.0892 | 0.0883 | not run | at most 0.5 at tt (0.3 stretch) |
-| Energy of TX, RX, TX clock, RX clock, pJ/bit | not run | 0.0403, 0.0383, 0.0035, 0.0072 | 0.0389, 0.0396, 0.0034, 0.0064 | not run |  |
+| Bits compared | 144 | 144 | 144 | 144 | at least 128 |
+| Bit errors (TX, RX) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 |
+| Runs of ones and zeros in the compared bits | 9, 8 | 9, 8 | 9, 8 | 9, 8 |  |
+| Decisions behind the eye, slicer A and B | 92, 91 | 92, 91 | 92, 91 | 92, 92 |  |
+| Eye height, worse slicer, mV | 306.51 | 168.68 | 186.62 | 445.05 | at least 120 at ss and ss_cold |
+| Eye width at the slicer's reference, UI | 0.721 | 0.625 | 0.653 | 0.825 | at least 0.55 at ss and ss_cold |
+| Model against schematic, height and width, % | 0.4, 2.5 | 8.1, 2.5 | 4.3, 1.2 | 0.2, 4.6 | at most 20 |
+| Energy, pJ/bit | 0.1134 | 0.0892 | 0.0883 | 0.1185 | at most 0.5 at tt (0.3 stretch) |
+| Energy of TX, RX, TX clock, RX clock, pJ/bit | 0.0464, 0.0548, 0.0046, 0.0076 | 0.0403, 0.0383, 0.0035, 0.0072 | 0.0389, 0.0396, 0.0034, 0.0064 | 0.0512, 0.0530, 0.0057, 0.0087 |  |
 | Clock path from ck8 to ckp at the trained code, ps | 248.36 | 279.79 | 273.23 | 173.16 |  |
-| Its drift per 10 mV of the RX die's supply, ps | -3.155 | -2.873 | -3.456 | not run |  |
+| Its drift per 10 mV of the RX die's supply, ps | -3.155 | -2.873 | -3.456 | -1.328 |  |
 | Slicer clock spacing at the trained code, ps | 60.90 | 60.25 | 60.32 | 61.15 |  |
 | Slicer clock spacing with mismatch, worst off one UI, ps | 3.4526 | -4.95507 | 3.93557 | 2.73623 | within 2 |
 | Trim: largest step, range, ps | 1.439, 82.813 | 2.061, 110.846 | 1.546, 92.518 | 1.176, 69.254 | step at most 3 at ss and ss_cold, range at least 38 at ff |
 | Worst slicer offset after reference training, 32 seeds, mV | 17.9358 | 9.73046 | 12.0896 | 9.90384 | at most 15 |
-| CPU s: lane (block runs, deck), blocks, offset, trim | None (None, None), 666.3, 577.628, 299.0 | 1543.9 (539.0, 996.3), 707.5, 581.61, 277.2 | 1543.8 (498.5, 1016.7), 672.7, 611.664, 289.6 | None (None, None), None, 672.673, 308.1 |  |
-| Lane time points, Newton iterations | not run | 6051, 24614 | 6062, 25125 | not run |  |
+| CPU s: lane (block runs, deck), blocks, offset, trim | 1584.2 (504.9, 1071.6), 666.3, 577.628, 299.0 | 1543.9 (539.0, 996.3), 707.5, 581.61, 277.2 | 1543.8 (498.5, 1016.7), 672.7, 611.664, 289.6 | 1936.7 (600.0, 1328.6), 762.1, 672.673, 308.1 |  |
+| Lane time points, Newton iterations | 6123, 26922 | 6051, 24614 | 6062, 25125 | 6832, 35249 |  |
 
 The slicer offset row is missed at tt: 17.94 mV on seed 32 (slicer A, offset
 +56.5 mV) against 15 mV, on the corner data of the present clock path, where it
@@ -91,8 +91,7 @@ after two recorded attempts, and the CPU of the blocks, lane, offset and trim
 benches is over the plan's budgets. Those stay listed in `signoff/pending` with
 their figures, as does every part not yet built (the flow of the logic, the full
 width, lane repair, the records of `make wire2x` and `make lane-long` on the
-present circuits). A lane figure marked "not run" had not finished when this
-table was written.
+present circuits).
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
 (schematic, the first lane at tt, before the spine), `doc/plots/eye_ss_wire2x.png`
