@@ -85,7 +85,11 @@ clock line. A short transient proves no low error rate.
 The slicer offset row is missed at tt: 17.94 mV on seed 32 (slicer A, offset
 +56.5 mV) against 15 mV, on the corner data of the present clock path, where it
 was met before (the failure note on the slicer offset after the spine gives the
-likely cause). It is not on the pending list, so that CI run ended SIGNOFF FAIL.
+likely cause). The planted fault without the series resistor was not caught
+either, because under it the blocks bench's trim sweep stopped at ss with no edge
+in one code's window (failure note on the blocks trim sweep). Neither is on the
+pending list, so that CI run ended SIGNOFF FAIL after 44 minutes and 253
+CPU-minutes.
 The slicer clocks miss the plan's 2 ps of spacing under mismatch at every corner
 after two recorded attempts, and the CPU of the blocks, lane, offset and trim
 benches is over the plan's budgets. Those stay listed in `signoff/pending` with
