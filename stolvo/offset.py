@@ -384,11 +384,7 @@ def line_deck(corner, netlist_text, waves):
     body += trim_input_lines(stage, ports, "ckb_nominal", "trim_nominal", np.zeros(len(stage)))
     rx_nodes = internal_nodes(flat_subckt_lines(netlist_text, "clock_rx"))
     probes = ["i(vsense)"] + receiver_state_probes("nominal", rx_nodes)
-    body += [".options klu", *sources.save_lines(probes),
-             f".tran 0.5p {stop_s:.4e} 0 1p uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             f"wrdata {waves} " + " ".join(probes),
-             ".endc", ".end"]
+    body += saved_transient(f".tran 0.5p {stop_s:.4e} 0 1p uic", probes, waves)
     return "\n".join(body) + "\n", probes, stop_s
 
 
@@ -418,11 +414,7 @@ def settle_deck(corner, cells_path, seeds, rx_nodes, replay, start_levels_v, wav
                  wire(f"ckr_{tag}", f"ckr_{tag}", "2f"),
                  initial_conditions(receiver_state_probes(tag, rx_nodes), start_levels_v)]
         probes += receiver_state_probes(tag, rx_nodes)
-    body += [".options klu", *sources.save_lines(probes),
-             f".tran {SPACING_STEP_S:.4e} {stop_s:.4e} uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             f"wrdata {waves} " + " ".join(probes),
-             ".endc", ".end"]
+    body += saved_transient(f".tran {SPACING_STEP_S:.4e} {stop_s:.4e} uic", probes, waves)
     return "\n".join(body) + "\n", probes, stop_s
 
 
@@ -496,12 +488,16 @@ def spacing_deck(corner, netlist_text, cells_paths, seeds, vt_sigma_fin_v, repla
     # The operating point of the slicers and latches takes gmin stepping, so the run starts
     # with every node at zero but the pads and the nodes of clock_rx, which start where the
     # settling run left them. Edges are taken once the path has flushed.
-    body += [".options klu", *sources.save_lines(probes),
-             f".tran {SPACING_STEP_S:.4e} {SPACING_STOP_S:.4e} uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             f"wrdata {waves} " + " ".join(probes),
-             ".endc", ".end"]
+    body += saved_transient(f".tran {SPACING_STEP_S:.4e} {SPACING_STOP_S:.4e} uic", probes, waves)
     return "\n".join(body) + "\n", probes
+
+
+def saved_transient(tran, probes, waves):
+    """The transient with only the probes saved, and its waves written in one table."""
+    return [".options klu", *sources.save_lines(probes), tran,
+            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {waves} " + " ".join(probes),
+            ".endc", ".end"]
 
 
 def code_bits(code):
