@@ -486,6 +486,7 @@ class Front:
     pad_delay_s: float
     ckb_rise_s: float
     trim_delay_max_s: float
+    ckb_high_max_s: float
 
 
 def measure_front(corner, waves):
@@ -519,7 +520,19 @@ def measure_front(corner, waves):
     trim_delay_max_s = max(ckt_rise[last] - ckb[last], ckt_fall[last] - ckb_fall[last])
     return Front(ck8_rise0_s=ck8_rise0_s, kit_delay_s=kit_delay_s,
                  pad_delay_s=float(pad[min(len(pad), len(port)) - 1] - port[min(len(pad), len(port)) - 1]),
-                 ckb_rise_s=float(ckb[-1]), trim_delay_max_s=float(trim_delay_max_s))
+                 ckb_rise_s=float(ckb[-1]), trim_delay_max_s=float(trim_delay_max_s),
+                 ckb_high_max_s=ckb_high_max_s(ckb, ckb_fall))
+
+
+def ckb_high_max_s(rise_s, fall_s):
+    """Longest high time at the trim input, each rise paired with the first fall after it."""
+    rise = np.asarray(rise_s, dtype=float)
+    fall = np.asarray(fall_s, dtype=float)
+    following = np.searchsorted(fall, rise, side="right")
+    paired = following < fall.size
+    if not np.any(paired):
+        raise CharacterisationError("no falling edge of ckb follows a rising one")
+    return float(np.max(fall[following[paired]] - rise[paired]))
 
 
 # TRIM SWEEP
@@ -568,14 +581,17 @@ class Schedule:
 
 
 def trim_schedule(front, codes):
-    """Code changes TRIM_LEAD_S before an edge at the trim input ckb, each code held for whole
-    half periods that fit both edges through the longest trim delay.
+    """Code changes TRIM_LEAD_S before a rising edge at the trim input ckb, each code held for
+    whole periods that fit the rise and the fall after it through the longest trim delay.
 
-    The lead exceeds the guard of the edge choice, so a ckb edge that comes a fraction
-    of a picosecond earlier than in the clock front run still counts, and the spread
-    covers a trim line that switches a few picoseconds off its schedule."""
-    need_s = TRIM_LEAD_S + UI_S + front.trim_delay_max_s + TRIM_GUARD_AFTER_S + TRIM_LINE_SPREAD_S
-    halves = max(3, math.ceil(need_s / UI_S))
+    Whole periods put a rising edge first in every window; with half periods every other
+    window began on a falling edge, whose lead was shorter by the duty error of ckb. The
+    lead exceeds the guard of the edge choice, so a ckb edge that comes a fraction of a
+    picosecond earlier than in the clock front run still counts, and the spread covers
+    a trim line that switches a few picoseconds off its schedule."""
+    need_s = (TRIM_LEAD_S + max(UI_S, front.ckb_high_max_s) + front.trim_delay_max_s
+              + TRIM_GUARD_AFTER_S + TRIM_LINE_SPREAD_S)
+    halves = 2 * max(2, math.ceil(need_s / PERIOD_S))
     periods = math.ceil((CLOCK_SETTLED_S + TRIM_LEAD_S - front.ckb_rise_s) / PERIOD_S)
     start_s = front.ckb_rise_s + periods * PERIOD_S - TRIM_LEAD_S
     return Schedule(codes=tuple(codes), start_s=start_s, window_s=halves * UI_S)

@@ -334,6 +334,56 @@ def test_sweep_delays_refuse_windows_shorter_than_the_trim():
         blocks.sweep_delays(edges, change_s)
 
 
+def test_ckb_high_time_is_the_longest_rise_to_fall():
+    rises = 1e-9 + PERIOD_S * np.arange(6)
+    highs = np.array([60e-12, 60e-12, 65e-12, 60e-12, 61e-12, 60e-12])
+    assert blocks.ckb_high_max_s(rises, rises + highs) == pytest.approx(65e-12, abs=1e-16)
+    assert blocks.ckb_high_max_s(rises, rises + highs[::-1]) == pytest.approx(65e-12, abs=1e-16)
+    # A fall ahead of the first rise belongs to no high time.
+    falls = np.concatenate([[rises[0] - 70e-12], rises + highs])
+    assert blocks.ckb_high_max_s(rises, falls) == pytest.approx(65e-12, abs=1e-16)
+
+
+def test_ckb_high_time_needs_a_fall_after_a_rise():
+    rises = 1e-9 + PERIOD_S * np.arange(3)
+    with pytest.raises(CharacterisationError):
+        blocks.ckb_high_max_s(rises, rises[:1] - np.array([30e-12, 20e-12, 10e-12]))
+
+
+def schedule_front(trim_delay_s, high_s):
+    return blocks.Front(ck8_rise0_s=0.0, kit_delay_s=0.0, pad_delay_s=0.0, ckb_rise_s=3e-9 + 90e-12,
+                        trim_delay_max_s=trim_delay_s, ckb_high_max_s=high_s)
+
+
+@pytest.mark.parametrize("trim_delay_s", [100e-12, 175e-12, 260e-12])
+def test_trim_schedule_holds_each_code_whole_periods(trim_delay_s):
+    schedule = blocks.trim_schedule(schedule_front(trim_delay_s, UI_S), range(0, 81, 8))
+    periods = schedule.window_s / PERIOD_S
+    assert periods == pytest.approx(round(periods), abs=1e-9) and round(periods) >= 2
+    assert schedule.window_s >= blocks.TRIM_LEAD_S + UI_S + trim_delay_s + blocks.TRIM_GUARD_AFTER_S
+
+
+def test_trim_schedule_reads_every_code_when_ckb_is_short_high():
+    """The case of the slow corner with a slower clock driver: ckb high 2.8 ps short of one UI,
+    a trim delay of 175 ps and every trim line 1.3 ps late. Windows of five half periods put
+    every other window on a falling edge 16.2 ps after its code, inside the 15 ps guard plus
+    the lateness, and lost it."""
+    trim_s, high_s = 175e-12, UI_S - 2.8e-12
+    front = schedule_front(trim_s, high_s)
+    schedule = blocks.trim_schedule(front, range(0, 81, 8))
+    count = 200
+    ckb_rise = front.ckb_rise_s + PERIOD_S * (np.arange(count) - 20)
+    ckb_fall = ckb_rise + high_s
+    change_s = np.array([schedule.change_s(position) for position in range(len(schedule.codes))])
+    change_s[1:] += 1.3e-12
+    edges = ClockEdges(port_rise=ckb_rise - 90e-12, port_fall=ckb_fall - 90e-12, ckb_rise=ckb_rise,
+                       ckb_fall=ckb_fall, ckt_rise=ckb_rise + trim_s, ckt_fall=ckb_fall + trim_s,
+                       ckp_rise=ckb_rise + trim_s + 25e-12, ckn_rise=ckb_fall + trim_s + 25e-12)
+    ckp_s, ckn_s = blocks.sweep_delays(edges, change_s)
+    assert ckp_s == pytest.approx(np.full(len(schedule.codes), trim_s + 115e-12), abs=1e-15)
+    assert ckn_s == pytest.approx(np.full(len(schedule.codes), trim_s + 115e-12), abs=1e-15)
+
+
 def test_slicer_spacing_is_ckn_less_ckp_in_both_orders():
     data = {"trim": {"ckp_delay_s": [300e-12, 301e-12], "ckn_delay_s": [301.5e-12, 300e-12]}}
     spacing = blocks.slicer_spacing_s(data)
