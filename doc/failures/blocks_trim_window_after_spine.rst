@@ -18,17 +18,29 @@ twice with ``no edge crosses the trim between ... s`` before any figure:
 Cause
 -----
 
-Each code of the sweep is held for a whole number of half periods sized from the
-longest trim delay that the clock front run measures, and a code counts the first
-edge that enters the trim after the window opens and leaves it before the window
-closes. Both failures come when the clock path ahead of the trim changes (a wider
-chain behind the same input stage, or a clock driver without its series resistor
-on the forwarded-clock line), which moves the edges against that window. It was
-not traced further in this session.
+Each code of the sweep was held for a whole number of half periods, five at ss,
+and the change came 19 ps before a rising edge at the trim input ``ckb``. With
+an odd number of half periods every other window began on a falling edge, whose
+lead was shorter by the duty error of ``ckb``. A code counts the first edge that
+enters the trim at least 15 ps after the trim line crossed mid-supply. Under the
+fault, ``ckb`` was high for 59.7 ps, 2.8 ps short of one UI, and the trim line
+of code 48 switched 1.3 ps late, so the falling edge entered 14.9 ps after its
+code and did not count, and the next one left the trim after the window closed
+(waves of the fault run ``series_resistor_without_device`` at ss in the
+clean-clone CI run of commit 72642fc).
 
 Fix
 ---
 
-None yet. The window rule of the sweep needs to hold for any clock path that the
-front run has measured, so that a changed driver gives figures rather than an
-error.
+Each code is now held for whole clock periods, so every window begins on a
+rising edge 19 ps after its code and the falling edge follows half a period
+later. The window is sized with the longest high time of ``ckb`` that the clock
+front run measures, not with one UI. This adds one half period to each window
+at ss and ss_cold (the sweep took 106 CPU s at ss under the fault). The unit
+tests replay the failing case: ``ckb`` 2.8 ps short of one UI, a 175 ps trim
+and trim lines 1.3 ps late, which the old window rule lost.
+
+Under the fault, the blocks bench at ss now runs to the end and gives
+``model_eye_1e15`` of 0 UI, which fails the row (run
+``build/signoff/fault_ss``, commit 24881a9 with the fault's patch applied to a
+copy, schematic and model). The second spacing attempt was not swept again.
