@@ -313,7 +313,7 @@ inside the eye, and no step before the word boundary relies on the slip.
        slicers.
      - 1800
      - 2340
-     - 1630
+     - 1631
    * - reference
      - 3
      - Each reference sweeps its 64 codes on its own checker, both in
@@ -321,13 +321,20 @@ inside the eye, and no step before the word boundary relies on the slip.
        an end of the ladder is centred on the longer run of the two.
      - 1300
      - 1690
-     - 1293
+     - 1300
    * - deskew again
      - 4
      - The deskew is repeated with the trained references.
      - 1800
      - 2340
-     - 1632
+     - 1633
+   * - reference again
+     - 3
+     - The reference sweep is repeated at the trim of the second deskew, and
+       its middles are the final references.
+     - 1300
+     - 1690
+     - 1300
    * - divider reset
      - 5
      - The codes are held and the RX divider is reset.
@@ -350,14 +357,26 @@ inside the eye, and no step before the word boundary relies on the slip.
    * - total
      -
      -
-     - 6050
+     - 7350
      -
-     - 5116
+     - 6426
 
 One word is one ``rx_ck1`` cycle, 1 ns. The last column comes from the
 loopback bench described under Verification, whose density windows are 31 and
 35 codes wide. The budgets and time-outs are those of the slice architecture,
 section Training, with each time-out 30 percent above its budget.
+
+The second reference sweep is not in the architecture's list of steps. A
+reference run cut by code 0 of the ladder is centred half the other slicer's
+run from its inner edge, and the first sweep runs at the trim of the first
+deskew, which the second deskew moves by a code or more. On the stored corner
+data of the slice with ``clock_spine`` the offset bench gave a worst residual
+of 17.94 mV at tt with one sweep (clean-clone CI run of commit 72642fc) and
+10.4 mV with the second, on the same mismatch samples (offset training rerun
+on that run's samples at every corner: 10.4, 9.6, 8.9 and 10.6 mV at tt, ss,
+ss_cold and ff). The step costs 1300 words of budget, which brings the total
+to 7350 words, 7.35 µs of the 10 µs allowed. It reuses the step code of the
+reference step, so the registers show 3 during both sweeps.
 
 The density search measures the starting code first. With too many ones it
 scans up, with too few it scans down, until a code falls inside the limits,

@@ -149,12 +149,12 @@ bench replaces the reference tables by that seed's taps, moves the ``ckp`` and
 logic (every file of ``rtl/``) in Icarus through ``stolvo.training.train``
 with that seed's two offsets on the ``ReceiverModel``.
 
-Training of a seed ends when the reference step hands over to the second
-deskew, because the references do not move after that, and 3.6 us after the
-reset release at the latest. A seed that has not reached that point is run
-again for 5.5 us, and one whose training fails before it fails the bench. The
-trim and reference codes in force at the hand-over are taken from the code
-trace of the run.
+Training of a seed ends when the second reference step hands over to the
+divider reset, because no code moves after that, and 6.6 us after the reset
+release at the latest. A seed that has not reached that point is run again for
+8.5 us, and one whose training fails before it fails the bench. The trim and
+reference codes in force at the hand-over are taken from the code trace of the
+run.
 
 Every seed is trained in one Icarus run, one cocotb test a seed
 (``tests/cocotb/offset_samples.py``), which saves the start-up of a simulator
@@ -467,8 +467,8 @@ Open points
   applied at every code. The widest opening lies low in the ff eye (102 mV
   against a middle of 222 mV), so an earlier bench that measured there took
   the ff offsets 120 mV below the references that training chooses.
-- The residual is taken at the trim of the reference step. The second deskew
-  moves the trim by a few codes and leaves the references alone.
+- The residual is taken at the trim of the second deskew, where the second
+  reference sweep runs and lock holds the codes.
 - The eye is that of the stored block runs. The ladder without mismatch agrees
   with their reference tables within the figures above, which is the check that
   they still match the circuits.

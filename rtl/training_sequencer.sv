@@ -101,6 +101,10 @@ module training_sequencer #(
   logic [5:0] waiting;        // words left before comparing or counting
   logic [5:0] matched;
   logic       divider_answered;
+  // The references are swept once more at the trim of the second deskew. A run
+  // cut by an end of the ladder is centred on the other slicer's run, and the two
+  // eyes differ least in height where the second deskew puts the trim.
+  logic       second_reference;
 
   task automatic enter(input logic [3:0] next_step);
     step       <= next_step;
@@ -137,6 +141,7 @@ module training_sequencer #(
       training_words   <= '0;
       waiting          <= FIRST_WORDS;
       matched          <= '0;
+      second_reference <= 1'b0;
     end else begin
       step_start  <= 1'b0;
       check_start <= 1'b0;
@@ -171,6 +176,7 @@ module training_sequencer #(
               failure_cause  <= '0;
               training_words <= '0;
               slip           <= '0;
+              second_reference <= 1'b0;
             end
 
           DENSITY:
@@ -186,10 +192,15 @@ module training_sequencer #(
             end
 
           REFERENCE:
-            if (reference_done) begin
+            if (reference_done && !step_start) begin
               if (reference_failed) fail_with(NO_CLEAN_REFERENCE);
               else if (!reference_margin_ok) fail_with(REFERENCE_MARGIN);
-              else enter(DESKEW_AGAIN);
+              else if (!second_reference) enter(DESKEW_AGAIN);
+              else begin
+                enter(DIVIDER);
+                divider_request  <= 1'b1;
+                divider_answered <= 1'b0;
+              end
             end
 
           DESKEW_AGAIN:
@@ -197,9 +208,8 @@ module training_sequencer #(
               if (deskew_failed) fail_with(NO_CLEAN_TRIM);
               else if (!deskew_margin_ok) fail_with(TRIM_MARGIN);
               else begin
-                enter(DIVIDER);
-                divider_request  <= 1'b1;
-                divider_answered <= 1'b0;
+                enter(REFERENCE);
+                second_reference <= 1'b1;
               end
             end
 

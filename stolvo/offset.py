@@ -56,8 +56,8 @@ RX_INPUT_NODE = "bias"  # behind the coupling capacitor of clock_rx
 SETTLED_BIAS_V = 0.2e-3
 
 # training
-REFERENCE_STEP_RUN_US = 3.6
-LONG_RUN_US = 5.5
+REFERENCE_STEP_RUN_US = 6.6
+LONG_RUN_US = 8.5
 BATCH_MODULE = "offset_samples"
 
 # residual centres: a clock shift of 2 ps moved the centre of the clean range by 1.8 mV at
@@ -737,9 +737,9 @@ def sample_corner_data(corner_data, taps_v, clock_shift_s):
 
 
 def codes_after_reference(result):
-    """Trim and reference codes in force when the reference step hands over to the second
-    deskew, from the code trace of the run; None when that step was never reached."""
-    handover = [time_ns for time_ns, step in result.steps if step == "deskew_again"]
+    """Trim and reference codes in force when the second reference step hands over to the
+    divider reset, from the code trace of the run; None when that step was never reached."""
+    handover = [time_ns for time_ns, step in result.steps if step == "divider_reset"]
     if not handover:
         return None
     codes = {}

@@ -439,18 +439,21 @@ def result_with(steps, trace):
                           byte_phase=None, lock_margin_codes=3, steps=steps, trace=trace)
 
 
-def test_codes_are_those_at_the_end_of_the_reference_step():
-    steps = [(10.0, "density"), (200.0, "deskew"), (1900.0, "reference"), (3200.0, "deskew_again")]
+def test_codes_are_those_at_the_end_of_the_second_reference_step():
+    steps = [(10.0, "density"), (200.0, "deskew"), (1900.0, "reference"), (3200.0, "deskew_again"),
+             (4800.0, "reference"), (6100.0, "divider_reset")]
     trace = [(1.0, "trim", 40), (1.0, "ref_a", 32), (1.0, "ref_b", 32), (1500.0, "trim", 24),
-             (3100.0, "ref_a", 21), (3150.0, "ref_b", 23), (3250.0, "trim", 23)]
-    assert offset.codes_after_reference(result_with(steps, trace)) == {"trim": 24, "ref_a": 21, "ref_b": 23}
+             (3100.0, "ref_a", 21), (3150.0, "ref_b", 23), (4700.0, "trim", 25),
+             (6000.0, "ref_a", 20), (6050.0, "ref_b", 24), (6150.0, "ref_a", 19)]
+    assert offset.codes_after_reference(result_with(steps, trace)) == {"trim": 25, "ref_a": 20, "ref_b": 24}
 
 
-def test_no_codes_before_the_reference_step_ends():
-    steps = [(10.0, "density"), (200.0, "deskew"), (1900.0, "reference")]
+def test_no_codes_before_the_second_reference_step_ends():
+    steps = [(10.0, "density"), (200.0, "deskew"), (1900.0, "reference"), (3200.0, "deskew_again"),
+             (4800.0, "reference")]
     assert offset.codes_after_reference(result_with(steps, [(1.0, "trim", 40)])) is None
     with pytest.raises(OffsetError):
-        offset.codes_after_reference(result_with(steps + [(3200.0, "deskew_again")], [(1.0, "trim", 40)]))
+        offset.codes_after_reference(result_with(steps + [(6100.0, "divider_reset")], [(1.0, "trim", 40)]))
 
 
 # CORNER

@@ -390,12 +390,13 @@ TRAINING_CASES = {
 
 
 def training_result(lines):
-    steps = {}
+    steps, visits = {}, []
     for line in lines:
         if line.startswith("step "):
             fields = line.split()
             if fields[1] != "0":
                 steps[int(fields[1])] = int(fields[3])
+                visits.append((int(fields[1]), int(fields[3])))
     result = [line.split() for line in lines if line.startswith("result ")]
     if len(result) != 1:
         raise RuntimeError("training_tb printed no result")
@@ -404,7 +405,7 @@ def training_result(lines):
     failure = [line.split() for line in lines if line.startswith("failure ")][0]
     aligned = [line.split() for line in lines if line.startswith("aligned words")][0]
     errors = [line.split() for line in lines if line.startswith("errors after lock")][0]
-    values.update(steps=steps, failed_step=int(failure[2]), cause=int(failure[4]),
+    values.update(steps=steps, visits=visits, failed_step=int(failure[2]), cause=int(failure[4]),
                   aligned=int(aligned[2]), compared=int(aligned[4]),
                   errors_a=int(errors[4]), errors_b=int(errors[6]),
                   jumps=one_value(lines, "code jumps"), lines=lines)
@@ -495,13 +496,18 @@ def test_training_finds_the_word_boundary_at_another_lag(training):
     assert other["slip"] != first["slip"]
 
 
+# The reference step runs twice: after the first deskew and again at the trim of the second.
+STEP_ORDER = [1, 2, 3, 4, 3, 5, 6, 7]
+TRAINING_BUDGET_WORDS = sum(BUDGET_WORDS[step] for step in STEP_ORDER)
+
+
 def test_training_steps_within_budgets(training):
     for case in ("open", "other_lag", "seek"):
-        steps = training[case]["steps"]
-        assert sorted(steps) == list(range(1, 8))
-        for step, words in steps.items():
+        visits = training[case]["visits"]
+        assert [step for step, _ in visits][:len(STEP_ORDER)] == STEP_ORDER, (case, visits)
+        for step, words in visits[:len(STEP_ORDER)]:
             assert words <= BUDGET_WORDS[step], (case, step, words)
-        assert training[case]["training_words"] <= sum(BUDGET_WORDS.values())
+        assert training[case]["training_words"] <= TRAINING_BUDGET_WORDS
 
 
 def test_codes_move_one_step_per_word(training):

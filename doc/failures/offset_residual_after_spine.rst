@@ -29,6 +29,20 @@ likely cause. It was not traced step by step in the training records.
 Fix
 ---
 
-None yet. The row stays failed until the reference search holds a cut run within
-15 mV on this data, for example with a longer count at each code near the edges
-of a run.
+The model's own clean ranges of these slicers show the cause. At the trim of
+the reference step, seed 31's slicer A was clean over 40 codes and slicer B,
+cut at code 0, would have been clean over about 35; centred half of A's run
+below its inner edge, B lands 2.3 codes low. Seed 32's two eyes differ less,
+and its 2.4 codes came mostly from the 16-word windows passing beyond its inner
+edge (review D2). The peer's run is an estimate of a cut run's height, and both
+errors are spreads of that estimate.
+
+The training now sweeps the references once more after the second deskew, at
+the trim that lock uses, and keeps the middles of that sweep. Rerunning only the
+training on the mismatch samples of the failing CI run gave a worst residual of
+10.4 mV at tt, 9.6 mV at ss, 8.9 mV at ss_cold and 10.6 mV at ff. The second
+sweep moved seed 32's slicer A by one code and seed 31's slicer B by two, at a
+trim one code from the first; part of that is the trim and part a new draw of
+the windows at the run edges, so review D2 stays open. The step costs 1.3 µs of
+training. The figures of the offset bench on the present corner data are in the
+offset notes.

@@ -8,7 +8,7 @@ from closed_loop import STEP_NAMES, ClosedLoop, Decisions
 from stolvo import offset, training
 from stolvo.model import ModelError, ReceiverModel
 
-HANDOVER_STEP = next(step for step, name in STEP_NAMES.items() if name == "deskew_again")
+HANDOVER_STEP = next(step for step, name in STEP_NAMES.items() if name == "divider_reset")
 TRIM_STEP_BATCH = 128  # the deskew moves the trim every 300 samples or so
 
 JOBS = offset.read_jobs(os.environ[offset.JOBS_VARIABLE]) if offset.JOBS_VARIABLE in os.environ else []
@@ -55,8 +55,8 @@ class SlicedDecisions(Decisions):
 
 
 class SampleLoop(ClosedLoop):
-    """The closed loop of one sample, ended once the reference step hands over to the
-    second deskew, since the codes in force then are all that the bench takes."""
+    """The closed loop of one sample, ended once the second reference step hands over to
+    the divider reset, since the codes in force then are all that the bench takes."""
 
     def __init__(self, dut, corner_data, case):
         super().__init__(dut, corner_data, case)
