@@ -445,8 +445,12 @@ part in it, with the specification, the plan and the change, before it was built
        edges of the other run) against two for a whole run, and a 16-word
        window passes up to 2.6 codes beyond a clean edge at tt.
      - medium
-     - None in the logic. The offset testbench gives a worst residual of 9.9
-       to 12.5 mV over the corners, within the 15 mV limit.
+     - None in the logic at first (worst residual 9.9 to 12.5 mV over the
+       corners). On the corner data of the slice with ``clock_spine`` it gave
+       17.94 mV at tt, and a cut run's centre also carries the difference of
+       the two slicers' eye heights. The references are now swept a second time
+       at the trim of the second deskew (logic notes, training steps); the
+       spread of the 16-word windows at the run edges remains.
      - Offset testbench at every corner, each residual near the worst taken on
        the slicer's own eye.
      - yes

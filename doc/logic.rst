@@ -369,12 +369,12 @@ section Training, with each time-out 30 percent above its budget.
 The second reference sweep is not in the architecture's list of steps. A
 reference run cut by code 0 of the ladder is centred half the other slicer's
 run from its inner edge, and the first sweep runs at the trim of the first
-deskew, which the second deskew moves by a code or more. On the stored corner
-data of the slice with ``clock_spine`` the offset bench gave a worst residual
-of 17.94 mV at tt with one sweep (clean-clone CI run of commit 72642fc) and
-10.4 mV with the second, on the same mismatch samples (offset training rerun
-on that run's samples at every corner: 10.4, 9.6, 8.9 and 10.6 mV at tt, ss,
-ss_cold and ff). The step costs 1300 words of budget, which brings the total
+deskew, which the second deskew can move. On the stored corner data of the
+slice with ``clock_spine`` the offset bench gave a worst residual of 17.94 mV
+at tt with one sweep (clean-clone CI run of commit 72642fc). With the second
+sweep it gave 10.35, 9.60, 12.06 and 10.62 mV at tt, ss, ss_cold and ff (runs
+``off2_CORNER`` at commit 3e86de2, model and logic on schematic corner data).
+The step costs 1300 words of budget, which brings the total
 to 7350 words, 7.35 µs of the 10 µs allowed. It reuses the step code of the
 reference step, so the registers show 3 during both sweeps.
 

@@ -219,18 +219,13 @@ Results
 The offsets, taps, clock shifts and spacings come from the schematic, and the
 trained codes and residuals from the logic on the link model of the corner.
 Each corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
-CORNER --out build/signoff/v6_CORNER`` with ``clock_rx`` of commit
-``ef20458``, on one core of a machine shared with other runs, which inflates
-the CPU times. The spine in these runs is the five-stage ``clock_spine`` with a
-buffer at each tap from the clock branch (commit ``22735cc``), put in place of
-the first spine for the runs only, because the first spine drives only its
-first tap and leaves ``ckb`` without a clock. The ss and ff runs used the bench
-of commit ``160280f``. The tt and ss_cold runs used the working copy just
-before it, which lacked only that commit's note on ``clock_rx`` alone and the
-order of one function's results, so we took that figure from their settling
-runs with the same function. The row ``clock_rx``
-alone is each seed's ``ckr`` high time less that of the copy without mismatch
-in the settling run, where ``clock_rx`` drives only its 2 fF of wire.
+CORNER --out build/signoff/off2_CORNER`` at commit ``3e86de2``, with the second
+reference sweep and the corner data made again after the change to the blocks
+trim sweep. The four runs shared a machine loaded with other runs (load
+average 20 to 29 on 8 cores), which inflates the CPU times. The row
+``clock_rx`` alone is each seed's ``ckr`` high time less that of the copy
+without mismatch in the settling run, where ``clock_rx`` drives only its 2 fF of
+wire.
 
 .. list-table::
    :header-rows: 1
@@ -241,10 +236,10 @@ in the settling run, where ``clock_rx`` drives only its 2 fF of wire.
      - ss_cold
      - ff
    * - worst residual (mV)
-     - 9.40
-     - 12.17
-     - 9.48
-     - 6.09
+     - 10.35
+     - 9.60
+     - 12.06
+     - 10.62
    * - largest offset, sigma of the offsets (mV)
      - 58.5, 21.7
      - 60.5, 22.5
@@ -261,10 +256,10 @@ in the settling run, where ``clock_rx`` drives only its 2 fF of wire.
      - 31
      - 50
    * - seeds with a slicer measured again on its own eye
-     - 14
-     - 13
-     - 28
-     - 30
+     - 9
+     - 19
+     - 24
+     - 6
    * - spacing, worst (ps)
      - +3.45
      - -4.96
@@ -296,15 +291,15 @@ in the settling run, where ``clock_rx`` drives only its 2 fF of wire.
      - 1.95, 0.41
      - 1.20, 0.28
    * - CPU: taps, spacing, thresholds, training (s)
-     - 47, 300, 79, 115
-     - 33, 268, 73, 129
-     - 57, 295, 78, 147
-     - 49, 370, 67, 113
+     - 58, 337, 71, 190
+     - 43, 318, 80, 222
+     - 68, 335, 75, 215
+     - 64, 412, 69, 184
    * - CPU of the bench (s)
-     - 544
-     - 505
-     - 579
-     - 601
+     - 660
+     - 666
+     - 695
+     - 732
 
 The row ``slicer_offset`` is met at every corner. With the current-fed ladder
 (runs at commit ``7053543``) it was missed at tt (26.3 mV) and ff (99.3 mV),

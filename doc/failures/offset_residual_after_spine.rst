@@ -44,5 +44,6 @@ training on the mismatch samples of the failing CI run gave a worst residual of
 sweep moved seed 32's slicer A by one code and seed 31's slicer B by two, at a
 trim one code from the first; part of that is the trim and part a new draw of
 the windows at the run edges, so review D2 stays open. The step costs 1.3 µs of
-training. The figures of the offset bench on the present corner data are in the
-offset notes.
+training. On the corner data made again after the change to the blocks trim
+sweep, the offset bench gave 10.35, 9.60, 12.06 and 10.62 mV at tt, ss, ss_cold
+and ff (runs ``off2_CORNER`` at commit 3e86de2).
