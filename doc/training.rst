@@ -278,7 +278,10 @@ the lane run ``new_lane_tt`` at commit 5c3e3d5, whose block runs are
 trained to the same codes in the same step times as ``final_logic``.
 
 The training plot ``doc/plots/training_ss.png`` shows the codes against time on
-the ss corner data of commit 102f2eb (``python3 -m stolvo.plot_training``).
+the stored ss corner data of commit fa994a0 (``python3 -m stolvo.plot_training``,
+model and logic). The first deskew leaves the trim at 24 and the second at 17, so
+the second reference sweep runs seven trim codes from the first, and lock comes
+at 6.26 µs.
 
 Planted fault
 -------------
