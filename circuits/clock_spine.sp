@@ -2,57 +2,58 @@
 
 * TRUNK DRIVER
 * The clock's high time changes with the threshold mismatch of every stage, the more the
-* longer that stage's edges. Five inverters taper by about three from the 16 fins that
-* clock_rx drives, so no stage has a slow edge, and an even count to every tap keeps the polarity.
+* longer that stage's edges and the fewer its fins. Five inverters taper by two to two and a
+* half from a 126-fin first stage, so no stage has a slow edge and none is small, and an even
+* count to every tap keeps the polarity.
 * Each pmos is wider than its nmos so the rising and falling edges match.
-Nstage1_p stage_1 in vdd vdd pmos_slvt l=20n nfin=9 asej=6.561e-15 adej=6.561e-15 psej=4.86e-07 pdej=4.86e-07 $ 16 fins on clock_rx's output, the pmos wider to centre the duty cycle
-Nstage1_n stage_1 in vss vss nmos_slvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=3.78e-07 pdej=3.78e-07 $ 16 fins on clock_rx's output, the pmos wider to centre the duty cycle
-Nstage2_p stage_2 stage_1 vdd vdd pmos_slvt l=20n nfin=22 asej=1.604e-14 adej=1.604e-14 psej=1.188e-06 pdej=1.188e-06 $ taper of two and a half keeps the input stage's edge short
-Nstage2_n stage_2 stage_1 vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ taper of two and a half keeps the input stage's edge short
-Nstage3_p stage_3 stage_2 vdd vdd pmos_slvt l=20n nfin=60 asej=4.374e-14 adej=4.374e-14 psej=3.24e-06 pdej=3.24e-06 $ taper of about three
-Nstage3_n stage_3 stage_2 vss vss nmos_slvt l=20n nfin=46 asej=3.353e-14 adej=3.353e-14 psej=2.484e-06 pdej=2.484e-06 $ taper of about three
-Nstage4_p stage_4 stage_3 vdd vdd pmos_slvt l=20n nfin=160 asej=1.166e-13 adej=1.166e-13 psej=8.64e-06 pdej=8.64e-06 $ taper of about three
-Nstage4_n stage_4 stage_3 vss vss nmos_slvt l=20n nfin=120 asej=8.748e-14 adej=8.748e-14 psej=6.48e-06 pdej=6.48e-06 $ taper of about three
-Ntrunk_p trunk stage_4 vdd vdd pmos_slvt l=20n nfin=420 asej=3.062e-13 adej=3.062e-13 psej=2.268e-05 pdej=2.268e-05 $ 90 fF and 17 tap inputs, edges of 6 ps at tt and 9 ps at ss
-Ntrunk_n trunk stage_4 vss vss nmos_slvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ 90 fF and 17 tap inputs, edges of 6 ps at tt and 9 ps at ss
+Nstage1_p stage_1 in vdd vdd pmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ 126 fins on clock_rx's output, wide because the smallest stage sets most of the spine's spread of the high time
+Nstage1_n stage_1 in vss vss nmos_slvt l=20n nfin=54 asej=3.937e-14 adej=3.937e-14 psej=2.916e-06 pdej=2.916e-06 $ the pmos wider to centre the duty cycle
+Nstage2_p stage_2 stage_1 vdd vdd pmos_slvt l=20n nfin=168 asej=1.225e-13 adej=1.225e-13 psej=9.072e-06 pdej=9.072e-06 $ taper of about two and a third
+Nstage2_n stage_2 stage_1 vss vss nmos_slvt l=20n nfin=128 asej=9.331e-14 adej=9.331e-14 psej=6.912e-06 pdej=6.912e-06 $ taper of about two and a third
+Nstage3_p stage_3 stage_2 vdd vdd pmos_slvt l=20n nfin=400 asej=2.916e-13 adej=2.916e-13 psej=2.16e-05 pdej=2.16e-05 $ taper of about two and a third
+Nstage3_n stage_3 stage_2 vss vss nmos_slvt l=20n nfin=300 asej=2.187e-13 adej=2.187e-13 psej=1.62e-05 pdej=1.62e-05 $ taper of about two and a third
+Nstage4_p stage_4 stage_3 vdd vdd pmos_slvt l=20n nfin=840 asej=6.124e-13 adej=6.124e-13 psej=4.536e-05 pdej=4.536e-05 $ taper of two
+Nstage4_n stage_4 stage_3 vss vss nmos_slvt l=20n nfin=640 asej=4.666e-13 adej=4.666e-13 psej=3.456e-05 pdej=3.456e-05 $ taper of two
+Ntrunk_p trunk stage_4 vdd vdd pmos_slvt l=20n nfin=1680 asej=1.225e-12 adej=1.225e-12 psej=9.072e-05 pdej=9.072e-05 $ 90 fF and 17 tap inputs of 162 fins, wide so the taps see sharp edges
+Ntrunk_n trunk stage_4 vss vss nmos_slvt l=20n nfin=1280 asej=9.331e-13 adej=9.331e-13 psej=6.912e-05 pdej=6.912e-05 $ 90 fF and 17 tap inputs of 162 fins, wide so the taps see sharp edges
 
 * TAP BUFFERS
 * One inverter at each bit gives its delay_trim a sharp edge and keeps that bit's load off the
 * trunk. tap16 is the far end of the trunk.
-Ntap0_p tap0 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap0_n tap0 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap1_p tap1 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap1_n tap1 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap2_p tap2 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap2_n tap2 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap3_p tap3 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap3_n tap3 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap4_p tap4 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap4_n tap4 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap5_p tap5 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap5_n tap5 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap6_p tap6 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap6_n tap6 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap7_p tap7 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap7_n tap7 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap8_p tap8 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap8_n tap8 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap9_p tap9 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap9_n tap9 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap10_p tap10 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap10_n tap10 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap11_p tap11 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap11_n tap11 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap12_p tap12 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap12_n tap12 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap13_p tap13 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap13_n tap13 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap14_p tap14 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap14_n tap14 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap15_p tap15 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap15_n tap15 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap16_p tap16 trunk vdd vdd pmos_slvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.08e-06 pdej=1.08e-06 $ wide, so its mismatch on the trunk edge moves the high time little
-Ntap16_n tap16 trunk vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=8.64e-07 pdej=8.64e-07 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap0_p tap0 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap0_n tap0 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap1_p tap1 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap1_n tap1 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap2_p tap2 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap2_n tap2 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap3_p tap3 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap3_n tap3 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap4_p tap4 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap4_n tap4 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap5_p tap5 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap5_n tap5 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap6_p tap6 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap6_n tap6 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap7_p tap7 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap7_n tap7 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap8_p tap8 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap8_n tap8 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap9_p tap9 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap9_n tap9 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap10_p tap10 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap10_n tap10 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap11_p tap11 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap11_n tap11 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap12_p tap12 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap12_n tap12 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap13_p tap13 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap13_n tap13 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap14_p tap14 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap14_n tap14 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap15_p tap15 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap15_n tap15 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap16_p tap16 trunk vdd vdd pmos_slvt l=20n nfin=90 asej=6.561e-14 adej=6.561e-14 psej=4.86e-06 pdej=4.86e-06 $ wide, so its mismatch on the trunk edge moves the high time little
+Ntap16_n tap16 trunk vss vss nmos_slvt l=20n nfin=72 asej=5.249e-14 adej=5.249e-14 psej=3.888e-06 pdej=3.888e-06 $ wide, so its mismatch on the trunk edge moves the high time little
 
 * WIRE LOADS
 * The trunk runs 18 bump pitches along the slice. Wires are extracted as capacitance only, so

@@ -1,6 +1,6 @@
 .subckt delay_trim_load node t vss
-Nswitch node t store vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ small open-step load on the chain node
-Ncap vss store vss vss nmos_slvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ sets the step, about 0.9 ps at ff and 1.4 ps at ss
+Nswitch node t store vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ small open-step load on the chain node, a third of a chain stage
+Ncap vss store vss vss nmos_slvt l=20n nfin=60 asej=4.374e-14 adej=4.374e-14 psej=3.24e-06 pdej=3.24e-06 $ sets the step, about 0.8 ps at ff and 1.25 ps at ss on average, in proportion to the 36-fin chain
 Cw_store store vss {0.15f*cap_scale*wire_scale}
 .ends delay_trim_load
 
@@ -13,114 +13,142 @@ Xload_b b t vss delay_trim_load
 
 * SPLIT
 * The pass gate and the inverter start the two chains in anti-phase with about equal delay.
-Npass_n in vdd a0 vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ matches split_inv at tt
-Npass_p in vss a0 vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ matches split_inv at tt
-Nsplit_inv_p b0 in vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ same drive as a chain stage
-Nsplit_inv_n b0 in vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ same drive as a chain stage
+Npass_n in vdd a0 vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ matches split_inv at tt
+Npass_p in vss a0 vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ matches split_inv at tt
+Nsplit_inv_p b0 in vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ half a chain stage, so the chains start on sharp edges
+Nsplit_inv_n b0 in vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ half a chain stage, so the chains start on sharp edges
 
 * CHAIN A
-Na1_p a1 a0 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na1_n a1 a0 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na2_p a2 a1 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na2_n a2 a1 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na3_p a3 a2 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na3_n a3 a2 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na4_p a4 a3 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na4_n a4 a3 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na5_p a5 a4 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na5_n a5 a4 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na6_p a6 a5 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na6_n a6 a5 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na7_p a7 a6 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na7_n a7 a6 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na8_p a8 a7 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na8_n a8 a7 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na9_p a9 a8 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na9_n a9 a8 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na10_p a10 a9 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na10_n a10 a9 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na11_p a11 a10 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na11_n a11 a10 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na12_p a12 a11 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na12_n a12 a11 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na13_p a13 a12 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na13_n a13 a12 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Na14_p a14 a13 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Na14_n a14 a13 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
+Na1_p a1 a0 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na1_n a1 a0 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na2_p a2 a1 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na2_n a2 a1 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na3_p a3 a2 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na3_n a3 a2 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na4_p a4 a3 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na4_n a4 a3 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na5_p a5 a4 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na5_n a5 a4 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na6_p a6 a5 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na6_n a6 a5 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na7_p a7 a6 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na7_n a7 a6 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na8_p a8 a7 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na8_n a8 a7 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na9_p a9 a8 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na9_n a9 a8 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na10_p a10 a9 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na10_n a10 a9 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na11_p a11 a10 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na11_n a11 a10 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na12_p a12 a11 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na12_n a12 a11 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na13_p a13 a12 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na13_n a13 a12 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Na14_p a14 a13 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Na14_n a14 a13 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
 
 * CHAIN B
-Nb1_p b1 b0 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb1_n b1 b0 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb2_p b2 b1 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb2_n b2 b1 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb3_p b3 b2 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb3_n b3 b2 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb4_p b4 b3 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb4_n b4 b3 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb5_p b5 b4 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb5_n b5 b4 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb6_p b6 b5 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb6_n b6 b5 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb7_p b7 b6 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb7_n b7 b6 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb8_p b8 b7 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb8_n b8 b7 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb9_p b9 b8 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb9_n b9 b8 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb10_p b10 b9 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb10_n b10 b9 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb11_p b11 b10 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb11_n b11 b10 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb12_p b12 b11 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb12_n b12 b11 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb13_p b13 b12 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb13_n b13 b12 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
-Nb14_p b14 b13 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ slvt, the shortest stage and the least drift per mV
-Nb14_n b14 b13 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ equal to the pmos, so both edges see the same drive
+Nb1_p b1 b0 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb1_n b1 b0 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb2_p b2 b1 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb2_n b2 b1 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb3_p b3 b2 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb3_n b3 b2 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb4_p b4 b3 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb4_n b4 b3 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb5_p b5 b4 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb5_n b5 b4 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb6_p b6 b5 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb6_n b6 b5 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb7_p b7 b6 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb7_n b7 b6 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb8_p b8 b7 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb8_n b8 b7 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb9_p b9 b8 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb9_n b9 b8 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb10_p b10 b9 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb10_n b10 b9 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb11_p b11 b10 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb11_n b11 b10 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb12_p b12 b11 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb12_n b12 b11 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb13_p b13 b12 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb13_n b13 b12 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
+Nb14_p b14 b13 vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ slvt and 36 fins, so threshold mismatch moves the high time less
+Nb14_n b14 b13 vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ equal to the pmos, so both edges see the same drive
 
 * CROSS-COUPLED KEEPERS
-* Every second node pair is held in anti-phase, so the pair switches at its crossing and a
-* duty error of one chain cannot build up along the line.
-Nkeep_a0_p a0 b0 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_a0_n a0 b0 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_b0_p b0 a0 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_b0_n b0 a0 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_a2_p a2 b2 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_a2_n a2 b2 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_b2_p b2 a2 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_b2_n b2 a2 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_a4_p a4 b4 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_a4_n a4 b4 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_b4_p b4 a4 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_b4_n b4 a4 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_a6_p a6 b6 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_a6_n a6 b6 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_b6_p b6 a6 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_b6_n b6 a6 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_a8_p a8 b8 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_a8_n a8 b8 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_b8_p b8 a8 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_b8_n b8 a8 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_a10_p a10 b10 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_a10_n a10 b10 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_b10_p b10 a10 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_b10_n b10 a10 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_a12_p a12 b12 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_a12_n a12 b12 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_b12_p b12 a12 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_b12_n b12 a12 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_a14_p a14 b14 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_a14_n a14 b14 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
-Nkeep_b14_p b14 a14 vdd vdd pmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage, aligns the crossing without stalling it
-Nkeep_b14_n b14 a14 vss vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ a third of a stage
+* Every node pair is held in anti-phase, so each pair switches at its crossing and the two
+* chains average their mismatch at every stage rather than every second one.
+Nkeep_a0_p a0 b0 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a0_n a0 b0 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b0_p b0 a0 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b0_n b0 a0 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a1_p a1 b1 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a1_n a1 b1 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b1_p b1 a1 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b1_n b1 a1 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a2_p a2 b2 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a2_n a2 b2 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b2_p b2 a2 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b2_n b2 a2 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a3_p a3 b3 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a3_n a3 b3 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b3_p b3 a3 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b3_n b3 a3 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a4_p a4 b4 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a4_n a4 b4 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b4_p b4 a4 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b4_n b4 a4 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a5_p a5 b5 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a5_n a5 b5 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b5_p b5 a5 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b5_n b5 a5 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a6_p a6 b6 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a6_n a6 b6 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b6_p b6 a6 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b6_n b6 a6 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a7_p a7 b7 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a7_n a7 b7 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b7_p b7 a7 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b7_n b7 a7 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a8_p a8 b8 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a8_n a8 b8 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b8_p b8 a8 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b8_n b8 a8 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a9_p a9 b9 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a9_n a9 b9 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b9_p b9 a9 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b9_n b9 a9 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a10_p a10 b10 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a10_n a10 b10 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b10_p b10 a10 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b10_n b10 a10 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a11_p a11 b11 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a11_n a11 b11 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b11_p b11 a11 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b11_n b11 a11 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a12_p a12 b12 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a12_n a12 b12 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b12_p b12 a12 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b12_n b12 a12 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a13_p a13 b13 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a13_n a13 b13 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b13_p b13 a13 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b13_n b13 a13 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_a14_p a14 b14 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_a14_n a14 b14 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
+Nkeep_b14_p b14 a14 vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage, aligns the crossing without stalling it
+Nkeep_b14_n b14 a14 vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ a third of a stage
 
 * OUTPUT BUFFER
-Nbuffer0_p mid a14 vdd vdd pmos_slvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ light load on the last chain node
-Nbuffer0_n mid a14 vss vss nmos_slvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ light load on the last chain node
-Ndummy_p dummy b14 vdd vdd pmos_slvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ same gate load as buffer0 on chain b
-Ndummy_n dummy b14 vss vss nmos_slvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ same gate load as buffer0 on chain b
-Nbuffer1_p out mid vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ drives clock_buf and its wire
-Nbuffer1_n out mid vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ drives clock_buf and its wire
+Nbuffer0_p mid a14 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ half a chain stage, a light load on the last chain node
+Nbuffer0_n mid a14 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ half a chain stage, a light load on the last chain node
+Ndummy_p dummy b14 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ same gate load as buffer0 on chain b
+Ndummy_n dummy b14 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ same gate load as buffer0 on chain b
+Nbuffer1_p out mid vdd vdd pmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ drives clock_buf and its wire with a sharp edge, so clock_buf's mismatch counts less
+Nbuffer1_n out mid vss vss nmos_slvt l=20n nfin=36 asej=2.624e-14 adej=2.624e-14 psej=1.944e-06 pdej=1.944e-06 $ drives clock_buf and its wire with a sharp edge, so clock_buf's mismatch counts less
 
 * TRIM STEPS
 * Step k loads pair 1 + (k mod 12) of both chains, one node of each polarity, so the load

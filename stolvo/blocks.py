@@ -314,10 +314,10 @@ def other_trim_input_lines(node, index, supply):
         return (f"N{name} {drain} {gate} {source} {bulk} {kind} l=20n nfin={fins} asej={fins * 0.729e-15:.4g} "
                 f"adej={fins * 0.729e-15:.4g} psej={fins * 5.4e-8:.4g} pdej={fins * 5.4e-8:.4g}")
     prefix = f"load{index}"
-    return [device(f"{prefix}_pass_n", node, supply, f"{prefix}_a", "vss", "nmos_slvt", 4),
-            device(f"{prefix}_pass_p", node, "vss", f"{prefix}_a", supply, "pmos_slvt", 4),
-            device(f"{prefix}_inv_p", f"{prefix}_b", node, supply, supply, "pmos_slvt", 6),
-            device(f"{prefix}_inv_n", f"{prefix}_b", node, "vss", "vss", "nmos_slvt", 6)]
+    return [device(f"{prefix}_pass_n", node, supply, f"{prefix}_a", "vss", "nmos_slvt", 12),
+            device(f"{prefix}_pass_p", node, "vss", f"{prefix}_a", supply, "pmos_slvt", 12),
+            device(f"{prefix}_inv_p", f"{prefix}_b", node, supply, supply, "pmos_slvt", 18),
+            device(f"{prefix}_inv_n", f"{prefix}_b", node, "vss", "vss", "nmos_slvt", 18)]
 
 
 def spine_lines(source, trim_input, supply, load_supply):
@@ -608,7 +608,8 @@ def sweep_deck(corner, run_dir, schedule):
     stop_s = schedule.change_s(len(schedule.codes)) + PERIOD_S
     body = supplies(vdd, ("vdd_clk_tx", "vdd_clk_rx", "vdd_rx", "vdd_bench"))
     body += ["* 8 GHZ SOURCE WITH MARKER"] + marker_clock_lines("ck8", "ck8", vdd, stop_s + PERIOD_S)
-    # The lines that switch together share one node and one kit inverter.
+    # The lines that switch together share one node, driven by one kit inverter for each line,
+    # so the node switches as fast as a line on its own inverter under 36-fin trim steps.
     first_step = {}
     for position in positions:
         for step in switching_steps(schedule, position):
@@ -620,7 +621,8 @@ def sweep_deck(corner, run_dir, schedule):
         step = schedule.codes[position - 1]
         fall_s = schedule.change_s(position) - TRIM_LINE_DELAY_S - CLOCK_EDGE_S / 2
         body += release_source(f"trim{step}", f"trim{step}_src", vdd, fall_s, CLOCK_EDGE_S)
-        body.append(f"xtrim_driver{step} vss vdd_bench trim{step}_src trim{step} INVx2_ASAP7_75t_R")
+        body += [f"xtrim_driver{line} vss vdd_bench trim{step}_src trim{step} INVx2_ASAP7_75t_R"
+                 for line in switching_steps(schedule, position)]
     for step in range(80):
         if step not in first_step:
             body += trim_driver(step, step < schedule.codes[0], vdd)

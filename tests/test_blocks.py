@@ -180,8 +180,8 @@ def test_other_trim_inputs_load_every_near_tap_as_in_the_rx_top():
 
 def test_other_trim_input_junctions_follow_the_fins():
     pass_n, _, inverter_p, _ = blocks.other_trim_input_lines("spine3", 3, "vdd_rx")
-    assert "nfin=4 asej=2.916e-15" in pass_n
-    assert "nfin=6 asej=4.374e-15" in inverter_p and "psej=3.24e-07" in inverter_p
+    assert "nfin=12 asej=8.748e-15" in pass_n
+    assert "nfin=18 asej=1.312e-14" in inverter_p and "psej=9.72e-07" in inverter_p
 
 
 def held_line_levels(code):
