@@ -21,8 +21,9 @@ divider output. The trim
 input is the far tap of ``clock_spine``, as in the RX top, with the pass gate
 and split inverter of another bit's trim on each of the 16 near taps. The spine
 is on its own supply and is driven by a copy of the last two stages of
-``clock_rx`` (a four-fin inverter and the ten-fin over eight-fin output stage)
-on a bench supply, with 2 fF of wire on ``ckr``. ``clock_rx`` itself is left
+``clock_rx`` on a bench supply, with 2 fF of wire on ``ckr``. The bench reads
+the four devices of that copy from the ``clock_rx`` netlist, so they keep its
+sizes. ``clock_rx`` itself is left
 out, because its coupled input needs a line and a settled self-bias; the
 spine's tap buffer sets the edges at the trim input. All delays run from the
 trim input, the far tap ``ckb``.

@@ -72,6 +72,26 @@ def subckt_body(netlist_text, name):
     return match.group(1).split(), [fields for fields in lines if fields and fields[0][0] in "xX"]
 
 
+def clock_rx_output_stages(netlist_text):
+    """clock_rx's second and third restoring stages as they stand in the netlist, on the bench
+    supply, from clock_src to ckr."""
+    match = re.search(r"^\s*\.subckt\s+clock_rx\s[^\n]*\n(.*?)^\s*\.ends\b", netlist_text, flags=re.I | re.M | re.S)
+    if match is None:
+        raise TrimNetlistError("the netlist holds no subcircuit clock_rx")
+    nets = {"stage_1": "clock_src", "stage_2": "ckr_b", "out": "ckr", "vdd": "vdd_bench", "vss": "vss"}
+    lines = []
+    for line in match.group(1).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or not re.fullmatch(r"Nstage[23]_[pn]", fields[0]):
+            continue
+        if any(net not in nets for net in fields[1:5]):
+            raise TrimNetlistError(f"unread clock_rx stage {fields[0]}")
+        lines.append(" ".join([f"Ncopy_{fields[0][1:]}", *(nets[net] for net in fields[1:5]), *fields[5:]]))
+    if len(lines) != 4:
+        raise TrimNetlistError(f"clock_rx shows {len(lines)} of the 4 devices of its last two stages")
+    return lines
+
+
 def step_nodes(netlist_text, steps=STEPS):
     """Chain nodes of delay_trim that the load of each trim step switches, step k on port t<k>.
 
@@ -344,22 +364,15 @@ def step_source(name, node, on_s, vdd_v, rising=True):
             f"r{name} {name}_src {node} {{{LINE_RESISTANCE}*res_scale}}"]
 
 
-def deck_body(vdd_v, lines, marker=True):
-    """The bench around the trim, with lines[k] the source lines of trim line k."""
+def deck_body(vdd_v, lines, output_stages, marker=True):
+    """The bench around the trim, with lines[k] the source lines of trim line k and output_stages
+    the copy of clock_rx's last two stages."""
     body = [f"vvdd_rx vdd_rx 0 {vdd_v}", f"vvdd_clk_rx vdd_clk_rx 0 {vdd_v}", f"vvdd_bench vdd_bench 0 {vdd_v}",
             "vvss vss 0 0"]
     body += ["* 8 GHZ SOURCE"] + clock_source(vdd_v, marker)
-    # Two inverters sized as the last two stages of clock_rx stand for it, because its coupled
-    # input needs a line and a settled self-bias. The spine behind them sets the edges at the trim.
-    body += ["* CLOCK_RX OUTPUT STAGES",
-             "ninput_p ckr_b clock_src vdd_bench vdd_bench pmos_lvt l=20n nfin=4 asej=2.916e-15 "
-             "adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07",
-             "ninput_n ckr_b clock_src vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 "
-             "psej=2.16e-07 pdej=2.16e-07",
-             "noutput_p ckr ckr_b vdd_bench vdd_bench pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 "
-             "psej=5.4e-07 pdej=5.4e-07",
-             "noutput_n ckr ckr_b vss vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 "
-             "psej=4.32e-07 pdej=4.32e-07",
+    # The last two stages of clock_rx stand for it, because its coupled input needs a line and a
+    # settled self-bias. The spine behind them sets the edges at the trim.
+    body += ["* CLOCK_RX OUTPUT STAGES", *output_stages,
              wire("ckr_b", "ckr_b", "0.15f"), wire("ckr", "ckr", "2f")]
     body += ["* CLOCK SPINE, THIS BIT AT ITS FAR TAP"] + spine_lines("ckr", "ckb", "vdd_clk_rx", "vdd_clk_rx")
     body += ["* TRIM AND CLOCK BUFFER",
@@ -475,7 +488,8 @@ def held_delays(waves, vdd_v, nodes):
 def run_held(corner, run_dir, code, nodes):
     lines = [held_line(step, step < code, corner.vdd_v) for step in range(STEPS)]
     probes = PROBES + chain_probes(nodes)
-    path, _ = simulate(corner, run_dir, f"trim_code{code}", deck_body(corner.vdd_v, lines), HELD_STOP_S, probes)
+    path, _ = simulate(corner, run_dir, f"trim_code{code}", deck_body(corner.vdd_v, lines, clock_rx_output_stages(corner.netlist.read_text())),
+                           HELD_STOP_S, probes)
     return held_delays(read_waves(path, HELD_STOP_S, probes), corner.vdd_v, nodes)
 
 
@@ -500,7 +514,8 @@ def sweep_result(waves_path, log_text, schedule, vdd_v, nodes, first, last):
 
 def run_sweep(corner, run_dir, schedule, nodes, first, last):
     path, log_text = simulate(corner, run_dir, "trim_sweep",
-                              deck_body(corner.vdd_v, sweep_lines(corner.vdd_v, schedule)), schedule.stop_s,
+                              deck_body(corner.vdd_v, sweep_lines(corner.vdd_v, schedule),
+                                        clock_rx_output_stages(corner.netlist.read_text())), schedule.stop_s,
                               PROBES + chain_probes(nodes), line_searches(corner.vdd_v, schedule))
     return sweep_result(path, log_text, schedule, corner.vdd_v, nodes, first, last)
 

@@ -6,7 +6,8 @@ import numpy as np
 from stolvo import measure
 from stolvo.blocks import PERIOD_S, RUN_CPU_S, CharacterisationError, ngspice
 from stolvo.lane import UI_S, Corner
-from stolvo.trim import (LINE_EDGE_S, LINE_RESISTANCE, STEPS, deck_body, deck_text, source_edge_s)
+from stolvo.trim import (LINE_EDGE_S, LINE_RESISTANCE, STEPS, clock_rx_output_stages, deck_body, deck_text,
+                         source_edge_s)
 
 # Each run holds the first code from power-up and then writes the others in turn, every write
 # at the same phase of the clock, so the later writes also meet the charge that the earlier
@@ -91,7 +92,8 @@ def run_phase(corner, run_dir, phase):
     name = f"trim_jump_phase{phase}"
     deck = run_dir / f"{name}.sp"
     waves_path = run_dir / f"{name}_waves.txt"
-    deck.write_text(deck_text(corner, name, deck_body(vdd, lines, marker=False), stop_s, waves_path.name, PROBES))
+    deck.write_text(deck_text(corner, name, deck_body(vdd, lines, clock_rx_output_stages(corner.netlist.read_text()),
+                                                         marker=False), stop_s, waves_path.name, PROBES))
     ngspice(deck)
     waves = measure.read_wrdata(waves_path, list(PROBES))
     if waves["time"][-1] < stop_s - 1e-12:

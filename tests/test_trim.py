@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -501,7 +502,9 @@ def test_jump_lines_follow_the_writes():
 
 
 def test_trim_deck_takes_its_input_from_the_far_tap_of_the_spine():
-    body = trim.deck_body(0.7, [trim.held_line(step, False, 0.7) for step in range(trim.STEPS)])
+    body = trim.deck_body(0.7, [trim.held_line(step, False, 0.7) for step in range(trim.STEPS)],
+                          trim.clock_rx_output_stages(CLOCK_RX_TEXT))
+    assert "Ncopy_stage3_p ckr ckr_b vdd_bench vdd_bench pmos_slvt l=20n nfin=8" in body
     spine = [line.split() for line in body if line.startswith("xspine")]
     assert len(spine) == 1
     assert spine[0][1] == "ckr" and spine[0][-4:] == ["ckb", "vdd_clk_rx", "vss", "clock_spine"]
@@ -510,3 +513,39 @@ def test_trim_deck_takes_its_input_from_the_far_tap_of_the_spine():
     assert any(line.split()[:2] == ["vvdd_clk_rx", "vdd_clk_rx"] for line in body)
     assert len([line for line in body if line.startswith("Nload")]) == 64
     assert trim.PROBES[0] == "v(ckb)"
+
+
+CLOCK_RX_TEXT = """.subckt clock_rx in out vdd vss
+Nstage1_p stage_1 amp vdd vdd pmos_slvt l=20n nfin=5 $ first
+Nstage2_p stage_2 stage_1 vdd vdd pmos_slvt l=20n nfin=6 $ second
+Nstage2_n stage_2 stage_1 vss vss nmos_slvt l=20n nfin=7
+Nstage3_p out stage_2 vdd vdd pmos_slvt l=20n nfin=8 $ output
+Nstage3_n out stage_2 vss vss nmos_slvt l=20n nfin=9
+Cw_out out vss 1f
+.ends clock_rx
+"""
+
+
+def test_the_trim_deck_copies_the_last_two_stages_of_clock_rx():
+    lines = trim.clock_rx_output_stages(CLOCK_RX_TEXT)
+    assert lines == ["Ncopy_stage2_p ckr_b clock_src vdd_bench vdd_bench pmos_slvt l=20n nfin=6",
+                     "Ncopy_stage2_n ckr_b clock_src vss vss nmos_slvt l=20n nfin=7",
+                     "Ncopy_stage3_p ckr ckr_b vdd_bench vdd_bench pmos_slvt l=20n nfin=8",
+                     "Ncopy_stage3_n ckr ckr_b vss vss nmos_slvt l=20n nfin=9"]
+
+
+def test_the_copy_of_clock_rx_reads_the_project_netlist():
+    text = (TRIM_NETLIST.parent / "clock_rx.sp").read_text()
+    fins = [re.search(r"nfin=(\d+)", line).group(1) for line in trim.clock_rx_output_stages(text)]
+    assert fins == [re.search(r"nfin=(\d+)", line).group(1) for line in text.splitlines()
+                    if re.match(r"Nstage[23]_", line)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no subcircuit clock_rx"),
+    (CLOCK_RX_TEXT.replace("Nstage3_n out stage_2 vss vss nmos_slvt l=20n nfin=9\n", ""), "3 of the 4 devices"),
+    (CLOCK_RX_TEXT.replace("Nstage3_n out stage_2 vss vss", "Nstage3_n out stage_x vss vss"), "unread clock_rx stage"),
+])
+def test_a_clock_rx_without_its_output_stages_fails(text, message):
+    with pytest.raises(trim.TrimNetlistError, match=message):
+        trim.clock_rx_output_stages(text)
