@@ -511,7 +511,7 @@ clock path, and a trial of the stock flow on the logic.
        mismatch. The spacing run puts mismatch on clock_rx, clock_spine,
        delay_trim and clock_buf together, driven from the clock line.
      - Offset testbench spacing at every corner, 32 seeds, within 2 ps.
-     - partly (offset testbench at every corner, 32 seeds; the worst is -4.96 ps at ss with the cells kept, and the second attempt, +2.66 ps at ss, was not kept; listed as open)
+     - yes (offset testbench at every corner, 32 seeds; after three recorded attempts the worst is -1.74 ps at ff, +1.24 at tt, -1.42 at ss and +1.41 at ss_cold)
    * - V2
      - One clock_rx serves the 16 bits of the slice but was sized for one
        delay_trim input. With 16 trim inputs and 40 fF of wire it swung 87 mV
@@ -625,7 +625,7 @@ Review of the changed plan after V1 to V10
      - clock_rx and the spine are sized to keep their shared spacing error
        within about +-0.6 ps under mismatch, with no trained loop.
      - Offset testbench spacing with mismatch on the whole RX clock path.
-     - partly (no trained loop on clock_rx or the spine; their shared part is up to +1.32 ps at ss, listed as open)
+     - yes (no trained loop on clock_rx or the spine; their shared part is at most 0.49 ps, at ss)
    * - P3
      - Every per-bit generator starts from 0x100 and leaves reset together, so
        in the full slice no line sees crosstalk during training.

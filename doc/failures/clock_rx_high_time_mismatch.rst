@@ -117,7 +117,7 @@ spine's delay fell from 28.4 to 24.2 ps, its energy rose from
 to the lane, which took 0.11 pJ per bit at tt before them, against 0.5 pJ per
 bit required. The lane bench was not run with them.
 
-These cells were not kept. With them the blocks bench failed at ss and ss_cold
+These cells were not kept at the time. With them the blocks bench failed at ss and ss_cold
 before any figure (``make cases`` runs ``build/cases/ss`` and
 ``build/cases/ss_cold``): its trim sweep found no clock edge that crossed the
 trim inside the window of one code, ``no edge crosses the trim between 4.6598e-09
@@ -126,3 +126,89 @@ clock front run, and the wider chains behind the unchanged input stage lengthen
 that delay. The bench passed at tt and ff. The cause was not traced further, so
 the slice keeps the cells of the first attempt, and the spacing row stays open
 with their figures.
+
+The failure of the blocks bench was its trim sweep's, not the cells'. Each code's
+window began every other time on a falling edge of the trim input, and that
+edge came too early behind the longer trim (failure note on the blocks trim
+sweep). With whole clock periods for every code the bench sweeps the wider
+cells at every corner.
+
+Attempt 3
+---------
+
+The second attempt showed that the per-bit sigma falls with the root of the fin
+count, so the third makes ``delay_trim`` three times as wide again and grows
+what drives it to match. All devices are slvt.
+
+- ``delay_trim``: 36-fin chain devices, a 12-fin keeper pair on every node pair,
+  loads of a 12-fin switch into a 60-fin gate capacitor (three times the
+  second attempt's, so the steps keep their size), a 12-fin pass gate and an
+  18-fin split inverter at the input, and an output buffer of 18 and then 36
+  fins.
+- The spine: a 72 over 54-fin first stage, a taper of two to two and a half
+  through 168 over 128, 400 over 300 and 840 over 640 fins to a 1680 over
+  1280-fin trunk driver, and 90 over 72-fin tap inverters, each about three
+  times the input stage of one trim.
+- ``clock_rx``: the biased inverter and first restoring stage at 256 fins, the
+  second at 192, the coupling capacitor at 400 fF and the feedback at 1.5 kohm,
+  so that bias settles as before. The output stage has a 192-fin NMOS for the
+  126 fins of the spine's first stage.
+
+The ratio of the ``clock_rx`` output stage sets the spacing without mismatch,
+so it was chosen last. With a PMOS of 96 fins, half the NMOS, the spacing
+without mismatch lay 0.66 ps above one UI at ss, and with 72 fins 0.72 ps
+below it, where the worst seed reached -2.003 ps at ss and -1.30 ps at
+ss_cold (offset bench runs ``a3_ss`` and ``a3_ss_cold``, commit 7ccae20 of the
+attempt's branch, schematic, 32 seeds). The slice keeps 80 fins.
+
+.. list-table:: Offset bench with the third attempt's cells (runs ``b3_off_CORNER``, the cells of commit 116e29e, schematic, 32 seeds)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - spacing, worst (ps)
+     - +1.24
+     - -1.42
+     - +1.41
+     - -1.74
+   * - spacing, lowest and highest (ps)
+     - -0.70, +1.24
+     - -1.42, +1.15
+     - -0.83, +1.41
+     - -1.74, -0.22
+   * - spacing without mismatch (ps)
+     - +0.30
+     - -0.20
+     - +0.16
+     - -1.05
+   * - shared part, worst (ps)
+     - -0.31
+     - -0.49
+     - +0.40
+     - -0.23
+   * - sigma of the per-bit part (ps)
+     - 0.55
+     - 0.73
+     - 0.63
+     - 0.42
+   * - worst slicer offset after reference training (mV)
+     - 10.49
+     - 9.62
+     - 10.44
+     - 10.69
+
+The slicer clocks now stay one UI apart within 2 ps at every corner, and the
+shared part within 0.6 ps. The per-bit sigma fell from 1.31 to 0.73 ps at ss,
+close to the root of three. At ff the spacing without mismatch sits 1.05 ps
+below one UI, so ff keeps the least margin to the row, 0.26 ps. In the table the sigma
+is the population standard deviation of each seed's spacing less its
+shared part.
+
+With these cells the trim bench still holds its rows, and the blocks bench at
+ss trained and gave 0.3205 UI at 1e-15 (run ``b3_blocks_ss``). The
+offset bench took 630 to 687 CPU s a corner, of which the spacing run took 321
+to 392 s. The figures of the lane at every corner, its energy among them, are
+those of the sign-off runs on these cells in the datasheet.

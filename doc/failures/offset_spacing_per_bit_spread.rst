@@ -26,8 +26,11 @@ with mismatch.
 Fix
 ---
 
-Open. The spread is each bit's own, so a duty-cycle corrector in each bit with
-its own training step can take it out, or wider devices in ``delay_trim`` can
-cut it. Neither is part of this change, which sized ``clock_rx`` and gave the
-offset testbench the whole path. Which devices of ``delay_trim`` carry the
-spread has not been run.
+Wider devices in ``delay_trim``, in two steps, with the spine's first stages
+and the ``clock_rx`` output stage grown to match. The three attempts and their
+figures are in the failure note on the high time of the forwarded clock spread
+by mismatch in ``clock_rx``. With 36-fin chain devices, a 12-fin keeper pair on
+every node pair and 12-fin load switches, the per-bit part spreads with a sigma
+of 0.42 ps at ff to 0.73 ps at ss, and the spacing stays within 1.74 ps of one
+UI at every corner (offset bench runs ``b3_off_CORNER``, schematic). No
+duty-cycle corrector was needed.
