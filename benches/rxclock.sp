@@ -13,8 +13,8 @@
 .include ../circuits/deser1to4.sp
 
 .subckt bench_inverter in out vdd vss
-Nbench_p out in vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives like the clock_rx output stage
-Nbench_n out in vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ drives like the clock_rx output stage
+Nbench_p out in vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ small driver for the reset and the logic loads
+Nbench_n out in vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ small driver for the reset and the logic loads
 .ends bench_inverter
 
 * SUPPLIES
@@ -31,77 +31,77 @@ Vground vss 0 0
 * A copy of the clock_rx output stage, driven by sharp edges, feeds clock_spine, whose far tap
 * is the trim input.
 Vclock clock_source 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
-Nclock_p spine_in clock_source vdd vdd pmos_lvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.4e-07 pdej=5.4e-07 $ as the clock_rx output stage
-Nclock_n spine_in clock_source 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.32e-07 pdej=4.32e-07 $ as the clock_rx output stage
+Nclock_p spine_in clock_source vdd vdd pmos_slvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ as the clock_rx output stage, five twelfths of its nmos
+Nclock_n spine_in clock_source 0 0 nmos_slvt l=20n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=1.037e-05 pdej=1.037e-05 $ as the clock_rx output stage
 Cwire_spine_in spine_in 0 {2f*cap_scale*wire_scale}
 Xspine spine_in spine0 spine1 spine2 spine3 spine4 spine5 spine6 spine7 spine8 spine9 spine10 spine11 spine12 spine13 spine14 spine15 trim_in vdd_spine 0 clock_spine
 
 * TRIM INPUTS OF THE OTHER SIXTEEN BITS
 * On the bench supply, so that the trim energy is this bit's alone.
-Nload0_pass_n spine0 vdd load0_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload0_pass_p spine0 vss load0_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload0_inv_p load0_b spine0 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload0_inv_n load0_b spine0 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload1_pass_n spine1 vdd load1_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload1_pass_p spine1 vss load1_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload1_inv_p load1_b spine1 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload1_inv_n load1_b spine1 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload2_pass_n spine2 vdd load2_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload2_pass_p spine2 vss load2_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload2_inv_p load2_b spine2 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload2_inv_n load2_b spine2 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload3_pass_n spine3 vdd load3_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload3_pass_p spine3 vss load3_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload3_inv_p load3_b spine3 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload3_inv_n load3_b spine3 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload4_pass_n spine4 vdd load4_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload4_pass_p spine4 vss load4_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload4_inv_p load4_b spine4 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload4_inv_n load4_b spine4 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload5_pass_n spine5 vdd load5_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload5_pass_p spine5 vss load5_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload5_inv_p load5_b spine5 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload5_inv_n load5_b spine5 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload6_pass_n spine6 vdd load6_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload6_pass_p spine6 vss load6_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload6_inv_p load6_b spine6 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload6_inv_n load6_b spine6 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload7_pass_n spine7 vdd load7_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload7_pass_p spine7 vss load7_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload7_inv_p load7_b spine7 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload7_inv_n load7_b spine7 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload8_pass_n spine8 vdd load8_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload8_pass_p spine8 vss load8_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload8_inv_p load8_b spine8 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload8_inv_n load8_b spine8 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload9_pass_n spine9 vdd load9_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload9_pass_p spine9 vss load9_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload9_inv_p load9_b spine9 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload9_inv_n load9_b spine9 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload10_pass_n spine10 vdd load10_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload10_pass_p spine10 vss load10_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload10_inv_p load10_b spine10 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload10_inv_n load10_b spine10 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload11_pass_n spine11 vdd load11_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload11_pass_p spine11 vss load11_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload11_inv_p load11_b spine11 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload11_inv_n load11_b spine11 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload12_pass_n spine12 vdd load12_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload12_pass_p spine12 vss load12_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload12_inv_p load12_b spine12 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload12_inv_n load12_b spine12 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload13_pass_n spine13 vdd load13_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload13_pass_p spine13 vss load13_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload13_inv_p load13_b spine13 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload13_inv_n load13_b spine13 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload14_pass_n spine14 vdd load14_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload14_pass_p spine14 vss load14_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload14_inv_p load14_b spine14 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload14_inv_n load14_b spine14 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload15_pass_n spine15 vdd load15_a vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload15_pass_p spine15 vss load15_a vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ as in delay_trim
-Nload15_inv_p load15_b spine15 vdd vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
-Nload15_inv_n load15_b spine15 vss vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.24e-07 pdej=3.24e-07 $ as in delay_trim
+Nload0_pass_n spine0 vdd load0_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload0_pass_p spine0 vss load0_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload0_inv_p load0_b spine0 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload0_inv_n load0_b spine0 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload1_pass_n spine1 vdd load1_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload1_pass_p spine1 vss load1_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload1_inv_p load1_b spine1 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload1_inv_n load1_b spine1 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload2_pass_n spine2 vdd load2_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload2_pass_p spine2 vss load2_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload2_inv_p load2_b spine2 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload2_inv_n load2_b spine2 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload3_pass_n spine3 vdd load3_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload3_pass_p spine3 vss load3_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload3_inv_p load3_b spine3 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload3_inv_n load3_b spine3 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload4_pass_n spine4 vdd load4_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload4_pass_p spine4 vss load4_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload4_inv_p load4_b spine4 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload4_inv_n load4_b spine4 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload5_pass_n spine5 vdd load5_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload5_pass_p spine5 vss load5_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload5_inv_p load5_b spine5 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload5_inv_n load5_b spine5 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload6_pass_n spine6 vdd load6_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload6_pass_p spine6 vss load6_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload6_inv_p load6_b spine6 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload6_inv_n load6_b spine6 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload7_pass_n spine7 vdd load7_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload7_pass_p spine7 vss load7_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload7_inv_p load7_b spine7 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload7_inv_n load7_b spine7 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload8_pass_n spine8 vdd load8_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload8_pass_p spine8 vss load8_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload8_inv_p load8_b spine8 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload8_inv_n load8_b spine8 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload9_pass_n spine9 vdd load9_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload9_pass_p spine9 vss load9_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload9_inv_p load9_b spine9 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload9_inv_n load9_b spine9 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload10_pass_n spine10 vdd load10_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload10_pass_p spine10 vss load10_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload10_inv_p load10_b spine10 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload10_inv_n load10_b spine10 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload11_pass_n spine11 vdd load11_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload11_pass_p spine11 vss load11_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload11_inv_p load11_b spine11 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload11_inv_n load11_b spine11 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload12_pass_n spine12 vdd load12_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload12_pass_p spine12 vss load12_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload12_inv_p load12_b spine12 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload12_inv_n load12_b spine12 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload13_pass_n spine13 vdd load13_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload13_pass_p spine13 vss load13_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload13_inv_p load13_b spine13 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload13_inv_n load13_b spine13 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload14_pass_n spine14 vdd load14_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload14_pass_p spine14 vss load14_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload14_inv_p load14_b spine14 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload14_inv_n load14_b spine14 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload15_pass_n spine15 vdd load15_a vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload15_pass_p spine15 vss load15_a vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ as the delay_trim pass gate
+Nload15_inv_p load15_b spine15 vdd vdd pmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
+Nload15_inv_n load15_b spine15 vss vss nmos_slvt l=20n nfin=18 asej=1.312e-14 adej=1.312e-14 psej=9.72e-07 pdej=9.72e-07 $ as the delay_trim split inverter
 Vreset reset_source 0 pwl(0 0 330p 0 342p {vdd})
 Xreset_stage reset_source rst vdd 0 bench_inverter
 
