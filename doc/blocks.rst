@@ -77,17 +77,19 @@ Forwarded clock
 
 One ``clock_rx`` and one ``clock_spine`` serve the whole slice, on
 ``vdd_clk_rx``, and the energy counts them at one sixteenth. The spine drives a
-trunk of 90 fF (18 bump pitches of about 25 µm) through five inverters of 9
-over 7, 22 over 16, 60 over 46, 160 over 120 and 420 over 320 fins (PMOS over
-NMOS, all slvt), and one inverter of 20 over 16 fins at each tap restores a
-sharp edge for that bit's trim. Its input gate is 16 fins, the load on
-``clock_rx``. Each stage is about three times the one before, so no stage has a
-slow edge on which threshold mismatch would move the high time, and each PMOS
-is wider than its NMOS so the two edges keep their spacing. The wire is
-extracted as capacitance only, so the trunk is one node and every tap sees the
-same edge. The spine has 44 FinFETs. In the single-bit tops and benches the 16
-near taps carry the pass gate and split inverter of another bit's trim, and
-this bit's trim sits at ``tap16``.
+trunk of 90 fF (18 bump pitches of about 25 µm) through five inverters of 72
+over 54, 168 over 128, 400 over 300, 840 over 640 and 1680 over 1280 fins (PMOS
+over NMOS, all slvt), and one inverter of 90 over 72 fins at each tap restores
+a sharp edge for that bit's trim. Its input gate is 126 fins, the load on
+``clock_rx``. Each stage is two to two and a half times the one before, so no
+stage has a slow edge on which threshold mismatch would move the high time,
+and the input stage and the tap inverters are wide because the smallest stages
+set most of that spread. Each PMOS is wider than its NMOS so the two edges keep
+their spacing. The wire is extracted as capacitance only, so the trunk is one
+node and every tap sees the same edge. The spine has 44 FinFETs with 8316 fins
+in all. In the single-bit tops and benches the 16 near taps carry the pass gate
+and split inverter of another bit's trim, and this bit's trim sits at
+``tap16``.
 
 The four blocks from ``clock_rx`` on are untracked delay, because the data path has no copy of
 them. Once the codes are trained, a change of their delay with supply or

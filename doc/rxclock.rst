@@ -18,9 +18,10 @@ Clock spine
 bump pitches, about 450 µm, along the slice, with 90 fF of wire. One inverter
 at each of the 17 taps gives that bit's ``delay_trim`` a sharp edge, so the
 trims load the trunk only through their buffers and every trim sees an edge
-like the one it was designed with. Five slvt inverters taper by about three
-from the input, 9 over 7 fins (16 in all, the load on ``clock_rx``), to 420
-over 320 fins on the trunk, and each tap inverter has 20 over 16 fins. Every
+like the one it was designed with. Five slvt inverters taper by two to two and
+a half from the input, 72 over 54 fins (126 in all, the load on
+``clock_rx``), through 168 over 128, 400 over 300 and 840 over 640 to 1680
+over 1280 fins on the trunk, and each tap inverter has 90 over 72 fins. Every
 tap is six inversions from ``in``.
 
 We buffer a driven trunk rather than chain repeaters from tap to tap. A chain
@@ -37,22 +38,24 @@ The high time of the clock is the spacing of the slicer clocks for all 17 bits,
 so the spine must not change it. A threshold shift in a device moves only the
 edge that the device drives, and moves it the more, the slower that edge is.
 The gentle taper therefore keeps every edge short, and each PMOS is wider than
-its NMOS so that the rising and falling edges match. The input stage still sets
-most of the spread, because its switching point moves against the edge from
-``clock_rx`` and its size is held to 16 fins. A first design with three stages
-tapering by seven spread the high time half as much again (see the failure
-note on the spine's input stage).
+its NMOS so that the rising and falling edges match. The smallest stages set
+most of the spread, so at commit f24216e the input stage grew from 9 over 7 to
+72 over 54 fins and the tap inverters from 20 over 16 to 90 over 72, with the
+stages between scaled to keep the taper. A first design with three stages
+tapering by seven spread the high time half as much again as the five-stage
+design (see the failure note on the spine's input stage).
 
 The figures below come from the spine deck (``benches/spine.sp``), run behind a
 corner header by hand with ngspice, one thread and a 1 ps maximum step, at
-commit 85d9b26 (runs ``build/spine_deck/spine_CORNER_wN``, schematic). A copy
-of the ``clock_rx`` output stage drives the spine, the 16 near taps carry the
-pass gate and split inverter of another bit's trim, and the far tap drives the
-real ``delay_trim`` at code 40. The spine and the copy share a supply, which
-the drift run moves by 10 mV each way. Delays run from the spine's input to the far
-tap at mid-supply, and the edge times from 20 to 80 percent of the supply at the
-far tap. The energy is that of the spine's supply over eight periods after the
-first nanosecond, so it includes the charge of the 17 trim inputs.
+commit 32741a1 (runs ``build/spine_deck/spine_CORNER_wN``, schematic). A copy
+of the ``clock_rx`` output stage (80 over 192 fins), driven by 15 ps edges,
+drives the spine, the 16 near taps carry the 12-fin pass gate and 18-fin split
+inverter of another bit's trim, and the far tap drives the real ``delay_trim``
+at code 40. The spine and the copy move together in the drift run, by 10 mV
+each way. Delays run from the spine's input to the far tap at mid-supply, and
+the edge times from 20 to 80 percent of the supply at the far tap. The energy
+is that of the spine's supply over eight periods after the first nanosecond, so
+it includes the charge of the 17 trim inputs.
 
 .. list-table:: Spine deck, spine input to the far tap (schematic)
    :header-rows: 1
@@ -64,72 +67,80 @@ first nanosecond, so it includes the charge of the 17 trim inputs.
      - ff
      - ss, wires doubled
    * - delay, rising and falling, ps
-     - 29.34 and 29.38
-     - 39.20 and 39.13
-     - 35.58 and 35.48
-     - 23.92 and 24.06
-     - 45.89 and 45.50
+     - 24.17 and 23.26
+     - 31.13 and 29.99
+     - 28.24 and 27.13
+     - 20.30 and 19.58
+     - 32.63 and 31.30
    * - high time at the far tap less that at the input, ps
-     - +0.04
-     - -0.08
-     - -0.10
-     - +0.13
-     - -0.39
+     - -0.91
+     - -1.14
+     - -1.11
+     - -0.72
+     - -1.33
    * - rise and fall time at the far tap, 20 to 80 percent, ps
-     - 4.11 and 3.90
-     - 5.87 and 5.36
-     - 4.89 and 4.53
-     - 3.34 and 3.27
-     - 7.36 and 6.81
+     - 3.07 and 2.93
+     - 4.07 and 3.74
+     - 3.44 and 3.21
+     - 2.54 and 2.49
+     - 4.48 and 3.98
    * - swing at the far tap, fraction of the supply
-     - 1.04
-     - 1.03
-     - 1.04
+     - 1.07
      - 1.05
-     - 1.02
+     - 1.07
+     - 1.07
+     - 1.05
    * - energy of the spine, fJ per 8 GHz cycle
-     - 165.0
-     - 152.9
-     - 144.0
-     - 189.2
-     - 206.6
+     - 566.3
+     - 495.1
+     - 462.0
+     - 689.9
+     - 548.0
    * - delay change for 10 mV more, rising and falling, ps
-     - -0.30 and -0.30
-     - -0.48 and -0.47
-     - -0.49 and -0.47
-     - -0.18 and -0.19
-     - -0.58 and -0.56
+     - -0.22 and -0.24
+     - -0.35 and -0.36
+     - -0.35 and -0.34
+     - -0.15 and -0.17
+     - -0.37 and -0.38
    * - run and CPU time
-     - ``spine_tt_w1``, 139 s
-     - ``spine_ss_w1``, 124 s
-     - ``spine_ss_cold_w1``, 121 s
-     - ``spine_ff_w1``, 144 s
-     - ``spine_ss_w2``, 122 s
+     - ``spine_tt_w1``, 127 s
+     - ``spine_ss_w1``, 126 s
+     - ``spine_ss_cold_w1``, 124 s
+     - ``spine_ff_w1``, 140 s
+     - ``spine_ss_w2``, 109 s
 
-With every wire load doubled the deck also ran at tt, ss_cold and ff (runs
-``spine_tt_w2``, ``spine_ss_cold_w2`` and ``spine_ff_w2``, 75, 89 and 108 CPU
-s). The delay was 33.41 and 33.14, 41.79 and 41.27, and 26.32 and 26.25 ps,
-the high time changed by -0.27, -0.52 and -0.08 ps, the edges took 5.0, 6.0
-and 3.8 ps, and the far tap swung from rail to rail with no failure.
+Every run printed ``failures = 0``. The far tap swings from rail to rail at
+every corner, a few percent beyond the rails where the edges couple through the
+gates, with edges of 2.5 to 4.1 ps, and 4.5 ps at ss with every wire load
+doubled. The delay of 20 to 31 ps (33 ps with doubled wire loads at ss) is
+untracked and drifts by 0.15 to 0.38 ps per 10 mV. The former spine took 24
+to 39 ps and drifted by 0.18 to 0.49 ps per 10 mV at nominal wire loads, in the
+deck of commit 85d9b26.
 
-The far tap swings from rail to rail at every corner, a few percent beyond the
-rails where the edges couple through the gates, with edges of 3 to 6 ps, and
-7.4 ps at ss with every wire load doubled. The spine changes the high time by
-at most 0.13 ps at nominal wire loads and 0.52 ps with them doubled. Its delay
-of 24 to 39 ps is untracked and drifts by 0.18 to 0.49 ps per 10 mV. At tt one
-cycle takes 165 fJ, which serves 16 bits over two bit times, so the spine
-counts 0.0052 pJ per bit, half of the 0.01 pJ per bit that the plan gives the
-whole forwarded-clock path at one sixteenth. The lane's energy figure includes
-it through vdd_clk_rx.
+The spine shortens the high time by 0.72 to 1.14 ps at nominal wire loads and
+by 1.33 ps with them doubled, where the former spine changed it by 0.13 ps at
+most. A hand run of the tt deck with more measurements
+(``build/hand/spine_in_edges_tt``, commit 32741a1, schematic) found the spine
+input rising in 4.53 ps and falling in 3.03 ps (20 to 80 percent), because of
+the copy's narrow PMOS, and 0.73 ps of the 0.91 ps arising at the input stage.
+The shortening is part of the slicer clock spacing that the ratio of the
+``clock_rx`` output stage centres (see Clock receiver).
 
-Threshold mismatch was run on the spine alone as a design check, outside the
-project's benches. A script wrote the spine deck's circuit with ``delvtrand`` on
-each of the 44 spine devices, drawn from 25 mV over the root of its fin count
-(seeds 0 to 31), a copy of the ``clock_rx`` output stage on a bench supply and
-the input stage of a trim on every tap, and ran it at a 1 ps maximum step
+At tt one cycle takes 566 fJ, which serves 16 bits over two bit times, so the
+spine counts 0.0177 pJ per bit. That is 3.4 times the former spine's 165 fJ and
+exceeds, on its own, the 0.01 pJ per bit that the plan gives the whole
+forwarded-clock path at one sixteenth. The lane's energy figure includes it
+through vdd_clk_rx.
+
+Threshold mismatch was run on the former spine alone as a design check,
+outside the project's benches, and was not rerun on the present one. A script
+wrote the spine deck's circuit with ``delvtrand`` on each of the 44 spine
+devices, drawn from 25 mV over the root of its fin count (seeds 0 to 31), a
+copy of the former ``clock_rx`` output stage on a bench supply and the input
+stage of a trim on every tap, and ran it at a 1 ps maximum step
 (``build/hand/mc_CORNER_SEED``, commit 22735cc, schematic).
 
-.. list-table:: High time at the far tap less that of ``ckr`` under mismatch of the spine, 32 seeds
+.. list-table:: High time at the far tap less that of ``ckr`` under mismatch of the former spine, 32 seeds
    :header-rows: 1
 
    * - Figure
@@ -146,53 +157,63 @@ the input stage of a trim on every tap, and ran it at a 1 ps maximum step
      - 0.30 and 0.20
 
 One sigma on one device at ss_cold moved the high time by 0.19 and 0.22 ps in
-the input stage, 0.10 and 0.11 ps in the second stage, 0.10 and 0.12 ps in the
-tap inverter and 0.07 ps or less in every other device, 0.37 ps as a root sum
-of squares. The spine's share of the spacing spread is therefore not well under
-0.6 ps at the extremes of 32 seeds, and the input stage sets most of it. A
-faster edge from ``clock_rx`` into the 16-fin input, or a wider input gate,
-would cut it; nothing in the spine behind the input stage would. The offset
-bench, which puts mismatch on the whole RX clock path, was not rerun with the
-spine.
+the 16-fin input stage, 0.10 and 0.11 ps in the second stage, 0.10 and 0.12 ps
+in the tap inverter and 0.07 ps or less in every other device, 0.37 ps as a
+root sum of squares. The input stage set most of the spread, and a wider input
+gate was expected to cut it, which is what the present spine does with its
+126-fin input and 162-fin tap inverters. The spine deck was not run with
+mismatch on the present spine.
 
 Delay trim
 ----------
 
-``delay_trim`` carries the clock on two chains of 14 slvt inverters of six
+``delay_trim`` carries the clock on two chains of 14 slvt inverters of 36
 fins, ``a1`` to ``a14`` and ``b1`` to ``b14``, which run in anti-phase. A
-four-fin pass gate gives ``a0`` from ``in`` and a six-fin inverter gives its
-complement ``b0``, with about the same delay. Every second node pair, from
-``a0``/``b0`` to ``a14``/``b14``, is held in anti-phase by a pair of two-fin
-cross-coupled inverters. A three-fin and a six-fin inverter buffer ``a14`` to
-``out``, and ``b14`` drives an equal three-fin dummy. ``out`` has the polarity
-of ``in``.
+12-fin pass gate gives ``a0`` from ``in`` and an 18-fin inverter gives its
+complement ``b0``, with about the same delay at tt. Every node pair, from
+``a0``/``b0`` to ``a14``/``b14``, is held in anti-phase by a pair of 12-fin
+cross-coupled inverters, a third of a chain stage. An 18-fin and a 36-fin
+inverter buffer ``a14`` to ``out``, and ``b14`` drives an equal 18-fin dummy.
+``out`` has the polarity of ``in``.
 
 Each trim step is a pair of equal loads on the same node of both chains, so
 one load sits on a rising node and the other on a falling node. A load is a
-two-fin NMOS switch, whose gate is ``tk``, into a ten-fin NMOS gate capacitor.
+12-fin NMOS switch, whose gate is ``tk``, into a 60-fin NMOS gate capacitor.
 Step k sits on pair 1 + (k mod 12), so the load grows evenly along the chains.
 Pairs 0, 13 and 14 carry no step, which keeps the edges into the output
 buffer equally sharp at every code.
+
+The widths are set by threshold mismatch. Each bit trains its own trim, but the
+spacing of its two slicer clocks still follows the high time that the trim
+passes on, and no code can correct that. The spread falls with the root of the
+fin count, so since commit f24216e the chains, the split and the loads are
+three times the width of the former six-fin design. The keeper on every pair,
+where the former design had one on every second pair, makes the two chains
+average their mismatch at every stage. The loads grew with the chains to keep
+the step.
 
 The two chains and the keepers remove the duty error at its source. A
 single-ended line of switched loads lets the high time of the clock drift with
 the code and, at ss with doubled wire loads, grow until pulses are lost (see
 the note on duty error building up along a single-ended trim line). Here each
 keeper pair switches at the crossing of its two nodes, and both chains see the
-same loads, so the output stays high for its input's high time within about
-1 ps at every code.
+same loads. On the former six-fin chains, with doubled wire loads, the
+output's high time stayed within 1.5 ps of its input's at every code run (wire
+sweeps under Results).
 
 A closed switch shows the gate capacitor to its node. An open switch hides it
 behind the switch, so code 0 costs only the switch drains. The gate
-capacitance tracks the drive over the corners better than a fixed capacitor,
-and the step at ss is about 1.6 times the step at ff.
+capacitance tracks the drive over the corners better than a fixed capacitor.
+On the former chains the mean step at ss was about 1.6 times that at ff (trim
+bench runs ``final_trim_ss`` and ``final_trim_ff``, commit cb14c44).
 
 The control lines drive only gates, so ``tk`` carries no load current. An
 open step leaves its capacitor node floating, with no DC path, and it keeps
 the charge of the last code. The operating point is therefore not defined,
 and every deck that contains ``delay_trim`` starts its transient with
-``uic``. A jump from code 0 to 40 at tt (run ``d4_tt_jump_0_40``) disturbs
-one pair of slicer clock edges, and the next pair is settled.
+``uic``. On the former chains a jump from code 0 to 40 at tt (run
+``d4_tt_jump_0_40``) disturbed one pair of slicer clock edges, and the next
+pair was settled.
 
 .. list-table:: Devices of the RX clock blocks
    :header-rows: 1
@@ -201,7 +222,7 @@ one pair of slicer clock edges, and the next pair is settled.
      - FinFETs
      - Wire capacitors
    * - delay_trim, chains, split, keepers and buffer
-     - 98
+     - 126
      - 32
    * - delay_trim, 80 steps
      - 320
@@ -218,7 +239,7 @@ one pair of slicer clock edges, and the next pair is settled.
      - Description
    * - ``in``
      - in
-     - 8 GHz from ``clock_rx``, rail to rail
+     - 8 GHz from its ``clock_spine`` tap, rail to rail
    * - ``t0`` to ``t79``
      - in
      - thermometer code, static, each asserted ``tk`` adds one step
@@ -234,9 +255,13 @@ Clock receiver
 
 ``clock_rx`` restores the forwarded clock at the far end of the clock line
 once for the slice and drives the input of ``clock_spine``. The pad swings
-0.36 V at tt and 0.26 V at ss_cold with edges shaped by the line. A 200 fF
+0.36 V at tt and 0.26 V at ss_cold with edges shaped by the line. A 400 fF
 capacitor couples the pad to ``bias``, the input of an inverter biased at its
-own switching point through 3 kohm, and three restoring inverters follow.
+own switching point through 1.5 kohm, and three restoring inverters follow.
+The capacitor is about seven times the gates on ``bias``, so ``bias`` keeps
+most of the pad swing. The resistor is half of the former 3 kohm because the
+capacitance on ``bias`` doubled, so ``bias`` settles as fast as with the former
+128-fin stages.
 
 .. list-table::
    :header-rows: 1
@@ -245,18 +270,20 @@ own switching point through 3 kohm, and three restoring inverters follow.
      - PMOS, NMOS fins (slvt)
      - Reason
    * - biased inverter (``bias`` to ``amp``)
-     - 128, 128
+     - 256, 256
      - slices the pad edge, the slowest in the path
    * - ``stage1``
-     - 128, 128
+     - 256, 256
      - slices the edge of ``amp``, the next slowest
    * - ``stage2``
-     - 96, 96
+     - 192, 192
      - sharp edge into the output stage
    * - ``stage3``
-     - 24, 48
-     - drives the spine input (16 fins and 2 fF); the narrow PMOS shortens the
-       high time by about the 0.9 ps that ``delay_trim`` and ``clock_buf`` add
+     - 80, 192
+     - drives the spine input (126 fins and 2 fF); a PMOS of five twelfths of
+       the NMOS centres the slicer clock spacing without mismatch, where half
+       and three eighths left it off centre at ss on either side (commit
+       116e29e)
 
 The spacing of the slicer clocks follows the high time of the clock that
 ``clock_rx`` and the spine hand to all 17 bits, and no bit may trim that shared
@@ -267,30 +294,35 @@ of that stage's input. The first two stages see the slowest edges. With
 two-fin lvt devices there, the high time of the spine's tap spread with a sigma
 of about 1.6 ps at tt and 2.8 ps at ss_cold (failure note "High time of the
 forwarded clock spread by mismatch in clock_rx"). The spread falls with the
-root of the fin count and with the overdrive, so these stages are now wide and
-slvt.
+root of the fin count and with the overdrive, so these stages are wide and
+slvt. They were doubled from 128 fins at commit f24216e, together with the
+trim chains and the spine.
 
-The offset testbench's settling run gives the share of ``clock_rx`` alone
-(each seed's ``clock_rx`` with 2 fF on its output, driven by the replayed
-line): the ``ckr`` high time moves by +0.31 ps at worst at tt (sigma 0.13 ps)
-and +0.56 ps at ss_cold (sigma 0.22 ps), runs ``v6_tt`` and ``v6_ss_cold``
-(schematic), and +0.50 ps at ss and +0.23 ps at ff. With 64 fins in the first
-two stages the same run gave +0.70 ps at ss_cold (sigma 0.27 ps, a run that
-was not committed), so doubling the width gains less than the root of two. The
-spine sets most of the shared part, which reaches +0.68 to +1.32 ps over the
-corners (offset testbench, section Results).
+The figures in the rest of this section come from the former cells (a 128-fin
+biased inverter and ``stage1``, a 96-fin ``stage2``, a 24 over 48 ``stage3``,
+200 fF and 3 kohm, into the former spine with its 16-fin input) and were not
+rerun on the present ones. The offset testbench's settling run gave the share
+of ``clock_rx`` alone (each seed's ``clock_rx`` with 2 fF on its output, driven
+by the replayed line): the ``ckr`` high time moved by +0.31 ps at worst at tt
+(sigma 0.13 ps) and +0.56 ps at ss_cold (sigma 0.22 ps), runs ``v6_tt`` and
+``v6_ss_cold`` (schematic), and +0.50 ps at ss and +0.23 ps at ff. With 64 fins
+in the first two stages the same run gave +0.70 ps at ss_cold (sigma 0.27 ps, a
+run that was not committed), so doubling the width gained less than the root of
+two. The spine set most of the shared part, which reached +0.68 to +1.32 ps
+over the corners (offset testbench, section Results).
 
 Width costs little here, since ``clock_rx`` is counted at one sixteenth. With
 its input held at the switching point, where every stage sits at mid-supply,
-``clock_rx`` draws 3.7 mA at tt: at most 2.6 mW, or 10 fJ per bit at one
-sixteenth of 16 Gb/s. The gates on ``bias`` take 13 % of the coupled swing
+the former ``clock_rx`` drew 3.7 mA at tt: at most 2.6 mW, or 10 fJ per bit at
+one sixteenth of 16 Gb/s. The present stages are about twice as wide, and their
+current was not measured. The gates on ``bias`` took 13 % of the coupled swing
 (0.312 V at ``bias`` for 0.357 V at the pad at tt). The offset testbench's line
 run starts from zero and lasts 1.5 ns, and in the settling run that follows,
-``bias`` at the start of a period moves 35 mV at tt and 23 mV at ss_cold in
-the first 0.25 ns, and less than 0.05 mV a period after 1.75 ns, so it settles
-within about 3.3 ns of start-up, inside the 5 ns allowed. ``ckr`` rises in 3.3 ps and
-falls in 1.7 ps (20 to 80 %) into the spine at tt, and in 4.2 ps and 2.1 ps at
-ss_cold.
+``bias`` at the start of a period moved 35 mV at tt and 23 mV at ss_cold in
+the first 0.25 ns, and less than 0.05 mV a period after 1.75 ns, so it settled
+within about 3.3 ns of start-up, inside the 5 ns allowed. ``ckr`` rose in
+3.3 ps and fell in 1.7 ps (20 to 80 %) into the former spine at tt, and in
+4.2 ps and 2.1 ps at ss_cold.
 
 Clock buffer
 ------------
@@ -413,28 +445,48 @@ fixed by the clock edge that follows the fall of ``rst``.
 Testbench
 ---------
 
+Apart from one check run of the ``rxclock`` testbench at tt, every figure in
+this section and every run that it names come from the former cells, before
+commit f24216e, and were not rerun on the present ones. The deck itself
+follows the present cells since commit 32741a1.
+
 The ``rxclock`` testbench drives ``clock_spine`` from a copy of the
-``clock_rx`` output stage (ten-fin PMOS, eight-fin NMOS) with 15 ps input edges
-and 2 fF of wire, and ``delay_trim`` sits at the spine's far tap, with the pass
-gate and split inverter of another bit's trim on each near tap. The spine has
-its own supply and its energy is printed at one sixteenth. The deck had the
-spine added at commit 374b344 and was run with it at tt only (see Results).
-The other figures of it below are from the deck without the spine, whose trim
-input was the copy of the output stage itself and high for half a period within
-0.6 ps at every corner. ``clock_buf`` carries 3 fF of wire on each output and drives the two
-real slicers and ``clkdiv_rx``, whose outputs drive two deserialisers and the
-logic buffers through 2 fF of wire. Every ``tk`` is held through 2 kohm. The
-deck sweeps codes 0 to 4, 7, 8, 20, 40, 60 and 76 to 80 and measures both
-edges from the trim input to its output, stage group by stage group through
-``a4`` and ``a10``, so that no group is longer than one period. At each code
-it also prints the spacing from ``ckp`` rising to ``ckn`` rising and the high
-time of the trim input. The largest step is taken between neighbouring codes,
-and the wide gaps only confirm that the delay grows. At code 40 it measures the
-clock quality, the divider edges and the energy over one period of ``c1`` (16
-bits). Every run starts from ``uic`` because the open steps float. Like the
-other block decks, the deck carries no corner. It runs behind a corner header
-or through the sign-off tool, which supplies the models, ``.temp`` and the
-corner parameters.
+``clock_rx`` output stage (80-fin PMOS, 192-fin NMOS, slvt) with 15 ps input
+edges and 2 fF of wire, and ``delay_trim`` sits at the spine's far tap, with
+the 12-fin pass gate and 18-fin split inverter of another bit's trim on each
+near tap. The spine has its own supply and its energy is printed at one
+sixteenth. The deck had the spine added at commit 374b344 and was run with it
+at tt only (see Results). The other figures of it below are from the deck
+without the spine, whose trim input was the former copy of the output stage
+itself and high for half a period within 0.6 ps at every corner. ``clock_buf``
+carries 3 fF of wire on each output and drives the two real slicers and
+``clkdiv_rx``, whose outputs drive two deserialisers and the logic buffers
+through 2 fF of wire. Every ``tk`` is held through 2 kohm. The deck sweeps
+codes 0 to 4, 7, 8, 20, 40, 60 and 76 to 80 and measures both edges from the
+trim input to its output, stage group by stage group through ``a4`` and
+``a10``, so that no group is longer than one period. At each code it also
+prints the spacing from ``ckp`` rising to ``ckn`` rising and the high time of
+the trim input. The largest step is taken between neighbouring codes, and the
+wide gaps only confirm that the delay grows. At code 40 it measures the clock
+quality, the divider edges and the energy over one period of ``c1`` (16 bits).
+Every run starts from ``uic`` because the open steps float. Like the other
+block decks, the deck carries no corner. It runs behind a corner header or
+through the sign-off tool, which supplies the models, ``.temp`` and the corner
+parameters.
+
+On the present cells the deck ran once at tt to check that it still runs
+(``make locked-rxclock-tt``, run ``build/locked/tt/rxclock``, commit 32741a1,
+schematic, about 16 minutes on one core of a loaded machine, CPU time not
+recorded). It printed ``failures = 0`` and ``clock_failures = 0``, and the
+delay grew with every code run. Its spacing figures do not stand for the
+slice. The copy of the output stage turns the 15 ps source edges into a spine
+input high for 58.77 ps (hand run ``spine_in_edges_tt``, see Clock spine), the
+trim input is high for 57.86 ps, and ``ckn`` rises 57.75 to 58.65 ps after
+``ckp``. In the slice ``stage3`` is driven by ``stage2`` and not by these
+edges. Two figures of the run bear on the design. The range at tt is 71.7 ps
+on the rising and 70.8 ps on the falling edge, against 83.4 ps with the
+six-fin chains, and ``delay_trim`` with its controls takes 0.188 pJ per bit at
+code 40, six times the 0.031 pJ per bit of the six-fin trim.
 
 Apart from the trim table, the figures below come from three further schematic
 benches built on the same blocks with the former lvt ``clock_buf``, named by
@@ -462,10 +514,15 @@ their runs.
 Results
 -------
 
-All figures come from the schematic. None comes from the model.
+Every figure in this section comes from runs on the former cells, at the
+commits named with them, all before commit f24216e: ``delay_trim`` with
+six-fin chains and two-fin keepers on every second pair, ``clock_rx`` with
+128-fin first stages and a 24 over 48 output stage, and, in the runs that
+include it, the spine of 9 over 7 to 420 over 320 fins. None was rerun on the
+present cells. All figures come from the schematic. None comes from the model.
 
-The trim figures come from the trim bench (see Trim bench) on the present cells,
-in the runs ``build/signoff/final_trim_CORNER`` at commit cb14c44, which held
+The trim figures come from the trim bench (see Trim bench) on the cells of
+that commit, in the runs ``build/signoff/final_trim_CORNER`` at commit cb14c44, which held
 each code for a window of several half periods. The path runs, the wire sweeps
 and the rxclock testbench run further down were made with the former lvt
 ``clock_buf`` of five to eight fins and were not repeated. At one trim code the
@@ -657,17 +714,17 @@ with doubled loads settled at code 13, where the spacing is +0.75 ps.
      - ``p_ss_cold_path_c40_dv+0_w1``, 106 s
      - ``p_ff_path_c40_dv+0_w1``, 132 s
 
-Of the 222.4 ps from ``rxclk_pad`` to ``ckp`` at ss, ``clock_rx`` takes
-40.1 ps, ``delay_trim`` and ``clock_buf`` take 131.8 ps at code 0, and code 40
-adds 50.3 ps. The 2 fF of wire on ``ckr`` adds about 7 ps to ``clock_rx`` at
-ss. The energy plan allows 0.04 pJ per bit for these three blocks at tt, and
-with the former buffer they used 0.039 pJ per bit there. The present buffer
-takes 0.0077 pJ per bit in place of 0.0039, so the three blocks now take about
-0.043 pJ per bit at tt and exceed their share of the plan by about 0.003 pJ per
-bit. The whole lane takes 0.1168 pJ per bit at tt (``new_lane_tt``, commit
-5c3e3d5, schematic), against 0.5 required and 0.3 as the stretch goal. The trim
-alone takes 0.031 pJ per bit, against 0.0069 pJ per bit for the former single
-chain of two-fin stages.
+Of the 222.4 ps from ``rxclk_pad`` to ``ckp`` at ss, ``clock_rx`` takes 40.1
+ps, ``delay_trim`` and ``clock_buf`` take 131.8 ps at code 0, and code 40 adds
+50.3 ps. The 2 fF of wire on ``ckr`` adds about 7 ps to ``clock_rx`` at ss. The
+energy plan allows 0.04 pJ per bit for these three blocks at tt, and with the
+former buffer they used 0.039 pJ per bit there. The present buffer takes 0.0077
+pJ per bit in place of 0.0039, so with the former trim the three blocks take
+about 0.043 pJ per bit at tt and exceed their share of the plan by about 0.003
+pJ per bit. The whole lane takes 0.1168 pJ per bit at tt (``new_lane_tt``,
+commit 5c3e3d5, schematic), against 0.5 required and 0.3 as the stretch goal.
+The six-fin trim alone took 0.031 pJ per bit, against 0.0069 pJ per bit for
+the single chain of two-fin stages before it.
 
 .. list-table:: Drift of the path at code 40, former lvt clock_buf
    :header-rows: 1
@@ -686,11 +743,11 @@ chain of two-fin stages.
      - 22.0
 
 The supply runs are ``p_ss_path_c40_dv+10_w1`` and ``p_ss_path_c40_dv-10_w1``.
-On the present cells ``delay_trim`` and ``clock_buf`` alone move 19.7 ps on the
-rising and 19.6 ps on the falling edge from ss_cold to ss at code 40 (trim bench
-runs ``final_trim_ss`` and ``final_trim_ss_cold``, commit cb14c44), and
-``clock_rx``, which did not change, adds 1.7 ps on both edges in the path
-runs. The drift from ss_cold to ss stays about a third of a UI. The trained lane
+With the slvt ``clock_buf`` the former ``delay_trim`` and ``clock_buf`` alone
+move 19.7 ps on the rising and 19.6 ps on the falling edge from ss_cold to ss
+at code 40 (trim bench runs ``final_trim_ss`` and ``final_trim_ss_cold``,
+commit cb14c44), and ``clock_rx`` adds 1.7 ps on both edges in the path runs.
+The drift from ss_cold to ss stays about a third of a UI. The trained lane
 tolerates it only within the eye-width margin of the budget, and the datasheet
 states the temperature change after training that it allows.
 
@@ -767,6 +824,10 @@ the deck now takes the ``ckn`` fall next to the ``ckp`` rise and was not rerun.
 
 Code jumps
 ----------
+
+The figures in this section come from runs at commits cb14c44 and 3bc9e4e, on
+the former cells (six-fin trim chains and, in the run at 3bc9e4e, the former
+spine), and were not rerun on the present ones.
 
 The deskew loop moves the trim one code per word, also on the way to a sweep's
 start and to the chosen code, because a write that jumps many codes while the
@@ -881,5 +942,11 @@ What was not run
 * The rxclock testbench with the spine at corners other than tt.
 * Resistance of the spine's trunk, and the skew between its taps that would
   follow from it.
+* The trim, path, wire and jump runs and the ``rxclock`` testbench's figures on
+  the present cells (commits f24216e and 116e29e). Their figures in this note
+  are from the former cells.
+* The spine deck with doubled wire loads at tt, ss_cold and ff on the present
+  spine, and threshold mismatch on the present spine.
+* The current and the settling of the present ``clock_rx``.
 * ``clock_rx`` at skewed process corners, which the specification does not
   list. Its nominal high time rests on the ratio of its NMOS and PMOS.
