@@ -47,7 +47,7 @@ design (see the failure note on the spine's input stage).
 
 The figures below come from the spine deck (``benches/spine.sp``), run behind a
 corner header by hand with ngspice, one thread and a 1 ps maximum step, at
-commit 32741a1 (runs ``build/spine_deck/spine_CORNER_wN``, schematic). A copy
+commit f28eeae (runs ``build/spine_deck/spine_CORNER_wN``, schematic). A copy
 of the ``clock_rx`` output stage (80 over 192 fins), driven by 15 ps edges,
 drives the spine, the 16 near taps carry the 12-fin pass gate and 18-fin split
 inverter of another bit's trim, and the far tap drives the real ``delay_trim``
@@ -120,7 +120,7 @@ deck of commit 85d9b26.
 The spine shortens the high time by 0.72 to 1.14 ps at nominal wire loads and
 by 1.33 ps with them doubled, where the former spine changed it by 0.13 ps at
 most. A hand run of the tt deck with more measurements
-(``build/hand/spine_in_edges_tt``, commit 32741a1, schematic) found the spine
+(``build/hand/spine_in_edges_tt``, commit f28eeae, schematic) found the spine
 input rising in 4.53 ps and falling in 3.03 ps (20 to 80 percent), because of
 the copy's narrow PMOS, and 0.73 ps of the 0.91 ps arising at the input stage.
 The shortening is part of the slicer clock spacing that the ratio of the
@@ -448,7 +448,7 @@ Testbench
 Apart from one check run of the ``rxclock`` testbench at tt, every figure in
 this section and every run that it names come from the former cells, before
 commit f24216e, and were not rerun on the present ones. The deck itself
-follows the present cells since commit 32741a1.
+follows the present cells since commit f28eeae.
 
 The ``rxclock`` testbench drives ``clock_spine`` from a copy of the
 ``clock_rx`` output stage (80-fin PMOS, 192-fin NMOS, slvt) with 15 ps input
@@ -475,7 +475,7 @@ through the sign-off tool, which supplies the models, ``.temp`` and the corner
 parameters.
 
 On the present cells the deck ran once at tt to check that it still runs
-(``make locked-rxclock-tt``, run ``build/locked/tt/rxclock``, commit 32741a1,
+(``make locked-rxclock-tt``, run ``build/locked/tt/rxclock``, commit f28eeae,
 schematic, about 16 minutes on one core of a loaded machine, CPU time not
 recorded). It printed ``failures = 0`` and ``clock_failures = 0``, and the
 delay grew with every code run. Its spacing figures do not stand for the
