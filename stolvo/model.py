@@ -26,6 +26,7 @@ PRBS7_PERIOD = 127
 SLICERS = ("a", "b")
 VICTIM_STATES = ("victim_low", "victim_high")
 SCAN_STEP_S = 0.1e-12
+BOUNDARY_ROUNDING_S = 1e-21
 INSTANTS_PER_BLOCK = 4096
 
 
@@ -265,8 +266,14 @@ class LinkModel:
             raise ModelError(f"aggressor_boundary_s must be finite, got {aggressor_boundary_s}")
         self.aggressor_boundary_s = float(aggressor_boundary_s)
         lead_s = self.aggressor_boundary_s - self.first_bit_boundary_s
-        self.aggressor_lag_bits = math.floor(lead_s / self.ui_s)
-        self.aggressor_offset_s = lead_s - self.aggressor_lag_bits * self.ui_s
+        # A lead of a whole number of UI can come back from the sum of the boundaries a
+        # rounding error short, which would read as a whole UI of offset one bit earlier.
+        whole_bits = round(lead_s / self.ui_s)
+        if abs(lead_s - whole_bits * self.ui_s) < BOUNDARY_ROUNDING_S:
+            self.aggressor_lag_bits, self.aggressor_offset_s = whole_bits, 0.0
+        else:
+            self.aggressor_lag_bits = math.floor(lead_s / self.ui_s)
+            self.aggressor_offset_s = lead_s - self.aggressor_lag_bits * self.ui_s
 
     def with_aggressor_boundary(self, aggressor_boundary_s):
         """The same link with the neighbours' bit 0 boundary at aggressor_boundary_s."""

@@ -913,6 +913,21 @@ def test_aggressor_offset_moves_with_the_boundary(good):
     for wrong in (-1e-12, UI_S, float("nan")):
         with pytest.raises(ModelError):
             good.with_aggressor_offset(wrong)
+
+
+@pytest.mark.parametrize("error_s", [-1e-24, 0.0, 1e-24])
+def test_a_boundary_a_rounding_error_off_a_whole_bit_has_no_offset(good, error_s):
+    boundary_s = good.first_bit_boundary_s - 16 * UI_S + error_s
+    moved = good.with_aggressor_boundary(boundary_s)
+    assert (moved.aggressor_offset_s, moved.aggressor_lag_bits) == (0.0, -16)
+
+
+@pytest.mark.parametrize("lead_s, offset_s, lag_bits", [(-16 * UI_S - 0.01e-12, UI_S - 0.01e-12, -17),
+                                                        (-16 * UI_S + 0.01e-12, 0.01e-12, -16)])
+def test_a_boundary_just_off_a_whole_bit_keeps_its_offset(good, lead_s, offset_s, lag_bits):
+    moved = good.with_aggressor_boundary(good.first_bit_boundary_s + lead_s)
+    assert moved.aggressor_offset_s == pytest.approx(offset_s, abs=1e-18)
+    assert moved.aggressor_lag_bits == lag_bits
     with pytest.raises(ModelError):
         good.with_aggressor_boundary(float("inf"))
 
