@@ -218,14 +218,14 @@ Results
 
 The offsets, taps, clock shifts and spacings come from the schematic, and the
 trained codes and residuals from the logic on the link model of the corner.
-Each corner is one run of ``signoff sim signoff/stolvo.toml offset --corner
-CORNER --out build/signoff/off2_CORNER`` at commit ``3e86de2``, with the second
-reference sweep and the corner data made again after the change to the blocks
-trim sweep. The four runs shared a machine loaded with other runs (load
-average 20 to 29 on 8 cores), which inflates the CPU times. The row
-``clock_rx`` alone is each seed's ``ckr`` high time less that of the copy
-without mismatch in the settling run, where ``clock_rx`` drives only its 2 fF of
-wire.
+Each corner is the offset bench of the clean-clone CI run of commit
+``5616642`` (``build/signoff/stolvo/spec/offset/CORNER``), on the cells of the
+third spacing attempt and the corner data made on them. The machine was
+shared with other runs (load average 8.3 to 19.1 on 8 cores), which inflates
+the CPU times. The row ``clock_rx`` alone is each seed's ``ckr`` high time less
+that of the copy without mismatch in the settling run, where ``clock_rx``
+drives only its 2 fF of wire. A sigma is the population standard deviation
+over the 32 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -236,15 +236,15 @@ wire.
      - ss_cold
      - ff
    * - worst residual (mV)
-     - 10.35
-     - 9.60
-     - 12.06
-     - 10.62
+     - 11.30
+     - 12.29
+     - 11.93
+     - 10.25
    * - largest offset, sigma of the offsets (mV)
      - 58.5, 21.7
      - 60.5, 22.5
      - 58.5, 20.3
-     - 55.5, 19.6
+     - 55.5, 19.7
    * - ladder without mismatch against the block run (mV)
      - 0.16
      - 1.39
@@ -257,76 +257,76 @@ wire.
      - 50
    * - seeds with a slicer measured again on its own eye
      - 9
-     - 19
-     - 24
-     - 6
+     - 8
+     - 11
+     - 15
    * - spacing, worst (ps)
-     - +3.45
-     - -4.96
-     - +3.94
-     - +2.74
+     - +1.24
+     - -1.42
+     - +1.41
+     - -1.74
    * - spacing, min and max (ps)
-     - -2.84, +3.45
-     - -4.96, +4.45
-     - -3.86, +3.94
-     - -2.21, +2.74
+     - -0.70, +1.24
+     - -1.42, +1.15
+     - -0.83, +1.41
+     - -1.74, -0.22
    * - spacing without mismatch (ps)
-     - +0.33
-     - -0.42
-     - -0.04
-     - +0.28
+     - +0.30
+     - -0.20
+     - +0.16
+     - -1.05
    * - shared part, worst (ps)
-     - +0.75
-     - +1.32
-     - +1.07
-     - +0.68
+     - -0.31
+     - -0.49
+     - +0.40
+     - -0.23
    * - clock_rx alone in the settling run, worst (ps)
-     - +0.31
-     - +0.50
-     - +0.56
      - +0.23
+     - +0.39
+     - +0.36
+     - -0.16
    * - sigma of the spacing, of the shared part (ps)
-     - 1.56, 0.29
-     - 2.34, 0.50
-     - 1.95, 0.41
-     - 1.20, 0.28
+     - 0.52, 0.13
+     - 0.70, 0.23
+     - 0.61, 0.19
+     - 0.41, 0.11
    * - CPU: taps, spacing, thresholds, training (s)
-     - 58, 337, 71, 190
-     - 43, 318, 80, 222
-     - 68, 335, 75, 215
-     - 64, 412, 69, 184
+     - 50, 347, 59, 158
+     - 37, 306, 69, 159
+     - 56, 314, 60, 161
+     - 52, 383, 57, 158
    * - CPU of the bench (s)
-     - 660
-     - 666
-     - 695
-     - 732
+     - 617
+     - 573
+     - 592
+     - 652
 
-The row ``slicer_offset`` is met at every corner. With the current-fed ladder
-(runs at commit ``7053543``) it was missed at tt (26.3 mV) and ff (99.3 mV),
-because the ladder's ends cut the clean runs of reference codes. The cause and
-the fix are in the failure note on reference runs cut by the end of the ladder.
-Now the ladder reaches above every eye, and a run cut at code 0 is centred on
-the longer run of the two slicers. The residuals come from the reference step
-of 7.2 to 7.9 mV, from the 16-word windows of the search, and from the
-difference between the two slicers' eye heights where a run was cut.
+The rows ``slicer_offset`` and ``slicer_clock_spacing`` are met at every
+corner. With the current-fed ladder (runs at commit ``7053543``) the offset was
+missed at tt (26.3 mV) and ff (99.3 mV), because the ladder's ends cut the
+clean runs of reference codes. The cause and the fix are in the failure note on
+reference runs cut by the end of the ladder. Now the ladder reaches above every
+eye, and a run cut at code 0 is centred on the longer run of the two slicers.
+The residuals come from the reference step of 7.2 to 7.9 mV, from the 16-word
+windows of the search, and from the difference between the two slicers' eye
+heights where a run was cut.
 
 The ff offsets were measured 120 mV lower in earlier runs (102 mV, the level of
 the widest opening), where the pair runs at a higher overdrive, and their sigma
-was 29 mV against 19.6 mV at the middle of the eye.
+was 29 mV against 19.7 mV at the middle of the eye.
 
-The slicer clocks miss one UI by more than 2 ps at every corner. The spacing
-spreads from -2.84 to +3.45 ps at tt and from -4.96 to +4.45 ps at ss, while
-the copy without mismatch lies within 0.42 ps of one UI at every corner, so
-the miss is mismatch. The shared part spreads with a sigma of 0.28 to 0.50 ps
-and reaches +1.32 ps at ss, against the 0.6 ps that the slice can afford
-without a trim of its own. ``clock_rx`` alone moves its output's high time by
-0.23 to 0.56 ps at worst, so the spine sets most of the shared part. The rest
-of each seed's spacing, its spacing less its shared part and the nominal,
-spreads with a sigma of 1.25 ps at ff to 2.40 ps at ss. Each bit has that part
-for itself, from ``delay_trim`` and ``clock_buf``. The failure note "Slicer clock
-spacing spread by mismatch in delay_trim" gives the cause and what is left to
-do. The sizing of ``clock_rx`` is in the receive clock path notes, section
-Clock receiver.
+The slicer clocks sit within 1.74 ps of one UI at every corner. On the cells
+of the first attempt they spread from -2.84 to +3.45 ps at tt and from -4.96 to
++4.45 ps at ss (runs ``off2_CORNER`` at commit ``3e86de2``), and each bit's own
+part, from ``delay_trim`` and ``clock_buf``, spread with a sigma of up to
+2.40 ps. The third attempt made ``delay_trim`` three times as wide and grew
+``clock_rx`` and the spine to match. The failure notes "High time of the
+forwarded clock spread by mismatch in clock_rx" and "Slicer clock spacing
+spread by mismatch in delay_trim" give the attempts and their figures. The
+shared part stays within 0.49 ps, inside the 0.6 ps that the slice can afford
+without a trim of its own. At ff the spacing without mismatch sits 1.05 ps
+below one UI, which leaves ff the least margin. The sizing of ``clock_rx`` is
+in the receive clock path notes, section Clock receiver.
 
 The shared part is taken at the spine's tap of this bit, ``ckb``, as the shift
 of its high time from the copy without mismatch. ``ckp`` follows the rise of
@@ -350,12 +350,12 @@ whole path, and the worst residual stays between 6.1 and 12.2 mV. The row
 CPU time
 --------
 
-The spacing run now simulates 33 copies of the RX clock path, about 650
-FinFETs each (418 of them in ``delay_trim``), over 256 time points, after the
+The spacing run now simulates 33 copies of the RX clock path, about 680
+FinFETs each (446 of them in ``delay_trim``), over 256 time points, after the
 line run (1.5 ns, about 10 s) and the settling run (33 copies of ``clock_rx``
-over 3 ns). The spacing part took 268 to 370 s and the bench 505 to 601 s, so
-the bench misses its 5 CPU-minutes by 205 to 301 s at every corner, against 33
-to 37 s for the former spacing run. The edges are taken from the second pad
+over 3 ns). In the CI run of commit ``5616642`` the spacing part took 306 to
+383 s and the bench 573 to 652 s, so the bench misses its 5 CPU-minutes by 273
+to 352 s at every corner, against 33 to 37 s for the former spacing run. The edges are taken from the second pad
 edge after the settled start, because the first ones still carry the zero
 start of ``delay_trim``, the slicers and the latches (0.5 ps on the spacing at
 tt), and a step of 2 ps is needed (5 ps moved the spacing by up to 0.7 ps at

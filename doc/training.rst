@@ -232,25 +232,25 @@ one by 2 mV, which moves that middle 4 mV away from the range the search sees.
      - ss_cold
      - ff
    * - density
-     - 0.168
      - 0.212
+     - 0.276
      - 0.299
-     - 0.442
+     - 0.347
    * - deskew
-     - 1.611
-     - 1.642
-     - 1.633
+     - 1.614
      - 1.646
-   * - reference
-     - 1.290
-     - 1.288
-     - 1.294
-     - 1.296
+     - 1.631
+     - 1.651
+   * - reference, both sweeps
+     - 2.583
+     - 2.584
+     - 2.586
+     - 2.581
    * - deskew again
      - 1.633
-     - 1.637
+     - 1.635
      - 1.634
-     - 1.632
+     - 1.634
    * - divider reset
      - 0.018
      - 0.018
@@ -267,15 +267,16 @@ one by 2 mV, which moves that middle 4 mV away from the range the search sees.
      - 0.082
      - 0.082
    * - total
-     - 4.899
-     - 4.976
-     - 5.057
-     - 5.204
+     - 6.239
+     - 6.338
+     - 6.347
+     - 6.401
 
-The ss, ss_cold and ff columns are from ``final_logic``. The tt column is from
-the lane run ``new_lane_tt`` at commit 5c3e3d5, whose block runs are
-``tests/cases/corner_tt.json``, and the lane runs of the other three corners
-trained to the same codes in the same step times as ``final_logic``.
+Every column is from the blocks bench of the clean-clone CI run of commit
+5616642, on its own block runs at that corner. The reference step counts both
+sweeps, the one after the first deskew and the one after the second, which share
+its step code. The steps add up to 0.019 µs less than the total at every
+corner, the time that the bench counts outside the named steps.
 
 The training plot ``doc/plots/training_ss.png`` shows the codes against time on
 the stored ss corner data of commit fa994a0 (``python3 -m stolvo.plot_training``,

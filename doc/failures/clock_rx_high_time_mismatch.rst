@@ -210,5 +210,21 @@ shared part.
 With these cells the trim bench still holds its rows, and the blocks bench at
 ss trained and gave 0.3205 UI at 1e-15 (run ``b3_blocks_ss``). The
 offset bench took 630 to 687 CPU s a corner, of which the spacing run took 321
-to 392 s. The figures of the lane at every corner, its energy among them, are
-those of the sign-off runs on these cells in the datasheet.
+to 392 s. The figures of the lane at every corner are those of the sign-off
+runs on these cells in the datasheet.
+
+The width costs energy. In the clean-clone CI run of commit 5616642 (schematic)
+the lane took 0.3167 pJ per bit at tt, against 0.1134 on the cells of the
+first attempt (CI run of commit 72642fc). The RX supply rose from 0.0548 to
+0.2425 pJ per bit and the RX clock supply from 0.0076 to 0.0233. Most of the
+rise is ``delay_trim``, whose chain stages and step loads switch every cycle and
+are three to six times as wide, and whose trained code at tt rose from 52 to
+59, so more loads are connected. In the receive clock decks ``delay_trim`` took
+0.188 pJ per bit at code 40, against 0.031 before. The energy row (at most
+0.5 pJ per bit at tt) holds. The stretch figure of 0.3 pJ per bit, which gates
+nothing, is now missed by 0.017 pJ per bit and is listed in ``signoff/pending``.
+
+The step of a trim is a load over the drive of its chain, so every load grows
+with the chain, and a chain widened for mismatch costs energy in proportion. A
+per-bit corrector of the spacing, trained in its own step, would let the chains
+stay narrow. It was not built in this attempt.

@@ -44,58 +44,61 @@ and then runs the whole transistor deck on the trained codes, with the 16:8 and
 
 ## Results
 
-The table gives the figures of the clean-clone CI run of commit 72642fc (`.ci/run`,
-which runs `signoff run` whole on `signoff/stolvo.toml`), on an 8-core machine that
-three `make lane-long` runs shared at lower priority (load average 11 to 15). Lane
-figures come from the schematic: the transistor lane of each corner, on the codes
-that the logic trained on the link model of the same corner, with both neighbours
-switching at the offset where the model's eye is smallest. Each slicer's eye is
-taken over every bit it decides from the first PRBS9 bit at the pad, and the 144
-compared bits hold PRBS9's run of nine ones and its run of eight zeros. The
-estimate at 1e-15 and the training time come from the model and the logic. The
-slicer clock spacing with mismatch comes from the offset bench, with delvtrand on
-every FinFET of clock_rx, clock_spine and its 16 load stages, delay_trim at code 40
-and clock_buf, 32 seeds a corner, each path driven by the replayed far end of the
-clock line. A short transient proves no low error rate.
+The table gives the figures of the clean-clone CI run of commit 5616642 (`.ci/run`,
+which runs `signoff run` whole on `signoff/stolvo.toml`), on an 8-core machine
+shared with three `make lane-long` runs and one `make wire2x` run at lower
+priority (load average 8.3 to 19.1). Lane figures come from the schematic: the
+transistor lane of each corner, on the codes that the logic trained on the link
+model of the same corner, with both neighbours switching at the offset where the
+model's eye is smallest. Each slicer's eye is taken over every bit it decides
+from the first PRBS9 bit at the pad, and the 144 compared bits hold PRBS9's run
+of nine ones and its run of eight zeros. The estimate at 1e-15 and the training
+time come from the model and the logic. The slicer clock spacing with mismatch
+comes from the offset bench, with delvtrand on every FinFET of clock_rx,
+clock_spine and its 16 load stages, delay_trim at code 40 and clock_buf, 32
+seeds a corner, each path driven by the replayed far end of the clock line. A
+short transient proves no low error rate.
 
 | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|
-| Trained codes (trim, ref A, ref B, slip) | 52, 24, 23, 6 | 17, 23, 23, 6 | 32, 21, 20, 6 | 20, 28, 27, 5 |  |
-| Training time, µs (model and logic) | 5.062 | 4.962 | 5.065 | 5.083 | at most 10 |
-| Eye at 1e-15, UI (model, 2 mV and 0.5 ps rms) | 0.5577 | 0.3205 | 0.3672 | 0.6539 | at least 0.15 at ss and ss_cold |
-| Aggressor phase at the far end, ps (model's worst) | -15.33 | 9.07 | -15.59 | -12.38 |  |
+| Trained codes (trim, ref A, ref B, slip) | 59, 22, 22, 6 | 25, 24, 23, 6 | 43, 22, 22, 6 | 21, 28, 28, 5 |  |
+| Training time, µs (model and logic) | 6.239 | 6.338 | 6.347 | 6.401 | at most 10 |
+| Eye at 1e-15, UI (model, 2 mV and 0.5 ps rms) | 0.5795 | 0.3205 | 0.3802 | 0.6511 | at least 0.15 at ss and ss_cold |
+| Aggressor phase at the far end, ps (model's worst) | -15.33 | 12.98 | -3.87 | -12.63 |  |
 | Bits compared | 144 | 144 | 144 | 144 | at least 128 |
 | Bit errors (TX, RX) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 |
 | Runs of ones and zeros in the compared bits | 9, 8 | 9, 8 | 9, 8 | 9, 8 |  |
 | Decisions behind the eye, slicer A and B | 92, 91 | 92, 91 | 92, 91 | 92, 92 |  |
-| Eye height, worse slicer, mV | 306.51 | 168.68 | 186.62 | 445.05 | at least 120 at ss and ss_cold |
-| Eye width at the slicer's reference, UI | 0.721 | 0.625 | 0.653 | 0.825 | at least 0.55 at ss and ss_cold |
-| Model against schematic, height and width, % | 0.4, 2.5 | 8.1, 2.5 | 4.3, 1.2 | 0.2, 4.6 | at most 20 |
-| Energy, pJ/bit | 0.1134 | 0.0892 | 0.0883 | 0.1185 | at most 0.5 at tt (0.3 stretch) |
-| Energy of TX, RX, TX clock, RX clock, pJ/bit | 0.0464, 0.0548, 0.0046, 0.0076 | 0.0403, 0.0383, 0.0035, 0.0072 | 0.0389, 0.0396, 0.0034, 0.0064 | 0.0512, 0.0530, 0.0057, 0.0087 |  |
-| Clock path from ck8 to ckp at the trained code, ps | 248.36 | 279.79 | 273.23 | 173.16 |  |
-| Its drift per 10 mV of the RX die's supply, ps | -3.155 | -2.873 | -3.456 | -1.328 |  |
-| Slicer clock spacing at the trained code, ps | 60.90 | 60.25 | 60.32 | 61.15 |  |
-| Slicer clock spacing with mismatch, worst off one UI, ps | 3.4526 | -4.95507 | 3.93557 | 2.73623 | within 2 |
-| Trim: largest step, range, ps | 1.439, 82.813 | 2.061, 110.846 | 1.546, 92.518 | 1.176, 69.254 | step at most 3 at ss and ss_cold, range at least 38 at ff |
-| Worst slicer offset after reference training, 32 seeds, mV | 17.9358 | 9.73046 | 12.0896 | 9.90384 | at most 15 |
-| CPU s: lane (block runs, deck), blocks, offset, trim | 1584.2 (504.9, 1071.6), 666.3, 577.628, 299.0 | 1543.9 (539.0, 996.3), 707.5, 581.61, 277.2 | 1543.8 (498.5, 1016.7), 672.7, 611.664, 289.6 | 1936.7 (600.0, 1328.6), 762.1, 672.673, 308.1 |  |
-| Lane time points, Newton iterations | 6123, 26922 | 6051, 24614 | 6062, 25125 | 6832, 35249 |  |
+| Eye height, worse slicer, mV | 305.88 | 171.69 | 179.93 | 444.05 | at least 120 at ss and ss_cold |
+| Eye width at the slicer's reference, UI | 0.754 | 0.598 | 0.676 | 0.795 | at least 0.55 at ss and ss_cold |
+| Model against schematic, height and width, % | 0.6, 2.2 | 8.2, 5.3 | 6.4, 5.9 | 0.1, 3.3 | at most 20 |
+| Energy, pJ/bit | 0.3167 | 0.2204 | 0.2272 | 0.3011 | at most 0.5 at tt (0.3 stretch) |
+| Energy of TX, RX, TX clock, RX clock, pJ/bit | 0.0464, 0.2425, 0.0045, 0.0233 | 0.0403, 0.1559, 0.0034, 0.0209 | 0.0389, 0.1662, 0.0033, 0.0187 | 0.0512, 0.2163, 0.0056, 0.0280 |  |
+| Clock path from ck8 to ckp at the trained code, ps | 247.17 | 281.07 | 273.65 | 174.34 |  |
+| Its drift per 10 mV of the RX die's supply, ps | -3.230 | -2.924 | -3.278 | -1.238 |  |
+| Slicer clock spacing at the trained code, ps | 60.62 | 60.36 | 60.39 | 60.81 |  |
+| Slicer clock spacing with mismatch, worst off one UI, ps | 1.23789 | -1.41716 | 1.41395 | -1.74247 | within 2 |
+| Shared part of the spacing, worst, ps | -0.309805 | -0.490656 | 0.395115 | -0.233226 | within about 0.6 (plan) |
+| Trim: largest step, range, ps | 1.232, 70.900 | 1.457, 90.319 | 1.221, 74.324 | 1.202, 62.669 | step at most 3 at ss and ss_cold, range at least 38 at ff |
+| Worst slicer offset after reference training, 32 seeds, mV | 11.3012 | 12.292 | 11.9254 | 10.2527 | at most 15 |
+| CPU s: lane (block runs, deck), blocks, offset, trim | 1585.8 (556.6, 1010.2), 666.7, 616.513, 258.9 | 1434.0 (584.7, 839.0), 690.5, 573.416, 227.2 | 1483.4 (564.2, 897.9), 664.2, 592.017, 243.1 | 1978.9 (654.6, 1314.9), 794.7, 651.598, 278.0 |  |
+| Lane time points, Newton iterations | 6518, 30658 | 6107, 25227 | 6273, 27649 | 7444, 39991 |  |
 
-The slicer offset row is missed at tt: 17.94 mV on seed 32 (slicer A, offset
-+56.5 mV) against 15 mV, on the corner data of the present clock path, where it
-was met before (the failure note on the slicer offset after the spine gives the
-likely cause). The planted fault without the series resistor was not caught
-either, because under it the blocks bench's trim sweep stopped at ss with no edge
-in one code's window (failure note on the blocks trim sweep). Neither is on the
-pending list, so that CI run ended SIGNOFF FAIL after 44 minutes and 253
-CPU-minutes.
-The slicer clocks miss the plan's 2 ps of spacing under mismatch at every corner
-after two recorded attempts, and the CPU of the blocks, lane, offset and trim
-benches is over the plan's budgets. Those stay listed in `signoff/pending` with
-their figures, as does every part not yet built (the flow of the logic, the full
-width, lane repair, the records of `make wire2x` and `make lane-long` on the
-present circuits).
+The run ended `SIGNOFF OPEN` after 44 minutes and 249 CPU-minutes (14,837 s
+user and 81 s system), with every failure on the pending list: the four rows
+of the logic's flow, which is not built yet. The three planted faults were
+caught. Every other row is met at every corner, and the stretch figure of
+energy is missed (below).
+
+The slicer clocks meet one UI within 2 ps at every corner after the third
+recorded attempt, which made delay_trim three times as wide and grew clock_rx
+and the spine to match (failure note on the high time of the forwarded clock).
+That width costs energy: 0.3167 pJ/bit at tt, where the first attempt's cells
+took 0.1134. The energy row of 0.5 pJ/bit holds, and the stretch figure of
+0.3 pJ/bit, which gates nothing, is missed. The CPU of the blocks, lane,
+offset and trim benches and of the whole run is over the plan's budgets. Those
+stay listed in `signoff/pending` with their figures, as does every part not
+yet built (the flow of the logic, the full width and lane repair).
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
 (schematic, the first lane at tt, before the spine), `doc/plots/eye_ss_wire2x.png`
