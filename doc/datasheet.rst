@@ -75,23 +75,22 @@ logic, which closes these ports with propagated clocks, is not built yet.
 Margins at nominal and doubled wire loads
 -----------------------------------------
 
-The tables of this section and of the next two come from the former clock path,
-before ``clock_spine``, the resized ``clock_rx`` and the retimed TX divider. The
-figures of the present circuits at the nominal wire loads come from the
-clean-clone CI run of commit 72642fc and are given in the README (Results),
-together with the slicer offset missed at tt on them. ``make wire2x`` and ``make
-lane-long`` have not yet been recorded on the present circuits.
-
 The lane figures come from the schematic: the transistor lane of each corner on
-the codes that the real logic trained on the link model of the same corner, 128
-PRBS9 bits compared end to end with two switching neighbours. The nominal loads
-come from the sign-off runs of the lane bench on commit 5c3e3d5 (``new_lane_tt``,
-``new_lane_ss``, ``new_lane_ss_cold`` and ``new_lane_ff``). The doubled loads come
-from runs on commit cb14c44, which keeps the same circuits and lane code:
-``new_lane2x_tt`` and ``new_lane2x_ss`` (``--at wire_scale=2``) and ``make wire2x``
-(run ``lane_wire2x``) at ss_cold and ff. A margin is the worse slicer's lowest 1
-above its own reference, or its reference above the highest 0, at its own
-sampling instants.
+the codes that the real logic trained on the link model of the same corner, 144
+PRBS9 bits compared end to end with both neighbours switching at the model's
+worst aggressor phase. Each eye is taken over every bit that its slicer decides
+from the first PRBS9 bit at the pad. The nominal loads come from the clean-clone
+CI run of commit 5616642 (``build/signoff/stolvo/spec/lane/CORNER`` and
+``.../blocks/CORNER``). The doubled loads come from ``make wire2x`` (run
+``build/signoff/wire2x``, ``--at wire_scale=2``) at commit 116e29e, whose
+circuits and lane and blocks benches are those of 5616642. The lane at ff with
+doubled loads did not finish within the bench's time limit in that run, on a
+machine loaded with the CI run and three long lanes, and was run again on its own
+(``build/signoff/wire2x_ff``, same commit). The later commits changed the trim
+bench, the stored corner data, the hand decks and, in the link model, only the
+reading of a neighbours' lead that lies a rounding error from a whole bit. A
+margin is the worse slicer's lowest 1 above its own reference, or its reference
+above the highest 0, at its own sampling instants.
 
 .. list-table:: Lane and model at each corner, nominal / doubled wire loads
    :header-rows: 1
@@ -104,148 +103,146 @@ sampling instants.
      - ff
    * - Trained trim, ref A, ref B, slip
      - logic on model
-     - 62, 23, 23, 6 / 49, 22, 22, 6
-     - 27, 23, 23, 6 / 13, 22, 22, 6
-     - 39, 21, 22, 6 / 23, 21, 21, 6
-     - 28, 27, 27, 5 / 22, 27, 27, 5
-   * - Bit errors in 128 (TX, RX)
+     - 59, 22, 22, 6 / 61, 23, 23, 6
+     - 25, 24, 23, 6 / 29, 23, 22, 6
+     - 43, 22, 22, 6 / 46, 21, 21, 6
+     - 21, 28, 28, 5 / 21, 27, 27, 5
+   * - Bits compared; bit errors, TX, RX
      - schematic
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
+     - 144, 0, 0, 0 / 144, 0, 0, 0
+     - 144, 0, 0, 0 / 144, 0, 0, 0
+     - 144, 0, 0, 0 / 144, 0, 0, 0
+     - 144, 0, 0, 0 / 144, 0, 0, 0
+   * - Decisions behind the eye, A, B
+     - schematic
+     - 92, 91 / 92, 91
+     - 92, 91 / 92, 91
+     - 92, 91 / 92, 91
+     - 92, 92 / 92, 92
    * - Eye height A, B (mV)
      - schematic
-     - 315.6, 301.7 / 323.3, 314.7
-     - 183.0, 190.7 / 160.5, 174.8
-     - 189.3, 193.9 / 179.8, 192.1
-     - 386.9, 404.0 / 390.6, 406.5
+     - 308.74, 305.88 / 309.58, 305.08
+     - 171.69, 183.53 / 183.16, 181.05
+     - 179.93, 195.30 / 186.33, 190.13
+     - 445.50, 444.05 / 443.10, 442.31
    * - Eye width A, B (UI)
      - schematic
-     - 0.811, 0.802 / 0.783, 0.780
-     - 0.605, 0.620 / 0.566, 0.602
-     - 0.667, 0.655 / 0.643, 0.656
-     - 0.882, 0.865 / 0.827, 0.844
+     - 0.754, 0.830 / 0.704, 0.788
+     - 0.598, 0.671 / 0.576, 0.644
+     - 0.676, 0.715 / 0.630, 0.699
+     - 0.855, 0.795 / 0.834, 0.783
    * - Margin to ones A, B (mV)
      - schematic
-     - 169.3, 145.1 / 175.4, 160.6
-     - 98.2, 85.6 / 77.3, 90.7
-     - 106.0, 85.3 / 87.9, 97.2
-     - 191.4, 222.1 / 194.3, 225.5
+     - 159.43, 160.22 / 152.65, 152.91
+     - 84.40, 92.69 / 93.92, 95.96
+     - 92.35, 96.26 / 101.20, 98.11
+     - 230.23, 228.24 / 232.02, 231.06
    * - Margin to zeros A, B (mV)
      - schematic
-     - 146.3, 156.7 / 148.0, 154.1
-     - 84.7, 105.1 / 83.1, 84.1
-     - 83.3, 108.6 / 91.9, 94.8
-     - 195.5, 181.9 / 196.3, 181.0
+     - 149.31, 145.66 / 156.93, 152.16
+     - 87.28, 90.83 / 89.24, 85.09
+     - 87.58, 99.04 / 85.13, 92.03
+     - 215.27, 215.82 / 211.08, 211.25
    * - Model against schematic, height and width (%)
      - model, schematic
-     - 0.0, 5.9 / 1.3, 7.2
-     - 2.7, 9.3 / 7.3, 16.0
-     - 3.7, 8.5 / 4.0, 8.3
-     - 0.4, 3.6 / 0.3, 7.9
+     - 0.6, 2.2 / 1.3, 0.4
+     - 8.2, 5.3 / 10.6, 3.2
+     - 6.4, 5.9 / 6.1, 2.6
+     - 0.1, 3.3 / 0.9, 4.0
+   * - Aggressor phase at the far end, model's worst (ps)
+     - model
+     - -15.33 / -14.30
+     - 12.98 / -4.95
+     - -3.87 / -17.58
+     - -12.63 / -9.01
    * - Eye at 1e-15, worse slicer (UI), 2 mV and 0.5 ps rms
      - model
-     - 0.576 / 0.544
-     - 0.324 / 0.313
-     - 0.368 / 0.386
-     - 0.668 / 0.590
+     - 0.5795 / 0.5247
+     - 0.3205 / 0.3093
+     - 0.3802 / 0.3822
+     - 0.6511 / 0.5803
    * - Training time (µs)
      - logic on model
-     - 4.90 / 5.07
-     - 4.98 / 4.95
-     - 5.06 / 5.00
-     - 5.20 / 5.18
+     - 6.239 / 6.235
+     - 6.338 / 6.359
+     - 6.347 / 6.319
+     - 6.401 / 6.427
    * - Energy (pJ/bit)
      - schematic
-     - 0.1168 / 0.1243
-     - 0.0906 / 0.0969
-     - 0.0894 / 0.0961
-     - 0.1217 / 0.1284
+     - 0.3167 / 0.3347
+     - 0.2204 / 0.2392
+     - 0.2272 / 0.2447
+     - 0.3011 / 0.3116
    * - Clock path ck8 to ckp at the trained code (ps)
      - schematic
-     - 246.2 / 256.0
-     - 279.9 / 294.2
-     - 271.3 / 285.1
-     - 165.0 / 171.3
-   * - Its drift per 10 mV of vdd_rx (ps)
+     - 247.17 / 257.66
+     - 281.07 / 297.65
+     - 273.65 / 288.29
+     - 174.34 / 178.61
+   * - Slicer clock spacing at the trained code (ps)
      - schematic
-     - -2.88 / not run
-     - -2.34 / -1.83
-     - -2.79 / not run
-     - -1.00 / not run
-   * - Slicer clock spacing (ps), 62.5 within 2
-     - schematic
-     - 63.05 / 63.58
-     - 62.55 / 63.25
-     - 62.95 / 63.75
-     - 62.96 / 63.79
-   * - Least TX stream slack to its retiming edge (ps), at least 40
-     - schematic
-     - 90.4 / 83.5
-     - 77.5 / 64.6
-     - 80.7 / 68.6
-     - 84.3 / 88.6
+     - 60.62 / 60.00
+     - 60.36 / 59.34
+     - 60.39 / 59.49
+     - 60.81 / 60.01
+   * - CPU s of the lane run
+     - run
+     - 1585.8 / 1697.0
+     - 1434.0 / 1521.4
+     - 1483.4 / 1707.4
+     - 1978.9 / 1829.6
 
-The TX stream slack comes from the TX chain bench at each corner and with
-``--at wire_scale=2`` (the TX chain notes, Results), and no TX circuit has changed
-since. The drift is printed by the blocks bench only, and comes from the blocks
-bench on commit cb14c44 (runs ``drift_blocks_*``). At ss the bench runs the
-doubled loads with the nominal ones. Every blocks run trained the same codes and
-printed the same clock path and model figures as the lane of its corner.
+The TX stream slack of the TX chain bench at each corner, nominal and doubled,
+is given in the TX chain notes (Results). No TX circuit has changed since those
+runs.
 
 Margins that move by more than a tenth with doubled wire loads:
 
-- At ss slicer A loses 21 % of its margin to ones (98.2 to 77.3 mV) and 12 % of
-  its height (183.0 to 160.5 mV), and slicer B loses 20 % of its margin to zeros
-  (105.1 to 84.1 mV). With the doubled pad and line loads the edges are slower,
-  and at their instants A's lowest 1 falls by 28 mV and B's highest 0 rises by
-  14 mV. Training takes trim code 13 in place of 27 and both references one code
-  (7.2 mV) lower. A's width falls by 6 % to 0.566 UI, still above the 0.55 UI
-  row, and the model's width against the schematic grows from 9.3 to 16.0 %,
-  within the 20 % row.
-- At ss the lane's drift tolerance falls from 7.91 to 5.01 ps early (37 %) and
-  grows from 12.30 to 13.81 ps late, because the trained instant sits nearer the
-  early edge of the held run. Its effect on the supply range is given under
-  Drift after training below.
-- At ss_cold slicer A's margin to ones falls from 106.0 to 87.9 mV (17 %) and its
-  margin to zeros grows from 83.3 to 91.9 mV (10 %), because at the same
-  reference code A's lowest 1 sits 18 mV lower and its highest 0 9 mV lower.
-  Slicer B's margin to ones grows from 85.3 to 97.2 mV (14 %) and its margin to
-  zeros falls from 108.6 to 94.8 mV (13 %), because its reference trained one
-  code lower. Both eye heights move by 5 % or less.
-- At tt slicer B's margin to ones grows from 145.1 to 160.6 mV (11 %), because
-  both references trained one code (7.6 mV) lower.
-- At ff the estimate at 1e-15 falls by 12 % (0.668 to 0.590 UI), with trim code
-  22 in place of 28. The eye heights and margins at ff move by 2 % or less.
-- The TX stream slack falls by 17 % at ss (77.5 to 64.6 ps) and by 15 % at
-  ss_cold (80.7 to 68.6 ps), where the TX divider delay is longest, and stays
-  above 40 ps.
+- At ss slicer A's margin to ones grows by 11 % (84.4 to 93.9 mV) and its
+  height by 7 % (171.7 to 183.2 mV), with trim code 29 in place of 25 and
+  both references one code lower. Its width falls by 4 % to 0.576 UI, still
+  above the 0.55 UI row, and the model's height against the schematic grows
+  from 8.2 to 10.6 %, within the 20 % row.
+- The lane's drift tolerance falls with doubled loads. Early, it falls from
+  6.68 to 5.08 ps at ss (24 %), from 9.54 to 8.10 ps at ss_cold (15 %) and from
+  27.37 to 21.59 ps at ff (21 %). Late, it falls from 20.75 to 17.14 ps at tt
+  (17 %). The supply steps that the lane tolerates fall with them (Drift after
+  training below).
+- The clock path drifts 10 % more per 10 mV at ss (2.92 to 3.21 ps) and 13 %
+  more at ss_cold (3.28 to 3.72 ps).
+- At ff the estimate at 1e-15 falls by 11 % (0.651 to 0.580 UI), with the same
+  trim code 21. The eye heights and margins at ff move by 2 % or less.
 
-No doubled-load figure misses a binding row. Every other margin moves by less
-than a tenth.
+Every other margin moves by less than a tenth. The energy rises by 3 to 9 %
+and the clock path by 2 to 6 % (a further 4 to 17 ps).
+
+No doubled-load figure misses a binding row. The stretch figure of energy,
+0.3 pJ/bit, is missed at tt with both loads. Because the ff lane of the
+``make wire2x`` run did not finish, that run printed no verdict on the lane's
+rows, and the rows were read here from the figures of each lane run.
 
 Drift after training
 ~~~~~~~~~~~~~~~~~~~~
 
-The receive clock path (``clock_rx``, ``delay_trim``, ``clock_buf``) has no copy in
-the data path, so any change of its delay after training moves both slicers'
-sampling instants together inside the eye. We take the tolerance from the link
-model. At the trained trim and reference codes both instants are moved early and
-late until the estimate at 1e-15 (2 mV and 0.5 ps rms) no longer holds at the
-trained references, and the lane tolerates the smaller shift of the two slicers
-each way. The path speeds up with supply, so a vdd_rx rise after training moves
-the instants early and a fall moves them late. Warming moves them late.
+The receive clock path (``clock_rx``, ``clock_spine``, ``delay_trim``,
+``clock_buf``) has no copy in the data path, so any change of its delay after
+training moves both slicers' sampling instants together inside the eye. We take
+the tolerance from the link model. At the trained trim and reference codes both
+instants are moved early and late until the estimate at 1e-15 (2 mV and 0.5 ps
+rms) no longer holds at the trained references, and the lane tolerates the
+smaller shift of the two slicers each way. The path speeds up with supply, so a
+rise of the RX die's supply after training moves the instants early and a fall
+moves them late. Warming moves them late.
 
-The tolerances are printed with the model figures of each lane run above
-(``new_lane_*`` and, for the doubled loads at ss, ``new_lane2x_ss``). The supply
-steps combine them with the clock path's drift per 10 mV of the table above, and
-the blocks bench prints them. The reference ladder is a divider of vdd_rx, so a
-trained reference moves by its own fraction of any vdd_rx change after training,
-about 2.5 mV per 10 mV at the reference of about 175 mV trained at tt (from the
-divider ratio, not simulated).
+The lane bench prints the tolerances, and the blocks bench combines them with
+the clock path's drift per 10 mV, for which it moves vdd_rx and vdd_clk_rx
+together, into the supply steps tolerated. The table comes from the same runs as
+the one above. The reference ladder is a divider of vdd_rx, so a trained
+reference moves by its own fraction of any vdd_rx change after training, about
+2.5 mV per 10 mV at a reference of about 175 mV (from the divider ratio, not
+simulated).
 
-.. list-table:: Shift of the sampling instants that the trained lane tolerates
+.. list-table:: Shift of the sampling instants that the trained lane tolerates, nominal / doubled wire loads
    :header-rows: 1
 
    * - Figure
@@ -254,65 +251,173 @@ divider ratio, not simulated).
      - ss
      - ss_cold
      - ff
-     - ss, doubled loads
    * - Early, slicer A, B (ps)
      - model
-     - 14.71, 15.26
-     - 7.91, 7.96
-     - 8.40, 9.98
-     - 20.31, 20.76
-     - 5.01, 5.76
+     - 15.47, 13.59 / 15.65, 13.15
+     - 9.99, 6.68 / 9.53, 5.08
+     - 11.65, 9.54 / 11.11, 8.10
+     - 29.07, 27.37 / 24.09, 21.59
    * - Late, slicer A, B (ps)
      - model
-     - 21.28, 20.73
-     - 12.35, 12.30
-     - 14.61, 13.47
-     - 21.45, 20.99
-     - 14.55, 13.81
+     - 20.75, 22.63 / 17.14, 19.64
+     - 10.51, 13.35 / 10.33, 14.25
+     - 12.12, 14.22 / 12.78, 15.79
+     - 11.63, 13.32 / 12.19, 14.68
    * - Lane, early and late (ps)
      - model
-     - 14.71, 20.73
-     - 7.91, 12.30
-     - 8.40, 13.47
-     - 20.31, 20.99
-     - 5.01, 13.81
+     - 13.59, 20.75 / 13.15, 17.14
+     - 6.68, 10.51 / 5.08, 10.33
+     - 9.54, 12.12 / 8.10, 12.78
+     - 27.37, 11.63 / 21.59, 12.19
+   * - Clock path drift per 10 mV of the RX die's supply (ps)
+     - schematic
+     - -3.230 / -3.389
+     - -2.924 / -3.209
+     - -3.278 / -3.716
+     - -1.238 / -1.218
    * - vdd_rx rise and fall after training (mV)
      - model, schematic
-     - 51.0, 71.9
-     - 33.8, 52.5
-     - 30.2, 48.4
-     - 202.9, 209.7
-     - 27.3, 75.3
-
-The drift between the corners comes from the link model, built on the block runs
-of ``new_lane_ss`` and ``new_lane_ss_cold``. At the code trained at ss_cold (39)
-the sampling instants sit 25.1 to 25.5 ps later against the data at ss than at
-ss_cold, and at the code trained at ss (27) they sit 21.9 to 22.5 ps earlier at
-ss_cold than at ss.
+     - 42.1, 64.2 / 38.8, 50.6
+     - 22.8, 36.0 / 15.8, 32.2
+     - 29.1, 37.0 / 21.8, 34.4
+     - 221.1, 93.9 / 177.4, 100.1
 
 The trained lane does not tolerate these:
 
-- A change of temperature across the range. Warming from ss_cold to ss moves
-  the instants 25 ps late, where the lane trained at ss_cold tolerates
-  13.47 ps, and cooling from ss to ss_cold moves them 22 ps early, where the lane
-  trained at ss tolerates 7.91 ps. On the model of the other corner the ss_cold
-  codes leave the ss instants 0.2 to 0.9 ps inside the edge of the opening (the
-  worst-case margin less the noise at 1e-15), less than the 4.0 ps that the
-  random jitter takes at 1e-15, and the ss codes leave the ss_cold instants
-  outside it, so the estimate fails either way. The lane must be retrained after a
-  temperature change. Read linearly, which no run checks, the drift at the
-  trained codes allows about 35 °C of cooling after training at ss and about
-  55 °C of warming after training at ss_cold.
-- The whole supply range at the slow corners. A lane trained at ss tolerates a
-  vdd_rx rise of 33.8 mV and one trained at ss_cold 30.2 mV, less than the 70 mV
-  from 0.665 to 0.735 V, and with doubled loads at ss only 27.3 mV.
-  At tt and ff the whole range of ±5 % is tolerated.
+- The whole supply range at the slow corners. A lane trained at ss at 0.665 V
+  tolerates a rise of 22.8 mV and one trained at ss_cold 29.1 mV,
+  less than the 70 mV up to 0.735 V, and with doubled loads at ss only
+  15.8 mV. At tt, trained at 0.7 V, a step of 35 mV either way is
+  tolerated, and at ff, trained at 0.735 V, a fall of 70 mV.
+- A change of temperature across the range. On the cells before the spine was
+  added (link model on the block runs of ``new_lane_ss`` and
+  ``new_lane_ss_cold``, commit 5c3e3d5, not rerun on the present cells),
+  warming from ss_cold to ss moved the instants 25 ps late and cooling from ss
+  to ss_cold 22 ps early, where the present lane tolerates at most
+  12.12 ps late at ss_cold and 6.68 ps early at ss. The lane must be
+  retrained after a temperature change.
 - Supply and temperature drift together. Their shifts add, and the figures above
   each assume the other stays as it was at training.
 
 The supply steps cover the clock path from ``ck8`` to ``ckp`` alone. The slicer's
 own clock-to-sample delay on vdd_rx is not in them, and neither is the move of
 the references with vdd_rx.
+
+Long PRBS9 runs
+---------------
+
+``make lane-long`` runs the lane bench with 1022 compared bits, two whole
+PRBS9 periods, at ss, at ss_cold and at ss with every wire load doubled, outside
+CI. Each run makes its own block runs and trains its own codes. The runs are
+``build/signoff/lane_long_ss``, ``lane_long_ss_cold`` and
+``lane_long_ss_wire2x`` at commit 116e29e (schematic, with the model on the
+same bits), on an 8-core machine shared with the CI run and ``make wire2x``
+(load average 3 to 21 on 8 cores).
+
+.. list-table:: Two whole PRBS9 periods
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - ss
+     - ss_cold
+     - ss, doubled wire loads
+   * - Trained trim, ref A, ref B, slip
+     - logic on model
+     - 25, 24, 23, 6
+     - 43, 22, 22, 6
+     - 29, 23, 22, 6
+   * - Simulated bits, bits compared
+     - schematic
+     - 1115, 1024
+     - 1114, 1024
+     - 1115, 1024
+   * - Bit errors, TX, RX
+     - schematic
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Runs of ones and zeros covered
+     - schematic
+     - 9, 8
+     - 9, 8
+     - 9, 8
+   * - Decisions behind the eye, A, B
+     - schematic
+     - 532, 531
+     - 532, 531
+     - 532, 531
+   * - Eye height A, B (mV)
+     - schematic
+     - 158.25, 143.23
+     - 170.36, 157.56
+     - 168.49, 150.10
+   * - Eye width A, B (UI)
+     - schematic
+     - 0.507, 0.580
+     - 0.599, 0.636
+     - 0.494, 0.562
+   * - Margin to ones A, B (mV)
+     - schematic
+     - 68.87, 68.43
+     - 80.41, 73.21
+     - 77.75, 77.28
+   * - Margin to zeros A, B (mV)
+     - schematic
+     - 89.38, 74.80
+     - 89.96, 84.35
+     - 90.74, 72.82
+   * - Model eye height A, B on the same bits (mV)
+     - model
+     - 144.64, 130.18
+     - 156.39, 142.73
+     - 146.38, 129.19
+   * - Model eye width A, B on the same bits (UI)
+     - model
+     - 0.548, 0.582
+     - 0.624, 0.620
+     - 0.518, 0.564
+   * - Model against schematic, height and width (%)
+     - model, schematic
+     - 9.1, 8.0
+     - 9.4, 4.3
+     - 13.9, 4.8
+   * - Energy (pJ/bit)
+     - schematic
+     - 0.2236
+     - 0.2304
+     - 0.2426
+   * - Time points, Newton iterations
+     - 
+     - 29079, 120697
+     - 29823, 132294
+     - 29052, 120082
+   * - CPU s: block runs, deck, whole run
+     - 
+     - 575.0, 4121.5, 4704.7
+     - 539.8, 4509.2, 5068.1
+     - 563.9, 4105.6, 4676.4
+
+Every run compared 1024 bits with no error, at the pad or after the
+deserialiser, and held PRBS9's run of nine ones and its run of eight zeros. Over
+531 and 532 decisions a slicer the eyes are lower and narrower than over the 91
+and 92 of the 144-bit lanes, because the long runs hold PRBS9's worst
+patterns. At ss slicer A's eye is 0.507 UI wide, and 0.494 UI with doubled wire
+loads, below the 0.55 UI of the eye width row, which the 144-bit lanes of the
+same corners meet (0.598 and 0.576 UI). The model on the same bits gives 0.548
+and 0.518 UI for slicer A, so it shows the miss as well. At ss_cold the
+narrowest eye is 0.599 UI. Every eye is at least 143.2 mV high, against the
+120 mV row, and the model agrees within 13.9 % on height and 8.0 % on width.
+
+The miss at ss is listed in ``signoff/pending`` (``lane_long_eye_width``)
+with these figures. Slicer A at ss is the thinnest eye, as the design review
+expected, and the levers are the driver's pull-up, the predriver's rising edge
+and the slicer's aperture. No attempt to restore the margin in the circuits has
+been run yet.
+
+Each run took 78 to 85 CPU-minutes, of which the deck took 4106 to 4509 CPU s
+for 1114 or 1115 simulated bits (3.7 to 4.0 CPU s a bit) and 29,052 to 29,823
+time points, and the block runs 540 to 575 s.
 
 Other rows
 ----------
@@ -324,20 +429,19 @@ Other rows
      - Figure
      - Source and run
    * - Trim: monotonic, largest step, range
-     - monotonic at every corner; 2.04 ps at ss and 1.57 ps at ss_cold (at most
-       3); 68.9 ps at ff (at least 38)
-     - schematic, trim bench sweeping one code a period (``trim2_*``, commit
-       48871ea)
+     - monotonic at every corner; 1.457 ps at ss and 1.221 ps at ss_cold (at
+       most 3); 62.67 ps at ff (at least 38)
+     - schematic, trim bench of the clean-clone CI run of commit 5616642
    * - Slicer offset after reference training, 32 seeds a corner
-     - 9.9 mV at tt, 10.8 at ss, 12.5 at ss_cold, 9.9 at ff (at most 15)
-     - schematic offsets and taps, logic on model, offset bench
-       (``final_offset_*``, commit fbf98fc)
+     - 11.3 mV at tt, 12.3 at ss, 11.9 at ss_cold, 10.3 at ff (at most 15)
+     - schematic offsets and taps, logic on model, offset bench of the same run
    * - Slicer clock spacing with mismatch, 32 seeds a corner
-     - -1.07 to +1.38 ps from one UI over the four corners (at most 2 either way)
-     - schematic, offset bench (``final_offset_*``, commit fbf98fc)
+     - worst +1.24 ps at tt, -1.42 at ss, +1.41 at ss_cold, -1.74 at ff from
+       one UI (at most 2 either way); shared part at most 0.49 ps
+     - schematic, offset bench of the same run
    * - Channel loss at 8 GHz
      - 2.500 dB (2.45 to 2.55)
-     - channel model, CI run of commit 1af078a
+     - channel model, the same run
    * - Logic bench and reset test
      - 0 failures, 0 unknown outputs
-     - logic on model, logic bench (``final_logic``)
+     - logic on model, the same run

@@ -139,6 +139,11 @@ Checks and figures
 Results
 -------
 
+The figures of the present cells, after the third attempt at the slicer clock
+spacing, come from the clean-clone CI run of commit 5616642 and ``make wire2x``,
+and are given in the datasheet (Margins at nominal and doubled wire loads) with
+the long PRBS9 runs. The runs below were made on earlier cells.
+
 The runs ``build/signoff/lane_CORNER`` were made at commit 7679d36 with
 ``signoff sim signoff/stolvo.toml lane --corner CORNER --out
 build/signoff/lane_CORNER``, at the nominal wire loads, on the redesigned

@@ -100,6 +100,15 @@ offset and trim benches and of the whole run is over the plan's budgets. Those
 stay listed in `signoff/pending` with their figures, as does every part not
 yet built (the flow of the logic, the full width and lane repair).
 
+`make wire2x` and `make lane-long` are recorded in the datasheet (Margins at
+nominal and doubled wire loads, Long PRBS9 runs). With every wire load doubled
+every binding row is met at every corner, and the stretch figure of energy is
+missed as at the nominal loads. Over the 1024 bits of the long runs slicer A's
+eye at ss is 0.507 UI wide, and 0.494 UI with doubled wire loads, below the
+0.55 UI of the eye width row that the 144-bit lanes meet. The model on the same
+bits shows the miss too. It is listed in `signoff/pending`, and the margin has
+not yet been restored in the circuits.
+
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
 (schematic, the first lane at tt, before the spine), `doc/plots/eye_ss_wire2x.png`
 (schematic, an ss lane with doubled wire loads before the spine),
