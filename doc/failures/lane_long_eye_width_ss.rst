@@ -27,8 +27,9 @@ happens to hold.
 
 Slicer A's reference trained one code above slicer B's at ss, and its worst-case
 margin to ones (46.9 mV) is well below its margin to zeros (63.9 mV) in the
-model, so the width at its reference is cut where the slow rising edges cross
-it.
+model. Its reference therefore sits nearer the lowest 1 than the highest 0,
+where a slow rise crosses it late, which likely narrows its eye further. No run
+has separated this from the effect of the patterns.
 
 Fix
 ---
