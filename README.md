@@ -89,6 +89,12 @@ user and 81 s system), with every failure on the pending list: the four rows
 of the logic's flow, which is not built yet. The three planted faults were
 caught. Every other row is met at every corner, and the stretch figure of
 energy is missed (below).
+A second clean-clone CI run, of commit 73a10e1, which changed only documents
+and the reasons in the pending list, printed the same figures and the same
+verdict in 46 minutes and 265 CPU-minutes (15,808 s user and 87 s system) on a
+machine it had to itself (load average up to 12 from its own jobs). Its lanes
+took 1487 to 2087 CPU s, the blocks bench 716 to 885 s, the offset bench 605 to
+685 s and the trim bench 260 to 287 s a corner.
 
 The slicer clocks meet one UI within 2 ps at every corner after the third
 recorded attempt, which made delay_trim three times as wide and grew clock_rx
