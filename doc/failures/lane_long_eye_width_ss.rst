@@ -37,5 +37,47 @@ Fix
 Open. The levers named at the design review are the driver's pull-up, the
 predriver's rising edge and the slicer's aperture, all of which set how late a
 lone 1 after a run of zeros reaches slicer A's reference. No attempt has been
-run yet, and each will need the long runs at ss, because the 144-bit lane cannot
-show the miss.
+made in the circuits of the slice, and each will need the long runs at ss,
+because the 144-bit lane cannot show the miss.
+
+The link model can rank the levers first, because its worst case over every
+pattern shows the miss. Trial block runs at ss, each a blocks bench run on a
+copy of the cells with one change, gave the least worst-case width over 16
+neighbour offsets at the codes that the logic trained (model on block runs,
+schematic, ``build/signoff/trial_*`` on copies of commit dd63e8f, none of them
+kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells at ss
+     - Trained ref A, ref B
+     - Slicer A, B (UI)
+     - Estimate at 1e-15 (UI)
+   * - present (CI run of commit 5616642)
+     - 24, 23
+     - 0.481, 0.509
+     - 0.3205
+   * - follower pull-up of 400 fins in place of 320
+     - 24, 24
+     - 0.527, 0.527
+     - 0.3435
+   * - predriver's last up stage of 40 fins in place of 28
+     - 24, 23
+     - 0.521, 0.520
+     - 0.3346
+   * - both changes
+     - 25, 24
+     - 0.536, 0.531
+     - 0.3497
+
+On the present block runs slicer A's least worst-case width is 0.509 UI at
+reference code 23 against 0.481 UI at the trained 24, and it does not depend on
+the trim code. The follower and the predriver each move slicer A's width by
+about 0.04 UI, together by 0.055 UI, which still leaves the worst case below
+0.55 UI. A run of 1024 bits holds fewer patterns than the worst case, so it may
+meet the row with a worst case below 0.55 UI, as the 144-bit lanes do at ss,
+but that margin would come from the patterns. The slicer's aperture and the
+placement of the references are the next levers to rank. The data and clock
+lines share the driver and predriver, so either change also moves the
+forwarded clock and must be checked against the slicer clock spacing.
