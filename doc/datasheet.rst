@@ -306,8 +306,8 @@ the references with vdd_rx.
 Long PRBS9 runs
 ---------------
 
-``make lane-long`` runs the lane bench with 1022 compared bits, two whole
-PRBS9 periods, at ss, at ss_cold and at ss with every wire load doubled, outside
+``make lane-long`` runs the lane bench for 1022 bits, two whole PRBS9
+periods, which it compares as 64 whole words, 1024 bits, at ss, at ss_cold and at ss with every wire load doubled, outside
 CI. Each run makes its own block runs and trains its own codes. The runs are
 ``build/signoff/lane_long_ss``, ``lane_long_ss_cold`` and
 ``lane_long_ss_wire2x`` at commit 116e29e (schematic, with the model on the

@@ -55,8 +55,8 @@ from the first PRBS9 bit at the pad, and the 144 compared bits hold PRBS9's run
 of nine ones and its run of eight zeros. The estimate at 1e-15 and the training
 time come from the model and the logic. The slicer clock spacing with mismatch
 comes from the offset bench, with delvtrand on every FinFET of clock_rx,
-clock_spine and its 16 load stages, delay_trim at code 40 and clock_buf, 32
-seeds a corner, each path driven by the replayed far end of the clock line. A
+clock_spine and its 16 load stages, delay_trim at code 40, clock_buf and the
+slicers, 32 seeds a corner, each path driven by the replayed far end of the clock line. A
 short transient proves no low error rate.
 
 | Figure | tt | ss | ss_cold | ff | Limit |
