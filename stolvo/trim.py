@@ -62,27 +62,30 @@ class TrimNetlistError(measure.MeasurementError):
 
 # STEP NODES
 
-def subckt_body(netlist_text, name):
-    """Ports and instance lines of one subcircuit."""
+def subckt_lines(netlist_text, name):
+    """Ports and the fields of every line of one subcircuit, comments dropped."""
     match = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\s*\.ends\b", netlist_text,
                       flags=re.I | re.M | re.S)
     if match is None:
         raise TrimNetlistError(f"the netlist holds no subcircuit {name}")
-    lines = [line.split() for line in match.group(2).splitlines()]
-    return match.group(1).split(), [fields for fields in lines if fields and fields[0][0] in "xX"]
+    lines = [line.split("$")[0].split() for line in match.group(2).splitlines()]
+    return match.group(1).split(), [fields for fields in lines if fields]
+
+
+def subckt_body(netlist_text, name):
+    """Ports and instance lines of one subcircuit."""
+    ports, lines = subckt_lines(netlist_text, name)
+    return ports, [fields for fields in lines if fields[0][0] in "xX"]
 
 
 def clock_rx_output_stages(netlist_text):
     """clock_rx's second and third restoring stages as they stand in the netlist, on the bench
     supply, from clock_src to ckr."""
-    match = re.search(r"^\s*\.subckt\s+clock_rx\s[^\n]*\n(.*?)^\s*\.ends\b", netlist_text, flags=re.I | re.M | re.S)
-    if match is None:
-        raise TrimNetlistError("the netlist holds no subcircuit clock_rx")
+    _, stage_lines = subckt_lines(netlist_text, "clock_rx")
     nets = {"stage_1": "clock_src", "stage_2": "ckr_b", "out": "ckr", "vdd": "vdd_bench", "vss": "vss"}
     lines = []
-    for line in match.group(1).splitlines():
-        fields = line.split("$")[0].split()
-        if not fields or not re.fullmatch(r"Nstage[23]_[pn]", fields[0]):
+    for fields in stage_lines:
+        if not re.fullmatch(r"Nstage[23]_[pn]", fields[0]):
             continue
         if any(net not in nets for net in fields[1:5]):
             raise TrimNetlistError(f"unread clock_rx stage {fields[0]}")
@@ -485,11 +488,11 @@ def held_delays(waves, vdd_v, nodes):
                             for node, passes_s in fall_passages.items()}}
 
 
-def run_held(corner, run_dir, code, nodes):
+def run_held(corner, run_dir, code, nodes, output_stages):
     lines = [held_line(step, step < code, corner.vdd_v) for step in range(STEPS)]
     probes = PROBES + chain_probes(nodes)
-    path, _ = simulate(corner, run_dir, f"trim_code{code}", deck_body(corner.vdd_v, lines, clock_rx_output_stages(corner.netlist.read_text())),
-                           HELD_STOP_S, probes)
+    path, _ = simulate(corner, run_dir, f"trim_code{code}", deck_body(corner.vdd_v, lines, output_stages),
+                       HELD_STOP_S, probes)
     return held_delays(read_waves(path, HELD_STOP_S, probes), corner.vdd_v, nodes)
 
 
@@ -512,10 +515,10 @@ def sweep_result(waves_path, log_text, schedule, vdd_v, nodes, first, last):
     return code_delays(waves, vdd_v, change_s, nodes, rise_offset_s, fall_offset_s)
 
 
-def run_sweep(corner, run_dir, schedule, nodes, first, last):
+def run_sweep(corner, run_dir, schedule, nodes, first, last, output_stages):
     path, log_text = simulate(corner, run_dir, "trim_sweep",
-                              deck_body(corner.vdd_v, sweep_lines(corner.vdd_v, schedule),
-                                        clock_rx_output_stages(corner.netlist.read_text())), schedule.stop_s,
+                              deck_body(corner.vdd_v, sweep_lines(corner.vdd_v, schedule), output_stages),
+                              schedule.stop_s,
                               PROBES + chain_probes(nodes), line_searches(corner.vdd_v, schedule))
     return sweep_result(path, log_text, schedule, corner.vdd_v, nodes, first, last)
 
@@ -531,12 +534,14 @@ def main():
     corner = Corner.from_environment()
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        nodes = step_nodes(corner.netlist.read_text())
-        first = run_held(corner, corner.run_dir, 0, nodes)
-        last = run_held(corner, corner.run_dir, STEPS, nodes)
+        netlist_text = corner.netlist.read_text()
+        nodes = step_nodes(netlist_text)
+        output_stages = clock_rx_output_stages(netlist_text)
+        first = run_held(corner, corner.run_dir, 0, nodes, output_stages)
+        last = run_held(corner, corner.run_dir, STEPS, nodes, output_stages)
         schedule = sweep_schedule(first, last, nodes)
         held_cpu_s = cpu_s(started)
-        rise_s, fall_s = run_sweep(corner, corner.run_dir, schedule, nodes, first, last)
+        rise_s, fall_s = run_sweep(corner, corner.run_dir, schedule, nodes, first, last, output_stages)
     except measure.MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
