@@ -24,8 +24,21 @@ xser tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 ck2i ck2ib ck2q ck2qb
 + s0 s1 s2 s3 vdd_tx vss ser8to4
 xmux s0 s1 s2 s3 ph0 ph90 ph180 ph270 serial vdd_tx vss mux4to1
 
+* DATA DELAY
+* Four two-fin inverters hold the stream back against the forwarded clock by about 18 ps at tt,
+* so the trim trains near code 20 at tt in place of 59, and every code costs about 1.8 fJ per bit
+* in delay_trim. They follow the mux output, which the blocks bench times against the ck4 phases.
+Ndelay1_p serial_1 serial vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndelay1_n serial_1 serial vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndelay2_p serial_2 serial_1 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndelay2_n serial_2 serial_1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndelay3_p serial_3 serial_2 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndelay3_n serial_3 serial_2 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndelay4_p serial_4 serial_3 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndelay4_n serial_4 serial_3 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+
 * DATA DRIVER
-xpre serial up dn vdd_tx vss predriver
+xpre serial_4 up dn vdd_tx vss predriver
 xdrv up dn tx_pad vdd_tx vss driver_nn
 
 * FORWARDED CLOCK DRIVER
@@ -50,6 +63,10 @@ cw_s1 s1 vss {0.15f*cap_scale*wire_scale}
 cw_s2 s2 vss {0.15f*cap_scale*wire_scale}
 cw_s3 s3 vss {0.15f*cap_scale*wire_scale}
 cw_serial serial vss {0.15f*cap_scale*wire_scale}
+cw_serial_1 serial_1 vss {0.15f*cap_scale*wire_scale}
+cw_serial_2 serial_2 vss {0.15f*cap_scale*wire_scale}
+cw_serial_3 serial_3 vss {0.15f*cap_scale*wire_scale}
+cw_serial_4 serial_4 vss {0.15f*cap_scale*wire_scale}
 cw_up up vss {0.15f*cap_scale*wire_scale}
 cw_dn dn vss {0.15f*cap_scale*wire_scale}
 cw_clk_up clk_up vss {0.15f*cap_scale*wire_scale}
