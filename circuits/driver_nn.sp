@@ -1,7 +1,7 @@
 .subckt driver_nn up dn pad vdd vss
 
 * OUTPUT STAGE
-Npull_up vdd up source vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ 336 mV one UI after a lone rise at ss_cold, against 280 needed
+Npull_up vdd up source vss nmos_lvt l=20n nfin=400 asej=2.916e-13 adej=2.916e-13 psej=2.16e-05 pdej=2.16e-05 $ a lone 1 after a run of zeros crosses slicer A's reference early enough for the eye width at ss
 Npull_down source dn vss vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ about 20 ohm on at ss_cold, so with Rs the falling edge sees about 50 ohm
 
 * SOURCE MATCH

@@ -7,7 +7,7 @@ Nup2_p up_2 up_1 vdd vdd pmos_lvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 pse
 Nup2_n up_2 up_1 vss vss nmos_lvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=2.7e-07 pdej=2.7e-07 $ taper of 2.5
 Nup3_p up_3 up_2 vdd vdd pmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ taper of 2.5
 Nup3_n up_3 up_2 vss vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=6.48e-07 pdej=6.48e-07 $ taper of 2.5
-Nup4_p up up_3 vdd vdd pmos_lvt l=20n nfin=28 asej=2.041e-14 adej=2.041e-14 psej=1.512e-06 pdej=1.512e-06 $ follower gate rises in 8 ps at ss
+Nup4_p up up_3 vdd vdd pmos_lvt l=20n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=2.16e-06 pdej=2.16e-06 $ sharper rise of the follower gate for a lone 1 after a run of zeros
 Nup4_n up up_3 vss vss nmos_lvt l=20n nfin=28 asej=2.041e-14 adej=2.041e-14 psej=1.512e-06 pdej=1.512e-06 $ follower gate falls in 6 ps at ss
 
 * DOWN CHAIN
