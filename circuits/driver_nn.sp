@@ -2,7 +2,7 @@
 
 * OUTPUT STAGE
 Npull_up vdd up source vss nmos_lvt l=20n nfin=400 asej=2.916e-13 adej=2.916e-13 psej=2.16e-05 pdej=2.16e-05 $ a lone 1 after a run of zeros crosses slicer A's reference early enough for the eye width at ss
-Npull_down source dn vss vss nmos_lvt l=20n nfin=320 asej=2.333e-13 adej=2.333e-13 psej=1.728e-05 pdej=1.728e-05 $ about 20 ohm on at ss_cold, so with Rs the falling edge sees about 50 ohm
+Npull_down source dn vss vss nmos_lvt l=20n nfin=400 asej=2.916e-13 adej=2.916e-13 psej=2.16e-05 pdej=2.16e-05 $ widened with the follower, whose faster rise left the falling edge setting the eye width at ss; about 16 ohm on at ss_cold
 
 * SOURCE MATCH
 Rseries source pad {25*res_scale} $ with the pull-down on, about the line impedance

@@ -10,14 +10,17 @@ Predriver
 ---------
 
 ``predriver`` splits the mux output into two tapered inverter chains. The up
-chain has four stages (2, 5, 12 and 28 fins) and drives the follower gate, so
-``up`` follows ``in``. The down chain has three stages (3, 10 and 36 fins) and
+chain has four stages (2, 5, 12 and 28 fins, with 40 fins in the last PMOS)
+and drives the follower gate, so ``up`` follows ``in``. The down chain has three stages (3, 10 and 36 fins) and
 drives the pull-down gate, so ``dn`` is the complement. Every device is lvt
-with equal NMOS and PMOS fin counts. The first stages put 5 fins of each type
+with equal NMOS and PMOS fin counts except that last PMOS. The first stages put 5 fins of each type
 on the mux output, whose output stage has 3 fins.
 
-At ss the 20 to 80 % edges at the driver gates are 8 ps (``up`` rising), 6 ps
-(``up`` falling), 9 ps (``dn`` falling) and 13 ps (``dn`` rising). ``dn``
+With a 28-fin last PMOS, the 20 to 80 % edges at the driver gates at ss were
+8 ps (``up`` rising), 6 ps (``up`` falling), 9 ps (``dn`` falling) and 13 ps
+(``dn`` rising). The PMOS was widened to 40 fins with the follower, for a
+sooner rise after a run of zeros (failure note on the eye width at ss over two
+PRBS9 periods), and the gate edges were not measured again. ``dn``
 falls about 4 ps before ``up`` rises, but on the falling data edge ``dn``
 starts to rise about 5 ps before ``up`` falls, so both output devices conduct
 briefly. That current is included in the driver energy below.
@@ -39,8 +42,10 @@ single device.
      - Value
      - Reason
    * - pull-up follower
-     - nmos_lvt, 320 fins
-     - gives 336 mV at the far end one UI after a lone rise at ss_cold
+     - nmos_lvt, 400 fins
+     - an early enough rise of a lone 1 after a run of zeros for slicer A's eye
+       width at ss over two PRBS9 periods, 346 mV at the far end one UI after
+       a lone rise at ss_cold
    * - pull-down
      - nmos_lvt, 320 fins
      - about 20 ohm when on at ss_cold
@@ -65,14 +70,12 @@ draws about 40 uA at the settled level and holds it (see the long run below).
 Forwarded-clock receiver
 ------------------------
 
-``clock_rx`` couples the line through a 20 fF capacitor onto the input of a
-2-fin inverter whose 20 kohm feedback resistor biases it at its own switching
-point. The time constant is 0.4 ns, so the bias settles well within the 5 ns
-start-up allowed. Three inverters (2, 4 and 8 fins) restore the signal to rail
-to rail, and ``out`` has the polarity of ``in``. The PMOS of the last stage has
-10 fins against 8 for the NMOS, which centres the duty cycle. The clock that
-arrives over the line rises more slowly than it falls, and without this skew
-the output duty cycle was 48.0 to 49.3 % over the corners.
+``clock_rx`` couples the line through a capacitor onto the input of an
+inverter whose feedback resistor biases it at its own switching point, and
+restoring inverters bring the signal to rail to rail. Its sizes, their reasons
+and its own bench are in the note on the RX clock path. This bench loads it
+with a stand-in for one trim input only, so its clock_rx figures describe the
+driver's clock line and not the slice's clock path.
 
 Ports
 -----
@@ -166,7 +169,9 @@ Results
 -------
 
 These figures come from the schematic, in runs of ``benches/driver.sp`` at
-each corner with the line of ``benches/channel_lines.sp``.
+each corner with the line of ``benches/channel_lines.sp`` (``make
+locked-driver-CORNER``, runs ``build/locked/CORNER/driver`` on the cells of
+commit 8297e63).
 
 .. list-table::
    :header-rows: 1
@@ -177,89 +182,69 @@ each corner with the line of ``benches/channel_lines.sp``.
      - ss_cold
      - ff
    * - settled high, mV
-     - 499
-     - 495
-     - 445
-     - 526
+     - 505
+     - 502
+     - 451
+     - 531
    * - one UI after a lone rise, mV
-     - 410
-     - 357
-     - 336
-     - 478
+     - 422
+     - 369
+     - 346
+     - 488
    * - low, mV
      - 0
      - 0
      - 0
      - 0
    * - far-end rise 20 to 80 %, ps
-     - 66
-     - 136
-     - 106
-     - 21
+     - 58
+     - 123
+     - 95
+     - 19
    * - far-end fall 20 to 80 %, ps
      - 19
-     - 32
+     - 33
      - 29
      - 12
+   * - 0.2 V crossing after the nine ones, ps
+     - 66.6
+     - 86.1
+     - 78.9
+     - 54.3
    * - driver energy, pJ/bit
-     - 0.035
+     - 0.036
+     - 0.032
      - 0.031
-     - 0.029
-     - 0.037
+     - 0.039
    * - predriver energy, pJ/bit
      - 0.005
      - 0.004
      - 0.004
      - 0.006
-   * - clock_rx duty cycle, %
-     - 49.9
-     - 49.7
-     - 49.9
-     - 50.0
-   * - clock_rx duty cycle from 5 ns, %
-     - 49.9
-     - 49.7
-     - 49.9
-     - 50.0
-   * - clock_rx delay, rising, ps
-     - 24.6
-     - 38.7
-     - 37.3
-     - 16.8
-   * - clock_rx delay, falling, ps
-     - 28.6
-     - 43.6
-     - 42.1
-     - 18.9
    * - clock far-end swing, mV
-     - 376
-     - 270
-     - 268
-     - 510
+     - 351
+     - 257
+     - 252
+     - 455
    * - clock lane predriver and driver, pJ per UI
-     - 0.074
-     - 0.055
-     - 0.054
-     - 0.090
-   * - clock_rx, pJ per UI
-     - 0.0022
-     - 0.0020
-     - 0.0019
-     - 0.0025
+     - 0.075
+     - 0.058
+     - 0.056
+     - 0.094
 
-The level one UI after a lone rise is 357 mV at ss and 336 mV at ss_cold,
+The level one UI after a lone rise is 369 mV at ss and 346 mV at ss_cold,
 against the 320 and 280 mV of the voltage budget in "Stolvo slice
-architecture" (section Budgets). The driver takes 0.035 pJ/bit at tt against
-0.04 in the energy budget, and the predriver 0.005 against 0.03. One
-sixteenth of the forwarded-clock path (clock lane and clock_rx) comes to
-0.0047 pJ/bit at tt.
+architecture" (section Budgets). The driver takes 0.036 pJ/bit at tt against
+0.04 in the energy budget, and the predriver 0.005 against 0.03. With the
+former 320-fin follower and 28-fin last up stage the same bench gave 357 and
+336 mV one UI after a lone rise at ss and ss_cold, a rise of 136 ps at ss and
+0.035 pJ/bit for the driver at tt.
 
 The 20 to 80 % rise is long because the settled level is reached only by the
 slow subthreshold tail of the follower. The fast part of the rise is what sets
 the level one UI later. The far-end clock swing is below the data swing at
 ss and ss_cold because the follower does not finish its rise in one 8 GHz half
-period. The duty cycle at 5 ns equals the final value within 0.01 %, so the
-receiver has settled by then.
+period.
 
 Long run of ones
 ----------------
@@ -295,7 +280,8 @@ zeros in the bench.
 
 These figures come from the schematic, in runs of ``benches/driver.sp`` at ss
 with ``ones_run`` at 200 ns, with and without ``Rbleed``. Each run took 5.5 to
-6 CPU minutes.
+6 CPU minutes. They used the former 320-fin follower and were not repeated with
+the 400-fin one.
 
 The bleed costs 0.00045 pJ/bit at tt (0.03442 without it and 0.03487 with it,
 on the 128 PRBS9 bits of the 2 ns runs) and 0.0003 pJ/bit at ss. It lowers
