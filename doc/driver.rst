@@ -47,8 +47,9 @@ single device.
        width at ss over two PRBS9 periods, 346 mV at the far end one UI after
        a lone rise at ss_cold
    * - pull-down
-     - nmos_lvt, 320 fins
-     - about 20 ohm when on at ss_cold
+     - nmos_lvt, 400 fins
+     - widened with the follower, whose faster rise left the falling edge
+       setting the eye width at ss; about 16 ohm when on at ss_cold
    * - Rs
      - 25 ohm times res_scale
      - with the pull-down, about the 50 ohm line impedance
@@ -171,7 +172,7 @@ Results
 These figures come from the schematic, in runs of ``benches/driver.sp`` at
 each corner with the line of ``benches/channel_lines.sp`` (``make
 locked-driver-CORNER``, runs ``build/locked/CORNER/driver`` on the cells of
-commit 8297e63).
+commit e9d82cb).
 
 .. list-table::
    :header-rows: 1
@@ -202,43 +203,43 @@ commit 8297e63).
      - 95
      - 19
    * - far-end fall 20 to 80 %, ps
-     - 19
-     - 33
+     - 18
      - 29
-     - 12
+     - 27
+     - 11
    * - 0.2 V crossing after the nine ones, ps
-     - 66.6
-     - 86.1
-     - 78.9
-     - 54.3
+     - 66.4
+     - 85.2
+     - 78.5
+     - 54.2
    * - driver energy, pJ/bit
-     - 0.036
+     - 0.037
+     - 0.033
      - 0.032
-     - 0.031
-     - 0.039
+     - 0.040
    * - predriver energy, pJ/bit
-     - 0.005
-     - 0.004
-     - 0.004
      - 0.006
+     - 0.005
+     - 0.005
+     - 0.007
    * - clock far-end swing, mV
-     - 351
-     - 257
-     - 252
-     - 455
+     - 358
+     - 264
+     - 258
+     - 465
    * - clock lane predriver and driver, pJ per UI
-     - 0.075
+     - 0.079
+     - 0.060
      - 0.058
-     - 0.056
-     - 0.094
+     - 0.099
 
 The level one UI after a lone rise is 369 mV at ss and 346 mV at ss_cold,
 against the 320 and 280 mV of the voltage budget in "Stolvo slice
-architecture" (section Budgets). The driver takes 0.036 pJ/bit at tt against
-0.04 in the energy budget, and the predriver 0.005 against 0.03. With the
-former 320-fin follower and 28-fin last up stage the same bench gave 357 and
-336 mV one UI after a lone rise at ss and ss_cold, a rise of 136 ps at ss and
-0.035 pJ/bit for the driver at tt.
+architecture" (section Budgets). The driver takes 0.037 pJ/bit at tt against
+0.04 in the energy budget, and the predriver 0.006 against 0.03. With the
+former 320-fin follower and pull-down and 28-fin last up stage the same bench
+gave 357 and 336 mV one UI after a lone rise at ss and ss_cold, a rise of
+136 ps and a fall of 32 ps at ss, and 0.035 pJ/bit for the driver at tt.
 
 The 20 to 80 % rise is long because the settled level is reached only by the
 slow subthreshold tail of the follower. The fast part of the rise is what sets
