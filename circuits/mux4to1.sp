@@ -113,8 +113,8 @@ Nbranch3_n_window merge window3 branch3_n vss nmos_lvt l=20n nfin=3 asej=2.187e-
 Nbranch3_down branch3_n retimed3 vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ three fins, two in series swing the merge node within a UI at ss
 
 * OUTPUT
-Nout_p out merge vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ predriver input and its wire in under 10 ps
-Nout_n out merge vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ predriver input and its wire in under 10 ps
+Nout_p out merge vdd vdd pmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ the first data delay stage of the TX top and its wire in under 10 ps
+Nout_n out merge vss vss nmos_lvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.62e-07 pdej=1.62e-07 $ the first data delay stage of the TX top and its wire in under 10 ps
 
 * WIRE LOADS
 Cw_retime0_in_p retime0_in_p vss {0.15f*cap_scale*wire_scale}

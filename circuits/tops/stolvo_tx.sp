@@ -28,14 +28,14 @@ xmux s0 s1 s2 s3 ph0 ph90 ph180 ph270 serial vdd_tx vss mux4to1
 * Four two-fin inverters hold the stream back against the forwarded clock by about 18 ps at tt,
 * so the trim trains near code 20 at tt in place of 59, and every code costs about 1.8 fJ per bit
 * in delay_trim. They follow the mux output, which the blocks bench times against the ck4 phases.
-Ndelay1_p serial_1 serial vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ndelay1_n serial_1 serial vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ndelay2_p serial_2 serial_1 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ndelay2_n serial_2 serial_1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ndelay3_p serial_3 serial_2 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ndelay3_n serial_3 serial_2 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ndelay4_p serial_4 serial_3 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
-Ndelay4_n serial_4 serial_3 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07
+Ndelay1_p serial_1 serial vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, about 4.5 ps a stage at tt
+Ndelay1_n serial_1 serial vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, about 4.5 ps a stage at tt
+Ndelay2_p serial_2 serial_1 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, about 4.5 ps a stage at tt
+Ndelay2_n serial_2 serial_1 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, about 4.5 ps a stage at tt
+Ndelay3_p serial_3 serial_2 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, about 4.5 ps a stage at tt
+Ndelay3_n serial_3 serial_2 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ two fins, about 4.5 ps a stage at tt
+Ndelay4_p serial_4 serial_3 vdd_tx vdd_tx pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the predriver's first stages, 5 fins of each type
+Ndelay4_n serial_4 serial_3 vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ drives the predriver's first stages, 5 fins of each type
 
 * DATA DRIVER
 xpre serial_4 up dn vdd_tx vss predriver
