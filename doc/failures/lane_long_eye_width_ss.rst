@@ -34,18 +34,17 @@ has separated this from the effect of the patterns.
 Fix
 ---
 
-Open. The levers named at the design review are the driver's pull-up, the
+The levers named at the design review are the driver's pull-up, the
 predriver's rising edge and the slicer's aperture, all of which set how late a
-lone 1 after a run of zeros reaches slicer A's reference. No attempt has been
-made in the circuits of the slice, and each will need the long runs at ss,
-because the 144-bit lane cannot show the miss.
+lone 1 after a run of zeros reaches slicer A's reference. Each attempt needs
+the long runs at ss, because the 144-bit lane cannot show the miss.
 
 The link model can rank the levers first, because its worst case over every
 pattern shows the miss. Trial block runs at ss, each a blocks bench run on a
 copy of the cells with one change, gave the least worst-case width over 16
 neighbour offsets at the codes that the logic trained (model on block runs,
-schematic, ``build/signoff/trial_*`` on copies of commit dd63e8f, none of them
-kept):
+schematic, ``build/signoff/trial_*`` on copies of commits dd63e8f and a6acd3f,
+none of them kept as such):
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +53,7 @@ kept):
      - Trained ref A, ref B
      - Slicer A, B (UI)
      - Estimate at 1e-15 (UI)
-   * - present (CI run of commit 5616642)
+   * - cells of the CI run of commit 5616642
      - 24, 23
      - 0.481, 0.509
      - 0.3205
@@ -62,22 +61,64 @@ kept):
      - 24, 24
      - 0.527, 0.527
      - 0.3435
-   * - predriver's last up stage of 40 fins in place of 28
+   * - predriver's last up PMOS of 40 fins in place of 28
      - 24, 23
      - 0.521, 0.520
      - 0.3346
-   * - both changes
+   * - both changes (attempt 1)
      - 25, 24
      - 0.536, 0.531
      - 0.3497
+   * - attempt 1 and the slicer's clock inverter doubled (8 and 12 fins)
+     - 25, 25
+     - 0.536, 0.536
+     - 0.3546
+   * - attempt 1 with a 480-fin follower and 16 and 48-fin up stages
+     - 26, 26
+     - 0.545, 0.545
+     - 0.3665
+   * - attempt 1 and the predriver's down chain at 14 and 52 fins
+     - 25, 24
+     - 0.549, 0.544
+     - 0.3657
+   * - attempt 1 and a 400-fin pull-down (attempt 3 without the data delay)
+     - 24, 23
+     - 0.557, 0.552
+     - 0.3750
 
-On the present block runs slicer A's least worst-case width is 0.509 UI at
-reference code 23 against 0.481 UI at the trained 24, and it does not depend on
-the trim code. The follower and the predriver each move slicer A's width by
-about 0.04 UI, together by 0.055 UI, which still leaves the worst case below
-0.55 UI. A run of 1024 bits holds fewer patterns than the worst case, so it may
-meet the row with a worst case below 0.55 UI, as the 144-bit lanes do at ss,
-but that margin would come from the patterns. The slicer's aperture and the
-placement of the references are the next levers to rank. The data and clock
-lines share the driver and predriver, so either change also moves the
-forwarded clock and must be checked against the slicer clock spacing.
+With the follower and the predriver widened, slicer A's worst-case eye at its
+trained reference opens at the left where a 0 after a 1 falls through the
+reference and closes at the right where a 1 followed by a 0 does, 34 ps apart
+in the 480-fin trial. The falling edge then sets the width, so the pull-down
+and its predriver chain became the next levers. A faster clock edge in the
+slicer moved slicer A by less than 0.001 UI, and at this point the trained
+reference already gives the widest worst case of any code.
+
+Attempt 1
+~~~~~~~~~
+
+A 400-fin follower and a 40-fin last up PMOS in the predriver, on the cells of
+commit a6acd3f otherwise. The long runs at ss gave slicer A 0.597 UI and
+slicer B 0.667 UI (eye heights 164.9 and 153.3 mV), meeting the row, but with
+doubled wire loads slicer A gave 0.545 UI, still short of 0.55 UI, and slicer B
+0.582 UI (runs ``ll_ss`` and ``ll_ss2x`` on a copy, schematic, 0 errors in
+1024 bits each). The model on the same bits gave slicer A 0.633 and 0.573 UI.
+The offset bench gave a worst slicer clock spacing of +1.42, +1.74, +1.63 and
+-1.36 ps at tt, ss, ss_cold and ff (32 seeds, shared part at most 0.41 ps), so
+the clock line, which shares the driver, still meets its row.
+
+Attempt 2
+~~~~~~~~~
+
+Attempt 1 with the data held back at the TX by four inverters (failure note on
+the energy per bit after the spacing fix), which moves the trained codes at
+every corner (commit cfceda8). ATTEMPT2
+
+Attempt 3
+~~~~~~~~~
+
+Attempt 2 with the pull-down widened to 400 fins as well (commit e9d82cb).
+Its trial block run at ss with doubled wire loads gives slicer A 0.522 UI in
+the model's worst case at the trained reference. The offset bench gave a worst
+spacing of +1.50, +1.75, +1.66 and -1.38 ps at tt, ss, ss_cold and ff (32
+seeds, shared part at most 0.41 ps, worst offset 12.3 mV). ATTEMPT3
