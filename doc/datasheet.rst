@@ -79,20 +79,130 @@ The lane figures come from the schematic: the transistor lane of each corner on
 the codes that the real logic trained on the link model of the same corner, 144
 PRBS9 bits compared end to end with both neighbours switching at the model's
 worst aggressor phase. Each eye is taken over every bit that its slicer decides
-from the first PRBS9 bit at the pad. The nominal loads come from the clean-clone
-CI run of commit 5616642 (``build/signoff/stolvo/spec/lane/CORNER`` and
-``.../blocks/CORNER``). The doubled loads come from ``make wire2x`` (run
-``build/signoff/wire2x``, ``--at wire_scale=2``) at commit 116e29e, whose
-circuits and lane and blocks benches are those of 5616642. The lane at ff with
-doubled loads did not finish within the bench's time limit in that run, on a
-machine loaded with the CI run and three long lanes, and was run again on its own
-(``build/signoff/wire2x_ff``, same commit). The later commits changed the trim
-bench, the stored corner data, the hand decks and, in the link model, only the
-reading of a neighbours' lead that lies a rounding error from a whole bit. A
-margin is the worse slicer's lowest 1 above its own reference, or its reference
-above the highest 0, at its own sampling instants.
+from the first PRBS9 bit at the pad. The figures of the present cells come from
+the clean-clone CI run of commit 78810fe (``build/signoff/stolvo/spec/lane/CORNER``
+and ``.../blocks/CORNER``). A margin is the worse slicer's lowest 1 above its own
+reference, or its reference above the highest 0, at its own sampling instants.
 
-.. list-table:: Lane and model at each corner, nominal / doubled wire loads
+.. list-table:: Lane and model at each corner, present cells, nominal wire loads
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Trained trim, ref A, ref B, slip
+     - logic on model
+     - 18, 24, 24, 7
+     - 47, 22, 22, 6
+     - 64, 21, 21, 6
+     - 29, 30, 30, 5
+   * - Bits compared; bit errors, TX, RX
+     - schematic
+     - 144, 0, 0, 0
+     - 144, 0, 0, 0
+     - 144, 0, 0, 0
+     - 144, 0, 0, 0
+   * - Decisions behind the eye, A, B
+     - schematic
+     - 91, 91
+     - 92, 91
+     - 92, 91
+     - 92, 92
+   * - Eye height A, B (mV)
+     - schematic
+     - 366.45, 349.17
+     - 208.58, 219.25
+     - 206.73, 218.51
+     - 459.69, 459.77
+   * - Eye width A, B (UI)
+     - schematic
+     - 0.859, 0.770
+     - 0.633, 0.752
+     - 0.686, 0.795
+     - 0.840, 0.791
+   * - Margin to ones A, B (mV)
+     - schematic
+     - 191.52, 178.52
+     - 118.88, 120.38
+     - 113.91, 116.89
+     - 224.96, 224.32
+   * - Margin to zeros A, B (mV)
+     - schematic
+     - 174.93, 170.65
+     - 89.70, 98.87
+     - 92.83, 101.62
+     - 234.73, 235.45
+   * - Model against schematic, height and width (%)
+     - model, schematic
+     - 1.7, 4.0
+     - 5.5, 1.3
+     - 4.1, 2.5
+     - 4.2, 2.5
+   * - Aggressor phase at the far end, model's worst (ps)
+     - model
+     - -12.63
+     - -18.55
+     - -15.67
+     - -9.12
+   * - Eye at 1e-15, worse slicer (UI), 2 mV and 0.5 ps rms
+     - model
+     - 0.5730
+     - 0.3609
+     - 0.4343
+     - 0.6256
+   * - Training time (µs)
+     - logic on model
+     - 6.302
+     - 6.341
+     - 6.189
+     - 6.495
+   * - Energy (pJ/bit)
+     - schematic
+     - 0.2470
+     - 0.2568
+     - 0.2573
+     - 0.3241
+   * - Clock path ck8 to ckp at the trained code (ps)
+     - schematic
+     - 210.55
+     - 306.17
+     - 294.65
+     - 179.91
+   * - Slicer clock spacing at the trained code (ps)
+     - schematic
+     - 61.19
+     - 60.53
+     - 60.52
+     - 61.40
+   * - CPU s of the lane run
+     - run
+     - 1450.6
+     - 1351.6
+     - 1496.5
+     - 1832.8
+
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+``make wire2x`` was last run to the end on the cells of commit 116e29e, before
+the TX data was held back by four inverters and before the driver's follower
+and pull-down and the predriver's last up PMOS were widened. A run on the
+present cells was started at commit 78810fe and stopped before its lanes
+finished, on a machine shared with the long runs, so the doubled loads at every
+corner are shown on the former cells only. On the present cells the doubled
+loads were run at ss over two PRBS9 periods (Long PRBS9 runs below).
+
+The nominal loads of the table below come from the clean-clone CI run of commit
+5616642, whose cells are those of 116e29e. The doubled loads come from ``make
+wire2x`` (run ``build/signoff/wire2x``, ``--at wire_scale=2``) at commit 116e29e.
+The lane at ff with doubled loads did not finish within the bench's time limit
+in that run, on a machine loaded with the CI run and three long lanes, and was
+run again on its own (``build/signoff/wire2x_ff``, same commit).
+
+.. list-table:: Lane and model at each corner, cells of commit 116e29e, nominal / doubled wire loads
    :header-rows: 1
 
    * - Figure
@@ -193,8 +303,9 @@ above the highest 0, at its own sampling instants.
      - 1978.9 / 1829.6
 
 The TX stream slack of the TX chain bench at each corner, nominal and doubled,
-is given in the TX chain notes (Results). No TX circuit has changed since those
-runs.
+is given in the TX chain notes (Results). Those runs end at the mux output, so
+they leave out the four inverters that now hold the data back, and they were
+not repeated with the present predriver.
 
 Margins that move by more than a tenth with doubled wire loads:
 
@@ -216,8 +327,9 @@ Margins that move by more than a tenth with doubled wire loads:
 Every other margin moves by less than a tenth. The energy rises by 3 to 9 %
 and the clock path by 2 to 6 % (a further 4 to 17 ps).
 
-No doubled-load figure misses a binding row. The stretch figure of energy,
-0.3 pJ/bit, is missed at tt with both loads. Because the ff lane of the
+On those cells no doubled-load figure misses a binding row, and the stretch
+figure of energy, 0.3 pJ/bit, is missed at tt with both loads (0.3167 and
+0.3347 pJ/bit). The present cells meet it at nominal loads. Because the ff lane of the
 ``make wire2x`` run did not finish, that run printed no verdict on the lane's
 rows, and the rows were read here from the figures of each lane run.
 
@@ -242,7 +354,7 @@ reference moves by its own fraction of any vdd_rx change after training, about
 2.5 mV per 10 mV at a reference of about 175 mV (from the divider ratio, not
 simulated).
 
-.. list-table:: Shift of the sampling instants that the trained lane tolerates, nominal / doubled wire loads
+.. list-table:: Shift of the sampling instants that the trained lane tolerates, present cells, nominal wire loads
    :header-rows: 1
 
    * - Figure
@@ -253,48 +365,55 @@ simulated).
      - ff
    * - Early, slicer A, B (ps)
      - model
-     - 15.47, 13.59 / 15.65, 13.15
-     - 9.99, 6.68 / 9.53, 5.08
-     - 11.65, 9.54 / 11.11, 8.10
-     - 29.07, 27.37 / 24.09, 21.59
+     - 24.90, 23.59
+     - 7.91, 5.93
+     - 10.07, 8.09
+     - 19.83, 18.73
    * - Late, slicer A, B (ps)
      - model
-     - 20.75, 22.63 / 17.14, 19.64
-     - 10.51, 13.35 / 10.33, 14.25
-     - 12.12, 14.22 / 12.78, 15.79
-     - 11.63, 13.32 / 12.19, 14.68
+     - 10.91, 12.22
+     - 14.65, 16.62
+     - 17.08, 19.05
+     - 19.27, 20.37
    * - Lane, early and late (ps)
      - model
-     - 13.59, 20.75 / 13.15, 17.14
-     - 6.68, 10.51 / 5.08, 10.33
-     - 9.54, 12.12 / 8.10, 12.78
-     - 27.37, 11.63 / 21.59, 12.19
+     - 23.59, 10.91
+     - 5.93, 14.65
+     - 8.09, 17.08
+     - 18.73, 19.27
    * - Clock path drift per 10 mV of the RX die's supply (ps)
      - schematic
-     - -3.230 / -3.389
-     - -2.924 / -3.209
-     - -3.278 / -3.716
-     - -1.238 / -1.218
+     - -1.671
+     - -3.764
+     - -4.122
+     - -1.177
    * - vdd_rx rise and fall after training (mV)
      - model, schematic
-     - 42.1, 64.2 / 38.8, 50.6
-     - 22.8, 36.0 / 15.8, 32.2
-     - 29.1, 37.0 / 21.8, 34.4
-     - 221.1, 93.9 / 177.4, 100.1
+     - 141.2, 65.3
+     - 15.8, 38.9
+     - 19.6, 41.4
+     - 159.1, 163.6
+
+On the former cells (CI run of commit 5616642 and ``make wire2x`` at commit
+116e29e) the lane tolerated 6.68 ps early at ss, 5.08 ps with doubled loads, and
+a rise of vdd_rx of 22.8 mV at ss, 15.8 mV with doubled loads. With the data
+held back the trained codes rose at ss and ss_cold, where training now places
+the sampling instants nearer the early edge of the eye, so the tolerated rise
+fell at ss to 15.8 mV at nominal loads. At tt the drift per 10 mV halved and
+the tolerated rise grew from 42.1 to 141.2 mV.
 
 The trained lane does not tolerate these:
 
 - The whole supply range at the slow corners. A lane trained at ss at 0.665 V
-  tolerates a rise of 22.8 mV and one trained at ss_cold 29.1 mV,
-  less than the 70 mV up to 0.735 V, and with doubled loads at ss only
-  15.8 mV. At tt, trained at 0.7 V, a step of 35 mV either way is
-  tolerated, and at ff, trained at 0.735 V, a fall of 70 mV.
+  tolerates a rise of 15.8 mV and one trained at ss_cold 19.6 mV, less than
+  the 70 mV up to 0.735 V. At tt, trained at 0.7 V, a step of 35 mV either way
+  is tolerated, and at ff, trained at 0.735 V, a fall of 70 mV.
 - A change of temperature across the range. On the cells before the spine was
   added (link model on the block runs of ``new_lane_ss`` and
   ``new_lane_ss_cold``, commit 5c3e3d5, not rerun on the present cells),
   warming from ss_cold to ss moved the instants 25 ps late and cooling from ss
   to ss_cold 22 ps early, where the present lane tolerates at most
-  12.12 ps late at ss_cold and 6.68 ps early at ss. The lane must be
+  17.08 ps late at ss_cold and 5.93 ps early at ss. The lane must be
   retrained after a temperature change.
 - Supply and temperature drift together. Their shifts add, and the figures above
   each assume the other stays as it was at training.
@@ -431,13 +550,13 @@ Other rows
    * - Trim: monotonic, largest step, range
      - monotonic at every corner; 1.457 ps at ss and 1.221 ps at ss_cold (at
        most 3); 62.67 ps at ff (at least 38)
-     - schematic, trim bench of the clean-clone CI run of commit 5616642
+     - schematic, trim bench of the clean-clone CI run of commit 78810fe
    * - Slicer offset after reference training, 32 seeds a corner
-     - 11.3 mV at tt, 12.3 at ss, 11.9 at ss_cold, 10.3 at ff (at most 15)
+     - 10.2 mV at tt, 13.7 at ss, 14.2 at ss_cold, 8.9 at ff (at most 15)
      - schematic offsets and taps, logic on model, offset bench of the same run
    * - Slicer clock spacing with mismatch, 32 seeds a corner
-     - worst +1.24 ps at tt, -1.42 at ss, +1.41 at ss_cold, -1.74 at ff from
-       one UI (at most 2 either way); shared part at most 0.49 ps
+     - worst +1.50 ps at tt, +1.75 at ss, +1.66 at ss_cold, -1.38 at ff from
+       one UI (at most 2 either way); shared part at most 0.41 ps
      - schematic, offset bench of the same run
    * - Channel loss at 8 GHz
      - 2.500 dB (2.45 to 2.55)

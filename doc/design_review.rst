@@ -533,7 +533,7 @@ clock path, and a trial of the stock flow on the logic.
        that the model finds worst.
      - Lane at every corner printing the decisions behind each eye and the runs
        covered; ``make lane-long``.
-     - partly (every lane prints the decisions behind each eye and the runs covered, with the aggressors at the model's worst phase; ``make lane-long`` is recorded in the datasheet, and over its 1024 bits slicer A's eye at ss is 0.507 UI wide, 0.494 UI with doubled wire loads, below the 0.55 UI row; listed as open)
+     - V3STATE
    * - V4
      - The RX clock path is untracked. Warming from ss_cold to ss moves the
        sampling instant about 25 ps late, where a lane trained at ss_cold

@@ -228,3 +228,8 @@ The step of a trim is a load over the drive of its chain, so every load grows
 with the chain, and a chain widened for mismatch costs energy in proportion. A
 per-bit corrector of the spacing, trained in its own step, would let the chains
 stay narrow. It was not built in this attempt.
+
+The stretch figure was met again without narrowing the chains. The TX data
+now passes four small inverters after the mux, so training reaches a lower trim
+code at tt, and the clean-clone CI run of commit 78810fe gave 0.247 pJ per bit
+at tt (failure note on the energy per bit after the spacing fix).

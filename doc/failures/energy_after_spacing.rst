@@ -130,7 +130,7 @@ within one UI of the phase edge that opened its window. At ss that takes up to
 next window.
 
 The blocks bench trained the logic on the model of each corner with these cells
-(runs ``e1_blocks_CORNER`` at commit 6f0e840, model on schematic block runs).
+(runs ``e1_blocks_CORNER`` at commit a4b3ba3, model on schematic block runs).
 The codes moved at every corner, and training locked at every corner. The
 before figures are those of the clean-clone CI runs of commits 5616642 and
 6e55d34, which agree.
@@ -193,7 +193,7 @@ tolerates a rise of vdd_rx after training of 8.7 mV at ss, against 22.8 mV
 before. No row holds this figure. At tt the drift per 10 mV halved.
 
 The offset and trim benches hold neither the TX nor the data, so their
-circuits did not change, and their runs at commit 6f0e840 (``e1_off_CORNER``,
+circuits did not change, and their runs at commit a4b3ba3 (``e1_off_CORNER``,
 ``e1_trim_CORNER``, schematic) repeat the CI figures to the last digit. The
 offset bench trains the references on the stored corner data, which still come
 from the former TX top, so we also ran its script by hand with ``--cases`` on
@@ -249,7 +249,7 @@ likely cause, since the reference sweep finds the clean run at that instant.
 It was not traced further.
 
 The lane bench ran at every corner with these cells (runs ``e1_lane_CORNER`` at
-commit 6f0e840, schematic, each on its own block runs and training). Energy is
+commit a4b3ba3, schematic, each on its own block runs and training). Energy is
 in pJ per bit, with the clock domains at one sixteenth.
 
 .. list-table:: Lane bench, before and with the delayed data
@@ -303,24 +303,68 @@ corner.
 Fix
 ---
 
-We keep the delayed data (commit 6f0e840). The stretch figure is met at tt and
+We keep the delayed data (commit a4b3ba3). The stretch figure is met at tt and
 every row holds at every corner in the runs above. The price is margin at the
-slow corners, where the codes rose: in the model the slice now tolerates a rise
-of vdd_rx of 8.7 mV after training at ss, and on the attempt's own corner data
-the slicer offset at ss lies 0.17 mV inside its row.
+slow corners, where the codes rose.
 
-No second attempt was made. The next lever is the keepers. With 6-fin keeper
-pairs the hand-built deck gave 129.4 fJ per bit for ``delay_trim`` at code 18,
-against 148.9 fJ, and a trim 8.7 ps shorter (run ``build/energy/keep6_c18``).
-They hold the chains together with half the strength that the third spacing
-attempt relied on, so they would need the offset bench at every corner.
+The eye width fix that followed (failure note on the eye width at ss over two
+PRBS9 periods) widened the driver's follower and pull-down to 400 fins and the
+predriver's last up PMOS to 40 fins on top of the delayed data. With those
+cells the stored corner data were made again (``make cases`` at commit
+d922325, schematic block runs, codes trained by the logic on the model), and
+the offset bench ran on them at every corner (runs ``off_CORNER`` at that
+commit, schematic, 32 seeds).
 
-Not run with these cells:
+.. list-table:: With the delayed data and the 400-fin driver
+   :header-rows: 1
 
-- ``make cases``, so the stored corner data still come from the former TX top.
-  The logic bench and the offset bench's reference training use them until they
-  are made again.
-- ``make wire2x``, ``make lane-long`` and ``make crossed``. The eye width at ss
-  over two PRBS9 periods stays open and was not rerun.
-- ``make txchain``, whose figures end at the mux output and so leave out the
-  four inverters.
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - trained trim code
+     - 18
+     - 47
+     - 64
+     - 29
+   * - drift tolerated early and late, ps
+     - 23.59, 10.91
+     - 5.93, 14.65
+     - 8.09, 17.08
+     - 18.73, 19.27
+   * - vdd_rx rise and fall tolerated, mV
+     - 141.2, 65.3
+     - 15.8, 38.9
+     - 19.6, 41.4
+     - 159.1, 163.6
+   * - worst slicer offset after reference training, mV
+     - 10.24
+     - 13.70
+     - 14.25
+     - 8.90
+   * - slicer clock spacing, worst off one UI, ps
+     - +1.50
+     - +1.75
+     - +1.66
+     - -1.38
+
+Every row still holds, but the slicer offset at ss_cold lies 0.75 mV inside
+its 15 mV row where it had 3.1 mV before, and at ss the model tolerates a rise
+of vdd_rx of 15.8 mV after training against 22.8 mV before. At ss and ss_cold
+training places the sampling instant nearer the early edge of the eye (5.9 and
+8.1 ps of early drift tolerated against 14.7 and 17.1 ps late). The reference
+sweep finds its clean run at that instant, which likely sets the larger
+offsets. Centring the deskew at the high codes is the next repair, and it
+was not attempted here.
+
+No second energy attempt was made. The next lever is the keepers. With 6-fin
+keeper pairs the hand-built deck gave 129.4 fJ per bit for ``delay_trim`` at
+code 18, against 148.9 fJ, and a trim 8.7 ps shorter (run
+``build/energy/keep6_c18``). They hold the chains together with half the
+strength that the third spacing attempt relied on, so they would need the
+offset bench at every corner.
+
+Not run with these cells: ``make crossed`` and ``make txchain``, whose figures
+end at the mux output and so leave out the four inverters. The lane,
+``make wire2x`` and ``make lane-long`` results with them are in the datasheet.

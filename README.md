@@ -44,10 +44,10 @@ and then runs the whole transistor deck on the trained codes, with the 16:8 and
 
 ## Results
 
-The table gives the figures of the clean-clone CI run of commit 5616642 (`.ci/run`,
+The table gives the figures of the clean-clone CI run of commit 78810fe (`.ci/run`,
 which runs `signoff run` whole on `signoff/stolvo.toml`), on an 8-core machine
-shared with three `make lane-long` runs and one `make wire2x` run at lower
-priority (load average 8.3 to 19.1). Lane figures come from the schematic: the
+shared with four `make lane-long` runs and one `make wire2x` run at lower
+priority (load average up to 31). Lane figures come from the schematic: the
 transistor lane of each corner, on the codes that the logic trained on the link
 model of the same corner, with both neighbours switching at the offset where the
 model's eye is smallest. Each slicer's eye is taken over every bit it decides
@@ -61,59 +61,58 @@ short transient proves no low error rate.
 
 | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|
-| Trained codes (trim, ref A, ref B, slip) | 59, 22, 22, 6 | 25, 24, 23, 6 | 43, 22, 22, 6 | 21, 28, 28, 5 |  |
-| Training time, µs (model and logic) | 6.239 | 6.338 | 6.347 | 6.401 | at most 10 |
-| Eye at 1e-15, UI (model, 2 mV and 0.5 ps rms) | 0.5795 | 0.3205 | 0.3802 | 0.6511 | at least 0.15 at ss and ss_cold |
-| Aggressor phase at the far end, ps (model's worst) | -15.33 | 12.98 | -3.87 | -12.63 |  |
+| Trained codes (trim, ref A, ref B, slip) | 18, 24, 24, 7 | 47, 22, 22, 6 | 64, 21, 21, 6 | 29, 30, 30, 5 |  |
+| Training time, µs (model and logic) | 6.302 | 6.341 | 6.189 | 6.495 | at most 10 |
+| Eye at 1e-15, UI (model, 2 mV and 0.5 ps rms) | 0.5730 | 0.3609 | 0.4343 | 0.6256 | at least 0.15 at ss and ss_cold |
+| Aggressor phase at the far end, ps (model's worst) | -12.63 | -18.55 | -15.67 | -9.12 |  |
 | Bits compared | 144 | 144 | 144 | 144 | at least 128 |
 | Bit errors (TX, RX) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) | 0 |
 | Runs of ones and zeros in the compared bits | 9, 8 | 9, 8 | 9, 8 | 9, 8 |  |
-| Decisions behind the eye, slicer A and B | 92, 91 | 92, 91 | 92, 91 | 92, 92 |  |
-| Eye height, worse slicer, mV | 305.88 | 171.69 | 179.93 | 444.05 | at least 120 at ss and ss_cold |
-| Eye width at the slicer's reference, UI | 0.754 | 0.598 | 0.676 | 0.795 | at least 0.55 at ss and ss_cold |
-| Model against schematic, height and width, % | 0.6, 2.2 | 8.2, 5.3 | 6.4, 5.9 | 0.1, 3.3 | at most 20 |
-| Energy, pJ/bit | 0.3167 | 0.2204 | 0.2272 | 0.3011 | at most 0.5 at tt (0.3 stretch) |
-| Energy of TX, RX, TX clock, RX clock, pJ/bit | 0.0464, 0.2425, 0.0045, 0.0233 | 0.0403, 0.1559, 0.0034, 0.0209 | 0.0389, 0.1662, 0.0033, 0.0187 | 0.0512, 0.2163, 0.0056, 0.0280 |  |
-| Clock path from ck8 to ckp at the trained code, ps | 247.17 | 281.07 | 273.65 | 174.34 |  |
-| Its drift per 10 mV of the RX die's supply, ps | -3.230 | -2.924 | -3.278 | -1.238 |  |
-| Slicer clock spacing at the trained code, ps | 60.62 | 60.36 | 60.39 | 60.81 |  |
-| Slicer clock spacing with mismatch, worst off one UI, ps | 1.23789 | -1.41716 | 1.41395 | -1.74247 | within 2 |
-| Shared part of the spacing, worst, ps | -0.309805 | -0.490656 | 0.395115 | -0.233226 | within about 0.6 (plan) |
+| Decisions behind the eye, slicer A and B | 91, 91 | 92, 91 | 92, 91 | 92, 92 |  |
+| Eye height, worse slicer, mV | 349.17 | 208.58 | 206.73 | 459.69 | at least 120 at ss and ss_cold |
+| Eye width at the slicer's reference, UI | 0.770 | 0.633 | 0.686 | 0.791 | at least 0.55 at ss and ss_cold |
+| Model against schematic, height and width, % | 1.7, 4.0 | 5.5, 1.3 | 4.1, 2.5 | 4.2, 2.5 | at most 20 |
+| Energy, pJ/bit | 0.2470 | 0.2568 | 0.2573 | 0.3241 | at most 0.5 at tt (0.3 stretch) |
+| Energy of TX, RX, TX clock, RX clock, pJ/bit | 0.0496, 0.1693, 0.0050, 0.0231 | 0.0437, 0.1885, 0.0038, 0.0207 | 0.0419, 0.1931, 0.0037, 0.0186 | 0.0550, 0.2350, 0.0063, 0.0278 |  |
+| Clock path from ck8 to ckp at the trained code, ps | 210.55 | 306.17 | 294.65 | 179.91 |  |
+| Its drift per 10 mV of the RX die's supply, ps | -1.671 | -3.764 | -4.122 | -1.177 |  |
+| Slicer clock spacing at the trained code, ps | 61.19 | 60.53 | 60.52 | 61.40 |  |
+| Slicer clock spacing with mismatch, worst off one UI, ps | 1.49576 | 1.74559 | 1.66075 | -1.37509 | within 2 |
+| Shared part of the spacing, worst, ps | 0.293523 | 0.413226 | -0.3826 | -0.364685 | within about 0.6 (plan) |
 | Trim: largest step, range, ps | 1.232, 70.900 | 1.457, 90.319 | 1.221, 74.324 | 1.202, 62.669 | step at most 3 at ss and ss_cold, range at least 38 at ff |
-| Worst slicer offset after reference training, 32 seeds, mV | 11.3012 | 12.292 | 11.9254 | 10.2527 | at most 15 |
-| CPU s: lane (block runs, deck), blocks, offset, trim | 1585.8 (556.6, 1010.2), 666.7, 616.513, 258.9 | 1434.0 (584.7, 839.0), 690.5, 573.416, 227.2 | 1483.4 (564.2, 897.9), 664.2, 592.017, 243.1 | 1978.9 (654.6, 1314.9), 794.7, 651.598, 278.0 |  |
-| Lane time points, Newton iterations | 6518, 30658 | 6107, 25227 | 6273, 27649 | 7444, 39991 |  |
+| Worst slicer offset after reference training, 32 seeds, mV | 10.2374 | 13.7012 | 14.2451 | 8.89636 | at most 15 |
+| CPU s: lane (block runs, deck), blocks, offset, trim | 1450.6 (483.7, 961.2), 541.2, 562.774, 276.9 | 1351.6 (539.6, 806.5), 569.9, 509.614, 258.9 | 1496.5 (506.7, 882.5), 556.3, 530.769, 269.4 | 1832.8 (572.9, 1254.1), 667.1, 594.268, 295.2 |  |
+| Lane time points, Newton iterations | 6426, 30518 | 6070, 25406 | 6230, 27925 | 7357, 38659 |  |
 
-The run ended `SIGNOFF OPEN` after 44 minutes and 249 CPU-minutes (14,837 s
-user and 81 s system), with every failure on the pending list: the four rows
-of the logic's flow, which is not built yet. The three planted faults were
-caught. Every other row is met at every corner, and the stretch figure of
-energy is missed (below).
-A second clean-clone CI run, of commit 73a10e1, which changed only documents
-and the reasons in the pending list, printed the same figures and the same
-verdict in 46 minutes and 265 CPU-minutes (15,808 s user and 87 s system) on a
-machine it had to itself (load average up to 12 from its own jobs). Its lanes
-took 1487 to 2087 CPU s, the blocks bench 716 to 885 s, the offset bench 605 to
-685 s and the trim bench 260 to 287 s a corner.
+The run ended `SIGNOFF OPEN` (exit 0) after 44 minutes, with every
+failure on the pending list: the four rows of the logic's flow, which is not
+built yet. The three planted faults were caught. Every other row is met at
+every corner, and so is the stretch figure of energy, 0.247 pJ/bit at tt. Its
+total CPU time was not taken. The benches of the rows took 196 CPU-minutes
+before the fault reruns, the unit tests and the build.
 
-The slicer clocks meet one UI within 2 ps at every corner after the third
-recorded attempt, which made delay_trim three times as wide and grew clock_rx
-and the spine to match (failure note on the high time of the forwarded clock).
-That width costs energy: 0.3167 pJ/bit at tt, where the first attempt's cells
-took 0.1134. The energy row of 0.5 pJ/bit holds, and the stretch figure of
-0.3 pJ/bit, which gates nothing, is missed. The CPU of the blocks, lane,
-offset and trim benches and of the whole run is over the plan's budgets. Those
-stay listed in `signoff/pending` with their figures, as does every part not
-yet built (the flow of the logic, the full width and lane repair).
+Two changes since the CI run of commit 5616642 moved these figures. The TX
+data now passes four small inverters after the mux, which hold it back against
+the forwarded clock, so training reaches code 18 at tt in place of 59 and the
+trim's step loads cost 0.07 pJ/bit less (failure note on the energy per bit
+after the spacing fix). The driver's follower and pull-down are 400 fins in
+place of 320 and the predriver's last up PMOS 40 in place of 28, which restores
+slicer A's eye width at ss over two PRBS9 periods (failure note on the eye
+width at ss over two PRBS9 periods). The price is margin at the slow corners:
+the trained codes rose there, the slicer offset at ss_cold is 14.25 mV against
+the 15 mV row, and the supply rise that the trained lane tolerates at ss fell
+from 22.8 to 15.8 mV (datasheet, Drift after training).
+
+The CPU of the blocks, lane, offset and trim benches and of the whole run is
+over the plan's budgets. Those stay listed in `signoff/pending` with their
+figures, as does every part not yet built (the flow of the logic, the full
+width and lane repair).
 
 `make wire2x` and `make lane-long` are recorded in the datasheet (Margins at
-nominal and doubled wire loads, Long PRBS9 runs). With every wire load doubled
-every binding row is met at every corner, and the stretch figure of energy is
-missed as at the nominal loads. Over the 1024 bits of the long runs slicer A's
-eye at ss is 0.507 UI wide, and 0.494 UI with doubled wire loads, below the
-0.55 UI of the eye width row that the 144-bit lanes meet. The model on the same
-bits shows the miss too. It is listed in `signoff/pending`, and the margin has
-not yet been restored in the circuits.
+nominal and doubled wire loads, Long PRBS9 runs). `make wire2x` was last run on
+the cells of commit 116e29e, before the two changes above, and every binding
+row was met there. It was started on the present cells and stopped before it
+finished, so the doubled loads at every corner are not shown on them. LONGRUNS
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
 (schematic, the first lane at tt, before the spine), `doc/plots/eye_ss_wire2x.png`
