@@ -425,13 +425,14 @@ the references with vdd_rx.
 Long PRBS9 runs
 ---------------
 
-``make lane-long`` runs the lane bench for 1022 bits, two whole PRBS9
-periods, which it compares as 64 whole words, 1024 bits, at ss, at ss_cold and at ss with every wire load doubled, outside
-CI. Each run makes its own block runs and trains its own codes. The runs are
-``build/signoff/lane_long_ss``, ``lane_long_ss_cold`` and
-``lane_long_ss_wire2x`` at commit 116e29e (schematic, with the model on the
-same bits), on an 8-core machine shared with the CI run and ``make wire2x``
-(load average 3 to 21 on 8 cores).
+``make lane-long`` runs the lane bench for 1022 bits, two whole PRBS9 periods,
+which it compares as 64 whole words, 1024 bits, at ss, at ss_cold and at ss with
+every wire load doubled, outside CI. Each run makes its own block runs and
+trains its own codes. The runs are ``build/signoff/ll_ss``, ``ll_ss_cold`` and
+``ll_ss2x`` (the targets ``lane-long-ss``, ``lane-long-ss-cold`` and
+``lane-long-ss-wire2x``) on the cells of commit e9d82cb, schematic with the
+model on the same bits, on an 8-core machine shared with two clean-clone CI
+runs (load average up to 31).
 
 .. list-table:: Two whole PRBS9 periods
    :header-rows: 1
@@ -443,13 +444,13 @@ same bits), on an 8-core machine shared with the CI run and ``make wire2x``
      - ss, doubled wire loads
    * - Trained trim, ref A, ref B, slip
      - logic on model
-     - 25, 24, 23, 6
-     - 43, 22, 22, 6
-     - 29, 23, 22, 6
+     - 47, 22, 22, 6
+     - 64, 21, 21, 6
+     - 56, 21, 21, 6
    * - Simulated bits, bits compared
      - schematic
      - 1115, 1024
-     - 1114, 1024
+     - 1115, 1024
      - 1115, 1024
    * - Bit errors, TX, RX
      - schematic
@@ -468,75 +469,70 @@ same bits), on an 8-core machine shared with the CI run and ``make wire2x``
      - 532, 531
    * - Eye height A, B (mV)
      - schematic
-     - 158.25, 143.23
-     - 170.36, 157.56
-     - 168.49, 150.10
+     - 199.18, 188.64
+     - 198.03, 187.69
+     - 183.53, 168.90
    * - Eye width A, B (UI)
      - schematic
-     - 0.507, 0.580
-     - 0.599, 0.636
-     - 0.494, 0.562
+     - 0.630, 0.674
+     - 0.668, 0.719
+     - 0.607, 0.674
    * - Margin to ones A, B (mV)
      - schematic
-     - 68.87, 68.43
-     - 80.41, 73.21
-     - 77.75, 77.28
+     - 107.45, 101.96
+     - 103.44, 97.74
+     - 108.18, 98.49
    * - Margin to zeros A, B (mV)
      - schematic
-     - 89.38, 74.80
-     - 89.96, 84.35
-     - 90.74, 72.82
+     - 91.73, 86.67
+     - 94.59, 89.95
+     - 75.35, 70.41
    * - Model eye height A, B on the same bits (mV)
      - model
-     - 144.64, 130.18
-     - 156.39, 142.73
-     - 146.38, 129.19
+     - 174.73, 164.13
+     - 179.00, 167.37
+     - 163.67, 146.13
    * - Model eye width A, B on the same bits (UI)
      - model
-     - 0.548, 0.582
-     - 0.624, 0.620
-     - 0.518, 0.564
+     - 0.609, 0.625
+     - 0.645, 0.667
+     - 0.642, 0.651
    * - Model against schematic, height and width (%)
      - model, schematic
-     - 9.1, 8.0
-     - 9.4, 4.3
-     - 13.9, 4.8
+     - 13.0, 3.4
+     - 10.8, 3.4
+     - 13.5, 5.8
    * - Energy (pJ/bit)
      - schematic
-     - 0.2236
-     - 0.2304
-     - 0.2426
+     - 0.2606
+     - 0.2610
+     - 0.2893
    * - Time points, Newton iterations
      - 
-     - 29079, 120697
-     - 29823, 132294
-     - 29052, 120082
+     - 28778, 120379
+     - 29623, 133992
+     - 28973, 119838
    * - CPU s: block runs, deck, whole run
      - 
-     - 575.0, 4121.5, 4704.7
-     - 539.8, 4509.2, 5068.1
-     - 563.9, 4105.6, 4676.4
+     - 577.9, 4071.6, 4655.2
+     - 557.8, 4717.1, 5416.3
+     - 574.3, 4086.4, 4668.1
 
 Every run compared 1024 bits with no error, at the pad or after the
-deserialiser, and held PRBS9's run of nine ones and its run of eight zeros. Over
-531 and 532 decisions a slicer the eyes are lower and narrower than over the 91
-and 92 of the 144-bit lanes, because the long runs hold PRBS9's worst
-patterns. At ss slicer A's eye is 0.507 UI wide, and 0.494 UI with doubled wire
-loads, below the 0.55 UI of the eye width row, which the 144-bit lanes of the
-same corners meet (0.598 and 0.576 UI). The model on the same bits gives 0.548
-and 0.518 UI for slicer A, so it shows the miss as well. At ss_cold the
-narrowest eye is 0.599 UI. Every eye is at least 143.2 mV high, against the
-120 mV row, and the model agrees within 13.9 % on height and 8.0 % on width.
+deserialiser, and held PRBS9's run of nine ones and its run of eight zeros. The
+narrowest eye is slicer A's at ss with doubled wire loads, 0.607 UI, against the
+0.55 UI of the eye width row, and the lowest is slicer B's there, 168.9 mV,
+against 120 mV. The model agrees within 13.5 % on height and 5.8 % on width.
 
-The miss at ss is listed in ``signoff/pending`` (``lane_long_eye_width``)
-with these figures. Slicer A at ss is the thinnest eye, as the design review
-expected, and the levers are the driver's pull-up, the predriver's rising edge
-and the slicer's aperture. No attempt to restore the margin in the circuits has
-been run yet.
+On the former cells (commit 116e29e, 320-fin follower and pull-down and no data
+delay) the same runs gave slicer A 0.507 UI at ss and 0.494 UI with doubled
+wire loads, below the row. The three attempts that restored the width, with
+their runs, are in the failure note on the eye width at ss over two PRBS9
+periods.
 
-Each run took 78 to 85 CPU-minutes, of which the deck took 4106 to 4509 CPU s
-for 1114 or 1115 simulated bits (3.7 to 4.0 CPU s a bit) and 29,052 to 29,823
-time points, and the block runs 540 to 575 s.
+Each run took 78 to 90 CPU-minutes, of which the deck took 4072 to 4717 CPU s
+for 1115 simulated bits (3.7 to 4.2 CPU s a bit) and the block runs 558 to
+578 s.
 
 Other rows
 ----------

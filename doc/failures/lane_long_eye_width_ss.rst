@@ -112,7 +112,13 @@ Attempt 2
 
 Attempt 1 with the data held back at the TX by four inverters (failure note on
 the energy per bit after the spacing fix), which moves the trained codes at
-every corner (commit cfceda8). ATTEMPT2
+every corner (commit cfceda8). Its long run at ss with doubled wire loads
+trained trim code 57 and references 22 and 22, and gave slicer A 0.586 UI and
+slicer B 0.635 UI (eye heights 170.6 and 158.6 mV, 0 errors in 1024 bits; run
+``ll_ss2x`` at that commit, schematic), where attempt 1 gave 0.545 UI. The
+model on the same bits gave 0.632 and 0.623 UI. Its runs at ss and ss_cold were
+stopped when the third attempt was started, so this attempt has the doubled
+loads only.
 
 Attempt 3
 ~~~~~~~~~
@@ -121,4 +127,15 @@ Attempt 2 with the pull-down widened to 400 fins as well (commit e9d82cb).
 Its trial block run at ss with doubled wire loads gives slicer A 0.522 UI in
 the model's worst case at the trained reference. The offset bench gave a worst
 spacing of +1.50, +1.75, +1.66 and -1.38 ps at tt, ss, ss_cold and ff (32
-seeds, shared part at most 0.41 ps, worst offset 12.3 mV). ATTEMPT3
+seeds, shared part at most 0.41 ps), and with the stored corner data made on
+these cells it gave a worst offset of 14.25 mV at ss_cold (failure note on the
+energy per bit after the spacing fix). The long runs at commit e9d82cb (runs
+``ll_ss``, ``ll_ss_cold`` and ``ll_ss2x``, schematic, 1024 bits each) are in the
+datasheet (Long PRBS9 runs). At ss slicer A's eye is 0.630 UI wide and slicer
+B's 0.674 UI, and with doubled wire loads 0.607 and 0.674 UI. At ss_cold they are 0.668 and
+0.719 UI. Every run compared 1024 bits with no error.
+
+We keep the third attempt. The row is met over two PRBS9 periods at ss, at
+ss_cold and at ss with doubled wire loads. The pull-down adds about 0.02 UI to
+slicer A's worst case over every pattern at ss in the trial block runs, which
+is margin beyond the patterns of the long runs.

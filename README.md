@@ -89,7 +89,13 @@ failure on the pending list: the four rows of the logic's flow, which is not
 built yet. The three planted faults were caught. Every other row is met at
 every corner, and so is the stretch figure of energy, 0.247 pJ/bit at tt. Its
 total CPU time was not taken. The benches of the rows took 196 CPU-minutes
-before the fault reruns, the unit tests and the build.
+before the fault reruns, the unit tests and the build. A second clean-clone CI
+run, of commit 660ee76, which changed only documents and the pending list,
+printed the same figures and the same verdict in 51 minutes and 241
+CPU-minutes (14,392 s user and 89 s system), on the same machine shared with
+three `make lane-long` runs (load average 4 to 16). Its lanes took 1355 to
+1855 CPU s, the blocks bench 554 to 692 s, the offset bench 584 to 658 s and
+the trim bench 251 to 280 s a corner.
 
 Two changes since the CI run of commit 5616642 moved these figures. The TX
 data now passes four small inverters after the mux, which hold it back against
@@ -112,7 +118,12 @@ width and lane repair).
 nominal and doubled wire loads, Long PRBS9 runs). `make wire2x` was last run on
 the cells of commit 116e29e, before the two changes above, and every binding
 row was met there. It was started on the present cells and stopped before it
-finished, so the doubled loads at every corner are not shown on them. LONGRUNS
+finished, so the doubled loads at every corner are not shown on them. Over the
+1024 bits of the long runs on the present cells the narrowest eye is slicer A's
+at ss with doubled wire loads, 0.607 UI against the 0.55 UI row, and every run
+compared its bits with no error. On the former cells slicer A's eye at ss had
+been 0.507 UI, and the driver and predriver were widened for it in the third
+recorded attempt.
 
 The plots are `doc/plots/channel_loss.png` (channel model), `doc/plots/eye_tt.png`
 (schematic, the first lane at tt, before the spine), `doc/plots/eye_ss_wire2x.png`
