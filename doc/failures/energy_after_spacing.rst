@@ -312,8 +312,8 @@ PRBS9 periods) widened the driver's follower and pull-down to 400 fins and the
 predriver's last up PMOS to 40 fins on top of the delayed data. With those
 cells the stored corner data were made again (``make cases`` at commit
 d922325, schematic block runs, codes trained by the logic on the model), and
-the offset bench ran on them at every corner (runs ``off_CORNER`` at that
-commit, schematic, 32 seeds).
+the offset bench ran on them at every corner (clean-clone CI run of commit
+78810fe, schematic, 32 seeds).
 
 .. list-table:: With the delayed data and the 400-fin driver
    :header-rows: 1
