@@ -432,7 +432,8 @@ trains its own codes. The runs are ``build/signoff/ll_ss``, ``ll_ss_cold`` and
 ``ll_ss2x`` (the targets ``lane-long-ss``, ``lane-long-ss-cold`` and
 ``lane-long-ss-wire2x``) on the cells of commit e9d82cb, schematic with the
 model on the same bits, on an 8-core machine shared with two clean-clone CI
-runs (load average up to 31).
+runs, ``make cases`` and a ``make wire2x`` run that was stopped (load average up
+to 31).
 
 .. list-table:: Two whole PRBS9 periods
    :header-rows: 1

@@ -9,12 +9,14 @@ the same predriver and driver, so both launch with matched edges.
 Predriver
 ---------
 
-``predriver`` splits the mux output into two tapered inverter chains. The up
+``predriver`` splits the serial stream into two tapered inverter chains. The up
 chain has four stages (2, 5, 12 and 28 fins, with 40 fins in the last PMOS)
 and drives the follower gate, so ``up`` follows ``in``. The down chain has three stages (3, 10 and 36 fins) and
 drives the pull-down gate, so ``dn`` is the complement. Every device is lvt
 with equal NMOS and PMOS fin counts except that last PMOS. The first stages put 5 fins of each type
-on the mux output, whose output stage has 3 fins.
+on the last of the four two-fin inverters that follow the mux in the TX top
+and hold the data back against the forwarded clock (failure note on the energy
+per bit after the spacing fix). The clock lane's predriver has no such delay.
 
 With a 28-fin last PMOS, the 20 to 80 % edges at the driver gates at ss were
 8 ps (``up`` rising), 6 ps (``up`` falling), 9 ps (``dn`` falling) and 13 ps
