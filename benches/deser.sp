@@ -98,6 +98,7 @@ Cwire_rx_d7 rx_d7 0 {2f*cap_scale*wire_scale}
 Xlogic_rx_d7 rx_d7 logic_rx_d7 vdd 0 bench_buffer
 
 .control
+set num_threads=1
 let pattern_bits = vector(80)*0
 let pattern_bits[0] = 1
 let pattern_bits[7] = 1
@@ -140,6 +141,13 @@ let amplitudes = vector(2)
 let amplitudes[0] = 0.002
 let amplitudes[1] = 0.2
 let run = 0
+let port_failures = 0
+let rx_d_first = 1
+let rx_d_last = -1
+let rx_d_setup = 1
+let rx_d_hold = 1
+let c1_lag_min = 1
+let c1_lag_max = -1
 foreach level 2mv 200mv
   let amplitude_now = amplitudes[run]
   let run = run + 1
@@ -382,6 +390,154 @@ foreach level 2mv 200mv
   let setup_b = (capture_early - launch_late)*1e12
   let hold_b = (period + launch_early - capture_late)*1e12
 
+  * EDGES OF C2
+  let c2_rises = vector(20)
+  let c2_falls = vector(20)
+  let rise_count = 0
+  let fall_count = 0
+  let kind = 0
+  foreach edge_kind rise fall
+    let last_crossing = -1
+    meas tran last_crossing when v(c2)=$&half $edge_kind=LAST td=1n
+    if last_crossing < 0
+      let port_failures = port_failures + 1
+    end
+    let n = 1
+    let crossing = 0
+    while crossing < last_crossing - 1e-13
+      let crossing = -1
+      meas tran crossing when v(c2)=$&half $edge_kind=$&n td=1n
+      if crossing < 0
+        let port_failures = port_failures + 1
+        break
+      end
+      if kind = 0
+        let c2_rises[rise_count] = crossing
+        let rise_count = rise_count + 1
+      else
+        let c2_falls[fall_count] = crossing
+        let fall_count = fall_count + 1
+      end
+      let n = n + 1
+    end
+    let kind = kind + 1
+  end
+  if rise_count < 4 | fall_count < 4
+    let port_failures = port_failures + 1
+  end
+
+  * RX_D AGAINST C2
+  * Only changes between the first and the last falling edge of c2 after 1 ns are timed, so each one
+  * has a rising edge before it and a falling edge on either side.
+  let window_start = c2_falls[0]
+  let window_end = c2_falls[fall_count - 1]
+  let bit = 0
+  while bit < 8
+    let changes = 0
+    let last_crossing = -1
+    meas tran last_crossing when v(rx_d$&bit)=$&half cross=LAST td=$&window_start
+    if last_crossing < 0
+      let port_failures = port_failures + 1
+    end
+    let n = 1
+    let crossing = 0
+    while crossing < last_crossing - 1e-13
+      let crossing = -1
+      meas tran crossing when v(rx_d$&bit)=$&half cross=$&n td=$&window_start
+      if crossing < 0
+        let port_failures = port_failures + 1
+        break
+      end
+      if crossing < window_end
+        let launch = -1
+        let k = 0
+        while k < rise_count
+          if c2_rises[k] < crossing
+            let launch = c2_rises[k]
+          end
+          let k = k + 1
+        end
+        let fall_before = -1
+        let fall_after = -1
+        let k = 0
+        while k < fall_count
+          if c2_falls[k] < crossing
+            let fall_before = c2_falls[k]
+          end
+          if c2_falls[k] > crossing & fall_after < 0
+            let fall_after = c2_falls[k]
+          end
+          let k = k + 1
+        end
+        if launch < 0 | fall_before < 0 | fall_after < 0
+          let port_failures = port_failures + 1
+        else
+          let delay = crossing - launch
+          if delay < rx_d_first
+            let rx_d_first = delay
+          end
+          if delay > rx_d_last
+            let rx_d_last = delay
+          end
+          if fall_after - crossing < rx_d_setup
+            let rx_d_setup = fall_after - crossing
+          end
+          if crossing - fall_before < rx_d_hold
+            let rx_d_hold = crossing - fall_before
+          end
+          let changes = changes + 1
+        end
+      end
+      let n = n + 1
+    end
+    if changes < 2
+      let port_failures = port_failures + 1
+    end
+    let bit = bit + 1
+  end
+
+  * C1 AGAINST C2
+  * Each edge of c1 is timed from the nearest rising edge of c2, the one that causes it.
+  foreach edge_kind rise fall
+    let edges = 0
+    let last_crossing = -1
+    meas tran last_crossing when v(c1)=$&half $edge_kind=LAST td=$&window_start
+    if last_crossing < 0
+      let port_failures = port_failures + 1
+    end
+    let n = 1
+    let crossing = 0
+    while crossing < last_crossing - 1e-13
+      let crossing = -1
+      meas tran crossing when v(c1)=$&half $edge_kind=$&n td=$&window_start
+      if crossing < 0
+        let port_failures = port_failures + 1
+        break
+      end
+      let lag = 1
+      let k = 0
+      while k < rise_count
+        if abs(crossing - c2_rises[k]) < abs(lag)
+          let lag = crossing - c2_rises[k]
+        end
+        let k = k + 1
+      end
+      if abs(lag) < 250e-12
+        if lag < c1_lag_min
+          let c1_lag_min = lag
+        end
+        if lag > c1_lag_max
+          let c1_lag_max = lag
+        end
+        let edges = edges + 1
+      end
+      let n = n + 1
+    end
+    if edges < 2
+      let port_failures = port_failures + 1
+    end
+  end
+
   let setup_slack_ps = setup_a
   if setup_b < setup_slack_ps
     let setup_slack_ps = setup_b
@@ -407,6 +563,24 @@ foreach level 2mv 200mv
   echo "setup_slack_ps_$level = $&setup_slack_ps"
   echo "hold_slack_ps_$level = $&hold_slack_ps"
 end
+
+* PORT TIMING OF BOTH RUNS
+if port_failures > 0
+  echo "port_timing_failures = $&port_failures"
+  quit 1
+end
+let rx_d_first_ps = rx_d_first*1e12
+let rx_d_last_ps = rx_d_last*1e12
+let rx_d_setup_ps = rx_d_setup*1e12
+let rx_d_hold_ps = rx_d_hold*1e12
+let rx_ck1_lag_min_ps = c1_lag_min*1e12
+let rx_ck1_lag_max_ps = c1_lag_max*1e12
+echo "rx_d_first_ps = $&rx_d_first_ps"
+echo "rx_d_last_ps = $&rx_d_last_ps"
+echo "rx_d_setup_ps = $&rx_d_setup_ps"
+echo "rx_d_hold_ps = $&rx_d_hold_ps"
+echo "rx_ck1_lag_min_ps = $&rx_ck1_lag_min_ps"
+echo "rx_ck1_lag_max_ps = $&rx_ck1_lag_max_ps"
 .endc
 
 .end

@@ -139,6 +139,7 @@ Cwire_tx_ck2 tx_ck2 0 {2f*cap_scale*wire_scale}
 Cwire_tx_ck1 tx_ck1 0 {2f*cap_scale*wire_scale}
 
 .control
+set num_threads=1
 set xtrtol=7
 let order_all = 1
 let bits_all = 0
@@ -165,7 +166,10 @@ let sweep_high_ck2i = 1
 let sweep_high_ck2q = 1
 let sweep_high_ck1 = 1
 let sweep_short = -1
-save rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 s0 s1 s2 s3 serial vdd_tx vtx#branch vphase#branch
+let ck1_lag_min = 1
+let ck1_lag_max = -1
+let ck1_failures = 0
+save rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 tx_ck1 tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 s0 s1 s2 s3 serial vdd_tx vtx#branch vphase#branch
 
 * The late run takes away the launch delay that the early run measured, so its data moves 250 ps
 * after tx_ck2 rises at every corner.
@@ -178,7 +182,7 @@ foreach pass 1 2
   reset
   let points = 0
   tran 1p 6n 0 1p
-  linearize rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 s0 s1 s2 s3 serial vdd_tx vtx#branch vphase#branch
+  linearize rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 tx_ck1 tx_d0 tx_d1 tx_d2 tx_d3 tx_d4 tx_d5 tx_d6 tx_d7 s0 s1 s2 s3 serial vdd_tx vtx#branch vphase#branch
   let run = run + 1
   let points = length(time)
   if points lt 5000
@@ -201,6 +205,7 @@ foreach pass 1 2
   let sig_ck2i = v(ck2i)
   let sig_ck2q = v(ck2q)
   let sig_tx_ck2 = v(tx_ck2)
+  let sig_tx_ck1 = v(tx_ck1)
   let sig_d0 = v(tx_d0)
   let sig_d1 = v(tx_d1)
   let sig_d2 = v(tx_d2)
@@ -214,7 +219,7 @@ foreach pass 1 2
   let sig_s2 = v(s2)
   let sig_s3 = v(s3)
   let sig_serial = v(serial)
-  foreach net rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 serial
+  foreach net rst ph0 ph90 ph180 ph270 ck2i ck2q tx_ck2 tx_ck1 d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 serial
     let wave = sig_$net
     let found = vector(400)
     let direction = vector(400)
@@ -375,6 +380,48 @@ foreach pass 1 2
   end
   if ck2i_delay lt 0
     echo "no ck2i edge after ph0"
+    let order_ok = 0
+  end
+
+  * TX_CK1 AFTER TX_CK2
+  * Every edge of tx_ck1 from one byte after start is timed from the nearest rising edge of tx_ck2,
+  * which is the edge that causes it. tx_ck1 leaves the divider without the buffer pair of tx_ck2, so
+  * the lag can be negative.
+  let ck1_rises = 0
+  let ck1_falls = 0
+  let k = 0
+  while k lt count_tx_ck1
+    let e = cross_tx_ck1[k]
+    if e gt start + 400p
+      let lag = 1
+      let m = 0
+      while m lt count_tx_ck2
+        if dir_tx_ck2[m] gt 0
+          if abs(e - cross_tx_ck2[m]) lt abs(lag)
+            let lag = e - cross_tx_ck2[m]
+          end
+        end
+        let m = m + 1
+      end
+      if abs(lag) lt 250p
+        if dir_tx_ck1[k] gt 0
+          let ck1_rises = ck1_rises + 1
+        else
+          let ck1_falls = ck1_falls + 1
+        end
+        if lag lt ck1_lag_min
+          let ck1_lag_min = lag
+        end
+        if lag gt ck1_lag_max
+          let ck1_lag_max = lag
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if (ck1_rises lt 2) | (ck1_falls lt 2)
+    echo "tx_ck1 has fewer than two rising and two falling edges near tx_ck2 in run $&run"
+    let ck1_failures = ck1_failures + 1
     let order_ok = 0
   end
 
@@ -1024,7 +1071,7 @@ echo "release_first_phase_short_ps = $&sweep_short"
 echo "order_ok = $&order_all"
 echo "bits_checked = $&bits_all"
 if failed_runs gt 0
-  quit
+  quit 1
 end
 let slack0 = floor(stream_slack[0] / 1p * 10 + 0.5) / 10
 let slack1 = floor(stream_slack[1] / 1p * 10 + 0.5) / 10
@@ -1041,6 +1088,13 @@ echo "stream_slack_ps = $&worst_slack"
 echo "stream_slack_stream = $&worst_stream"
 echo "capture_setup_slack_ps = $&capture_setup"
 echo "capture_hold_slack_ps = $&capture_hold"
+if ck1_failures gt 0
+  quit 1
+end
+let ck1_lag_min = floor(ck1_lag_min / 1p * 10 + 0.5) / 10
+let ck1_lag_max = floor(ck1_lag_max / 1p * 10 + 0.5) / 10
+echo "tx_ck1_lag_min_ps = $&ck1_lag_min"
+echo "tx_ck1_lag_max_ps = $&ck1_lag_max"
 .endc
 
 .end
