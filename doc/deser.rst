@@ -116,62 +116,124 @@ one clock period plus the earliest change less the latest capture edge. Both
 are taken at half swing after 1 ns, and the latch's own setup and hold times
 are not subtracted.
 
+Port timing
+~~~~~~~~~~~
+
+The logic captures ``rx_d`` on the falling edge of ``rx_ck2`` and samples
+``rx_ck1`` as data on ``rx_ck2``, so the bench also times both against ``c2``.
+Every change of every ``rx_d`` bit between the first falling edge of ``c2``
+after 1 ns and the last one is timed from the rising edge of ``c2`` before it
+and from the falling edges of ``c2`` on either side. Every edge of ``c1`` in
+the same span, rising or falling, is timed from the nearest rising edge of
+``c2``, which is the edge that causes it, so a ``c1`` edge ahead of ``c2`` would
+give a negative lag. The deck prints, over both input sizes:
+
+- ``rx_d_first_ps`` and ``rx_d_last_ps``, the earliest and latest change of
+  any ``rx_d`` bit after the rising edge of ``c2``;
+- ``rx_d_setup_ps``, the least time from a change to the next falling edge of
+  ``c2``, and ``rx_d_hold_ps``, the least time from a falling edge of ``c2``
+  to the next change;
+- ``rx_ck1_lag_min_ps`` and ``rx_ck1_lag_max_ps``, the earliest and latest
+  ``c1`` edge after its ``c2`` edge.
+
+All are half-supply crossings at the divider outputs and at the ``rx_d``
+nets, ahead of the logic buffers. Every bit must change at least twice in each
+run and ``c1`` must have two rising and two falling edges. A measure that
+fails ends the run with ``port_timing_failures`` and exit status 1 instead of
+printing the figures.
+
 Results
 -------
 
-All figures come from the schematic, from runs of the ``deser`` testbench
-through the sign-off tool at ss and ff (runs ``locked/ss/deser`` and
-``locked/ff/deser`` of ``make locked-deser-CORNER``). Each run reads 48 bits,
-six words, for each input size.
+All figures come from the schematic, from the runs ``deser_tt``,
+``deser_ss``, ``deser_ss_cold`` and ``deser_ff`` of
+``signoff sim signoff/stolvo.toml deser --corner CORNER --out build/signoff/deser_CORNER``
+on commit e8eabdc. Each run reads 48 bits, six words, for each input size and
+took 4 to 5 minutes on one thread. At every corner and input size
+``order_ok`` is 1 and none of the 68 decisions differs from the sent bits.
 
-.. list-table::
+.. list-table:: Deserialiser slack (ps), A and B
    :header-rows: 1
 
-   * - Figure
-     - ss, ±2 mV
-     - ss, ±200 mV
-     - ff, ±2 mV
-     - ff, ±200 mV
-   * - ``order_ok``
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``bits_checked``
-     - 48
-     - 48
-     - 48
-     - 48
-   * - ``slicer_errors`` of 68 decisions
-     - 0
-     - 0
-     - 0
-     - 0
-   * - setup slack A and B, ps
-     - 47.3 and 46.5
-     - 61.7 and 61.1
-     - 55.7 and 56.7
-     - 62.2 and 63.1
-   * - hold slack A and B, ps
-     - 73.8 and 72.2
-     - 58.0 and 55.9
-     - 66.8 and 64.8
-     - 61.3 and 59.4
-   * - ``setup_slack_ps``
-     - 46.5
-     - 61.1
-     - 55.7
-     - 62.2
-   * - ``hold_slack_ps``
-     - 72.2
-     - 55.9
-     - 64.8
-     - 59.4
+   * - Corner
+     - setup, ±2 mV
+     - hold, ±2 mV
+     - setup, ±200 mV
+     - hold, ±200 mV
+   * - tt
+     - 51.1 and 53.3
+     - 70.7 and 67.1
+     - 59.7 and 61.8
+     - 62.3 and 58.9
+   * - ss
+     - 44.6 and 46.0
+     - 75.9 and 72.6
+     - 58.4 and 60.7
+     - 60.9 and 56.1
+   * - ss_cold
+     - 47.3 and 49.9
+     - 73.1 and 69.1
+     - 58.1 and 60.7
+     - 61.0 and 56.8
+   * - ff
+     - 54.8 and 56.3
+     - 67.9 and 65.3
+     - 61.3 and 62.7
+     - 62.3 and 59.8
 
-The smallest slack is 46.5 ps of setup at ss with ±2 mV, where the slicer
-takes about 15 ps longer to decide than with ±200 mV. The slack moves little
-between the corners because the slicer delay and the divider delay slow down
-together. The deck without the pad on its input gave 44.2 ps as the smallest
-setup slack and 55.5 ps as the smallest hold slack at the same corners.
+The smallest slack is 44.6 ps of setup for A at ss with ±2 mV, where the
+slicer takes about 15 ps longer to decide than with ±200 mV, and the smallest
+hold slack is 56.1 ps for B at ss with ±200 mV. The slack moves little between
+the corners because the slicer delay and the divider delay slow down together.
+Before ``clock_buf`` was rebuilt in slvt, the same deck gave 46.5 ps of setup
+and 55.9 ps of hold as the smallest slacks at ss and ff (runs
+``locked/ss/deser`` and ``locked/ff/deser`` of ``make locked-deser-CORNER``),
+and without the pad on its input 44.2 and 55.5 ps.
 
-We did not run the final deck at tt, and no mismatch was applied.
+.. list-table:: Port timing against ``c2`` (ps)
+   :header-rows: 1
+
+   * - Corner
+     - ``rx_d_first_ps``
+     - ``rx_d_last_ps``
+     - ``rx_d_setup_ps``
+     - ``rx_d_hold_ps``
+     - ``rx_ck1_lag_min_ps``
+     - ``rx_ck1_lag_max_ps``
+   * - tt
+     - 27.1
+     - 36.4
+     - 219.4
+     - 270.5
+     - 22.2
+     - 29.0
+   * - ss
+     - 40.2
+     - 54.1
+     - 203.5
+     - 281.6
+     - 32.6
+     - 40.2
+   * - ss_cold
+     - 37.4
+     - 49.6
+     - 207.5
+     - 279.3
+     - 30.0
+     - 37.7
+   * - ff
+     - 19.3
+     - 26.4
+     - 228.4
+     - 264.0
+     - 16.3
+     - 22.1
+
+Over the four corners ``rx_d`` changes 19.3 to 54.1 ps after ``c2`` rises,
+which is wider at both ends than the 22 to 42 ps in section Port timing of the
+slice logic notes. The change still leaves at least 203.5 ps to the falling
+edge of ``c2`` and 264.0 ps after it. ``c1`` follows the rising edge of ``c2``
+by 16.3 to 40.2 ps, and never leads it.
+
+No mismatch was applied, and the port figures come from the two short
+patterns of this bench only.
