@@ -184,6 +184,12 @@ predriver and driver with the 5 fF pad wire and 120 fF of pad, on their own
 supply ``vdd_drive``. The deck sets ``rshunt`` to 1 Gohm, without which the
 operating point does not converge at ff.
 
+The TX top now places four two-fin inverters of data delay between ``out`` and
+the predriver. The bench leaves them out, so ``out`` is loaded by the
+predriver's input instead of the first delay stage, and the ``d0`` centre and
+the chain energy do not include the delay stages. The divider, ser8to4 and the
+logic clocks carry the same loads as in the top.
+
 The byte comes from a three-bit counter in XSPICE digital logic clocked by
 ``tx_ck2`` through an ``adc_bridge``. Each data bit is a different function of
 the count, so any two bits differ in some byte, and a swapped bit pair or a
@@ -260,9 +266,18 @@ The deck prints, from both runs:
 - ``ck2i_delay_ps`` and ``tx_ck2_delay_ps``, the latest rising edges after the
   rising edge of ``ph0`` that causes them, and the launch of ``tx_d0`` after
   ``ck2i`` and after ``tx_ck2`` in each run.
+- ``tx_ck1_lag_min_ps`` and ``tx_ck1_lag_max_ps``, the earliest and latest
+  edge of ``tx_ck1``, rising or falling, after the rising edge of ``tx_ck2``
+  that causes it. Every ``tx_ck1`` edge from one byte after the first counted
+  edge is timed from the nearest rising edge of ``tx_ck2``. ``tx_ck1`` leaves
+  the divider without the inverter pair of ``tx_ck2``, so an edge ahead of
+  ``tx_ck2`` would give a negative lag. Each main run must have two rising and
+  two falling edges, or the deck ends with exit status 1 instead of printing
+  the figures.
 - ``order_ok``, ``bits_checked``, the chain and phase driver energies and the
   centre of ``d0`` after its ``ph0`` edge.
 
+A main run that does not finish also ends the deck with exit status 1.
 All times are raw times between half-supply crossings and do not subtract the
 setup or hold time of the latches. The stream-slack code of the deck was run on
 synthetic crossings with known answers. It picked the worse stream whether that
@@ -281,6 +296,13 @@ to 500 CPU seconds. The rows with wire_scale 2 come from the same command with
 ``--at wire_scale=2`` on the divider before the retiming, and were not run
 again. Each row covers both main runs, so ``bits_checked`` counts 128 bits
 (eight bytes in each run). Every bit came out in order in all eight rows.
+
+The same command was run again at the four corners on commit e8eabdc, with the
+wider predriver and driver and the ``tx_ck1`` timing (runs ``txchain_tt``,
+``txchain_ss``, ``txchain_ss_cold`` and ``txchain_ff``, about 19 minutes each
+on one thread). They gave every figure of the wire_scale 1 rows and of the
+release sweep again, except the shortfall of the first high pulse at ff, which
+is now 0.5 ps against 0.6 ps before. The tables below carry the new figures.
 
 Runs of the deck before the retiming at tt and ss gave the old wire_scale 1 rows
 exactly. Against them the retiming moved no stream slack by more than 0.3 ps,
@@ -457,6 +479,61 @@ every corner with either wire load, which is 13 to 263 ps after ``ck2i`` rises
 at ff and 34 to 284 ps at ss with doubled wire loads. It holds the 0 to 150 ps
 window that the lane and the logic flow use.
 
+Logic clocks
+~~~~~~~~~~~~
+
+The logic launches ``tx_d`` on the rising edge of ``tx_ck2`` and samples
+``tx_ck1`` as data on ``tx_ck2``. The figures below come from the schematic,
+from the four runs on commit e8eabdc.
+
+.. list-table:: ``tx_ck1`` and ``tx_d`` against ``tx_ck2`` (ps)
+   :header-rows: 1
+
+   * - Corner
+     - ``tx_ck2`` after ``ph0``
+     - ``tx_ck1_lag_min_ps``
+     - ``tx_ck1_lag_max_ps``
+     - ``tx_d`` launches after ``tx_ck2``
+     - capture setup at 250 ps
+     - capture hold at the early launch
+   * - tt
+     - 36.7
+     - 29.4
+     - 35.1
+     - 27.8 and 250
+     - 108.9
+     - 166
+   * - ss
+     - 52.3
+     - 46.7
+     - 54
+     - 33.8 and 250
+     - 103.6
+     - 176.6
+   * - ss_cold
+     - 49.1
+     - 42.6
+     - 50.4
+     - 31.8 and 250
+     - 102.7
+     - 175.9
+   * - ff
+     - 27.4
+     - 19.9
+     - 24.2
+     - 23.5 and 250
+     - 112.5
+     - 159.2
+
+Every edge of ``tx_ck1`` follows the rising edge of ``tx_ck2`` that causes it,
+by 19.9 ps at ff to 54 ps at ss. That is well above the delay of one divider
+stage (``ck2i`` after ``ph0``, 14.3 to 26 ps), because ``tx_ck1`` comes from
+the rvt word stage clocked by ``ck2i``, about 47 to 53 ps after ``ck2i`` at tt,
+while ``tx_ck2`` is only the kit inverter pair after ``ck2i``. Both main runs pass at every corner, so the
+window of ``tx_d`` is still 0 to 250 ps after ``tx_ck2`` rises on the present
+cells, with at least 102.7 ps of capture setup at the late launch and
+159.2 ps of capture hold at the early one.
+
 .. list-table:: Delay and energy
    :header-rows: 1
 
@@ -567,7 +644,7 @@ releases started the divider the same way and ``release_phases_different`` was
      - 101.1
      - 0.1
      - 250.5 / 251.3 / 495.8
-     - 0.6
+     - 0.5
 
 In the runs at ss (``build/signoff/txchain_ss``) and ff
 (``build/signoff/txchain_ff``) the releases fell as follows, timed at the
@@ -638,7 +715,7 @@ after it and every release while it was low on the second, each time on the
 rising edge after the falling edge that took the release, with the internal
 reset rising 82 ps (ss) and 101 ps (ff) or more before that edge. Every first
 ``ck2i`` edge came within 0.1 ps of the steady delay, and every first high pulse
-was within 0.6 ps of the second one, so no first phase was shortened.
+was within 0.5 ps of the second one, so no first phase was shortened.
 
 Not run
 -------
