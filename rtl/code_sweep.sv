@@ -41,10 +41,13 @@ module code_sweep #(
   logic [WIDTH-1:0] run_start;     // code where the present run began
   logic [WIDTH:0]   length;        // length of the present run
   logic [WIDTH-1:0] best_start;    // first code of the best run in sweep order
+  logic [WIDTH-1:0] run_last;      // highest code of the run
+  logic [WIDTH-1:0] half_length;   // half the run, rounded down
   logic [WIDTH-1:0] middle;
-  logic [WIDTH-1:0] run_last;
-  logic [WIDTH:0]   span;          // eye height in codes
-  logic [WIDTH-1:0] half_span;
+  logic [WIDTH-1:0] half_peer;     // half the peer's run, rounded down
+  logic             cut_low;       // centre from the top of a run cut at code 0
+  logic             cut_high;      // centre from the bottom of a run cut at LAST
+  logic [WIDTH-1:0] centre;
 
   assign done = (state == FINISHED);
   assign measured_all = (state == PAIR) || (state == RESULT) || (state == RETURN)
@@ -67,6 +70,9 @@ module code_sweep #(
       run_start    <= '0;
       length       <= '0;
       best_start   <= '0;
+      run_last     <= '0;
+      half_length  <= '0;
+      middle       <= '0;
       if (rst) begin
         failed     <= 1'b0;
         margin_ok  <= 1'b0;
@@ -130,23 +136,28 @@ module code_sweep #(
 
         // A run is kept by its observed length even where it touches an end.
         CHOOSE: begin
-          run_first <= downward ? best_start - WIDTH'(run_length - 1'b1) : best_start;
-          state     <= PAIR;
+          run_first   <= downward ? best_start - WIDTH'(run_length - 1'b1) : best_start;
+          run_last    <= downward ? best_start : best_start + WIDTH'(run_length - 1'b1);
+          half_length <= WIDTH'((run_length - 1'b1) >> 1);
+          state       <= PAIR;
         end
 
-        // The peer's sweep may still be counting its last codes.
-        PAIR:
+        // The peer's sweep may still be counting its last codes. The middle
+        // is registered here and the flags in RESULT, because the whole
+        // choice does not fit one rx_ck1 cycle.
+        PAIR: begin
+          middle <= centre;
           if (!CENTRE_CUT || peer_measured)
             state <= RESULT;
+        end
 
         RESULT: begin
           if (run_length != '0)
             target <= middle;
           failed    <= (run_length == '0);
           margin_ok <= (run_length != '0) && (middle - run_first >= margin)
-                       && (run_first + WIDTH'(run_length - 1'b1) - middle >= margin);
-          at_end    <= (run_length != '0) && (run_first == '0
-                       || run_first + WIDTH'(run_length - 1'b1) == LAST_CODE);
+                       && (run_last - middle >= margin);
+          at_end    <= (run_length != '0) && (run_first == '0 || run_last == LAST_CODE);
           state     <= RETURN;
         end
 
@@ -162,16 +173,18 @@ module code_sweep #(
   // A run cut by one end of the ladder is centred half the eye height from its inner
   // edge. Both slicers see the same eye, so the longer of the two runs gives that
   // height; with both runs cut it is a lower bound.
-  assign run_last  = run_first + WIDTH'(run_length - 1'b1);
-  assign span      = (CENTRE_CUT && peer_length > run_length) ? peer_length : run_length;
-  assign half_span = WIDTH'((span - 1'b1) >> 1);
+  assign half_peer = WIDTH'((peer_length - 1'b1) >> 1);
+  assign cut_low   = CENTRE_CUT && peer_length > run_length && run_first == '0
+                     && run_last != LAST_CODE;
+  assign cut_high  = CENTRE_CUT && peer_length > run_length && run_last == LAST_CODE
+                     && run_first != '0;
 
   always_comb
-    if (CENTRE_CUT && span > run_length && run_first == '0 && run_last != LAST_CODE)
-      middle = (run_last > half_span) ? run_last - half_span : '0;
-    else if (CENTRE_CUT && span > run_length && run_last == LAST_CODE && run_first != '0)
-      middle = (LAST_CODE - run_first > half_span) ? run_first + half_span : LAST_CODE;
+    if (cut_low)
+      centre = (run_last > half_peer) ? run_last - half_peer : '0;
+    else if (cut_high)
+      centre = (LAST_CODE - run_first > half_peer) ? run_first + half_peer : LAST_CODE;
     else
-      middle = run_first + WIDTH'((run_length - 1'b1) >> 1);
+      centre = run_first + half_length;
 
 endmodule
