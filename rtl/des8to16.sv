@@ -27,18 +27,35 @@ module des8to16 (
   logic [31:0] history;
   logic        phase;
 
+  // SLIP
+  // The slip comes from rx_ck1 logic. It is taken into a ck2 flop first and
+  // decoded to one-hot on the next edge, so that the rx_ck1 tree delay only
+  // meets a flop-to-flop path and each select bit drives only 16 gates.
+  // Word bit i is history bit slip + i.
+  logic [3:0]  slip_used;
+  logic [15:0] slip_select;
+  logic [15:0] slipped;
+
+  always_comb
+    for (int i = 0; i < 16; i++)
+      slipped[i] = |(slip_select & history[i +: 16]);
+
   always_ff @(posedge ck2)
     if (rst) begin
-      history    <= '0;
-      phase      <= 1'b0;
-      word       <= '0;
-      word_valid <= 1'b0;
+      history     <= '0;
+      phase       <= 1'b0;
+      slip_used   <= '0;
+      slip_select <= 16'd1;
+      word        <= '0;
+      word_valid  <= 1'b0;
     end else begin
-      history    <= {byte_captured, history[31:8]};
-      phase      <= ~phase;
-      word_valid <= phase;
+      history     <= {byte_captured, history[31:8]};
+      phase       <= ~phase;
+      slip_used   <= slip;
+      slip_select <= 16'd1 << slip_used;
+      word_valid  <= phase;
       if (phase)
-        word <= history[5'(slip) +: 16];
+        word <= slipped;
     end
 
 endmodule

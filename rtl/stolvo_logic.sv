@@ -54,9 +54,10 @@ module stolvo_logic #(
   logic [15:0] des_word;
   logic [15:0] held_word;
   logic [2:0]  fill_words;
+  logic [3:0]  slip_selected;
 
   des8to16 deserializer (
-    .ck2(rx_ck2), .rst(rx_rst), .slip(slip), .byte_in(rx_d),
+    .ck2(rx_ck2), .rst(rx_rst), .slip(slip_selected), .byte_in(rx_d),
     .word(des_word), .word_valid()
   );
 
@@ -79,13 +80,25 @@ module stolvo_logic #(
 
   // SLICER BITS
   // Even bits of rx_d come from slicer A. An odd slip moves them to the odd
-  // bits of the word.
+  // bits of the word. Each slicer's bits are registered with rx_word, since
+  // the checkers need the whole word period. The choice follows odd_slip, a
+  // copy of slip_selected that leaves that flop to des8to16 alone, and it
+  // changes before the first word at the new slip arrives.
   logic [7:0] bits_a, bits_b;
+  logic       odd_slip;
 
-  for (genvar j = 0; j < 8; j++) begin : slicer_bit
-    assign bits_a[j] = slip[0] ? rx_word[2 * j + 1] : rx_word[2 * j];
-    assign bits_b[j] = slip[0] ? rx_word[2 * j] : rx_word[2 * j + 1];
-  end
+  always_ff @(posedge rx_ck1)
+    if (rx_rst) begin
+      odd_slip <= 1'b0;
+      bits_a   <= '0;
+      bits_b   <= '0;
+    end else begin
+      odd_slip <= slip_selected[0];
+      for (int j = 0; j < 8; j++) begin
+        bits_a[j] <= odd_slip ? held_word[2 * j + 1] : held_word[2 * j];
+        bits_b[j] <= odd_slip ? held_word[2 * j] : held_word[2 * j + 1];
+      end
+    end
 
   // CHECKERS
   logic       free_run, training_free_run, hold_free_run;
@@ -275,6 +288,16 @@ module stolvo_logic #(
 
   assign slip     = hold ? slip_hold : training_slip;
   assign free_run = hold ? hold_free_run : training_free_run;
+
+  // The slip leaves a flop toward des8to16 and the checkers, because the
+  // rx_ck1 tree is late against rx_ck2 and the hold multiplexer would
+  // otherwise sit on that short path. A slip change reaches rx_word within
+  // four words, inside the discard.
+  always_ff @(posedge rx_ck1)
+    if (rx_rst)
+      slip_selected <= '0;
+    else
+      slip_selected <= slip;
 
   // The request crosses to tx_ck1, so it leaves a flop and never a gate.
   always_ff @(posedge rx_ck1)
