@@ -14,10 +14,16 @@ module code_walk #(
   output logic             settled
 );
 
-  logic [WIDTH-1:0] goal;
+  // GOAL
+  // The goal is the target clamped to LAST. Each comparison is made against
+  // both and then chosen, which keeps the clamp out of the path from the
+  // target multiplexers to the loops.
+  logic beyond, below, above;
 
-  assign goal    = (target > WIDTH'(LAST)) ? WIDTH'(LAST) : target;
-  assign settled = (code == goal);
+  assign beyond  = (target > WIDTH'(LAST));
+  assign settled = beyond ? (code == WIDTH'(LAST)) : (code == target);
+  assign below   = beyond ? (code < WIDTH'(LAST)) : (code < target);
+  assign above   = beyond ? (code > WIDTH'(LAST)) : (code > target);
 
   // STEP
   // The thermometer is a shift register, so exactly one output bit changes
@@ -26,10 +32,10 @@ module code_walk #(
     if (rst) begin
       code        <= WIDTH'(RESET_CODE);
       thermometer <= {{(LAST - RESET_CODE){1'b0}}, {RESET_CODE{1'b1}}};
-    end else if (code < goal) begin
+    end else if (below) begin
       code        <= code + 1'b1;
       thermometer <= {thermometer[LAST-2:0], 1'b1};
-    end else if (code > goal) begin
+    end else if (above) begin
       code        <= code - 1'b1;
       thermometer <= {1'b0, thermometer[LAST-1:1]};
     end

@@ -74,12 +74,23 @@ module prbs9_check (
 
   assign mismatch = predicted ^ bits;
 
-  function automatic logic [3:0] ones_of(input logic [WIDTH-1:0] value);
-    logic [3:0] count;
-    count = '0;
-    for (int i = 0; i < WIDTH; i++)
-      count = count + 4'(value[i]);
-    return count;
+  // Ones of a byte plus one extra bit, as a tree of full adders. Adders
+  // written with + are mapped as ripple chains, which do not fit one word.
+  function automatic logic [1:0] full_add(input logic a, input logic b, input logic c);
+    return {(a & b) | (a & c) | (b & c), a ^ b ^ c};
+  endfunction
+
+  function automatic logic [3:0] ones_of(input logic [WIDTH-1:0] value, input logic extra);
+    logic [1:0] low, middle, high, units, twos, fours;
+    logic       twos_carry;
+    low        = full_add(value[0], value[1], value[2]);
+    middle     = full_add(value[3], value[4], value[5]);
+    high       = full_add(value[6], value[7], extra);
+    units      = full_add(low[0], middle[0], high[0]);
+    twos       = full_add(low[1], middle[1], high[1]);
+    twos_carry = twos[0] & units[1];
+    fours      = {twos[1] & twos_carry, twos[1] ^ twos_carry};
+    return {fours, twos[0] ^ units[1], units[0]};
   endfunction
 
   always_ff @(posedge clk)
@@ -91,8 +102,8 @@ module prbs9_check (
     end else begin
       state       <= state_next;
       previous    <= bits;
-      word_errors <= ones_of(mismatch) + 4'(constant);
-      word_ones   <= ones_of(bits);
+      word_errors <= ones_of(mismatch, constant);
+      word_ones   <= ones_of(bits, 1'b0);
     end
 
 endmodule

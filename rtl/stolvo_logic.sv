@@ -28,13 +28,6 @@ module stolvo_logic #(
   output logic [3:0]  slip
 );
 
-  // STEP CODES
-  localparam logic [3:0] DENSITY = 4'd1;
-  localparam logic [3:0] DESKEW = 4'd2;
-  localparam logic [3:0] REFERENCE = 4'd3;
-  localparam logic [3:0] DESKEW_AGAIN = 4'd4;
-  localparam logic [3:0] CHECK = 4'd7;
-
   // TX DOMAIN
   logic fixed_request;
   logic divider_request;
@@ -119,6 +112,7 @@ module stolvo_logic #(
   logic        check_start;
   logic        window_start_a, window_start_b, window_done_a, window_done_b;
   logic [4:0]  discard_words, discard;
+  logic        in_density, in_deskew, in_reference, in_check;
   logic [6:0]  count_words;
   logic        clear_errors_a, clear_errors_b;
   logic [15:0] errors_a, errors_b;
@@ -128,8 +122,8 @@ module stolvo_logic #(
 
   assign window_start_a = density_start_a | sweep_start_a | deskew_start | check_start;
   assign window_start_b = density_start_b | sweep_start_b | deskew_start | check_start;
-  assign discard_words  = (step == CHECK) ? 5'd0 : discard;
-  assign count_words    = (step == CHECK) ? 7'd64 : 7'd16;
+  assign discard_words  = in_check ? 5'd0 : discard;
+  assign count_words    = in_check ? 7'd64 : 7'd16;
 
   slicer_window window_a (
     .clk(rx_ck1), .rst(rx_rst), .start(window_start_a), .discard_words(discard_words),
@@ -150,10 +144,8 @@ module stolvo_logic #(
   logic [5:0] ref_a_target, ref_b_target, ref_a_hold, ref_b_hold;
   logic [5:0] density_target_a, density_target_b, sweep_target_a, sweep_target_b;
   logic       trim_settled, ref_a_settled, ref_b_settled;
-  logic       deskewing;
 
-  assign deskewing = (step == DESKEW) || (step == DESKEW_AGAIN);
-
+  // At most one step flag is set, so each target looks only at its own.
   always_comb begin
     trim_target  = trim_code;
     ref_a_target = ref_a;
@@ -162,14 +154,17 @@ module stolvo_logic #(
       trim_target  = trim_hold;
       ref_a_target = ref_a_hold;
       ref_b_target = ref_b_hold;
-    end else if (deskewing)
-      trim_target = deskew_target;
-    else if (step == DENSITY) begin
-      ref_a_target = density_target_a;
-      ref_b_target = density_target_b;
-    end else if (step == REFERENCE) begin
-      ref_a_target = sweep_target_a;
-      ref_b_target = sweep_target_b;
+    end else begin
+      if (in_deskew)
+        trim_target = deskew_target;
+      if (in_density) begin
+        ref_a_target = density_target_a;
+        ref_b_target = density_target_b;
+      end
+      if (in_reference) begin
+        ref_a_target = sweep_target_a;
+        ref_b_target = sweep_target_b;
+      end
     end
   end
 
@@ -194,16 +189,16 @@ module stolvo_logic #(
   logic [5:0] density_lowest_a, density_highest_a, density_lowest_b, density_highest_b;
 
   density_search density_a (
-    .clk(rx_ck1), .rst(rx_rst), .enable(step == DENSITY && !hold),
-    .start(step == DENSITY && step_start), .code(ref_a), .settled(ref_a_settled),
+    .clk(rx_ck1), .rst(rx_rst), .enable(in_density && !hold),
+    .start(in_density && step_start), .code(ref_a), .settled(ref_a_settled),
     .target(density_target_a), .window_start(density_start_a), .window_done(window_done_a),
     .ones(ones_a), .done(density_done_a), .failed(density_failed_a),
     .lowest(density_lowest_a), .highest(density_highest_a)
   );
 
   density_search density_b (
-    .clk(rx_ck1), .rst(rx_rst), .enable(step == DENSITY && !hold),
-    .start(step == DENSITY && step_start), .code(ref_b), .settled(ref_b_settled),
+    .clk(rx_ck1), .rst(rx_rst), .enable(in_density && !hold),
+    .start(in_density && step_start), .code(ref_b), .settled(ref_b_settled),
     .target(density_target_b), .window_start(density_start_b), .window_done(window_done_b),
     .ones(ones_b), .done(density_done_b), .failed(density_failed_b),
     .lowest(density_lowest_b), .highest(density_highest_b)
@@ -217,8 +212,8 @@ module stolvo_logic #(
   logic       sweep_measured_a, sweep_measured_b;
 
   code_sweep #(.WIDTH(6), .LAST(63), .CENTRE_CUT(1'b1)) sweep_a (
-    .clk(rx_ck1), .rst(rx_rst), .enable(step == REFERENCE && !hold),
-    .start(step == REFERENCE && step_start), .code(ref_a), .settled(ref_a_settled),
+    .clk(rx_ck1), .rst(rx_rst), .enable(in_reference && !hold),
+    .start(in_reference && step_start), .code(ref_a), .settled(ref_a_settled),
     .target(sweep_target_a), .window_start(sweep_start_a), .window_done(window_done_a),
     .clean(errors_a == '0), .margin(6'd2), .done(sweep_done_a), .failed(sweep_failed_a),
     .margin_ok(sweep_margin_ok_a), .at_end(), .run_first(ref_a_run_first),
@@ -227,8 +222,8 @@ module stolvo_logic #(
   );
 
   code_sweep #(.WIDTH(6), .LAST(63), .CENTRE_CUT(1'b1)) sweep_b (
-    .clk(rx_ck1), .rst(rx_rst), .enable(step == REFERENCE && !hold),
-    .start(step == REFERENCE && step_start), .code(ref_b), .settled(ref_b_settled),
+    .clk(rx_ck1), .rst(rx_rst), .enable(in_reference && !hold),
+    .start(in_reference && step_start), .code(ref_b), .settled(ref_b_settled),
     .target(sweep_target_b), .window_start(sweep_start_b), .window_done(window_done_b),
     .clean(errors_b == '0), .margin(6'd2), .done(sweep_done_b), .failed(sweep_failed_b),
     .margin_ok(sweep_margin_ok_b), .at_end(), .run_first(ref_b_run_first),
@@ -242,8 +237,8 @@ module stolvo_logic #(
   logic [7:0] trim_run_length;
 
   code_sweep #(.WIDTH(7), .LAST(80)) deskew (
-    .clk(rx_ck1), .rst(rx_rst), .enable(deskewing && !hold),
-    .start(deskewing && step_start), .code(trim_code), .settled(trim_settled),
+    .clk(rx_ck1), .rst(rx_rst), .enable(in_deskew && !hold),
+    .start(in_deskew && step_start), .code(trim_code), .settled(trim_settled),
     .target(deskew_target), .window_start(deskew_start),
     .window_done(window_done_a & window_done_b),
     .clean(errors_a == '0 && errors_b == '0), .margin(margin), .done(deskew_done),
@@ -269,7 +264,8 @@ module stolvo_logic #(
 
   training_sequencer #(.FIXED_WORD(FIXED_WORD)) sequencer (
     .clk(rx_ck1), .rst(rx_rst), .hold(hold), .tx_ready(tx_ready), .discard_words(discard),
-    .step(step), .step_start(step_start),
+    .step(step), .step_start(step_start), .in_density(in_density), .in_deskew(in_deskew),
+    .in_reference(in_reference), .in_check(in_check),
     .density_done(density_done_a & density_done_b),
     .density_failed(density_failed_a | density_failed_b),
     .deskew_done(deskew_done), .deskew_failed(deskew_failed),

@@ -13,6 +13,10 @@ module training_sequencer #(
   // STEP STARTS
   output logic [3:0]  step,
   output logic        step_start,          // first word of a step
+  output logic        in_density,          // decoded copies of step
+  output logic        in_deskew,           // either deskew
+  output logic        in_reference,
+  output logic        in_check,
 
   // LOOP RESULTS
   input  logic        density_done,        // both slicers
@@ -106,15 +110,25 @@ module training_sequencer #(
   // eyes differ least in height where the second deskew puts the trim.
   logic       second_reference;
 
+  // Every change of step goes through here, so the decoded copies never
+  // differ from it. They save the decode on the paths into the loops.
+  task automatic set_step(input logic [3:0] next_step);
+    step         <= next_step;
+    in_density   <= (next_step == DENSITY);
+    in_deskew    <= (next_step == DESKEW) || (next_step == DESKEW_AGAIN);
+    in_reference <= (next_step == REFERENCE);
+    in_check     <= (next_step == CHECK);
+  endtask
+
   task automatic enter(input logic [3:0] next_step);
-    step       <= next_step;
+    set_step(next_step);
     step_start <= 1'b1;
     step_words <= '0;
     locked     <= 1'b0;
   endtask
 
   task automatic fail_with(input logic [3:0] cause);
-    step            <= FAIL;
+    set_step(FAIL);
     failed          <= 1'b1;
     failed_step     <= step;
     failure_cause   <= cause;
@@ -126,6 +140,10 @@ module training_sequencer #(
   always_ff @(posedge clk)
     if (rst) begin
       step             <= START;
+      in_density       <= 1'b0;
+      in_deskew        <= 1'b0;
+      in_reference     <= 1'b0;
+      in_check         <= 1'b0;
       step_start       <= 1'b0;
       locked           <= 1'b0;
       step_words       <= '0;
@@ -257,7 +275,7 @@ module training_sequencer #(
               end
             end else if (check_done) begin
               if (check_clean) begin
-                step   <= LOCK;
+                set_step(LOCK);
                 locked <= 1'b1;
               end else
                 fail_with(CHECK_ERRORS);
