@@ -139,7 +139,7 @@ Ports of the top
    * - ``step``, ``slip``
      - out
      - 4, 4
-     - present training step and the slip in use
+     - present training step and the slip chosen by training or by the SLIP register
 
 The parameter ``FIXED_WORD`` (default ``16'hDA94``) sets the fixed word.
 
@@ -158,12 +158,23 @@ Both ``ck1`` clocks are sampled as data on their ``ck2`` clock, as in
 ``word_transfer`` uses that sample to load the word at the ``rx_ck2`` edge
 where ``rx_ck1`` falls, so the word is stable for half a word period on both
 sides of the ``rx_ck1`` edge that reads it, whatever the phase of
-``des8to16``. That path has half a word period, so ``rx_word`` is registered on
-``rx_ck1`` before any logic uses it. The slip leaves an ``rx_ck1`` flop and is
-read by ``des8to16`` one ``rx_ck2`` period later, which is an ordinary
-same-clock path because ``rx_ck1`` is made from ``rx_ck2``. The logic at
-2 GHz is the byte capture, the history shift, the 16-bit slip multiplexer
-and the word hand-over, each a few gates deep.
+``des8to16``. That path has half a word period, so only ``rx_word`` and the
+slicer bits of the checkers, picked from the same word by a two-way
+multiplexer, are loaded from the hand-over word, and all other logic starts
+from those flops.
+
+The ``rx_ck1`` tree is far longer than the ``rx_ck2`` tree, because it drives
+most of the flops, so a path between the two clocks has much less time than
+its nominal period. The slip therefore crosses from flop to flop. The top
+registers the slip chosen by training or by the SLIP register on ``rx_ck1``,
+and ``des8to16`` takes it into an ``rx_ck2`` flop with no logic in between.
+The logic at 2 GHz is the byte capture, the history shift, the slip decode,
+the 16-bit select and the word hand-over, each a few gates deep.
+
+No ``rx_ck1`` state does more than about two adder delays of work in one
+cycle. Where a result needs more, it is spread over registered states that
+the step already passes through, as in the choice of ``code_sweep`` (see
+Training), so no step takes a word longer.
 
 Three signals cross between the domains, each from a flop into a two-flop
 synchroniser. They are the fixed-word request and the divider-reset request
@@ -218,8 +229,18 @@ edge of ``rx_ck2``. A phase flop, cleared by reset, marks every second cycle,
 and on those cycles ``word`` takes the 16 bits of the history that start
 ``slip`` bits after the oldest. ``word_valid`` is high for the ``ck2`` cycle
 after each update. The sixteen slips cover every alignment of the word to the
-byte stream. An odd slip moves slicer A to the odd bits of the word, so the
-top picks each slicer's bits by the low bit of the slip.
+byte stream.
+
+``des8to16`` registers ``slip`` on ``ck2`` and decodes it to a one-hot select
+on the next edge, which drives an AND-OR select of the history. With the
+``rx_ck1`` register in the top, a slip change reaches ``rx_word`` four words
+after the slip steps, so the discard of the word-boundary step also covers it.
+
+An odd slip moves slicer A to the odd bits of the word, so the top picks each
+slicer's bits by the low bit of the slip. It takes them from the hand-over
+word together with ``rx_word``, chosen by a copy of the slip registered one
+word after the one sent to ``des8to16``, which still changes before the first
+word at the new slip.
 
 PRBS9 checker
 -------------
@@ -257,7 +278,7 @@ counts 16 words (64 in the check). In the loopback bench a change of the
 bytes on ``rx_d`` reaches the ones figure of the checker five to six words
 after the ``rx_ck1`` edge that caused it, depending on the phase of
 ``des8to16``, through the falling-edge capture, the history, the word, the
-hand-over, ``rx_word`` and the checker register. The error figure of a
+hand-over, the slicer bits and the checker register. The error figure of a
 seeded checker needs one word more, because it predicts from the previous
 word. A window therefore counts the figures registered from DISCARD words
 after the change, eight at reset.
@@ -416,6 +437,31 @@ most half the range. Each keeps the longest clean run in sweep order, and a
 run that touches an end of the sweep counts by its observed length. A trim run
 that touches an end is flagged in the STATUS register. The chosen code is the
 lower middle of the run.
+
+``code_sweep`` chooses over three registered states after the last window, so
+that none of them holds more than two adder delays.
+
+.. list-table:: States of ``code_sweep``
+   :header-rows: 1
+
+   * - State
+     - What it does
+   * - IDLE
+     - waits for the start of its step
+   * - WALK
+     - walks to the end code of the sweep nearer the present code
+   * - SWEEP
+     - steps the code every 19 words and follows the clean runs as the windows end
+   * - CHOOSE
+     - registers the first and last codes and half the length of the longest run
+   * - PAIR
+     - registers the middle, waiting in a reference sweep until the other sweep has measured every code
+   * - RESULT
+     - sets the target to the middle, and the failure, margin and end flags
+   * - RETURN
+     - waits until the code reaches the middle
+   * - FINISHED
+     - holds ``done`` until the step ends
 
 The reference sweeps wait for each other before they choose. A slicer whose
 offset puts its threshold inside the eye at code 0 (or code 63) sees a run cut
@@ -607,9 +653,9 @@ Every module passes ``make rtl``, which synthesises each module and the top
 with ``yosys -p "read_slang --top X rtl/*.sv; synth -top X"`` and fails on any
 latch cell or on a ``check -assert`` finding. A module with a deliberate latch
 was run through the same command and failed it. Synthesis of the top gives
-5550 generic cells, 815 of them flip-flops. Every file compiles in Icarus
-Verilog 13 with ``-g2012 -Wall`` without a warning, and slang reports no
-warning.
+6587 generic cells, 921 of them flip-flops (yosys 0.69, RTL of commit
+3442b36). Every file compiles in Icarus Verilog 13 with ``-g2012 -Wall``
+without a warning, and slang reports no warning.
 
 ``tests/test_rtl.py`` runs the Icarus testbenches in ``tests/rtl/``. The
 checker results are compared word by word with a model of the checker in the
