@@ -73,25 +73,22 @@ module stolvo_logic #(
 
   // SLICER BITS
   // Even bits of rx_d come from slicer A. An odd slip moves them to the odd
-  // bits of the word. Each slicer's bits are registered with rx_word, since
-  // the checkers need the whole word period. The choice follows odd_slip, a
-  // copy of slip_selected that leaves that flop to des8to16 alone, and it
-  // changes before the first word at the new slip arrives.
+  // bits of the word. The choice follows odd_slip, a copy of slip_selected
+  // that leaves that flop to des8to16 alone, and it changes before the first
+  // word at the new slip reaches rx_word.
   logic [7:0] bits_a, bits_b;
   logic       odd_slip;
 
   always_ff @(posedge rx_ck1)
-    if (rx_rst) begin
+    if (rx_rst)
       odd_slip <= 1'b0;
-      bits_a   <= '0;
-      bits_b   <= '0;
-    end else begin
+    else
       odd_slip <= slip_selected[0];
-      for (int j = 0; j < 8; j++) begin
-        bits_a[j] <= odd_slip ? held_word[2 * j + 1] : held_word[2 * j];
-        bits_b[j] <= odd_slip ? held_word[2 * j] : held_word[2 * j + 1];
-      end
-    end
+
+  for (genvar j = 0; j < 8; j++) begin : slicer_bit
+    assign bits_a[j] = odd_slip ? rx_word[2 * j + 1] : rx_word[2 * j];
+    assign bits_b[j] = odd_slip ? rx_word[2 * j] : rx_word[2 * j + 1];
+  end
 
   // CHECKERS
   logic       free_run, training_free_run, hold_free_run;
