@@ -158,10 +158,8 @@ Both ``ck1`` clocks are sampled as data on their ``ck2`` clock, as in
 ``word_transfer`` uses that sample to load the word at the ``rx_ck2`` edge
 where ``rx_ck1`` falls, so the word is stable for half a word period on both
 sides of the ``rx_ck1`` edge that reads it, whatever the phase of
-``des8to16``. That path has half a word period, so only ``rx_word`` and the
-slicer bits of the checkers, picked from the same word by a two-way
-multiplexer, are loaded from the hand-over word, and all other logic starts
-from those flops.
+``des8to16``. That path has half a word period, so ``rx_word`` is registered on
+``rx_ck1`` before any logic uses it.
 
 The ``rx_ck1`` tree is far longer than the ``rx_ck2`` tree, because it drives
 most of the flops, so a path between the two clocks has much less time than
@@ -237,10 +235,9 @@ on the next edge, which drives an AND-OR select of the history. With the
 after the slip steps, so the discard of the word-boundary step also covers it.
 
 An odd slip moves slicer A to the odd bits of the word, so the top picks each
-slicer's bits by the low bit of the slip. It takes them from the hand-over
-word together with ``rx_word``, chosen by a copy of the slip registered one
-word after the one sent to ``des8to16``, which still changes before the first
-word at the new slip.
+slicer's bits from ``rx_word`` by the low bit of the slip. It uses a copy of
+the slip registered one word after the one sent to ``des8to16``, which still
+changes before the first word at the new slip.
 
 PRBS9 checker
 -------------
@@ -278,7 +275,7 @@ counts 16 words (64 in the check). In the loopback bench a change of the
 bytes on ``rx_d`` reaches the ones figure of the checker five to six words
 after the ``rx_ck1`` edge that caused it, depending on the phase of
 ``des8to16``, through the falling-edge capture, the history, the word, the
-hand-over, the slicer bits and the checker register. The error figure of a
+hand-over, ``rx_word`` and the checker register. The error figure of a
 seeded checker needs one word more, because it predicts from the previous
 word. A window therefore counts the figures registered from DISCARD words
 after the change, eight at reset.
@@ -653,8 +650,8 @@ Every module passes ``make rtl``, which synthesises each module and the top
 with ``yosys -p "read_slang --top X rtl/*.sv; synth -top X"`` and fails on any
 latch cell or on a ``check -assert`` finding. A module with a deliberate latch
 was run through the same command and failed it. Synthesis of the top gives
-6587 generic cells, 921 of them flip-flops (yosys 0.69, RTL of commit
-3442b36). Every file compiles in Icarus Verilog 13 with ``-g2012 -Wall``
+6546 generic cells, 905 of them flip-flops (yosys 0.69, RTL of commit
+4a08e8e). Every file compiles in Icarus Verilog 13 with ``-g2012 -Wall``
 without a warning, and slang reports no warning.
 
 ``tests/test_rtl.py`` runs the Icarus testbenches in ``tests/rtl/``. The
