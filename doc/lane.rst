@@ -47,19 +47,75 @@ The bench around the slice holds:
   PRBS7 patterns of different seeds through kit inverters,
 - the logic (``prbs9_gen`` at the planned reset state, ``ser16to8`` and
   ``des8to16`` at the trained slip) in one d_cosim instance
-  (``benches/logic/lane_logic.sv``). Every clock and every ``rx_d`` bit reaches it
-  through a kit inverter pair and an adc_bridge, and every ``tx_d`` bit leaves it
-  through a dac_bridge, 1 kohm and a kit inverter pair, with 2 fF of wire on each
-  bridge net. The kit inverter pairs are the clock insertion delay of the logic,
-  so ``tx_d`` launches from the simulated ``tx_ck2`` rising edge and ``rx_d`` is
-  taken on the simulated ``rx_ck2`` falling edge. The bridge settings are those
-  of the failure note "XSPICE bridges into transistor gates".
+  (``benches/logic/lane_logic.sv``), clocked through the routed insertion delays
+  described below. Every ``rx_d`` bit reaches it through a kit inverter pair and
+  an adc_bridge, and every ``tx_d`` bit leaves it through a dac_bridge, 1 kohm and
+  a kit inverter pair, with 2 fF of wire on each bridge net. The clocks go
+  straight from the slice into the adc_bridge, each loaded by a kit inverter,
+  because an inverter pair in front of the bridge would add its own delay to the
+  tree. The bridge settings are those of the failure note "XSPICE bridges into
+  transistor gates".
 
 Every bench source is a behavioural source with tanh edges, as in the block runs,
 because the corners of PWL and PULSE sources are breakpoints that cut the time
 step. The transient uses KLU with a maximum step of 2.5 ps and ``set xtrtol=7``,
 keeps only the vectors that the bench reads, and ends with ``rusage traniter
 accept rejected``, whose lines give the time points and Newton iterations.
+
+Logic clocks
+------------
+
+We clock the logic as the routed logic will be clocked. Inside the d_cosim model
+each of ``tx_ck2``, ``tx_ck1`` and ``rx_ck2`` drives the flops through a
+transport delay equal to the insertion delay of its routed tree, set when the
+logic is built. ``tx_d`` therefore launches one ``tx_ck2`` insertion delay after
+the simulated ``tx_ck2`` rise, and ``des8to16`` takes ``rx_d`` one ``rx_ck2``
+insertion delay after the simulated ``rx_ck2`` fall. The delays come from the
+table ``ROUTED_INSERTION_PS`` in ``stolvo.lane``, keyed by the flow's timing
+corner (ss_cold uses ss), and are rounded to the logic's 1 ps time step. For now
+they are the estimates of the trial route of the logic top in the kit's stock
+flow, which the figures of the routed flow replace.
+
+.. list-table:: Clock insertion delays of the logic, trial route estimates
+   :header-rows: 1
+
+   * - Clock
+     - tt, ps
+     - ss, ps
+     - ff, ps
+   * - ``tx_ck2``
+     - 30
+     - 40
+     - 25
+   * - ``tx_ck1``
+     - 35
+     - 45
+     - 28
+   * - ``rx_ck2``
+     - 55
+     - 75
+     - 45
+   * - ``rx_ck1``
+     - 180
+     - 240
+     - 150
+
+The lane clocks nothing on ``rx_ck1``, whose delay is listed for the flow bench,
+and the flow bench fails a routed delay more than 10 ps from the table
+(``INSERTION_WINDOW_PS``). A delay above 125 ps stops the lane, because the
+datasheet (Port timing) has ``tx_d`` settle within 150 ps of ``tx_ck2`` and the
+read of ``rx_d`` must stay a quarter period clear of its next change.
+
+``ser16to8`` also samples ``ck1`` as data on ``ck2``. In the routed logic that
+sample is a path from the ``tx_ck1`` port, which the flow must hold past the
+``tx_ck2`` tree edge so that it takes the level from before the ``tx_ck2`` edge.
+The model gives the same level by feeding ``ser16to8`` the tree copy of ``ck1``,
+which holds only while the ``ck1`` tree edge trails the ``ck2`` tree edge. The
+lane measures the divider delay from each ``tx_ck2`` rise to the ``tx_ck1`` edge
+after it (``tx_ck1_lag_ps``) and fails when that lag plus the ``tx_ck1``
+insertion delay does not exceed the ``tx_ck2`` insertion delay. When the lag is
+shorter than the ``tx_ck2`` insertion delay, the lane prints how far the routed
+path must be held beyond its hold time.
 
 Timeline
 --------
@@ -71,10 +127,10 @@ last compared word is logged. The clocks start at 0.5 ns.
   first rise. The first ``tx_ck2`` edge after it comes from the block run of the
   TX clock, so nothing in the lane assumes the divider's latency, and the lane
   checks every simulated ``tx_ck2`` edge against it.
-- The TX logic is released half a ``ck2`` period after that first edge, which
-  resets it with ``tx_ck1``. PRBS9 word 0 loads on the ``tx_ck1`` edge of the
-  third ``tx_ck2`` edge and leaves as bytes 3 and 4, so serial bit 24 is the first
-  PRBS9 bit on the line. The lane checks that the first sent word left there.
+- The TX logic is released half a ``ck2`` period after the tree edge of that
+  first edge, which resets it with ``tx_ck1``. PRBS9 word 0 loads on the
+  ``tx_ck1`` edge of the third ``tx_ck2`` edge and leaves as bytes 3 and 4, so
+  serial bit 24 is the first PRBS9 bit on the line. The lane checks that the first sent word left there.
 - The RX divider reset is released midway between a ``ckp`` rise and the next
   ``ckn`` rise, at the first such instant after 1.5 ns whose first sample keeps
   the model's place in the 16-sample word, for the reason given in the failure
@@ -82,17 +138,18 @@ last compared word is logged. The clocks start at 0.5 ns.
   about 1.2 ns at ss (failure note "RX divider released before the forwarded
   clock ran"), and the word phase puts the release between 1.9 and 2.1 ns at
   every corner run.
-- The RX logic is released two samples before the third ``rx_ck2`` rise after
-  the divider release, after two rises in reset. An even count keeps the word
-  phase that training found.
+- The RX logic is released two samples before the tree edge of the third
+  ``rx_ck2`` rise after the divider release, after two rises in reset. An even
+  count keeps the word phase that training found.
 - ``des8to16`` loads a word on every other ``rx_ck2`` rise from the bytes it
   captured four to one rises before, and logs it on the next rise. The first
   compared word is the first whose bytes were all captured out of reset and whose
   bits are all PRBS9, and the words on the next eight loading rises follow it, 144
   bits in all. The plan checks that each of them holds 16 consecutive serial bits
   that start on a sent word.
-- The run stops 100 ps after the sample at which the ``rx_ck2`` rise that logs the
-  last compared word is due, plus one sample.
+- The run stops one ``rx_ck2`` insertion delay and 100 ps after the sample at
+  which the ``rx_ck2`` rise that logs the last compared word is due, plus one
+  sample.
 
 The PRBS9 reset state is the one that puts the run of nine ones and the run of
 eight zeros inside the compared bits (``prbs.reset_state_for_span``), and the
@@ -103,13 +160,21 @@ Checks and figures
 ------------------
 
 - The ``tx_ck2`` edges of the deck must lie within 2 ps of those of the block run,
-  because the model's serial timing rests on them.
+  because the model's serial timing rests on them and ``tx_d`` launches one
+  insertion delay after them (``tx_launch_error_ps``).
+- The edges that the logic's flops saw must lie between 1 ps before and 8 ps
+  after one insertion delay from the simulated edge, on the ``tx_ck2`` rises
+  that launched a byte and the ``rx_ck2`` rises that loaded a word
+  (``logic_delay_tx_ck2_ps`` and ``logic_delay_rx_ck2_ps``, means). The 8 ps
+  cover the adc_bridge, which takes an edge at 45 or 55 % of vdd, and the
+  logic's 1 ps time step. The insertion delays in use are printed as
+  ``insertion_tx_ck2_ps``, ``insertion_tx_ck1_ps`` and ``insertion_rx_ck2_ps``.
 - The RX divider release must fall at least 10 ps from the ``ckp`` edge before it
   and the ``ckn`` edge after it, and the first ``rx_ck2`` rise after it within two
   samples of the one the plan counts from.
-- Every ``rx_d`` byte read after the RX logic release must hold the slicer
-  decisions that the model's framing puts into it (decisions read 45 ps after each
-  slicer clock).
+- Every ``rx_d`` byte read after the RX logic release, one ``rx_ck2`` insertion
+  delay after each ``rx_ck2`` fall, must hold the slicer decisions that the
+  model's framing puts into it (decisions read 45 ps after each slicer clock).
 - The words that ``des8to16`` loads on the planned rises are compared end to end
   with the sent words at the trained slip (``bits_compared``, ``bit_errors``).
   Only whole-word shifts are searched, so a slip or framing that differs from the

@@ -26,6 +26,24 @@ BLOCKS = ("clkdiv_tx", "ser8to4", "mux4to1", "predriver", "driver_nn", "clock_rx
 KIT_CELLS = ("INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R",
              "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R")
 
+# ROUTED CLOCK INSERTION
+# Insertion delays in ps of the logic's clock trees at the flow's timing corners. They are the
+# estimates of the trial route of the logic top in the kit's stock flow (the run behind item V9
+# of the Design review) until the routed flow run gives its own figures. The lane clocks nothing
+# on rx_ck1, which is listed for the flow bench.
+ROUTED_INSERTION_PS = {"ss": {"tx_ck2": 40.0, "tx_ck1": 45.0, "rx_ck2": 75.0, "rx_ck1": 240.0},
+                       "tt": {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": 55.0, "rx_ck1": 180.0},
+                       "ff": {"tx_ck2": 25.0, "tx_ck1": 28.0, "rx_ck2": 45.0, "rx_ck1": 150.0}}
+FLOW_CORNER = {"tt": "tt", "ss": "ss", "ss_cold": "ss", "ff": "ff"}   # lane corner -> flow corner
+INSERTION_WINDOW_PS = 10.0   # the flow bench fails when a routed delay is further than this from the table
+LOGIC_CLOCKS = ("tx_ck2", "tx_ck1", "rx_ck2")
+# A tree longer than a quarter ck2 period is refused, because tx_d must settle within 150 ps of
+# tx_ck2 and the read of rx_d must stay a quarter period clear of its next change.
+MAXIMUM_INSERTION_PS = 125.0
+# The adc_bridge takes a clock edge at 45 or 55 % of vdd and adds 1 ps, and the logic sees it on
+# its next 1 ps step.
+BENCH_CLOCK_DELAY_PS = 8.0
+
 
 @dataclass(frozen=True)
 class Codes:
@@ -44,13 +62,12 @@ class Timeline:
     # TX clock, which waits two periods after it; the lane takes the edges themselves from that run.
     div_release_s: float = 0.6875e-9
     first_ck2_s: float = 1.25e-9
-    launch_s: float = 100e-12
+    launch_s: float = 100e-12   # tx_d launch of the block runs, inside the port window
     # The first ck8 pulses die in clock_rx while its self-bias settles, until about 1.2 ns at ss.
     # The trained word phase then puts the release near 2 ns at every corner.
     rx_release_after_s: float = 1.5e-9
     # Two rises of rx_ck2 in reset; an even count keeps the word phase that training found.
     rx_logic_release_bytes: int = 2
-    capture_delay_s: float = 50e-12
     stop_s: float | None = None
 
 
@@ -85,6 +102,26 @@ class Corner:
                    run_dir=Path(environment["SIGNOFF_DIR"]),
                    header=Path(environment["SIGNOFF_HEADER"]),
                    netlist=Path(environment["SIGNOFF_NETLIST"]))
+
+
+def insertion_delays_ps(corner_name):
+    """Insertion delay of each clock that the lane's logic uses, in whole ps, at a lane corner."""
+    flow_corner = FLOW_CORNER.get(corner_name)
+    if flow_corner is None:
+        raise SystemExit(f"lane: corner {corner_name} has no flow corner for the clock insertion delays")
+    table = ROUTED_INSERTION_PS.get(flow_corner)
+    if not isinstance(table, dict):
+        raise SystemExit(f"lane: no clock insertion delays for flow corner {flow_corner}")
+    delays_ps = {}
+    for clock in LOGIC_CLOCKS:
+        value = table.get(clock)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not 0.0 <= value <= MAXIMUM_INSERTION_PS:
+            raise SystemExit(f"lane: the {clock} insertion delay of flow corner {flow_corner} is {value!r}, "
+                             f"not 0 to {MAXIMUM_INSERTION_PS:.0f} ps")
+        # The logic runs on a 1 ps time step.
+        delays_ps[clock] = int(round(value))
+    return delays_ps
 
 
 # NETLIST
@@ -236,10 +273,12 @@ def logic_lines(vdd, logic):
         lines += release_source(name, name, vdd, release_s)
 
     lines.append("* LOGIC INPUTS")
+    # The clocks reach the bridge straight from the slice, each loaded by a kit inverter, because
+    # the logic model applies the insertion delay of the routed trees itself and a kit inverter
+    # pair would add its own delay to it. The kit inverter pairs on rx_d only drive the bridges.
     for node in ("tx_ck2", "tx_ck1", "rx_ck2"):
-        lines += kit_buffer(f"{node}_logic", node, f"{node}_logic", "vdd_bench")
+        lines.append(f"xload_{node} vss vdd_bench {node} {node}_logic INVx2_ASAP7_75t_R")
         lines.append(f"cw_{node} {node} vss {{2f*cap_scale*wire_scale}}")
-        lines.append(f"cw_{node}_logic {node}_logic vss {{2f*cap_scale*wire_scale}}")
     for bit in range(8):
         lines += kit_buffer(f"rx_d{bit}_logic", f"rx_d{bit}", f"rx_logic{bit}", "vdd_bench")
         lines.append(f"cw_rx_d{bit} rx_d{bit} vss {{2f*cap_scale*wire_scale}}")
@@ -254,7 +293,7 @@ def logic_lines(vdd, logic):
     tx_digital = " ".join(f"d_tx{bit}" for bit in reversed(range(8)))
     word_digital = " ".join(f"d_word{bit}" for bit in reversed(range(16)))
     controls = f"d_tx_rst d_tx_ck1 d_tx_ck2 d_rx_rst d_rx_ck2 {rx_digital}"
-    lines.append(f"alogic_in [tx_rst tx_ck1_logic tx_ck2_logic rx_rst rx_ck2_logic {rx_analog}] "
+    lines.append(f"alogic_in [tx_rst tx_ck1 tx_ck2 rx_rst rx_ck2 {rx_analog}] "
                  f"[{controls}] bridge_in")
     lines.append(f"alogic [{controls}] [{tx_digital} {word_digital}] null lane_logic")
     lines.append(f"alogic_out [{tx_digital}] ["
@@ -502,25 +541,35 @@ class LogicRun:
     rx_release_s: float
 
 
-def build_logic(run_dir, slip, seed):
+def logic_parameters(slip, seed, insertion_ps):
+    parameters = [f"-Plane_logic.SLIP={slip}", f"-Plane_logic.SEED={seed}"]
+    for clock in LOGIC_CLOCKS:
+        parameters.append(f"-Plane_logic.{clock.upper()}_INSERTION={insertion_ps[clock]}")
+    return parameters
+
+
+def build_logic(run_dir, slip, seed, insertion_ps):
     program = run_dir / "lane_logic.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "lane_logic", f"-Plane_logic.SLIP={slip}",
-                    f"-Plane_logic.SEED={seed}", "-o", str(program)]
+    subprocess.run(["iverilog", "-g2012", "-s", "lane_logic", *logic_parameters(slip, seed, insertion_ps),
+                    "-o", str(program)]
                    + [str(ROOT / name) for name in LOGIC_SOURCES], check=True)
     return program
 
 
-def logic_releases(data, codes, framing, timeline):
+def logic_releases(data, codes, framing, timeline, insertion_ps=None):
     """Reset releases of the TX and RX logic, each after the first clock edges it must see in
-    reset and half way between two clock edges it uses."""
-    tx_release_s = pipeline.tx_ck2_rise_s(data, 0) + CK2_PERIOD_S / 2
+    reset and half way between two tree edges it uses."""
+    insertion_ps = insertion_ps or dict.fromkeys(LOGIC_CLOCKS, 0)
+    tx_release_s = (pipeline.tx_ck2_rise_s(data, 0) + insertion_ps["tx_ck2"] * 1e-12
+                    + CK2_PERIOD_S / 2)
     rise_sample = framing.ck2_rise_sample(timeline.rx_logic_release_bytes)
-    rx_release_s = pipeline.sample_time_s(data, codes.trim, rise_sample - 2)
+    rx_release_s = (pipeline.sample_time_s(data, codes.trim, rise_sample - 2)
+                    + insertion_ps["rx_ck2"] * 1e-12)
     return tx_release_s, rx_release_s
 
 
 def read_bytes(run_dir, first_edge_s):
-    """Bytes of the TX logic at each rising edge of tx_ck2 from the first edge after release."""
+    """Bytes of the TX logic at each tree edge of tx_ck2 that launched one, from first_edge_s on."""
     path = run_dir / "tx_bytes.txt"
     if not path.exists():
         raise SystemExit("lane: the TX logic wrote no tx_bytes.txt")
@@ -768,9 +817,10 @@ RELEASE_MARGIN_PS = 10.0
 DECISION_DELAY_S = 45e-12
 
 
-def framing_mismatches(waves, vdd_v, framing, after_s):
+def framing_mismatches(waves, vdd_v, framing, after_s, capture_delay_s):
     """Bytes on rx_d read after after_s that differ from the slicer decisions that the framing
-    puts into them."""
+    puts into them. Each byte is read capture_delay_s after a falling edge of rx_ck2, where the
+    tree edge of des8to16 takes it."""
     time_s = waves["time"]
     released_s = measure.crossing_times(time_s, waves[PROBES["div_rst_rx"]], vdd_v / 2, "fall")[0]
     ckp_s = measure.crossing_times(time_s, waves[PROBES["ckp"]], vdd_v / 2, "rise")
@@ -785,7 +835,7 @@ def framing_mismatches(waves, vdd_v, framing, after_s):
                                             instants_s[1::2] + DECISION_DELAY_S, vdd_v / 2)
     fall_s, values = measure.sample_bytes_after_fall(
         time_s, [waves[PROBES[f"rx_d{bit}"]] for bit in range(8)], waves[PROBES["rx_ck2"]],
-        vdd_v, after_s=Timeline.capture_delay_s)
+        vdd_v, after_s=capture_delay_s)
     values = values[fall_s > released_s]
     fall_s = fall_s[fall_s > released_s]
     checked = mismatched = 0
@@ -807,7 +857,8 @@ def framing_mismatches(waves, vdd_v, framing, after_s):
 # and the words after it. The run stops once the last of them is logged.
 
 MAXIMUM_BITS_BEFORE_COMPARED = 60
-# rx_ck2 rises within a sample of its planned sample; the logic logs a word 100 ps after that.
+# rx_ck2 rises within a sample of its planned sample, and the logic logs a word on the tree edge
+# of that rise, less than 100 ps after the rx_ck2 insertion delay.
 LOG_MARGIN_S = 100e-12
 RISE_TOLERANCE_SAMPLES = 2
 
@@ -839,8 +890,9 @@ class Plan:
         return int(round(self.pad_boundary_s(self.first_compared_bit) / UI_S))
 
 
-def plan_lane(data, codes, timeline, words):
-    """Compared words and stop of a lane run, from the block runs' timing and the trained codes."""
+def plan_lane(data, codes, timeline, words, rx_insertion_s=0.0):
+    """Compared words and stop of a lane run, from the block runs' timing, the trained codes and
+    the insertion delay of rx_ck2."""
     # The RX divider release keeps the model's place in the 16-sample word of the divider, or
     # the trained slip would frame the words a whole number of samples away.
     framing = pipeline.release_between_edges(data, codes.trim, timeline.rx_release_after_s,
@@ -864,7 +916,7 @@ def plan_lane(data, codes, timeline, words):
                          f"off the sent words that start at bit {first_prbs_bit}")
     # the last word is logged on the rise after the one that loads it
     last_log_sample = framing.ck2_rise_sample(rise + 2 * (words - 1) + 1) + 1
-    stop_s = pipeline.sample_time_s(data, codes.trim, last_log_sample) + LOG_MARGIN_S
+    stop_s = pipeline.sample_time_s(data, codes.trim, last_log_sample) + rx_insertion_s + LOG_MARGIN_S
     return Plan(framing=framing, first_prbs_bit=first_prbs_bit, first_word_rise=rise, words=words,
                 first_compared_bit=int(bits[0]), boundary0_s=boundary0_s, stop_s=stop_s)
 
@@ -882,8 +934,8 @@ def print_plan(plan, timeline, logic):
 # RECEIVED WORDS
 
 def words_on_rises(word_times_s, words, rises_s, wanted_rises):
-    """The received word loaded on each wanted rise of rx_ck2. A word is logged a little after the
-    rise that loads it, through the logic's clock buffers, and before the next rise."""
+    """The received word loaded on each wanted rise of rx_ck2. A word is logged on the tree edge
+    of the rise that loads it, before the next rise."""
     word_times_s = np.asarray(word_times_s, dtype=float)
     rises_s = np.asarray(rises_s, dtype=float)
     rise_of_word = np.searchsorted(rises_s, word_times_s, side="right") - 1
@@ -910,7 +962,8 @@ def check_first_rise(rises_s, data, codes, plan):
 
 
 def sent_word_bits(sent_times_s, first_edge_s):
-    """Serial bit of the first bit of each sent word, from the tx_ck2 edge that launched it."""
+    """Serial bit of the first bit of each sent word, from the tx_ck2 edge that launched it and
+    the one that launched byte 0."""
     edges = np.rint((np.asarray(sent_times_s) - first_edge_s) / CK2_PERIOD_S).astype(int)
     return BYTE_BITS * edges
 
@@ -930,6 +983,47 @@ def split_at_pad(time_s, rx_v, boundary0_s, first_bits, sent_bits, received_word
     pad_bits = measure.decode_levels(time_s, rx_v, boundaries_s + phase_s, threshold_v)
     split = measure.split_errors(sent_bits[indices], pad_bits, received_bits(received_words))
     return split, boundary0_s + phase_s
+
+
+# LOGIC CLOCKS
+
+def delays_after_edges_s(edges_s, later_s):
+    """Time from the latest of edges_s before each of later_s to it."""
+    edges_s = np.asarray(edges_s, dtype=float)
+    later_s = np.asarray(later_s, dtype=float)
+    if edges_s.size == 0 or later_s.size == 0:
+        raise measure.NoCrossingError("no edges to measure a delay between")
+    index = np.searchsorted(edges_s, later_s, side="right") - 1
+    if np.any(index < 0):
+        raise measure.MeasurementError("an edge comes before every edge it is measured from")
+    return later_s - edges_s[index]
+
+
+def logic_clock_failure(clock, delays_s, insertion_ps):
+    """Why the edges that the logic's flops saw do not lie one insertion delay after the
+    simulated clock edges, or None when they do. The logic logs whole picoseconds."""
+    low_ps = float(np.min(delays_s)) * 1e12
+    high_ps = float(np.max(delays_s)) * 1e12
+    if low_ps < insertion_ps - 1.0 or high_ps > insertion_ps + BENCH_CLOCK_DELAY_PS:
+        return (f"the logic saw {clock} {low_ps:.1f} to {high_ps:.1f} ps after its simulated edges, "
+                f"off its insertion delay of {insertion_ps} ps")
+    return None
+
+
+def check_ck1_sample(ck1_lag_s, insertion_ps):
+    """Failures of the ck1 sample model in ser16to8, from the delay of each tx_ck1 edge after
+    its tx_ck2 rise at the ports."""
+    lag_ps = float(np.min(ck1_lag_s)) * 1e12
+    print(f"tx_ck1_lag_ps = {lag_ps:.2f}")
+    if lag_ps < insertion_ps["tx_ck2"]:
+        print(f"note: tx_ck1 moves {lag_ps:.1f} ps after tx_ck2 at the ports, within the tx_ck2 "
+              f"insertion delay, so the routed path from the tx_ck1 port to the ck1 sample of "
+              f"ser16to8 must be held {insertion_ps['tx_ck2'] - lag_ps:.1f} ps beyond its hold time")
+    trail_ps = lag_ps + insertion_ps["tx_ck1"] - insertion_ps["tx_ck2"]
+    if trail_ps <= 0:
+        return [f"the tx_ck1 tree edge leads the tx_ck2 tree edge by {-trail_ps:.1f} ps, so "
+                "ser16to8 samples the new ck1 level in the model"]
+    return []
 
 
 # SIMULATION STATISTICS
@@ -982,17 +1076,22 @@ def main(argv=None):
         return 0
 
     # PLAN
+    insertion_ps = insertion_delays_ps(corner.name)
+    print(f"note: logic clocks behind the insertion delays of flow corner {FLOW_CORNER[corner.name]}")
+    for clock in LOGIC_CLOCKS:
+        print(f"insertion_{clock}_ps = {insertion_ps[clock]}")
     words = -(-args.bits // pipeline.WORD_SAMPLES)
-    plan = plan_lane(data, codes, Timeline(), words)
+    plan = plan_lane(data, codes, Timeline(), words, rx_insertion_s=insertion_ps["rx_ck2"] * 1e-12)
     timeline = replace(Timeline(), stop_s=plan.stop_s)
     first_edge_s = pipeline.tx_ck2_rise_s(data, 0)
+    first_launch_s = first_edge_s + insertion_ps["tx_ck2"] * 1e-12
     # The PRBS9 reset state puts the run of nine ones and the run of eight zeros in the
     # compared span.
     seed = prbs.reset_state_for_span(plan.first_compared_bit - plan.first_prbs_bit,
                                      plan.compared_bits)
     print(f"note: PRBS9 reset state 0x{seed:03x}")
-    logic = LogicRun(build_logic(corner.run_dir, codes.slip, seed),
-                     *logic_releases(data, codes, plan.framing, timeline))
+    logic = LogicRun(build_logic(corner.run_dir, codes.slip, seed, insertion_ps),
+                     *logic_releases(data, codes, plan.framing, timeline, insertion_ps))
     print_plan(plan, timeline, logic)
     failures = []
     if plan.bits_before_compared > MAXIMUM_BITS_BEFORE_COMPARED:
@@ -1009,22 +1108,37 @@ def main(argv=None):
         statistics = measure.transient_statistics(deck.with_suffix(".log").read_text(errors="replace"))
     except measure.MeasurementError as error:
         raise SystemExit(f"lane: {error}")
-    edges_s, tx_values = read_bytes(corner.run_dir, first_edge_s)
+    launches_s, tx_values = read_bytes(corner.run_dir, first_launch_s)
 
     waves = measure.read_wrdata(corner.run_dir / "lane_waves.txt", list(PROBES.values()))
     time_s = waves["time"]
 
-    # the launch edges assumed for tx_d must be the simulated ones
-    simulated_s = measure.crossing_times(time_s, waves[PROBES["tx_ck2"]], corner.vdd_v / 2, "rise")
+    # tx_d launches one insertion delay after the tx_ck2 edges of the block run
+    half_v = corner.vdd_v / 2
+    simulated_s = measure.crossing_times(time_s, waves[PROBES["tx_ck2"]], half_v, "rise")
     simulated_s = simulated_s[simulated_s > timeline.div_release_s]
     assumed_s = first_edge_s + CK2_PERIOD_S * np.arange(simulated_s.size)
     launch_error_ps = float(np.max(np.abs(simulated_s - assumed_s))) * 1e12
     print(f"tx_launch_error_ps = {launch_error_ps:.2f}")
     if launch_error_ps > LAUNCH_TOLERANCE_PS:
         failures.append(f"tx_ck2 moved {launch_error_ps:.1f} ps from the edges that launched tx_d")
+    try:
+        launch_delays_s = delays_after_edges_s(simulated_s, launches_s)
+        print(f"logic_delay_tx_ck2_ps = {float(np.mean(launch_delays_s)) * 1e12:.2f}")
+        failure = logic_clock_failure("tx_ck2", launch_delays_s, insertion_ps["tx_ck2"])
+        if failure:
+            failures.append(failure)
+        ck1_edges_s = np.sort(np.concatenate(
+            [measure.crossing_times(time_s, waves[PROBES["tx_ck1"]], half_v, direction)
+             for direction in ("rise", "fall")]))
+        ck1_edges_s = ck1_edges_s[ck1_edges_s > simulated_s[0]]
+        failures += check_ck1_sample(delays_after_edges_s(simulated_s, ck1_edges_s), insertion_ps)
+    except measure.MeasurementError as error:
+        failures.append(f"logic clocks: {error}")
 
     check_release(waves, corner.vdd_v, plan.framing)
-    checked, mismatched = framing_mismatches(waves, corner.vdd_v, plan.framing, logic.rx_release_s)
+    checked, mismatched = framing_mismatches(waves, corner.vdd_v, plan.framing, logic.rx_release_s,
+                                             insertion_ps["rx_ck2"] * 1e-12)
     print(f"note: {mismatched} of {checked} rx_d bytes differ from the slicer decisions that the "
           "framing puts into them")
     if mismatched:
@@ -1034,7 +1148,7 @@ def main(argv=None):
     sent_bits = pipeline.serial_bits(tx_values).astype(np.int8)
     sent_times_s, sent_words = read_words(corner.run_dir / "sent_words.txt", 0.0)
     word_times_s, all_received = read_words(corner.run_dir / "received_words.txt", 0.0)
-    first_sent_bits = sent_word_bits(sent_times_s, first_edge_s)
+    first_sent_bits = sent_word_bits(sent_times_s, first_launch_s)
     if first_sent_bits.size == 0 or first_sent_bits[0] != plan.first_prbs_bit:
         failures.append(f"the first sent word left from serial bit {first_sent_bits[:1].tolist()}, "
                         f"the plan has {plan.first_prbs_bit}")
@@ -1045,6 +1159,11 @@ def main(argv=None):
         rises_s = measure.crossing_times(time_s, waves[PROBES["rx_ck2"]], corner.vdd_v / 2, "rise")
         rises_s = rises_s[rises_s > released_s]
         check_first_rise(rises_s, data, codes, plan)
+        capture_delays_s = delays_after_edges_s(rises_s, word_times_s)
+        print(f"logic_delay_rx_ck2_ps = {float(np.mean(capture_delays_s)) * 1e12:.2f}")
+        failure = logic_clock_failure("rx_ck2", capture_delays_s, insertion_ps["rx_ck2"])
+        if failure:
+            failures.append(failure)
         received_words = words_on_rises(word_times_s, all_received, rises_s, plan.word_rises)
         comparison = measure.compare_words(sent_words, received_words,
                                            max_shift_words=sent_words.size - received_words.size)

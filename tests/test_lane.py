@@ -77,6 +77,51 @@ def test_release_source_falls_once_after_its_release():
     assert measure.crossing_times(time_s, volts, 0.35, "fall") == pytest.approx([1.195e-9], abs=0.01e-12)
 
 
+# ROUTED CLOCK INSERTION
+
+def test_insertion_delays_follow_the_flow_corner_of_the_lane_corner():
+    assert lane.insertion_delays_ps("tt") == {"tx_ck2": 30, "tx_ck1": 35, "rx_ck2": 55}
+    assert lane.insertion_delays_ps("ss_cold") == lane.insertion_delays_ps("ss")
+    assert lane.insertion_delays_ps("ss") == {"tx_ck2": 40, "tx_ck1": 45, "rx_ck2": 75}
+
+
+def test_insertion_table_covers_every_flow_corner_and_clock():
+    assert set(lane.FLOW_CORNER.values()) == set(lane.ROUTED_INSERTION_PS)
+    for delays_ps in lane.ROUTED_INSERTION_PS.values():
+        assert set(delays_ps) == {"tx_ck2", "tx_ck1", "rx_ck2", "rx_ck1"}
+
+
+def test_insertion_delays_round_to_the_logic_time_step(monkeypatch):
+    monkeypatch.setitem(lane.ROUTED_INSERTION_PS, "tt", {"tx_ck2": 30.4, "tx_ck1": 35.6, "rx_ck2": 55.0})
+    assert lane.insertion_delays_ps("tt") == {"tx_ck2": 30, "tx_ck1": 36, "rx_ck2": 55}
+
+
+def test_insertion_delays_need_a_flow_corner():
+    with pytest.raises(SystemExit, match="no flow corner"):
+        lane.insertion_delays_ps("ff_hot_low")
+
+
+@pytest.mark.parametrize("delays_ps", [
+    {"tx_ck2": 30.0, "tx_ck1": 35.0},
+    {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": "55"},
+    {"tx_ck2": 30.0, "tx_ck1": -1.0, "rx_ck2": 55.0},
+    {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": 240.0},
+    {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": True},
+    None,
+])
+def test_insertion_delays_refuse_a_garbled_table(monkeypatch, delays_ps):
+    monkeypatch.setitem(lane.ROUTED_INSERTION_PS, "tt", delays_ps)
+    with pytest.raises(SystemExit):
+        lane.insertion_delays_ps("tt")
+
+
+def test_logic_parameters_set_each_tree_delay():
+    parameters = lane.logic_parameters(6, 0x1A5, {"tx_ck2": 40, "tx_ck1": 45, "rx_ck2": 75})
+    assert parameters == ["-Plane_logic.SLIP=6", "-Plane_logic.SEED=421",
+                          "-Plane_logic.TX_CK2_INSERTION=40", "-Plane_logic.TX_CK1_INSERTION=45",
+                          "-Plane_logic.RX_CK2_INSERTION=75"]
+
+
 def test_read_bytes_keeps_the_edges_from_the_first_one_after_release(tmp_path):
     (tmp_path / "tx_bytes.txt").write_text("3 00\n1322 00\n1822 01\n2322 42\n")
     edges_s, values = lane.read_bytes(tmp_path, 1.322e-9)
@@ -123,6 +168,19 @@ def test_logic_resets_leave_between_the_edges_they_meet():
     rise_sample = framing.first_sample + 3 + 8 * 2
     assert rx_release_s == pytest.approx(
         lane.pipeline.sample_time_s(data, 40, rise_sample) - 2 * lane.UI_S)
+
+
+def test_logic_resets_move_with_the_tree_edges():
+    data = {"tx_ck2_rise_s": [1.322e-9], "ck8_rise0_s": 0.5e-9,
+            "trim": {"codes": [40], "ckp_delay_s": [199.3e-12], "ckn_delay_s": [138.7e-12]}}
+    codes = lane.Codes(trim=40, ref_a=32, ref_b=32, slip=0, first_sample_phase=0, source="test")
+    timeline = lane.Timeline()
+    framing = lane.pipeline.release_between_edges(data, 40, timeline.rx_release_after_s)
+    plain = lane.logic_releases(data, codes, framing, timeline)
+    moved = lane.logic_releases(data, codes, framing, timeline,
+                                {"tx_ck2": 40, "tx_ck1": 45, "rx_ck2": 75})
+    assert moved[0] - plain[0] == pytest.approx(40e-12)
+    assert moved[1] - plain[1] == pytest.approx(75e-12)
 
 
 def test_preset_levels_map_the_block_nodes_into_the_lane(tmp_path):
@@ -192,6 +250,13 @@ def test_plan_compares_from_the_first_prbs_word():
     assert plan.stop_s == pytest.approx(0.72e-9 + 206 * lane.UI_S + 100e-12)
 
 
+def test_plan_stops_later_by_the_rx_ck2_insertion_delay():
+    plain = lane.plan_lane(plan_data(), plan_codes(10), PLAN_TIMELINE, 9)
+    moved = lane.plan_lane(plan_data(), plan_codes(10), PLAN_TIMELINE, 9, rx_insertion_s=75e-12)
+    assert moved.stop_s - plain.stop_s == pytest.approx(75e-12)
+    assert moved.word_rises.tolist() == plain.word_rises.tolist()
+
+
 def test_plan_waits_for_the_prbs_bits_of_a_late_transmitter():
     plan = lane.plan_lane(plan_data(boundary_shift_s=16 * lane.UI_S), plan_codes(10),
                           PLAN_TIMELINE, 9)
@@ -233,6 +298,41 @@ def test_first_rise_must_be_the_planned_one():
         lane.check_first_rise(np.array([planned_s + 8 * lane.UI_S]), plan_data(), plan_codes(10), plan)
     with pytest.raises(measure.NoCrossingError):
         lane.check_first_rise(np.array([]), plan_data(), plan_codes(10), plan)
+
+
+# LOGIC CLOCKS
+
+def test_delays_after_edges_count_from_the_latest_edge_before():
+    edges_s = 1e-9 + 0.5e-9 * np.arange(4)
+    later_s = edges_s[[0, 2, 3]] + np.array([40e-12, 42e-12, 41e-12])
+    assert lane.delays_after_edges_s(edges_s, later_s) == pytest.approx([40e-12, 42e-12, 41e-12])
+    with pytest.raises(measure.MeasurementError):
+        lane.delays_after_edges_s(edges_s, [0.9e-9])
+    with pytest.raises(measure.NoCrossingError):
+        lane.delays_after_edges_s(edges_s, [])
+
+
+def test_logic_clock_must_lie_one_insertion_delay_after_its_edge():
+    assert lane.logic_clock_failure("rx_ck2", np.array([75.4e-12, 76.9e-12]), 75) is None
+    assert "rx_ck2" in lane.logic_clock_failure("rx_ck2", np.array([75.4e-12, 96e-12]), 75)
+    # a logic built without the delay sees the edge at once
+    assert lane.logic_clock_failure("tx_ck2", np.array([1.5e-12, 2e-12]), 40) is not None
+
+
+def test_ck1_sample_holds_while_the_ck1_tree_edge_trails(capsys):
+    delays_ps = {"tx_ck2": 30, "tx_ck1": 35, "rx_ck2": 55}
+    assert lane.check_ck1_sample(np.array([29.3e-12, 34.8e-12]), delays_ps) == []
+    printed = capsys.readouterr().out
+    assert "tx_ck1_lag_ps = 29.30" in printed
+    # the port edge comes inside the tx_ck2 tree, so the routed path needs holding
+    assert "held 0.7 ps" in printed
+    assert lane.check_ck1_sample(np.array([50e-12]), delays_ps) == []
+    assert "held" not in capsys.readouterr().out
+
+
+def test_ck1_sample_fails_when_the_ck1_tree_edge_leads():
+    failures = lane.check_ck1_sample(np.array([20e-12]), {"tx_ck2": 45, "tx_ck1": 20, "rx_ck2": 55})
+    assert len(failures) == 1 and "5.0 ps" in failures[0]
 
 
 # EYES OVER EVERY DECIDED BIT

@@ -2,8 +2,11 @@
 `timescale 1ps/1ps
 
 module lane_logic #(
-  parameter int SLIP = 0,             // bit slip of des8to16, set at build time
-  parameter logic [8:0] SEED = 9'h100  // reset state of the PRBS9 generator
+  parameter int SLIP = 0,               // bit slip of des8to16, set at build time
+  parameter logic [8:0] SEED = 9'h100,  // reset state of the PRBS9 generator
+  parameter int TX_CK2_INSERTION = 0,   // clock tree insertion delays in ps, set at build time
+  parameter int TX_CK1_INSERTION = 0,
+  parameter int RX_CK2_INSERTION = 0
 ) (
   input  logic [12:0] controls,  // {tx_rst, tx_ck1, tx_ck2, rx_rst, rx_ck2, rx_d[7:0]}, deck lists tx_rst first
   output logic [23:0] outputs    // {tx_d[7:0], word[15:0]}, deck lists tx_d7 first
@@ -28,14 +31,30 @@ module lane_logic #(
   logic [7:0] rx_d;
   assign {tx_rst, tx_ck1, tx_ck2, rx_rst, rx_ck2, rx_d} = known;
 
+  // CLOCK TREES
+  // The flops see each port clock behind the insertion delay of its routed
+  // tree. Transport delays keep every edge.
+  logic tx_ck2_tree = 1'b0;
+  logic tx_ck1_tree = 1'b0;
+  logic rx_ck2_tree = 1'b0;
+
+  always @(tx_ck2) tx_ck2_tree <= #(TX_CK2_INSERTION) tx_ck2;
+  always @(tx_ck1) tx_ck1_tree <= #(TX_CK1_INSERTION) tx_ck1;
+  always @(rx_ck2) rx_ck2_tree <= #(RX_CK2_INSERTION) rx_ck2;
+
   // TRANSMIT
   logic [15:0] tx_word;
   logic [7:0]  tx_d;
 
-  prbs9_gen #(.SEED(SEED)) generator (.clk(tx_ck1), .rst(tx_rst), .word(tx_word));
+  prbs9_gen #(.SEED(SEED)) generator (.clk(tx_ck1_tree), .rst(tx_rst), .word(tx_word));
 
+  // ser16to8 also samples ck1 as data on ck2. In the routed logic that sample
+  // is a path from the tx_ck1 port, held past the ck2 tree edge, so it takes
+  // the level from before the tx_ck2 edge. The tree copy of ck1 gives the
+  // same level here while its edges trail the ck2 tree edge, which the lane
+  // checks with the simulated divider delay.
   ser16to8 serializer (
-    .ck2(tx_ck2), .ck1(tx_ck1), .rst(tx_rst), .word(tx_word), .byte_out(tx_d)
+    .ck2(tx_ck2_tree), .ck1(tx_ck1_tree), .rst(tx_rst), .word(tx_word), .byte_out(tx_d)
   );
 
   // RECEIVE
@@ -43,7 +62,7 @@ module lane_logic #(
   logic        word_valid;
 
   des8to16 deserializer (
-    .ck2(rx_ck2), .rst(rx_rst), .slip(4'(SLIP)), .byte_in(rx_d),
+    .ck2(rx_ck2_tree), .rst(rx_rst), .slip(4'(SLIP)), .byte_in(rx_d),
     .word(word), .word_valid(word_valid)
   );
 
@@ -60,20 +79,20 @@ module lane_logic #(
       $fatal(1, "cannot open the logs");
   end
 
-  // Each byte is logged with the tx_ck2 rising edge that launched it, once
+  // Each byte is logged with the tree edge of tx_ck2 that launched it, once
   // it is stable on the falling edge.
   longint byte_time;
 
-  always @(posedge tx_ck2)
+  always @(posedge tx_ck2_tree)
     byte_time = $time;
 
-  always @(negedge tx_ck2)
+  always @(negedge tx_ck2_tree)
     if (byte_time > 0) begin
       $fdisplay(byte_file, "%0d %02h", byte_time, tx_d);
       $fflush(byte_file);
     end
 
-  always @(posedge tx_ck2)
+  always @(posedge tx_ck2_tree)
     if (!tx_rst && !serializer.phase) begin
       $fdisplay(sent_file, "%0d %04h", $time, serializer.word_held);
       $fflush(sent_file);
