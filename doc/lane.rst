@@ -117,6 +117,34 @@ insertion delay does not exceed the ``tx_ck2`` insertion delay. When the lag is
 shorter than the ``tx_ck2`` insertion delay, the lane prints how far the routed
 path must be held beyond its hold time.
 
+With these delays the runs ``build/signoff/lane_tt_ins`` and
+``build/signoff/lane_ss_ins`` of the lane bench, made at commit e35c95d on the
+schematic, compared 144 bits each without an error, with all 22 ``rx_d`` bytes as
+the model frames them. They give the figures below.
+
+.. list-table:: Lane with the trial route's insertion delays, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - ``tx_ck1`` lag after ``tx_ck2`` at the ports, ps
+     - 29.3
+     - 46.7
+   * - logic's ``tx_ck2`` and ``rx_ck2`` edges after the simulated ones, ps
+     - 32.2 and 58.3
+     - 42.8 and 78.4
+   * - eye height and width
+     - 349.1 mV, 0.766 UI
+     - 209.1 mV, 0.635 UI
+   * - CPU of the whole run, s
+     - 1692
+     - 1546
+
+At tt the divider moves ``tx_ck1`` inside the 30 ps ``tx_ck2`` tree, so the
+flow must hold the path from the ``tx_ck1`` port to the ``ck1`` sample of
+``ser16to8`` for it to take the level from before the ``tx_ck2`` edge.
+
 Timeline
 --------
 
