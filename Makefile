@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BUILD := build
 
-.PHONY: all rtl test pytest signoff lane lane-long lane-long-ss lane-long-ss-cold lane-long-ss-wire2x blocks logic offset channel txchain deser trim trim-jump wire2x cases plots clean
+.PHONY: all rtl test pytest signoff lane lane-long lane-long-ss lane-long-ss-cold lane-long-ss-wire2x blocks logic offset channel txchain deser trim trim-jump wire2x cases plots clean flow flow-drc flow-plot
 
 all: rtl
 
@@ -86,6 +86,30 @@ trim:
 
 trim-jump:
 	for corner in ss ss_cold ff; do $(SIM) trim_jump --corner $$corner --out $(BUILD)/signoff/trim_jump_$$corner || exit 1; done
+
+# LOGIC FLOW
+# The stock flow of the per-bit logic with its derated timing, then the kit's KLayout deck on the
+# routed GDS. The deck's copy runs on two threads, and its latch-up rule only with LATCHUP=1.
+FLOW_RUN := $(BUILD)/signoff/flow
+FLOW_GDS = $(wildcard $(FLOW_RUN)/spec/flow/tt/orfs/results/asap7/stolvo_logic/base/6_final.gds)
+DRC_RUN := $(BUILD)/flow_drc
+LATCHUP ?= 0
+
+flow:
+	$(SIM) flow --out $(FLOW_RUN)
+
+flow-drc:
+	test -n "$(FLOW_GDS)" || { echo "flow-drc: no routed GDS under $(FLOW_RUN); run make flow first"; exit 1; }
+	mkdir -p $(DRC_RUN)
+	sed -e 's/^threads(8)/threads(2)/' $(if $(filter 1,$(LATCHUP)),,-e '/ACTIVE.LUP.1/d') \
+	  $(FLOW_HOME)/platforms/asap7/drc/asap7.lydrc > $(DRC_RUN)/asap7.lydrc
+	/usr/bin/time -v klayout -b -r $(DRC_RUN)/asap7.lydrc -rd in_gds=$(abspath $(FLOW_GDS)) \
+	  -rd report_file=$(abspath $(DRC_RUN))/markers.lyrdb > $(DRC_RUN)/drc.log 2>&1
+	$(PYTHON) -m stolvo.drc_markers $(DRC_RUN)/markers.lyrdb --latchup $(LATCHUP)
+
+flow-plot:
+	test -n "$(FLOW_GDS)" || { echo "flow-plot: no routed GDS under $(FLOW_RUN); run make flow first"; exit 1; }
+	$(PYTHON) -m stolvo.plot_layout $(FLOW_GDS) --output doc/plots/layout.png
 
 LANE_RUN := $(BUILD)/signoff/stolvo.sim.lane/spec/lane/tt
 

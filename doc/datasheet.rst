@@ -64,13 +64,17 @@ ports that cross between the dies and the logic are these.
 Port timing
 -----------
 
-``tx_d`` is launched by the logic on the rising edge of ``tx_ck2`` and must settle
-no later than 150 ps after it; ``ser8to4`` re-latches every bit on the edge of its
-own stream. ``rx_d`` is captured on the falling edge of ``rx_ck2``. In the lane
-the logic sits behind a kit inverter pair on every clock and data bit, which is
-its clock insertion delay, so ``tx_d`` launches from the simulated ``tx_ck2`` edge
-and ``rx_d`` is read at the simulated ``rx_ck2`` falling edge. The flow of the
-logic, which closes these ports with propagated clocks, is not built yet.
+``tx_d`` is launched by the logic on the rising edge of ``tx_ck2``, and
+``ser8to4`` takes it anywhere from 0 to 250 ps after that edge at every corner
+(TX chain bench). ``rx_d`` changes 19 ps (ff) to 54 ps (ss) after the rising
+edge of ``rx_ck2`` (deserialiser bench) and is captured on the falling edge. The
+routed logic is constrained with these windows (slice logic notes, Routed
+logic). In the lane the logic's clocks reach its flops after the routed clock
+insertion delays of the corner, so ``tx_d`` launches from the simulated
+``tx_ck2`` edge plus that delay and ``rx_d`` is read at the simulated ``rx_ck2``
+falling edge plus its delay.
+
+PORT_TABLE
 
 Margins at nominal and doubled wire loads
 -----------------------------------------

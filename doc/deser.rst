@@ -229,9 +229,9 @@ and without the pad on its input 44.2 and 55.5 ps.
      - 16.3
      - 22.1
 
-Over the four corners ``rx_d`` changes 19.3 to 54.1 ps after ``c2`` rises,
-which is wider at both ends than the 22 to 42 ps in section Port timing of the
-slice logic notes. The change still leaves at least 203.5 ps to the falling
+Over the four corners ``rx_d`` changes 19.3 to 54.1 ps after ``c2`` rises.
+The constraints of the routed logic carry these figures at ss, tt and ff
+(slice logic notes, Port timing). The change still leaves at least 203.5 ps to the falling
 edge of ``c2`` and 264.0 ps after it. ``c1`` follows the rising edge of ``c2``
 by 16.3 to 40.2 ps, and never leads it.
 

@@ -176,10 +176,14 @@ Cases of the second reading
        the flow can report positive slack against port delays that the
        transistor blocks do not meet.
      - medium
-     - Open. The ports tx_d and rx_d get a launch edge, a capture edge and delays
-       measured on the transistor blocks, and the flow is constrained with them.
-     - Flow script with propagated clocks and the measured port delays.
-     - no (the flow is not built)
+     - tx_d launches on the rising edge of tx_ck2 and must settle within the
+       0 to 250 ps window of the TX chain bench. rx_d is captured on the falling
+       edge of rx_ck2 with the change times of the deserialiser bench (19 to
+       54 ps after the rising edge). The constraints of the flow carry both
+       windows and the lag of each ck1 clock at ss, tt and ff, with propagated
+       clocks.
+     - Flow bench, which prints the slack of both ports at each corner.
+     - yes (flow bench; slack in the slice logic notes, Routed logic)
 
 Review of the first lane
 ------------------------
@@ -232,9 +236,11 @@ its scripts and the waveforms of a clean CI run.
      - des8to16 captures rx_d on the falling edge of rx_ck2. The lane runs the
        logic in the deck through d_cosim, so tx_d launches from the simulated
        tx_ck2 edge and rx_d is read at the simulated rx_ck2 falling edge, each
-       behind a kit inverter pair as the clock insertion delay.
+       after the routed clock insertion delay of the lane's corner. The flow
+       bench fails when a routed delay moves more than 10 ps from the one the
+       lane uses.
      - Lane at every corner; the flow's port constraints.
-     - partly (the flow is not built)
+     - yes
    * - L4
      - The eye width counted every instant at which any threshold would
        separate ones from zeros, so the threshold floated with time (0.66 UI
@@ -582,11 +588,13 @@ clock path, and a trial of the stock flow on the logic.
      - A trial of the stock flow misses setup at SS with the 5 % derate on
        rx_ck1, rx_ck2 and tx_d.
      - high
-     - The sweep result is registered over two states, the slip is an rx_ck2
-       register, the port windows come from the TX chain and deserialiser
-       testbenches, and the lane uses the routed insertion delays.
+     - The sweep's choice is spread over registered states, the slip reaches
+       des8to16 from flop to flop through an rx_ck2 register, the register read
+       leaves a flop, the error sums select their upper bits by a carry, the
+       port windows come from the TX chain and deserialiser testbenches, and
+       the lane uses the routed insertion delays.
      - Flow rows; lane with the routed delays.
-     - no (the flow of the logic is not built yet)
+     - yes (flow bench; slice logic notes, Routed logic)
    * - V10
      - The router reports no violation, but the kit's KLayout deck finds 272
        markers on the same GDS.
@@ -594,7 +602,8 @@ clock path, and a trial of the stock flow on the logic.
      - The flow row counts the router's violations. The deck runs as a make
        target, and its markers are listed by cause.
      - ``make flow-drc`` recorded.
-     - no (the flow of the logic is not built yet)
+     - yes (``make flow-drc`` recorded in the slice logic notes; the design's own
+       markers stay open in ``signoff/pending``)
 
 Review of the changed plan after V1 to V10
 ------------------------------------------

@@ -131,7 +131,7 @@ Ports of the top
    * - ``reg_addr``, ``reg_rdata``
      - in, out
      - 4, 16
-     - register read, ``reg_rdata`` combinational from ``reg_addr``
+     - register read, ``reg_rdata`` one ``rx_ck1`` edge after ``reg_addr``
    * - ``reg_we``, ``reg_wdata``
      - in
      - 1, 16
@@ -146,12 +146,18 @@ The parameter ``FIXED_WORD`` (default ``16'hDA94``) sets the fixed word.
 Port timing
 -----------
 
-The logic launches ``tx_d`` on the rising edge of ``tx_ck2``. ``rx_d``
-changes 22 to 42 ps after the rising edge of ``rx_ck2``, so ``des8to16``
-captures it on the falling edge, half a 2 GHz period away from that change.
+The logic launches ``tx_d`` on the rising edge of ``tx_ck2``, and ``ser8to4``
+takes it anywhere from 0 to 250 ps after that edge at every corner. ``rx_d``
+changes 19 ps (ff) to 54 ps (ss) after the rising edge of ``rx_ck2``, so
+``des8to16`` captures it on the falling edge, half a 2 GHz period away from
+that change.
 The captured byte enters the history on the next rising edge, so the word
 latency is the same as with a capture on the rising edge and no insertion
-delay of the routed clock can split a byte between two words.
+delay of the routed clock can split a byte between two words. The capture
+flops take their reset from a flop on the rising edge, because ``rx_rst``
+would otherwise have half a 2 GHz period from an ``rx_ck1`` edge to reach them.
+With the reset released just before a rising edge of ``rx_ck2``, as the divider
+release rule makes it, the captured bytes are the same.
 
 Both ``ck1`` clocks are sampled as data on their ``ck2`` clock, as in
 ``ser16to8``, and must lag the rising edge of ``ck2`` by the divider delay.
@@ -179,6 +185,104 @@ synchroniser. They are the fixed-word request and the divider-reset request
 from RX to TX, and the divider-reset acknowledge from TX to RX. The release
 of ``tx_rst`` is synchronised into the RX domain as well, and training
 starts 16 words after both resets are low.
+
+Routed logic
+------------
+
+The per-bit top goes through the kit's stock flow by one script,
+``python3 -m stolvo.flow``, which is the ``flow`` bench. It runs the flow under
+``$FLOW_HOME`` with ``flow/config.mk`` and ``flow/constraints.sdc``, and writes
+everything into its own run folder. Synthesis uses the slow Liberty, and
+placement, the clock tree and routing are repaired at the slow and fast
+corners with a 15 ps hold margin. The core is at 45 % utilisation with a
+placement density of 0.55, and every cell has two sites of padding in global
+placement and one in detailed placement, which cut pin access about eightfold
+(failure note on the CPU of the logic's flow). After synthesis the script reads
+the constraints onto the netlist at the slow corner and stops on any warning,
+so a constraint that matches nothing never reaches the floorplan.
+
+The constraints clock each domain as its divider makes it: ``tx_ck2`` and
+``rx_ck2`` at 500 ps, ``tx_ck1`` and ``rx_ck1`` at 1000 ps with a source latency
+equal to their measured lag. The TX and RX groups are asynchronous. The
+hand-over from ``rx_ck2`` to ``rx_ck1`` gets its hold check one ``rx_ck2`` period
+later, because ``word_transfer`` loads the word only where ``rx_ck1`` falls.
+Resets, registers and codes have a tenth of a word period on each side. The
+5 % derate sits in the constraints, so the flow repairs against it.
+
+.. list-table:: Port timing in the constraints (ps, schematic, deserialiser and TX chain benches)
+   :header-rows: 1
+
+   * - Corner
+     - ``rx_d`` changes after ``rx_ck2`` rises
+     - ``rx_ck1`` lag
+     - ``tx_ck1`` lag
+     - ``tx_d`` window after ``tx_ck2`` rises
+   * - ss
+     - 40.2 to 54.1
+     - 32.6 to 40.2
+     - 46.7 to 54.0
+     - 0 to 250
+   * - tt
+     - 27.1 to 36.4
+     - 22.2 to 29.0
+     - 29.4 to 35.1
+     - 0 to 250
+   * - ff
+     - 19.3 to 26.4
+     - 16.3 to 22.1
+     - 19.9 to 24.2
+     - 0 to 250
+
+Inside the flow the envelope of ss and ff serves. The timing that the rows judge
+comes from standalone OpenSTA on the routed netlist and its extracted
+parasitics, one corner at a time, so the divided clocks' latencies never mix
+corners. Each run sets the derate to 0.95 early and 1.05 late and reads it back
+as the ratio of the data delay of the worst setup and hold paths with and
+without it. The tt run gives the lane its insertion delays and judges no row.
+
+RESULTS_TABLE
+
+The lane clocks its logic through these insertion delays, stated once in
+``stolvo/lane.py`` with the run that measured them, and the flow bench fails
+when a routed delay moves more than 10 ps from the lane's figure.
+
+Kit's KLayout deck
+~~~~~~~~~~~~~~~~~~
+
+``make flow-drc`` runs the kit's deck on the routed GDS of ``make flow`` from a
+copy in the run folder that uses two threads. The latch-up rule ACTIVE.LUP.1
+took over 14 minutes alone on an earlier route of this logic, so the copy
+leaves it out unless ``LATCHUP=1``. It did not run for the figures below.
+``python3 -m stolvo.drc_markers`` sorts the markers by cause. The deck runs
+hierarchically, so a marker inside a cell of the kit is reported once in that
+cell and orientation, and a marker on a grid via in the via cell that the flow
+made for it.
+
+DRC_TABLE
+
+The markers inside kit cells are the kit's: they lie in the cells' own
+layouts (AO211x2 and DFFHQx4 in both orientations), the same in every instance,
+and the Notes on the kit and tools (Flow and tools) report them from a GDS with
+each kit cell placed alone. The AUX.2 rules want a
+cut exactly as wide as its wire, which the wide straps of the power grid are
+not, while every via in the GDS has the size of its LEF. Both are kit
+exceptions. The routing markers are the design's own. They break spacing rules
+that the router's technology file does not carry (M1.S.2, which the deck writes
+under a blank name, M1.S.6, M4.S.3 to M4.S.5 and V1.S.4 between router vias).
+They stay open in ``signoff/pending`` with their count, and no attempt to clear
+them has been made yet.
+
+Planted layout fault
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/flow_rx_d_clock_name.patch`` is a deliberate test bug that
+constrains ``rx_d`` against ``c2``, the deserialiser's name for the 2 GHz clock,
+which the constraints of the logic do not define, so both input delays of
+``rx_d`` are dropped with a warning. With the patch applied to a copy of the
+project, ``python3 -m stolvo.flow`` stopped after synthesis with ``the
+constraints read with 2 findings`` and exit code 1, so every flow row fails. The
+fault is a ``[[fault]]`` of ``signoff/stolvo.toml`` on the row flow_violations
+and costs synthesis and the check, about a CPU-minute.
 
 Transmit words
 --------------
@@ -523,9 +627,10 @@ from the start of the check until firmware clears them.
 Register map
 ------------
 
-Registers are read through ``reg_rdata``, combinational from ``reg_addr``,
-and written on the rising edge of ``rx_ck1`` while ``reg_we`` is high. Bits
-not listed read 0.
+Registers are read through ``reg_rdata``, which leaves a flop and shows the
+register that ``reg_addr`` named at the previous rising edge of ``rx_ck1``.
+They are written on the rising edge of ``rx_ck1`` while ``reg_we`` is high.
+Bits not listed read 0.
 
 .. list-table::
    :header-rows: 1

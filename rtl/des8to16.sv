@@ -12,11 +12,18 @@ module des8to16 (
 
   // CAPTURE
   // rx_d changes shortly after the rising edge of ck2, so the byte is taken
-  // on the falling edge, half a period away from that change.
+  // on the falling edge, half a period away from that change. Its reset is
+  // the one sampled on the rising edge before, so the reset port reaches
+  // flops on rising edges only. For a release just before a rising edge, as
+  // the divider release rule makes it, the captures are unchanged.
   logic [7:0] byte_captured;
+  logic       capture_rst;
+
+  always_ff @(posedge ck2)
+    capture_rst <= rst;
 
   always_ff @(negedge ck2)
-    if (rst)
+    if (capture_rst)
       byte_captured <= '0;
     else
       byte_captured <= byte_in;

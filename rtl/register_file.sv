@@ -117,24 +117,34 @@ module register_file #(
     end
 
   // READS
+  // The read data leaves a flop, so a read shows the register addressed at the
+  // previous rx_ck1 edge and no path runs from the state to the port.
+  logic [15:0] read_value;
+
   always_comb
     case (reg_addr)
-      CONTROL:   reg_rdata = {13'd0, hold_free_run, hold_fixed_word, hold};
-      STATUS:    reg_rdata = {8'd0, trim_at_end, codes_settled, failed, locked, step};
-      TRIM:      reg_rdata = {9'd0, trim_code};
-      REF_A:     reg_rdata = {10'd0, ref_a_code};
-      REF_B:     reg_rdata = {10'd0, ref_b_code};
-      SLIP:      reg_rdata = {12'd0, slip};
-      MARGIN:    reg_rdata = {9'd0, margin};
-      ERRORS_A:  reg_rdata = errors_a;
-      ERRORS_B:  reg_rdata = errors_b;
-      TRIM_RUN:  reg_rdata = {trim_run_length, 1'b0, trim_run_first};
-      REF_A_RUN: reg_rdata = {1'b0, ref_a_run_length, 2'd0, ref_a_run_first};
-      REF_B_RUN: reg_rdata = {1'b0, ref_b_run_length, 2'd0, ref_b_run_first};
-      FAILURE:   reg_rdata = {8'd0, failure_cause, failed_step};
-      WORDS:     reg_rdata = training_words;
-      DISCARD:   reg_rdata = {11'd0, discard};
-      default:   reg_rdata = '0;
+      CONTROL:   read_value = {13'd0, hold_free_run, hold_fixed_word, hold};
+      STATUS:    read_value = {8'd0, trim_at_end, codes_settled, failed, locked, step};
+      TRIM:      read_value = {9'd0, trim_code};
+      REF_A:     read_value = {10'd0, ref_a_code};
+      REF_B:     read_value = {10'd0, ref_b_code};
+      SLIP:      read_value = {12'd0, slip};
+      MARGIN:    read_value = {9'd0, margin};
+      ERRORS_A:  read_value = errors_a;
+      ERRORS_B:  read_value = errors_b;
+      TRIM_RUN:  read_value = {trim_run_length, 1'b0, trim_run_first};
+      REF_A_RUN: read_value = {1'b0, ref_a_run_length, 2'd0, ref_a_run_first};
+      REF_B_RUN: read_value = {1'b0, ref_b_run_length, 2'd0, ref_b_run_first};
+      FAILURE:   read_value = {8'd0, failure_cause, failed_step};
+      WORDS:     read_value = training_words;
+      DISCARD:   read_value = {11'd0, discard};
+      default:   read_value = '0;
     endcase
+
+  always_ff @(posedge clk)
+    if (rst)
+      reg_rdata <= '0;
+    else
+      reg_rdata <= read_value;
 
 endmodule

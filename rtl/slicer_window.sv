@@ -56,17 +56,25 @@ module slicer_window (
     end
 
   // SUMS
-  // Both sums restart with the first counted word of a window.
-  logic [16:0] errors_sum;
+  // Both sums restart with the first counted word of a window. The error sum
+  // selects its upper twelve bits by the carry out of the lower four, so the
+  // long increment runs beside the short add rather than after it.
+  logic [4:0]  errors_low;
+  logic [12:0] errors_high_next;
+  logic [15:0] errors_sum;
+  logic        errors_full;
 
-  assign errors_sum = {1'b0, errors} + 17'(word_errors);
+  assign errors_low       = {1'b0, errors[3:0]} + 5'(word_errors);
+  assign errors_high_next = {1'b0, errors[15:4]} + 13'd1;
+  assign errors_full      = errors_low[4] && errors_high_next[12];
+  assign errors_sum       = {errors_low[4] ? errors_high_next[11:0] : errors[15:4], errors_low[3:0]};
 
   always_ff @(posedge clk)
     if (rst || clear || first) begin
       errors <= '0;
       ones   <= '0;
     end else if (counting || monitor) begin
-      errors <= errors_sum[16] ? '1 : errors_sum[15:0];
+      errors <= errors_full ? '1 : errors_sum;
       ones   <= ones + 10'(word_ones);
     end
 

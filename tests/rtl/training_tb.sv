@@ -179,7 +179,8 @@ module training_tb;
   task automatic read_register(input logic [3:0] address, output logic [15:0] value);
     @(negedge rx_ck1);
     reg_addr = address;
-    #1 value = reg_rdata;
+    @(negedge rx_ck1);
+    value = reg_rdata;
   endtask
 
   task automatic write_register(input logic [3:0] address, input logic [15:0] value);

@@ -135,7 +135,8 @@ redrawn on the present circuits.
 ## Commands
 
 The project needs ngspice 45 with its Icarus co-simulation (`ivlng`), Icarus
-Verilog, Yosys with `read_slang`, the ASAP7 kit under `$PDK_ROOT`, Python 3.11
+Verilog, Yosys with `read_slang`, the ASAP7 kit under `$PDK_ROOT`, the stock
+OpenROAD flow under `$FLOW_HOME` with `openroad` and `sta`, KLayout, Python 3.11
 with numpy, scipy, matplotlib, pytest and cocotb 2.1, and `signoff`, the sign-off
 tool of the project. `signoff` runs every bench at every corner and holds each
 figure to the specification. Only a last line of `SIGNOFF PASS` is signed off.
@@ -160,6 +161,9 @@ compared at ss, ss_cold and ss with doubled wire loads), `make cases` (the store
 corner data of `tests/cases` from the blocks bench, stamped with the digest of what
 it depends on), `make crossed` (every block bench at the crossed corners, outside
 CI), `make txchain` and `make deser` (the TX chain and deserialiser benches at
-their corners), `make channel` and `make plots`. The runs of `make wire2x`, `make
-lane-long`, `make cases`, `make crossed`, `make txchain`, `make deser` and `make
-trim-jump` are not part of CI.
+their corners), `make flow` (the logic's flow with its derated timing), `make
+flow-drc` (the kit's KLayout deck on the routed GDS of `make flow`, with the
+latch-up rule only when `LATCHUP=1`), `make flow-plot` (`doc/plots/layout.png`
+from that GDS), `make channel` and `make plots`. The runs of `make wire2x`, `make
+lane-long`, `make cases`, `make crossed`, `make txchain`, `make deser`, `make
+flow-drc` and `make trim-jump` are not part of CI.
