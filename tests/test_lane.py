@@ -105,7 +105,7 @@ def test_insertion_delays_need_a_flow_corner():
     {"tx_ck2": 30.0, "tx_ck1": 35.0},
     {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": "55"},
     {"tx_ck2": 30.0, "tx_ck1": -1.0, "rx_ck2": 55.0},
-    {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": 240.0},
+    {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": 260.0},
     {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": True},
     None,
 ])
