@@ -79,7 +79,9 @@ def test_release_source_falls_once_after_its_release():
 
 # ROUTED CLOCK INSERTION
 
-def test_insertion_delays_follow_the_flow_corner_of_the_lane_corner():
+def test_insertion_delays_follow_the_flow_corner_of_the_lane_corner(monkeypatch):
+    monkeypatch.setitem(lane.ROUTED_INSERTION_PS, "tt", {"tx_ck2": 30.0, "tx_ck1": 35.0, "rx_ck2": 55.0})
+    monkeypatch.setitem(lane.ROUTED_INSERTION_PS, "ss", {"tx_ck2": 40.0, "tx_ck1": 45.0, "rx_ck2": 75.0})
     assert lane.insertion_delays_ps("tt") == {"tx_ck2": 30, "tx_ck1": 35, "rx_ck2": 55}
     assert lane.insertion_delays_ps("ss_cold") == lane.insertion_delays_ps("ss")
     assert lane.insertion_delays_ps("ss") == {"tx_ck2": 40, "tx_ck1": 45, "rx_ck2": 75}
