@@ -74,7 +74,21 @@ insertion delays of the corner, so ``tx_d`` launches from the simulated
 ``tx_ck2`` edge plus that delay and ``rx_d`` is read at the simulated ``rx_ck2``
 falling edge plus its delay.
 
-PORT_TABLE
+.. list-table:: Port slack of the routed logic with the 5 % derate (flow bench on the inputs of commit 9d8fe75)
+   :header-rows: 1
+
+   * - Port
+     - ss, setup and hold, ps
+     - tt, setup and hold, ps
+     - ff, setup and hold, ps
+   * - ``tx_d``
+     - 32.9, 179.4
+     - 104.9, 122.4
+     - 146.1, 89.1
+   * - ``rx_d``
+     - 200.3, 220.9
+     - 219.3, 225.9
+     - 230.3, 230.2
 
 Margins at nominal and doubled wire loads
 -----------------------------------------

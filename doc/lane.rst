@@ -72,11 +72,11 @@ logic is built. ``tx_d`` therefore launches one ``tx_ck2`` insertion delay after
 the simulated ``tx_ck2`` rise, and ``des8to16`` takes ``rx_d`` one ``rx_ck2``
 insertion delay after the simulated ``rx_ck2`` fall. The delays come from the
 table ``ROUTED_INSERTION_PS`` in ``stolvo.lane``, keyed by the flow's timing
-corner (ss_cold uses ss), and are rounded to the logic's 1 ps time step. For now
-they are the estimates of the trial route of the logic top in the kit's stock
-flow, which the figures of the routed flow replace.
+corner (ss_cold uses ss), and are rounded to the logic's 1 ps time step. They
+are the greatest insertion delays of the routed logic, from the flow bench on
+the inputs of commit 9d8fe75 (slice logic notes, Routed logic).
 
-.. list-table:: Clock insertion delays of the logic, trial route estimates
+.. list-table:: Clock insertion delays of the routed logic
    :header-rows: 1
 
    * - Clock
@@ -84,27 +84,27 @@ flow, which the figures of the routed flow replace.
      - ss, ps
      - ff, ps
    * - ``tx_ck2``
-     - 30
-     - 40
-     - 25
+     - 49.0
+     - 70.0
+     - 36.4
    * - ``tx_ck1``
-     - 35
-     - 45
-     - 28
+     - 117.7
+     - 172.3
+     - 86.2
    * - ``rx_ck2``
-     - 55
-     - 75
-     - 45
+     - 67.7
+     - 95.8
+     - 51.3
    * - ``rx_ck1``
-     - 180
-     - 240
-     - 150
+     - 186.0
+     - 263.2
+     - 142.0
 
 The lane clocks nothing on ``rx_ck1``, whose delay is listed for the flow bench,
 and the flow bench fails a routed delay more than 10 ps from the table
-(``INSERTION_WINDOW_PS``). A delay above 125 ps stops the lane, because the
-datasheet (Port timing) has ``tx_d`` settle within 150 ps of ``tx_ck2`` and the
-read of ``rx_d`` must stay a quarter period clear of its next change.
+(``INSERTION_WINDOW_PS``). A delay above 250 ps stops the lane, because the read
+of ``rx_d`` after the falling edge of ``rx_ck2`` would then meet the byte that
+follows.
 
 ``ser16to8`` also samples ``ck1`` as data on ``ck2``. In the routed logic that
 sample is a path from the ``tx_ck1`` port, which the flow must hold past the
@@ -117,10 +117,13 @@ insertion delay does not exceed the ``tx_ck2`` insertion delay. When the lag is
 shorter than the ``tx_ck2`` insertion delay, the lane prints how far the routed
 path must be held beyond its hold time.
 
-With these delays the runs ``build/signoff/lane_tt_ins`` and
+Before the routed figures existed, the table held estimates from a trial route
+(``tx_ck2``, ``tx_ck1`` and ``rx_ck2`` at 30, 35 and 55 ps at tt and 40, 45 and
+75 ps at ss). With those the runs ``build/signoff/lane_tt_ins`` and
 ``build/signoff/lane_ss_ins`` of the lane bench, made at commit e35c95d on the
 schematic, compared 144 bits each without an error, with all 22 ``rx_d`` bytes as
-the model frames them. They give the figures below.
+the model frames them. They give the figures below. The lanes of the clean-clone
+CI run use the routed delays above (README, Results).
 
 .. list-table:: Lane with the trial route's insertion delays, schematic
    :header-rows: 1
@@ -141,9 +144,11 @@ the model frames them. They give the figures below.
      - 1692
      - 1546
 
-At tt the divider moves ``tx_ck1`` inside the 30 ps ``tx_ck2`` tree, so the
-flow must hold the path from the ``tx_ck1`` port to the ``ck1`` sample of
-``ser16to8`` for it to take the level from before the ``tx_ck2`` edge.
+At tt the divider moves ``tx_ck1`` 29 ps after ``tx_ck2``, inside the routed
+49 ps ``tx_ck2`` tree, so the path from the ``tx_ck1`` port to the ``ck1`` sample
+of ``ser16to8`` must be held past that tree for the sample to take the level
+from before the ``tx_ck2`` edge. The constraints carry the measured lag, and the
+flow's hold repair meets it at every corner (slice logic notes, Routed logic).
 
 Timeline
 --------

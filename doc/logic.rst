@@ -240,7 +240,56 @@ corners. Each run sets the derate to 0.95 early and 1.05 late and reads it back
 as the ratio of the data delay of the worst setup and hold paths with and
 without it. The tt run gives the lane its insertion delays and judges no row.
 
-RESULTS_TABLE
+.. list-table:: Routed logic with the 5 % derate (flow bench on the inputs of commit 9d8fe75)
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - Worst setup slack, ps
+     - 32.9
+     - 104.9
+     - 145.9
+   * - Worst hold slack, ps
+     - 34.8
+     - 22.2
+     - 15.0
+   * - ``tx_d`` setup, hold slack, ps
+     - 32.9, 179.4
+     - 104.9, 122.4
+     - 146.1, 89.1
+   * - ``rx_d`` setup, hold slack, ps
+     - 200.3, 220.9
+     - 219.3, 225.9
+     - 230.3, 230.2
+   * - ``tx_ck2`` insertion, ps
+     - 70.0
+     - 49.0
+     - 36.4
+   * - ``tx_ck1`` insertion, ps
+     - 172.3
+     - 117.7
+     - 86.2
+   * - ``rx_ck2`` insertion, ps
+     - 95.8
+     - 67.7
+     - 51.3
+   * - ``rx_ck1`` insertion, ps
+     - 263.2
+     - 186.0
+     - 142.0
+
+Routing ended with 0 violations and 0 antenna violations, and each run read
+back a derate of 5.000 %. The rows take the worst of ss and ff: 0.0329 ns of
+setup slack, at ``tx_d`` at ss, and 0.0150 ns of hold slack, at the ``rx_ck1``
+sample of ``word_transfer`` at ff. The tt run judges no row. Insertion delays
+are the greatest over each tree's sinks. The run took 3,664 CPU s, 3,634 in the
+flow, of which detailed routing took 2,922, and 30 in the three timing runs, on
+the 8-core machine shared with a lane run and the logic bench (load average 3 to
+8). The bench is over the plan's 30 CPU-minutes, which stays open as
+``flow_cpu`` (failure note on the CPU of the logic's flow). The routed layout is
+``doc/plots/layout.png`` (``make flow-plot``).
 
 The lane clocks its logic through these insertion delays, stated once in
 ``stolvo/lane.py`` with the run that measured them, and the flow bench fails

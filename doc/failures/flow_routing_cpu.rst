@@ -60,7 +60,9 @@ pass still cost about 13 CPU-minutes at every floorplan tried.
 Fix
 ---
 
-We kept the third floorplan. The bench is still over its budget, so the row
+We kept the third floorplan. On the logic of commit 9d8fe75, with its timing
+repairs, the flow bench took 3,664 CPU s, of which detailed routing took 2,922
+(slice logic notes, Routed logic). The bench is still over its budget, so the row
 ``flow_cpu`` stays open in ``signoff/pending`` with the figure of the clean-clone
 CI run. A shorter route needs fewer cells in the logic, which none of these
 attempts changed.
