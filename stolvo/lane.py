@@ -7,7 +7,7 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -272,9 +272,11 @@ def logic_lines(vdd, logic):
         lines += release_source(name, name, vdd, release_s)
 
     lines.append("* LOGIC INPUTS")
-    # The clocks reach the bridge straight from the slice, each loaded by a kit inverter, because
-    # the logic model applies the insertion delay of the routed trees itself and a kit inverter
-    # pair would add its own delay to it. The kit inverter pairs on rx_d only drive the bridges.
+    # The clocks reach their bridges straight from the slice, each loaded by a kit inverter, and
+    # each clock's bridge adds the insertion delay of its routed tree. A delay inside the logic
+    # model left Icarus ahead of ngspice after a rejected time step ("time reversal"), while the
+    # bridge's own delay is an XSPICE event that is undone with the step. The kit inverter pairs
+    # on rx_d only drive the bridges.
     for node in ("tx_ck2", "tx_ck1", "rx_ck2"):
         lines.append(f"xload_{node} vss vdd_bench {node} {node}_logic INVx2_ASAP7_75t_R")
         lines.append(f"cw_{node} {node} vss {{2f*cap_scale*wire_scale}}")
@@ -292,8 +294,12 @@ def logic_lines(vdd, logic):
     tx_digital = " ".join(f"d_tx{bit}" for bit in reversed(range(8)))
     word_digital = " ".join(f"d_word{bit}" for bit in reversed(range(16)))
     controls = f"d_tx_rst d_tx_ck1 d_tx_ck2 d_rx_rst d_rx_ck2 {rx_digital}"
-    lines.append(f"alogic_in [tx_rst tx_ck1 tx_ck2 rx_rst rx_ck2 {rx_analog}] "
-                 f"[{controls}] bridge_in")
+    lines.append(f"alogic_in [tx_rst rx_rst {rx_analog}] [d_tx_rst d_rx_rst {rx_digital}] bridge_in")
+    for clock in LOGIC_CLOCKS:
+        delay_ps = 1 + logic.insertion_ps[clock]
+        lines.append(f".model bridge_{clock} adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} "
+                     f"rise_delay={delay_ps}p fall_delay={delay_ps}p)")
+        lines.append(f"alogic_in_{clock} [{clock}] [d_{clock}] bridge_{clock}")
     lines.append(f"alogic [{controls}] [{tx_digital} {word_digital}] null lane_logic")
     lines.append(f"alogic_out [{tx_digital}] ["
                  + " ".join(f"tx_dac{bit}" for bit in reversed(range(8))) + "] bridge_out")
@@ -538,6 +544,7 @@ class LogicRun:
     program: Path
     tx_release_s: float
     rx_release_s: float
+    insertion_ps: dict = field(default_factory=lambda: dict.fromkeys(LOGIC_CLOCKS, 0))
 
 
 def logic_parameters(slip, seed, insertion_ps):
@@ -1089,8 +1096,10 @@ def main(argv=None):
     seed = prbs.reset_state_for_span(plan.first_compared_bit - plan.first_prbs_bit,
                                      plan.compared_bits)
     print(f"note: PRBS9 reset state 0x{seed:03x}")
-    logic = LogicRun(build_logic(corner.run_dir, codes.slip, seed, insertion_ps),
-                     *logic_releases(data, codes, plan.framing, timeline, insertion_ps))
+    # The bridges carry the insertion delays, so the logic model adds none of its own.
+    logic = LogicRun(build_logic(corner.run_dir, codes.slip, seed, dict.fromkeys(LOGIC_CLOCKS, 0)),
+                     *logic_releases(data, codes, plan.framing, timeline, insertion_ps),
+                     insertion_ps=insertion_ps)
     print_plan(plan, timeline, logic)
     failures = []
     if plan.bits_before_compared > MAXIMUM_BITS_BEFORE_COMPARED:

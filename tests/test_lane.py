@@ -156,6 +156,19 @@ def test_logic_lines_hold_one_instance_behind_resistors_and_kit_gates():
     assert not any(line.startswith("v") and ("tx_d" in line or "rx_d" in line) for line in lines)
 
 
+def test_each_clock_bridge_carries_its_insertion_delay():
+    logic = lane.LogicRun(program="lane_logic.vvp", tx_release_s=2.07e-9, rx_release_s=3.7e-9,
+                          insertion_ps={"tx_ck2": 70, "tx_ck1": 172, "rx_ck2": 96})
+    lines = lane.logic_lines(0.7, logic)
+    for clock, delay_ps in (("tx_ck2", 71), ("tx_ck1", 173), ("rx_ck2", 97)):
+        model = next(line for line in lines if line.startswith(f".model bridge_{clock} "))
+        assert f"rise_delay={delay_ps}p fall_delay={delay_ps}p" in model
+        assert f"alogic_in_{clock} [{clock}] [d_{clock}] bridge_{clock}" in lines
+    shared = next(line for line in lines if line.startswith("alogic_in "))
+    assert "ck" not in shared
+    assert "rise_delay=1p" in next(line for line in lines if line.startswith(".model bridge_in "))
+
+
 def test_logic_resets_leave_between_the_edges_they_meet():
     data = {"tx_ck2_rise_s": [1.322e-9], "ck8_rise0_s": 0.5e-9,
             "trim": {"codes": [40], "ckp_delay_s": [199.3e-12], "ckn_delay_s": [138.7e-12]}}
