@@ -307,7 +307,33 @@ hierarchically, so a marker inside a cell of the kit is reported once in that
 cell and orientation, and a marker on a grid via in the via cell that the flow
 made for it.
 
-DRC_TABLE
+.. list-table:: Markers of the kit's deck by cause (make flow-drc on the routed logic of commit 9d8fe75, latch-up rule not run)
+   :header-rows: 1
+
+   * - Cause
+     - Markers
+     - Rules (markers)
+     - Kit exception
+   * - Inside a kit cell
+     - 6
+     - GATE.ACTIVE.S.4 (2), LIG.S.4-5 (2), V1.S.4 (2)
+     - yes
+   * - Cut narrower than the grid's wide strap
+     - 5
+     - V2.M3.AUX.2 (1), V4.M5.AUX.2 (2), V5.M6.AUX.2 (2)
+     - yes
+   * - Routing rule the router's technology file does not carry
+     - 178
+     - (unnamed) (101), M1.S.6 (23), M4.S.3 (2), M4.S.5 (40), V1.S.4 (12)
+     - no
+   * - All
+     - 189
+     -
+     -
+
+The run took 2,225 CPU s in 79 minutes on two threads at low priority, on the
+machine shared with the clean-clone CI run and the stored corner data (load
+average up to 14).
 
 The markers inside kit cells are the kit's: they lie in the cells' own
 layouts (AO211x2 and DFFHQx4 in both orientations), the same in every instance,
@@ -317,9 +343,10 @@ cut exactly as wide as its wire, which the wide straps of the power grid are
 not, while every via in the GDS has the size of its LEF. Both are kit
 exceptions. The routing markers are the design's own. They break spacing rules
 that the router's technology file does not carry (M1.S.2, which the deck writes
-under a blank name, M1.S.6, M4.S.3 to M4.S.5 and V1.S.4 between router vias).
-They stay open in ``signoff/pending`` with their count, and no attempt to clear
-them has been made yet.
+under a blank name, M1.S.6, M4.S.3, M4.S.5 and V1.S.4 between router vias).
+They stay open in ``signoff/pending`` with their count, 178, and no attempt to
+clear them has been made yet. The trial route of an earlier logic at 60 %
+utilisation gave 269 markers, 257 of them the design's own.
 
 Planted layout fault
 ~~~~~~~~~~~~~~~~~~~~
