@@ -109,10 +109,19 @@ the trained codes rose there, the slicer offset at ss_cold is 14.25 mV against
 the 15 mV row, and the supply rise that the trained lane tolerates at ss fell
 from 22.8 to 15.8 mV (datasheet, Drift after training).
 
+The logic's flow is now built (slice logic notes, Routed logic). The flow bench
+on the inputs of commit 9d8fe75 routed the per-bit logic with 0 violations and
+met setup by 0.0329 ns and hold by 0.0150 ns at ss and ff with a 5 % derate that
+it read back as 5.000 %. It took 3,664 CPU s, over the plan's 30 CPU-minutes,
+which stays open as `flow_cpu`. The kit's KLayout deck (`make flow-drc`, without
+its latch-up rule) found 189 markers on that layout, of which 178 are the
+design's own routing markers, open as `flow_drc`. Since that commit the lane
+clocks its logic through the routed insertion delays (lane notes, Logic clocks),
+so the lane figures above predate them.
+
 The CPU of the blocks, lane, offset and trim benches and of the whole run is
 over the plan's budgets. Those stay listed in `signoff/pending` with their
-figures, as does every part not yet built (the flow of the logic, the full
-width and lane repair).
+figures, as does every part not yet built (the full width and lane repair).
 
 `make wire2x` and `make lane-long` are recorded in the datasheet (Margins at
 nominal and doubled wire loads, Long PRBS9 runs). `make wire2x` was last run on
