@@ -608,6 +608,19 @@ FATAL_LOG = re.compile(r"(?im)^(error|.*fatal|.*simulation\(s\) aborted|.*timest
                        r"|.*singular matrix|.*no such vector)")
 
 
+# The Icarus shim cannot step back. When ngspice rejects a time step after the logic has run to
+# its end, the shim reports the step back and the logic keeps its later time, so it sees the
+# next input edges up to that much late. A step back within the bound below lies well inside
+# the window of the check on the edges that the logic's flops saw, and is reported.
+COSIM_REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$")
+MAXIMUM_COSIM_REVERSAL_S = 2e-12
+
+
+def cosim_reversals_s(text):
+    """How far back each rejected step asked the logic to go, in s."""
+    return [float(later) - float(earlier) for later, earlier in COSIM_REVERSAL.findall(text)]
+
+
 def run_ngspice(deck, log_ok=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = deck.with_suffix(".log")
@@ -617,6 +630,13 @@ def run_ngspice(deck, log_ok=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
+    reversals_s = cosim_reversals_s(text)
+    if reversals_s:
+        largest_ps = max(reversals_s) * 1e12
+        print(f"note: the logic was asked to step back {len(reversals_s)} times, at most {largest_ps:.2f} ps")
+        if largest_ps > MAXIMUM_COSIM_REVERSAL_S * 1e12:
+            raise SystemExit(f"lane: the logic was asked to step back {largest_ps:.2f} ps; see {log}")
+        text = COSIM_REVERSAL.sub("", text)
     fatal = FATAL_LOG.search(text)
     accepted = not fatal if log_ok is None else log_ok(text)
     if result.returncode != 0 or not accepted:

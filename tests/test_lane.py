@@ -455,3 +455,40 @@ def test_split_needs_a_received_word_for_each_sent_word():
     with pytest.raises(measure.InvalidInputError):
         lane.split_at_pad(waves["time"], waves[lane.PROBES["rx_pad"]], centre0_s - lane.UI_S / 2,
                           first_bits, bits, words[:2], 0.2)
+
+
+# CO-SIMULATION STEPS BACK
+
+def test_cosim_reversals_known_answer():
+    text = ("Error: time reversal (8.985e-09->8.983811051e-09) in Icarus Shim VPI!\n"
+            "Error: time reversal (9.132e-09->9.130703643e-09) in Icarus Shim VPI!\n")
+    assert lane.cosim_reversals_s(text) == pytest.approx([1.188949e-12, 1.296357e-12], rel=1e-5)
+
+
+def test_other_errors_are_not_reversals():
+    assert lane.cosim_reversals_s("Error: no such vector v(x)\n") == []
+
+
+def test_a_long_step_back_fails_and_a_short_one_is_reported(tmp_path, monkeypatch, capsys):
+    deck = tmp_path / "lane.sp"
+    deck.write_text("* empty\n")
+
+    def fake_run(text):
+        def run(*args, **kwargs):
+            kwargs["stdout"].write(text)
+            return subprocess.CompletedProcess(args, 0)
+        return run
+
+    import subprocess
+    monkeypatch.setattr(lane.subprocess, "run", fake_run(
+        "Error: time reversal (8.985e-09->8.983811051e-09) in Icarus Shim VPI!\n"))
+    lane.run_ngspice(deck)
+    assert "step back 1 times, at most 1.19 ps" in capsys.readouterr().out
+    monkeypatch.setattr(lane.subprocess, "run", fake_run(
+        "Error: time reversal (8.985e-09->8.980e-09) in Icarus Shim VPI!\n"))
+    with pytest.raises(SystemExit, match="5.00 ps"):
+        lane.run_ngspice(deck)
+    monkeypatch.setattr(lane.subprocess, "run", fake_run(
+        "Error: time reversal (8.985e-09->8.984e-09) in Icarus Shim VPI!\nError: singular matrix\n"))
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        lane.run_ngspice(deck)
