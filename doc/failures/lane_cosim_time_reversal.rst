@@ -35,5 +35,8 @@ by at most that much, which the check on the edges that the logic's flops saw
 still bounds. Unit tests cover the parse, a short and a long step back, and a
 step back beside another error.
 
-Not yet shown: a lane run with this change was started on the tt corner of the
-failed CI run at the end of the stop, and no clean-clone CI run covers it.
+The lane at tt with this change (``build/signoff/lane_tt_rev``, commit 5f59453,
+schematic) met the same two steps back, at most 1.19 ps, and printed them. It
+compared 144 bits with no error, framed all 22 ``rx_d`` bytes as the model does,
+and gave an eye of 349.49 mV and 0.770 UI and 0.247 pJ/bit. No clean-clone CI
+run covers the change yet.
