@@ -356,9 +356,12 @@ constrains ``rx_d`` against ``c2``, the deserialiser's name for the 2 GHz clock,
 which the constraints of the logic do not define, so both input delays of
 ``rx_d`` are dropped with a warning. With the patch applied to a copy of the
 project, ``python3 -m stolvo.flow`` stopped after synthesis with ``the
-constraints read with 2 findings`` and exit code 1, so every flow row fails. The
-fault is a ``[[fault]]`` of ``signoff/stolvo.toml`` on the row flow_violations
-and costs synthesis and the check, about a CPU-minute.
+constraints read with 2 findings`` and exit code 1, about a CPU-minute in. The
+fault is a ``[[fault]]`` of ``signoff/stolvo.toml`` on the row flow_violations.
+In the clean-clone CI run of commit 5f9741f the sign-off did not count it as
+caught, because the row went from a pass to an error with no value rather than
+to a failed value. It stays listed in ``signoff/pending`` until the bench prints
+the dropped constraints as a figure that a row judges.
 
 Transmit words
 --------------
