@@ -65,10 +65,12 @@ accept rejected``, whose lines give the time points and Newton iterations.
 Logic clocks
 ------------
 
-We clock the logic as the routed logic will be clocked. Inside the d_cosim model
-each of ``tx_ck2``, ``tx_ck1`` and ``rx_ck2`` drives the flops through a
-transport delay equal to the insertion delay of its routed tree, set when the
-logic is built. ``tx_d`` therefore launches one ``tx_ck2`` insertion delay after
+We clock the logic as the routed logic will be clocked. Each of ``tx_ck2``,
+``tx_ck1`` and ``rx_ck2`` reaches the d_cosim model through its own adc_bridge,
+whose delay is 1 ps plus the insertion delay of its routed tree. The model's own
+insertion parameters are built at 0. A transport delay inside the model left
+Icarus ahead of ngspice after a rejected time step (failure note on the lane
+stopped by a step back of the Icarus shim). ``tx_d`` therefore launches one ``tx_ck2`` insertion delay after
 the simulated ``tx_ck2`` rise, and ``des8to16`` takes ``rx_d`` one ``rx_ck2``
 insertion delay after the simulated ``rx_ck2`` fall. The delays come from the
 table ``ROUTED_INSERTION_PS`` in ``stolvo.lane``, keyed by the flow's timing

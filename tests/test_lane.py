@@ -169,12 +169,17 @@ def test_each_clock_bridge_carries_its_insertion_delay():
     assert "rise_delay=1p" in next(line for line in lines if line.startswith(".model bridge_in "))
 
 
-def test_logic_resets_leave_between_the_edges_they_meet():
+def release_case():
     data = {"tx_ck2_rise_s": [1.322e-9], "ck8_rise0_s": 0.5e-9,
             "trim": {"codes": [40], "ckp_delay_s": [199.3e-12], "ckn_delay_s": [138.7e-12]}}
     codes = lane.Codes(trim=40, ref_a=32, ref_b=32, slip=0, first_sample_phase=0, source="test")
     timeline = lane.Timeline()
     framing = lane.pipeline.release_between_edges(data, 40, timeline.rx_release_after_s)
+    return data, codes, timeline, framing
+
+
+def test_logic_resets_leave_between_the_edges_they_meet():
+    data, codes, timeline, framing = release_case()
     tx_release_s, rx_release_s = lane.logic_releases(data, codes, framing, timeline)
     # half a ck2 period after the first tx_ck2 rise, which resets the TX logic
     assert tx_release_s == pytest.approx(1.322e-9 + 250e-12)
@@ -186,11 +191,7 @@ def test_logic_resets_leave_between_the_edges_they_meet():
 
 
 def test_logic_resets_move_with_the_tree_edges():
-    data = {"tx_ck2_rise_s": [1.322e-9], "ck8_rise0_s": 0.5e-9,
-            "trim": {"codes": [40], "ckp_delay_s": [199.3e-12], "ckn_delay_s": [138.7e-12]}}
-    codes = lane.Codes(trim=40, ref_a=32, ref_b=32, slip=0, first_sample_phase=0, source="test")
-    timeline = lane.Timeline()
-    framing = lane.pipeline.release_between_edges(data, 40, timeline.rx_release_after_s)
+    data, codes, timeline, framing = release_case()
     plain = lane.logic_releases(data, codes, framing, timeline)
     moved = lane.logic_releases(data, codes, framing, timeline,
                                 {"tx_ck2": 40, "tx_ck1": 45, "rx_ck2": 75})
