@@ -17,7 +17,7 @@ Nstage1_p stage_1 amp vdd vdd pmos_slvt l=20n nfin=256 asej=1.866e-13 adej=1.866
 Nstage1_n stage_1 amp vss vss nmos_slvt l=20n nfin=256 asej=1.866e-13 adej=1.866e-13 psej=1.382e-05 pdej=1.382e-05 $ same as stage1_p
 Nstage2_p stage_2 stage_1 vdd vdd pmos_slvt l=20n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=1.037e-05 pdej=1.037e-05 $ sharp edge into stage3, mismatch here counts less
 Nstage2_n stage_2 stage_1 vss vss nmos_slvt l=20n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=1.037e-05 pdej=1.037e-05 $ same as stage2_p
-Nstage3_p out stage_2 vdd vdd pmos_slvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ drives the spine input, 126 fins and 2 fF; five twelfths of the nmos centres the spacing without mismatch, which lay +0.66 ps off at ss with half the nmos and -0.72 ps with three eighths
+Nstage3_p out stage_2 vdd vdd pmos_slvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.32e-06 pdej=4.32e-06 $ drives the spine input, 126 fins and 2 fF; five twelfths of the nmos sets the high time of out, and so the slicer clock spacing
 Nstage3_n out stage_2 vss vss nmos_slvt l=20n nfin=192 asej=1.4e-13 adej=1.4e-13 psej=1.037e-05 pdej=1.037e-05 $ drives the spine input, 126 fins and 2 fF, with sharp edges
 
 * WIRE LOADS

@@ -737,7 +737,7 @@ Points to watch, none of them a missed check:
 
 * The clock_rx duty cycle at ff_passives_high is 50.7 %, against 49.7 to
   50.0 % at the locked corners. The 0.8 ps of extra high time moves the slicer
-  clock spacing by about as much, inside the 2 ps window.
+  clock spacing by about as much.
 * The driver takes 0.044 pJ/bit at ff_passives_high and 0.040 pJ/bit at
   tt_cap_high, against 0.04 in the energy budget, which holds at tt with
   nominal passives.

@@ -569,10 +569,16 @@ Other rows
    * - Slicer offset after reference training, 32 seeds a corner
      - 10.2 mV at tt, 13.7 at ss, 14.2 at ss_cold, 8.9 at ff (at most 15)
      - schematic offsets and taps, logic on model, offset bench of the same run
-   * - Slicer clock spacing with mismatch, 32 seeds a corner
-     - worst +1.50 ps at tt, +1.75 at ss, +1.66 at ss_cold, -1.38 at ff from
-       one UI (at most 2 either way); shared part at most 0.41 ps
-     - schematic, offset bench of the same run
+   * - Slicer clock spacing with mismatch
+     - not shown by the offset bench, whose spacing run reads long against the
+       lane (offset notes, Results). In the lane the spacing at the trained
+       code is 60.53 ps at ss and 60.52 ps at ss_cold, and with mismatch at ss
+       it falls more than 2 ps short of one UI (at most 2 either way; open in
+       ``signoff/pending``). Shared part at most 0.41 ps in the offset bench
+     - schematic: lane of the same run; a transistor run of the RX clock path
+       at ss outside CI, six seeds of ``delvtrand`` on ``clock_rx``, the spine,
+       ``delay_trim`` and ``clock_buf``, 59.88 to 61.92 ps; offset bench of
+       the same run for the shared part
    * - Channel loss at 8 GHz
      - 2.500 dB (2.45 to 2.55)
      - channel model, the same run

@@ -517,7 +517,7 @@ clock path, and a trial of the stock flow on the logic.
        mismatch. The spacing run puts mismatch on clock_rx, clock_spine,
        delay_trim and clock_buf together, driven from the clock line.
      - Offset testbench spacing at every corner, 32 seeds, within 2 ps.
-     - yes (offset testbench at every corner, 32 seeds; after three recorded attempts the worst is -1.74 ps at ff, +1.24 at tt, -1.42 at ss and +1.41 at ss_cold)
+     - partly (offset testbench at every corner, 32 seeds; its spacing run reads long against the lane, V11)
    * - V2
      - One clock_rx serves the 16 bits of the slice but was sized for one
        delay_trim input. With 16 trim inputs and 40 fF of wire it swung 87 mV
@@ -604,6 +604,13 @@ clock path, and a trial of the stock flow on the logic.
      - ``make flow-drc`` recorded.
      - yes (``make flow-drc`` recorded in the slice logic notes; the design's own
        markers stay open in ``signoff/pending``)
+   * - V11
+     - The offset bench's spacing run reads long. At ss the lane's slicer
+       clocks are 60.53 ps apart; with mismatch, up to 2.62 ps short of one UI.
+     - medium
+     - None yet.
+     - Lane spacing at the trained code.
+     - no (pending)
 
 Review of the changed plan after V1 to V10
 ------------------------------------------

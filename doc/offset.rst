@@ -301,8 +301,18 @@ over the 32 seeds.
      - 592
      - 652
 
-The rows ``slicer_offset`` and ``slicer_clock_spacing`` are met at every
-corner. With the current-fed ladder (runs at commit ``7053543``) the offset was
+The row ``slicer_offset`` is met at every corner. The spacing run takes its
+edges within 480 ps of a preset that does not hold the bias of ``clock_rx``
+(with ``uic``, ngspice does not set the device charges on ``bias``), so the high
+time of ``ckr`` is still settling and the run reads the spacing long against
+the lane. At ss this bench gives ``spacing_nominal_ps`` = +0.38, a spacing of
+62.88 ps (run ``build/signoff/offset_ss``, ``signoff sim signoff/stolvo.toml
+offset --corner ss`` at commit ``f6b6455``, schematic), where the lane at the
+trained code gives 60.53 ps (datasheet). The row ``slicer_clock_spacing``
+passes on these figures but is not shown, and stays open in
+``signoff/pending``.
+
+With the current-fed ladder (runs at commit ``7053543``) the offset was
 missed at tt (26.3 mV) and ff (99.3 mV), because the ladder's ends cut the
 clean runs of reference codes. The cause and the fix are in the failure note on
 reference runs cut by the end of the ladder. Now the ladder reaches above every
@@ -315,18 +325,17 @@ The ff offsets were measured 120 mV lower in earlier runs (102 mV, the level of
 the widest opening), where the pair runs at a higher overdrive, and their sigma
 was 29 mV against 19.7 mV at the middle of the eye.
 
-The slicer clocks sit within 1.74 ps of one UI at every corner. On the cells
-of the first attempt they spread from -2.84 to +3.45 ps at tt and from -4.96 to
-+4.45 ps at ss (runs ``off2_CORNER`` at commit ``3e86de2``), and each bit's own
-part, from ``delay_trim`` and ``clock_buf``, spread with a sigma of up to
-2.40 ps. The third attempt made ``delay_trim`` three times as wide and grew
-``clock_rx`` and the spine to match. The failure notes "High time of the
-forwarded clock spread by mismatch in clock_rx" and "Slicer clock spacing
-spread by mismatch in delay_trim" give the attempts and their figures. The
-shared part stays within 0.49 ps, inside the 0.6 ps that the slice can afford
-without a trim of its own. At ff the spacing without mismatch sits 1.05 ps
-below one UI, which leaves ff the least margin. The sizing of ``clock_rx`` is
-in the receive clock path notes, section Clock receiver.
+In the spacing run, on the cells of the first attempt the slicer clocks spread
+from -2.84 to +3.45 ps at tt and from -4.96 to +4.45 ps at ss (runs
+``off2_CORNER`` at commit ``3e86de2``), and each bit's own part, from
+``delay_trim`` and ``clock_buf``, spread with a sigma of up to 2.40 ps. The
+third attempt made ``delay_trim`` three times as wide and grew ``clock_rx`` and
+the spine to match. The failure notes "High time of the forwarded clock spread
+by mismatch in clock_rx" and "Slicer clock spacing spread by mismatch in
+delay_trim" give the attempts and their figures. The shared part stays within
+0.49 ps, inside the 0.6 ps that the slice can afford without a trim of its own.
+The sizing of ``clock_rx`` is in the receive clock path notes, section Clock
+receiver.
 
 The shared part is taken at the spine's tap of this bit, ``ckb``, as the shift
 of its high time from the copy without mismatch. ``ckp`` follows the rise of

@@ -4,10 +4,13 @@ Receive clock path
 ``clock_rx`` restores the forwarded clock once for the slice, and
 ``clock_spine`` carries it along the slice to the ``delay_trim`` of each of the
 17 bits. In each bit it passes through ``delay_trim`` and ``clock_buf`` to the
-two slicers and ``clkdiv_rx``. The trim moves the
-sampling edge over one UI plus the line skew, so the deskew loop can find an
-eye centre at every corner. One trim serves both slicers, so ``ckn`` must rise
-one UI (62.5 ps) after ``ckp`` at every corner and every code. The divider
+two slicers and ``clkdiv_rx``. The trim moves the sampling edge over one UI
+plus the line skew, so the deskew loop always finds a clean run. Where an edge
+of the eye lies beyond an end of the range, as at tt and ff (code 0) and
+ss_cold (code 80), the loop keeps the middle of the run it sees, off the eye
+centre (datasheet, Drift after training). One trim serves both slicers, so
+``ckn`` should rise one UI (62.5 ps) after ``ckp``. At the trained codes and
+nominal wire loads it rises 60.5 to 61.4 ps after it (datasheet). The divider
 gives both 4 GHz phases for the deserialisers, and 2 GHz and 1 GHz for the
 logic.
 
@@ -123,8 +126,8 @@ most. A hand run of the tt deck with more measurements
 (``build/hand/spine_in_edges_tt``, commit f28eeae, schematic) found the spine
 input rising in 4.53 ps and falling in 3.03 ps (20 to 80 percent), because of
 the copy's narrow PMOS, and 0.73 ps of the 0.91 ps arising at the input stage.
-The shortening is part of the slicer clock spacing that the ratio of the
-``clock_rx`` output stage centres (see Clock receiver).
+The shortening is part of the slicer clock spacing, which the ratio of the
+``clock_rx`` output stage sets (see Clock receiver).
 
 At tt one cycle takes 566 fJ, which serves 16 bits over two bit times, so the
 spine counts 0.0177 pJ per bit. That is 3.4 times the former spine's 165 fJ and
@@ -280,10 +283,10 @@ capacitance on ``bias`` doubled, so ``bias`` settles as fast as with the former
      - sharp edge into the output stage
    * - ``stage3``
      - 80, 192
-     - drives the spine input (126 fins and 2 fF); a PMOS of five twelfths of
-       the NMOS centres the slicer clock spacing without mismatch, where half
-       and three eighths left it off centre at ss on either side (commit
-       116e29e)
+     - drives the spine input (126 fins and 2 fF); the PMOS at five twelfths
+       of the NMOS sets the high time of ``ckr``, and so the slicer clock
+       spacing, which the lane finds 60.53 ps at ss at the trained code
+       (datasheet)
 
 The spacing of the slicer clocks follows the high time of the clock that
 ``clock_rx`` and the spine hand to all 17 bits, and no bit may trim that shared

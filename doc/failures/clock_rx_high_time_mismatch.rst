@@ -200,12 +200,13 @@ attempt's branch, schematic, 32 seeds). The slice keeps 80 fins.
      - 10.44
      - 10.69
 
-The slicer clocks now stay one UI apart within 2 ps at every corner, and the
-shared part within 0.6 ps. The per-bit sigma fell from 1.31 to 0.73 ps at ss,
-close to the root of three. At ff the spacing without mismatch sits 1.05 ps
-below one UI, so ff keeps the least margin to the row, 0.26 ps. In the table the sigma
-is the population standard deviation of each seed's spacing less its
-shared part.
+In the offset bench's spacing run the slicer clocks then stayed one UI apart
+within 2 ps at every corner, and the shared part within 0.6 ps. The per-bit
+sigma fell from 1.31 to 0.73 ps at ss, close to the root of three. At ff the
+spacing without mismatch sat 1.05 ps below one UI, 0.26 ps from the row. That
+run reads the spacing long against the lane (offset notes, Results). In the
+table the sigma is the population standard deviation of each seed's spacing
+less its shared part.
 
 With these cells the trim bench still holds its rows, and the blocks bench at
 ss trained and gave 0.3205 UI at 1e-15 (run ``b3_blocks_ss``). The

@@ -32,5 +32,6 @@ figures are in the failure note on the high time of the forwarded clock spread
 by mismatch in ``clock_rx``. With 36-fin chain devices, a 12-fin keeper pair on
 every node pair and 12-fin load switches, the per-bit part spreads with a sigma
 of 0.42 ps at ff to 0.73 ps at ss, and the spacing stays within 1.74 ps of one
-UI at every corner (offset bench runs ``b3_off_CORNER``, schematic). No
-duty-cycle corrector was needed.
+UI at every corner (offset bench runs ``b3_off_CORNER``, schematic). That
+bench's spacing run reads the spacing long against the lane (offset notes,
+Results).

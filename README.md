@@ -53,8 +53,8 @@ model of the same corner, with both neighbours switching at the offset where the
 model's eye is smallest. Each slicer's eye is taken over every bit it decides
 from the first PRBS9 bit at the pad, and the 144 compared bits hold PRBS9's run
 of nine ones and its run of eight zeros. The estimate at 1e-15 and the training
-time come from the model and the logic. The slicer clock spacing with mismatch
-comes from the offset bench, with delvtrand on every FinFET of clock_rx,
+time come from the model and the logic. The shared part of the slicer clock
+spacing comes from the offset bench, with delvtrand on every FinFET of clock_rx,
 clock_spine and its 16 load stages, delay_trim at code 40, clock_buf and the
 slicers, 32 seeds a corner, each path driven by the replayed far end of the clock line. A
 short transient proves no low error rate.
@@ -77,17 +77,25 @@ short transient proves no low error rate.
 | Clock path from ck8 to ckp at the trained code, ps | 210.55 | 306.17 | 294.65 | 179.91 |  |
 | Its drift per 10 mV of the RX die's supply, ps | -1.671 | -3.764 | -4.122 | -1.177 |  |
 | Slicer clock spacing at the trained code, ps | 61.19 | 60.53 | 60.52 | 61.40 |  |
-| Slicer clock spacing with mismatch, worst off one UI, ps | 1.49576 | 1.74559 | 1.66075 | -1.37509 | within 2 |
+| Slicer clock spacing with mismatch, worst off one UI, ps | not shown | not shown | not shown | not shown | within 2 (open) |
 | Shared part of the spacing, worst, ps | 0.293523 | 0.413226 | -0.3826 | -0.364685 | within about 0.6 (plan) |
 | Trim: largest step, range, ps | 1.232, 70.900 | 1.457, 90.319 | 1.221, 74.324 | 1.202, 62.669 | step at most 3 at ss and ss_cold, range at least 38 at ff |
 | Worst slicer offset after reference training, 32 seeds, mV | 10.2374 | 13.7012 | 14.2451 | 8.89636 | at most 15 |
 | CPU s: lane (block runs, deck), blocks, offset, trim | 1450.6 (483.7, 961.2), 541.2, 562.774, 276.9 | 1351.6 (539.6, 806.5), 569.9, 509.614, 258.9 | 1496.5 (506.7, 882.5), 556.3, 530.769, 269.4 | 1832.8 (572.9, 1254.1), 667.1, 594.268, 295.2 |  |
 | Lane time points, Newton iterations | 6426, 30518 | 6070, 25406 | 6230, 27925 | 7357, 38659 |  |
 
+The slicer clock spacing with mismatch is not shown by the offset bench, whose
+spacing run reads long against the lane (offset notes, Results). In the lane the
+spacing at the trained code is 60.53 ps at ss and 60.52 ps at ss_cold, and with
+mismatch at ss it falls more than 2 ps short of one UI. The row stays open as
+`slicer_clock_spacing` in `signoff/pending`, although the sign-off's own check
+of the offset bench's figure passes.
+
 The run ended `SIGNOFF OPEN` (exit 0) after 44 minutes, with every
 failure on the pending list: the four rows of the logic's flow, which is not
-built yet. The three planted faults were caught. Every other row is met at
-every corner, and so is the stretch figure of energy, 0.247 pJ/bit at tt. Its
+built yet. The three planted faults were caught. Every other row passed at
+every corner (the slicer clock spacing only on the offset bench's figure, as
+above), and so did the stretch figure of energy, 0.247 pJ/bit at tt. Its
 total CPU time was not taken. The benches of the rows took 196 CPU-minutes
 before the fault reruns, the unit tests and the build. A second clean-clone CI
 run, of commit 660ee76, which changed only documents and the pending list,
