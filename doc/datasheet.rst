@@ -571,14 +571,15 @@ Other rows
      - schematic offsets and taps, logic on model, offset bench of the same run
    * - Slicer clock spacing with mismatch
      - not shown by the offset bench, whose spacing run reads long against the
-       lane (offset notes, Results). In the lane the spacing at the trained
-       code is 60.53 ps at ss and 60.52 ps at ss_cold, and with mismatch at ss
-       it falls more than 2 ps short of one UI (at most 2 either way; open in
-       ``signoff/pending``). Shared part at most 0.41 ps in the offset bench
-     - schematic: lane of the same run; a transistor run of the RX clock path
-       at ss outside CI, six seeds of ``delvtrand`` on ``clock_rx``, the spine,
-       ``delay_trim`` and ``clock_buf``, 59.88 to 61.92 ps; offset bench of
-       the same run for the shared part
+       lane (offset notes, Results). The lane's trim sweep gives the
+       spacing at the trained code as 60.53 ps at ss and 60.52 ps at ss_cold,
+       and with mismatch at ss it falls more than 2 ps short of one UI (at most
+       2 either way; open in ``signoff/pending``). Shared part at most 0.41 ps
+       in the offset bench
+     - schematic: the lane's trim sweep in the same CI run; a transistor
+       run of the RX clock path at ss outside CI, six seeds of ``delvtrand``
+       on ``clock_rx``, the spine, ``delay_trim`` and ``clock_buf``, 59.88 to
+       61.92 ps; offset bench of the same run for the shared part
    * - Channel loss at 8 GHz
      - 2.500 dB (2.45 to 2.55)
      - channel model, the same run

@@ -606,7 +606,8 @@ clock path, and a trial of the stock flow on the logic.
        markers stay open in ``signoff/pending``)
    * - V11
      - The offset bench's spacing run reads long. At ss the lane's slicer
-       clocks are 60.53 ps apart; with mismatch, up to 2.62 ps short of one UI.
+       clocks are 60.53 ps apart; with mismatch (run outside CI), up to 2.62 ps
+       short of one UI.
      - medium
      - None yet.
      - Lane spacing at the trained code.

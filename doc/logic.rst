@@ -798,10 +798,11 @@ Bits not listed read 0.
 Firmware writes MARGIN from the trim map before training starts, as the number
 of trim codes that span 0.15 UI (9.4 ps) at the mean step of the trim. The
 reset value of nine codes spans 0.11 UI at ff, 0.13 UI at tt and ss_cold and
-0.16 UI at ss (mean steps of 0.78, 0.89, 0.93 and 1.13 ps, from the trim ranges
-of the trim bench in the clean-clone CI run of commit 78810fe, schematic), less
-than 0.15 UI except at ss, so firmware must write MARGIN. In training the code
-registers follow the codes, so setting hold leaves every code where it is.
+0.16 UI at ss (mean steps of 0.78 ps at ff, 0.89 at tt, 0.93 at ss_cold and
+1.13 at ss, from the trim ranges of the trim bench, the same in the clean-clone
+CI runs of commits 78810fe and 625daad, schematic), less than 0.15 UI except at
+ss, so firmware must write MARGIN. In training the code registers follow the
+codes, so setting hold leaves every code where it is.
 
 Hold mode
 ---------

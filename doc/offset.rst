@@ -303,12 +303,13 @@ over the 32 seeds.
 
 The row ``slicer_offset`` is met at every corner. The spacing run takes its
 edges within 480 ps of a preset that does not hold the bias of ``clock_rx``
-(with ``uic``, ngspice does not set the device charges on ``bias``), so the high
-time of ``ckr`` is still settling and the run reads the spacing long against
-the lane. At ss this bench gives ``spacing_nominal_ps`` = +0.38, a spacing of
-62.88 ps (run ``build/signoff/offset_ss``, ``signoff sim signoff/stolvo.toml
-offset --corner ss`` at commit ``f6b6455``, schematic), where the lane at the
-trained code gives 60.53 ps (datasheet). The row ``slicer_clock_spacing``
+(with ``uic``, ngspice does not set the device charges on ``bias``), so the
+high time of ``ckr`` is still settling and the run reads the spacing long
+against the lane. At ss this bench gives ``spacing_nominal_ps`` = +0.38, a
+spacing of 62.88 ps (run ``build/signoff/offset_ss``, ``signoff sim
+signoff/stolvo.toml offset --corner ss`` at commit ``f6b6455``, schematic),
+where the lane's trim sweep (its own block run of the whole clock path) gives
+60.53 ps at the trained code (datasheet). The row ``slicer_clock_spacing``
 passes on these figures but is not shown, and stays open in
 ``signoff/pending``.
 

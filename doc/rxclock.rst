@@ -285,8 +285,8 @@ capacitance on ``bias`` doubled, so ``bias`` settles as fast as with the former
      - 80, 192
      - drives the spine input (126 fins and 2 fF); the PMOS at five twelfths
        of the NMOS sets the high time of ``ckr``, and so the slicer clock
-       spacing, which the lane finds 60.53 ps at ss at the trained code
-       (datasheet)
+       spacing, which the lane's trim sweep gives as 60.53 ps at ss at
+       the trained code (datasheet)
 
 The spacing of the slicer clocks follows the high time of the clock that
 ``clock_rx`` and the spine hand to all 17 bits, and no bit may trim that shared

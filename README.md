@@ -85,9 +85,10 @@ short transient proves no low error rate.
 | Lane time points, Newton iterations | 6426, 30518 | 6070, 25406 | 6230, 27925 | 7357, 38659 |  |
 
 The slicer clock spacing with mismatch is not shown by the offset bench, whose
-spacing run reads long against the lane (offset notes, Results). In the lane the
-spacing at the trained code is 60.53 ps at ss and 60.52 ps at ss_cold, and with
-mismatch at ss it falls more than 2 ps short of one UI. The row stays open as
+spacing run reads long against the lane (offset notes, Results). The lane's
+trim sweep gives the spacing at the trained code as 60.53 ps at ss and 60.52 ps
+at ss_cold, and with mismatch at ss it falls more than 2 ps short of one UI (a
+run outside CI, datasheet, Other rows). The row stays open as
 `slicer_clock_spacing` in `signoff/pending`, although the sign-off's own check
 of the offset bench's figure passes.
 
