@@ -609,8 +609,8 @@ clock path, and a trial of the stock flow on the logic.
        clocks are 60.53 ps apart; with mismatch (run outside CI), up to 2.62 ps
        short of one UI.
      - medium
-     - None yet.
-     - Lane spacing at the trained code.
+     - None.
+     - Lane's trim sweep.
      - no (pending)
 
 Review of the changed plan after V1 to V10
